@@ -1,0 +1,148 @@
+"""Kit layer: loads kits/<kit>/*.yaml. Circuit code asks a Kit for facts; it never names a kit.
+
+A new kit is one new folder under kits/ holding kit.yaml (models, corners, devices, capacitor)
+and, for layout, the layer map and rule values.
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import ROOT
+
+KITS_DIR = ROOT / "kits"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def available() -> list[str]:
+    return sorted(p.name for p in KITS_DIR.iterdir() if (p / "kit.yaml").is_file())
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: point it at the folder holding the process kits "
+                       "(e.g. /opt/pdk)")
+    return Path(root)
+
+
+@dataclass
+class Kit:
+    name: str
+    dir: Path
+    data: dict = field(repr=False)
+
+    # --- plain facts -----------------------------------------------------------------------
+    @property
+    def pdk(self) -> str:
+        return self.data["pdk"]
+
+    @property
+    def pdk_path(self) -> Path:
+        p = pdk_root() / self.pdk
+        if not p.is_dir():
+            raise KitError(f"kit {self.name}: process kit folder {p} not found "
+                           f"(PDK_ROOT={pdk_root()})")
+        return p
+
+    @property
+    def supply(self) -> float:
+        return float(self.data["supply"])
+
+    @property
+    def lmin(self) -> float:
+        return float(self.data["lmin"])
+
+    @property
+    def wmin(self) -> float:
+        return float(self.data["wmin"])
+
+    @property
+    def temps(self) -> list[float]:
+        return list(self.data["temps"])
+
+    @property
+    def corners(self) -> list[str]:
+        return list(self.data["corners"])
+
+    def load(self, name: str) -> dict:
+        """Another YAML file of the kit folder (e.g. 'layout' -> kits/<kit>/layout.yaml)."""
+        f = self.dir / f"{name}.yaml"
+        if not f.is_file():
+            raise KitError(f"kit {self.name}: {f} missing")
+        return yaml.safe_load(f.read_text())
+
+    # --- simulation ------------------------------------------------------------------------
+    def model_lines(self, corner: str = "tt", mismatch: bool = False) -> list[str]:
+        """SPICE lines that load the models of a corner (project corner names, by effect)."""
+        table = self.data["mismatch"] if mismatch else self.data["corners"]
+        if corner not in table or corner == "switch":
+            raise KitError(f"kit {self.name}: no {'mismatch ' if mismatch else ''}corner "
+                           f"'{corner}' (have {[c for c in table if c != 'switch']})")
+        pdk = str(self.pdk_path)
+        lines = [l.format(pdk=pdk) for l in table[corner]]
+        if mismatch and self.data["mismatch"].get("switch"):
+            lines.append(self.data["mismatch"]["switch"])
+        return lines
+
+    def spiceinit(self) -> Path:
+        p = self.pdk_path / self.data["ngspice"]["spiceinit"]
+        if not p.is_file():
+            raise KitError(f"kit {self.name}: ngspice init file {p} not found")
+        return p
+
+    def sim_env(self) -> dict:
+        env = dict(os.environ)
+        env.update(self.data["ngspice"].get("env", {}))
+        return env
+
+    def _fmt_len(self, x: float) -> str:
+        return f"{x:.4g}"
+
+    def mos(self, name: str, kind: str, d: str, g: str, s: str, b: str,
+            w: float, l: float, nf: int = 1, m: int = 1) -> str:
+        """Instance line of a MOSFET. kind is 'nmos' or 'pmos'; w is the TOTAL width in um."""
+        dev = self._dev(kind)
+        return dev["inst"].format(name=name, d=d, g=g, s=s, b=b, w=self._fmt_len(w),
+                                  l=self._fmt_len(l), nf=nf, m=m)
+
+    def op_vector(self, kind: str, path: str, param: str) -> str:
+        """ngspice vector of an operating-point parameter (gm, gds, id, vth...) of a device.
+        path is its instance path, e.g. 'xdut.xm1' (X<name> of mos() inside instance Xdut)."""
+        return self._dev(kind)["op"].format(path=path.lower(), param=param)
+
+    def _dev(self, kind: str) -> dict:
+        try:
+            return self.data["devices"][kind]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no device role '{kind}'") from None
+
+    def cap(self, name: str, p: str, n: str, w: float, l: float, m: int = 1) -> str:
+        c = self.data["capacitor"]
+        return c["inst"].format(name=name, p=p, n=n, w=self._fmt_len(w), l=self._fmt_len(l), m=m)
+
+    def cap_value(self, w: float, l: float) -> float:
+        """Capacitance (F) of one MIM plate w x l um, from the kit's density figures."""
+        c = self.data["capacitor"]
+        dw = float(c.get("dw", 0.0))
+        return (float(c["c_area"]) * (w + dw) * (l + dw)
+                + float(c.get("c_perim", 0.0)) * 2 * (w + l))
+
+    @property
+    def cap_density(self) -> float:
+        return float(self.data["capacitor"]["c_area"])
+
+
+def load(name: str) -> Kit:
+    d = KITS_DIR / name
+    f = d / "kit.yaml"
+    if not f.is_file():
+        raise KitError(f"unknown kit '{name}': no {f} (known kits: {', '.join(available())})")
+    data = yaml.safe_load(f.read_text())
+    return Kit(name=name, dir=d, data=data)
