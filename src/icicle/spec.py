@@ -1,0 +1,114 @@
+"""The specification table: spec/spec.yaml, checked against the brief's figures (spec/brief.yaml).
+
+Each row holds a limit with the brief's figure beside it. A limit may be weaker than the brief
+only with a written engineering reason and a `revised` tag (milestone 1, once); rows are never
+removed, so every brief figure must have its row.
+
+    python3 -m icicle.spec --kit sky130        # print the table for a kit
+    python3 -m icicle.spec --check             # fail on a missing brief row / unjustified limit
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import ROOT
+
+SPEC = ROOT / "spec" / "spec.yaml"
+BRIEF = ROOT / "spec" / "brief.yaml"
+
+
+class SpecError(RuntimeError):
+    pass
+
+
+def load(path: Path = SPEC) -> list[dict]:
+    return yaml.safe_load(path.read_text())["rows"]
+
+
+def load_brief(path: Path = BRIEF) -> dict:
+    return yaml.safe_load(path.read_text())
+
+
+def weaker(kind: str, limit: float, brief: float) -> bool:
+    if kind == "min":
+        return limit < brief
+    if kind == "max":
+        return limit > brief
+    return limit != brief
+
+
+def check(rows: list[dict], brief: dict) -> list[str]:
+    """Problems with the table; empty when it is sound."""
+    errs = []
+    seen = {}
+    for r in rows:
+        for key in ("id", "figure", "unit", "kind", "limit", "kit", "conditions"):
+            if key not in r:
+                errs.append(f"row {r.get('id', '?')}: no '{key}'")
+        if r.get("kind") not in ("min", "max", "eq", "range"):
+            errs.append(f"row {r.get('id')}: kind must be min, max, eq or range")
+        seen.setdefault(r.get("id"), []).append(r)
+        rev = r.get("revised")
+        if rev is not None:
+            if not isinstance(rev, dict) or not str(rev.get("reason", "")).strip():
+                errs.append(f"row {r['id']}: 'revised' needs a written reason")
+            elif rev.get("milestone") != 1:
+                errs.append(f"row {r['id']}: limits may be revised only at milestone 1")
+    for bid, b in brief.items():
+        for kit in b["kits"]:
+            rs = [r for r in seen.get(bid, []) if r.get("kit") in (kit, "all")]
+            if not rs:
+                errs.append(f"brief row '{bid}' ({b['figure']}) missing for kit {kit}")
+                continue
+            for r in rs:
+                if r.get("brief") != b["value"]:
+                    errs.append(f"row {bid} ({kit}): brief figure {r.get('brief')} differs from "
+                                f"the brief's {b['value']}")
+                if weaker(b["kind"], float(r["limit"]), float(b["value"])) and not (
+                        r.get("revised") and str(r["revised"].get("reason", "")).strip()):
+                    errs.append(f"row {bid} ({kit}): limit {r['limit']} is weaker than the "
+                                f"brief's {b['value']} without a written reason")
+    return errs
+
+
+def rows_for(rows: list[dict], kit: str) -> list[dict]:
+    return [r for r in rows if r["kit"] in (kit, "all")]
+
+
+def table_md(rows: list[dict], kit: str) -> str:
+    sym = {"min": ">=", "max": "<=", "eq": "=", "range": "in"}
+    out = [f"| id | figure | brief | limit | unit | conditions | corners | reason for revision |",
+           "|---|---|---|---|---|---|---|---|"]
+    for r in rows_for(rows, kit):
+        brief = "" if r.get("brief") is None else f"{sym[r['kind']]} {r['brief']}"
+        lim = r["limit"]
+        lim = f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{sym[r['kind']]} {lim}"
+        reason = (r.get("revised") or {}).get("reason", "")
+        out.append(f"| {r['id']} | {r['figure']} | {brief} | {lim} | {r['unit']} | "
+                   f"{r['conditions']} | {', '.join(map(str, r.get('corners', [])))} | {reason} |")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit")
+    ap.add_argument("--check", action="store_true")
+    a = ap.parse_args(argv)
+    rows = load()
+    errs = check(rows, load_brief())
+    if a.kit:
+        print(table_md(rows, a.kit))
+    if errs:
+        print("SPEC CHECK FAILED:\n  " + "\n  ".join(errs), file=sys.stderr)
+        return 1
+    if a.check:
+        print(f"spec check: {len(rows)} rows, every brief figure present, no unjustified limit")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
