@@ -1,0 +1,45 @@
+# icicle-loop. Outputs go under build/<kit>/...; generated reports under docs/.
+#   make all                     analysis reports + specification for both kits (the main job)
+#   make KIT=sky130 analysis     device fits, loop budget and report for one kit
+#   make test                    the test suite (what CI runs)
+KIT     ?= sky130
+KITS    ?= sky130 sg13g2
+PYTHON  ?= python3
+export PYTHONPATH := $(CURDIR)/src
+export PDK_ROOT   ?= /opt/pdk
+BUILD   := build/$(KIT)
+
+.PHONY: all deps analysis devfit budget spec prims drc lvs test test-fast clean
+
+all:
+	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k analysis || exit 1; done
+	@$(MAKE) --no-print-directory spec
+
+deps:
+	$(PYTHON) -m pip install -q -e .
+
+devfit:
+	$(PYTHON) -m icicle.analysis.devfit --kit $(KIT)
+
+budget: devfit
+	$(PYTHON) -m icicle.analysis.budget --kit $(KIT)
+
+analysis: budget
+	$(PYTHON) -m icicle.analysis.report --kit $(KIT)
+
+spec:
+	$(PYTHON) -m icicle.spec --check
+	@for k in $(KITS); do echo "## $$k"; $(PYTHON) -m icicle.spec --kit $$k; done
+
+# primitive matrix (layout foundation): GDS per primitive under build/<kit>/prims
+prims:
+	$(PYTHON) -m icicle.layout.primitives --kit $(KIT) --out $(BUILD)/prims
+
+test:
+	$(PYTHON) -m pytest -q -m "not slow" tests
+
+test-all:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build .pytest_cache
