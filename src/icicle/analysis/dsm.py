@@ -1,0 +1,268 @@
+"""Behavioural model of the second-order, 1-bit, fully differential SC delta-sigma loop.
+
+Loop (Boser-Wooley, two delaying SC integrators, CIFB)::
+
+    v[n]    = sgn(y2[n] - offset)            (comparator; hysteresis keeps v[n-1] near 0)
+    y1[n+1] = p1*y1[n] + g1*a1*(u[n] - v[n]*(1+d1))           + settling error
+    y2[n+1] = p2*y2[n] + g2*(a2*y1[n] - b2*v[n]*(1+d2))        + settling error
+
+All voltages are differential and in units of the differential reference ``Vref`` (a sine of
+amplitude 1 is 0 dBFS).  With ``b2 = 2*a1*a2`` the linearised loop (comparator gain
+``1/(a1*a2)``) has NTF = (1 - z^-1)^2 and STF = z^-2.
+
+Coefficient choice: ``a1 = 1/4`` (Cs1/Ci1), ``a2 = 1/2`` (Cs2/Ci2), ``b2 = 1/4`` (Cd2/Ci2).
+The comparator only sees the sign of y2, so a2, b2 only set the y2 scale; a1 = 1/4 keeps the
+first integrator (the one whose OTA costs the power) within about +-0.5 Vref at the peak input
+level and y2 within about +-1 Vref (see :func:`swing_stats`; the budget reports the measured
+values in Vref and in volts and picks Vref so that they fit the OTA output range at 90 % of the
+supply).  A smaller a1 would shrink y1 further but enlarge Ci1 (more area, smaller feedback
+factor -> more GBW per unit Cs).
+
+Non-idealities (each a field of :class:`Params`; all default to ideal):
+
+* kT/C: per single-ended side, sampling + integrating phase deposit ``2kT/C`` (the "phase
+  pair"); the two sides are uncorrelated, so the differential input-referred variance is
+  ``4kT/Cs`` (+ ``4kT*Cd/Cs^2`` if a separate DAC cap Cd is used).  Added to u[n] as white
+  Gaussian noise, divided by Vref^2.  The second integrator gets ``4kT/Cs2`` (+DAC) at its
+  input (a2 path).
+* OTA finite DC gain A (per integrator, with C_p = input parasitic):
+  ``p = (1 + 1/A) / (1 + (1 + (Cs+Cp)/Ci)/A)  ~ 1 - (Cs+Cp)/(A*Ci)``  (integrator leakage)
+  ``g = 1 / (1 + (1 + (Cs+Cp)/Ci)/A)``                                   (gain error)
+* finite GBW and slew rate: the step dy demanded of an integrator output (in volts) settles
+  in ``t_s`` with time constant ``tau = 1/(2*pi*beta*GBW)``: if ``|dy| <= SR*tau`` it is
+  linear (error ``dy*exp(-t_s/tau)``); otherwise it slews for ``t_sl = (|dy| - SR*tau)/SR``
+  and then settles linearly (error ``SR*tau*exp(-(t_s - t_sl)/tau)``); if ``t_sl >= t_s``
+  the error is ``|dy| - SR*t_s``.
+* comparator offset and hysteresis (in units of Vref at y2).
+* capacitor mismatch: DAC-path gain errors d1, d2 (Cdac vs Cs).
+* OTA thermal noise: input-referred density ``S`` (V^2/Hz, differential) integrated over the
+  closed-loop noise bandwidth ``(pi/2)*beta*GBW`` and referred to the modulator input by
+  ``((Cs+Cp)/Cs)^2``: variance per sample ``S*(pi/2)*beta*GBW*((Cs+Cp)/Cs)^2``; flicker noise
+  with corner ``f_c`` is synthesised by spectral shaping (PSD ``S*f_c/f`` referred the same
+  way).
+* clock jitter: the input is evaluated at ``n*Ts + dt``, ``dt ~ N(0, sigma_t)``, i.e. the
+  error is ``sigma_t * dVin/dt``.
+* optional integrator clipping at +-``y_clip`` (OTA output range / Vref).
+
+:func:`simulate` runs 65536 samples in ~0.2 s (a per-sample loop on Python floats).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+K_B = 1.380649e-23
+
+A1, A2 = 0.25, 0.5
+B2 = 2 * A1 * A2
+
+
+@dataclass
+class Params:
+    fs: float = 2.56e6
+    vref: float = 1.0            # differential reference (V): full scale
+    a1: float = A1
+    a2: float = A2
+    b2: float = B2
+    temp_k: float = 300.15
+    # capacitors (F); None = no kT/C noise
+    cs1: float | None = None
+    cd1: float | None = None     # separate DAC cap of integrator 1 (None: shared with cs1)
+    cs2: float | None = None
+    cd2: float | None = None     # DAC cap of integrator 2
+    cp1: float = 0.0             # OTA input parasitic (F)
+    cp2: float = 0.0
+    # OTA
+    gain1: float = math.inf
+    gain2: float = math.inf
+    gbw1: float = math.inf       # Hz
+    gbw2: float = math.inf
+    beta1: float = 1.0
+    beta2: float = 1.0
+    sr1: float = math.inf        # V/s, differential output
+    sr2: float = math.inf
+    t_settle: float | None = None  # s available per phase (default 0.4/fs)
+    ota_psd1: float = 0.0        # V^2/Hz differential input-referred white density
+    ota_psd2: float = 0.0
+    f_corner1: float = 0.0       # 1/f corner (Hz)
+    # comparator (Vref units at y2)
+    comp_offset: float = 0.0
+    comp_hyst: float = 0.0
+    # mismatch
+    d1: float = 0.0
+    d2: float = 0.0
+    # jitter
+    sigma_t: float = 0.0
+    y_clip: float | None = None
+
+    def with_(self, **kw) -> "Params":
+        return replace(self, **kw)
+
+
+def _leak(gain, cs, cp, ci):
+    if not math.isfinite(gain):
+        return 1.0, 1.0
+    r = (1 + (cs + cp) / ci) / gain
+    return (1 + 1 / gain) / (1 + r), 1 / (1 + r)
+
+
+def ktc_var(p: Params) -> tuple[float, float]:
+    """Differential input-referred kT/C variances (Vref^2) at integrator 1 and 2 inputs."""
+    kt = K_B * p.temp_k
+    out = []
+    for cs, cd in ((p.cs1, p.cd1), (p.cs2, p.cd2)):
+        if cs is None:
+            out.append(0.0)
+            continue
+        v = 4 * kt / cs + (4 * kt * cd / cs ** 2 if cd else 0.0)
+        out.append(v / p.vref ** 2)
+    return out[0], out[1]
+
+
+def ota_var(p: Params, which: int = 1) -> float:
+    """Sampled OTA white-noise variance referred to the integrator input (Vref^2)."""
+    psd, gbw, beta, cs, cp = ((p.ota_psd1, p.gbw1, p.beta1, p.cs1, p.cp1) if which == 1 else
+                              (p.ota_psd2, p.gbw2, p.beta2, p.cs2, p.cp2))
+    if psd <= 0 or not math.isfinite(gbw) or not cs:
+        return 0.0
+    return psd * math.pi / 2 * beta * gbw * ((cs + cp) / cs) ** 2 / p.vref ** 2
+
+
+def _flicker(n, fs, psd_ref, fc, rng):
+    """Sequence with one-sided PSD psd_ref*fc/f (V^2/Hz) for f >= fs/n."""
+    f = np.fft.rfftfreq(n, 1 / fs)
+    amp = np.zeros_like(f)
+    amp[1:] = np.sqrt(psd_ref * fc / f[1:] * fs * n / 2)
+    ph = rng.standard_normal(len(f)) + 1j * rng.standard_normal(len(f))
+    return np.fft.irfft(amp * ph / math.sqrt(2), n)
+
+
+def _settle_fn(gbw, beta, sr, ts, vref):
+    if not math.isfinite(gbw) and not math.isfinite(sr):
+        return None
+    tau = 1 / (2 * math.pi * beta * gbw) if math.isfinite(gbw) else 0.0
+    lin = math.exp(-ts / tau) if tau > 0 else 0.0
+    srv = sr / vref if math.isfinite(sr) else math.inf     # Vref units / s
+    knee = srv * tau
+
+    def f(dy):
+        a = abs(dy)
+        if a <= knee:
+            return dy * lin
+        tsl = (a - knee) / srv
+        if tsl >= ts:
+            e = a - srv * ts
+        else:
+            e = knee * (math.exp(-(ts - tsl) / tau) if tau > 0 else 0.0)
+        return e if dy > 0 else -e
+    return f
+
+
+def simulate(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1,
+             return_states: bool = False):
+    """Run the loop; returns the bitstream (+-1 float array), or (v, y1, y2) with states in
+    Vref units when ``return_states``.  ``vin_amp`` is the sine amplitude in Vref units."""
+    rng = np.random.default_rng(seed)
+    fs = p.fs
+    t = np.arange(N) / fs
+    if p.sigma_t > 0:
+        t = t + p.sigma_t * rng.standard_normal(N)
+    u = vin_amp * np.sin(2 * np.pi * f_in * t)
+    v1, v2 = ktc_var(p)
+    o1, o2 = ota_var(p, 1), ota_var(p, 2)
+    if v1 + o1 > 0:
+        u = u + math.sqrt(v1 + o1) * rng.standard_normal(N)
+    if p.f_corner1 > 0 and p.ota_psd1 > 0 and p.cs1:
+        g = ((p.cs1 + p.cp1) / p.cs1) ** 2 / p.vref ** 2
+        u = u + _flicker(N, fs, p.ota_psd1 * g, p.f_corner1, rng)
+    n2 = (math.sqrt(v2 + o2) * rng.standard_normal(N)) if v2 + o2 > 0 else np.zeros(N)
+    ci1 = p.cs1 / p.a1 if p.cs1 else 1.0
+    ci2 = p.cs2 / p.a2 if p.cs2 else 1.0
+    pl1, g1 = _leak(p.gain1, p.cs1 or p.a1, p.cp1, ci1 if p.cs1 else 1.0)
+    pl2, g2 = _leak(p.gain2, p.cs2 or p.a2, p.cp2, ci2 if p.cs2 else 1.0)
+    ts = p.t_settle if p.t_settle else 0.4 / fs
+    s1 = _settle_fn(p.gbw1, p.beta1, p.sr1, ts, p.vref)
+    s2 = _settle_fn(p.gbw2, p.beta2, p.sr2, ts, p.vref)
+    a1g, a2g = p.a1 * g1, p.a2 * g2
+    f1 = p.a1 * g1 * (1 + p.d1)
+    f2 = p.b2 * g2 * (1 + p.d2)
+    off, hh = p.comp_offset, p.comp_hyst / 2
+    clip = p.y_clip if p.y_clip else math.inf
+    ul = u.tolist()
+    nl = n2.tolist()
+    out = np.empty(N)
+    if return_states:
+        Y1, Y2 = np.empty(N), np.empty(N)
+    y1 = y2 = 0.0
+    vprev = 1.0
+    for i in range(N):
+        d = y2 - off
+        if d > hh:
+            v = 1.0
+        elif d < -hh:
+            v = -1.0
+        else:
+            v = vprev
+        vprev = v
+        out[i] = v
+        if return_states:
+            Y1[i] = y1
+            Y2[i] = y2
+        dy1 = a1g * ul[i] - f1 * v + (pl1 - 1.0) * y1
+        dy2 = a2g * (y1 + nl[i]) - f2 * v + (pl2 - 1.0) * y2
+        if s1 is not None:
+            dy1 -= s1(dy1)
+        if s2 is not None:
+            dy2 -= s2(dy2)
+        y1 += dy1
+        y2 += dy2
+        if y1 > clip:
+            y1 = clip
+        elif y1 < -clip:
+            y1 = -clip
+        if y2 > clip:
+            y2 = clip
+        elif y2 < -clip:
+            y2 = -clip
+    if return_states:
+        return out, Y1, Y2
+    return out
+
+
+def swing_stats(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1) -> dict:
+    """Integrator swing statistics (Vref units and volts): max |y|, 99.9 % quantile, rms."""
+    _, y1, y2 = simulate(p, vin_amp, f_in, N, seed, return_states=True)
+    r = {}
+    for name, y in (("y1", y1), ("y2", y2)):
+        a = np.abs(y)
+        r[name] = {"max": float(a.max()), "q999": float(np.quantile(a, 0.999)),
+                   "rms": float(np.sqrt(np.mean(y ** 2)))}
+        r[name].update({k + "_v": v * p.vref for k, v in list(r[name].items())})
+    return r
+
+
+def sndr_at(p: Params, amp_dbfs: float, N: int = 65536, seed: int = 1, f_target: float = None,
+            f_bw: float = None, osr: int = 128) -> dict:
+    from .sndr import analyse, coherent_tone
+    f_bw = f_bw or p.fs / (2 * osr)
+    f, _ = coherent_tone(p.fs, N, f_target or f_bw / 5, f_bw)
+    v = simulate(p, 10 ** (amp_dbfs / 20), f, N, seed)
+    return analyse(v, p.fs, f_bw, f_in=f)
+
+
+def sweep(p: Params, amps_dbfs, N: int = 65536, seed: int = 1, osr: int = 128) -> list[dict]:
+    """SNDR vs input amplitude; list of {amp_dbfs, sndr, snr, thd}."""
+    out = []
+    for a in amps_dbfs:
+        r = sndr_at(p, a, N, seed, osr=osr)
+        out.append({"amp_dbfs": float(a), "sndr": r["sndr"], "snr": r["snr"], "thd": r["thd"]})
+    return out
+
+
+def peak_sndr(p: Params, amps_dbfs=None, N: int = 65536, seed: int = 1, osr: int = 128) -> dict:
+    amps = np.arange(-12, 0.1, 1.0) if amps_dbfs is None else amps_dbfs
+    s = sweep(p, amps, N, seed, osr)
+    best = max(s, key=lambda r: r["sndr"])
+    return {"peak_sndr": best["sndr"], "at_dbfs": best["amp_dbfs"], "sweep": s}
