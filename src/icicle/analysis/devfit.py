@@ -1,0 +1,491 @@
+"""Device characterisation: square-law hand-analysis parameters fitted to ngspice, per kit.
+
+One kit-neutral bench, benches/device/mos_tb-char.spice, runs once per corner; it loops over
+the temperatures and sweeps every geometry of both polarities at once (the devices come from
+dut.inc, written here with Kit.mos; the pmos nodes are the mirrored nmos nodes). Geometries:
+L = 1.5, 2, 4 x Lmin, W = 1, 2, 5 um (total width, one finger).
+
+Methods (all voltages of the pmos are magnitudes; pmos Vt is reported as |Vt|):
+  vt    sqrt(ID) extrapolation in saturation: tangent of sqrt(ID)(VGS) at its steepest point,
+        VDS = VREF = supply/2, VSB = 0; Vt = VGS-intercept of that tangent.
+  kp    K' = mu*Cox (A/V^2) from the same tangent: slope^2 * 2 L / W (ID = K'/2 W/L Veff^2).
+        It is the square law's own (peak-slope) K'; at VREF, so it includes (1+lambda*VREF).
+  gamma body effect (V^0.5): Vt(VSB) for VSB = 0..supply/3 fitted to
+        Vt0 + gamma (sqrt(phi2 + VSB) - sqrt(phi2)), 2phiF = phi2 = 0.8 V (kit.yaml fit.phi2).
+  n     subthreshold slope factor: n = 1 / (UT * max d ln ID / dVGS) below Vt - 0.1 V, VDS=VREF.
+  lam   lambda (1/V) at Veff = 0.2 V: slope of ID(VDS) from a straight-line fit over
+        VREF +- 0.1 supply, divided by ID(VREF); so gds = lam * ID at VDS = VREF.
+  lam_a lambda*L coefficient (V^-1 um) of the fit lam = lam_a / L over the three lengths.
+  gm_corr  the square law overestimates gm in moderate inversion / velocity saturation:
+        hand analysis should use gm = 2 ID / (Veff * k) with k = gm_corr[L] (geometric mean of
+        (2 ID / Veff) / gm_ngspice over Veff = 0.15, 0.2, 0.25 V; Veff = VGS - vt_L).
+The comparison uses ngspice's own op-point gm and gds (Kit.op_vector) saved during the sweep,
+and the drain current of an ammeter (kit-neutral, the op name of ID differs between models).
+
+JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
+  {"kit", "meta": {...methods, geometries, vref, phi2, lref, wref},
+   "fits": {corner: {temp ("27", "-40", "125"): {"nmos"|"pmos": {
+        "vt": V at (lref, wref), "gamma": V^0.5, "phi2": V, "kp": A/V^2 at (lref, wref),
+        "n": -, "lam": {L: 1/V}, "lam_a": V^-1 um, "gm_corr": {L: k}, "gm_corr_mean": k,
+        "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
+        "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
+        }}}},
+   "check": [rows of the square-law error table (tt, 27 C unless absent)]}
+  L and W keys are strings of um values ("0.3"). Stable keys: vt gamma kp n lam lam_a gm_corr.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT
+from .. import kit as kitmod
+from ..kit import Kit
+from ..sim import ngspice as ng
+
+BENCH = ROOT / "benches" / "device" / "mos_tb-char.spice"
+L_FACTORS = (1.5, 2.0, 4.0)
+WIDTHS = (1.0, 2.0, 5.0)
+VEFFS = (0.15, 0.2, 0.25)
+VEFF_LAM = 0.2
+PHI2 = 0.8
+KINDS = ("nmos", "pmos")
+K_B_Q = 8.617333e-5  # V/K
+
+
+def key(x: float) -> str:
+    return f"{x:.4g}"
+
+
+def geometry(kit: Kit) -> tuple[list[float], list[float]]:
+    ls = [round(f * kit.lmin, 4) for f in L_FACTORS]
+    return ls, list(WIDTHS)
+
+
+def _fitcfg(kit: Kit) -> dict:
+    return dict(kit.data.get("fit", {}) or {})
+
+
+# ------------------------------------------------------------------------------------------
+# benches
+def make_job(kit: Kit, corner: str, temps: list[float]) -> ng.Job:
+    ls, ws = geometry(kit)
+    geo = [(w, l) for l in ls for w in ws]
+    lines = ["* devices under test: written by icicle.analysis.devfit"]
+    iv, opv = [], []
+    for i, (w, l) in enumerate(geo):
+        lines.append(kit.mos(f"n{i}", "nmos", f"dn{i}", "g", "0", "b", w, l))
+        lines.append(f"Vmn{i} d dn{i} 0")
+        lines.append(kit.mos(f"p{i}", "pmos", f"dp{i}", "gp", "0", "bp", w, l))
+        lines.append(f"Vmp{i} dp dp{i} 0")
+        iv += [f"i(vmn{i})", f"i(vmp{i})"]
+        for kind, inst in (("nmos", f"xn{i}"), ("pmos", f"xp{i}")):
+            opv += [kit.op_vector(kind, inst, "gm"), kit.op_vector(kind, inst, "gds")]
+    vdd = kit.supply
+    subs = dict(IV=" ".join(iv), OPV=" ".join(opv), VDD=f"{vdd:.4g}", VREF=f"{vdd / 2:.4g}",
+                VSTEP="0.005", VSTEP2="0.01", VBMAX=f"{vdd / 3:.4g}", VBSTEP=f"{vdd / 9:.4g}",
+                VGLO=f"{vdd / 6:.4g}", VGSTEP=f"{vdd / 48:.4g}", VDSTEP=f"{vdd / 60:.4g}",
+                TEMPS=" ".join(f"{t:g}" for t in temps))
+    return ng.Job(name=corner, bench=BENCH, kit=kit, corner=corner, temp=temps[0],
+                  includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs, timeout=600)
+
+
+def _read(path: Path) -> tuple[list[str], np.ndarray]:
+    with open(path) as f:
+        names = f.readline().split()
+    return names, np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+@dataclass
+class Sweeps:
+    """Raw data of one corner and temperature (pmos currents and voltages made positive)."""
+    vgs: np.ndarray                 # idvg scale
+    id: dict                        # (kind, i) -> ID(vgs)
+    gm: dict
+    gds: dict
+    vgs_b: np.ndarray               # body sweep scale
+    vsb: np.ndarray                 # outer levels
+    id_b: dict                      # (kind, i) -> ID[vsb_level, vgs]
+    vds: np.ndarray
+    vg_lv: np.ndarray
+    id_d: dict                      # (kind, i) -> ID[vg_level, vds]
+
+
+def load_sweeps(kit: Kit, rundir: Path, temp: float) -> Sweeps:
+    ls, ws = geometry(kit)
+    ngeo = len(ls) * len(ws)
+    vdd = kit.supply
+    t = f"{temp:g}"
+    names, a = _read(rundir / f"idvg_{t}.txt")
+    col = {n.lower(): j for j, n in enumerate(names)}
+    vgs = a[:, 0]
+    idd, gm, gds = {}, {}, {}
+    for i in range(ngeo):
+        for kind, c in (("nmos", "n"), ("pmos", "p")):
+            idd[kind, i] = np.abs(a[:, col[f"i(vm{c}{i})"]])
+            gm[kind, i] = np.abs(a[:, col[kit.op_vector(kind, f"x{c}{i}", "gm").lower()]])
+            gds[kind, i] = np.abs(a[:, col[kit.op_vector(kind, f"x{c}{i}", "gds").lower()]])
+    names, b = _read(rundir / f"body_{t}.txt")
+    col = {n.lower(): j for j, n in enumerate(names)}
+    nb = int(round(vdd / 0.01)) + 1
+    nlev = b.shape[0] // nb
+    vsb = np.arange(nlev) * (vdd / 9)
+    id_b = {}
+    for i in range(ngeo):
+        for kind, c in (("nmos", "n"), ("pmos", "p")):
+            id_b[kind, i] = np.abs(b[:, col[f"i(vm{c}{i})"]]).reshape(nlev, nb)
+    names, d = _read(rundir / f"idvd_{t}.txt")
+    col = {n.lower(): j for j, n in enumerate(names)}
+    nd = int(round(60)) + 1
+    nlev = d.shape[0] // nd
+    vg_lv = vdd / 6 + np.arange(nlev) * (vdd / 48)
+    id_d = {}
+    for i in range(ngeo):
+        for kind, c in (("nmos", "n"), ("pmos", "p")):
+            id_d[kind, i] = np.abs(d[:, col[f"i(vm{c}{i})"]]).reshape(nlev, nd)
+    return Sweeps(vgs, idd, gm, gds, b[:nb, 0], vsb, id_b, d[:nd, 0], vg_lv, id_d)
+
+
+# ------------------------------------------------------------------------------------------
+# extraction
+def vt_sqrt(vgs: np.ndarray, idd: np.ndarray) -> tuple[float, float]:
+    """(Vt, slope of sqrt(ID)) from the tangent at the steepest point of sqrt(ID)(VGS)."""
+    s = np.sqrt(np.maximum(idd, 0.0))
+    ds = np.gradient(s, vgs)
+    j = int(np.argmax(ds))
+    return float(vgs[j] - s[j] / ds[j]), float(ds[j])
+
+
+def n_factor(vgs, idd, vt, temp) -> float:
+    ut = K_B_Q * (temp + 273.15)
+    lni = np.log(np.maximum(idd, 1e-30))
+    d = np.gradient(lni, vgs)
+    m = vgs < vt - 0.1
+    return float(1.0 / (ut * np.max(d[m])))
+
+
+def lam_at(sw: Sweeps, kind: str, i: int, vgs_target: float, vref: float, win: float) -> float:
+    """lambda = (dID/dVDS)/ID at VDS=vref, straight-line fit over vref +- win, at VGS target
+    (interpolated between the VGS levels of the ID(VDS) sweep)."""
+    m = np.abs(sw.vds - vref) <= win + 1e-9
+    lam = []
+    for row in sw.id_d[kind, i]:
+        b, a = np.polyfit(sw.vds[m], row[m], 1)
+        lam.append(b / (a + b * vref))
+    return float(np.interp(vgs_target, sw.vg_lv, lam))
+
+
+def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
+               widths: list[float] | None = None) -> dict:
+    """Fits of one device kind at one corner/temperature. `widths` overrides the W the fit
+    believes each geometry has (to plant a fault in tests); default: the simulated ones."""
+    ls, ws = geometry(kit)
+    wfit = list(widths) if widths else ws
+    phi2 = float(_fitcfg(kit).get("phi2", PHI2))
+    vref = kit.supply / 2
+    lref, wref = ls[1], ws[-1]
+    iw = ws.index(wref)
+    out = {"phi2": phi2, "vt_L": {}, "kp_L": {}, "n_L": {}, "gamma_L": {}, "lam": {},
+           "gm_corr": {}, "vt_W": {}, "kp_W": {}, "gm_id": {}}
+    for il, l in enumerate(ls):
+        for jw, w in enumerate(ws):
+            i = il * len(ws) + jw
+            vt, sl = vt_sqrt(sw.vgs, sw.id[kind, i])
+            kp = 2 * sl ** 2 * l / wfit[jw]
+            if l == lref:
+                out["vt_W"][key(w)] = vt
+                out["kp_W"][key(w)] = kp
+            if jw != iw:
+                continue
+            out["vt_L"][key(l)] = vt
+            out["kp_L"][key(l)] = kp
+            out["n_L"][key(l)] = n_factor(sw.vgs, sw.id[kind, i], vt, temp)
+            vts = [vt_sqrt(sw.vgs_b, row)[0] for row in sw.id_b[kind, i]]
+            x = np.sqrt(phi2 + sw.vsb) - math.sqrt(phi2)
+            g, _ = np.polyfit(x, vts, 1)
+            out["gamma_L"][key(l)] = float(g)
+            out["lam"][key(l)] = lam_at(sw, kind, i, vt + VEFF_LAM, vref, 0.1 * kit.supply)
+            ratios, gmid = [], {}
+            for ve in VEFFS:
+                idv = np.interp(vt + ve, sw.vgs, sw.id[kind, i])
+                gmv = np.interp(vt + ve, sw.vgs, sw.gm[kind, i])
+                ratios.append((2 * idv / ve) / gmv)
+                gmid[key(ve)] = float(gmv / idv)
+            out["gm_corr"][key(l)] = float(math.exp(np.mean(np.log(ratios))))
+            out["gm_id"][key(l)] = gmid
+    lk = [float(k) for k in out["lam"]]
+    lv = np.array(list(out["lam"].values()))
+    inv = 1 / np.array(lk)
+    out["lam_a"] = float(np.sum(lv * inv) / np.sum(inv ** 2))
+    out["gm_corr_mean"] = float(math.exp(np.mean(np.log(list(out["gm_corr"].values())))))
+    r = key(lref)
+    out.update(vt=out["vt_L"][r], kp=out["kp_L"][r], n=out["n_L"][r], gamma=out["gamma_L"][r])
+    return out
+
+
+def check_rows(kit: Kit, sw: Sweeps, fits: dict) -> list[dict]:
+    """Square-law hand formulas vs ngspice op point at Veff = 0.15, 0.2, 0.25 V (W = wref)."""
+    ls, ws = geometry(kit)
+    iw = len(ws) - 1
+    rows = []
+    for kind in KINDS:
+        f = fits[kind]
+        for il, l in enumerate(ls):
+            i = il * len(ws) + iw
+            vt = f["vt_L"][key(l)]
+            lam = f["lam"][key(l)]
+            k = f["gm_corr"][key(l)]
+            for ve in VEFFS:
+                v = vt + ve
+                idv = float(np.interp(v, sw.vgs, sw.id[kind, i]))
+                gm = float(np.interp(v, sw.vgs, sw.gm[kind, i]))
+                gds = float(np.interp(v, sw.vgs, sw.gds[kind, i]))
+                id_h = f["kp_L"][key(l)] / 2 * ws[iw] / l * ve ** 2
+                gm_h = 2 * idv / ve
+                gds_h = lam * idv
+                gds_a = f["lam_a"] / l * idv
+                rows.append(dict(
+                    dev=kind, L=l, W=ws[iw], veff=ve, id=idv, gm=gm, gds=gds,
+                    err_id=id_h / idv - 1, err_gm=gm_h / gm - 1, err_gm_corr=gm_h / k / gm - 1,
+                    err_gds=gds_h / gds - 1, err_gds_a=gds_a / gds - 1,
+                    gain=gm / gds, gain_h=2 / (lam * ve), err_gain=(2 / (lam * ve)) / (gm / gds) - 1,
+                    err_gain_corr=(2 / (k * lam * ve)) / (gm / gds) - 1))
+    return rows
+
+
+# ------------------------------------------------------------------------------------------
+@dataclass
+class Fits:
+    kit: str
+    meta: dict
+    fits: dict                       # corner -> temp key -> kind -> dict
+    check: list = field(default_factory=list)
+    sweeps: dict = field(default_factory=dict, repr=False)   # (corner, temp key) -> Sweeps
+    times: dict = field(default_factory=dict)
+
+    def get(self, corner="tt", temp=27.0, kind="nmos") -> dict:
+        return self.fits[corner][f"{temp:g}"][kind]
+
+    def to_json(self) -> dict:
+        return {"kit": self.kit, "meta": self.meta, "fits": self.fits, "check": self.check}
+
+
+def json_path(kit_name: str) -> Path:
+    return ROOT / "build" / kit_name / "analysis" / "devfit.json"
+
+
+def load_fits(kit_name: str) -> dict:
+    p = json_path(kit_name)
+    if not p.is_file():
+        raise FileNotFoundError(f"{p} missing: run `python3 -m icicle.analysis.devfit "
+                                f"--kit {kit_name}` first")
+    return json.loads(p.read_text())
+
+
+def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
+                 workers: int | None = None, progress: bool = True,
+                 write_json: bool = True) -> Fits:
+    kit = kitmod.load(kit) if isinstance(kit, str) else kit
+    corners = list(corners or kit.corners)
+    temps = [float(t) for t in (temps or kit.temps)]
+    workdir = Path(workdir or ROOT / "build" / kit.name / "analysis" / "device")
+    t0 = time.time()
+    jobs = [make_job(kit, c, temps) for c in corners]
+    res = ng.run_many(jobs, workdir, workers=workers, progress=progress)
+    t1 = time.time()
+    ls, ws = geometry(kit)
+    meta = dict(bench=str(BENCH.relative_to(ROOT)), L=ls, W=ws, lref=ls[1], wref=ws[-1],
+                vref=kit.supply / 2, phi2=float(_fitcfg(kit).get("phi2", PHI2)),
+                veff=list(VEFFS), veff_lam=VEFF_LAM, pmos_sign="magnitudes (|Vt|, |ID|)",
+                vt_method="sqrt(ID) tangent at max slope, saturation VDS=vref, VSB=0",
+                gm_corr="gm = 2 ID / (Veff * k), k = gm_corr[L]",
+                lam_method="dID/dVDS / ID at VDS=vref (line fit over vref +- 0.1 supply), "
+                           "Veff=0.2")
+    fits, sweeps = {}, {}
+    for c, r in zip(corners, res):
+        fits[c] = {}
+        for t in temps:
+            sw = load_sweeps(kit, r.dir, t)
+            sweeps[c, f"{t:g}"] = sw
+            fits[c][f"{t:g}"] = {k: fit_device(kit, sw, k, t) for k in KINDS}
+    ck = ("tt", "27") if ("tt", "27") in sweeps else next(iter(sweeps))
+    check = check_rows(kit, sweeps[ck], fits[ck[0]][ck[1]])
+    meta["check_at"] = list(ck)
+    f = Fits(kit.name, meta, fits, check, sweeps,
+             times=dict(simulate=t1 - t0, fit=time.time() - t1))
+    if write_json:
+        p = json_path(kit.name)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(json.dumps(f.to_json(), indent=1))
+    return f
+
+
+# ------------------------------------------------------------------------------------------
+# reports
+def fit_table(f: Fits, corner="tt", temp=27.0) -> str:
+    ls = f.meta["L"]
+    hdr = ("| dev | Vt (V) | gamma (V^0.5) | K' (uA/V^2) | n | "
+           + " | ".join(f"lambda L={l:g} (1/V)" for l in ls) + " | lam_a (um/V) | "
+           + " | ".join(f"k L={l:g}" for l in ls) + " |")
+    out = [f"Fits {f.kit} {corner} {temp:g} C (L={f.meta['lref']:g} W={f.meta['wref']:g} um "
+           f"for Vt, gamma, K', n; 2phiF={f.meta['phi2']} V)", "", hdr,
+           "|" + "---|" * (hdr.count("|") - 1)]
+    for kind in KINDS:
+        d = f.get(corner, temp, kind)
+        out.append(f"| {kind} | {d['vt']:.3f} | {d['gamma']:.3f} | {d['kp'] * 1e6:.0f} | "
+                   f"{d['n']:.2f} | " + " | ".join(f"{d['lam'][key(l)]:.3f}" for l in ls)
+                   + f" | {d['lam_a']:.4f} | "
+                   + " | ".join(f"{d['gm_corr'][key(l)]:.2f}" for l in ls) + " |")
+    return "\n".join(out)
+
+
+def corner_table(f: Fits, temp=27.0) -> str:
+    out = [f"Vt (V) and K' (uA/V^2) by corner, {temp:g} C", "",
+           "| corner | nmos Vt | nmos K' | pmos Vt | pmos K' |", "|---|---|---|---|---|"]
+    for c in f.fits:
+        if f"{temp:g}" not in f.fits[c]:
+            continue
+        n, p = f.get(c, temp, "nmos"), f.get(c, temp, "pmos")
+        out.append(f"| {c} | {n['vt']:.3f} | {n['kp'] * 1e6:.0f} | {p['vt']:.3f} | "
+                   f"{p['kp'] * 1e6:.0f} |")
+    return "\n".join(out)
+
+
+def error_table(f: Fits) -> str:
+    out = [f"Square law vs ngspice op point ({f.kit} {' '.join(f.meta['check_at'])} C, "
+           f"W={f.meta['wref']:g} um, VDS={f.meta['vref']:g} V); errors in % (hand/sim - 1)", "",
+           "| dev | L | Veff | ID (uA) | gm/ID sim | ID=K'/2 W/L Veff^2 | gm=2ID/Veff | "
+           "gm=2ID/(k Veff) | gds=lam ID | gds=lam_a/L ID | A=2/(lam Veff) | A/k | A sim |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in f.check:
+        out.append(f"| {r['dev']} | {r['L']:g} | {r['veff']:g} | {r['id'] * 1e6:.1f} | "
+                   f"{r['gm'] / r['id']:.2f} | {100 * r['err_id']:+.0f} | "
+                   f"{100 * r['err_gm']:+.0f} | {100 * r['err_gm_corr']:+.1f} | "
+                   f"{100 * r['err_gds']:+.1f} | {100 * r['err_gds_a']:+.0f} | "
+                   f"{100 * r['err_gain']:+.0f} | {100 * r['err_gain_corr']:+.1f} | "
+                   f"{r['gain']:.1f} |")
+    return "\n".join(out)
+
+
+def plots(kit, fits: Fits, outdir: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    kit = kitmod.load(kit) if isinstance(kit, str) else kit
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    c, t = fits.meta["check_at"]
+    sw = fits.sweeps[c, t]
+    ls, ws = fits.meta["L"], fits.meta["W"]
+    iw = len(ws) - 1
+    files = []
+    # gm/ID vs Veff
+    fig, axs = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for ax, kind in zip(axs, KINDS):
+        d = fits.fits[c][t][kind]
+        for il, l in enumerate(ls):
+            i = il * len(ws) + iw
+            ve = sw.vgs - d["vt_L"][key(l)]
+            m = (ve > -0.1) & (ve < 0.6)
+            ax.plot(ve[m], (sw.gm[kind, i] / sw.id[kind, i])[m], label=f"sim L={l:g}")
+        v = np.linspace(0.08, 0.6, 100)
+        ax.plot(v, 2 / v, "k--", label="2/Veff")
+        k = d["gm_corr_mean"]
+        ax.plot(v, 2 / (k * v), "k:", label=f"2/(k Veff), k={k:.2f}")
+        ax.axvspan(min(VEFFS), max(VEFFS), color="0.9")
+        ax.set_ylim(0, 30)
+        ax.set_xlabel("Veff = VGS - Vt (V)")
+        ax.set_title(f"{kit.name} {kind} {c} {t} C")
+        ax.grid(alpha=.3)
+    axs[0].set_ylabel("gm/ID (1/V)")
+    axs[1].legend(fontsize=7)
+    fig.tight_layout()
+    p = outdir / f"{kit.name}-gmid.png"
+    fig.savefig(p, dpi=100)
+    plt.close(fig)
+    files.append(p)
+    # intrinsic gain vs L
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for kind, col in zip(KINDS, ("C0", "C3")):
+        d = fits.fits[c][t][kind]
+        a_sim = [r["gain"] for r in fits.check if r["dev"] == kind and r["veff"] == VEFF_LAM]
+        a_h = [2 / (d["lam"][key(l)] * VEFF_LAM) for l in ls]
+        lx = np.linspace(min(ls) * 0.9, max(ls) * 1.1, 50)
+        ax.plot(ls, a_sim, "o-", color=col, label=f"{kind} sim gm/gds")
+        ax.plot(ls, a_h, "x--", color=col, label=f"{kind} 2/(lam(L) Veff)")
+        ax.plot(lx, 2 * lx / (d["lam_a"] * VEFF_LAM), ":", color=col,
+                label=f"{kind} lam=a/L, a={d['lam_a']:.3f}")
+    ax.set_xlabel("L (um)")
+    ax.set_ylabel(f"intrinsic gain at Veff={VEFF_LAM} V")
+    ax.set_title(f"{kit.name} {c} {t} C, W={ws[iw]:g} um")
+    ax.grid(alpha=.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    p = outdir / f"{kit.name}-gain.png"
+    fig.savefig(p, dpi=100)
+    plt.close(fig)
+    files.append(p)
+    # ID vs VDS with the fitted model
+    fig, axs = plt.subplots(1, 2, figsize=(8, 3.4))
+    il = ls.index(fits.meta["lref"])
+    i = il * len(ws) + iw
+    l, w = ls[il], ws[iw]
+    vref = fits.meta["vref"]
+    for ax, kind in zip(axs, KINDS):
+        d = fits.fits[c][t][kind]
+        vt = d["vt_L"][key(l)]
+        kp, lam = d["kp_L"][key(l)], d["lam"][key(l)]
+        for ve, col in zip(VEFFS, ("C0", "C1", "C2")):
+            j = int(np.argmin(np.abs(sw.vg_lv - (vt + ve))))
+            vel = sw.vg_lv[j] - vt
+            ax.plot(sw.vds, sw.id_d[kind, i][j] * 1e6, color=col, label=f"sim Veff={vel:.3f}")
+            vd = sw.vds
+            core = np.where(vd < vel, kp * w / l * (vel * vd - vd ** 2 / 2), kp / 2 * w / l * vel ** 2)
+            ax.plot(vd, core * (1 + lam * (vd - vref)) * 1e6, "--", color=col)
+        ax.set_xlabel("|VDS| (V)")
+        ax.set_ylabel("|ID| (uA)")
+        ax.set_title(f"{kind} W={w:g} L={l:g}: sim (solid), K', lam fit (dashed)", fontsize=8)
+        ax.grid(alpha=.3)
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    p = outdir / f"{kit.name}-idvd.png"
+    fig.savefig(p, dpi=100)
+    plt.close(fig)
+    files.append(p)
+    return files
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, choices=kitmod.available())
+    ap.add_argument("--quick", action="store_true", help="tt, ss, ff, sf, fs at 27 C only")
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--plots", default=str(ROOT / "docs" / "analysis"))
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    kit = kitmod.load(a.kit)
+    temps = [27.0] if a.quick else None
+    f = characterise(kit, corners=None, temps=temps, workers=a.workers)
+    print(f"\n[devfit] simulate: {f.times['simulate']:.1f} s, fit: {f.times['fit']:.1f} s")
+    print()
+    print(fit_table(f))
+    print()
+    print(corner_table(f))
+    print()
+    print(error_table(f))
+    t1 = time.time()
+    files = plots(kit, f, Path(a.plots))
+    print(f"\n[devfit] plots: {time.time() - t1:.1f} s -> {', '.join(str(p) for p in files)}")
+    print(f"[devfit] json: {json_path(kit.name)}")
+    print(f"[devfit] total: {time.time() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
