@@ -12,8 +12,8 @@ amplitude 1 is 0 dBFS).  With ``b2 = 2*a1*a2`` the linearised loop (comparator g
 
 Coefficient choice: ``a1 = 1/4`` (Cs1/Ci1), ``a2 = 1/2`` (Cs2/Ci2), ``b2 = 1/4`` (Cd2/Ci2).
 The comparator only sees the sign of y2, so a2, b2 only set the y2 scale; a1 = 1/4 keeps the
-first integrator (the one whose OTA costs the power) within about +-0.5 Vref at the peak input
-level and y2 within about +-1 Vref (see :func:`swing_stats`; the budget reports the measured
+first integrator (the one whose OTA costs the power) within about +-0.8 Vref at -3 dBFS input
+and y2 within about +-0.7 Vref (measured by :func:`swing_stats`; the budget reports the measured
 values in Vref and in volts and picks Vref so that they fit the OTA output range at 90 % of the
 supply).  A smaller a1 would shrink y1 further but enlarge Ci1 (more area, smaller feedback
 factor -> more GBW per unit Cs).
