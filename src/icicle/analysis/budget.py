@@ -1,10 +1,13 @@
 """Hand analysis and noise budget of the second-order 1-bit SC modulator, as code.
 
 Everything kit-specific comes from the kit layer (supply, lmin, wmin, MIM density) and from the
-device fits of :mod:`icicle.analysis.devfit` (per corner / temperature / device: vt, gamma, kp,
-n, lam, lam_a, gm_corr).  Device model used for sizing (strong inversion, fitted):
-``ID = kp/(2n) * (W/L) * Veff^2``, ``gm = 2*ID/(gm_corr*Veff)``, ``gds = (lam_a/L)*ID``,
-white drain-current noise ``4kT*gamma*gm``.
+device fits of :mod:`icicle.analysis.devfit` (per corner / temperature / device: vt, kp,
+lam, lam_a, gm_corr).  Device model used for sizing (square law with the fitted corrections):
+``ID = kp/2 * (W/L) * Veff^2``, ``gm = 2*ID/(k*Veff)`` with ``k = gm_corr`` (per-L value
+nearest to L when the fit gives a table), ``gds = lam(L)*ID`` with ``lam = a/L + b`` (the
+fit's ``lam_ab`` when present, else ``lam_a/L``); white drain-current noise ``4kT*g_n*gm``
+with the channel-noise factor ``g_n = gamma_noise`` (a stated assumption: the fits' ``gamma``
+is the body-effect coefficient, not the noise factor).
 
 Design flow (:func:`budget`):
 
@@ -63,6 +66,7 @@ ASSUME = {
     "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0, "margin_db": 2.0,
     "supply_frac": 0.9, "vref_frac": 0.5, "vdsat_out": 0.2, "swing_margin": 1.2,
     "t_settle_frac": 0.4, "slew_frac": 0.3, "f_in": 2e3,
+    "gamma_noise": 1.0,    # channel thermal-noise factor (short-channel, conservative)
     "c_route": 5e-15, "cout": 10e-15,                       # routing / OTA output parasitics
     "cox": 8e-15,          # F/um2 gate capacitance for Cgs = 2/3 Cox W L (kit fact missing)
     "kf_area": 4e4,        # Hz*um2: 1/f corner x gate area of the input pair (assumption)
@@ -114,10 +118,27 @@ def get_fits(kit_name: str, fits: dict | None, corner: str = "tt", temp: str = "
     for dev in ("nmos", "pmos"):
         if dev not in t:
             raise BudgetError(f"fits for kit '{kit_name}' {corner}/{temp} lack '{dev}'")
-        for key in ("kp", "n", "gamma", "gm_corr", "lam_a", "vt"):
+        for key in ("kp", "gm_corr", "lam_a", "vt"):
             if key not in t[dev]:
                 raise BudgetError(f"fits for kit '{kit_name}' {corner}/{temp}/{dev} lack '{key}'")
     return t
+
+
+def gm_k(fit: dict, l: float) -> float:
+    """gm correction factor k (gm = 2 ID/(k Veff)) at length l (um)."""
+    k = fit["gm_corr"]
+    if isinstance(k, dict):
+        best = min(k, key=lambda s: abs(math.log(float(s) / l)))
+        return float(k[best])
+    return float(k)
+
+
+def lam(fit: dict, l: float) -> float:
+    """Channel-length modulation lambda (1/V) at length l (um)."""
+    if fit.get("lam_ab"):
+        a, b = fit["lam_ab"]
+        return max(float(a) / l + float(b), 0.1 * float(a) / l)
+    return float(fit["lam_a"]) / l
 
 
 def size_device(name: str, fit: dict, gm: float | None, veff: float, lmin: float, wmin: float,
@@ -133,15 +154,14 @@ def size_device(name: str, fit: dict, gm: float | None, veff: float, lmin: float
         if l < L_FACTOR * lmin - 1e-9:
             raise SizingError(f"device {name}: matched pair L {l:.3f} um < "
                               f"{L_FACTOR}*Lmin = {L_FACTOR * lmin:.3f} um")
-    k = float(fit["gm_corr"])
     if i_d is None:
-        i_d = gm * k * veff / 2
-    gm = 2 * i_d / (k * veff)
-    wl = 2 * float(fit["n"]) * i_d / (float(fit["kp"]) * veff ** 2)
+        i_d = gm * gm_k(fit, l) * veff / 2
+    wl = 2 * i_d / (float(fit["kp"]) * veff ** 2)
     if wl * l < wmin:                      # too narrow: lengthen (keeps W/L, ID, Veff)
         l = wmin / wl
     w = wl * l
-    gds = float(fit["lam_a"]) / l * i_d
+    gm = 2 * i_d / (gm_k(fit, l) * veff)
+    gds = lam(fit, l) * i_d
     return {"name": name, "w": w, "l": l, "id": i_d, "gm": gm, "gds": gds, "veff": veff,
             "matched": matched, "gm_id": gm / i_d}
 
@@ -251,7 +271,7 @@ def _ota(tag: str, f: dict, cl_int: float, beta_int: float, cl_hold: float, beta
     n_bins_ln = math.log(a["f_bw"] / (a["fs"] / 65536))
     fc_max = a["flicker_frac"] * (math.pi / 2) * beta_int * gbw / (a["osr"] * n_bins_ln)
     for _ in range(12):
-        i_in = max(gm1 * float(p["gm_corr"]) * a["veff_in"] / 2, i_tail_sr / 2)
+        i_in = max(gm1 * gm_k(p, lp) * a["veff_in"] / 2, i_tail_sr / 2)
         m1 = size_device(f"{tag}.M1/M2 input pair", p, None, a["veff_in"], lmin, wmin,
                          l=lp, i_d=i_in)
         if flicker and m1["w"] * m1["l"] < a["kf_area"] / fc_max:
@@ -263,7 +283,7 @@ def _ota(tag: str, f: dict, cl_int: float, beta_int: float, cl_hold: float, beta
                          l=lp, i_d=i_in)
         m5 = size_device(f"{tag}.M5 tail", p, None, a["veff_src"], lmin, wmin,
                          l=lp, i_d=2 * i_in)
-        i2 = max(gm2 * float(n["gm_corr"]) * a["veff_cs"] / 2, i2_sr)
+        i2 = max(gm2 * gm_k(n, lp) * a["veff_cs"] / 2, i2_sr)
         m6 = size_device(f"{tag}.M6 output CS", n, None, a["veff_cs"], lmin, wmin,
                          l=lp, i_d=i2, matched=False)
         m7 = size_device(f"{tag}.M7 output source", p, None, a["veff_src"], lmin, wmin,
@@ -276,8 +296,8 @@ def _ota(tag: str, f: dict, cl_int: float, beta_int: float, cl_hold: float, beta
         lp *= 1.5
     else:
         raise BudgetError(f"{tag}: DC gain {a0:.0f} < required {gain_req:.0f} even at L={lp}")
-    gam_p, gam_n = float(p["gamma"]), float(n["gamma"])
-    psd = 2 * 4 * K_B * temp_k * gam_p / m1["gm"] * (1 + gam_n * m3["gm"] / (gam_p * m1["gm"]))
+    gn = a["gamma_noise"]
+    psd = 2 * 4 * K_B * temp_k * gn / m1["gm"] * (1 + m3["gm"] / m1["gm"])
     i_total = 2 * i_in + 2 * i2                       # tail + two output branches
     devs = [m1, m3, m5, m6, m7]
     area = sum(2 * x["w"] * x["l"] for x in (m1, m3, m6, m7)) + m5["w"] * m5["l"]
@@ -427,7 +447,7 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
     dv1 = dsm.A1 * (10 ** (-3 / 20) + 1) + 0.0       # largest first-integrator step (Vref)
     unit_min = kit.cap_value(float(kit.data["capacitor"]["wmin"]),
                              float(kit.data["capacitor"]["wmin"]))
-    gain_req = 3000.0
+    gain_req = float(ASSUME["osr"])
 
     def design(vref, cs1, unit, greq):
         return _assemble(kit, f, vref, cs1, unit, greq, temp_k, sw, dv1)
