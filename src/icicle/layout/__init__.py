@@ -1,0 +1,1 @@
+"""Layout generators built on klayout.db: kit technology facts (tech), primitives."""
