@@ -27,6 +27,9 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
    "fits": {corner: {temp ("27", "-40", "125"): {"nmos"|"pmos": {
         "vt": V at (lref, wref), "gamma": V^0.5, "phi2": V, "kp": A/V^2 at (lref, wref),
         "n": -, "lam": {L: 1/V}, "lam_a": V^-1 um, "gm_corr": {L: k}, "gm_corr_mean": k,
+        "gm_corr_lin": {L: [k1, v0 (V)]}  gm = 2 ID / (k1 Veff + v0), the accurate form,
+        "lam_v": {L: {Veff: 1/V}} lambda at Veff 0.15/0.2/0.25, "lam_ab": [a, b] lam = a/L + b,
+        "gm_id": {L: {Veff: gm/ID from ngspice}},
         "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
         "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
         }}}},
@@ -192,7 +195,8 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
     lref, wref = ls[1], ws[-1]
     iw = ws.index(wref)
     out = {"phi2": phi2, "vt_L": {}, "kp_L": {}, "n_L": {}, "gamma_L": {}, "lam": {},
-           "gm_corr": {}, "vt_W": {}, "kp_W": {}, "gm_id": {}}
+           "gm_corr": {}, "gm_corr_lin": {}, "lam_v": {}, "vt_W": {}, "kp_W": {},
+           "gm_id": {}}
     for il, l in enumerate(ls):
         for jw, w in enumerate(ws):
             i = il * len(ws) + jw
@@ -218,11 +222,21 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
                 ratios.append((2 * idv / ve) / gmv)
                 gmid[key(ve)] = float(gmv / idv)
             out["gm_corr"][key(l)] = float(math.exp(np.mean(np.log(ratios))))
+            # two-parameter form: ID/gm = (k1 Veff + v0) / 2, line fit over Veff 0.15..0.25
+            vv = np.linspace(min(VEFFS), max(VEFFS), 11)
+            idgm = (np.interp(vt + vv, sw.vgs, sw.id[kind, i])
+                    / np.interp(vt + vv, sw.vgs, sw.gm[kind, i]))
+            k1, v0 = np.polyfit(vv, 2 * idgm, 1)
+            out["gm_corr_lin"][key(l)] = [float(k1), float(v0)]
+            out["lam_v"][key(l)] = {key(ve): lam_at(sw, kind, i, vt + ve, vref, 0.1 * kit.supply)
+                                    for ve in VEFFS}
             out["gm_id"][key(l)] = gmid
     lk = [float(k) for k in out["lam"]]
     lv = np.array(list(out["lam"].values()))
     inv = 1 / np.array(lk)
     out["lam_a"] = float(np.sum(lv * inv) / np.sum(inv ** 2))
+    a2, b2 = np.polyfit(inv, lv, 1)
+    out["lam_ab"] = [float(a2), float(b2)]
     out["gm_corr_mean"] = float(math.exp(np.mean(np.log(list(out["gm_corr"].values())))))
     r = key(lref)
     out.update(vt=out["vt_L"][r], kp=out["kp_L"][r], n=out["n_L"][r], gamma=out["gamma_L"][r])
@@ -248,11 +262,18 @@ def check_rows(kit: Kit, sw: Sweeps, fits: dict) -> list[dict]:
                 gds = float(np.interp(v, sw.vgs, sw.gds[kind, i]))
                 id_h = f["kp_L"][key(l)] / 2 * ws[iw] / l * ve ** 2
                 gm_h = 2 * idv / ve
+                k1, v0 = f["gm_corr_lin"][key(l)]
+                gm_lin = 2 * idv / (k1 * ve + v0)
+                gds_v = f["lam_v"][key(l)][key(ve)] * idv
+                a2, b2 = f["lam_ab"]
+                gds_ab = (a2 / l + b2) * idv
                 gds_h = lam * idv
                 gds_a = f["lam_a"] / l * idv
                 rows.append(dict(
                     dev=kind, L=l, W=ws[iw], veff=ve, id=idv, gm=gm, gds=gds,
                     err_id=id_h / idv - 1, err_gm=gm_h / gm - 1, err_gm_corr=gm_h / k / gm - 1,
+                    err_gm_lin=gm_lin / gm - 1, err_gds_v=gds_v / gds - 1,
+                    err_gds_ab=gds_ab / gds - 1,
                     err_gds=gds_h / gds - 1, err_gds_a=gds_a / gds - 1,
                     gain=gm / gds, gain_h=2 / (lam * ve), err_gain=(2 / (lam * ve)) / (gm / gds) - 1,
                     err_gain_corr=(2 / (k * lam * ve)) / (gm / gds) - 1))
@@ -342,6 +363,15 @@ def fit_table(f: Fits, corner="tt", temp=27.0) -> str:
                    f"{d['n']:.2f} | " + " | ".join(f"{d['lam'][key(l)]:.3f}" for l in ls)
                    + f" | {d['lam_a']:.4f} | "
                    + " | ".join(f"{d['gm_corr'][key(l)]:.2f}" for l in ls) + " |")
+    out += ["", "gm correction, two-parameter form gm = 2 ID / (k1 Veff + v0) (Veff 0.15..0.25 V)"
+            " and lambda = a/L + b:", "",
+            "| dev | " + " | ".join(f"k1, v0 (V) L={l:g}" for l in ls) + " | a (um/V), b (1/V) |",
+            "|---|" + "---|" * (len(ls) + 1)]
+    for kind in KINDS:
+        d = f.get(corner, temp, kind)
+        out.append(f"| {kind} | " + " | ".join(
+            "{:.3f}, {:.4f}".format(*d["gm_corr_lin"][key(l)]) for l in ls)
+            + " | {:.4f}, {:+.4f} |".format(*d["lam_ab"]))
     return "\n".join(out)
 
 
@@ -361,13 +391,16 @@ def error_table(f: Fits) -> str:
     out = [f"Square law vs ngspice op point ({f.kit} {' '.join(f.meta['check_at'])} C, "
            f"W={f.meta['wref']:g} um, VDS={f.meta['vref']:g} V); errors in % (hand/sim - 1)", "",
            "| dev | L | Veff | ID (uA) | gm/ID sim | ID=K'/2 W/L Veff^2 | gm=2ID/Veff | "
-           "gm=2ID/(k Veff) | gds=lam ID | gds=lam_a/L ID | A=2/(lam Veff) | A/k | A sim |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+           "gm=2ID/(k Veff) | gm=2ID/(k1 Veff+v0) | gds=lam ID | gds=lam(Veff) ID | "
+           "gds=lam_a/L ID | gds=(a/L+b) ID | A=2/(lam Veff) | A/k | A sim |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in f.check:
         out.append(f"| {r['dev']} | {r['L']:g} | {r['veff']:g} | {r['id'] * 1e6:.1f} | "
                    f"{r['gm'] / r['id']:.2f} | {100 * r['err_id']:+.0f} | "
                    f"{100 * r['err_gm']:+.0f} | {100 * r['err_gm_corr']:+.1f} | "
-                   f"{100 * r['err_gds']:+.1f} | {100 * r['err_gds_a']:+.0f} | "
+                   f"{100 * r['err_gm_lin']:+.1f} | "
+                   f"{100 * r['err_gds']:+.1f} | {100 * r['err_gds_v']:+.1f} | "
+                   f"{100 * r['err_gds_a']:+.0f} | {100 * r['err_gds_ab']:+.0f} | "
                    f"{100 * r['err_gain']:+.0f} | {100 * r['err_gain_corr']:+.1f} | "
                    f"{r['gain']:.1f} |")
     return "\n".join(out)

@@ -1,0 +1,161 @@
+"""Device fits (icicle.analysis.devfit) against ngspice's own operating point, both kits.
+
+One characterisation per kit (all five corners, 27 C only: ~10 s on 2 cores for both kits).
+
+Tolerances (hand/sim - 1, at tt 27 C, Veff = 0.15 / 0.2 / 0.25 V, L = 1.5 / 2 / 4 Lmin):
+  gm, two-parameter correction gm = 2 ID/(k1 Veff + v0): 3 %. It is a line fit of ID/gm over
+      the same Veff window (observed residual < 1 %); 3 % leaves room for interpolation on the
+      5 mV VGS grid and is still far below the 13-21 % error of the plain square law, so a
+      wrong or missing correction fails.
+  gm, one-factor correction gm = 2 ID/(k Veff): 12 %. One k cannot follow the curvature of
+      gm/ID over 0.15..0.25 V (observed up to 9.4 %, sg13g2 nmos); the plain law is off 21 %.
+  gds = lam * ID: 3 % at Veff = 0.2 V (where lam is fitted, from the ID(VDS) line fit over
+      VREF +- 0.1 supply, compared with the op-point gds at VREF: observed < 1.5 %); with the
+      per-Veff lam_v at every Veff: 3 %.
+  ID = K'/2 W/L Veff^2: 12 %. K' is the peak slope of sqrt(ID): the law underestimates ID at
+      Veff = 0.15 V by up to 10 % (moderate inversion), < 3 % at 0.2-0.25 V. A wrong W in the fit
+      (x2) makes this 50 % off: see test_planted_wrong_width_is_caught.
+"""
+from __future__ import annotations
+
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from icicle import kit as kitmod
+from icicle.analysis import devfit
+
+KITS = ["sky130", "sg13g2"]
+TOL_GM_LIN = 0.03
+TOL_GM_K = 0.12
+TOL_GDS = 0.03
+TOL_ID = 0.12
+
+
+@pytest.fixture(scope="module", params=KITS)
+def fits(request, tmp_path_factory):
+    k = kitmod.load(request.param)
+    try:
+        k.pdk_path
+    except kitmod.KitError as e:
+        pytest.skip(str(e))
+    wd = tmp_path_factory.mktemp(f"devfit-{k.name}")
+    return devfit.characterise(k, wd, temps=[27], workers=2, progress=False, write_json=False)
+
+
+def _max_err(rows, col, veff=None):
+    return max(abs(r[col]) for r in rows if veff is None or abs(r["veff"] - veff) < 1e-9)
+
+
+def test_gm_matches_op_point(fits):
+    rows = fits.check
+    assert fits.meta["check_at"] == ["tt", "27"]
+    assert _max_err(rows, "err_gm_lin") < TOL_GM_LIN
+    assert _max_err(rows, "err_gm_corr") < TOL_GM_K
+    # the correction is needed: the plain square law is worse than the corrected one
+    assert _max_err(rows, "err_gm") > _max_err(rows, "err_gm_lin")
+
+
+def test_gds_matches_op_point(fits):
+    rows = fits.check
+    assert _max_err(rows, "err_gds", veff=devfit.VEFF_LAM) < TOL_GDS
+    assert _max_err(rows, "err_gds_v") < TOL_GDS
+
+
+def id_errors(kit, fits, widths=None):
+    """Square-law ID error of the tt 27 C fit (optionally refitted believing other widths)."""
+    sw = fits.sweeps["tt", "27"]
+    f = {kind: devfit.fit_device(kit, sw, kind, 27.0, widths=widths) for kind in devfit.KINDS}
+    return [r["err_id"] for r in devfit.check_rows(kit, sw, f)]
+
+
+def test_square_law_current(fits):
+    kit = kitmod.load(fits.kit)
+    assert max(abs(e) for e in id_errors(kit, fits)) < TOL_ID
+
+
+def test_planted_wrong_width_is_caught(fits):
+    """A fit fed a wrong W (2x) must break the ID check above."""
+    kit = kitmod.load(fits.kit)
+    _, ws = devfit.geometry(kit)
+    errs = id_errors(kit, fits, widths=[2 * w for w in ws])
+    assert max(abs(e) for e in errs) > TOL_ID
+
+
+def sanity_errors(d: dict, ls: list[float]) -> list[str]:
+    bad = []
+    if not 0.2 <= d["vt"] <= 1.0:
+        bad.append(f"vt {d['vt']:.3f}")
+    if not 1.0 <= d["n"] <= 2.0:
+        bad.append(f"n {d['n']:.2f}")
+    if not d["gamma"] > 0:
+        bad.append(f"gamma {d['gamma']:.3f}")
+    if not 1e-6 < d["kp"] < 1e-3:
+        bad.append(f"kp {d['kp']:.3g}")
+    lam = [d["lam"][devfit.key(l)] for l in ls]
+    if not all(x > 0 for x in lam) or not all(a > b for a, b in zip(lam, lam[1:])):
+        bad.append(f"lambda(L) {lam}")
+    if not d["lam_a"] > 0:
+        bad.append("lam_a")
+    return bad
+
+
+def test_fits_are_physical(fits):
+    ls = fits.meta["L"]
+    for c, byt in fits.fits.items():
+        for kind in devfit.KINDS:
+            d = byt["27"][kind]
+            assert not sanity_errors(d, ls), (fits.kit, c, kind, sanity_errors(d, ls))
+            assert set(d) >= {"vt", "gamma", "kp", "n", "lam", "lam_a", "gm_corr"}
+    assert fits.get("tt", 27, "nmos")["kp"] > fits.get("tt", 27, "pmos")["kp"]
+    json.dumps(fits.to_json())  # serialisable
+
+
+def corner_errors(f: dict) -> list[str]:
+    """Project corners are named by effect (nmos first): check it with |Vt| at 27 C."""
+    vt = {c: {k: f[c]["27"][k]["vt"] for k in devfit.KINDS} for c in f}
+    bad = []
+    for kind in devfit.KINDS:
+        if not vt["ss"][kind] > vt["tt"][kind] > vt["ff"][kind]:
+            bad.append(f"{kind}: ss/tt/ff Vt not ordered")
+    if not (vt["fs"]["nmos"] < vt["tt"]["nmos"] and vt["fs"]["pmos"] > vt["tt"]["pmos"]):
+        bad.append("fs is not fast nmos / slow pmos")
+    if not (vt["sf"]["nmos"] > vt["tt"]["nmos"] and vt["sf"]["pmos"] < vt["tt"]["pmos"]):
+        bad.append("sf is not slow nmos / fast pmos")
+    return bad
+
+
+def test_corner_mapping_by_effect(fits):
+    assert not corner_errors(fits.fits), (fits.kit, corner_errors(fits.fits))
+
+
+def test_planted_corner_swap_is_caught(fits):
+    f = copy.deepcopy(fits.fits)
+    f["fs"], f["sf"] = f["sf"], f["fs"]
+    assert corner_errors(f)
+
+
+def test_planted_lambda_fault_is_caught(fits):
+    d = copy.deepcopy(fits.get("tt", 27, "nmos"))
+    ls = fits.meta["L"]
+    d["lam"][devfit.key(ls[-1])] = 2 * d["lam"][devfit.key(ls[0])]
+    assert sanity_errors(d, ls)
+    assert np.isfinite(d["lam_a"])
+
+
+def test_op_point_gm_is_dId_dVgs(fits):
+    """The op-point vectors read (Kit.op_vector) are the right ones: ngspice's gm equals the
+    numerical derivative of the swept ID within 3 % over 0.1 V < Veff < 0.3 V. (Not exact on
+    sky130: its BSIM4 op gm is the intrinsic one, without the source series resistance, up to
+    2.3 % above dID/dVGS at L = 1.5 Lmin, W = 5 um, ID ~ 0.2 mA.)"""
+    sw = fits.sweeps["tt", "27"]
+    ls, ws = fits.meta["L"], fits.meta["W"]
+    for kind in devfit.KINDS:
+        for il, l in enumerate(ls):
+            i = il * len(ws) + len(ws) - 1
+            vt = fits.get("tt", 27, kind)["vt_L"][devfit.key(l)]
+            m = (sw.vgs > vt + 0.1) & (sw.vgs < vt + 0.3)
+            g = np.gradient(sw.id[kind, i], sw.vgs)
+            assert np.max(np.abs(sw.gm[kind, i][m] / g[m] - 1)) < 0.03, (kind, l)
