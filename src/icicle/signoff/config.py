@@ -1,0 +1,102 @@
+"""Sign-off configuration of a kit (kits/<kit>/signoff.yaml) and the tool runner.
+
+The code asks the kit which tools and decks to use; it never names a kit.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import Kit, KitError, load as load_kit
+
+
+class SignoffError(RuntimeError):
+    """A sign-off step could not run (missing tool, deck, input or output)."""
+
+
+def kit_of(kit: Kit | str) -> Kit:
+    return load_kit(kit) if isinstance(kit, str) else kit
+
+
+def config(kit: Kit | str) -> dict:
+    """Contents of kits/<kit>/signoff.yaml."""
+    k = kit_of(kit)
+    try:
+        return k.load("signoff")
+    except KitError as e:
+        raise SignoffError(str(e)) from None
+
+
+def kit_file(kit: Kit, rel: str, what: str) -> Path:
+    """A deck/setup file of the process kit; a clear error naming the path if missing."""
+    try:
+        p = kit.pdk_path / rel
+    except KitError as e:
+        raise SignoffError(str(e)) from None
+    if not p.is_file():
+        raise SignoffError(f"kit {kit.name}: {what} not found: {p}")
+    return p
+
+
+def tool(name: str) -> str:
+    """Path of an executable; `$VAR` names an environment variable holding it."""
+    if name.startswith("$"):
+        var = name[1:]
+        val = os.environ.get(var)
+        if not val:
+            raise SignoffError(f"environment variable {var} is not set (the kit tools' Python, "
+                               f"needed to run the kit's sign-off scripts)")
+        exe = shutil.which(val)
+        if not exe:
+            raise SignoffError(f"{var}={val} is not an executable")
+        return exe
+    exe = shutil.which(name)
+    if not exe:
+        raise SignoffError(f"'{name}' not found on PATH (needed for sign-off)")
+    return exe
+
+
+@dataclass
+class Step:
+    name: str
+    seconds: float
+    returncode: int
+    log: Path
+
+
+def run(cmd: list[str], cwd: Path, label: str, log: Path, env: dict | None = None,
+        timeout: float = 3600, stdin: str | None = None, quiet: bool = False) -> Step:
+    """Run a tool, capture its output into log, print the elapsed time."""
+    cwd.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env,
+                               timeout=timeout, input=stdin, text=True)
+        except subprocess.TimeoutExpired:
+            raise SignoffError(f"{label}: timed out after {timeout:.0f} s (log {log})") from None
+    dt = time.monotonic() - t0
+    if not quiet:
+        print(f"[signoff] {label}: {dt:.1f} s", flush=True)
+    return Step(label, dt, p.returncode, log)
+
+
+def timed(label: str):
+    """Context manager printing the elapsed time of a block."""
+    class _T:
+        def __enter__(self):
+            self.t0 = time.monotonic()
+            return self
+
+        def __exit__(self, *a):
+            self.seconds = time.monotonic() - self.t0
+            print(f"[signoff] {label}: {self.seconds:.1f} s", flush=True)
+    return _T()
+
+
+def fmt(template: str, **kw) -> str:
+    return template.format(**kw)

@@ -1,0 +1,2 @@
+class LvsReport: pass
+def lvs(*a, **k): raise NotImplementedError

@@ -1,0 +1,1 @@
+def pex(*a, **k): raise NotImplementedError
