@@ -21,10 +21,11 @@ deps:
 devfit:
 	$(PYTHON) -m icicle.analysis.devfit --kit $(KIT)
 
-budget: devfit
+budget:
 	$(PYTHON) -m icicle.analysis.budget --kit $(KIT)
 
-analysis: budget
+# devfit writes build/<kit>/analysis/devfit.json and the plots; report runs the budget on it
+analysis: devfit
 	$(PYTHON) -m icicle.analysis.report --kit $(KIT)
 
 spec:

@@ -22,3 +22,68 @@ rows:
    kit: sky130, conditions: "SNDR also held at 1.62 V (sndr_90pct)", corners: []}
 - {id: supply_sg13g2, figure: supply voltage, unit: V, kind: eq, brief: 1.2, limit: 1.2,
    kit: sg13g2, conditions: "SNDR also held at 1.08 V (sndr_90pct)", corners: []}
+# ---- block rows derived by the hand analysis (docs/analysis/<kit>.md, make analysis) ------
+# No brief figure; each limit carries the analysis step it comes from (`from`).
+- {id: ota1_gain, figure: OTA1 open-loop DC gain (differential), unit: dB, kind: min, brief: null,
+   limit: 42, kit: all, conditions: "integrator 1 output at 0 and at full swing, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "A0 >= OSR (128 = 42 dB), the textbook floor; above it the behavioural model loses < 0.5 dB SNDR to integrator leakage (budget.gain_required)"}
+- {id: ota2_gain, figure: OTA2 open-loop DC gain (differential), unit: dB, kind: min, brief: null,
+   limit: 42, kit: all, conditions: "as ota1_gain", corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "as ota1_gain"}
+- {id: ota1_gbw, figure: OTA1 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
+   limit: 19.4, kit: sky130, conditions: "C_L 112 fF, beta 0.67, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125], from: "linear settling to 2^-(ENOB+1) in 0.7 of the 0.4 T settling window after slewing (budget._ota)"}
+- {id: ota1_gbw, figure: OTA1 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
+   limit: 17.9, kit: sg13g2, conditions: "C_L 190 fF, beta 0.73, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125], from: "as above"}
+- {id: ota2_gbw, figure: OTA2 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
+   limit: 17.4, kit: sky130, conditions: "C_L 105 fF, beta 0.56, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "as ota1_gbw, ln(a1 OSR/pi) fewer time constants: its error is shaped by integrator 1"}
+- {id: ota2_gbw, figure: OTA2 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
+   limit: 17.2, kit: sg13g2, conditions: "C_L 170 fF, beta 0.57, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125], from: "as above"}
+- {id: ota_pm, figure: OTA phase margin (differential loop, feedback factor of the integrator),
+   unit: deg, kind: min, brief: null, limit: 60, kit: all, conditions: "both OTAs, SC load",
+   corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "60 deg keeps the closed-loop step overshoot < 10 % so settling time follows GBW"}
+- {id: cmfb_pm, figure: CMFB loop phase margin, unit: deg, kind: min, brief: null, limit: 45,
+   kit: all, conditions: "both OTAs", corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "CM loop only has to settle between phases, not to the signal accuracy"}
+- {id: ota1_slew, figure: OTA1 slew rate, unit: V/us, kind: min, brief: null, limit: 18.2,
+   kit: sky130, conditions: "differential output, integrator step at full-scale DAC feedback",
+   corners: [ss, -40, 125], from: "largest integrator step (full-scale DAC) slewed in 0.3 of the settling window (budget._ota)"}
+- {id: ota1_slew, figure: OTA1 slew rate, unit: V/us, kind: min, brief: null, limit: 20.1,
+   kit: sg13g2, conditions: "as above", corners: [ss, -40, 125], from: "as above"}
+- {id: ota2_slew, figure: OTA2 slew rate, unit: V/us, kind: min, brief: null, limit: 13.5,
+   kit: sky130, conditions: "as above", corners: [ss, -40, 125], from: "as above"}
+- {id: ota2_slew, figure: OTA2 slew rate, unit: V/us, kind: min, brief: null, limit: 14.9,
+   kit: sg13g2, conditions: "as above", corners: [ss, -40, 125], from: "as above"}
+- {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
+   unit: V, kind: min, brief: null, limit: 0.75, kit: sky130, conditions: "90 % supply (1.62 V)",
+   corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "integrator 1 peak 0.625 V (0.77 Vref at -3 dBFS, behavioural model) x 1.2"}
+- {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
+   unit: V, kind: min, brief: null, limit: 0.49, kit: sg13g2, conditions: "90 % supply (1.08 V)",
+   corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "integrator 1 peak 0.409 V (0.77 Vref at -3 dBFS) x 1.2"}
+- {id: cmfb_error, figure: output common-mode error over the full differential swing,
+   unit: mV, kind: max, brief: null, limit: 30, kit: all,
+   conditions: "differential output stepped over +-ota_swing, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125],
+   from: "30 mV keeps both stages' devices in saturation with the 0.2 V headroom per side the budget assumed"}
+- {id: comp_offset, figure: comparator input offset (3 sigma, Monte Carlo), unit: mV, kind: max,
+   brief: null, limit: 20, kit: all, conditions: "input CM = VDD/2", corners: [tt],
+   from: "budget assumes 20 mV; the loop tolerates > 150 mV (comp_offset_tolerance), so it is not critical"}
+- {id: comp_delay, figure: comparator decision + latch delay at 1 mV overdrive, unit: ns,
+   kind: max, brief: null, limit: 39, kit: all, conditions: "90 % supply",
+   corners: [ss, -40, 125], from: "decision inside the non-overlap + early-phase window (budget)"}
+- {id: switch_ron, figure: sampling/DAC switch on-resistance over the signal range, unit: kOhm,
+   kind: max, brief: null, limit: 10, kit: all, conditions: "90 % supply, input range of the path",
+   corners: [ss, -40, 125],
+   from: "2 Ron Cs2 <= (T/2)/27 (9 time constants for 13 b, one third of the phase) gives 24 kOhm (sg13g2, Cs2 149 fF); 10 kOhm keeps x2.4 margin"}
+- {id: clock_nonoverlap, figure: non-overlap between phi1 and phi2 (and early/late lead),
+   unit: ns, kind: range, brief: null, limit: [1, 10], kit: all, conditions: "90 % supply",
+   corners: [ff, ss, -40, 125],
+   from: ">= 1 ns at the fastest corner so no two switches conduct at once; <= 10 ns (5 % of T/2) so settling time is not eaten"}
