@@ -93,6 +93,8 @@ class _Draw:
 
     # --- rule helpers (dbu) -------------------------------------------------------------------
     def r(self, role, what):
+        if what == "space" and self.t.has_rule(role, "space_wide"):
+            return max(self.t.r(role, "space"), self.t.r(role, "space_wide"))
         return self.t.r(role, what)
 
     def even(self, v):
@@ -697,10 +699,20 @@ def pin(tech: Tech, cell: kdb.Cell, role: str, box_um, text: str):
 
 # ----------------------------------------------------------------------------------------------
 # self check
-def matrix(tech: Tech):
-    """A small matrix of primitive parameter sets: (kind, label, kwargs)."""
+def matrix(tech: Tech, full: bool = False):
+    """A small matrix of primitive parameter sets: (kind, label, kwargs). full: the sign-off
+    sweep (n/p x W 0.5/1/5 x L 1/2/4 Lmin x nf 1/3/8 x ring/strip) instead of MOSFET samples."""
     lmin = tech.kit.lmin
     out = []
+    if full:
+        for kind in ("nmos", "pmos"):
+            for w in (0.5, 1.0, 5.0):
+                for lm in (1, 2, 4):
+                    for nf in (1, 3, 8):
+                        for body in ("ring", "strip"):
+                            out.append(("mosfet", "", dict(kind=kind, w=w, l=round(lm * lmin, 4),
+                                                           nf=nf, body=body)))
+        return out
     for kind in ("nmos", "pmos"):
         for w, lm, nf, body in ((0.5, 1, 1, "ring"), (1.0, 2, 2, "ring"), (2.0, 1, 4, "ring"),
                                 (5.0, 4, 8, "ring"), (1.0, 1, 3, "strip"), (0.5, 1, 2, "strip")):
@@ -759,12 +771,15 @@ def main(argv=None):
     ap.add_argument("--kit", required=True)
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default="docs/layout", help="PNG folder ('' to skip)")
+    ap.add_argument("--full", action="store_true", help="the full MOSFET sign-off sweep")
     a = ap.parse_args(argv)
     tech = Tech(a.kit)
     out = Path(a.out or f"build/{a.kit}/prims")
     out.mkdir(parents=True, exist_ok=True)
-    shown = set()
-    for what, lab, kw in matrix(tech):
+    # one picture per primitive kind: the matrix entry named here
+    pics = {"nmos_dummies_bottom": "nmos", "pmos_w2_l1x_nf4_ring": "pmos", "mim_2x2_": "mim",
+            "via_stack": "via", "tap_n": "tap", "ring_p": "ring"}
+    for what, lab, kw in matrix(tech, a.full):
         ly = kdb.Layout()
         ly.dbu = tech.dbu
         p = build(tech, ly, what, kw)
@@ -772,9 +787,9 @@ def main(argv=None):
         ly.write(str(gds))
         (out / f"{p.name}.spice").write_text(p.spice)
         print(f"{gds}  {p.info.get('W', p.info.get('C', ''))}")
-        if a.png and what not in shown:
-            shown.add(what)
-            render_png(gds, Path(a.png) / f"{a.kit}-{what}.png", tech)
+        pic = next((v for k, v in pics.items() if lab.startswith(k)), None)
+        if a.png and pic:
+            render_png(gds, Path(a.png) / f"{a.kit}-{pic}.png", tech)
 
 
 if __name__ == "__main__":
