@@ -1,0 +1,49 @@
+"""CLI: python3 -m icicle.signoff drc|lvs|pex --kit K --gds G --cell C [--spice S]
+Prints a short report; exits 1 on a failed check, 2 when the step could not run."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import SignoffError, drc, lvs, pex
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m icicle.signoff", description=__doc__)
+    ap.add_argument("step", choices=["drc", "lvs", "pex"])
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--spice", help="schematic netlist (LVS: required; PEX: port order)")
+    ap.add_argument("--workdir", help="default build/signoff/<kit>/<cell>")
+    ap.add_argument("--mode", choices=["C", "RC"], default="C", help="PEX mode")
+    a = ap.parse_args(argv)
+    from .. import ROOT
+    wd = Path(a.workdir) if a.workdir else ROOT / "build" / "signoff" / a.kit / a.cell
+    t0 = time.monotonic()
+    try:
+        if a.step == "drc":
+            r = drc(a.kit, a.gds, a.cell, wd / "drc")
+            print(r.summary())
+            ok = r.passed
+        elif a.step == "lvs":
+            if not a.spice:
+                ap.error("lvs needs --spice (the schematic netlist)")
+            r = lvs(a.kit, a.gds, a.cell, a.spice, wd / "lvs")
+            print(r.summary())
+            ok = r.passed
+        else:
+            p = pex(a.kit, a.gds, a.cell, wd / "pex", mode=a.mode, schematic_spice=a.spice)
+            print(f"PEX {a.kit} {a.cell} ({a.mode}): {p}")
+            ok = True
+    except SignoffError as e:
+        print(f"signoff {a.step}: ERROR: {e}", file=sys.stderr)
+        return 2
+    print(f"[signoff] {a.step} total: {time.monotonic() - t0:.1f} s")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
