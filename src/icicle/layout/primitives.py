@@ -142,10 +142,17 @@ def _fill(d: _Draw, lo: int, hi: int, size: int, space: int, *, exact_one=False)
 
 
 def _cut_array(d: _Draw, cut, x0, y0, x1, y1):
+    """2-D array of cuts; wider spacing for big arrays where the kit has such a rule."""
     s, sp = d.r(cut, "size"), d.r(cut, "space")
+    xs, ys = _fill(d, x0, x1, s, sp), _fill(d, y0, y1, s, sp)
+    if d.t.has_rule(cut, "space_array"):
+        n = int(d.t.rule(cut, "array_n"))
+        if len(xs) > n and len(ys) > n:
+            sp = d.r(cut, "space_array")
+            xs, ys = _fill(d, x0, x1, s, sp), _fill(d, y0, y1, s, sp)
     out = []
-    for x in _fill(d, x0, x1, s, sp):
-        for y in _fill(d, y0, y1, s, sp):
+    for x in xs:
+        for y in ys:
             out.append(d.box(cut, x, y, x + s, y + s))
     return out
 
