@@ -31,6 +31,7 @@ sky130:
   nwell_enc: 0.18
   met1_width: 0.14
   met1_space: 0.14         # met1.2 (the planted spacing fault cuts this by one grid step)
+  met1_space_rules: [met1.2, m1.2]     # names the decks give that rule (Magic, KLayout)
   met1_area: 0.083
   tap_gap: 0.3             # source rail to tap
 sg13g2:
@@ -60,5 +61,6 @@ sg13g2:
   nwell_enc: 0.31
   met1_width: 0.16
   met1_space: 0.18         # M1.b (the planted spacing fault cuts this by one grid step)
+  met1_space_rules: [M1.b]
   met1_area: 0.09
   tap_gap: 0.4

@@ -25,12 +25,15 @@ class Violation:
     description: str
     count: int
     locations: list = field(default_factory=list)   # (x1, y1, x2, y2) in um, bounding boxes
+    cells: set = field(default_factory=set)          # cells the locations refer to (if known)
 
     def __str__(self):
         loc = ", ".join(f"({b[0]:.3f},{b[1]:.3f})-({b[2]:.3f},{b[3]:.3f})"
                         for b in self.locations[:3])
         more = " ..." if len(self.locations) > 3 else ""
-        return f"[{self.deck}] {self.rule}: {self.count} x {self.description}  at {loc}{more}"
+        inc = f" in {','.join(sorted(self.cells))}" if self.cells else ""
+        return (f"[{self.deck}] {self.rule}: {self.count} x {self.description}  at {loc}{more}"
+                f"{inc}")
 
 
 @dataclass
@@ -130,6 +133,9 @@ def parse_lyrdb(path: Path, deck_name: str) -> list[Violation]:
         if v is None:
             v = found[cat] = Violation(deck_name, cat, descr.get(cat, cat), 0, [])
         v.count += 1
+        c = (it.findtext("cell") or "").strip()
+        if c:
+            v.cells.add(c.split(":")[0])
         if len(v.locations) < MAX_LOCATIONS:
             for val in it.iter("value"):
                 nums = [float(x) for x in re.findall(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", val.text or "")]
@@ -165,6 +171,8 @@ def _klayout_deck(kit: Kit, deck: dict, gds: Path, cell: str, wd: Path, rep: Drc
 def _script_deck(kit: Kit, deck: dict, gds: Path, cell: str, wd: Path, rep: DrcReport):
     script = kit_file(kit, deck["script"], "DRC runner script")
     py = tool(deck.get("python", "python3"))
+    for t in deck.get("requires") or []:
+        tool(t)
     run_dir = wd / "run"
     if run_dir.exists():
         shutil.rmtree(run_dir)

@@ -200,6 +200,8 @@ def parse_lvsdb(path: Path, cell: str) -> list[str]:
 def _script_flow(kit: Kit, flow: dict, gds: Path, cell: str, sch: Path, wd: Path) -> LvsCheck:
     script = kit_file(kit, flow["script"], "LVS runner script")
     py = tool(flow.get("python", "python3"))
+    for t in flow.get("requires") or []:
+        tool(t)
     run_dir = wd / "run"
     if run_dir.exists():
         shutil.rmtree(run_dir)
