@@ -159,3 +159,51 @@ def test_op_point_gm_is_dId_dVgs(fits):
             m = (sw.vgs > vt + 0.1) & (sw.vgs < vt + 0.3)
             g = np.gradient(sw.id[kind, i], sw.vgs)
             assert np.max(np.abs(sw.gm[kind, i][m] / g[m] - 1)) < 0.03, (kind, l)
+
+
+# --- gate capacitance and noise (benches/device/mos_tb-noise.spice) ---------------------------
+# Ranges: gamma_noise 0.5..2.5 holds the long-channel 2/3, the short-channel values of 1..2
+# reported for these nodes and the series-resistance noise sky130's BSIM4 cards add (observed
+# 0.83..1.92 at tt 27 C); cox is the saturation Cgg/(W L) incl. overlap, 4..20 fF/um2 for gate
+# oxides of 2..5 nm (observed 6.0..10.7). A fault that reads gm in place of the white S_id gives
+# gamma = 1/(4kT) ~ 6e19, and a Cgg read in pF or per um (not um2) leaves the cox range.
+GAMMA_NOISE = (0.5, 2.5)
+COX = (4e-15, 20e-15)
+
+
+def noise_errors(d: dict) -> list[str]:
+    bad = []
+    if not GAMMA_NOISE[0] <= d["gamma_noise"] <= GAMMA_NOISE[1]:
+        bad.append(f"gamma_noise {d['gamma_noise']:.3g}")
+    if not COX[0] <= d["cox"] <= COX[1]:
+        bad.append(f"cox {d['cox'] * 1e15:.3g} fF/um2")
+    if not (d["kf_area"] > 0 and d["kf_v"] > 0 and 0.5 < d["ef"] < 1.5):
+        bad.append(f"flicker kf_area {d['kf_area']:.3g} kf_v {d['kf_v']:.3g} ef {d['ef']:.2f}")
+    return bad
+
+
+def test_noise_and_cox_are_physical(fits):
+    for c in fits.fits:
+        for kind in devfit.KINDS:
+            d = fits.get(c, 27, kind)
+            assert not noise_errors(d), (fits.kit, c, kind, noise_errors(d))
+            # the white level read at F_WHITE is flat to 10 x F_WHITE once flicker is removed
+            assert all(abs(v - 1) < 0.05 for v in d["white_flat_L"].values()), d["white_flat_L"]
+
+
+def test_planted_gm_as_noise_is_caught(fits):
+    """gm read in place of the white drain-noise density S_id must fail the gamma range."""
+    kit = kitmod.load(fits.kit)
+    nz = fits.noise["tt", "27"]
+    bad = {}
+    for k, d in nz.items():       # spectrum rescaled so that its white level reads gm
+        kf, ef = devfit.flicker_fit(d["f"], d["sid"])
+        s_w = devfit.white_level(d["f"], d["sid"], kf, ef, devfit.F_WHITE)
+        bad[k] = dict(d, sid_fault=d["sid"] * d["gm"] / s_w)
+    for kind in devfit.KINDS:
+        ok = devfit.noise_fit(kit, nz, kind)
+        assert not noise_errors(ok)
+        faulty = devfit.noise_fit(kit, bad, kind, sid_key="sid_fault")
+        errs = noise_errors(faulty)
+        print(f"{fits.kit} {kind}: planted gm-for-S_id -> {errs}")
+        assert any(e.startswith("gamma_noise") for e in errs)

@@ -143,6 +143,13 @@ def test_budget_requires_fits():
     del broken["tt"]["27"]["pmos"]["kp"]
     with pytest.raises(bud.BudgetError, match="kp"):
         bud.get_fits("sky130", broken)
+    # the measured input-pair facts replace the former ASSUME values: no silent fallback
+    for key in bud.NOISE_KEYS:
+        broken = copy.deepcopy(FITS)
+        del broken["tt"]["27"][bud.INPUT_PAIR][key]
+        with pytest.raises(bud.BudgetError, match=key):
+            bud.budget("sky130", fits=broken, confirm=False)
+        assert key not in bud.ASSUME
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])

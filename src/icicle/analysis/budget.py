@@ -2,12 +2,13 @@
 
 Everything kit-specific comes from the kit layer (supply, lmin, wmin, MIM density) and from the
 device fits of :mod:`icicle.analysis.devfit` (per corner / temperature / device: vt, kp,
-lam, lam_a, gm_corr).  Device model used for sizing (square law with the fitted corrections):
+lam, lam_a, gm_corr; and, measured on the input-pair device (pmos), cox, gamma_noise, kf_area,
+kf_v).  Device model used for sizing (square law with the fitted corrections):
 ``ID = kp/2 * (W/L) * Veff^2``, ``gm = 2*ID/(k*Veff)`` with ``k = gm_corr`` (per-L value
 nearest to L when the fit gives a table), ``gds = lam(L)*ID`` with ``lam = a/L + b`` (the
 fit's ``lam_ab`` when present, else ``lam_a/L``); white drain-current noise ``4kT*g_n*gm``
-with the channel-noise factor ``g_n = gamma_noise`` (a stated assumption: the fits' ``gamma``
-is the body-effect coefficient, not the noise factor).
+with the channel-noise factor ``g_n = gamma_noise`` measured by devfit (S_id/(4kT gm) at
+Veff = 0.2 V; the fits' ``gamma`` is the body-effect coefficient, not the noise factor).
 
 Design flow (:func:`budget`):
 
@@ -36,9 +37,17 @@ Design flow (:func:`budget`):
    load Ci*(Cs+Cp)/(Ci+Cs+Cp) + Co; hold: drive the next sampling cap, beta ~ Ci/(Ci+Cp)).
    ``gm1 = 2*pi*GBW*Cc`` with ``Cc = CL``, second stage ``gm2 = 2.2*beta*gm1*CL/Cc`` (phase
    margin ~60 deg), slew ``I_tail >= Cc*SR``, ``I2 >= (CL+Cc)*SR``.  OTA input parasitic
-   ``Cp = c_route + 2/3*Cox*W*L`` of the input pair, whose area is raised until its 1/f noise
-   (corner ``kf_area/(W*L)``, stated assumption) stays below ``flicker_frac`` of the OTA
-   thermal noise in band; OTA white noise ``2*4kT*gamma/gm1*(1 + gm3/gm1)`` (differential).  DC gain needed from the
+   ``Cp = c_route + cox*W*L`` of the input pair (``cox`` = measured saturation Cgg/(W*L), so
+   already ~2/3 of the channel Cox plus overlap: no further 2/3), whose area is raised until
+   its in-band 1/f noise (referred to the integrator input with the noise gain
+   ((Cs+Cp)/Cs)^2) stays below ``flicker_frac`` of the in-band kT/C noise (an absolute
+   criterion: a criterion relative to the OTA thermal noise runs away, since fc grows with
+   gm1 and gm1 with Cp); if no area achieves that, the area minimising the referred flicker
+   (Cgs = Cs + c_route) is used and the Cs solver absorbs the rest.  Corner of the pair at its gm and area:
+   ``fc = kf_v*gm1/(4kT*gamma_noise*W*L)`` (``kf_v`` = measured input-referred flicker
+   coefficient, V^2 um2; equivalently ``kf_area = fc*W*L = kf_v*gm1/(4kT*gamma_noise)`` --
+   the fits' ``kf_area`` holds at their reference device only, since fc*W*L grows with gm);
+   OTA white noise ``2*4kT*gamma/gm1*(1 + gm3/gm1)`` (differential).  DC gain needed from the
    behavioural model (smallest gain costing < 0.5 dB, floored at OSR), achieved gain from the fits; L grows
    until it is met.
 4. Matched pairs: ``Veff`` in [0.15, 0.25] V and ``L >= 1.5*Lmin`` -- :func:`size_device`
@@ -66,11 +75,8 @@ ASSUME = {
     "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0, "margin_db": 2.0,
     "supply_frac": 0.9, "vref_frac": 0.5, "vdsat_out": 0.2, "swing_margin": 1.2,
     "t_settle_frac": 0.4, "slew_frac": 0.3, "f_in": 2e3,
-    "gamma_noise": 1.0,    # channel thermal-noise factor (short-channel, conservative)
     "c_route": 5e-15, "cout": 10e-15,                       # routing / OTA output parasitics
-    "cox": 8e-15,          # F/um2 gate capacitance for Cgs = 2/3 Cox W L (kit fact missing)
-    "kf_area": 4e4,        # Hz*um2: 1/f corner x gate area of the input pair (assumption)
-    "flicker_frac": 0.25,  # in-band flicker <= this fraction of in-band OTA thermal noise
+    "flicker_frac": 0.25,  # in-band flicker <= this fraction of in-band kT/C noise
     "veff_in": 0.15, "veff_load": 0.25, "veff_src": 0.25, "veff_cs": 0.20,
     "gain_loss_db": 0.5, "sigma_t": 50e-12,
     "cap_mismatch": 1e-3, "comp_offset_v": 0.02, "comp_t_frac": 0.1,
@@ -79,6 +85,9 @@ ASSUME = {
     "n_cs2": 2, "n_cd2": 1, "n_ci": 4,                       # integrator-2 units; Ci = 4 Cs
 }
 MATCHED_VEFF = (0.15, 0.25)
+# device facts measured by devfit that the budget needs on the input-pair device type
+INPUT_PAIR = "pmos"
+NOISE_KEYS = ("cox", "gamma_noise", "kf_area", "kf_v")
 L_FACTOR = 1.5
 
 
@@ -121,7 +130,22 @@ def get_fits(kit_name: str, fits: dict | None, corner: str = "tt", temp: str = "
         for key in ("kp", "gm_corr", "lam_a", "vt"):
             if key not in t[dev]:
                 raise BudgetError(f"fits for kit '{kit_name}' {corner}/{temp}/{dev} lack '{key}'")
+    for key in NOISE_KEYS:
+        v = t[INPUT_PAIR].get(key)
+        if v is None or not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise BudgetError(f"fits for kit '{kit_name}' {corner}/{temp}/{INPUT_PAIR} lack "
+                              f"'{key}' (measured by icicle.analysis.devfit; re-run it)")
     return t
+
+
+def at_l(fit: dict, name: str, l: float) -> float:
+    """A measured fact at length l: the per-L table ``<name>_L`` value nearest to l, else the
+    scalar ``name`` (both measured by devfit)."""
+    tab = fit.get(f"{name}_L")
+    if isinstance(tab, dict) and tab:
+        best = min(tab, key=lambda s: abs(math.log(float(s) / l)))
+        return float(tab[best])
+    return float(fit[name])
 
 
 def gm_k(fit: dict, l: float) -> float:
@@ -250,10 +274,14 @@ def halve_cs(d: dict) -> dict:
 # ---------------------------------------------------------------------------------------------
 def _ota(tag: str, f: dict, cl_int: float, beta_int: float, cl_hold: float, beta_hold: float,
          dv_step: float, t_s: float, n_tau: float, lmin: float, wmin: float, temp_k: float,
-         gain_req: float, flicker: bool = False) -> dict:
-    """Size a two-stage Miller OTA for one integrator (per side).  With ``flicker`` the input
-    pair's gate area is made large enough that its 1/f noise (corner kf_area/(W*L)) stays
-    below flicker_frac of the sampled OTA thermal noise in band."""
+         gain_req: float, flicker_cs: float | None = None) -> dict:
+    """Size a two-stage Miller OTA for one integrator (per side).  With ``flicker_cs`` (the
+    sampling capacitor Cs of the integrator) the input pair's gate area W*L is the smallest
+    whose in-band 1/f noise, referred to the integrator input with the noise gain
+    ((Cs + c_route + cox*W*L)/Cs)^2, stays below flicker_frac of the in-band kT/C noise
+    4kT/(Cs*OSR); if no area achieves that (the gate capacitance grows with the area), the
+    area minimising the referred flicker, cox*W*L = Cs + c_route, is used and the excess
+    flicker is left to the noise budget (which then asks for a larger Cs)."""
     a = ASSUME
     t_sl = a["slew_frac"] * t_s
     t_lin = t_s - t_sl
@@ -269,18 +297,43 @@ def _ota(tag: str, f: dict, cl_int: float, beta_int: float, cl_hold: float, beta
     p, n = f["pmos"], f["nmos"]
     lp = L_FACTOR * lmin
     n_bins_ln = math.log(a["f_bw"] / (a["fs"] / 65536))
-    fc_max = a["flicker_frac"] * (math.pi / 2) * beta_int * gbw / (a["osr"] * n_bins_ln)
+    flicker = flicker_cs is not None
+    if flicker and abs(float(p.get("ef", 1.0)) - 1.0) > 0.1:
+        raise BudgetError(f"{tag}: input-pair flicker exponent ef = {p['ef']:.2f}: the in-band "
+                          f"flicker integral assumes 1/f")
+
+    def kf_area(m):         # fc * W * L of the input pair at its own gm and length
+        return at_l(p, "kf_v", m["l"]) * m["gm"] / (4 * K_B * temp_k * at_l(p, "gamma_noise",
+                                                                              m["l"]))
+
+    def wl_flicker(m, m3):
+        """Input-pair gate area (um2) meeting the flicker criterion (see docstring)."""
+        cs = flicker_cs
+        csp = cs + a["c_route"]
+        cox = at_l(p, "cox", m["l"])
+        k = 2 * at_l(p, "kf_v", m["l"]) * (1 + m3["gm"] / m["gm"]) * n_bins_ln / cs ** 2
+        allowed = a["flicker_frac"] * 4 * K_B * temp_k / (cs * a["osr"])
+        # k (csp + cox x)^2 = allowed x: smallest root, else the minimum of the referred flicker
+        qa, qb, qc = k * cox ** 2, 2 * k * csp * cox - allowed, k * csp ** 2
+        disc = qb * qb - 4 * qa * qc
+        if disc < 0:
+            return csp / cox
+        return (-qb - math.sqrt(disc)) / (2 * qa)
     for _ in range(12):
         i_in = max(gm1 * gm_k(p, lp) * a["veff_in"] / 2, i_tail_sr / 2)
         m1 = size_device(f"{tag}.M1/M2 input pair", p, None, a["veff_in"], lmin, wmin,
                          l=lp, i_d=i_in)
-        if flicker and m1["w"] * m1["l"] < a["kf_area"] / fc_max:
-            wl = m1["w"] / m1["l"]
-            l_in = math.sqrt(a["kf_area"] / fc_max / wl)
-            m1 = size_device(f"{tag}.M1/M2 input pair", p, None, a["veff_in"], lmin, wmin,
-                             l=max(lp, l_in), i_d=i_in)
         m3 = size_device(f"{tag}.M3/M4 load mirror", n, None, a["veff_load"], lmin, wmin,
                          l=lp, i_d=i_in)
+        for _ in range(4):  # kf_v, cox and gm depend (weakly) on L
+            if not flicker:
+                break
+            wl_req = wl_flicker(m1, m3)
+            if m1["w"] * m1["l"] >= wl_req * (1 - 1e-6):
+                break
+            l_in = math.sqrt(wl_req / (m1["w"] / m1["l"]))
+            m1 = size_device(f"{tag}.M1/M2 input pair", p, None, a["veff_in"], lmin, wmin,
+                             l=max(m1["l"], l_in), i_d=i_in)
         m5 = size_device(f"{tag}.M5 tail", p, None, a["veff_src"], lmin, wmin,
                          l=lp, i_d=2 * i_in)
         i2 = max(gm2 * gm_k(n, lp) * a["veff_cs"] / 2, i2_sr)
@@ -296,13 +349,13 @@ def _ota(tag: str, f: dict, cl_int: float, beta_int: float, cl_hold: float, beta
         lp *= 1.5
     else:
         raise BudgetError(f"{tag}: DC gain {a0:.0f} < required {gain_req:.0f} even at L={lp}")
-    gn = a["gamma_noise"]
+    gn = at_l(p, "gamma_noise", m1["l"])
     psd = 2 * 4 * K_B * temp_k * gn / m1["gm"] * (1 + m3["gm"] / m1["gm"])
     i_total = 2 * i_in + 2 * i2                       # tail + two output branches
     devs = [m1, m3, m5, m6, m7]
     area = sum(2 * x["w"] * x["l"] for x in (m1, m3, m6, m7)) + m5["w"] * m5["l"]
-    f_corner = a["kf_area"] / (m1["w"] * m1["l"])
-    cgs = 2 / 3 * a["cox"] * m1["w"] * m1["l"]
+    f_corner = kf_area(m1) / (m1["w"] * m1["l"])
+    cgs = at_l(p, "cox", m1["l"]) * m1["w"] * m1["l"]
     return {"f_corner": f_corner, "cgs_in": cgs, "gbw": gbw, "beta_int": beta_int, "beta_hold": beta_hold, "cl": cl, "cc": cc,
             "gm1": m1["gm"], "gm2": m6["gm"], "sr_diff": 2 * min(2 * i_in / cc, i2 / (cl + cc)),
             "sr_req_diff": 2 * sr_se, "n_tau": n_tau, "t_lin": t_lin, "t_slew": t_sl,
@@ -325,7 +378,7 @@ def _otas(kit, f, cs1, ci1, cs2, cd2, ci2, cp1, cp2, co, vref, swing, dv1, temp_
     b2h = ci2 / (ci2 + cp2)
     cl2h = co + a["c_comp"]
     ota1 = _ota("OTA1", f, cl1i, b1i, cl1h, b1h, dv1 * vref, t_s, n_tau, kit.lmin, kit.wmin,
-                temp_k, gain_req, flicker=True)
+                temp_k, gain_req, flicker_cs=cs1)
     dv2 = (dsm.A2 * swing["y1"]["max"] + dsm.B2) * vref
     # errors at the second integrator are divided by |H1| >= a1*OSR/pi at the band edge
     n_tau2 = max(3.0, n_tau - math.log(dsm.A1 * a["osr"] / math.pi))
@@ -499,6 +552,17 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
     b = {
         "kit": kit.name, "corner": corner, "temp": str(temp), "supply": kit.supply,
         "vdd90": vdd90, "target_sndr": target, "assumptions": dict(a),
+        "device_noise": {"device": INPUT_PAIR, **{k: f[INPUT_PAIR][k] for k in NOISE_KEYS},
+                         "ef": f[INPUT_PAIR].get("ef"),
+                         "ota1_in": {"l": d["ota1"]["devices"][0]["l"],
+                                     "cox": at_l(f[INPUT_PAIR], "cox",
+                                                 d["ota1"]["devices"][0]["l"]),
+                                     "gamma_noise": at_l(f[INPUT_PAIR], "gamma_noise",
+                                                         d["ota1"]["devices"][0]["l"]),
+                                     "kf_v": at_l(f[INPUT_PAIR], "kf_v",
+                                                  d["ota1"]["devices"][0]["l"]),
+                                     "f_corner": d["ota1"]["f_corner"],
+                                     "cgs": d["ota1"]["cgs_in"]}},
         "loop": {"a1": dsm.A1, "a2": dsm.A2, "b2": dsm.B2, "ntf": "(1-z^-1)^2",
                  "swing_vref": {"y1": sw["y1"]["max"], "y2": sw["y2"]["max"]},
                  "swing_v": {"y1": sw["y1"]["max"] * vref, "y2": sw["y2"]["max"] * vref},
@@ -550,8 +614,14 @@ def report_md(b: dict) -> str:
          f"{b['loop']['swing_v']['y1']:.3f} V, y2 {b['loop']['swing_vref']['y2']:.2f} Vref = "
          f"{b['loop']['swing_v']['y2']:.3f} V.",
          f"Vref (diff. full scale) = {b['vref']:.3f} V (max {b['vref_max']:.3f} V). "
-         f"{b['cs_note']}.", "",
-         "| noise term (in band) | dBFS |", "|---|---|"]
+         f"{b['cs_note']}."]
+    if "device_noise" in b:
+        dn, di = b["device_noise"], b["device_noise"]["ota1_in"]
+        L += [f"Input pair ({dn['device']}) facts measured by devfit at L = {di['l']:.3f} um: "
+              f"cox (sat. Cgg/WL) {di['cox'] * 1e15:.2f} fF/um2, gamma_noise "
+              f"{di['gamma_noise']:.2f}, kf_v {di['kf_v']:.3g} V^2 um2 -> OTA1 1/f corner "
+              f"{_si(di['f_corner'], 'Hz')}, Cgs {_si(di['cgs'], 'F')}."]
+    L += ["", "| noise term (in band) | dBFS |", "|---|---|"]
     for k, v in b["predicted"]["terms_dbfs"].items():
         if k != "signal":
             L.append(f"| {k} | {v:.1f} |")

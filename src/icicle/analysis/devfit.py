@@ -19,6 +19,21 @@ Methods (all voltages of the pmos are magnitudes; pmos Vt is reported as |Vt|):
   gm_corr  the square law overestimates gm in moderate inversion / velocity saturation:
         hand analysis should use gm = 2 ID / (Veff * k) with k = gm_corr[L] (geometric mean of
         (2 ID / Veff) / gm_ngspice over Veff = 0.15, 0.2, 0.25 V; Veff = VGS - vt_L).
+Gate capacitance and noise (second bench, benches/device/mos_tb-noise.spice, every corner and
+temperature; each geometry biased at Veff = 0.2 V from its own Vt, VDS = VREF, VSB = 0):
+  cox   Cgg/(W L) (F/um2) at W = wref, L = lref; Cgg = Im(I_gate)/(2 pi f) at 100 kHz with the
+        drain on an ideal source. It is the *saturation* Cgg: ~2/3 of the channel Cox plus gate
+        overlap and fringe (cox_L per L; cgg_fit = [F/um2, F/um] of Cgg = a W L + b W).
+  gamma_noise  S_id/(4 k T gm), S_id = white drain-current noise: the .noise output density of
+        a 1 V/A CCVS reading the drain ammeter, at 100 MHz, less the extrapolated flicker
+        (sky130's nmos 1/f corner is ~20-30 MHz); gm from the AC run at the same bias.
+  ef, kf_area, kf_v  flicker: S_id = K/f^ef fitted over 1-100 Hz; corner fc where K/fc^ef =
+        white; kf_area = fc W L (Hz um2, at wref/lref; kf_area_LW table). At fixed Veff and L
+        fc is ~W-independent (fc ~ gm/(W L), gm ~ W), so kf_area is NOT a device constant
+        (kf_area_scatter_W = max/min over W = 1..5 um ~ 5). The constant is the
+        input-referred coefficient kf_v = K/gm^2 W L (V^2 um2, S_vg = kf_v/(W L f^ef));
+        the corner of a device of gm and area W L is fc = (kf_v gm / (4 k T gamma_noise W L))
+        ^(1/ef). kf_v_L per L at wref; kf_v = geometric mean of all nine, kf_v_scatter max/min.
 The comparison uses ngspice's own op-point gm and gds (Kit.op_vector) saved during the sweep,
 and the drain current of an ammeter (kit-neutral, the op name of ID differs between models).
 
@@ -32,6 +47,10 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
         "gm_id": {L: {Veff: gm/ID from ngspice}},
         "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
         "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
+        "cox": F/um2, "gamma_noise": -, "kf_area": Hz um2, "kf_v": V^2 um2, "ef": -,
+        "cox_L", "gamma_noise_L", "ef_L", "kf_v_L": {L: ...} (W = wref),
+        "fc_LW", "kf_area_LW", "kf_v_LW": {L: {W: ...}}, "cgg_fit": [F/um2, F/um],
+        "kf_area_scatter_W", "kf_v_scatter", "white_flat_L" (white S_id at 100 MHz / 1 GHz)
         }}}},
    "check": [rows of the square-law error table (tt, 27 C unless absent)]}
   L and W keys are strings of um values ("0.3"). Stable keys: vt gamma kp n lam lam_a gm_corr.
@@ -53,6 +72,7 @@ from ..kit import Kit
 from ..sim import ngspice as ng
 
 BENCH = ROOT / "benches" / "device" / "mos_tb-char.spice"
+NOISE_BENCH = ROOT / "benches" / "device" / "mos_tb-noise.spice"
 L_FACTORS = (1.5, 2.0, 4.0)
 WIDTHS = (1.0, 2.0, 5.0)
 VEFFS = (0.15, 0.2, 0.25)
@@ -60,6 +80,12 @@ VEFF_LAM = 0.2
 PHI2 = 0.8
 KINDS = ("nmos", "pmos")
 K_B_Q = 8.617333e-5  # V/K
+K_B = 1.380649e-23    # J/K
+VEFF_NOISE = 0.2      # V, bias of the capacitance / noise bench
+F_CGG = 1e5           # Hz, AC point of the Cgg and gm read-out
+F_WHITE = 1e8         # Hz, where S_id is read as white (thermal) noise (flicker subtracted)
+FLICKER_BAND = (1.0, 100.0)     # Hz, where S_id is fitted as K / f^ef
+NOISE_RANGE = (1.0, 1e10, 10)   # Hz from, to, points per decade
 
 
 def key(x: float) -> str:
@@ -153,6 +179,121 @@ def load_sweeps(kit: Kit, rundir: Path, temp: float) -> Sweeps:
         for kind, c in (("nmos", "n"), ("pmos", "p")):
             id_d[kind, i] = np.abs(d[:, col[f"i(vm{c}{i})"]]).reshape(nlev, nd)
     return Sweeps(vgs, idd, gm, gds, b[:nb, 0], vsb, id_b, d[:nd, 0], vg_lv, id_d)
+
+
+# ------------------------------------------------------------------------------------------
+# capacitance / noise bench (tt, 27 C): every geometry at Veff = VEFF_NOISE, VDS = VREF
+def noise_vgs(kit: Kit, sw: "Sweeps") -> dict:
+    """Gate bias of each geometry: its own sqrt(ID)-tangent Vt (tt 27 C sweep) + VEFF_NOISE."""
+    ls, ws = geometry(kit)
+    return {(kind, i): vt_sqrt(sw.vgs, sw.id[kind, i])[0] + VEFF_NOISE
+            for kind in KINDS for i in range(len(ls) * len(ws))}
+
+
+def _tag(kind: str, i: int) -> str:
+    return f"{kind[0]}{i}"
+
+
+def make_noise_job(kit: Kit, vgs: dict, corner: str = "tt", temp: float = 27.0) -> ng.Job:
+    ls, ws = geometry(kit)
+    geo = [(w, l) for l in ls for w in ws]
+    lines = ["* devices under test: written by icicle.analysis.devfit (noise bench)"]
+    lets, noise = [], []
+    flo, fhi, npts = NOISE_RANGE
+    for i, (w, l) in enumerate(geo):
+        for kind in KINDS:
+            k = _tag(kind, i)
+            sgn = 1 if kind == "nmos" else -1
+            drain = "d" if kind == "nmos" else "dp"
+            lines += [f"Vg{k} g{k} 0 DC {sgn * vgs[kind, i]:.6g} AC 1",
+                      f"Vm{k} {drain} d{k} 0",
+                      kit.mos(k, kind, f"d{k}", f"g{k}", "0", "0", w, l),
+                      f"H{k} o{k} 0 Vm{k} 1"]
+            lets += [f"let cgg_{k} = -imag(i(vg{k})) / (2 * pi * {F_CGG:g})",
+                     f"let gm_{k} = abs(real(i(vm{k})))",
+                     f'echo "cgg_{k} = $&cgg_{k}"', f'echo "gm_{k} = $&gm_{k}"']
+            noise += [f"noise v(o{k}) vg{k} dec {npts} {flo:g} {fhi:g}", "setplot noise1",
+                      f"wrdata noise_{k}.txt onoise_spectrum", "destroy all"]
+    subs = dict(VREF=f"{kit.supply / 2:.4g}", FAC=f"{F_CGG:g}", NPTS=str(npts),
+                ACLETS="\n".join(lets), NOISE="\n".join(noise))
+    return ng.Job(name=f"noise-{corner}-{temp:g}", bench=NOISE_BENCH, kit=kit, corner=corner,
+                  temp=temp, includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs,
+                  timeout=600)
+
+
+def load_noise(kit: Kit, res: ng.Result) -> dict:
+    """(kind, i) -> {"cgg": F, "gm": S, "f": Hz array, "sid": A^2/Hz array}."""
+    ls, ws = geometry(kit)
+    out = {}
+    for i in range(len(ls) * len(ws)):
+        for kind in KINDS:
+            k = _tag(kind, i)
+            _, a = _read(res.dir / f"noise_{k}.txt")
+            out[kind, i] = {"cgg": res[f"cgg_{k}"], "gm": res[f"gm_{k}"],
+                            "f": a[:, 0], "sid": a[:, 1] ** 2}
+    return out
+
+
+def flicker_fit(f: np.ndarray, sid: np.ndarray) -> tuple[float, float]:
+    """(K, ef) of S_id = K / f^ef, line fit of log S_id over FLICKER_BAND (pure 1/f there:
+    S_id is >= 1e3 x its white level on both kits)."""
+    m = (f >= FLICKER_BAND[0] * 0.999) & (f <= FLICKER_BAND[1] * 1.001)
+    slope, icpt = np.polyfit(np.log10(f[m]), np.log10(sid[m]), 1)
+    return float(10 ** icpt), float(-slope)
+
+
+def white_level(f: np.ndarray, sid: np.ndarray, k: float, ef: float, f0: float) -> float:
+    """White (thermal) S_id at f0: S_id(f0) less the extrapolated flicker K/f0^ef."""
+    s = float(np.exp(np.interp(math.log(f0), np.log(f), np.log(sid))))
+    return s - k / f0 ** ef
+
+
+def noise_fit(kit: Kit, nz: dict, kind: str, temp: float = 27.0,
+              sid_key: str = "sid") -> dict:
+    """Cox_eff, gamma_noise, flicker of one device kind from the noise bench data.
+    sid_key selects what is read as the drain-noise density (a test plants a fault with it)."""
+    ls, ws = geometry(kit)
+    lref, wref = ls[1], ws[-1]
+    kt = K_B * (temp + 273.15)
+    out = {"cox_L": {}, "gamma_noise_L": {}, "white_flat_L": {}, "ef_L": {},
+           "fc_LW": {}, "kf_area_LW": {}, "kf_v_LW": {}}
+    geo_wl, cgg, kfv = [], [], []
+    for il, l in enumerate(ls):
+        for tbl in ("fc_LW", "kf_area_LW", "kf_v_LW"):
+            out[tbl][key(l)] = {}
+        for jw, w in enumerate(ws):
+            d = nz[kind, il * len(ws) + jw]
+            f, sid, gm = d["f"], np.asarray(d[sid_key], float), d["gm"]
+            kf, ef = flicker_fit(f, sid)
+            sw_ = white_level(f, sid, kf, ef, F_WHITE)
+            fc = (kf / sw_) ** (1 / ef)
+            out["fc_LW"][key(l)][key(w)] = fc
+            out["kf_area_LW"][key(l)][key(w)] = fc * w * l
+            # input-referred flicker S_vg = S_id/gm^2 = kf_v / (W L f^ef)
+            out["kf_v_LW"][key(l)][key(w)] = kf / gm ** 2 * w * l
+            kfv.append(kf / gm ** 2 * w * l)
+            geo_wl.append((w, l))
+            cgg.append(d["cgg"])
+            if w == wref:
+                out["cox_L"][key(l)] = d["cgg"] / (w * l)
+                out["gamma_noise_L"][key(l)] = sw_ / (4 * kt * gm)
+                out["white_flat_L"][key(l)] = sw_ / white_level(f, sid, kf, ef, 10 * F_WHITE)
+                out["ef_L"][key(l)] = ef
+                out.setdefault("kf_v_L", {})[key(l)] = kf / gm ** 2 * w * l
+    # Cgg = cox_area W L + c_w W (channel + per-width overlap/fringe), all nine geometries
+    A = np.array([[w * l, w] for w, l in geo_wl])
+    (ca, cw), *_ = np.linalg.lstsq(A, np.array(cgg), rcond=None)
+    out["cgg_fit"] = [float(ca), float(cw)]
+    r = key(lref)
+    out["cox"] = out["cox_L"][r]
+    out["gamma_noise"] = out["gamma_noise_L"][r]
+    out["ef"] = out["ef_L"][r]
+    kw = list(out["kf_area_LW"][r].values())
+    out["kf_area"] = out["kf_area_LW"][r][key(wref)]
+    out["kf_area_scatter_W"] = float(max(kw) / min(kw))
+    out["kf_v"] = float(math.exp(np.mean(np.log(kfv))))
+    out["kf_v_scatter"] = float(max(kfv) / min(kfv))
+    return out
 
 
 # ------------------------------------------------------------------------------------------
@@ -289,6 +430,7 @@ class Fits:
     check: list = field(default_factory=list)
     sweeps: dict = field(default_factory=dict, repr=False)   # (corner, temp key) -> Sweeps
     times: dict = field(default_factory=dict)
+    noise: dict = field(default_factory=dict, repr=False)    # (corner, temp key) -> load_noise
 
     def get(self, corner="tt", temp=27.0, kind="nmos") -> dict:
         return self.fits[corner][f"{temp:g}"][kind]
@@ -327,7 +469,17 @@ def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
                 vt_method="sqrt(ID) tangent at max slope, saturation VDS=vref, VSB=0",
                 gm_corr="gm = 2 ID / (Veff * k), k = gm_corr[L]",
                 lam_method="dID/dVDS / ID at VDS=vref (line fit over vref +- 0.1 supply), "
-                           "Veff=0.2")
+                           "Veff=0.2",
+                noise_bench=str(NOISE_BENCH.relative_to(ROOT)),
+                noise_bias=f"Veff={VEFF_NOISE} V (own Vt per geometry), VDS=vref, VSB=0",
+                cox_method=f"Cgg/(W L), Cgg = Im(Ig)/(2 pi f) at {F_CGG:g} Hz, saturation: "
+                           "includes overlap and fringe (cgg_fit = [area F/um2, per-W F/um])",
+                gamma_noise_method=f"S_id(white)/(4 k T gm), white = S_id({F_WHITE:g} Hz) less "
+                                   "the extrapolated K/f^ef; gm from AC at the same bias",
+                flicker_method=f"S_id = K/f^ef fitted over {FLICKER_BAND[0]:g}-"
+                               f"{FLICKER_BAND[1]:g} Hz; fc where K/f^ef = white; "
+                               "kf_area = fc W L (not W-invariant at fixed Veff: fc ~ gm/(WL)); "
+                               "kf_v = K/gm^2 W L (V^2 um2; S_vg = kf_v/(W L f^ef))")
     fits, sweeps = {}, {}
     for c, r in zip(corners, res):
         fits[c] = {}
@@ -335,11 +487,24 @@ def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
             sw = load_sweeps(kit, r.dir, t)
             sweeps[c, f"{t:g}"] = sw
             fits[c][f"{t:g}"] = {k: fit_device(kit, sw, k, t) for k in KINDS}
+    # gate capacitance and noise: one small bench per corner and temperature, biased at
+    # Veff = VEFF_NOISE from that corner's own Vt
+    t2 = time.time()
+    nkeys = [(c, t) for c in corners for t in temps]
+    njobs = [make_noise_job(kit, noise_vgs(kit, sweeps[c, f"{t:g}"]), c, t) for c, t in nkeys]
+    nres = ng.run_many(njobs, workdir, workers=workers, progress=progress)
+    noise = {}
+    for (c, t), r in zip(nkeys, nres):
+        nz = load_noise(kit, r)
+        noise[c, f"{t:g}"] = nz
+        for k in KINDS:
+            fits[c][f"{t:g}"][k].update(noise_fit(kit, nz, k, t))
+    t1 += time.time() - t2
     ck = ("tt", "27") if ("tt", "27") in sweeps else next(iter(sweeps))
     check = check_rows(kit, sweeps[ck], fits[ck[0]][ck[1]])
     meta["check_at"] = list(ck)
     f = Fits(kit.name, meta, fits, check, sweeps,
-             times=dict(simulate=t1 - t0, fit=time.time() - t1))
+             times=dict(simulate=t1 - t0, fit=time.time() - t1), noise=noise)
     if write_json:
         p = json_path(kit.name)
         p.parent.mkdir(parents=True, exist_ok=True)
@@ -372,6 +537,30 @@ def fit_table(f: Fits, corner="tt", temp=27.0) -> str:
         out.append(f"| {kind} | " + " | ".join(
             "{:.3f}, {:.4f}".format(*d["gm_corr_lin"][key(l)]) for l in ls)
             + " | {:.4f}, {:+.4f} |".format(*d["lam_ab"]))
+    d0 = f.get(corner, temp, "nmos")
+    if "cox" in d0:
+        ws = f.meta["W"]
+        out += ["", f"Gate capacitance and noise (Veff = {VEFF_NOISE} V, VDS = {f.meta['vref']:g} V; "
+                "cox = saturation Cgg/(W L), incl. overlap; kf_area = fc W L at W = "
+                f"{f.meta['wref']:g} um with its max/min over W = {ws[0]:g}..{ws[-1]:g} um; "
+                "kf_v = S_vg f W L, max/min over all nine geometries):", "",
+                "| dev | " + " | ".join(f"cox L={l:g} (fF/um2)" for l in ls)
+                + " | Cgg = a WL + b W: a (fF/um2), b (fF/um) | "
+                + " | ".join(f"gamma_noise L={l:g}" for l in ls)
+                + " | ef | " + " | ".join(f"fc L={l:g} (MHz)" for l in ls)
+                + " | kf_area (Hz um2) | over W | kf_v (V^2 um2) | scatter |",
+                "|---|" + "---|" * (3 * len(ls) + 6)]
+        for kind in KINDS:
+            d = f.get(corner, temp, kind)
+            wr = key(f.meta["wref"])
+            out.append(
+                f"| {kind} | " + " | ".join(f"{d['cox_L'][key(l)] * 1e15:.2f}" for l in ls)
+                + " | {:.2f}, {:.3f} | ".format(d["cgg_fit"][0] * 1e15, d["cgg_fit"][1] * 1e15)
+                + " | ".join(f"{d['gamma_noise_L'][key(l)]:.2f}" for l in ls)
+                + f" | {d['ef']:.2f} | "
+                + " | ".join(f"{d['fc_LW'][key(l)][wr] / 1e6:.3g}" for l in ls)
+                + f" | {d['kf_area']:.3g} | x{d['kf_area_scatter_W']:.1f} | {d['kf_v']:.3g} | "
+                  f"x{d['kf_v_scatter']:.2f} |")
     return "\n".join(out)
 
 

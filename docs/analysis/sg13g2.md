@@ -18,6 +18,13 @@ gm correction, two-parameter form gm = 2 ID / (k1 Veff + v0) (Veff 0.15..0.25 V)
 | nmos | 0.758, 0.0670 | 0.780, 0.0611 | 0.806, 0.0565 | 0.0336, +0.2864 |
 | pmos | 0.832, 0.0478 | 0.840, 0.0455 | 0.854, 0.0404 | 0.0553, +0.0062 |
 
+Gate capacitance and noise (Veff = 0.2 V, VDS = 0.6 V; cox = saturation Cgg/(W L), incl. overlap; kf_area = fc W L at W = 5 um with its max/min over W = 1..5 um; kf_v = S_vg f W L, max/min over all nine geometries):
+
+| dev | cox L=0.195 (fF/um2) | cox L=0.26 (fF/um2) | cox L=0.52 (fF/um2) | Cgg = a WL + b W: a (fF/um2), b (fF/um) | gamma_noise L=0.195 | gamma_noise L=0.26 | gamma_noise L=0.52 | ef | fc L=0.195 (MHz) | fc L=0.26 (MHz) | fc L=0.52 (MHz) | kf_area (Hz um2) | over W | kf_v (V^2 um2) | scatter |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nmos | 10.73 | 9.83 | 8.52 | 7.20, 0.687 | 0.84 | 0.83 | 0.81 | 1.00 | 13.4 | 9.66 | 3.56 | 1.26e+07 | x5.5 | 1.89e-10 | x1.43 |
+| pmos | 10.08 | 9.64 | 8.85 | 8.10, 0.392 | 1.42 | 1.43 | 1.44 | 1.00 | 9.75 | 5.52 | 1.48 | 7.17e+06 | x4.5 | 6.81e-10 | x1.05 |
+
 Vt (V) and K' (uA/V^2) by corner, 27 C
 
 | corner | nmos Vt | nmos K' | pmos Vt | pmos K' |
@@ -63,65 +70,66 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 ### Budget: sg13g2 (tt, 27 C)
 
-Supply 1.2 V, at 90 %: 1.080 V; OTA output range 0.680 V per side. Loop a1=0.25, a2=0.5, b2=0.25 (NTF (1-z^-1)^2); integrator swings at -3 dBFS: y1 0.77 Vref = 0.409 V, y2 0.71 Vref = 0.376 V.
-Vref (diff. full scale) = 0.530 V (max 0.540 V). Cs1 needed 71.5 fF < smallest MIM plate 74.6 fF: Cs1 = 1 plate, Vref lowered to meet the target.
+Supply 1.2 V, at 90 %: 1.080 V; OTA output range 0.680 V per side. Loop a1=0.25, a2=0.5, b2=0.25 (NTF (1-z^-1)^2); integrator swings at -3 dBFS: y1 0.77 Vref = 0.417 V, y2 0.71 Vref = 0.382 V.
+Vref (diff. full scale) = 0.540 V (max 0.540 V). Cs1 = kT/C-limited value, one plate of 12.68 um.
+Input pair (pmos) facts measured by devfit at L = 1.755 um: cox (sat. Cgg/WL) 8.85 fF/um2, gamma_noise 1.44, kf_v 6.82e-10 V^2 um2 -> OTA1 1/f corner 8.97e+04 Hz, Cgs 248 fF.
 
 | noise term (in band) | dBFS |
 |---|---|
 | quantisation | -82.7 |
-| kTC | -79.1 |
-| ota_thermal | -82.3 |
-| ota_flicker | -88.3 |
+| kTC | -84.4 |
+| ota_thermal | -84.1 |
+| ota_flicker | -79.2 |
 | jitter | -147.1 |
-| kTC_int2 | -105.3 |
+| kTC_int2 | -110.6 |
 | total | -76.0 |
 | signal | -2.0 |
 
-Predicted peak SNDR 74.0 dB (target 74.0; 73.4 dB at 125 C). Cs halved: 71.5 dB (below 72 dB).
+Predicted peak SNDR 74.0 dB (target 74.0; 73.8 dB at 125 C). Cs halved: 70.9 dB (below 72 dB).
 
-Behavioural model (N=65536, all non-idealities): peak SNDR 73.8 dB at -2 dBFS; Cs halved 71.3 dB.
+Behavioural model (N=65536, all non-idealities): peak SNDR 74.5 dB at -2 dBFS; Cs halved 71.3 dB.
 
 | cap | value |
 |---|---|
-| cs1 | 74.6 fF |
-| ci1 | 298 fF |
-| cs2 | 149 fF |
-| cd2 | 74.6 fF |
-| ci2 | 298 fF |
-| unit | 74.6 fF |
-| cp1 | 34.4 fF |
+| cs1 | 243 fF |
+| ci1 | 973 fF |
+| cs2 | 487 fF |
+| cd2 | 243 fF |
+| ci2 | 973 fF |
+| unit | 243 fF |
+| cp1 | 253 fF |
 
 | OTA | GBW | beta | C_L | A0 (dB) | req (dB) | SR (V/us) | I |
 |---|---|---|---|---|---|---|---|
-| ota1 | 1.79e+07 Hz | 0.73 | 190 fF | 52 | 42 | 20.08 | 11.1 uA |
-| ota2 | 1.72e+07 Hz | 0.57 | 170 fF | 48 | 42 | 14.91 | 8.04 uA |
+| ota1 | 1.98e+07 Hz | 0.66 | 698 fF | 50 | 42 | 20.08 | 42.1 uA |
+| ota2 | 1.71e+07 Hz | 0.57 | 459 fF | 47 | 42 | 14.91 | 21.7 uA |
 
 | device | W (um) | L (um) | ID | Veff | gm/ID |
 |---|---|---|---|---|---|
-| OTA1.M1/M2 input pair | 3.52 | 1.57 | 1.74 uA | 0.15 | 12.5 |
-| OTA1.M3/M4 load mirror | 0.15 | 0.69 | 1.74 uA | 0.25 | 7.3 |
-| OTA1.M5 tail | 0.31 | 0.20 | 3.47 uA | 0.25 | 7.4 |
-| OTA1.M6 output CS | 0.15 | 0.20 | 3.82 uA | 0.20 | 9.0 |
-| OTA1.M7 output source | 0.35 | 0.20 | 3.82 uA | 0.25 | 7.4 |
-| OTA2.M1/M2 input pair | 0.38 | 0.20 | 1.49 uA | 0.15 | 12.3 |
-| OTA2.M3/M4 load mirror | 0.15 | 0.80 | 1.49 uA | 0.25 | 7.3 |
-| OTA2.M5 tail | 0.27 | 0.20 | 2.98 uA | 0.25 | 7.4 |
-| OTA2.M6 output CS | 0.15 | 0.30 | 2.53 uA | 0.20 | 9.1 |
-| OTA2.M7 output source | 0.23 | 0.20 | 2.53 uA | 0.25 | 7.4 |
+| OTA1.M1/M2 input pair | 15.98 | 1.75 | 7.05 uA | 0.15 | 12.5 |
+| OTA1.M3/M4 load mirror | 0.17 | 0.20 | 7.05 uA | 0.25 | 7.2 |
+| OTA1.M5 tail | 1.28 | 0.20 | 14.1 uA | 0.25 | 7.4 |
+| OTA1.M6 output CS | 0.54 | 0.20 | 14 uA | 0.20 | 9.0 |
+| OTA1.M7 output source | 1.27 | 0.20 | 14 uA | 0.25 | 7.4 |
+| OTA2.M1/M2 input pair | 1.01 | 0.20 | 4.01 uA | 0.15 | 12.3 |
+| OTA2.M3/M4 load mirror | 0.15 | 0.30 | 4.01 uA | 0.25 | 7.3 |
+| OTA2.M5 tail | 0.73 | 0.20 | 8.02 uA | 0.25 | 7.4 |
+| OTA2.M6 output CS | 0.26 | 0.20 | 6.85 uA | 0.20 | 9.0 |
+| OTA2.M7 output source | 0.62 | 0.20 | 6.85 uA | 0.25 | 7.4 |
 
 | current | value |
 |---|---|
-| OTA1 | 11.1 uA |
-| OTA2 | 8.04 uA |
+| OTA1 | 42.1 uA |
+| OTA2 | 21.7 uA |
 | comparator | 92.2 nA |
 | clock | 461 nA |
 | bias | 500 nA |
-| reference (DAC charge) | 405 nA |
-| total | 20.6 uA |
+| reference (DAC charge) | 1.35 uA |
+| total | 66.2 uA |
 
-Power 24.7 uW; Schreier FoM 160.1 dB (predicted SNDR), 159.9 dB (behavioural).
-Comparator: offset tolerated 159 mV (assumed 20 mV), decision within 39 ns.
-Area: caps 2646 um2 (24 units + dummies, routing x1.5), devices 48 um2, total 0.0027 mm2.
+Power 79.5 uW; Schreier FoM 155.0 dB (predicted SNDR), 155.5 dB (behavioural).
+Comparator: offset tolerated 162 mV (assumed 20 mV), decision within 39 ns.
+Area: caps 8688 um2 (24 units + dummies, routing x1.5), devices 232 um2, total 0.0089 mm2.
 
 
 ## Specification (spec/spec.yaml)
@@ -135,3 +143,17 @@ Area: caps 2646 um2 (24 units + dummies, routing x1.5), devices 48 um2, total 0.
 | current | total supply current | <= 100 | <= 100 | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |  |
 | area | block area (boundary) | <= 0.04 | <= 0.04 | mm2 | layout boundary incl. guard rings and pins |  |  |
 | supply_sg13g2 | supply voltage | = 1.2 | = 1.2 | V | SNDR also held at 1.08 V (sndr_90pct) |  |  |
+| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_gbw | OTA1 unity-gain bandwidth with the SC load |  | >= 17.9 | MHz | C_L 190 fF, beta 0.73, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota2_gbw | OTA2 unity-gain bandwidth with the SC load |  | >= 17.2 | MHz | C_L 170 fF, beta 0.57, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota_pm | OTA phase margin (differential loop |  | >= 60 | deg | both OTAs, SC load | tt, ss, ff, sf, fs, -40, 125 |  |
+| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_slew | OTA1 slew rate |  | >= 20.1 | V/us | as above | ss, -40, 125 |  |
+| ota2_slew | OTA2 slew rate |  | >= 14.9 | V/us | as above | ss, -40, 125 |  |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.49 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 125 |  |
+| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| comp_offset | comparator input offset (3 sigma |  | <= 20 | mV | input CM = VDD/2 | tt |  |
+| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | ss, -40, 125 |  |
+| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | ss, -40, 125 |  |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | ff, ss, -40, 125 |  |

@@ -18,6 +18,13 @@ gm correction, two-parameter form gm = 2 ID / (k1 Veff + v0) (Veff 0.15..0.25 V)
 | nmos | 0.976, 0.0037 | 0.943, 0.0109 | 0.902, 0.0211 | 0.0754, -0.0650 |
 | pmos | 0.743, 0.0604 | 0.763, 0.0560 | 0.791, 0.0510 | 0.0909, -0.0911 |
 
+Gate capacitance and noise (Veff = 0.2 V, VDS = 0.9 V; cox = saturation Cgg/(W L), incl. overlap; kf_area = fc W L at W = 5 um with its max/min over W = 1..5 um; kf_v = S_vg f W L, max/min over all nine geometries):
+
+| dev | cox L=0.225 (fF/um2) | cox L=0.3 (fF/um2) | cox L=0.6 (fF/um2) | Cgg = a WL + b W: a (fF/um2), b (fF/um) | gamma_noise L=0.225 | gamma_noise L=0.3 | gamma_noise L=0.6 | ef | fc L=0.225 (MHz) | fc L=0.3 (MHz) | fc L=0.6 (MHz) | kf_area (Hz um2) | over W | kf_v (V^2 um2) | scatter |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nmos | 7.51 | 7.01 | 6.23 | 5.45, 0.465 | 1.88 | 1.92 | 2.00 | 0.84 | 81.1 | 52.3 | 15 | 7.84e+07 | x4.7 | 2.3e-10 | x1.98 |
+| pmos | 6.29 | 5.97 | 5.44 | 4.94, 0.305 | 1.05 | 1.04 | 1.03 | 1.00 | 0.841 | 0.659 | 0.293 | 9.88e+05 | x7.0 | 8.74e-11 | x3.08 |
+
 Vt (V) and K' (uA/V^2) by corner, 27 C
 
 | corner | nmos Vt | nmos K' | pmos Vt | pmos K' |
@@ -64,64 +71,65 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 ### Budget: sky130 (tt, 27 C)
 
 Supply 1.8 V, at 90 %: 1.620 V; OTA output range 1.220 V per side. Loop a1=0.25, a2=0.5, b2=0.25 (NTF (1-z^-1)^2); integrator swings at -3 dBFS: y1 0.77 Vref = 0.625 V, y2 0.71 Vref = 0.574 V.
-Vref (diff. full scale) = 0.810 V (max 0.810 V). Cs1 = kT/C-limited value, one plate of 4.15 um.
+Vref (diff. full scale) = 0.810 V (max 0.810 V). Cs1 = kT/C-limited value, one plate of 4.69 um.
+Input pair (pmos) facts measured by devfit at L = 2.035 um: cox (sat. Cgg/WL) 5.44 fF/um2, gamma_noise 1.03, kf_v 1.49e-10 V^2 um2 -> OTA1 1/f corner 1.73e+04 Hz, Cgs 51.8 fF.
 
 | noise term (in band) | dBFS |
 |---|---|
 | quantisation | -82.7 |
-| kTC | -79.7 |
-| ota_thermal | -81.4 |
-| ota_flicker | -87.4 |
+| kTC | -80.7 |
+| ota_thermal | -81.5 |
+| ota_flicker | -83.7 |
 | jitter | -147.1 |
-| kTC_int2 | -105.9 |
+| kTC_int2 | -106.9 |
 | total | -76.0 |
 | signal | -2.0 |
 
-Predicted peak SNDR 74.0 dB (target 74.0; 73.4 dB at 125 C). Cs halved: 71.1 dB (below 72 dB).
+Predicted peak SNDR 74.0 dB (target 74.0; 73.5 dB at 125 C). Cs halved: 70.9 dB (below 72 dB).
 
-Behavioural model (N=65536, all non-idealities): peak SNDR 73.8 dB at -2 dBFS; Cs halved 71.0 dB.
+Behavioural model (N=65536, all non-idealities): peak SNDR 74.3 dB at -2 dBFS; Cs halved 70.8 dB.
 
 | cap | value |
 |---|---|
-| cs1 | 36.9 fF |
-| ci1 | 148 fF |
-| cs2 | 73.8 fF |
-| cd2 | 36.9 fF |
-| ci2 | 148 fF |
-| unit | 36.9 fF |
-| cp1 | 34.4 fF |
+| cs1 | 46.8 fF |
+| ci1 | 187 fF |
+| cs2 | 93.5 fF |
+| cd2 | 46.8 fF |
+| ci2 | 187 fF |
+| unit | 46.8 fF |
+| cp1 | 56.8 fF |
 
 | OTA | GBW | beta | C_L | A0 (dB) | req (dB) | SR (V/us) | I |
 |---|---|---|---|---|---|---|---|
-| ota1 | 1.94e+07 Hz | 0.67 | 112 fF | 99 | 42 | 18.19 | 6.24 uA |
-| ota2 | 1.74e+07 Hz | 0.56 | 105 fF | 77 | 42 | 13.50 | 4.67 uA |
+| ota1 | 2.04e+07 Hz | 0.64 | 147 fF | 95 | 42 | 18.19 | 8.35 uA |
+| ota2 | 1.73e+07 Hz | 0.56 | 122 fF | 72 | 42 | 13.50 | 5.41 uA |
 
 | device | W (um) | L (um) | ID | Veff | gm/ID |
 |---|---|---|---|---|---|
-| OTA1.M1/M2 input pair | 3.03 | 1.82 | 1.09 uA | 0.15 | 12.6 |
-| OTA1.M3/M4 load mirror | 0.42 | 2.63 | 1.09 uA | 0.25 | 7.9 |
-| OTA1.M5 tail | 0.42 | 0.35 | 2.17 uA | 0.25 | 7.6 |
-| OTA1.M6 output CS | 0.42 | 0.90 | 2.03 uA | 0.20 | 9.8 |
-| OTA1.M7 output source | 0.42 | 0.37 | 2.03 uA | 0.25 | 7.6 |
-| OTA2.M1/M2 input pair | 0.42 | 0.30 | 915 nA | 0.15 | 12.6 |
-| OTA2.M3/M4 load mirror | 0.42 | 3.12 | 915 nA | 0.25 | 7.9 |
-| OTA2.M5 tail | 0.42 | 0.42 | 1.83 uA | 0.25 | 7.6 |
-| OTA2.M6 output CS | 0.42 | 1.29 | 1.42 uA | 0.20 | 9.8 |
-| OTA2.M7 output source | 0.42 | 0.54 | 1.42 uA | 0.25 | 7.5 |
+| OTA1.M1/M2 input pair | 4.68 | 2.03 | 1.5 uA | 0.15 | 12.6 |
+| OTA1.M3/M4 load mirror | 0.42 | 1.91 | 1.5 uA | 0.25 | 7.9 |
+| OTA1.M5 tail | 0.42 | 0.25 | 3 uA | 0.25 | 7.5 |
+| OTA1.M6 output CS | 0.42 | 0.68 | 2.68 uA | 0.20 | 9.8 |
+| OTA1.M7 output source | 0.42 | 0.28 | 2.68 uA | 0.25 | 7.6 |
+| OTA2.M1/M2 input pair | 0.42 | 0.26 | 1.06 uA | 0.15 | 12.6 |
+| OTA2.M3/M4 load mirror | 0.42 | 2.70 | 1.06 uA | 0.25 | 7.9 |
+| OTA2.M5 tail | 0.42 | 0.36 | 2.11 uA | 0.25 | 7.6 |
+| OTA2.M6 output CS | 0.42 | 1.11 | 1.65 uA | 0.20 | 9.8 |
+| OTA2.M7 output source | 0.42 | 0.46 | 1.65 uA | 0.25 | 7.5 |
 
 | current | value |
 |---|---|
-| OTA1 | 6.24 uA |
-| OTA2 | 4.67 uA |
+| OTA1 | 8.35 uA |
+| OTA2 | 5.41 uA |
 | comparator | 138 nA |
 | clock | 691 nA |
 | bias | 500 nA |
-| reference (DAC charge) | 306 nA |
-| total | 12.5 uA |
+| reference (DAC charge) | 388 nA |
+| total | 15.5 uA |
 
-Power 22.6 uW; Schreier FoM 160.5 dB (predicted SNDR), 160.3 dB (behavioural).
+Power 27.9 uW; Schreier FoM 159.6 dB (predicted SNDR), 159.8 dB (behavioural).
 Comparator: offset tolerated 243 mV (assumed 20 mV), decision within 39 ns.
-Area: caps 928 um2 (24 units + dummies, routing x1.5), devices 76 um2, total 0.0010 mm2.
+Area: caps 1186 um2 (24 units + dummies, routing x1.5), devices 102 um2, total 0.0013 mm2.
 
 
 ## Specification (spec/spec.yaml)
@@ -135,3 +143,17 @@ Area: caps 928 um2 (24 units + dummies, routing x1.5), devices 76 um2, total 0.0
 | current | total supply current | <= 100 | <= 100 | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |  |
 | area | block area (boundary) | <= 0.04 | <= 0.04 | mm2 | layout boundary incl. guard rings and pins |  |  |
 | supply_sky130 | supply voltage | = 1.8 | = 1.8 | V | SNDR also held at 1.62 V (sndr_90pct) |  |  |
+| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_gbw | OTA1 unity-gain bandwidth with the SC load |  | >= 19.4 | MHz | C_L 112 fF, beta 0.67, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota2_gbw | OTA2 unity-gain bandwidth with the SC load |  | >= 17.4 | MHz | C_L 105 fF, beta 0.56, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota_pm | OTA phase margin (differential loop |  | >= 60 | deg | both OTAs, SC load | tt, ss, ff, sf, fs, -40, 125 |  |
+| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_slew | OTA1 slew rate |  | >= 18.2 | V/us | differential output, integrator step at full-scale DAC feedback | ss, -40, 125 |  |
+| ota2_slew | OTA2 slew rate |  | >= 13.5 | V/us | as above | ss, -40, 125 |  |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.75 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 125 |  |
+| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| comp_offset | comparator input offset (3 sigma |  | <= 20 | mV | input CM = VDD/2 | tt |  |
+| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | ss, -40, 125 |  |
+| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | ss, -40, 125 |  |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | ff, ss, -40, 125 |  |
