@@ -2,7 +2,7 @@
 matrix, both kits) and on planted faults the harness must catch.
 
 Needs magic, netgen, klayout, $PYTHON_EXE and the kits under $PDK_ROOT; a kit that is not
-installed is skipped. Run time on 2 cores: ~20 s sky130, ~90 s sg13g2 (DRC of the whole
+installed fails the test. Run time on 2 cores: ~20 s sky130, ~90 s sg13g2 (DRC of the whole
 matrix in one run per kit; LVS per cell).
 """
 from __future__ import annotations
@@ -31,11 +31,9 @@ TIMES: dict = {}          # (kit, step) -> [seconds]
 
 
 def _kit(name):
+    # a missing kit is a failure, not a skip: CI must not pass on a machine without the kits
     k = kitmod.load(name)
-    try:
-        k.pdk_path
-    except kitmod.KitError as e:
-        pytest.skip(str(e))
+    k.pdk_path
     return k
 
 
@@ -60,11 +58,8 @@ def _report_times():
 # ------------------------------------------------------------------------------------------
 # device matrix from the layout primitives
 def _primitives():
-    try:
-        from icicle.layout import primitives as P
-        from icicle.layout.tech import Tech
-    except ImportError:
-        return None, None
+    from icicle.layout import primitives as P
+    from icicle.layout.tech import Tech
     return P, Tech
 
 
@@ -89,7 +84,7 @@ def _matrix(kitname):
         return _MATRIX_CACHE[kitname]
     P, Tech = _primitives()
     if P is None:
-        pytest.skip("layout primitives (icicle.layout.primitives) not available")
+        pytest.fail("layout primitives (icicle.layout.primitives) not available")
     t = Tech(_kit(kitname))
     ly = kdb.Layout()
     ly.dbu = 0.001
