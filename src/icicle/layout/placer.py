@@ -327,6 +327,9 @@ class Block:
                 info = ly.get_info(li)
                 while not it.at_end():
                     sh = it.shape()
+                    if sh.is_text():            # unit pin labels would join nets by name
+                        it.next()
+                        continue
                     tr = kdb.ICplxTrans(inst.trans) * it.trans()
                     new = top.shapes(li).insert(sh, tr)
                     if tag and (info.layer, info.datatype) == tag[0].unit.tag_layer \

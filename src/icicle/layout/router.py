@@ -129,7 +129,8 @@ class Router:
 
     def tap(self, net, layer, box: kdb.Box, channel):
         """A vertical conductor `box` on `layer` crossed by the net's trunk in `channel`."""
-        self.nets[net].pins.append((layer, box.center().x, None, channel, "tap", box))
+        self.nets[net].pins.append((layer, self.t.dsnap(box.center().x), None, channel, "tap",
+                                    box))
 
     # --- routing --------------------------------------------------------------------------
     def _order(self, nets, dirs):
@@ -255,7 +256,7 @@ class Router:
                 if not (box.bottom < ty < box.top):
                     raise RouteError(n.name, f"channel {ci}",
                                      f"tap conductor {lay} does not cross track y={ty * t.dbu}")
-                for cond, pb in via_pads(t, cell, lay, H, x, ty, skip_pad=(lay,)).items():
+                for cond, pb in via_pads(t, cell, lay, H, x, ty).items():
                     if cond != lay:
                         self._add(cond, n.name, pb)
             xs_by_ch.setdefault(ci, []).append(x)
