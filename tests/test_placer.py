@@ -1,0 +1,203 @@
+"""Placer, router and centroid check: pattern unit tests, centroid check on the demo blocks,
+planted faults (a unit swapped / moved -> centroid FAIL naming the group and the offset; an
+unroutable request -> RouteError naming the net) and the demo blocks DRC / LVS clean with the
+kits' own decks (both kits). Run time on 2 cores: ~1 min (sign-off of 3 blocks per kit).
+"""
+from __future__ import annotations
+
+import re
+import time
+
+import klayout.db as kdb
+import pytest
+
+from icicle import ROOT
+from icicle import kit as kitmod
+from icicle.layout import centroid as CC
+from icicle.layout import placer as PL
+from icicle.layout.placer import DUMMY, Match, pattern
+from icicle.layout.router import RouteError, Router
+from icicle.layout.tech import Tech
+
+KITS = kitmod.available()
+BUILD = ROOT / "build" / "test_placer"
+
+
+# ------------------------------------------------------------------------------ patterns
+def _cells(grid, m):
+    return [(r, c) for r, row in enumerate(grid) for c, x in enumerate(row) if x == m]
+
+
+def _point_symmetric(grid):
+    R, C = len(grid), len(grid[0])
+    return all(grid[r][c] == grid[R - 1 - r][C - 1 - c] for r in range(R) for c in range(C))
+
+
+def test_cc1d_abba():
+    assert pattern(Match("g", {"A": 2, "B": 2}, "cc1d")) == [["A", "B", "B", "A"]]
+    assert pattern(Match("g", {"A": 2, "B": 4}, "cc1d")) == [["B", "A", "B", "B", "A", "B"]]
+
+
+def test_interdigitated():
+    assert pattern(Match("g", {"A": 3, "B": 3}, "interdigitated")) == [list("ABABAB")]
+
+
+@pytest.mark.parametrize("members,rows", [({"A": 4, "B": 4}, 2), ({"A": 2, "B": 4}, 2),
+                                          ({"A": 2, "B": 4, "C": 8}, 2),
+                                          ({"A": 1, "B": 2, "C": 4}, 1),
+                                          ({"A": 8, "B": 8}, 4), ({"S": 5, "I": 20}, 5)])
+def test_cc2d_point_symmetric(members, rows):
+    g = pattern(Match("g", members, "cc2d", rows=rows))
+    assert _point_symmetric(g)
+    for m, n in members.items():
+        assert len(_cells(g, m)) == n
+    # every row holds units of more than one member where possible (spread, not blocks)
+    if all(n >= 2 for n in members.values()) and len(g[0]) >= len(members):
+        assert all(len({x for x in row if x != DUMMY}) > 1 for row in g)
+
+
+def test_cc2d_ring_dummies():
+    g = pattern(Match("c", {"S": 5, "I": 20}, "cc2d_ring", rows=5, cols=5))
+    assert len(g) == 7 and len(g[0]) == 7
+    ring = [g[0], g[-1], [r[0] for r in g], [r[-1] for r in g]]
+    assert all(x == DUMMY for side in ring for x in side)
+    assert _point_symmetric(g)
+    assert g[3][3] == "S"
+
+
+def test_symmetric_pattern():
+    g = pattern(Match("s", {"A": 4, "B": 4}, "symmetric", rows=2, cols=4))
+    assert all(row == row[::-1] for row in g)
+
+
+def test_odd_counts_rejected():
+    with pytest.raises(ValueError, match="odd"):
+        pattern(Match("g", {"A": 3, "B": 3}, "cc2d", rows=2))
+
+
+# ------------------------------------------------------------------------------ router faults
+@pytest.fixture(params=KITS, scope="module")
+def tech(request):
+    return Tech(request.param)
+
+
+def _router(t):
+    return Router(t, *PL.mos_layers(t))
+
+
+def test_router_channel_full(tech):
+    r = _router(tech)
+    for n in ("NA", "NB", "NC"):
+        r.net(n)
+    ch = r.channel(0, r.channel_need(["NA"]))          # room for one track, three asked
+    for i, n in enumerate(("NA", "NB", "NC")):
+        r.pin(n, "metal1", 5000 * (i + 1), -2000, ch)
+    ly = kdb.Layout()
+    ly.dbu = tech.dbu
+    with pytest.raises(RouteError, match=r"net '(NA|NB|NC)'.*channel 0.*full"):
+        r.route(ly.create_cell("T"), 0, 20000)
+
+
+def test_router_branch_clash(tech):
+    r = _router(tech)
+    r.net("NA")
+    r.net("NB")
+    ch = r.channel(0, r.channel_need(["NA", "NB"]))
+    r.pin("NA", "metal1", 4000, -2000, ch)
+    r.pin("NB", "metal1", 4000 + tech.g * 4, -3000, ch)     # same column: cannot pass
+    ly = kdb.Layout()
+    ly.dbu = tech.dbu
+    with pytest.raises(RouteError, match=r"net '(NA|NB)'.*(short|closer)"):
+        r.route(ly.create_cell("T"), 0, 8000)
+
+
+# ------------------------------------------------------------------------------ centroid
+@pytest.mark.parametrize("demo", sorted(PL.DEMOS))
+def test_centroid_demo_passes(tech, demo):
+    b = PL.DEMOS[demo](tech)
+    b.flatten()
+    rep = CC.check(tech, b.ly, b.name)
+    assert rep.passed, rep.summary()
+    for g in rep.groups:
+        assert g.offset <= g.tol
+
+
+def _unit(b, group, member, idx):
+    arr = next(a for a in b.arrays if a.match.name == group)
+    return next(i for i, m, k in arr.insts if m == member and k == idx)
+
+
+def test_planted_swap_fails(tech):
+    """Issue 6 fault: two units of different members swapped -> broken centroid."""
+    b = PL.demo_ota(tech)
+    a, bb = _unit(b, "dp", "A", 0), _unit(b, "dp", "B", 1)
+    ta, tb = a.trans, bb.trans
+    a.trans, bb.trans = tb, ta
+    b.flatten()
+    rep = CC.check(tech, b.ly, b.name)
+    assert not rep.passed
+    g = rep.group("dp")
+    assert not g.passed and g.offset > g.tol
+    assert rep.group("mir").passed
+    assert re.search(r"group dp .*FAIL offset [0-9.]+ um, tolerance", rep.summary())
+
+
+def test_planted_move_fails(tech):
+    """A unit moved by one unit pitch to the right (off its symmetric place)."""
+    b = PL.demo_caps(tech)
+    u = _unit(b, "cint", "S", 0)
+    arr = b.arrays[0]
+    px = arr.unit.bbox.width() * 2
+    u.trans = kdb.Trans(u.trans.disp.x + px, u.trans.disp.y + 10 * px)
+    b.flatten()
+    rep = CC.check(tech, b.ly, b.name)
+    g = rep.group("cint")
+    assert not g.passed and g.offset > g.tol
+    assert "cint" in rep.summary() and "FAIL" in rep.summary()
+
+
+def test_tag_without_geometry_fails(tech):
+    b = PL.demo_mirror(tech)
+    b.flatten()
+    # move the tag to a shape without gates: copy a tagged diffusion far away, untag original
+    li = b.ly.layer(*tech.layer(tech.devices["nmos"]["diff"]))
+    sh = next(s for s in b.cell.shapes(li).each() if s.prop_id)
+    pid = sh.prop_id
+    sh.prop_id = 0
+    new = b.cell.shapes(li).insert(sh.polygon.moved(0, -10 ** 6))
+    new.prop_id = pid
+    rep = CC.check(tech, b.ly, b.name)
+    assert not rep.passed
+    assert any("no gate" in p for p in rep.problems)
+
+
+# ------------------------------------------------------------------------------ sign-off
+@pytest.fixture(scope="module")
+def built(tech):
+    k = tech.kit
+    try:
+        k.pdk_path
+    except kitmod.KitError as e:
+        pytest.skip(str(e))
+    out = BUILD / tech.name
+    res = {}
+    for key, fn in PL.DEMOS.items():
+        t0 = time.monotonic()
+        b = fn(tech)
+        dt = time.monotonic() - t0
+        b.flatten()
+        gds, sp = b.write(out)
+        res[key] = (b.name, gds, sp, dt)
+    return res
+
+
+@pytest.mark.parametrize("demo", sorted(PL.DEMOS))
+def test_demo_signoff(tech, built, demo):
+    from icicle.signoff import drc, lvs
+    name, gds, sp, dt = built[demo]
+    assert dt < 10, f"build + route took {dt:.1f} s"
+    assert CC.check(tech, gds, name).passed
+    d = drc(tech.name, gds, name, BUILD / tech.name / name / "drc")
+    assert d.passed, d.summary()
+    v = lvs(tech.name, gds, name, sp, BUILD / tech.name / name / "lvs")
+    assert v.passed, v.summary()
