@@ -33,6 +33,10 @@ while k < n
   let dq[k] = vaf - vb4
   let k = k + 1
 end
+* supply current of one switch (two in the bench) over one full period after the first charge
+meas tran idd_neg avg i(Vdd) from={{TI0}} to={{TI1}}
+let idd = -idd_neg/2
+print idd
 let ron_max = vecmax(ron)
 let ron_min = vecmin(ron)
 let dv_inj_max = vecmax(dq)

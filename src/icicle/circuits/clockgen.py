@@ -21,7 +21,8 @@ from .subckt import Subckt
 
 PORTS = ["clk", "phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b", "phi2e", "phi2eb",
          "vdd", "vss"]
-DELAY_LX = 10.0      # delay-cell length in Lmin: 2 cells give 1.3..3.7 ns over corners (clockgen bench)
+DELAY_LX = 12.0      # delay-cell length in Lmin: two cells give >= 1.8 ns at ff/-40 C (SG13G2, the
+                     # fastest) and <= 5.5 ns at ss (SKY130): inside 1..10 ns with margin both sides
 BUF_SIZE = 4.0       # output buffer drive: bootstrap-switch and TG gates, ~100 fF per phase
 
 

@@ -36,3 +36,15 @@ def nand2(kit: Kit, name: str = "nand2", size: float = 1.0) -> Subckt:
     s.mos("mpa", "pmos", "y", "a", "vdd", "vdd", w=2 * w, l=l)
     s.mos("mpb", "pmos", "y", "b", "vdd", "vdd", w=2 * w, l=l)
     return s
+
+
+def nor2(kit: Kit, name: str = "nor2", size: float = 1.0) -> Subckt:
+    """NOR2: series pmos four times the unit width (mobility x series stack)."""
+    s = Subckt(kit, name, ["a", "b", "y", "vdd", "vss"], comment=f"NOR2 x{size}")
+    l = s.lmin(1)
+    w = W_UNIT * size
+    s.mos("mna", "nmos", "y", "a", "vss", "vss", w=w, l=l)
+    s.mos("mnb", "nmos", "y", "b", "vss", "vss", w=w, l=l)
+    s.mos("mpa", "pmos", "y", "a", "x", "vdd", w=4 * w, l=l)
+    s.mos("mpb", "pmos", "x", "b", "vdd", "vdd", w=4 * w, l=l)
+    return s
