@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-.PHONY: all deps analysis devfit budget spec prims drc lvs test test-fast clean
+.PHONY: all deps analysis devfit budget spec prims drc lvs pex check test test-all clean
 
 all:
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k analysis || exit 1; done
@@ -32,9 +32,25 @@ spec:
 	$(PYTHON) -m icicle.spec --check
 	@for k in $(KITS); do echo "## $$k"; $(PYTHON) -m icicle.spec --kit $$k; done
 
-# primitive matrix (layout foundation): GDS per primitive under build/<kit>/prims
+# primitive matrix (layout foundation): GDS + subcircuit per primitive under build/<kit>/prims
 prims:
-	$(PYTHON) -m icicle.layout.primitives --kit $(KIT) --out $(BUILD)/prims
+	$(PYTHON) -m icicle.layout.primitives --kit $(KIT) --out $(BUILD)/prims --png ''
+
+# sign-off with the kit's own decks; default: every primitive of the matrix
+drc lvs: prims
+	@fail=0; for g in $(BUILD)/prims/*.gds; do c=$$(basename $$g .gds); \
+	  case $@ in drc) a="";; lvs) a="--spice $${g%.gds}.spice";; esac; \
+	  $(PYTHON) -m icicle.signoff $@ --kit $(KIT) --gds $$g --cell $$c $$a \
+	    --workdir $(BUILD)/signoff/$@/$$c | tail -1 || fail=1; done; exit $$fail
+
+pex: prims
+	@for g in $(BUILD)/prims/*.gds; do c=$$(basename $$g .gds); \
+	  $(PYTHON) -m icicle.signoff pex --kit $(KIT) --gds $$g --cell $$c --mode RC \
+	    --spice $${g%.gds}.spice --workdir $(BUILD)/signoff/pex/$$c | tail -1 || exit 1; done
+
+# every measured figure against the spec table
+check:
+	$(PYTHON) -m icicle.check --kit $(KIT)
 
 test:
 	$(PYTHON) -m pytest -q -m "not slow" tests

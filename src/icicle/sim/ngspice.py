@@ -29,10 +29,12 @@ _FATAL = [
     (re.compile(r"could not find (a valid )?(modelname|include file|library)|"
                 r"Could not find|can't find (library|model)|unknown subckt|"
                 r"Could not open|no such file", re.I), "missing model or file"),
-    (re.compile(r"timestep too small|singular matrix|gmin stepping failed|"
-                r"source stepping failed|iteration limit reached|no convergence", re.I),
+    # "gmin stepping failed" / "singular matrix" alone are warnings: ngspice then tries
+    # source stepping; only an aborted analysis is fatal.
+    (re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses:|"
+                r"no convergence", re.I),
      "simulation did not converge"),
-    (re.compile(r"^\s*(Error|ERROR)\b.*|fatal error|simulation\(s\) aborted|"
+    (re.compile(r"^\s*(Error|ERROR)\b.*|fatal error|"
                 r"no such vector|is not a vector|Undefined parameter", re.I), "ngspice error"),
     (re.compile(r"meas\w*\s.*failed|measure.*failed|Error: measure", re.I), "meas failed"),
 ]
