@@ -19,8 +19,8 @@ the same cell, placed without rotation or mirroring. Groups are placed relative 
 on one vertical symmetry axis (x = 0): differential halves are mirror images.
 
 Blocks (demonstrations, one per kit): ``ota`` (diff pair 2x4 cc2d + 1:1 pmos mirror 2x4,
-routed), ``mirror`` (nmos mirror 1:2:4, 2x7 cc2d) and ``caps`` (Cs:Ci = 1:4 as 5 + 20 units,
-cc2d in a dummy ring, 7x7). Each block yields GDS, its generated subcircuit and tags that the
+routed), ``mirror`` (nmos mirror 1:2:4, 2x7 cc2d), ``caps`` (Cs:Ci = 1:4 as 5 + 20 units,
+cc2d in a dummy ring, 7x7) and ``dac`` (1:2:4 binary caps, 4x4 cc2d in a dummy ring, 6x6). Each block yields GDS, its generated subcircuit and tags that the
 centroid check (:mod:`icicle.layout.centroid`) reads back from the drawn layout.
 
 CLI: ``python3 -m icicle.layout.placer --kit K --out build/<kit>/placer/`` (add ``--check`` for
@@ -191,8 +191,9 @@ class Block:
         y = self.y + tw + marg
         chan_y = []
         rows_y = []
+        hch = max(self.router.channel_need(c) for c in chn)   # uniform row pitch
         for r in range(R + 1):
-            h = self.router.channel_need(chn[r])
+            h = hch
             chan_y.append((y, y + h))
             y += h
             if r < R:
@@ -267,8 +268,9 @@ class Block:
                 chn[r].add(dummy_net if m == DUMMY else nets[m]["B"])
         y = self.y
         rows_y, chans = [], []
+        hch = max(max(self.router.channel_need(c) for c in chn), gx)   # uniform row pitch
         for r in range(R):
-            h = max(self.router.channel_need(chn[r]), gx)
+            h = hch
             chans.append(self.router.channel(y, y + h))
             y += h
             rows_y.append(y)
@@ -432,7 +434,23 @@ def demo_caps(t: Tech, name="pl_caps") -> Block:
     return b
 
 
-DEMOS = {"ota": demo_ota, "mirror": demo_mirror, "caps": demo_caps}
+def demo_dac(t: Tech, name="pl_dac") -> Block:
+    """Binary DAC caps 1:2:4 (2, 4, 8 units + 2 dummies, 4 x 4 cc2d) in a dummy ring (6 x 6)."""
+    H, V = cap_layers(t)
+    b = Block(t, name, H, V)
+    r = b.router
+    for n, side in (("B1", "l"), ("B2", "r"), ("B4", "l")):
+        r.net(n, "signal", side)
+    r.net("DUM", "supply", "r")
+    s = float(t.kit.data["capacitor"].get("wmin", 2.0))
+    u = cap_unit(t, b.ly, s, s)
+    b.cap_array(Match("dac", {"A": 2, "B": 4, "C": 8}, "cc2d_ring", rows=4, cols=4), u,
+                {"A": {"B": "B1"}, "B": {"B": "B2"}, "C": {"B": "B4"}}, "TOP", "DUM")
+    b.route()
+    return b
+
+
+DEMOS = {"ota": demo_ota, "mirror": demo_mirror, "caps": demo_caps, "dac": demo_dac}
 
 
 def build_all(kit: str, out: Path, png: str | None = None, check: bool = False):
