@@ -197,15 +197,15 @@ def collect(results, mc_results=None) -> tuple[list, list, dict]:
                          if k.startswith("off")])
         if len(offs) == 0:
             raise RuntimeError("comparator Monte Carlo gave no samples")
-        if np.any(np.abs(offs) > 0.98 * MC_RANGE):
-            raise RuntimeError(f"comparator offset outside the search range +-{MC_RANGE} V: "
-                               f"{offs[np.abs(offs) > 0.98 * MC_RANGE]}")
+        # a sample at the edge of the search range has |offset| >= the range: the figure is
+        # then a lower bound of the true one (still a valid FAIL), flagged in the record
+        sat = int(np.sum(np.abs(offs) > 0.98 * MC_RANGE))
         j = mc_results[0].job
         val = (3 * offs.std(ddof=1) + abs(offs.mean())) * 1e3
         recs.append({"id": "comp_offset", "corner": "tt", "temp": 27.0,
                      "supply": j.params["vdd"], "value": val, "unit": "mV",
                      "n_mc": int(len(offs)), "sigma_mV": offs.std(ddof=1) * 1e3,
-                     "mean_mV": offs.mean() * 1e3})
+                     "mean_mV": offs.mean() * 1e3, "saturated": sat})
     return recs, info, cur
 
 

@@ -1,0 +1,47 @@
+"""Comparator, switches, clock generator, DAC: short-form benches on both kits must pass their
+spec rows, and planted faults must be seen to fail (a check that cannot fail is a defect)."""
+from __future__ import annotations
+
+import pytest
+
+from icicle import check
+from icicle.sim import digital_benches as D
+
+KITS = ["sky130", "sg13g2"]
+ROWS = {"comp_offset", "comp_delay", "switch_ron", "clock_nonoverlap"}
+
+
+def _verdicts(kit, recs):
+    return check.evaluate(kit, recs=[dict(r) for r in recs])
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_short_form_passes(kit, tmp_path):
+    recs, info, cur = D.run(kit, write=False, root=tmp_path)
+    res = _verdicts(kit, recs)
+    assert {r["id"] for r in res} == ROWS
+    bad = [check.fmt(r) for r in res if not r["ok"]]
+    assert not bad, "\n".join(bad)
+    assert set(cur) == {"comparator", "clockgen", "switch", "dac"}
+    assert all(0 < i < 20e-6 for i in cur.values()), cur
+    comp = [x for x in info if x.get("block") == "comparator" and "hold_margin_V" in x]
+    assert comp and all(x["hold_margin_V"] > 0 for x in comp), "latch did not hold the bit"
+    dac = [x for x in info if x.get("block") == "dac"]
+    assert dac and all(x["plate_error_mV"] < 1.0 for x in dac), dac
+
+
+FAULTS = [("pair_small", ("comparator",), "comp_offset"),
+          ("no_delay", ("clockgen",), "clock_nonoverlap"),
+          ("switch_min", ("switch",), "switch_ron")]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("fault,which,row", FAULTS)
+def test_planted_fault_fails(kit, fault, which, row, tmp_path):
+    conds = [("ss", -40, 0.9), ("ff", -40, 1.0)]
+    recs, _, _ = D.run(kit, faults=(fault,), which=which, conds=conds, write=False,
+                       root=tmp_path)
+    res = [r for r in _verdicts(kit, recs) if r["id"] == row]
+    assert res, f"no {row} figure measured"
+    assert any(not r["ok"] for r in res), \
+        f"planted fault {fault} not seen:\n" + "\n".join(check.fmt(r) for r in res)
