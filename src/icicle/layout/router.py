@@ -76,6 +76,7 @@ class Router:
         self.channels: list[Channel] = []
         self.shapes: dict = {}         # (layer, net) -> list of boxes
         self.spine_x: dict = {}
+        self._spine: dict = {}         # net -> spine box
 
     # --- set-up ---------------------------------------------------------------------------
     def net(self, name, cls="signal", side="l", pair=None, label=True) -> Net:
@@ -225,14 +226,9 @@ class Router:
             _pin(t, cell, V, [v * t.dbu for v in (sp.left, sp.bottom, sp.right, sp.top)],
                  n.name)
 
-    _spine: dict = {}
-
     def _route_net(self, cell, n: Net):
         t = self.t
         H, V = self.H, self.V
-        if not hasattr(self, "_spinebox"):
-            self._spinebox = {}
-        self._spine = self._spinebox
         wv, wh = self.width(V, n.name), self.width(H, n.name)
         xs_by_ch: dict = {}
         for (lay, x, y, ci, kind, box) in n.pins:

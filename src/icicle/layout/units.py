@@ -117,7 +117,8 @@ def via_pads(t: Tech, cell: kdb.Cell | None, lower: str, upper: str, x: int, y: 
 
 
 # ------------------------------------------------------------------------------------------
-_CACHE: dict = {}          # (id(layout), cell name) -> Unit
+_CACHE: dict = {}          # (id(layout), cell name) -> (layout, Unit); the layout is kept so
+                           # its id is not reused while cached
 
 
 @dataclass
@@ -148,8 +149,8 @@ def mos_unit(t: Tech, ly: kdb.Layout, kind: str, w: float, l: float, nf: int = 4
     strap on top, drains on metal2. Branch columns: G (left end of the gate bar, leaves
     upwards), D (rightmost drain strip, upwards), S (leftmost source strip, downwards)."""
     name = f"u{kind}_w{P._tag(w)}_l{P._tag(l)}_nf{nf}"
-    if (id(ly), name) in _CACHE:
-        return _CACHE[id(ly), name]
+    if _CACHE.get((id(ly), name), (None,))[0] is ly:
+        return _CACHE[id(ly), name][1]
     if nf % 2:
         raise ValueError("MOS unit needs an even finger count (drain column inside)")
     prim = P.mosfet(t, ly, kind, w, l, nf, body="none", dummies=dummies, name=name)
@@ -173,7 +174,7 @@ def mos_unit(t: Tech, ly: kdb.Layout, kind: str, w: float, l: float, nf: int = 4
     pins["S"].update(col=scol, dir="down")
     u = Unit(kind, prim.cell, prim.cell.bbox(), pins, t.layer(dev["diff"]),
              dict(w=w, l=l, nf=nf))
-    _CACHE[id(ly), name] = u
+    _CACHE[id(ly), name] = (ly, u)
     return u
 
 
@@ -181,8 +182,8 @@ def cap_unit(t: Tech, ly: kdb.Layout, w: float, l: float) -> Unit:
     """MIM unit, top plate w x l um, with its own bottom plate. Pins: T (top metal over the
     plate) and B (bottom-plate tab below the plate, branch leaves downwards)."""
     name = f"ucap_w{P._tag(w)}_l{P._tag(l)}"
-    if (id(ly), name) in _CACHE:
-        return _CACHE[id(ly), name]
+    if _CACHE.get((id(ly), name), (None,))[0] is ly:
+        return _CACHE[id(ly), name][1]
     m = t.mim
     top, bot, via, tm = m["top"], m["bottom"], m["via"], m["top_metal"]
     cell = ly.create_cell(name)
@@ -223,5 +224,5 @@ def cap_unit(t: Tech, ly: kdb.Layout, w: float, l: float) -> Unit:
             "B": {"layer": bot, "box": tab, "col": col, "dir": "down",
                   "y": t.dsnap(tab.center().y)}}
     u = Unit("cap", cell, cell.bbox(), pins, t.layer(top), dict(w=w, l=l, lower=lower))
-    _CACHE[id(ly), name] = u
+    _CACHE[id(ly), name] = (ly, u)
     return u
