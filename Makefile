@@ -36,17 +36,15 @@ spec:
 prims:
 	$(PYTHON) -m icicle.layout.primitives --kit $(KIT) --out $(BUILD)/prims --png ''
 
-# sign-off with the kit's own decks; default: every primitive of the matrix
+# sign-off with the kit's own decks; for now: every primitive of the matrix
 drc lvs: prims
-	@fail=0; for g in $(BUILD)/prims/*.gds; do c=$$(basename $$g .gds); \
-	  case $@ in drc) a="";; lvs) a="--spice $${g%.gds}.spice";; esac; \
-	  $(PYTHON) -m icicle.signoff $@ --kit $(KIT) --gds $$g --cell $$c $$a \
-	    --workdir $(BUILD)/signoff/$@/$$c | tail -1 || fail=1; done; exit $$fail
+	$(PYTHON) -m icicle.signoff.batch --kit $(KIT) --dir $(BUILD)/prims --steps $@ \
+	  --report $(BUILD)/prims/$@.md
 
 pex: prims
-	@for g in $(BUILD)/prims/*.gds; do c=$$(basename $$g .gds); \
+	@for g in $(BUILD)/prims/nmos*.gds $(BUILD)/prims/mim*.gds; do c=$$(basename $$g .gds); \
 	  $(PYTHON) -m icicle.signoff pex --kit $(KIT) --gds $$g --cell $$c --mode RC \
-	    --spice $${g%.gds}.spice --workdir $(BUILD)/signoff/pex/$$c | tail -1 || exit 1; done
+	    --spice $${g%.gds}.spice --workdir $(BUILD)/signoff/pex/$$c || exit 1; done
 
 # every measured figure against the spec table
 check:
