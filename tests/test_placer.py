@@ -1,7 +1,9 @@
 """Placer, router and centroid check: pattern unit tests, centroid check on the demo blocks,
 planted faults (a unit swapped / moved -> centroid FAIL naming the group and the offset; an
 unroutable request -> RouteError naming the net) and the demo blocks DRC / LVS clean with the
-kits' own decks (both kits). Run time on 2 cores: ~1 min (sign-off of 3 blocks per kit).
+kits' own decks (both kits): MOS dummy units at the row ends (a removed dummy fails the pattern check),
+interdigitated and symmetric arrays (a shifted unit fails), a 4 x 4 MIM array with a dummy ring.
+Run time on 2 cores: ~2 min (sign-off of 7 blocks per kit).
 """
 from __future__ import annotations
 
@@ -118,8 +120,8 @@ def test_centroid_demo_passes(tech, demo):
     b.flatten()
     rep = CC.check(tech, b.ly, b.name)
     assert rep.passed, rep.summary()
-    for g in rep.groups:
-        assert g.offset <= g.tol
+    for g in rep.groups:       # ABAB: centroids one unit pitch apart by construction
+        assert g.offset <= g.tol + (g.pitch[0] if g.pattern == "interdigitated" else 0)
 
 
 def _unit(b, group, member, idx):
@@ -169,6 +171,87 @@ def test_tag_without_geometry_fails(tech):
     rep = CC.check(tech, b.ly, b.name)
     assert not rep.passed
     assert any("no gate" in p for p in rep.problems)
+
+
+# ------------------------------------------------------------------------------ dummies
+def test_mos_dummies_drawn(tech):
+    """Every row of a MOS array ends in a real dummy transistor unit, present in the
+    generated subcircuit with its gate on the off rail."""
+    b = PL.demo_cmp(tech)
+    for arr in b.arrays:
+        assert all(row[0] == DUMMY and row[-1] == DUMMY for row in arr.grid)
+        dums = [i for i, m, _ in arr.insts if m == DUMMY]
+        assert len(dums) == 2 * len(arr.grid)
+        lines = [ln for ln in b.lines if ln.split()[0].upper().lstrip("X")
+                 .startswith(f"M{arr.match.name}_DUM".upper())]
+        assert len(lines) == len(dums)
+        assert all(f" {arr.body} " in ln for ln in lines)
+    b.flatten()
+    rep = CC.check(tech, b.ly, b.name)
+    assert rep.passed, rep.summary()
+
+
+def test_planted_dummy_removed_fails(tech):
+    """A row-end dummy taken out -> the pattern check fails (dummies / row end)."""
+    b = PL.demo_cmp(tech)
+    arr = b.arrays[0]
+    k = next(j for j, (_, m, _) in enumerate(arr.insts) if m == DUMMY)
+    inst = arr.insts.pop(k)[0]
+    inst.delete()
+    b.flatten()
+    rep = CC.check(tech, b.ly, b.name)
+    g = rep.group("cin")
+    assert not g.passed
+    assert any("not a dummy" in p or "dummies not symmetric" in p for p in g.problems)
+    assert rep.group("cld").passed
+
+
+def test_planted_symmetric_shift_fails(tech):
+    """Symmetric 1:2 mirror with one A unit shifted by 0.2 um -> centroid FAIL."""
+    b = PL.demo_mir12(tech)
+    u = _unit(b, "m12", "A", 0)
+    u.trans = kdb.Trans(u.trans.disp.x + tech.du(0.2), u.trans.disp.y)
+    b.flatten()
+    g = CC.check(tech, b.ly, b.name).group("m12")
+    assert not g.passed and g.offset > g.tol
+    assert any("not symmetric" in p for p in g.problems)
+
+
+def test_planted_interdigitated_swap_fails(tech):
+    """ABAB...: the first A and the last B swapped -> centroids more than a pitch apart."""
+    b = PL.demo_cmp(tech)
+    a, bb = _unit(b, "cin", "A", 0), _unit(b, "cin", "B", 3)
+    a.trans, bb.trans = bb.trans, a.trans
+    b.flatten()
+    g = CC.check(tech, b.ly, b.name).group("cin")
+    assert not g.passed and g.offset > g.pitch[0] + g.tol
+
+
+def test_cap4_ring(tech):
+    b = PL.demo_cap4(tech)
+    arr = b.arrays[0]
+    assert len(arr.grid) == 4 and len(arr.grid[0]) == 4
+    assert sum(row.count(DUMMY) for row in arr.grid) == 12
+    b.flatten()
+    assert CC.check(tech, b.ly, b.name).passed
+
+
+def test_planted_cap4_ring_swap_fails(tech):
+    """An active unit swapped with a ring dummy -> FAIL (unit on the ring, centroid)."""
+    b = PL.demo_cap4(tech)
+    a, d = _unit(b, "c22", "A", 0), _unit(b, "c22", DUMMY, 0)
+    a.trans, d.trans = d.trans, a.trans
+    b.flatten()
+    g = CC.check(tech, b.ly, b.name).group("c22")
+    assert not g.passed
+    assert any("dummy ring" in p for p in g.problems)
+
+
+def test_pair_spines_mirrored(tech):
+    """Differential pairs: spines at mirrored x (the tracks are adjacent, see placer doc)."""
+    b = PL.demo_cmp(tech)
+    sx = b.router.spine_x
+    assert sx["INP"] == -sx["INN"] and sx["OUTN"] == -sx["OUTP"]
 
 
 # ------------------------------------------------------------------------------ sign-off

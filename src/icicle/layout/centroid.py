@@ -17,7 +17,10 @@ centroid). Tolerance (stated): ``tol = max(grid, 1 % of the smaller unit pitch)`
   member point symmetric about it (each unit has a unit of the same member at the mirrored
   place, within tol); cc2d_ring also needs the outer ring of cells to be dummies;
 * symmetric: x centroids within tol, every member mirror symmetric about the vertical axis;
-* interdigitated: centroids within one unit pitch (plus tol) of each other.
+* interdigitated: centroids within one unit pitch (plus tol) of each other;
+* dummies (member ``dummy``): mirror symmetric like the pattern (about the vertical axis for
+  symmetric / interdigitated, point symmetric otherwise); the tag's ``dummy=ends`` scheme needs
+  a dummy at both ends of every row, ``dummy=ring`` an outer ring of dummies.
 
 CLI: ``python3 -m icicle.layout.centroid --kit K --gds G --cell C`` (exit 1 on FAIL).
 """
@@ -160,7 +163,7 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
                         sig = tuple(sorted(dims))
                     units.setdefault(tag["group"], []).append(
                         (tag["member"], int(tag["index"]), c.x * dbu, c.y * dbu, sig,
-                         tag.get("pattern", "cc2d")))
+                         tag.get("pattern", "cc2d"), tag.get("dummy", "none")))
             it.next()
     for gname, us in sorted(units.items()):
         pat = us[0][5]
@@ -214,6 +217,27 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
                                           f"{y:.3f}) has no {m} unit at its mirror "
                                           f"({mx:.3f}, {my:.3f})")
                         break
+        # dummies: placed symmetrically like the members, and where the scheme puts them
+        dum = [(u[2], u[3]) for u in us if u[0] == "dummy"]
+        xmirror = pat in ("symmetric", "interdigitated")
+        for (x, y) in dum:
+            mx, my = (2 * cx_all - x, y) if xmirror else (2 * cx_all - x, 2 * cy_all - y)
+            if not any(abs(mx - p[0]) <= tol and abs(my - p[1]) <= tol for p in dum):
+                g.problems.append(f"dummies not symmetric: dummy at ({x:.3f}, {y:.3f}) has "
+                                  f"no dummy at its mirror ({mx:.3f}, {my:.3f})")
+                break
+        if us[0][6] == "ends":
+            rows: dict = {}
+            for u in us:
+                key = next((k for k in rows if abs(k - u[3]) <= tol), u[3])
+                rows.setdefault(key, []).append(u)
+            for y, row in sorted(rows.items()):
+                ends = (min(row, key=lambda u: u[2]), max(row, key=lambda u: u[2]))
+                bad = [u for u in ends if u[0] != "dummy"]
+                if bad:
+                    g.problems.append(f"row at y {y:.3f} um: end unit {bad[0][0]}:"
+                                      f"{bad[0][1]} at x {bad[0][2]:.3f} is not a dummy")
+                    break
         if pat == "cc2d_ring":
             xs = [u[2] for u in us]
             ys = [u[3] for u in us]

@@ -18,7 +18,25 @@ a centre). Cells left over are dummies. Gate orientation is uniform: every unit 
 the same cell, placed without rotation or mirroring. Groups are placed relative to each other
 on one vertical symmetry axis (x = 0): differential halves are mirror images.
 
-Blocks (demonstrations, one per kit): ``ota`` (diff pair 2x4 cc2d + 1:1 pmos mirror 2x4,
+MOS arrays get real dummy transistor units at both ends of every row (``dummies='ends'``;
+DUMMY cells inside a grid are drawn as dummies too): gate and body on the off rail, source and
+drain copied from the nearest member unit of the row, one device line each in the generated
+subcircuit. (Dummies with every terminal on the rail are not used for rows with members: the
+IHP kit's own KLayout deck purges devices whose terminals are all on one net from the layout
+netlist only - ``purge_devices`` in its rfmos mapping - while its netgen flow keeps them, so
+no schematic can match both.)
+
+Differential nets are mirrored in x (spines at -x / +x) but their trunks are one track apart in
+y, not at the same y: in every pattern that matches (cc1d, cc2d, symmetric, interdigitated)
+each member has units on both sides of the axis, so the trunk of INP must reach units right of
+the axis and the trunk of INN units left of it - both cross the axis in the same channel and
+cannot share one y. And the unit is never mirrored (uniform gate orientation), so its pin
+columns (S left, D right) are not mirror images either. Same-y mirrored trunks would need
+each half on its own side (no common centroid) or mirrored units (broken orientation rule).
+
+Blocks (demonstrations, one per kit): ``cmp`` (comparator pair ABAB interdigitated over
+symmetric pmos loads), ``mir12`` (1:2 mirror, symmetric BABBAB), ``cap4`` (2 x 2 cc2d MIM core
+in a dummy ring, 4 x 4), ``ota`` (diff pair 2x4 cc2d + 1:1 pmos mirror 2x4,
 routed), ``mirror`` (nmos mirror 1:2:4, 2x7 cc2d), ``caps`` (Cs:Ci = 1:4 as 5 + 20 units,
 cc2d in a dummy ring, 7x7) and ``dac`` (1:2:4 binary caps, 4x4 cc2d in a dummy ring, 6x6). Each block yields GDS, its generated subcircuit and tags that the
 centroid check (:mod:`icicle.layout.centroid`) reads back from the drawn layout.
@@ -141,6 +159,7 @@ class Array:
     grid: list
     nets: dict                      # member -> {pin: net}
     body: str | None = None         # body net (MOS), tied by the guard ring
+    dummy: str = "none"             # dummy scheme: ends (column at each row end) | ring | none
     insts: list = field(default_factory=list)   # (instance, member, index)
     bbox: kdb.Box | None = None
 
@@ -161,11 +180,42 @@ class Block:
         self.sheets: list = []
 
     # --- MOS arrays -----------------------------------------------------------------------
-    def mos_array(self, g: Match, unit: Unit, nets: dict, body: str, gap_y: float = 0.0):
+    def mos_array(self, g: Match, unit: Unit, nets: dict, body: str, gap_y: float = 0.0,
+                  dummies: str = "ends"):
+        """MOS array of group `g`. dummies: 'ends' adds a dummy unit at both ends of every row
+        ('cc2d_ring' patterns bring their own ring); every DUMMY cell of the grid is drawn as
+        a real transistor unit with gate, source and drain on the body net (as in the
+        schematic: one device line per dummy)."""
         t, ly = self.t, self.ly
         grid = pattern(g)
-        arr = Array(g, unit, grid, nets, body)
+        if g.pattern == "cc2d_ring":
+            dummies = "ring"
+        elif dummies == "ends":
+            grid = [[DUMMY] + row + [DUMMY] for row in grid]
+        elif dummies != "none":
+            raise ValueError(f"group {g.name}: dummies '{dummies}' not in ends | none")
+        arr = Array(g, unit, grid, nets, body, dummies)
         R, C = len(grid), len(grid[0])
+        # dummy nets: gate (and body) on the off rail, source and drain copied from the
+        # nearest member unit of the row - electrically the dummy finger a shared diffusion
+        # would give; the pattern's symmetry balances the load over the members. (A dummy
+        # with every terminal on one net is dropped from the layout netlist by some kit LVS
+        # decks but not from the schematic, so that form is used only for rows without
+        # members.)
+        dcell = {}
+        for r, row in enumerate(grid):
+            for c, m in enumerate(row):
+                if m != DUMMY:
+                    continue
+                near = sorted((abs(c2 - c), c2) for c2, m2 in enumerate(row) if m2 != DUMMY)
+                d = {p: body for p in unit.pins}
+                if near:
+                    nb = nets[row[near[0][1]]]
+                    d.update({p: nb[p] for p in ("S", "D") if p in nb})
+                dcell[r, c] = d
+
+        def nof(m, r=None, c=None):
+            return dcell[r, c] if m == DUMMY else nets[m]
         gx = _even(t, max(space(t, r) for r in ("diff", "poly", "metal1", "metal2")
                           + (("li",) if t.has("li") else ())))
         ub = unit.bbox
@@ -173,12 +223,10 @@ class Block:
         # nets per channel: channel k lies below row k (k = R: above the top row)
         chn = [set() for _ in range(R + 1)]
         for r, row in enumerate(grid):
-            for m in row:
-                if m == DUMMY:
-                    continue
+            for c, m in enumerate(row):
                 for p, pi in unit.pins.items():
                     if "dir" in pi:
-                        chn[r + (1 if pi["dir"] == "up" else 0)].add(nets[m][p])
+                        chn[r + (1 if pi["dir"] == "up" else 0)].add(nof(m, r, c)[p])
         chn[0].add(body)
         self.y += t.du(gap_y)
         # ring geometry needs a margin around the units
@@ -200,17 +248,17 @@ class Block:
                 rows_y.append(y)
                 y += ub.height()
         x0 = -t.dsnap((C * px - gx) // 2)
+        cellnets = {}
         for r, row in enumerate(grid):
             for c, m in enumerate(row):
-                if m == DUMMY:
-                    continue
                 ox, oy = x0 + c * px - ub.left, rows_y[r] - ub.bottom
                 inst = self.cell.insert(kdb.CellInstArray(unit.cell.cell_index(),
                                                           kdb.Trans(ox, oy)))
                 idx = sum(1 for _, mm, _ in arr.insts if mm == m)
                 arr.insts.append((inst, m, idx))
-                dnm = f"M{g.name}_{m}_{idx}"
-                self.lines.append(unit.spice(t, dnm, nets[m], body))
+                cellnets[inst.trans.disp.x, inst.trans.disp.y] = nof(m, r, c)
+                dnm = f"M{g.name}_{'dum' if m == DUMMY else m}_{idx}"
+                self.lines.append(unit.spice(t, dnm, nof(m, r, c), body))
         chans = [self.router.channel(a, b) for a, b in chan_y]
         core = kdb.Box(x0, chan_y[0][0], x0 + C * px - gx, chan_y[-1][1])
         inner = core.enlarged(marg, marg)
@@ -237,7 +285,7 @@ class Block:
             for p, pi in unit.pins.items():
                 if "dir" not in pi:
                     continue
-                net = nets[m][p]
+                net = cellnets[inst.trans.disp.x, inst.trans.disp.y][p]
                 x = inst.trans.disp.x + pi["col"]
                 yy = inst.trans.disp.y + t.dsnap(pi["box"].center().y)
                 rn.pin(net, pi["layer"], x, yy, chans[r + (1 if pi["dir"] == "up" else 0)])
@@ -256,7 +304,7 @@ class Block:
     def cap_array(self, g: Match, unit: Unit, nets: dict, top: str, dummy_net: str):
         t, ly = self.t, self.ly
         grid = pattern(g)
-        arr = Array(g, unit, grid, nets)
+        arr = Array(g, unit, grid, nets, dummy="ring" if g.pattern == "cc2d_ring" else "none")
         R, C = len(grid), len(grid[0])
         bot = t.mim["bottom"]
         gx = _even(t, max(t.r("mim_top", "bottom_space"), space(t, bot)))
@@ -339,7 +387,8 @@ class Block:
                         arr, m, idx = tag
                         s = (f"icicle_unit group={arr.match.name} "
                              f"member={'dummy' if m == DUMMY else m} index={idx} "
-                             f"pattern={arr.match.pattern} kind={arr.unit.kind}")
+                             f"pattern={arr.match.pattern} kind={arr.unit.kind} "
+                             f"dummy={arr.dummy}")
                         new.prop_id = ly.properties_id([[TAG_KEY, s]])
                     it.next()
             inst.delete()
@@ -450,7 +499,65 @@ def demo_dac(t: Tech, name="pl_dac") -> Block:
     return b
 
 
-DEMOS = {"ota": demo_ota, "mirror": demo_mirror, "caps": demo_caps, "dac": demo_dac}
+def demo_cmp(t: Tech, name="pl_cmp") -> Block:
+    """Comparator input pair, interdigitated ABAB (4 + 4 units in one row, dummy at each end),
+    over symmetric pmos loads (2 + 2 units, ABBA mirror symmetric about the axis), routed."""
+    H, V = mos_layers(t)
+    b = Block(t, name, H, V)
+    r = b.router
+    r.pair("INP", "INN", "sensitive")
+    r.pair("OUTN", "OUTP", "signal")
+    r.net("TAIL", "bias")
+    r.net("VDD", "supply", "r")
+    r.net("VSS", "supply", "l")
+    nu = mos_unit(t, b.ly, "nmos", 1.0, round(2 * t.kit.lmin, 4), 4)
+    pu = mos_unit(t, b.ly, "pmos", 1.0, round(2 * t.kit.lmin, 4), 4)
+    b.mos_array(Match("cin", {"A": 4, "B": 4}, "interdigitated"), nu,
+                {"A": {"D": "OUTN", "G": "INP", "S": "TAIL"},
+                 "B": {"D": "OUTP", "G": "INN", "S": "TAIL"}}, "VSS")
+    b.mos_array(Match("cld", {"A": 2, "B": 2}, "symmetric", rows=1, cols=4), pu,
+                {"A": {"D": "OUTN", "G": "OUTP", "S": "VDD"},
+                 "B": {"D": "OUTP", "G": "OUTN", "S": "VDD"}}, "VDD", gap_y=1.0)
+    b.route()
+    return b
+
+
+def demo_mir12(t: Tech, name="pl_mir12") -> Block:
+    """nmos current mirror 1:2 (2 + 4 units, one row, mirror symmetric BABBAB about the
+    axis, dummy at each end), routed."""
+    H, V = mos_layers(t)
+    b = Block(t, name, H, V)
+    r = b.router
+    r.net("IREF", "bias")
+    r.net("IOUT", "bias")
+    r.net("VSS", "supply")
+    u = mos_unit(t, b.ly, "nmos", 1.0, round(4 * t.kit.lmin, 4), 4)
+    b.mos_array(Match("m12", {"A": 2, "B": 4}, "symmetric", rows=1, cols=6), u,
+                {"A": {"D": "IREF", "G": "IREF", "S": "VSS"},
+                 "B": {"D": "IOUT", "G": "IREF", "S": "VSS"}}, "VSS")
+    b.route()
+    return b
+
+
+def demo_cap4(t: Tech, name="pl_cap4") -> Block:
+    """4 x 4 MIM array: 2 x 2 common-centroid core (A, B: 2 units each, diagonal) inside a ring
+    of 12 dummy units."""
+    H, V = cap_layers(t)
+    b = Block(t, name, H, V)
+    r = b.router
+    r.net("BA", "sensitive", "l")
+    r.net("BB", "sensitive", "r")
+    r.net("DUM", "supply", "l")
+    s = float(t.kit.data["capacitor"].get("wmin", 2.0))
+    u = cap_unit(t, b.ly, s, s)
+    b.cap_array(Match("c22", {"A": 2, "B": 2}, "cc2d_ring", rows=2, cols=2), u,
+                {"A": {"B": "BA"}, "B": {"B": "BB"}}, "TOP", "DUM")
+    b.route()
+    return b
+
+
+DEMOS = {"ota": demo_ota, "mirror": demo_mirror, "caps": demo_caps, "dac": demo_dac,
+         "cmp": demo_cmp, "mir12": demo_mir12, "cap4": demo_cap4}
 
 
 def build_all(kit: str, out: Path, png: str | None = None, check: bool = False):

@@ -231,6 +231,9 @@ class Router:
         H, V = self.H, self.V
         wv, wh = self.width(V, n.name), self.width(H, n.name)
         xs_by_ch: dict = {}
+        hv_cut = t.cut_below(H if t.level(H) > t.level(V) else V)
+        cut_pitch = t.r(hv_cut, "size") + t.r(hv_cut, "space")
+        track_cuts: dict = {}                    # channel -> x of V-H cuts on the track
         for (lay, x, y, ci, kind, box) in n.pins:
             ch = self.channels[ci]
             if n.name not in ch.tracks:
@@ -241,7 +244,16 @@ class Router:
                 for cond, pb in pads.items():
                     if cond != lay:
                         self._add(cond, n.name, pb)
-                vp = via_pads(t, cell, V, H, x, ty, skip_pad=(V, H))
+                # a same-net branch whose cut would sit closer than the cut spacing to one
+                # already on this track shares that cut (the two V branches overlap)
+                near = [x2 for x2 in track_cuts.get(ci, []) if abs(x2 - x) < cut_pitch]
+                if near and abs(near[0] - x) >= wv:
+                    raise RouteError(n.name, f"channel {ci} x {x * t.dbu:.3f} um",
+                                     "two branches too close for separate cuts and too far "
+                                     "apart to share one")
+                vp = via_pads(t, None if near else cell, V, H, x, ty, skip_pad=(V, H))
+                if not near:
+                    track_cuts.setdefault(ci, []).append(x)
                 e = max(vp[V].height(), pads.get(V, kdb.Box(0, 0, 0, 0)).height()) // 2
                 y0, y1 = sorted((y, ty))
                 b = kdb.Box(x - wv // 2, y0 - e, x + wv // 2, y1 + e)
