@@ -143,13 +143,54 @@ def test_budget_requires_fits():
     del broken["tt"]["27"]["pmos"]["kp"]
     with pytest.raises(bud.BudgetError, match="kp"):
         bud.get_fits("sky130", broken)
-    # the measured input-pair facts replace the former ASSUME values: no silent fallback
-    for key in bud.NOISE_KEYS:
-        broken = copy.deepcopy(FITS)
-        del broken["tt"]["27"][bud.INPUT_PAIR][key]
-        with pytest.raises(bud.BudgetError, match=key):
-            bud.budget("sky130", fits=broken, confirm=False)
-        assert key not in bud.ASSUME
+    # the measured noise facts (either type may be the input pair): no silent fallback
+    for dev in ("nmos", "pmos"):
+        for key in bud.NOISE_KEYS:
+            broken = copy.deepcopy(FITS)
+            del broken["tt"]["27"][dev][key]
+            with pytest.raises(bud.BudgetError, match=key):
+                bud.budget("sky130", fits=broken, confirm=False)
+            assert key not in bud.ASSUME
+
+
+def _fits_kf(kf_n, kf_p, g_n=1.2, g_p=1.2):
+    f = copy.deepcopy(FITS)
+    t = f["tt"]["27"]
+    t["nmos"].update(kf_v=kf_n, gamma_noise=g_n)
+    t["pmos"].update(kf_v=kf_p, gamma_noise=g_p)
+    return f
+
+
+@pytest.mark.parametrize("kf_n,kf_p", [(2.3e-10, 8.7e-11), (1.9e-10, 6.8e-10)])
+def test_polarity_rule_picks_lower_noise_and_flips_with_swapped_kf(kf_n, kf_p):
+    lmin = kitmod.load("sky130").lmin
+    t = _fits_kf(kf_n, kf_p)["tt"]["27"]
+    pol = bud.choose_polarity(t, lmin)
+    nz = pol["noise"]
+    lower = min(("nmos", "pmos"), key=lambda d: nz[d]["total"])
+    assert pol["input"] == lower == ("nmos" if kf_n < kf_p else "pmos")
+    assert nz[pol["input"]]["flicker"] < nz[pol["load"]]["flicker"]
+    assert pol["tail"] == pol["cs"] == pol["input"] and pol["sink"] == pol["load"] != pol["input"]
+    # planted change: the two devices' kf_v swapped -> the choice flips
+    sw = bud.choose_polarity(_fits_kf(kf_p, kf_n)["tt"]["27"], lmin)
+    assert sw["input"] == pol["load"]
+
+
+def test_polarity_thermal_term_counts():
+    # equal flicker: the device with the lower channel-noise factor wins; swap flips it
+    lmin = kitmod.load("sky130").lmin
+    a = bud.choose_polarity(_fits_kf(1e-10, 1e-10, g_n=0.8, g_p=1.4)["tt"]["27"], lmin)
+    b = bud.choose_polarity(_fits_kf(1e-10, 1e-10, g_n=1.4, g_p=0.8)["tt"]["27"], lmin)
+    assert (a["input"], b["input"]) == ("nmos", "pmos")
+    assert a["noise"]["nmos"]["thermal"] < a["noise"]["pmos"]["thermal"]
+
+
+def test_budget_follows_planted_polarity():
+    lo_p = bud.budget("sky130", fits=_fits_kf(4e-10, 5e-11), confirm=False)
+    assert lo_p["polarity"]["input"] == lo_p["ota1"]["polarity"]["input"] == "pmos"
+    lo_n = bud.budget("sky130", fits=_fits_kf(5e-11, 4e-10), confirm=False)
+    assert lo_n["polarity"]["input"] == lo_n["ota1"]["polarity"]["input"] == "nmos"
+    assert lo_n["device_noise"]["device"] == "nmos"
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
@@ -166,8 +207,22 @@ def test_budget_meets_target_and_cs_halved_fails(kit):
             if d["matched"]:
                 assert 0.15 <= d["veff"] <= 0.25
                 assert d["l"] >= 1.5 * kitmod.load(kit).lmin - 1e-9
+        o = b[t]
+        # second pole including the first-stage node C1, phase margin and closed-loop settling
+        assert o["c1"] > 0 and o["cc"] > 0
+        p2 = o["gm6"] / (o["c1"] + o["cl"] + o["c1"] * o["cl"] / o["cc"])
+        wc = o["beta"] * o["gm1"] / o["cc"]
+        assert p2 >= 2.2 * wc * (1 - 1e-6)
+        assert o["pm"] >= 60.0
+        assert o["t_settle"] <= o["t_lin"] * (1 + 1e-6)
+        assert o["gbw"] >= o["gbw_req"] * (1 - 1e-6)
+        assert o["sr_diff"] >= o["sr_req_diff"]
+        assert o["devices"][0]["veff"] >= 0.17 - 1e-9
+        assert o["polarity"]["input"] == b["polarity"]["input"]
     md = bud.report_md(b)
     assert "Cs halved" in md
+    for word in ("SR req", "SR achieved", "GBW req", "C1", "Cc", "gm6", "I tail"):
+        assert word in md
 
 
 def test_budget_confirmed_by_behavioural_model():

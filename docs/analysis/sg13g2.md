@@ -71,65 +71,81 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 ### Budget: sg13g2 (tt, 27 C)
 
 Supply 1.2 V, at 90 %: 1.080 V; OTA output range 0.680 V per side. Loop a1=0.25, a2=0.5, b2=0.25 (NTF (1-z^-1)^2); integrator swings at -3 dBFS: y1 0.77 Vref = 0.417 V, y2 0.71 Vref = 0.382 V.
-Vref (diff. full scale) = 0.540 V (max 0.540 V). Cs1 = kT/C-limited value, one plate of 12.68 um.
-Input pair (pmos) facts measured by devfit at L = 1.755 um: cox (sat. Cgg/WL) 8.85 fF/um2, gamma_noise 1.44, kf_v 6.82e-10 V^2 um2 -> OTA1 1/f corner 8.97e+04 Hz, Cgs 248 fF.
+Vref (diff. full scale) = 0.540 V (max 0.540 V). Cs1 = kT/C-limited value, one plate of 9.36 um.
+
+Input-pair polarity (rule: lower in-band input-referred noise of a reference device at the same ID 10 uA, Veff 0.17 V, W*L 100 um2, L = 1.5 Lmin; ties to the higher kp): **nmos** input pair and tail, nmos second-stage CS; pmos loads and output current source.
+
+| device | kf_v (V^2 um2) | gamma_noise | gm (ref) | thermal (V^2) | flicker (V^2) | total (V^2) |
+|---|---|---|---|---|---|---|
+| nmos (chosen) | 1.63e-10 | 0.84 | 102 uS | 1.37e-12 | 9.03e-12 | 1.04e-11 |
+| pmos | 6.68e-10 | 1.42 | 106 uS | 2.23e-12 | 3.7e-11 | 3.93e-11 |
+
+Input pair (nmos) facts measured by devfit at L = 4.078 um: cox (sat. Cgg/WL) 8.52 fF/um2, gamma_noise 0.81, kf_v 2.28e-10 V^2 um2 -> OTA1 1/f corner 2.89e+04 Hz (input pair + loads), Cgs 138 fF.
 
 | noise term (in band) | dBFS |
 |---|---|
 | quantisation | -82.7 |
-| kTC | -84.4 |
-| ota_thermal | -84.1 |
-| ota_flicker | -79.2 |
+| kTC | -81.8 |
+| ota_thermal | -82.2 |
+| ota_flicker | -82.2 |
 | jitter | -147.1 |
-| kTC_int2 | -110.6 |
+| kTC_int2 | -107.9 |
+| ota2 | -89.8 |
 | total | -76.0 |
 | signal | -2.0 |
 
-Predicted peak SNDR 74.0 dB (target 74.0; 73.8 dB at 125 C). Cs halved: 70.9 dB (below 72 dB).
+Predicted peak SNDR 74.0 dB (target 74.0; 73.6 dB at 125 C). Cs halved: 70.8 dB (below 72 dB).
 
-Behavioural model (N=65536, all non-idealities): peak SNDR 74.5 dB at -2 dBFS; Cs halved 71.3 dB.
+Behavioural model (N=65536, all non-idealities): peak SNDR 74.3 dB at -3 dBFS; Cs halved 71.2 dB.
 
 | cap | value |
 |---|---|
-| cs1 | 243 fF |
-| ci1 | 973 fF |
-| cs2 | 487 fF |
-| cd2 | 243 fF |
-| ci2 | 973 fF |
-| unit | 243 fF |
-| cp1 | 253 fF |
+| cs1 | 133 fF |
+| ci1 | 532 fF |
+| cs2 | 266 fF |
+| cd2 | 133 fF |
+| ci2 | 532 fF |
+| unit | 133 fF |
+| cp1 | 143 fF |
 
-| OTA | GBW | beta | C_L | A0 (dB) | req (dB) | SR (V/us) | I |
-|---|---|---|---|---|---|---|---|
-| ota1 | 1.98e+07 Hz | 0.66 | 698 fF | 50 | 42 | 20.08 | 42.1 uA |
-| ota2 | 1.71e+07 Hz | 0.57 | 459 fF | 47 | 42 | 14.91 | 21.7 uA |
+Per OTA (per side; GBW = gm1/(2 pi Cc); GBW req = the gm1/Cc the settling needs with the second pole p2 = gm6/(C1 + C_L + C1 C_L/Cc) and the Rz pole gm6/C1 (Rz = 1/gm6); f_u = unity-gain frequency of the open-loop A(s) incl. p2, p3 (what an open-loop AC bench measures); PM at the loop crossover with beta; t_set = linear settling to exp(-n_tau) of the closed-loop step, against t_lin):
+
+| OTA | input | GBW req | GBW | f_u (PM at beta=1) | beta | C_L | C1 | Cc | p2/(beta GBW) | PM | t_set / t_lin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ota1 | nmos | 1.45e+07 Hz | 1.47e+07 Hz | 1.33e+07 Hz (64 deg) | 0.66 | 389 fF | 17.8 fF | 544 fF | 2.97 | 71 deg | 109 / 109 ns |
+| ota2 | nmos | 1.43e+07 Hz | 1.45e+07 Hz | 1.25e+07 Hz (59 deg) | 0.57 | 270 fF | 5.61 fF | 67.5 fF | 2.57 | 70 deg | 109 / 109 ns |
+
+| OTA | gm1 | gm6 | A0 (dB) | req (dB) | SR req (V/us) | SR achieved (V/us) | I tail | I stage 2 | I total |
+|---|---|---|---|---|---|---|---|---|---|
+| ota1 | 50.1 uS | 75.3 uS | 52 | 42 | 4.92 | 17.65 | 9.69 uA | 16.5 uA | 26.2 uA |
+| ota2 | 6.14 uS | 39.6 uS | 49 | 42 | 7.32 | 25.64 | 1.19 uA | 8.65 uA | 9.84 uA |
 
 | device | W (um) | L (um) | ID | Veff | gm/ID |
 |---|---|---|---|---|---|
-| OTA1.M1/M2 input pair | 15.98 | 1.75 | 7.05 uA | 0.15 | 12.5 |
-| OTA1.M3/M4 load mirror | 0.17 | 0.20 | 7.05 uA | 0.25 | 7.2 |
-| OTA1.M5 tail | 1.28 | 0.20 | 14.1 uA | 0.25 | 7.4 |
-| OTA1.M6 output CS | 0.54 | 0.20 | 14 uA | 0.20 | 9.0 |
-| OTA1.M7 output source | 1.27 | 0.20 | 14 uA | 0.25 | 7.4 |
-| OTA2.M1/M2 input pair | 1.01 | 0.20 | 4.01 uA | 0.15 | 12.3 |
-| OTA2.M3/M4 load mirror | 0.15 | 0.30 | 4.01 uA | 0.25 | 7.3 |
-| OTA2.M5 tail | 0.73 | 0.20 | 8.02 uA | 0.25 | 7.4 |
-| OTA2.M6 output CS | 0.26 | 0.20 | 6.85 uA | 0.20 | 9.0 |
-| OTA2.M7 output source | 0.62 | 0.20 | 6.85 uA | 0.25 | 7.4 |
+| OTA1.M1/M2 input pair | 4.59 | 4.08 | 4.85 uA | 0.17 | 10.3 |
+| OTA1.M3/M4 load | 11.80 | 5.51 | 4.85 uA | 0.25 | 7.9 |
+| OTA1.M5 tail | 0.26 | 0.20 | 9.69 uA | 0.25 | 7.8 |
+| OTA1.M6 output CS | 0.35 | 0.20 | 8.23 uA | 0.20 | 9.2 |
+| OTA1.M7 output source | 0.75 | 0.20 | 8.23 uA | 0.25 | 7.8 |
+| OTA2.M1/M2 input pair | 0.15 | 0.84 | 594 nA | 0.17 | 10.3 |
+| OTA2.M3/M4 load | 0.15 | 0.54 | 594 nA | 0.25 | 7.9 |
+| OTA2.M5 tail | 0.15 | 0.91 | 1.19 uA | 0.25 | 7.8 |
+| OTA2.M6 output CS | 0.18 | 0.20 | 4.32 uA | 0.20 | 9.2 |
+| OTA2.M7 output source | 0.40 | 0.20 | 4.32 uA | 0.25 | 7.8 |
 
 | current | value |
 |---|---|
-| OTA1 | 42.1 uA |
-| OTA2 | 21.7 uA |
+| OTA1 | 26.2 uA |
+| OTA2 | 9.84 uA |
 | comparator | 92.2 nA |
 | clock | 461 nA |
 | bias | 500 nA |
-| reference (DAC charge) | 1.35 uA |
-| total | 66.2 uA |
+| reference (DAC charge) | 735 nA |
+| total | 37.8 uA |
 
-Power 79.5 uW; Schreier FoM 155.0 dB (predicted SNDR), 155.5 dB (behavioural).
+Power 45.3 uW; Schreier FoM 157.4 dB (predicted SNDR), 157.7 dB (behavioural).
 Comparator: offset tolerated 162 mV (assumed 20 mV), decision within 39 ns.
-Area: caps 8688 um2 (24 units + dummies, routing x1.5), devices 232 um2, total 0.0089 mm2.
+Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um2), devices 675 um2, total 0.0066 mm2.
 
 
 ## Specification (spec/spec.yaml)

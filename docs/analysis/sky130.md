@@ -71,65 +71,81 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 ### Budget: sky130 (tt, 27 C)
 
 Supply 1.8 V, at 90 %: 1.620 V; OTA output range 1.220 V per side. Loop a1=0.25, a2=0.5, b2=0.25 (NTF (1-z^-1)^2); integrator swings at -3 dBFS: y1 0.77 Vref = 0.625 V, y2 0.71 Vref = 0.574 V.
-Vref (diff. full scale) = 0.810 V (max 0.810 V). Cs1 = kT/C-limited value, one plate of 4.69 um.
-Input pair (pmos) facts measured by devfit at L = 2.035 um: cox (sat. Cgg/WL) 5.44 fF/um2, gamma_noise 1.03, kf_v 1.49e-10 V^2 um2 -> OTA1 1/f corner 1.73e+04 Hz, Cgs 51.8 fF.
+Vref (diff. full scale) = 0.810 V (max 0.810 V). Cs1 = kT/C-limited value, one plate of 4.77 um.
+
+Input-pair polarity (rule: lower in-band input-referred noise of a reference device at the same ID 10 uA, Veff 0.17 V, W*L 100 um2, L = 1.5 Lmin; ties to the higher kp): **pmos** input pair and tail, pmos second-stage CS; nmos loads and output current source.
+
+| device | kf_v (V^2 um2) | gamma_noise | gm (ref) | thermal (V^2) | flicker (V^2) | total (V^2) |
+|---|---|---|---|---|---|---|
+| nmos | 1.57e-10 | 1.88 | 118 uS | 2.64e-12 | 8.71e-12 | 1.14e-11 |
+| pmos (chosen) | 7.04e-11 | 1.05 | 107 uS | 1.63e-12 | 3.91e-12 | 5.53e-12 |
+
+Input pair (pmos) facts measured by devfit at L = 2.012 um: cox (sat. Cgg/WL) 5.44 fF/um2, gamma_noise 1.03, kf_v 1.49e-10 V^2 um2 -> OTA1 1/f corner 1.28e+04 Hz (input pair + loads), Cgs 53.3 fF.
 
 | noise term (in band) | dBFS |
 |---|---|
 | quantisation | -82.7 |
-| kTC | -80.7 |
-| ota_thermal | -81.5 |
-| ota_flicker | -83.7 |
+| kTC | -80.9 |
+| ota_thermal | -81.0 |
+| ota_flicker | -84.5 |
 | jitter | -147.1 |
-| kTC_int2 | -106.9 |
+| kTC_int2 | -107.1 |
+| ota2 | -102.0 |
 | total | -76.0 |
 | signal | -2.0 |
 
-Predicted peak SNDR 74.0 dB (target 74.0; 73.5 dB at 125 C). Cs halved: 70.9 dB (below 72 dB).
+Predicted peak SNDR 74.0 dB (target 74.0; 73.6 dB at 125 C). Cs halved: 70.9 dB (below 72 dB).
 
-Behavioural model (N=65536, all non-idealities): peak SNDR 74.3 dB at -2 dBFS; Cs halved 70.8 dB.
+Behavioural model (N=65536, all non-idealities): peak SNDR 74.1 dB at -2 dBFS; Cs halved 70.8 dB.
 
 | cap | value |
 |---|---|
-| cs1 | 46.8 fF |
-| ci1 | 187 fF |
-| cs2 | 93.5 fF |
-| cd2 | 46.8 fF |
-| ci2 | 187 fF |
-| unit | 46.8 fF |
-| cp1 | 56.8 fF |
+| cs1 | 48.3 fF |
+| ci1 | 193 fF |
+| cs2 | 96.7 fF |
+| cd2 | 48.3 fF |
+| ci2 | 193 fF |
+| unit | 48.3 fF |
+| cp1 | 58.3 fF |
 
-| OTA | GBW | beta | C_L | A0 (dB) | req (dB) | SR (V/us) | I |
-|---|---|---|---|---|---|---|---|
-| ota1 | 2.04e+07 Hz | 0.64 | 147 fF | 95 | 42 | 18.19 | 8.35 uA |
-| ota2 | 1.73e+07 Hz | 0.56 | 122 fF | 72 | 42 | 13.50 | 5.41 uA |
+Per OTA (per side; GBW = gm1/(2 pi Cc); GBW req = the gm1/Cc the settling needs with the second pole p2 = gm6/(C1 + C_L + C1 C_L/Cc) and the Rz pole gm6/C1 (Rz = 1/gm6); f_u = unity-gain frequency of the open-loop A(s) incl. p2, p3 (what an open-loop AC bench measures); PM at the loop crossover with beta; t_set = linear settling to exp(-n_tau) of the closed-loop step, against t_lin):
+
+| OTA | input | GBW req | GBW | f_u (PM at beta=1) | beta | C_L | C1 | Cc | p2/(beta GBW) | PM | t_set / t_lin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ota1 | pmos | 1.31e+07 Hz | 1.32e+07 Hz | 1.22e+07 Hz (66 deg) | 0.64 | 151 fF | 11.4 fF | 303 fF | 3.48 | 73 deg | 109 / 109 ns |
+| ota2 | pmos | 1.47e+07 Hz | 1.48e+07 Hz | 1.27e+07 Hz (58 deg) | 0.56 | 125 fF | 6.22 fF | 31.3 fF | 2.58 | 69 deg | 109 / 109 ns |
+
+| OTA | gm1 | gm6 | A0 (dB) | req (dB) | SR req (V/us) | SR achieved (V/us) | I tail | I stage 2 | I total |
+|---|---|---|---|---|---|---|---|---|---|
+| ota1 | 25.1 uS | 31.4 uS | 95 | 42 | 7.38 | 14.42 | 4.66 uA | 6.55 uA | 11.2 uA |
+| ota2 | 2.91 uS | 20.9 uS | 92 | 42 | 10.98 | 27.94 | 539 nA | 4.38 uA | 4.92 uA |
 
 | device | W (um) | L (um) | ID | Veff | gm/ID |
 |---|---|---|---|---|---|
-| OTA1.M1/M2 input pair | 4.68 | 2.03 | 1.5 uA | 0.15 | 12.6 |
-| OTA1.M3/M4 load mirror | 0.42 | 1.91 | 1.5 uA | 0.25 | 7.9 |
-| OTA1.M5 tail | 0.42 | 0.25 | 3 uA | 0.25 | 7.5 |
-| OTA1.M6 output CS | 0.42 | 0.68 | 2.68 uA | 0.20 | 9.8 |
-| OTA1.M7 output source | 0.42 | 0.28 | 2.68 uA | 0.25 | 7.6 |
-| OTA2.M1/M2 input pair | 0.42 | 0.26 | 1.06 uA | 0.15 | 12.6 |
-| OTA2.M3/M4 load mirror | 0.42 | 2.70 | 1.06 uA | 0.25 | 7.9 |
-| OTA2.M5 tail | 0.42 | 0.36 | 2.11 uA | 0.25 | 7.6 |
-| OTA2.M6 output CS | 0.42 | 1.11 | 1.65 uA | 0.20 | 9.8 |
-| OTA2.M7 output source | 0.42 | 0.46 | 1.65 uA | 0.25 | 7.5 |
+| OTA1.M1/M2 input pair | 5.21 | 2.01 | 2.33 uA | 0.17 | 10.8 |
+| OTA1.M3/M4 load | 2.78 | 8.25 | 2.33 uA | 0.25 | 8.1 |
+| OTA1.M5 tail | 0.61 | 0.22 | 4.66 uA | 0.25 | 8.1 |
+| OTA1.M6 output CS | 0.67 | 0.22 | 3.28 uA | 0.20 | 9.6 |
+| OTA1.M7 output source | 0.42 | 0.89 | 3.28 uA | 0.25 | 8.1 |
+| OTA2.M1/M2 input pair | 0.42 | 1.23 | 270 nA | 0.17 | 10.8 |
+| OTA2.M3/M4 load | 0.42 | 10.76 | 270 nA | 0.25 | 8.1 |
+| OTA2.M5 tail | 0.42 | 1.33 | 539 nA | 0.25 | 8.0 |
+| OTA2.M6 output CS | 0.45 | 0.22 | 2.19 uA | 0.20 | 9.6 |
+| OTA2.M7 output source | 0.42 | 1.33 | 2.19 uA | 0.25 | 8.1 |
 
 | current | value |
 |---|---|
-| OTA1 | 8.35 uA |
-| OTA2 | 5.41 uA |
+| OTA1 | 11.2 uA |
+| OTA2 | 4.92 uA |
 | comparator | 138 nA |
 | clock | 691 nA |
 | bias | 500 nA |
-| reference (DAC charge) | 388 nA |
-| total | 15.5 uA |
+| reference (DAC charge) | 401 nA |
+| total | 17.9 uA |
 
-Power 27.9 uW; Schreier FoM 159.6 dB (predicted SNDR), 159.8 dB (behavioural).
+Power 32.2 uW; Schreier FoM 158.9 dB (predicted SNDR), 159.0 dB (behavioural).
 Comparator: offset tolerated 243 mV (assumed 20 mV), decision within 39 ns.
-Area: caps 1186 um2 (24 units + dummies, routing x1.5), devices 102 um2, total 0.0013 mm2.
+Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2), devices 320 um2, total 0.0020 mm2.
 
 
 ## Specification (spec/spec.yaml)
