@@ -23,51 +23,69 @@ rows:
 - {id: supply_sg13g2, figure: supply voltage, unit: V, kind: eq, brief: 1.2, limit: 1.2,
    kit: sg13g2, conditions: "SNDR also held at 1.08 V (sndr_90pct)", corners: []}
 # ---- block rows derived by the hand analysis (docs/analysis/<kit>.md, make analysis) ------
-# No brief figure; each limit carries the analysis step it comes from (`from`).
+# No brief figure. `from` names the analysis step; where a limit is a number of the budget,
+# `budget` gives its key in build/<kit>/analysis/budget.json and `scale` the unit factor, and
+# tests/test_spec.py holds the limit to the budget (a changed budget must not move a limit
+# silently). Milestone 1 values: budget of commit a691126 (polarity by flicker, C1 in the poles).
 - {id: ota1_gain, figure: OTA1 open-loop DC gain (differential), unit: dB, kind: min, brief: null,
    limit: 42, kit: all, conditions: "integrator 1 output at 0 and at full swing, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125],
+   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota1.gain_req, scale: dB,
    from: "A0 >= OSR (128 = 42 dB), the textbook floor; above it the behavioural model loses < 0.5 dB SNDR to integrator leakage (budget.gain_required)"}
 - {id: ota2_gain, figure: OTA2 open-loop DC gain (differential), unit: dB, kind: min, brief: null,
    limit: 42, kit: all, conditions: "as ota1_gain", corners: [tt, ss, ff, sf, fs, -40, 125],
-   from: "as ota1_gain"}
-- {id: ota1_gbw, figure: OTA1 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
-   limit: 19.4, kit: sky130, conditions: "C_L 112 fF, beta 0.67, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], from: "linear settling to 2^-(ENOB+1) in 0.7 of the 0.4 T settling window after slewing (budget._ota)"}
-- {id: ota1_gbw, figure: OTA1 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
-   limit: 17.9, kit: sg13g2, conditions: "C_L 190 fF, beta 0.73, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], from: "as above"}
-- {id: ota2_gbw, figure: OTA2 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
-   limit: 17.4, kit: sky130, conditions: "C_L 105 fF, beta 0.56, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125],
+   budget: ota2.gain_req, scale: dB, from: "as ota1_gain"}
+- {id: ota1_gbw, figure: OTA1 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
+   brief: null, limit: 12.2, kit: sky130, conditions: "C_L 151 fF, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota1.ft_open, scale: 1.0e-6,
+   from: "the unity-gain frequency of the sized OTA whose closed loop (beta 0.64) settles to 2^-(ENOB+1) in 109 ns (budget._ota)"}
+- {id: ota1_gbw, figure: OTA1 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
+   brief: null, limit: 13.3, kit: sg13g2, conditions: "C_L 389 fF, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota1.ft_open, scale: 1.0e-6,
+   from: "as above, beta 0.66"}
+- {id: ota2_gbw, figure: OTA2 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
+   brief: null, limit: 12.7, kit: sky130, conditions: "C_L 125 fF, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota2.ft_open, scale: 1.0e-6,
    from: "as ota1_gbw, ln(a1 OSR/pi) fewer time constants: its error is shaped by integrator 1"}
-- {id: ota2_gbw, figure: OTA2 unity-gain bandwidth with the SC load, unit: MHz, kind: min, brief: null,
-   limit: 17.2, kit: sg13g2, conditions: "C_L 170 fF, beta 0.57, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], from: "as above"}
-- {id: ota_pm, figure: OTA phase margin (differential loop, feedback factor of the integrator),
-   unit: deg, kind: min, brief: null, limit: 60, kit: all, conditions: "both OTAs, SC load",
+- {id: ota2_gbw, figure: OTA2 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
+   brief: null, limit: 12.5, kit: sg13g2, conditions: "C_L 270 fF, 90 % supply",
+   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota2.ft_open, scale: 1.0e-6, from: "as above"}
+- {id: ota1_settle, figure: OTA1 relative settling error at the end of the integration phase,
+   unit: "", kind: max, brief: null, limit: 1.22e-4, kit: all,
+   conditions: "integrator 1 with its switches and caps, full-scale DAC step, 90 % supply",
+   corners: [tt, ss, ff, -40, 125], budget: ota1.eps, scale: 1,
+   from: "2^-(ENOB+1) for the 74 dB target (budget._ota)"}
+- {id: ota2_settle, figure: OTA2 relative settling error at the end of the integration phase,
+   unit: "", kind: max, brief: null, limit: 1.24e-3, kit: all, conditions: "as ota1_settle",
+   corners: [tt, ss, ff, -40, 125], budget: ota2.eps, scale: 1,
+   from: "OTA1's error times a1 OSR/pi: integrator 2's error is shaped by integrator 1"}
+- {id: ota_pm, figure: OTA phase margin of the integrator loop (beta x A), unit: deg, kind: min,
+   brief: null, limit: 60, kit: all, conditions: "both OTAs, SC load, feedback factor of the integration phase",
    corners: [tt, ss, ff, sf, fs, -40, 125],
    from: "60 deg keeps the closed-loop step overshoot < 10 % so settling time follows GBW"}
 - {id: cmfb_pm, figure: CMFB loop phase margin, unit: deg, kind: min, brief: null, limit: 45,
    kit: all, conditions: "both OTAs", corners: [tt, ss, ff, sf, fs, -40, 125],
    from: "CM loop only has to settle between phases, not to the signal accuracy"}
-- {id: ota1_slew, figure: OTA1 slew rate, unit: V/us, kind: min, brief: null, limit: 18.2,
-   kit: sky130, conditions: "differential output, integrator step at full-scale DAC feedback",
-   corners: [ss, -40, 125], from: "largest integrator step (full-scale DAC) slewed in 0.3 of the settling window (budget._ota)"}
-- {id: ota1_slew, figure: OTA1 slew rate, unit: V/us, kind: min, brief: null, limit: 20.1,
-   kit: sg13g2, conditions: "as above", corners: [ss, -40, 125], from: "as above"}
-- {id: ota2_slew, figure: OTA2 slew rate, unit: V/us, kind: min, brief: null, limit: 13.5,
-   kit: sky130, conditions: "as above", corners: [ss, -40, 125], from: "as above"}
-- {id: ota2_slew, figure: OTA2 slew rate, unit: V/us, kind: min, brief: null, limit: 14.9,
-   kit: sg13g2, conditions: "as above", corners: [ss, -40, 125], from: "as above"}
+- {id: ota1_slew, figure: OTA1 slew rate (differential), unit: V/us, kind: min, brief: null,
+   limit: 7.38, kit: sky130, conditions: "integrator step at full-scale DAC feedback",
+   corners: [ss, -40, 125], budget: ota1.sr_req_diff, scale: 1.0e-6,
+   from: "largest integrator step slewed in t_slew = 47 ns of the 156 ns settling window (budget._ota)"}
+- {id: ota1_slew, figure: OTA1 slew rate (differential), unit: V/us, kind: min, brief: null,
+   limit: 4.92, kit: sg13g2, conditions: "as above", corners: [ss, -40, 125],
+   budget: ota1.sr_req_diff, scale: 1.0e-6, from: "as above"}
+- {id: ota2_slew, figure: OTA2 slew rate (differential), unit: V/us, kind: min, brief: null,
+   limit: 10.98, kit: sky130, conditions: "as above", corners: [ss, -40, 125],
+   budget: ota2.sr_req_diff, scale: 1.0e-6, from: "as above"}
+- {id: ota2_slew, figure: OTA2 slew rate (differential), unit: V/us, kind: min, brief: null,
+   limit: 7.32, kit: sg13g2, conditions: "as above", corners: [ss, -40, 125],
+   budget: ota2.sr_req_diff, scale: 1.0e-6, from: "as above"}
 - {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
    unit: V, kind: min, brief: null, limit: 0.75, kit: sky130, conditions: "90 % supply (1.62 V)",
-   corners: [tt, ss, ff, sf, fs, -40, 125],
-   from: "integrator 1 peak 0.625 V (0.77 Vref at -3 dBFS, behavioural model) x 1.2"}
+   corners: [tt, ss, ff, sf, fs, -40, 125], budget: loop.swing_v.y1, scale: 1.2,
+   from: "integrator 1 peak 0.625 V (0.77 Vref at the peak-SNDR level, behavioural model) x 1.2"}
 - {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
-   unit: V, kind: min, brief: null, limit: 0.49, kit: sg13g2, conditions: "90 % supply (1.08 V)",
-   corners: [tt, ss, ff, sf, fs, -40, 125],
-   from: "integrator 1 peak 0.409 V (0.77 Vref at -3 dBFS) x 1.2"}
+   unit: V, kind: min, brief: null, limit: 0.50, kit: sg13g2, conditions: "90 % supply (1.08 V)",
+   corners: [tt, ss, ff, sf, fs, -40, 125], budget: loop.swing_v.y1, scale: 1.2,
+   from: "integrator 1 peak 0.417 V (0.77 Vref) x 1.2"}
 - {id: cmfb_error, figure: output common-mode error over the full differential swing,
    unit: mV, kind: max, brief: null, limit: 30, kit: all,
    conditions: "differential output stepped over +-ota_swing, 90 % supply",
@@ -78,11 +96,12 @@ rows:
    from: "budget assumes 20 mV; the loop tolerates > 150 mV (comp_offset_tolerance), so it is not critical"}
 - {id: comp_delay, figure: comparator decision + latch delay at 1 mV overdrive, unit: ns,
    kind: max, brief: null, limit: 39, kit: all, conditions: "90 % supply",
-   corners: [ss, -40, 125], from: "decision inside the non-overlap + early-phase window (budget)"}
+   corners: [ss, -40, 125], budget: comparator.t_decide_s, scale: 1.0e9,
+   from: "decision inside the non-overlap + early-phase window (budget)"}
 - {id: switch_ron, figure: sampling/DAC switch on-resistance over the signal range, unit: kOhm,
    kind: max, brief: null, limit: 10, kit: all, conditions: "90 % supply, input range of the path",
    corners: [ss, -40, 125],
-   from: "2 Ron Cs2 <= (T/2)/27 (9 time constants for 13 b, one third of the phase) gives 24 kOhm (sg13g2, Cs2 149 fF); 10 kOhm keeps x2.4 margin"}
+   from: "2 Ron Cs2 <= (T/2)/27 (9 time constants for 13 b in a third of the phase) gives 13.6 kOhm (sg13g2, Cs2 266 fF) and 37 kOhm (sky130, 97 fF); 10 kOhm keeps margin on both"}
 - {id: clock_nonoverlap, figure: non-overlap between phi1 and phi2 (and early/late lead),
    unit: ns, kind: range, brief: null, limit: [1, 10], kit: all, conditions: "90 % supply",
    corners: [ff, ss, -40, 125],

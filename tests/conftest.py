@@ -3,3 +3,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+
+import pytest  # noqa: E402
+
+_FITS = {}
+
+
+@pytest.fixture(scope="session")
+def tt_fits(tmp_path_factory):
+    """Device fits of each kit at the five corners, 27 C, simulated once per test session."""
+    from icicle.analysis import devfit
+
+    def get(kit):
+        if kit not in _FITS:
+            wd = tmp_path_factory.mktemp(f"fits_{kit}")
+            _FITS[kit] = devfit.characterise(kit, wd, temps=[27], workers=2, progress=False,
+                                             write_json=False)
+        return _FITS[kit]
+    return get

@@ -35,14 +35,9 @@ TOL_ID = 0.12
 
 
 @pytest.fixture(scope="module", params=KITS)
-def fits(request, tmp_path_factory):
-    k = kitmod.load(request.param)
-    try:
-        k.pdk_path
-    except kitmod.KitError as e:
-        pytest.skip(str(e))
-    wd = tmp_path_factory.mktemp(f"devfit-{k.name}")
-    return devfit.characterise(k, wd, temps=[27], workers=2, progress=False, write_json=False)
+def fits(request, tt_fits):
+    # shared with the other tests of the session (conftest.tt_fits); a missing kit fails
+    return tt_fits(request.param)
 
 
 def _max_err(rows, col, veff=None):
