@@ -21,10 +21,12 @@ Xcln outn 0 {{CLOAD}}
 Xo inp inn outp outn vdd 0 vbp vb1 vx1 vb2 vcm phi1 phi1b phi2 phi2b cms cmg x1s x1g x1p x1n {{OTA}}
 * --- output CM loop: break between cms (cap node) and cmg (sink gates)
 Vbo cms cmg dc 0 ac 0
+Iio 0 cmg dc 0 ac 0
 Eco ecm 0 vol='v(vb2) + (v(outp)+v(outn))/2 - v(vcm)'
 Lco ecm cmg 1e14
 * --- first-stage CM loop: break between x1s and x1g (load gates)
 Vb1 x1s x1g dc 0 ac 0
+Ii1 0 x1g dc 0 ac 0
 Ec1 e1 0 vol='v(vb1) + (v(x1p)+v(x1n))/2 - v(vx1)'
 Lc1 e1 x1g 1e14
 * --- differential input: DC from the outputs (inverting: outp follows inp), AC through 1 uF
@@ -58,12 +60,21 @@ meas ac fu when lg=1 fall=1
 meas ac phu find aphd at=fu
 let pm = 180 + phu
 print pm
-* output CM loop: T = -v(cms)/v(cmg)
+* CM loops by Middlebrook double injection (Tian): the break sits between a capacitive sense
+* node (high Z) and large gate capacitance (low Z), where voltage injection alone is wrong.
+* Tv = -v(drv)/v(load) (voltage source in the break), Ti = i(Vb)/(1 + i(Vb)) (1 A into the
+* load-side node), T = (Tv Ti - 1)/(Tv + Ti + 2).
 alter Vacp ac=0
 alter Vacn ac=0
 alter Vbo ac=1
 ac dec 40 10 1e9
-let to = -v(cms)/v(cmg)
+let tvo = -v(cms)/v(cmg)
+alter Vbo ac=0
+alter Iio ac=1
+ac dec 40 10 1e9
+let tio = ac3.Vbo#branch/(1 + ac3.Vbo#branch)
+alter Iio ac=0
+let to = (ac2.tvo*tio - 1)/(ac2.tvo + tio + 2)
 let tomag = mag(to)
 let tophd = 180/pi*cph(to)
 meas ac tco_dc find tomag at=100
@@ -71,10 +82,14 @@ meas ac fuco when tomag=1 fall=1
 meas ac phco find tophd at=fuco
 let pm_co = 180 + phco
 print pm_co
-alter Vbo ac=0
 alter Vb1 ac=1
 ac dec 40 10 1e9
-let t1 = -v(x1s)/v(x1g)
+let tv1 = -v(x1s)/v(x1g)
+alter Vb1 ac=0
+alter Ii1 ac=1
+ac dec 40 10 1e9
+let ti1 = ac5.Vb1#branch/(1 + ac5.Vb1#branch)
+let t1 = (ac4.tv1*ti1 - 1)/(ac4.tv1 + ti1 + 2)
 let t1mag = mag(t1)
 let t1phd = 180/pi*cph(t1)
 meas ac tc1_dc find t1mag at=100

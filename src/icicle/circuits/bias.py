@@ -1,26 +1,29 @@
 """Bias generator: every OTA bias from ONE reference current pin.
 
-The reference current (1..5 uA, from the reference block; a bench source here) enters the
-diode-connected NMOS MN0.  Each bias voltage is the gate of a diode-connected REPLICA of the
-OTA device it biases: same type, same L and the same current density (W scaled to the branch
-current), so the OTA device carries its design current at every corner, temperature and
-supply (only the mirror ratio matters).  No bias loop is self-referenced, so there is no
-second stable state and no start-up circuit is needed: the chain starts with the reference.
+The reference current (1..5 uA, from the reference block; a bench source here) flows from
+the pin into the diode-connected NMOS MN0.  An NMOS mirror on MN0 feeds a PMOS master diode
+MPm, so both mirror types are available whatever the OTA polarity (budget['polarity']).
+Each bias voltage is the gate of a diode-connected REPLICA of the OTA device it biases: same
+type, same L and the same current density (W scaled to the branch current), so the OTA
+device carries its design current at every corner, temperature and supply (only the mirror
+ratio matters).  A diode of type X is fed by a mirror of the other type (an NMOS sink for a
+PMOS diode from VDD, a PMOS source for an NMOS diode to VSS).  No bias loop is
+self-referenced, so there is no second stable state and no start-up circuit is needed: the
+chain starts with the reference.
 
-    vbp   PMOS replica of the tail M5          (NMOS mirror sinks the branch current)
-    vx1   PMOS replica of the output CS M6     -> reference of the first-stage CMFB: with the
+    vbp   replica of the tail M5 at the tail's VDS (input-device replica stacked on it; the
+          port name is kept from the PMOS-input first version)
+    vx1   replica of the output CS M6 -> reference of the first-stage CMFB: with the
           first-stage CM at vx1, M6 carries its design current
-    vb1   NMOS replica of the loads M3/M4      (PMOS mirror on vbp sources it)
-    vb2   NMOS replica of the sinks M7         -> reference of the output CMFB
-    vcmiK input common mode of OTA K: a PMOS diode of the input-pair L at a higher current
-          density, Veff_in + vx: the input pair (bulk on its source) then sits with its common
-          source at VDD - vx (vx centred in the tail/pair window, ota.tail_vx), whatever |Vt|
-          does over corners.
+    vb1   replica of the loads M3/M4
+    vb2   replica of the sinks M7         -> reference of the output CMFB
+    vcmiK input common mode of OTA K: a replica of one input device (same L, density and
+          bulk connection, so the same Vgs incl. body effect) on a triode device dropping vx:
+          the pair's common source then sits ~vx from the tail rail (ota.tail_vx), and the
+          input CM tracks the input device's Vt over corners.
 
-SG13G2: a current step into a bare diode node made the transient stop with 'timestep too
-small' (toolchain notes): MN0's node gets a shunt MOS capacitor (CN0, NMOS gate cap, the gate
-on the node, source/drain/bulk on VSS: it stays in inversion at Vgs ~ Vt + 0.2 V) so the node
-has a capacitive time constant C/gm ~ ns instead of a purely nonlinear conductance.
+MN0's node gets a shunt MOS capacitor (CN0): a current step into a bare diode node made a
+transient stop with 'timestep too small'; with C/gm ~ ns the node is well behaved.
 Ports: vdd vss iref vbp vb1 vx1 vb2 vcmi1 [vcmi2 ...].
 """
 from __future__ import annotations
@@ -46,54 +49,111 @@ def build(kit: Kit, sizes: list[dict], i_ref: float = 1e-6, f: dict | None = Non
     c = ota_mod.CHOICE
     ib = c["i_branch"]
     lmin, wmin = kit.lmin, kit.wmin
-    p, n = f["pmos"], f["nmos"]
     z = sizes[-1]
+    pol = z["pol"]
     ports = ["vdd", "vss", "iref", "vbp", "vb1", "vx1", "vb2"] + \
         [f"vcmi{k + 1}" for k in range(len(sizes))]
     s = Subckt(kit, name, ports, comment=(
         f"bias generator: reference {i_ref * 1e6:.1f} uA into MN0, branches ~{ib * 1e6:.1f} uA"))
-    wt, lt, it = _replica(z["m5"], ib, wmin)            # tail replica (vbp)
-    wx, lx, ix = _replica(z["m6"], ib, wmin)            # output-CS replica (vx1)
-    w1, l1, i1 = _replica(z["m3"], ib, wmin)            # load replica (vb1)
-    w2, l2, i2 = _replica(z["m7"], ib, wmin)            # sink replica (vb2)
-    # input-CM diodes: input-pair L, density of Veff_in + vx (vx = tail Vsd, ota.tail_vx)
-    vx = ota_mod.tail_vx(f)
-    cmi = []
-    for zz in sizes:
-        d = bud.size_device("MPc", p, None, c["veff_in"] + vx, lmin, wmin, matched=False,
-                            l=zz["m1"]["l"], i_d=ib)
-        scale = max(1.0, wmin / d["w"])                 # keep L; widen and raise the current
-        cmi.append((d["w"] * scale, zz["m1"]["l"], ib * scale))
-    # NMOS mirrors from the reference (one L, W proportional to the branch current)
+    # mirrors: one L for each type (4 Lmin: matching and output resistance), W by current
     ln = c["l_sink"] * lmin
-    ref = bud.size_device("MN0", n, None, c["veff_sink"], lmin, wmin, l=ln, i_d=i_ref)
-    sink_i = [it, ix] + [x[2] for x in cmi]
-    w0 = max(ref["w"], wmin * i_ref / min(sink_i))
-    ln = ref["l"]
+    ln = max(ln, 4 * lmin)
+    ref = bud.size_device("MN0", f["nmos"], None, c["veff_sink"], lmin, wmin, l=ln, i_d=i_ref)
+    refp = bud.size_device("MPm", f["pmos"], None, c["veff_sink"], lmin, wmin, l=ln, i_d=ib)
+    # smallest branch current: every mirror device must stay >= Wmin at its ratio, else a
+    # clamped width would carry more than its share (seen: a 0.77 uA load replica at 1.3x)
+    i_min = min([ib] + [_replica(z[d], ib, wmin)[2] for d in ("m3", "m5", "m6", "m7")]
+                + [min(ib * max(1.0, wmin / (zz["m1"]["w"] * ib / zz["m1"]["id"])), ib)
+                   for zz in sizes])
+    w0, ln = max(ref["w"], wmin * i_ref / i_min), ref["l"]
+    wp0, lp = max(refp["w"], wmin * ib / i_min), refp["l"]
+    total = i_ref + ib
 
     def wn(i):
         return w0 * i / i_ref
+
+    def wp(i):
+        return wp0 * i / ib
     s.mos("MN0", "nmos", "iref", "iref", "vss", "vss", w0, ln, match="nref",
           role="reference diode")
-    # shunt MOS cap on the reference node (see module doc): W = L = max(1 um, 10 Lmin)
     cw = max(1.0, 10 * lmin)
     s.mos("CN0", "nmos", "vss", "iref", "vss", "vss", cw, cw, role="shunt MOS cap")
-    s.mos("MNp", "nmos", "vbp", "iref", "vss", "vss", wn(it), ln, match="nref", role="mirror")
-    s.mos("MPt", "pmos", "vbp", "vbp", "vdd", "vdd", wt, lt, match="tail",
-          role="tail replica diode")
-    s.mos("MNx", "nmos", "vx1", "iref", "vss", "vss", wn(ix), ln, match="nref", role="mirror")
-    s.mos("MPx", "pmos", "vx1", "vx1", "vdd", "vdd", wx, lx, match="cs",
-          role="output-CS replica diode")
-    # NMOS-diode replicas fed by PMOS mirrors on vbp (tail replica L, W by current ratio)
-    for tag, (w, l, i), grp in (("1", (w1, l1, i1), "load"), ("2", (w2, l2, i2), "sink")):
-        s.mos(f"MPb{tag}", "pmos", f"vb{tag}", "vbp", "vdd", "vdd", wt * i / it, lt,
-              match="tail", role="mirror")
-        s.mos(f"MNd{tag}", "nmos", f"vb{tag}", f"vb{tag}", "vss", "vss", w, l, match=grp,
-              role="replica diode")
-    for k, (w, l, i) in enumerate(cmi):
-        s.mos(f"MNc{k + 1}", "nmos", f"vcmi{k + 1}", "iref", "vss", "vss", wn(i), ln,
-              match="nref", role="mirror")
-        s.mos(f"MPc{k + 1}", "pmos", f"vcmi{k + 1}", f"vcmi{k + 1}", "vdd", "vdd", w, l,
-              role="input-CM diode (Veff_in + vx)")
-    s.design_current = i_ref + it + ix + i1 + i2 + sum(x[2] for x in cmi)
+    s.mos("MNm", "nmos", "vpm", "iref", "vss", "vss", wn(ib), ln, match="nref",
+          role="mirror (PMOS master)")
+    s.mos("MPm", "pmos", "vpm", "vpm", "vdd", "vdd", wp0, lp, match="pref",
+          role="PMOS master diode")
+
+    def diode(tag, node, typ, w, l, i, grp, role):
+        nonlocal total
+        if typ == "pmos":      # PMOS diode from VDD, sunk by an NMOS mirror
+            s.mos(f"MN{tag}", "nmos", node, "iref", "vss", "vss", (wn(i)), ln,
+                  match="nref", role="mirror")
+            s.mos(f"MP{tag}", "pmos", node, node, "vdd", "vdd", w, l, match=grp, role=role)
+        else:                  # NMOS diode to VSS, sourced by a PMOS mirror
+            s.mos(f"MP{tag}", "pmos", node, "vpm", "vdd", "vdd", (wp(i)), lp,
+                  match="pref", role="mirror")
+            s.mos(f"MN{tag}", "nmos", node, node, "vss", "vss", w, l, match=grp, role=role)
+        total += i
+
+    for tag, node, role_key, dev, grp in (("x", "vx1", "cs", "m6", "cs"),
+                                          ("b1", "vb1", "load", "m3", "load"),
+                                          ("b2", "vb2", "sink", "m7", "sink")):
+        w, l, i = _replica(z[dev], ib, wmin)
+        diode(tag, node, pol[role_key], w, l, i, grp, f"{role_key} replica diode")
+    # input common mode: a replica of one input device (input L, the pair's current density,
+    # its bulk as in the OTA) stacked on a triode device of the tail type (gate on the far
+    # rail) that drops vx at the branch current: vcmi = vx + Vgs_in.  A single diode at the
+    # density of Veff_in + vx was tried first: at Veff ~ 0.5 V the square law overestimates
+    # Vgs (mobility degradation) and the tail came out at the edge of saturation.
+    fi = f[pol["input"]]
+    ft = f[pol["tail"]]
+    vdd = bud.ASSUME["supply_frac"] * kit.supply
+    lt = c["l_tail"] * lmin
+    for k, zz in enumerate(sizes):
+        hv = zz["headroom"]
+        m1 = zz["m1"]
+        wtop = m1["w"] * ib / m1["id"]
+        scale = max(1.0, wmin / wtop)
+        wtop, it_ = wtop * scale, ib * scale
+        vov = vdd - bud.at_l(ft, "vt", lt)
+        wl = it_ / (bud.at_l(ft, "kp", lt) * (vov - hv["vx"] / 2) * hv["vx"])
+        lb = max(lt, wmin / wl)
+        wb = wl * lb
+        node, mid = f"vcmi{k + 1}", f"cmm{k + 1}"
+        trail = "vdd" if pol["tail"] == "pmos" else "vss"
+        far = "vss" if trail == "vdd" else "vdd"
+        bulk = mid if pol["input"] == "pmos" else "vss"
+        s.mos(f"MQc{k + 1}", pol["tail"], mid, far, trail, trail, wb, lb,
+              role="triode drop vx (tail Vds)")
+        s.mos(f"MRc{k + 1}", pol["input"], node, node, mid, bulk, wtop, m1["l"],
+              role="input-device replica diode")
+        if pol["input"] == "pmos":
+            s.mos(f"MNc{k + 1}", "nmos", node, "iref", "vss", "vss", (wn(it_)), ln,
+                  match="nref", role="mirror")
+        else:
+            s.mos(f"MPc{k + 1}", "pmos", node, "vpm", "vdd", "vdd", (wp(it_)), lp,
+                  match="pref", role="mirror")
+        total += it_
+    # tail bias vbp: a tail replica whose gate is the drain of an input-device replica stacked
+    # on it (gate on vcmi of the last OTA): the replica then runs at the tail's own |VDS| = vx
+    # instead of a diode's Vgs.  With a plain diode the tail (L 0.9 um, lambda ~0.3/V at the
+    # low-voltage kit) carried 15-20 % less than its replica and the first-stage CM loop
+    # absorbed the difference as a 36 mV CM error.
+    wt, lt_, it = _replica(z["m5"], ib, wmin)
+    m1 = z["m1"]
+    w1r = m1["w"] * it / m1["id"]
+    trail = "vdd" if pol["tail"] == "pmos" else "vss"
+    bulk = "cst" if pol["input"] == "pmos" else "vss"
+    s.mos("MTt", pol["tail"], "cst", "vbp", trail, trail, wt, lt_, match="tail",
+          role="tail replica (at the tail's VDS)")
+    s.mos("MTi", pol["input"], "vbp", f"vcmi{len(sizes)}", "cst", bulk, w1r, m1["l"],
+          role="input-device replica (sets the tail replica's VDS)")
+    if pol["tail"] == "pmos":
+        s.mos("MTn", "nmos", "vbp", "iref", "vss", "vss", (wn(it)), ln, match="nref",
+              role="mirror")
+    else:
+        s.mos("MTp", "pmos", "vbp", "vpm", "vdd", "vdd", (wp(it)), lp, match="pref",
+              role="mirror")
+    total += it
+    s.design_current = total
     return s

@@ -48,31 +48,46 @@ from .subckt import Subckt
 PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "vbp", "vb1", "vx1", "vb2", "vcm",
          "phi1", "phi1b", "phi2", "phi2b", "cms", "cmg", "x1s", "x1g", "x1p", "x1n"]
 
-# Design choices (engineering reasons in the comments; each is reported by `design()`).
+# Design choices (engineering reasons in the comments; each is reported in the size dict).
 CHOICE = {
-    # GBW margin over the budget figure: the bias current is fixed by the reference, so at
-    # the slow/hot corner gm/ID drops (Veff grows with lower mobility) by ~15-20 %.
-    "gbw_margin": 1.2,
-    # slew margin over the larger of the budget's required and achieved slew rate.
+    # margin over the budget's gm1 / gm6: the budget plans gm1 = gm1_req (+0.7 %) and
+    # gm6 = gm6_req exactly; the bias current is fixed by the reference, so at ss/125 C gm/ID
+    # drops (mobility, Veff grows) and the measured gm at a given square-law Veff is lower
+    # than the fit's.  15 % on both keeps p2/wc (the PM) where the budget put it.
+    "gm1_margin": 1.15, "gm6_margin": 1.15,
+    # slew margin over the budget's required slew (the budget's achieved slew is larger)
     "sr_margin": 1.2,
-    # PM: gm6 = pm_factor * beta * gm1 * CL/Cc puts the second pole at ~2.2 x beta GBW (60 deg)
-    "pm_factor": 2.2,
-    "rz_factor": 1.3,
-    # matched devices sit inside the [0.15, 0.25] V window with room for corner drift
-    "veff_in": 0.17, "veff_tail": 0.20, "veff_load": 0.20, "veff_cs": 0.20, "veff_sink": 0.20,
-    # lengths in multiples of Lmin for mirrors and the second stage: >= 1.5 Lmin for
-    # matching; 4 Lmin lowers lambda (gain) and the mirrors' Vt scatter, the extra gate
-    # capacitance sits on nodes far below the GBW.
-    "l_tail": 4.0, "l_load": 4.0, "l_cs": 3.0, "l_sink": 4.0,
-    # switch size (TG, each device): W 2 x Wmin-ish, L = Lmin (charge injection ~ W L Cox)
-    "sw_w": 0.5,
-    # bias branch current (A) per reference branch in bias.py
-    "i_branch": 1.0e-6,
+    "rz_factor": 1.0,          # Rz = 1/gm6: zero at infinity, the budget's p3 = gm6/C1 model
+    # square-law Veff targets; measured Veff comes out ~0.02-0.04 V lower (moderate
+    # inversion), so these land inside the opcheck window [0.15, 0.25] V with room for corners
+    "veff_in": 0.20, "veff_tail": 0.22, "veff_load": 0.22, "veff_cs": 0.22, "veff_sink": 0.22,
+    # minimum L in multiples of Lmin per role (budget L when longer): >= 1.5 Lmin for
+    # matching; the tail at 4 Lmin for a high CM rejection, the CS at 2 Lmin (its gate cap is
+    # C1, which sets p2: longer costs PM)
+    "l_tail": 4.0, "l_load": 2.0, "l_cs": 2.0, "l_sink": 2.0,
+    # tail |VDS| at least Veff_tail + this (saturation over corners)
+    "vx_margin": 0.05,
+    # input common mode at least this far from the far rail (sampling switch, pair headroom)
+    "vcmi_room": 0.2,
+    "sw_w": 0.5,               # CMFB TG switches, each device (charge injection ~ W L Cox)
+    "i_branch": 1.0e-6,        # bias branch current per reference branch in bias.py
 }
 
 
 def fits_tt(kit_name: str) -> dict:
     return bud.get_fits(kit_name, None, "tt", "27")
+
+
+def pol_of(b: dict) -> dict:
+    """Device type per role from the budget (input, tail, load, cs, sink)."""
+    p = b["polarity"]
+    return {k: p[k] for k in ("input", "tail", "load", "cs", "sink")}
+
+
+def rails(pol: dict) -> dict:
+    """Rail per role: the tail and a same-type CS sit on the input type's rail."""
+    r = {t: ("vdd" if t == "pmos" else "vss") for t in ("pmos", "nmos")}
+    return {role: r[typ] for role, typ in pol.items()}
 
 
 def _plate(kit: Kit, c: float) -> tuple[float, int]:
@@ -94,21 +109,34 @@ def cmin(kit: Kit) -> float:
     return kit.cap_value(w, w)
 
 
-def tail_vx(f: dict) -> float:
-    """Tail Vsd (VDD - common source) centring the common source in its window
-    [x1 + Veff_in, VDD - Veff_tail], x1 = VDD - (|Vtp| + Veff_cs) (PMOS second stage)."""
+def d_x1(f: dict, pol: dict, vdd: float, l_cs: float) -> float:
+    """Distance of the first-stage output (DC) from the tail rail: Vgs6 when the CS is of the
+    input type (same rail), VDD - Vgs6 otherwise."""
     c = CHOICE
-    return (f["pmos"]["vt"] + c["veff_cs"] - c["veff_in"] + c["veff_tail"]) / 2
+    vgs6 = bud.at_l(f[pol["cs"]], "vt", l_cs) + c["veff_cs"]
+    return vgs6 if pol["cs"] == pol["input"] else vdd - vgs6
 
 
-def headroom(kit: Kit, f: dict, vdd: float) -> dict:
-    """Input-pair Vsd with a PMOS vs an NMOS second stage (fits, slow corner figures passed)."""
+def body_shift(fit: dict, vsb: float) -> float:
+    return fit.get("gamma", 0.0) * (math.sqrt(fit.get("phi2", 0.8) + vsb)
+                                    - math.sqrt(fit.get("phi2", 0.8)))
+
+
+def tail_vx(f: dict, pol: dict, vdd: float, l_in: float, l_cs: float) -> dict:
+    """Tail |VDS| (vx) and the input common mode (distance from the tail rail).
+    vx is centred in its window [Veff_tail, d_x1 - Veff_in] but kept so the input common mode
+    (vx + Vgs_in) stays vcmi_room from the far rail: with a high-|Vt| input device the centre
+    would push the input CM beyond the rail; vx never goes below Veff_tail + vx_margin."""
     c = CHOICE
-    vx = tail_vx(f)
-    vs1 = vdd - vx
-    x1_pcs = vdd - (f["pmos"]["vt"] + c["veff_cs"])
-    x1_ncs = f["nmos"]["vt"] + c["veff_cs"]
-    return {"vsd1_pmos_cs": vs1 - x1_pcs, "vsd1_nmos_cs": vs1 - x1_ncs, "vx": vx}
+    fi = f[pol["input"]]
+    dx = d_x1(f, pol, vdd, l_cs)
+    centre = (dx - c["veff_in"] + c["veff_tail"]) / 2
+    body = 0.0 if pol["input"] == "pmos" else body_shift(fi, centre)
+    vgs_in = bud.at_l(fi, "vt", l_in) + body + c["veff_in"]
+    vx = max(c["veff_tail"] + c["vx_margin"], min(centre, vdd - c["vcmi_room"] - vgs_in))
+    body = 0.0 if pol["input"] == "pmos" else body_shift(fi, vx)
+    return {"vx": vx, "d_x1": dx, "vgs_in": vgs_in, "body": body,
+            "pair_vds": dx - vx, "vcm_in": vx + bud.at_l(fi, "vt", l_in) + body + c["veff_in"]}
 
 
 def size_pair(kit: Kit, b: dict, f: dict | None = None) -> tuple[dict, dict]:
@@ -122,56 +150,60 @@ def size_pair(kit: Kit, b: dict, f: dict | None = None) -> tuple[dict, dict]:
 
 def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
              l_over: dict | None = None) -> dict:
-    """Device sizes of OTA `which` ('ota1'|'ota2') from the budget dict b (per side)."""
+    """Device sizes of OTA `which` ('ota1'|'ota2') from the budget dict b (per side):
+    Cc, C_L, gm1, gm6 (x margin), slew and the device L of the budget; polarity from
+    b['polarity']."""
     f = f or fits_tt(kit.name)
     c = CHOICE
     lo = l_over or {}
     o = b[which]
-    p, n = f["pmos"], f["nmos"]
+    pol = pol_of(b)
+    fi, ft, fl, fc, fs_ = (f[pol[k]] for k in ("input", "tail", "load", "cs", "sink"))
     lmin, wmin = kit.lmin, kit.wmin
+    bdev = {d["name"].split(".")[1].split(" ")[0]: d for d in o["devices"]}
     c_cm = cmin(kit)                              # one CMFB plate (sense or refresh)
-    cc = o["cl"]                                  # budget: Cc = C_L
+    cc = o["cc"]
     cl = o["cl"] + 2 * c_cm                       # + output CMFB sense and refresh caps
-    beta = min(o["beta_int"], o["beta_hold"])
-    gbw = c["gbw_margin"] * o["gbw"]
-    sr_diff = c["sr_margin"] * max(o["sr_diff"], o["sr_req_diff"])
+    beta = o["beta"]
+    sr_diff = c["sr_margin"] * o["sr_req_diff"]
     sr_se = sr_diff / 2
-    gm1 = 2 * math.pi * gbw * cc
-    l_in = max(o["devices"][0]["l"], 1.5 * lmin)
-    k1 = bud.gm_k(p, l_in)
+    gm1 = c["gm1_margin"] * o["gm1"]
+    gm6 = c["gm6_margin"] * o["gm6"] * cl / o["cl"]   # CMFB caps add to the output load
+    l_in = max(bdev["M1/M2"]["l"], 1.5 * lmin)
+    k1 = bud.gm_k(fi, l_in, c["veff_in"])
     i1 = max(gm1 * k1 * c["veff_in"] / 2, cc * sr_se / 2)
-    m1 = bud.size_device(f"{which}.M1/M2 input pair", p, None, c["veff_in"], lmin, wmin,
-                         l=l_in, i_d=i1)
+    m1 = bud.size_device(f"{which}.M1/M2 input pair", fi, None, c["veff_in"], lmin, wmin,
+                         l=l_in, i_d=i1, measured=True)
     l_in = m1["l"]
-    m5 = bud.size_device(f"{which}.M5 tail", p, None, c["veff_tail"], lmin, wmin,
-                         l=lo.get("m5", c["l_tail"] * lmin), i_d=2 * i1)
-    m3 = bud.size_device(f"{which}.M3/M4 load", n, None, c["veff_load"], lmin, wmin,
-                         l=lo.get("m3", c["l_load"] * lmin), i_d=i1)
-    gm6 = c["pm_factor"] * beta * m1["gm"] * cl / cc
-    i2 = max(gm6 * bud.gm_k(p, c["l_cs"] * lmin) * c["veff_cs"] / 2, (cl + cc) * sr_se)
-    m6 = bud.size_device(f"{which}.M6 output CS", p, None, c["veff_cs"], lmin, wmin,
-                         l=lo.get("m6", c["l_cs"] * lmin), i_d=i2)
-    m7 = bud.size_device(f"{which}.M7 output sink", n, None, c["veff_sink"], lmin, wmin,
-                         l=lo.get("m7", c["l_sink"] * lmin), i_d=i2)
-    # nulling resistor Rz = rz_factor/gm6 (between 1/gm6, zero at infinity, and
-    # (1 + CL/Cc)/gm6, zero on the output pole; the low side, since the triode device's
-    # resistance rises at the slow corner and a zero below GBW flattens the gain curve).
-    rz = c["rz_factor"] / m6["gm"]
+    m5 = bud.size_device(f"{which}.M5 tail", ft, None, c["veff_tail"], lmin, wmin,
+                         l=lo.get("m5", max(bdev["M5"]["l"], c["l_tail"] * lmin)), i_d=2 * i1,
+                         measured=True)
+    m3 = bud.size_device(f"{which}.M3/M4 load", fl, None, c["veff_load"], lmin, wmin,
+                         l=lo.get("m3", max(bdev["M3/M4"]["l"], c["l_load"] * lmin)), i_d=i1,
+                         measured=True)
+    l6 = lo.get("m6", max(bdev["M6"]["l"], c["l_cs"] * lmin))
+    i2 = max(gm6 * bud.gm_k(fc, l6, c["veff_cs"]) * c["veff_cs"] / 2, (cl + cc) * sr_se)
+    m6 = bud.size_device(f"{which}.M6 output CS", fc, None, c["veff_cs"], lmin, wmin,
+                         l=l6, i_d=i2, measured=True)
+    m7 = bud.size_device(f"{which}.M7 output sink", fs_, None, c["veff_sink"], lmin, wmin,
+                         l=lo.get("m7", max(bdev["M7"]["l"], c["l_sink"] * lmin)), i_d=i2,
+                         measured=True)
     vdd = bud.ASSUME["supply_frac"] * kit.supply
-    vx1 = vdd - (p["vt"] + c["veff_cs"])         # first-stage output DC level
-    # NMOS (gate VDD, bulk VSS: body effect at Vsb = vx1) or PMOS (gate VSS, bulk on the
-    # first-stage side: no body effect); the one with the larger overdrive is drawn.
-    lz = 2 * lmin                                 # inside the fitted L range (vt_L)
-    vtn = bud.at_l(n, "vt", lz) + n.get("gamma", 0.0) * (
-        math.sqrt(n.get("phi2", 0.8) + vx1) - math.sqrt(n.get("phi2", 0.8)))
-    ov_n = vdd - vx1 - vtn
-    ov_p = vx1 - bud.at_l(p, "vt", lz)
-    # the PMOS (bulk on its own terminal) has no body effect: preferred when it conducts;
-    # the fitted gamma understates the NMOS body effect at the short L (ngspice: +0.2 V)
-    if ov_p >= 0.12:
-        rz_kind, ov, kp = "pmos", ov_p, bud.at_l(p, "kp", lz)
+    hv = tail_vx(f, pol, vdd, m1["l"], m6["l"])
+    # first-stage output DC level (absolute)
+    x1 = hv["d_x1"] if rails(pol)["input"] == "vss" else vdd - hv["d_x1"]
+    # nulling resistor Rz = rz_factor/gm6 by a triode device: NMOS (gate VDD, bulk VSS, body
+    # effect at Vsb = x1) or PMOS (gate VSS, bulk on its x1-side terminal: no body effect),
+    # the one with the larger overdrive at x1.
+    rz = c["rz_factor"] / m6["gm"]
+    lz = 2 * lmin
+    fn, fp = f["nmos"], f["pmos"]
+    ov_n = vdd - x1 - bud.at_l(fn, "vt", lz) - body_shift(fn, x1)
+    ov_p = x1 - bud.at_l(fp, "vt", lz)
+    if ov_p >= ov_n:
+        rz_kind, ov, kp = "pmos", ov_p, bud.at_l(fp, "kp", lz)
     else:
-        rz_kind, ov, kp = "nmos", ov_n - 0.1, bud.at_l(n, "kp", lz)
+        rz_kind, ov, kp = "nmos", ov_n, bud.at_l(fn, "kp", lz)
     if ov < 0.1:
         raise bud.SizingError(f"{which}: nulling resistor overdrive {ov:.2f} V < 0.1 V")
     wl = 1 / (kp * rz * ov)
@@ -179,12 +211,14 @@ def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
     rz_w = max(wmin, wl * rz_l)
     a1 = m1["gm"] / (m1["gds"] + m3["gds"])
     a2 = m6["gm"] / (m6["gds"] + m7["gds"])
-    return {"which": which, "vx": tail_vx(f), "gbw_target": gbw, "cc": cc, "cl": cl, "beta": beta,
-            "sr_target": sr_diff, "gm1": m1["gm"], "gm6": m6["gm"], "rz": rz,
-            "rz_dev": {"kind": rz_kind, "w": rz_w, "l": rz_l, "ov": ov},
+    return {"which": which, "pol": pol, "vx": hv["vx"], "headroom": hv, "x1": x1,
+            "gbw_target": m1["gm"] / (2 * math.pi * cc), "gbw_budget": o["gbw"],
+            "cc": cc, "cl": cl, "beta": beta, "sr_target": sr_diff,
+            "gm1": m1["gm"], "gm6": m6["gm"], "gm1_budget": o["gm1"], "gm6_budget": o["gm6"],
+            "rz": rz, "rz_dev": {"kind": rz_kind, "w": rz_w, "l": rz_l, "ov": ov},
             "m1": m1, "m3": m3, "m5": m5, "m6": m6, "m7": m7, "c_cm": c_cm,
             "a0_fit_db": 20 * math.log10(a1 * a2), "i_total": 2 * i1 + 2 * i2,
-            "vx1": vx1, "headroom": headroom(kit, f, vdd)}
+            "i_budget": o["i_total"]}
 
 
 def _tg(s: Subckt, name, a, b, clk, clkb, w, l):
@@ -217,26 +251,32 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
         f"{which}: two-stage Miller OTA, SC CMFB; GBW target {z['gbw_target'] / 1e6:.1f} MHz, "
         f"Cc {z['cc'] * 1e15:.0f} fF, C_L {z['cl'] * 1e15:.0f} fF, I {z['i_total'] * 1e6:.1f} uA"))
     m1, m3, m5, m6, m7 = (z[k] for k in ("m1", "m3", "m5", "m6", "m7"))
+    pol = z["pol"]
+    rl = rails(pol)
     w1, l1 = m1["w"], m1["l"]
     if fault == "pair_lmin":
         w1, l1 = w1 * kit.lmin / l1, kit.lmin
     if fault == "pair_wide":
         w1 = 4 * w1
+    ti, tl, tc, tk = pol["input"], pol["load"], pol["cs"], pol["sink"]
+    # input-pair bulk: a PMOS sits in its own well, tied to the common source (no body effect,
+    # so the input CM generated in bias.py tracks |Vt| exactly); an NMOS bulk is the substrate
+    bulk_in = "cs" if ti == "pmos" else "vss"
     # first stage
-    s.mos("M5", "pmos", "cs", "vbp", "vdd", "vdd", m5["w"], m5["l"], match="tail",
-          role="tail")
-    s.mos("M1", "pmos", "x1n", "inp", "cs", "cs", w1, l1, match="in", role="input")
-    s.mos("M2", "pmos", "x1p", "inn", "cs", "cs", w1, l1, match="in", role="input")
-    s.mos("M3", "nmos", "x1n", "x1g", "vss", "vss", m3["w"], m3["l"], match="load",
+    s.mos("M5", pol["tail"], "cs", "vbp", rl["tail"], rl["tail"], m5["w"], m5["l"],
+          match="tail", role="tail")
+    s.mos("M1", ti, "x1n", "inp", "cs", bulk_in, w1, l1, match="in", role="input")
+    s.mos("M2", ti, "x1p", "inn", "cs", bulk_in, w1, l1, match="in", role="input")
+    s.mos("M3", tl, "x1n", "x1g", rl["load"], rl["load"], m3["w"], m3["l"], match="load",
           role="load")
-    s.mos("M4", "nmos", "x1p", "x1g", "vss", "vss", m3["w"], m3["l"], match="load",
+    s.mos("M4", tl, "x1p", "x1g", rl["load"], rl["load"], m3["w"], m3["l"], match="load",
           role="load")
-    # second stage: x1n drives outp (M1 on inp lowers x1n -> M6a pulls outp up)
+    # second stage (common source, inverting): x1n drives outp, so outp follows inp
     for side, g, o in (("a", "x1n", "outp"), ("b", "x1p", "outn")):
-        s.mos(f"M6{side}", "pmos", o, g, "vdd", "vdd", m6["w"], m6["l"], match="cs",
+        s.mos(f"M6{side}", tc, o, g, rl["cs"], rl["cs"], m6["w"], m6["l"], match="cs",
               role="output CS")
-        s.mos(f"M7{side}", "nmos", o, "cmg", "vss", "vss", m7["w"], m7["l"], match="sink",
-              role="output sink")
+        s.mos(f"M7{side}", tk, o, "cmg", rl["sink"], rl["sink"], m7["w"], m7["l"],
+              match="sink", role="output sink")
         rz = z["rz_dev"]
         gate = "vdd" if rz["kind"] == "nmos" else "vss"
         bulk = "vss" if rz["kind"] == "nmos" else g
