@@ -62,7 +62,7 @@ let pm = 180 + phu
 print pm
 * CM loops by Middlebrook double injection (Tian): the break sits between a capacitive sense
 * node (high Z) and large gate capacitance (low Z), where voltage injection alone is wrong.
-* Tv = -v(drv)/v(load) (voltage source in the break), Ti = i(Vb)/(1 + i(Vb)) (1 A into the
+* Tv = -v(drv)/v(load) (voltage source in the break), Ti = -i(Vb)/(1 + i(Vb)) (1 A into the
 * load-side node), T = (Tv Ti - 1)/(Tv + Ti + 2).
 alter Vacp ac=0
 alter Vacn ac=0
@@ -72,7 +72,7 @@ let tvo = -v(cms)/v(cmg)
 alter Vbo ac=0
 alter Iio ac=1
 ac dec 40 10 1e9
-let tio = ac3.Vbo#branch/(1 + ac3.Vbo#branch)
+let tio = -ac3.Vbo#branch/(1 + ac3.Vbo#branch)
 alter Iio ac=0
 let to = (ac2.tvo*tio - 1)/(ac2.tvo + tio + 2)
 let tomag = mag(to)
@@ -88,7 +88,7 @@ let tv1 = -v(x1s)/v(x1g)
 alter Vb1 ac=0
 alter Ii1 ac=1
 ac dec 40 10 1e9
-let ti1 = ac5.Vb1#branch/(1 + ac5.Vb1#branch)
+let ti1 = -ac5.Vb1#branch/(1 + ac5.Vb1#branch)
 let t1 = (ac4.tv1*ti1 - 1)/(ac4.tv1 + ti1 + 2)
 let t1mag = mag(t1)
 let t1phd = 180/pi*cph(t1)

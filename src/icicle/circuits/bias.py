@@ -37,6 +37,8 @@ from .subckt import Subckt
 def _replica(dev: dict, ib: float, wmin: float) -> tuple[float, float, float]:
     """(W, L, I) of a diode replica of an OTA device: same L, W/k, I/k with k chosen so the
     branch carries about ib and W stays >= Wmin (same current density as the OTA device)."""
+    if "unit_w" in dev:      # one unit of the OTA device (ota.size_pair)
+        return dev["unit_w"], dev["l"], dev["id"] / dev["m"]
     k = max(1, min(round(dev["id"] / ib), int(dev["w"] / wmin)))
     return dev["w"] / k, dev["l"], dev["id"] / k
 

@@ -54,13 +54,13 @@ CHOICE = {
     # gm6 = gm6_req exactly; the bias current is fixed by the reference, so at ss/125 C gm/ID
     # drops (mobility, Veff grows) and the measured gm at a given square-law Veff is lower
     # than the fit's.  15 % on both keeps p2/wc (the PM) where the budget put it.
-    "gm1_margin": 1.15, "gm6_margin": 1.15,
+    "gm1_margin": 1.3, "gm6_margin": 1.3,
     # slew margin over the budget's required slew (the budget's achieved slew is larger)
     "sr_margin": 1.2,
     "rz_factor": 1.0,          # Rz = 1/gm6: zero at infinity, the budget's p3 = gm6/C1 model
     # square-law Veff targets; measured Veff comes out ~0.02-0.04 V lower (moderate
     # inversion), so these land inside the opcheck window [0.15, 0.25] V with room for corners
-    "veff_in": 0.20, "veff_tail": 0.22, "veff_load": 0.22, "veff_cs": 0.22, "veff_sink": 0.22,
+    "veff_in": 0.18, "veff_tail": 0.19, "veff_load": 0.22, "veff_cs": 0.25, "veff_sink": 0.22,
     # minimum L in multiples of Lmin per role (budget L when longer): >= 1.5 Lmin for
     # matching; the tail at 4 Lmin for a high CM rejection, the CS at 2 Lmin (its gate cap is
     # C1, which sets p2: longer costs PM)
@@ -145,7 +145,22 @@ def size_pair(kit: Kit, b: dict, f: dict | None = None) -> tuple[dict, dict]:
     f = f or fits_tt(kit.name)
     z = [size_ota(kit, b, w, f) for w in ("ota1", "ota2")]
     lo = {k: max(zz[k]["l"] for zz in z) for k in ("m3", "m5", "m6", "m7")}
-    return tuple(size_ota(kit, b, w, f, lo) for w in ("ota1", "ota2"))
+    z = tuple(size_ota(kit, b, w, f, lo) for w in ("ota1", "ota2"))
+    # unit devices: every biased role (tail, load, CS, sink) of both OTAs and its replica in
+    # bias.py is drawn as m parallel units of ONE width u (about i_branch per unit, >= Wmin).
+    # Replicas of a different W did not track: the narrow-width Vt shift made an 8.7x wider
+    # SKY130 tail carry 3.6x its replica's current, and the CM loops absorbed the difference.
+    ib = CHOICE["i_branch"]
+    for k in ("m3", "m5", "m6", "m7"):
+        d2 = z[1][k]
+        n2 = max(1, min(round(d2["id"] / ib), int(d2["w"] / kit.wmin)))
+        u = d2["w"] / n2
+        for zz in z:
+            d = zz[k]
+            m = max(1, round(d["w"] / u))
+            d["unit_w"], d["m"] = u, m
+            d["id_unit"] = d["id"] * u * m / d["w"] / m   # design current per unit
+    return z
 
 
 def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
@@ -221,6 +236,13 @@ def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
             "i_budget": o["i_total"]}
 
 
+def _wm(d: dict, i: int = 0):
+    """(unit width,) or m of a device drawn as m units (size_pair), else (W,) and m = 1."""
+    if i:
+        return d.get("m", 1)
+    return (d.get("unit_w", d["w"]),)
+
+
 def _tg(s: Subckt, name, a, b, clk, clkb, w, l):
     s.mos(f"{name}n", "nmos", a, clk, b, "vss", w, l, role="switch")
     s.mos(f"{name}p", "pmos", a, clkb, b, "vdd", w, l, role="switch")
@@ -263,20 +285,20 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
     # so the input CM generated in bias.py tracks |Vt| exactly); an NMOS bulk is the substrate
     bulk_in = "cs" if ti == "pmos" else "vss"
     # first stage
-    s.mos("M5", pol["tail"], "cs", "vbp", rl["tail"], rl["tail"], m5["w"], m5["l"],
-          match="tail", role="tail")
+    s.mos("M5", pol["tail"], "cs", "vbp", rl["tail"], rl["tail"], *_wm(m5), m5["l"],
+          m=_wm(m5, 1), match="tail", role="tail")
     s.mos("M1", ti, "x1n", "inp", "cs", bulk_in, w1, l1, match="in", role="input")
     s.mos("M2", ti, "x1p", "inn", "cs", bulk_in, w1, l1, match="in", role="input")
-    s.mos("M3", tl, "x1n", "x1g", rl["load"], rl["load"], m3["w"], m3["l"], match="load",
-          role="load")
-    s.mos("M4", tl, "x1p", "x1g", rl["load"], rl["load"], m3["w"], m3["l"], match="load",
-          role="load")
+    s.mos("M3", tl, "x1n", "x1g", rl["load"], rl["load"], *_wm(m3), m3["l"],
+          m=_wm(m3, 1), match="load", role="load")
+    s.mos("M4", tl, "x1p", "x1g", rl["load"], rl["load"], *_wm(m3), m3["l"],
+          m=_wm(m3, 1), match="load", role="load")
     # second stage (common source, inverting): x1n drives outp, so outp follows inp
     for side, g, o in (("a", "x1n", "outp"), ("b", "x1p", "outn")):
-        s.mos(f"M6{side}", tc, o, g, rl["cs"], rl["cs"], m6["w"], m6["l"], match="cs",
-              role="output CS")
-        s.mos(f"M7{side}", tk, o, "cmg", rl["sink"], rl["sink"], m7["w"], m7["l"],
-              match="sink", role="output sink")
+        s.mos(f"M6{side}", tc, o, g, rl["cs"], rl["cs"], *_wm(m6), m6["l"], m=_wm(m6, 1),
+              match="cs", role="output CS")
+        s.mos(f"M7{side}", tk, o, "cmg", rl["sink"], rl["sink"], *_wm(m7), m7["l"],
+              m=_wm(m7, 1), match="sink", role="output sink")
         rz = z["rz_dev"]
         gate = "vdd" if rz["kind"] == "nmos" else "vss"
         bulk = "vss" if rz["kind"] == "nmos" else g
