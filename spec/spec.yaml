@@ -91,7 +91,7 @@ rows:
    conditions: "differential output stepped over +-ota_swing, 90 % supply",
    corners: [tt, ss, ff, sf, fs, -40, 125],
    from: "30 mV keeps both stages' devices in saturation with the 0.2 V headroom per side the budget assumed"}
-- {id: comp_offset, figure: comparator input offset (3 sigma, Monte Carlo), unit: mV, kind: max,
+- {id: comp_offset, figure: "comparator input offset (3 sigma, Monte Carlo)", unit: mV, kind: max,
    brief: null, limit: 20, kit: all, conditions: "input CM = VDD/2", corners: [tt],
    from: "budget assumes 20 mV; the loop tolerates > 150 mV (comp_offset_tolerance), so it is not critical"}
 - {id: comp_delay, figure: comparator decision + latch delay at 1 mV overdrive, unit: ns,

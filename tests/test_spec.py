@@ -77,3 +77,9 @@ def test_derived_limits_follow_the_budget(kit, tt_fits):
     r = next(r for r in rows if r["id"] == "ota1_gbw" and r["kit"] == kit)
     r["limit"] = float(r["limit"]) * 0.9
     assert any("ota1_gbw" in m for m in derived_mismatches(rows, b, kit))
+
+
+def test_unknown_field_is_caught():
+    rows = copy.deepcopy(spec.load())
+    rows[0]["Monte Carlo)"] = None
+    assert any("unknown field" in e for e in spec.check(rows, spec.load_brief()))

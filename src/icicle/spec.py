@@ -21,6 +21,10 @@ SPEC = ROOT / "spec" / "spec.yaml"
 BRIEF = ROOT / "spec" / "brief.yaml"
 
 
+FIELDS = {"id", "figure", "unit", "kind", "brief", "limit", "kit", "conditions", "corners",
+          "from", "budget", "scale", "revised"}
+
+
 class SpecError(RuntimeError):
     pass
 
@@ -46,6 +50,9 @@ def check(rows: list[dict], brief: dict) -> list[str]:
     errs = []
     seen = {}
     for r in rows:
+        extra = set(r) - FIELDS
+        if extra:   # e.g. an unquoted comma in a YAML flow mapping splits a value into a key
+            errs.append(f"row {r.get('id', '?')}: unknown field(s) {sorted(map(str, extra))}")
         for key in ("id", "figure", "unit", "kind", "limit", "kit", "conditions"):
             if key not in r:
                 errs.append(f"row {r.get('id', '?')}: no '{key}'")

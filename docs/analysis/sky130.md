@@ -161,12 +161,14 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | supply_sky130 | supply voltage | = 1.8 | = 1.8 | V | SNDR also held at 1.62 V (sndr_90pct) |  |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_gbw | OTA1 unity-gain bandwidth with the SC load |  | >= 19.4 | MHz | C_L 112 fF, beta 0.67, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota2_gbw | OTA2 unity-gain bandwidth with the SC load |  | >= 17.4 | MHz | C_L 105 fF, beta 0.56, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota_pm | OTA phase margin (differential loop |  | >= 60 | deg | both OTAs, SC load | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 12.2 | MHz | C_L 151 fF, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 12.7 | MHz | C_L 125 fF, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 125 |  |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00124 |  | as ota1_settle | tt, ss, ff, -40, 125 |  |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 125 |  |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_slew | OTA1 slew rate |  | >= 18.2 | V/us | differential output, integrator step at full-scale DAC feedback | ss, -40, 125 |  |
-| ota2_slew | OTA2 slew rate |  | >= 13.5 | V/us | as above | ss, -40, 125 |  |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 7.38 | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |  |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 10.98 | V/us | as above | ss, -40, 125 |  |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.75 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 125 |  |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
 | comp_offset | comparator input offset (3 sigma |  | <= 20 | mV | input CM = VDD/2 | tt |  |
