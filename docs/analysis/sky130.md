@@ -171,7 +171,7 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | ota2_slew | OTA2 slew rate (differential) |  | >= 10.98 | V/us | as above | ss, -40, 125 |  |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.75 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 125 |  |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| comp_offset | comparator input offset (3 sigma |  | <= 20 | mV | input CM = VDD/2 | tt |  |
+| comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 | mV | input CM = VDD/2 | tt |  |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | ss, -40, 125 |  |
 | switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | ss, -40, 125 |  |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | ff, ss, -40, 125 |  |
