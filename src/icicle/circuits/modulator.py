@@ -1,0 +1,178 @@
+"""Second-order, 1-bit, fully differential SC delta-sigma modulator, from the project's blocks.
+
+Loop (analysis/dsm.py, budget.py): Boser-Wooley CIFB, two delaying integrators,
+    y1[n+1] = y1[n] + a1 (u[n] - v[n])          a1 = Cs1/Ci1 = 1/4
+    y2[n+1] = y2[n] + a2 y1[n] - b2 v[n]        a2 = Cs2/Ci2 = 1/2, b2 = Cd2/Ci2 = 1/4
+    v[n]    = sgn(y2[n])
+All values differential, in units of Vref = Vrefp - Vrefn (full scale: a differential input
+sine of peak Vref is 0 dBFS).
+
+Drawn per side s in {p, n} (s' = the other side):
+
+  integrator 1   phi1 : Cs1 bottom <- in_s (bsw, late phi1), top <- vcmi1 (bsw, early phi1e)
+                 phi2 : Cs1 bottom <- DAC1 (reference by the bit, late phi2),
+                        top -> OTA1 input s (bsw, early phi2e)
+                 Ci1 from OTA1 input s to output s' (the OTA is non-inverting inp -> outp,
+                 so the feedback cap crosses: negative feedback), which makes the integrator
+                 non-inverting: d(y1p - y1n) = a1 [(inp - inn) - (b1p - b1n)|phi2].
+  integrator 2   phi1 : Cs2 bottom <- y1_s (bsw), Cd2 bottoms shorted p<->n (bsw),
+                        common top <- vcmi2 (bsw, phi1e)
+                 phi2 : Cs2 bottoms shorted p<->n (bsw), Cd2 bottom <- DAC2,
+                        common top -> OTA2 input s (bsw, phi2e); Ci2 crossed as in int. 1.
+  DACs           the DAC block puts, for q = 1, vrefn on its 'botp' pin and vrefp on 'botn';
+                 the non-inverting integrators need b1p - b1n = +Vref for v = +1, so the DAC
+                 pins are crossed: botp -> the n-side plate, botn -> the p-side plate
+                 (fault 'dac_flip' draws them uncrossed: positive feedback).
+  comparator     StrongARM on (y2p, y2n), evaluates on phi1 (y2 is held by OTA2 then: it
+                 integrates on phi2); the SR latch holds q through phi2, when both DACs use it.
+  top plates     sampled at the OTA's input common mode vcmi1/vcmi2 from the bias block: the
+                 summing nodes' CM relaxes to the top-plate sampling voltage (charge balance
+                 of Cs), so this sets the OTA input CM where its pair has headroom.
+
+Timing (clockgen): clk high -> phi1 (sample, comparator evaluates), clk low -> phi2
+(integrate, DAC). Bottom-plate sampling: the top-plate switches open on the early phase.
+
+Capacitors are integer counts of the budget's unit plate (layout draws them as arrays):
+Cs1 = 1, Ci1 = 4, Cs2 = 2, Cd2 = 1, Ci2 = 4 units (ratios exact by construction).
+
+Pins: vdd vss vrefp vrefn vcm iref clk inp inn bit bitb.
+Planted faults (generator parameter): 'cs_half' (Cs1 drawn at half area: kT/C noise +3 dB
+and a1 halved), 'dac_flip' (DAC polarity error), 'no_cmfb' (OTA1 output CMFB open).
+"""
+from __future__ import annotations
+
+import json
+import math
+
+from .. import ROOT
+from ..kit import Kit
+from . import bias as bias_mod
+from . import clockgen as cg
+from . import comparator as cmp
+from . import dac as dac_mod
+from . import ota as ota_mod
+from .subckt import Subckt
+from .switches import bootstrap, tg
+
+PORTS = ["vdd", "vss", "vrefp", "vrefn", "vcm", "iref", "clk", "inp", "inn", "bit", "bitb"]
+I_REF = 1e-6
+FAULTS = ("cs_half", "dac_flip", "no_cmfb")
+# unit counts per side, from the loop coefficients: Cs1 = 1 unit (kT/C-sized by the budget)
+UNITS = {"cs1": 1, "ci1": 4, "cs2": 2, "cd2": 1, "ci2": 4}
+
+
+def unit_counts(b: dict) -> dict:
+    """Integer unit counts from the budget's caps; checks they reproduce its values."""
+    u = b["caps"]["unit"]
+    out = {}
+    for k in UNITS:
+        n = b["caps"][k] / u
+        if abs(n - round(n)) > 1e-6 or round(n) < 1:
+            raise ValueError(f"budget cap {k} = {b['caps'][k]:.3g} F is not an integer count "
+                             f"of the unit {u:.3g} F")
+        out[k] = int(round(n))
+    return out
+
+
+def comparator_width(kit: Kit) -> float:
+    """Input-pair width measured by the comparator benches (A_VT -> W), else a 4 um pair
+    (the loop tolerates ~0.3 Vref of comparator offset: budget 'comparator' table)."""
+    f = ROOT / "build" / kit.name / "measured" / "info" / "digital.json"
+    if f.is_file():
+        for r in json.loads(f.read_text()):
+            if r.get("block") == "comparator" and r.get("w_in_um"):
+                return float(r["w_in_um"])
+    return 4.0
+
+
+def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
+          i_ref: float = I_REF, top_sw: str = "tg") -> Subckt:
+    """The modulator subcircuit from the budget dict b (analysis.budget.budget())."""
+    if fault and fault not in FAULTS:
+        raise ValueError(f"unknown fault '{fault}' (have {FAULTS})")
+    n = unit_counts(b)
+    side = float(b["unit_side_um"])
+    unit = (round(side, 2), round(side, 2))
+    half = round(side / math.sqrt(2), 2)
+    z1, z2 = ota_mod.size_pair(kit, b)
+    o1 = ota_mod.build(kit, b, "ota1", z1, fault="no_cmfb" if fault == "no_cmfb" else None)
+    o2 = ota_mod.build(kit, b, "ota2", z2)
+    w1, w2 = ota_mod.wrapper(kit, o1), ota_mod.wrapper(kit, o2)
+    bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)
+    clk = cg.clockgen(kit)
+    comp = cmp.comparator(kit, w_in=comparator_width(kit))
+    sw = bootstrap(kit, "bsw")
+    # top-plate and bottom-plate-short switches sit at a fixed common-mode level (vcmi, Vcm):
+    # their Ron does not depend on the signal, and 46 kOhm (TG, ss/-40 C, 90 %) with <= 0.3 pF
+    # settles in ~14 ns of the ~190 ns phase; a TG is 2 devices against the bootstrap's 9.
+    tsw = sw if top_sw == "bootstrap" else tg(kit, "tgsw")
+    dac = dac_mod.dac(kit, sw=sw)
+
+    s = Subckt(kit, name or ("modulator" + (f"_{fault}" if fault else "")), list(PORTS),
+               comment=(f"2nd-order 1-bit FD SC delta-sigma modulator (a1 {b['loop']['a1']}, "
+                        f"a2 {b['loop']['a2']}, b2 {b['loop']['b2']}); unit cap "
+                        f"{b['caps']['unit'] * 1e15:.1f} fF ({side:.2f} um plate); "
+                        f"units Cs1 {n['cs1']} Ci1 {n['ci1']} Cs2 {n['cs2']} Cd2 {n['cd2']} "
+                        f"Ci2 {n['ci2']}" + (f"; FAULT {fault}" if fault else "")))
+    pv = ["vdd", "vss"]
+    s.inst("clkgen", clk, ["clk", "phi1", "phi1b", "phi1e", "phi1eb",
+                           "phi2", "phi2b", "phi2e", "phi2eb"] + pv)
+    s.inst("bias", bs, pv + ["iref", "vbp", "vb1", "vx1", "vb2", "vcmi1", "vcmi2"])
+    ph1, ph1e, ph2e = ["phi1", "phi1b"], ["phi1e", "phi1eb"], ["phi2e", "phi2eb"]
+    ph2 = ["phi2", "phi2b"]
+    other = {"p": "n", "n": "p"}
+    for sd in ("p", "n"):
+        o = other[sd]
+        # ---- integrator 1
+        s.inst(f"s1in{sd}", sw, [f"in{sd}", f"b1{sd}"] + ph1 + pv)
+        s.inst(f"s1cm{sd}", tsw, ["vcmi1", f"t1{sd}"] + ph1e + pv)
+        s.inst(f"s1sum{sd}", tsw, [f"t1{sd}", f"g1{sd}"] + ph2e + pv)
+        if fault == "cs_half":
+            s.cap(f"Cs1{sd}", f"t1{sd}", f"b1{sd}", n["cs1"], (half, half), match="c1",
+                  role="Cs1 (FAULT: half area)")
+        else:
+            s.cap(f"Cs1{sd}", f"t1{sd}", f"b1{sd}", n["cs1"], unit, match="c1", role="Cs1")
+        s.cap(f"Ci1{sd}", f"g1{sd}", f"y1{o}", n["ci1"], unit, match="c1", role="Ci1")
+        # ---- integrator 2
+        s.inst(f"s2in{sd}", sw, [f"y1{sd}", f"b2{sd}"] + ph1 + pv)
+        s.inst(f"s2cm{sd}", tsw, ["vcmi2", f"t2{sd}"] + ph1e + pv)
+        s.inst(f"s2sum{sd}", tsw, [f"t2{sd}", f"g2{sd}"] + ph2e + pv)
+        s.cap(f"Cs2{sd}", f"t2{sd}", f"b2{sd}", n["cs2"], unit, match="c2", role="Cs2")
+        s.cap(f"Cd2{sd}", f"t2{sd}", f"d2{sd}", n["cd2"], unit, match="c2", role="Cd2")
+        s.cap(f"Ci2{sd}", f"g2{sd}", f"y2{o}", n["ci2"], unit, match="c2", role="Ci2")
+    # bottom plates shorted p<->n in the phase they carry no signal (one switch per pair)
+    s.inst("s2sh", tsw, ["b2p", "b2n"] + ph2 + pv)
+    s.inst("sdsh", tsw, ["d2p", "d2n"] + ph1 + pv)
+    # ---- OTAs (CM loops closed inside the wrapper); CMFB refresh on phi1/phi2
+    cm_pins = ["vbp", "vb1", "vx1", "vb2", "vcm", "phi1", "phi1b", "phi2", "phi2b"]
+    s.inst("ota1", w1, ["g1p", "g1n", "y1p", "y1n"] + pv + cm_pins)
+    s.inst("ota2", w2, ["g2p", "g2n", "y2p", "y2n"] + pv + cm_pins)
+    # ---- comparator + latch: evaluates on phi1
+    s.inst("cmp", comp, ["y2p", "y2n", "phi1", "bit", "bitb"] + pv)
+    # ---- DACs on phi2 (crossed: see module doc)
+    x = ("b1p", "b1n", "d2p", "d2n") if fault == "dac_flip" else ("b1n", "b1p", "d2n", "d2p")
+    s.inst("dac1", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[0], x[1]] + pv)
+    s.inst("dac2", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[2], x[3]] + pv)
+    s.units = n
+    s.sizes = {"ota1": z1, "ota2": z2}
+    s.bias_current = bs.design_current
+    return s
+
+
+def device_counts(s: Subckt) -> dict:
+    """Flattened counts of MOSFETs and capacitor instances (caps: plates incl. m)."""
+    cnt = {"nmos": 0, "pmos": 0, "cap": 0, "cap_units": 0}
+
+    def walk(c: Subckt, mult=1):
+        for d in c.devices:
+            if d.kind == "sub":
+                ch = next(x for x in c.children if x.name == d.role)
+                walk(ch, mult)
+            elif d.kind == "cap":
+                cnt["cap"] += mult
+                cnt["cap_units"] += mult * d.m
+            else:
+                cnt[d.kind] += mult * d.m
+    walk(s)
+    cnt["mos"] = cnt["nmos"] + cnt["pmos"]
+    return cnt

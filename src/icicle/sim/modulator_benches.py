@@ -1,0 +1,181 @@
+"""Modulator transient benches: transistor-level runs, bitstreams, SNDR, current.
+
+    python3 -m icicle.sim.modulator_benches --kit K [--full] [--fault F] [--n N] [--step S]
+
+Short form (CI): one run per kit, tt 27 C, nominal supply, one amplitude (-3 dBFS), N_SHORT
+clocks; records sndr_peak and current. Full form (make): amplitude sweep (peak SNDR, dynamic
+range) at tt nominal, peak amplitude at ss/ff x {-40, 125 C} and at 90 % supply; PSD plots.
+
+Choice of N (confidence of the SNDR figure): with a Hann window the in-band noise estimate is
+the mean of K ~ N/(2 OSR) - (DC, tone and harmonic bins) periodogram bins; each bin is a
+chi-square with 2 degrees of freedom (relative std 1), Hann makes neighbours ~correlated so
+the effective count is ~K/1.5 (equivalent noise bandwidth 1.5 bins): the relative std of the
+noise power is ~sqrt(1.5/K), i.e. sigma(SNDR) ~ 4.34 * sqrt(1.5/K) dB. N = 2048 gives K = 8
+band bins (1..8), of which ~3 are noise after DC/tone: sigma ~3 dB -- too coarse. N = 4096:
+16 bins, ~10 noise: ~1.7 dB. N = 8192: 32 bins, ~25 noise: ~1.1 dB; N = 16384: ~0.75 dB.
+`confidence()` computes it from the bins the analyser actually used.
+
+Every run writes build/<kit>/modulator/<tag>.bits (one bit, 0/1, per line) and <tag>.json
+(kit, corner, supply, temperature, amplitude, frequency, N, skip, seed, step).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT
+from .. import kit as kitmod
+from ..analysis import sndr as sa
+from ..analysis.budget import budget
+from ..circuits import modulator as modmod
+from . import measured
+from . import ngspice as ng
+
+BENCH = ROOT / "benches" / "modulator_tb-tran.spice"
+FS = 2.56e6
+OSR = 128
+F_BW = FS / (2 * OSR)
+F_TARGET = 2e3          # tone near 2 kHz (harmonics 2..5 in band)
+SKIP = 32               # start-up clocks dropped before the analysed record
+T_EDGE = 1e-9           # clock pin rise/fall (ideal source at the pin)
+STEP = 10e-9            # tran max step (convergence shown by step_check)
+N_SHORT = 4096
+AMP_SHORT = -3.0        # dBFS
+_BUDGETS: dict = {}
+
+
+def get_budget(kit_name: str) -> dict:
+    if kit_name not in _BUDGETS:
+        _BUDGETS[kit_name] = budget(kit_name, confirm=False)
+    return _BUDGETS[kit_name]
+
+
+def out_dir(kit_name: str) -> Path:
+    return ROOT / "build" / kit_name / "modulator"
+
+
+def confidence(res: dict) -> dict:
+    """Relative std of the noise-power estimate and the SNDR std (dB) it implies."""
+    k = res["noise_bins"]
+    rel = math.sqrt(1.5 / k)
+    return {"noise_bins": k, "rel_std": rel, "sndr_std_db": 10 * math.log10(math.e) * rel}
+
+
+def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
+        step=STEP, fault=None, seed=1, f_in=None, options: str = ""):
+    dut = modmod.build(kit, b, fault=fault)
+    if f_in is None:
+        f_in, cyc = sa.coherent_tone(FS, n, F_TARGET, F_BW)
+    else:
+        cyc = f_in * n / FS
+    vref = b["vref"]
+    amp = vref * 10 ** (amp_dbfs / 20)
+    total = n + SKIP
+    tstop = total / FS
+    vdd = vfrac * kit.supply
+    j = ng.Job(tag, BENCH, kit, corner, temp,
+               params={"vdd": vdd, "vref": vref, "iref": modmod.I_REF, "fs": FS, "amp": amp,
+                       "fin": f_in, "tdel": SKIP / FS, "tedge": T_EDGE},
+               includes={"dut.inc": dut.spice()},
+               subs={"DUT": dut.name, "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
+                     "TFROM": f"{SKIP / FS:.6g}"},
+               timeout=6 * 3600)
+    j.meta = {"kit": kit.name, "corner": corner, "temp": temp, "supply": vdd,
+              "vref_diff": vref, "amp_dbfs": amp_dbfs, "amp_diff_peak_v": amp, "f_in": f_in,
+              "cycles": cyc, "n": n, "skip": SKIP, "fs": FS, "step": step, "fault": fault,
+              "seed": seed, "options": options, "noise": "none (deterministic transient)", "tag": tag}
+    return j
+
+
+def bits_from(run_dir: Path, n: int, skip: int = SKIP, phase: float = 0.75) -> np.ndarray:
+    """Sample v(bit) once per clock at phase*T (the bit is latched shortly after the rising
+    clock edge and held for the whole period); returns 0/1 ints, start-up dropped."""
+    d = np.loadtxt(run_dir / "bit.txt")
+    t, v = d[:, 0], d[:, 1]
+    vdd = float(np.max(v))
+    ts = (np.arange(n + skip) + phase) / FS
+    b = (np.interp(ts, t, v) > vdd / 2).astype(int)
+    return b[skip:]
+
+
+def states_from(run_dir: Path, skip: int = SKIP) -> dict:
+    d = np.loadtxt(run_dir / "states.txt")
+    t = d[:, 0]
+    m = t >= skip / FS
+    out = {}
+    for i, k in enumerate(("y1d", "y2d", "y1c", "y2c")):
+        x = d[m, 2 * i + 1]
+        out[k] = {"max": float(np.max(np.abs(x))) if k.endswith("d") else float(np.max(x)),
+                  "min": float(np.min(x)), "rms": float(np.sqrt(np.mean(x ** 2)))}
+    return out
+
+
+def analyse_run(r: ng.Result) -> dict:
+    meta = r.job.meta
+    bits = bits_from(r.dir, meta["n"])
+    x = 2.0 * bits - 1.0
+    res = sa.analyse(x, FS, F_BW, f_in=meta["f_in"])
+    od = out_dir(meta["kit"])
+    od.mkdir(parents=True, exist_ok=True)
+    tag = meta["tag"]
+    (od / f"{tag}.bits").write_text("\n".join(map(str, bits.tolist())) + "\n")
+    info = dict(meta, run_dir=str(r.dir), seconds=r.seconds,
+                ms_per_cycle=1e3 * r.seconds / (meta["n"] + meta["skip"]),
+                itotal_uA=r["itotal"] * 1e6, sndr=res["sndr"], snr=res["snr"],
+                thd=res["thd"], signal_dbfs=res["signal_dbfs"], noise_dbfs=res["noise_dbfs"],
+                confidence=confidence(res), ones_frac=float(bits.mean()),
+                states=states_from(r.dir))
+    (od / f"{tag}.json").write_text(json.dumps(info, indent=1))
+    info["_res"] = res
+    return info
+
+
+def run_jobs(jobs, workers=None) -> list[dict]:
+    kit_name = jobs[0].kit.name
+    res = ng.run_many(jobs, ROOT / "build" / kit_name / "sim" / "modulator", workers=workers)
+    return [analyse_run(r) for r in res]
+
+
+def _rec(info, id_, value, unit, form):
+    return {"id": id_, "corner": info["corner"], "temp": info["temp"],
+            "supply": info["supply"], "value": value, "unit": unit, "form": form,
+            "n": info["n"], "amp_dbfs": info["amp_dbfs"],
+            "sndr_std_db": info["confidence"]["sndr_std_db"], "bits": info["tag"] + ".bits"}
+
+
+def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | None = None,
+          workers: int | None = None, step: float = STEP) -> dict:
+    kit = kitmod.load(kit_name)
+    b = get_budget(kit_name)
+    tag = f"short_tt_27C_{int(round(kit.supply * 100))}_{n}" + (f"_{fault}" if fault else "")
+    info = run_jobs([job(kit, b, tag, n=n, fault=fault, step=step)], workers)[0]
+    recs = [_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
+            _rec(info, "current", info["itotal_uA"], "uA", "short")]
+    if record and not fault:
+        measured.write(kit_name, "modulator", recs)
+    info.pop("_res")
+    return {"info": info, "records": recs}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--n", type=int, default=N_SHORT)
+    ap.add_argument("--fault")
+    ap.add_argument("--step", type=float, default=STEP)
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    out = short(a.kit, a.n, record=not a.fault, fault=a.fault, step=a.step)
+    i = out["info"]
+    print(json.dumps({k: v for k, v in i.items() if k != "states"}, indent=1))
+    print("states", json.dumps(i["states"]))
+    print(f"wall {time.time() - t0:.0f} s")
+
+
+if __name__ == "__main__":
+    main()
