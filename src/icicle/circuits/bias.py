@@ -102,37 +102,32 @@ def build(kit: Kit, sizes: list[dict], i_ref: float = 1e-6, f: dict | None = Non
                                           ("b2", "vb2", "sink", "m7", "sink")):
         w, l, i = _replica(z[dev], ib, wmin)
         diode(tag, node, pol[role_key], w, l, i, grp, f"{role_key} replica diode")
-    # input common mode: a replica of one input device (input L, the pair's current density,
-    # its bulk as in the OTA) stacked on a triode device of the tail type (gate on the far
-    # rail) that drops vx at the branch current: vcmi = vx + Vgs_in.  A single diode at the
-    # density of Veff_in + vx was tried first: at Veff ~ 0.5 V the square law overestimates
-    # Vgs (mobility degradation) and the tail came out at the edge of saturation.
+    # input common mode: ONE diode of the input type (input L, its bulk on its source: no
+    # body effect for either type) at a higher current density than the pair, so that
+    # |Vgs| = Vt + Veff_in + vx: vcmi then sits vx beyond the pair's common source.  vx so
+    # made is a difference of two overdrives of the same device type, it scales with
+    # mobility like the tail's VDSAT (tracks over corners).  The triode-resistor drop used
+    # before grew 1.7x from tt/27 to ss/125 (mobility, Vt) while the tail's VDSAT grew 1.26x:
+    # at ss/125 the low-voltage kit's pair was pushed into triode (37 dB).  The square law is
+    # only the start: the density factor is trimmed by simulation (ota_benches.tune, vx_trim).
     fi = f[pol["input"]]
-    ft = f[pol["tail"]]
-    vdd = bud.ASSUME["supply_frac"] * kit.supply
-    lt = c["l_tail"] * lmin
     for k, zz in enumerate(sizes):
         hv = zz["headroom"]
         m1 = zz["m1"]
-        wtop = m1["w"] * ib / m1["id"]
+        dens = ((c["veff_in"] + hv["vx"]) / c["veff_in"]) ** 2 * zz.get("vx_trim", 1.0)
+        wtop = m1["w"] * ib / m1["id"] / dens
         scale = max(1.0, wmin / wtop)
         wtop, it_ = wtop * scale, ib * scale
-        vov = vdd - bud.at_l(ft, "vt", lt)
-        wl = it_ / (bud.at_l(ft, "kp", lt) * (vov - hv["vx"] / 2) * hv["vx"])
-        lb = max(lt, wmin / wl)
-        wb = wl * lb
-        node, mid = f"vcmi{k + 1}", f"cmm{k + 1}"
-        trail = "vdd" if pol["tail"] == "pmos" else "vss"
-        far = "vss" if trail == "vdd" else "vdd"
-        bulk = mid if pol["input"] == "pmos" else "vss"
-        s.mos(f"MQc{k + 1}", pol["tail"], mid, far, trail, trail, wb, lb,
-              role="triode drop vx (tail Vds)")
-        s.mos(f"MRc{k + 1}", pol["input"], node, node, mid, bulk, wtop, m1["l"],
-              role="input-device replica diode")
+        lr = m1["l"]
+        node = f"vcmi{k + 1}"
         if pol["input"] == "pmos":
+            s.mos(f"MRc{k + 1}", "pmos", node, node, "vdd", "vdd", wtop, lr,
+                  role="input-device diode at raised density (vcmi = VDD - vx - Vsg_in)")
             s.mos(f"MNc{k + 1}", "nmos", node, "iref", "vss", "vss", (wn(it_)), ln,
                   match="nref", role="mirror")
         else:
+            s.mos(f"MRc{k + 1}", "nmos", node, node, "vss", "vss", wtop, lr,
+                  role="input-device diode at raised density (vcmi = vx + Vgs_in)")
             s.mos(f"MPc{k + 1}", "pmos", node, "vpm", "vdd", "vdd", (wp(it_)), lp,
                   match="pref", role="mirror")
         total += it_
@@ -148,7 +143,10 @@ def build(kit: Kit, sizes: list[dict], i_ref: float = 1e-6, f: dict | None = Non
     bulk = "cst" if pol["input"] == "pmos" else "vss"
     s.mos("MTt", pol["tail"], "cst", "vbp", trail, trail, wt, lt_, match="tail",
           role="tail replica (at the tail's VDS)")
-    s.mos("MTi", pol["input"], "vbp", f"vcmi{len(sizes)}", "cst", bulk, w1r, m1["l"],
+    # below Wmin: same W/L at a longer L (it only sets the replica's VDS, to ~10 mV)
+    l1r = m1["l"] * max(1.0, wmin / w1r)
+    w1r = max(w1r, wmin)
+    s.mos("MTi", pol["input"], "vbp", f"vcmi{len(sizes)}", "cst", bulk, w1r, l1r,
           role="input-device replica (sets the tail replica's VDS)")
     if pol["tail"] == "pmos":
         s.mos("MTn", "nmos", "vbp", "iref", "vss", "vss", (wn(it)), ln, match="nref",

@@ -27,7 +27,7 @@ VEFF = (0.15, 0.25)
 L_FACTOR = 1.5
 # candidate op names per quantity, first present wins
 CANDIDATES = {"vth": ("vth", "vt", "von"), "vdsat": ("vdsat", "vdss"),
-              "vgs": ("vgs",), "vds": ("vds",)}
+              "vgs": ("vgs",), "vds": ("vds",), "id": ("id", "ids")}
 
 
 _NAMES: dict = {}
@@ -73,12 +73,12 @@ def _devices(sub: Subckt, path: str):
 
 def control_lines(kit: Kit, sub: Subckt, path: str) -> list[str]:
     """`.control` lines printing vgs, vds, vth, vdsat of every matched device of instance
-    `path` (e.g. 'xo') as `op_<dev>_<q> = value` (after an `op`)."""
+    `path` (e.g. 'xo') as `op_<dev>_<q> = value` (after an `op`); the drain current too (sizing loop)."""
     nm = names(kit)
     lines = []
     for p, d in _devices(sub, path):
         tag = p.replace(".", "_")
-        for q in ("vgs", "vds", "vth", "vdsat"):
+        for q in ("vgs", "vds", "vth", "vdsat", "id"):
             lines.append(f"let op_{tag}_{q} = {kit.op_vector(d.kind, p, nm[q])}")
             lines.append(f"print op_{tag}_{q}")
     return lines
@@ -93,6 +93,7 @@ def rows(kit: Kit, sub: Subckt, values: dict, path: str = "xo") -> list[dict]:
             v = {q: abs(values[f"op_{tag}_{q}"]) for q in ("vgs", "vds", "vth", "vdsat")}
         except KeyError:
             raise KeyError(f"opcheck: no op values for {p} (control_lines not in the deck?)")
+        i_d = abs(values.get(f"op_{tag}_id", float("nan")))
         veff = v["vgs"] - v["vth"]
         flags = []
         if not (VEFF[0] <= veff <= VEFF[1]):
@@ -103,7 +104,7 @@ def rows(kit: Kit, sub: Subckt, values: dict, path: str = "xo") -> list[dict]:
             flags.append(f"not saturated (|VDS| {v['vds']:.3f} < VDSAT {v['vdsat']:.3f})")
         out.append({"device": p, "group": d.match, "kind": d.kind, "w": d.w, "l": d.l,
                     "veff": veff, "vds": v["vds"], "vdsat": v["vdsat"], "vth": v["vth"],
-                    "flags": flags, "ok": not flags})
+                    "id": i_d, "flags": flags, "ok": not flags})
     return out
 
 

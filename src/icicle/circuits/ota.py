@@ -57,7 +57,11 @@ CHOICE = {
     "gm1_margin": 1.3, "gm6_margin": 1.3,
     # slew margin over the budget's required slew (the budget's achieved slew is larger)
     "sr_margin": 1.2,
-    "rz_factor": 1.0,          # Rz = 1/gm6: zero at infinity, the budget's p3 = gm6/C1 model
+    # nulling resistor Rz = 1/gm6 + 1/(2 pi zk GBW Cc): the Miller zero moves into the left
+    # half plane at zk x the GBW target, a phase lead at the crossover.  Rz = 1/gm6 only
+    # cancels the RHP zero: measured PM then 53-58 deg at ff/-40 C for the small-Cc OTA; a
+    # fixed 1.6/gm6 helped the large-Cc OTA only (the zero scales with 1/Cc)
+    "rz_zk": 2.0,
     # square-law Veff targets; measured Veff comes out ~0.02-0.04 V lower (moderate
     # inversion), so these land inside the opcheck window [0.15, 0.25] V with room for corners
     "veff_in": 0.18, "veff_tail": 0.19, "veff_load": 0.22, "veff_cs": 0.25, "veff_sink": 0.22,
@@ -68,10 +72,23 @@ CHOICE = {
     # tail |VDS| at least Veff_tail + this (saturation over corners)
     "vx_margin": 0.05,
     # input common mode at least this far from the far rail (sampling switch, pair headroom)
-    "vcmi_room": 0.2,
+    # (the OTA inputs are virtual grounds of the integrators: they move only by the residual
+    # error, so 0.12 V suffices and a low PMOS-input CM leaves room for the tail's VDS)
+    "vcmi_room": 0.12,
     "sw_w": 0.5,               # CMFB TG switches, each device (charge injection ~ W L Cox)
     "i_branch": 1.0e-6,        # bias branch current per reference branch in bias.py
 }
+
+# Op-point targets of the simulation loop (ota_benches.tune), measured Veff = |VGS| - |Vth| of
+# the model: inside the opcheck window [0.15, 0.25] V with ~0.02 V room for the loop's
+# tolerance.  The input pair lowest (gm/ID, headroom); the CS at 0.20 V (its gate cap is C1).
+TARGET = {"m1": 0.165, "m5": 0.17, "m3": 0.20, "m6": 0.22, "m7": 0.20,
+          # tail |VDS| = its measured VDSAT + this (the vcmi diode's vx over-tracks the
+          # tail's VDSAT by ~+40 mV at ss/125 C; more would push the pair into triode there)
+          "vx_margin": 0.06,
+          # open-loop unity-gain frequency at the slow corner, 125 C, 90 % supply: this
+          # factor over the budget's required ft (ft_open); gm1 and gm6 scale together
+          "gbw_margin": 1.06}
 
 
 def fits_tt(kit_name: str) -> dict:
@@ -139,35 +156,119 @@ def tail_vx(f: dict, pol: dict, vdd: float, l_in: float, l_cs: float) -> dict:
             "pair_vds": dx - vx, "vcm_in": vx + bud.at_l(fi, "vt", l_in) + body + c["veff_in"]}
 
 
-def size_pair(kit: Kit, b: dict, f: dict | None = None) -> tuple[dict, dict]:
+# Simulation trims (ota_benches.tune): width factors per role found by the op-point loop,
+# cached per kit in build/<kit>/ota/trim.json with the key below (stale caches are ignored).
+TRIM_ROLES = ("m3", "m5", "m6", "m7")
+
+
+def trim_key(kit: Kit, b: dict) -> str:
+    """Key of the inputs the trims depend on (budget OTA entries, polarity, CHOICE, targets)."""
+    import hashlib
+    import json
+    blob = json.dumps([b["polarity"], b["ota1"], b["ota2"], CHOICE, TARGET, kit.name],
+                      sort_keys=True, default=str)
+    return hashlib.sha1(blob.encode()).hexdigest()[:16]
+
+
+def trim_path(kit: Kit):
+    from .. import ROOT
+    return ROOT / "build" / kit.name / "ota" / "trim.json"
+
+
+def load_trim(kit: Kit, b: dict) -> dict | None:
+    import json
+    p = trim_path(kit)
+    if not p.exists():
+        return None
+    t = json.loads(p.read_text())
+    return t if t.get("key") == trim_key(kit, b) else None
+
+
+def _scale(d: dict, t: float, wmin: float, unit: bool):
+    """Scale a device's W/L by t (Veff ~ 1/sqrt(W/L)); below Wmin the L grows instead."""
+    k = "unit_w" if unit else "w"
+    w = d[k] * t
+    if w < wmin:
+        d["l"] = d["l"] * wmin / w
+        w = wmin
+    if unit:
+        d["w"] = w * d["m"]
+    d[k] = w
+
+
+def size_pair(kit: Kit, b: dict, f: dict | None = None,
+              trim: dict | None | bool = True) -> tuple[dict, dict]:
     """Both OTAs with a common L per role (tail, load, CS, sink): the shared bias voltages
-    (replica diodes in bias.py) then set the same current density in both."""
+    (replica diodes in bias.py) then set the same current density in both.
+    trim: width factors of the op-point loop ({'m3': .., 'm5': .., 'm6': .., 'm7': ..,
+    'ota1': {'m1': .., 'vx': ..}, 'ota2': {...}}); True loads the cached trims of the kit
+    (none: square-law sizes), None/False: square-law sizes."""
     f = f or fits_tt(kit.name)
-    z = [size_ota(kit, b, w, f) for w in ("ota1", "ota2")]
+    if trim is True:
+        t = load_trim(kit, b)
+        trim = t["trim"] if t else None
+    g = {w: (trim or {}).get(w, {}).get("g", 1.0) for w in ("ota1", "ota2")}
+    z = [size_ota(kit, b, w, f, gscale=g[w]) for w in ("ota1", "ota2")]
     lo = {k: max(zz[k]["l"] for zz in z) for k in ("m3", "m5", "m6", "m7")}
-    z = tuple(size_ota(kit, b, w, f, lo) for w in ("ota1", "ota2"))
+    z = tuple(size_ota(kit, b, w, f, lo, gscale=g[w]) for w in ("ota1", "ota2"))
     # unit devices: every biased role (tail, load, CS, sink) of both OTAs and its replica in
-    # bias.py is drawn as m parallel units of ONE width u (about i_branch per unit, >= Wmin).
-    # Replicas of a different W did not track: the narrow-width Vt shift made an 8.7x wider
-    # SKY130 tail carry 3.6x its replica's current, and the CM loops absorbed the difference.
-    ib = CHOICE["i_branch"]
-    for k in ("m3", "m5", "m6", "m7"):
+    # bias.py is drawn as m parallel units of ONE width per role.  Replicas of a different W
+    # did not track (narrow-width Vt: an 8.7x wider tail carried 3.6x its replica's current).
+    # Units are chosen so that the currents that must balance are EQUAL by construction:
+    # tail = 2 x load (tail unit = 2 load units, same count) and CS = sink (same unit current,
+    # same count).  Separately rounded counts (1 CS unit against 3 half-current sink units)
+    # left a 30 % current mismatch that the proportional CM loops turned into 90 mV errors.
+    def unit(i1, i2):
+        """Unit current for currents i2 <= i1: i2/n with the smallest n = 1..4 rounding i1
+        within 5 % (the gm loop absorbs that; more units of a narrow unit only lengthen L
+        and add first-stage capacitance), else the least rounding error."""
+        best = None
+        for n in range(1, 5):
+            iu = i2 / n
+            err = abs(round(i1 / iu) * iu - i1) / i1
+            if err <= 0.05:
+                return iu
+            if best is None or err < best[0]:
+                best = (err, iu)
+        return best[1]
+    i1s = [zz["m3"]["id"] for zz in z]
+    i2s = [zz["m6"]["id"] for zz in z]
+    iu1 = unit(max(i1s), min(i1s))
+    iu2 = unit(max(i2s), min(i2s))
+    for k, iu in (("m3", iu1), ("m5", 2 * iu1), ("m6", iu2), ("m7", iu2)):
         d2 = z[1][k]
-        n2 = max(1, min(round(d2["id"] / ib), int(d2["w"] / kit.wmin)))
-        u = d2["w"] / n2
+        u = d2["w"] * iu / d2["id"]          # same W/L per current as the sized device
         for zz in z:
             d = zz[k]
-            m = max(1, round(d["w"] / u))
-            d["unit_w"], d["m"] = u, m
-            d["id_unit"] = d["id"] * u * m / d["w"] / m   # design current per unit
+            m = max(1, round(d["id"] / iu))
+            d["l"] = d2["l"]
+            if u < kit.wmin:                 # too narrow: lengthen, same W/L
+                d["l"] = d2["l"] * kit.wmin / u
+            d["unit_w"], d["m"] = max(u, kit.wmin), m
+            d["w"] = d["unit_w"] * m
+            d["id"], d["id_unit"] = iu * m, iu
+    for zz in z:
+        zz["vx_trim"] = 1.0
+    if trim:
+        # a role's trim scales the unit width of both OTAs AND of its replica in bias.py
+        # (same unit): the mirror ratio, hence the current, stays; only Veff moves
+        for k in TRIM_ROLES:
+            for zz in z:
+                _scale(zz[k], trim.get(k, 1.0), kit.wmin, True)
+        for zz in z:
+            tw = trim.get(zz["which"], {})
+            _scale(zz["m1"], tw.get("m1", 1.0), kit.wmin, False)
+            _scale(zz["rz_dev"], tw.get("rz", 1.0), kit.wmin, False)
+            zz["vx_trim"] = tw.get("vx", 1.0)
     return z
 
 
 def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
-             l_over: dict | None = None) -> dict:
+             l_over: dict | None = None, gscale: float = 1.0) -> dict:
     """Device sizes of OTA `which` ('ota1'|'ota2') from the budget dict b (per side):
     Cc, C_L, gm1, gm6 (x margin), slew and the device L of the budget; polarity from
-    b['polarity']."""
+    b['polarity'].  gscale (simulation loop): factor on gm1 and gm6 together (so p2/wc,
+    the phase margin, stays) found from the GBW measured at the slow hot corner."""
     f = f or fits_tt(kit.name)
     c = CHOICE
     lo = l_over or {}
@@ -182,8 +283,8 @@ def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
     beta = o["beta"]
     sr_diff = c["sr_margin"] * o["sr_req_diff"]
     sr_se = sr_diff / 2
-    gm1 = c["gm1_margin"] * o["gm1"]
-    gm6 = c["gm6_margin"] * o["gm6"] * cl / o["cl"]   # CMFB caps add to the output load
+    gm1 = c["gm1_margin"] * o["gm1"] * gscale
+    gm6 = c["gm6_margin"] * o["gm6"] * cl / o["cl"] * gscale   # CMFB caps add to the output load
     l_in = max(bdev["M1/M2"]["l"], 1.5 * lmin)
     k1 = bud.gm_k(fi, l_in, c["veff_in"])
     i1 = max(gm1 * k1 * c["veff_in"] / 2, cc * sr_se / 2)
@@ -210,7 +311,8 @@ def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
     # nulling resistor Rz = rz_factor/gm6 by a triode device: NMOS (gate VDD, bulk VSS, body
     # effect at Vsb = x1) or PMOS (gate VSS, bulk on its x1-side terminal: no body effect),
     # the one with the larger overdrive at x1.
-    rz = c["rz_factor"] / m6["gm"]
+    gbw_t = m1["gm"] / (2 * math.pi * cc)
+    rz = 1 / m6["gm"] + 1 / (2 * math.pi * c["rz_zk"] * gbw_t * cc)
     lz = 2 * lmin
     fn, fp = f["nmos"], f["pmos"]
     ov_n = vdd - x1 - bud.at_l(fn, "vt", lz) - body_shift(fn, x1)

@@ -37,8 +37,9 @@ def conditions(kit, full: bool) -> list[tuple[str, float, float]]:
             ("tt", 27.0, kit.supply)]
 
 
-def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1"):
-    z1, z2 = ota_mod.size_pair(kit, b)
+def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1",
+            trim: dict | None = None):
+    z1, z2 = ota_mod.size_pair(kit, b, trim=trim)
     subs = {}
     for z in (z1, z2):
         w = z["which"]
@@ -60,12 +61,15 @@ def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1"):
             "loads": loads}
 
 
-def ac_jobs(kit, net, full: bool, tag: str = ""):
+def ac_jobs(kit, net, full: bool, tag: str = "", conds=None):
     jobs = []
     for which, vc in (("ota1", "vcmi1"), ("ota2", "vcmi2")):
         z = net["sizes"][which]
         lines = opcheck.control_lines(kit, net["subs"][which], "xo")
-        for c, t, v in conditions(kit, full):
+        # nulling-resistor conductance (triode device; trimmed by the sizing loop)
+        lines += [f"let op_rz_gds = {kit.op_vector(z['rz_dev']['kind'], 'xo.xmza', 'gds')}",
+                  "print op_rz_gds"]
+        for c, t, v in (conds or conditions(kit, full)):
             jobs.append(ng.Job(
                 f"ac{tag}_{which}_{c}_{t:g}_{v:.3g}", BENCHES / "ota_tb-ac.spice", kit, c, t,
                 params={"vdd": v, "iref": I_REF},
@@ -75,11 +79,96 @@ def ac_jobs(kit, net, full: bool, tag: str = ""):
     return jobs
 
 
+TUNE_ITER = 8
+
+
+def _clamp(x, lo=0.33, hi=3.0, damp=1.0):
+    return min(hi, max(lo, x)) ** damp
+
+
+def tune(kit, b: dict, force: bool = False, workers: int | None = None,
+         verbose: bool = True) -> dict:
+    """Op-point sizing loop (gm/ID style): build, run the op at tt 27 C / 90 % supply, read
+    every matched device's measured Veff, |VDS|, VDSAT, rescale W/L towards ota.TARGET
+    (W/L ~ Veff^-2, one step clamped to [1/3, 3]) and the vcmi diode density towards the tail
+    |VDS| target; TUNE_ITER passes from unit trims (deterministic).  The square-law sizes
+    at long L are off by up to 2x in W/L (the fits only reach 4 Lmin); this removes that.
+    Cached in build/<kit>/ota/trim.json under ota.trim_key."""
+    key = ota_mod.trim_key(kit, b)
+    if not force:
+        t = ota_mod.load_trim(kit, b)
+        if t:
+            return t["trim"]
+    tg = ota_mod.TARGET
+    room = ota_mod.CHOICE["vcmi_room"]
+    v90 = 0.9 * kit.supply
+    trim = {"ota1": {}, "ota2": {}}
+    hist = []
+    root = ROOT / "build" / kit.name / "sim" / "ota_tune"
+    for it in range(TUNE_ITER + 1):
+        net = netlist(kit, b, trim=trim)
+        res = ng.run_many(ac_jobs(kit, net, False, tag=f"_t{it}",
+                                  conds=[("tt", 27.0, v90), ("ss", 125.0, v90)]),
+                          root, workers=workers)
+        op, gss = {}, {}
+        for r in res:
+            w = "ota1" if "_ota1_" in r.job.name else "ota2"
+            if r.job.corner != "tt":
+                gss[w] = r["gbw"] / 1e6
+                continue
+            op[w] = {row["device"].split(".")[-1][1:]: row
+                     for row in opcheck.rows(kit, net["subs"][w], r.values, "xo")}
+            op[w]["_gbw"] = r["gbw"] / 1e6
+            op[w]["_voc"] = r["voc_op"] - v90 / 2
+            op[w]["_rz"] = 1 / r["op_rz_gds"] / net["sizes"][w]["rz"]
+        line = {w: {k: round(op[w][d]["veff"], 3) for k, d in
+                    (("m1", "m1"), ("m5", "m5"), ("m3", "m3"), ("m6", "m6a"), ("m7", "m7a"))}
+                for w in op}
+        for w in op:
+            line[w]["vds5"] = round(op[w]["m5"]["vds"], 3)
+            line[w]["vdsat5"] = round(op[w]["m5"]["vdsat"], 3)
+            line[w]["vds1"] = round(op[w]["m1"]["vds"], 3)
+            line[w]["vdsat1"] = round(op[w]["m1"]["vdsat"], 3)
+            line[w]["gbw"] = round(op[w]["_gbw"], 2)
+            line[w]["gbw_ss125"] = round(gss[w], 2)
+            line[w]["rz_ratio"] = round(op[w]["_rz"], 3)
+            line[w]["voc_err_mV"] = round(op[w]["_voc"] * 1e3, 1)
+        hist.append(line)
+        if verbose:
+            print(f"tune {kit.name} pass {it}: {json.dumps(line)}")
+        if it == TUNE_ITER:
+            break
+        # full steps first, then half steps (log-damped): the currents (gm trim) and the
+        # CM loops couple the roles, full steps alternate around the target
+        dp = 1.0 if it < 3 else 0.5
+        # shared roles (one unit, both OTAs): the mean of the two measured Veff
+        for k, d in (("m5", "m5"), ("m3", "m3"), ("m6", "m6a"), ("m7", "m7a")):
+            ve = sum(op[w][d]["veff"] for w in op) / 2
+            trim[k] = trim.get(k, 1.0) * _clamp((ve / tg[k]) ** 2, damp=dp)
+        for w in ("ota1", "ota2"):
+            o = op[w]
+            want = tg["gbw_margin"] * b[w]["ft_open"] / 1e6
+            trim[w]["g"] = trim[w].get("g", 1.0) * _clamp(want / gss[w], 0.7, 1.6, dp)
+            trim[w]["m1"] = trim[w].get("m1", 1.0) * _clamp((o["m1"]["veff"] / tg["m1"]) ** 2, damp=dp)
+            vds5, sat5 = o["m5"]["vds"], o["m5"]["vdsat"]
+            trim[w]["rz"] = trim[w].get("rz", 1.0) * _clamp(o["_rz"], damp=dp)
+            target = sat5 + tg["vx_margin"]
+            vgs1 = o["m1"]["veff"] + o["m1"]["vth"]
+            target = min(target, v90 - room - vgs1)
+            ve1 = o["m1"]["veff"]
+            trim[w]["vx"] = trim[w].get("vx", 1.0) * _clamp(((ve1 + target) / (ve1 + vds5)) ** 2, damp=dp)
+    p = ota_mod.trim_path(kit)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps({"key": key, "trim": trim, "history": hist}, indent=1))
+    return trim
+
+
 def run(kit_name: str, full: bool = False, fault: str | None = None, record: bool = True,
         workers: int | None = None) -> dict:
     kit = kitmod.load(kit_name)
     b = budget(kit_name, confirm=False)
-    net = netlist(kit, b, fault)
+    trim = tune(kit, b, workers=workers)
+    net = netlist(kit, b, fault, trim=trim)
     form = "full" if full else "short"
     root = ROOT / "build" / kit_name / "sim" / ("ota" + (f"_{fault}" if fault else ""))
     t0 = time.time()
