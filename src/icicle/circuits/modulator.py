@@ -9,20 +9,25 @@ sine of peak Vref is 0 dBFS).
 
 Drawn per side s in {p, n} (s' = the other side):
 
-  integrator 1   phi1 : Cs1 bottom <- in_s (bsw, late phi1), top <- vcmi1 (bsw, early phi1e)
+  integrator 1   phi1 : Cs1 bottom <- in_s (bsw, late phi1), top <- vcmi1 (TG, early phi1e)
                  phi2 : Cs1 bottom <- DAC1 (reference by the bit, late phi2),
-                        top -> OTA1 input s (bsw, early phi2e)
+                        top -> OTA1 input s (TG, early phi2e)
                  Ci1 from OTA1 input s to output s' (the OTA is non-inverting inp -> outp,
-                 so the feedback cap crosses: negative feedback), which makes the integrator
-                 non-inverting: d(y1p - y1n) = a1 [(inp - inn) - (b1p - b1n)|phi2].
-  integrator 2   phi1 : Cs2 bottom <- y1_s (bsw), Cd2 bottoms shorted p<->n (bsw),
-                        common top <- vcmi2 (bsw, phi1e)
-                 phi2 : Cs2 bottoms shorted p<->n (bsw), Cd2 bottom <- DAC2,
-                        common top -> OTA2 input s (bsw, phi2e); Ci2 crossed as in int. 1.
-  DACs           the DAC block puts, for q = 1, vrefn on its 'botp' pin and vrefp on 'botn';
-                 the non-inverting integrators need b1p - b1n = +Vref for v = +1, so the DAC
-                 pins are crossed: botp -> the n-side plate, botn -> the p-side plate
-                 (fault 'dac_flip' draws them uncrossed: positive feedback).
+                 so the feedback cap crosses: negative feedback). Charge balance: the top
+                 plate's charge changes by Cs1 (in_s - b1_s|phi2), taken from Ci1, so
+                 d(y1p - y1n) = -a1 [(inp - inn) - (b1p - b1n)|phi2]: inverting.
+  integrator 2   phi1 : Cs2 bottom <- y1_s (bsw), Cd2 bottoms shorted p<->n (TG),
+                        common top <- vcmi2 (TG, phi1e)
+                 phi2 : Cs2 bottoms shorted p<->n (TG), Cd2 bottom <- DAC2,
+                        common top -> OTA2 input s (TG, phi2e); Ci2 crossed as in int. 1:
+                 d(y2p - y2n) = -a2 (y1p - y1n) + b2 (d2p - d2n)|phi2.
+  DACs           the DAC block puts, for q = 1, vrefn on its 'botp' pin and vrefp on 'botn'.
+                 With y1 = -y1_ideal, y2 follows y2 + a2 y1_ideal - b2 v if, for v = +1,
+                 b1p - b1n = +Vref (DAC1 crossed: botp -> b1n, botn -> b1p) and
+                 d2p - d2n = -Vref (DAC2 straight: botp -> d2p). The first short run showed
+                 the sign error of a derivation that missed the inversion (both DACs crossed:
+                 y1 ran away with the bit, 20-50-cycle runs of equal bits, railed
+                 integrators). Fault 'dac_flip' swaps both (positive feedback).
   comparator     StrongARM on (y2p, y2n), evaluates on phi1 (y2 is held by OTA2 then: it
                  integrates on phi2); the SR latch holds q through phi2, when both DACs use it.
   top plates     sampled at the OTA's input common mode vcmi1/vcmi2 from the bias block: the
@@ -150,7 +155,7 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     # ---- comparator + latch: evaluates on phi1
     s.inst("cmp", comp, ["y2p", "y2n", "phi1", "bit", "bitb"] + pv)
     # ---- DACs on phi2 (crossed: see module doc)
-    x = ("b1p", "b1n", "d2p", "d2n") if fault == "dac_flip" else ("b1n", "b1p", "d2n", "d2p")
+    x = ("b1p", "b1n", "d2n", "d2p") if fault == "dac_flip" else ("b1n", "b1p", "d2p", "d2n")
     s.inst("dac1", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[0], x[1]] + pv)
     s.inst("dac2", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[2], x[3]] + pv)
     s.units = n

@@ -40,13 +40,21 @@ BENCH = ROOT / "benches" / "modulator_tb-tran.spice"
 FS = 2.56e6
 OSR = 128
 F_BW = FS / (2 * OSR)
-F_TARGET = 2e3          # tone near 2 kHz (harmonics 2..5 in band)
+F_TARGET = 2e3          # tone near 2 kHz at full N (see tone_target)
 SKIP = 32               # start-up clocks dropped before the analysed record
 T_EDGE = 1e-9           # clock pin rise/fall (ideal source at the pin)
 STEP = 10e-9            # tran max step (convergence shown by step_check)
 N_SHORT = 4096
 AMP_SHORT = -3.0        # dBFS
 _BUDGETS: dict = {}
+
+
+def tone_target(n: int) -> float:
+    """Tone frequency target: 2 kHz (harmonics 2..5 in band) when the band holds enough bins
+    (N >= 16384: 64 bins); at short N a 2 kHz tone's Hann lobes and harmonics cover the whole
+    band (N = 4096: 16 bins), so the tone goes to ~0.7 of the band: harmonics fall out of band
+    and ~8 of the 16 bins remain for the noise estimate."""
+    return F_TARGET if n >= 16384 else 0.7 * F_BW
 
 
 def get_budget(kit_name: str) -> dict:
@@ -70,7 +78,7 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
         step=STEP, fault=None, seed=1, f_in=None, options: str = ""):
     dut = modmod.build(kit, b, fault=fault)
     if f_in is None:
-        f_in, cyc = sa.coherent_tone(FS, n, F_TARGET, F_BW)
+        f_in, cyc = sa.coherent_tone(FS, n, tone_target(n), F_BW)
     else:
         cyc = f_in * n / FS
     vref = b["vref"]
@@ -150,6 +158,7 @@ def _rec(info, id_, value, unit, form):
 
 def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | None = None,
           workers: int | None = None, step: float = STEP) -> dict:
+    """One transistor-level run (tt 27 C, nominal supply, AMP_SHORT): sndr_peak, current."""
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
     tag = f"short_tt_27C_{int(round(kit.supply * 100))}_{n}" + (f"_{fault}" if fault else "")
@@ -162,18 +171,100 @@ def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | Non
     return {"info": info, "records": recs}
 
 
+def step_check(kit_name: str, n: int = 300, step: float = STEP, workers: int | None = None,
+               n_analyse: int | None = None) -> dict:
+    """Same run at `step` and `step/2`: bit-exact fraction (and SNDR change when n allows)."""
+    kit = kitmod.load(kit_name)
+    b = get_budget(kit_name)
+    f_in = None if n >= 4096 else 0.7 * F_BW
+    jobs = [job(kit, b, f"step_{s * 1e9:g}n_{n}", n=n, step=s, f_in=f_in)
+            for s in (step, step / 2)]
+    res = ng.run_many(jobs, ROOT / "build" / kit_name / "sim" / "modulator", workers=workers)
+    bits = [bits_from(r.dir, n) for r in res]
+    same = bits[0] == bits[1]
+    first = int(np.argmin(same)) if not same.all() else n
+    out = {"kit": kit_name, "n": n, "steps": [step, step / 2], "equal_frac": float(same.mean()),
+           "first_difference": first,
+           "ms_per_cycle": [1e3 * r.seconds / (n + SKIP) for r in res]}
+    if n >= 4096:
+        ss = [sa.analyse(2.0 * x - 1, FS, F_BW, f_in=j.meta["f_in"])["sndr"]
+              for x, j in zip(bits, jobs)]
+        out["sndr"] = ss
+        out["sndr_change_db"] = ss[1] - ss[0]
+    od = out_dir(kit_name)
+    od.mkdir(parents=True, exist_ok=True)
+    (od / "step_check.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+AMPS_FULL = [-60, -40, -20, -10, -6, -4, -3, -2, -1]
+N_FULL = 16384
+
+
+def full(kit_name: str, n: int = N_FULL, workers: int | None = None) -> dict:
+    """Amplitude sweep (tt, 27 C, nominal) + the peak-region amplitude at ss/ff x -40/125 C
+    (nominal) and tt/ss/ff at 90 % supply; PSD plots; records sndr_peak, sndr_90pct,
+    current; dynamic range = mean(SNDR - amplitude) over the amplitudes <= -20 dBFS."""
+    kit = kitmod.load(kit_name)
+    b = get_budget(kit_name)
+    v100 = int(round(kit.supply * 100))
+    jobs = [job(kit, b, f"full_tt_27C_{v100}_{a}dB_{n}", n=n, amp_dbfs=a) for a in AMPS_FULL]
+    conds = [(c, t, 1.0) for c in ("ss", "ff") for t in (-40.0, 125.0)] + \
+            [(c, 27.0, 0.9) for c in ("tt", "ss", "ff")]
+    for a in (-3, -2):
+        for c, t, f in conds:
+            jobs.append(job(kit, b, f"full_{c}_{t:g}C_{int(round(f * kit.supply * 100))}_"
+                                    f"{a}dB_{n}", n=n, amp_dbfs=a, corner=c, temp=t, vfrac=f))
+    infos = run_jobs(jobs, workers)
+    recs = []
+    od = out_dir(kit_name)
+    groups: dict = {}
+    for i in infos:
+        groups.setdefault((i["corner"], i["temp"], i["supply"]), []).append(i)
+        sa.plot_psd(i["_res"], od / f"{i['tag']}.png",
+                    title=f"{kit_name} {i['corner']} {i['temp']:g} C {i['supply']:.3g} V "
+                          f"{i['amp_dbfs']} dBFS: SNDR {i['sndr']:.1f} dB")
+    summary = []
+    for (c, t, v), g in groups.items():
+        best = max(g, key=lambda i: i["sndr"])
+        nominal = abs(v - kit.supply) < 1e-9
+        recs.append(_rec(best, "sndr_peak" if nominal else "sndr_90pct", best["sndr"], "dB",
+                         "full"))
+        if nominal:
+            recs.append(_rec(best, "current", float(np.mean([i["itotal_uA"] for i in g])),
+                             "uA", "full"))
+        summary.append({"corner": c, "temp": t, "supply": v, "peak_sndr": best["sndr"],
+                        "at_dbfs": best["amp_dbfs"]})
+    low = [i for i in groups[("tt", 27.0, kit.supply)] if i["amp_dbfs"] <= -20]
+    dr = float(np.mean([i["sndr"] - i["amp_dbfs"] for i in low])) if low else None
+    for i in infos:
+        i.pop("_res")
+    measured.write(kit_name, "modulator", recs)
+    (od / "full_summary.json").write_text(json.dumps({"summary": summary, "dr_db": dr,
+                                                      "runs": infos}, indent=1))
+    return {"records": recs, "summary": summary, "dr_db": dr}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True)
-    ap.add_argument("--n", type=int, default=N_SHORT)
-    ap.add_argument("--fault")
+    ap.add_argument("--full", action="store_true")
+    ap.add_argument("--step-check", action="store_true")
+    ap.add_argument("--n", type=int)
+    ap.add_argument("--fault", choices=modmod.FAULTS)
     ap.add_argument("--step", type=float, default=STEP)
     a = ap.parse_args(argv)
     t0 = time.time()
-    out = short(a.kit, a.n, record=not a.fault, fault=a.fault, step=a.step)
-    i = out["info"]
-    print(json.dumps({k: v for k, v in i.items() if k != "states"}, indent=1))
-    print("states", json.dumps(i["states"]))
+    if a.step_check:
+        print(json.dumps(step_check(a.kit, a.n or 300, a.step), indent=1))
+    elif a.full:
+        out = full(a.kit, a.n or N_FULL)
+        print(json.dumps(out["summary"], indent=1), "\nDR", out["dr_db"])
+    else:
+        out = short(a.kit, a.n or N_SHORT, record=not a.fault, fault=a.fault, step=a.step)
+        i = out["info"]
+        print(json.dumps({k: v for k, v in i.items() if k != "states"}, indent=1))
+        print("states", json.dumps(i["states"]))
     print(f"wall {time.time() - t0:.0f} s")
 
 

@@ -1,0 +1,61 @@
+"""Modulator at transistor level: short-form SNDR / current against the spec, planted fault.
+
+Cost (measured, one ngspice thread per run): SKY130 ~0.78 s per clock cycle, i.e. ~55 min for
+the N = 4096 short form; the CI budget (2 cores, ~25 min for this stage) needs <= ~0.35 s per
+cycle. Until the simulation-speed work of issue 5 lands these runs are marked `slow`
+(`make test-all` runs them); see the module docstring of icicle.sim.modulator_benches for
+the choice of N and the confidence of the figure.
+"""
+import numpy as np
+import pytest
+
+from icicle import check
+from icicle import kit as kitmod
+from icicle.circuits import modulator as modmod
+from icicle.sim import modulator_benches as mb
+
+MOD_ROWS = {"sndr_peak", "current"}
+
+
+def test_netlist_structure():
+    """Cheap (no simulation): unit counts reproduce the budget ratios, crossed DACs, pins."""
+    for kit_name in ("sky130", "sg13g2"):
+        kit = kitmod.load(kit_name)
+        b = mb.get_budget(kit_name)
+        s = modmod.build(kit, b)
+        n = s.units
+        assert n["cs1"] / n["ci1"] == pytest.approx(b["loop"]["a1"])
+        assert n["cs2"] / n["ci2"] == pytest.approx(b["loop"]["a2"])
+        assert n["cd2"] / n["ci2"] == pytest.approx(b["loop"]["b2"])
+        assert s.ports == modmod.PORTS
+        txt = s.spice()
+        dac = [l for l in txt.splitlines() if l.startswith("Xdac1 ")][0].split()
+        assert dac[6:8] == ["b1n", "b1p"], dac            # DAC1 crossed, DAC2 straight
+        flip = modmod.build(kit, b, fault="dac_flip").spice()
+        assert "Xdac1 bit bitb phi2 vrefp vrefn b1p b1n" in flip
+        # nothing ideal inside the block: only kit devices and subcircuits
+        for l in txt.splitlines():
+            assert not l[:1].upper() in ("V", "I", "E", "G", "R", "C", "L", "B"), l
+        c = modmod.device_counts(s)
+        assert c["mos"] > 100 and c["cap"] > 0
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_short_form_meets_spec(kit):
+    out = mb.short(kit, workers=1)
+    res = [r for r in check.evaluate(kit, recs=out["records"]) if r["id"] in MOD_ROWS]
+    assert {r["id"] for r in res} == MOD_ROWS
+    fails = [check.fmt(r) for r in res if not r["ok"]]
+    print("\n".join(check.fmt(r) for r in res))
+    assert not fails, "\n".join(fails)
+
+
+@pytest.mark.slow
+def test_dac_polarity_fault_fails_sndr():
+    """Planted fault: DAC pins uncrossed (positive feedback): the integrators rail and the
+    bitstream no longer tracks the input, SNDR far below the limit."""
+    out = mb.short("sky130", record=False, fault="dac_flip", workers=1)
+    rec = [r for r in check.evaluate("sky130", recs=out["records"]) if r["id"] == "sndr_peak"]
+    assert rec and not rec[0]["ok"], rec
+    print("planted fault dac_flip:", check.fmt(rec[0]))
