@@ -44,6 +44,10 @@ op
 print v(outp) v(outn) v(x1p) v(x1n) v(cmg) v(x1g) v({{VCMI}}) v(vx1)
 let voc_op = (v(outp)+v(outn))/2
 print voc_op
+* first-stage CM and its reference (first-stage CM loop error)
+let x1_op = (v(x1p)+v(x1n))/2
+let vx1_op = v(vx1)
+print x1_op vx1_op
 let isup_op = -i(Vdd)
 print isup_op
 {{OPCHECK}}

@@ -69,6 +69,12 @@ def build(kit: Kit, sizes: list[dict], i_ref: float = 1e-6, f: dict | None = Non
                    for zz in sizes])
     w0, ln = max(ref["w"], wmin * i_ref / i_min), ref["l"]
     wp0, lp = max(refp["w"], wmin * ib / i_min), refp["l"]
+    # every mirror device W and L x mirror_scale (same W/L, same Veff): at ~Wmin the narrow
+    # branch devices (0.42 um against a 1.15 um master) carried a different current density
+    # than the master (narrow-width Vt), the load replica got the wrong current and the
+    # first-stage CM sat 90 mV off its reference.
+    ms = c["mirror_scale"]
+    w0, ln, wp0, lp = w0 * ms, ln * ms, wp0 * ms, lp * ms
     total = i_ref + ib
 
     def wn(i):
@@ -97,11 +103,40 @@ def build(kit: Kit, sizes: list[dict], i_ref: float = 1e-6, f: dict | None = Non
             s.mos(f"MN{tag}", "nmos", node, node, "vss", "vss", w, l, match=grp, role=role)
         total += i
 
-    for tag, node, role_key, dev, grp in (("x", "vx1", "cs", "m6", "cs"),
-                                          ("b1", "vb1", "load", "m3", "load"),
-                                          ("b2", "vb2", "sink", "m7", "sink")):
-        w, l, i = _replica(z[dev], ib, wmin)
-        diode(tag, node, pol[role_key], w, l, i, grp, f"{role_key} replica diode")
+    w, l, i = _replica(z["m6"], ib, wmin)
+    diode("x", "vx1", pol["cs"], w, l, i, "cs", "cs replica diode")
+    rail = {"pmos": "vdd", "nmos": "vss"}
+    # vb2 (output-CMFB reference) from a REPLICA OUTPUT BRANCH: one CS unit with its gate on
+    # vx1 (as the OTA's CS once the first-stage CM sits at vx1) feeding one sink unit as a
+    # diode.  The sink replica thus carries exactly what a CS unit carries, both at about
+    # the OTA's own VDS (the diode's |VGS| is near the output CM on both kits).  Independent
+    # mirror-fed diodes for CS and sink mismatched by 10-50 % (width bins, CLM at different
+    # VDS) and the proportional SC CMFB turned that 1:1 into 70-120 mV of output-CM error.
+    u6, u7 = z["m6"], z["m7"]
+    s.mos("MXr", pol["cs"], "vb2", "vx1", rail[pol["cs"]], rail[pol["cs"]], u6["unit_w"],
+          u6["l"], match="cs", role="CS unit replica (output-branch replica)")
+    s.mos("MNb2" if pol["sink"] == "nmos" else "MPb2", pol["sink"], "vb2", "vb2",
+          rail[pol["sink"]], rail[pol["sink"]], u7["unit_w"], u7["l"], match="sink",
+          role="sink unit replica diode (output-branch replica)")
+    total += u6["id_unit"]
+    # vb1 (first-stage CMFB control reference) from a REPLICA FIRST-STAGE HALF: one tail unit
+    # (gate vbp) -> one input-device replica (gate on vcmi of the last OTA, the tail unit's
+    # current at the pair's density) -> two load units as a diode (the OTA's tail:load unit
+    # ratio).  Tail and load replicas then carry the OTA's own ratio at the OTA's tail VDS;
+    # a separately mirrored load diode sat 50 % off (width bins) -> 60-90 mV first-stage CM
+    # error, which the CS turned into output-CM error.
+    u5, u3, m1l = z["m5"], z["m3"], z["m1"]
+    w1h = m1l["w"] * u5["id_unit"] / m1l["id"]
+    l1h = m1l["l"] * max(1.0, wmin / w1h)
+    w1h = max(w1h, wmin)
+    bulk_h = "hcs" if pol["input"] == "pmos" else "vss"
+    s.mos("MHt", pol["tail"], "hcs", "vbp", rail[pol["tail"]], rail[pol["tail"]],
+          u5["unit_w"], u5["l"], match="tail", role="tail unit replica (first-stage half)")
+    s.mos("MHi", pol["input"], "vb1", f"vcmi{len(sizes)}", "hcs", bulk_h, w1h, l1h,
+          role="input-device replica (first-stage half)")
+    s.mos("MHl", pol["load"], "vb1", "vb1", rail[pol["load"]], rail[pol["load"]],
+          u3["unit_w"], u3["l"], m=2, match="load", role="2 load units as a diode")
+    total += u5["id_unit"]
     # input common mode: ONE diode of the input type (input L, its bulk on its source: no
     # body effect for either type) at a higher current density than the pair, so that
     # |Vgs| = Vt + Veff_in + vx: vcmi then sits vx beyond the pair's common source.  vx so

@@ -77,6 +77,7 @@ CHOICE = {
     "vcmi_room": 0.12,
     "sw_w": 0.5,               # CMFB TG switches, each device (charge injection ~ W L Cox)
     "i_branch": 1.0e-6,        # bias branch current per reference branch in bias.py
+    "mirror_scale": 4.0,       # bias.py mirror devices: W and L x this (narrow-width Vt)
 }
 
 # Op-point targets of the simulation loop (ota_benches.tune), measured Veff = |VGS| - |Vth| of
@@ -86,8 +87,8 @@ TARGET = {"m1": 0.165, "m5": 0.17, "m3": 0.20, "m6": 0.22, "m7": 0.20,
           # tail |VDS| = its measured VDSAT + this (the vcmi diode's vx over-tracks the
           # tail's VDSAT by ~+40 mV at ss/125 C; more would push the pair into triode there)
           "vx_margin": 0.06,
-          # open-loop unity-gain frequency at the slow corner, 125 C, 90 % supply: this
-          # factor over the budget's required ft (ft_open); gm1 and gm6 scale together
+          # open-loop unity-gain frequency (lower of tt/27 C and ss/125 C, 90 % supply):
+          # this factor over the budget's required ft (ft_open); gm1 and gm6 scale together
           "gbw_margin": 1.06}
 
 
@@ -159,13 +160,16 @@ def tail_vx(f: dict, pol: dict, vdd: float, l_in: float, l_cs: float) -> dict:
 # Simulation trims (ota_benches.tune): width factors per role found by the op-point loop,
 # cached per kit in build/<kit>/ota/trim.json with the key below (stale caches are ignored).
 TRIM_ROLES = ("m3", "m5", "m6", "m7")
+# bump when the sizing/netlist code changes what a trim means (invalidates the caches)
+TRIM_VERSION = 4
 
 
 def trim_key(kit: Kit, b: dict) -> str:
     """Key of the inputs the trims depend on (budget OTA entries, polarity, CHOICE, targets)."""
     import hashlib
     import json
-    blob = json.dumps([b["polarity"], b["ota1"], b["ota2"], CHOICE, TARGET, kit.name],
+    blob = json.dumps([b["polarity"], b["ota1"], b["ota2"], CHOICE, TARGET, kit.name,
+                       TRIM_VERSION],
                       sort_keys=True, default=str)
     return hashlib.sha1(blob.encode()).hexdigest()[:16]
 
@@ -196,6 +200,29 @@ def _scale(d: dict, t: float, wmin: float, unit: bool):
     d[k] = w
 
 
+def _rz_tracking(kit: Kit, z: dict, f: dict) -> None:
+    """Nulling resistor with a TRACKING gate bias (when the tail and the CS are of one type,
+    as both kits' budgets choose): the triode device MZ (type opposite to the CS) gets its
+    gate from a diode MZd of the same W/L whose source sits at a CS-unit diode's level
+    (~ the first-stage output CM) and which carries one tail unit's current.  Then
+    ov(MZ) = Veff(MZd) ~ sqrt(2 Iz / (kp W/L)) and Rz = 1/sqrt(2 Iz kp W/L): the same form
+    as 1/gm6, so the Miller zero follows the corners.  With the gate on a rail Rz grew 2.2x
+    from tt/27 to ss/125 (x1 rises, Vt rises) and the LHP zero fell below the crossover.
+    W/L = 1/(2 Iz kp Rz^2) (kp at L from the fits; the loop trims it at tt)."""
+    pol = z["pol"]
+    if pol["tail"] != pol["cs"]:
+        z["rz_dev"]["track"] = False
+        return
+    kind = "nmos" if pol["cs"] == "pmos" else "pmos"
+    iz = z["m5"]["id_unit"]
+    lz = 2 * kit.lmin
+    kp = bud.at_l(f[kind], "kp", lz)
+    wl = 1 / (2 * iz * kp * z["rz"] ** 2)
+    l = max(lz, kit.wmin / wl)
+    z["rz_dev"] = {"kind": kind, "w": max(kit.wmin, wl * l), "l": l, "track": True,
+                   "iz": iz, "ov": math.sqrt(2 * iz / (kp * wl))}
+
+
 def size_pair(kit: Kit, b: dict, f: dict | None = None,
               trim: dict | None | bool = True) -> tuple[dict, dict]:
     """Both OTAs with a common L per role (tail, load, CS, sink): the shared bias voltages
@@ -218,7 +245,7 @@ def size_pair(kit: Kit, b: dict, f: dict | None = None,
     # tail = 2 x load (tail unit = 2 load units, same count) and CS = sink (same unit current,
     # same count).  Separately rounded counts (1 CS unit against 3 half-current sink units)
     # left a 30 % current mismatch that the proportional CM loops turned into 90 mV errors.
-    def unit(i1, i2):
+    def unit_n(i1, i2):
         """Unit current for currents i2 <= i1: i2/n with the smallest n = 1..4 rounding i1
         within 5 % (the gm loop absorbs that; more units of a narrow unit only lengthen L
         and add first-stage capacitance), else the least rounding error."""
@@ -227,14 +254,20 @@ def size_pair(kit: Kit, b: dict, f: dict | None = None,
             iu = i2 / n
             err = abs(round(i1 / iu) * iu - i1) / i1
             if err <= 0.05:
-                return iu
+                return n
             if best is None or err < best[0]:
-                best = (err, iu)
+                best = (err, n)
         return best[1]
-    i1s = [zz["m3"]["id"] for zz in z]
-    i2s = [zz["m6"]["id"] for zz in z]
-    iu1 = unit(max(i1s), min(i1s))
-    iu2 = unit(max(i2s), min(i2s))
+    # the unit count n is chosen on the untrimmed (gscale 1) currents so that the sizing
+    # loop's gm trim moves currents continuously (a changing n made the loop jump)
+    z0 = [size_ota(kit, b, w, f) for w in ("ota1", "ota2")] if any(
+        v != 1.0 for v in g.values()) else z
+    i1s = [zz["m3"]["id"] for zz in z0]
+    i2s = [zz["m6"]["id"] for zz in z0]
+    n1 = unit_n(max(i1s), min(i1s))
+    n2 = unit_n(max(i2s), min(i2s))
+    iu1 = min(zz["m3"]["id"] for zz in z) / n1
+    iu2 = min(zz["m6"]["id"] for zz in z) / n2
     for k, iu in (("m3", iu1), ("m5", 2 * iu1), ("m6", iu2), ("m7", iu2)):
         d2 = z[1][k]
         u = d2["w"] * iu / d2["id"]          # same W/L per current as the sized device
@@ -249,6 +282,7 @@ def size_pair(kit: Kit, b: dict, f: dict | None = None,
             d["id"], d["id_unit"] = iu * m, iu
     for zz in z:
         zz["vx_trim"] = 1.0
+        _rz_tracking(kit, zz, f)
     if trim:
         # a role's trim scales the unit width of both OTAs AND of its replica in bias.py
         # (same unit): the mirror ratio, hence the current, stays; only Veff moves
@@ -402,14 +436,34 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
         s.mos(f"M7{side}", tk, o, "cmg", rl["sink"], rl["sink"], *_wm(m7), m7["l"],
               m=_wm(m7, 1), match="sink", role="output sink")
         rz = z["rz_dev"]
-        gate = "vdd" if rz["kind"] == "nmos" else "vss"
-        bulk = "vss" if rz["kind"] == "nmos" else g
-        s.mos(f"MZ{side}", rz["kind"], g, gate, f"z{side}", bulk, rz["w"], rz["l"],
-              role="nulling resistor (triode)")
+        if rz.get("track"):
+            s.mos(f"MZ{side}", rz["kind"], g, "vz", f"z{side}",
+                  "vss" if rz["kind"] == "nmos" else g, rz["w"], rz["l"],
+                  role="nulling resistor (triode, tracking gate)")
+        else:
+            gate = "vdd" if rz["kind"] == "nmos" else "vss"
+            bulk = "vss" if rz["kind"] == "nmos" else g
+            s.mos(f"MZ{side}", rz["kind"], g, gate, f"z{side}", bulk, rz["w"], rz["l"],
+                  role="nulling resistor (triode)")
         cc = z["cc"] / (2 if fault == "cc_half" else 1)
         side_um, m = _plate(kit, cc)
         s.cap(f"CC{side}", f"z{side}", o, m, (side_um, side_um), match="cc",
               role="Miller cap")
+    rz = z["rz_dev"]
+    if rz.get("track"):
+        # gate bias of the nulling resistors (see _rz_tracking): tail unit (vbp) -> diode MZd
+        # (MZ's W/L, MZ's bulk rule) -> node zs held at a CS-unit diode's level; a sink unit
+        # (vb2: one CS unit's current) per ms takes the CS diode's current plus Iz
+        u5, u6, u7 = m5, m6, m7
+        ms = 1 + int(rz["iz"] / u6["id_unit"] + 0.5)
+        s.mos("MZb", pol["tail"], "vz", "vbp", rl["tail"], rl["tail"], u5["unit_w"], u5["l"],
+              role="Rz bias current (tail unit)")
+        s.mos("MZd", rz["kind"], "vz", "vz", "zs", "vss" if rz["kind"] == "nmos" else "zs",
+              rz["w"], rz["l"], role="Rz gate diode (MZ's W/L)")
+        s.mos("MZc", tc, "zs", "zs", rl["cs"], rl["cs"], u6["unit_w"], u6["l"], m=ms,
+              role="CS-unit diode (zs ~ first-stage output CM)")
+        s.mos("MZs", tk, "zs", "vb2", rl["sink"], rl["sink"], u7["unit_w"], u7["l"], m=ms,
+              role="sink units (current of the zs node)")
     # observation ports of the first-stage outputs (no device: wires only)
     plate = (float(kit.data["capacitor"]["wmin"]),) * 2
     sw_w = max(kit.wmin, c["sw_w"])

@@ -90,8 +90,10 @@ def tune(kit, b: dict, force: bool = False, workers: int | None = None,
          verbose: bool = True) -> dict:
     """Op-point sizing loop (gm/ID style): build, run the op at tt 27 C / 90 % supply, read
     every matched device's measured Veff, |VDS|, VDSAT, rescale W/L towards ota.TARGET
-    (W/L ~ Veff^-2, one step clamped to [1/3, 3]) and the vcmi diode density towards the tail
-    |VDS| target; TUNE_ITER passes from unit trims (deterministic).  The square-law sizes
+    (W/L ~ Veff^-2, one step clamped to [1/3, 3]), the vcmi diode density towards the tail
+    |VDS| target, the nulling resistor to its design value, and gm1/gm6 together so that
+    the open-loop GBW (lower of tt/27 C and ss/125 C) is gbw_margin over the budget's
+    ft_open; TUNE_ITER passes from unit trims (deterministic).  The square-law sizes
     at long L are off by up to 2x in W/L (the fits only reach 4 Lmin); this removes that.
     Cached in build/<kit>/ota/trim.json under ota.trim_key."""
     key = ota_mod.trim_key(kit, b)
@@ -148,7 +150,10 @@ def tune(kit, b: dict, force: bool = False, workers: int | None = None,
         for w in ("ota1", "ota2"):
             o = op[w]
             want = tg["gbw_margin"] * b[w]["ft_open"] / 1e6
-            trim[w]["g"] = trim[w].get("g", 1.0) * _clamp(want / gss[w], 0.7, 1.6, dp)
+            # the lower of tt/27 C and ss/125 C (the LHP Miller zero lifts the slow corner's
+            # crossing, so tt can be the lower one)
+            gl = min(gss[w], o["_gbw"])
+            trim[w]["g"] = trim[w].get("g", 1.0) * _clamp(want / gl, 0.7, 1.6, dp)
             trim[w]["m1"] = trim[w].get("m1", 1.0) * _clamp((o["m1"]["veff"] / tg["m1"]) ** 2, damp=dp)
             vds5, sat5 = o["m5"]["vds"], o["m5"]["vdsat"]
             trim[w]["rz"] = trim[w].get("rz", 1.0) * _clamp(o["_rz"], damp=dp)
