@@ -1,0 +1,74 @@
+"""Layout generators of the stable circuit blocks, both kits from one source.
+
+Each generator is a function (kit, the block's Subckt) -> (klayout cell, spice); the spice is
+the flat form of the same Subckt the layout is drawn from (see :mod:`.core`).
+
+Blocks: logic cells (inv, nand2, nor2: the gates the clock generator, comparator and DAC
+use), the clock generator, the bootstrapped switch (with its MIM boost capacitor), the
+comparator + SR latch (input pair and latch pairs matched, ABBA in guard rings) and the DAC
+switch block.
+
+CLI: ``python3 -m icicle.layout.blocks --kit K --out build/<kit>/blocks/ [--png docs/layout]``
+writes GDS + spice per block, signs each off (DRC, LVS, centroid) and prints a summary.
+"""
+from __future__ import annotations
+
+import json
+
+from ... import ROOT
+from ...circuits import clockgen as cg
+from ...circuits import comparator as cmp
+from ...circuits import dac as dac_mod
+from ...circuits import logic
+from ...circuits import switches as sw
+from ...circuits.subckt import Subckt
+from ...kit import Kit
+from ...kit import load as load_kit
+from ..tech import Tech
+from .core import build, flat_spice, flatten
+
+__all__ = ["BLOCKS", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
+
+
+def comparator_width(kit: Kit) -> float:
+    """Input-pair width the comparator benches measured (build/<kit>/measured), else 4 um
+    (same source as the modulator's comparator)."""
+    f = ROOT / "build" / kit.name / "measured" / "info" / "digital.json"
+    if f.is_file():
+        for r in json.loads(f.read_text()):
+            if r.get("block") == "comparator" and r.get("w_in_um"):
+                return float(r["w_in_um"])
+    return 4.0
+
+
+# block -> (Subckt factory, layout options)
+BLOCKS = {
+    "inv": (lambda k: logic.inv(k, "inv"), {}),
+    "nand2": (lambda k: logic.nand2(k, "nand2"), {}),
+    "nor2": (lambda k: logic.nor2(k, "nor2"), {}),
+    "clockgen": (lambda k: cg.clockgen(k), {"row_width": 20.0}),
+    "bsw": (lambda k: sw.bootstrap(k, "bsw"), {}),
+    "comparator": (lambda k: cmp.comparator(k, w_in=comparator_width(k)),
+                   {"pairs": (("inp", "inn"),)}),
+    "dac": (lambda k: dac_mod.dac(k), {"row_width": 20.0}),
+}
+
+
+def subckt(kit: Kit | str, block: str) -> Subckt:
+    k = load_kit(kit) if isinstance(kit, str) else kit
+    return BLOCKS[block][0](k)
+
+
+def layout(kit: Kit | str | Tech, s: Subckt, **opts):
+    """(klayout cell, flat spice) of subcircuit s; the cell's Layout is cell.layout()."""
+    t = kit if isinstance(kit, Tech) else Tech(kit)
+    b, spice = build(t, s, **opts)
+    return b.cell, spice
+
+
+def block(kit: str, name: str):
+    """(BlockLayout, spice, Subckt) of a named block."""
+    t = Tech(kit)
+    s = subckt(t.kit, name)
+    b, spice = build(t, s, **BLOCKS[name][1])
+    return b, spice, s
