@@ -267,7 +267,11 @@ class BlockLayout(Block):
                 p = P.mim_cap(t, ly, d.w, d.l)
                 prims.append((d, p))
         # top-metal strip from each top plate down, past the bottom plate, for the T branch
-        ext = t.du(1.6) + t.r(bot, "space")
+        sw = wire_width(t, tm, 1.0)
+        V = self.router.V
+        pads = via_pads(t, None, tm, V, 0, 0) if tm != V else {}
+        pmax = max([max(b.width(), b.height()) for b in pads.values()] + [0])
+        ext = _even(t, sw + pmax + 2 * space(t, bot) + t.du(0.5))
         nets_ch = set()
         for d, p in prims:
             nets_ch |= set(d.nodes)
@@ -283,7 +287,6 @@ class BlockLayout(Block):
         for d, p in prims:
             bb = p.cell.bbox()
             tb = kdb.Box(*(int(round(v / t.dbu)) for v in p.info["pins"]["T"]["box"]))
-            sw = wire_width(t, tm, 1.0)
             cxp = t.dsnap(tb.center().x)
             strip = kdb.Box(cxp - sw // 2, bb.bottom - ext, cxp + sw // 2, tb.bottom + t.g)
             p.cell.shapes(ly.layer(*t.layer(tm))).insert(strip)
@@ -295,7 +298,7 @@ class BlockLayout(Block):
             pnet, nnet = d.nodes
             self.router.pin(nnet, bot, ox + t.dsnap(bt.center().x), oy + t.dsnap(bt.center().y),
                             ch)
-            self.router.pin(pnet, tm, ox + cxp, oy + strip.bottom + sw, ch)
+            self.router.pin(pnet, tm, ox + cxp, oy + t.dsnap(strip.bottom + max(sw, pmax) // 2), ch)
             x += bb.width() + t.du(3.0)
         self.y = self.cell.bbox().top
 

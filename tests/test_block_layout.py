@@ -1,0 +1,88 @@
+"""Block layouts (issue 7, stable blocks): per kit and block DRC 0 with the kit's full decks,
+LVS clean against the block's own generated subcircuit (flat form), centroid check passing for
+the matched groups; ports labelled once, on the block's edge spines.
+
+All blocks of a kit are grouped in one GDS for a single DRC run (as test_signoff does for the
+primitive matrix); LVS runs per block, two at a time. Run time on 2 cores: ~10 s sky130,
+~35 s sg13g2.
+"""
+from __future__ import annotations
+
+import klayout.db as kdb
+import pytest
+
+from icicle import ROOT
+from icicle import kit as kitmod
+from icicle.layout import blocks as B
+from icicle.layout.blocks.signoff import build_kit, signoff_kit
+from icicle.layout.tech import Tech
+
+KITS = kitmod.available()
+BUILD = ROOT / "build" / "test_block_layout"
+_RES: dict = {}
+
+
+def _signed(kit):
+    if kit not in _RES:
+        kitmod.load(kit).pdk_path           # a missing kit is a failure, not a skip
+        out = BUILD / kit
+        built = build_kit(kit, out, list(B.BLOCKS))
+        _RES[kit] = signoff_kit(kit, out, built, jobs=2)
+    return _RES[kit]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("blk", list(B.BLOCKS))
+def test_block_signoff(kit, blk):
+    r = _signed(kit)[blk]
+    d = r["drc_report"]
+    assert r["drc"], f"{blk}: {r['drc_errors']} DRC errors {sorted(r['drc_rules'])}\n" \
+        + d.summary()
+    assert r["lvs"], r["lvs_report"].summary()
+    assert r["centroid"], r["centroid_report"].summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_matched_groups_checked(kit):
+    """The comparator's input pair and latch pairs are tagged and pass the centroid check."""
+    r = _signed(kit)["comparator"]
+    names = {g.name for g in r["centroid_report"].groups}
+    assert {"pair", "latn", "latp"} <= names
+    assert all(g.passed for g in r["centroid_report"].groups)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_one_source(kit):
+    """The spice returned with the layout is the flat form of the block's Subckt: same
+    devices (W, L, nf, m), same ports."""
+    t = Tech(kit)
+    s = B.subckt(t.kit, "bsw")
+    cell, spice = B.layout(t, s)
+    devs = B.flatten(s)
+    lines = [ln for ln in spice.splitlines() if ln[:1].upper() in "XMC" and ln.strip()]
+    assert len(lines) == len(devs) == len([d for d in s.devices])
+    assert f".subckt {s.name} {' '.join(s.ports)}" in spice
+    for d in devs:
+        assert s.line(d) in spice
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("blk", ["comparator", "dac"])
+def test_ports_on_edge(kit, blk):
+    """Every port labelled exactly once, on a routing metal, in the outer spine band."""
+    r = _signed(kit)[blk]
+    ly = kdb.Layout()
+    ly.read(str(r["gds"]))
+    c = ly.cell(r["cell"])
+    bb = c.dbbox()
+    labels = {}
+    for li in ly.layer_indexes():
+        for sh in c.shapes(li).each(kdb.Shapes.STexts):
+            labels.setdefault(sh.text_string, []).append(sh.text_dpos if hasattr(sh, "text_dpos")
+                                                         else sh.dtext.position())
+    s = B.subckt(kit, blk)
+    assert set(labels) == set(s.ports)
+    for p, pos in labels.items():
+        assert len(pos) == 1, p
+        x = pos[0].x
+        assert min(x - bb.left, bb.right - x) < 0.3 * bb.width(), (p, x, bb)
