@@ -86,3 +86,24 @@ def test_ports_on_edge(kit, blk):
         assert len(pos) == 1, p
         x = pos[0].x
         assert min(x - bb.left, bb.right - x) < 0.3 * bb.width(), (p, x, bb)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_planted_missize_fails_lvs(kit):
+    """Not vacuous: the switch drawn 20 % wider than its netlist says fails LVS (a property
+    or device mismatch naming the main device's width)."""
+    from icicle.circuits.switches import bootstrap
+    from icicle.signoff import lvs
+    kitmod.load(kit).pdk_path
+    t = Tech(kit)
+    nominal = B.subckt(t.kit, "bsw")
+    cell, _ = B.layout(t, bootstrap(t.kit, "bsw", w=1.2))
+    out = BUILD / kit / "fault_missize"
+    out.mkdir(parents=True, exist_ok=True)
+    gds, sp = out / "bsw.gds", out / "bsw.spice"
+    cell.layout().write(str(gds))
+    sp.write_text(B.flat_spice(nominal, B.flatten(nominal)))
+    v = lvs(kit, gds, "bsw", sp, out / "lvs")
+    assert not v.passed
+    txt = " ".join(v.problems)
+    assert "property" in txt or "W=1.2" in txt or "mismatch" in txt, v.summary()
