@@ -84,7 +84,7 @@ def test_va_matches_python(results, kit):
     assert abs(r["va"]["sndr"] - r["py_sndr"]) <= TOL, (
         f"{kit}: Verilog-A SNDR {r['va']['sndr']:.2f} dB vs Python {r['py_sndr']:.2f} dB")
     # every parameter's origin is stated (budget now, measured later)
-    assert set(r["params"]["source"]) == set(r["params"]["values"])
+    assert set(r["params"]["source"]) == set(r["params"]["values"]) | {"vref"}
     assert set(r["params"]["source"].values()) <= {"budget", "measured"}
 
 

@@ -71,7 +71,9 @@ def params_from_design(d: dict, temp_k: float = 300.15) -> dict:
             vals[k] = float(d[k])           # budget.json writes infinities as 'inf'
 
     vals["temp_k"] = temp_k
-    return {"values": vals, "source": {k: "budget" for k in vals},
+    src = {k: "budget" for k in vals}
+    src["vref"] = "budget"                  # bench reference sources (not a model parameter)
+    return {"values": vals, "source": src,
             "vref": float(d["vref"]), "supply": None}
 
 
@@ -84,6 +86,7 @@ def params_for_kit(kit_name: str, measured: dict | None = None) -> dict:
     for k, v in (measured or {}).items():
         if k == "vref":
             p["vref"] = float(v)
+            p["source"]["vref"] = "measured"
             continue
         p["values"][k] = float(v)
         p["source"][k] = "measured"
