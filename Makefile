@@ -9,10 +9,9 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-.PHONY: all deps analysis devfit budget spec prims drc lvs pex check test test-all clean
+.PHONY: all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all clean
 
-all:
-	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k analysis || exit 1; done
+all: analysis-all
 	@$(MAKE) --no-print-directory spec
 
 deps:
@@ -50,8 +49,12 @@ pex: prims
 check:
 	$(PYTHON) -m icicle.check --kit $(KIT)
 
-test:
-	$(PYTHON) -m pytest -q -m "not slow" tests
+# the tests read each kit's budget (build/<kit>/analysis): build it first
+analysis-all:
+	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k analysis || exit 1; done
+
+test: analysis-all
+	$(PYTHON) -m pytest -q -m "not slow" --durations=10 tests
 
 test-all:
 	$(PYTHON) -m pytest -q tests

@@ -258,10 +258,7 @@ def test_pair_spines_mirrored(tech):
 @pytest.fixture(scope="module")
 def built(tech):
     k = tech.kit
-    try:
-        k.pdk_path
-    except kitmod.KitError as e:
-        pytest.skip(str(e))
+    k.pdk_path                      # a missing kit fails, it is not skipped
     out = BUILD / tech.name
     res = {}
     for key, fn in PL.DEMOS.items():

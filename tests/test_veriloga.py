@@ -44,10 +44,8 @@ def _cases(p):
 def results(tmp_path_factory):
     params = {}
     for k in KITS:
-        try:
-            params[k] = va.params_for_kit(k)
-        except va.VAError as e:
-            pytest.skip(str(e))
+        # the budget comes from `make test` (it builds the analysis first); missing = failure
+        params[k] = va.params_for_kit(k)
     jobs = [(k, name, q) for k in KITS for name, q in _cases(params[k]).items()]
     root = tmp_path_factory.mktemp("va")
 
