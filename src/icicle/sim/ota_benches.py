@@ -4,19 +4,23 @@
 
 Short form (CI): tt 27 C, ss 125 C, ff -40 C at 90 % supply, tt 27 C nominal supply.
 Full form: every corner x every temperature x {90 %, 100 %} supply.
+Benches: ota_tb-ac (gain, GBW, PM, CM-loop PMs; CM loops emulated at DC in the bench),
+ota_tb-swing (clocked SC CMFB, closed loop -1, staircase over the output range: ota_swing
+and cmfb_error; 90 % supply conditions only).  The sizing loop tune() runs first (cached).
 Records (spec ids) go to build/<kit>/measured/ota_ac.json; supply currents of the blocks to
 build/<kit>/measured/currents/<block>.json (no spec row: summed later).
 """
 from __future__ import annotations
 
 import argparse
+import math
 import json
 import time
 from pathlib import Path
 
 from .. import ROOT
 from .. import kit as kitmod
-from ..analysis.budget import budget
+from ..analysis.budget import budget, ASSUME
 from ..circuits import bias as bias_mod
 from ..circuits import opcheck
 from ..circuits import ota as ota_mod
@@ -77,6 +81,83 @@ def ac_jobs(kit, net, full: bool, tag: str = "", conds=None):
                 subs={"OTA": which, "CLOAD": net["loads"][which], "VCMI": vc,
                       "BETA": f"{z['beta']:.5g}", "OPCHECK": "\n".join(lines)}))
     return jobs
+
+
+# swing bench: staircase of the differential output, clocked SC CMFB
+SW_DV = 0.05          # V per level of the differential source (output resolution)
+SW_PER = 2            # clock periods per level (closed-loop settling ~20 ns; CMFB ~1 period)
+
+
+def swing_levels(v: float) -> list[float]:
+    """Differential source levels: 0 .. +0.9 VDD, then (after a return to 0) 0 .. -0.9 VDD:
+    each half starts from the settled centre.  Beyond the linear range on purpose (the gain
+    drop must be seen); a sweep starting in saturation corrupted the first half (the CM loop
+    recovers from output saturation in ~15 us)."""
+    n = int(0.9 * v / SW_DV)
+    return [k * SW_DV for k in range(0, n + 1)] + [-k * SW_DV for k in range(0, n + 1)]
+
+
+def swing_jobs(kit, net, full: bool, tag: str = "", conds=None):
+    fs = ASSUME["fs"]
+    tp = 1 / fs
+    jobs = []
+    for which, vc in (("ota1", "vcmi1"), ("ota2", "vcmi2")):
+        for c, t, v in (conds or conditions(kit, full)):
+            lv = swing_levels(v)
+            t0 = 16 * tp             # power-up: bias and both CM loops settle at level 0
+            pts = ["0 0"]
+            meas = []
+            tm = t0
+            for k, x in enumerate(lv):
+                dwell = SW_PER * tp * (4 if (k > 0 and x == 0) else 1)   # re-centre
+                pts += [f"{tm + 1e-9:.6g} {x:.4g}", f"{tm + dwell:.6g} {x:.4g}"]
+                tm += dwell
+                for q in ("od", "id", "oc"):
+                    meas.append(f"meas tran sw_{q}_{k} avg v{q} from={tm - tp:.6g} to={tm:.6g}")
+            tend = tm
+            jobs.append(ng.Job(
+                f"sw{tag}_{which}_{c}_{t:g}_{v:.3g}", BENCHES / "ota_tb-swing.spice", kit, c,
+                t, params={"vdd": v, "iref": I_REF, "fs": fs},
+                includes={"dut.inc": net["text"]},
+                subs={"OTA": net["subs"][which].name, "CLOAD": net["loads"][which],
+                      "VCMI": vc, "PWL": " ".join(pts), "MEAS": "\n".join(meas),
+                      "TPRINT": f"{tp / 50:.4g}", "TMAX": f"{tp / 100:.4g}",
+                      "TEND": f"{tend:.6g}"}))
+    return jobs
+
+
+def swing_eval(r, v: float) -> dict:
+    """Swing (V, differential peak) and output-CM error (mV) over it from a swing run."""
+    lv = swing_levels(v)
+    n = len(lv)
+    h = n // 2
+    # one monotonic list: the negative half reversed, then the positive half (centre once)
+    order = list(range(n - 1, h, -1)) + list(range(0, h))
+    od = [r[f"sw_od_{k}"] for k in order]
+    idv = [r[f"sw_id_{k}"] for k in order]
+    oc = [r[f"sw_oc_{k}"] for k in order]
+    n = len(order)
+    # incremental gain between neighbouring levels (the loop error vid is tiny but smooth)
+    g, mid = [], []
+    for k in range(n - 1):
+        dvi = idv[k + 1] - idv[k]
+        g.append(abs((od[k + 1] - od[k]) / dvi) if dvi != 0 else float("inf"))
+        mid.append((od[k + 1] + od[k]) / 2)
+    k0 = min(range(len(mid)), key=lambda k: abs(mid[k]))
+    a0 = max(g[max(0, k0 - 2):k0 + 3])
+    hi = k0
+    while hi + 1 < len(g) and g[hi + 1] >= a0 / 2:
+        hi += 1
+    lo = k0
+    while lo - 1 >= 0 and g[lo - 1] >= a0 / 2:
+        lo -= 1
+    # linear range: the level pair ends inside it
+    ends = [od[lo], od[lo + 1], od[hi], od[hi + 1]]     # vod falls with the level (inverting)
+    top, bot = max(ends), min(ends)
+    swing = min(top, -bot)
+    inside = [abs(oc[k] - v / 2) for k in range(n) if abs(od[k]) <= swing + 1e-9]
+    return {"swing": swing, "top": top, "bot": bot, "a0_db": 20 * math.log10(a0),
+            "cm_err_mv": 1e3 * max(inside) if inside else float("inf")}
 
 
 TUNE_ITER = 8
@@ -177,25 +258,37 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
     form = "full" if full else "short"
     root = ROOT / "build" / kit_name / "sim" / ("ota" + (f"_{fault}" if fault else ""))
     t0 = time.time()
-    jobs = ac_jobs(kit, net, full)
+    v90 = 0.9 * kit.supply
+    sw_conds = [cd for cd in conditions(kit, full) if abs(cd[2] - v90) < 1e-9]
+    jobs = ac_jobs(kit, net, full) + swing_jobs(kit, net, full, conds=sw_conds)
     res = ng.run_many(jobs, root, workers=workers)
     recs, cur, ops = [], [], {}
     for r in res:
         j = r.job
+        if j.bench.name == "ota_tb-swing.spice":
+            which = "ota1" if "_ota1_" in j.name else "ota2"
+            v = j.params["vdd"]
+            cond = {"kit": kit_name, "corner": j.corner, "temp": j.temp, "supply": v,
+                    "bench": "ota_tb-swing", "form": form}
+            e = swing_eval(r, v)
+            recs += [dict(cond, id="ota_swing", value=e["swing"], unit="V", ota=which,
+                          note=f"diff. peak, gain within -6 dB of {e['a0_db']:.1f} dB; "
+                               f"+{e['top']:.3f}/{e['bot']:.3f} V"),
+                     dict(cond, id="cmfb_error", value=e["cm_err_mv"], unit="mV", ota=which,
+                          note="max |Voc - VDD/2| over the linear swing, clocked SC CMFB")]
+            continue
         which = "ota1" if "_ota1_" in j.name else "ota2"
         v = j.params["vdd"]
         cond = {"kit": kit_name, "corner": j.corner, "temp": j.temp, "supply": v,
                 "bench": "ota_tb-ac",
                 "form": form}
-        vcm = v / 2
         recs += [dict(cond, id=f"{which}_gain", value=r["a0_db"], unit="dB"),
                  dict(cond, id=f"{which}_gbw", value=r["gbw"] / 1e6, unit="MHz"),
                  dict(cond, id="ota_pm", value=r["pm"], unit="deg", ota=which),
                  dict(cond, id="cmfb_pm", value=min(r["pm_co"], r["pm_c1"]), unit="deg",
-                      ota=which),
-                 # DC output-CM error of the SC CMFB steady state at zero differential swing
-                 dict(cond, id="cmfb_error", value=abs(r["voc_op"] - vcm) * 1e3, unit="mV",
-                      ota=which, note="zero swing, op of the AC bench")]
+                      ota=which)]
+        # (cmfb_error comes from the swing bench: over the swing, with the clocked CMFB;
+        # the AC bench's op emulates the CMFB in the bench and would not see a CMFB fault)
         cur.append(dict(cond, id=f"current_{which}", value=r["isup_op"] * 1e6, unit="uA",
                         note="OTA + bias generator supply current from the AC bench op"))
         if j.corner == "tt" and j.temp == 27.0 and abs(v - 0.9 * kit.supply) < 1e-9:
