@@ -161,7 +161,7 @@ def tail_vx(f: dict, pol: dict, vdd: float, l_in: float, l_cs: float) -> dict:
 # cached per kit in build/<kit>/ota/trim.json with the key below (stale caches are ignored).
 TRIM_ROLES = ("m3", "m5", "m6", "m7")
 # bump when the sizing/netlist code changes what a trim means (invalidates the caches)
-TRIM_VERSION = 4
+TRIM_VERSION = 6
 
 
 def trim_key(kit: Kit, b: dict) -> str:
@@ -372,6 +372,24 @@ def size_ota(kit: Kit, b: dict, which: str, f: dict | None = None,
             "i_budget": o["i_total"]}
 
 
+# CMFB authority: a CMFB's sense/refresh caps are at least 1/CG_PER_CS of the gate
+# capacitance on its control node (Castello: the sense divider Cs/(Cs + Cg) scales the
+# clocked loop's gain; the refresh moves Cr/(Cs + Cr + Cg) of the error per period).  With
+# one minimum plate (9 fF) against the 0.87 pF long-L load gates of sky130 OTA1 (ratio 94)
+# the clocked CM loops went into a growing ~12-period CM oscillation at ff/-40 C; the
+# low-voltage kit's OTA1 (ratio 32) was stable.  Driving only part of the load from the CMFB
+# (the rest on vb1) was tried: less loop gain, and it made that kit's OTA1 oscillate too.
+CG_PER_CS = 16.0
+
+
+def cmfb_units(kit: Kit, d: dict, typ: str) -> int:
+    """Minimum plates per CMFB cap for the control node driving device d (unit-drawn, both
+    sides' gates on the node)."""
+    f = fits_tt(kit.name)
+    cg = 2 * d.get("m", 1) * bud.cgg(f[typ], d.get("unit_w", d["w"]), d["l"])
+    return max(1, math.ceil(cg / (CG_PER_CS * cmin(kit))))
+
+
 def _wm(d: dict, i: int = 0):
     """(unit width,) or m of a device drawn as m units (size_pair), else (W,) and m = 1."""
     if i:
@@ -384,12 +402,13 @@ def _tg(s: Subckt, name, a, b, clk, clkb, w, l):
     s.mos(f"{name}p", "pmos", a, clkb, b, "vdd", w, l, role="switch")
 
 
-def _cmfb(s: Subckt, tag, sp, sn, node, ref_sense, ref_ctl, plate, sw_w, sw_l):
-    """Castello SC CMFB: Csn from each sensed node to `node`; Cr refreshed to
-    (ref_sense, ref_ctl) on phi1, in parallel with Csn on phi2."""
+def _cmfb(s: Subckt, tag, sp, sn, node, ref_sense, ref_ctl, plate, sw_w, sw_l, n=1):
+    """Castello SC CMFB: Csn (n plates) from each sensed node to `node`; Cr (n plates)
+    refreshed to (ref_sense, ref_ctl) on phi1, in parallel with Csn on phi2."""
+    sw_w = sw_w * n            # switch Ron x C kept as for one plate
     for side, sig in (("a", sp), ("b", sn)):
-        s.cap(f"C{tag}s{side}", sig, node, 1, plate, match=f"{tag}_c", role="cmfb sense")
-        s.cap(f"C{tag}r{side}", f"{tag}r{side}1", f"{tag}r{side}2", 1, plate,
+        s.cap(f"C{tag}s{side}", sig, node, n, plate, match=f"{tag}_c", role="cmfb sense")
+        s.cap(f"C{tag}r{side}", f"{tag}r{side}1", f"{tag}r{side}2", n, plate,
               match=f"{tag}_c", role="cmfb refresh")
         _tg(s, f"S{tag}{side}1", f"{tag}r{side}1", ref_sense, "phi1", "phi1b", sw_w, sw_l)
         _tg(s, f"S{tag}{side}2", f"{tag}r{side}2", ref_ctl, "phi1", "phi1b", sw_w, sw_l)
@@ -425,10 +444,9 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
           m=_wm(m5, 1), match="tail", role="tail")
     s.mos("M1", ti, "x1n", "inp", "cs", bulk_in, w1, l1, match="in", role="input")
     s.mos("M2", ti, "x1p", "inn", "cs", bulk_in, w1, l1, match="in", role="input")
-    s.mos("M3", tl, "x1n", "x1g", rl["load"], rl["load"], *_wm(m3), m3["l"],
-          m=_wm(m3, 1), match="load", role="load")
-    s.mos("M4", tl, "x1p", "x1g", rl["load"], rl["load"], *_wm(m3), m3["l"],
-          m=_wm(m3, 1), match="load", role="load")
+    for nm, x in (("3", "x1n"), ("4", "x1p")):
+        s.mos(f"M{nm}", tl, x, "x1g", rl["load"], rl["load"], *_wm(m3), m3["l"],
+              m=_wm(m3, 1), match="load", role="load")
     # second stage (common source, inverting): x1n drives outp, so outp follows inp
     for side, g, o in (("a", "x1n", "outp"), ("b", "x1p", "outn")):
         s.mos(f"M6{side}", tc, o, g, rl["cs"], rl["cs"], *_wm(m6), m6["l"], m=_wm(m6, 1),
@@ -473,7 +491,8 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
         _cmfb(s, "co", "ncp", "ncn", "cms", "vcm", "vb2", plate, sw_w, sw_l)
     else:
         _cmfb(s, "co", "outp", "outn", "cms", "vcm", "vb2", plate, sw_w, sw_l)
-    _cmfb(s, "c1", "x1p", "x1n", "x1s", "vx1", "vb1", plate, sw_w, sw_l)
+    _cmfb(s, "c1", "x1p", "x1n", "x1s", "vx1", "vb1", plate, sw_w, sw_l,
+          n=cmfb_units(kit, m3, tl))
     return s
 
 

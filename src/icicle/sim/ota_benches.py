@@ -84,7 +84,7 @@ def ac_jobs(kit, net, full: bool, tag: str = "", conds=None):
 
 
 # swing bench: staircase of the differential output, clocked SC CMFB
-SW_DV = 0.05          # V per level of the differential source (output resolution)
+SW_N = 36             # levels per half sweep (0 .. 0.9 VDD): 25 mV (1.08 V) .. 41 mV steps
 SW_PER = 2            # clock periods per level (closed-loop settling ~20 ns; CMFB ~1 period)
 
 
@@ -93,8 +93,9 @@ def swing_levels(v: float) -> list[float]:
     each half starts from the settled centre.  Beyond the linear range on purpose (the gain
     drop must be seen); a sweep starting in saturation corrupted the first half (the CM loop
     recovers from output saturation in ~15 us)."""
-    n = int(0.9 * v / SW_DV)
-    return [k * SW_DV for k in range(0, n + 1)] + [-k * SW_DV for k in range(0, n + 1)]
+    n = SW_N
+    dv = 0.9 * v / n
+    return [k * dv for k in range(0, n + 1)] + [-k * dv for k in range(0, n + 1)]
 
 
 def swing_jobs(kit, net, full: bool, tag: str = "", conds=None):
@@ -137,23 +138,31 @@ def swing_eval(r, v: float) -> dict:
     idv = [r[f"sw_id_{k}"] for k in order]
     oc = [r[f"sw_oc_{k}"] for k in order]
     n = len(order)
-    # incremental gain between neighbouring levels (the loop error vid is tiny but smooth)
-    g, mid = [], []
-    for k in range(n - 1):
-        dvi = idv[k + 1] - idv[k]
-        g.append(abs((od[k + 1] - od[k]) / dvi) if dvi != 0 else float("inf"))
-        mid.append((od[k + 1] + od[k]) / 2)
-    k0 = min(range(len(mid)), key=lambda k: abs(mid[k]))
-    a0 = max(g[max(0, k0 - 2):k0 + 3])
+    # incremental gain at each level from its two neighbours (central difference over two
+    # steps: the loop error vid is ~14 uV per step on the high-gain kit and carries ~2 uV of
+    # clock-feedthrough residue, so single-step slopes scattered by +-50 %)
+    g = [float("nan")] * n
+    for k in range(1, n - 1):
+        dvi = idv[k + 1] - idv[k - 1]
+        g[k] = abs((od[k + 1] - od[k - 1]) / dvi) if dvi != 0 else float("inf")
+    k0 = min(range(n), key=lambda k: abs(od[k]))
+    cen = sorted(g[k] for k in range(1, n - 1) if abs(od[k]) <= 0.2 * max(od))
+    a0 = cen[len(cen) // 2]                      # median near the centre
     hi = k0
-    while hi + 1 < len(g) and g[hi + 1] >= a0 / 2:
+    while hi + 1 < n - 1 and g[hi + 1] >= a0 / 2:
         hi += 1
     lo = k0
-    while lo - 1 >= 0 and g[lo - 1] >= a0 / 2:
+    while lo - 1 >= 1 and g[lo - 1] >= a0 / 2:
         lo -= 1
-    # linear range: the level pair ends inside it
-    ends = [od[lo], od[lo + 1], od[hi], od[hi + 1]]     # vod falls with the level (inverting)
-    top, bot = max(ends), min(ends)
+    def edge(k, k2):
+        """od where the gain crosses a0/2 between levels k (inside) and k2 (outside),
+        linear in the gain; k itself when k2 is not a valid level."""
+        if not (1 <= k2 <= n - 2) or not (g[k] > g[k2]):
+            return od[k]
+        fr = (g[k] - a0 / 2) / (g[k] - g[k2])
+        return od[k] + fr * (od[k2] - od[k])
+    e1, e2 = edge(hi, hi + 1), edge(lo, lo - 1)
+    top, bot = max(e1, e2), min(e1, e2)
     swing = min(top, -bot)
     inside = [abs(oc[k] - v / 2) for k in range(n) if abs(od[k]) <= swing + 1e-9]
     return {"swing": swing, "top": top, "bot": bot, "a0_db": 20 * math.log10(a0),
