@@ -19,14 +19,32 @@ make test          # run the tests (what CI runs: .ci/run)
 the analysis report `docs/analysis/<kit>.md`, then checks and prints the specification.
 GDS, LEF, post-layout simulation and datasheets join it as their issues land.
 
-Single steps: `make KIT=sky130 analysis`, `make KIT=sg13g2 devfit`, `make spec`,
-`make KIT=sky130 prims` (primitive layouts), `make clean`. Outputs go under `build/<kit>/`.
+Single steps (outputs under `build/<kit>/`):
+
+| command | what |
+|---|---|
+| `make KIT=sky130 analysis` | device fits (`benches/device/`), loop budget, `docs/analysis/<kit>.md` |
+| `make spec` | check the specification table and print it per kit |
+| `make KIT=sg13g2 prims drc lvs pex` | primitive matrix, signed off with the kit's own decks |
+| `make KIT=sky130 check` | every measured figure (`build/<kit>/measured/`) against the spec |
+| `python3 -m icicle.sim.ota_benches --kit K [--full]` | OTA/bias benches (short form; `--full`: all corners, MC) |
+| `python3 -m icicle.sim.digital_benches --kit K [--full]` | comparator, switch, clock generator, DAC benches |
+| `python3 -m icicle.sim.modulator_benches --kit K` | transistor-level modulator, bitstream + SNDR |
+| `python3 -m icicle.layout.placer --kit K --check` | placer/router demo cells with the centroid check |
+| `python3 -m icicle.layout.blocks --kit K --out build/K/blocks` | block layouts with sign-off table |
+| `python3 -m icicle.views.veriloga --kit K --compare` | behavioural Verilog-A model (OpenVAF/OSDI) vs Python |
+| `python3 -m icicle.views.lef --kit K --gds G --cell C --out X.lef` | LEF abstract |
+| `make clean` | remove `build/` |
+
+Python entry points need `PYTHONPATH=src` unless `make deps` installed the package.
 
 ## Tools and where they come from
 
 | tool | used for | source |
 |---|---|---|
 | ngspice 45 | all simulation | the `chip` machine (PATH) |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice | the `chip` machine |
+| OpenROAD | reads the LEF back in the tests | the `chip` machine |
 | Magic 8.3, Netgen 1.5 | SKY130 DRC/LVS/extraction; SG13G2 property LVS, extraction | the `chip` machine |
 | KLayout 0.30 (`klayout` and the `klayout` Python module) | layout generation, SKY130 `sky130A_mr.drc`, SG13G2 `run_drc.py` / `run_lvs.py` | machine; Python module from PyPI |
 | `$PYTHON_EXE` (/opt/eda/bin/python3) | runs the IHP decks | the `chip` machine |
@@ -40,9 +58,12 @@ Every package the brief names is served by PyPI; none is substituted.
 - `kits/<kit>/` every kit-specific fact (models and corners by effect, devices, capacitor,
   layer map and rules, sign-off decks). A new kit is a new folder.
 - `spec/` the specification table and the brief's figures it is checked against.
-- `src/icicle/` `kit.py`, `spec.py`, `sim/` (ngspice runner), `analysis/` (device fits, loop
-  model, SNDR analyser, budget), `layout/` (own primitives on `klayout.db`), `signoff/`
-  (DRC/LVS/PEX with the kits' own decks).
+- `src/icicle/` `kit.py`, `spec.py`, `check.py` (measured vs spec), `sim/` (ngspice runner,
+  bench drivers), `analysis/` (device fits, loop model, SNDR analyser, budget, report),
+  `circuits/` (ota, bias, comparator, switches, clockgen, dac, modulator; kit-neutral),
+  `layout/` (own primitives on `klayout.db`, placer, router, centroid check, block layouts),
+  `signoff/` (DRC/LVS/PEX with the kits' own decks), `views/` (LEF, Verilog-A).
+- `veriloga/` behavioural Verilog-A model of the modulator.
 - `benches/` ngspice control scripts (`<block>_tb-<analysis>.spice`); each run leaves a
   runnable copy of its deck in its build folder.
 - `docs/analysis/` generated reports; `tests/` pytest (own inputs in `tests/cases/`).
