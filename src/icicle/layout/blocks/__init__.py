@@ -59,10 +59,15 @@ def subckt(kit: Kit | str, block: str) -> Subckt:
     return BLOCKS[block][0](k)
 
 
+_KEEP: list = []
+
+
 def layout(kit: Kit | str | Tech, s: Subckt, **opts):
     """(klayout cell, flat spice) of subcircuit s; the cell's Layout is cell.layout()."""
     t = kit if isinstance(kit, Tech) else Tech(kit)
     b, spice = build(t, s, **opts)
+    _KEEP.append(b)                 # the cell's Layout lives as long as its block
+    del _KEEP[:-8]
     return b.cell, spice
 
 

@@ -320,54 +320,21 @@ ROW_MAX = 20.0      # um: a row is at most this wide, so no device is more than 
 
 
 def build(kit_or_tech, s: Subckt, row_width: float = 20.0, pairs=()) -> tuple:
-    """Layout of subcircuit `s`: returns (BlockLayout, flat spice). The block's top cell is
-    BlockLayout.cell (named s.name), flattened, with unit tags on matched groups."""
+    """Layout of subcircuit `s`: returns (block, flat spice). The block's top cell is
+    block.cell (named s.name), flattened, with unit tags on matched groups. Compact rows
+    routed over the devices (:mod:`.compact`); the row gap grows until every net routes."""
+    from .compact import RouteFail, build_compact
     t = kit_or_tech if isinstance(kit_or_tech, Tech) else Tech(kit_or_tech)
     devs = flatten(s)
-    b = BlockLayout(t, s.name)
-    rn = b.router
-    ports = set(s.ports)
-    nets = []
-    for d in devs:
-        for n in d.nodes:
-            if n not in nets:
-                nets.append(n)
-    for p, n in pairs:
-        rn.pair(p, n, "sensitive")
-    side = "l"
-    for n in nets:
-        if n in rn.nets:
-            continue
-        cls = "supply" if n in SUPPLY else "signal"
-        rn.net(n, cls, side, label=n in ports)
-        side = "r" if side == "l" else "l"
-    for n in (p for p, _ in pairs):
-        rn.nets[n].label = n in ports
-    for _, n in pairs:
-        rn.nets[n].label = n in ports
-    # matched groups first (pair at the bottom, in its own ring)
-    groups = {}
-    for d in devs:
-        if d.match and d.kind in ("nmos", "pmos"):
-            groups.setdefault(d.match, []).append(d)
-    for g, ds in groups.items():
-        bodies = {d.nodes[3] for d in ds}
-        if len(ds) != 2 or len(bodies) != 1:
-            raise ValueError(f"group {g}: only pairs on one body are drawn matched")
-        b.matched(g.split("_")[-1] if "_" in g else g, ds, bodies.pop())
-    regions: dict = {}
-    for d in devs:
-        if d.kind == "cap" or (d.match and d.kind in ("nmos", "pmos")):
-            continue
-        if d.kind == "nmos" and d.nodes[3] != "vss":
-            raise ValueError(f"{d.name}: nmos body {d.nodes[3]} is not the substrate (vss)")
-        key = (d.kind, d.nodes[3])
-        regions.setdefault(key, Region(d.kind, d.nodes[3])).devs.append(d)
-    for key in sorted(regions, key=lambda k: (k[0] != "nmos", k[1] != "vdd", k[1])):
-        b.region(regions[key], min(row_width, ROW_MAX))
-    b.caps([d for d in devs if d.kind == "cap"])
-    bb = b.cell.bbox()
-    b.router.route(b.cell, bb.left, bb.right)
+    err = None
+    for gap_rows in (0, 1, 2, 3):
+        try:
+            b = build_compact(t, s, devs, row_width, pairs, gap_rows)
+            break
+        except RouteFail as e:
+            err = e
+    else:
+        raise err
     _strip_texts(b.cell)
     b.flatten()
     return b, flat_spice(s, devs)

@@ -1,0 +1,562 @@
+"""Compact block layout: rows of devices in shared tap rings, routed over the devices by a
+gridded maze router on metal2 (vertical) / metal3 (horizontal).
+
+* every device is one unit (the kit-independent mosfet primitive, no body tie) with its gate
+  bar and source bar brought to one pin column left of the diffusion; the pin columns lie on
+  the routing grid (pitch ``p``: the larger via pad of metal2 / metal3 plus its spacing, so
+  any two different nets on neighbouring grid nodes keep the spacing, wires, pads and vias
+  included); units abut in rows at the device spacing, rows are stacked at the device
+  spacing, no routing channels;
+* units of one kind and body net share one tap ring (the substrate / well tie, within
+  latch-up distance: rows at most ROW_MAX wide); a matched pair is a row of split units in
+  ABBA order (common centroid, tagged for the centroid check) in its region;
+* pins: a via from the pin's bar to metal2 and a short metal2 stub to the nearest free grid
+  node; every drawn metal2 / metal3 shape reserves the grid nodes a different net may not use
+  (shape grown by half a pad plus spacing);
+* nets are routed one by one (rip-up of the whole order on failure) by Dijkstra from the
+  net's tree to the next terminal; metal2 moves only vertically, metal3 only horizontally,
+  via2 between them; a port net also reaches the left or right grid column, where its pin
+  (metal3, labelled) sits on the block boundary;
+* MIM capacitors in a row above, each with a bottom-plate tab and a top-metal strip brought
+  down to metal3 on a grid node.
+
+Correct by construction (node pitch), then signed off by the kit decks.
+"""
+from __future__ import annotations
+
+import heapq
+import math
+
+import klayout.db as kdb
+
+from .. import primitives as P
+from ..placer import Array, Block, Match, pattern, mos_layers
+from ..tech import Tech
+from ..units import Unit, _even, pad_size, space, via_pads
+from ...circuits.subckt import Device
+
+M2, M3 = "metal2", "metal3"
+ROW_MAX = 20.0
+
+
+class RouteFail(RuntimeError):
+    pass
+
+
+def _pad(t: Tech, cond: str, below, above) -> tuple[int, int]:
+    """(w, h) of a pad on cond, grown to the minimum area (vertical layer: tall)."""
+    acr, alo = pad_size(t, cond, below, above)
+    ar = t.area(cond)
+    while acr * alo * t.dbu ** 2 < ar - 1e-12:
+        alo += 2 * t.g
+    v = t.routing.get(cond, {}).get("dir") == "v"
+    return (acr, alo) if v else (alo, acr)
+
+
+class Grid:
+    def __init__(self, t: Tech):
+        self.t = t
+        k2 = t.level(M2)
+        b2, a2 = t.stack[k2][0], t.stack[k2 + 1][0]
+        self.pad = {M2: _pad(t, M2, b2, a2), M3: _pad(t, M3, a2, None)}
+        self.sp = {M2: space(t, M2), M3: space(t, M3)}
+        self.p = _even(t, max(max(self.pad[L]) + self.sp[L] for L in (M2, M3)))
+        self.claims: dict = {}          # (layer idx, i, j) -> net
+        self.term: dict = {}            # terminal node -> net
+
+    # node coordinates
+    def x(self, i):
+        return i * self.p
+
+    def y(self, j):
+        return j * self.p
+
+    def setup(self, box: kdb.Box, extra: int = 1):
+        p = self.p
+        self.i0 = math.floor(box.left / p) - extra
+        self.i1 = math.ceil(box.right / p) + extra
+        self.j0 = math.floor(box.bottom / p) - extra
+        self.j1 = math.ceil(box.top / p) + extra
+
+    def claim_shape(self, li: int, box: kdb.Box, net: str, what: str = ""):
+        """Nodes of layer li (0 m2, 1 m3) too close to `box` for another net: owned by net,
+        or blocked for every net where two nets' shapes are near; a terminal node of another
+        net in the zone is a conflict (RouteFail)."""
+        L = (M2, M3)[li]
+        w, h = self.pad[L]
+        e = self.sp[L]
+        gx, gy = w // 2 + e, h // 2 + e
+        p = self.p
+        zone = [(li, i, j)
+                for i in range(math.ceil((box.left - gx + 1) / p), math.floor((box.right + gx - 1) / p) + 1)
+                for j in range(math.ceil((box.bottom - gy + 1) / p),
+                               math.floor((box.top + gy - 1) / p) + 1)]
+        for n in zone:
+            o = self.term.get(n)
+            if o is not None and o != net:
+                raise RouteFail(f"{what}: terminal node {n} of '{o}' next to '{net}'")
+        for n in zone:
+            o = self.claims.get(n)
+            self.claims[n] = net if o in (None, net) else "#blocked"
+
+
+def cunit(t: Tech, ly: kdb.Layout, kind: str, w: float, l: float, nf: int, p: int) -> Unit:
+    """Device unit: gate and source bars stretched left to a pin column xl; the drain pin at
+    the drain strip column dcol; dcol - xl a multiple of the grid pitch p."""
+    name = f"c{kind[0]}_w{P._tag(w)}_l{P._tag(l)}_nf{nf}"
+    c = ly.cell(name)
+    key = ("_cu", name)
+    if c is not None and key in ly.__dict__.get("_icicle", {}):
+        return ly._icicle[key]
+    prim = P.mosfet(t, ly, kind, round(w / nf, 6), l, nf, body="none", name=name)
+    pins = {k: dict(v) for k, v in prim.info["pins"].items()}
+    for v in pins.values():
+        v["box"] = kdb.Box(*(int(round(x / t.dbu)) for x in v["box"]))
+    dev = t.devices[kind]
+    cts = kdb.Region(prim.cell.shapes(ly.layer(*t.layer("contact")))) & \
+        kdb.Region(prim.cell.shapes(ly.layer(*t.layer(dev["diff"]))))
+    xs = sorted({b.center().x for b in (q.bbox() for q in cts.each())})
+    dbar, gbar, sbar = pins["D"]["box"], pins["G"]["box"], pins["S"]["box"]
+    dcol = max(x for x in xs if dbar.left <= x <= dbar.right)
+    m1w, _ = pad_size(t, "metal1", None, t.stack[t.level("metal1") + 1][0])
+    lim = xs[0] - p - t.g * 4 - m1w // 2
+    k = math.ceil((dcol - lim) / p)
+    xl = dcol - k * p
+    li = ly.layer(*t.layer("metal1"))
+    x0 = xl - _even(t, max(pad_size(t, "metal1", None, "via1"))) // 2 - t.g
+    prim.cell.shapes(li).insert(kdb.Box(x0, gbar.bottom, gbar.left + t.g, gbar.top))
+    prim.cell.shapes(li).insert(kdb.Box(x0, sbar.bottom, sbar.left + t.g, sbar.top))
+    pins["G"].update(col=xl, y=t.dsnap(gbar.center().y), dir="up")
+    pins["S"].update(col=xl, y=t.dsnap(sbar.center().y), dir="down")
+    pins["D"].update(col=dcol, y=t.dsnap(dbar.center().y), dir="up")
+    pins.pop("B", None)
+    m2 = kdb.Region(prim.cell.shapes(ly.layer(*t.layer(M2)))).merged()
+    u = Unit(kind, prim.cell, prim.cell.bbox(), pins, t.layer(dev["diff"]),
+             dict(w=w / nf, l=l, nf=nf, m2=[b for b in (q.bbox() for q in m2.each())]))
+    if not hasattr(ly, "_icicle"):
+        ly._icicle = {}
+    ly._icicle[key] = u
+    return u
+
+
+class Compact(Block):
+    def __init__(self, t: Tech, name: str, gap_rows: int = 0):
+        H, V = mos_layers(t)
+        super().__init__(t, name, H, V)
+        self.g = Grid(t)
+        self.pins: list = []          # (net, layer, x, y, pref 'up'|'down'|None)
+        self.fixed: list = []         # (net, li, box): metal2/3 shapes drawn by units / caps
+        self.terms: list = []         # (net, set of nodes) fixed terminals (caps)
+        self.gap_rows = gap_rows
+        s = [space(t, r) for r in ("diff", "poly", "metal1", "metal2")]
+        if t.has("li"):
+            s.append(space(t, "li"))
+        self.gx = _even(t, max(s) + t.r("diff", "space"))
+
+    # ------------------------------------------------------------------ placement
+    def _ring_probe(self, kind):
+        t = self.t
+        probe = P.guard_ring(t, self.ly, "p" if kind == "nmos" else "n", 1.0, 1.0)
+        tw = -probe.cell.bbox().left
+        probe.cell.delete()
+        return tw
+
+    def region_plan(self, kind, body, items, row_width):
+        """items: list of (unit, nets{D,G,S}, tag) with tag (array, member, idx) or None, or
+        ('row', [...]) forced rows (matched). Returns plan dict in local coordinates (x multiple
+        of p at pin columns)."""
+        t, p = self.t, self.g.p
+        lim = t.du(row_width)
+        rows, cur, wcur = [], [], 0
+        forced = [it for it in items if it[0] == "row"]
+        free = [it for it in items if it[0] != "row"]
+        for it in free:
+            u = it[0]
+            wu = u.bbox.width() + self.gx
+            if cur and wcur + wu > lim:
+                rows.append(cur)
+                cur, wcur = [], 0
+            cur.append(it)
+            wcur += wu
+        if cur:
+            rows.append(cur)
+        rows = [it[1] for it in forced] + rows
+        placed = []                 # (unit, ox, oy, nets, tag)
+        y = 0
+        gy = max(self.gx, p * (1 + self.gap_rows))
+        for r, row in enumerate(rows):
+            x = None
+            pitch = None
+            if row and row[0][2] is not None:        # matched row: uniform pitch
+                u = row[0][0]
+                pitch = math.ceil((u.bbox.width() + self.gx) / p) * p
+            h = max(u.bbox.height() for u, _, _ in row)
+            for u, nets, tag in row:
+                xl = u.pins["G"]["col"]
+                if x is None:
+                    ox = -xl
+                elif pitch:
+                    ox = x + pitch
+                else:
+                    need = x + prevr + self.gx - u.bbox.left   # leftmost allowed origin
+                    ox = math.ceil((need + xl) / p) * p - xl
+                placed.append((u, ox, y - u.bbox.bottom, nets, tag))
+                x, prevr = ox, u.bbox.right
+            y += h + gy
+        bb = kdb.Box()
+        for u, ox, oy, _, _ in placed:
+            bb += u.bbox.moved(ox, oy)
+        marg = _even(t, 4 * t.r("diff", "space") + 2 * t.r("poly", "space"))
+        tw = self._ring_probe(kind)
+        inner = bb.enlarged(marg, marg)
+        return dict(kind=kind, body=body, placed=placed, inner=inner,
+                    outer=inner.enlarged(tw, tw), tw=tw)
+
+    def region_commit(self, plan, dx, dy):
+        t, ly = self.t, self.ly
+        insts = []
+        for u, ox, oy, nets, tag in plan["placed"]:
+            X, Y = ox + dx, oy + dy
+            inst = self.cell.insert(kdb.CellInstArray(u.cell.cell_index(), kdb.Trans(X, Y)))
+            insts.append(inst)
+            if tag is not None:
+                arr, m, idx = tag
+                arr.insts.append((inst, m, idx))
+            for pn in ("G", "S", "D"):
+                pi = u.pins[pn]
+                self.pins.append((nets[pn], pi["layer"], X + pi["col"], Y + pi["y"], pi["dir"]))
+            for b in u.params["m2"]:
+                self.fixed.append((nets["D"], 0, b.moved(X, Y)))
+        inner = plan["inner"].moved(dx, dy)
+        kind = plan["kind"]
+        ring = P.guard_ring(t, ly, "p" if kind == "nmos" else "n", inner.width() * t.dbu,
+                            inner.height() * t.dbu, name=f"ring_{kind}_{plan['body']}")
+        self.cell.insert(kdb.CellInstArray(ring.cell.cell_index(),
+                                           kdb.Trans(inner.left, inner.bottom)))
+        dev = t.devices[kind]
+        for lay in (dev["implant"], dev["well"]):
+            if lay and t.has(lay):
+                cov = kdb.Region()
+                for inst in insts:
+                    cov += kdb.Region(inst.cell.begin_shapes_rec(ly.layer(*t.layer(lay))))\
+                        .transformed(inst.trans)
+                if not cov.is_empty():
+                    self.cell.shapes(ly.layer(*t.layer(lay))).insert(cov.bbox())
+        # ring contact: a via to metal2 on the bottom side, on a grid column
+        tw, p = plan["tw"], self.g.p
+        yb = inner.bottom - tw // 2
+        xc = math.floor(inner.center().x / p) * p
+        self.pins.append((plan["body"], "metal1", xc, t.dsnap(yb), "down"))
+
+    # ------------------------------------------------------------------ caps
+    def caps_plan(self, devs):
+        t, ly = self.t, self.ly
+        out = []
+        for d in devs:
+            for _ in range(d.m):
+                out.append((d, P.mim_cap(t, ly, d.w, d.l)))
+        return out
+
+    def caps_commit(self, prims, y0):
+        """Caps in a row from x = 0 upwards of y0 (the lowest T node row)."""
+        t, ly, g = self.t, self.ly, self.g
+        p = g.p
+        tm, bot = t.mim["top_metal"], t.mim["bottom"]
+        j0 = math.ceil(y0 / p)
+        x = 0
+        km3 = t.level(M3)
+        for d, pr in prims:
+            bb = pr.cell.bbox()
+            tab = kdb.Box(*(int(round(v / t.dbu)) for v in pr.info["pins"]["B"]["box"]))
+            tb = kdb.Box(*(int(round(v / t.dbu)) for v in pr.info["pins"]["T"]["box"]))
+            # origin: tab centre on a grid column
+            ox = math.ceil((x - bb.left + tab.center().x) / p) * p - tab.center().x
+            # claim zone around the plate (own m3 metal or stacks): grow by 1 um extra
+            extra = t.r("mim_top", "space_bottom_metal") if t.has_rule("mim_top", "space_bottom_metal") else t.du(0.5)
+            sw = max(g.pad[M3]) + 2 * space(t, bot)
+            ny = j0 * p
+            oy = ny + sw + extra + max(g.pad[M3]) + g.sp[M3] - bb.bottom
+            oy = t.dsnap(oy)
+            self.cell.insert(kdb.CellInstArray(pr.cell.cell_index(), kdb.Trans(ox, oy)))
+            pnet, nnet = d.nodes
+            # T: top-metal strip from the top plate down to node (xc, ny)
+            xc = math.floor((tb.center().x + ox) / p) * p
+            if xc - p // 2 < tb.left + ox:
+                xc += p
+            wst = t.r(tm, "width")
+            pads = via_pads(t, self.cell, tm, M3, xc, ny)
+            wst = max(wst, pads[tm].width())
+            self.cell.shapes(ly.layer(*t.layer(tm))).insert(
+                kdb.Box(xc - wst // 2, pads[tm].bottom, xc + wst // 2, tb.top + oy))
+            self.fixed.append((pnet, 1, pads[M3]))
+            self.terms.append((pnet, {(1, xc // p, j0)}))
+            # B: on the tab, a stack down to metal3 (none if the plate is metal3)
+            tabm = tab.moved(ox, oy)
+            xb = tabm.center().x
+            jb = math.floor(tabm.center().y / p)
+            plate = bb.moved(ox, oy)
+            topl = kdb.Region(pr.cell.begin_shapes_rec(ly.layer(*t.layer(t.mim["top"]))))
+            for q in topl.merged().each():
+                self.fixed.append(("#blocked", 0, q.bbox().moved(ox, oy).enlarged(extra, extra)))
+                self.fixed.append(("#blocked", 1 if t.level(bot) > km3 else 0,
+                                   q.bbox().moved(ox, oy).enlarged(extra, extra)))
+            if t.level(bot) == km3:
+                self.fixed.append((nnet, 1, plate.enlarged(extra, extra)))
+            else:
+                bp = via_pads(t, self.cell, bot, M3, xb, jb * p)
+                self.fixed.append((nnet, 1, bp[M3]))
+                if t.level(bot) <= km3 + 2:
+                    pass
+            self.terms.append((nnet, {(1, xb // p, jb)}))
+            x = plate.right + t.du(3.0) + 2 * p
+
+    # ------------------------------------------------------------------ routing
+    def route_all(self, ports):
+        t, g, ly = self.t, self.g, self.ly
+        p = g.p
+        bb = self.cell.bbox()
+        g.setup(bb, extra=1 + self.gap_rows)
+        g.claims = {}
+        g.term = {}
+        for net, nodes in self.terms:
+            for n in nodes:
+                g.term[n] = net
+        m2s = []
+        for net, li, box in self.fixed:
+            g.claim_shape(li, box, net, "fixed")
+            if li == 0:
+                m2s.append((net, box))
+        # pins: via to metal2 and a stub to a grid node
+        stubs = []
+        terms: dict = {}
+        w2, h2 = g.pad[M2]
+        sp2 = g.sp[M2]
+        k2 = t.level(M2)
+        hs = pad_size(t, M2, t.stack[k2][0], None)[1] // 2
+        for net, lay, x, y, pref in self.pins:
+            assert x % p == 0, (net, x, p)
+            i = x // p
+            jn = y / p
+            cands = sorted({math.floor(jn), math.ceil(jn), math.floor(jn) - 1, math.ceil(jn) + 1},
+                           key=lambda j: abs(j * p - y) + (0.6 * p if (j * p < y) == (pref == "up")
+                                                            else 0))
+            ok = None
+            for j in cands:
+                n = (0, i, j)
+                if g.claims.get(n) not in (None, net) or g.term.get(n) not in (None, net):
+                    continue
+                ny = j * p
+                box = kdb.Box(x - w2 // 2, min(y - hs, ny - h2 // 2), x + w2 // 2,
+                              max(y + hs, ny + h2 // 2))
+                big = box.enlarged(sp2 - 1, sp2 - 1)
+                if any(o != net and big.overlaps(bx) for o, bx in m2s):
+                    continue
+                save = dict(g.claims)
+                try:
+                    g.term[n] = net
+                    g.claim_shape(0, box, net, f"pin {net}")
+                    ok = (j, box)
+                    break
+                except RouteFail:
+                    g.claims = save
+                    del g.term[n]
+            if ok is None:
+                raise RouteFail(f"pin of '{net}' at ({x * t.dbu:.3f}, {y * t.dbu:.3f}) um: no free node")
+            m2s.append((net, ok[1]))
+            stubs.append((net, lay, x, y, ok[1]))
+            terms.setdefault(net, []).append({(0, i, ok[0])})
+        for net, nodes in self.terms:
+            terms.setdefault(net, []).append(nodes)
+        edge = {(1, i, j) for i in (g.i0, g.i1) for j in range(g.j0, g.j1 + 1)}
+        order = sorted(terms, key=lambda n: (n in ("vdd", "vss"), len(terms[n])))
+        # negotiated congestion (PathFinder): nets may share a node at a price that grows
+        # with every iteration until no node is shared
+        occ: dict = {}
+        hist: dict = {}
+        paths = {}
+        pres = 0.5
+        for it in range(40):
+            for net in order:
+                if net in paths:
+                    for n in paths[net][0]:
+                        occ[n] -= 1
+                ts = list(terms[net])
+                if net in ports:
+                    ts.append(edge)
+                r = self._route_net(net, ts, occ, hist, pres)
+                if r is None:
+                    raise RouteFail(f"net '{net}' unroutable (blocked)")
+                paths[net] = r
+                for n in r[0]:
+                    occ[n] = occ.get(n, 0) + 1
+            over = [n for n, c in occ.items() if c > 1]
+            if not over:
+                break
+            for n in over:
+                hist[n] = hist.get(n, 0.0) + 1.0
+            pres *= 1.6
+        else:
+            raise RouteFail(f"congestion: {len(over)} nodes shared after {it + 1} iterations")
+        # draw
+        for net, lay, x, y, box in stubs:
+            if lay != M2:
+                via_pads(t, self.cell, lay, M2, x, y)
+            self.cell.shapes(ly.layer(*t.layer(M2))).insert(box)
+        L2, L3 = ly.layer(*t.layer(M2)), ly.layer(*t.layer(M3))
+        cut = t.cut_below(M3)
+        cs = t.r(cut, "size")
+        for net, (nodes, edges) in paths.items():
+            for (li, i, j) in nodes:
+                L = (M2, M3)[li]
+                w, h = g.pad[L]
+                self.cell.shapes((L2, L3)[li]).insert(
+                    kdb.Box(i * p - w // 2, j * p - h // 2, i * p + w // 2, j * p + h // 2))
+            for a, b in edges:
+                if a[0] != b[0]:
+                    x, y = a[1] * p, a[2] * p
+                    self.cell.shapes(ly.layer(*t.layer(cut))).insert(
+                        kdb.Box(x - cs // 2, y - cs // 2, x + cs // 2, y + cs // 2))
+                    continue
+                li = a[0]
+                w = g.pad[(M2, M3)[li]][0 if li == 0 else 1]
+                (x0, y0), (x1, y1) = sorted(((a[1] * p, a[2] * p), (b[1] * p, b[2] * p)))
+                if li == 0:
+                    bx = kdb.Box(x0 - w // 2, y0, x0 + w // 2, y1)
+                else:
+                    bx = kdb.Box(x0, y0 - w // 2, x1, y0 + w // 2)
+                self.cell.shapes((L2, L3)[li]).insert(bx)
+            if net in ports:
+                en = [n for n in nodes if n in edge]
+                n = en[0]
+                w, h = g.pad[M3]
+                x, y = n[1] * p, n[2] * p
+                P.pin(t, self.cell, M3, [v * t.dbu for v in (x - w // 2, y - h // 2,
+                                                              x + w // 2, y + h // 2)], net)
+
+    def _route_net(self, net, ts, occ, hist, pres):
+        g = self.g
+        claims = g.claims
+        i0, i1, j0, j1 = g.i0, g.i1, g.j0, g.j1
+        tree = set(ts[0])
+        edges = []
+        rest = [set(x) for x in ts[1:]]
+        for n in tree:
+            o = claims.get(n)
+            if o is not None and o != net:
+                return None
+        while rest:
+            targets = set().union(*rest)
+            dist = {n: 0.0 for n in tree}
+            prev = {}
+            hq = [(0.0, n) for n in tree]
+            heapq.heapify(hq)
+            hit = None
+            while hq:
+                d, n = heapq.heappop(hq)
+                if d > dist.get(n, 1e30):
+                    continue
+                if n in targets:
+                    hit = n
+                    break
+                li, i, j = n
+                if li == 0:
+                    nb = (((1, i, j), 3.0), ((0, i, j - 1), 1.0), ((0, i, j + 1), 1.0))
+                else:
+                    nb = (((0, i, j), 3.0), ((1, i - 1, j), 1.0), ((1, i + 1, j), 1.0))
+                for m, c in nb:
+                    if not (i0 <= m[1] <= i1 and j0 <= m[2] <= j1):
+                        continue
+                    o = claims.get(m)
+                    if o is not None and o != net:
+                        continue
+                    nd = d + c * (1.0 + hist.get(m, 0.0)) * (1.0 + pres * occ.get(m, 0))
+                    if nd < dist.get(m, 1e30):
+                        dist[m] = nd
+                        prev[m] = n
+                        heapq.heappush(hq, (nd, m))
+            if hit is None:
+                return None
+            k = hit
+            while k not in tree:
+                pk = prev[k]
+                edges.append((pk, k))
+                tree.add(k)
+                k = pk
+            rest = [x for x in rest if hit not in x]
+        return tree, edges
+
+
+def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pairs=(),
+                  gap_rows: int = 0):
+    from .core import SUPPLY  # noqa: F401
+    b = Compact(t, s.name, gap_rows)
+    p = b.g.p
+    rw = min(row_width, ROW_MAX)
+    # matched pairs
+    groups: dict = {}
+    for d in devs:
+        if d.match and d.kind in ("nmos", "pmos"):
+            groups.setdefault(d.match, []).append(d)
+    regions: dict = {}
+    for gname, ds in groups.items():
+        bodies = {d.nodes[3] for d in ds}
+        if len(ds) != 2 or len(bodies) != 1:
+            raise ValueError(f"group {gname}: only pairs on one body are drawn matched")
+        a, c = ds
+        if (a.kind, a.w, a.l) != (c.kind, c.w, c.l):
+            raise ValueError(f"group {gname}: members need the same unit")
+        k, nf = None, None
+        for kk in (2, 4):
+            for nn in (1, 2, 4):
+                wf = a.w / (kk * nn)
+                if abs(wf / t.grid - round(wf / t.grid)) < 1e-6 and wf >= max(t.kit.wmin, 0.4):
+                    k, nf = kk, nn
+                    break
+            if k:
+                break
+        if k is None:
+            raise ValueError(f"group {gname}: no unit split of W={a.w}")
+        u = cunit(t, b.ly, a.kind, round(a.w / k, 4), a.l, nf, p)
+        short = gname.split("_")[-1] if "_" in gname else gname
+        m = Match(short, {"A": k, "B": k}, "cc1d")
+        arr = Array(m, u, pattern(m), {}, bodies.pop(), "none")
+        b.arrays.append(arr)
+        nets = {"A": dict(zip("DGS", a.nodes[:3])), "B": dict(zip("DGS", c.nodes[:3]))}
+        row, cnt = [], {}
+        for mm in arr.grid[0]:
+            idx = cnt[mm] = cnt.get(mm, -1) + 1
+            row.append((u, nets[mm], (arr, mm, idx)))
+        regions.setdefault((a.kind, a.nodes[3]), []).append(("row", row, None))
+    for d in devs:
+        if d.kind == "cap" or (d.match and d.kind in ("nmos", "pmos")):
+            continue
+        if d.kind == "nmos" and d.nodes[3] != "vss":
+            raise ValueError(f"{d.name}: nmos body {d.nodes[3]} is not the substrate (vss)")
+        u = cunit(t, b.ly, d.kind, d.w, d.l, d.nf, p)
+        for _ in range(d.m):
+            regions.setdefault((d.kind, d.nodes[3]), []).append(
+                (u, dict(zip("DGS", d.nodes[:3])), None))
+    keys = sorted(regions, key=lambda k: (k[0] != "nmos", k[1] != "vdd", k[1]))
+    plans = [b.region_plan(k[0], k[1], regions[k], rw) for k in keys]
+    # shelf packing of the region rings: target width ~ sqrt of the total area
+    gap = t.du(2.0)
+    tot = sum((pl["outer"].width() + gap) * (pl["outer"].height() + gap) for pl in plans)
+    W = max(max(pl["outer"].width() for pl in plans), int(math.sqrt(tot) * 1.1))
+    x = y = 0
+    shelf_h = 0
+    for pl in plans:
+        o = pl["outer"]
+        if x and x + o.width() > W:
+            x, y = 0, y + shelf_h + gap
+            shelf_h = 0
+        dx = math.ceil((x - o.left) / p) * p
+        dy = t.dsnap(y - o.bottom)
+        b.region_commit(pl, dx, dy)
+        x = o.right + dx + gap
+        shelf_h = max(shelf_h, o.height())
+    caps = [d for d in devs if d.kind == "cap"]
+    if caps:
+        top = b.cell.bbox().top
+        b.caps_commit(b.caps_plan(caps), top + t.du(1.0))
+    b.route_all(set(s.ports))
+    return b
