@@ -2,8 +2,8 @@
 spec row passes and the op check is clean; planted faults: input pair at Lmin (op check),
 Miller cap halved (ota_pm), output CMFB sense caps disconnected (cmfb_error).
 
-Runtime (2 workers): sizing loop ~70 s (sky130, first run; cached in build/) + ~20 s (sg13g2);
-short forms ~60 s + ~25 s; three sg13g2 fault runs ~20 s each.
+Runtime (2 cores): sizing loop ~70 s (sky130, first run; cached in build/) + ~20 s (sg13g2);
+short forms ~65 s each; fault runs: two AC-only (~3 s), one swing-only sg13g2 (~60 s).
 """
 import pytest
 
@@ -33,7 +33,8 @@ def test_ota_short_form_passes_spec(kit):
 
 
 def test_opcheck_flags_input_pair_at_lmin():
-    out = ob.run("sg13g2", fault="pair_lmin", record=False, workers=2)
+    out = ob.run("sg13g2", fault="pair_lmin", record=False, workers=2,
+                 benches=("ac",))
     rows = {r["device"]: r for r in out["opcheck"]["ota1"]}
     m1 = rows["xo.xm1"]
     assert any("Lmin" in f for f in m1["flags"]), m1
@@ -41,7 +42,7 @@ def test_opcheck_flags_input_pair_at_lmin():
 
 
 def test_cc_half_fails_phase_margin():
-    out = ob.run("sg13g2", fault="cc_half", record=False, workers=2)
+    out = ob.run("sg13g2", fault="cc_half", record=False, workers=2, benches=("ac",))
     pm = [r for r in check.evaluate("sg13g2", recs=out["records"])
           if r["id"] == "ota_pm" and r.get("ota") == "ota1"]
     bad = [r for r in pm if not r["ok"]]
@@ -50,7 +51,8 @@ def test_cc_half_fails_phase_margin():
 
 
 def test_no_cmfb_fails_cmfb_error():
-    out = ob.run("sg13g2", fault="no_cmfb", record=False, workers=2)
+    out = ob.run("sg13g2", fault="no_cmfb", record=False, workers=2,
+                 benches=("swing",))
     ce = [r for r in check.evaluate("sg13g2", recs=out["records"])
           if r["id"] == "cmfb_error" and r.get("ota") == "ota1"]
     assert ce, "no cmfb_error measured"

@@ -6,7 +6,8 @@ Short form (CI): tt 27 C, ss 125 C, ff -40 C at 90 % supply, tt 27 C nominal sup
 Full form: every corner x every temperature x {90 %, 100 %} supply.
 Benches: ota_tb-ac (gain, GBW, PM, CM-loop PMs; CM loops emulated at DC in the bench),
 ota_tb-swing (clocked SC CMFB, closed loop -1, staircase over the output range: ota_swing
-and cmfb_error; 90 % supply conditions only).  The sizing loop tune() runs first (cached).
+and cmfb_error; 90 % supply conditions only).  ota_tb-tran (integrator with bootstrapped
+switches; settling/slew) exists as tran_jobs/tran_eval but is not run yet (see there).  The sizing loop tune() runs first (cached).
 Records (spec ids) go to build/<kit>/measured/ota_ac.json; supply currents of the blocks to
 build/<kit>/measured/currents/<block>.json (no spec row: summed later).
 """
@@ -24,6 +25,7 @@ from ..analysis.budget import budget, ASSUME
 from ..circuits import bias as bias_mod
 from ..circuits import opcheck
 from ..circuits import ota as ota_mod
+from ..circuits import switches as sw_mod
 from ..circuits.subckt import Subckt
 from . import measured
 from . import ngspice as ng
@@ -62,7 +64,7 @@ def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1",
     for w in ("ota1", "ota2"):
         text += subs[w].spice()
     return {"sizes": {"ota1": z1, "ota2": z2}, "subs": subs, "bias": bs, "text": text,
-            "loads": loads}
+            "loads": loads, "sw": sw_mod.bootstrap(kit, "bsw")}
 
 
 def ac_jobs(kit, net, full: bool, tag: str = "", conds=None):
@@ -169,6 +171,71 @@ def swing_eval(r, v: float) -> dict:
             "cm_err_mv": 1e3 * max(inside) if inside else float("inf")}
 
 
+# integrator transient: settling error and slew.  WORK IN PROGRESS, not called by run() and
+# nothing recorded: (1) within a phase the output is flat to ~1 uV after 0.3 T (sg13g2 tt),
+# but the x4-period reference run differs from the normal run by 2-6e-4 of the step in the
+# first periods after the reset (start-up history, not settling), so the comparison needs
+# more periods; (2) with 16 periods the x4 reference run stops at 12.5 us (timestep too small
+# at the iref node).  Slew from max |dvod/dt| is dominated by the Cs-Ci feedthrough at the
+# switching edge: a 20-80 % crossing rate is the intended replacement.
+TR_N = 6              # periods after the reset
+
+
+def integ_caps(b: dict, which: str) -> dict:
+    """Integrator caps per side from the budget: Cs (the DAC step), Cx (other switched
+    input cap on the summing node), Ci, Co = C_L - Ci (Cs + Cx + Cp) / (Ci + Cs + Cx + Cp)."""
+    c = b["caps"]
+    if which == "ota1":
+        cs, cx, ci, cp = c["cs1"], 0.0, c["ci1"], c["cp1"]
+    else:
+        cs, cx, ci, cp = c["cd2"], c["cs2"], c["ci2"], 0.0
+    cin = cs + cx + cp
+    co = max(0.0, b[which]["cl"] - ci * cin / (ci + cin))
+    return {"cs": cs, "cx": cx, "ci": ci, "co": co}
+
+
+def tran_jobs(kit, net, b: dict, full: bool, tag: str = "", conds=None):
+    fs = ASSUME["fs"]
+    jobs = []
+    for which, vc in (("ota1", "vcmi1"), ("ota2", "vcmi2")):
+        cp = integ_caps(b, which)
+        for c, t, v in (conds or conditions(kit, full)):
+            for ref, k in (("", 1), ("_ref", 4)):
+                tp = k / fs
+                meas = []
+                for n in range(TR_N):
+                    te = n * tp + 0.45 * tp          # end of phi2 (just before it opens)
+                    meas.append(f"meas tran tr_v_{n} find vod at={te:.6g}")
+                    if n:
+                        a = (n - 1) * tp + 0.52 * tp     # from the previous phi1 edge
+                        meas.append(f"meas tran tr_sp_{n} max dvod from={a:.6g} to={te:.6g}")
+                        meas.append(f"meas tran tr_sn_{n} min dvod from={a:.6g} to={te:.6g}")
+                jobs.append(ng.Job(
+                    f"tr{tag}{ref}_{which}_{c}_{t:g}_{v:.3g}", BENCHES / "ota_tb-tran.spice",
+                    kit, c, t, params={"vdd": v, "iref": I_REF, "vref": b["vref"] * v /
+                                       (0.9 * kit.supply)},
+                    includes={"dut.inc": net["text"] + net["sw"].spice()},
+                    subs={"OTA": net["subs"][which].name, "SW": net["sw"].name, "VCMI": vc,
+                          "CS": f"{cp['cs']:.5g}", "CX": f"{max(cp['cx'], 1e-18):.5g}",
+                          "CI": f"{cp['ci']:.5g}", "CO": f"{max(cp['co'], 1e-18):.5g}",
+                          "TPER": f"{tp:.6g}", "MEAS": "\n".join(meas),
+                          "TPRINT": f"{tp / 400:.4g}", "TMAX": f"{tp / 800:.4g}",
+                          "TEND": f"{TR_N * tp:.6g}"}))
+    return jobs
+
+
+def tran_eval(r, rref) -> dict:
+    """Settling error: max over the steps (after the first) of |vod - vod_ref| at the end of
+    phi2 over the step size; slew: max |d vod/dt| in V/us."""
+    errs, srs = [], []
+    for n in range(2, TR_N):
+        step = r[f"tr_v_{n}"] - r[f"tr_v_{n - 1}"]
+        errs.append(abs(r[f"tr_v_{n}"] - rref[f"tr_v_{n}"]) / abs(step))
+    for n in range(1, TR_N):
+        srs.append(max(abs(r[f"tr_sp_{n}"]), abs(r[f"tr_sn_{n}"])))
+    return {"settle": max(errs), "slew": max(srs) / 1e6}
+
+
 TUNE_ITER = 8
 
 
@@ -259,7 +326,9 @@ def tune(kit, b: dict, force: bool = False, workers: int | None = None,
 
 
 def run(kit_name: str, full: bool = False, fault: str | None = None, record: bool = True,
-        workers: int | None = None) -> dict:
+        workers: int | None = None, benches: tuple = ("ac", "swing")) -> dict:
+    """benches: which of 'ac', 'swing' to run (planted-fault tests run only the one that
+    must catch the fault)."""
     kit = kitmod.load(kit_name)
     b = budget(kit_name, confirm=False)
     trim = tune(kit, b, workers=workers)
@@ -269,7 +338,8 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
     t0 = time.time()
     v90 = 0.9 * kit.supply
     sw_conds = [cd for cd in conditions(kit, full) if abs(cd[2] - v90) < 1e-9]
-    jobs = ac_jobs(kit, net, full) + swing_jobs(kit, net, full, conds=sw_conds)
+    jobs = (ac_jobs(kit, net, full) if "ac" in benches else []) + \
+        (swing_jobs(kit, net, full, conds=sw_conds) if "swing" in benches else [])
     res = ng.run_many(jobs, root, workers=workers)
     recs, cur, ops = [], [], {}
     for r in res:
