@@ -7,22 +7,24 @@ differential pair of bottom plates,
 Outside phi all four switches are open (the integrator's own switches set the plates).
 Gating: on = NAND(phi, bit) inverted, so a switch conducts only inside phi and only for its bit.
 The comparator's SR latch holds q through the whole phase, so no glitch reaches the plates.
-The references sit near mid-supply (Vcm +- Vref/4), where a TG does not meet switch_ron at
-90 % supply (see switches.py): the reference switches are the bootstrapped switch.
+The references sit at Vcm +- Vref/2. style='tg' (the modulator's choice): a transmission gate
+per switch; its worst-case Ron (tens of kOhm at ss/-40 C, 90 %) against Cd <= 0.13 pF settles
+in < 1/10 of the phase, and a reference is a fixed level, so Ron's signal dependence does not
+matter. style='bootstrap' keeps the bootstrapped switch (the block bench's default).
 """
 from __future__ import annotations
 
 from ..kit import Kit
 from .logic import inv, nand2
 from .subckt import Subckt
-from .switches import bootstrap
+from .switches import bootstrap, tg
 
 PORTS = ["q", "qb", "phi", "vrefp", "vrefn", "botp", "botn", "vdd", "vss"]
 
 
-def dac(kit: Kit, name: str = "dac", sw: Subckt | None = None) -> Subckt:
-    s = Subckt(kit, name, list(PORTS), comment="1-bit reference-switching DAC")
-    sw = sw or bootstrap(kit, "dac_bsw")
+def dac(kit: Kit, name: str = "dac", style: str = "bootstrap") -> Subckt:
+    s = Subckt(kit, name, list(PORTS), comment=f"1-bit reference-switching DAC ({style})")
+    sw = {"bootstrap": lambda: bootstrap(kit, "dac_bsw"), "tg": lambda: tg(kit, "dac_tg")}[style]()
     g = nand2(kit, "dac_nand")
     iv = inv(kit, "dac_inv", size=2)
     pv = ["vdd", "vss"]

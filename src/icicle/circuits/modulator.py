@@ -9,14 +9,14 @@ sine of peak Vref is 0 dBFS).
 
 Drawn per side s in {p, n} (s' = the other side):
 
-  integrator 1   phi1 : Cs1 bottom <- in_s (bsw, late phi1), top <- vcmi1 (TG, early phi1e)
+  integrator 1   phi1 : Cs1 bottom <- in_s (TG, late phi1), top <- vcmi1 (TG, early phi1e)
                  phi2 : Cs1 bottom <- DAC1 (reference by the bit, late phi2),
                         top -> OTA1 input s (TG, early phi2e)
                  Ci1 from OTA1 input s to output s' (the OTA is non-inverting inp -> outp,
                  so the feedback cap crosses: negative feedback). Charge balance: the top
                  plate's charge changes by Cs1 (in_s - b1_s|phi2), taken from Ci1, so
                  d(y1p - y1n) = -a1 [(inp - inn) - (b1p - b1n)|phi2]: inverting.
-  integrator 2   phi1 : Cs2 bottom <- y1_s (bsw), Cd2 bottoms shorted p<->n (TG),
+  integrator 2   phi1 : Cs2 bottom <- y1_s (TG), Cd2 bottoms shorted p<->n (TG),
                         common top <- vcmi2 (TG, phi1e)
                  phi2 : Cs2 bottoms shorted p<->n (TG), Cd2 bottom <- DAC2,
                         common top -> OTA2 input s (TG, phi2e); Ci2 crossed as in int. 1:
@@ -60,6 +60,7 @@ from .subckt import Subckt
 from .switches import bootstrap, tg
 
 PORTS = ["vdd", "vss", "vrefp", "vrefn", "vcm", "iref", "clk", "inp", "inn", "bit", "bitb"]
+SPLIT_BLOCKS = ["clk", "bias", "ota1", "ota2", "cmp", "dac", "sw"]   # split_supply pins vdd_<b>
 I_REF = 1e-6
 FAULTS = ("cs_half", "dac_flip", "no_cmfb")
 # unit counts per side, from the loop coefficients: Cs1 = 1 unit (kT/C-sized by the budget)
@@ -91,8 +92,13 @@ def comparator_width(kit: Kit) -> float:
 
 
 def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
-          i_ref: float = I_REF, top_sw: str = "tg") -> Subckt:
-    """The modulator subcircuit from the budget dict b (analysis.budget.budget())."""
+          i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = "tg",
+          dac_style: str = "tg", split_supply: bool = False) -> Subckt:
+    """The modulator subcircuit from the budget dict b (analysis.budget.budget()).
+
+    split_supply: bench-only variant for the current breakdown: each block's vdd is its own
+    pin (SPLIT_PINS, after PORTS), so the bench measures every block with its own source; the
+    circuit is otherwise identical."""
     if fault and fault not in FAULTS:
         raise ValueError(f"unknown fault '{fault}' (have {FAULTS})")
     n = unit_counts(b)
@@ -106,23 +112,37 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)
     clk = cg.clockgen(kit)
     comp = cmp.comparator(kit, w_in=comparator_width(kit))
-    sw = bootstrap(kit, "bsw")
+    # Sampling (input, Cs2) and DAC switches: transmission gates, not the bootstrapped switch.
+    # Why: (1) settling, not Ron, is what the loop needs: the TG's worst Ron (switch bench,
+    # ss/-40 C, 90 % supply, mid-rail: ~46 kOhm on one kit, ~18 kOhm on the other) with
+    # Cs <= 0.27 pF is tau <= 12 ns, > 15 tau in the ~190 ns phase, and with bottom-plate
+    # sampling the top plate opens first, so the bottom switch's signal-dependent Ron and
+    # charge injection are not sampled; (2) the bootstrapped switch's regenerative turn-on
+    # (m6 -> p -> m8 -> g -> m4 -> cb -> Cb -> g) made every SG13G2 transient abort with
+    # 'timestep too small' at a late-phase edge (the PSP models, no voltage limiting), and
+    # (3) 2 devices instead of 9 + a MIM per switch cuts the modulator from 375 to 291
+    # MOSFETs and the time points per clock edge. in_sw/dac_style='bootstrap' keep the
+    # bootstrapped variant for comparison (docs/performance.md).
+    sw = bootstrap(kit, "bsw") if in_sw == "bootstrap" else tg(kit, "tgin")
     # top-plate and bottom-plate-short switches sit at a fixed common-mode level (vcmi, Vcm):
     # their Ron does not depend on the signal, and 46 kOhm (TG, ss/-40 C, 90 %) with <= 0.3 pF
     # settles in ~14 ns of the ~190 ns phase; a TG is 2 devices against the bootstrap's 9.
     tsw = sw if top_sw == "bootstrap" else tg(kit, "tgsw")
-    dac = dac_mod.dac(kit, sw=sw)
+    dac = dac_mod.dac(kit, style=dac_style)
 
-    s = Subckt(kit, name or ("modulator" + (f"_{fault}" if fault else "")), list(PORTS),
+    s = Subckt(kit, name or ("modulator" + (f"_{fault}" if fault else "")),
+               list(PORTS) + ([f"vdd_{k}" for k in SPLIT_BLOCKS] if split_supply else []),
                comment=(f"2nd-order 1-bit FD SC delta-sigma modulator (a1 {b['loop']['a1']}, "
                         f"a2 {b['loop']['a2']}, b2 {b['loop']['b2']}); unit cap "
                         f"{b['caps']['unit'] * 1e15:.1f} fF ({side:.2f} um plate); "
                         f"units Cs1 {n['cs1']} Ci1 {n['ci1']} Cs2 {n['cs2']} Cd2 {n['cd2']} "
                         f"Ci2 {n['ci2']}" + (f"; FAULT {fault}" if fault else "")))
-    pv = ["vdd", "vss"]
+    def pv_(block):
+        return [f"vdd_{block}" if split_supply else "vdd", "vss"]
+    pv = pv_("sw")
     s.inst("clkgen", clk, ["clk", "phi1", "phi1b", "phi1e", "phi1eb",
-                           "phi2", "phi2b", "phi2e", "phi2eb"] + pv)
-    s.inst("bias", bs, pv + ["iref", "vbp", "vb1", "vx1", "vb2", "vcmi1", "vcmi2"])
+                           "phi2", "phi2b", "phi2e", "phi2eb"] + pv_("clk"))
+    s.inst("bias", bs, pv_("bias") + ["iref", "vbp", "vb1", "vx1", "vb2", "vcmi1", "vcmi2"])
     ph1, ph1e, ph2e = ["phi1", "phi1b"], ["phi1e", "phi1eb"], ["phi2e", "phi2eb"]
     ph2 = ["phi2", "phi2b"]
     other = {"p": "n", "n": "p"}
@@ -150,14 +170,14 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     s.inst("sdsh", tsw, ["d2p", "d2n"] + ph1 + pv)
     # ---- OTAs (CM loops closed inside the wrapper); CMFB refresh on phi1/phi2
     cm_pins = ["vbp", "vb1", "vx1", "vb2", "vcm", "phi1", "phi1b", "phi2", "phi2b"]
-    s.inst("ota1", w1, ["g1p", "g1n", "y1p", "y1n"] + pv + cm_pins)
-    s.inst("ota2", w2, ["g2p", "g2n", "y2p", "y2n"] + pv + cm_pins)
+    s.inst("ota1", w1, ["g1p", "g1n", "y1p", "y1n"] + pv_("ota1") + cm_pins)
+    s.inst("ota2", w2, ["g2p", "g2n", "y2p", "y2n"] + pv_("ota2") + cm_pins)
     # ---- comparator + latch: evaluates on phi1
-    s.inst("cmp", comp, ["y2p", "y2n", "phi1", "bit", "bitb"] + pv)
+    s.inst("cmp", comp, ["y2p", "y2n", "phi1", "bit", "bitb"] + pv_("cmp"))
     # ---- DACs on phi2 (crossed: see module doc)
     x = ("b1p", "b1n", "d2n", "d2p") if fault == "dac_flip" else ("b1n", "b1p", "d2p", "d2n")
-    s.inst("dac1", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[0], x[1]] + pv)
-    s.inst("dac2", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[2], x[3]] + pv)
+    s.inst("dac1", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[0], x[1]] + pv_("dac"))
+    s.inst("dac2", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[2], x[3]] + pv_("dac"))
     s.units = n
     s.sizes = {"ota1": z1, "ota2": z2}
     s.bias_current = bs.design_current

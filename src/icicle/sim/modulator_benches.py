@@ -45,6 +45,8 @@ SKIP = 32               # start-up clocks dropped before the analysed record
 T_EDGE = 1e-9           # clock pin rise/fall (ideal source at the pin)
 STEP = 10e-9            # tran max step (convergence shown by step_check)
 N_SHORT = 4096
+# simulator options of every modulator run (docs/performance.md: measured for speed and SNDR)
+OPTIONS = ""
 AMP_SHORT = -3.0        # dBFS
 _BUDGETS: dict = {}
 
@@ -75,8 +77,10 @@ def confidence(res: dict) -> dict:
 
 
 def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
-        step=STEP, fault=None, seed=1, f_in=None, options: str = ""):
-    dut = modmod.build(kit, b, fault=fault)
+        step=STEP, fault=None, seed=1, f_in=None, options: str = OPTIONS, bench: Path = BENCH,
+        build_kw: dict | None = None):
+    """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench)."""
+    dut = modmod.build(kit, b, fault=fault, **(build_kw or {}))
     if f_in is None:
         f_in, cyc = sa.coherent_tone(FS, n, tone_target(n), F_BW)
     else:
@@ -86,7 +90,7 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
     total = n + SKIP
     tstop = total / FS
     vdd = vfrac * kit.supply
-    j = ng.Job(tag, BENCH, kit, corner, temp,
+    j = ng.Job(tag, bench, kit, corner, temp,
                params={"vdd": vdd, "vref": vref, "iref": modmod.I_REF, "fs": FS, "amp": amp,
                        "fin": f_in, "tdel": SKIP / FS, "tedge": T_EDGE},
                includes={"dut.inc": dut.spice()},
@@ -157,12 +161,14 @@ def _rec(info, id_, value, unit, form):
 
 
 def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | None = None,
-          workers: int | None = None, step: float = STEP) -> dict:
+          workers: int | None = None, step: float = STEP, options: str = OPTIONS,
+          tag_suffix: str = "") -> dict:
     """One transistor-level run (tt 27 C, nominal supply, AMP_SHORT): sndr_peak, current."""
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
-    tag = f"short_tt_27C_{int(round(kit.supply * 100))}_{n}" + (f"_{fault}" if fault else "")
-    info = run_jobs([job(kit, b, tag, n=n, fault=fault, step=step)], workers)[0]
+    tag = f"short_tt_27C_{int(round(kit.supply * 100))}_{n}" + (f"_{fault}" if fault else "") + tag_suffix
+    info = run_jobs([job(kit, b, tag, n=n, fault=fault, step=step, options=options)],
+                    workers)[0]
     recs = [_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
             _rec(info, "current", info["itotal_uA"], "uA", "short")]
     if record and not fault:
@@ -253,6 +259,8 @@ def main(argv=None):
     ap.add_argument("--n", type=int)
     ap.add_argument("--fault", choices=modmod.FAULTS)
     ap.add_argument("--step", type=float, default=STEP)
+    ap.add_argument("--options", default=OPTIONS, help="simulator option line(s), ';'-separated")
+    ap.add_argument("--tag", default="", help="suffix of the run tag")
     a = ap.parse_args(argv)
     t0 = time.time()
     if a.step_check:
@@ -261,7 +269,8 @@ def main(argv=None):
         out = full(a.kit, a.n or N_FULL)
         print(json.dumps(out["summary"], indent=1), "\nDR", out["dr_db"])
     else:
-        out = short(a.kit, a.n or N_SHORT, record=not a.fault, fault=a.fault, step=a.step)
+        out = short(a.kit, a.n or N_SHORT, record=not a.fault, fault=a.fault, step=a.step,
+                    options=a.options.replace(";", "\n"), tag_suffix=a.tag)
         i = out["info"]
         print(json.dumps({k: v for k, v in i.items() if k != "states"}, indent=1))
         print("states", json.dumps(i["states"]))
