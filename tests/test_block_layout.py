@@ -1,6 +1,6 @@
 """Block layouts (issue 7, stable blocks): per kit and block DRC 0 with the kit's full decks,
 LVS clean against the block's own generated subcircuit (flat form), centroid check passing for
-the matched groups; ports labelled once, on the block's edge spines.
+the matched groups; ports labelled once, on metal3 at the block's left / right edge.
 
 All blocks of a kit are grouped in one GDS for a single DRC run (as test_signoff does for the
 primitive matrix); LVS runs per block, two at a time. Run time on 2 cores: ~10 s sky130,
@@ -69,7 +69,7 @@ def test_one_source(kit):
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("blk", ["comparator", "dac"])
 def test_ports_on_edge(kit, blk):
-    """Every port labelled exactly once, on a routing metal, in the outer spine band."""
+    """Every port labelled exactly once, on a routing metal, near the left / right edge."""
     r = _signed(kit)[blk]
     ly = kdb.Layout()
     ly.read(str(r["gds"]))

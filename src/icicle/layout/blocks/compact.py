@@ -85,7 +85,7 @@ class Grid:
         L = (M2, M3)[li]
         w, h = self.pad[L]
         e = self.sp[L]
-        gx, gy = w // 2 + e, h // 2 + e
+        gx = gy = max(w, h) // 2 + e          # wires may run either way on a layer
         p = self.p
         zone = [(li, i, j)
                 for i in range(math.ceil((box.left - gx + 1) / p), math.floor((box.right + gx - 1) / p) + 1)
@@ -272,7 +272,8 @@ class Compact(Block):
             # origin: tab centre on a grid column
             ox = math.ceil((x - bb.left + tab.center().x) / p) * p - tab.center().x
             # claim zone around the plate (own m3 metal or stacks): grow by 1 um extra
-            extra = t.r("mim_top", "space_bottom_metal") if t.has_rule("mim_top", "space_bottom_metal") else t.du(0.5)
+            extra = t.du(1.0) + (t.r("mim_top", "space_bottom_metal")
+                                 if t.has_rule("mim_top", "space_bottom_metal") else 0)
             sw = max(g.pad[M3]) + 2 * space(t, bot)
             ny = j0 * p
             oy = ny + sw + extra + max(g.pad[M3]) + g.sp[M3] - bb.bottom
@@ -298,17 +299,31 @@ class Compact(Block):
             topl = kdb.Region(pr.cell.begin_shapes_rec(ly.layer(*t.layer(t.mim["top"]))))
             for q in topl.merged().each():
                 self.fixed.append(("#blocked", 0, q.bbox().moved(ox, oy).enlarged(extra, extra)))
-                self.fixed.append(("#blocked", 1 if t.level(bot) > km3 else 0,
-                                   q.bbox().moved(ox, oy).enlarged(extra, extra)))
             if t.level(bot) == km3:
-                self.fixed.append((nnet, 1, plate.enlarged(extra, extra)))
+                # the plate is on the routing layer: keep other metal3 clear of the MIM
+                # (zone around the top plate) and leave the tab on the metal above, over a
+                # strap to a node outside that zone
+                clear = extra + t.du(1.4)
+                for q in topl.merged().each():
+                    self.fixed.append(("#blocked", 1, q.bbox().moved(ox, oy).enlarged(clear,
+                                                                                      clear)))
+                capl = topl.bbox().moved(ox, oy).left
+                xn = math.floor((capl - clear - max(g.pad[M3])) / p) * p
+                up = t.conductors[km3 + 1]
+                yb = jb * p
+                a = via_pads(t, self.cell, bot, up, xb, yb)
+                c = via_pads(t, self.cell, up, M3, xn, yb)
+                wu = max(a[up].height(), c[up].height())
+                self.cell.shapes(ly.layer(*t.layer(up))).insert(
+                    kdb.Box(xn - c[up].width() // 2, yb - wu // 2, xb + a[up].width() // 2,
+                            yb + wu // 2))
+                self.fixed.append((nnet, 1, c[M3]))
+                xb = xn
             else:
                 bp = via_pads(t, self.cell, bot, M3, xb, jb * p)
                 self.fixed.append((nnet, 1, bp[M3]))
-                if t.level(bot) <= km3 + 2:
-                    pass
             self.terms.append((nnet, {(1, xb // p, jb)}))
-            x = plate.right + t.du(3.0) + 2 * p
+            x = plate.right + t.du(5.0) + 2 * p
 
     # ------------------------------------------------------------------ routing
     def route_all(self, ports):
@@ -348,6 +363,11 @@ class Compact(Block):
                 ny = j * p
                 box = kdb.Box(x - w2 // 2, min(y - hs, ny - h2 // 2), x + w2 // 2,
                               max(y + hs, ny + h2 // 2))
+                if lay != M2:           # cover the via pad (no notch between pad and stub)
+                    box += via_pads(t, None, lay, M2, x, y)[M2]
+                for o, bx in m2s:       # and the unit's own small metal2 pad it starts on
+                    if o == net and bx.overlaps(box):
+                        box += bx
                 big = box.enlarged(sp2 - 1, sp2 - 1)
                 if any(o != net and big.overlaps(bx) for o, bx in m2s):
                     continue
@@ -375,7 +395,8 @@ class Compact(Block):
         hist: dict = {}
         paths = {}
         pres = 0.5
-        for it in range(40):
+        best = (1 << 30, 0)
+        for it in range(60):
             for net in order:
                 if net in paths:
                     for n in paths[net][0]:
@@ -392,16 +413,24 @@ class Compact(Block):
             over = [n for n, c in occ.items() if c > 1]
             if not over:
                 break
+            if len(over) < best[0]:
+                best = (len(over), it)
+            elif it - best[1] >= 10:
+                raise RouteFail(f"congestion: {len(over)} nodes shared, no progress")
             for n in over:
                 hist[n] = hist.get(n, 0.0) + 1.0
             pres *= 1.6
         else:
             raise RouteFail(f"congestion: {len(over)} nodes shared after {it + 1} iterations")
         # draw
+        mine: dict = {}                  # (layer idx, net) -> Region of its metal
+        for net, li, box in self.fixed:
+            mine.setdefault((li, net), kdb.Region()).insert(box)
         for net, lay, x, y, box in stubs:
             if lay != M2:
                 via_pads(t, self.cell, lay, M2, x, y)
             self.cell.shapes(ly.layer(*t.layer(M2))).insert(box)
+            mine.setdefault((0, net), kdb.Region()).insert(box)
         L2, L3 = ly.layer(*t.layer(M2)), ly.layer(*t.layer(M3))
         cut = t.cut_below(M3)
         cs = t.r(cut, "size")
@@ -409,8 +438,9 @@ class Compact(Block):
             for (li, i, j) in nodes:
                 L = (M2, M3)[li]
                 w, h = g.pad[L]
-                self.cell.shapes((L2, L3)[li]).insert(
-                    kdb.Box(i * p - w // 2, j * p - h // 2, i * p + w // 2, j * p + h // 2))
+                bx = kdb.Box(i * p - w // 2, j * p - h // 2, i * p + w // 2, j * p + h // 2)
+                self.cell.shapes((L2, L3)[li]).insert(bx)
+                mine.setdefault((li, net), kdb.Region()).insert(bx)
             for a, b in edges:
                 if a[0] != b[0]:
                     x, y = a[1] * p, a[2] * p
@@ -418,13 +448,14 @@ class Compact(Block):
                         kdb.Box(x - cs // 2, y - cs // 2, x + cs // 2, y + cs // 2))
                     continue
                 li = a[0]
-                w = g.pad[(M2, M3)[li]][0 if li == 0 else 1]
+                w = min(g.pad[(M2, M3)[li]])
                 (x0, y0), (x1, y1) = sorted(((a[1] * p, a[2] * p), (b[1] * p, b[2] * p)))
-                if li == 0:
+                if x0 == x1:
                     bx = kdb.Box(x0 - w // 2, y0, x0 + w // 2, y1)
                 else:
                     bx = kdb.Box(x0, y0 - w // 2, x1, y0 + w // 2)
                 self.cell.shapes((L2, L3)[li]).insert(bx)
+                mine.setdefault((li, net), kdb.Region()).insert(bx)
             if net in ports:
                 en = [n for n in nodes if n in edge]
                 n = en[0]
@@ -432,6 +463,17 @@ class Compact(Block):
                 x, y = n[1] * p, n[2] * p
                 P.pin(t, self.cell, M3, [v * t.dbu for v in (x - w // 2, y - h // 2,
                                                               x + w // 2, y + h // 2)], net)
+
+        # same-net notches (a route passing close to its own stub): fill the gap
+        for (li, net), r in mine.items():
+            if net.startswith("#"):
+                continue
+            L = (M2, M3)[li]
+            for ep in r.merged().space_check(g.sp[L]).each():
+                b, gg = ep.bbox(), t.g
+                self.cell.shapes((L2, L3)[li]).insert(kdb.Box(
+                    math.floor(b.left / gg) * gg, math.floor(b.bottom / gg) * gg,
+                    math.ceil(b.right / gg) * gg, math.ceil(b.top / gg) * gg))
 
     def _route_net(self, net, ts, occ, hist, pres):
         g = self.g
@@ -460,9 +502,11 @@ class Compact(Block):
                     break
                 li, i, j = n
                 if li == 0:
-                    nb = (((1, i, j), 3.0), ((0, i, j - 1), 1.0), ((0, i, j + 1), 1.0))
+                    nb = (((1, i, j), 3.0), ((0, i, j - 1), 1.0), ((0, i, j + 1), 1.0),
+                          ((0, i - 1, j), 2.0), ((0, i + 1, j), 2.0))
                 else:
-                    nb = (((0, i, j), 3.0), ((1, i - 1, j), 1.0), ((1, i + 1, j), 1.0))
+                    nb = (((0, i, j), 3.0), ((1, i - 1, j), 1.0), ((1, i + 1, j), 1.0),
+                          ((1, i, j - 1), 2.0), ((1, i, j + 1), 2.0))
                 for m, c in nb:
                     if not (i0 <= m[1] <= i1 and j0 <= m[2] <= j1):
                         continue
