@@ -3,7 +3,7 @@ spec row passes and the op check is clean; planted faults: input pair at Lmin (o
 Miller cap halved (ota_pm), output CMFB sense caps disconnected (cmfb_error).
 
 Runtime (2 cores): sizing loop ~70 s (sky130, first run; cached in build/) + ~20 s (sg13g2);
-short forms ~65 s each; fault runs: two AC-only (~3 s), one swing-only sg13g2 (~60 s).
+short forms ~65 s each; fault runs: two AC-only (~3 s), one swing-only sg13g2 at ss/125 C (~25 s).
 """
 import pytest
 
@@ -52,7 +52,7 @@ def test_cc_half_fails_phase_margin():
 
 def test_no_cmfb_fails_cmfb_error():
     out = ob.run("sg13g2", fault="no_cmfb", record=False, workers=2,
-                 benches=("swing",))
+                 benches=("swing",), only_ss125=True)
     ce = [r for r in check.evaluate("sg13g2", recs=out["records"])
           if r["id"] == "cmfb_error" and r.get("ota") == "ota1"]
     assert ce, "no cmfb_error measured"

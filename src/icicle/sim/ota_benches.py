@@ -326,9 +326,10 @@ def tune(kit, b: dict, force: bool = False, workers: int | None = None,
 
 
 def run(kit_name: str, full: bool = False, fault: str | None = None, record: bool = True,
-        workers: int | None = None, benches: tuple = ("ac", "swing")) -> dict:
-    """benches: which of 'ac', 'swing' to run (planted-fault tests run only the one that
-    must catch the fault)."""
+        workers: int | None = None, benches: tuple = ("ac", "swing"),
+        only_ss125: bool = False) -> dict:
+    """benches: which of 'ac', 'swing' to run; only_ss125: the slow hot corner only
+    (planted-fault tests run only what must catch the fault)."""
     kit = kitmod.load(kit_name)
     b = budget(kit_name, confirm=False)
     trim = tune(kit, b, workers=workers)
@@ -337,8 +338,9 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
     root = ROOT / "build" / kit_name / "sim" / ("ota" + (f"_{fault}" if fault else ""))
     t0 = time.time()
     v90 = 0.9 * kit.supply
-    sw_conds = [cd for cd in conditions(kit, full) if abs(cd[2] - v90) < 1e-9]
-    jobs = (ac_jobs(kit, net, full) if "ac" in benches else []) + \
+    conds = [("ss", 125.0, v90)] if only_ss125 else conditions(kit, full)
+    sw_conds = [cd for cd in conds if abs(cd[2] - v90) < 1e-9]
+    jobs = (ac_jobs(kit, net, full, conds=conds) if "ac" in benches else []) + \
         (swing_jobs(kit, net, full, conds=sw_conds) if "swing" in benches else [])
     res = ng.run_many(jobs, root, workers=workers)
     recs, cur, ops = [], [], {}
