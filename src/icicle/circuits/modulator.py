@@ -64,6 +64,7 @@ SPLIT_BLOCKS = ["clk", "bias", "ota1", "ota2", "cmp", "dac", "sw"]   # split_sup
 I_REF = 1e-6
 FAULTS = ("cs_half", "dac_flip", "no_cmfb")
 # unit counts per side, from the loop coefficients: Cs1 = 1 unit (kT/C-sized by the budget)
+VCM_DECAP = 16      # units of the unit plate on each top-plate CM reference (see build())
 UNITS = {"cs1": 1, "ci1": 4, "cs2": 2, "cd2": 1, "ci2": 4}
 
 
@@ -93,7 +94,8 @@ def comparator_width(kit: Kit) -> float:
 
 def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
           i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = "tg",
-          dac_style: str = "tg", split_supply: bool = False) -> Subckt:
+          dac_style: str = "tg", split_supply: bool = False,
+          clk_delay_lx: float | None = None, vcm_decap: int = None) -> Subckt:
     """The modulator subcircuit from the budget dict b (analysis.budget.budget()).
 
     split_supply: bench-only variant for the current breakdown: each block's vdd is its own
@@ -110,7 +112,7 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     o2 = ota_mod.build(kit, b, "ota2", z2)
     w1, w2 = ota_mod.wrapper(kit, o1), ota_mod.wrapper(kit, o2)
     bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)
-    clk = cg.clockgen(kit)
+    clk = cg.clockgen(kit, delay_lx=clk_delay_lx or cg.DELAY_LX)
     comp = cmp.comparator(kit, w_in=comparator_width(kit))
     # Sampling (input, Cs2) and DAC switches: transmission gates, not the bootstrapped switch.
     # Why: (1) settling, not Ron, is what the loop needs: the TG's worst Ron (switch bench,
@@ -168,6 +170,17 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     # bottom plates shorted p<->n in the phase they carry no signal (one switch per pair)
     s.inst("s2sh", tsw, ["b2p", "b2n"] + ph2 + pv)
     s.inst("sdsh", tsw, ["d2p", "d2n"] + ph1 + pv)
+    # ---- top-plate CM references: reservoir capacitors. vcmi1/vcmi2 come from diode-connected
+    # devices of a few uA in the bias block (output impedance ~100 kOhm); the top plates
+    # connected at each phi1e edge kicked them by up to 0.19 V (SG13G2 dump), and vcmi2 also
+    # sets the OTA bias (vbp, vb1), so the kick modulated both OTAs every cycle. A reservoir of
+    # VCM_DECAP units (>= 2.7x all top-plate caps switched onto it) bounds the kick by charge
+    # sharing; the diode device restores it in ~ Cdec/gm < 1 us. The same kicks were where
+    # every SG13G2 transient aborted (docs/performance.md).
+    nd = VCM_DECAP if vcm_decap is None else vcm_decap
+    if nd:
+        s.cap("Cdcm1", "vcmi1", "vss", nd, unit, role="vcmi1 reservoir")
+        s.cap("Cdcm2", "vcmi2", "vss", nd, unit, role="vcmi2 reservoir")
     # ---- OTAs (CM loops closed inside the wrapper); CMFB refresh on phi1/phi2
     cm_pins = ["vbp", "vb1", "vx1", "vb2", "vcm", "phi1", "phi1b", "phi2", "phi2b"]
     s.inst("ota1", w1, ["g1p", "g1n", "y1p", "y1n"] + pv_("ota1") + cm_pins)
