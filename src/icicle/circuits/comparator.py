@@ -1,7 +1,7 @@
 """Dynamic comparator: StrongARM latch + SR NOR latch holding the bit, kit-neutral.
 
 StrongARM (nmos input, the comparator input CM is VDD/2 from integrator 2):
-  clk low  (reset): pmos resets pull outp/outn and the pair drains x/y to VDD, the tail is off;
+  clk low  (reset): pmos resets pull outp/outn, the pair drains x/y and the tail to VDD;
   clk high (evaluate): the tail conducts, the pair discharges x/y at rates set by inp/inn, the
   cross-coupled inverters regenerate; the side with the larger input falls first.
   inp > inn -> outn falls -> SR latch sets q = 1.
@@ -61,7 +61,14 @@ def comparator(kit: Kit, w_in: float, name: str = "comparator", lx: float = PAIR
     s.mos("m4", "nmos", "outp", "outn", "y", "vss", w=wl, l=ll, match="latn", role="latch")
     s.mos("m5", "pmos", "outn", "outp", "vdd", "vdd", w=wl, l=ll, match="latp", role="latch")
     s.mos("m6", "pmos", "outp", "outn", "vdd", "vdd", w=wl, l=ll, match="latp", role="latch")
-    for i, node in enumerate(("outn", "outp", "x", "y")):
+    # Every internal node is reset: outn, outp, x, y and the tail. The tail was left to the
+    # input pair, but with one input near VDD and the other near ground (integrator 2 at its
+    # swing limit) neither input device conducts in reset (x, y at VDD, tail above Vin - Vt),
+    # m0 is off, so the tail floated: the SG13G2 dump shows it pumped to 1.87 V on a 1.2 V
+    # supply, and the runs aborted at the next phase edge. A pmos precharges the tail to VDD in
+    # reset: x, y and tail are then all at VDD, the pair has Vds = 0 (no static current), and
+    # no charge of the previous decision is left on the tail (no memory between decisions).
+    for i, node in enumerate(("outn", "outp", "x", "y", "tail")):
         s.mos(f"mr{i}", "pmos", node, "clk", "vdd", "vdd", w=2 * W_UNIT, l=lm, role="reset")
     g = nor2(kit, "cmp_nor")
     bi = inv(kit, "cmp_in")

@@ -46,7 +46,7 @@ T_EDGE = 1e-9           # clock pin rise/fall (ideal source at the pin)
 STEP = 10e-9            # tran max step (convergence shown by step_check)
 N_SHORT = 4096
 # simulator options of every modulator run (docs/performance.md: measured for speed and SNDR)
-OPTIONS = ""
+OPTIONS = ".option klu"   # KLU: 2.25x less CPU per cycle than Sparse 1.3 on SKY130 (same points)
 AMP_SHORT = -3.0        # dBFS
 _BUDGETS: dict = {}
 
