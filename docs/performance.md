@@ -25,6 +25,12 @@ icicle.sim.modulator_benches --kit K [--n N] [--options ".option trtol=20"] [--t
 | + `.option reltol=3e-3` (instead of trtol) | 544 | 638 | 81 | 5.6 | not taken (Newton accuracy, not LTE) |
 | `.option method=gear` | 1096 | 1193 | 266 | 4.9 | slower: rejected |
 | `tran 20n` (max step) | 705 | 787 | 151 | 4.8 | small gain; issue saw SNDR move 8 dB at 20n: rejected |
+| `.option klu` (instead of Sparse 1.3) | 351 | 390 | 165 | 4.7 | same points and iterations: the linear solve was ~55 % of the time; taken as bench default |
+| `.option klu trtol=20` | 346 | 403 | 84 | 5.6 | with KLU, halving the points no longer pays (per-cycle cost flat within load noise) |
+
+Per Newton iteration: Sparse 0.78 ms (SKY130), 1.54 ms (SG13G2, PSP); KLU 0.46 ms (SKY130),
+1.01 ms (SG13G2). SG13G2 with KLU: 777 ms/cycle CPU, 160 points/cycle (60 cycles, the only
+SG13G2 KLU run that completed).
 
 Where the time points go (SKY130, TG version, 30 cycles, histogram of the accepted points over
 the clock phase): ~48 points in the first 20 ns after each clock edge (clock generator chain,
@@ -73,7 +79,32 @@ Findings (raw dumps of all nodes up to the failing point):
   points/cycle). The same circuit with one supply source (trap) aborted at 74 us: the failure
   is a rare per-edge event, not a deterministic one.
 
-Status: NOT fixed (see the session report for the delay-cell length experiments).
+Fixes made (each a real circuit defect the dumps showed):
+1. Comparator tail floating: with integrator 2 near its swing limit (one StrongARM input ~VDD,
+   the other ~0) neither input device conducts in reset and the tail floated, pumped to
+   1.87 V on a 1.2 V supply. Now a pmos precharges the tail to VDD in reset (x, y, tail all at
+   VDD: no static current, no memory between decisions). Dump after the fix: tail at 1.200 V
+   in reset. Comparator block rows still pass (tests/test_comparator.py: 8 passed).
+2. Top-plate CM references vcmi1/vcmi2 (diode-connected devices of a few uA in the bias block)
+   were kicked by 0.19 V at every phi1e edge; vcmi2 also biases the OTAs. Now 16-unit MIM
+   reservoirs on each (kick < 1 mV in the dump). The KLU run that had aborted at 19.9 us then
+   completed 60 cycles.
+3. Bootstrapped switches replaced by TGs (above).
+
+Status: NOT fixed. With all three, runs still abort at a late-phase edge, later (22-123 us,
+i.e. 60-300 cycles, depending on options) rather than at 1-22 us. Clock-generator delay cells
+at 6 and 4 Lmin (instead of 12), `rshunt=1e12`, and the IHP maintainers' relaxed set
+(`reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11`) also abort. What the last dump shows at
+the failing edge: phi1 rising with a 65 mV overshoot, the StrongARM evaluating with its inputs
+24 mV apart (kickback of 40 mV onto the OTA2 outputs), and phi1e ringing point to point
+(+-30 mV, trapezoidal ringing) for the whole phase. The NAND/NOR series nodes of the clock
+generator, DAC gating and SR latch swing to -0.17..-0.31 V and the delay-cell outputs to
+1.42 V (kicked through the next stage's gate-drain capacitance of the L = 12 Lmin delay cell).
+Once Newton fails at a normal step, the step is cut to 1e-20 s, where C/dt (~1e7 S) against
+gmin makes the matrix numerically singular: 'trouble with node iref' (or the first non-source
+node of a smaller deck, `xcg.clkb`) names the first node in the ordering, not the cause.
+Only two 300-cycle SG13G2 runs completed (TG version with split supplies, and with
+`method=gear`); no N = 4096 run has completed on SG13G2.
 
 ## Current breakdown (SKY130, tt, nominal, `benches/modulator_tb-split.spice`)
 
@@ -102,3 +133,30 @@ SG13G2 (TG version, split bench, 300 cycles, trap): OTA1 51.6, OTA2 21.4, bias 1
 Iref), clock 2.0, comparator 0.25, DACs 0.15, switches 0.00, references 0.37 uA: total 94 uA
 (budget 37.8; OTA1's own sizing is 79 uA). The `method=gear` run read 149 uA total at the single
 supply: not explained (start-up state?), open.
+
+## `make bench`-style figures (one core each, machine loaded: 8 cores, load 9-16)
+
+| kit | model load + op | ms per clock cycle (CPU), best measured | options |
+|---|---|---|---|
+| SKY130 | 3.2 s | 346-351 (291 MOSFETs) | `.option klu` (default), trtol=20 optional |
+| SG13G2 | 0.1 s | 777 (296 MOSFETs), 60 cycles only | `.option klu` |
+
+Targets (issue): <= 50 ms SKY130, <= 100 ms SG13G2: not reached (7x and 8x away).
+
+CI estimate for the short form (N = 4096 + 32 start-up clocks, one run per kit, kits in
+parallel on 2 cores): SKY130 4128 x 0.35 s = 24 min; SG13G2 4128 x 0.78 s = 54 min (if it
+converged). Both together exceed the 60-minute CI budget with the rest of CI; the short form
+needs either N = 2048 (sigma(SNDR) ~ 3 dB, too coarse) or a 3-5x faster simulation.
+
+## SNDR (short form, N = 4096, -3 dBFS, tt 27 C, nominal supply)
+
+| kit | version | options | SNDR dB (sigma) | current uA | ms/cycle wall |
+|---|---|---|---|---|---|
+| SKY130 | TG switches, no reservoir, old comparator | trtol=20 | 39.3 (+-1.8) | 46.9 | 305 |
+
+The 39 dB is far from the 72 dB spec. The bitstream's out-of-band noise rises only ~25 dB/decade
+(second order gives 40), runs of up to 18 equal bits, and the states show integrator 2 out of
+control: y2 differential up to 1.89 V peak (Vref = 0.81 V) and its output common mode moving
+0.34..1.57 V, OTA1's 0.80..0.98 V (build/sky130/modulator/short_tt_27C_180_4096_trtol20.json).
+The OTA2 common-mode loop does not hold; the StrongARM then sees a large common-mode swing.
+Under investigation by the OTA owner; the modulator blocks' share is not yet separated.
