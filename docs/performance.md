@@ -21,12 +21,12 @@ icicle.sim.modulator_benches --kit K [--n N] [--options ".option trtol=20"] [--t
 |---|---|---|---|---|---|
 | before: bootstrapped switches, 40 cycles | - | 1045 | ~185 | ~6.7 | reference |
 | TG switches (291 MOS) | 791 | 877 (614 at 300 cycles) | 165 | 4.7 | total current 61.6 -> 45 uA |
-| + `.option trtol=20` | 514 | 591 | 84 | 5.6 | SNDR: see N = 4096 below |
+| + `.option trtol=20` | 514 | 591 | 84 | 5.6 | SNDR 73.8 -> 39.3 dB at N = 4096: rejected |
 | + `.option reltol=3e-3` (instead of trtol) | 544 | 638 | 81 | 5.6 | not taken (Newton accuracy, not LTE) |
 | `.option method=gear` | 1096 | 1193 | 266 | 4.9 | slower: rejected |
 | `tran 20n` (max step) | 705 | 787 | 151 | 4.8 | small gain; issue saw SNDR move 8 dB at 20n: rejected |
 | `.option klu` (instead of Sparse 1.3) | 351 | 390 | 165 | 4.7 | same points and iterations: the linear solve was ~55 % of the time; taken as bench default |
-| `.option klu trtol=20` | 346 | 403 | 84 | 5.6 | with KLU, halving the points no longer pays (per-cycle cost flat within load noise) |
+| `.option klu trtol=20` | 346 | 403 | 84 | 5.6 | no gain over KLU alone; trtol=20 costs 34 dB SNDR (below): rejected |
 
 Per Newton iteration: Sparse 0.78 ms (SKY130), 1.54 ms (SG13G2, PSP); KLU 0.46 ms (SKY130),
 1.01 ms (SG13G2). SG13G2 with KLU: 777 ms/cycle CPU, 160 points/cycle (60 cycles, the only
@@ -40,8 +40,8 @@ max step (39 points/cycle at 10 ns).
 
 Cost per Newton iteration is ~1 ms for ~291 devices (~3.5 us per device evaluation, BSIM4 with
 the kit's bins, on a loaded machine): the 50 ms/cycle target would need <= ~50 iterations per
-cycle, i.e. fewer than the two clock edges alone take. Not reached: best measured 514 ms/cycle
-CPU (trtol=20).
+cycle, i.e. fewer than the two clock edges alone take. Not reached: best measured 351 ms/cycle
+CPU (KLU; the trtol=20 figures are void, see SNDR).
 
 The bit pattern of a 60-cycle run is not a usable comparison between options: the 1-bit loop is
 chaotic and patterns diverge within the first cycles after start-up (equal fraction 0.63-0.72
@@ -127,7 +127,16 @@ version, 100 cycles:
 91 % of the current is in OTA1, OTA2 and the bias block (owned by the OTA/bias work; OTA1 draws
 2.5x its own design current in the loop). The blocks drawn here (clock, comparator, DAC,
 switches) total 2.6 uA; the clock generator's 1.85 uA against 0.69 uA is the crowbar current of
-the slow L = 12 Lmin delay cells' edges into the next stages. TG version total: 45 uA.
+the slow L = 12 Lmin delay cells' edges into the next stages.
+
+After (TG switches, vcmi reservoirs, tail precharge; SKY130 split bench, 100 cycles): OTA1
+19.9, OTA2 10.8, bias 10.9 (+1.0 Iref), clock 1.97, comparator 0.27, DACs 0.12, switches 0.00,
+references 0.19 uA: total 45.2 uA. The 22 uA drop is in OTA1 (42 -> 20 uA): with the
+bootstrapped switches in its loop OTA1 drew 2.5x its design current; the mechanism (kicks of
+the boosted gates into the summing nodes making OTA1 slew every phase is the likely one) was
+not isolated. Still 2.5x the budget's 17.9 uA, now almost all in OTA1, OTA2 and the bias
+block (10.9 uA against a 0.5 uA budget line), none of which is a switch, reference or clock
+path: the remaining excess is in the OTA/bias sizing, not a static path in the blocks here.
 
 SG13G2 (TG version, split bench, 300 cycles, trap): OTA1 51.6, OTA2 21.4, bias 17.4 (+1.0
 Iref), clock 2.0, comparator 0.25, DACs 0.15, switches 0.00, references 0.37 uA: total 94 uA
@@ -138,7 +147,7 @@ supply: not explained (start-up state?), open.
 
 | kit | model load + op | ms per clock cycle (CPU), best measured | options |
 |---|---|---|---|
-| SKY130 | 3.2 s | 346-351 (291 MOSFETs) | `.option klu` (default), trtol=20 optional |
+| SKY130 | 3.2 s | 351 (291 MOSFETs) | `.option klu` (default) |
 | SG13G2 | 0.1 s | 777 (296 MOSFETs), 60 cycles only | `.option klu` |
 
 Targets (issue): <= 50 ms SKY130, <= 100 ms SG13G2: not reached (7x and 8x away).
@@ -152,11 +161,13 @@ needs either N = 2048 (sigma(SNDR) ~ 3 dB, too coarse) or a 3-5x faster simulati
 
 | kit | version | options | SNDR dB (sigma) | current uA | ms/cycle wall |
 |---|---|---|---|---|---|
-| SKY130 | TG switches, no reservoir, old comparator | trtol=20 | 39.3 (+-1.8) | 46.9 | 305 |
+| SKY130 | TG switches, no reservoir, old comparator | none (Sparse, trtol 7) | 73.8 (+-1.8) | 45.1 | 539 |
+| SKY130 | same circuit | trtol=20 | 39.3 (+-1.8) | 46.9 | 305 |
 
-The 39 dB is far from the 72 dB spec. The bitstream's out-of-band noise rises only ~25 dB/decade
-(second order gives 40), runs of up to 18 equal bits, and the states show integrator 2 out of
-control: y2 differential up to 1.89 V peak (Vref = 0.81 V) and its output common mode moving
-0.34..1.57 V, OTA1's 0.80..0.98 V (build/sky130/modulator/short_tt_27C_180_4096_trtol20.json).
-The OTA2 common-mode loop does not hold; the StrongARM then sees a large common-mode swing.
-Under investigation by the OTA owner; the modulator blocks' share is not yet separated.
+trtol=20 is rejected: it halves the time points but costs 34 dB. With it, the bitstream's
+out-of-band noise rose only ~25 dB/decade, runs of up to 18 equal bits appeared and integrator 2
+left its range (y2 differential 1.89 V peak against 0.74 V at trtol 7, output CM 0.34..1.57 V
+against 0.73..1.30 V): the coarse truncation-error control lets the integrators' charge
+transfer at the phase edges go wrong. Option changes are judged here by SNDR at N = 4096, not
+by the bit pattern of a short run (the loop is chaotic: patterns diverge within cycles for any
+change). KLU changes only the linear solver (same points and iterations), so it is kept.
