@@ -95,7 +95,8 @@ def comparator_width(kit: Kit) -> float:
 def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
           i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = "tg",
           dac_style: str = "tg", split_supply: bool = False,
-          clk_delay_lx: float | None = None, vcm_decap: int = None) -> Subckt:
+          clk_delay_lx: float | None = None, vcm_decap: int | None = None,
+          clk_buf: float | None = None) -> Subckt:
     """The modulator subcircuit from the budget dict b (analysis.budget.budget()).
 
     split_supply: bench-only variant for the current breakdown: each block's vdd is its own
@@ -112,7 +113,7 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     o2 = ota_mod.build(kit, b, "ota2", z2)
     w1, w2 = ota_mod.wrapper(kit, o1), ota_mod.wrapper(kit, o2)
     bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)
-    clk = cg.clockgen(kit, delay_lx=clk_delay_lx or cg.DELAY_LX)
+    clk = cg.clockgen(kit, delay_lx=clk_delay_lx or cg.DELAY_LX, buf=clk_buf or cg.BUF_SIZE)
     comp = cmp.comparator(kit, w_in=comparator_width(kit))
     # Sampling (input, Cs2) and DAC switches: transmission gates, not the bootstrapped switch.
     # Why: (1) settling, not Ron, is what the loop needs: the TG's worst Ron (switch bench,

@@ -103,7 +103,11 @@ generator, DAC gating and SR latch swing to -0.17..-0.31 V and the delay-cell ou
 Once Newton fails at a normal step, the step is cut to 1e-20 s, where C/dt (~1e7 S) against
 gmin makes the matrix numerically singular: 'trouble with node iref' (or the first non-source
 node of a smaller deck, `xcg.clkb`) names the first node in the ordering, not the cause.
-Only two 300-cycle SG13G2 runs completed (TG version with split supplies, and with
+Slower phase edges (the clock generator's output buffers at size 1 or 2 instead of 4, via
+`modulator.build(clk_buf=...)`): with KLU both completed 300 cycles (993 / 1055 ms/cycle CPU,
+139 / 147 points/cycle); with Sparse, size 1 aborted at 31.6 us. Not enough evidence to call
+it a fix; the default stays at 4 (the clock block's non-overlap rows are measured at 4).
+Before these, only two 300-cycle SG13G2 runs completed (TG version with split supplies, and with
 `method=gear`); no N = 4096 run has completed on SG13G2.
 
 ## Current breakdown (SKY130, tt, nominal, `benches/modulator_tb-split.spice`)
@@ -163,6 +167,7 @@ needs either N = 2048 (sigma(SNDR) ~ 3 dB, too coarse) or a 3-5x faster simulati
 |---|---|---|---|---|---|
 | SKY130 | TG switches, no reservoir, old comparator | none (Sparse, trtol 7) | 73.8 (+-1.8) | 45.1 | 539 |
 | SKY130 | same circuit | trtol=20 | 39.3 (+-1.8) | 46.9 | 305 |
+| SKY130 | same circuit | klu trtol=20 | 36.9 (+-1.8) | 46.8 | 270 |
 
 trtol=20 is rejected: it halves the time points but costs 34 dB. With it, the bitstream's
 out-of-band noise rose only ~25 dB/decade, runs of up to 18 equal bits appeared and integrator 2
