@@ -105,8 +105,9 @@ gmin makes the matrix numerically singular: 'trouble with node iref' (or the fir
 node of a smaller deck, `xcg.clkb`) names the first node in the ordering, not the cause.
 Slower phase edges (the clock generator's output buffers at size 1 or 2 instead of 4, via
 `modulator.build(clk_buf=...)`): with KLU both completed 300 cycles (993 / 1055 ms/cycle CPU,
-139 / 147 points/cycle); with Sparse, size 1 aborted at 31.6 us. Not enough evidence to call
-it a fix; the default stays at 4 (the clock block's non-overlap rows are measured at 4).
+139 / 147 points/cycle); with Sparse, size 1 aborted at 31.6 us. A 1000-cycle KLU run
+with size 1 aborted at 173 us (443 cycles; size 4: 22 us): slower edges delay the failure,
+they do not remove it; the default stays at 4 (the clock block's non-overlap rows are measured at 4).
 Before these, only two 300-cycle SG13G2 runs completed (TG version with split supplies, and with
 `method=gear`); no N = 4096 run has completed on SG13G2.
 
