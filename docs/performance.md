@@ -167,8 +167,9 @@ needs either N = 2048 (sigma(SNDR) ~ 3 dB, too coarse) or a 3-5x faster simulati
 | kit | version | options | SNDR dB (sigma) | current uA | ms/cycle wall |
 |---|---|---|---|---|---|
 | SKY130 | TG switches, no reservoir, old comparator | none (Sparse, trtol 7) | 73.8 (+-1.8) | 45.1 | 539 |
-| SKY130 | same circuit | trtol=20 | 39.3 (+-1.8) | 46.9 | 305 |
-| SKY130 | same circuit | klu trtol=20 | 36.9 (+-1.8) | 46.8 | 270 |
+| SKY130 | now: TG, vcmi reservoirs, tail precharge | klu (default) | 76.2 (+-1.8) | 45.2 | 406 |
+| SKY130 | TG, no reservoir, old comparator | trtol=20 | 39.3 (+-1.8) | 46.9 | 305 |
+| SKY130 | TG, no reservoir, old comparator | klu trtol=20 | 36.9 (+-1.8) | 46.8 | 270 |
 
 trtol=20 is rejected: it halves the time points but costs 34 dB. With it, the bitstream's
 out-of-band noise rose only ~25 dB/decade, runs of up to 18 equal bits appeared and integrator 2
@@ -177,3 +178,6 @@ against 0.73..1.30 V): the coarse truncation-error control lets the integrators'
 transfer at the phase edges go wrong. Option changes are judged here by SNDR at N = 4096, not
 by the bit pattern of a short run (the loop is chaotic: patterns diverge within cycles for any
 change). KLU changes only the linear solver (same points and iterations), so it is kept.
+
+SG13G2: no N = 4096 run has completed (convergence, above): no SNDR figure. Step convergence
+(tran 10n vs 5n at N = 4096) was not run in this session.
