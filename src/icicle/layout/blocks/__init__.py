@@ -13,9 +13,7 @@ writes GDS + spice per block, signs each off (DRC, LVS, centroid) and prints a s
 """
 from __future__ import annotations
 
-import json
 
-from ... import ROOT
 from ...circuits import clockgen as cg
 from ...circuits import comparator as cmp
 from ...circuits import dac as dac_mod
@@ -27,18 +25,9 @@ from ...kit import load as load_kit
 from ..tech import Tech
 from .core import build, flat_spice, flatten
 
+from ...circuits.modulator import comparator_width  # one source: the modulator's rule
+
 __all__ = ["BLOCKS", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
-
-
-def comparator_width(kit: Kit) -> float:
-    """Input-pair width the comparator benches measured (build/<kit>/measured), else 4 um
-    (same source as the modulator's comparator)."""
-    f = ROOT / "build" / kit.name / "measured" / "info" / "digital.json"
-    if f.is_file():
-        for r in json.loads(f.read_text()):
-            if r.get("block") == "comparator" and r.get("w_in_um"):
-                return float(r["w_in_um"])
-    return 4.0
 
 
 # block -> (Subckt factory, layout options)
