@@ -139,9 +139,9 @@ def test_planted_swap_fails(tech):
     rep = CC.check(tech, b.ly, b.name)
     assert not rep.passed
     g = rep.group("dp")
-    assert not g.passed and g.offset > g.tol
+    assert not g.passed and g.offset > g.limit
     assert rep.group("mir").passed
-    assert re.search(r"group dp .*FAIL offset [0-9.]+ um, tolerance", rep.summary())
+    assert re.search(r"group dp .*FAIL offset [0-9.]+ um, limit", rep.summary())
 
 
 def test_planted_move_fails(tech):
@@ -154,7 +154,7 @@ def test_planted_move_fails(tech):
     b.flatten()
     rep = CC.check(tech, b.ly, b.name)
     g = rep.group("cint")
-    assert not g.passed and g.offset > g.tol
+    assert not g.passed and g.offset > g.limit
     assert "cint" in rep.summary() and "FAIL" in rep.summary()
 
 
@@ -213,7 +213,7 @@ def test_planted_symmetric_shift_fails(tech):
     u.trans = kdb.Trans(u.trans.disp.x + tech.du(0.2), u.trans.disp.y)
     b.flatten()
     g = CC.check(tech, b.ly, b.name).group("m12")
-    assert not g.passed and g.offset > g.tol
+    assert not g.passed and g.offset > g.limit
     assert any("not symmetric" in p for p in g.problems)
 
 

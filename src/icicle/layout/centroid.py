@@ -45,7 +45,8 @@ class GroupResult:
     pattern: str
     members: dict = field(default_factory=dict)   # member -> (cx, cy, spread, n) um
     offset: float = 0.0                           # largest centroid offset (um)
-    tol: float = 0.0
+    tol: float = 0.0                              # geometric tolerance (grid / 1 % pitch)
+    limit: float = 0.0                            # offset limit applied (tol, + pitch if ABAB)
     pitch: tuple = (0.0, 0.0)
     problems: list = field(default_factory=list)
 
@@ -55,7 +56,7 @@ class GroupResult:
 
     def summary(self) -> str:
         s = (f"group {self.name} ({self.pattern}): {'PASS' if self.passed else 'FAIL'} "
-             f"offset {self.offset:.4f} um, tolerance {self.tol:.4f} um "
+             f"offset {self.offset:.4f} um, limit {self.limit:.4f} um "
              f"(pitch {self.pitch[0]:.3f} x {self.pitch[1]:.3f} um)")
         for m, (x, y, sp, n) in sorted(self.members.items()):
             s += f"\n    {m}: {n} units, centroid ({x:.4f}, {y:.4f}) um, spread {sp:.3f} um"
@@ -175,6 +176,8 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
         pitches = [p for p in (px, py) if p > 0]
         g.tol = max(grid, 0.01 * min(pitches)) if pitches else grid
         tol = g.tol
+        # ABAB leaves the members one pitch apart by construction: the limit says so
+        g.limit = tol + (max(px, py) if pat == "interdigitated" else 0.0)
         sigs = {u[4] for u in us}
         if len(sigs) > 1:
             g.problems.append(f"units differ in gate/plate shape or orientation: {sorted(sigs)}")
@@ -202,7 +205,7 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
         if offs:
             d, a, b, dx, dy = max(offs)
             g.offset = d
-            lim = tol + (max(px, py) if pat == "interdigitated" else 0.0)
+            lim = g.limit
             if d > lim:
                 g.problems.append(f"centroids of {a} and {b} differ by {d:.4f} um "
                                   f"(dx {dx:.4f}, dy {dy:.4f}) > tolerance {lim:.4f} um")
