@@ -1,6 +1,11 @@
 # icicle-loop. Outputs go under build/<kit>/...; generated reports under docs/.
-#   make all                     analysis reports + specification for both kits (the main job)
+#   make all                     the main job, both kits: analysis, spec, block benches, block
+#                                GDS signed off, modulator netlist, datasheet
 #   make KIT=sky130 analysis     device fits, loop budget and report for one kit
+#   make KIT=sky130 sim          OTA/bias and comparator/switch/clock benches (short form)
+#   make KIT=sky130 sim-modulator  transistor-level modulator SNDR + current (N 4096: 25-60 min)
+#   make KIT=sky130 gds          block layouts, DRC/LVS/centroid with the kit's own decks
+#   make KIT=sky130 datasheet    modulator netlist + docs/datasheet/<kit>.md from what was measured
 #   make test                    the test suite (what CI runs)
 KIT     ?= sky130
 KITS    ?= sky130 sg13g2
@@ -9,10 +14,30 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-.PHONY: all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all clean
+.PHONY: all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all \
+        clean sim sim-modulator gds datasheet kit-all
 
 all: analysis-all
 	@$(MAKE) --no-print-directory spec
+	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k kit-all || exit 1; done
+
+# everything of one kit after its analysis, in dependency order (timed per stage)
+kit-all:
+	@for t in sim gds datasheet; do s=$$(date +%s); $(MAKE) --no-print-directory KIT=$(KIT) $$t \
+	  || exit 1; echo "=== [$(KIT)] $$t: $$(( $$(date +%s) - s )) s"; done
+
+sim:
+	$(PYTHON) -m icicle.sim.ota_benches --kit $(KIT)
+	$(PYTHON) -m icicle.sim.digital_benches --kit $(KIT)
+
+sim-modulator:
+	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT)
+
+gds:
+	$(PYTHON) -m icicle.layout.blocks --kit $(KIT) --out $(BUILD)/blocks
+
+datasheet:
+	$(PYTHON) -m icicle.datasheet --kit $(KIT)
 
 deps:
 	$(PYTHON) -m pip install -q -e .

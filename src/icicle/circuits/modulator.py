@@ -92,6 +92,14 @@ def comparator_width(kit: Kit) -> float:
     return 4.0
 
 
+def signal_switch(kit: Kit, style: str = "tg", name: str | None = None) -> Subckt:
+    """The sampling switch of the signal paths (input, Cs2) as build() draws it; the switch
+    bench (sim.digital_benches, spec switch_ron) measures this same subcircuit."""
+    if style == "bootstrap":
+        return bootstrap(kit, name or "bsw")
+    return tg(kit, name or "tgin")
+
+
 def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
           i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = "tg",
           dac_style: str = "tg", split_supply: bool = False,
@@ -126,7 +134,12 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     # (3) 2 devices instead of 9 + a MIM per switch cuts the modulator from 375 to 291
     # MOSFETs and the time points per clock edge. in_sw/dac_style='bootstrap' keep the
     # bootstrapped variant for comparison (docs/performance.md).
-    sw = bootstrap(kit, "bsw") if in_sw == "bootstrap" else tg(kit, "tgin")
+    # OPEN (issue 5): the switch bench on this very TG (signal_switch) measures worst Ron
+    # 403 kOhm (sky130) / 117 kOhm (sg13g2) at ss -40 C, 90 % supply, mid-rail, and 10.4 kOhm
+    # at sky130 tt 27 C nominal: spec switch_ron (10 kOhm) fails, and tau = Ron Cs2 = 39 ns
+    # (sky130) leaves ~5 tau in the phase at that corner. The figures above (46 / 18 kOhm)
+    # were a 4 um TG. Fix: a bootstrapped switch that SG13G2's transient survives.
+    sw = signal_switch(kit, in_sw)
     # top-plate and bottom-plate-short switches sit at a fixed common-mode level (vcmi, Vcm):
     # their Ron does not depend on the signal, and 46 kOhm (TG, ss/-40 C, 90 %) with <= 0.3 pF
     # settles in ~14 ns of the ~190 ns phase; a TG is 2 devices against the bootstrap's 9.

@@ -30,6 +30,7 @@ from .. import kit as kitmod
 from ..circuits import clockgen as cg
 from ..circuits import comparator as cmp
 from ..circuits import dac as dacmod
+from ..circuits import modulator as modmod
 from ..circuits import switches as swmod
 from . import measured
 from .ngspice import Job, run_many
@@ -72,8 +73,9 @@ def blocks(kit, faults=(), w_in=None):
     else:
         comp = cmp.comparator(kit, w_in=w_in)
     clk = cg.clockgen(kit, delay_lx=1.0 if "no_delay" in faults else cg.DELAY_LX)
+    # switch_ron is a figure of the switch the modulator draws (one source), not of a variant
     sw = (swmod.tg(kit, "sw", w=kit.wmin) if "switch_min" in faults
-          else swmod.bootstrap(kit, "sw"))
+          else modmod.signal_switch(kit, name="sw"))
     return {"comparator": comp, "clockgen": clk, "switch": sw, "dac": dacmod.dac(kit)}
 
 

@@ -186,6 +186,12 @@ def step_check(kit_name: str, n: int = 300, step: float = STEP, workers: int | N
     jobs = [job(kit, b, f"step_{s * 1e9:g}n_{n}", n=n, step=s, f_in=f_in)
             for s in (step, step / 2)]
     res = ng.run_many(jobs, ROOT / "build" / kit_name / "sim" / "modulator", workers=workers)
+    if n >= N_SHORT:
+        # the run at `step` is the short form's run (same deck, tone, amplitude): record it
+        info = analyse_run(res[0])
+        measured.write(kit_name, "modulator",
+                       [_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
+                        _rec(info, "current", info["itotal_uA"], "uA", "short")])
     bits = [bits_from(r.dir, n) for r in res]
     same = bits[0] == bits[1]
     first = int(np.argmin(same)) if not same.all() else n

@@ -15,9 +15,15 @@ make deps all      # install the Python dependencies, then build the main job fo
 make test          # run the tests (what CI runs: .ci/run)
 ```
 
-`make all` currently builds, for each kit, the device characterisation, the loop budget and
-the analysis report `docs/analysis/<kit>.md`, then checks and prints the specification.
-GDS, LEF, post-layout simulation and datasheets join it as their issues land.
+`make all` builds, for each kit: the device characterisation, loop budget and analysis report
+`docs/analysis/<kit>.md`; the specification check; the OTA/bias and comparator/switch/clock
+benches (short form); the block layouts (GDS) signed off with the kit's own DRC and LVS decks
+plus the centroid check; the modulator netlist; and the datasheet `docs/datasheet/<kit>.md`,
+which lists every spec row with its worst measured margin or 'not measured'. Each stage prints
+its time (~15 min for both kits on 8 cores). The transistor-level modulator runs (SNDR, current)
+take 25-60 min per kit and run separately: `make KIT=<kit> sim-modulator`, then
+`make KIT=<kit> datasheet`. Not yet built by `make`: the modulator's full layout, its LEF and
+post-layout runs (issues 7, 8).
 
 Single steps (outputs under `build/<kit>/`):
 
@@ -25,6 +31,10 @@ Single steps (outputs under `build/<kit>/`):
 |---|---|
 | `make KIT=sky130 analysis` | device fits (`benches/device/`), loop budget, `docs/analysis/<kit>.md` |
 | `make spec` | check the specification table and print it per kit |
+| `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `build/<kit>/measured/` |
+| `make KIT=sky130 sim-modulator` | transistor-level modulator: SNDR and current (short form, N 4096) |
+| `make KIT=sky130 gds` | block layouts + DRC/LVS/centroid under `build/<kit>/blocks/` |
+| `make KIT=sky130 datasheet` | modulator netlist + `docs/datasheet/<kit>.md` from the measured figures |
 | `make KIT=sg13g2 prims drc lvs pex` | primitive matrix, signed off with the kit's own decks |
 | `make KIT=sky130 check` | every measured figure (`build/<kit>/measured/`) against the spec |
 | `python3 -m icicle.sim.ota_benches --kit K [--full]` | OTA/bias benches (short form; `--full`: all corners, MC) |
