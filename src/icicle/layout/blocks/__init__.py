@@ -7,6 +7,8 @@ Blocks: logic cells (inv, nand2, nor2: the gates the clock generator, comparator
 use), the clock generator, the bootstrapped switch (with its MIM boost capacitor), the
 comparator + SR latch (input pair and latch pairs matched, ABBA in guard rings) and the DAC
 switch block.
+The modulator's analog blocks (the OTAs with their CMFB, the bias generator) are in
+MODULATOR_BLOCKS, drawn from the modulator's own child subcircuits (see there for status).
 
 CLI: ``python3 -m icicle.layout.blocks --kit K --out build/<kit>/blocks/ [--png docs/layout]``
 writes GDS + spice per block, signs each off (DRC, LVS, centroid) and prints a summary.
@@ -27,7 +29,7 @@ from .core import build, flat_spice, flatten
 
 from ...circuits.modulator import comparator_width  # one source: the modulator's rule
 
-__all__ = ["BLOCKS", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
+__all__ = ["BLOCKS", "MODULATOR_BLOCKS", "modulator_part", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
 
 
 # block -> (Subckt factory, layout options)
@@ -43,9 +45,43 @@ BLOCKS = {
 }
 
 
+_MOD: dict = {}
+
+
+def modulator_part(k: Kit, name: str) -> Subckt:
+    """Child subcircuit `name` of the modulator as the modulator benches build it (budget
+    without confirmation runs, cached op-point trims): the very Subckt the transistor-level
+    simulations instantiate (OTAs with their CM loops closed: ota1_cl / ota2_cl; bias)."""
+    if k.name not in _MOD:
+        from ...analysis.budget import budget
+        from ...circuits import modulator as mod
+        _MOD[k.name] = mod.build(k, budget(k.name, confirm=False))
+    return next(c for c in _MOD[k.name].children if c.name == name)
+
+
+# Analog blocks of the modulator, drawn from the Subckt the modulator simulations use.
+# Not in BLOCKS (the sign-off test) until they are clean on every kit: build and sign off
+# with ``--blocks ota1,ota2,bias``.  Status (both kits' own decks):
+#   sky130: DRC 0, LVS clean (netgen, W/L within its 1 % tolerance of the 5 nm grid),
+#           centroid pass.
+#   sg13g2: not drawable as sized: the sizing (circuits/ota.py, bias.py) gives W/L off the
+#           kit's 5 nm grid (w=0.5811u, l=0.9097u, ...) and the kit's run_lvs compares W and
+#           L exactly; devices narrower than a contacted diffusion (w=0.2452u, 0.15u) need a
+#           dogbone diffusion the mosfet primitive does not draw.
+MODULATOR_BLOCKS = {
+    "ota1": (lambda k: modulator_part(k, "ota1_cl"), {}),
+    "ota2": (lambda k: modulator_part(k, "ota2_cl"), {}),
+    "bias": (lambda k: modulator_part(k, "bias"), {}),
+}
+
+
+def _entry(block: str):
+    return BLOCKS.get(block) or MODULATOR_BLOCKS[block]
+
+
 def subckt(kit: Kit | str, block: str) -> Subckt:
     k = load_kit(kit) if isinstance(kit, str) else kit
-    return BLOCKS[block][0](k)
+    return _entry(block)[0](k)
 
 
 _KEEP: list = []
@@ -64,5 +100,5 @@ def block(kit: str, name: str):
     """(BlockLayout, spice, Subckt) of a named block."""
     t = Tech(kit)
     s = subckt(t.kit, name)
-    b, spice = build(t, s, **BLOCKS[name][1])
+    b, spice = build(t, s, **_entry(name)[1])
     return b, spice, s

@@ -7,7 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import BLOCKS
+from . import BLOCKS, MODULATOR_BLOCKS
 from .signoff import build_kit, signoff_kit, table
 
 
@@ -16,7 +16,8 @@ def main(argv=None):
     ap.add_argument("--kit", required=True)
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default=None, help="folder for <kit>-blk-<block>.png")
-    ap.add_argument("--blocks", default=",".join(BLOCKS))
+    ap.add_argument("--blocks", default=",".join(BLOCKS),
+                    help=f"comma list (default: the signed-off set); also {','.join(MODULATOR_BLOCKS)}")
     ap.add_argument("--no-check", action="store_true", help="build only, no sign-off")
     ap.add_argument("--jobs", type=int, default=2, help="parallel LVS runs")
     a = ap.parse_args(argv)

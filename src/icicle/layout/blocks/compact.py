@@ -8,17 +8,20 @@ gridded maze router on metal2 (vertical) / metal3 (horizontal).
   included); units abut in rows at the device spacing, rows are stacked at the device
   spacing, no routing channels;
 * units of one kind and body net share one tap ring (the substrate / well tie, within
-  latch-up distance: rows at most ROW_MAX wide); a matched pair is a row of split units in
-  ABBA order (common centroid, tagged for the centroid check) in its region;
+  latch-up distance: rows at most ROW_MAX wide); the identical devices of a matched group
+  (same kind, W, L, body) are an array of split units in their region: common centroid
+  (cc1d ABBA, cc2d) where the unit counts allow it, else mirror symmetric, rows at most
+  ARRAY_MAX wide, tagged for the centroid check;
 * pins: a via from the pin's bar to metal2 and a short metal2 stub to the nearest free grid
   node; every drawn metal2 / metal3 shape reserves the grid nodes a different net may not use
   (shape grown by half a pad plus spacing);
-* nets are routed one by one (rip-up of the whole order on failure) by Dijkstra from the
-  net's tree to the next terminal; metal2 moves only vertically, metal3 only horizontally,
+* nets are routed one by one by A* from the net's tree to the next terminal, with
+  negotiated congestion (after the first pass only the nets on shared nodes are ripped up); metal2 moves only vertically, metal3 only horizontally,
   via2 between them; a port net also reaches the left or right grid column, where its pin
   (metal3, labelled) sits on the block boundary;
-* MIM capacitors in a row above, each with a bottom-plate tab and a top-metal strip brought
-  down to metal3 on a grid node.
+* MIM capacitors in bands above, each with a bottom-plate tab and a top-metal strip brought
+  down to metal3 on a grid node; the plates of a matched group (same plate) are an array
+  (cc2d or mirror symmetric, uniform pitch, tagged), arrays side by side.
 
 Correct by construction (node pitch), then signed off by the kit decks.
 """
@@ -30,7 +33,7 @@ import math
 import klayout.db as kdb
 
 from .. import primitives as P
-from ..placer import Array, Block, Match, pattern, mos_layers
+from ..placer import DUMMY, Array, Block, Match, pattern, mos_layers
 from ..tech import Tech
 from ..units import Unit, _even, pad_size, space, via_pads
 from ...circuits.subckt import Device
@@ -187,16 +190,20 @@ class Compact(Block):
         for r, row in enumerate(rows):
             x = None
             pitch = None
-            if row and row[0][2] is not None:        # matched row: uniform pitch
-                u = row[0][0]
+            full = [it for it in row if it is not None]
+            if full and full[0][2] is not None:      # matched row: uniform pitch, one column
+                u = full[0][0]                       # per grid cell (None: empty cell)
                 pitch = math.ceil((u.bbox.width() + self.gx) / p) * p
-            h = max(u.bbox.height() for u, _, _ in row)
-            for u, nets, tag in row:
+            h = max(u.bbox.height() for u, _, _ in full)
+            for c, it in enumerate(row):
+                if it is None:
+                    continue
+                u, nets, tag = it
                 xl = u.pins["G"]["col"]
-                if x is None:
+                if pitch:
+                    ox = c * pitch - xl
+                elif x is None:
                     ox = -xl
-                elif pitch:
-                    ox = x + pitch
                 else:
                     need = x + prevr + self.gx - u.bbox.left   # leftmost allowed origin
                     ox = math.ceil((need + xl) / p) * p - xl
@@ -257,20 +264,35 @@ class Compact(Block):
                 out.append((d, P.mim_cap(t, ly, d.w, d.l)))
         return out
 
-    def caps_commit(self, prims, y0):
-        """Caps in a row from x = 0 upwards of y0 (the lowest T node row)."""
+    def cap_pitch(self, pr) -> int:
+        """Column pitch (dbu, a grid multiple) of a row of identical plates `pr`."""
+        p = self.g.p
+        return math.ceil((pr.cell.bbox().width() + self.t.du(5.0) + 2 * p) / p) * p
+
+    def caps_commit(self, prims, y0, pitch: int | None = None, x0: int = 0):
+        """Caps in a row from x = 0 upwards of y0 (the lowest T node row). pitch: plates at
+        a uniform column pitch (a matched row; None in prims leaves a column empty).
+        Returns [(instance, device)] of the placed plates."""
         t, ly, g = self.t, self.ly, self.g
         p = g.p
         tm, bot = t.mim["top_metal"], t.mim["bottom"]
         j0 = math.ceil(y0 / p)
-        x = 0
+        x = x0
         km3 = t.level(M3)
-        for d, pr in prims:
+        placed = []
+        for col, it in enumerate(prims):
+            if it is None:
+                continue
+            d, pr = it
             bb = pr.cell.bbox()
             tab = kdb.Box(*(int(round(v / t.dbu)) for v in pr.info["pins"]["B"]["box"]))
             tb = kdb.Box(*(int(round(v / t.dbu)) for v in pr.info["pins"]["T"]["box"]))
             # origin: tab centre on a grid column
-            ox = math.ceil((x - bb.left + tab.center().x) / p) * p - tab.center().x
+            if pitch:
+                ox = x0 + col * pitch + math.ceil((-bb.left + tab.center().x) / p) * p \
+                    - tab.center().x
+            else:
+                ox = math.ceil((x - bb.left + tab.center().x) / p) * p - tab.center().x
             # claim zone around the plate (own m3 metal or stacks): grow by 1 um extra
             extra = t.du(1.0) + (t.r("mim_top", "space_bottom_metal")
                                  if t.has_rule("mim_top", "space_bottom_metal") else 0)
@@ -278,7 +300,8 @@ class Compact(Block):
             ny = j0 * p
             oy = ny + sw + extra + max(g.pad[M3]) + g.sp[M3] - bb.bottom
             oy = t.dsnap(oy)
-            self.cell.insert(kdb.CellInstArray(pr.cell.cell_index(), kdb.Trans(ox, oy)))
+            inst = self.cell.insert(kdb.CellInstArray(pr.cell.cell_index(), kdb.Trans(ox, oy)))
+            placed.append((inst, d))
             pnet, nnet = d.nodes
             # T: top-metal strip from the top plate down to node (xc, ny)
             xc = math.floor((tb.center().x + ox) / p) * p
@@ -324,6 +347,7 @@ class Compact(Block):
                 self.fixed.append((nnet, 1, bp[M3]))
             self.terms.append((nnet, {(1, xb // p, jb)}))
             x = plate.right + t.du(5.0) + 2 * p
+        return placed
 
     # ------------------------------------------------------------------ routing
     def route_all(self, ports):
@@ -396,8 +420,11 @@ class Compact(Block):
         paths = {}
         pres = 0.5
         best = (1 << 30, 0)
+        over = None
         for it in range(60):
             for net in order:
+                if over is not None and not any(n in over for n in paths[net][0]):
+                    continue            # only nets on shared nodes are ripped up
                 if net in paths:
                     for n in paths[net][0]:
                         occ[n] -= 1
@@ -410,12 +437,12 @@ class Compact(Block):
                 paths[net] = r
                 for n in r[0]:
                     occ[n] = occ.get(n, 0) + 1
-            over = [n for n, c in occ.items() if c > 1]
+            over = {n for n, c in occ.items() if c > 1}
             if not over:
                 break
             if len(over) < best[0]:
                 best = (len(over), it)
-            elif it - best[1] >= 10:
+            elif it - best[1] >= (10 if best[0] > 8 else 25):   # a few left: be patient
                 raise RouteFail(f"congestion: {len(over)} nodes shared, no progress")
             for n in over:
                 hist[n] = hist.get(n, 0.0) + 1.0
@@ -488,13 +515,31 @@ class Compact(Block):
                 return None
         while rest:
             targets = set().union(*rest)
+            # A*: the Manhattan distance (in steps, every step costs >= 1) to the nearest
+            # target box is a lower bound of the remaining cost
+            boxes = []
+            for x in rest:
+                cols: dict = {}
+                for (_, i, j) in x:
+                    b = cols.setdefault(i, [j, j])
+                    b[0], b[1] = min(b[0], j), max(b[1], j)
+                if len(cols) <= 4:
+                    boxes += [(i, i, b[0], b[1]) for i, b in cols.items()]
+                else:
+                    boxes.append((min(cols), max(cols), min(b[0] for b in cols.values()),
+                                  max(b[1] for b in cols.values())))
+
+            def h(i, j):
+                return min((a0 - i if i < a0 else i - a1 if i > a1 else 0)
+                           + (b0 - j if j < b0 else j - b1 if j > b1 else 0)
+                           for a0, a1, b0, b1 in boxes)
             dist = {n: 0.0 for n in tree}
             prev = {}
-            hq = [(0.0, n) for n in tree]
+            hq = [(h(n[1], n[2]), 0.0, n) for n in tree]
             heapq.heapify(hq)
             hit = None
             while hq:
-                d, n = heapq.heappop(hq)
+                _, d, n = heapq.heappop(hq)
                 if d > dist.get(n, 1e30):
                     continue
                 if n in targets:
@@ -517,7 +562,7 @@ class Compact(Block):
                     if nd < dist.get(m, 1e30):
                         dist[m] = nd
                         prev[m] = n
-                        heapq.heappush(hq, (nd, m))
+                        heapq.heappush(hq, (nd + h(m[1], m[2]), nd, m))
             if hit is None:
                 return None
             k = hit
@@ -530,53 +575,147 @@ class Compact(Block):
         return tree, edges
 
 
+ARRAY_MAX = 2 * ROW_MAX     # um: widest row of a matched array (a region's rows are short
+                            # enough that no device is far from both ring sides)
+CAP_ROW_MAX = 80.0          # um: widest row of MIM plates (no latch-up distance to keep)
+PATTERN_ORDER = ("cc1d", "cc2d", "symmetric", "interdigitated")
+
+
+SPLIT_ERR = 0.002            # rounding errors of W below this count as equal (LVS
+                             # tolerances are >= 1 % where a kit has one; 0 where not: such a
+                             # kit needs sizes on its grid)
+
+
+def _splits(t: Tech, W: float, nf0: int, whole: bool = False):
+    """Unit splits (k units per device, nf fingers per unit, finger width) of one device of
+    total width W, best first: the least rounding error of W (the extracted W of every unit
+    is the finger width on the grid; errors below SPLIT_ERR are equal), then k = 2, 4, 1
+    (whole: k = 1 first, for devices already drawn as m > 1 units)."""
+    wmin = t.kit.wmin
+    out = []
+    ks = (1, 2, 4) if whole else (2, 4, 1)
+    order = [(k, nf) for k in ks for nf in (1, 2, 4)]
+    for n, (k, nf) in enumerate(order):
+        if nf < nf0 or nf % nf0:
+            continue
+        wf = W / (k * nf)
+        if wf < wmin - 1e-9 or (wf < max(wmin, 0.4) - 1e-9 and (k, nf) != (1, nf0)):
+            continue
+        wg = t.snap(wf)
+        if wg < wmin - 1e-9:
+            wg = t.snap_up(wf)
+        err = abs(wg * k * nf - W) / W
+        out.append((err > 1e-6, err >= SPLIT_ERR, n, err, k, nf, wg))
+    out.sort()
+    return [(k, nf, wg) for *_, k, nf, wg in out]
+
+
+def _array_plan(name: str, counts: dict, upitch: int, t: Tech, patterns=PATTERN_ORDER,
+                rpitch: int | None = None, wmax: float = ARRAY_MAX):
+    """(Match, grid) for members {name: units}: the first valid pattern of `patterns` whose
+    rows fit wmax um (unit column pitch upitch, row pitch rpitch dbu), fewest empty cells
+    first, then the squarest."""
+    n = sum(counts.values())
+    lim = t.du(wmax)
+    rpitch = rpitch or upitch
+    for pat in patterns:
+        best = None
+        rows_c = (1,) if pat in ("cc1d", "interdigitated") else range(1, n + 1)
+        for rows in rows_c:
+            m = Match(name, dict(counts), pat, rows=rows if pat not in ("interdigitated",)
+                      else None)
+            try:
+                grid = pattern(m)
+            except ValueError:
+                continue
+            cols = len(grid[0])
+            if cols * upitch > lim and cols > 1:
+                continue
+            empty = sum(row.count(DUMMY) for row in grid)
+            key = (empty, abs(cols * upitch - len(grid) * rpitch))
+            if best is None or key < best[0]:
+                best = (key, m, grid)
+        if best:
+            return best[1], best[2]
+    return None
+
+
 def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pairs=(),
                   gap_rows: int = 0):
+    """Matched groups (``Device.match``): devices of one group with the same kind, W, L, nf
+    and body form a common-centroid array (members = devices, m x k units each; a group
+    member with no identical partner is drawn as a plain device); MIM capacitors of one
+    group and plate form an array of plates in the cap rows. Every array is tagged for the
+    centroid check."""
     from .core import SUPPLY  # noqa: F401
     b = Compact(t, s.name, gap_rows)
     p = b.g.p
     rw = min(row_width, ROW_MAX)
-    # matched pairs
+    # matched groups -> sets of identical devices
     groups: dict = {}
     for d in devs:
         if d.match and d.kind in ("nmos", "pmos"):
-            groups.setdefault(d.match, []).append(d)
+            key = (d.kind, t.snap(d.w), t.snap(d.l), d.nf, d.nodes[3])
+            groups.setdefault(d.match, {}).setdefault(key, []).append(d)
     regions: dict = {}
-    for gname, ds in groups.items():
-        bodies = {d.nodes[3] for d in ds}
-        if len(ds) != 2 or len(bodies) != 1:
-            raise ValueError(f"group {gname}: only pairs on one body are drawn matched")
-        a, c = ds
-        if (a.kind, a.w, a.l) != (c.kind, c.w, c.l):
-            raise ValueError(f"group {gname}: members need the same unit")
-        k, nf = None, None
-        for kk in (2, 4):
-            for nn in (1, 2, 4):
-                wf = a.w / (kk * nn)
-                if abs(wf / t.grid - round(wf / t.grid)) < 1e-6 and wf >= max(t.kit.wmin, 0.4):
-                    k, nf = kk, nn
-                    break
-            if k:
-                break
-        if k is None:
-            raise ValueError(f"group {gname}: no unit split of W={a.w}")
-        u = cunit(t, b.ly, a.kind, round(a.w / k, 4), a.l, nf, p)
+    alone = set()
+    names: set = set()
+    for gname, sets in groups.items():
         short = gname.split("_")[-1] if "_" in gname else gname
-        m = Match(short, {"A": k, "B": k}, "cc1d")
-        arr = Array(m, u, pattern(m), {}, bodies.pop(), "none")
-        b.arrays.append(arr)
-        nets = {"A": dict(zip("DGS", a.nodes[:3])), "B": dict(zip("DGS", c.nodes[:3]))}
-        row, cnt = [], {}
-        for mm in arr.grid[0]:
-            idx = cnt[mm] = cnt.get(mm, -1) + 1
-            row.append((u, nets[mm], (arr, mm, idx)))
-        regions.setdefault((a.kind, a.nodes[3]), []).append(("row", row, None))
+        for key, ds in sets.items():
+            if len(ds) < 2:
+                alone.update(d.name for d in ds)
+                continue
+            a = ds[0]
+            nm = short
+            i = 2
+            while nm in names:
+                nm, i = f"{short}{i}", i + 1
+            names.add(nm)
+            plan = None
+            splits = _splits(t, a.w, a.nf, whole=all(d.m > 1 for d in ds))
+            for pat in PATTERN_ORDER:          # the best pattern first, then the best split
+                for k, nf, wf in splits:
+                    try:
+                        u = cunit(t, b.ly, a.kind, round(wf * nf, 4), t.snap(a.l), nf, p)
+                    except ValueError as e:
+                        raise ValueError(f"{s.name}.{a.name} (W={a.w} L={a.l} um, unit w="
+                                         f"{wf}): not drawable: {e}") from None
+                    upitch = math.ceil((u.bbox.width() + b.gx) / p) * p
+                    mem = {d.name: d.m * k for d in ds}
+                    plan = _array_plan(nm, mem, upitch, t, (pat,),
+                                       rpitch=u.bbox.height() + max(b.gx, p * (1 + gap_rows)))
+                    if plan:
+                        break
+                if plan:
+                    break
+            if plan is None:
+                raise ValueError(f"group {gname}: no matched arrangement of {len(ds)} devices")
+            m, grid = plan
+            arr = Array(m, u, grid, {}, a.nodes[3], "none")
+            b.arrays.append(arr)
+            nets = {d.name: dict(zip("DGS", d.nodes[:3])) for d in ds}
+            cnt: dict = {}
+            for gr in grid:
+                row = []
+                for mm in gr:
+                    if mm == DUMMY:
+                        row.append(None)
+                        continue
+                    idx = cnt[mm] = cnt.get(mm, -1) + 1
+                    row.append((u, nets[mm], (arr, mm, idx)))
+                regions.setdefault((a.kind, a.nodes[3]), []).append(("row", row, None))
     for d in devs:
-        if d.kind == "cap" or (d.match and d.kind in ("nmos", "pmos")):
+        if d.kind == "cap" or (d.match and d.kind in ("nmos", "pmos") and d.name not in alone):
             continue
         if d.kind == "nmos" and d.nodes[3] != "vss":
             raise ValueError(f"{d.name}: nmos body {d.nodes[3]} is not the substrate (vss)")
-        u = cunit(t, b.ly, d.kind, d.w, d.l, d.nf, p)
+        try:
+            u = cunit(t, b.ly, d.kind, round(t.snap(d.w / d.nf) * d.nf, 4), t.snap(d.l),
+                      d.nf, p)
+        except ValueError as e:
+            raise ValueError(f"{s.name}.{d.name} (W={d.w} L={d.l} um): not drawable: {e}") \
+                from None
         for _ in range(d.m):
             regions.setdefault((d.kind, d.nodes[3]), []).append(
                 (u, dict(zip("DGS", d.nodes[:3])), None))
@@ -600,7 +739,63 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
         shelf_h = max(shelf_h, o.height())
     caps = [d for d in devs if d.kind == "cap"]
     if caps:
-        top = b.cell.bbox().top
-        b.caps_commit(b.caps_plan(caps), top + t.du(1.0))
+        _caps(b, t, caps)
     b.route_all(set(s.ports))
     return b
+
+
+def _caps(b: "Compact", t: Tech, caps: list[Device]):
+    """Cap bands above the devices: each matched group of one plate size is an array (rows of
+    its pattern, uniform column pitch, tagged); arrays side by side, the unmatched plates in a
+    block after them; band r of every array at one height (uniform row pitch)."""
+    p = b.g.p
+    sets: dict = {}
+    free = []
+    for d in caps:
+        if d.match:
+            sets.setdefault((d.match, t.snap(d.w), t.snap(d.l)), []).append(d)
+        else:
+            free.append(d)
+    # band height: the tallest plate row (T strip, pads, blocked zone) plus the row gap
+    extra = t.du(1.0) + (t.r("mim_top", "space_bottom_metal")
+                         if t.has_rule("mim_top", "space_bottom_metal") else 0)
+    sw = max(b.g.pad[M3]) + 2 * space(t, t.mim["bottom"])
+    hmax = max(P.mim_cap(t, b.ly, d.w, d.l).cell.bbox().height() for d in caps)
+    band = math.ceil((sw + extra + max(b.g.pad[M3]) + b.g.sp[M3] + hmax + t.du(4.0) + p) / p) * p
+    blocks = []                 # (rows [[(d, prim, member) | None]], pitch, array | None)
+    for (gname, w, l), ds in sets.items():
+        if len(ds) < 2 and ds[0].m < 2:
+            free += ds
+            continue
+        pr = P.mim_cap(t, b.ly, w, l)
+        pitch = b.cap_pitch(pr)
+        mem = {d.name: d.m for d in ds}
+        plan = _array_plan(gname, mem, pitch, t, ("cc2d", "symmetric", "interdigitated"),
+                           rpitch=band, wmax=CAP_ROW_MAX)
+        if plan is None:
+            raise ValueError(f"cap group {gname}: no matched arrangement")
+        m, grid = plan
+        unit = Unit("cap", pr.cell, pr.cell.bbox(), {}, t.layer(t.mim["top"]), dict(w=w, l=l))
+        arr = Array(m, unit, grid, {}, None, "none")
+        b.arrays.append(arr)
+        dev = {d.name: d for d in ds}
+        blocks.append(([[None if mm == DUMMY else (dev[mm], pr, mm) for mm in gr]
+                        for gr in grid], pitch, arr))
+    if free:
+        per = [(d, P.mim_cap(t, b.ly, d.w, d.l), None) for d in free for _ in range(d.m)]
+        pitch = max(b.cap_pitch(it[1]) for it in per)
+        ncol = max(1, min(len(per), t.du(CAP_ROW_MAX) // pitch))
+        blocks.append(([per[i:i + ncol] for i in range(0, len(per), ncol)], pitch, None))
+    y0 = math.ceil((b.cell.bbox().top + t.du(1.0)) / p) * p
+    x0 = 0
+    cnt: dict = {}
+    for rows, pitch, arr in blocks:
+        for r, cells in enumerate(rows):
+            placed = b.caps_commit([None if c is None else (c[0], c[1]) for c in cells],
+                                   y0 + r * band, pitch, x0)
+            if arr is not None:
+                mems = [c[2] for c in cells if c is not None]
+                for (inst, d), mm in zip(placed, mems):
+                    idx = cnt[arr.match.name, mm] = cnt.get((arr.match.name, mm), -1) + 1
+                    arr.insts.append((inst, mm, idx))
+        x0 += max(len(r) for r in rows) * pitch + 2 * p
