@@ -402,19 +402,31 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
         raise ValueError(f"w={w} or l={l} below the kit minimum")
     sc = d.r("contact", "size")
     gs = d.r("contact", "space_gate")
+    ce = d.r("contact", "enc_diff_end")
+    # narrower than a contacted diffusion: dogbone (the S/D regions widened to Wc around
+    # their contacts, at the field-poly spacing from the gates; the channel stays Wf wide)
+    Wc = max(Wf, d.even(sc + 2 * ce))
+    if Wc > Wf:
+        gs = max(gs, ce + d.r("poly", "space_diff"))
     sd = sc + 2 * gs
-    ext = max(d.r("diff", "ext_over_gate"), gs + sc + d.r("contact", "enc_diff_end"))
+    ext = max(d.r("diff", "ext_over_gate"), gs + sc + ce)
     xtot = 2 * ext + nf * L + (nf - 1) * sd
     ents = _levels_to(t, m1)                       # contact..metal1
     # diff, gates
     d.box(dev["diff"], 0, 0, xtot, Wf)
     gx = [ext + i * (L + sd) for i in range(nf)]
     cols = [gx[0] - gs - sc] + [x + L + gs for x in gx]   # contact column x0 of S/D regions
+    if Wc > Wf:
+        for c0 in cols:
+            d.box(dev["diff"], c0 - ce, 0, c0 + sc + ce, Wc)
+        li = d.ly.layer(*t.layer(dev["diff"]))       # one diffusion polygon (unit tags)
+        rg = kdb.Region(d.cell.shapes(li)).merged()
+        d.cell.shapes(li).clear()
+        d.cell.shapes(li).insert(rg)
     # S/D contact columns and strips up to metal1
-    ce = d.r("contact", "enc_diff_end")
-    ys0, ys1 = ce, Wf - ce
+    ys0, ys1 = ce, Wc - ce
     hi_e = d.r("contact", "enc_hi_end")
-    sy0, sy1 = min(0, ys0 - hi_e), max(Wf, ys1 + hi_e)       # strip y range (all levels)
+    sy0, sy1 = min(0, ys0 - hi_e), max(Wc, ys1 + hi_e)       # strip y range (all levels)
     # strip width per level (uniform over all strips)
     sw = {}
     for i, (cut, cond) in enumerate(ents):
@@ -453,7 +465,7 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
         d.box(m1, cx[j] - sw[m1] // 2, sb0, cx[j] + sw[m1] // 2, sy0)
     sbar = d.box(m1, bx0, sb0, bx1, sb1)
     # drain bar on sd_metal at mid height, via stack from each drain strip
-    yc = d.down(Wf // 2)
+    yc = d.down(Wc // 2)
     lv0, lv1 = t.level(m1), t.level(sd_metal)
     bar_h = 0
     for k in range(lv0 + 1, lv1 + 1):
@@ -481,7 +493,7 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
     pe = d.r("contact", "enc_poly_end")
     endcap = d.r("poly", "ext_over_diff")
     psd = max(d.r("contact", "poly_space_diff"), d.r("contact", "poly_space_tap"))
-    strap_y0 = Wf + max(endcap, psd - pe,
+    strap_y0 = Wc + max(endcap, psd - pe,
                         d.r("poly", "space_diff"))
     cyc = strap_y0 + pe + sc // 2                  # centre of the poly contact row
     gw = {}
@@ -530,7 +542,7 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
     # dummies: field poly beyond each diffusion end
     if dummies:
         sdp = max(d.r("poly", "space_diff"), d.r("poly", "space") - ext)
-        y0d, y1d = -endcap, Wf + endcap
+        y0d, y1d = -endcap, Wc + endcap
         while L * (y1d - y0d) * t.dbu ** 2 < t.area("poly") - 1e-12:
             y0d -= g
         for x in (-sdp - L, xtot + sdp):
@@ -539,7 +551,7 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
     imp = dev["implant"]
     if t.has(imp):
         e = d.r(imp, "enc_diff")
-        d.box(imp, -e, -e, xtot + e, Wf + e)
+        d.box(imp, -e, -e, xtot + e, Wc + e)
     # body tie
     bkind = "p" if dev["well"] is None else "n"
     ringbox = None
@@ -553,7 +565,7 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
         elif t.has(timp):
             gap = max(gap, d.r(timp, "space_gate") + d.r(timp, "enc_tap"))
         tw, widths = _tap_widths(d, m1)
-        core = kdb.Box(0, 0, xtot, Wf)
+        core = kdb.Box(0, 0, xtot, Wc)
         inner = core.enlarged(gap, gap)
         cons = [(d.bbox("poly"), d.r("poly", "space_diff"), tw),
                 (pcb, d.r("contact", "poly_space_tap"), tw)]
@@ -569,7 +581,7 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
         inner = kdb.Box(d.down(l_), d.down(b_), d.up(r_), d.up(t_))
         ringbox = _ring(d, bkind, inner, m1, "nsew" if body == "ring" else "s", "B")
     if dev["well"] is not None:
-        _well_around(d, "n", kdb.Box(0, 0, xtot, Wf),
+        _well_around(d, "n", kdb.Box(0, 0, xtot, Wc),
                      ringbox if body == "ring" else (d.bbox("tap") if body == "strip" else None))
     # pins
     d.pin(m1, sbar, "S")

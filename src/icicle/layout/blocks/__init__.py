@@ -64,10 +64,11 @@ def modulator_part(k: Kit, name: str) -> Subckt:
 # with ``--blocks ota1,ota2,bias``.  Status (both kits' own decks):
 #   sky130: DRC 0, LVS clean (netgen, W/L within its 1 % tolerance of the 5 nm grid),
 #           centroid pass.
-#   sg13g2: not drawable as sized: the sizing (circuits/ota.py, bias.py) gives W/L off the
-#           kit's 5 nm grid (w=0.5811u, l=0.9097u, ...) and the kit's run_lvs compares W and
-#           L exactly; devices narrower than a contacted diffusion (w=0.2452u, 0.15u) need a
-#           dogbone diffusion the mosfet primitive does not draw.
+#   sg13g2: DRC 0, centroid pass, netgen LVS clean; the kit's run_lvs fails: it compares W
+#           and L exactly and the sizing (circuits/ota.py, bias.py) gives W/L off the kit's
+#           5 nm grid (w=0.5811u, l=0.9097u, ...), which no drawing on the grid can match
+#           (against a grid-snapped copy of the netlist bias and ota2 pass, ota1 fails only
+#           on its input pair: W=9.015 is an odd number of grid steps, no ABBA split).
 MODULATOR_BLOCKS = {
     "ota1": (lambda k: modulator_part(k, "ota1_cl"), {}),
     "ota2": (lambda k: modulator_part(k, "ota2_cl"), {}),

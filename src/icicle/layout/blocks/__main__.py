@@ -23,7 +23,11 @@ def main(argv=None):
     a = ap.parse_args(argv)
     out = Path(a.out or f"build/{a.kit}/blocks")
     names = [b for b in a.blocks.split(",") if b]
-    built = build_kit(a.kit, out, names, png=a.png)
+    try:
+        built = build_kit(a.kit, out, names, png=a.png)
+    except ValueError as e:          # a device the generator cannot draw as sized
+        print(f"kit {a.kit}: {e}", file=sys.stderr)
+        return 2
     if a.no_check:
         for r in built.values():
             print(f"{r['cell']:12s} {r['area_um2']:10.1f} um2  {r['gds']}")
