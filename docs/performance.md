@@ -181,3 +181,36 @@ change). KLU changes only the linear solver (same points and iterations), so it 
 
 SG13G2: no N = 4096 run has completed (convergence, above): no SNDR figure. Step convergence
 (tran 10n vs 5n at N = 4096) was not run in this session.
+
+## SG13G2 convergence: session of 2026-12-16 (second)
+
+Runs (tt 27 C, nominal, KLU, `tran 10n`; `--options` as listed; machine loaded, load 6-8):
+
+| run | options | result | failure time | clock phase at failure |
+|---|---|---|---|---|
+| N 1024 (1056 clocks) | default | aborted, 'trouble with node iref' | 387.901 us (cycle 993) | 10.5 ns after clk rise |
+| N 4096 | default | aborted, node iref | 142.196 us (cycle 364) | 7.8 ns after clk rise |
+| N 4096 | + `Ciref iref 0 1p` at the bench pin | aborted, node iref | 149.228 us (cycle 382) | 7.8 ns after clk rise |
+| 150 us (384 clocks) x 5 | default / `trtol=1` / Ciref 1 pF / `nobypass` / `method=gear maxord=2` | all completed | - | - |
+
+CPU per 384 clocks: default 666 s, Ciref 661 s, nobypass 664 s, gear 898 s, trtol=1 1215 s
+(1.7 s/cycle on the loaded machine, against 0.78 s/cycle measured earlier).
+
+Findings: every failure falls 8-10 ns after the clock pin's rising edge, i.e. at the phi2 ->
+phi1 transition (non-overlap + early phase), never mid-phase. A 1 pF capacitor on iref does not
+move it (the reported node is the first node of the ordering, as found before: at a 1.25e-20 s
+step C/dt dominates every node and the matrix is numerically singular, whatever node is named).
+The failure is a rare per-edge event (1 in 360-1000 edges), so 150 us runs cannot tell options
+apart; only runs to >= 1000 clocks can. Running: `.option cshunt=1e-16` (0.1 fF from every node
+to ground, below any wire's capacitance; gives internal and series nodes of the PSP devices a
+capacitance at tiny steps) at N 2048 and 4096: both aborted earlier (41.415 us = cycle 106 and
+83.602 us = cycle 214, again 8 ns after the clock rise): rejected.
+
+Where 8-10 ns after the clock rise falls (clock generator, delay cells ~2 ns each at tt): phi2e
+falls at ~3 ns, phi2 at ~5 ns, phi1e rises at ~8 ns, phi1 at ~10 ns. The failures sit at phi1e
+rising: the top-plate TGs (s1cm, s2cm) reconnect the top plates to vcmi1/vcmi2 after a window
+(5-8 ns) in which both plates of every Cs float (top open since phi2e fell, bottom open since
+phi2 fell), held only by the off switches' junctions. Next experiment (not run): close the
+double-float window (bottom plate to the input on phi1e's complement of phi2, i.e. keep the
+DAC connected until phi1e rises) and see whether the abort moves; or a bench with the clock
+generator and the Cs1 branch only, run for > 2000 edges.
