@@ -64,6 +64,10 @@ class Kit:
         return float(self.data["wmin"])
 
     @property
+    def grid(self) -> float:
+        return float(self.data["grid"])
+
+    @property
     def temps(self) -> list[float]:
         return list(self.data["temps"])
 

@@ -36,7 +36,15 @@ class Subckt:
     def lmin(self, x: float) -> float:
         return round(x * self.kit.lmin, 4)
 
+    def snap(self, x: float) -> float:
+        """x (um) on the kit's manufacturing grid: a size off it cannot be drawn, and LVS
+        compares the drawn size against this netlist exactly."""
+        g = self.kit.grid
+        return round(round(x / g) * g, 6)
+
     def mos(self, name, kind, d, g, s, b, w, l, nf=1, m=1, match=None, role=""):
+        # each finger is drawn, so W/nf is what must sit on the grid
+        w, l = round(self.snap(w / nf) * nf, 6), self.snap(l)
         if w < self.kit.wmin * nf - 1e-9:
             raise ValueError(f"{self.name}.{name}: W={w} um below {nf} x kit Wmin {self.kit.wmin}")
         if l < self.kit.lmin - 1e-9:
