@@ -60,18 +60,18 @@ def modulator_part(k: Kit, name: str) -> Subckt:
 
 
 # Analog blocks of the modulator, drawn from the Subckt the modulator simulations use.
-# Not in BLOCKS (the sign-off test) until they are clean on every kit: build and sign off
-# with ``--blocks ota1,ota2,bias``.  Status (both kits' own decks):
-#   sky130: DRC 0, LVS clean (netgen, W/L within its 1 % tolerance of the 5 nm grid),
-#           centroid pass.
-#   sg13g2: DRC 0, centroid pass, netgen LVS clean; the kit's run_lvs fails: it compares W
-#           and L exactly and the sizing (circuits/ota.py, bias.py) gives W/L off the kit's
-#           5 nm grid (w=0.5811u, l=0.9097u, ...), which no drawing on the grid can match
-#           (against a grid-snapped copy of the netlist bias and ota2 pass, ota1 fails only
-#           on its input pair: W=9.015 is an odd number of grid steps, no ABBA split).
-MODULATOR_BLOCKS = {
-    "ota1": (lambda k: modulator_part(k, "ota1_cl"), {}),
-    "ota2": (lambda k: modulator_part(k, "ota2_cl"), {}),
+# Not in BLOCKS (the sign-off test) until they are clean on every kit at HEAD: build and sign
+# off with ``--blocks ota1,ota2,bias``.  With the netlist sizes off the kits' 5 nm grid
+# (w=0.5811u, l=0.9097u, ...): sky130 clean (netgen's 1 % W/L tolerance), sg13g2 DRC 0,
+# centroid and netgen clean but run_lvs fails (it compares W and L exactly: no drawing on the
+# grid matches).  With every W (per finger) and L snapped to the grid in the netlist: clean
+# on both kits (DRC 0, both LVS flows, centroid), ~+60 s for tests/test_block_layout.py.
+# Matched devices whose W is an odd number of grid steps cannot be split in two identical
+# units exactly: they are drawn mirror symmetric (3 units each) instead of ABBA.
+MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the start (with
+    # none the switch rows congest: ~12 s lost before the retry)
+    "ota1": (lambda k: modulator_part(k, "ota1_cl"), {"gap_rows": (1, 2, 3)}),
+    "ota2": (lambda k: modulator_part(k, "ota2_cl"), {"gap_rows": (1, 2, 3)}),
     "bias": (lambda k: modulator_part(k, "bias"), {}),
 }
 

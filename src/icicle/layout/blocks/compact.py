@@ -593,7 +593,7 @@ def _splits(t: Tech, W: float, nf0: int, whole: bool = False):
     (whole: k = 1 first, for devices already drawn as m > 1 units)."""
     wmin = t.kit.wmin
     out = []
-    ks = (1, 2, 4) if whole else (2, 4, 1)
+    ks = (1, 2, 4, 3) if whole else (2, 4, 3, 1)
     order = [(k, nf) for k in ks for nf in (1, 2, 4)]
     for n, (k, nf) in enumerate(order):
         if nf < nf0 or nf % nf0:
@@ -607,7 +607,7 @@ def _splits(t: Tech, W: float, nf0: int, whole: bool = False):
         err = abs(wg * k * nf - W) / W
         out.append((err > 1e-6, err >= SPLIT_ERR, n, err, k, nf, wg))
     out.sort()
-    return [(k, nf, wg) for *_, k, nf, wg in out]
+    return [(k, nf, wg, err) for *_, err, k, nf, wg in out]
 
 
 def _array_plan(name: str, counts: dict, upitch: int, t: Tech, patterns=PATTERN_ORDER,
@@ -674,8 +674,13 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
             names.add(nm)
             plan = None
             splits = _splits(t, a.w, a.nf, whole=all(d.m > 1 for d in ds))
-            for pat in PATTERN_ORDER:          # the best pattern first, then the best split
-                for k, nf, wf in splits:
+            # an exact split (W on the grid: LVS decks that compare W exactly) before any
+            # pattern; within a tier the best pattern first, then the best split
+            tiers = [[x for x in splits if x[3] <= 1e-6],
+                     [x for x in splits if 1e-6 < x[3] < SPLIT_ERR],
+                     [x for x in splits if x[3] >= SPLIT_ERR]]
+            for pat, tier in [(pt, tr) for tr in tiers for pt in PATTERN_ORDER]:
+                for k, nf, wf, _ in tier:
                     try:
                         u = cunit(t, b.ly, a.kind, round(wf * nf, 4), t.snap(a.l), nf, p)
                     except ValueError as e:
@@ -747,7 +752,7 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
 def _caps(b: "Compact", t: Tech, caps: list[Device]):
     """Cap bands above the devices: each matched group of one plate size is an array (rows of
     its pattern, uniform column pitch, tagged); arrays side by side, the unmatched plates in a
-    block after them; band r of every array at one height (uniform row pitch)."""
+    block after them; each array's rows at its own uniform row pitch."""
     p = b.g.p
     sets: dict = {}
     free = []
@@ -756,12 +761,14 @@ def _caps(b: "Compact", t: Tech, caps: list[Device]):
             sets.setdefault((d.match, t.snap(d.w), t.snap(d.l)), []).append(d)
         else:
             free.append(d)
-    # band height: the tallest plate row (T strip, pads, blocked zone) plus the row gap
+    # band height of an array: its plate row (T strip, pads, blocked zone) plus the row gap
     extra = t.du(1.0) + (t.r("mim_top", "space_bottom_metal")
                          if t.has_rule("mim_top", "space_bottom_metal") else 0)
     sw = max(b.g.pad[M3]) + 2 * space(t, t.mim["bottom"])
-    hmax = max(P.mim_cap(t, b.ly, d.w, d.l).cell.bbox().height() for d in caps)
-    band = math.ceil((sw + extra + max(b.g.pad[M3]) + b.g.sp[M3] + hmax + t.du(4.0) + p) / p) * p
+
+    def band_of(h):
+        return math.ceil((sw + extra + max(b.g.pad[M3]) + b.g.sp[M3] + h + t.du(4.0) + p)
+                         / p) * p
     blocks = []                 # (rows [[(d, prim, member) | None]], pitch, array | None)
     for (gname, w, l), ds in sets.items():
         if len(ds) < 2 and ds[0].m < 2:
@@ -771,7 +778,7 @@ def _caps(b: "Compact", t: Tech, caps: list[Device]):
         pitch = b.cap_pitch(pr)
         mem = {d.name: d.m for d in ds}
         plan = _array_plan(gname, mem, pitch, t, ("cc2d", "symmetric", "interdigitated"),
-                           rpitch=band, wmax=CAP_ROW_MAX)
+                           rpitch=band_of(pr.cell.bbox().height()), wmax=CAP_ROW_MAX)
         if plan is None:
             raise ValueError(f"cap group {gname}: no matched arrangement")
         m, grid = plan
@@ -790,6 +797,8 @@ def _caps(b: "Compact", t: Tech, caps: list[Device]):
     x0 = 0
     cnt: dict = {}
     for rows, pitch, arr in blocks:
+        band = band_of(max(c[1].cell.bbox().height() for row in rows for c in row
+                           if c is not None))
         for r, cells in enumerate(rows):
             placed = b.caps_commit([None if c is None else (c[0], c[1]) for c in cells],
                                    y0 + r * band, pitch, x0)
