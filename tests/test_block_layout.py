@@ -3,8 +3,9 @@ LVS clean against the block's own generated subcircuit (flat form), centroid che
 the matched groups; ports labelled once, on metal3 at the block's left / right edge.
 
 All blocks of a kit are grouped in one GDS for a single DRC run (as test_signoff does for the
-primitive matrix); LVS runs per block, two at a time. Run time on 2 cores: ~10 s sky130,
-~35 s sg13g2.
+primitive matrix); LVS runs per block, two at a time. The OTAs and the bias block come from
+the modulator's own subcircuits (one budget run per kit, ~25 s). Run time on 2 cores: ~2.5 min
+for both kits.
 """
 from __future__ import annotations
 
@@ -48,6 +49,17 @@ def test_matched_groups_checked(kit):
     r = _signed(kit)["comparator"]
     names = {g.name for g in r["centroid_report"].groups}
     assert {"pair", "latn", "latp"} <= names
+    assert all(g.passed for g in r["centroid_report"].groups)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("blk", ["ota1", "ota2"])
+def test_ota_matched_groups(kit, blk):
+    """The OTA's input pair, loads, CS and sink pairs and its CMFB and Miller caps are tagged
+    and pass the centroid check."""
+    r = _signed(kit)[blk]
+    names = {g.name for g in r["centroid_report"].groups}
+    assert {"in", "load", "cs", "sink", "ota_cc", "ota_co_c", "ota_c1_c"} <= names, names
     assert all(g.passed for g in r["centroid_report"].groups)
 
 

@@ -7,8 +7,9 @@ Blocks: logic cells (inv, nand2, nor2: the gates the clock generator, comparator
 use), the clock generator, the bootstrapped switch (with its MIM boost capacitor), the
 comparator + SR latch (input pair and latch pairs matched, ABBA in guard rings) and the DAC
 switch block.
-The modulator's analog blocks (the OTAs with their CMFB, the bias generator) are in
-MODULATOR_BLOCKS, drawn from the modulator's own child subcircuits (see there for status).
+The modulator's analog blocks (MODULATOR_BLOCKS, also in BLOCKS): the two OTAs with their
+CMFB (input pair, loads, CS and sink pairs, CMFB and Miller caps matched) and the bias
+generator, drawn from the modulator's own child subcircuits.
 
 CLI: ``python3 -m icicle.layout.blocks --kit K --out build/<kit>/blocks/ [--png docs/layout]``
 writes GDS + spice per block, signs each off (DRC, LVS, centroid) and prints a summary.
@@ -59,21 +60,19 @@ def modulator_part(k: Kit, name: str) -> Subckt:
     return next(c for c in _MOD[k.name].children if c.name == name)
 
 
-# Analog blocks of the modulator, drawn from the Subckt the modulator simulations use.
-# Not in BLOCKS (the sign-off test) until they are clean on every kit at HEAD: build and sign
-# off with ``--blocks ota1,ota2,bias``.  With the netlist sizes off the kits' 5 nm grid
-# (w=0.5811u, l=0.9097u, ...): sky130 clean (netgen's 1 % W/L tolerance), sg13g2 DRC 0,
-# centroid and netgen clean but run_lvs fails (it compares W and L exactly: no drawing on the
-# grid matches).  With every W (per finger) and L snapped to the grid in the netlist: clean
-# on both kits (DRC 0, both LVS flows, centroid), ~+60 s for tests/test_block_layout.py.
-# Matched devices whose W is an odd number of grid steps cannot be split in two identical
-# units exactly: they are drawn mirror symmetric (3 units each) instead of ABBA.
+# Analog blocks of the modulator, drawn from the Subckt the modulator simulations use (the
+# OTAs with their CM loops closed, as the modulator instantiates them; the bias generator).
+# Every W (per finger) and L of the netlist is on the kit's grid (circuits/subckt.py), so the
+# units are split exactly (kit decks that compare W exactly); matched devices whose W is an
+# odd number of grid steps cannot be halved exactly and are drawn mirror symmetric (3 units
+# each where W/3 is on the grid, else stacked) instead of ABBA.
 MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the start (with
     # none the switch rows congest: ~12 s lost before the retry)
     "ota1": (lambda k: modulator_part(k, "ota1_cl"), {"gap_rows": (1, 2, 3)}),
     "ota2": (lambda k: modulator_part(k, "ota2_cl"), {"gap_rows": (1, 2, 3)}),
     "bias": (lambda k: modulator_part(k, "bias"), {}),
 }
+BLOCKS.update(MODULATOR_BLOCKS)
 
 
 def _entry(block: str):

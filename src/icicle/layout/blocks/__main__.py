@@ -7,7 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import BLOCKS, MODULATOR_BLOCKS
+from . import BLOCKS
 from .signoff import build_kit, signoff_kit, table
 
 
@@ -17,7 +17,7 @@ def main(argv=None):
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default=None, help="folder for <kit>-blk-<block>.png")
     ap.add_argument("--blocks", default=",".join(BLOCKS),
-                    help=f"comma list (default: the signed-off set); also {','.join(MODULATOR_BLOCKS)}")
+                    help="comma list of blocks (default: all)")
     ap.add_argument("--no-check", action="store_true", help="build only, no sign-off")
     ap.add_argument("--jobs", type=int, default=2, help="parallel LVS runs")
     a = ap.parse_args(argv)
