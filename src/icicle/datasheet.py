@@ -23,9 +23,11 @@ from .sim import measured
 
 # how each bench's records are reproduced (the bench driver that wrote build/<kit>/measured/<bench>.json)
 COMMANDS = {
-    "ota_ac": "python3 -m icicle.sim.ota_benches --kit {kit}",
-    "digital": "python3 -m icicle.sim.digital_benches --kit {kit}",
-    "modulator": "python3 -m icicle.sim.modulator_benches --kit {kit}",
+    "ota_ac": [("python3 -m icicle.sim.ota_benches --kit {kit}", "")],
+    "digital": [("python3 -m icicle.sim.digital_benches --kit {kit}", "")],
+    "modulator": [("python3 -m icicle.sim.modulator_benches --kit {kit}", "short form"),
+                  ("python3 -m icicle.sim.modulator_benches --kit {kit} --step-check --n 4096",
+                   "10 and 5 ns max step; records the 5 ns run")],
 }
 PIN_ROLE = {
     "vdd": "supply", "vss": "ground", "vrefp": "positive reference (Vcm + Vref/2)",
@@ -41,6 +43,12 @@ def _lim(r: dict) -> str:
     sym = {"min": ">=", "max": "<=", "eq": "=", "range": "in"}
     lim = r["limit"]
     return f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{sym[r['kind']]} {lim}"
+
+
+def _conf(w: dict) -> str:
+    """SNDR records carry their own estimate's spread (noise bins of the run)."""
+    return (f" (+-{w['sndr_std_db']:.1f} dB 1 sigma, N {w['n']}, {w['amp_dbfs']:g} dBFS)"
+            if w.get("sndr_std_db") else "")
 
 
 def netlist(kit_name: str) -> tuple[Path, dict, object]:
@@ -113,14 +121,15 @@ def render(kit_name: str) -> str:
             continue
         at = f"{w['corner']} {w['temp']:g} C {w['supply']:.3g} V"
         L.append(f"| {r['id']} | {r['figure']} | {_lim(r)} {r['unit']} | {brief} | "
-                 f"{w['value']:.4g} {w['unit']} | {at} | {w['margin']:+.3g} | "
+                 f"{w['value']:.4g} {w['unit']}{_conf(w)} | {at} | {w['margin']:+.3g} | "
                  f"{n_meas[r['id']]} | {'PASS' if w['ok'] else 'FAIL'} | "
                  f"{w.get('form', '')} |")
     files = sorted(p.stem for p in measured.folder(kit_name).glob("*.json"))
     L += ["", "## Reproduce", ""]
-    L += [f"- `{COMMANDS[f].format(kit=kit_name)}` (records `build/{kit_name}/measured/{f}.json`)"
-          if f in COMMANDS else f"- `build/{kit_name}/measured/{f}.json` (no driver known)"
-          for f in files]
+    for f in files:
+        cmds = " or ".join(f"`{c.format(kit=kit_name)}`" + (f" ({note})" if note else "")
+                           for c, note in COMMANDS.get(f, []))
+        L.append(f"- {cmds or '(no driver known)'}: writes `build/{kit_name}/measured/{f}.json`")
     L += [f"- `python3 -m icicle.check --kit {kit_name}`: every figure, one line each", ""]
     return "\n".join(L)
 

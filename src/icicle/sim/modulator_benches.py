@@ -23,6 +23,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 import time
 from pathlib import Path
 
@@ -187,11 +188,9 @@ def step_check(kit_name: str, n: int = 300, step: float = STEP, workers: int | N
             for s in (step, step / 2)]
     res = ng.run_many(jobs, ROOT / "build" / kit_name / "sim" / "modulator", workers=workers)
     if n >= N_SHORT:
-        # the run at `step` is the short form's run (same deck, tone, amplitude): record it
-        info = analyse_run(res[0])
-        measured.write(kit_name, "modulator",
-                       [_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
-                        _rec(info, "current", info["itotal_uA"], "uA", "short")])
+        # both runs are the short form's deck (same tone, amplitude); the finer step is the
+        # more accurate one, and the lower SNDR of the two so far: record it
+        reanalyse(res[1].dir)
     bits = [bits_from(r.dir, n) for r in res]
     same = bits[0] == bits[1]
     first = int(np.argmin(same)) if not same.all() else n
@@ -207,6 +206,44 @@ def step_check(kit_name: str, n: int = 300, step: float = STEP, workers: int | N
     od.mkdir(parents=True, exist_ok=True)
     (od / "step_check.json").write_text(json.dumps(out, indent=1))
     return out
+
+
+def reanalyse(run_dir: Path, record: bool = True) -> dict:
+    """SNDR and current of a finished run folder, from the folder alone (its models.inc
+    parameters, deck and ngspice.log): a long run is analysed again, or recorded, without
+    being simulated again. The record names the folder."""
+    run_dir = Path(run_dir)
+    mi = (run_dir / "models.inc").read_text()
+    m = re.search(r"models for kit (\S+), corner (\S+), T = ([-\d.]+) C", mi)
+    if not m:
+        raise ValueError(f"{run_dir}/models.inc: no kit/corner/temperature header")
+    kit_name, corner, temp = m.group(1), m.group(2), float(m.group(3))
+    par = {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)", mi, re.M)}
+    deck = (run_dir / "deck.spice").read_text()
+    tstep, tstop = (float(x) for x in re.search(r"^tran (\S+) (\S+)", deck, re.M).groups())
+    fs = par["fs"]
+    skip = int(round(par["tdel"] * fs))
+    n = int(round(tstop * fs)) - skip
+    log = (run_dir / "ngspice.log").read_text()
+    if re.search(r"timestep too small|simulation\(s\) aborted", log, re.I):
+        raise ValueError(f"{run_dir}: the run did not complete")
+    vals = ng.parse_values(log)
+    bits = bits_from(run_dir, n, skip)
+    res = sa.analyse(2.0 * bits - 1.0, fs, F_BW, f_in=par["fin"])
+    info = {"kit": kit_name, "corner": corner, "temp": temp, "supply": par["vdd"],
+            "amp_dbfs": round(20 * math.log10(par["amp"] / par["vref"]), 2), "n": n,
+            "step": tstep, "sndr": res["sndr"], "itotal_uA": vals["itotal"] * 1e6,
+            "cpu_s": float(c.group(1)) if (c := re.search(r"Transient analysis time\s*=\s*([\d.]+)",
+                                                             log)) else None,
+            "confidence": confidence(res),
+            "tag": run_dir.name, "run_dir": str(run_dir)}
+    if record:
+        measured.write(kit_name, "modulator",
+                       [dict(_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
+                             run_dir=str(run_dir), step=tstep),
+                        dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
+                             run_dir=str(run_dir), step=tstep)])
+    return info
 
 
 AMPS_FULL = [-60, -40, -20, -10, -6, -4, -3, -2, -1]
@@ -267,9 +304,13 @@ def main(argv=None):
     ap.add_argument("--step", type=float, default=STEP)
     ap.add_argument("--options", default=OPTIONS, help="simulator option line(s), ';'-separated")
     ap.add_argument("--tag", default="", help="suffix of the run tag")
+    ap.add_argument("--reanalyse", metavar="RUN_DIR",
+                    help="analyse and record a finished run folder instead of simulating")
     a = ap.parse_args(argv)
     t0 = time.time()
-    if a.step_check:
+    if a.reanalyse:
+        print(json.dumps(reanalyse(Path(a.reanalyse)), indent=1))
+    elif a.step_check:
         print(json.dumps(step_check(a.kit, a.n or 300, a.step), indent=1))
     elif a.full:
         out = full(a.kit, a.n or N_FULL)

@@ -36,18 +36,18 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN | |
 | area | block area (boundary) | <= 0.04 mm2 | 0.04 | not measured | | | 0 | OPEN | |
 | supply_sg13g2 | supply voltage | = 1.2 V | 1.2 | 1.2 V | bench setting | +0 | - | BY DESIGN | |
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 45.69 dB | ss 125 C 1.08 V | +3.69 | 4 | PASS | short |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 44.54 dB | ss 125 C 1.08 V | +2.54 | 4 | PASS | short |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 13.3 MHz |  | 13.93 MHz | ss 125 C 1.08 V | +0.633 | 4 | PASS | short |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.5 MHz |  | 13.23 MHz | ss 125 C 1.08 V | +0.727 | 4 | PASS | short |
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 45.72 dB | ss 125 C 1.08 V | +3.72 | 4 | PASS | short |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 44.56 dB | ss 125 C 1.08 V | +2.56 | 4 | PASS | short |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 13.3 MHz |  | 13.92 MHz | ss 125 C 1.08 V | +0.624 | 4 | PASS | short |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.5 MHz |  | 13.25 MHz | ss 125 C 1.08 V | +0.747 | 4 | PASS | short |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | not measured | | | 0 | OPEN | |
 | ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | not measured | | | 0 | OPEN | |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 61.93 deg | ss 125 C 1.08 V | +1.93 | 8 | PASS | short |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 86.83 deg | tt 27 C 1.08 V | +41.8 | 8 | PASS | short |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 86.84 deg | tt 27 C 1.08 V | +41.8 | 8 | PASS | short |
 | ota1_slew | OTA1 slew rate (differential) | >= 4.92 V/us |  | not measured | | | 0 | OPEN | |
 | ota2_slew | OTA2 slew rate (differential) | >= 7.32 V/us |  | not measured | | | 0 | OPEN | |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.5 V |  | 0.533 V | ss 125 C 1.08 V | +0.033 | 6 | PASS | short |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 3.258 mV | ss 125 C 1.08 V | +26.7 | 6 | PASS | short |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.5 V |  | 0.5332 V | ss 125 C 1.08 V | +0.0332 | 6 | PASS | short |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 3.212 mV | ss 125 C 1.08 V | +26.8 | 6 | PASS | short |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 15.22 mV | tt 27 C 1.2 V | +4.78 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 2.094 ns | ss 125 C 1.08 V | +36.9 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 117.2 kOhm | ss -40 C 1.08 V | -107 | 7 | FAIL | short |
@@ -55,6 +55,6 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 ## Reproduce
 
-- `python3 -m icicle.sim.digital_benches --kit sg13g2` (records `build/sg13g2/measured/digital.json`)
-- `python3 -m icicle.sim.ota_benches --kit sg13g2` (records `build/sg13g2/measured/ota_ac.json`)
+- `python3 -m icicle.sim.digital_benches --kit sg13g2`: writes `build/sg13g2/measured/digital.json`
+- `python3 -m icicle.sim.ota_benches --kit sg13g2`: writes `build/sg13g2/measured/ota_ac.json`
 - `python3 -m icicle.check --kit sg13g2`: every figure, one line each

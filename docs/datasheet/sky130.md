@@ -29,25 +29,25 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 | id | figure | limit | brief | worst measured | at | margin | n | status | form |
 |---|---|---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
+| sndr_peak | peak SNDR | >= 72 dB | 72 | 79.27 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.8 V | +7.27 | 1 | PASS | short |
 | sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
-| current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN | |
+| current | total supply current | <= 100 uA | 100 | 45.17 uA (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.8 V | +54.8 | 1 | PASS | short |
 | area | block area (boundary) | <= 0.04 mm2 | 0.04 | not measured | | | 0 | OPEN | |
 | supply_sky130 | supply voltage | = 1.8 V | 1.8 | 1.8 V | bench setting | +0 | - | BY DESIGN | |
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 73.82 dB | ss 125 C 1.62 V | +31.8 | 4 | PASS | short |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.14 dB | ss 125 C 1.62 V | +29.1 | 4 | PASS | short |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 12.2 MHz |  | 13.9 MHz | tt 27 C 1.62 V | +1.7 | 4 | PASS | short |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.7 MHz |  | 13.54 MHz | ss 125 C 1.62 V | +0.842 | 4 | PASS | short |
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 73.87 dB | ss 125 C 1.62 V | +31.9 | 4 | PASS | short |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.19 dB | ss 125 C 1.62 V | +29.2 | 4 | PASS | short |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 12.2 MHz |  | 14.7 MHz | ss 125 C 1.62 V | +2.5 | 4 | PASS | short |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.7 MHz |  | 13.49 MHz | ss 125 C 1.62 V | +0.789 | 4 | PASS | short |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | not measured | | | 0 | OPEN | |
 | ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | not measured | | | 0 | OPEN | |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 67.25 deg | ff -40 C 1.62 V | +7.25 | 8 | PASS | short |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.9 deg | tt 27 C 1.8 V | +47.9 | 8 | PASS | short |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 67.2 deg | ff -40 C 1.62 V | +7.2 | 8 | PASS | short |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.89 deg | tt 27 C 1.8 V | +47.9 | 8 | PASS | short |
 | ota1_slew | OTA1 slew rate (differential) | >= 7.38 V/us |  | not measured | | | 0 | OPEN | |
 | ota2_slew | OTA2 slew rate (differential) | >= 10.98 V/us |  | not measured | | | 0 | OPEN | |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.75 V |  | 0.9204 V | ss 125 C 1.62 V | +0.17 | 6 | PASS | short |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 4.445 mV | ff -40 C 1.62 V | +25.6 | 6 | PASS | short |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.75 V |  | 0.9193 V | ss 125 C 1.62 V | +0.169 | 6 | PASS | short |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 4.415 mV | ff -40 C 1.62 V | +25.6 | 6 | PASS | short |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 10.3 mV | tt 27 C 1.8 V | +9.7 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 3.968 ns | ss -40 C 1.62 V | +35 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 403.5 kOhm | ss -40 C 1.62 V | -394 | 7 | FAIL | short |
@@ -55,6 +55,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 ## Reproduce
 
-- `python3 -m icicle.sim.digital_benches --kit sky130` (records `build/sky130/measured/digital.json`)
-- `python3 -m icicle.sim.ota_benches --kit sky130` (records `build/sky130/measured/ota_ac.json`)
+- `python3 -m icicle.sim.digital_benches --kit sky130`: writes `build/sky130/measured/digital.json`
+- `python3 -m icicle.sim.modulator_benches --kit sky130` (short form) or `python3 -m icicle.sim.modulator_benches --kit sky130 --step-check --n 4096` (10 and 5 ns max step; records the 5 ns run): writes `build/sky130/measured/modulator.json`
+- `python3 -m icicle.sim.ota_benches --kit sky130`: writes `build/sky130/measured/ota_ac.json`
 - `python3 -m icicle.check --kit sky130`: every figure, one line each
