@@ -474,7 +474,7 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
         # (vb2: one CS unit's current) per ms takes the CS diode's current plus Iz
         u5, u6, u7 = m5, m6, m7
         ms = 1 + int(rz["iz"] / u6["id_unit"] + 0.5)
-        s.mos("MZb", pol["tail"], "vz", "vbp", rl["tail"], rl["tail"], u5["unit_w"], u5["l"],
+        s.mos("MZi", pol["tail"], "vz", "vbp", rl["tail"], rl["tail"], u5["unit_w"], u5["l"],
               role="Rz bias current (tail unit)")
         s.mos("MZd", rz["kind"], "vz", "vz", "zs", "vss" if rz["kind"] == "nmos" else "zs",
               rz["w"], rz["l"], role="Rz gate diode (MZ's W/L)")

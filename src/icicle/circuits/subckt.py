@@ -42,7 +42,13 @@ class Subckt:
         g = self.kit.grid
         return round(round(x / g) * g, 6)
 
+    def _new(self, name):
+        # one name per instance: SPICE names are the layout's device names and LVS's keys
+        if any(d.name == name for d in self.devices):
+            raise ValueError(f"{self.name}: device name '{name}' used twice")
+
     def mos(self, name, kind, d, g, s, b, w, l, nf=1, m=1, match=None, role=""):
+        self._new(name)
         # each finger is drawn, so W/nf is what must sit on the grid
         w, l = round(self.snap(w / nf) * nf, 6), self.snap(l)
         if w < self.kit.wmin * nf - 1e-9:
@@ -53,10 +59,12 @@ class Subckt:
 
     def cap(self, name, p, n, units: int, unit_wl: tuple[float, float], match=None, role=""):
         """`units` unit capacitors of plate unit_wl (um) in parallel."""
+        self._new(name)
         self.devices.append(Device(name, "cap", (p, n), unit_wl[0], unit_wl[1], 1, units,
                                    match, role))
 
     def inst(self, name, sub: "Subckt", nodes: list[str]):
+        self._new(name)
         if len(nodes) != len(sub.ports):
             raise ValueError(f"{self.name}.{name}: {len(nodes)} nodes for {sub.name} "
                              f"({len(sub.ports)} ports: {sub.ports})")
