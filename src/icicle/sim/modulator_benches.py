@@ -61,8 +61,14 @@ def tone_target(n: int) -> float:
 
 
 def get_budget(kit_name: str) -> dict:
+    """The budget, with the OTA op-point trims made sure of: modulator.build() sizes the OTAs
+    from the cached trims and falls back to square-law sizes without them, which would
+    simulate (or lay out) other OTAs than the ones the OTA benches signed off."""
     if kit_name not in _BUDGETS:
-        _BUDGETS[kit_name] = budget(kit_name, confirm=False)
+        from .ota_benches import tune
+        b = budget(kit_name, confirm=False)
+        tune(kitmod.load(kit_name), b, verbose=False)      # cached: a no-op once run
+        _BUDGETS[kit_name] = b
     return _BUDGETS[kit_name]
 
 

@@ -54,9 +54,9 @@ def modulator_part(k: Kit, name: str) -> Subckt:
     without confirmation runs, cached op-point trims): the very Subckt the transistor-level
     simulations instantiate (OTAs with their CM loops closed: ota1_cl / ota2_cl; bias)."""
     if k.name not in _MOD:
-        from ...analysis.budget import budget
         from ...circuits import modulator as mod
-        _MOD[k.name] = mod.build(k, budget(k.name, confirm=False))
+        from ...sim.modulator_benches import get_budget     # budget + the OTA trims
+        _MOD[k.name] = mod.build(k, get_budget(k.name))
     return next(c for c in _MOD[k.name].children if c.name == name)
 
 
@@ -70,7 +70,9 @@ MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the 
     # none the switch rows congest: ~12 s lost before the retry)
     "ota1": (lambda k: modulator_part(k, "ota1_cl"), {"gap_rows": (1, 2, 3)}),
     "ota2": (lambda k: modulator_part(k, "ota2_cl"), {"gap_rows": (1, 2, 3)}),
-    "bias": (lambda k: modulator_part(k, "bias"), {}),
+    # "bias" is drawn by the same path (`modulator_part(k, "bias")`) but not signed off: with
+    # the OTA trims of a fresh sizing run (clean checkout) sky130 shows LU.2 (N-diff > 15 um
+    # from a P-tap, 2 shapes); open in issue 7.
 }
 BLOCKS.update(MODULATOR_BLOCKS)
 
