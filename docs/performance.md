@@ -214,3 +214,17 @@ phi2 fell), held only by the off switches' junctions. Next experiment (not run):
 double-float window (bottom plate to the input on phi1e's complement of phi2, i.e. keep the
 DAC connected until phi1e rises) and see whether the abort moves; or a bench with the clock
 generator and the Cs1 branch only, run for > 2000 edges.
+
+## SKY130 step convergence at N = 4096 (this session)
+
+`python3 -m icicle.sim.modulator_benches --kit sky130 --step-check --n 4096` (tt 27 C, 1.8 V,
+-3 dBFS, KLU; netlist before the grid snapping, W changed <= 0.1 %):
+
+| tran max step | SNDR (1 sigma 1.8 dB) | current | ms/cycle wall (loaded) |
+|---|---|---|---|
+| 10 ns | 83.7 dB | 45.17 uA | 627 |
+| 5 ns | 79.3 dB (recorded, the finer step) | 45.17 uA | 701 |
+
+The bit patterns agree in 69 % of the clocks (chaotic loop, first difference at clock 0). The
+4.4 dB difference is ~1.7 sigma of the difference of two estimates: not shown converged; a
+2.5 ns run or N 16384 would tell. The earlier 76.2 dB (10 ns, same options) lies between.
