@@ -44,6 +44,15 @@ def evaluate(kit: str, rows=None, recs=None) -> list[dict]:
     return out
 
 
+def worst(res: list[dict]) -> dict:
+    """Per spec row id: the evaluated figure with the smallest margin."""
+    out: dict = {}
+    for r in res:
+        if r["id"] not in out or r["margin"] < out[r["id"]]["margin"]:
+            out[r["id"]] = r
+    return out
+
+
 def fmt(r: dict) -> str:
     lim = r["limit"]
     lim = f"{lim[0]}..{lim[1]}" if isinstance(lim, list) else f"{ {'min': '>=', 'max': '<=', 'eq': '=='}[r['kind']]} {lim}"
@@ -63,16 +72,13 @@ def main(argv=None):
     res = evaluate(a.kit)
     for r in sorted(res, key=lambda r: (r["id"], r["margin"])):
         print(fmt(r))
-    worst = {}
-    for r in res:
-        if r["id"] not in worst or r["margin"] < worst[r["id"]]["margin"]:
-            worst[r["id"]] = r
+    worst_ = worst(res)
     print(f"\nworst margin per row ({a.kit}):")
-    for i, r in sorted(worst.items()):
+    for i, r in sorted(worst_.items()):
         print(f"  {i:16s} {r['margin']:+.4g} {r['unit']} at {r['corner']} {r['temp']:g}C "
               f"{r['supply']:.3g}V  {'PASS' if r['ok'] else 'FAIL'}")
     fails = [r for r in res if not r["ok"]]
-    missing = [r["id"] for r in spec.rows_for(spec.load(), a.kit) if r["id"] not in worst]
+    missing = [r["id"] for r in spec.rows_for(spec.load(), a.kit) if r["id"] not in worst_]
     if missing:
         print(f"\nno measurement yet for: {', '.join(sorted(set(missing)))}")
     if fails or (a.require and missing):

@@ -69,10 +69,7 @@ def render(kit_name: str) -> str:
     rows = spec.rows_for(spec.load(), kit_name)
     res = chk.evaluate(kit_name)
     path, cnt, (_, b, s) = netlist(kit_name)
-    worst: dict = {}
-    for r in res:
-        if r["id"] not in worst or r["margin"] < worst[r["id"]]["margin"]:
-            worst[r["id"]] = r
+    worst = chk.worst(res)
     n_meas = {}
     for r in res:
         n_meas[r["id"]] = n_meas.get(r["id"], 0) + 1
