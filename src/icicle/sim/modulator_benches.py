@@ -38,6 +38,7 @@ from . import measured
 from . import ngspice as ng
 
 BENCH = ROOT / "benches" / "modulator_tb-tran.spice"
+SPLIT_BENCH = ROOT / "benches" / "modulator_tb-split.spice"
 FS = 2.56e6
 OSR = 128
 F_BW = FS / (2 * OSR)
@@ -252,6 +253,78 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
     return info
 
 
+def split(kit_name: str, n: int = 300, corner: str = "tt", temp: float = 27.0,
+          vfrac: float = 1.0, options: str = OPTIONS) -> dict:
+    """Current breakdown by block: the split-supply bench (every block on its own source, the
+    circuit otherwise identical), n clocks after the start-up clocks. Writes
+    build/<kit>/modulator/current_split.json; records nothing (the current row is the
+    single-supply run's)."""
+    kit = kitmod.load(kit_name)
+    b = get_budget(kit_name)
+    tag = f"split_{corner}_{temp:g}C_{int(round(vfrac * kit.supply * 100))}_{n}"
+    j = job(kit, b, tag, n=n, corner=corner, temp=temp, vfrac=vfrac, options=options,
+            bench=SPLIT_BENCH, build_kw={"split_supply": True}, f_in=0.7 * F_BW)
+    r = ng.run_many([j], ROOT / "build" / kit_name / "sim" / "modulator")[0]
+    blocks = {k: abs(r[f"i_{k}"]) * 1e6 for k in modmod.SPLIT_BLOCKS}
+    blocks["refs_cm"] = (abs(r["irp_avg"]) + abs(r["irn_avg"]) + abs(r["icm_avg"])) * 1e6
+    blocks["iref"] = abs(r["idd_avg"]) * 1e6     # the main vdd pin feeds only Iref's source
+    out = {"kit": kit_name, "corner": corner, "temp": temp, "supply": vfrac * kit.supply,
+           "n": n, "itotal_uA": r["itotal"] * 1e6, "blocks_uA": blocks,
+           "budget_uA": {k: v * 1e6 for k, v in b["currents"].items()}, "cpu_s": r.seconds, "run_dir": str(r.dir)}
+    od = out_dir(kit_name)
+    od.mkdir(parents=True, exist_ok=True)
+    (od / "current_split.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+# extreme corners of the short form: the speed extremes (slow/hot, fast/cold) at nominal and
+# at 90 % supply, and typical at 90 % (tt nominal is the short run itself)
+CORNERS = [("ss", 125.0, 1.0), ("ff", -40.0, 1.0), ("tt", 27.0, 0.9), ("ss", 125.0, 0.9),
+           ("ff", -40.0, 0.9)]
+
+
+def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
+            options: str = OPTIONS, conds=None) -> list[dict]:
+    """The short form's run (AMP_SHORT, N clocks) at CORNERS; records sndr_peak (nominal
+    supply), sndr_90pct and current (nominal) under bench 'modulator_corners'."""
+    kit = kitmod.load(kit_name)
+    b = get_budget(kit_name)
+    jobs = [job(kit, b, f"corner_{c}_{t:g}C_{int(round(f * kit.supply * 100))}_{n}", n=n,
+                corner=c, temp=t, vfrac=f, options=options)
+            for c, t, f in (conds or CORNERS)]
+    root = ROOT / "build" / kit_name / "sim" / "modulator"
+    t0 = time.time()
+
+    def one(j):       # a run that does not converge is reported, the others still count
+        try:
+            ng.run(j, root / j.name)
+            info = reanalyse(root / j.name, record=False)
+        except (ValueError, ng.SimError) as e:
+            info = {"tag": j.name, "error": str(e)}
+        print(f"  {j.name}: " + (f"SNDR {info['sndr']:.1f} dB "
+              f"(+-{info['confidence']['sndr_std_db']:.1f}), {info['itotal_uA']:.1f} uA"
+              if "sndr" in info else info["error"][:200]) +
+              f" (elapsed {time.time() - t0:.0f} s)", flush=True)
+        return info
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=workers or len(jobs)) as ex:
+        infos = list(ex.map(one, jobs))
+    recs, out = [], []
+    for info in infos:
+        out.append(info)
+        if "sndr" not in info:
+            continue
+        nominal = abs(info["supply"] - kit.supply) < 1e-9
+        recs.append(dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"],
+                              "dB", "short"), run_dir=info["run_dir"]))
+        if nominal:
+            recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
+                             run_dir=info["run_dir"]))
+    if recs:
+        measured.write(kit_name, "modulator_corners", recs)
+    return out
+
+
 AMPS_FULL = [-60, -40, -20, -10, -6, -4, -3, -2, -1]
 N_FULL = 16384
 
@@ -310,12 +383,21 @@ def main(argv=None):
     ap.add_argument("--step", type=float, default=STEP)
     ap.add_argument("--options", default=OPTIONS, help="simulator option line(s), ';'-separated")
     ap.add_argument("--tag", default="", help="suffix of the run tag")
+    ap.add_argument("--corners", action="store_true",
+                    help="short-form run at the extreme corners and 90 %% supply (CORNERS)")
+    ap.add_argument("--split", action="store_true",
+                    help="current breakdown by block (split-supply bench, N clocks, default 300)")
     ap.add_argument("--reanalyse", metavar="RUN_DIR",
                     help="analyse and record a finished run folder instead of simulating")
     a = ap.parse_args(argv)
     t0 = time.time()
     if a.reanalyse:
         print(json.dumps(reanalyse(Path(a.reanalyse)), indent=1))
+    elif a.corners:
+        print(json.dumps(corners(a.kit, a.n or N_SHORT, options=a.options.replace(";", "\n")),
+                         indent=1, default=str))
+    elif a.split:
+        print(json.dumps(split(a.kit, a.n or 300, options=a.options.replace(";", "\n")), indent=1))
     elif a.step_check:
         print(json.dumps(step_check(a.kit, a.n or 300, a.step), indent=1))
     elif a.full:
