@@ -70,9 +70,9 @@ MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the 
     # none the switch rows congest: ~12 s lost before the retry)
     "ota1": (lambda k: modulator_part(k, "ota1_cl"), {"gap_rows": (1, 2, 3)}),
     "ota2": (lambda k: modulator_part(k, "ota2_cl"), {"gap_rows": (1, 2, 3)}),
-    # "bias" is drawn by the same path (`modulator_part(k, "bias")`) but not signed off: with
-    # the OTA trims of a fresh sizing run (clean checkout) sky130 shows LU.2 (N-diff > 15 um
-    # from a P-tap, 2 shapes); open in issue 7.
+    # bias: the latch-up split of tap regions (compact._lu_plans) keeps it LU.2-clean with
+    # any OTA trims (a fresh sizing run's widened its nmos region past 15 um)
+    "bias": (lambda k: modulator_part(k, "bias"), {}),
 }
 BLOCKS.update(MODULATOR_BLOCKS)
 

@@ -237,7 +237,7 @@ class Compact(Block):
         inner = plan["inner"].moved(dx, dy)
         kind = plan["kind"]
         ring = P.guard_ring(t, ly, "p" if kind == "nmos" else "n", inner.width() * t.dbu,
-                            inner.height() * t.dbu, name=f"ring_{kind}_{plan['body']}")
+                            inner.height() * t.dbu, name=f"ring_{kind}_{plan['body']}{plan.get('tag', '')}")
         self.cell.insert(kdb.CellInstArray(ring.cell.cell_index(),
                                            kdb.Trans(inner.left, inner.bottom)))
         dev = t.devices[kind]
@@ -725,7 +725,9 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
             regions.setdefault((d.kind, d.nodes[3]), []).append(
                 (u, dict(zip("DGS", d.nodes[:3])), None))
     keys = sorted(regions, key=lambda k: (k[0] != "nmos", k[1] != "vdd", k[1]))
-    plans = [b.region_plan(k[0], k[1], regions[k], rw) for k in keys]
+    plans = []
+    for k in keys:
+        plans += _lu_plans(b, t, k[0], k[1], regions[k], rw)
     # shelf packing of the region rings: target width ~ sqrt of the total area
     gap = t.du(2.0)
     tot = sum((pl["outer"].width() + gap) * (pl["outer"].height() + gap) for pl in plans)
@@ -747,6 +749,58 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
         _caps(b, t, caps)
     b.route_all(set(s.ports))
     return b
+
+
+def _lu_worst(t: Tech, plan) -> float:
+    """Largest distance (um) from any diffusion of the region's units to its tap ring (the
+    ring's tap inner edge is plan['inner']). Distance to the ring from a point p inside is
+    min(gx(px), gy(py)) with tent functions gx, gy; over a unit's box [x0,x1] x [y0,y1] its
+    maximum is min(max gx, max gy), each at the coordinate of the box nearest the centre."""
+    I = plan["inner"]
+    cx, cy = I.center().x, I.center().y
+    worst = 0
+    for u, ox, oy, _, _ in plan["placed"]:
+        bx = u.params.setdefault("_diff", kdb.Region(u.cell.begin_shapes_rec(
+            u.cell.layout().layer(*u.tag_layer))).bbox())
+        bx = bx.moved(ox, oy)
+        x = min(max(cx, bx.left), bx.right)
+        y = min(max(cy, bx.bottom), bx.top)
+        worst = max(worst, min(min(x - I.left, I.right - x), min(y - I.bottom, I.top - y)))
+    return worst * t.dbu
+
+
+def _lu_plans(b: "Compact", t: Tech, kind: str, body: str, items: list, rw: float) -> list:
+    """Region plans of one kind and body: one tap ring if every diffusion in it is within
+    the kit's latch-up distance of the ring (tap max_dist: SKY130 LU.2/LU.3 15 um, SG13G2
+    LU.b 20 um), else split: the matched arrays apart from the free rows, then each array
+    apart. (Wide array rows under a tall stack of free rows left the middle of the region
+    > 15 um from every ring side: SKY130 LU.2 on the bias block.)"""
+    lim = t.rule("tap", "max_dist") - 0.5 if t.has_rule("tap", "max_dist") else None
+    forced = [it for it in items if it[0] == "row"]
+    free = [it for it in items if it[0] != "row"]
+
+    def arr_of(it):
+        return next(c for c in it[1] if c is not None)[2][0]
+    groups: list = []
+    for it in forced:
+        if groups and arr_of(groups[-1][0]) is arr_of(it):
+            groups[-1].append(it)
+        else:
+            groups.append([it])
+    splits = [[items]]
+    if forced and free:
+        splits.append([forced, free])
+    if len(groups) > 1:
+        splits.append(groups + ([free] if free else []))
+    for parts in splits:
+        plans = [b.region_plan(kind, body, part, rw) for part in parts]
+        if lim is None or all(_lu_worst(t, pl) <= lim for pl in plans):
+            for i, pl in enumerate(plans):
+                pl["tag"] = f"_{i}" if len(plans) > 1 else ""
+            return plans
+    worst = max(_lu_worst(t, pl) for pl in plans)
+    raise ValueError(f"region {kind}/{body}: a diffusion {worst:.1f} um from its tap ring "
+                     f"(latch-up limit {lim + 0.5:.1f} um) however it is split")
 
 
 def _caps(b: "Compact", t: Tech, caps: list[Device]):
