@@ -73,6 +73,8 @@ MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the 
     # bias: the latch-up split of tap regions (compact._lu_plans) keeps it LU.2-clean with
     # any OTA trims (a fresh sizing run's widened its nmos region past 15 um)
     "bias": (lambda k: modulator_part(k, "bias"), {}),
+    # the modulator's switch (switches.tg with the modulator's defaults: tgin / tgsw)
+    "tg": (lambda k: sw.tg(k, "tg"), {}),
 }
 BLOCKS.update(MODULATOR_BLOCKS)
 
