@@ -1,10 +1,12 @@
 """Block layouts (issue 7, stable blocks): per kit and block DRC 0 with the kit's full decks,
 LVS clean against the block's own generated subcircuit (flat form), centroid check passing for
-the matched groups; ports labelled once, on metal3 at the block's left / right edge.
+the matched groups (the integrator capacitor arrays: symmetric in a dummy ring); ports
+labelled once, on metal3 at the block's left / right edge.
 
 All blocks of a kit are grouped in one GDS for a single DRC run (as test_signoff does for the
 primitive matrix); LVS runs per block, two at a time. The OTAs and the bias block come from
-the modulator's own subcircuits (one budget run per kit, ~25 s). Run time on 2 cores: ~2.5 min
+the modulator's own subcircuits, the cap arrays from its cap devices (one budget run per
+kit, ~25 s). Run time on 2 cores: ~2.5 min
 for both kits.
 """
 from __future__ import annotations
@@ -119,3 +121,32 @@ def test_planted_missize_fails_lvs(kit):
     assert not v.passed
     txt = " ".join(v.problems)
     assert "property" in txt or "W=1.2" in txt or "mismatch" in txt, v.summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("blk", ["int1_caps", "int2_caps"])
+def test_cap_arrays_centroid(kit, blk):
+    """The integrator cap arrays: every member of both sides tagged, mirror symmetric, in a
+    ring of dummy plates."""
+    r = _signed(kit)[blk]
+    rep = r["centroid_report"]
+    want = {c for row in B.caparray.grid(blk) for c in row if c != "~"}
+    assert len(rep.groups) == 1 and set(rep.groups[0].members) == want, rep.summary()
+    assert rep.passed, rep.summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("swap,why", [(((1, 3), (1, 2)), "centroids of"),   # Cs1p <-> Ci1p
+                                      (((0, 2), (1, 2)), "on the dummy ring")])
+def test_planted_swap_fails_centroid(kit, swap, why):
+    """Not vacuous: a copy of integrator 1's array with two units swapped (a generator
+    parameter) fails the centroid check, read back from the drawn layout."""
+    from icicle.layout.blocks import caparray
+    from icicle.layout.centroid import check
+    kitmod.load(kit).pdk_path
+    t = Tech(kit)
+    s = B.subckt(t.kit, "int1_caps")
+    b, _ = B.build(t, s, **caparray.options("int1_caps", swap=swap))
+    rep = check(t, b.ly, s.name)
+    assert not rep.passed, rep.summary()
+    assert why in rep.summary(), rep.summary()

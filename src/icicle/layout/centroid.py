@@ -20,7 +20,7 @@ centroid). Tolerance (stated): ``tol = max(grid, 1 % of the smaller unit pitch)`
 * interdigitated: centroids within one unit pitch (plus tol) of each other;
 * dummies (member ``dummy``): mirror symmetric like the pattern (about the vertical axis for
   symmetric / interdigitated, point symmetric otherwise); the tag's ``dummy=ends`` scheme needs
-  a dummy at both ends of every row, ``dummy=ring`` an outer ring of dummies.
+  a dummy at both ends of every row, ``dummy=ring`` (any pattern) an outer ring of dummies.
 
 CLI: ``python3 -m icicle.layout.centroid --kit K --gds G --cell C`` (exit 1 on FAIL).
 """
@@ -241,7 +241,7 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
                     g.problems.append(f"row at y {y:.3f} um: end unit {bad[0][0]}:"
                                       f"{bad[0][1]} at x {bad[0][2]:.3f} is not a dummy")
                     break
-        if pat == "cc2d_ring":
+        if pat == "cc2d_ring" or us[0][6] == "ring":     # any pattern drawn in a ring
             xs = [u[2] for u in us]
             ys = [u[3] for u in us]
             for u in real:

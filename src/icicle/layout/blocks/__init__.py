@@ -7,9 +7,10 @@ Blocks: logic cells (inv, nand2, nor2: the gates the clock generator, comparator
 use), the clock generator, the bootstrapped switch (with its MIM boost capacitor), the
 comparator + SR latch (input pair and latch pairs matched, ABBA in guard rings) and the DAC
 switch block.
-The modulator's analog blocks (MODULATOR_BLOCKS, also in BLOCKS): the two OTAs with their
-CMFB (input pair, loads, CS and sink pairs, CMFB and Miller caps matched) and the bias
-generator, drawn from the modulator's own child subcircuits.
+The modulator's blocks (MODULATOR_BLOCKS, also in BLOCKS): the two OTAs with their CMFB
+(input pair, loads, CS and sink pairs, CMFB and Miller caps matched) and the bias generator,
+drawn from the modulator's own child subcircuits; its switch (the transmission gate); the
+capacitor arrays of the two integrators (the modulator's own cap devices, :mod:`.caparray`).
 
 CLI: ``python3 -m icicle.layout.blocks --kit K --out build/<kit>/blocks/ [--png docs/layout]``
 writes GDS + spice per block, signs each off (DRC, LVS, centroid) and prints a summary.
@@ -27,10 +28,11 @@ from ...kit import Kit
 from ...kit import load as load_kit
 from ..tech import Tech
 from .core import build, flat_spice, flatten
+from . import caparray
 
 from ...circuits.modulator import comparator_width  # one source: the modulator's rule
 
-__all__ = ["BLOCKS", "MODULATOR_BLOCKS", "modulator_part", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
+__all__ = ["BLOCKS", "MODULATOR_BLOCKS", "modulator_part", "modulator_top", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
 
 
 # block -> (Subckt factory, layout options)
@@ -53,11 +55,16 @@ def modulator_part(k: Kit, name: str) -> Subckt:
     """Child subcircuit `name` of the modulator as the modulator benches build it (budget
     without confirmation runs, cached op-point trims): the very Subckt the transistor-level
     simulations instantiate (OTAs with their CM loops closed: ota1_cl / ota2_cl; bias)."""
+    return next(c for c in modulator_top(k).children if c.name == name)
+
+
+def modulator_top(k: Kit) -> Subckt:
+    """The modulator Subckt itself (cached per kit), as modulator_part builds it."""
     if k.name not in _MOD:
         from ...circuits import modulator as mod
         from ...sim.modulator_benches import get_budget     # budget + the OTA trims
         _MOD[k.name] = mod.build(k, get_budget(k.name))
-    return next(c for c in _MOD[k.name].children if c.name == name)
+    return _MOD[k.name]
 
 
 # Analog blocks of the modulator, drawn from the Subckt the modulator simulations use (the
@@ -75,6 +82,11 @@ MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the 
     "bias": (lambda k: modulator_part(k, "bias"), {}),
     # the modulator's switch (switches.tg with the modulator's defaults: tgin / tgsw)
     "tg": (lambda k: sw.tg(k, "tg"), {}),
+    # integrator capacitor arrays: the modulator's own cap devices in a dummy ring (caparray)
+    "int1_caps": (lambda k: caparray.subckt(k, modulator_top(k), "int1_caps"),
+                  caparray.options("int1_caps")),
+    "int2_caps": (lambda k: caparray.subckt(k, modulator_top(k), "int2_caps"),
+                  caparray.options("int2_caps")),
 }
 BLOCKS.update(MODULATOR_BLOCKS)
 

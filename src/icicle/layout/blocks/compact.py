@@ -641,12 +641,15 @@ def _array_plan(name: str, counts: dict, upitch: int, t: Tech, patterns=PATTERN_
 
 
 def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pairs=(),
-                  gap_rows: int = 0):
+                  gap_rows: int = 0, cap_grids: dict | None = None):
     """Matched groups (``Device.match``): devices of one group with the same kind, W, L, nf
     and body form a common-centroid array (members = devices, m x k units each; a group
     member with no identical partner is drawn as a plain device); MIM capacitors of one
     group and plate form an array of plates in the cap rows. Every array is tagged for the
-    centroid check."""
+    centroid check. cap_grids: {group: (pattern, grid, dummy device, dummy scheme)} a given
+    plate grid
+    (rows bottom up, device names, DUMMY for a unit of the dummy device) instead of a
+    computed pattern (see :func:`_caps`)."""
     from .core import SUPPLY  # noqa: F401
     b = Compact(t, s.name, gap_rows)
     p = b.g.p
@@ -731,7 +734,7 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
     # shelf packing of the region rings: target width ~ sqrt of the total area
     gap = t.du(2.0)
     tot = sum((pl["outer"].width() + gap) * (pl["outer"].height() + gap) for pl in plans)
-    W = max(max(pl["outer"].width() for pl in plans), int(math.sqrt(tot) * 1.1))
+    W = max([pl["outer"].width() for pl in plans] + [int(math.sqrt(tot) * 1.1)])
     x = y = 0
     shelf_h = 0
     for pl in plans:
@@ -746,7 +749,7 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
         shelf_h = max(shelf_h, o.height())
     caps = [d for d in devs if d.kind == "cap"]
     if caps:
-        _caps(b, t, caps)
+        _caps(b, t, caps, cap_grids or {})
     b.route_all(set(s.ports))
     return b
 
@@ -803,10 +806,17 @@ def _lu_plans(b: "Compact", t: Tech, kind: str, body: str, items: list, rw: floa
                      f"(latch-up limit {lim + 0.5:.1f} um) however it is split")
 
 
-def _caps(b: "Compact", t: Tech, caps: list[Device]):
+def _caps(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None):
     """Cap bands above the devices: each matched group of one plate size is an array (rows of
     its pattern, uniform column pitch, tagged); arrays side by side, the unmatched plates in a
-    block after them; each array's rows at its own uniform row pitch."""
+    block after them; each array's rows at its own uniform row pitch.
+
+    grids {group: (pattern, grid, dummy, scheme)}: the group's plates in the given grid (a
+    capacitor array block: arrangements the computed patterns cannot give, e.g. two 1-unit
+    members in a dummy ring); `dummy` names the group's device whose units fill the DUMMY
+    cells, tagged as dummies; `scheme` the dummy scheme the tags claim ('ring': the check
+    verifies the outer ring is all dummies - stated by the caller, not read off the grid)."""
+    grids = grids or {}
     p = b.g.p
     sets: dict = {}
     free = []
@@ -825,6 +835,25 @@ def _caps(b: "Compact", t: Tech, caps: list[Device]):
                          / p) * p
     blocks = []                 # (rows [[(d, prim, member) | None]], pitch, array | None)
     for (gname, w, l), ds in sets.items():
+        if gname in grids:
+            pat, grid, dname, scheme = grids[gname]
+            pr = P.mim_cap(t, b.ly, w, l)
+            dev = {d.name: d for d in ds}
+            have = {}
+            for gr in grid:
+                for mm in gr:
+                    have[mm] = have.get(mm, 0) + 1
+            need = {d.name: d.m for d in ds if d.name != dname}
+            need[DUMMY] = dev[dname].m
+            if have != need:
+                raise ValueError(f"cap group {gname}: grid units {have} != devices {need}")
+            arr = Array(Match(gname, {k: v for k, v in need.items() if k != DUMMY}, pat),
+                        Unit("cap", pr.cell, pr.cell.bbox(), {}, t.layer(t.mim["top"]),
+                             dict(w=w, l=l)), grid, {}, None, scheme)
+            b.arrays.append(arr)
+            blocks.append(([[(dev[dname] if mm == DUMMY else dev[mm], pr, mm) for mm in gr]
+                            for gr in grid], b.cap_pitch(pr), arr))
+            continue
         if len(ds) < 2 and ds[0].m < 2:
             free += ds
             continue

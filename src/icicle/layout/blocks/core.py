@@ -320,18 +320,19 @@ ROW_MAX = 20.0      # um: a row is at most this wide, so no device is more than 
 
 
 def build(kit_or_tech, s: Subckt, row_width: float = 20.0, pairs=(),
-          gap_rows=(0, 1, 2, 3)) -> tuple:
+          gap_rows=(0, 1, 2, 3), cap_grids: dict | None = None) -> tuple:
     """Layout of subcircuit `s`: returns (block, flat spice). The block's top cell is
     block.cell (named s.name), flattened, with unit tags on matched groups. Compact rows
     routed over the devices (:mod:`.compact`); the row gap (routing grid rows between device
-    rows: the values of `gap_rows` in turn) grows until every net routes."""
+    rows: the values of `gap_rows` in turn) grows until every net routes. cap_grids: given
+    plate grids of capacitor groups (:func:`.compact._caps`)."""
     from .compact import RouteFail, build_compact
     t = kit_or_tech if isinstance(kit_or_tech, Tech) else Tech(kit_or_tech)
     devs = flatten(s)
     err = None
     for gr in gap_rows:
         try:
-            b = build_compact(t, s, devs, row_width, pairs, gr)
+            b = build_compact(t, s, devs, row_width, pairs, gr, cap_grids)
             break
         except RouteFail as e:
             err = e
