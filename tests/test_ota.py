@@ -20,7 +20,7 @@ def _rows(kit, out):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_ota_short_form_passes_spec(kit):
-    out = ob.run(kit, full=False, workers=2)
+    out = ob.run(kit, full=False, workers=2, benches=("ac", "swing"))
     res = _rows(kit, out)
     # every row measured (a row silently missing would pass)
     assert {r["id"] for r in res} == OTA_ROWS, OTA_ROWS - {r["id"] for r in res}
@@ -59,3 +59,44 @@ def test_no_cmfb_fails_cmfb_error():
     bad = [r for r in ce if not r["ok"]]
     assert bad, "disconnecting the output CMFB sense caps did not fail cmfb_error"
     print("planted circuit fault (CMFB disconnected):", check.fmt(bad[0]))
+
+
+# ---- integrator settling / slew (ota_tb-settle), at the slow hot corner (the worst measured
+# of tt/27, ss/125, ff/-40 at 90 % supply on both kits; ~20 s per run)
+SETTLE_ROWS = {"ota1_settle", "ota2_settle", "ota1_slew", "ota2_slew"}
+_SETTLE: dict = {}
+
+
+def _settle(kit, fault=None):
+    if (kit, fault) not in _SETTLE:
+        out = ob.run(kit, fault=fault, record=fault is None, workers=2, benches=("settle",),
+                     only_ss125=True)
+        _SETTLE[(kit, fault)] = {r["id"]: r for r in check.evaluate(kit, recs=out["records"])
+                                 if r["id"] in SETTLE_ROWS}
+    return _SETTLE[(kit, fault)]
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_settle_rows_measured_ota2_and_slew_pass(kit):
+    rows = _settle(kit)
+    assert set(rows) == SETTLE_ROWS, SETTLE_ROWS - set(rows)
+    for k in ("ota2_settle", "ota1_slew", "ota2_slew"):
+        assert rows[k]["ok"], check.fmt(rows[k])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="OPEN (issue 4): OTA1 settling error at ss/125 C, 90 % supply: "
+                          "sky130 8.4e-4, sg13g2 4.0e-4 against 1.22e-4")
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_ota1_settle_meets_spec(kit):
+    r = _settle(kit)["ota1_settle"]
+    assert r["ok"], check.fmt(r)
+
+
+def test_starved_tail_fails_settling():
+    """Planted fault: OTA1's tail at ~1/16 of its current; the settling row must fail by far
+    more than the fault-free error (measured 0.178 against 4.0e-4 on sg13g2)."""
+    rows = _settle("sg13g2", "tail_starved")
+    r = rows["ota1_settle"]
+    assert not r["ok"] and r["value"] > 100 * _settle("sg13g2")["ota1_settle"]["value"], \
+        check.fmt(r)

@@ -42,7 +42,9 @@ Cs1 = 1, Ci1 = 4, Cs2 = 2, Cd2 = 1, Ci2 = 4 units (ratios exact by construction)
 
 Pins: vdd vss vrefp vrefn vcm iref clk inp inn bit bitb.
 Planted faults (generator parameter): 'cs_half' (Cs1 drawn at half area: kT/C noise +3 dB
-and a1 halved), 'dac_flip' (DAC polarity error), 'no_cmfb' (OTA1 output CMFB open).
+and a1 halved), 'dac_flip' (DAC polarity error), 'no_cmfb' (OTA1 output CMFB open),
+'tail_starved' (OTA1's tail at ~1/16 of its current: gain, GBW and slew collapse, the
+integrator leaks).
 """
 from __future__ import annotations
 
@@ -62,7 +64,7 @@ from .switches import bootstrap, tg
 PORTS = ["vdd", "vss", "vrefp", "vrefn", "vcm", "iref", "clk", "inp", "inn", "bit", "bitb"]
 SPLIT_BLOCKS = ["clk", "bias", "ota1", "ota2", "cmp", "dac", "sw"]   # split_supply pins vdd_<b>
 I_REF = 1e-6
-FAULTS = ("cs_half", "dac_flip", "no_cmfb")
+FAULTS = ("cs_half", "dac_flip", "no_cmfb", "tail_starved")
 # unit counts per side, from the loop coefficients: Cs1 = 1 unit (kT/C-sized by the budget)
 VCM_DECAP = 16      # units of the unit plate on each top-plate CM reference (see build())
 UNITS = {"cs1": 1, "ci1": 4, "cs2": 2, "cd2": 1, "ci2": 4}
@@ -117,7 +119,8 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     unit = (round(side, 2), round(side, 2))
     half = round(side / math.sqrt(2), 2)
     z1, z2 = ota_mod.size_pair(kit, b)
-    o1 = ota_mod.build(kit, b, "ota1", z1, fault="no_cmfb" if fault == "no_cmfb" else None)
+    o1 = ota_mod.build(kit, b, "ota1", z1,
+                       fault=fault if fault in ("no_cmfb", "tail_starved") else None)
     o2 = ota_mod.build(kit, b, "ota2", z2)
     w1, w2 = ota_mod.wrapper(kit, o1), ota_mod.wrapper(kit, o2)
     bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)

@@ -420,7 +420,9 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
           fault: str | None = None) -> Subckt:
     """The OTA subcircuit `<kit>_<which>`.  fault (tests only): 'cc_half' halves the Miller
     cap, 'no_cmfb' leaves the output-CMFB sense caps unconnected, 'pair_lmin' draws the input
-    pair at Lmin, 'pair_wide' makes the input pair 4x wider (Veff down to ~half)."""
+    pair at Lmin, 'pair_wide' makes the input pair 4x wider (Veff down to ~half),
+    'tail_starved' draws the tail as one unit at 16/m times its L (~1/16 of its current at the
+    same gate bias: the first stage's gm and slew collapse, integrator leakage rises)."""
     z = sizes or size_ota(kit, b, which)
     c = CHOICE
     name = f"{which}" + (f"_{fault}" if fault else "")
@@ -440,8 +442,11 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
     # so the input CM generated in bias.py tracks |Vt| exactly); an NMOS bulk is the substrate
     bulk_in = "cs" if ti == "pmos" else "vss"
     # first stage
-    s.mos("M5", pol["tail"], "cs", "vbp", rl["tail"], rl["tail"], *_wm(m5), m5["l"],
-          m=_wm(m5, 1), match="tail", role="tail")
+    m5_m, m5_l = _wm(m5, 1), m5["l"]
+    if fault == "tail_starved":
+        m5_m, m5_l = 1, s.snap(m5["l"] * max(1.0, 16 / m5_m))
+    s.mos("M5", pol["tail"], "cs", "vbp", rl["tail"], rl["tail"], *_wm(m5), m5_l,
+          m=m5_m, match="tail", role="tail")
     s.mos("M1", ti, "x1n", "inp", "cs", bulk_in, w1, l1, match="in", role="input")
     s.mos("M2", ti, "x1p", "inn", "cs", bulk_in, w1, l1, match="in", role="input")
     for nm, x in (("3", "x1n"), ("4", "x1p")):

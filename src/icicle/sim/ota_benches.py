@@ -6,9 +6,10 @@ Short form (CI): tt 27 C, ss 125 C, ff -40 C at 90 % supply, tt 27 C nominal sup
 Full form: every corner x every temperature x {90 %, 100 %} supply.
 Benches: ota_tb-ac (gain, GBW, PM, CM-loop PMs; CM loops emulated at DC in the bench),
 ota_tb-swing (clocked SC CMFB, closed loop -1, staircase over the output range: ota_swing
-and cmfb_error; 90 % supply conditions only).  ota_tb-tran (integrator with bootstrapped
-switches; settling/slew) exists as tran_jobs/tran_eval but is not run yet (see there).  The sizing loop tune() runs first (cached).
-Records (spec ids) go to build/<kit>/measured/ota_ac.json; supply currents of the blocks to
+and cmfb_error; 90 % supply conditions only), ota_tb-settle (the integrator with the
+modulator's switches, one full-scale DAC step: ota*_settle, ota*_slew; 90 % supply).  The
+sizing loop tune() runs first (cached).
+Records (spec ids) go to build/<kit>/measured/ota_ac.json (settle: ota_settle.json); supply currents of the blocks to
 build/<kit>/measured/currents/<block>.json (no spec row: summed later).
 """
 from __future__ import annotations
@@ -25,7 +26,7 @@ from ..analysis.budget import budget, ASSUME
 from ..circuits import bias as bias_mod
 from ..circuits import opcheck
 from ..circuits import ota as ota_mod
-from ..circuits import switches as sw_mod
+from ..circuits import modulator as modmod
 from ..circuits.subckt import Subckt
 from . import measured
 from . import ngspice as ng
@@ -64,7 +65,7 @@ def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1",
     for w in ("ota1", "ota2"):
         text += subs[w].spice()
     return {"sizes": {"ota1": z1, "ota2": z2}, "subs": subs, "bias": bs, "text": text,
-            "loads": loads, "sw": sw_mod.bootstrap(kit, "bsw")}
+            "loads": loads, "sw": modmod.signal_switch(kit)}
 
 
 def ac_jobs(kit, net, full: bool, tag: str = "", conds=None):
@@ -171,14 +172,12 @@ def swing_eval(r, v: float) -> dict:
             "cm_err_mv": 1e3 * max(inside) if inside else float("inf")}
 
 
-# integrator transient: settling error and slew.  WORK IN PROGRESS, not called by run() and
-# nothing recorded: (1) within a phase the output is flat to ~1 uV after 0.3 T (sg13g2 tt),
-# but the x4-period reference run differs from the normal run by 2-6e-4 of the step in the
-# first periods after the reset (start-up history, not settling), so the comparison needs
-# more periods; (2) with 16 periods the x4 reference run stops at 12.5 us (timestep too small
-# at the iref node).  Slew from max |dvod/dt| is dominated by the Cs-Ci feedthrough at the
-# switching edge: a 20-80 % crossing rate is the intended replacement.
-TR_N = 6              # periods after the reset
+# integrator transient (ota_tb-settle): one full-scale DAC step from a reset integrator, with
+# the modulator's own switches; settling error at the end of the budget's settling window
+# (t_slew + t_lin, the time the ota*_settle limit was derived for) against the final value
+# 4 T later, and the 20-80 % rate of the step.  (A periodic bench compared against a x4-period
+# reference was tried first: its start-up history differed by 2-6e-4 of the step, larger
+# than the 1.2e-4 limit, so it could not measure the row.)
 
 
 def integ_caps(b: dict, which: str) -> dict:
@@ -194,46 +193,49 @@ def integ_caps(b: dict, which: str) -> dict:
     return {"cs": cs, "cx": cx, "ci": ci, "co": co}
 
 
-def tran_jobs(kit, net, b: dict, full: bool, tag: str = "", conds=None):
-    fs = ASSUME["fs"]
+N_WARM = 40     # periods before the step: the SC CMFB (Castello) converges by Cr/(Cr+Cs) per period
+
+
+def _phase_pwl(tp: float, n: int, start: float, width: float, hold_last: bool,
+               tend: float, edge: float = 1e-9) -> str:
+    """pwl points (unit level) of a phase high from k T + start for width, k = 0..n-1;
+    the last pulse stays high to tend when hold_last."""
+    pts = [(0.0, 0.0)]
+    for k in range(n):
+        a = k * tp + start
+        pts += [(a, 0.0), (a + edge, 1.0)]
+        if not (hold_last and k == n - 1):
+            pts += [(a + width, 1.0), (a + width + edge, 0.0)]
+    pts.append((tend, pts[-1][1]))
+    return " ".join(f"{t:.6g} {v:g}" for t, v in pts)
+
+
+def settle_jobs(kit, net, b: dict, tag: str = "", conds=None):
+    tp = 1 / ASSUME["fs"]
+    t_edge = N_WARM * tp + 0.5 * tp          # the step's phi2 edge
+    t_end = t_edge + 4 * tp
     jobs = []
     for which, vc in (("ota1", "vcmi1"), ("ota2", "vcmi2")):
         cp = integ_caps(b, which)
-        for c, t, v in (conds or conditions(kit, full)):
-            for ref, k in (("", 1), ("_ref", 4)):
-                tp = k / fs
-                meas = []
-                for n in range(TR_N):
-                    te = n * tp + 0.45 * tp          # end of phi2 (just before it opens)
-                    meas.append(f"meas tran tr_v_{n} find vod at={te:.6g}")
-                    if n:
-                        a = (n - 1) * tp + 0.52 * tp     # from the previous phi1 edge
-                        meas.append(f"meas tran tr_sp_{n} max dvod from={a:.6g} to={te:.6g}")
-                        meas.append(f"meas tran tr_sn_{n} min dvod from={a:.6g} to={te:.6g}")
-                jobs.append(ng.Job(
-                    f"tr{tag}{ref}_{which}_{c}_{t:g}_{v:.3g}", BENCHES / "ota_tb-tran.spice",
-                    kit, c, t, params={"vdd": v, "iref": I_REF, "vref": b["vref"] * v /
-                                       (0.9 * kit.supply)},
-                    includes={"dut.inc": net["text"] + net["sw"].spice()},
-                    subs={"OTA": net["subs"][which].name, "SW": net["sw"].name, "VCMI": vc,
-                          "CS": f"{cp['cs']:.5g}", "CX": f"{max(cp['cx'], 1e-18):.5g}",
-                          "CI": f"{cp['ci']:.5g}", "CO": f"{max(cp['co'], 1e-18):.5g}",
-                          "TPER": f"{tp:.6g}", "MEAS": "\n".join(meas),
-                          "TPRINT": f"{tp / 400:.4g}", "TMAX": f"{tp / 800:.4g}",
-                          "TEND": f"{TR_N * tp:.6g}"}))
+        win = b[which]["t_lin"] + b[which]["t_slew"]
+        for c, t, v in (conds or conditions(kit, False)):
+            jobs.append(ng.Job(
+                f"settle{tag}_{which}_{c}_{t:g}_{v:.3g}", BENCHES / "ota_tb-settle.spice",
+                kit, c, t, params={"vdd": v, "iref": I_REF, "vref": b["vref"]},
+                includes={"dut.inc": net["text"] + net["sw"].spice()},
+                subs={"OTA": net["subs"][which].name, "SW": net["sw"].name, "VCMI": vc,
+                      "CS": f"{cp['cs']:.5g}", "CX": f"{max(cp['cx'], 1e-18):.5g}",
+                      "CI": f"{cp['ci']:.5g}", "CO": f"{max(cp['co'], 1e-18):.5g}",
+                      "TPER": f"{tp:.6g}", "TEDGE": f"{t_edge:.6g}", "NWARM": N_WARM,
+                      "TEDGE5": f"{t_edge + 5e-9:.6g}",
+                      "PWL1": _phase_pwl(tp, N_WARM + 1, 0.0, 0.44 * tp, False, t_end),
+                      "PWL2": _phase_pwl(tp, N_WARM + 1, 0.5 * tp, 0.44 * tp, True, t_end),
+                      "TSTEP": f"{N_WARM * tp + 0.1 * tp:.6g}",
+                      "TSTEP1": f"{N_WARM * tp + 0.1 * tp + 1e-9:.6g}",
+                      "TWIN": f"{t_edge + win:.6g}", "TEND": f"{t_end:.6g}",
+                      "TFIN": f"{t_end - 2e-9:.6g}",
+                      "TPRINT": f"{tp / 200:.4g}", "TMAX": f"{tp / 200:.4g}"}))
     return jobs
-
-
-def tran_eval(r, rref) -> dict:
-    """Settling error: max over the steps (after the first) of |vod - vod_ref| at the end of
-    phi2 over the step size; slew: max |d vod/dt| in V/us."""
-    errs, srs = [], []
-    for n in range(2, TR_N):
-        step = r[f"tr_v_{n}"] - r[f"tr_v_{n - 1}"]
-        errs.append(abs(r[f"tr_v_{n}"] - rref[f"tr_v_{n}"]) / abs(step))
-    for n in range(1, TR_N):
-        srs.append(max(abs(r[f"tr_sp_{n}"]), abs(r[f"tr_sn_{n}"])))
-    return {"settle": max(errs), "slew": max(srs) / 1e6}
 
 
 TUNE_ITER = 8
@@ -326,7 +328,7 @@ def tune(kit, b: dict, force: bool = False, workers: int | None = None,
 
 
 def run(kit_name: str, full: bool = False, fault: str | None = None, record: bool = True,
-        workers: int | None = None, benches: tuple = ("ac", "swing"),
+        workers: int | None = None, benches: tuple = ("ac", "swing", "settle"),
         only_ss125: bool = False) -> dict:
     """benches: which of 'ac', 'swing' to run; only_ss125: the slow hot corner only
     (planted-fault tests run only what must catch the fault)."""
@@ -341,11 +343,23 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
     conds = [("ss", 125.0, v90)] if only_ss125 else conditions(kit, full)
     sw_conds = [cd for cd in conds if abs(cd[2] - v90) < 1e-9]
     jobs = (ac_jobs(kit, net, full, conds=conds) if "ac" in benches else []) + \
-        (swing_jobs(kit, net, full, conds=sw_conds) if "swing" in benches else [])
+        (swing_jobs(kit, net, full, conds=sw_conds) if "swing" in benches else []) + \
+        (settle_jobs(kit, net, b, conds=sw_conds) if "settle" in benches else [])
     res = ng.run_many(jobs, root, workers=workers)
     recs, cur, ops = [], [], {}
     for r in res:
         j = r.job
+        if j.bench.name == "ota_tb-settle.spice":
+            which = "ota1" if "_ota1_" in j.name else "ota2"
+            cond = {"kit": kit_name, "corner": j.corner, "temp": j.temp,
+                    "supply": j.params["vdd"], "bench": "ota_tb-settle", "form": form}
+            recs += [dict(cond, id=f"{which}_settle", value=r["settle_err"], unit="",
+                          note=f"full-scale step {r['dv']:.3f} V diff., window "
+                               f"{(b[which]['t_lin'] + b[which]['t_slew']) * 1e9:.0f} ns"),
+                     dict(cond, id=f"{which}_slew", value=r["step_rate"] / 1e6, unit="V/us",
+                          note="max |d vod/dt| of the full-scale step after the edge's feedthrough "
+                               "(slew rate if it slews, else a lower bound)")]
+            continue
         if j.bench.name == "ota_tb-swing.spice":
             which = "ota1" if "_ota1_" in j.name else "ota2"
             v = j.params["vdd"]
@@ -375,7 +389,11 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
         if j.corner == "tt" and j.temp == 27.0 and abs(v - 0.9 * kit.supply) < 1e-9:
             ops[which] = opcheck.rows(kit, net["subs"][which], r.values, "xo")
     if record and not fault:
-        measured.write(kit_name, "ota_ac", recs)
+        st = [r for r in recs if r["bench"] == "ota_tb-settle"]
+        if "settle" in benches:
+            measured.write(kit_name, "ota_settle", st)
+        if "ac" in benches or "swing" in benches:
+            measured.write(kit_name, "ota_ac", [r for r in recs if r not in st])
         p = measured.folder(kit_name) / "currents"
         p.mkdir(parents=True, exist_ok=True)
         for w in ("ota1", "ota2"):
