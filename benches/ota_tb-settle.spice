@@ -1,6 +1,7 @@
 * OTA in its integrator, one integration step: settling error at the end of the budget's
 * settling window and the rate of the full-scale step.
-* dut.inc: bias generator, OTA ({{OTA}}), the modulator's switch ({{SW}}).  Per side: DAC cap Cs
+* dut.inc: bias generator, OTA ({{OTA}}), the modulator's switches: bottom plate ({{SW}}),
+* top plate ({{TSW}}).  Per side: DAC cap Cs
 * ({{CS}}), the other switched input cap on the summing node Cx ({{CX}}, its input held at VCM),
 * integrating cap Ci ({{CI}}), output load Co ({{CO}}: the budget's C_L less Ci's share).
 * Caps are ideal: they are the integrator's caps (bench), not part of the OTA block.
@@ -30,17 +31,17 @@ Xb vdd 0 iref vbp vb1 vx1 vb2 vcmi1 vcmi2 bias
 Xo inp inn outp outn vdd 0 vbp vb1 vx1 vb2 vcm phi1 phi1b phi2 phi2b cm cm x1 x1 x1p x1n {{OTA}}
 * p side: Cs into inn, Ci from outp to inn (outp follows inp: negative feedback)
 Xs1p lp vcm phi1 phi1b vdd 0 {{SW}}
-Xs2p tp {{VCMI}} phi1 phi1b vdd 0 {{SW}}
+Xs2p tp {{VCMI}} phi1 phi1b vdd 0 {{TSW}}
 Xs3p lp vdp phi2 phi2b vdd 0 {{SW}}
-Xs4p tp inn phi2 phi2b vdd 0 {{SW}}
+Xs4p tp inn phi2 phi2b vdd 0 {{TSW}}
 Csp lp tp {{CS}}
 Cxp inn 0 {{CX}}
 Cip inn outp {{CI}}
 Cop outp 0 {{CO}}
 Xs1n ln vcm phi1 phi1b vdd 0 {{SW}}
-Xs2n tn {{VCMI}} phi1 phi1b vdd 0 {{SW}}
+Xs2n tn {{VCMI}} phi1 phi1b vdd 0 {{TSW}}
 Xs3n ln vdn phi2 phi2b vdd 0 {{SW}}
-Xs4n tn inp phi2 phi2b vdd 0 {{SW}}
+Xs4n tn inp phi2 phi2b vdd 0 {{TSW}}
 Csn ln tn {{CS}}
 Cxn inp 0 {{CX}}
 Cin inp outn {{CI}}

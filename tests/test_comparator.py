@@ -24,23 +24,16 @@ def _short(kit, tmp_path_factory):
     return _RUNS[kit]
 
 
-# Open defect (issue 5): the modulator's signal switches are transmission gates (they replaced
-# the bootstrapped switch so that SG13G2 transients run), and a TG is below threshold near
-# mid-rail at 90 % supply: 403 kOhm (sky130) / 117 kOhm (sg13g2) at ss -40 C against 10 kOhm.
-OPEN_ROWS = {"switch_ron"}
-
-
 @pytest.mark.parametrize("kit", KITS)
 def test_short_form_passes(kit, tmp_path_factory):
     recs, info, cur = _short(kit, tmp_path_factory)
     res = _verdicts(kit, recs)
     assert {r["id"] for r in res} == ROWS
-    bad = [check.fmt(r) for r in res if not r["ok"] and r["id"] not in OPEN_ROWS]
+    bad = [check.fmt(r) for r in res if not r["ok"]]
     assert not bad, "\n".join(bad)
     assert set(cur) == {"comparator", "clockgen", "switch", "dac"}
-    # the TG's vdd pin feeds only its pmos well (nA leakage, either sign); the others switch
-    assert all(0 < cur[b] < 20e-6 for b in ("comparator", "clockgen", "dac")), cur
-    assert abs(cur["switch"]) < 20e-6, cur
+    # every block only switches (dynamic current, no static path)
+    assert all(0 < cur[b] < 20e-6 for b in ("comparator", "clockgen", "dac", "switch")), cur
     comp = [x for x in info if x.get("block") == "comparator" and "hold_margin_V" in x]
     assert comp and all(x["hold_margin_V"] > 0 for x in comp), "latch did not hold the bit"
     dac = [x for x in info if x.get("block") == "dac"]
@@ -62,13 +55,3 @@ def test_planted_fault_fails(kit, fault, which, row, tmp_path):
     assert res, f"no {row} figure measured"
     assert any(not r["ok"] for r in res), \
         f"planted fault {fault} not seen:\n" + "\n".join(check.fmt(r) for r in res)
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="open, issue 5: the modulator's TG signal switches miss switch_ron at "
-                          "90 % supply; strict: this test must be revisited when they pass")
-@pytest.mark.parametrize("kit", KITS)
-def test_modulator_switch_ron(kit, tmp_path_factory):
-    recs, _, _ = _short(kit, tmp_path_factory)
-    bad = [check.fmt(r) for r in _verdicts(kit, recs) if r["id"] in OPEN_ROWS and not r["ok"]]
-    assert not bad, "\n".join(bad)

@@ -94,7 +94,15 @@ def comparator_width(kit: Kit) -> float:
     return 4.0
 
 
-def signal_switch(kit: Kit, style: str = "tg", name: str | None = None) -> Subckt:
+SIGNAL_SWITCH = "bootstrap"   # style of the signal-path and DAC switches (see build())
+
+
+def top_switch(kit: Kit, name: str = "tgsw") -> Subckt:
+    """The top-plate / bottom-short switch at a fixed CM level, as build() draws it."""
+    return tg(kit, name)
+
+
+def signal_switch(kit: Kit, style: str = SIGNAL_SWITCH, name: str | None = None) -> Subckt:
     """The sampling switch of the signal paths (input, Cs2) as build() draws it; the switch
     bench (sim.digital_benches, spec switch_ron) measures this same subcircuit."""
     if style == "bootstrap":
@@ -103,8 +111,8 @@ def signal_switch(kit: Kit, style: str = "tg", name: str | None = None) -> Subck
 
 
 def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
-          i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = "tg",
-          dac_style: str = "tg", split_supply: bool = False,
+          i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = SIGNAL_SWITCH,
+          dac_style: str = SIGNAL_SWITCH, split_supply: bool = False,
           clk_delay_lx: float | None = None, vcm_decap: int | None = None,
           clk_buf: float | None = None) -> Subckt:
     """The modulator subcircuit from the budget dict b (analysis.budget.budget()).
@@ -126,27 +134,23 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)
     clk = cg.clockgen(kit, delay_lx=clk_delay_lx or cg.DELAY_LX, buf=clk_buf or cg.BUF_SIZE)
     comp = cmp.comparator(kit, w_in=comparator_width(kit))
-    # Sampling (input, Cs2) and DAC switches: transmission gates, not the bootstrapped switch.
-    # Why: (1) settling, not Ron, is what the loop needs: the TG's worst Ron (switch bench,
-    # ss/-40 C, 90 % supply, mid-rail: ~46 kOhm on one kit, ~18 kOhm on the other) with
-    # Cs <= 0.27 pF is tau <= 12 ns, > 15 tau in the ~190 ns phase, and with bottom-plate
-    # sampling the top plate opens first, so the bottom switch's signal-dependent Ron and
-    # charge injection are not sampled; (2) the bootstrapped switch's regenerative turn-on
-    # (m6 -> p -> m8 -> g -> m4 -> cb -> Cb -> g) made every SG13G2 transient abort with
-    # 'timestep too small' at a late-phase edge (the PSP models, no voltage limiting), and
-    # (3) 2 devices instead of 9 + a MIM per switch cuts the modulator from 375 to 291
-    # MOSFETs and the time points per clock edge. in_sw/dac_style='bootstrap' keep the
-    # bootstrapped variant for comparison (docs/performance.md).
-    # OPEN (issue 5): the switch bench on this very TG (signal_switch) measures worst Ron
-    # 403 kOhm (sky130) / 117 kOhm (sg13g2) at ss -40 C, 90 % supply, mid-rail, and 10.4 kOhm
-    # at sky130 tt 27 C nominal: spec switch_ron (10 kOhm) fails, and tau = Ron Cs2 = 39 ns
-    # (sky130) leaves ~5 tau in the phase at that corner. The figures above (46 / 18 kOhm)
-    # were a 4 um TG. Fix: a bootstrapped switch that SG13G2's transient survives.
+    # Signal-path (input, Cs2 bottom plates) and DAC switches: bootstrapped nmos switches.
+    # They sit around mid-supply (signal Vcm +- Vref/2, OTA1 outputs, references Vcm +- Vref/2)
+    # where a TG's nmos and pmos both see |Vgs| ~ VDD/2: at 90 % supply and ss/-40 C their
+    # thresholds (body effect included) add to more than the supply, and the switch bench
+    # measured the 1 um TG at 403 kOhm (SKY130) / 117 kOhm (SG13G2) against spec switch_ron
+    # 10 kOhm (widening does not help a device below threshold). The bootstrapped switch
+    # holds Vgs ~ VDD whatever the signal: 1.94 / 1.79 kOhm worst (ss/125 C, 90 %), flat over
+    # the range, so its Ron and charge injection are signal-independent too.
+    # Cost, measured before (docs/performance.md): 9 MOS + a MIM per switch, more time
+    # points per clock edge; on SG13G2 the switch's regenerative turn-on made transients
+    # abort earlier. in_sw/dac_style='tg' keep the TG variant for comparison.
     sw = signal_switch(kit, in_sw)
     # top-plate and bottom-plate-short switches sit at a fixed common-mode level (vcmi, Vcm):
-    # their Ron does not depend on the signal, and 46 kOhm (TG, ss/-40 C, 90 %) with <= 0.3 pF
-    # settles in ~14 ns of the ~190 ns phase; a TG is 2 devices against the bootstrap's 9.
-    tsw = sw if top_sw == "bootstrap" else tg(kit, "tgsw")
+    # their Ron does not depend on the signal (no distortion); a TG is 2 devices against the
+    # bootstrap's 9. OPEN: their worst Ron (ss/-40 C, 90 %) at vcmi/Vcm is not yet measured
+    # against the settling they take part in.
+    tsw = sw if top_sw == "bootstrap" else top_switch(kit)
     dac = dac_mod.dac(kit, style=dac_style)
 
     s = Subckt(kit, name or ("modulator" + (f"_{fault}" if fault else "")),

@@ -65,7 +65,7 @@ def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1",
     for w in ("ota1", "ota2"):
         text += subs[w].spice()
     return {"sizes": {"ota1": z1, "ota2": z2}, "subs": subs, "bias": bs, "text": text,
-            "loads": loads, "sw": modmod.signal_switch(kit)}
+            "loads": loads, "sw": modmod.signal_switch(kit), "tsw": modmod.top_switch(kit)}
 
 
 def ac_jobs(kit, net, full: bool, tag: str = "", conds=None):
@@ -222,8 +222,9 @@ def settle_jobs(kit, net, b: dict, tag: str = "", conds=None):
             jobs.append(ng.Job(
                 f"settle{tag}_{which}_{c}_{t:g}_{v:.3g}", BENCHES / "ota_tb-settle.spice",
                 kit, c, t, params={"vdd": v, "iref": I_REF, "vref": b["vref"]},
-                includes={"dut.inc": net["text"] + net["sw"].spice()},
-                subs={"OTA": net["subs"][which].name, "SW": net["sw"].name, "VCMI": vc,
+                includes={"dut.inc": net["text"] + net["sw"].spice() + net["tsw"].spice()},
+                subs={"OTA": net["subs"][which].name, "SW": net["sw"].name,
+                      "TSW": net["tsw"].name, "VCMI": vc,
                       "CS": f"{cp['cs']:.5g}", "CX": f"{max(cp['cx'], 1e-18):.5g}",
                       "CI": f"{cp['ci']:.5g}", "CO": f"{max(cp['co'], 1e-18):.5g}",
                       "TPER": f"{tp:.6g}", "TEDGE": f"{t_edge:.6g}", "NWARM": N_WARM,
