@@ -4,6 +4,8 @@
 #   make KIT=sky130 analysis     device fits, loop budget and report for one kit
 #   make KIT=sky130 sim          OTA/bias and comparator/switch/clock benches (short form)
 #   make KIT=sky130 sim-modulator  transistor-level modulator SNDR + current (N 4096: 25-60 min)
+#   make KIT=sky130 sim-corners  modulator short form at ss/125, ff/-40 and 90 % supply (parallel)
+#   make KIT=sky130 current-split  supply current by block (split-supply bench, 300 clocks)
 #   make KIT=sky130 gds          block layouts, DRC/LVS/centroid with the kit's own decks
 #   make KIT=sky130 datasheet    modulator netlist + docs/datasheet/<kit>.md from what was measured
 #   make test                    the test suite (what CI runs)
@@ -15,7 +17,7 @@ export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
 .PHONY: all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all \
-        clean sim sim-modulator gds datasheet kit-all
+        clean sim sim-modulator sim-corners current-split gds datasheet kit-all
 
 all: analysis-all
 	@$(MAKE) --no-print-directory spec
@@ -32,6 +34,12 @@ sim:
 
 sim-modulator:
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT)
+
+sim-corners:
+	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --corners
+
+current-split:
+	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --split
 
 gds:
 	$(PYTHON) -m icicle.layout.blocks --kit $(KIT) --out $(BUILD)/blocks
