@@ -7,6 +7,7 @@
 #   make KIT=sky130 sim-corners  modulator short form at ss/125, ff/-40 and 90 % supply (parallel)
 #   make KIT=sky130 current-split  supply current by block (split-supply bench, 300 clocks)
 #   make KIT=sky130 gds          block layouts, DRC/LVS/centroid with the kit's own decks
+#   make KIT=sky130 top          the modulator's top-level layout (blocks placed + routed), DRC/LVS
 #   make KIT=sky130 datasheet    modulator netlist + docs/datasheet/<kit>.md from what was measured
 #   make test                    the test suite (what CI runs)
 KIT     ?= sky130
@@ -16,7 +17,7 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-.PHONY: all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all \
+.PHONY: top all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all \
         clean sim sim-modulator sim-corners current-split gds datasheet kit-all
 
 all: analysis-all
@@ -43,6 +44,10 @@ current-split:
 
 gds:
 	$(PYTHON) -m icicle.layout.blocks --kit $(KIT) --out $(BUILD)/blocks
+
+# the modulator laid out whole (top cell 'modulator' of the signed-off blocks), DRC + LVS
+top:
+	$(PYTHON) -m icicle.layout.blocks.top --kit $(KIT) --out $(BUILD)/top --png docs/layout
 
 datasheet:
 	$(PYTHON) -m icicle.datasheet --kit $(KIT)

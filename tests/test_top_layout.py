@@ -1,0 +1,59 @@
+"""The modulator laid out whole (issue 7): top cell 'modulator' of the signed-off blocks,
+placed and routed by the project's own router; kit DRC 0 (full decks, density/fill excepted)
+and LVS clean (flat, sizes compared) against the generator's modulator netlist; every top
+port pinned once on metal3 at the boundary; every child instance of the netlist placed.
+
+Run time per kit (2 cores): sky130 ~1.5 min (build 65 s, DRC 17 s, LVS 11 s) in CI;
+sg13g2 ~3 min (build 100 s, DRC 56 s, LVS 24 s): marked slow, not in CI.
+"""
+from __future__ import annotations
+
+import klayout.db as kdb
+import pytest
+
+from icicle import ROOT
+from icicle import kit as kitmod
+from icicle.layout.blocks import top as T
+
+BUILD = ROOT / "build" / "test_top_layout"
+_RES: dict = {}
+
+
+def _signed(kit):
+    if kit not in _RES:
+        kitmod.load(kit).pdk_path           # a missing kit is a failure, not a skip
+        _RES[kit] = T.signoff_top(kit, BUILD / kit)
+    return _RES[kit]
+
+
+KITS = [pytest.param("sky130"), pytest.param("sg13g2", marks=pytest.mark.slow)]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_top_signoff(kit):
+    r = _signed(kit)
+    assert r["drc"].passed, r["drc"].summary()
+    assert r["lvs"].passed, r["lvs"].summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_top_pins_and_instances(kit):
+    r = _signed(kit)
+    ly = kdb.Layout()
+    ly.read(str(r["gds"]))
+    c = ly.cell(T.TOP)
+    bb = c.bbox()
+    labels = {}
+    for li in ly.layer_indexes():
+        for s in c.shapes(li).each(kdb.Shapes.STexts):
+            labels.setdefault(s.text.string, []).append(s.text)
+    top = T.modulator_top(kitmod.load(kit))
+    assert sorted(labels) == sorted(top.ports)
+    tol = 2000                                  # dbu: pin pad half-width, strap half-width
+    for name, ts in labels.items():
+        assert len(ts) == 1, name
+        x, y = ts[0].x, ts[0].y
+        assert min(x - bb.left, bb.right - x, y - bb.bottom, bb.top - y) <= tol, name
+    subs = [d for d in top.devices if d.kind == "sub"]
+    # every child instance plus the three capacitor blocks (int1, int2, reservoirs)
+    assert sum(1 for _ in c.each_inst()) == len(subs) + 3
