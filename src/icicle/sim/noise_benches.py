@@ -1,0 +1,270 @@
+"""kT/C noise of integrator 1's sampling network: .noise, and a transient with a sized trnoise.
+
+    python3 -m icicle.sim.noise_benches --kit sky130 [--temps 27 125] [--fault F]
+
+The modulator's transient has no device noise (ngspice transients are noiseless); the plan is
+to add kT/C and OTA noise as trnoise sources sized against .noise.  This module holds the
+method to a check on the simplest case, integrator 1's sampling network (the modulator's
+bootstrapped input switch, its TG top-plate switch to a fixed level, the budget's Cs1 drawn as
+the kit MIM; bottom-plate sampling):
+
+1. benches/sampling_tb-noise.spice: .noise of v(b,t) (the voltage the top switch freezes on
+   Cs) with both switches on, input-referred to a 0 V source Vl in series with the loop (where
+   the transient puts its trnoise), and the loop impedance Z seen by Vl (AC): R_loop = Re Z,
+   C_loop from Im Z (Cs with the switches' parasitics), tau = R_loop C_loop.
+   Density: at Vds = 0 the switches are in thermal equilibrium, so the series density is
+   Nyquist's S = 4kT R_loop and its integral kT/C_loop, whatever the Ron.  The kits' .noise
+   does not obey it: the density at the low end is 0.91x (sky130, BSIM4 tnoimod=1) and 1.78x
+   (sg13g2, PSP) 4kT R_loop at tt/27 C (model_vs_nyq in the table), so its integral is not
+   kT/C; the trnoise is sized from S = 4kT R_loop and the model's figure is reported beside.
+2. The equivalent source: one trnoise per network in series with the loop, white density S.
+   trnoise draws independent values every dt and interpolates linearly: the density at low
+   frequency is 2 rms^2 dt (one-sided), so rms = sqrt(S / (2 dt)): white S over the simulated
+   band 1/(2 dt).  Linear interpolation rolls the density off as sinc^4(f dt); the variance
+   it loses through a one-pole loop is ~0.45 dt/tau (numerical integral), so dt = tau/DT_DIV
+   keeps that bias at ~2 % (the source's band 1/(2 dt) = 10/tau is 40x the loop's noise
+   bandwidth 1/(4 tau)).
+3. benches/sampling_tb-ktc.spice: K_COPIES networks, each with its own trnoise, clocked by
+   ideal phases, N_PER periods; the variance of the frozen samples v(b,t) against kT/Cs1.
+   A variance estimate from N Gaussian samples has a relative std of sqrt(2/N):
+   N = K_COPIES * (N_PER - N_SKIP) = 440 -> 6.7 %: one run is a 1.5-sigma check of the 10 %
+   tolerance, not more (the seed is fixed, so it is reproducible).  The switches' BSIM4/PSP
+   evaluation at dt = tau/20 costs ~1 ms per time point: N = 4500 (2 % std) would take ~25 min
+   per kit.
+
+Recorded: build/<kit>/measured/info/sampling_ktc.json, id 'ktc_match', value |ratio - 1| in %
+(ratio = sampled variance / (kT/Cs1)); not a spec row (spec/spec.yaml has none for it).
+Planted faults ('fault'): 'formula' (rms = sqrt(S/dt): variance x2), 'cs_double' (both benches
+draw 2 Cs1 while kT/C is computed for the drawn Cs1: variance x1/2).
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+
+from .. import ROOT
+from .. import kit as kitmod
+from ..circuits import modulator as modmod
+from ..circuits.subckt import Subckt
+from . import measured
+from .ngspice import Job, run_many
+
+BENCHES = ROOT / "benches"
+KB = 1.380649e-23
+TOL = 0.10            # |sampled / (kT/C) - 1| allowed
+DT_DIV = 20           # trnoise step = tau / DT_DIV (interpolation bias ~0.45/DT_DIV)
+K_COPIES = 8          # independent networks per transient (same time points, more samples)
+N_PER = 60            # clock periods
+N_SKIP = 5            # start-up periods dropped (boost caps charging from zero)
+FAULTS = ("formula", "cs_double")
+SEED = 7
+# phase lengths in units of tau (the run time is in time points: dt = tau/DT_DIV each):
+# phi1e (t1 - te = 8 tau) for the loop's noise to build up from the clean phi2 state
+# (1 - exp(-16): exact), top-plate lead te for the bottom plate to settle on the clean input
+# (its node is Cs in series with the top plate's ~fF: far faster than tau), phi2 for the
+# reset and the bootstrap's recharge (vboost checked against the .noise bench's), gaps for
+# non-overlap
+PH = {"t1": 10, "te": 2, "t2": 4, "tg": 0.5}
+
+
+def _tag(t):
+    return f"{t:g}C".replace("-", "m")
+
+
+def network(s: dict, fault: str | None) -> dict:
+    """dut.inc text: the modulator's switches, their on-state variant, Cs as drawn."""
+    kit = s["kit"]
+    sw = modmod.signal_switch(kit)
+    tsw = modmod.top_switch(kit)
+    boost = [d for d in sw.devices if d.kind == "cap"]
+    if len(boost) != 1:
+        raise ValueError(f"{sw.name}: expected one boost capacitor, found {len(boost)}")
+    ct, cb = boost[0].nodes
+    # on-state variant: the same lines, boost-cap nodes as ports (the bench forces its voltage)
+    text = sw.spice()
+    hdr = f".subckt {sw.name} {' '.join(sw.ports)}"
+    body = text[text.index(hdr) + len(hdr):text.index(f".ends {sw.name}")]
+    swon = (f"* {sw.name} in its on state, boost-cap nodes {ct} {cb} as ports (bench only)\n"
+            f".subckt {sw.name}_on {' '.join(sw.ports)} {ct} {cb}{body}.ends {sw.name}_on\n")
+    b_units = 2 if fault == "cs_double" else 1
+    c = Subckt(kit, "cs", ["t", "b"], comment="Cs1 as the modulator draws it (units x plate)"
+               + (" FAULT: doubled" if b_units == 2 else ""))
+    side = round(s["side"], 2)            # as modulator.build() rounds the unit plate
+    c.cap("Cs", "t", "b", s["units"] * b_units, (side, side))
+    return {"text": text + "\n" + swon + "\n" + tsw.spice() + "\n" + c.spice(),
+            "sw": sw.name, "swon": f"{sw.name}_on", "tsw": tsw.name}
+
+
+def setup(kit_name: str) -> dict:
+    from .modulator_benches import get_budget
+    from ..circuits import ota as ota_mod
+    kit = kitmod.load(kit_name)
+    b = get_budget(kit_name)
+    z1, _ = ota_mod.size_pair(kit, b)
+    v = kit.supply
+    hv = float(z1["headroom"]["vcm_in"])
+    return {"kit": kit, "cs": float(b["caps"]["cs1"]), "side": float(b["unit_side_um"]),
+            "units": modmod.unit_counts(b)["cs1"],
+            # top-plate level: OTA1's input common mode of the design (the bias block's vcmi1;
+            # it sets the TG's Ron, not the kT/C), measured from the pair's tail rail
+            "vcmi": (hv if ota_mod.rails(ota_mod.pol_of(b))["input"] == "vss" else v - hv),
+            "vin": v / 2, "vref": v / 2 + float(b["vref"]) / 2, "vdd": v}
+
+
+def noise_job(s: dict, temp: float, fault: str | None, corner: str = "tt") -> Job:
+    net = network(s, fault)
+    tper = 400e-9          # boost-voltage run: generous half periods (the modulator's T/2)
+    return Job(f"noise_{corner}_{_tag(temp)}" + (f"_{fault}" if fault else ""),
+               BENCHES / "sampling_tb-noise.spice", s["kit"], corner, temp,
+               params={"vdd": s["vdd"], "vin": s["vin"], "vcmi": s["vcmi"]},
+               includes={"dut.inc": net["text"]},
+               subs={"SW": net["sw"], "SWON": net["swon"], "TSW": net["tsw"],
+                     "TPER": f"{tper:.4g}", "TSTOP": f"{tper:.4g}",
+                     "TMEAS": f"{tper - 5e-9:.4g}", "NPD": 40, "FSTART": "1e3",
+                     "FSTOP": "1e13", "FZ": "1e7", "FZ2": "2e7"})
+
+
+def noise_figures(r) -> dict:
+    kt = KB * (r.job.temp + 273.15)
+    s_model, v2 = r["s_low"], r["v2_total"]
+    if r["s_high"] > 1e-4 * s_model:
+        raise RuntimeError(f"{r.dir}: density at the sweep's end {r['s_high']:.3g} is not "
+                           f"far below the white level {s_model:.3g}: integral incomplete")
+    r1, r2 = r["r_loop_1"], r["r_loop_2"]
+    if not (r1 > 0 and abs(r2 / r1 - 1) < 0.02):
+        raise RuntimeError(f"{r.dir}: loop resistance {r1:.4g} / {r2:.4g} Ohm at the two "
+                           f"frequencies: not a series RC loop")
+    enbw = v2 / s_model          # of the model's noise spectrum (its shape, not its level)
+    return {"S_model": s_model, "S_nyq": 4 * kt * r1, "r_loop": r1, "c_loop": r["c_loop"],
+            "v2_noise": v2, "enbw": enbw, "tau_noise": 1 / (4 * enbw),
+            "tau": r1 * r["c_loop"], "vboost": r["vboost"],
+            "model_vs_nyq": s_model / (4 * kt * r1)}
+
+
+def trnoise_source(S: float, tau: float, fault: str | None = None) -> tuple[float, float]:
+    """(rms, dt) of a trnoise of white one-sided density S (V^2/Hz) over the band 1/(2 dt)."""
+    dt = tau / DT_DIV
+    rms = math.sqrt(S / dt) if fault == "formula" else math.sqrt(S / (2 * dt))
+    return rms, dt
+
+
+def ktc_job(s: dict, temp: float, nf: dict, fault: str | None, corner: str = "tt",
+            n_per: int = N_PER, k: int = K_COPIES) -> Job:
+    net = network(s, fault)
+    tau = nf["tau"]
+    rms, dt = trnoise_source(nf["S_nyq"], tau, fault)
+    t1, te, t2, tg = (PH[x] * tau for x in ("t1", "te", "t2", "tg"))
+    tr = tau / 4
+    tper = t1 + t2 + 2 * tg
+    t_end1 = t2 + 2 * tg + t1            # phi1 falls (in each period)
+    nets = []
+    for i in range(1, k + 1):
+        nets += [f"Vn{i} cmi n{i} trnoise({rms:.5g} {dt:.5g} 0 0)",
+                 f"Xi{i} in b{i} phi1 phi1b vdd 0 {net['sw']}",
+                 f"Xt{i} n{i} t{i} phi1e phi1eb vdd 0 {net['tsw']}",
+                 f"Xr{i} ref b{i} phi2 phi2b vdd 0 {net['sw']}",
+                 f"Xg{i} t{i} vg phi2 phi2b vdd 0 {net['tsw']}",
+                 f"Xc{i} t{i} b{i} cs"]
+    ns = n_per - N_SKIP
+    smp = [f"let d{i} = v(b{i}) - v(t{i})" for i in range(1, k + 1)]
+    smp += [f"let x{i} = vector({ns})" for i in range(1, k + 1)]
+    smp += ["let j = 0", f"while j < {ns}",
+            f"  let ts = {N_SKIP * tper + t_end1 - tr:.6g} + j*{tper:.6g}"]
+    for i in range(1, k + 1):
+        smp += [f"  meas tran s{i} find d{i} at=$&ts", f"  let x{i}[j] = s{i}"]
+    smp += ["  let j = j + 1", "end"]
+    # each copy's mean removed (charge injection is a fixed offset), variances pooled
+    smp += [f"let var{i} = mean((x{i} - mean(x{i}))^2) * {ns}/{ns - 1}" for i in range(1, k + 1)]
+    smp += ["let var_pool = (" + " + ".join(f"var{i}" for i in range(1, k + 1)) + f")/{k}",
+            f"let n_samp = {k * ns}", "print var_pool n_samp",
+            "wrdata samples.txt " + " ".join(f"x{i}" for i in range(1, k + 1))]
+    return Job(f"ktc_{corner}_{_tag(temp)}" + (f"_{fault}" if fault else ""),
+               BENCHES / "sampling_tb-ktc.spice", s["kit"], corner, temp,
+               params={"vdd": s["vdd"], "vin": s["vin"], "vcmi": s["vcmi"], "vref": s["vref"]},
+               includes={"dut.inc": net["text"]},
+               subs={"K": k, "SW": net["sw"], "TSW": net["tsw"], "NRMS": f"{rms:.4g}",
+                     "NDT": f"{dt:.4g}", "TE": f"{te:.4g}", "TPER": f"{tper:.6g}",
+                     "TG": f"{tg:.6g}", "T1": f"{t1:.6g}", "T2": f"{t2:.6g}",
+                     "TR": f"{tr:.4g}", "SEED": SEED, "NETS": "\n".join(nets),
+                     "TSTEP": f"{dt:.4g}", "TMAX": f"{dt:.4g}",
+                     "TSTOP": f"{n_per * tper:.6g}",
+                     "TBOOST": f"{(n_per - 1) * tper + t_end1 - tr:.6g}",
+                     "SAMPLE": "\n".join(smp)})
+
+
+def run_kit(kit_name: str, temps=(27.0,), fault: str | None = None, workers: int = 2,
+            root: Path | None = None, record: bool = True, verbose: bool = True,
+            n_per: int = N_PER) -> list[dict]:
+    """Both benches at tt for each temperature; rows of the table (records when fault-free)."""
+    s = setup(kit_name)
+    root = root or ROOT / "build" / kit_name / "sim" / "noise"
+    t0 = time.time()
+    nres = run_many([noise_job(s, t, fault) for t in temps], root, workers, progress=verbose)
+    nfs = [noise_figures(r) for r in nres]
+    kres = run_many([ktc_job(s, t, nf, fault, n_per=n_per) for t, nf in zip(temps, nfs)],
+                    root, workers,
+                    progress=verbose)
+    rows = []
+    for t, nf, nr, kr in zip(temps, nfs, nres, kres):
+        ktc = KB * (t + 273.15) / s["cs"]          # kT / Cs1 as the budget sized it
+        var = kr["var_pool"]
+        n = int(kr["n_samp"])
+        ratio = var / ktc
+        rows.append({"kit": kit_name, "temp": t, "fault": fault, "cs": s["cs"], "ktc": ktc,
+                     "v2_noise": nf["v2_noise"], "S_nyq": nf["S_nyq"],
+                     "S_model": nf["S_model"], "model_vs_nyq": nf["model_vs_nyq"],
+                     "r_loop": nf["r_loop"], "tau": nf["tau"], "vboost_noise": nf["vboost"],
+                     "vboost_tran": kr["vboost"], "var": var, "n": n,
+                     "rel_std": math.sqrt(2 / n), "ratio": ratio,
+                     "dev_pct": abs(ratio - 1) * 100, "margin_pct": TOL * 100 - abs(ratio - 1) * 100,
+                     "rms": trnoise_source(nf["S_nyq"], nf["tau"], fault)[0],
+                     "dt": trnoise_source(nf["S_nyq"], nf["tau"], fault)[1],
+                     "sec_noise": nr.seconds, "sec_tran": kr.seconds})
+    if verbose:
+        print(table(rows))
+        print(f"  total {time.time() - t0:.0f} s")
+    if record and not fault:
+        # under info/: check.evaluate() reads measured/*.json and stops on an id with no spec
+        # row; ktc_match has none (spec/spec.yaml not edited), so it sits beside the info figures
+        measured.write(kit_name, "info/sampling_ktc", [
+            {"id": "ktc_match", "corner": "tt", "temp": r["temp"], "supply": s["vdd"],
+             "value": r["dev_pct"], "unit": "%", "form": "short",
+             "ratio": r["ratio"], "ktc_v2": r["ktc"], "noise_v2": r["v2_noise"],
+             "sampled_v2": r["var"], "n_samples": r["n"], "rel_std": r["rel_std"],
+             "trnoise_rms": r["rms"], "trnoise_dt": r["dt"], "tau": r["tau"]} for r in rows])
+    return rows
+
+
+def table(rows) -> str:
+    h = (f"{'kit':7} {'T/C':>5} {'Cs1/fF':>7} {'kT/C uV2':>9} {'.noise':>8} {'sampled':>8} "
+         f"{'ratio':>6} {'margin%':>8} {'N':>5} {'sd%':>5} {'tau/ps':>7} {'dt/ps':>6} "
+         f"{'rms/mV':>7} {'Vb n/t':>11}")
+    out = [h]
+    for r in rows:
+        out.append(f"{r['kit']:7} {r['temp']:5g} {r['cs'] * 1e15:7.1f} {r['ktc'] * 1e12:9.4g} "
+                   f"{r['v2_noise'] * 1e12:8.4g} {r['var'] * 1e12:8.4g} {r['ratio']:6.3f} "
+                   f"{r['margin_pct']:8.1f} {r['n']:5d} {r['rel_std'] * 100:5.1f} "
+                   f"{r['tau'] * 1e12:7.1f} {r['dt'] * 1e12:6.1f} {r['rms'] * 1e3:7.2f} "
+                   f"{r['vboost_noise']:5.3f}/{r['vboost_tran']:5.3f}"
+                   + (f"  FAULT {r['fault']}" if r["fault"] else ""))
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", default="sky130")
+    ap.add_argument("--temps", type=float, nargs="+", default=[27.0])
+    ap.add_argument("--fault", choices=FAULTS)
+    ap.add_argument("--workers", type=int, default=2)
+    a = ap.parse_args(argv)
+    rows = run_kit(a.kit, a.temps, a.fault, a.workers)
+    bad = [r for r in rows if r["dev_pct"] > TOL * 100]
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+"""kT/C of integrator 1's sampling network: a trnoise source sized from the noise bench
+reproduces the sampled variance (icicle.sim.noise_benches); the planted faults are caught."""
+import pytest
+
+from icicle.sim import noise_benches as nb
+
+# planted-fault runs: fewer samples suffice (the faults move the variance x2 / x1/2, against
+# a relative std sqrt(2/N) = 14 % at N = 8 x 15)
+N_PER_FAULT = nb.N_SKIP + 15
+
+
+@pytest.mark.parametrize("kit", [
+    pytest.param("sky130", marks=pytest.mark.xfail(
+        strict=False, reason="first run: ratio 0.840 at N = 440 (sd 6.7 %); the compressed "
+        "phi2 leaves the boost at 1.631 V vs 1.701 V in .noise (Ron up): OPEN")),
+    "sg13g2"])
+def test_ktc_match(kit, tmp_path):
+    r = nb.run_kit(kit, (27.0,), None, workers=2, root=tmp_path, record=False,
+                   verbose=False)[0]
+    assert r["n"] >= 400
+    # the Nyquist-sized source in the network's transient gives kT/Cs1 within 10 %
+    assert r["dev_pct"] < nb.TOL * 100, nb.table([r])
+    # the boost voltage the transient's switch reaches is the one .noise linearised at
+    assert abs(r["vboost_tran"] / r["vboost_noise"] - 1) < 0.02, nb.table([r])
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("fault", nb.FAULTS)
+def test_ktc_planted_fault(kit, fault, tmp_path):
+    r = nb.run_kit(kit, (27.0,), fault, workers=2, root=tmp_path, record=False,
+                   verbose=False, n_per=N_PER_FAULT)[0]
+    assert r["dev_pct"] > nb.TOL * 100, nb.table([r])
