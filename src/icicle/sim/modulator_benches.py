@@ -155,6 +155,35 @@ def analyse_run(r: ng.Result) -> dict:
     return info
 
 
+def run_segmented(j, seg_clocks: int | None = None) -> dict:
+    """The job as a segmented run (sim/segmented.py: checkpoints every SEG_CLOCKS clocks,
+    restart from the last checkpoint after an abort); analysed and written like a continuous
+    run (<tag>.bits, <tag>.json)."""
+    from . import segmented
+    meta = j.meta
+    kit = j.kit
+    wd = ROOT / "build" / kit.name / "sim" / "modulator" / j.name
+    r = segmented.run(j, wd, meta["n"] + meta["skip"], FS, meta["skip"] / FS, T_EDGE,
+                      meta["step"], seg_clocks=seg_clocks or segmented.SEG_CLOCKS)
+    n_clk = np.rint(r["bit_t"] * FS - 0.75).astype(int)
+    if not np.array_equal(n_clk, np.arange(len(n_clk))):
+        raise ng.SimError(f"{j.name}: segmented run lost clocks (have {len(n_clk)})")
+    bits = (r["bit_v"] > meta["supply"] / 2).astype(int)[meta["skip"]:]
+    res = sa.analyse(2.0 * bits - 1.0, FS, F_BW, f_in=meta["f_in"])
+    od = out_dir(kit.name)
+    od.mkdir(parents=True, exist_ok=True)
+    (od / f"{meta['tag']}.bits").write_text("\n".join(map(str, bits.tolist())) + "\n")
+    info = dict(meta, run_dir=str(wd), seconds=r["seconds"],
+                ms_per_cycle=1e3 * r["seconds"] / (meta["n"] + meta["skip"]),
+                itotal_uA=r["itotal"] * 1e6, sndr=res["sndr"], snr=res["snr"], thd=res["thd"],
+                signal_dbfs=res["signal_dbfs"], noise_dbfs=res["noise_dbfs"],
+                confidence=confidence(res), ones_frac=float(bits.mean()),
+                segmented={"restarts": r["restarts"], "segments": r["segments"]})
+    (od / f"{meta['tag']}.json").write_text(json.dumps(info, indent=1))
+    (wd / "bits.txt").write_text("\n".join(map(str, bits.tolist())) + "\n")
+    return info
+
+
 def run_jobs(jobs, workers=None) -> list[dict]:
     kit_name = jobs[0].kit.name
     res = ng.run_many(jobs, ROOT / "build" / kit_name / "sim" / "modulator", workers=workers)
@@ -284,12 +313,13 @@ CORNERS = [("ss", 125.0, 1.0), ("ff", -40.0, 1.0), ("tt", 27.0, 0.9), ("ss", 125
 
 
 def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
-            options: str = OPTIONS, conds=None) -> list[dict]:
+            options: str = OPTIONS, conds=None, segmented: bool = False) -> list[dict]:
     """The short form's run (AMP_SHORT, N clocks) at CORNERS; records sndr_peak (nominal
     supply), sndr_90pct and current (nominal) under bench 'modulator_corners'."""
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
-    jobs = [job(kit, b, f"corner_{c}_{t:g}C_{int(round(f * kit.supply * 100))}_{n}", n=n,
+    jobs = [job(kit, b, f"corner_{c}_{t:g}C_{int(round(f * kit.supply * 100))}_{n}"
+                        + ("_seg" if segmented else ""), n=n,
                 corner=c, temp=t, vfrac=f, options=options)
             for c, t, f in (conds or CORNERS)]
     root = ROOT / "build" / kit_name / "sim" / "modulator"
@@ -297,8 +327,11 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
 
     def one(j):       # a run that does not converge is reported, the others still count
         try:
-            ng.run(j, root / j.name)
-            info = reanalyse(root / j.name, record=False)
+            if segmented:
+                info = run_segmented(j)
+            else:
+                ng.run(j, root / j.name)
+                info = reanalyse(root / j.name, record=False)
         except (ValueError, ng.SimError) as e:
             info = {"tag": j.name, "error": str(e)}
         print(f"  {j.name}: " + (f"SNDR {info['sndr']:.1f} dB "
@@ -321,7 +354,12 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
             recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
                              run_dir=info["run_dir"]))
     if recs:
-        measured.write(kit_name, "modulator_corners", recs)
+        # runs of other conditions recorded before stay (a corner re-run replaces its own)
+        f = measured.folder(kit_name) / "modulator_corners.json"
+        key = lambda r: (r["id"], r["corner"], r["temp"], round(r["supply"], 4))
+        mine = {key(r) for r in recs}
+        old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in mine]
+        measured.write(kit_name, "modulator_corners", old + recs)
     return out
 
 
@@ -385,6 +423,9 @@ def main(argv=None):
     ap.add_argument("--tag", default="", help="suffix of the run tag")
     ap.add_argument("--corners", action="store_true",
                     help="short-form run at the extreme corners and 90 %% supply (CORNERS)")
+    ap.add_argument("--segmented", action="store_true",
+                    help="with --corners: segmented runs (restart after an abort; SG13G2)")
+    ap.add_argument("--conds", help="with --corners: corner:temp:vfrac,... instead of CORNERS")
     ap.add_argument("--split", action="store_true",
                     help="current breakdown by block (split-supply bench, N clocks, default 300)")
     ap.add_argument("--reanalyse", metavar="RUN_DIR",
@@ -394,8 +435,10 @@ def main(argv=None):
     if a.reanalyse:
         print(json.dumps(reanalyse(Path(a.reanalyse)), indent=1))
     elif a.corners:
-        print(json.dumps(corners(a.kit, a.n or N_SHORT, options=a.options.replace(";", "\n")),
-                         indent=1, default=str))
+        conds = [(c, float(t), float(f)) for c, t, f in
+                 (x.split(":") for x in a.conds.split(","))] if a.conds else None
+        print(json.dumps(corners(a.kit, a.n or N_SHORT, options=a.options.replace(";", "\n"),
+                                 conds=conds, segmented=a.segmented), indent=1, default=str))
     elif a.split:
         print(json.dumps(split(a.kit, a.n or 300, options=a.options.replace(";", "\n")), indent=1))
     elif a.step_check:
