@@ -7,10 +7,13 @@ differential pair of bottom plates,
 Outside phi all four switches are open (the integrator's own switches set the plates).
 Gating: on = NAND(phi, bit) inverted, so a switch conducts only inside phi and only for its bit.
 The comparator's SR latch holds q through the whole phase, so no glitch reaches the plates.
-The references sit at Vcm +- Vref/2. style='tg' (the modulator's choice): a transmission gate
-per switch; its worst-case Ron (tens of kOhm at ss/-40 C, 90 %) against Cd <= 0.13 pF settles
-in < 1/10 of the phase, and a reference is a fixed level, so Ron's signal dependence does not
-matter. style='bootstrap' keeps the bootstrapped switch (the block bench's default).
+The references sit at Vcm +- Vref/2 (SG13G2 at 90 %: 0.27 / 0.81 V; SKY130: 0.41 / 1.21 V),
+away from mid-supply: at vrefn the nmos of a transmission gate sees Vgs = VDD - vrefn, at
+vrefp the pmos sees Vsg = vrefp, both >= VDD/2 + Vref/2 (0.81 V on SG13G2 at 90 %), so the TG
+is on at every corner where a mid-rail TG is not; and a reference is a fixed level, so Ron's
+signal dependence does not matter. Hence DAC_STYLE = 'tg' (2 devices, no regenerative
+turn-on; the bootstrapped variant made SG13G2 transients abort every ~10 clocks);
+style='bootstrap' keeps the bootstrapped switch for comparison.
 """
 from __future__ import annotations
 
@@ -20,9 +23,10 @@ from .subckt import Subckt
 from .switches import bootstrap, tg
 
 PORTS = ["q", "qb", "phi", "vrefp", "vrefn", "botp", "botn", "vdd", "vss"]
+DAC_STYLE = "tg"
 
 
-def dac(kit: Kit, name: str = "dac", style: str = "bootstrap") -> Subckt:
+def dac(kit: Kit, name: str = "dac", style: str = DAC_STYLE) -> Subckt:
     s = Subckt(kit, name, list(PORTS), comment=f"1-bit reference-switching DAC ({style})")
     sw = {"bootstrap": lambda: bootstrap(kit, "dac_bsw"), "tg": lambda: tg(kit, "dac_tg")}[style]()
     g = nand2(kit, "dac_nand")

@@ -94,7 +94,7 @@ def comparator_width(kit: Kit) -> float:
     return 4.0
 
 
-SIGNAL_SWITCH = "bootstrap"   # style of the signal-path and DAC switches (see build())
+SIGNAL_SWITCH = "bootstrap"   # style of the signal-path switches (see build())
 
 
 def top_switch(kit: Kit, name: str = "tgsw") -> Subckt:
@@ -112,7 +112,7 @@ def signal_switch(kit: Kit, style: str = SIGNAL_SWITCH, name: str | None = None)
 
 def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
           i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = SIGNAL_SWITCH,
-          dac_style: str = SIGNAL_SWITCH, split_supply: bool = False,
+          dac_style: str = dac_mod.DAC_STYLE, split_supply: bool = False,
           clk_delay_lx: float | None = None, vcm_decap: int | None = None,
           clk_buf: float | None = None) -> Subckt:
     """The modulator subcircuit from the budget dict b (analysis.budget.budget()).
@@ -134,9 +134,10 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)
     clk = cg.clockgen(kit, delay_lx=clk_delay_lx or cg.DELAY_LX, buf=clk_buf or cg.BUF_SIZE)
     comp = cmp.comparator(kit, w_in=comparator_width(kit))
-    # Signal-path (input, Cs2 bottom plates) and DAC switches: bootstrapped nmos switches.
-    # They sit around mid-supply (signal Vcm +- Vref/2, OTA1 outputs, references Vcm +- Vref/2)
-    # where a TG's nmos and pmos both see |Vgs| ~ VDD/2: at 90 % supply and ss/-40 C their
+    # Signal-path switches (input, Cs2 bottom plates): bootstrapped nmos switches. (The DAC
+    # switches pass the references, away from mid-supply: TGs, see dac.py.)
+    # The signal paths sit around mid-supply (input Vcm +- Vref/2, OTA1 outputs) where a TG's
+    # nmos and pmos both see |Vgs| ~ VDD/2: at 90 % supply and ss/-40 C their
     # thresholds (body effect included) add to more than the supply, and the switch bench
     # measured the 1 um TG at 403 kOhm (SKY130) / 117 kOhm (SG13G2) against spec switch_ron
     # 10 kOhm (widening does not help a device below threshold). The bootstrapped switch
