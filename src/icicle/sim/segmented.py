@@ -107,7 +107,8 @@ def run(job: ng.Job, workdir: Path, n_clocks: int, fs: float, tdel: float, tedge
         # a retry at the same start takes a slightly different max step (another sequence)
         st = step * (1.0 - 0.03 * tries_here)
         subs = dict(job.subs, T0=f"{t0:.9g}", TSEG=f"{tseg:.9g}", TSTEP=f"{st:.12g}",
-                    CLOCK=_clock_line(t0, T, tedge), SIN_TD=td, SIN_PH=php)
+                    CLOCK=_clock_line(t0, T, tedge), SIN_TD=td, SIN_PH=php,
+                    UIC="uic" if t0 == 0 else "")
         params = dict(job.params, ramp=1 if t0 == 0 else 0)
         sj = ng.Job(job.name, BENCH, job.kit, job.corner, job.temp, params=params,
                     includes=dict(job.includes, **{"ic.inc": _ic_text(ic)}), subs=subs,
@@ -122,12 +123,18 @@ def run(job: ng.Job, workdir: Path, n_clocks: int, fs: float, tdel: float, tedge
                            timeout=job.timeout)
         wall = time.time() - w0
         log = p.stdout + "\n" + p.stderr
+        (workdir / "segment.log").write_text(log)
         aborted = bool(re.search(r"timestep too small|simulation\(s\) aborted", log, re.I))
         if not aborted:
             ng.check_log(sj, log, p.returncode, workdir)
         if not raw.is_file():
             raise ng.SimError(f"segment at {t0:.12g} s: no raw file [{workdir}]\n{log[-800:]}")
-        names, d = read_raw(raw)
+        try:
+            names, d = read_raw(raw)
+        except ValueError:          # aborted at the first time point: no data block written
+            if not aborted:
+                raise
+            names, d = ["time"], np.zeros((0, 1))
         tl = d[:, 0]
         t_reached = float(tl[-1]) if len(tl) else 0.0
         if aborted:
@@ -165,7 +172,7 @@ def run(job: ng.Job, workdir: Path, n_clocks: int, fs: float, tdel: float, tedge
         ic = {}
         for n, i in idx.items():
             mv = re.fullmatch(r"v\((.+)\)", n)
-            if mv and mv.group(1) not in PIN_NODES:
+            if mv and mv.group(1) not in PIN_NODES and "#" not in mv.group(1):
                 ic[mv.group(1)] = float(np.interp(loc_cp, tl, d[:, i]))
         segs.append({"t0": t0, "t_reached": t0 + t_reached, "kept_to": t_cp,
                      "aborted": aborted, "wall_s": wall})
