@@ -10,9 +10,11 @@ N_PER_FAULT = nb.N_SKIP + 15
 
 
 @pytest.mark.parametrize("kit", [
-    pytest.param("sky130", marks=pytest.mark.xfail(
-        strict=False, reason="first run: ratio 0.840 at N = 440 (sd 6.7 %); the compressed "
-        "phi2 leaves the boost at 1.631 V vs 1.701 V in .noise (Ron up): OPEN")),
+    # OPEN: ratio 0.840 at N = 440 (sd 6.7 %); the compressed phi2 leaves the boost at
+    # 1.631 V vs 1.701 V in .noise (Ron up). Strict: revisit when it passes. Not in CI (slow):
+    # a known failure costs CI ~3 min of a 60-min budget.
+    pytest.param("sky130", marks=[pytest.mark.slow, pytest.mark.xfail(
+        strict=True, raises=AssertionError, reason="OPEN: sky130 kT/C ratio 0.840")]),
     "sg13g2"])
 def test_ktc_match(kit, tmp_path):
     r = nb.run_kit(kit, (27.0,), None, workers=2, root=tmp_path, record=False,
@@ -24,7 +26,8 @@ def test_ktc_match(kit, tmp_path):
     assert abs(r["vboost_tran"] / r["vboost_noise"] - 1) < 0.02, nb.table([r])
 
 
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+# on the kit whose fault-free run matches (a fault must move a matching run out of 10 %)
+@pytest.mark.parametrize("kit", ["sg13g2"])
 @pytest.mark.parametrize("fault", nb.FAULTS)
 def test_ktc_planted_fault(kit, fault, tmp_path):
     r = nb.run_kit(kit, (27.0,), fault, workers=2, root=tmp_path, record=False,
