@@ -228,3 +228,82 @@ generator and the Cs1 branch only, run for > 2000 edges.
 The bit patterns agree in 69 % of the clocks (chaotic loop, first difference at clock 0). The
 4.4 dB difference is ~1.7 sigma of the difference of two estimates: not shown converged; a
 2.5 ns run or N 16384 would tell. The earlier 76.2 dB (10 ns, same options) lies between.
+
+## SG13G2 abort: bisection (session of 2026-12-16, third)
+
+Diagnostic decks (ideal elements allowed there only; kept outside the repo, built from the
+TG-version `dut.inc`), 1056 clocks each unless aborted, tt 27 C, KLU, `tran 10n`:
+
+| variant | result |
+|---|---|
+| full circuit (reference) | aborts at clock 993, 10.2 ns after the clock edge |
+| comparator replaced by an ideal decision | completes |
+| clock generator replaced by ideal phases (1 ns or 0.15 ns edges) | completes (one run to 1903 clocks, no abort) |
+| bias block replaced by ideal voltages | aborts, clock 545 |
+| OTAs replaced by single-pole transconductors | aborts, clock 744 |
+| bias and OTAs ideal; real clock generator, comparator, switches, DAC | aborts, clock 80 (the cheap reproducer, ~130 s CPU) |
+| same, `method=gear` | aborts, clock 176 |
+| same, comparator clocked by an ideal copy of phi1 | completes |
+| reproducer + comparator clock from its own buffer on `l1` | aborts, clock 64 |
+| reproducer + comparator clock through two inverters after phi1 | aborts, clock 200 |
+| reproducer + 20 fF on every delay-chain node | aborts, clock 12 |
+| reproducer + 20 fF on delay-chain and buffer-input nodes | aborts, clock 152 |
+
+The step does not shrink before an abort: the last accepted steps are a normal 0.25-0.65 ns,
+then Newton fails at one instant and every cut (x1/8, 12 times) fails too, down to 1.25e-20 s.
+Every abort lies 7.7-10.2 ns after the clock pin's edge (phi1e/phi1 rising), with the
+comparator still in reset (inputs 12-208 mV apart: not metastability). It needs the real clock
+generator and the real comparator together; every circuit change above moves it and none
+removes it. The named node ('iref', 'xclkgen.clkb', ...) is the first of the ordering. A
+circuit cause was not found; the evidence (Newton failing at vanishing steps where the
+capacitive companion dominates, the instant moving with any change of step history, SKY130
+BSIM4 never failing on the same circuit) points to the PSP/OSDI model evaluation at that
+edge. Bootstrapped switches make it far more frequent: with all 8 sampling and DAC switches
+bootstrapped a run aborted every ~5-15 clocks; with the 4 signal-path switches only, every
+~30-50 clocks.
+
+## Segmented transient (sim/segmented.py)
+
+Because no circuit change removes the abort, SG13G2 runs are segmented: segments of 48 clocks
+end at a checkpoint 0.3 T after the clock edge (phase 1, quiet); the next segment starts there
+with every circuit node's voltage (`.ic`, an operating point with those nodes held solves the
+PSP internal nodes), the pin sources shifted to the global time. An aborted segment leaves every
+accepted point in its raw file (`ngspice -b -r`); the run continues from the last checkpoint
+it passed, with another step sequence. Checked in tests/test_segmented.py: the shifted clock
+and tone equal the global ones (< 1 uV), a cut raw file is read to its last complete point,
+every node is handed over. A SKY130 run of 160 clocks, segmented against continuous: pin
+current 47.25 vs 47.33 uA; the bit patterns part at clock 39, inside the first segment (the
+first segment differs from the continuous deck only in its stop time): the chaotic 1-bit loop
+diverges on any change of step history, so segmentation is judged on SNDR statistics.
+Cost: each restart re-simulates < 1 clock and an OP; on the loaded machine (load 8-10) SG13G2
+ran at ~2.5-3 s per clock wall including restarts.
+
+## Current by block (make current-split, 300 clocks, tt 27 C, nominal supply)
+
+| block | SKY130 uA (TG switches) | SKY130 uA (bootstrapped signal + DAC switches) | SG13G2 uA (TG switches) |
+|---|---|---|---|
+| OTA1 | 19.95 | 19.95 | 77.20 |
+| OTA2 | 10.79 | 11.75 | 47.61 |
+| bias | 10.88 | 10.88 | 26.02 |
+| clock generator | 1.97 | 2.04 | 2.03 |
+| comparator | 0.27 | 0.26 | 0.29 |
+| DAC | 0.12 | 0.31 | 0.15 |
+| switches | 0.00 | 0.18 | 0.00 |
+| references + Vcm | 0.19 | 0.19 | 0.34 |
+| Iref | 1.00 | 1.00 | 1.00 |
+| total | 45.18 | 46.57 | 154.64 (limit 100) |
+
+SG13G2 misses the brief's 100 uA by 55 %. The OTAs and their bias are 150 uA of it. The OTA
+benches give the same: OTA1 with its bias draws 102.5 uA, OTA2 72.7 uA at tt 1.2 V
+(`current_ota*`), against the budget's 26.2 and 9.8 uA. Why: the op-point loop
+(ota_benches.tune) scales gm1 and gm6 until the open-loop GBW at ss/125 C, 90 % supply
+meets the budget's ft_open (x1.06); at a fixed reference current GBW falls 1.5x from tt to
+ss/125 (tt 21.4 MHz, ss/125 13.9 MHz for OTA1), and the two-stage OTA's second stage
+(p2 > 2.2 GBW into C_L 389 / 270 fF) carries 2 x 24 uA (OTA1) and 2 x 18 uA (OTA2) at tt. A
+trial with the CS at Veff 0.16 V instead of 0.22 V (more gm per uA) raised the current
+(109 uA OTA1 + bias): GBW at ss/125, not the CS's efficiency, sets it. What would bring it
+under 100 uA is a design change at milestone level: bias currents that track mobility
+(constant-gm) so that tt is not designed with the slow corner's 1.5x, smaller integrator-2
+capacitors (its noise is shaped by integrator 1; the MIM's 7 um minimum plate limits it to
+~1/2 on SG13G2), and replica branches of the bias block at a fraction of a unit (26 uA
+against a 0.5 uA budget line). OPEN.
