@@ -18,7 +18,7 @@ export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
 .PHONY: top all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all \
-        clean sim sim-modulator sim-corners current-split gds datasheet kit-all
+        clean sim sim-modulator sim-corners current-split gds lef datasheet kit-all
 
 all: analysis-all
 	@$(MAKE) --no-print-directory spec
@@ -48,6 +48,14 @@ gds:
 # the modulator laid out whole (top cell 'modulator' of the signed-off blocks), DRC + LVS
 top:
 	$(PYTHON) -m icicle.layout.blocks.top --kit $(KIT) --out $(BUILD)/top --png docs/layout
+
+# LEF abstract of the top cell (after `make top`): pins with direction, obstructions per layer
+LEF_DIRS := --dir clk=INPUT --dir inp=INPUT --dir inn=INPUT --dir vcm=INPUT --dir vrefp=INPUT \
+            --dir vrefn=INPUT --dir iref=INPUT --dir bit=OUTPUT --dir bitb=OUTPUT
+lef:
+	@test -f $(BUILD)/top/modulator.gds || { echo "no $(BUILD)/top/modulator.gds: run 'make KIT=$(KIT) top' first"; exit 1; }
+	$(PYTHON) -m icicle.views.lef --kit $(KIT) --gds $(BUILD)/top/modulator.gds --cell modulator \
+	  --out $(BUILD)/top/modulator.lef $(LEF_DIRS)
 
 datasheet:
 	$(PYTHON) -m icicle.datasheet --kit $(KIT)

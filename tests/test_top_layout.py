@@ -57,3 +57,32 @@ def test_top_pins_and_instances(kit):
     subs = [d for d in top.devices if d.kind == "sub"]
     # every child instance plus the three capacitor blocks (int1, int2, reservoirs)
     assert sum(1 for _ in c.each_inst()) == len(subs) + 3
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_top_lef_reads_back(kit):
+    """The top cell's LEF abstract (make lef) read back with OpenROAD: size and every pin
+    (layer, geometry) equal the GDS's; the supplies are POWER/GROUND; a pin removed from the
+    LEF text is named by the comparison (planted fault)."""
+    import re
+    from icicle.layout.tech import Tech
+    from icicle.views import lef
+    from test_lef import compare, gds_facts
+    r = _signed(kit)
+    d = BUILD / kit / "lef"
+    d.mkdir(parents=True, exist_ok=True)
+    t = Tech(kit)
+    out = d / "modulator.lef"
+    text, _ = lef.gds_to_lef(kit, r["gds"], T.TOP, out)
+    g = gds_facts(t, r["gds"], T.TOP)
+    assert sorted(g["pins"]) == sorted(T.modulator_top(kitmod.load(kit)).ports)
+    rb = lef.read_back(t, out, d / "rb")
+    err = compare(g, rb, T.TOP)
+    assert not err, "\n".join(err)
+    m = rb["masters"][T.TOP]
+    assert m["pins"]["vdd"]["use"] == "POWER" and m["pins"]["vss"]["use"] == "GROUND"
+    bad = re.sub(r"  PIN iref\n.*?  END iref\n", "", text, flags=re.S)
+    assert bad != text
+    (d / "fault.lef").write_text(bad)
+    err = compare(g, lef.read_back(t, d / "fault.lef", d / "rb_fault"), T.TOP)
+    assert any("pin iref missing" in e for e in err), err
