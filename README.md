@@ -22,8 +22,9 @@ plus the centroid check; the modulator netlist; and the datasheet `docs/datashee
 which lists every spec row with its worst measured margin or 'not measured'. Each stage prints
 its time (~15 min for both kits on 8 cores). The transistor-level modulator runs (SNDR, current)
 take 25-60 min per kit and run separately: `make KIT=<kit> sim-modulator`, then
-`make KIT=<kit> datasheet`. Not yet built by `make`: the modulator's full layout, its LEF and
-post-layout runs (issues 7, 8).
+`make KIT=<kit> datasheet`. The modulator's full layout and LEF: `make KIT=<kit> top lef`
+(DRC/LVS of the top cell included; ~2 min sky130, ~4 min sg13g2). Not yet built: post-layout
+runs (issue 8).
 
 Single steps (outputs under `build/<kit>/`):
 
@@ -33,7 +34,11 @@ Single steps (outputs under `build/<kit>/`):
 | `make spec` | check the specification table and print it per kit |
 | `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `build/<kit>/measured/` |
 | `make KIT=sky130 sim-modulator` | transistor-level modulator: SNDR and current (short form, N 4096) |
+| `make KIT=sky130 sim-corners` | modulator short form at ss/125, ff/-40 C and 90 % supply (parallel) |
+| `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --segmented --conds tt:27:1.0` | segmented run (restart after an abort; SG13G2, see docs/performance.md) |
+| `make KIT=sky130 current-split` | supply current by block (split-supply bench, 300 clocks) |
 | `make KIT=sky130 gds` | block layouts + DRC/LVS/centroid under `build/<kit>/blocks/` |
+| `make KIT=sky130 top lef` | modulator top cell: placed, routed, DRC/LVS, PNG in docs/layout; LEF |
 | `make KIT=sky130 datasheet` | modulator netlist + `docs/datasheet/<kit>.md` from the measured figures |
 | `make KIT=sg13g2 prims drc lvs pex` | primitive matrix, signed off with the kit's own decks |
 | `make KIT=sky130 check` | every measured figure (`build/<kit>/measured/`) against the spec |
