@@ -15,7 +15,10 @@ N_PER_FAULT = nb.N_SKIP + 15
     # a known failure costs CI ~3 min of a 60-min budget.
     pytest.param("sky130", marks=[pytest.mark.slow, pytest.mark.xfail(
         strict=True, raises=AssertionError, reason="OPEN: sky130 kT/C ratio 0.840")]),
-    "sg13g2"])
+    # OPEN: not reproducible at N = 440 (sd 6.7 %): 0.986 in the first run, 0.879 in the
+    # CI-form run of 2026-12-16 (same seed option, same circuit): a 10 % check needs
+    # N >= ~4500 (sd 2 %, ~25 min per kit), so it is not in CI (slow).
+    pytest.param("sg13g2", marks=pytest.mark.slow)])
 def test_ktc_match(kit, tmp_path):
     r = nb.run_kit(kit, (27.0,), None, workers=2, root=tmp_path, record=False,
                    verbose=False)[0]
