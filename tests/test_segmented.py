@@ -81,3 +81,15 @@ def test_state_hand_over_writes_every_node():
                for ln in txt.splitlines() for m in ln.split()[1:])
     assert got == pytest.approx(ic)
     assert all(len(ln) <= 220 for ln in txt.splitlines())
+
+
+def test_unanalysable_record_refused_before_simulating():
+    """A record too short for the SNDR analyser (N = 2048: too few noise bins in the band) is
+    refused when the job is built, not after hours of simulation; N = 4096 is accepted."""
+    from icicle import kit as kitmod
+    from icicle.sim import modulator_benches as mb
+    kit = kitmod.load("sky130")
+    b = mb.get_budget("sky130")
+    with pytest.raises(ValueError, match="cannot be analysed"):
+        mb.job(kit, b, "short", n=2048)
+    assert mb.job(kit, b, "ok", n=4096).meta["n"] == 4096

@@ -86,13 +86,22 @@ def confidence(res: dict) -> dict:
 
 def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
         step=STEP, fault=None, seed=1, f_in=None, options: str = OPTIONS, bench: Path = BENCH,
-        build_kw: dict | None = None):
-    """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench)."""
+        build_kw: dict | None = None, check_n: bool = True):
+    """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench);
+    check_n: refuse an N whose record the SNDR analyser cannot use (off for runs that only
+    measure current or compare bit patterns)."""
     dut = modmod.build(kit, b, fault=fault, **(build_kw or {}))
     if f_in is None:
         f_in, cyc = sa.coherent_tone(FS, n, tone_target(n), F_BW)
     else:
         cyc = f_in * n / FS
+    # the record must be analysable before it is simulated (N = 2048 leaves too few noise
+    # bins in the 10 kHz band: three 2080-clock SG13G2 runs were lost to this at the end)
+    try:
+        if check_n:
+            sa.analyse(np.sign(np.random.default_rng(0).standard_normal(n)), FS, F_BW, f_in=f_in)
+    except ValueError as e:
+        raise ValueError(f"{tag}: N = {n} cannot be analysed ({e}); use N >= 4096") from None
     vref = b["vref"]
     amp = vref * 10 ** (amp_dbfs / 20)
     total = n + SKIP
@@ -169,10 +178,15 @@ def run_segmented(j, seg_clocks: int | None = None) -> dict:
     if not np.array_equal(n_clk, np.arange(len(n_clk))):
         raise ng.SimError(f"{j.name}: segmented run lost clocks (have {len(n_clk)})")
     bits = (r["bit_v"] > meta["supply"] / 2).astype(int)[meta["skip"]:]
-    res = sa.analyse(2.0 * bits - 1.0, FS, F_BW, f_in=meta["f_in"])
+    # the bitstream and its conditions first: hours of simulation are never lost to analysis
     od = out_dir(kit.name)
     od.mkdir(parents=True, exist_ok=True)
     (od / f"{meta['tag']}.bits").write_text("\n".join(map(str, bits.tolist())) + "\n")
+    (wd / "bits.txt").write_text("\n".join(map(str, bits.tolist())) + "\n")
+    (wd / "segmented.json").write_text(json.dumps(
+        dict(meta, restarts=r["restarts"], segments=r["segments"], seconds=r["seconds"],
+             itotal_uA=r["itotal"] * 1e6), indent=1, default=str))
+    res = sa.analyse(2.0 * bits - 1.0, FS, F_BW, f_in=meta["f_in"])
     info = dict(meta, run_dir=str(wd), seconds=r["seconds"],
                 ms_per_cycle=1e3 * r["seconds"] / (meta["n"] + meta["skip"]),
                 itotal_uA=r["itotal"] * 1e6, sndr=res["sndr"], snr=res["snr"], thd=res["thd"],
@@ -180,7 +194,6 @@ def run_segmented(j, seg_clocks: int | None = None) -> dict:
                 confidence=confidence(res), ones_frac=float(bits.mean()),
                 segmented={"restarts": r["restarts"], "segments": r["segments"]})
     (od / f"{meta['tag']}.json").write_text(json.dumps(info, indent=1))
-    (wd / "bits.txt").write_text("\n".join(map(str, bits.tolist())) + "\n")
     return info
 
 
@@ -220,7 +233,7 @@ def step_check(kit_name: str, n: int = 300, step: float = STEP, workers: int | N
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
     f_in = None if n >= 4096 else 0.7 * F_BW
-    jobs = [job(kit, b, f"step_{s * 1e9:g}n_{n}", n=n, step=s, f_in=f_in)
+    jobs = [job(kit, b, f"step_{s * 1e9:g}n_{n}", n=n, step=s, f_in=f_in, check_n=n >= 4096)
             for s in (step, step / 2)]
     res = ng.run_many(jobs, ROOT / "build" / kit_name / "sim" / "modulator", workers=workers)
     if n >= N_SHORT:
@@ -292,7 +305,8 @@ def split(kit_name: str, n: int = 300, corner: str = "tt", temp: float = 27.0,
     b = get_budget(kit_name)
     tag = f"split_{corner}_{temp:g}C_{int(round(vfrac * kit.supply * 100))}_{n}"
     j = job(kit, b, tag, n=n, corner=corner, temp=temp, vfrac=vfrac, options=options,
-            bench=SPLIT_BENCH, build_kw={"split_supply": True}, f_in=0.7 * F_BW)
+            bench=SPLIT_BENCH, build_kw={"split_supply": True}, f_in=0.7 * F_BW,
+            check_n=False)
     r = ng.run_many([j], ROOT / "build" / kit_name / "sim" / "modulator")[0]
     blocks = {k: abs(r[f"i_{k}"]) * 1e6 for k in modmod.SPLIT_BLOCKS}
     blocks["refs_cm"] = (abs(r["irp_avg"]) + abs(r["irn_avg"]) + abs(r["icm_avg"])) * 1e6
