@@ -24,7 +24,12 @@ from .sim import measured
 # how each bench's records are reproduced (the bench driver that wrote build/<kit>/measured/<bench>.json)
 COMMANDS = {
     "ota_ac": [("python3 -m icicle.sim.ota_benches --kit {kit}", "")],
+    "ota_settle": [("python3 -m icicle.sim.ota_benches --kit {kit}", "integrator settling bench")],
     "digital": [("python3 -m icicle.sim.digital_benches --kit {kit}", "")],
+    "modulator_corners": [("python3 -m icicle.sim.modulator_benches --kit {kit} --corners "
+                           "--conds tt:27:1.0,tt:27:0.9", "tt, nominal and 90 % supply"),
+                          ("python3 -m icicle.sim.modulator_benches --kit {kit} --corners "
+                           "[--segmented]", "ss/125, ff/-40 C, 90 % supply; segmented on SG13G2")],
     "modulator": [("python3 -m icicle.sim.modulator_benches --kit {kit}", "short form"),
                   ("python3 -m icicle.sim.modulator_benches --kit {kit} --step-check --n 4096",
                    "10 and 5 ns max step; records the 5 ns run")],
