@@ -307,3 +307,21 @@ under 100 uA is a design change at milestone level: bias currents that track mob
 capacitors (its noise is shaped by integrator 1; the MIM's 7 um minimum plate limits it to
 ~1/2 on SG13G2), and replica branches of the bias block at a fraction of a unit (26 uA
 against a 0.5 uA budget line). OPEN.
+
+### Segmented SG13G2 runs of this session (outcome)
+
+Three segmented SG13G2 runs of 2080 clocks completed (4 bootstrapped signal switches, TG DAC
+switches; -3 dBFS; loaded machine, load 8-11):
+
+| condition | restarts | wall | wall per clock |
+|---|---|---|---|
+| ss 125 C, 1.2 V | 57 | 6300 s | 3.0 s |
+| tt 27 C, 1.08 V | 65 | 6167 s | 3.0 s |
+| ff -40 C, 1.08 V | 86 | 5986 s | 2.9 s |
+
+They give no SNDR: N = 2048 leaves too few noise bins in the band for the analyser, which
+raised after the runs, and the segmented runner held the bits only in memory. Both are fixed
+(a job whose N cannot be analysed is refused when it is built; the bits and conditions are
+written before the analysis). An N = 4096 tt run needs ~3.4 h at this rate: not run to the end
+in this session. The segmented runner does get SG13G2 through thousands of clocks: one abort
+per ~25-35 clocks, each costing < 1 clock of re-simulation.
