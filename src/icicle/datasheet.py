@@ -26,6 +26,7 @@ COMMANDS = {
     "ota_ac": [("python3 -m icicle.sim.ota_benches --kit {kit}", "")],
     "ota_settle": [("python3 -m icicle.sim.ota_benches --kit {kit}", "integrator settling bench")],
     "digital": [("python3 -m icicle.sim.digital_benches --kit {kit}", "")],
+    "layout_top": [("make KIT={kit} top", "top cell built, DRC and LVS signed off")],
     "modulator_corners": [("python3 -m icicle.sim.modulator_benches --kit {kit} --corners "
                            "--conds tt:27:1.0,tt:27:0.9", "tt, nominal and 90 % supply"),
                           ("python3 -m icicle.sim.modulator_benches --kit {kit} --corners "

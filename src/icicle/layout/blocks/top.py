@@ -517,6 +517,14 @@ def main(argv=None):
     txt = table(r)
     print(txt)
     (out / "summary.txt").write_text(txt + "\n")
+    if r["drc"].passed and r["lvs"].passed:
+        # the area row is measured on a signed-off boundary only
+        from ...kit import load as load_kit
+        from ...sim import measured
+        measured.write(a.kit, "layout_top", [{
+            "id": "area", "corner": "-", "temp": 27.0, "supply": load_kit(a.kit).supply,
+            "value": r["area_mm2"], "unit": "mm2", "form": "layout",
+            "note": f"boundary {r['size'][0]} x {r['size'][1]} um, DRC 0, LVS pass"}])
     return 0 if r["drc"].passed and r["lvs"].passed else 1
 
 
