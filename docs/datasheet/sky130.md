@@ -29,12 +29,12 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 | id | figure | limit | brief | worst measured | at | margin | n | status | form |
 |---|---|---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
-| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
+| sndr_peak | peak SNDR | >= 72 dB | 72 | 79.59 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.8 V | +7.59 | 1 | PASS | short |
+| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | 80.5 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.62 V | +8.5 | 1 | PASS | short |
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
-| current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN | |
-| area | block area (boundary) | <= 0.04 mm2 | 0.04 | not measured | | | 0 | OPEN | |
+| current | total supply current | <= 100 uA | 100 | 45.27 uA (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.8 V | +54.7 | 1 | PASS | short |
+| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1214 mm2 | - 27 C 1.8 V | -0.0814 | 1 | FAIL | layout |
 | supply_sky130 | supply voltage | = 1.8 V | 1.8 | 1.8 V | bench setting | +0 | - | BY DESIGN | |
 | ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 73.87 dB | ss 125 C 1.62 V | +31.9 | 4 | PASS | short |
 | ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.19 dB | ss 125 C 1.62 V | +29.2 | 4 | PASS | short |
@@ -56,6 +56,8 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 ## Reproduce
 
 - `python3 -m icicle.sim.digital_benches --kit sky130`: writes `build/sky130/measured/digital.json`
+- `make KIT=sky130 top` (top cell built, DRC and LVS signed off): writes `build/sky130/measured/layout_top.json`
+- `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:1.0,tt:27:0.9` (tt, nominal and 90 % supply) or `python3 -m icicle.sim.modulator_benches --kit sky130 --corners [--segmented]` (ss/125, ff/-40 C, 90 % supply; segmented on SG13G2): writes `build/sky130/measured/modulator_corners.json`
 - `python3 -m icicle.sim.ota_benches --kit sky130`: writes `build/sky130/measured/ota_ac.json`
 - `python3 -m icicle.sim.ota_benches --kit sky130` (integrator settling bench): writes `build/sky130/measured/ota_settle.json`
 - `python3 -m icicle.check --kit sky130`: every figure, one line each
