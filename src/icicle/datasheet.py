@@ -54,7 +54,8 @@ def _lim(r: dict) -> str:
 def _conf(w: dict) -> str:
     """SNDR records carry their own estimate's spread (noise bins of the run)."""
     return (f" (+-{w['sndr_std_db']:.1f} dB 1 sigma, N {w['n']}, {w['amp_dbfs']:g} dBFS)"
-            if w.get("sndr_std_db") else "")
+            if w.get("sndr_std_db") and str(w.get("id", "")).startswith("sndr") else
+            (f" (mean over N {w['n']} clocks)" if w.get("n") and w.get("id") == "current" else ""))
 
 
 def netlist(kit_name: str) -> tuple[Path, dict, object]:
