@@ -17,7 +17,7 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-.PHONY: top all analysis-all deps analysis devfit budget spec prims drc lvs pex check test test-all \
+.PHONY: top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test test-all \
         clean sim sim-modulator sim-corners current-split gds lef datasheet kit-all
 
 all: analysis-all
@@ -86,10 +86,16 @@ drc lvs: prims
 	$(PYTHON) -m icicle.signoff.batch --kit $(KIT) --dir $(BUILD)/prims --steps $@ \
 	  --report $(BUILD)/prims/$@.md
 
-pex: prims
-	@for g in $(BUILD)/prims/nmos*.gds $(BUILD)/prims/mim*.gds; do c=$$(basename $$g .gds); \
-	  $(PYTHON) -m icicle.signoff pex --kit $(KIT) --gds $$g --cell $$c --mode RC \
-	    --spice $${g%.gds}.spice --workdir $(BUILD)/signoff/pex/$$c || exit 1; done
+# parasitic extraction of the top cell (Magic, kit tech; C: coupling + ground caps, RC: plus
+# wire resistance by extresist), ports in the schematic's order (after `make top`)
+pex:
+	@test -f $(BUILD)/top/modulator.gds || { echo "no $(BUILD)/top/modulator.gds: run 'make KIT=$(KIT) top' first"; exit 1; }
+	@for m in C RC; do $(PYTHON) -m icicle.signoff pex --kit $(KIT) --gds $(BUILD)/top/modulator.gds \
+	  --cell modulator --spice $(BUILD)/top/modulator.spice --workdir $(BUILD)/top/pex --mode $$m || exit 1; done
+
+# post-layout SNDR and current (extracted top, C), tt at nominal and 90 % supply
+sim-pex:
+	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --corners --pex C --conds tt:27:1.0,tt:27:0.9
 
 # every measured figure against the spec table
 check:

@@ -86,11 +86,18 @@ def confidence(res: dict) -> dict:
 
 def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
         step=STEP, fault=None, seed=1, f_in=None, options: str = OPTIONS, bench: Path = BENCH,
-        build_kw: dict | None = None, check_n: bool = True):
+        build_kw: dict | None = None, check_n: bool = True, pex: str | None = None):
     """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench);
     check_n: refuse an N whose record the SNDR analyser cannot use (off for runs that only
-    measure current or compare bit patterns)."""
-    dut = modmod.build(kit, b, fault=fault, **(build_kw or {}))
+    measure current or compare bit patterns); pex: 'C' or 'RC' runs the extracted top cell
+    (build/<kit>/top/pex, `make pex`) in place of the schematic subcircuit."""
+    if pex:
+        if fault or build_kw:
+            raise ValueError("a post-layout run takes the extracted netlist as it is "
+                             "(no fault, no build options)")
+        dut = pex_dut(kit.name, pex)
+    else:
+        dut = modmod.build(kit, b, fault=fault, **(build_kw or {}))
     if f_in is None:
         f_in, cyc = sa.coherent_tone(FS, n, tone_target(n), F_BW)
     else:
@@ -114,11 +121,28 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
                subs={"DUT": dut.name, "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
                      "TFROM": f"{SKIP / FS:.6g}"},
                timeout=6 * 3600)
-    j.meta = {"kit": kit.name, "corner": corner, "temp": temp, "supply": vdd,
+    j.meta = {"view": f"post-layout ({pex})" if pex else "schematic",
+              "kit": kit.name, "corner": corner, "temp": temp, "supply": vdd,
               "vref_diff": vref, "amp_dbfs": amp_dbfs, "amp_diff_peak_v": amp, "f_in": f_in,
               "cycles": cyc, "n": n, "skip": SKIP, "fs": FS, "step": step, "fault": fault,
               "seed": seed, "options": options, "noise": "none (deterministic transient)", "tag": tag}
     return j
+
+
+class _Extracted:
+    def __init__(self, name, text):
+        self.name, self.text = name, text
+
+    def spice(self):
+        return self.text
+
+
+def pex_dut(kit_name: str, mode: str) -> _Extracted:
+    """The extracted top cell (subckt modulator_pex, the schematic's port order)."""
+    f = ROOT / "build" / kit_name / "top" / "pex" / "pex" / f"modulator_pex_{mode}.spice"
+    if not f.is_file():
+        raise FileNotFoundError(f"{f} missing: run 'make KIT={kit_name} top pex' first")
+    return _Extracted("modulator_pex", f.read_text())
 
 
 def bits_from(run_dir: Path, n: int, skip: int = SKIP, phase: float = 0.75) -> np.ndarray:
@@ -327,14 +351,16 @@ CORNERS = [("ss", 125.0, 1.0), ("ff", -40.0, 1.0), ("tt", 27.0, 0.9), ("ss", 125
 
 
 def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
-            options: str = OPTIONS, conds=None, segmented: bool = False) -> list[dict]:
+            options: str = OPTIONS, conds=None, segmented: bool = False,
+            pex: str | None = None) -> list[dict]:
     """The short form's run (AMP_SHORT, N clocks) at CORNERS; records sndr_peak (nominal
-    supply), sndr_90pct and current (nominal) under bench 'modulator_corners'."""
+    supply), sndr_90pct and current (nominal) under bench 'modulator_corners', or
+    'modulator_pex' for the extracted top cell (pex 'C'/'RC'), so the check shows both."""
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
     jobs = [job(kit, b, f"corner_{c}_{t:g}C_{int(round(f * kit.supply * 100))}_{n}"
-                        + ("_seg" if segmented else ""), n=n,
-                corner=c, temp=t, vfrac=f, options=options)
+                        + ("_seg" if segmented else "") + (f"_pex{pex}" if pex else ""), n=n,
+                corner=c, temp=t, vfrac=f, options=options, pex=pex)
             for c, t, f in (conds or CORNERS)]
     root = ROOT / "build" / kit_name / "sim" / "modulator"
     t0 = time.time()
@@ -369,11 +395,13 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
                              run_dir=info["run_dir"]))
     if recs:
         # runs of other conditions recorded before stay (a corner re-run replaces its own)
-        f = measured.folder(kit_name) / "modulator_corners.json"
+        bench = "modulator_pex" if pex else "modulator_corners"
+        f = measured.folder(kit_name) / f"{bench}.json"
         key = lambda r: (r["id"], r["corner"], r["temp"], round(r["supply"], 4))
         mine = {key(r) for r in recs}
         old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in mine]
-        measured.write(kit_name, "modulator_corners", old + recs)
+        measured.write(kit_name, bench, old + [dict(r, view=f"post-layout {pex}") if pex else r
+                                               for r in recs])
     return out
 
 
@@ -432,6 +460,8 @@ def main(argv=None):
     ap.add_argument("--step-check", action="store_true")
     ap.add_argument("--n", type=int)
     ap.add_argument("--fault", choices=modmod.FAULTS)
+    ap.add_argument("--pex", choices=("C", "RC"),
+                    help="with --corners: the extracted top cell (make top pex) instead")
     ap.add_argument("--step", type=float, default=STEP)
     ap.add_argument("--options", default=OPTIONS, help="simulator option line(s), ';'-separated")
     ap.add_argument("--tag", default="", help="suffix of the run tag")
@@ -452,7 +482,8 @@ def main(argv=None):
         conds = [(c, float(t), float(f)) for c, t, f in
                  (x.split(":") for x in a.conds.split(","))] if a.conds else None
         print(json.dumps(corners(a.kit, a.n or N_SHORT, options=a.options.replace(";", "\n"),
-                                 conds=conds, segmented=a.segmented), indent=1, default=str))
+                                 conds=conds, segmented=a.segmented, pex=a.pex), indent=1,
+                         default=str))
     elif a.split:
         print(json.dumps(split(a.kit, a.n or 300, options=a.options.replace(";", "\n")), indent=1))
     elif a.step_check:

@@ -172,7 +172,9 @@ def run(job: ng.Job, workdir: Path, n_clocks: int, fs: float, tdel: float, tedge
         ic = {}
         for n, i in idx.items():
             mv = re.fullmatch(r"v\((.+)\)", n)
-            if mv and mv.group(1) not in PIN_NODES and "#" not in mv.group(1):
+            # model-internal nodes (PSP 'x#di') are skipped; an extracted netlist's own
+            # names end in '#' (Magic 'a_12_34#') and are circuit nodes
+            if mv and mv.group(1) not in PIN_NODES and not re.search(r"#.", mv.group(1)):
                 ic[mv.group(1)] = float(np.interp(loc_cp, tl, d[:, i]))
         segs.append({"t0": t0, "t_reached": t0 + t_reached, "kept_to": t_cp,
                      "aborted": aborted, "wall_s": wall})

@@ -46,6 +46,47 @@ class RouteFail(RuntimeError):
     pass
 
 
+def negotiate(terms: dict, route_net, extra: dict | None = None, iters: int = 60):
+    """Negotiated congestion (PathFinder) over the node grid, for the blocks and the top.
+
+    terms: net -> list of terminal node sets; extra: net -> one more terminal set (a boundary
+    edge for a port); route_net(net, terminal sets, occ, hist, pres) -> (nodes, edges) or None.
+    Nets may share a node at a price that grows with every iteration until none is shared;
+    small nets first, supplies last. Returns ({net: (nodes, edges)}, iterations)."""
+    extra = extra or {}
+    order = sorted(terms, key=lambda n: (n in ("vdd", "vss"), len(terms[n])))
+    occ: dict = {}
+    hist: dict = {}
+    paths: dict = {}
+    pres, best, over = 0.5, (1 << 30, 0), None
+    for it in range(iters):
+        for net in order:
+            if over is not None and not any(n in over for n in paths[net][0]):
+                continue            # only nets on shared nodes are ripped up
+            if net in paths:
+                for n in paths[net][0]:
+                    occ[n] -= 1
+            ts = list(terms[net]) + ([extra[net]] if net in extra else [])
+            r = route_net(net, ts, occ, hist, pres)
+            if r is None:
+                raise RouteFail(f"net '{net}' unroutable (blocked)")
+            paths[net] = r
+            for n in r[0]:
+                occ[n] = occ.get(n, 0) + 1
+        over = {n for n, c in occ.items() if c > 1}
+        if not over:
+            return paths, it + 1
+        if len(over) < best[0]:
+            best = (len(over), it)
+        elif it - best[1] >= (10 if best[0] > 8 else 25):   # a few left: be patient
+            raise RouteFail(f"congestion: {len(over)} nodes shared, no progress")
+        for n in over:
+            hist[n] = hist.get(n, 0.0) + 1.0
+        pres *= 1.6
+    raise RouteFail(f"congestion: {len(over)} nodes shared after {iters} iterations")
+
+
+
 def _pad(t: Tech, cond: str, below, above) -> tuple[int, int]:
     """(w, h) of a pad on cond, grown to the minimum area (vertical layer: tall)."""
     acr, alo = pad_size(t, cond, below, above)
@@ -412,43 +453,7 @@ class Compact(Block):
         for net, nodes in self.terms:
             terms.setdefault(net, []).append(nodes)
         edge = {(1, i, j) for i in (g.i0, g.i1) for j in range(g.j0, g.j1 + 1)}
-        order = sorted(terms, key=lambda n: (n in ("vdd", "vss"), len(terms[n])))
-        # negotiated congestion (PathFinder): nets may share a node at a price that grows
-        # with every iteration until no node is shared
-        occ: dict = {}
-        hist: dict = {}
-        paths = {}
-        pres = 0.5
-        best = (1 << 30, 0)
-        over = None
-        for it in range(60):
-            for net in order:
-                if over is not None and not any(n in over for n in paths[net][0]):
-                    continue            # only nets on shared nodes are ripped up
-                if net in paths:
-                    for n in paths[net][0]:
-                        occ[n] -= 1
-                ts = list(terms[net])
-                if net in ports:
-                    ts.append(edge)
-                r = self._route_net(net, ts, occ, hist, pres)
-                if r is None:
-                    raise RouteFail(f"net '{net}' unroutable (blocked)")
-                paths[net] = r
-                for n in r[0]:
-                    occ[n] = occ.get(n, 0) + 1
-            over = {n for n, c in occ.items() if c > 1}
-            if not over:
-                break
-            if len(over) < best[0]:
-                best = (len(over), it)
-            elif it - best[1] >= (10 if best[0] > 8 else 25):   # a few left: be patient
-                raise RouteFail(f"congestion: {len(over)} nodes shared, no progress")
-            for n in over:
-                hist[n] = hist.get(n, 0.0) + 1.0
-            pres *= 1.6
-        else:
-            raise RouteFail(f"congestion: {len(over)} nodes shared after {it + 1} iterations")
+        paths, _ = negotiate(terms, self._route_net, {n: edge for n in ports if n in terms})
         # draw
         mine: dict = {}                  # (layer idx, net) -> Region of its metal
         for net, li, box in self.fixed:

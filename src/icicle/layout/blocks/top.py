@@ -44,6 +44,7 @@ from __future__ import annotations
 import math
 import time
 from dataclasses import replace
+from functools import partial
 from types import SimpleNamespace
 
 import klayout.db as kdb
@@ -51,13 +52,16 @@ import klayout.db as kdb
 from .. import primitives as P
 from ..tech import Tech
 from . import MODULATOR_BLOCKS, BLOCKS, caparray, modulator_top
-from .compact import M2, M3, Compact, Grid, RouteFail
+from .compact import M2, M3, Compact, Grid, RouteFail, negotiate
 from .core import build, flatten, flat_spice
 from ...circuits.subckt import Subckt
 
 TOP = "modulator"
 GAP_UM = 12.0          # routing channel between blocks (~15 tracks at the sky130 pitch)
 DIG_GAP_UM = 24.0      # analog / digital separation (clock edges away from the caps)
+# integrator outputs: labelled in the top so the extracted netlist keeps the names the
+# modulator bench probes (states of the loop), as in the schematic
+PROBE_NETS = ("y1p", "y1n", "y2p", "y2n")
 MARGIN_UM = 10.0       # ring of routing space around all blocks (boundary pins, supplies)
 
 # top port -> boundary side (analog inputs and references where their blocks are)
@@ -232,41 +236,10 @@ class TopLayout:
                 j = g.j0 if side == "b" else g.j1
                 e = {(1, i, j) for i in range(g.i0 + 1, g.i1)}
             edges[net] = {n for n in e if g.claims.get(n) is None}
-        order = sorted(terms, key=lambda n: (n in ("vdd", "vss"), len(terms[n])))
-        shim = SimpleNamespace(g=g)
-        occ: dict = {}
-        hist: dict = {}
-        paths: dict = {}
-        pres, best, over = 0.5, (1 << 30, 0), None
         t0 = time.monotonic()
-        for it in range(60):
-            for net in order:
-                if over is not None and not any(n in over for n in paths[net][0]):
-                    continue
-                if net in paths:
-                    for n in paths[net][0]:
-                        occ[n] -= 1
-                ts = list(terms[net]) + ([edges[net]] if net in edges else [])
-                r = Compact._route_net(shim, net, ts, occ, hist, pres)
-                if r is None:
-                    raise RouteFail(f"net '{net}' unroutable (blocked)")
-                paths[net] = r
-                for n in r[0]:
-                    occ[n] = occ.get(n, 0) + 1
-            over = {n for n, c in occ.items() if c > 1}
-            if not over:
-                break
-            if len(over) < best[0]:
-                best = (len(over), it)
-            elif it - best[1] >= 15:
-                raise RouteFail(f"congestion: {len(over)} nodes shared, no progress")
-            for n in over:
-                hist[n] = hist.get(n, 0.0) + 1.0
-            pres *= 1.6
-        else:
-            raise RouteFail(f"congestion: {len(over)} nodes shared after {it + 1} iterations")
+        paths, self.iterations = negotiate(terms, partial(Compact._route_net, SimpleNamespace(g=g)),
+                                           edges)
         self.times["route"] = round(time.monotonic() - t0, 1)
-        self.iterations = it + 1
         self.paths = paths
         self._draw(paths, edges)
 
@@ -362,6 +335,9 @@ class TopLayout:
                 self.cell.shapes((L2, L3)[li]).insert(bx)
                 mine.setdefault((li, net), kdb.Region()).insert(bx)
             self.wire_len[net] = ln * t.dbu
+            if net in PROBE_NETS:   # a name the extraction keeps (label only, no pin)
+                li, i, j = next(n for n in nodes if n in g.term)
+                P.label(t, self.cell, (M2, M3)[li], i * p * t.dbu, j * p * t.dbu, net)
             if net in edges:
                 en = [n for n in nodes if n in edges[net]]
                 n = en[0]
