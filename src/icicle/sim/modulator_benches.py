@@ -309,13 +309,23 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
             "cpu_s": float(c.group(1)) if (c := re.search(r"Transient analysis time\s*=\s*([\d.]+)",
                                                              log)) else None,
             "confidence": confidence(res),
-            "tag": run_dir.name, "run_dir": str(run_dir)}
+            "tag": run_dir.name, "run_dir": str(run_dir), "f_in": par["fin"], "fs": fs,
+            "vref_diff": par["vref"], "skip": skip,
+            "view": "post-layout" if "modulator_pex" in (run_dir / "deck.spice").read_text()
+            else "schematic"}
+    # every analysed run leaves its bitstream (one bit per line) and conditions under build/
+    od = out_dir(kit_name)
+    od.mkdir(parents=True, exist_ok=True)
+    (od / f"{run_dir.name}.bits").write_text("\n".join(map(str, bits.tolist())) + "\n")
+    (od / f"{run_dir.name}.json").write_text(json.dumps(info, indent=1))
     if record:
-        measured.write(kit_name, "modulator",
-                       [dict(_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
-                             run_dir=str(run_dir), step=tstep),
-                        dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
-                             run_dir=str(run_dir), step=tstep)])
+        nominal = abs(info["supply"] - kitmod.load(kit_name).supply) < 1e-9
+        recs = [dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"], "dB",
+                          "short"), run_dir=str(run_dir), step=tstep)]
+        if nominal:
+            recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
+                             run_dir=str(run_dir), step=tstep))
+        measured.write(kit_name, "modulator", recs)
     return info
 
 
