@@ -59,3 +59,25 @@ def test_dac_polarity_fault_fails_sndr():
     rec = [r for r in check.evaluate("sky130", recs=out["records"]) if r["id"] == "sndr_peak"]
     assert rec and not rec[0]["ok"], rec
     print("planted fault dac_flip:", check.fmt(rec[0]))
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_noise_run_sources(kit, tmp_path):
+    """The noise run's trnoise sources follow Cs1 as drawn (kT/C as analysis/dsm.py) and
+    exist only when asked for; a segmented run refuses them (it would repeat the sequence)."""
+    import math
+    from icicle import kit as kitmod
+    from icicle.analysis import dsm
+    from icicle.sim import modulator_benches as mb, ngspice as ng
+    k, b = kitmod.load(kit), mb.get_budget(kit)
+    nz, half = mb.noise_sources(b, 27.0), mb.noise_sources(b, 27.0, "cs_half")
+    p = dsm.Params(vref=b["vref"], cs1=b["caps"]["cs1"], temp_k=300.15)
+    assert math.isclose(nz["var_ktc_v2"], dsm.ktc_var(p)[0] * b["vref"] ** 2, rel_tol=1e-6)
+    assert math.isclose(half["var_ktc_v2"], 2 * nz["var_ktc_v2"], rel_tol=1e-9)
+    assert half["var_diff_v2"] > 2 * nz["var_ktc_v2"]
+    quiet = ng.prepare(mb.job(k, b, "q"), tmp_path / "q").read_text()
+    loud = ng.prepare(mb.job(k, b, "l", noise=True), tmp_path / "l").read_text()
+    assert "trnoise(" not in quiet and loud.count("trnoise(") == 2
+    assert f"trnoise({nz['rms_pin']:.6g}" in loud
+    with pytest.raises(ValueError):
+        mb.job(k, b, "s", noise=True, bench=mb.ROOT / "benches" / "modulator_tb-seg.spice")

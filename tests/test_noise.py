@@ -36,3 +36,30 @@ def test_ktc_planted_fault(kit, fault, tmp_path):
     r = nb.run_kit(kit, (27.0,), fault, workers=2, root=tmp_path, record=False,
                    verbose=False, n_per=N_PER_FAULT)[0]
     assert r["dev_pct"] > nb.TOL * 100, nb.table([r])
+
+
+def test_trnoise_at_clock_step_has_exact_inband_density(tmp_path):
+    """The modulator's noise run (modulator_benches.noise_sources) puts trnoise of step T at
+    the input pins: sampled once per clock at any fixed phase, the in-band density equals that
+    of white samples of the source's variance, while the sample variance itself depends on
+    the phase (linear interpolation): the sizing must hold the first, not the second."""
+    import shutil
+    import subprocess
+    import numpy as np
+    from icicle import ROOT
+    deck = tmp_path / "tn.spice"
+    shutil.copy(ROOT / "tests" / "cases" / "trnoise_sampled.spice", deck)
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=300)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    d = np.loadtxt(tmp_path / "a.txt")
+    t, v = d[:, 0], d[:, 1]
+    T, n, rms = 390.625e-9, 65536, 1e-3
+    for f in (0.0, 0.25, 0.5):
+        x = np.interp((np.arange(n) + f) * T, t, v)
+        inband = (np.abs(np.fft.rfft(x)) ** 2 / n)[1:n // 256].mean() / rms ** 2
+        var = x.var() / rms ** 2
+        # 255 bins: estimate std ~6 %; 10 % is ~1.6 sigma, seed fixed
+        assert abs(inband - 1) < 0.10, (f, inband)
+        # the sample variance is not the figure: (1-f)^2 + f^2 of it (0.5 at mid-interval)
+        assert abs(var - ((1 - f) ** 2 + f ** 2)) < 0.05, (f, var)

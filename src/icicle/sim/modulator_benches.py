@@ -86,11 +86,13 @@ def confidence(res: dict) -> dict:
 
 def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
         step=STEP, fault=None, seed=1, f_in=None, options: str = OPTIONS, bench: Path = BENCH,
-        build_kw: dict | None = None, check_n: bool = True, pex: str | None = None):
+        build_kw: dict | None = None, check_n: bool = True, pex: str | None = None,
+        noise: bool = False):
     """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench);
     check_n: refuse an N whose record the SNDR analyser cannot use (off for runs that only
     measure current or compare bit patterns); pex: 'C' or 'RC' runs the extracted top cell
-    (build/<kit>/top/pex, `make pex`) in place of the schematic subcircuit."""
+    (build/<kit>/top/pex, `make pex`) in place of the schematic subcircuit; noise: the
+    bench's trnoise sources at the input pins (noise_sources), seeded by `seed`."""
     if pex:
         if fault or build_kw:
             raise ValueError("a post-layout run takes the extracted netlist as it is "
@@ -114,19 +116,50 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
     total = n + SKIP
     tstop = total / FS
     vdd = vfrac * kit.supply
+    nz = noise_sources(b, temp, fault) if noise else None
+    if noise and bench != BENCH:
+        raise ValueError(f"{tag}: noise sources exist in {BENCH.name} only (a segmented run "
+                         "would repeat each segment's noise sequence)")
     j = ng.Job(tag, bench, kit, corner, temp,
                params={"vdd": vdd, "vref": vref, "iref": modmod.I_REF, "fs": FS, "amp": amp,
                        "fin": f_in, "tdel": SKIP / FS, "tedge": T_EDGE},
                includes={"dut.inc": dut.spice()},
-               subs={"DUT": dut.name, "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
+               subs={"DUT": dut.name, "NSFX": "_s" if nz else "",
+                     "NOISE": (f".option seed={seed}\n"
+                               f"Vnp inp inp_s trnoise({nz['rms_pin']:.6g} {1 / FS:.6g} 0 0)\n"
+                               f"Vnn inn inn_s trnoise({nz['rms_pin']:.6g} {1 / FS:.6g} 0 0)")
+                     if nz else "* no noise sources", "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
                      "TFROM": f"{SKIP / FS:.6g}"},
                timeout=6 * 3600)
     j.meta = {"view": f"post-layout ({pex})" if pex else "schematic",
               "kit": kit.name, "corner": corner, "temp": temp, "supply": vdd,
               "vref_diff": vref, "amp_dbfs": amp_dbfs, "amp_diff_peak_v": amp, "f_in": f_in,
               "cycles": cyc, "n": n, "skip": SKIP, "fs": FS, "step": step, "fault": fault,
-              "seed": seed, "options": options, "noise": "none (deterministic transient)", "tag": tag}
+              "seed": seed, "options": options,               "noise": nz or "none (deterministic transient)", "tag": tag}
     return j
+
+
+def noise_sources(b: dict, temp: float, fault: str | None = None) -> dict:
+    """Input-referred noise of integrator 1 per sample, as one trnoise per input pin.
+
+    Cs1 samples the input in phi1 and the reference in phi2, on both sides: the differential
+    sampled variance is 4 kT / Cs1 (the same expression as analysis/dsm.py and the Verilog-A
+    model; Cs1 as drawn, so 'cs_half' doubles it), plus OTA1's white noise sampled through its
+    closed-loop bandwidth (budget density). Integrator 2's noise is shaped by the first
+    integrator's gain and left out. trnoise at step T holds a new value per clock and
+    interpolates; the samples are then a moving average of white values whose weights sum to
+    one, so the in-band (low-frequency) density is exactly that of white samples of the
+    source's variance, whatever the sampling instant. Each pin carries half the variance."""
+    d = b["design"]
+    cs1 = float(b["caps"]["cs1"]) * (0.5 if fault == "cs_half" else 1.0)
+    kt = 1.380649e-23 * (273.15 + temp)
+    v_ktc = 4 * kt / cs1
+    cp1 = float(d.get("cp1", 0.0))
+    v_ota = (float(d.get("ota_psd1", 0.0)) * math.pi / 2 * float(d["beta1"]) * float(d["gbw1"])
+             * ((cs1 + cp1) / cs1) ** 2)
+    var = v_ktc + v_ota
+    return {"cs1_F": cs1, "var_ktc_v2": v_ktc, "var_ota_v2": v_ota, "var_diff_v2": var,
+            "rms_pin": math.sqrt(var / 2), "step_s": 1 / FS}
 
 
 class _Extracted:
@@ -236,17 +269,19 @@ def _rec(info, id_, value, unit, form):
 
 def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | None = None,
           workers: int | None = None, step: float = STEP, options: str = OPTIONS,
-          tag_suffix: str = "") -> dict:
+          tag_suffix: str = "", noise: bool = False) -> dict:
     """One transistor-level run (tt 27 C, nominal supply, AMP_SHORT): sndr_peak, current."""
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
-    tag = f"short_tt_27C_{int(round(kit.supply * 100))}_{n}" + (f"_{fault}" if fault else "") + tag_suffix
-    info = run_jobs([job(kit, b, tag, n=n, fault=fault, step=step, options=options)],
+    tag = (f"short_tt_27C_{int(round(kit.supply * 100))}_{n}" + (f"_{fault}" if fault else "")
+           + ("_noise" if noise else "") + tag_suffix)
+    info = run_jobs([job(kit, b, tag, n=n, fault=fault, step=step, options=options,
+                         noise=noise)],
                     workers)[0]
     recs = [_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
             _rec(info, "current", info["itotal_uA"], "uA", "short")]
     if record and not fault:
-        measured.write(kit_name, "modulator", recs)
+        measured.write(kit_name, "modulator_noise" if noise else "modulator", recs)
     info.pop("_res")
     return {"info": info, "records": recs}
 
@@ -470,6 +505,8 @@ def main(argv=None):
     ap.add_argument("--step-check", action="store_true")
     ap.add_argument("--n", type=int)
     ap.add_argument("--fault", choices=modmod.FAULTS)
+    ap.add_argument("--noise", action="store_true",
+                    help="kT/C + OTA noise as trnoise at the input pins (short form only)")
     ap.add_argument("--pex", choices=("C", "RC"),
                     help="with --corners: the extracted top cell (make top pex) instead")
     ap.add_argument("--step", type=float, default=STEP)
@@ -503,7 +540,7 @@ def main(argv=None):
         print(json.dumps(out["summary"], indent=1), "\nDR", out["dr_db"])
     else:
         out = short(a.kit, a.n or N_SHORT, record=not a.fault, fault=a.fault, step=a.step,
-                    options=a.options.replace(";", "\n"), tag_suffix=a.tag)
+                    options=a.options.replace(";", "\n"), tag_suffix=a.tag, noise=a.noise)
         i = out["info"]
         print(json.dumps({k: v for k, v in i.items() if k != "states"}, indent=1))
         print("states", json.dumps(i["states"]))
