@@ -31,6 +31,11 @@ COMMANDS = {
                            "--conds tt:27:1.0,tt:27:0.9", "tt, nominal and 90 % supply"),
                           ("python3 -m icicle.sim.modulator_benches --kit {kit} --corners "
                            "[--segmented]", "ss/125, ff/-40 C, 90 % supply; segmented on SG13G2")],
+    "modulator_pex": [("make KIT={kit} top pex && python3 -m icicle.sim.modulator_benches "
+                       "--kit {kit} --corners --pex C --conds tt:27:1.0,tt:27:0.9 [--segmented]",
+                       "extracted top cell (Magic, C)")],
+    "modulator_noise": [("python3 -m icicle.sim.modulator_benches --kit {kit} --noise "
+                         "[--fault cs_half|tail_starved]", "kT/C + OTA1 noise as trnoise")],
     "modulator": [("python3 -m icicle.sim.modulator_benches --kit {kit}", "short form"),
                   ("python3 -m icicle.sim.modulator_benches --kit {kit} --step-check --n 4096",
                    "10 and 5 ns max step; records the 5 ns run")],
@@ -69,6 +74,97 @@ def netlist(kit_name: str) -> tuple[Path, dict, object]:
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(s.spice())
     return p, modmod.device_counts(s), (k, b, s)
+
+
+def _runs(kit_name: str) -> list[dict]:
+    """Every analysed modulator run of the kit (build/<kit>/modulator/<tag>.json)."""
+    import json
+    out = []
+    for f in sorted((ROOT / "build" / kit_name / "modulator").glob("*.json")):
+        d = json.loads(f.read_text())
+        if isinstance(d, dict) and "sndr" in d and (f.with_suffix(".bits")).is_file():
+            d["_bits"] = f.with_suffix(".bits")
+            out.append(d)
+    return out
+
+
+def psd_png(kit_name: str, run: dict, out: Path) -> Path:
+    """PSD of one run's bitstream (the analyser's window) with the 10 kHz band marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    from .analysis import sndr as sa
+    bits = np.loadtxt(run["_bits"])
+    x = 2.0 * bits - 1.0
+    n, fs = len(x), run.get("fs", 2.56e6)
+    w = np.hanning(n)
+    X = np.abs(np.fft.rfft(x * w)) ** 2 / (np.sum(w) ** 2 / 4)     # full-scale sine = 0 dB
+    f = np.fft.rfftfreq(n, 1 / fs)
+    r = sa.analyse(x, fs, fs / 256, f_in=run["f_in"])
+    fig, ax = plt.subplots(figsize=(7, 3.6), dpi=90)
+    ax.semilogx(f[1:], 10 * np.log10(X[1:] + 1e-30), lw=0.7)
+    ax.axvline(fs / 256, color="k", ls="--", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("dBFS (Hann, per bin)")
+    ax.set_title(f"{kit_name} {run['tag']}: SNDR {r['sndr']:.1f} dB, N {n}", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    plt.close(fig)
+    return out
+
+
+def runs_section(kit_name: str) -> list[str]:
+    import json
+    L = ["", "## Modulator runs (transistor level)", "",
+         "Every analysed run of this kit: its bitstream (one bit per line) and conditions are "
+         f"`build/{kit_name}/modulator/<run>.bits` / `.json`. SNDR at -3 dBFS, 6.9 kHz tone; "
+         "+- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'trnoise': "
+         "kT/C and OTA1 noise as bench sources at the input pins; otherwise the transient is "
+         "noiseless (quantisation, distortion and settling only).", "",
+         "| run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    runs = _runs(kit_name)
+    for d in runs:
+        ms = d.get("ms_per_cycle") or (1e3 * d["cpu_s"] / (d["n"] + d.get("skip", 32))
+                                       if d.get("cpu_s") else None)
+        nz = d.get("noise")
+        L.append(f"| {d['tag']} | {d.get('view', 'schematic')} | {d['corner']} | "
+                 f"{d['temp']:g} C | {d['supply']:.3g} V | "
+                 f"{'trnoise' if isinstance(nz, dict) else 'none'} | {d.get('fault') or '-'} | "
+                 f"{d['n']} | {d['sndr']:.1f} dB (+-{d['confidence']['sndr_std_db']:.1f}) | "
+                 f"{d['itotal_uA']:.1f} uA | {f'{ms:.0f}' if ms else 'n/a'} |")
+    if not runs:
+        L.append("| (none recorded) | | | | | | | | | | |")
+    nom = [d for d in runs if d["corner"] == "tt" and d.get("view", "schematic") == "schematic"
+           and not d.get("fault") and abs(d["supply"] - kitmod.load(kit_name).supply) < 1e-6]
+    if nom:
+        png = psd_png(kit_name, nom[0], ROOT / "docs" / "datasheet" / f"{kit_name}-psd.png")
+        L += ["", f"![PSD]({png.name})", "",
+              f"PSD of `{nom[0]['tag']}` (`python3 -m icicle.datasheet --kit {kit_name}` draws "
+              "it from the run's bits)."]
+    sp = ROOT / "build" / kit_name / "modulator" / "current_split.json"
+    if sp.is_file():
+        c = json.loads(sp.read_text())
+        L += ["", f"## Current by block ({c['corner']} {c['temp']:g} C {c['supply']:g} V, "
+              f"{c['n']} clocks, split-supply bench)", "", "| block | current |", "|---|---|"]
+        L += [f"| {k} | {v:.2f} uA |" for k, v in c["blocks_uA"].items()]
+        L += [f"| total | {c['itotal_uA']:.1f} uA |", "",
+              f"`python3 -m icicle.sim.modulator_benches --kit {kit_name} --split`"]
+    va = ROOT / "build" / kit_name / "veriloga" / "vs_transistor.json"
+    if va.is_file():
+        from .views import va_vs_transistor as vt
+        L += ["", "## Verilog-A model against the transistor level", "",
+              vt.table(json.loads(va.read_text())), "",
+              f"`python3 -m icicle.views.va_vs_transistor --kit {kit_name}`"]
+    png = ROOT / "docs" / "layout" / f"{kit_name}-top.png"
+    if png.is_file():
+        L += ["", "## Layout", "", f"![top](../layout/{png.name})", "",
+              f"`make KIT={kit_name} top` (DRC and LVS with the kit's decks; area in the table "
+              "above)."]
+    return L
 
 
 def render(kit_name: str) -> str:
@@ -128,6 +224,7 @@ def render(kit_name: str) -> str:
                  f"{w['value']:.4g} {w['unit']}{_conf(w)} | {at} | {w['margin']:+.3g} | "
                  f"{n_meas[r['id']]} | {'PASS' if w['ok'] else 'FAIL'} | "
                  f"{w.get('form', '')} |")
+    L += runs_section(kit_name)
     files = sorted(p.stem for p in measured.folder(kit_name).glob("*.json"))
     L += ["", "## Reproduce", ""]
     for f in files:

@@ -53,6 +53,53 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 1.94 kOhm | ss 125 C 1.62 V | +8.06 | 7 | PASS | short |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 2.789 ns | ff -40 C 1.8 V | +1.79 | 14 | PASS | short |
 
+## Modulator runs (transistor level)
+
+Every analysed run of this kit: its bitstream (one bit per line) and conditions are `build/sky130/modulator/<run>.bits` / `.json`. SNDR at -3 dBFS, 6.9 kHz tone; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 noise as bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only).
+
+| run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock |
+|---|---|---|---|---|---|---|---|---|---|---|
+| corner_tt_27C_162_4096 | schematic | tt | 27 C | 1.62 V | none | - | 4096 | 80.5 dB (+-1.8) | 44.3 uA | 780 |
+| corner_tt_27C_180_4096 | schematic | tt | 27 C | 1.8 V | none | - | 4096 | 79.6 dB (+-1.8) | 45.3 uA | 816 |
+
+![PSD](sky130-psd.png)
+
+PSD of `corner_tt_27C_180_4096` (`python3 -m icicle.datasheet --kit sky130` draws it from the run's bits).
+
+## Current by block (tt 27 C 1.8 V, 300 clocks, split-supply bench)
+
+| block | current |
+|---|---|
+| clk | 2.04 uA |
+| bias | 10.88 uA |
+| ota1 | 19.95 uA |
+| ota2 | 11.75 uA |
+| cmp | 0.26 uA |
+| dac | 0.31 uA |
+| sw | 0.18 uA |
+| refs_cm | 0.19 uA |
+| iref | 1.00 uA |
+| total | 46.6 uA |
+
+`python3 -m icicle.sim.modulator_benches --kit sky130 --split`
+
+## Verilog-A model against the transistor level
+
+| case | view | transistor SNDR | Verilog-A SNDR (mean of 12) | difference | ms/clock transistor / VA |
+|---|---|---|---|---|---|
+| corner_tt_27C_162_4096 | schematic | 80.5 dB | 82.6 dB (+-2.8) | +2.1 dB | 780 / 0.99 |
+| corner_tt_27C_180_4096 | schematic | 79.6 dB | 86.6 dB (+-2.2) | +7.1 dB | 816 / 0.79 |
+
+mean difference +4.57 dB (standard error 1.27 dB over 2 cases), limit +-1.5 dB: FAIL
+
+`python3 -m icicle.views.va_vs_transistor --kit sky130`
+
+## Layout
+
+![top](../layout/sky130-top.png)
+
+`make KIT=sky130 top` (DRC and LVS with the kit's decks; area in the table above).
+
 ## Reproduce
 
 - `python3 -m icicle.sim.digital_benches --kit sky130`: writes `build/sky130/measured/digital.json`
