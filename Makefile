@@ -17,7 +17,8 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-.PHONY: top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test test-all \
+TOPPHONY := blocks prims-signoff
+.PHONY: $(TOPPHONY) top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test test-all \
         clean sim sim-modulator sim-corners current-split gds lef datasheet kit-all
 
 all: analysis-all
@@ -26,7 +27,7 @@ all: analysis-all
 
 # everything of one kit after its analysis, in dependency order (timed per stage)
 kit-all:
-	@for t in sim gds datasheet; do s=$$(date +%s); $(MAKE) --no-print-directory KIT=$(KIT) $$t \
+	@for t in sim blocks top lef pex datasheet; do s=$$(date +%s); $(MAKE) --no-print-directory KIT=$(KIT) $$t \
 	  || exit 1; echo "=== [$(KIT)] $$t: $$(( $$(date +%s) - s )) s"; done
 
 sim:
@@ -42,12 +43,21 @@ sim-corners:
 current-split:
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --split
 
-gds:
+# every block laid out and signed off alone (a failure names its block)
+blocks:
 	$(PYTHON) -m icicle.layout.blocks --kit $(KIT) --out $(BUILD)/blocks
 
-# the modulator laid out whole (top cell 'modulator' of the signed-off blocks), DRC + LVS
+# the modulator laid out whole (top cell 'modulator'): GDS, then the kit's DRC and LVS decks;
+# `make top` = gds drc lvs in one run (records the area row once both are clean)
+TOPCMD = $(PYTHON) -m icicle.layout.blocks.top --kit $(KIT) --out $(BUILD)/top
+gds:
+	$(TOPCMD) --png docs/layout --steps gds
+drc:
+	$(TOPCMD) --steps drc
+lvs:
+	$(TOPCMD) --steps lvs
 top:
-	$(PYTHON) -m icicle.layout.blocks.top --kit $(KIT) --out $(BUILD)/top --png docs/layout
+	$(TOPCMD) --png docs/layout
 
 # LEF abstract of the top cell (after `make top`): pins with direction, obstructions per layer
 LEF_DIRS := --dir clk=INPUT --dir inp=INPUT --dir inn=INPUT --dir vcm=INPUT --dir vrefp=INPUT \
@@ -81,10 +91,10 @@ spec:
 prims:
 	$(PYTHON) -m icicle.layout.primitives --kit $(KIT) --out $(BUILD)/prims --png ''
 
-# sign-off with the kit's own decks; for now: every primitive of the matrix
-drc lvs: prims
-	$(PYTHON) -m icicle.signoff.batch --kit $(KIT) --dir $(BUILD)/prims --steps $@ \
-	  --report $(BUILD)/prims/$@.md
+# the primitive matrix signed off with the kit's own decks (layout foundation)
+prims-signoff: prims
+	$(PYTHON) -m icicle.signoff.batch --kit $(KIT) --dir $(BUILD)/prims --steps drc,lvs \
+	  --report $(BUILD)/prims/signoff.md
 
 # parasitic extraction of the top cell (Magic, kit tech; C: coupling + ground caps, RC: plus
 # wire resistance by extresist), ports in the schematic's order (after `make top`)

@@ -440,44 +440,58 @@ def build_top(kit: str, with_route: bool = True):
     return tl, top
 
 
-def signoff_top(kit: str, out, png: str | None = None) -> dict:
-    """Build the top cell, write GDS + reference netlist under `out`, sign off (kit DRC, full
-    deck less density/fill; LVS flat against the generator's netlist, sizes compared)."""
+def signoff_top(kit: str, out, png: str | None = None,
+                steps=("gds", "drc", "lvs")) -> dict:
+    """Build the top cell, write GDS + reference netlist under `out` ('gds'), sign off (kit
+    DRC, full deck less density/fill: 'drc'; LVS flat against the generator's netlist, sizes
+    compared: 'lvs'). Without 'gds' the sign-off steps read the GDS a former build wrote."""
     from pathlib import Path
     from ...signoff import drc, lvs
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
-    tl, top = build_top(kit)
-    t_build = time.monotonic() - t0
     gds, sp = out / f"{TOP}.gds", out / f"{TOP}.spice"
-    tl.ly.write(str(gds))
-    sp.write_text(reference(top, tl))
-    if png:
-        P.render_png(gds, Path(png) / f"{kit}-top.png", tl.t, size=(640, 600))
-    t1 = time.monotonic()
-    d = drc(kit, gds, TOP, out / "signoff" / "drc")
-    t_drc = time.monotonic() - t1
-    t2 = time.monotonic()
-    v = lvs(kit, gds, TOP, sp, out / "signoff" / "lvs")
-    t_lvs = time.monotonic() - t2
-    bb = tl.cell.dbbox()
-    return dict(kit=kit, size=(round(bb.width(), 2), round(bb.height(), 2)),
-                area_mm2=round(bb.width() * bb.height() * 1e-6, 4), drc=d, lvs=v,
-                build_s=round(t_build, 1), drc_s=round(t_drc, 1), lvs_s=round(t_lvs, 1),
-                route_s=tl.times.get("route"), iterations=tl.iterations,
-                nets=len(tl.paths), insts=len(tl.insts), gds=gds)
+    r = dict(kit=kit, gds=gds, drc=None, lvs=None)
+    t0 = time.monotonic()
+    if "gds" in steps:
+        tl, top = build_top(kit)
+        tl.ly.write(str(gds))
+        sp.write_text(reference(top, tl))
+        if png:
+            P.render_png(gds, Path(png) / f"{kit}-top.png", tl.t, size=(640, 600))
+        r.update(build_s=round(time.monotonic() - t0, 1), route_s=tl.times.get("route"),
+                 iterations=tl.iterations, nets=len(tl.paths), insts=len(tl.insts))
+    elif not gds.is_file() or not sp.is_file():
+        raise FileNotFoundError(f"{gds} (or its netlist) missing: run 'make KIT={kit} gds' first")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    bb = ly.cell(TOP).dbbox()
+    r.update(size=(round(bb.width(), 2), round(bb.height(), 2)),
+             area_mm2=round(bb.width() * bb.height() * 1e-6, 4))
+    if "drc" in steps:
+        t1 = time.monotonic()
+        r["drc"] = drc(kit, gds, TOP, out / "signoff" / "drc")
+        r["drc_s"] = round(time.monotonic() - t1, 1)
+    if "lvs" in steps:
+        t2 = time.monotonic()
+        r["lvs"] = lvs(kit, gds, TOP, sp, out / "signoff" / "lvs")
+        r["lvs_s"] = round(time.monotonic() - t2, 1)
+    return r
 
 
 def table(r: dict) -> str:
-    return "\n".join([
-        f"top cell '{TOP}', kit {r['kit']}: {r['size'][0]} x {r['size'][1]} um = "
-        f"{r['area_mm2']} mm2 (target 0.04 mm2); {r['insts']} block instances, "
-        f"{r['nets']} nets routed ({r['iterations']} router passes, {r['route_s']} s)",
-        f"build {r['build_s']} s, DRC {'0 errors' if r['drc'].passed else 'FAIL'} "
-        f"({r['drc_s']} s), LVS {'pass' if r['lvs'].passed else 'FAIL'} ({r['lvs_s']} s)"]
-        + ([] if r["drc"].passed else [r["drc"].summary()])
-        + ([] if r["lvs"].passed else [r["lvs"].summary()]))
+    L = [f"top cell '{TOP}', kit {r['kit']}: {r['size'][0]} x {r['size'][1]} um = "
+         f"{r['area_mm2']} mm2 (target 0.04 mm2)"]
+    if "build_s" in r:
+        L[0] += (f"; {r['insts']} block instances, {r['nets']} nets routed "
+                 f"({r['iterations']} router passes, {r['route_s']} s), build {r['build_s']} s")
+    for k in ("drc", "lvs"):
+        if r[k] is not None:
+            ok = r[k].passed
+            L.append(f"{k.upper()} {('0 errors' if k == 'drc' else 'pass') if ok else 'FAIL'} "
+                     f"({r[k + '_s']} s)")
+            if not ok:
+                L.append(r[k].summary())
+    return "\n".join(L)
 
 
 def main(argv=None):
@@ -486,14 +500,22 @@ def main(argv=None):
     ap.add_argument("--kit", required=True)
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default=None, help="folder for <kit>-top.png")
+    ap.add_argument("--steps", default="gds,drc,lvs",
+                    help="comma-separated subset of gds, drc, lvs (default all)")
     a = ap.parse_args(argv)
     from pathlib import Path
     out = Path(a.out or f"build/{a.kit}/top")
-    r = signoff_top(a.kit, out, a.png)
+    steps = [x for x in a.steps.split(",") if x]
+    bad = set(steps) - {"gds", "drc", "lvs"}
+    if bad:
+        ap.error(f"unknown step(s) {sorted(bad)}")
+    r = signoff_top(a.kit, out, a.png, steps)
     txt = table(r)
     print(txt)
-    (out / "summary.txt").write_text(txt + "\n")
-    if r["drc"].passed and r["lvs"].passed:
+    with open(out / "summary.txt", "a" if "gds" not in steps else "w") as f:
+        f.write(txt + "\n")
+    failed = any(r[k] is not None and not r[k].passed for k in ("drc", "lvs"))
+    if r["drc"] is not None and r["lvs"] is not None and not failed:
         # the area row is measured on a signed-off boundary only
         from ...kit import load as load_kit
         from ...sim import measured
@@ -501,7 +523,7 @@ def main(argv=None):
             "id": "area", "corner": "-", "temp": 27.0, "supply": load_kit(a.kit).supply,
             "value": r["area_mm2"], "unit": "mm2", "form": "layout",
             "note": f"boundary {r['size'][0]} x {r['size'][1]} um, DRC 0, LVS pass"}])
-    return 0 if r["drc"].passed and r["lvs"].passed else 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -18,13 +18,13 @@ make test          # run the tests (what CI runs: .ci/run)
 `make all` builds, for each kit: the device characterisation, loop budget and analysis report
 `docs/analysis/<kit>.md`; the specification check; the OTA/bias and comparator/switch/clock
 benches (short form); the block layouts (GDS) signed off with the kit's own DRC and LVS decks
-plus the centroid check; the modulator netlist; and the datasheet `docs/datasheet/<kit>.md`,
+plus the centroid check; the modulator top cell (GDS, DRC, LVS), its LEF and its parasitic
+extraction; the modulator netlist; and the datasheet `docs/datasheet/<kit>.md`,
 which lists every spec row with its worst measured margin or 'not measured'. Each stage prints
 its time (~15 min for both kits on 8 cores). The transistor-level modulator runs (SNDR, current)
 take 25-60 min per kit and run separately: `make KIT=<kit> sim-modulator`, then
-`make KIT=<kit> datasheet`. The modulator's full layout and LEF: `make KIT=<kit> top lef`
-(DRC/LVS of the top cell included; ~2 min sky130, ~4 min sg13g2). Not yet built: post-layout
-runs (issue 8).
+`make KIT=<kit> datasheet`. Post-layout runs (extracted top cell, C): `make KIT=<kit> sim-pex`
+(SKY130 ~2 s per clock loaded; SG13G2 needs the segmented runner, see docs/performance.md).
 
 Single steps (outputs under `build/<kit>/`):
 
@@ -37,10 +37,14 @@ Single steps (outputs under `build/<kit>/`):
 | `make KIT=sky130 sim-corners` | modulator short form at ss/125, ff/-40 C and 90 % supply (parallel) |
 | `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --segmented --conds tt:27:1.0` | segmented run (restart after an abort; SG13G2, see docs/performance.md) |
 | `make KIT=sky130 current-split` | supply current by block (split-supply bench, 300 clocks) |
-| `make KIT=sky130 gds` | block layouts + DRC/LVS/centroid under `build/<kit>/blocks/` |
-| `make KIT=sky130 top lef` | modulator top cell: placed, routed, DRC/LVS, PNG in docs/layout; LEF |
+| `make KIT=sky130 blocks` | every block laid out alone + DRC/LVS/centroid under `build/<kit>/blocks/` |
+| `make KIT=sky130 gds drc lvs` | modulator top cell: GDS (+ PNG in docs/layout), then the kit's DRC, LVS |
+| `make KIT=sky130 top lef pex` | the same in one run (records the area row), LEF, extraction (C and RC) |
+| `make KIT=sky130 sim-pex` | post-layout SNDR and current, tt at nominal and 90 % supply |
+| `python3 -m icicle.sim.modulator_benches --kit K --noise [--fault cs_half]` | run with kT/C + OTA noise (trnoise at the input pins) |
+| `python3 -m icicle.views.va_vs_transistor --kit K` | Verilog-A model vs the exported transistor runs |
 | `make KIT=sky130 datasheet` | modulator netlist + `docs/datasheet/<kit>.md` from the measured figures |
-| `make KIT=sg13g2 prims drc lvs pex` | primitive matrix, signed off with the kit's own decks |
+| `make KIT=sg13g2 prims-signoff` | primitive matrix, signed off with the kit's own decks |
 | `make KIT=sky130 check` | every measured figure (`build/<kit>/measured/`) against the spec |
 | `python3 -m icicle.sim.ota_benches --kit K [--full]` | OTA/bias benches (short form; `--full`: all corners, MC) |
 | `python3 -m icicle.sim.digital_benches --kit K [--full]` | comparator, switch, clock generator, DAC benches |
