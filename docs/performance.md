@@ -325,3 +325,67 @@ raised after the runs, and the segmented runner held the bits only in memory. Bo
 written before the analysis). An N = 4096 tt run needs ~3.4 h at this rate: not run to the end
 in this session. The segmented runner does get SG13G2 through thousands of clocks: one abort
 per ~25-35 clocks, each costing < 1 clock of re-simulation.
+
+## Post-layout (session of 2026-12-16, fourth)
+
+Extraction: Magic with each kit's own tech (`kits/<kit>/signoff.yaml`, `pex:`), flat, ports in
+the schematic's order; the integrator outputs y1p/y1n/y2p/y2n carry top-level labels so the
+extracted netlist keeps the names the bench probes. `make KIT=<kit> top pex`.
+
+| kit | mode | devices | R | C | extraction time |
+|---|---|---|---|---|---|
+| sky130 | C (coupling + ground) | 472 | 0 | 1985 | 11-15 s |
+| sky130 | RC (extresist, tolerance 10) | 472 | 95 880 | 43 659 | 20 s |
+| sg13g2 | C | 485 | 0 | 1940 | 6 s |
+| sg13g2 | RC | 485 | 9 767 | | 8 s |
+
+Speed on this machine (8 cores, load 11-14), 132 clocks each, sky130 tt 1.8 V
+(`/tmp`-free reproduction: `job(..., pex='C')` in `sim/modulator_benches.py`):
+
+| netlist | s per clock | current (132 clocks) |
+|---|---|---|
+| schematic | 1.38 | 45.3 uA |
+| extracted C | 2.14 | 61.9 uA |
+| extracted RC | > 11 (stopped after 25 min unfinished) | |
+
+- The SNDR runs after extraction use the C netlist. The RC netlist's 96 k resistors are mostly
+  local-interconnect and MIM-plate segments in series with kOhm switches. They would make every
+  run more than 5x slower, and they are not used here. A designer would reduce them, for
+  example by extracting R only on the nets longer than one block. That is not done.
+- On sky130 the extracted C netlist draws 16.6 uA more than the schematic (+37 %). At 1.8 V and
+  2.56 MHz that is 3.6 pF switched once per clock. Clock nets routed across the top (phi1/phi2
+  and their early phases run from the clock generator to 16 switches and 2 DACs) are the likely
+  load. This is not broken down by net.
+- SG13G2 extracted: the segmented run aborted every 1-30 clocks (clock edges, as with the
+  schematic) and reached 289 of 4128 clocks in 20 min at load 14. At that rate the run needs
+  more than 5 h, so it was stopped to give its core to the schematic corner runs. There is no
+  SG13G2 post-layout SNDR.
+
+## Noise in the transient (modulator_benches --noise)
+
+The transient has no device noise of its own. A noise run adds two `trnoise` sources in the
+bench, in series with the input pins. Their total differential variance per sample is
+4 kT / Cs1 (Cs1 as drawn) plus OTA1's white density sampled through its closed-loop
+bandwidth. This is the same expression as the Python and Verilog-A loop models.
+
+The trnoise step is one clock period. trnoise holds one value per step and interpolates
+linearly between them, so each sample is a moving average of two white values whose weights
+sum to one. That makes the in-band density exactly that of white samples with the source's
+variance, at any sampling phase. The sample variance itself does depend on the phase:
+(1-f)^2 + f^2.
+`tests/test_noise.py::test_trnoise_at_clock_step_has_exact_inband_density` shows both in
+ngspice (65 536 samples at phases 0, 0.25 and 0.5: in-band density 0.984 of rms^2 at all three;
+variance 1.01, 0.63 and 0.50).
+
+## Verilog-A against transistor level (views/va_vs_transistor.py)
+
+The comparison is run like for like: the noiseless transistor runs against the model with
+noise off and no comparator offset. The model takes OTA gain, GBW and slew from the block
+benches. Each transistor run is one chaotic realisation with a ~1.8 dB estimate spread, so
+the model is averaged over 12 realisations (amplitude nudged by 0.002 dB each). On SKY130 the
+model is optimistic by 4.6 dB on average (standard error 1.3 dB, 2 cases).
+
+A half-band split of the in-band noise shows where the difference is. The transistor records
+have -83 to -88 dBFS in the lower half-band, against about -95 for the model. The excess is
+unshaped, low-frequency error. Its source is not found. Candidates are the simulator's
+numerical error, signal-dependent charge injection, and reference or vcmi settling.
