@@ -17,7 +17,7 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-TOPPHONY := blocks prims-signoff
+TOPPHONY := blocks prims-signoff bench
 .PHONY: $(TOPPHONY) top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test test-all \
         clean sim sim-modulator sim-corners current-split gds lef datasheet kit-all
 
@@ -39,6 +39,12 @@ sim-modulator:
 
 sim-corners:
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --corners
+
+# ms per simulated clock of the full modulator (one ngspice thread per kit, both kits at once),
+# model load time; figures in build/<kit>/sim/bench/bench.json (docs/performance.md)
+bench:
+	@s=$$(date +%s); for k in $(KITS); do $(PYTHON) -m icicle.sim.modulator_benches --kit $$k --bench & done; \
+	  wait; echo "=== bench: both kits in $$(( $$(date +%s) - s )) s wall on $$(nproc) cores"
 
 current-split:
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --split

@@ -23,6 +23,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import re
 import time
 from pathlib import Path
@@ -286,6 +287,49 @@ def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | Non
     return {"info": info, "records": recs}
 
 
+def bench(kit_name: str, clocks: int = 60) -> dict:
+    """`make bench`: ms per simulated clock of the full modulator on one ngspice thread, and
+    the model load time (the same deck stopped after 1 ns). A run that aborts (SG13G2) is
+    timed up to the abort."""
+    kit = kitmod.load(kit_name)
+    b = get_budget(kit_name)
+    root = ROOT / "build" / kit_name / "sim" / "bench"
+    jl = job(kit, b, "load", n=1, check_n=False, f_in=10e3)
+    jl.subs.update(TSTOP="1e-9", TFROM="0")
+    t0 = time.time()
+    try:
+        ng.run(jl, root / "load")
+    except ng.SimError:
+        pass                            # 1 ns of tran: measures must fail; the load is timed
+    t_load = time.time() - t0
+    js = job(kit, b, "speed", n=clocks - SKIP, check_n=False, f_in=10e3)
+    t0 = time.time()
+    note = "continuous"
+    try:
+        ng.run(js, root / "speed")
+    except ng.SimError as e:
+        # the continuous run aborts (SG13G2): time the segmented runner instead, restarts
+        # included, as the SNDR runs of this kit are made
+        from . import segmented
+        m = re.search(r"time = ([\d.eE+-]+)", str(e))
+        t0 = time.time()
+        r = segmented.run(js, root / "speed_seg", clocks, FS, SKIP / FS, T_EDGE, STEP,
+                          seg_clocks=segmented.SEG_CLOCKS, progress=False)
+        note = (f"continuous run aborted at clock {float(m.group(1)) * FS:.1f}" if m else
+                "continuous run aborted") + f"; segmented, {r['restarts']} restarts"
+    wall = time.time() - t0
+    out = {"kit": kit_name, "clocks": clocks, "note": note,
+           "model_load_s": round(t_load, 2), "wall_s": round(wall, 1),
+           "ms_per_clock": round(1e3 * (wall - t_load) / clocks, 1),
+           "cores": os.cpu_count(), "load_avg": os.getloadavg()[0]}
+    root.mkdir(parents=True, exist_ok=True)
+    (root / "bench.json").write_text(json.dumps(out, indent=1))
+    print(f"[bench] {kit_name}: {out['ms_per_clock']} ms per clock ({note}, {clocks} clocks, "
+          f"one thread), model load {out['model_load_s']} s; {out['cores']} cores, load "
+          f"{out['load_avg']:.1f}", flush=True)
+    return out
+
+
 def step_check(kit_name: str, n: int = 300, step: float = STEP, workers: int | None = None,
                n_analyse: int | None = None) -> dict:
     """Same run at `step` and `step/2`: bit-exact fraction (and SNDR change when n allows)."""
@@ -505,6 +549,8 @@ def main(argv=None):
     ap.add_argument("--step-check", action="store_true")
     ap.add_argument("--n", type=int)
     ap.add_argument("--fault", choices=modmod.FAULTS)
+    ap.add_argument("--bench", action="store_true",
+                    help="ms per clock (one thread) and model load time, N clocks (default 60)")
     ap.add_argument("--noise", action="store_true",
                     help="kT/C + OTA noise as trnoise at the input pins (short form only)")
     ap.add_argument("--pex", choices=("C", "RC"),
@@ -523,6 +569,9 @@ def main(argv=None):
                     help="analyse and record a finished run folder instead of simulating")
     a = ap.parse_args(argv)
     t0 = time.time()
+    if a.bench:
+        bench(a.kit, a.n or 60)
+        return
     if a.reanalyse:
         print(json.dumps(reanalyse(Path(a.reanalyse)), indent=1))
     elif a.corners:

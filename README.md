@@ -36,6 +36,7 @@ Single steps (outputs under `build/<kit>/`):
 | `make KIT=sky130 sim-modulator` | transistor-level modulator: SNDR and current (short form, N 4096) |
 | `make KIT=sky130 sim-corners` | modulator short form at ss/125, ff/-40 C and 90 % supply (parallel) |
 | `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --segmented --conds tt:27:1.0` | segmented run (restart after an abort; SG13G2, see docs/performance.md) |
+| `make bench` | ms per simulated clock (one thread, both kits at once), model load time |
 | `make KIT=sky130 current-split` | supply current by block (split-supply bench, 300 clocks) |
 | `make KIT=sky130 blocks` | every block laid out alone + DRC/LVS/centroid under `build/<kit>/blocks/` |
 | `make KIT=sky130 gds drc lvs` | modulator top cell: GDS (+ PNG in docs/layout), then the kit's DRC, LVS |
