@@ -48,6 +48,9 @@ def test_top_pins_and_instances(kit):
         for s in c.shapes(li).each(kdb.Shapes.STexts):
             labels.setdefault(s.text.string, []).append(s.text)
     top = T.modulator_top(kitmod.load(kit))
+    # the probed internal nets carry a label (names kept by extraction), never a pin
+    probes = {n: labels.pop(n) for n in T.PROBE_NETS}
+    assert all(len(v) == 1 for v in probes.values()), probes
     assert sorted(labels) == sorted(top.ports)
     tol = 2000                                  # dbu: pin pad half-width, strap half-width
     for name, ts in labels.items():
