@@ -77,7 +77,10 @@ def test_noise_run_sources(kit, tmp_path):
     assert half["var_diff_v2"] > 2 * nz["var_ktc_v2"]
     quiet = ng.prepare(mb.job(k, b, "q"), tmp_path / "q").read_text()
     loud = ng.prepare(mb.job(k, b, "l", noise=True), tmp_path / "l").read_text()
-    assert "trnoise(" not in quiet and loud.count("trnoise(") == 2
-    assert f"trnoise({nz['rms_pin']:.6g}" in loud
+    assert ".include noise.inc" not in quiet and ".include noise.inc" in loud
+    inc = (tmp_path / "l" / "noise.inc").read_text().splitlines()
+    assert [x.split()[:3] for x in inc] == [["Vnp", "inp", "inp_s"], ["Vnn", "inn", "inn_s"]]
+    v = np.array([float(x) for x in inc[0].split("pwl(")[1].rstrip(")").split()[3::2]])
+    assert abs(v.std() / nz["rms_pin"] - 1) < 0.05       # 4130 values: std error ~1 %
     with pytest.raises(ValueError):
         mb.job(k, b, "s", noise=True, bench=mb.ROOT / "benches" / "modulator_tb-seg.spice")

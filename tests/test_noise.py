@@ -38,28 +38,38 @@ def test_ktc_planted_fault(kit, fault, tmp_path):
     assert r["dev_pct"] > nb.TOL * 100, nb.table([r])
 
 
-def test_trnoise_at_clock_step_has_exact_inband_density(tmp_path):
-    """The modulator's noise run (modulator_benches.noise_sources) puts trnoise of step T at
-    the input pins: sampled once per clock at any fixed phase, the in-band density equals that
-    of white samples of the source's variance, while the sample variance itself depends on
-    the phase (linear interpolation): the sizing must hold the first, not the second."""
-    import shutil
+def test_noise_source_has_exact_inband_density(tmp_path):
+    """The modulator's noise run puts one white value per clock (linear in between, points a
+    quarter period off the clock edges: modulator_benches.noise_pwl) at each input pin.
+    Sampled once per clock at any fixed phase, the in-band density equals that of white
+    samples of the source's variance, while the sample variance itself depends on the phase
+    (linear interpolation): the sizing must hold the first, not the second. Run in ngspice."""
     import subprocess
     import numpy as np
-    from icicle import ROOT
+    from icicle.sim import modulator_benches as mb
+    T, n, rms = 1 / mb.FS, 65536, 1e-3
     deck = tmp_path / "tn.spice"
-    shutil.copy(ROOT / "tests" / "cases" / "trnoise_sampled.spice", deck)
+    deck.write_text("* noise_pwl sampled once per period (tests/test_noise.py)\n"
+                    + mb.noise_pwl(rms, n + 2, seed=3)
+                    + "Vsp inp_s 0 0\nVsn inn_s 0 0\nR1 inp 0 1k\nR2 inn 0 1k\n"
+                    f".control\ntran {T / 4:.6g} {(n + 1) * T:.6g} 0 {T / 4:.6g}\n"
+                    "wrdata a.txt v(inp) v(inn)\n.endc\n.end\n")
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                       text=True, timeout=300)
+                       text=True, timeout=600)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     d = np.loadtxt(tmp_path / "a.txt")
-    t, v = d[:, 0], d[:, 1]
-    T, n, rms = 390.625e-9, 65536, 1e-3
-    for f in (0.0, 0.25, 0.5):
-        x = np.interp((np.arange(n) + f) * T, t, v)
-        inband = (np.abs(np.fft.rfft(x)) ** 2 / n)[1:n // 256].mean() / rms ** 2
-        var = x.var() / rms ** 2
-        # 255 bins: estimate std ~6 %; 10 % is ~1.6 sigma, seed fixed
-        assert abs(inband - 1) < 0.10, (f, inband)
-        # the sample variance is not the figure: (1-f)^2 + f^2 of it (0.5 at mid-interval)
-        assert abs(var - ((1 - f) ** 2 + f ** 2)) < 0.05, (f, var)
+    t = d[:, 0]
+    for col in (1, 3):                      # both pins (independent sequences)
+        v = d[:, col]
+        for f in (0.0, 0.25, 0.5):
+            x = np.interp((np.arange(n) + f) * T, t, v)
+            inband = (np.abs(np.fft.rfft(x)) ** 2 / n)[1:n // 256].mean() / rms ** 2
+            var = x.var() / rms ** 2
+            # 255 bins: estimate std ~6 %; 10 % is ~1.6 sigma, seed fixed
+            assert abs(inband - 1) < 0.10, (col, f, inband)
+            # points at (k + 1/4) T: phase f sits (f - 1/4) mod 1 into an interval
+            g = (f - mb.NOISE_PHASE) % 1
+            assert abs(var - ((1 - g) ** 2 + g ** 2)) < 0.05, (col, f, var)
+    pa = np.interp((np.arange(n) + 0.5) * T, t, d[:, 1])
+    pb = np.interp((np.arange(n) + 0.5) * T, t, d[:, 3])
+    assert abs(np.corrcoef(pa, pb)[0, 1]) < 0.03       # the two pins are independent

@@ -124,12 +124,11 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
     j = ng.Job(tag, bench, kit, corner, temp,
                params={"vdd": vdd, "vref": vref, "iref": modmod.I_REF, "fs": FS, "amp": amp,
                        "fin": f_in, "tdel": SKIP / FS, "tedge": T_EDGE},
-               includes={"dut.inc": dut.spice()},
+               includes={"dut.inc": dut.spice(),
+                         **({"noise.inc": noise_pwl(nz["rms_pin"], total + 2, seed)} if nz else {})},
                subs={"DUT": dut.name, "NSFX": "_s" if nz else "",
-                     "NOISE": (f".option seed={seed}\n"
-                               f"Vnp inp inp_s trnoise({nz['rms_pin']:.6g} {1 / FS:.6g} 0 0)\n"
-                               f"Vnn inn inn_s trnoise({nz['rms_pin']:.6g} {1 / FS:.6g} 0 0)")
-                     if nz else "* no noise sources", "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
+                     "NOISE": ".include noise.inc" if nz else "* no noise sources",
+                     "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
                      "TFROM": f"{SKIP / FS:.6g}"},
                timeout=6 * 3600)
     j.meta = {"view": f"post-layout ({pex})" if pex else "schematic",
@@ -147,7 +146,7 @@ def noise_sources(b: dict, temp: float, fault: str | None = None) -> dict:
     sampled variance is 4 kT / Cs1 (the same expression as analysis/dsm.py and the Verilog-A
     model; Cs1 as drawn, so 'cs_half' doubles it), plus OTA1's white noise sampled through its
     closed-loop bandwidth (budget density). Integrator 2's noise is shaped by the first
-    integrator's gain and left out. trnoise at step T holds a new value per clock and
+    integrator's gain and left out. The source (noise_pwl) holds a new value per clock and
     interpolates; the samples are then a moving average of white values whose weights sum to
     one, so the in-band (low-frequency) density is exactly that of white samples of the
     source's variance, whatever the sampling instant. Each pin carries half the variance."""
@@ -161,6 +160,25 @@ def noise_sources(b: dict, temp: float, fault: str | None = None) -> dict:
     var = v_ktc + v_ota
     return {"cs1_F": cs1, "var_ktc_v2": v_ktc, "var_ota_v2": v_ota, "var_diff_v2": var,
             "rms_pin": math.sqrt(var / 2), "step_s": 1 / FS}
+
+
+NOISE_PHASE = 0.25    # noise breakpoints a quarter period after the clock edges
+
+
+def noise_pwl(rms: float, n: int, seed: int, t_clk: float = 1 / FS,
+              phase: float = NOISE_PHASE) -> str:
+    """Two independent white sequences (one value per clock, linear in between: what trnoise
+    draws) as PWL sources in series with the input pins; their points sit at (k + phase) T.
+    trnoise itself puts its points on multiples of T, on the clock edges, and the transient
+    aborted there ('timestep too small' at 2 T on SKY130, all three noise runs)."""
+    rng = np.random.default_rng(seed)
+    t = (np.arange(n) + phase) * t_clk
+    out = []
+    for name, pin in (("Vnp", "inp"), ("Vnn", "inn")):
+        v = rng.standard_normal(n) * rms
+        pts = " ".join(f"{a:.9g} {b:.6g}" for a, b in zip(np.r_[0.0, t], np.r_[v[0], v]))
+        out.append(f"{name} {pin} {pin}_s pwl({pts})")
+    return "\n".join(out) + "\n"
 
 
 class _Extracted:

@@ -368,14 +368,16 @@ bench, in series with the input pins. Their total differential variance per samp
 4 kT / Cs1 (Cs1 as drawn) plus OTA1's white density sampled through its closed-loop
 bandwidth. This is the same expression as the Python and Verilog-A loop models.
 
-The trnoise step is one clock period. trnoise holds one value per step and interpolates
-linearly between them, so each sample is a moving average of two white values whose weights
-sum to one. That makes the in-band density exactly that of white samples with the source's
-variance, at any sampling phase. The sample variance itself does depend on the phase:
-(1-f)^2 + f^2.
-`tests/test_noise.py::test_trnoise_at_clock_step_has_exact_inband_density` shows both in
-ngspice (65 536 samples at phases 0, 0.25 and 0.5: in-band density 0.984 of rms^2 at all three;
-variance 1.01, 0.63 and 0.50).
+The first form used `trnoise` with a one-clock step. trnoise puts its points on multiples of
+T, on the clock edges, and all three SKY130 noise runs aborted at 2 T ('timestep too small',
+node phi1e). The sources are now PWL sources of one white value per clock, linear in between
+(what trnoise draws), with their points a quarter period after the clock edges
+(`modulator_benches.noise_pwl`, seeded). Each sample is then a moving average of two white
+values whose weights sum to one, so the in-band density is exactly that of white samples with
+the source's variance, at any sampling phase. The sample variance itself depends on the phase:
+(1-f)^2 + f^2. `tests/test_noise.py::test_noise_source_has_exact_inband_density` shows both in
+ngspice: 65 536 samples of each pin at three phases, the in-band density within 10 % of rms^2,
+the variance as predicted, and the two pins independent.
 
 ## Verilog-A against transistor level (views/va_vs_transistor.py)
 
