@@ -60,7 +60,7 @@ def fmt(r: dict) -> str:
     return (f"{r['kit']:7s} {r['id']:16s} {r['corner']:>3s} {r['temp']:>5g}C "
             f"{r['supply']:5.3g}V  meas {r['value']:10.4g} {r['unit']:6s} limit {lim:>9s} "
             f"{brief:11s} margin {r['margin']:+10.4g}  {'PASS' if r['ok'] else 'FAIL'}  "
-            f"[{r['bench']}]")
+            f"{r.get('view', '-'):14s} [{r['bench']}]")
 
 
 def main(argv=None):
@@ -70,7 +70,9 @@ def main(argv=None):
                     help="fail when a spec row has no measurement")
     a = ap.parse_args(argv)
     res = evaluate(a.kit)
-    for r in sorted(res, key=lambda r: (r["id"], r["margin"])):
+    # the same condition's schematic and post-layout figures print on adjacent lines
+    for r in sorted(res, key=lambda r: (r["id"], str(r["corner"]), float(r["temp"]),
+                                        float(r["supply"]), r.get("view", "-"))):
         print(fmt(r))
     worst_ = worst(res)
     print(f"\nworst margin per row ({a.kit}):")
