@@ -507,8 +507,8 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
         key = lambda r: (r["id"], r["corner"], r["temp"], round(r["supply"], 4))
         mine = {key(r) for r in recs}
         old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in mine]
-        measured.write(kit_name, bench, old + [dict(r, view=f"post-layout {pex}") if pex else r
-                                               for r in recs])
+        view = f"post-layout {pex}" if pex else "schematic"
+        measured.write(kit_name, bench, old + [dict(r, view=view) for r in recs])
     return out
 
 
