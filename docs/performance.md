@@ -262,6 +262,35 @@ edge. Bootstrapped switches make it far more frequent: with all 8 sampling and D
 bootstrapped a run aborted every ~5-15 clocks; with the 4 signal-path switches only, every
 ~30-50 clocks.
 
+
+### The abort is a NaN in the Newton solution (session of 2026-12-16, fifth)
+
+Reproducer: the first segment of `corner_tt_27C_120_4096_seg` (`build/sg13g2/sim/modulator/...`,
+written by `modulator_benches --kit sg13g2 --corners --segmented --conds tt:27:1.0`), its stop
+time cut to 12.2-60 us, run alone with `ngspice -b -r seg.raw deck.spice` (~40 s CPU to the
+abort). With `set ngdebug` in its `.spiceinit`, ngspice prints `Warning: non-convergence, node
+iref is nan` at the failing step: the Newton solution holds a NaN. `iref` is only the first
+unknown of the node list (the NaN test stops at the first node, which is why the 'trouble'
+node is always the first non-source node). A `show all` after the abort lists every device
+current as NaN. Once a NaN is in the iterate, every retry starts from it, which explains why
+each step cut down to 1.25e-20 s fails (the capacitive companion cannot pull a NaN back).
+
+| variant of the reproducer (model copy outside the repo, `sg13g2_moslv_parm.lib` edited) | abort time |
+|---|---|
+| kit models as shipped, KLU | 12.1183 us (clock 31, 8.9 ns after the clock edge) |
+| `swigate=0 swimpact=0 swgidl=0` (no gate tunnelling, impact ionisation, GIDL) | 12.1183 us |
+| `swjuncap=0` (no S/D junctions) | 12.1183 us |
+| same as shipped, `set ngdebug` (other time points before) | 12.1183 us |
+| Sparse 1.3 instead of KLU | 3.915 us (clock 10) |
+
+The instant does not move when PSP's gate-current, GIDL, impact-ionisation or junction branches
+are switched off, although the time points before it do: those branches are not the source of
+the NaN. It moves with the linear solver (KLU vs Sparse round differently). At the failing
+point phi1_n falls through mid-rail, phi1 starts to rise (0.11 V) and the delay-cell output
+`lb1` sits at 1.33 V (kicked above the 1.2 V supply), as found before. Which device evaluation
+(or pivot) produces the NaN is not identified: ngspice does not name it, and every device reads
+NaN once the iterate is poisoned. The segmented runner's restart from the last checkpoint is
+therefore the right remedy within this simulator; it costs < 1 clock per abort.
 ## Segmented transient (sim/segmented.py)
 
 Because no circuit change removes the abort, SG13G2 runs are segmented: segments of 48 clocks
