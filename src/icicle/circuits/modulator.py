@@ -84,14 +84,13 @@ def unit_counts(b: dict) -> dict:
 
 
 def comparator_width(kit: Kit) -> float:
-    """Input-pair width measured by the comparator benches (A_VT -> W), else a 4 um pair
-    (the loop tolerates ~0.3 Vref of comparator offset: budget 'comparator' table)."""
-    f = ROOT / "build" / kit.name / "measured" / "info" / "digital.json"
-    if f.is_file():
-        for r in json.loads(f.read_text()):
-            if r.get("block") == "comparator" and r.get("w_in_um"):
-                return float(r["w_in_um"])
-    return 4.0
+    """Input-pair width from the kit's measured A_VT (Pelgrom: comparator.pair_width for the
+    comp_offset budget). The A_VT Monte Carlo (fixed seed, ~6 s) runs on first use and is
+    cached (digital_benches.avt), so the netlist, the layout and every bench draw the same pair
+    whatever ran before (a fallback width used to apply until the comparator benches had run:
+    runs of one session then simulated a 4.0 um pair and laid out a 4.6 um one)."""
+    from ..sim import digital_benches as db      # the bench measures; the circuit sizes from it
+    return cmp.pair_width(kit, db.avt(kit), db.OFFSET_TARGET)
 
 
 SIGNAL_SWITCH = "bootstrap"   # style of the signal-path switches (see build())

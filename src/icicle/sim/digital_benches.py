@@ -218,14 +218,31 @@ def measure_avt(kit, root: Path) -> float:
     return float(d.std(ddof=1) * math.sqrt(wl))          # V*um, sigma(dVT) * sqrt(WL)
 
 
+def avt(kit) -> float:
+    """A_VT of the kit's nmos at the comparator pair's L (V*um): measured once by the fixed-seed
+    Monte Carlo and cached in build/<kit>/comparator/avt.json under the job's parameters, so the
+    comparator's size never depends on which bench ran first."""
+    job, wl = avt_job(kit)
+    key = {"bench": job.bench.name, "params": job.params, "subs": job.subs, "wl": wl,
+           "dut": job.includes["dut.inc"]}
+    f = ROOT / "build" / kit.name / "comparator" / "avt.json"
+    if f.is_file():
+        d = json.loads(f.read_text())
+        if d.get("key") == key:
+            return float(d["avt_V_um"])
+    a = measure_avt(kit, f.parent / "run")
+    f.write_text(json.dumps({"key": key, "avt_V_um": a}, indent=1))
+    return a
+
+
 def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc=True,
         write: bool = True, workers: int | None = None, root: Path | None = None):
     kit = kitmod.load(kit_name)
     root = root or ROOT / "build" / kit_name / "digital" / ("full" if full else "short")
     t0 = time.time()
-    avt = measure_avt(kit, root)
-    w_in = cmp.pair_width(kit, avt, OFFSET_TARGET)
-    print(f"{kit_name}: A_VT {avt * 1e3:.2f} mV*um -> input pair W {w_in} um, "
+    a_vt = avt(kit)
+    w_in = cmp.pair_width(kit, a_vt, OFFSET_TARGET)
+    print(f"{kit_name}: A_VT {a_vt * 1e3:.2f} mV*um -> input pair W {w_in} um, "
           f"L {cmp.PAIR_LX} Lmin", flush=True)
     blk = blocks(kit, faults, w_in)
     which = which or ("comparator", "clockgen", "switch", "dac")
@@ -236,7 +253,7 @@ def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc
     recs, info, cur = collect(tres, mres)
     for r in recs:
         r["form"] = "full" if full else "short"
-    info.append({"block": "comparator", "avt_mV_um": avt * 1e3, "w_in_um": w_in,
+    info.append({"block": "comparator", "avt_mV_um": a_vt * 1e3, "w_in_um": w_in,
                  "l_in_um": round(cmp.PAIR_LX * kit.lmin, 4)})
     if write and not faults:
         measured.write(kit_name, "digital", recs)
