@@ -34,6 +34,8 @@ COMMANDS = {
     "modulator_pex": [("make KIT={kit} top pex && python3 -m icicle.sim.modulator_benches "
                        "--kit {kit} --corners --pex C --conds tt:27:1.0,tt:27:0.9 [--segmented]",
                        "extracted top cell (Magic, C)")],
+    "modulator_cm": [("python3 -m icicle.sim.modulator_benches --kit {kit} --corners", "in-situ "
+                      "integrator CM of every continuous corner run (or --cm-error RUN_DIR...)")],
     "modulator_noise": [("python3 -m icicle.sim.modulator_benches --kit {kit} --noise "
                          "[--fault cs_half|tail_starved]", "kT/C + OTA1 noise as trnoise")],
     "modulator": [("python3 -m icicle.sim.modulator_benches --kit {kit}", "short form"),

@@ -220,6 +220,59 @@ def states_from(run_dir: Path, skip: int = SKIP) -> dict:
     return out
 
 
+CM_STARTUP = 128      # clocks allowed for the SC CMFB's start-up (sky130 ff/-40 C: < 100)
+
+
+def cm_error(run_dir: Path) -> dict:
+    """Settled integrator output common mode in the running modulator: |(y+ + y-)/2 - VDD/2|
+    of either integrator at the end of each half period (0.45 T and 0.95 T, where the next
+    stage and the comparator take the outputs), over the record after CM_STARTUP clocks; in
+    mV. The cmfb_error row's own bench (ota_tb-swing) steps the OTA alone; this is the same
+    figure in situ, with the SC integrators' floating summing nodes and the real bitstream.
+    The CM glitches at the phase edges (up to ~0.4 V for a few ns) are not the settled CM and
+    are not counted; the start-up excursion is reported beside the figure."""
+    run_dir = Path(run_dir)
+    mi = (run_dir / "models.inc").read_text()
+    m = re.search(r"models for kit (\S+), corner (\S+), T = ([-\d.]+) C", mi)
+    par = {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)", mi, re.M)}
+    d = np.loadtxt(run_dir / "states.txt")
+    t, T = d[:, 0], 1 / par["fs"]
+    skip = int(round(par["tdel"] * par["fs"]))
+    n_end = int(t[-1] / T) - 1
+    vcm = par["vdd"] / 2
+
+    def excursion(n0, n1):
+        n = np.arange(n0, n1)
+        ts = np.concatenate([(n + 0.45) * T, (n + 0.95) * T])
+        return {k: 1e3 * (np.interp(ts, t, d[:, col]) - vcm) for k, col in (("y1c", 5), ("y2c", 7))}
+
+    ex = excursion(max(skip, CM_STARTUP), n_end)
+    su = excursion(skip, max(skip + 1, CM_STARTUP))
+    worst = {k: float(np.max(np.abs(v))) for k, v in ex.items()}
+    which = max(worst, key=worst.get)
+    return {"id": "cmfb_error", "corner": m.group(2), "temp": float(m.group(3)),
+            "supply": par["vdd"], "value": worst[which], "unit": "mV", "form": "in situ",
+            "integrator": which,
+            "y1c_mV": [float(ex["y1c"].min()), float(ex["y1c"].max())],
+            "y2c_mV": [float(ex["y2c"].min()), float(ex["y2c"].max())],
+            "startup_mV": float(max(np.max(np.abs(v)) for v in su.values())),
+            "run_dir": str(run_dir), "kit": m.group(1)}
+
+
+def record_cm(run_dirs) -> list[dict]:
+    """cmfb_error records (bench 'modulator_cm') from finished continuous runs; a condition
+    recorded before is replaced."""
+    recs = [cm_error(d) for d in run_dirs]
+    for kit_name in {r["kit"] for r in recs}:
+        f = measured.folder(kit_name) / "modulator_cm.json"
+        key = lambda r: (r["corner"], r["temp"], round(r["supply"], 4))
+        mine = [r for r in recs if r["kit"] == kit_name]
+        keys = {key(r) for r in mine}
+        old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in keys]
+        measured.write(kit_name, "modulator_cm", old + mine)
+    return recs
+
+
 def analyse_run(r: ng.Result) -> dict:
     meta = r.job.meta
     bits = bits_from(r.dir, meta["n"])
@@ -479,6 +532,8 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
             else:
                 ng.run(j, root / j.name)
                 info = reanalyse(root / j.name, record=False)
+                if not pex:
+                    info["cm"] = record_cm([root / j.name])[0]
         except (ValueError, ng.SimError) as e:
             info = {"tag": j.name, "error": str(e)}
         print(f"  {j.name}: " + (f"SNDR {info['sndr']:.1f} dB "
@@ -583,12 +638,21 @@ def main(argv=None):
     ap.add_argument("--conds", help="with --corners: corner:temp:vfrac,... instead of CORNERS")
     ap.add_argument("--split", action="store_true",
                     help="current breakdown by block (split-supply bench, N clocks, default 300)")
+    ap.add_argument("--cm-error", nargs="+", metavar="RUN_DIR",
+                    help="record the in-situ integrator CM error (cmfb_error) of finished runs")
     ap.add_argument("--reanalyse", metavar="RUN_DIR",
                     help="analyse and record a finished run folder instead of simulating")
     a = ap.parse_args(argv)
     t0 = time.time()
     if a.bench:
         bench(a.kit, a.n or 60)
+        return
+    if a.cm_error:
+        for r in record_cm([Path(d) for d in a.cm_error]):
+            print(f"  {Path(r['run_dir']).name}: cmfb_error {r['value']:.0f} mV ({r['integrator']}; "
+                  f"y1c {r['y1c_mV'][0]:+.0f}..{r['y1c_mV'][1]:+.0f} mV, "
+                  f"y2c {r['y2c_mV'][0]:+.0f}..{r['y2c_mV'][1]:+.0f} mV about VDD/2 after "
+                  f"{CM_STARTUP} clocks; start-up {r['startup_mV']:.0f} mV)")
         return
     if a.reanalyse:
         print(json.dumps(reanalyse(Path(a.reanalyse)), indent=1))
