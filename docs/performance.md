@@ -420,3 +420,32 @@ A half-band split of the in-band noise shows where the difference is. The transi
 have -83 to -88 dBFS in the lower half-band, against about -95 for the model. The excess is
 unshaped, low-frequency error. Its source is not found. Candidates are the simulator's
 numerical error, signal-dependent charge injection, and reference or vcmi settling.
+
+## Session of 2026-12-16, fifth: SKY130 corners at N = 4096
+
+`python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ss:125:0.9,ff:-40:0.9`
+and `... --conds tt:27:1.0,tt:27:0.9` (continuous, KLU, `tran 10n`, -3 dBFS, one ngspice
+thread per run, 5-8 runs at once on 8 cores). The sigma of each SNDR estimate is 1.8 dB (9 noise bins).
+
+| condition | comparator pair W | SNDR | limit | margin | current | CPU s (ms/clock) |
+|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | 4.6 um | 83.7 dB | 72 | +11.7 | 45.5 uA | 3468 (840) |
+| tt 27 C 1.62 V | 4.6 um | 74.9 dB | 72 | +2.9 | 44.5 uA | 3384 (820) |
+| ss 125 C 1.62 V | 4.0 um | 79.9 dB | 72 | +7.9 | 45.4 uA | 3671 (889) |
+| ff -40 C 1.62 V | 4.0 um | 74.2 dB | 72 | +2.2 | 43.5 uA | 5722 (1386) |
+
+- The two 90 % supply runs at tt and ff/-40 pass by only 1.2-1.6 sigma of one estimate. N = 4096 cannot resolve that margin; the full form (N = 16384, sigma ~0.75 dB) can.
+- At 1.62 V, the earlier tt run (netlist of the fourth session) read 80.5 dB; this one reads 74.9 dB. The difference is 2.2 sigma of a difference.
+- The ss and ff runs started before the comparator benches had run. They therefore simulated the 4.0 um fallback pair; see the comparator commit of this session, which removed that fallback. Since then the pair is always 4.6 um (sky130) / 3.5 um (sg13g2), sized from the measured A_VT.
+- ff/-40 C costs 1.6x the CPU of tt: it has more time points per clock.
+
+In-situ integrator common mode (`--cm-error`, new this session): the settled CM at the end of each half period, after 128 clocks.
+
+| condition | y1 CM about VDD/2 | y2 CM about VDD/2 | cmfb_error | start-up excursion |
+|---|---|---|---|---|
+| tt 27 C 1.8 V | -28..+7 mV | -17..-3 mV | 28.4 mV (limit 30, +1.6) | 19 mV |
+| tt 27 C 1.62 V | -18..+2 mV | -10..-2 mV | 18.0 mV | 13 mV |
+| ss 125 C 1.62 V | -14..+3 mV | -13..+1 mV | 14.3 mV | 10 mV |
+| ff -40 C 1.62 V | -16..+2 mV | -11..+2 mV | 16.1 mV | 491 mV (integrator 2, settles in < 100 clocks) |
+
+The OTA-alone bench (`ota_tb-swing`) reads 2-4 mV, so the modulator is 5-10x worse than the OTA bench predicts, and at tt 1.8 V it is within 1.6 mV of the limit. Between the phase edges the instantaneous CM swings by up to 0.4 V for a few ns. That is the switches' charge and the kicks, not the settled CM, so it is not counted. At ff/-40 C the record's first ~100 clocks (of the 32-clock skip plus the analysed record) include integrator 2's CM start-up.
