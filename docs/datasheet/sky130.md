@@ -29,26 +29,26 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 | id | figure | limit | brief | worst measured | at | margin | n | status | form |
 |---|---|---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 dB | 72 | 79.59 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.8 V | +7.59 | 1 | PASS | short |
-| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | 80.5 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.62 V | +8.5 | 1 | PASS | short |
+| sndr_peak | peak SNDR | >= 72 dB | 72 | 83.69 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.8 V | +11.7 | 1 | PASS | short |
+| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | 74.22 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | ff -40 C 1.62 V | +2.22 | 3 | PASS | short |
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
-| current | total supply current | <= 100 uA | 100 | 45.27 uA (mean over N 4096 clocks) | tt 27 C 1.8 V | +54.7 | 1 | PASS | short |
-| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1214 mm2 | - 27 C 1.8 V | -0.0814 | 1 | FAIL | layout |
+| current | total supply current | <= 100 uA | 100 | 45.46 uA (mean over N 4096 clocks) | tt 27 C 1.8 V | +54.5 | 1 | PASS | short |
+| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1205 mm2 | - 27 C 1.8 V | -0.0805 | 1 | FAIL | layout |
 | supply_sky130 | supply voltage | = 1.8 V | 1.8 | 1.8 V | bench setting | +0 | - | BY DESIGN | |
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 73.87 dB | ss 125 C 1.62 V | +31.9 | 4 | PASS | short |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.19 dB | ss 125 C 1.62 V | +29.2 | 4 | PASS | short |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 12.2 MHz |  | 14.7 MHz | ss 125 C 1.62 V | +2.5 | 4 | PASS | short |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.7 MHz |  | 13.49 MHz | ss 125 C 1.62 V | +0.789 | 4 | PASS | short |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.004927  | ff -40 C 1.62 V | -0.0048 | 3 | FAIL | short |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 0.0002283  | ss 125 C 1.62 V | +0.00101 | 3 | PASS | short |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 67.2 deg | ff -40 C 1.62 V | +7.2 | 8 | PASS | short |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.89 deg | tt 27 C 1.8 V | +47.9 | 8 | PASS | short |
-| ota1_slew | OTA1 slew rate (differential) | >= 7.38 V/us |  | 22.97 V/us | ss 125 C 1.62 V | +15.6 | 3 | PASS | short |
-| ota2_slew | OTA2 slew rate (differential) | >= 10.98 V/us |  | 18.02 V/us | ss 125 C 1.62 V | +7.04 | 3 | PASS | short |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.75 V |  | 0.9193 V | ss 125 C 1.62 V | +0.169 | 6 | PASS | short |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 4.415 mV | ff -40 C 1.62 V | +25.6 | 6 | PASS | short |
-| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 11.18 mV | tt 27 C 1.8 V | +8.82 | 1 | PASS | short |
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 73.59 dB | ss 125 C 1.62 V | +31.6 | 4 | PASS | short |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.38 dB | ss 125 C 1.62 V | +29.4 | 4 | PASS | short |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 12.2 MHz |  | 12.37 MHz | ss 125 C 1.62 V | +0.173 | 4 | PASS | short |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.7 MHz |  | 13.16 MHz | ss 125 C 1.62 V | +0.461 | 4 | PASS | short |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.0003809  | ss 125 C 1.62 V | -0.000259 | 3 | FAIL | short |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 0.0001611  | ss 125 C 1.62 V | +0.00108 | 3 | PASS | short |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 66.79 deg | ff -40 C 1.62 V | +6.79 | 8 | PASS | short |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.88 deg | tt 27 C 1.8 V | +47.9 | 8 | PASS | short |
+| ota1_slew | OTA1 slew rate (differential) | >= 7.38 V/us |  | 21.76 V/us | ss 125 C 1.62 V | +14.4 | 3 | PASS | short |
+| ota2_slew | OTA2 slew rate (differential) | >= 10.98 V/us |  | 17.62 V/us | ss 125 C 1.62 V | +6.64 | 3 | PASS | short |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.75 V |  | 0.9087 V | ss 125 C 1.62 V | +0.159 | 6 | PASS | short |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 28.38 mV | tt 27 C 1.8 V | +1.62 | 10 | PASS | in situ |
+| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 11.36 mV | tt 27 C 1.8 V | +8.64 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 3.968 ns | ss -40 C 1.62 V | +35 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 1.94 kOhm | ss 125 C 1.62 V | +8.06 | 7 | PASS | short |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 2.789 ns | ff -40 C 1.8 V | +1.79 | 14 | PASS | short |
@@ -59,8 +59,10 @@ Every analysed run of this kit: its bitstream (one bit per line) and conditions 
 
 | run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock |
 |---|---|---|---|---|---|---|---|---|---|---|
-| corner_tt_27C_162_4096 | schematic | tt | 27 C | 1.62 V | none | - | 4096 | 80.5 dB (+-1.8) | 44.3 uA | 780 |
-| corner_tt_27C_180_4096 | schematic | tt | 27 C | 1.8 V | none | - | 4096 | 79.6 dB (+-1.8) | 45.3 uA | 816 |
+| corner_ff_-40C_162_4096 | schematic | ff | -40 C | 1.62 V | none | - | 4096 | 74.2 dB (+-1.8) | 43.5 uA | 1386 |
+| corner_ss_125C_162_4096 | schematic | ss | 125 C | 1.62 V | none | - | 4096 | 79.9 dB (+-1.8) | 45.4 uA | 889 |
+| corner_tt_27C_162_4096 | schematic | tt | 27 C | 1.62 V | none | - | 4096 | 74.9 dB (+-1.8) | 44.5 uA | 820 |
+| corner_tt_27C_180_4096 | schematic | tt | 27 C | 1.8 V | none | - | 4096 | 83.7 dB (+-1.8) | 45.5 uA | 840 |
 
 ![PSD](sky130-psd.png)
 
@@ -70,16 +72,16 @@ PSD of `corner_tt_27C_180_4096` (`python3 -m icicle.datasheet --kit sky130` draw
 
 | block | current |
 |---|---|
-| clk | 2.04 uA |
-| bias | 10.88 uA |
-| ota1 | 19.95 uA |
-| ota2 | 11.75 uA |
-| cmp | 0.26 uA |
-| dac | 0.31 uA |
-| sw | 0.18 uA |
+| clk | 2.05 uA |
+| bias | 11.10 uA |
+| ota1 | 19.90 uA |
+| ota2 | 10.67 uA |
+| cmp | 0.27 uA |
+| dac | 0.12 uA |
+| sw | 0.17 uA |
 | refs_cm | 0.19 uA |
 | iref | 1.00 uA |
-| total | 46.6 uA |
+| total | 45.5 uA |
 
 `python3 -m icicle.sim.modulator_benches --kit sky130 --split`
 
@@ -87,8 +89,8 @@ PSD of `corner_tt_27C_180_4096` (`python3 -m icicle.datasheet --kit sky130` draw
 
 | case | view | transistor SNDR | Verilog-A SNDR (mean of 12) | difference | ms/clock transistor / VA |
 |---|---|---|---|---|---|
-| corner_tt_27C_162_4096 | schematic | 80.5 dB | 82.6 dB (+-2.8) | +2.1 dB | 780 / 0.99 |
-| corner_tt_27C_180_4096 | schematic | 79.6 dB | 86.6 dB (+-2.2) | +7.1 dB | 816 / 0.79 |
+| corner_tt_27C_162_4096 | schematic | 80.5 dB | 82.6 dB (+-2.8) | +2.1 dB | 780 / 3.26 |
+| corner_tt_27C_180_4096 | schematic | 79.6 dB | 86.6 dB (+-2.2) | +7.1 dB | 816 / 1.28 |
 
 mean difference +4.57 dB (standard error 1.27 dB over 2 cases), limit +-1.5 dB: FAIL
 
@@ -104,6 +106,7 @@ mean difference +4.57 dB (standard error 1.27 dB over 2 cases), limit +-1.5 dB: 
 
 - `python3 -m icicle.sim.digital_benches --kit sky130`: writes `build/sky130/measured/digital.json`
 - `make KIT=sky130 top` (top cell built, DRC and LVS signed off): writes `build/sky130/measured/layout_top.json`
+- `python3 -m icicle.sim.modulator_benches --kit sky130 --corners` (in-situ integrator CM of every continuous corner run (or --cm-error RUN_DIR...)): writes `build/sky130/measured/modulator_cm.json`
 - `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:1.0,tt:27:0.9` (tt, nominal and 90 % supply) or `python3 -m icicle.sim.modulator_benches --kit sky130 --corners [--segmented]` (ss/125, ff/-40 C, 90 % supply; segmented on SG13G2): writes `build/sky130/measured/modulator_corners.json`
 - `python3 -m icicle.sim.ota_benches --kit sky130`: writes `build/sky130/measured/ota_ac.json`
 - `python3 -m icicle.sim.ota_benches --kit sky130` (integrator settling bench): writes `build/sky130/measured/ota_settle.json`
