@@ -42,6 +42,7 @@ Single steps (outputs under `build/<kit>/`):
 | `make KIT=sky130 gds drc lvs` | modulator top cell: GDS (+ PNG in docs/layout), then the kit's DRC, LVS |
 | `make KIT=sky130 top lef pex` | the same in one run (records the area row), LEF, extraction (C and RC) |
 | `make KIT=sky130 sim-pex` | post-layout SNDR and current, tt at nominal and 90 % supply |
+| `python3 -m icicle.sim.modulator_benches --kit K --cm-error RUN_DIR...` | in-situ integrator CM (cmfb_error) of finished continuous runs (every `--corners` run records it) |
 | `python3 -m icicle.sim.modulator_benches --kit K --noise [--fault cs_half]` | run with kT/C + OTA noise (trnoise at the input pins) |
 | `python3 -m icicle.views.va_vs_transistor --kit K` | Verilog-A model vs the exported transistor runs |
 | `make KIT=sky130 datasheet` | modulator netlist + `docs/datasheet/<kit>.md` from the measured figures |

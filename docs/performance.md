@@ -449,3 +449,8 @@ In-situ integrator common mode (`--cm-error`, new this session): the settled CM 
 | ff -40 C 1.62 V | -16..+2 mV | -11..+2 mV | 16.1 mV | 491 mV (integrator 2, settles in < 100 clocks) |
 
 The OTA-alone bench (`ota_tb-swing`) reads 2-4 mV, so the modulator is 5-10x worse than the OTA bench predicts, and at tt 1.8 V it is within 1.6 mV of the limit. Between the phase edges the instantaneous CM swings by up to 0.4 V for a few ns. That is the switches' charge and the kicks, not the settled CM, so it is not counted. At ff/-40 C the record's first ~100 clocks (of the 32-clock skip plus the analysed record) include integrator 2's CM start-up.
+
+`make bench` (this session, both kits at once on 2 dedicated cores, the other 6 busy; load 7):
+SKY130 763 ms per clock (continuous, 60 clocks, one thread), model load 5.36 s; SG13G2
+1683 ms per clock (the continuous run aborted at clock 16; segmented, 60 clocks), model load
+0.79 s. Targets 50 / 100 ms: 15x and 17x away. Wall 157 s.
