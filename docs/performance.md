@@ -454,3 +454,19 @@ The OTA-alone bench (`ota_tb-swing`) reads 2-4 mV, so the modulator is 5-10x wor
 SKY130 763 ms per clock (continuous, 60 clocks, one thread), model load 5.36 s; SG13G2
 1683 ms per clock (the continuous run aborted at clock 16; segmented, 60 clocks), model load
 0.79 s. Targets 50 / 100 ms: 15x and 17x away. Wall 157 s.
+
+## SG13G2: first SNDR figures (session of 2026-12-16, fifth)
+
+`python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --segmented --conds
+tt:27:1.0,tt:27:0.9,ss:125:0.9` (N = 4096, -3 dBFS, KLU, `tran 10n`, segmented with restarts,
+three runs at once on a loaded 8-core machine; comparator pair 4.0 um: started before this
+session's comparator fix, the signed-off pair is 3.5 um).
+
+| condition | SNDR (1 sigma 1.8 dB) | current (all pins, mean) | wall | wall per clock |
+|---|---|---|---|---|
+| tt 27 C 1.2 V | 81.1 dB | 158.6 uA (limit 100: FAIL) | 7987 s | 1.94 s |
+| tt 27 C 1.08 V | 82.6 dB | 146.1 uA | 7794 s | 1.89 s |
+| ss 125 C 1.08 V | 84.5 dB | 143.3 uA | 8285 s | 2.01 s |
+
+One abort per ~30-40 clocks, each restarted from the last checkpoint. The SNDR passes with
++9 dB or more; the current misses the brief by 59 % (OTA and bias sizing, see the current breakdown above).

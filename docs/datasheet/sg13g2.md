@@ -29,33 +29,55 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 | id | figure | limit | brief | worst measured | at | margin | n | status | form |
 |---|---|---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
-| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
+| sndr_peak | peak SNDR | >= 72 dB | 72 | 81.07 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.2 V | +9.07 | 1 | PASS | short |
+| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | 82.57 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.08 V | +10.6 | 2 | PASS | short |
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
-| current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN | |
-| area | block area (boundary) | <= 0.04 mm2 | 0.04 | not measured | | | 0 | OPEN | |
+| current | total supply current | <= 100 uA | 100 | 158.6 uA (mean over N 4096 clocks) | tt 27 C 1.2 V | -58.6 | 1 | FAIL | short |
+| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1499 mm2 | - 27 C 1.2 V | -0.11 | 1 | FAIL | layout |
 | supply_sg13g2 | supply voltage | = 1.2 V | 1.2 | 1.2 V | bench setting | +0 | - | BY DESIGN | |
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 45.72 dB | ss 125 C 1.08 V | +3.72 | 4 | PASS | short |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 44.56 dB | ss 125 C 1.08 V | +2.56 | 4 | PASS | short |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 13.3 MHz |  | 13.92 MHz | ss 125 C 1.08 V | +0.624 | 4 | PASS | short |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.5 MHz |  | 13.25 MHz | ss 125 C 1.08 V | +0.747 | 4 | PASS | short |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.0004078  | ss 125 C 1.08 V | -0.000286 | 3 | FAIL | short |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 4.492e-05  | ss 125 C 1.08 V | +0.0012 | 3 | PASS | short |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 61.93 deg | ss 125 C 1.08 V | +1.93 | 8 | PASS | short |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 86.84 deg | tt 27 C 1.08 V | +41.8 | 8 | PASS | short |
-| ota1_slew | OTA1 slew rate (differential) | >= 4.92 V/us |  | 10.13 V/us | ss 125 C 1.08 V | +5.21 | 3 | PASS | short |
-| ota2_slew | OTA2 slew rate (differential) | >= 7.32 V/us |  | 15.93 V/us | ss 125 C 1.08 V | +8.61 | 3 | PASS | short |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.5 V |  | 0.5332 V | ss 125 C 1.08 V | +0.0332 | 6 | PASS | short |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 3.212 mV | ss 125 C 1.08 V | +26.8 | 6 | PASS | short |
-| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 15.09 mV | tt 27 C 1.2 V | +4.91 | 1 | PASS | short |
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 45.74 dB | ss 125 C 1.08 V | +3.74 | 4 | PASS | short |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 44.57 dB | ss 125 C 1.08 V | +2.57 | 4 | PASS | short |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 13.3 MHz |  | 13.93 MHz | ss 125 C 1.08 V | +0.633 | 4 | PASS | short |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.5 MHz |  | 13.25 MHz | ss 125 C 1.08 V | +0.751 | 4 | PASS | short |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.0004085  | ss 125 C 1.08 V | -0.000286 | 3 | FAIL | short |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 4.268e-05  | ss 125 C 1.08 V | +0.0012 | 3 | PASS | short |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 61.85 deg | ss 125 C 1.08 V | +1.85 | 8 | PASS | short |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 86.82 deg | tt 27 C 1.08 V | +41.8 | 8 | PASS | short |
+| ota1_slew | OTA1 slew rate (differential) | >= 4.92 V/us |  | 10.21 V/us | ss 125 C 1.08 V | +5.29 | 3 | PASS | short |
+| ota2_slew | OTA2 slew rate (differential) | >= 7.32 V/us |  | 15.92 V/us | ss 125 C 1.08 V | +8.6 | 3 | PASS | short |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.5 V |  | 0.5331 V | ss 125 C 1.08 V | +0.0331 | 6 | PASS | short |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 3.267 mV | ss 125 C 1.08 V | +26.7 | 6 | PASS | short |
+| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 15.57 mV | tt 27 C 1.2 V | +4.43 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 2.094 ns | ss 125 C 1.08 V | +36.9 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 1.788 kOhm | ss 125 C 1.08 V | +8.21 | 7 | PASS | short |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 1.842 ns | ff -40 C 1.2 V | +0.842 | 14 | PASS | short |
 
+## Modulator runs (transistor level)
+
+Every analysed run of this kit: its bitstream (one bit per line) and conditions are `build/sg13g2/modulator/<run>.bits` / `.json`. SNDR at -3 dBFS, 6.9 kHz tone; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 noise as bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only).
+
+| run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock |
+|---|---|---|---|---|---|---|---|---|---|---|
+| corner_ss_125C_108_4096_seg | schematic | ss | 125 C | 1.08 V | none | - | 4096 | 84.5 dB (+-1.8) | 143.3 uA | 2007 |
+| corner_tt_27C_108_4096_seg | schematic | tt | 27 C | 1.08 V | none | - | 4096 | 82.6 dB (+-1.8) | 146.1 uA | 1888 |
+| corner_tt_27C_120_4096_seg | schematic | tt | 27 C | 1.2 V | none | - | 4096 | 81.1 dB (+-1.8) | 158.6 uA | 1935 |
+
+![PSD](sg13g2-psd.png)
+
+PSD of `corner_tt_27C_120_4096_seg` (`python3 -m icicle.datasheet --kit sg13g2` draws it from the run's bits).
+
+## Layout
+
+![top](../layout/sg13g2-top.png)
+
+`make KIT=sg13g2 top` (DRC and LVS with the kit's decks; area in the table above).
+
 ## Reproduce
 
 - `python3 -m icicle.sim.digital_benches --kit sg13g2`: writes `build/sg13g2/measured/digital.json`
+- `make KIT=sg13g2 top` (top cell built, DRC and LVS signed off): writes `build/sg13g2/measured/layout_top.json`
+- `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:1.0,tt:27:0.9` (tt, nominal and 90 % supply) or `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners [--segmented]` (ss/125, ff/-40 C, 90 % supply; segmented on SG13G2): writes `build/sg13g2/measured/modulator_corners.json`
 - `python3 -m icicle.sim.ota_benches --kit sg13g2`: writes `build/sg13g2/measured/ota_ac.json`
 - `python3 -m icicle.sim.ota_benches --kit sg13g2` (integrator settling bench): writes `build/sg13g2/measured/ota_settle.json`
 - `python3 -m icicle.check --kit sg13g2`: every figure, one line each
