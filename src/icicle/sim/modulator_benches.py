@@ -220,6 +220,26 @@ def states_from(run_dir: Path, skip: int = SKIP) -> dict:
     return out
 
 
+def run_conditions(run_dir: Path) -> tuple[str, str, float, dict]:
+    """Kit, corner, temperature and .param values of a run folder, from its models.inc (the
+    header ngspice.prepare writes)."""
+    mi = (Path(run_dir) / "models.inc").read_text()
+    m = re.search(r"models for kit (\S+), corner (\S+), T = ([-\d.]+) C", mi)
+    if not m:
+        raise ValueError(f"{run_dir}/models.inc: no kit/corner/temperature header")
+    par = {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)", mi, re.M)}
+    return m.group(1), m.group(2), float(m.group(3)), par
+
+
+def merge_records(kit_name: str, bench: str, recs: list[dict], key) -> None:
+    """Write recs under bench, keeping the records of other conditions recorded before (a
+    re-run of a condition replaces its own)."""
+    f = measured.folder(kit_name) / f"{bench}.json"
+    mine = {key(r) for r in recs}
+    old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in mine]
+    measured.write(kit_name, bench, old + recs)
+
+
 CM_STARTUP = 128      # clocks allowed for the SC CMFB's start-up (sky130 ff/-40 C: < 100)
 
 
@@ -232,9 +252,7 @@ def cm_error(run_dir: Path) -> dict:
     The CM glitches at the phase edges (up to ~0.4 V for a few ns) are not the settled CM and
     are not counted; the start-up excursion is reported beside the figure."""
     run_dir = Path(run_dir)
-    mi = (run_dir / "models.inc").read_text()
-    m = re.search(r"models for kit (\S+), corner (\S+), T = ([-\d.]+) C", mi)
-    par = {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)", mi, re.M)}
+    kit_name, corner, temp, par = run_conditions(run_dir)
     d = np.loadtxt(run_dir / "states.txt")
     t, T = d[:, 0], 1 / par["fs"]
     skip = int(round(par["tdel"] * par["fs"]))
@@ -250,13 +268,13 @@ def cm_error(run_dir: Path) -> dict:
     su = excursion(skip, max(skip + 1, CM_STARTUP))
     worst = {k: float(np.max(np.abs(v))) for k, v in ex.items()}
     which = max(worst, key=worst.get)
-    return {"id": "cmfb_error", "corner": m.group(2), "temp": float(m.group(3)),
+    return {"id": "cmfb_error", "corner": corner, "temp": temp,
             "supply": par["vdd"], "value": worst[which], "unit": "mV", "form": "in situ",
             "integrator": which,
             "y1c_mV": [float(ex["y1c"].min()), float(ex["y1c"].max())],
             "y2c_mV": [float(ex["y2c"].min()), float(ex["y2c"].max())],
             "startup_mV": float(max(np.max(np.abs(v)) for v in su.values())),
-            "run_dir": str(run_dir), "kit": m.group(1)}
+            "run_dir": str(run_dir), "kit": kit_name}
 
 
 def record_cm(run_dirs) -> list[dict]:
@@ -264,12 +282,8 @@ def record_cm(run_dirs) -> list[dict]:
     recorded before is replaced."""
     recs = [cm_error(d) for d in run_dirs]
     for kit_name in {r["kit"] for r in recs}:
-        f = measured.folder(kit_name) / "modulator_cm.json"
-        key = lambda r: (r["corner"], r["temp"], round(r["supply"], 4))
-        mine = [r for r in recs if r["kit"] == kit_name]
-        keys = {key(r) for r in mine}
-        old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in keys]
-        measured.write(kit_name, "modulator_cm", old + mine)
+        merge_records(kit_name, "modulator_cm", [r for r in recs if r["kit"] == kit_name],
+                      lambda r: (r["corner"], r["temp"], round(r["supply"], 4)))
     return recs
 
 
@@ -436,12 +450,7 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
     parameters, deck and ngspice.log): a long run is analysed again, or recorded, without
     being simulated again. The record names the folder."""
     run_dir = Path(run_dir)
-    mi = (run_dir / "models.inc").read_text()
-    m = re.search(r"models for kit (\S+), corner (\S+), T = ([-\d.]+) C", mi)
-    if not m:
-        raise ValueError(f"{run_dir}/models.inc: no kit/corner/temperature header")
-    kit_name, corner, temp = m.group(1), m.group(2), float(m.group(3))
-    par = {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)", mi, re.M)}
+    kit_name, corner, temp, par = run_conditions(run_dir)
     deck = (run_dir / "deck.spice").read_text()
     tstep, tstop = (float(x) for x in re.search(r"^tran (\S+) (\S+)", deck, re.M).groups())
     fs = par["fs"]
@@ -556,14 +565,10 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
             recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
                              run_dir=info["run_dir"]))
     if recs:
-        # runs of other conditions recorded before stay (a corner re-run replaces its own)
-        bench = "modulator_pex" if pex else "modulator_corners"
-        f = measured.folder(kit_name) / f"{bench}.json"
-        key = lambda r: (r["id"], r["corner"], r["temp"], round(r["supply"], 4))
-        mine = {key(r) for r in recs}
-        old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in mine]
         view = f"post-layout {pex}" if pex else "schematic"
-        measured.write(kit_name, bench, old + [dict(r, view=view) for r in recs])
+        merge_records(kit_name, "modulator_pex" if pex else "modulator_corners",
+                      [dict(r, view=view) for r in recs],
+                      lambda r: (r["id"], r["corner"], r["temp"], round(r["supply"], 4)))
     return out
 
 
