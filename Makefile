@@ -8,8 +8,11 @@
 #   make KIT=sky130 current-split  supply current by block (split-supply bench, 300 clocks)
 #   make KIT=sky130 gds          block layouts, DRC/LVS/centroid with the kit's own decks
 #   make KIT=sky130 top          the modulator's top-level layout (blocks placed + routed), DRC/LVS
-#   make KIT=sky130 datasheet    modulator netlist + docs/datasheet/<kit>.md from what was measured
-#   make test                    the test suite (what CI runs)
+#   make KIT=sky130 netlist      modulator netlist + its facts (records/<kit>/netlist.json)
+#   make KIT=sky130 datasheet    docs/datasheet/<kit>.md from the committed records alone
+#   make unmet                   check the committed records against the spec and the unmet list
+#   make test                    the test suite, then the unmet check (what CI runs)
+# Measured figures are committed under records/<kit>/ (a re-run replaces its own conditions).
 KIT     ?= sky130
 KITS    ?= sky130 sg13g2
 PYTHON  ?= python3
@@ -18,8 +21,8 @@ export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
 TOPPHONY := blocks prims-signoff bench
-.PHONY: $(TOPPHONY) top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test test-all \
-        clean sim sim-modulator sim-corners current-split gds lef datasheet kit-all
+.PHONY: $(TOPPHONY) top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test \
+        clean sim sim-modulator sim-corners current-split gds lef netlist datasheet kit-all unmet
 
 all: analysis-all
 	@$(MAKE) --no-print-directory spec
@@ -27,7 +30,7 @@ all: analysis-all
 
 # everything of one kit after its analysis, in dependency order (timed per stage)
 kit-all:
-	@for t in sim blocks top lef pex datasheet; do s=$$(date +%s); $(MAKE) --no-print-directory KIT=$(KIT) $$t \
+	@for t in sim blocks top lef pex netlist datasheet; do s=$$(date +%s); $(MAKE) --no-print-directory KIT=$(KIT) $$t \
 	  || exit 1; echo "=== [$(KIT)] $$t: $$(( $$(date +%s) - s )) s"; done
 
 sim:
@@ -73,6 +76,10 @@ lef:
 	$(PYTHON) -m icicle.views.lef --kit $(KIT) --gds $(BUILD)/top/modulator.gds --cell modulator \
 	  --out $(BUILD)/top/modulator.lef $(LEF_DIRS)
 
+netlist:
+	$(PYTHON) -m icicle.datasheet --kit $(KIT) --netlist
+
+# from the committed records only (byte-identical on a clean clone: tests/test_datasheet.py)
 datasheet:
 	$(PYTHON) -m icicle.datasheet --kit $(KIT)
 
@@ -121,11 +128,13 @@ check:
 analysis-all:
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k analysis || exit 1; done
 
+# every test runs (no skip, xfail or deselection); the unmet list is checked and printed last
 test: analysis-all
-	$(PYTHON) -m pytest -q -m "not slow" --durations=10 tests
+	$(PYTHON) -m pytest -q --durations=15 tests
+	$(PYTHON) -m icicle.unmet
 
-test-all:
-	$(PYTHON) -m pytest -q tests
+unmet:
+	$(PYTHON) -m icicle.unmet
 
 clean:
 	rm -rf build .pytest_cache

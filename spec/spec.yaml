@@ -2,6 +2,16 @@
 # brief = the brief's figure; limit = the project's pass criterion. A limit weaker than the brief
 # needs `revised: {milestone: 1, reason: ...}` (hand analysis or physics). Rows are never removed.
 # Corners are named by effect (nmos first): tt ss ff sf fs; temperatures in C.
+# `setting` marks a row that is a setting of the design and its benches, not a measurement:
+# its value is read from the configuration the benches actually use (icicle.unmet.settings),
+# and tests/test_config.py holds that configuration to `setup` below.
+# A row not met, or without a committed record, stands on the unmet list (spec/unmet.yaml).
+setup:
+  fs_hz: 2.56e6              # sampling clock
+  osr: 128
+  band_hz: 10.0e3            # fs / (2 OSR)
+  vdd_low_frac: 0.9          # the brief's "90 % supply"
+  temps: [-40, 27, 125]      # C: the corners' temperatures
 rows:
 # ---- the brief ---------------------------------------------------------------------------
 - {id: sndr_peak, figure: peak SNDR, unit: dB, kind: min, brief: 72, limit: 72, kit: all,
@@ -10,18 +20,18 @@ rows:
 - {id: sndr_90pct, figure: peak SNDR at 90 % supply, unit: dB, kind: min, brief: 72, limit: 72,
    kit: all, conditions: "as sndr_peak, VDD = 0.9 x nominal", corners: [tt, ss, ff, sf, fs]}
 - {id: osr, figure: oversampling ratio, unit: "", kind: eq, brief: 128, limit: 128, kit: all,
-   conditions: "fs = 2.56 MHz, 10 kHz band", corners: []}
+   conditions: "fs = 2.56 MHz, 10 kHz band", corners: [], setting: osr}
 - {id: bandwidth, figure: signal bandwidth, unit: kHz, kind: min, brief: 10, limit: 10, kit: all,
-   conditions: "", corners: []}
+   conditions: "", corners: [], setting: band_khz}
 - {id: current, figure: total supply current, unit: uA, kind: max, brief: 100, limit: 100,
    kit: all, conditions: "VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125]}
 - {id: area, figure: block area (boundary), unit: mm2, kind: max, brief: 0.04, limit: 0.04,
    kit: all, conditions: "layout boundary incl. guard rings and pins", corners: []}
 - {id: supply_sky130, figure: supply voltage, unit: V, kind: eq, brief: 1.8, limit: 1.8,
-   kit: sky130, conditions: "SNDR also held at 1.62 V (sndr_90pct)", corners: []}
+   kit: sky130, conditions: "SNDR also held at 1.62 V (sndr_90pct)", corners: [], setting: supply}
 - {id: supply_sg13g2, figure: supply voltage, unit: V, kind: eq, brief: 1.2, limit: 1.2,
-   kit: sg13g2, conditions: "SNDR also held at 1.08 V (sndr_90pct)", corners: []}
+   kit: sg13g2, conditions: "SNDR also held at 1.08 V (sndr_90pct)", corners: [], setting: supply}
 # ---- block rows derived by the hand analysis (docs/analysis/<kit>.md, make analysis) ------
 # No brief figure. `from` names the analysis step; where a limit is a number of the budget,
 # `budget` gives its key in build/<kit>/analysis/budget.json and `scale` the unit factor, and
@@ -29,41 +39,41 @@ rows:
 # silently). Milestone 1 values: budget of commit a691126 (polarity by flicker, C1 in the poles).
 - {id: ota1_gain, figure: OTA1 open-loop DC gain (differential), unit: dB, kind: min, brief: null,
    limit: 42, kit: all, conditions: "integrator 1 output at 0 and at full swing, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota1.gain_req, scale: dB,
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota1.gain_req, scale: dB,
    from: "A0 >= OSR (128 = 42 dB), the textbook floor; above it the behavioural model loses < 0.5 dB SNDR to integrator leakage (budget.gain_required)"}
 - {id: ota2_gain, figure: OTA2 open-loop DC gain (differential), unit: dB, kind: min, brief: null,
-   limit: 42, kit: all, conditions: "as ota1_gain", corners: [tt, ss, ff, sf, fs, -40, 125],
+   limit: 42, kit: all, conditions: "as ota1_gain", corners: [tt, ss, ff, sf, fs, -40, 27, 125],
    budget: ota2.gain_req, scale: dB, from: "as ota1_gain"}
 - {id: ota1_gbw, figure: OTA1 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 12.2, kit: sky130, conditions: "C_L 151 fF, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota1.ft_open, scale: 1.0e-6,
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota1.ft_open, scale: 1.0e-6,
    from: "the unity-gain frequency of the sized OTA whose closed loop (beta 0.64) settles to 2^-(ENOB+1) in 109 ns (budget._ota)"}
 - {id: ota1_gbw, figure: OTA1 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 13.3, kit: sg13g2, conditions: "C_L 389 fF, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota1.ft_open, scale: 1.0e-6,
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota1.ft_open, scale: 1.0e-6,
    from: "as above, beta 0.66"}
 - {id: ota2_gbw, figure: OTA2 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 12.7, kit: sky130, conditions: "C_L 125 fF, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota2.ft_open, scale: 1.0e-6,
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota2.ft_open, scale: 1.0e-6,
    from: "as ota1_gbw, ln(a1 OSR/pi) fewer time constants: its error is shaped by integrator 1"}
 - {id: ota2_gbw, figure: OTA2 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 12.5, kit: sg13g2, conditions: "C_L 270 fF, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125], budget: ota2.ft_open, scale: 1.0e-6, from: "as above"}
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota2.ft_open, scale: 1.0e-6, from: "as above"}
 - {id: ota1_settle, figure: OTA1 relative settling error at the end of the integration phase,
    unit: "", kind: max, brief: null, limit: 1.22e-4, kit: all,
    conditions: "integrator 1 with its switches and caps, full-scale DAC step, 90 % supply",
-   corners: [tt, ss, ff, -40, 125], budget: ota1.eps, scale: 1,
+   corners: [tt, ss, ff, -40, 27, 125], budget: ota1.eps, scale: 1,
    from: "2^-(ENOB+1) for the 74 dB target (budget._ota)"}
 - {id: ota2_settle, figure: OTA2 relative settling error at the end of the integration phase,
    unit: "", kind: max, brief: null, limit: 1.24e-3, kit: all, conditions: "as ota1_settle",
-   corners: [tt, ss, ff, -40, 125], budget: ota2.eps, scale: 1,
+   corners: [tt, ss, ff, -40, 27, 125], budget: ota2.eps, scale: 1,
    from: "OTA1's error times a1 OSR/pi: integrator 2's error is shaped by integrator 1"}
 - {id: ota_pm, figure: OTA phase margin of the integrator loop (beta x A), unit: deg, kind: min,
    brief: null, limit: 60, kit: all, conditions: "both OTAs, SC load, feedback factor of the integration phase",
-   corners: [tt, ss, ff, sf, fs, -40, 125],
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125],
    from: "60 deg keeps the closed-loop step overshoot < 10 % so settling time follows GBW"}
 - {id: cmfb_pm, figure: CMFB loop phase margin, unit: deg, kind: min, brief: null, limit: 45,
-   kit: all, conditions: "both OTAs", corners: [tt, ss, ff, sf, fs, -40, 125],
+   kit: all, conditions: "both OTAs", corners: [tt, ss, ff, sf, fs, -40, 27, 125],
    from: "CM loop only has to settle between phases, not to the signal accuracy"}
 - {id: ota1_slew, figure: OTA1 slew rate (differential), unit: V/us, kind: min, brief: null,
    limit: 7.38, kit: sky130, conditions: "integrator step at full-scale DAC feedback",
@@ -80,29 +90,39 @@ rows:
    budget: ota2.sr_req_diff, scale: 1.0e-6, from: "as above"}
 - {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
    unit: V, kind: min, brief: null, limit: 0.75, kit: sky130, conditions: "90 % supply (1.62 V)",
-   corners: [tt, ss, ff, sf, fs, -40, 125], budget: loop.swing_v.y1, scale: 1.2,
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: loop.swing_v.y1, scale: 1.2,
    from: "integrator 1 peak 0.625 V (0.77 Vref at the peak-SNDR level, behavioural model) x 1.2"}
 - {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
    unit: V, kind: min, brief: null, limit: 0.50, kit: sg13g2, conditions: "90 % supply (1.08 V)",
-   corners: [tt, ss, ff, sf, fs, -40, 125], budget: loop.swing_v.y1, scale: 1.2,
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: loop.swing_v.y1, scale: 1.2,
    from: "integrator 1 peak 0.417 V (0.77 Vref) x 1.2"}
 - {id: cmfb_error, figure: output common-mode error over the full differential swing,
    unit: mV, kind: max, brief: null, limit: 30, kit: all,
    conditions: "differential output stepped over +-ota_swing, 90 % supply",
-   corners: [tt, ss, ff, sf, fs, -40, 125],
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125],
    from: "30 mV keeps both stages' devices in saturation with the 0.2 V headroom per side the budget assumed"}
 - {id: comp_offset, figure: "comparator input offset (3 sigma, Monte Carlo)", unit: mV, kind: max,
    brief: null, limit: 20, kit: all, conditions: "input CM = VDD/2", corners: [tt],
    from: "budget assumes 20 mV; the loop tolerates > 150 mV (comp_offset_tolerance), so it is not critical"}
 - {id: comp_delay, figure: comparator decision + latch delay at 1 mV overdrive, unit: ns,
    kind: max, brief: null, limit: 39, kit: all, conditions: "90 % supply",
-   corners: [ss, -40, 125], budget: comparator.t_decide_s, scale: 1.0e9,
+   corners: [tt, ss, ff, -40, 27, 125], budget: comparator.t_decide_s, scale: 1.0e9,
    from: "decision inside the non-overlap + early-phase window (budget)"}
 - {id: switch_ron, figure: sampling/DAC switch on-resistance over the signal range, unit: kOhm,
    kind: max, brief: null, limit: 10, kit: all, conditions: "90 % supply, input range of the path",
-   corners: [ss, -40, 125],
+   corners: [tt, ss, ff, -40, 27, 125],
    from: "2 Ron Cs2 <= (T/2)/27 (9 time constants for 13 b in a third of the phase) gives 13.6 kOhm (sg13g2, Cs2 266 fF) and 37 kOhm (sky130, 97 fF); 10 kOhm keeps margin on both"}
 - {id: clock_nonoverlap, figure: non-overlap between phi1 and phi2 (and early/late lead),
    unit: ns, kind: range, brief: null, limit: [1, 10], kit: all, conditions: "90 % supply",
-   corners: [ff, ss, -40, 125],
+   corners: [tt, ff, ss, -40, 27, 125],
    from: ">= 1 ns at the fastest corner so no two switches conduct at once; <= 10 ns (5 % of T/2) so settling time is not eaten"}
+# ---- project checks of the views and the noise model (no brief figure) -------------------
+- {id: va_match, figure: "Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases",
+   unit: dB, kind: range, brief: null, limit: [-1.5, 1.5], kit: all,
+   conditions: "same input and conditions as each exported transistor run (tests/cases/transistor)",
+   corners: [tt],
+   from: "the model stands in for the transistor level in system simulation: within the 1.5 dB that one N 16384 SNDR estimate resolves"}
+- {id: ktc_match, figure: "sampled variance of integrator 1's sampling network over kT/Cs1",
+   unit: "", kind: range, brief: null, limit: [0.9, 1.1], kit: all,
+   conditions: "tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %)",
+   corners: [tt], from: "the noise run's sources are sized from kT/C: 10 % is 0.4 dB of in-band noise"}

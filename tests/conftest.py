@@ -1,8 +1,15 @@
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+
+# No test writes the committed records (records/<kit>/): every bench a test runs records into
+# a folder of this session (subprocesses inherit it). Tests that read the committed records
+# name measured.COMMITTED explicitly.
+os.environ["ICICLE_RECORDS"] = tempfile.mkdtemp(prefix="icicle-records-")
 
 import pytest  # noqa: E402
 

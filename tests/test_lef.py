@@ -1,13 +1,22 @@
 """LEF abstract (icicle.views.lef) read back with OpenROAD (read_lef of the kit's tech LEF, then
 the macro) and compared with the GDS it was written from.
 
-The GDS side is measured here with KLayout directly (not with lef.extract): cell size from the
-boundary layer (else the bounding box), pin names from the top cell's own labels on the
-conductors' pin/label layers, each pin's extent from the pin shapes under its label.  The
-OpenROAD side is what its database holds after read_lef.  Exact comparison at 1 nm (the LEF
-writes um with up to 4 decimals, the kit grid is 5 nm).
-Planted faults (on a copy of the LEF text): one PIN removed, SIZE widened by one grid step --
-the comparison must name them.
+The GDS side is measured here with KLayout directly (not with lef.extract), in the cell's own
+(absolute) coordinates, no offset subtracted: cell size from the boundary layer (else the
+bounding box), pin names from the top cell's own labels on the conductors' pin/label layers,
+each pin's extent and shapes from the pin shapes under its label.  The OpenROAD side is what
+its database holds after read_lef.  Exact comparison at 1 nm (the LEF writes um with up to 4
+decimals, the kit grid is 5 nm).  The demo cell is moved to the origin before its GDS is
+written (the LEF writer refuses a cell whose boundary's lower-left corner is not (0, 0)).
+
+Placement: the macro placed at an offset as a DEF component would be (absolute LEF shape = LEF
+RECT + ORIGIN + placement point; absolute GDS shape = GDS shape + placement point + FOREIGN
+point): every pin shape of the LEF covers exactly the GDS pin shapes of that pin and layer.
+
+Planted faults: on a copy of the LEF text, one PIN removed and SIZE widened by one grid step
+(the OpenROAD comparison must name them), ORIGIN or FOREIGN moved by one grid step (the
+placement comparison must fail); the GDS moved by one grid step makes the writer raise
+LefError.  Just inside: the unmodified LEF passes.
 """
 from __future__ import annotations
 
@@ -61,16 +70,52 @@ def gds_facts(tech: Tech, gds: Path, cell: str) -> dict:
                 hit = [q for q in shapes.each() if q.inside(p)]
                 if not hit:
                     continue
-                e = pins.setdefault(s.text.string, {"layers": set(), "bbox": kdb.Box()})
+                e = pins.setdefault(s.text.string, {"layers": set(), "bbox": kdb.Box(),
+                                                    "shapes": {}})
                 e["layers"].add(names[role])
                 for q in hit:
-                    e["bbox"] += q.bbox().moved(-bnd.left, -bnd.bottom)
+                    e["bbox"] += q.bbox()
+                    e["shapes"].setdefault(names[role], kdb.Region()).insert(q)
     d = ly.dbu
-    return {"size": (bnd.width() * d, bnd.height() * d), "metals": metals,
+    return {"size": (bnd.width() * d, bnd.height() * d), "metals": metals, "dbu": d,
+            "lower_left": (bnd.left * d, bnd.bottom * d),
             "pins": {n: {"layers": v["layers"],
                          "bbox": tuple(x * d for x in (v["bbox"].left, v["bbox"].bottom,
-                                                       v["bbox"].right, v["bbox"].top))}
+                                                       v["bbox"].right, v["bbox"].top)),
+                         "shapes": {l: r.merged() for l, r in v["shapes"].items()}}
                      for n, v in pins.items()}}
+
+
+def placed_mismatch(g: dict, text: str, at=(37.005, 12.34)) -> list[str]:
+    """The macro of LEF `text` placed at `at` (um, orientation N) as a DEF component is, and
+    the GDS cell placed the same way: differences between each pin's LEF shapes (RECT +
+    ORIGIN + placement point) and its GDS pin shapes (shape + placement point + FOREIGN
+    point), per pin and layer, exact in database units (1 nm)."""
+    m = lef.parse(text)
+    d = g["dbu"]
+    du = lambda v: int(round(v / d))
+    ox, oy = m["origin"]
+    _, fx, fy = m["foreign"]
+    px, py = at
+    err = []
+    if set(m["pins"]) != set(g["pins"]):
+        err.append(f"pins LEF {sorted(m['pins'])} != GDS {sorted(g['pins'])}")
+    for n in sorted(set(m["pins"]) & set(g["pins"])):
+        lef_abs: dict = {}
+        for layer, x0, y0, x1, y1 in m["pins"][n]:
+            lef_abs.setdefault(layer, kdb.Region()).insert(kdb.Box(
+                du(x0 + ox + px), du(y0 + oy + py), du(x1 + ox + px), du(y1 + oy + py)))
+        gds_abs = {l: r.moved(du(px + fx), du(py + fy))
+                   for l, r in g["pins"][n]["shapes"].items()}
+        for layer in sorted(set(lef_abs) | set(gds_abs)):
+            a = lef_abs.get(layer, kdb.Region()).merged()
+            b = gds_abs.get(layer, kdb.Region()).merged()
+            x = a ^ b
+            if not x.is_empty():
+                err.append(f"pin {n} on {layer}: LEF {a.bbox().to_dtype(d)} vs GDS "
+                           f"{b.bbox().to_dtype(d)} placed at {at}: {x.count()} "
+                           f"piece(s) differ, area {x.area() * d * d:.6g} um2")
+    return err
 
 
 def compare(g: dict, rb: dict, cell: str) -> list[str]:
@@ -111,6 +156,11 @@ def built(request, tmp_path_factory):
     t = Tech(kit)
     d = tmp_path_factory.mktemp(f"lef_{kit}")
     b = placer.demo_ota(t)
+    # the demo is drawn about its own origin: move it so its boundary's lower-left corner is
+    # (0, 0) (a whole number of grid steps), as the LEF writer requires
+    bb = lef.boundary(t, b.ly, b.cell)
+    assert bb.left % t.g == 0 and bb.bottom % t.g == 0, bb
+    b.cell.transform(kdb.Trans(-bb.left, -bb.bottom))
     gds, _ = b.write(d)
     out = d / f"{b.name}.lef"
     text, ab = lef.gds_to_lef(kit, gds, b.name, out)
@@ -162,3 +212,65 @@ def test_fault_wrong_size(built):
     assert text != built["text"]
     err = _planted(built, "size", text)
     assert any(e.startswith("size W") for e in err), err
+
+
+def test_gds_at_origin(built):
+    """The fixture's GDS: boundary lower-left (0, 0); the LEF says ORIGIN 0 0, FOREIGN 0 0."""
+    assert built["facts"]["lower_left"] == (0, 0)
+    m = lef.parse(built["text"])
+    assert m["macro"] == built["cell"]
+    assert m["origin"] == (0, 0) and m["foreign"] == (built["cell"], 0, 0), m
+    assert all(abs(a - b) <= TOL for a, b in zip(m["size"], built["facts"]["size"]))
+
+
+@pytest.mark.parametrize("at", [(0.0, 0.0), (37.005, 12.34)])
+def test_placed_pins_match(built, at):
+    """Just inside: the unmodified LEF placed like a DEF component: every pin shape equal to
+    the GDS's at 1 nm."""
+    g = built["facts"]
+    assert len(g["pins"]) >= 5 and all(v["shapes"] for v in g["pins"].values()), g["pins"]
+    err = placed_mismatch(g, built["text"], at)
+    assert not err, "\n".join(err)
+
+
+@pytest.mark.parametrize("what", ["ORIGIN x", "ORIGIN y", "FOREIGN x"])
+def test_fault_origin_moved(built, what):
+    """Planted: ORIGIN (or the FOREIGN point) moved by one grid step in the LEF text."""
+    gs = built["tech"].grid
+    key, ax = what.split()
+    if key == "ORIGIN":
+        new = f"ORIGIN {gs:g} 0 ;" if ax == "x" else f"ORIGIN 0 {gs:g} ;"
+        text = built["text"].replace("ORIGIN 0 0 ;", new)
+    else:
+        text = built["text"].replace(f"FOREIGN {built['cell']} 0 0 ;",
+                                     f"FOREIGN {built['cell']} {gs:g} 0 ;")
+    assert text != built["text"]
+    err = placed_mismatch(built["facts"], text, (37.005, 12.34))
+    assert {e.split()[1] for e in err} == set(built["facts"]["pins"]), err     # every pin is off
+
+
+def test_fault_gds_moved_refused(built):
+    """Planted: the GDS moved by one grid step before the LEF is written: the writer refuses
+    it (one line naming the cell and its lower-left corner), writing nothing."""
+    t = built["tech"]
+    ly = kdb.Layout()
+    ly.read(str(built["gds"]))
+    ly.cell(built["cell"]).transform(kdb.Trans(t.g, 0))
+    gds = built["dir"] / "moved.gds"
+    ly.write(str(gds))
+    out = built["dir"] / "moved.lef"
+    with pytest.raises(lef.LefError) as e:
+        lef.gds_to_lef(built["kit"], gds, built["cell"], out)
+    msg = str(e.value)
+    assert "\n" not in msg and built["cell"] in msg and f"({t.grid:g}, 0)" in msg and \
+        "origin" in msg, msg
+    assert not out.exists()
+
+
+def test_parse_reads_writer_output(built):
+    """lef.parse gives back what write_lef wrote: pins and their rectangles, in file order."""
+    m = lef.parse(built["text"])
+    rects = re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", built["text"])
+    n = sum(len(v) for v in m["pins"].values()) + len(m["obs"])
+    assert n == len(rects) > 0
+    assert sorted(m["pins"]) == sorted(built["facts"]["pins"])

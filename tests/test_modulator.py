@@ -1,20 +1,17 @@
-"""Modulator at transistor level: short-form SNDR / current against the spec, planted fault.
+"""Modulator netlist and its noise-run sources (no transient of the modulator here).
 
-Cost (measured, one ngspice thread per run): SKY130 ~0.78 s per clock cycle, i.e. ~55 min for
-the N = 4096 short form; the CI budget (2 cores, ~25 min for this stage) needs <= ~0.35 s per
-cycle. Until the simulation-speed work of issue 5 lands these runs are marked `slow`
-(`make test-all` runs them); see the module docstring of icicle.sim.modulator_benches for
-the choice of N and the confidence of the figure.
+The transistor-level SNDR and current runs cost 0.8 s (SKY130) and 1.9 s (SG13G2) per clock,
+55 min to 2.3 h per N = 4096 run: they are not in CI. Their rows (SNDR, current, the DAC
+polarity and the other planted faults at SNDR level) stand on the unmet list
+(spec/unmet.yaml) with the commands that measure them; the committed records of the runs are
+in records/<kit>/.
 """
 import numpy as np
 import pytest
 
-from icicle import check
 from icicle import kit as kitmod
 from icicle.circuits import modulator as modmod
 from icicle.sim import modulator_benches as mb
-
-MOD_ROWS = {"sndr_peak", "current"}
 
 
 def test_netlist_structure():
@@ -38,27 +35,6 @@ def test_netlist_structure():
             assert not l[:1].upper() in ("V", "I", "E", "G", "R", "C", "L", "B"), l
         c = modmod.device_counts(s)
         assert c["mos"] > 100 and c["cap"] > 0
-
-
-@pytest.mark.slow
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_short_form_meets_spec(kit):
-    out = mb.short(kit, workers=1)
-    res = [r for r in check.evaluate(kit, recs=out["records"]) if r["id"] in MOD_ROWS]
-    assert {r["id"] for r in res} == MOD_ROWS
-    fails = [check.fmt(r) for r in res if not r["ok"]]
-    print("\n".join(check.fmt(r) for r in res))
-    assert not fails, "\n".join(fails)
-
-
-@pytest.mark.slow
-def test_dac_polarity_fault_fails_sndr():
-    """Planted fault: DAC pins uncrossed (positive feedback): the integrators rail and the
-    bitstream no longer tracks the input, SNDR far below the limit."""
-    out = mb.short("sky130", record=False, fault="dac_flip", workers=1)
-    rec = [r for r in check.evaluate("sky130", recs=out["records"]) if r["id"] == "sndr_peak"]
-    assert rec and not rec[0]["ok"], rec
-    print("planted fault dac_flip:", check.fmt(rec[0]))
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])

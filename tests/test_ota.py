@@ -7,7 +7,7 @@ short forms ~65 s each; fault runs: two AC-only (~3 s), one swing-only sg13g2 at
 """
 import pytest
 
-from icicle import check
+from icicle import check, unmet
 from icicle.sim import ota_benches as ob
 
 OTA_ROWS = {"ota1_gain", "ota2_gain", "ota1_gbw", "ota2_gbw", "ota_pm", "cmfb_pm",
@@ -24,8 +24,9 @@ def test_ota_short_form_passes_spec(kit):
     res = _rows(kit, out)
     # every row measured (a row silently missing would pass)
     assert {r["id"] for r in res} == OTA_ROWS, OTA_ROWS - {r["id"] for r in res}
-    fails = [check.fmt(r) for r in res if not r["ok"]]
-    assert not fails, "\n".join(fails)
+    # every row passes, or fails at a condition where it stands on the unmet list
+    errs = unmet.fresh(kit, res)
+    assert not errs, "\n".join(errs)
     bad = [(w, r["device"], r["flags"]) for w, rs in out["opcheck"].items() for r in rs
            if not r["ok"]]
     assert set(out["opcheck"]) == {"ota1", "ota2"}
@@ -77,20 +78,14 @@ def _settle(kit, fault=None):
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_settle_rows_measured_ota2_and_slew_pass(kit):
+def test_settle_rows_against_spec_and_unmet_list(kit):
+    """Settling and slew of both OTAs at ss/125 C measured here: each row passes, or it fails
+    and stands on the unmet list as a failure of that condition (OTA1 settling on both kits
+    today); a listed failure that passes here is stale and fails this test."""
     rows = _settle(kit)
     assert set(rows) == SETTLE_ROWS, SETTLE_ROWS - set(rows)
-    for k in ("ota2_settle", "ota1_slew", "ota2_slew"):
-        assert rows[k]["ok"], check.fmt(rows[k])
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="OPEN (issue 4): OTA1 settling error at ss/125 C, 90 % supply: "
-                          "sky130 8.4e-4, sg13g2 4.0e-4 against 1.22e-4")
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_ota1_settle_meets_spec(kit):
-    r = _settle(kit)["ota1_settle"]
-    assert r["ok"], check.fmt(r)
+    errs = unmet.fresh(kit, list(rows.values()))
+    assert not errs, "\n".join(errs)
 
 
 def test_starved_tail_fails_settling():

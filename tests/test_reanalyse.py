@@ -36,17 +36,24 @@ def _folder(tmp_path, log_extra=""):
         f".param fin={f_in}\n.param tdel={SKIP / FS}\n")
     (d / "deck.spice").write_text(f"tran 1e-08 {(N + SKIP) / FS:.6g} 0 1e-08 uic\n")
     (d / "ngspice.log").write_text("Transient analysis time = 12.5\nitotal = 4.5e-05\n" + log_extra)
+    (d / "dut.inc").write_text("* the netlist simulated\n")
     return d
 
 
 def test_reanalyse_ideal_loop(tmp_path, monkeypatch):
-    monkeypatch.setattr(measured, "folder", lambda kit: tmp_path / "measured" / kit)
+    monkeypatch.setenv("ICICLE_RECORDS", str(tmp_path / "records"))
+    monkeypatch.setattr(mb, "out_dir", lambda kit: tmp_path / "out" / kit)
     i = mb.reanalyse(_folder(tmp_path))
     assert i["n"] == N and i["amp_dbfs"] == -3.0 and i["cpu_s"] == 12.5
     assert 78 < i["sndr"] < 95, i["sndr"]
     assert abs(i["itotal_uA"] - 45.0) < 1e-9
     recs = {r["id"]: r for r in measured.read("sky130")}
     assert recs["sndr_peak"]["value"] == i["sndr"] and recs["current"]["value"] == 45.0
+    # the run is cited with its bits and the command that re-makes it; the figures carry the
+    # netlist's hash
+    cited = measured.runs("sky130")
+    assert [c["tag"] for c in cited] == ["run"] and "--corners --conds tt:27:1" in cited[0]["command"]
+    assert recs["sndr_peak"]["netlist"] == measured.netlist_hash("* the netlist simulated\n")
 
 
 def test_reanalyse_refuses_aborted_run(tmp_path):

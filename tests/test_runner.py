@@ -24,8 +24,8 @@ def test_smoke_op_gives_numbers(name, tmp_path):
 
 
 def test_unknown_kit():
-    with pytest.raises(kit.KitError, match="unknown kit 'tsmc7'.*known kits: .*sky130"):
-        kit.load("tsmc7")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'.*known kits: .*sky130"):
+        kit.load("nokit")
 
 
 def test_missing_pdk_path(monkeypatch, tmp_path):

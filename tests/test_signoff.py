@@ -112,8 +112,7 @@ def _matrix(kitname):
 def test_matrix_drc(kitname):
     """Zero DRC errors (all decks of the kit) over the whole primitive matrix."""
     gds, top, cells = _matrix(kitname)
-    if not cells:
-        pytest.skip("no primitives in the matrix")
+    assert cells, "no primitives in the matrix"
     rep = _timed(kitname, "drc matrix", drc, kitname, gds, top, BUILD / kitname / "matrix" / "drc")
     assert rep.skipped, "the report must say which checks were skipped and why"
     assert rep.passed, rep.summary()

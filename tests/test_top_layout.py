@@ -1,10 +1,12 @@
 """The modulator laid out whole (issue 7): top cell 'modulator' of the signed-off blocks,
 placed and routed by the project's own router; kit DRC 0 (full decks, density/fill excepted)
 and LVS clean (flat, sizes compared) against the generator's modulator netlist; every top
-port pinned once on metal3 at the boundary; every child instance of the netlist placed.
+port pinned once on metal3 at the boundary; every child instance of the netlist placed; the
+cell's boundary lower-left corner at (0, 0), so its LEF abstract (ORIGIN 0 0, FOREIGN 0 0)
+puts every pin exactly on the GDS pin shapes.
 
-Run time per kit (2 cores): sky130 ~1.5 min (build 65 s, DRC 17 s, LVS 11 s) in CI;
-sg13g2 ~3 min (build 100 s, DRC 56 s, LVS 24 s): marked slow, not in CI.
+Run time per kit (2 cores): sky130 ~1.5 min (build 65 s, DRC 17 s, LVS 11 s), sg13g2 ~3 min
+(build 100 s, DRC 56 s, LVS 24 s); both kits run in CI.
 """
 from __future__ import annotations
 
@@ -26,7 +28,7 @@ def _signed(kit):
     return _RES[kit]
 
 
-KITS = [pytest.param("sky130"), pytest.param("sg13g2", marks=pytest.mark.slow)]
+KITS = ["sky130", "sg13g2"]
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -89,3 +91,39 @@ def test_top_lef_reads_back(kit):
     (d / "fault.lef").write_text(bad)
     err = compare(g, lef.read_back(t, d / "fault.lef", d / "rb_fault"), T.TOP)
     assert any("pin iref missing" in e for e in err), err
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_top_at_origin_lef_pins_placed(kit):
+    """The signed-off top GDS: boundary lower-left corner exactly (0, 0) (on the kit grid);
+    the LEF written from it (lef.gds_to_lef) says ORIGIN 0 0 / FOREIGN modulator 0 0, and
+    placed as a DEF component (at the origin and at an offset) every pin shape of the LEF
+    equals the GDS pin shapes in absolute coordinates (1 nm); the same LEF with ORIGIN one
+    grid step off fails that comparison (planted)."""
+    from icicle.layout.tech import Tech
+    from icicle.views import lef
+    from test_lef import gds_facts, placed_mismatch
+    r = _signed(kit)
+    t = Tech(kit)
+    ly = kdb.Layout()
+    ly.read(str(r["gds"]))
+    c = ly.cell(T.TOP)
+    bnd = lef.boundary(t, ly, c)
+    assert (bnd.left, bnd.bottom) == (0, 0), bnd
+    assert bnd == c.bbox(), (bnd, c.bbox())          # nothing outside the boundary
+    g = gds_facts(t, r["gds"], T.TOP)
+    assert g["lower_left"] == (0, 0)
+    assert sorted(g["pins"]) == sorted(T.modulator_top(kitmod.load(kit)).ports)
+    d = BUILD / kit / "lef"
+    d.mkdir(parents=True, exist_ok=True)
+    text, ab = lef.gds_to_lef(kit, r["gds"], T.TOP, d / "modulator_placed.lef")
+    m = lef.parse(text)
+    assert m["origin"] == (0, 0) and m["foreign"] == (T.TOP, 0, 0), m
+    assert abs(m["size"][0] - g["size"][0]) < 1e-6 and abs(m["size"][1] - g["size"][1]) < 1e-6
+    for at in ((0.0, 0.0), (37.005, 12.34)):
+        err = placed_mismatch(g, text, at)
+        assert not err, "\n".join(err)
+    bad = text.replace("ORIGIN 0 0 ;", f"ORIGIN {t.grid:g} 0 ;")
+    assert bad != text
+    err = placed_mismatch(g, bad, (37.005, 12.34))
+    assert {e.split()[1] for e in err} == set(g["pins"]), err     # every pin is off

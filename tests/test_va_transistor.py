@@ -11,10 +11,11 @@ import shutil
 
 import pytest
 
+from icicle import check, unmet
+from icicle import kit as kitmod
 from icicle.views import va_vs_transistor as vt
 
 KITS = [k for k in ("sky130", "sg13g2") if vt.cases(k)] if vt.CASES.is_dir() else []
-needs_openvaf = pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf missing")
 
 
 @pytest.fixture(scope="module")
@@ -34,19 +35,25 @@ def test_cases_exist():
     assert "sky130" in KITS, "no transistor cases exported for sky130"
 
 
-@needs_openvaf
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.xfail(strict=True, reason="the model is optimistic by ~5 dB on sky130: the "
-                   "transistor records carry ~8-12 dB more in-band noise in the lower "
-                   "half-band (unshaped, input-referred) than the noise-free model, a source "
-                   "the model does not have (docs/performance.md)")
-def test_va_within_brief_of_transistor(results, kit):
+def test_va_against_spec_and_unmet_list(results, kit):
+    """The mean difference (row va_match) passes, or fails and stands on the unmet list (sky130
+    today: the model is optimistic by ~5 dB: the transistor records carry ~8-12 dB more
+    in-band noise in the lower half-band than the noise-free model, docs/performance.md)."""
     r = results[kit]["nominal"]
     print("\n" + vt.table(r))
-    assert r["ok"], f"{kit}: mean difference {r['mean_diff_db']:+.2f} dB > {vt.TOL_DB}"
+    ev = check.evaluate(kit, recs=[{"id": "va_match", "kit": kit, "corner": "tt", "temp": 27.0,
+                                    "supply": kitmod.load(kit).supply, "form": "cases",
+                                    "value": r["mean_diff_db"], "unit": "dB", "bench": "test"}])
+    assert ev[0]["ok"] == r["ok"], "the row and the comparison's own verdict disagree"
+    errs = unmet.fresh(kit, ev)
+    assert not errs, "\n".join(errs)
 
 
-@needs_openvaf
+def test_openvaf_on_path():
+    assert shutil.which("openvaf"), "openvaf not on PATH (README, 'Tools')"
+
+
 @pytest.mark.parametrize("kit", KITS)
 def test_planted_a1_double_fails(results, kit):
     """a1 doubled (b2 != 2 a1 a2): the first integrator overloads; the comparison must fail
@@ -55,7 +62,6 @@ def test_planted_a1_double_fails(results, kit):
     assert not r["ok"] and r["mean_diff_db"] < -15, vt.table(r)
 
 
-@needs_openvaf
 @pytest.mark.parametrize("kit", KITS)
 def test_model_faster_than_transistor(results, kit):
     for row in results[kit]["nominal"]["rows"]:

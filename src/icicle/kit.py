@@ -95,6 +95,29 @@ class Kit:
             lines.append(self.data["mismatch"]["switch"])
         return lines
 
+    def model_sections(self) -> list[tuple[str, Path, str]]:
+        """(project corner, library file, section) of every `.lib` line the benches name
+        (corners and mismatch), the file resolved as ngspice's sourcepath would (the kit's
+        ngspice.lib_path folders for a bare file name)."""
+        out = []
+        pdk = str(self.pdk_path)
+        for table in ("corners", "mismatch"):
+            for corner, lines in self.data.get(table, {}).items():
+                if corner == "switch":
+                    continue
+                for line in lines:
+                    w = line.format(pdk=pdk).split()
+                    if len(w) != 3 or w[0].lower() != ".lib":
+                        raise KitError(f"kit {self.name}: {table}.{corner}: '{line}' is not "
+                                       "'.lib FILE SECTION'")
+                    f = Path(w[1])
+                    if not f.is_absolute():
+                        cands = [self.pdk_path / d / f for d in
+                                 self.data["ngspice"].get("lib_path", [])]
+                        f = next((c for c in cands if c.is_file()), cands[0] if cands else f)
+                    out.append((f"{table}.{corner}", f, w[2]))
+        return out
+
     def spiceinit(self) -> Path:
         p = self.pdk_path / self.data["ngspice"]["spiceinit"]
         if not p.is_file():

@@ -22,7 +22,8 @@ BRIEF = ROOT / "spec" / "brief.yaml"
 
 
 FIELDS = {"id", "figure", "unit", "kind", "brief", "limit", "kit", "conditions", "corners",
-          "from", "budget", "scale", "revised"}
+          "from", "budget", "scale", "revised", "setting"}
+SETTINGS = {"osr", "band_khz", "supply"}      # rows whose value is a setting (unmet.settings)
 
 
 class SpecError(RuntimeError):
@@ -31,6 +32,11 @@ class SpecError(RuntimeError):
 
 def load(path: Path = SPEC) -> list[dict]:
     return yaml.safe_load(path.read_text())["rows"]
+
+
+def setup(path: Path = SPEC) -> dict:
+    """The spec's conditions: fs, OSR, band, the 90 % supply factor, corner temperatures."""
+    return yaml.safe_load(path.read_text())["setup"]
 
 
 def load_brief(path: Path = BRIEF) -> dict:
@@ -58,6 +64,9 @@ def check(rows: list[dict], brief: dict) -> list[str]:
                 errs.append(f"row {r.get('id', '?')}: no '{key}'")
         if r.get("kind") not in ("min", "max", "eq", "range"):
             errs.append(f"row {r.get('id')}: kind must be min, max, eq or range")
+        if r.get("setting") is not None and r["setting"] not in SETTINGS:
+            errs.append(f"row {r.get('id')}: unknown setting '{r['setting']}' (have "
+                        f"{sorted(SETTINGS)})")
         seen.setdefault(r.get("id"), []).append(r)
         rev = r.get("revised")
         if rev is not None:

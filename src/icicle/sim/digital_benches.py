@@ -256,8 +256,11 @@ def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc
     info.append({"block": "comparator", "avt_mV_um": a_vt * 1e3, "w_in_um": w_in,
                  "l_in_um": round(cmp.PAIR_LX * kit.lmin, 4)})
     if write and not faults:
-        measured.write(kit_name, "digital", recs)
-        d = measured.folder(kit_name)
+        measured.write(kit_name, "digital", recs,
+                       command=f"python3 -m icicle.sim.digital_benches --kit {kit_name}"
+                               + (" --full" if full else ""),
+                       netlist="".join(blk[b].spice() for b in sorted(blk)))
+        d = measured.scratch(kit_name)
         (d / "info").mkdir(parents=True, exist_ok=True)
         (d / "info" / "digital.json").write_text(json.dumps(info, indent=1))
         (d / "currents").mkdir(parents=True, exist_ok=True)

@@ -16,7 +16,9 @@ band bins (1..8), of which ~3 are noise after DC/tone: sigma ~3 dB -- too coarse
 `confidence()` computes it from the bins the analyser actually used.
 
 Every run writes build/<kit>/modulator/<tag>.bits (one bit, 0/1, per line) and <tag>.json
-(kit, corner, supply, temperature, amplitude, frequency, N, skip, seed, step).
+(kit, corner, supply, temperature, amplitude, frequency, N, skip, seed, step); a run that
+records a figure is also cited in records/<kit>/runs/ (committed, sim/measured.py), and its
+figures carry the command that re-makes them and the hash of the netlist simulated.
 """
 from __future__ import annotations
 
@@ -231,13 +233,51 @@ def run_conditions(run_dir: Path) -> tuple[str, str, float, dict]:
     return m.group(1), m.group(2), float(m.group(3)), par
 
 
-def merge_records(kit_name: str, bench: str, recs: list[dict], key) -> None:
-    """Write recs under bench, keeping the records of other conditions recorded before (a
-    re-run of a condition replaces its own)."""
-    f = measured.folder(kit_name) / f"{bench}.json"
-    mine = {key(r) for r in recs}
-    old = [r for r in (json.loads(f.read_text()) if f.is_file() else []) if key(r) not in mine]
-    measured.write(kit_name, bench, old + recs)
+def command(kit_name: str, info: dict) -> str:
+    """The command line that re-makes a run of these conditions."""
+    kit = kitmod.load(kit_name)
+    f = round(float(info["supply"]) / kit.supply, 4)
+    c = f"python3 -m icicle.sim.modulator_benches --kit {kit_name}"
+    tag = str(info.get("tag", ""))
+    if tag.startswith("step_"):
+        return c + f" --step-check --n {info['n']}"
+    if tag.startswith("short_"):
+        c += f" --n {info['n']}"
+    elif tag.startswith("full_"):
+        c += f" --full --n {info['n']}"
+    else:
+        c += f" --corners --conds {info['corner']}:{float(info['temp']):g}:{f:g} --n {info['n']}"
+        if info.get("segmented"):
+            c += " --segmented"
+    if str(info.get("view", "")).startswith("post-layout"):
+        c += f" --pex {str(info['view']).split('(')[-1].rstrip(')').strip() or 'C'}"
+    if isinstance(info.get("noise"), dict):
+        c += " --noise"
+    if info.get("fault"):
+        c += f" --fault {info['fault']}"
+    return c
+
+
+def rel(p) -> str:
+    """A path as the records keep it: relative to the repository."""
+    p = Path(p)
+    try:
+        return str(p.resolve().relative_to(ROOT.resolve()))
+    except ValueError:
+        return str(p)
+
+
+def cite(kit_name: str, info: dict) -> None:
+    """Cite an analysed run in records/<kit>/runs: its bits (from build/<kit>/modulator) and
+    its conditions, without machine paths or the analyser's internals."""
+    tag = info["tag"]
+    bits = (out_dir(kit_name) / f"{tag}.bits").read_text().split()
+    keep = {k: v for k, v in info.items()
+            if not k.startswith("_") and k not in ("cm", "netlist_text")}
+    if "run_dir" in keep:
+        keep["run_dir"] = rel(keep["run_dir"])
+    keep["command"] = command(kit_name, info)
+    measured.write_run(kit_name, tag, bits, keep)
 
 
 CM_STARTUP = 128      # clocks allowed for the SC CMFB's start-up (sky130 ff/-40 C: < 100)
@@ -281,9 +321,12 @@ def record_cm(run_dirs) -> list[dict]:
     """cmfb_error records (bench 'modulator_cm') from finished continuous runs; a condition
     recorded before is replaced."""
     recs = [cm_error(d) for d in run_dirs]
-    for kit_name in {r["kit"] for r in recs}:
-        merge_records(kit_name, "modulator_cm", [r for r in recs if r["kit"] == kit_name],
-                      lambda r: (r["corner"], r["temp"], round(r["supply"], 4)))
+    for r, d in zip(recs, run_dirs):
+        r["run_dir"] = rel(d)
+        measured.write(r["kit"], "modulator_cm", [r],
+                       command=f"python3 -m icicle.sim.modulator_benches --kit {r['kit']} "
+                               f"--cm-error {rel(d)}",
+                       netlist=(Path(d) / "dut.inc").read_text())
     return recs
 
 
@@ -329,14 +372,28 @@ def run_segmented(j, seg_clocks: int | None = None) -> dict:
     (wd / "segmented.json").write_text(json.dumps(
         dict(meta, restarts=r["restarts"], segments=r["segments"], seconds=r["seconds"],
              itotal_uA=r["itotal"] * 1e6), indent=1, default=str))
+    return segmented_info(wd)
+
+
+def segmented_info(wd: Path) -> dict:
+    """Analyse a finished segmented run from its folder (bits.txt, segmented.json, dut.inc);
+    writes <tag>.bits / <tag>.json under build/<kit>/modulator."""
+    wd = Path(wd)
+    meta = json.loads((wd / "segmented.json").read_text())
+    bits = np.array([int(x) for x in (wd / "bits.txt").read_text().split()])
     res = sa.analyse(2.0 * bits - 1.0, FS, F_BW, f_in=meta["f_in"])
-    info = dict(meta, run_dir=str(wd), seconds=r["seconds"],
-                ms_per_cycle=1e3 * r["seconds"] / (meta["n"] + meta["skip"]),
-                itotal_uA=r["itotal"] * 1e6, sndr=res["sndr"], snr=res["snr"], thd=res["thd"],
+    info = dict({k: v for k, v in meta.items() if k not in ("restarts", "segments")},
+                run_dir=str(wd), netlist_text=(wd / "dut.inc").read_text(),
+                ms_per_cycle=1e3 * meta["seconds"] / (meta["n"] + meta["skip"]),
+                sndr=res["sndr"], snr=res["snr"], thd=res["thd"],
                 signal_dbfs=res["signal_dbfs"], noise_dbfs=res["noise_dbfs"],
                 confidence=confidence(res), ones_frac=float(bits.mean()),
-                segmented={"restarts": r["restarts"], "segments": r["segments"]})
-    (od / f"{meta['tag']}.json").write_text(json.dumps(info, indent=1))
+                segmented={"restarts": meta["restarts"], "segments": meta["segments"]})
+    od = out_dir(meta["kit"])
+    od.mkdir(parents=True, exist_ok=True)
+    (od / f"{meta['tag']}.bits").write_text("\n".join(map(str, bits.tolist())) + "\n")
+    (od / f"{meta['tag']}.json").write_text(json.dumps(
+        {k: v for k, v in info.items() if k != "netlist_text"}, indent=1, default=str))
     return info
 
 
@@ -347,10 +404,43 @@ def run_jobs(jobs, workers=None) -> list[dict]:
 
 
 def _rec(info, id_, value, unit, form):
-    return {"id": id_, "corner": info["corner"], "temp": info["temp"],
-            "supply": info["supply"], "value": value, "unit": unit, "form": form,
-            "n": info["n"], "amp_dbfs": info["amp_dbfs"],
-            "sndr_std_db": info["confidence"]["sndr_std_db"], "bits": info["tag"] + ".bits"}
+    r = {"id": id_, "corner": info["corner"], "temp": info["temp"],
+         "supply": info["supply"], "value": value, "unit": unit, "form": form,
+         "n": info["n"], "amp_dbfs": info["amp_dbfs"], "view": info.get("view", "schematic"),
+         "sndr_std_db": info["confidence"]["sndr_std_db"], "bits": info["tag"] + ".bits"}
+    if isinstance(info.get("noise"), dict):
+        r["noise"] = "trnoise"
+    if info.get("fault"):
+        r["fault"] = info["fault"]
+    return r
+
+
+def bench_of(info: dict) -> str:
+    """The record file of a run's figures: the same file whichever command analysed it."""
+    if str(info.get("view", "")).startswith("post-layout"):
+        return "modulator_pex"
+    if str(info.get("tag", "")).startswith("corner_"):
+        return "modulator_corners"
+    return "modulator_noise" if isinstance(info.get("noise"), dict) else "modulator"
+
+
+def record_runs(kit_name: str, bench: str, infos: list[dict], recs: list[dict]) -> None:
+    """Write the figures of analysed runs and cite the runs (one write per netlist simulated);
+    planted-fault runs go to records/<kit>/faults, where each must fail its row."""
+    by: dict = {}
+    for i in infos:
+        text = i.get("netlist_text") or (Path(i["run_dir"]) / "dut.inc").read_text()
+        by.setdefault(text, []).append(i)
+    for text, group in by.items():
+        tags = {i["tag"] + ".bits" for i in group}
+        mine = [r for r in recs if r["bits"] in tags]
+        if not mine:
+            continue
+        measured.write(kit_name, bench, mine, netlist=text,
+                       command=" ; ".join(sorted({command(kit_name, i) for i in group})),
+                       faults=any(r.get("fault") for r in mine))
+        for i in group:
+            cite(kit_name, i)
 
 
 def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | None = None,
@@ -366,8 +456,8 @@ def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | Non
                     workers)[0]
     recs = [_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
             _rec(info, "current", info["itotal_uA"], "uA", "short")]
-    if record and not fault:
-        measured.write(kit_name, "modulator_noise" if noise else "modulator", recs)
+    if record:
+        record_runs(kit_name, "modulator_noise" if noise else "modulator", [info], recs)
     info.pop("_res")
     return {"info": info, "records": recs}
 
@@ -450,6 +540,18 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
     parameters, deck and ngspice.log): a long run is analysed again, or recorded, without
     being simulated again. The record names the folder."""
     run_dir = Path(run_dir)
+    if (run_dir / "segmented.json").is_file():
+        info = segmented_info(run_dir)
+        if record:
+            kit_name = info["kit"]
+            nominal = abs(info["supply"] - kitmod.load(kit_name).supply) < 1e-9
+            recs = [dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"],
+                              "dB", "short"), run_dir=rel(run_dir))]
+            if nominal:
+                recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
+                                 run_dir=rel(run_dir)))
+            record_runs(kit_name, bench_of(info), [info], recs)
+        return info
     kit_name, corner, temp, par = run_conditions(run_dir)
     deck = (run_dir / "deck.spice").read_text()
     tstep, tstop = (float(x) for x in re.search(r"^tran (\S+) (\S+)", deck, re.M).groups())
@@ -470,8 +572,9 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
             "confidence": confidence(res),
             "tag": run_dir.name, "run_dir": str(run_dir), "f_in": par["fin"], "fs": fs,
             "vref_diff": par["vref"], "skip": skip,
-            "view": "post-layout" if "modulator_pex" in (run_dir / "deck.spice").read_text()
-            else "schematic"}
+            "view": (f"post-layout ({m.group(1)})" if (m := re.search(r"_pex(RC|C)\b",
+                                                                       run_dir.name))
+                     else "post-layout" if "modulator_pex" in deck else "schematic")}
     # every analysed run leaves its bitstream (one bit per line) and conditions under build/
     od = out_dir(kit_name)
     od.mkdir(parents=True, exist_ok=True)
@@ -480,11 +583,11 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
     if record:
         nominal = abs(info["supply"] - kitmod.load(kit_name).supply) < 1e-9
         recs = [dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"], "dB",
-                          "short"), run_dir=str(run_dir), step=tstep)]
+                          "short"), run_dir=rel(run_dir), step=tstep)]
         if nominal:
             recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
-                             run_dir=str(run_dir), step=tstep))
-        measured.write(kit_name, "modulator", recs)
+                             run_dir=rel(run_dir), step=tstep))
+        record_runs(kit_name, bench_of(info), [info], recs)
     return info
 
 
@@ -492,8 +595,8 @@ def split(kit_name: str, n: int = 300, corner: str = "tt", temp: float = 27.0,
           vfrac: float = 1.0, options: str = OPTIONS) -> dict:
     """Current breakdown by block: the split-supply bench (every block on its own source, the
     circuit otherwise identical), n clocks after the start-up clocks. Writes
-    build/<kit>/modulator/current_split.json; records nothing (the current row is the
-    single-supply run's)."""
+    records/<kit>/current_split.json; records no figure (the current row is the single-supply
+    run's)."""
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
     tag = f"split_{corner}_{temp:g}C_{int(round(vfrac * kit.supply * 100))}_{n}"
@@ -506,10 +609,11 @@ def split(kit_name: str, n: int = 300, corner: str = "tt", temp: float = 27.0,
     blocks["iref"] = abs(r["idd_avg"]) * 1e6     # the main vdd pin feeds only Iref's source
     out = {"kit": kit_name, "corner": corner, "temp": temp, "supply": vfrac * kit.supply,
            "n": n, "itotal_uA": r["itotal"] * 1e6, "blocks_uA": blocks,
-           "budget_uA": {k: v * 1e6 for k, v in b["currents"].items()}, "cpu_s": r.seconds, "run_dir": str(r.dir)}
-    od = out_dir(kit_name)
-    od.mkdir(parents=True, exist_ok=True)
-    (od / "current_split.json").write_text(json.dumps(out, indent=1))
+           "budget_uA": {k: v * 1e6 for k, v in b["currents"].items()}, "cpu_s": r.seconds,
+           "run_dir": rel(r.dir), "netlist": measured.netlist_hash(j.includes["dut.inc"]),
+           "command": f"python3 -m icicle.sim.modulator_benches --kit {kit_name} --split"
+                      + (f" --n {n}" if n != 300 else "")}
+    measured.write_doc(kit_name, "current_split", out)     # cited by the datasheet
     return out
 
 
@@ -560,15 +664,12 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
             continue
         nominal = abs(info["supply"] - kit.supply) < 1e-9
         recs.append(dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"],
-                              "dB", "short"), run_dir=info["run_dir"]))
+                              "dB", "short"), run_dir=rel(info["run_dir"])))
         if nominal:
             recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
-                             run_dir=info["run_dir"]))
-    if recs:
-        view = f"post-layout {pex}" if pex else "schematic"
-        merge_records(kit_name, "modulator_pex" if pex else "modulator_corners",
-                      [dict(r, view=view) for r in recs],
-                      lambda r: (r["id"], r["corner"], r["temp"], round(r["supply"], 4)))
+                             run_dir=rel(info["run_dir"])))
+    record_runs(kit_name, "modulator_pex" if pex else "modulator_corners",
+                [i for i in infos if "sndr" in i], recs)
     return out
 
 
@@ -614,7 +715,7 @@ def full(kit_name: str, n: int = N_FULL, workers: int | None = None) -> dict:
     dr = float(np.mean([i["sndr"] - i["amp_dbfs"] for i in low])) if low else None
     for i in infos:
         i.pop("_res")
-    measured.write(kit_name, "modulator", recs)
+    record_runs(kit_name, "modulator", infos, recs)
     (od / "full_summary.json").write_text(json.dumps({"summary": summary, "dr_db": dr,
                                                       "runs": infos}, indent=1))
     return {"records": recs, "summary": summary, "dr_db": dr}

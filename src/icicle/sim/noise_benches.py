@@ -228,14 +228,16 @@ def run_kit(kit_name: str, temps=(27.0,), fault: str | None = None, workers: int
         print(table(rows))
         print(f"  total {time.time() - t0:.0f} s")
     if record and not fault:
-        # under info/: check.evaluate() reads measured/*.json and stops on an id with no spec
-        # row; ktc_match has none (spec/spec.yaml not edited), so it sits beside the info figures
-        measured.write(kit_name, "info/sampling_ktc", [
+        measured.write(kit_name, "sampling_ktc", [
             {"id": "ktc_match", "corner": "tt", "temp": r["temp"], "supply": s["vdd"],
-             "value": r["dev_pct"], "unit": "%", "form": "short",
-             "ratio": r["ratio"], "ktc_v2": r["ktc"], "noise_v2": r["v2_noise"],
+             "value": r["ratio"], "unit": "", "form": "short",
+             "ktc_v2": r["ktc"], "noise_v2": r["v2_noise"],
              "sampled_v2": r["var"], "n_samples": r["n"], "rel_std": r["rel_std"],
-             "trnoise_rms": r["rms"], "trnoise_dt": r["dt"], "tau": r["tau"]} for r in rows])
+             "trnoise_rms": r["rms"], "trnoise_dt": r["dt"], "tau": r["tau"]} for r in rows],
+            command=f"python3 -m icicle.sim.noise_benches --kit {kit_name} --temps "
+                    + " ".join(f"{t:g}" for t in temps)
+                    + (f" --n-per {n_per}" if n_per != N_PER else ""),
+            netlist=kres[0].job.includes["dut.inc"])
     return rows
 
 
@@ -260,8 +262,10 @@ def main(argv=None):
     ap.add_argument("--temps", type=float, nargs="+", default=[27.0])
     ap.add_argument("--fault", choices=FAULTS)
     ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--n-per", type=int, default=N_PER,
+                    help="clock periods per copy (samples = copies x (n_per - skip))")
     a = ap.parse_args(argv)
-    rows = run_kit(a.kit, a.temps, a.fault, a.workers)
+    rows = run_kit(a.kit, a.temps, a.fault, a.workers, n_per=a.n_per)
     bad = [r for r in rows if r["dev_pct"] > TOL * 100]
     return 1 if bad else 0
 

@@ -391,11 +391,13 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
             ops[which] = opcheck.rows(kit, net["subs"][which], r.values, "xo")
     if record and not fault:
         st = [r for r in recs if r["bench"] == "ota_tb-settle"]
+        cmd = f"python3 -m icicle.sim.ota_benches --kit {kit_name}" + (" --full" if full else "")
         if "settle" in benches:
-            measured.write(kit_name, "ota_settle", st)
+            measured.write(kit_name, "ota_settle", st, command=cmd, netlist=net["text"])
         if "ac" in benches or "swing" in benches:
-            measured.write(kit_name, "ota_ac", [r for r in recs if r not in st])
-        p = measured.folder(kit_name) / "currents"
+            measured.write(kit_name, "ota_ac", [r for r in recs if r not in st], command=cmd,
+                           netlist=net["text"])
+        p = measured.scratch(kit_name) / "currents"
         p.mkdir(parents=True, exist_ok=True)
         for w in ("ota1", "ota2"):
             (p / f"{w}.json").write_text(json.dumps([c for c in cur if c["id"].endswith(w)],

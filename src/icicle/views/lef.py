@@ -1,9 +1,13 @@
 """LEF abstract of a GDS cell: MACRO (CLASS BLOCK), SIZE from the cell boundary, PINs from the pin
 shapes and their labels, OBS per metal layer from the drawn metal.
 
-* SIZE / ORIGIN: the cell's boundary shapes (role ``boundary`` of the kit's layout.yaml, when
-  the kit has one and the cell draws it), else the bounding box of all shapes.  Geometry is
-  moved so the boundary's lower-left corner is (0, 0) (``ORIGIN 0 0``).
+* SIZE / ORIGIN: the cell's boundary (:func:`boundary`: the shapes of role ``boundary`` of the
+  kit's layout.yaml, when the kit has one and the cell draws it, else the bounding box of all
+  shapes).  Every shape is written in the cell's own coordinates, with ``ORIGIN 0 0`` and
+  ``FOREIGN <cell> 0 0``: a DEF placement of the macro then puts each LEF shape exactly on its
+  GDS shape.  That holds only for a cell whose boundary's lower-left corner is (0, 0), so
+  :func:`write_lef` raises :class:`LefError` for any other cell (move the cell to the origin
+  first) and never shifts geometry itself.
 * PINs: on every conductor of the interconnect stack that has a LEF name, the cell's own
   pin-purpose shapes (merged; subcells' pins are internal); each merged shape carries the label text (label purpose, else pin-purpose
   text) that lies on or inside it.  One PIN per name, one PORT with all its shapes.  DIRECTION
@@ -18,6 +22,8 @@ shapes and their labels, OBS per metal layer from the drawn metal.
   layers in order, bottom up, paired with the conductors of the stack, bottom up, and its CUT
   layers above the first routing layer paired with the stack's cuts above the first
   conductor.  :func:`layer_map` returns the mapping and where it came from.
+
+:func:`parse` reads a LEF macro back (ORIGIN, FOREIGN point, SIZE, pin rectangles) for checks.
 
 CLI::
 
@@ -121,18 +127,23 @@ def _texts(cell: kdb.Cell, layout: kdb.Layout, ld) -> list[tuple[str, kdb.Point]
             for s in cell.shapes(li).each() if s.is_text()]
 
 
-def extract(tech: Tech, layout: kdb.Layout, cell: kdb.Cell) -> dict:
-    """Abstract of a cell (dbu): boundary box, pins {name: {role: Region}}, drawn metal per
-    role, and the LEF names."""
-    lm = layer_map(tech)
-    names = lm["names"]
-    bnd = None
+def boundary(tech: Tech, layout: kdb.Layout, cell: kdb.Cell) -> kdb.Box:
+    """The cell's boundary (dbu): the bounding box of its boundary-role shapes (whole
+    hierarchy) when the kit has that role and the cell draws it, else the cell's bounding box
+    (empty for an empty cell)."""
     if tech.has("boundary"):
         r = _region(cell, layout, tech.layer("boundary"))
         if not r.is_empty():
-            bnd = r.bbox()
-    if bnd is None:
-        bnd = cell.bbox()
+            return r.bbox()
+    return cell.bbox()
+
+
+def extract(tech: Tech, layout: kdb.Layout, cell: kdb.Cell) -> dict:
+    """Abstract of a cell (dbu, the cell's own coordinates): boundary box, pins {name:
+    {role: Region}}, drawn metal per role, and the LEF names."""
+    lm = layer_map(tech)
+    names = lm["names"]
+    bnd = boundary(tech, layout, cell)
     if bnd.empty():
         raise LefError(f"cell {cell.name} is empty")
     pins: dict = {}
@@ -180,14 +191,19 @@ def _rects(region: kdb.Region):
 
 def write_lef(ab: dict, cell_name: str, directions: dict | None = None,
               uses: dict | None = None, bloat: float = 0.0, cover=()) -> str:
+    """LEF text of the abstract ``ab`` (:func:`extract`): shapes in the cell's own
+    coordinates, ORIGIN 0 0, FOREIGN <cell> 0 0.  Raises LefError when the boundary's
+    lower-left corner is not (0, 0) (nothing is shifted here: move the cell first)."""
     dbu = ab["dbu"]
     b = ab["boundary"]
     names = ab["names"]
-    sh = kdb.Trans(-b.left, -b.bottom)
     f = lambda v: f"{v * dbu:.4f}".rstrip("0").rstrip(".") if v else "0"
+    if b.left != 0 or b.bottom != 0:
+        raise LefError(f"cell {cell_name}: boundary lower-left corner at ({f(b.left)}, "
+                       f"{f(b.bottom)}) um, not (0, 0): move the cell to the origin before "
+                       f"writing its LEF")
 
     def rect(bx: kdb.Box) -> str:
-        bx = bx.transformed(sh)
         return f"RECT {f(bx.left)} {f(bx.bottom)} {f(bx.right)} {f(bx.top)} ;"
 
     cover_set = set(cover or ())
@@ -243,6 +259,65 @@ def gds_to_lef(kit: str, gds: Path, cell: str, out: Path | None = None, **kw) ->
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(text)
     return text, ab
+
+
+def parse(text: str) -> dict:
+    """The first MACRO of a LEF text: {'macro', 'origin': (x, y), 'foreign': (name, x, y),
+    'size': (w, h), 'pins': {name: [(layer, x0, y0, x1, y1)]}, 'obs': [(layer, x0, y0, x1,
+    y1)]}, all in um as written (ORIGIN 0 0 and FOREIGN <macro> 0 0 when absent).  Only RECT
+    geometry is read (what :func:`write_lef` writes); anything else raises LefError."""
+    out = {"macro": None, "origin": (0.0, 0.0), "foreign": None, "size": None, "pins": {},
+           "obs": []}
+    stmts = []
+    for line in text.splitlines():
+        line = line.split("#", 1)[0]
+        stmts += [s.split() for s in line.split(";")]
+    where, pin, layer = None, None, None     # where: None | macro | pin | port | obs
+    for w in stmts:
+        if not w:
+            continue
+        k = w[0].upper()
+        if where is None:
+            if k == "MACRO" and out["macro"] is None:
+                out["macro"], where = w[1], "macro"
+            continue
+        if k == "END":
+            if len(w) > 1 and where == "macro" and w[1] == out["macro"]:
+                break
+            where = {"port": "pin", "pin": "macro", "obs": "macro"}.get(where, where)
+            layer = None
+            continue
+        if where == "macro":
+            if k == "ORIGIN":
+                out["origin"] = (float(w[1]), float(w[2]))
+            elif k == "FOREIGN":
+                out["foreign"] = (w[1], float(w[2]) if len(w) > 2 else 0.0,
+                                  float(w[3]) if len(w) > 3 else 0.0)
+            elif k == "SIZE":
+                out["size"] = (float(w[1]), float(w[3]))
+            elif k == "PIN":
+                pin, where = w[1], "pin"
+                out["pins"].setdefault(pin, [])
+            elif k == "OBS":
+                where = "obs"
+        elif where == "pin":
+            if k == "PORT":
+                where = "port"
+        elif where in ("port", "obs"):
+            if k == "LAYER":
+                layer = w[1]
+            elif k == "RECT":
+                if len(w) != 5:
+                    raise LefError(f"LEF {out['macro']}: RECT {' '.join(w[1:])} not x0 y0 x1 y1")
+                r = (layer, *(float(v) for v in w[1:5]))
+                (out["pins"][pin] if where == "port" else out["obs"]).append(r)
+            elif k in ("POLYGON", "PATH", "VIA"):
+                raise LefError(f"LEF {out['macro']}: {k} geometry not read by lef.parse")
+    if out["macro"] is None:
+        raise LefError("no MACRO in the LEF text")
+    if out["foreign"] is None:
+        out["foreign"] = (out["macro"], 0.0, 0.0)
+    return out
 
 
 _READ_TCL = """read_lef {tech}
@@ -325,8 +400,11 @@ def main(argv=None):
                     help="obstruct this layer (role or LEF name) over the whole boundary")
     a = ap.parse_args(argv)
     kv = lambda xs: dict(x.split("=", 1) for x in xs)
-    _, ab = gds_to_lef(a.kit, Path(a.gds), a.cell, Path(a.out), directions=kv(a.dir),
-                       uses=kv(a.use), bloat=a.bloat, cover=a.cover)
+    try:
+        _, ab = gds_to_lef(a.kit, Path(a.gds), a.cell, Path(a.out), directions=kv(a.dir),
+                           uses=kv(a.use), bloat=a.bloat, cover=a.cover)
+    except LefError as e:
+        raise SystemExit(f"lef: {a.gds}: {e}")
     b = ab["boundary"]
     print(f"wrote {a.out}: {a.cell} {b.width() * ab['dbu']:g} x {b.height() * ab['dbu']:g} um, "
           f"pins {sorted(ab['pins'])}; layer names from {ab['map_source']}: {ab['names']}")

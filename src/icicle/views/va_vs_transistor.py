@@ -1,7 +1,7 @@
 """The Verilog-A model against the transistor-level modulator, at the same input.
 
 A *case* is one finished transistor-level run: its bitstream (one bit per line) and a JSON of
-its conditions, copied from build/<kit>/modulator/ into tests/cases/transistor/<kit>/ by
+its conditions, copied from records/<kit>/runs/ (or build/<kit>/modulator/) into tests/cases/transistor/<kit>/ by
 ``--export`` together with the Verilog-A parameters measured at that condition on the blocks
 (OTA gain and GBW from the AC bench, slew from the settling bench); the case keeps their
 sources, so the comparison runs without the hours of transistor simulation behind it.
@@ -33,6 +33,7 @@ import numpy as np
 
 from .. import ROOT
 from ..analysis.sndr import analyse
+from .. import kit as kitmod
 from ..sim import measured
 from . import veriloga as va
 
@@ -62,7 +63,9 @@ def measured_params(kit: str, corner: str, temp: float, supply: float) -> dict:
 
 
 def export(kit: str, tag: str) -> Path:
-    src = ROOT / "build" / kit / "modulator"
+    src = measured.runs_dir(kit)            # the runs the records cite
+    if not (src / f"{tag}.json").is_file():
+        src = ROOT / "build" / kit / "modulator"
     info = json.loads((src / f"{tag}.json").read_text())
     d = CASES / kit
     d.mkdir(parents=True, exist_ok=True)
@@ -167,8 +170,14 @@ def main(argv=None):
         return
     t0 = time.time()
     res = compare(a.kit, ROOT / "build" / a.kit / "veriloga" / "vs_transistor")
-    out = ROOT / "build" / a.kit / "veriloga" / "vs_transistor.json"
-    out.write_text(json.dumps(res, indent=1))
+    res["command"] = f"python3 -m icicle.views.va_vs_transistor --kit {a.kit}"
+    out = measured.write_doc(a.kit, "vs_transistor", res)        # cited by the datasheet
+    k = kitmod.load(a.kit)
+    measured.write(a.kit, "va_vs_transistor", [{
+        "id": "va_match", "corner": "tt", "temp": 27.0, "supply": k.supply,
+        "value": res["mean_diff_db"], "unit": "dB", "form": "cases",
+        "cases": [r["tag"] for r in res["rows"]], "std_err_db": res["std_err_db"]}],
+        command=res["command"], netlist=va.VA_SRC.read_text())
     print(table(res))
     print(f"[{time.time() - t0:.0f} s] {out}")
     raise SystemExit(0 if res["ok"] else 1)

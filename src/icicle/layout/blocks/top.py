@@ -36,6 +36,9 @@ Sign-off: kit DRC on the hierarchical GDS (full decks, density / fill excepted a
 blocks); LVS flat against the modulator's own netlist (:func:`reference`: child instances
 expanded, sizes as simulated, plus the arrays' dummy plates, vss to vss).
 
+Origin: the finished cell is moved (a whole number of grid steps) so its boundary's lower-left
+corner is (0, 0), the origin of its LEF abstract (``make lef``).
+
 CLI: ``python3 -m icicle.layout.blocks.top --kit K [--out build/<kit>/top] [--png docs/layout]``
 (``make KIT=K top``).
 """
@@ -305,6 +308,33 @@ class TopLayout:
             a, b = terms[net][-2], terms[net][-1]
             terms[net][-2:] = [a | b]
 
+    def to_origin(self):
+        """Move the top cell (every shape and instance) so its boundary's lower-left corner
+        is (0, 0): the cell's own coordinates are then the LEF abstract's (``ORIGIN 0 0``,
+        ``FOREIGN modulator 0 0``, :mod:`icicle.views.lef`).  The move is a whole number of
+        kit grid steps (the boundary is on the grid; checked).  The records of the build
+        (instance transformations, straps) move with the cell; the routing grid ``g`` keeps
+        the coordinates it routed in, ``shift`` (dbu) maps them to the cell's."""
+        from ...views.lef import boundary
+        t = self.t
+        bb = boundary(t, self.ly, self.cell)
+        if bb.empty():
+            raise ValueError(f"top cell {TOP} is empty")
+        dx, dy = -bb.left, -bb.bottom
+        if dx % t.g or dy % t.g:
+            raise ValueError(f"top cell {TOP}: boundary lower-left corner "
+                             f"({bb.left * t.dbu:g}, {bb.bottom * t.dbu:g}) um off the "
+                             f"{t.grid:g} um grid")
+        sh = kdb.Trans(dx, dy)
+        self.cell.transform(sh)
+        self.insts = [(n, b, sh * tr, nets) for n, b, tr, nets in self.insts]
+        if hasattr(self, "straps"):
+            self.straps = [(n, h3.transformed(sh), v2.transformed(sh))
+                           for n, h3, v2 in self.straps]
+        prev = getattr(self, "shift", kdb.Vector(0, 0))
+        self.shift = prev + kdb.Vector(dx, dy)
+        return self.shift
+
     def _draw(self, paths, edges):
         t, g, p, ly = self.t, self.g, self.p, self.ly
         L2, L3 = ly.layer(*t.layer(M2)), ly.layer(*t.layer(M3))
@@ -437,6 +467,7 @@ def build_top(kit: str, with_route: bool = True):
     floorplan(tl, top)
     if with_route:
         tl.route(PORT_SIDE)
+    tl.to_origin()
     return tl, top
 
 
@@ -522,7 +553,9 @@ def main(argv=None):
         measured.write(a.kit, "layout_top", [{
             "id": "area", "corner": "-", "temp": 27.0, "supply": load_kit(a.kit).supply,
             "value": r["area_mm2"], "unit": "mm2", "form": "layout",
-            "note": f"boundary {r['size'][0]} x {r['size'][1]} um, DRC 0, LVS pass"}])
+            "note": f"boundary {r['size'][0]} x {r['size'][1]} um, DRC 0, LVS pass"}],
+            command=f"make KIT={a.kit} top",
+            netlist=(out / f"{TOP}.spice").read_text())      # the LVS reference netlist
     return 1 if failed else 0
 
 

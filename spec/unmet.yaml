@@ -1,0 +1,43 @@
+# The one list of unmet figures: every figure not met and every row, cell, view, fault or CI
+# run of the brief not yet built, per kit. `python3 -m icicle.unmet` (the last step of
+# `make test`, hence CI) holds it to the committed records (records/<kit>/) and the spec and
+# prints it last; icicle/unmet.py says what each status means and when an entry is stale.
+# An entry comes off the list when what closes it lands; no release while it holds a row.
+# Fields: id, kit, row (spec row id), status, condition, measured (number for 'fail': the worst
+# committed record), corners ('corners'), probe ('not built'), closes.
+entries:
+- {id: area-sky130, kit: sky130, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1205, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
+- {id: area-sg13g2, kit: sg13g2, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1499, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
+- {id: current-sg13g2, kit: sg13g2, row: current, status: fail, condition: "tt 27 C 1.2 V, N 4096, segmented", measured: 158.6, closes: "issues 14-17 (lean budget and blocks, <= 30 uA)"}
+- {id: ota1-settle-sky130, kit: sky130, row: ota1_settle, status: fail, condition: "ss 125 C, 90 % supply, full-scale DAC step", measured: 0.0003809, closes: "issue 15 (lean single-stage OTA)"}
+- {id: ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, status: fail, condition: "ss 125 C, 90 % supply, full-scale DAC step", measured: 0.000409, closes: "issue 15 (lean single-stage OTA)"}
+- {id: va-match-sky130, kit: sky130, row: va_match, status: fail, condition: "2 exported tt cases (1.8 V, 1.62 V), 12 model realisations each", measured: 4.57, closes: "issue 17 (noise in the transient, new cases of the lean netlist)"}
+- {id: va-match-sg13g2, kit: sg13g2, row: va_match, status: "no record", condition: "no transistor case exported for sg13g2", measured: "not built", closes: "issue 17 (SG13G2 runs of the lean modulator, exported as cases)"}
+- {id: ktc-match-sky130, kit: sky130, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check", closes: "issue 17 (noise sources sized against .noise within 10 %)"}
+- {id: ktc-match-sg13g2, kit: sg13g2, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.986, then 0.879 at N 440 (sd 6.7 %): not resolved", closes: "issue 17 (noise sources sized against .noise within 10 %)"}
+- {id: sndr-noise-sky130, kit: sky130, status: "not built", condition: "SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply", measured: "not built", probe: {match: {id: sndr_peak, noise: trnoise}}, closes: "issue 17"}
+- {id: sndr-ci-sky130, kit: sky130, status: "not built", condition: "a transistor-level modulator short form in CI (SNDR with noise, current)", measured: "not built", probe: {test: test_modulator_short_form_in_ci}, closes: "issue 17"}
+- {id: sndr-pex-sky130, kit: sky130, status: "not built", condition: "post-layout SNDR and current (extracted top cell)", measured: "not built", probe: {match: {id: sndr_peak, view: post-layout*}}, closes: "issue 17, then the signoff issue"}
+- {id: mc30-sky130, kit: sky130, status: "not built", condition: "30-run Monte Carlo of SNDR at 90 % supply", measured: "not built", probe: {match: {id: sndr_90pct, form: mc}}, closes: "the signoff issue after issue 17"}
+- {id: mc200-sky130, kit: sky130, status: "not built", condition: "make mc N=200 (block Monte Carlo target)", measured: "not built", probe: {make: mc}, closes: "the signoff issue"}
+- {id: fault-cs-half-sky130, kit: sky130, status: "not built", condition: "planted fault Cs1 halved: SNDR below 72 dB", measured: "not built", probe: {match: {fault: cs_half}}, closes: "issue 17"}
+- {id: fault-tail-sky130, kit: sky130, status: "not built", condition: "planted fault starved OTA tail: SNDR below 72 dB", measured: "not built", probe: {match: {fault: tail_starved, id: sndr_peak}}, closes: "issue 17"}
+- {id: fault-dac-flip-sky130, kit: sky130, status: "not built", condition: "planted fault DAC polarity flipped: SNDR far below 72 dB", measured: "not built", probe: {match: {fault: dac_flip}}, closes: "issue 17"}
+- {id: top-faults-sky130, kit: sky130, status: "not built", condition: "top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC)", measured: "not built", probe: {test: test_top_planted_faults}, closes: "issue 18"}
+- {id: signoff-sky130, kit: sky130, status: "not built", condition: "make signoff (DRC, LVS, PEX, post-layout figures in one target)", measured: "not built", probe: {make: signoff}, closes: "the signoff issue"}
+- {id: phase2-order3-sky130, kit: sky130, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
+- {id: phase2-osr-sky130, kit: sky130, status: "not built", condition: "phase 2: lower-OSR variant", measured: "not built", probe: {test: test_variant_low_osr}, closes: "phase 2"}
+- {id: phase2-3level-sky130, kit: sky130, status: "not built", condition: "phase 2: 3-level quantiser variant", measured: "not built", probe: {test: test_variant_three_level}, closes: "phase 2"}
+- {id: sndr-noise-sg13g2, kit: sg13g2, status: "not built", condition: "SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply", measured: "not built", probe: {match: {id: sndr_peak, noise: trnoise}}, closes: "issue 17"}
+- {id: sndr-ci-sg13g2, kit: sg13g2, status: "not built", condition: "a transistor-level modulator short form in CI (SNDR with noise, current)", measured: "not built", probe: {test: test_modulator_short_form_in_ci}, closes: "issue 17"}
+- {id: sndr-pex-sg13g2, kit: sg13g2, status: "not built", condition: "post-layout SNDR and current (extracted top cell)", measured: "not built", probe: {match: {id: sndr_peak, view: post-layout*}}, closes: "issue 17, then the signoff issue"}
+- {id: mc30-sg13g2, kit: sg13g2, status: "not built", condition: "30-run Monte Carlo of SNDR at 90 % supply", measured: "not built", probe: {match: {id: sndr_90pct, form: mc}}, closes: "the signoff issue after issue 17"}
+- {id: mc200-sg13g2, kit: sg13g2, status: "not built", condition: "make mc N=200 (block Monte Carlo target)", measured: "not built", probe: {make: mc}, closes: "the signoff issue"}
+- {id: fault-cs-half-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault Cs1 halved: SNDR below 72 dB", measured: "not built", probe: {match: {fault: cs_half}}, closes: "issue 17"}
+- {id: fault-tail-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault starved OTA tail: SNDR below 72 dB", measured: "not built", probe: {match: {fault: tail_starved, id: sndr_peak}}, closes: "issue 17"}
+- {id: fault-dac-flip-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault DAC polarity flipped: SNDR far below 72 dB", measured: "not built", probe: {match: {fault: dac_flip}}, closes: "issue 17"}
+- {id: top-faults-sg13g2, kit: sg13g2, status: "not built", condition: "top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC)", measured: "not built", probe: {test: test_top_planted_faults}, closes: "issue 18"}
+- {id: signoff-sg13g2, kit: sg13g2, status: "not built", condition: "make signoff (DRC, LVS, PEX, post-layout figures in one target)", measured: "not built", probe: {make: signoff}, closes: "the signoff issue"}
+- {id: phase2-order3-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
+- {id: phase2-osr-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: lower-OSR variant", measured: "not built", probe: {test: test_variant_low_osr}, closes: "phase 2"}
+- {id: phase2-3level-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: 3-level quantiser variant", measured: "not built", probe: {test: test_variant_three_level}, closes: "phase 2"}

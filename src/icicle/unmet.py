@@ -1,0 +1,298 @@
+"""The one list of unmet figures (spec/unmet.yaml), checked against the committed records.
+
+    python3 -m icicle.unmet            check every kit's committed records (records/<kit>/)
+                                       against spec/spec.yaml and the list; print the list last
+    python3 -m icicle.unmet --print    print the list only
+
+An entry is one of:
+  fail       a spec row measured and failing: its committed records must hold a FAIL, and
+             `measured` must be the worst of them (the list cannot drift from the records)
+  no record  a spec row with no committed record for the kit (`measured` says what is known)
+  corners    a spec row recorded, but not at every corner token of its row: `corners` lists
+             exactly the tokens no record covers
+  not built  a cell, view, fault, variant or CI run of the brief not built yet; `probe` says
+             how the check sees it being built: {test: NAME} (a test function of that name
+             exists), {make: TARGET} (the Makefile has the target) or {match: {field: value}}
+             (a committed figure or fault record matches)
+
+The check fails on: a FAIL not on the list; a listed entry that now passes, whose record is
+gone, or whose probe is now satisfied (stale: take it off); a spec row with neither a record
+nor an entry; a planted-fault record that passes its row (the fault was not caught).
+`fresh()` holds figures measured in CI (tests) to the same list.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import ROOT
+from . import check as chk
+from . import kit as kitmod
+from . import spec
+from .sim import measured
+
+UNMET = ROOT / "spec" / "unmet.yaml"
+STATUSES = ("fail", "no record", "corners", "not built")
+KITS = ("sky130", "sg13g2")
+SYM = {"min": ">=", "max": "<=", "eq": "=", "range": "in"}
+
+
+class UnmetError(RuntimeError):
+    pass
+
+
+def load(path: Path = UNMET) -> list[dict]:
+    return yaml.safe_load(Path(path).read_text())["entries"]
+
+
+# ---- the configuration rows (settings, not measurements) -----------------------------------
+def settings(kit_name: str) -> dict:
+    """Values of the `setting` rows as the benches use them (not as the spec says them)."""
+    from .sim import modulator_benches as mb
+    return {"osr": mb.FS / (2 * mb.F_BW), "band_khz": mb.F_BW / 1e3,
+            "supply": kitmod.load(kit_name).supply}
+
+
+def setting_records(kit_name: str, rows: list[dict]) -> list[dict]:
+    val = settings(kit_name)
+    return [{"id": r["id"], "kit": kit_name, "corner": "-", "temp": 27.0,
+             "supply": val["supply"], "value": float(val[r["setting"]]), "unit": r["unit"],
+             "form": "setting", "bench": "configuration"}
+            for r in spec.rows_for(rows, kit_name) if r.get("setting")]
+
+
+# ---- helpers --------------------------------------------------------------------------------
+def cond(r: dict) -> tuple:
+    return (r["corner"], float(r["temp"]), round(float(r["supply"]), 3), r.get("ota"),
+            r.get("what"), r.get("view"), r.get("form"))
+
+
+def uncovered(row: dict, recs: list[dict]) -> list:
+    """Corner tokens of the row (corner names, temperatures) that no record covers."""
+    out = []
+    for tok in row.get("corners") or []:
+        if isinstance(tok, str):
+            hit = any(r["corner"] == tok for r in recs)
+        else:
+            hit = any(abs(float(r["temp"]) - float(tok)) < 1e-6 for r in recs)
+        if not hit:
+            out.append(tok)
+    return out
+
+
+def _matches(rec: dict, pattern: dict) -> bool:
+    for k, v in pattern.items():
+        x = rec.get(k)
+        if isinstance(v, str) and v.endswith("*"):
+            if not (isinstance(x, str) and x.startswith(v[:-1])):
+                return False
+        elif k in ("temp", "supply") and x is not None:
+            if abs(float(x) - float(v)) > 1e-6:
+                return False
+        elif x != v:
+            return False
+    return True
+
+
+def test_names(tests_dir: Path = ROOT / "tests") -> set[str]:
+    out = set()
+    for p in sorted(Path(tests_dir).glob("test_*.py")):
+        out |= set(re.findall(r"^def (test_\w+)\(", p.read_text(), re.M))
+    return out
+
+
+def make_targets(makefile: Path = ROOT / "Makefile") -> set[str]:
+    out = set()
+    for line in Path(makefile).read_text().splitlines():
+        m = re.match(r"^([\w .%-]+?)\s*:(?!=)", line)
+        if m and not line.startswith((".", "\t")):
+            out |= set(m.group(1).split())
+    return out
+
+
+# ---- the check --------------------------------------------------------------------------------
+def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
+          tests: set[str], targets: set[str], kits=KITS) -> tuple[list[str], dict]:
+    """Problems (empty when the list and the records agree) and the evaluated records per kit.
+    recs / faults: {kit: [records]} (committed figures / planted-fault figures)."""
+    errs = []
+    seen = set()
+    evald = {}
+    for k in kits:
+        krows = spec.rows_for(rows, k)
+        evald[k] = chk.evaluate(k, rows, recs.get(k, []) + setting_records(k, rows))
+        for f in chk.evaluate(k, rows, faults.get(k, [])):
+            if f["ok"]:
+                errs.append(f"{k}: planted fault '{f.get('fault')}' not caught: {f['id']} "
+                            f"{f['value']:.4g} {f['unit']} passes its limit "
+                            f"[{f['bench']}]")
+        ids = {r["id"] for r in krows}
+        for e in entries:
+            if e.get("kit") == k and e.get("row") and e["row"] not in ids:
+                errs.append(f"entry {e.get('id')}: no spec row '{e['row']}' for kit {k}")
+    for e in entries:
+        eid = e.get("id")
+        if eid in seen:
+            errs.append(f"entry {eid}: listed twice")
+        seen.add(eid)
+        for key in ("id", "kit", "status", "closes"):
+            if not e.get(key):
+                errs.append(f"entry {eid}: no '{key}'")
+        if e.get("status") not in STATUSES:
+            errs.append(f"entry {eid}: status must be one of {STATUSES}")
+            continue
+        if e.get("kit") not in kits:
+            errs.append(f"entry {eid}: unknown kit '{e.get('kit')}' (have {list(kits)})")
+            continue
+        if e["status"] != "not built" and not e.get("row"):
+            errs.append(f"entry {eid}: status '{e['status']}' needs the spec row it stands for")
+    if errs:
+        return errs, evald
+
+    by = {}
+    for e in entries:
+        if e.get("row"):
+            by.setdefault((e["kit"], e["row"], e["status"]), []).append(e)
+    for k in kits:
+        ev = evald[k]
+        for row in {r["id"]: r for r in spec.rows_for(rows, k)}.values():
+            rid = row["id"]
+            mine = [r for r in ev if r["id"] == rid]
+            bad = [r for r in mine if not r["ok"]]
+            fail_e = by.get((k, rid, "fail"), [])
+            none_e = by.get((k, rid, "no record"), [])
+            corn_e = by.get((k, rid, "corners"), [])
+            if bad and not fail_e:
+                w = min(bad, key=lambda r: r["margin"])
+                errs.append(f"{k} {rid}: FAIL not on the list: {chk.fmt(w)}")
+            for e in fail_e:
+                if not mine:
+                    errs.append(f"entry {e['id']}: stale, the record of {k} {rid} is gone")
+                elif not bad:
+                    errs.append(f"entry {e['id']}: stale, {k} {rid} now passes (worst "
+                                f"{min(mine, key=lambda r: r['margin'])['value']:.4g}): take "
+                                "it off the list")
+                else:
+                    w = min(bad, key=lambda r: r["margin"])
+                    m = e.get("measured")
+                    if not isinstance(m, (int, float)) or \
+                            abs(float(m) - w["value"]) > 5e-3 * abs(w["value"]) + 1e-12:
+                        errs.append(f"entry {e['id']}: says measured {m!r}, the worst record "
+                                    f"says {w['value']:.4g} {w['unit']} [{w['bench']}]")
+            if not mine and not none_e:
+                errs.append(f"{k} {rid}: neither a committed record nor a list entry")
+            for e in none_e:
+                if mine:
+                    errs.append(f"entry {e['id']}: stale, {k} {rid} has a record now "
+                                f"({len(mine)}): take it off the list")
+            if mine:
+                miss = uncovered(row, mine)
+                if miss and not corn_e:
+                    errs.append(f"{k} {rid}: corners {miss} have no record and no list entry")
+                for e in corn_e:
+                    if [str(x) for x in e.get("corners") or []] != [str(x) for x in miss]:
+                        errs.append(f"entry {e['id']}: lists corners {e.get('corners')}, the "
+                                    f"records leave {miss} uncovered")
+            elif corn_e:
+                errs.append(f"entry {corn_e[0]['id']}: {k} {rid} has no record at all "
+                            "(status 'no record')")
+    for e in entries:
+        if e["status"] != "not built":
+            continue
+        p = e.get("probe") or {}
+        if "test" in p and p["test"] in tests:
+            errs.append(f"entry {e['id']}: stale, test {p['test']} exists: take it off the list")
+        if "make" in p and p["make"] in targets:
+            errs.append(f"entry {e['id']}: stale, 'make {p['make']}' exists: take it off the list")
+        if "match" in p:
+            pool = recs.get(e["kit"], []) + faults.get(e["kit"], [])
+            hit = [r for r in pool if _matches(r, p["match"])]
+            if hit:
+                errs.append(f"entry {e['id']}: stale, a committed record matches "
+                            f"{p['match']} [{hit[0]['bench']}]: evaluate it, take it off")
+    return errs, evald
+
+
+def fresh(kit_name: str, evaluated: list[dict], entries: list[dict] | None = None,
+          committed: list[dict] | None = None) -> list[str]:
+    """Figures measured in CI against the list: a FAIL must stand on the list ('fail' of its
+    row); a listed failure whose failing conditions were measured here and all pass now is
+    stale. evaluated: check.evaluate() output of the CI run."""
+    entries = load() if entries is None else entries
+    listed = {e["row"] for e in entries if e["kit"] == kit_name and e["status"] == "fail"}
+    out = []
+    for r in evaluated:
+        if not r["ok"] and r["id"] not in listed:
+            out.append(f"FAIL not on the list: {chk.fmt(r)}")
+    if committed is None:
+        committed = chk.evaluate(kit_name, recs=measured.read(kit_name, measured.COMMITTED))
+    for rid in listed:
+        failing = {cond(r) for r in committed if r["id"] == rid and not r["ok"]}
+        here = [r for r in evaluated if r["id"] == rid and cond(r) in failing]
+        if here and all(r["ok"] for r in here):
+            out.append(f"listed {kit_name} {rid} passes in CI at its failing conditions "
+                       f"({', '.join(chk.fmt(r) for r in here)}): take it off the list")
+    return out
+
+
+# ---- printing -----------------------------------------------------------------------------
+def _limit(row: dict | None, e: dict) -> tuple[str, str]:
+    if row is None:
+        return str(e.get("limit", "")), str(e.get("brief", ""))
+    lim = row["limit"]
+    lim = f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{SYM[row['kind']]} {lim}"
+    brief = "" if row.get("brief") is None else f"{SYM[row['kind']]} {row['brief']}"
+    return f"{lim} {row['unit']}".strip(), brief
+
+
+def table(entries: list[dict], rows: list[dict]) -> str:
+    L = ["| kit | entry | row | status | condition | measured | limit | brief | closes |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for e in entries:
+        row = next((r for r in spec.rows_for(rows, e["kit"]) if r["id"] == e.get("row")), None)
+        lim, brief = _limit(row, e)
+        meas = e.get("measured", "")
+        if e["status"] == "fail" and row is not None:
+            meas = f"{meas:.4g} {row['unit']}".strip()
+        if e["status"] == "corners":
+            meas = f"no record at {', '.join(map(str, e['corners']))}"
+        L.append(f"| {e['kit']} | {e['id']} | {e.get('row') or '-'} | {e['status']} | "
+                 f"{e.get('condition', '')} | {meas} | {lim} | {brief} | {e['closes']} |")
+    return "\n".join(L)
+
+
+def committed_records(kits=KITS) -> tuple[dict, dict]:
+    base = measured.COMMITTED
+    return ({k: measured.read(k, base) for k in kits},
+            {k: measured.read(k, base, faults=True) for k in kits})
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--print", action="store_true", help="print the list only, no check")
+    a = ap.parse_args(argv)
+    rows, entries = spec.load(), load()
+    errs = []
+    if not a.print:
+        recs, faults = committed_records()
+        errs, ev = check(rows, entries, recs, faults, test_names(), make_targets())
+        for k in KITS:
+            n = len(ev.get(k, []))
+            nf = sum(not r["ok"] for r in ev.get(k, []))
+            print(f"[unmet] {k}: {n} committed figures against the spec, {nf} FAIL")
+        if errs:
+            print("UNMET LIST CHECK FAILED:\n  " + "\n  ".join(errs))
+        else:
+            print("[unmet] the list and the committed records agree")
+    print("\n## Unmet figures and unbuilt parts of the brief (spec/unmet.yaml)\n")
+    print(table(entries, rows))
+    print(f"\nunmet: {len(entries)}")
+    return 1 if errs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

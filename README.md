@@ -12,18 +12,40 @@ On a fresh `chip` machine (tools below on PATH, kits in `$PDK_ROOT`, default `/o
 
 ```sh
 make deps all      # install the Python dependencies, then build the main job for both kits
-make test          # run the tests (what CI runs: .ci/run)
+make test          # run the tests, then check the unmet list (what CI runs: .ci/run)
 ```
+
+## Status
+
+Not released: figures are still unmet. The one list of unmet figures and unbuilt parts of the
+brief is [spec/unmet.yaml](spec/unmet.yaml); `make unmet` (`python3 -m icicle.unmet`) checks
+it against the committed records and prints it, and CI prints it last with its count. Today
+it holds, on both kits: the area (0.12 / 0.15 mm2 against 0.04), OTA1 settling at ss/125 C,
+the SNDR rows at the corners not yet simulated, SNDR with noise, post-layout SNDR, the
+Monte Carlo, the planted faults at SNDR level and in the top cell, `make signoff`, the kT/C
+match and the phase-2 variants; on SG13G2 the supply current (159 uA against 100); on SKY130
+the Verilog-A model's match to the transistor level.
+
+## Measured records
+
+Every figure the datasheets cite is committed under `records/<kit>/` (sim/measured.py):
+`figures/<bench>.json` (one record per spec row and condition, with the command that re-makes
+it and the hash of the netlist it was measured on), `faults/` (planted-fault figures, each
+must fail its row), `runs/<tag>.bits|.json` (modulator bitstreams, one bit per line, and
+conditions), `netlist.json`, `current_split.json`, `vs_transistor.json`. A bench re-run
+replaces the records of its own conditions and keeps every other; tests never write there.
+`make datasheet` renders `docs/datasheet/<kit>.md` from these records alone (byte-identical
+on a clean clone).
 
 `make all` builds, for each kit: the device characterisation, loop budget and analysis report
 `docs/analysis/<kit>.md`; the specification check; the OTA/bias and comparator/switch/clock
 benches (short form); the block layouts (GDS) signed off with the kit's own DRC and LVS decks
 plus the centroid check; the modulator top cell (GDS, DRC, LVS), its LEF and its parasitic
-extraction; the modulator netlist; and the datasheet `docs/datasheet/<kit>.md`,
+extraction; the modulator netlist and its facts; and the datasheet `docs/datasheet/<kit>.md`,
 which lists every spec row with its worst measured margin or 'not measured'. Each stage prints
-its time (~15 min for both kits on 8 cores). The transistor-level modulator runs (SNDR, current)
-take 25-60 min per kit and run separately: `make KIT=<kit> sim-modulator`, then
-`make KIT=<kit> datasheet`. Post-layout runs (extracted top cell, C): `make KIT=<kit> sim-pex`
+its time (~6 min for both kits on 8 cores). The transistor-level modulator runs (SNDR, current)
+take 55-95 min per kit (SKY130) and ~2.3 h segmented (SG13G2) and run separately:
+`make KIT=<kit> sim-corners`, then `make KIT=<kit> datasheet`. Post-layout runs (extracted top cell, C): `make KIT=<kit> sim-pex`
 (SKY130 ~2 s per clock loaded; SG13G2 needs the segmented runner, see docs/performance.md).
 
 Single steps (outputs under `build/<kit>/`):
@@ -32,7 +54,7 @@ Single steps (outputs under `build/<kit>/`):
 |---|---|
 | `make KIT=sky130 analysis` | device fits (`benches/device/`), loop budget, `docs/analysis/<kit>.md` |
 | `make spec` | check the specification table and print it per kit |
-| `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `build/<kit>/measured/` |
+| `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `records/<kit>/figures/` |
 | `make KIT=sky130 sim-modulator` | transistor-level modulator: SNDR and current (short form, N 4096) |
 | `make KIT=sky130 sim-corners` | modulator short form at ss/125, ff/-40 C and 90 % supply (parallel) |
 | `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --segmented --conds tt:27:1.0` | segmented run (restart after an abort; SG13G2, see docs/performance.md) |
@@ -45,9 +67,11 @@ Single steps (outputs under `build/<kit>/`):
 | `python3 -m icicle.sim.modulator_benches --kit K --cm-error RUN_DIR...` | in-situ integrator CM (cmfb_error) of finished continuous runs (every `--corners` run records it) |
 | `python3 -m icicle.sim.modulator_benches --kit K --noise [--fault cs_half]` | run with kT/C + OTA noise (trnoise at the input pins) |
 | `python3 -m icicle.views.va_vs_transistor --kit K` | Verilog-A model vs the exported transistor runs |
-| `make KIT=sky130 datasheet` | modulator netlist + `docs/datasheet/<kit>.md` from the measured figures |
+| `make KIT=sky130 netlist` | modulator netlist (`build/<kit>/modulator/`) and its facts (`records/<kit>/netlist.json`) |
+| `make KIT=sky130 datasheet` | `docs/datasheet/<kit>.md` from the committed records alone |
+| `make unmet` | the committed records against the spec and the unmet list; prints the list |
 | `make KIT=sg13g2 prims-signoff` | primitive matrix, signed off with the kit's own decks |
-| `make KIT=sky130 check` | every measured figure (`build/<kit>/measured/`) against the spec |
+| `make KIT=sky130 check` | every committed figure (`records/<kit>/figures/`) against the spec |
 | `python3 -m icicle.sim.ota_benches --kit K [--full]` | OTA/bias benches (short form; `--full`: all corners, MC) |
 | `python3 -m icicle.sim.digital_benches --kit K [--full]` | comparator, switch, clock generator, DAC benches |
 | `python3 -m icicle.sim.modulator_benches --kit K` | transistor-level modulator, bitstream + SNDR |
@@ -78,7 +102,9 @@ Every package the brief names is served by PyPI; none is substituted.
 
 - `kits/<kit>/` every kit-specific fact (models and corners by effect, devices, capacitor,
   layer map and rules, sign-off decks). A new kit is a new folder.
-- `spec/` the specification table and the brief's figures it is checked against.
+- `spec/` the specification table, the brief's figures it is checked against, and the unmet
+  list (`unmet.yaml`).
+- `records/<kit>/` the committed measured records (above).
 - `src/icicle/` `kit.py`, `spec.py`, `check.py` (measured vs spec), `sim/` (ngspice runner,
   bench drivers), `analysis/` (device fits, loop model, SNDR analyser, budget, report),
   `circuits/` (ota, bias, comparator, switches, clockgen, dac, modulator; kit-neutral),
