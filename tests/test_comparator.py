@@ -4,8 +4,10 @@ from __future__ import annotations
 
 import pytest
 
-from icicle import check
+from icicle import check, unmet
+from icicle import kit as kitmod
 from icicle.sim import digital_benches as D
+from icicle.sim import measured
 
 KITS = ["sky130", "sg13g2"]
 ROWS = {"comp_offset", "comp_delay", "switch_ron", "clock_nonoverlap"}
@@ -29,8 +31,8 @@ def test_short_form_passes(kit, tmp_path_factory):
     recs, info, cur = _short(kit, tmp_path_factory)
     res = _verdicts(kit, recs)
     assert {r["id"] for r in res} == ROWS
-    bad = [check.fmt(r) for r in res if not r["ok"]]
-    assert not bad, "\n".join(bad)
+    errs = unmet.fresh(kit, res)          # a FAIL must stand on the unmet list
+    assert not errs, "\n".join(errs)
     assert set(cur) == {"comparator", "clockgen", "switch", "dac"}
     # every block only switches (dynamic current, no static path)
     assert all(0 < cur[b] < 20e-6 for b in ("comparator", "clockgen", "dac", "switch")), cur
@@ -55,3 +57,12 @@ def test_planted_fault_fails(kit, fault, which, row, tmp_path):
     assert res, f"no {row} figure measured"
     assert any(not r["ok"] for r in res), \
         f"planted fault {fault} not seen:\n" + "\n".join(check.fmt(r) for r in res)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_records_reproduce(kit, tmp_path_factory):
+    """The committed digital records are this netlist's and reproduce here."""
+    recs, _, _ = _short(kit, tmp_path_factory)
+    k = kitmod.load(kit)
+    blk = D.blocks(k, (), D.cmp.pair_width(k, D.avt(k), D.OFFSET_TARGET))
+    assert measured.reproduce(kit, recs, D.netlist_text(blk), ("digital",)) == []

@@ -8,6 +8,7 @@ short forms ~65 s each; fault runs: two AC-only (~3 s), one swing-only sg13g2 at
 import pytest
 
 from icicle import check, unmet
+from icicle.sim import measured
 from icicle.sim import ota_benches as ob
 
 OTA_ROWS = {"ota1_gain", "ota2_gain", "ota1_gbw", "ota2_gbw", "ota_pm", "cmfb_pm",
@@ -31,6 +32,9 @@ def test_ota_short_form_passes_spec(kit):
            if not r["ok"]]
     assert set(out["opcheck"]) == {"ota1", "ota2"}
     assert not bad, bad
+    # the committed records are this netlist's and reproduce here (records/<kit>/figures)
+    assert measured.reproduce(kit, out["records"], out["net"]["text"],
+                              ("ota_tb-ac", "ota_tb-swing")) == []
 
 
 def test_opcheck_flags_input_pair_at_lmin():
@@ -66,12 +70,14 @@ def test_no_cmfb_fails_cmfb_error():
 # of tt/27, ss/125, ff/-40 at 90 % supply on both kits; ~20 s per run)
 SETTLE_ROWS = {"ota1_settle", "ota2_settle", "ota1_slew", "ota2_slew"}
 _SETTLE: dict = {}
+_NET: dict = {}
 
 
 def _settle(kit, fault=None):
     if (kit, fault) not in _SETTLE:
         out = ob.run(kit, fault=fault, record=fault is None, workers=2, benches=("settle",),
                      only_ss125=True)
+        _NET[(kit, fault)] = out["net"]["text"]
         _SETTLE[(kit, fault)] = {r["id"]: r for r in check.evaluate(kit, recs=out["records"])
                                  if r["id"] in SETTLE_ROWS}
     return _SETTLE[(kit, fault)]
@@ -86,6 +92,8 @@ def test_settle_rows_against_spec_and_unmet_list(kit):
     assert set(rows) == SETTLE_ROWS, SETTLE_ROWS - set(rows)
     errs = unmet.fresh(kit, list(rows.values()))
     assert not errs, "\n".join(errs)
+    assert measured.reproduce(kit, list(rows.values()), _NET[(kit, None)],
+                              ("ota_tb-settle",)) == []
 
 
 def test_starved_tail_fails_settling():

@@ -79,6 +79,11 @@ def blocks(kit, faults=(), w_in=None):
     return {"comparator": comp, "clockgen": clk, "switch": sw, "dac": dacmod.dac(kit)}
 
 
+def netlist_text(blk: dict) -> str:
+    """The blocks under test as one text (its hash goes with every record of the benches)."""
+    return "".join(blk[b].spice() for b in sorted(blk))
+
+
 def avt_job(kit, n=40):
     l = round(cmp.PAIR_LX * kit.lmin, 4)
     w = 4.0
@@ -259,7 +264,7 @@ def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc
         measured.write(kit_name, "digital", recs,
                        command=f"python3 -m icicle.sim.digital_benches --kit {kit_name}"
                                + (" --full" if full else ""),
-                       netlist="".join(blk[b].spice() for b in sorted(blk)))
+                       netlist=netlist_text(blk))
         d = measured.scratch(kit_name)
         (d / "info").mkdir(parents=True, exist_ok=True)
         (d / "info" / "digital.json").write_text(json.dumps(info, indent=1))

@@ -148,3 +148,31 @@ def runs(kit: str, base: Path | None = None) -> list[dict]:
             d["_bits"] = f.with_suffix(".bits")
             out.append(d)
     return out
+
+
+def reproduce(kit: str, fresh: list[dict], netlist_text: str, benches: tuple,
+              rel: float = 1e-3) -> list[str]:
+    """Committed records of `benches` (their 'bench' field) against figures measured now at
+    the same conditions: the netlist must be the one simulated now and every value must
+    reproduce within `rel`. Empty when the records are current."""
+    com = [r for r in read(kit, COMMITTED) if r["bench"] in benches]
+    out = []
+    h = netlist_hash(netlist_text)
+    stale = sorted({r["netlist"] for r in com} - {h})
+    if stale:
+        out.append(f"{kit} {'/'.join(benches)}: committed records of netlist {stale}, "
+                   f"simulated now {h}: re-run the bench (records/{kit}/figures)")
+    byk = {key(r): r for r in com}
+    n = 0
+    for r in fresh:
+        c = byk.get(key(dict(r, form=r.get("form", "short"))))
+        if c is None:
+            continue
+        n += 1
+        if abs(c["value"] - r["value"]) > rel * max(abs(r["value"]), 1e-12):
+            out.append(f"{kit} {r['id']} {r['corner']} {r['temp']:g}C {r['supply']:g}V: "
+                       f"committed {c['value']:.6g}, measured now {r['value']:.6g}")
+    if n == 0:
+        out.append(f"{kit} {'/'.join(benches)}: no committed record at the conditions "
+                   "measured now")
+    return out

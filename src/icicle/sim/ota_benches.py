@@ -412,8 +412,9 @@ def main(argv=None):
     ap.add_argument("--kit", required=True)
     ap.add_argument("--full", action="store_true")
     ap.add_argument("--fault", help="planted fault (cc_half, no_cmfb, pair_lmin, pair_wide)")
+    ap.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
     a = ap.parse_args(argv)
-    out = run(a.kit, a.full, a.fault, record=not a.fault)
+    out = run(a.kit, a.full, a.fault, record=not a.fault, workers=a.workers)
     for r in out["records"]:
         print(f"  {r['id']:11s} {r.get('ota', ''):5s} {r['corner']:>3s} {r['temp']:>5g}C "
               f"{r['supply']:.3g}V {r['value']:10.4g} {r['unit']}")
