@@ -3,15 +3,26 @@
 # `make test`, hence CI) holds it to the committed records (records/<kit>/) and the spec and
 # prints it last; icicle/unmet.py says what each status means and when an entry is stale.
 # An entry comes off the list when what closes it lands; no release while it holds a row.
-# Fields: id, kit, row (spec row id), status, condition, measured (number for 'fail': the worst
-# committed record), corners ('corners'), probe ('not built'), closes.
+# Fields: id, kit, row (spec row id), status, condition, measured (for 'fail': the worst
+# committed record, held to it by the check), corners ('corners'), probe ('not built'), closes.
 entries:
+- {id: sndr-90pct-sky130, kit: sky130, row: sndr_90pct, status: fail, condition: "worst at ff -40 C 1.62 V (short form)", measured: 71.6761, closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: area-sky130, kit: sky130, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1205, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
+- {id: ota1-gbw-sky130, kit: sky130, row: ota1_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 11.5273, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota2-gbw-sky130, kit: sky130, row: ota2_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 12.5558, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota1-settle-sky130, kit: sky130, row: ota1_settle, status: fail, condition: "worst at sf 125 C 1.62 V (full form)", measured: 0.0101338, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota2-settle-sky130, kit: sky130, row: ota2_settle, status: fail, condition: "worst at sf 125 C 1.62 V (full form)", measured: 0.00256351, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota-pm-sky130, kit: sky130, row: ota_pm, status: fail, condition: "worst at sf 125 C 1.8 V, ota1 (full form)", measured: 45.8397, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: va-match-sky130, kit: sky130, row: va_match, status: fail, condition: "exported tt cases, 12 model realisations each", measured: 4.5659, closes: "issue 17 (noise in the transient; cases of the lean netlist)"}
+- {id: sndr-peak-corners-sky130, kit: sky130, row: sndr_peak, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
+- {id: sndr-90pct-corners-sky130, kit: sky130, row: sndr_90pct, status: corners, condition: "no committed record at these corner tokens", corners: [sf, fs], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
+- {id: current-corners-sky130, kit: sky130, row: current, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: area-sg13g2, kit: sg13g2, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1499, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
-- {id: current-sg13g2, kit: sg13g2, row: current, status: fail, condition: "tt 27 C 1.2 V, N 4096, segmented", measured: 158.6, closes: "issues 14-17 (lean budget and blocks, <= 30 uA)"}
-- {id: ota1-settle-sky130, kit: sky130, row: ota1_settle, status: fail, condition: "ss 125 C, 90 % supply, full-scale DAC step", measured: 0.0003809, closes: "issue 15 (lean single-stage OTA)"}
-- {id: ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, status: fail, condition: "ss 125 C, 90 % supply, full-scale DAC step", measured: 0.000409, closes: "issue 15 (lean single-stage OTA)"}
-- {id: va-match-sky130, kit: sky130, row: va_match, status: fail, condition: "2 exported tt cases (1.8 V, 1.62 V), 12 model realisations each", measured: 4.57, closes: "issue 17 (noise in the transient, new cases of the lean netlist)"}
+- {id: ota1-gain-sg13g2, kit: sg13g2, row: ota1_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 34.4011, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota2-gain-sg13g2, kit: sg13g2, row: ota2_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 32.4819, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00320328, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota2-settle-sg13g2, kit: sg13g2, row: ota2_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00182435, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota-pm-sg13g2, kit: sg13g2, row: ota_pm, status: fail, condition: "worst at sf -40 C 1.2 V, ota1 (full form)", measured: 57.1619, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: va-match-sg13g2, kit: sg13g2, row: va_match, status: "no record", condition: "no transistor case exported for sg13g2", measured: "not built", closes: "issue 17 (SG13G2 runs of the lean modulator, exported as cases)"}
 - {id: ktc-match-sky130, kit: sky130, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check", closes: "issue 17 (noise sources sized against .noise within 10 %)"}
 - {id: ktc-match-sg13g2, kit: sg13g2, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.986, then 0.879 at N 440 (sd 6.7 %): not resolved", closes: "issue 17 (noise sources sized against .noise within 10 %)"}

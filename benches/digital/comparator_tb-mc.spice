@@ -16,9 +16,9 @@ setseed {{SEED}}
 setplot const
 let k = 0
 while k < {{NMC}}
-  if k > 0
-    mc_source
-  end
+  * every sample is drawn here, after setseed: the netlist's own draw at parse time comes
+  * before any .control command and is not repeatable (sg13g2 offsets moved by 0.5 %)
+  mc_source
   let lo = -{{VRANGE}}
   let hi = {{VRANGE}}
   let j = 0

@@ -33,35 +33,38 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
-| current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN (unmet list) | |
+| current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN | |
 | area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1499 mm2 | - 27 C 1.2 V | -0.11 | 1 | FAIL (unmet list) | layout |
 | supply_sg13g2 | supply voltage | = 1.2 V | 1.2 | 1.2 V | bench setting | +0 | - | BY DESIGN | |
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 45.74 dB | ss 125 C 1.08 V | +3.74 | 4 | PASS | short |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 44.57 dB | ss 125 C 1.08 V | +2.57 | 4 | PASS | short |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 13.3 MHz |  | 13.93 MHz | ss 125 C 1.08 V | +0.633 | 4 | PASS | short |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.5 MHz |  | 13.25 MHz | ss 125 C 1.08 V | +0.751 | 4 | PASS | short |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.0004085  | ss 125 C 1.08 V | -0.000286 | 3 | FAIL (unmet list) | short |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 4.268e-05  | ss 125 C 1.08 V | +0.0012 | 3 | PASS | short |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 61.85 deg | ss 125 C 1.08 V | +1.85 | 8 | PASS | short |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 86.82 deg | tt 27 C 1.08 V | +41.8 | 8 | PASS | short |
-| ota1_slew | OTA1 slew rate (differential) | >= 4.92 V/us |  | 10.21 V/us | ss 125 C 1.08 V | +5.29 | 3 | PASS | short |
-| ota2_slew | OTA2 slew rate (differential) | >= 7.32 V/us |  | 15.92 V/us | ss 125 C 1.08 V | +8.6 | 3 | PASS | short |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.5 V |  | 0.5331 V | ss 125 C 1.08 V | +0.0331 | 6 | PASS | short |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 3.267 mV | ss 125 C 1.08 V | +26.7 | 6 | PASS | short |
-| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 15.14 mV | tt 27 C 1.2 V | +4.86 | 1 | PASS | short |
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 34.4 dB | ff 125 C 1.08 V | -7.6 | 34 | FAIL (unmet list) | full |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 32.48 dB | ff 125 C 1.08 V | -9.52 | 34 | FAIL (unmet list) | full |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 13.3 MHz |  | 13.93 MHz | ss 125 C 1.08 V | +0.633 | 34 | PASS | full |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.5 MHz |  | 13.25 MHz | ss 125 C 1.08 V | +0.751 | 34 | PASS | full |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.003203  | ff 125 C 1.08 V | -0.00308 | 18 | FAIL (unmet list) | full |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 0.001824  | ff 125 C 1.08 V | -0.000584 | 18 | FAIL (unmet list) | full |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 57.16 deg | sf -40 C 1.2 V | -2.84 | 68 | FAIL (unmet list) | full |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 84.41 deg | ss -40 C 1.08 V | +39.4 | 68 | PASS | full |
+| ota1_slew | OTA1 slew rate (differential) | >= 4.92 V/us |  | 9.192 V/us | sf 125 C 1.08 V | +4.27 | 18 | PASS | full |
+| ota2_slew | OTA2 slew rate (differential) | >= 7.32 V/us |  | 12.97 V/us | sf 125 C 1.08 V | +5.65 | 18 | PASS | full |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.5 V |  | 0.531 V | sf 125 C 1.08 V | +0.031 | 36 | PASS | full |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 5.778 mV | ss -40 C 1.08 V | +24.2 | 36 | PASS | full |
+| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 16.21 mV | tt 27 C 1.2 V | +3.79 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 2.094 ns | ss 125 C 1.08 V | +36.9 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 1.788 kOhm | ss 125 C 1.08 V | +8.21 | 7 | PASS | short |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 1.842 ns | ff -40 C 1.2 V | +0.842 | 14 | PASS | short |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (18 entries of spec/unmet.yaml for sg13g2)
+## Unmet (21 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | status | condition | measured | limit | brief | closes |
 |---|---|---|---|---|---|---|---|---|
 | sg13g2 | area-sg13g2 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1499 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
-| sg13g2 | current-sg13g2 | current | fail | tt 27 C 1.2 V, N 4096, segmented | 158.6 uA | <= 100 uA | <= 100 | issues 14-17 (lean budget and blocks, <= 30 uA) |
-| sg13g2 | ota1-settle-sg13g2 | ota1_settle | fail | ss 125 C, 90 % supply, full-scale DAC step | 0.000409 | <= 0.000122 |  | issue 15 (lean single-stage OTA) |
+| sg13g2 | ota1-gain-sg13g2 | ota1_gain | fail | worst at ff 125 C 1.08 V (full form) | 34.4 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | ota2-gain-sg13g2 | ota2_gain | fail | worst at ff 125 C 1.08 V (full form) | 32.48 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | ota1-settle-sg13g2 | ota1_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.003203 | <= 0.000122 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | ota2-settle-sg13g2 | ota2_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.001824 | <= 0.00124 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | ota-pm-sg13g2 | ota_pm | fail | worst at sf -40 C 1.2 V, ota1 (full form) | 57.16 deg | >= 60 deg |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | va-match-sg13g2 | va_match | no record | no transistor case exported for sg13g2 | not built | -1.5 .. 1.5 dB |  | issue 17 (SG13G2 runs of the lean modulator, exported as cases) |
 | sg13g2 | ktc-match-sg13g2 | ktc_match | no record | tt 27 C, >= 4500 samples | 0.986, then 0.879 at N 440 (sd 6.7 %): not resolved | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
 | sg13g2 | sndr-noise-sg13g2 | - | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
@@ -98,6 +101,6 @@ Each record file and the commands that made its records:
 
 - `records/sg13g2/figures/digital.json`: `python3 -m icicle.sim.digital_benches --kit sg13g2`
 - `records/sg13g2/figures/layout_top.json`: `make KIT=sg13g2 top`
-- `records/sg13g2/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`
-- `records/sg13g2/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`
+- `records/sg13g2/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
+- `records/sg13g2/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
 - `python3 -m icicle.check --kit sg13g2`: every figure, one line each

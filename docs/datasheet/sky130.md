@@ -29,39 +29,47 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 | id | figure | limit | brief | worst measured | at | margin | n | status | form |
 |---|---|---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
-| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
+| sndr_peak | peak SNDR | >= 72 dB | 72 | 83.69 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.8 V | +11.7 | 1 | PASS (unmet list) | short |
+| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | 71.68 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | ff -40 C 1.62 V | -0.324 | 3 | FAIL (unmet list) | short |
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
-| current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN | |
+| current | total supply current | <= 100 uA | 100 | 45.46 uA (mean over N 4096 clocks) | tt 27 C 1.8 V | +54.5 | 1 | PASS (unmet list) | short |
 | area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1205 mm2 | - 27 C 1.8 V | -0.0805 | 1 | FAIL (unmet list) | layout |
 | supply_sky130 | supply voltage | = 1.8 V | 1.8 | 1.8 V | bench setting | +0 | - | BY DESIGN | |
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 73.59 dB | ss 125 C 1.62 V | +31.6 | 4 | PASS | short |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.38 dB | ss 125 C 1.62 V | +29.4 | 4 | PASS | short |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 12.2 MHz |  | 12.37 MHz | ss 125 C 1.62 V | +0.173 | 4 | PASS | short |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.7 MHz |  | 13.16 MHz | ss 125 C 1.62 V | +0.461 | 4 | PASS | short |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.0003809  | ss 125 C 1.62 V | -0.000259 | 3 | FAIL (unmet list) | short |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 0.0001611  | ss 125 C 1.62 V | +0.00108 | 3 | PASS | short |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 66.79 deg | ff -40 C 1.62 V | +6.79 | 8 | PASS | short |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.88 deg | tt 27 C 1.8 V | +47.9 | 8 | PASS | short |
-| ota1_slew | OTA1 slew rate (differential) | >= 7.38 V/us |  | 21.76 V/us | ss 125 C 1.62 V | +14.4 | 3 | PASS | short |
-| ota2_slew | OTA2 slew rate (differential) | >= 10.98 V/us |  | 17.62 V/us | ss 125 C 1.62 V | +6.64 | 3 | PASS | short |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.75 V |  | 0.9087 V | ss 125 C 1.62 V | +0.159 | 6 | PASS | short |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 4.056 mV | ss 125 C 1.62 V | +25.9 | 6 | PASS | short |
-| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 10.97 mV | tt 27 C 1.8 V | +9.03 | 1 | PASS | short |
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 72.65 dB | sf 125 C 1.62 V | +30.7 | 34 | PASS | full |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.38 dB | ss 125 C 1.62 V | +29.4 | 34 | PASS | full |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 12.2 MHz |  | 11.53 MHz | fs 125 C 1.62 V | -0.673 | 34 | FAIL (unmet list) | full |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.7 MHz |  | 12.56 MHz | fs 125 C 1.62 V | -0.144 | 34 | FAIL (unmet list) | full |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.01013  | sf 125 C 1.62 V | -0.01 | 18 | FAIL (unmet list) | full |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 0.002564  | sf 125 C 1.62 V | -0.00132 | 18 | FAIL (unmet list) | full |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 45.84 deg | sf 125 C 1.8 V | -14.2 | 68 | FAIL (unmet list) | full |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.27 deg | ss -40 C 1.62 V | +47.3 | 68 | PASS | full |
+| ota1_slew | OTA1 slew rate (differential) | >= 7.38 V/us |  | 21.64 V/us | fs 125 C 1.62 V | +14.3 | 18 | PASS | full |
+| ota2_slew | OTA2 slew rate (differential) | >= 10.98 V/us |  | 17.1 V/us | fs 125 C 1.62 V | +6.12 | 18 | PASS | full |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.75 V |  | 0.9087 V | ss 125 C 1.62 V | +0.159 | 36 | PASS | full |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 28.38 mV | tt 27 C 1.8 V | +1.62 | 40 | PASS | in situ |
+| comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 10.25 mV | tt 27 C 1.8 V | +9.75 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 3.968 ns | ss -40 C 1.62 V | +35 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 1.94 kOhm | ss 125 C 1.62 V | +8.06 | 7 | PASS | short |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 2.789 ns | ff -40 C 1.8 V | +1.79 | 14 | PASS | short |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | 4.566 dB | tt 27 C 1.8 V | -3.07 | 1 | FAIL (unmet list) | cases |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (17 entries of spec/unmet.yaml for sky130)
+## Unmet (25 entries of spec/unmet.yaml for sky130)
 
 | kit | entry | row | status | condition | measured | limit | brief | closes |
 |---|---|---|---|---|---|---|---|---|
+| sky130 | sndr-90pct-sky130 | sndr_90pct | fail | worst at ff -40 C 1.62 V (short form) | 71.68 dB | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sky130 | area-sky130 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1205 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
-| sky130 | ota1-settle-sky130 | ota1_settle | fail | ss 125 C, 90 % supply, full-scale DAC step | 0.0003809 | <= 0.000122 |  | issue 15 (lean single-stage OTA) |
-| sky130 | va-match-sky130 | va_match | fail | 2 exported tt cases (1.8 V, 1.62 V), 12 model realisations each | 4.57 dB | -1.5 .. 1.5 dB |  | issue 17 (noise in the transient, new cases of the lean netlist) |
+| sky130 | ota1-gbw-sky130 | ota1_gbw | fail | worst at fs 125 C 1.62 V (full form) | 11.53 MHz | >= 12.2 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | ota2-gbw-sky130 | ota2_gbw | fail | worst at fs 125 C 1.62 V (full form) | 12.56 MHz | >= 12.7 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | ota1-settle-sky130 | ota1_settle | fail | worst at sf 125 C 1.62 V (full form) | 0.01013 | <= 0.000122 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | ota2-settle-sky130 | ota2_settle | fail | worst at sf 125 C 1.62 V (full form) | 0.002564 | <= 0.00124 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | ota-pm-sky130 | ota_pm | fail | worst at sf 125 C 1.8 V, ota1 (full form) | 45.84 deg | >= 60 deg |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | va-match-sky130 | va_match | fail | exported tt cases, 12 model realisations each | 4.566 dB | -1.5 .. 1.5 dB |  | issue 17 (noise in the transient; cases of the lean netlist) |
+| sky130 | sndr-peak-corners-sky130 | sndr_peak | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sky130 | sndr-90pct-corners-sky130 | sndr_90pct | corners | no committed record at these corner tokens | no record at sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sky130 | current-corners-sky130 | current | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sky130 | ktc-match-sky130 | ktc_match | no record | tt 27 C, >= 4500 samples | 0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
 | sky130 | sndr-noise-sky130 | - | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
 | sky130 | sndr-ci-sky130 | - | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
@@ -83,7 +91,14 @@ Every run the records cite: its bitstream (one bit per line) and conditions are 
 
 | run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| (none recorded) | | | | | | | | | | | |
+| corner_ff_-40C_162_4096 | schematic | ff | -40 C | 1.62 V | none | - | 4096 | 71.7 dB (+-1.8) | 43.5 uA | 961 | 24e8f86783740c14 |
+| corner_ss_125C_162_4096 | schematic | ss | 125 C | 1.62 V | none | - | 4096 | 84.9 dB (+-1.8) | 45.4 uA | 650 | 24e8f86783740c14 |
+| corner_tt_27C_162_4096 | schematic | tt | 27 C | 1.62 V | none | - | 4096 | 74.9 dB (+-1.8) | 44.5 uA | 629 | 24e8f86783740c14 |
+| corner_tt_27C_180_4096 | schematic | tt | 27 C | 1.8 V | none | - | 4096 | 83.7 dB (+-1.8) | 45.5 uA | 635 | 24e8f86783740c14 |
+
+![PSD](sky130-psd.png)
+
+PSD of `corner_tt_27C_180_4096` (`python3 -m icicle.datasheet --kit sky130` draws it from the run's bits).
 
 ## Current by block (tt 27 C 1.8 V, 300 clocks, split-supply bench)
 
@@ -125,7 +140,9 @@ Each record file and the commands that made its records:
 
 - `records/sky130/figures/digital.json`: `python3 -m icicle.sim.digital_benches --kit sky130`
 - `records/sky130/figures/layout_top.json`: `make KIT=sky130 top`
-- `records/sky130/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sky130`
-- `records/sky130/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sky130`
+- `records/sky130/figures/modulator_cm.json`: `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ff_-40C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ss_125C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_180_4096`
+- `records/sky130/figures/modulator_corners.json`: `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ff:-40:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ss:125:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:1 --n 4096`
+- `records/sky130/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
+- `records/sky130/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
 - `records/sky130/figures/va_vs_transistor.json`: `python3 -m icicle.views.va_vs_transistor --kit sky130`
 - `python3 -m icicle.check --kit sky130`: every figure, one line each
