@@ -20,11 +20,13 @@ make test          # run the tests, then check the unmet list (what CI runs: .ci
 Not released: figures are still unmet. The one list of unmet figures and unbuilt parts of the
 brief is [spec/unmet.yaml](spec/unmet.yaml); `make unmet` (`python3 -m icicle.unmet`) checks
 it against the committed records and prints it, and CI prints it last with its count. Today
-it holds, on both kits: the area (0.12 / 0.15 mm2 against 0.04), OTA1 settling at ss/125 C,
-the SNDR rows at the corners not yet simulated, SNDR with noise, post-layout SNDR, the
-Monte Carlo, the planted faults at SNDR level and in the top cell, `make signoff`, the kT/C
-match and the phase-2 variants; on SG13G2 the supply current (159 uA against 100); on SKY130
-the Verilog-A model's match to the transistor level.
+it holds, on both kits: the area (0.12 / 0.15 mm2 against 0.04); OTA rows that fail at the
+hot or skewed corners of the full form (settling of both OTAs, phase margin; on SKY130 the
+GBW at fs/125 C, on SG13G2 the DC gain at ff/125 C); the corners the modulator runs have not
+covered; SNDR with noise, post-layout SNDR, the Monte Carlo, the planted faults at SNDR level
+and in the top cell, `make signoff`, the kT/C match and the phase-2 variants; on SG13G2 the
+supply current (158.5 uA against 100); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7
+dB, N 4096) and the Verilog-A model's match to the transistor level.
 
 ## Measured records
 

@@ -29,11 +29,11 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 | id | figure | limit | brief | worst measured | at | margin | n | status | form |
 |---|---|---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
-| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | not measured | | | 0 | OPEN | |
+| sndr_peak | peak SNDR | >= 72 dB | 72 | 86.64 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.2 V | +14.6 | 1 | PASS (unmet list) | short |
+| sndr_90pct | peak SNDR at 90 % supply | >= 72 dB | 72 | 79.73 dB (+-1.8 dB 1 sigma, N 4096, -3 dBFS) | tt 27 C 1.08 V | +7.73 | 2 | PASS (unmet list) | short |
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
-| current | total supply current | <= 100 uA | 100 | not measured | | | 0 | OPEN | |
+| current | total supply current | <= 100 uA | 100 | 158.5 uA (mean over N 4096 clocks) | tt 27 C 1.2 V | -58.5 | 1 | FAIL (unmet list) | short |
 | area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1499 mm2 | - 27 C 1.2 V | -0.11 | 1 | FAIL (unmet list) | layout |
 | supply_sg13g2 | supply voltage | = 1.2 V | 1.2 | 1.2 V | bench setting | +0 | - | BY DESIGN | |
 | ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 34.4 dB | ff 125 C 1.08 V | -7.6 | 34 | FAIL (unmet list) | full |
@@ -55,16 +55,20 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (21 entries of spec/unmet.yaml for sg13g2)
+## Unmet (25 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | status | condition | measured | limit | brief | closes |
 |---|---|---|---|---|---|---|---|---|
+| sg13g2 | current-sg13g2 | current | fail | worst at tt 27 C 1.2 V (short form) | 158.5 uA | <= 100 uA | <= 100 | issues 14-17 (lean budget and blocks, <= 30 uA) |
 | sg13g2 | area-sg13g2 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1499 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
 | sg13g2 | ota1-gain-sg13g2 | ota1_gain | fail | worst at ff 125 C 1.08 V (full form) | 34.4 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota2-gain-sg13g2 | ota2_gain | fail | worst at ff 125 C 1.08 V (full form) | 32.48 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota1-settle-sg13g2 | ota1_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.003203 | <= 0.000122 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota2-settle-sg13g2 | ota2_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.001824 | <= 0.00124 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota-pm-sg13g2 | ota_pm | fail | worst at sf -40 C 1.2 V, ota1 (full form) | 57.16 deg | >= 60 deg |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | sndr-peak-corners-sg13g2 | sndr_peak | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sg13g2 | sndr-90pct-corners-sg13g2 | sndr_90pct | corners | no committed record at these corner tokens | no record at ff, sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sg13g2 | current-corners-sg13g2 | current | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sg13g2 | va-match-sg13g2 | va_match | no record | no transistor case exported for sg13g2 | not built | -1.5 .. 1.5 dB |  | issue 17 (SG13G2 runs of the lean modulator, exported as cases) |
 | sg13g2 | ktc-match-sg13g2 | ktc_match | no record | tt 27 C, >= 4500 samples | 0.986, then 0.879 at N 440 (sd 6.7 %): not resolved | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
 | sg13g2 | sndr-noise-sg13g2 | - | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
@@ -87,7 +91,13 @@ Every run the records cite: its bitstream (one bit per line) and conditions are 
 
 | run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| (none recorded) | | | | | | | | | | | |
+| corner_ss_125C_108_4096_seg | schematic | ss | 125 C | 1.08 V | none | - | 4096 | 87.1 dB (+-1.8) | 143.3 uA | 1545 (segmented, 199 restarts) | 488ed23bb66531d3 |
+| corner_tt_27C_108_4096_seg | schematic | tt | 27 C | 1.08 V | none | - | 4096 | 79.7 dB (+-1.8) | 146.1 uA | 1394 (segmented, 134 restarts) | 488ed23bb66531d3 |
+| corner_tt_27C_120_4096_seg | schematic | tt | 27 C | 1.2 V | none | - | 4096 | 86.6 dB (+-1.8) | 158.5 uA | 1442 (segmented, 159 restarts) | 488ed23bb66531d3 |
+
+![PSD](sg13g2-psd.png)
+
+PSD of `corner_tt_27C_120_4096_seg` (`python3 -m icicle.datasheet --kit sg13g2` draws it from the run's bits).
 
 ## Layout
 
@@ -101,6 +111,7 @@ Each record file and the commands that made its records:
 
 - `records/sg13g2/figures/digital.json`: `python3 -m icicle.sim.digital_benches --kit sg13g2`
 - `records/sg13g2/figures/layout_top.json`: `make KIT=sg13g2 top`
+- `records/sg13g2/figures/modulator_corners.json`: `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds ss:125:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:1 --n 4096 --segmented`
 - `records/sg13g2/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
 - `records/sg13g2/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
 - `python3 -m icicle.check --kit sg13g2`: every figure, one line each
