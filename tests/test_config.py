@@ -11,6 +11,7 @@ import pytest
 
 from icicle import kit as kitmod
 from icicle import spec
+from icicle.analysis import lean
 from icicle.analysis.budget import ASSUME
 from icicle.sim import digital_benches as D
 from icicle.sim import modulator_benches as mb
@@ -79,10 +80,12 @@ def setup_mismatches(kit, setup) -> list[str]:
     k = kitmod.load(kit)
     out = []
     got = {"fs_hz": [("modulator_benches.FS", mb.FS), ("digital_benches.FS", D.FS),
-                     ("budget ASSUME fs", ASSUME["fs"])],
+                     ("budget ASSUME fs", ASSUME["fs"]), ("lean ASSUME fs", lean.ASSUME["fs"])],
            "osr": [("modulator_benches.OSR", mb.OSR), ("budget ASSUME osr", ASSUME["osr"]),
+                   ("lean ASSUME osr", lean.ASSUME["osr"]),
                    ("modulator fs / (2 band)", mb.FS / (2 * mb.F_BW))],
-           "band_hz": [("modulator_benches.F_BW", mb.F_BW), ("budget ASSUME f_bw", ASSUME["f_bw"])]}
+           "band_hz": [("modulator_benches.F_BW", mb.F_BW), ("budget ASSUME f_bw", ASSUME["f_bw"]),
+                       ("lean ASSUME f_bw", lean.ASSUME["f_bw"])]}
     for key, vals in got.items():
         for name, v in vals:
             if abs(float(v) - float(setup[key])) > 1e-9 * abs(float(setup[key])):
@@ -93,6 +96,7 @@ def setup_mismatches(kit, setup) -> list[str]:
     lows = {round(v / k.supply, 6) for _, _, v in ob.conditions(k, False)} - {1.0}
     lows |= {round(f, 6) for _, _, f in D.conditions(k, False)} - {1.0}
     lows |= {round(f, 6) for _, _, f in mb.CORNERS} - {1.0}
+    lows |= {round(lean.ASSUME["supply_frac"], 6)}
     for f in sorted(lows):
         if abs(f - frac) > 1e-9:
             out.append(f"a bench runs at {f:g} x supply, the spec's low supply is {frac:g} x")

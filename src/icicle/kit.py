@@ -97,12 +97,15 @@ class Kit:
 
     def model_sections(self) -> list[tuple[str, Path, str]]:
         """(project corner, library file, section) of every `.lib` line the benches name
-        (corners and mismatch), the file resolved as ngspice's sourcepath would (the kit's
+        (corners, mismatch, the capacitor's corners), the file resolved as ngspice's sourcepath would (the kit's
         ngspice.lib_path folders for a bare file name)."""
         out = []
         pdk = str(self.pdk_path)
-        for table in ("corners", "mismatch"):
-            for corner, lines in self.data.get(table, {}).items():
+        tables = {"corners": self.data.get("corners", {}),
+                  "mismatch": self.data.get("mismatch", {}),
+                  "capacitor.corners": self.data["capacitor"].get("corners") or {}}
+        for table, entries in tables.items():
+            for corner, lines in entries.items():
                 if corner == "switch":
                     continue
                 for line in lines:

@@ -22,7 +22,7 @@ BRIEF = ROOT / "spec" / "brief.yaml"
 
 
 FIELDS = {"id", "figure", "unit", "kind", "brief", "limit", "kit", "conditions", "corners",
-          "from", "budget", "scale", "revised", "setting"}
+          "from", "budget", "scale", "revised", "setting", "moved", "capped"}
 SETTINGS = {"osr", "band_khz", "supply"}      # rows whose value is a setting (unmet.settings)
 
 
@@ -64,6 +64,17 @@ def check(rows: list[dict], brief: dict) -> list[str]:
                 errs.append(f"row {r.get('id', '?')}: no '{key}'")
         if r.get("kind") not in ("min", "max", "eq", "range"):
             errs.append(f"row {r.get('id')}: kind must be min, max, eq or range")
+        mv = r.get("moved")
+        if mv is not None:
+            if not isinstance(mv, dict) or not str(mv.get("reason", "")).strip() or \
+                    not isinstance(mv.get("from"), (int, float)):
+                errs.append(f"row {r.get('id')}: 'moved' needs the former limit and a reason")
+            elif isinstance(r.get("limit"), (int, float)) and mv["from"] and \
+                    not 0.5 - 1e-9 <= float(r["limit"]) / float(mv["from"]) <= 2 + 1e-9:
+                errs.append(f"row {r.get('id')} ({r.get('kit')}): limit {r['limit']} moved by "
+                            f"more than 2x from {mv['from']}")
+        if r.get("capped") and mv is None:
+            errs.append(f"row {r.get('id')}: 'capped' without 'moved'")
         if r.get("setting") is not None and r["setting"] not in SETTINGS:
             errs.append(f"row {r.get('id')}: unknown setting '{r['setting']}' (have "
                         f"{sorted(SETTINGS)})")

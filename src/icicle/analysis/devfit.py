@@ -514,6 +514,40 @@ def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
 
 # ------------------------------------------------------------------------------------------
 # reports
+def mim_corners(kit, workdir: Path | None = None) -> dict:
+    """Capacitance of a 10 x 10 um MIM plate under the kit's capacitor corner sections (low,
+    high, typ; typ defaults to the tt corner), ngspice at 1 MHz; ratios to typ. Cached in
+    build/<kit>/analysis/mim.json under the lines simulated."""
+    import json
+    corners = dict(kit.data["capacitor"].get("corners") or {})
+    if "low" not in corners or "high" not in corners:
+        raise ng.SimError(f"kit {kit.name}: kits/{kit.name}/kit.yaml capacitor.corners needs "
+                          "'low' and 'high' library sections")
+    corners.setdefault("typ", kit.data["corners"]["tt"])
+    pdk = str(kit.pdk_path)
+    lines = {k: [x.format(pdk=pdk) for x in v] for k, v in corners.items()}
+    side = 10.0
+    dut = f".subckt mimdut p n\n{kit.cap('c1', 'p', 'n', w=side, l=side)}\n.ends\n"
+    f = ROOT / "build" / kit.name / "analysis" / "mim.json"
+    key = {"lines": lines, "dut": dut}
+    if f.is_file():
+        d = json.loads(f.read_text())
+        if d.get("key") == key:
+            return d["mim"]
+    wd = Path(workdir or f.parent / "mim")
+    jobs = [ng.Job(f"mim_{k}", ROOT / "benches" / "device" / "mim_tb-ac.spice", kit,
+                   subs={"LIBS": "\n".join(v)}, includes={"dut.inc": dut})
+            for k, v in lines.items()]
+    res = {j.name[4:]: r["cmim"] for j, r in zip(jobs, ng.run_many(jobs, wd, progress=False))}
+    out = {"typ_F": res["typ"], "side_um": side, "low": res["low"] / res["typ"],
+           "high": res["high"] / res["typ"]}
+    if out["low"] > out["high"]:                # the kit names them the other way round
+        out["low"], out["high"] = out["high"], out["low"]
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_text(json.dumps({"key": key, "mim": out}, indent=1))
+    return out
+
+
 def fit_table(f: Fits, corner="tt", temp=27.0) -> str:
     ls = f.meta["L"]
     hdr = ("| dev | Vt (V) | gamma (V^0.5) | K' (uA/V^2) | n | "

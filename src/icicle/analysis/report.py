@@ -1,8 +1,10 @@
-"""docs/analysis/<kit>.md: device fits, square-law errors, loop budget and the spec table.
+"""docs/analysis/<kit>.md: device fits, square-law errors, the lean plan, the first design's
+budget and the spec table.
 
     python3 -m icicle.analysis.report --kit sky130
 Reads the fits written by `icicle.analysis.devfit` (build/<kit>/analysis/devfit.json), runs
-the budget (with its behavioural-model confirmation) and writes the short generated report.
+the lean plan (with its behavioural window and starved-tail search) and the first design's
+budget (the blocks still drawn from it), prints the plan's table and writes the report.
 """
 from __future__ import annotations
 
@@ -15,6 +17,7 @@ from .. import ROOT, spec
 from ..kit import load as load_kit
 from . import budget as bud
 from . import devfit
+from . import lean
 
 
 def fits_from_json(kit_name: str) -> devfit.Fits:
@@ -29,6 +32,10 @@ def write(kit_name: str, out: Path | None = None) -> Path:
     b = bud.budget(kit_name, f.fits, "tt", "27", confirm=True)
     bj = ROOT / "build" / kit_name / "analysis" / "budget.json"
     bj.write_text(json.dumps(bud._jsonable(b), indent=1))
+    p = lean.plan(kit_name, f.fits, confirm=True)
+    (bj.parent / "lean.json").write_text(json.dumps(lean.jsonable(p), indent=1))
+    plan_md = lean.table_md(p)
+    print(plan_md)
     out = out or ROOT / "docs" / "analysis" / f"{kit_name}.md"
     png = sorted(p.name for p in out.parent.glob(f"{kit_name}-*.png"))
     md = [f"# Hand analysis: {kit_name} ({kit.pdk}, {kit.supply:g} V)", "",
@@ -39,7 +46,12 @@ def write(kit_name: str, out: Path | None = None) -> Path:
           "The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and "
           "lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`.", ""]
     md += [f"![{p}]({p})" for p in png]
-    md += ["", "## Loop budget", "", bud.report_md(b), "",
+    md += ["", "## Lean plan (single-stage cascode OTAs)", "",
+           "The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`; "
+           "the spec's derived rows follow it.", "", plan_md, "",
+           "## First design's budget (two-stage Miller OTAs)", "",
+           "The blocks drawn today still follow this budget (`icicle.analysis.budget`) until "
+           "the lean blocks replace them.", "", bud.report_md(b), "",
            "## Specification (spec/spec.yaml)", "", spec.table_md(spec.load(), kit_name), ""]
     out.write_text("\n".join(md))
     print(f"[report] {out} ({time.time() - t0:.1f} s)")

@@ -1,0 +1,933 @@
+"""Lean loop budget: the second-order 1-bit SC modulator planned with single-stage cascode
+OTAs, one switched-capacitor CMFB each, a tracking bias, no bootstraps and no reservoirs.
+
+Kit-neutral: every number comes from the kit layer (supply, Lmin, Wmin, MIM plate) and the
+device fits of :mod:`icicle.analysis.devfit` at (tt, 27 C), the slow corner (ss, 125 C), the
+fast corner (ff, -40 C) and every corner/temperature pair for the DC gain.  A kit difference
+is a question to the fits (headroom, gain, noise), never a kit name.
+
+Plan (:func:`plan`):
+
+1. Reference.  Vref (differential full scale) = ``vref_frac`` x 0.9 VDD, fixed (it does not
+   track VDD): the input and the references stay in the middle 60 % of the 90 % supply, so the
+   sampling TGs and the single-device reference switches keep their overdrive at the slow
+   corner.  A larger Vref would shrink Cs1 (kT/C ~ 1/(Cs Vref^2)) and Ci1 (= Cs1/a1 with a1 ~
+   swing/Vref) further; the input range is what bounds it.
+2. OTA headroom.  For each single-stage topology (telescopic, folded cascode) the per-side
+   output range at 90 % supply and the slow corner: 0.9 VDD less, for every device of the
+   output's stack, its saturation voltage at ss/125 C (Veff/n, the fits' slope factor, and
+   never below 4 kT/q) plus ``v_margin`` (the gain stays within -6 dB of A0 with that much
+   Vds beyond Vdsat).  Veff at ss/125 C follows the bias law (3), so the
+   headroom is checked with the currents the slow corner really carries.
+3. Bias law, asked of the fits per topology: constant gm (a beta-multiplier referenced to a
+   switched-capacitor resistor 1/(fs C_R), C_R a MIM plate: gm tracks fs x C, so the OTA's
+   settling time constant C_L/(beta gm) is the same fraction of the clock at every corner
+   and tt is sized for tt; the slow corner carries more current, by the factor the fits give
+   with kp and the moderate-inversion correction of ss/125 C) or fixed currents from the
+   reference pin (tt is sized up until the weakest corner's gm settles in time; the slow
+   corner keeps its headroom).  The plan keeps the law of least total current: constant gm
+   where the slow corner's larger Veff still leaves the range the loop needs, fixed currents
+   where it does not.  Bias legs of at most ``i_leg_max``.
+4. Loop.  a1 and a2: the largest ratios of ``a1_set`` / ``a2_set`` (b2 = 2 a1 a2, NTF (1 -
+   z^-1)^2) for which both integrators' peaks at the peak-SNDR amplitude (behavioural model)
+   stay within the OTA's range / ``swing_margin`` (>= 10 % margin).  SQNR of the chosen loop at
+   N = 65536.
+5. OTA sizing (per integrator; both phases: integrate with beta = Ci/(Ci+Cs+Cp) into the
+   series load, hold while driving the next sampling capacitor; the smaller beta and larger
+   load count).  Single pole plus slew, exact: the output slews at I_tail/C_L until the
+   remaining step is below the knee V_k = k Veff/beta, then settles with tau = C_L/(beta gm)
+   to eps: ``I_tail >= C_L/t_s * ((dy - V_k)+ + n_tau V_k)``, dy the largest step, n_tau =
+   ln(1/eps), eps = 2^-(ENOB+1) for OTA1 (ENOB of the target SNDR) and a1 OSR/pi larger for
+   OTA2 (its error is divided by the first integrator's in-band gain).  DC gain: the smallest
+   whose behavioural SNDR loss is < ``gain_loss_db``, never below OSR, met at every corner and
+   temperature of the fits (L of cascodes and sources grows until it is).  Matched pairs at
+   Veff in [0.15, 0.25] V and L >= 1.5 Lmin.
+6. Noise and Cs1.  In-band noise: quantisation (ideal loop), kT/C of every sampling
+   capacitor (integrator 2's shaped by the first integrator), OTA1 thermal (sampled through
+   its closed-loop bandwidth) and flicker (from kf_v of the fits; the input pair's gate area is
+   raised until its flicker is at most ``flicker_frac`` of kT/C, if that is reachable), OTA2
+   (shaped), clock jitter.  Cs1 is the smallest value whose worst predicted SNDR over {ss/125
+   C, ff/-40 C, MIM low corner} at 90 % supply is >= 72 + ``window_db``; the plan then reports
+   whether Cs1 halved falls >= ``window_db`` below 72 (the window) and shows it with the
+   behavioural model with noise (N = 65536, ``seeds``).
+7. Starved tail: the OTA1 tail fraction at which the behavioural SNDR falls below 72 dB (gm ~
+   sqrt(f), slew ~ f, A0 ~ 1/sqrt(f) in a cascode): the fault parameter.
+8. Totals: current per block (OTAs at tt, bias legs, comparator and clock C V f), device
+   count, MIM, area (block areas calibrated on the signed-off first design), FoMS.
+
+The first design's budget (two-stage Miller OTAs) stays in :mod:`icicle.analysis.budget`
+for the blocks that are still drawn from it; it goes when the lean blocks replace them.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from . import dsm
+from .budget import (BudgetError, K_B, at_l, cdrain, cgg, choose_polarity, get_fits, gm_k, lam,
+                     size_device)
+
+ASSUME = {
+    "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0, "margin_db": 2.0,
+    "window_db": 0.5,              # halved Cs1 below, worst corner above 72 dB by this much
+    "supply_frac": 0.9, "vref_frac": 0.6,
+    "slow": ("ss", "125"), "fast": ("ff", "-40"), "nominal": ("tt", "27"),
+    "swing_margin": 1.1, "v_margin": 0.05,
+    "veff_in": 0.17, "veff_src": 0.17, "veff_casc": 0.12, "veff_tail": 0.17,
+    "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15, "cj_w": 0.5e-15,
+    "a1_set": (1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10, 1 / 12, 1 / 16),
+    "a2_set": (1.0, 2 / 3, 1 / 2, 1 / 3, 1 / 4),
+    "load_flicker_frac": 0.5,      # current sources' 1/f (input-referred) <= this x the pair's
+    "flicker_frac": 0.25, "gain_loss_db": 0.3, "sigma_t": 50e-12, "f_in": 2e3,
+    "i_leg_max": 1e-6, "n_bias_legs": 4,
+    # digital blocks (issue 16 plans them): switched capacitance per clock, device counts
+    "c_comp": 20e-15, "c_clock": 60e-15, "comp_t_frac": 0.1,
+    "mos_digital": {"comparator (StrongARM + SR latch)": 19, "clock generator": 16,
+                    "switches (TG signal, single-device references)": 24,
+                    "DAC gating": 8},
+    "cmfb_switches": 8,            # one SC CMFB per OTA: 4 single-device switches per side
+    "c_cmfb": 20e-15,              # CMFB sense / refresh capacitor when a MIM plate is larger
+    "seeds": (1, 2, 3, 4, 5, 6, 7, 8), "n_window": 65536,
+    "noise_floor_allow_db": 1.0,   # spec noise_floor: the prediction + this (N 16384: +-0.75 dB)
+    "starve_fracs": (0.5, 0.25, 0.125, 0.0625, 0.03125),
+    # area model, calibrated on the first design's signed-off blocks (make blocks):
+    # MIM plate pitch = side + plate spacing, x routing; um2 per MOSFET incl. taps and routing
+    "mim_space_um": 1.5, "mim_routing": 1.6, "um2_per_mos": 55.0, "floorplan": 1.5,
+    "floorplan_first": 2.56,       # the first design: top 0.1205 mm2 over its blocks 0.047
+}
+
+
+class PlanError(BudgetError):
+    pass
+
+
+# ---- device facts under the bias law ----------------------------------------------------------
+def veff_for_gm(fit: dict, wl: float, l: float, gm: float) -> tuple[float, float]:
+    """Veff and drain current of a device (W/L = wl) carrying gm, from the fits' square law at
+    L (kp_L) and the moderate-inversion correction gm = 2 I/(k1 Veff + v0)."""
+    kp = at_l(fit, "kp", l)
+    lin = fit.get("gm_corr_lin")
+    best = min(lin, key=lambda s: abs(math.log(float(s) / l)))
+    k1, v0 = (float(x) for x in lin[best])
+    # gm = kp wl V^2 / (k1 V + v0)  ->  kp wl V^2 - gm k1 V - gm v0 = 0
+    a, b, c = kp * wl, -gm * k1, -gm * v0
+    v = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return v, kp / 2 * wl * v * v
+
+
+def veff_for_i(fit: dict, wl: float, l: float, i: float) -> float:
+    return math.sqrt(2 * i / (at_l(fit, "kp", l) * wl))
+
+
+def current_scale(f_nom: dict, f_corner: dict, dev: dict) -> float:
+    """Current factor at a corner under the constant-gm bias: the reference device (the input
+    pair's type and geometry) keeps its gm; every mirrored current scales by the same factor."""
+    wl = dev["w"] / dev["l"]
+    _, i = veff_for_gm(f_corner, wl, dev["l"], dev["gm"])
+    return i / dev["id"]
+
+
+# ---- loop ---------------------------------------------------------------------------------------
+@lru_cache(maxsize=8)
+def loop_shape(amp_dbfs: float = -4.0) -> dict:
+    """Integrator peaks per unit coefficient (y1/a1, y2/(a1 a2)) of the ideal loop at an input
+    level, and its SQNR (N = 65536): the loop scales exactly with a1, a2 when b2 = 2 a1 a2."""
+    from .sndr import coherent_tone
+    a = ASSUME
+    p = dsm.Params(a1=0.25, a2=0.5, b2=0.25)
+    f, _ = coherent_tone(a["fs"], 65536, a["f_bw"] / 5, a["f_bw"])
+    sw = dsm.swing_stats(p, 10 ** (amp_dbfs / 20), f)
+    pk = dsm.peak_sndr(p, np.arange(-8.0, -0.9, 1.0))
+    return {"y1_per_a1": sw["y1"]["max"] / 0.25, "y2_per_a1a2": sw["y2"]["max"] / 0.125,
+            "sqnr": pk["peak_sndr"], "sqnr_at_dbfs": pk["at_dbfs"], "amp_dbfs": amp_dbfs}
+
+
+def choose_loop(swing: float, vref: float) -> dict:
+    a = ASSUME
+    sh = loop_shape(-4.0)
+    room = swing / (a["swing_margin"] * vref)
+    a1 = next((x for x in a["a1_set"] if sh["y1_per_a1"] * x <= room), None)
+    if a1 is None:
+        raise PlanError(f"no a1 in {a['a1_set']} keeps integrator 1 within {swing:.3f} V "
+                        f"/ {a['swing_margin']} at Vref {vref:.3f} V")
+    a2 = next((x for x in a["a2_set"] if sh["y2_per_a1a2"] * a1 * x <= room), None)
+    if a2 is None:
+        raise PlanError(f"no a2 in {a['a2_set']} keeps integrator 2 within the swing")
+    return {"a1": a1, "a2": a2, "b2": 2 * a1 * a2,
+            "y1_peak_vref": sh["y1_per_a1"] * a1, "y2_peak_vref": sh["y2_per_a1a2"] * a1 * a2,
+            "y1_peak_v": sh["y1_per_a1"] * a1 * vref, "y2_peak_v": sh["y2_per_a1a2"] * a1 * a2 * vref,
+            "margin_y1": swing / (sh["y1_per_a1"] * a1 * vref),
+            "margin_y2": swing / (sh["y2_per_a1a2"] * a1 * a2 * vref),
+            "sqnr_db": sh["sqnr"], "sqnr_at_dbfs": sh["sqnr_at_dbfs"], "n": 65536}
+
+
+# ---- single-stage cascode OTA -------------------------------------------------------------
+# bias laws: constant gm (currents track the devices: tt sized for tt) or fixed currents
+# (the reference pin's, tt sized for the weakest corner); the plan keeps the one of least
+# current per topology, so a kit whose slow corner leaves no headroom under constant gm says so
+BIAS_LAWS = ("constant_gm", "fixed")
+TOPOLOGIES = {
+    # devices of one side between the output and the rails (headroom), in order; the input
+    # pair's type is X, the other Y.  Folded: the fold sources carry I_b + I_f (I_f = I_b).
+    "telescopic": {"stack": ("src_y", "casc_y", "casc_x", "in", "tail"), "fold": 0.0},
+    "folded": {"stack": ("src_y", "casc_y", "casc_x", "src_x"), "fold": 1.0},
+}
+
+
+def _fits_all(kit_name: str, fits) -> dict:
+    """{(corner, temp): {'nmos','pmos'}} for every corner and temperature of the fits."""
+    from .devfit import load_fits
+    raw = fits if fits is not None else load_fits(kit_name)
+    raw = raw.get("fits", raw)
+    out = {}
+    for c, temps in raw.items():
+        for t in temps:
+            out[(c, str(t))] = get_fits(kit_name, raw, c, str(t))
+    return out
+
+
+def wl_flicker(fit: dict, l: float, cs: float) -> float:
+    """Input-pair gate area (um2) whose in-band 1/f noise (with the sources' share,
+    load_flicker_frac of it), referred to the integrator input with the noise gain
+    ((Cs + c_route + Cgg)/Cs)^2, is flicker_frac of the in-band kT/C; if no area reaches it
+    (Cgg grows with the area), the area of least referred flicker, Cgg = Cs + c_route."""
+    a = ASSUME
+    csp = cs + a["c_route"]
+    cox = cgg(fit, 1.0, l) / l                  # gate cap per um2 at this L (incl. overlap)
+    n_ln = math.log(a["f_bw"] / (a["fs"] / 65536))
+    k = 2 * at_l(fit, "kf_v", l) * (1 + a["load_flicker_frac"]) * n_ln / cs ** 2
+    allowed = a["flicker_frac"] * 4 * K_B * 300.15 / (cs * a["osr"])
+    qa, qb, qc = k * cox ** 2, 2 * k * csp * cox - allowed, k * csp ** 2
+    disc = qb * qb - 4 * qa * qc
+    if disc < 0:
+        return csp / cox
+    return (-qb - math.sqrt(disc)) / (2 * qa)
+
+
+def _pair_for_noise(tag, f, X, Y, ib, cs, ph, c_own, nf_src, lmin, wmin) -> dict:
+    """OTA1's input pair: the length (at Veff_in, so the same gm) whose total OTA noise
+    referred to the integrator input is least: (in-band thermal + in-band 1/f) x
+    ((Cs + c_route + Cgg)/Cs)^2.  A longer pair has less 1/f noise but more gate capacitance,
+    which raises every OTA noise term through the noise gain; the current sources' 1/f is
+    held to load_flicker_frac of the pair's (:func:`_source`)."""
+    a = ASSUME
+    n_ln = math.log(a["f_bw"] / (a["fs"] / 65536))
+    best = None
+    for mult in (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0):
+        m = size_device(f"{tag}.in pair", f[X], None, a["veff_in"], lmin, wmin,
+                        l=1.5 * lmin * mult, i_d=ib, measured=True)
+        gn = at_l(f[X], "gamma_noise", m["l"]) * (1 + nf_src)
+        cl = ph["cl"] + c_own
+        th = 2 * K_B * 300.15 * gn * ph["beta"] / cl / a["osr"]       # sampled, in band
+        fl = 2 * at_l(f[X], "kf_v", m["l"]) / (m["w"] * m["l"]) * \
+            (1 + a["load_flicker_frac"]) * n_ln
+        ng = ((cs + a["c_route"] + cgg(f[X], m["w"], m["l"])) / cs) ** 2
+        tot = (th + fl) * ng
+        if best is None or tot < best[0]:
+            best = (tot, m)
+    return best[1]
+
+
+def _source(name, fit, i_d, l, gm_in, fl_allowed, lmin, wmin) -> dict:
+    """A current source (matched mirror) at veff_src, lengthened until its 1/f noise referred
+    to the input pair, kf_v/(W L) (gm/gm_in)^2, is at most fl_allowed (V^2 at 1 Hz)."""
+    a = ASSUME
+    m = size_device(name, fit, None, a["veff_src"], lmin, wmin, l=l, i_d=i_d, measured=True)
+    for _ in range(6):
+        fl = at_l(fit, "kf_v", m["l"]) / (m["w"] * m["l"]) * (m["gm"] / gm_in) ** 2
+        if fl <= fl_allowed * (1 + 1e-6):
+            break
+        m = size_device(name, fit, None, a["veff_src"], lmin, wmin,
+                        l=m["l"] * math.sqrt(fl / fl_allowed), i_d=i_d, measured=True)
+    return m
+
+
+def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
+             gain_req: float, cs_flicker: float | None, vdd90: float,
+             law: str = "constant_gm") -> dict:
+    """Size one fully differential single-stage cascode OTA (see module doc, step 5).
+    law: 'constant_gm' (gm held at every corner, currents scale) or 'fixed' (currents held:
+    tt is sized up until the weakest corner's gm settles in time).  phases: [{name, cl (F,
+    external load), beta, dy (V, largest differential step), eps}], the first the integration
+    phase; the tail current is the largest any phase needs."""
+    a = ASSUME
+    nom, slow = a["nominal"], a["slow"]
+    f, fs_ = F[nom], F[slow]
+    X, Y = pol["input"], pol["load"]
+    t_s = a["t_settle_frac"] / a["fs"]
+    lmin, wmin = kit.lmin, kit.wmin
+    l_in = 1.5 * lmin
+    l_rest = 1.5 * lmin
+    c_own = 0.0
+    boost = 1.0
+    nf_src = 1.0             # the sources' share of the white noise factor (updated below)
+    fold = TOPOLOGIES[topo]["fold"]
+    for _gain_iter in range(10):
+        for _ in range(30):         # the OTA's own drain capacitance loads its output
+            k_in = gm_k(f[X], l_in, a["veff_in"])
+            need = []
+            for ph in phases:
+                vk = k_in * a["veff_in"] / ph["beta"]
+                cl_p = ph["cl"] + c_own
+                need.append(cl_p / t_s * (max(ph["dy"] - vk, 0.0) + math.log(1 / ph["eps"]) * vk))
+            i_tail = boost * max(need)
+            ib = i_tail / 2
+            m_in = size_device(f"{tag}.in pair", f[X], None, a["veff_in"], lmin, wmin,
+                               l=l_in, i_d=ib, measured=True)
+            if cs_flicker is not None:
+                m_in = _pair_for_noise(tag, f, X, Y, ib, cs_flicker, phases[0], c_own,
+                                       nf_src, lmin, wmin)
+                l_in = m_in["l"]
+            i_f = fold * ib
+            m_cx = size_device(f"{tag}.cascode {X}", f[X], None, a["veff_casc"], lmin, wmin,
+                               matched=False, l=l_rest, i_d=ib if not fold else i_f,
+                               measured=True)
+            m_cy = size_device(f"{tag}.cascode {Y}", f[Y], None, a["veff_casc"], lmin, wmin,
+                               matched=False, l=l_rest, i_d=ib if not fold else i_f,
+                               measured=True)
+            fl_in = at_l(f[X], "kf_v", m_in["l"]) / (m_in["w"] * m_in["l"])
+            m_sy = _source(f"{tag}.source {Y}", f[Y], ib + i_f, l_rest, m_in["gm"],
+                           fl_in * a["load_flicker_frac"] / (2 if fold else 1), lmin, wmin)
+            m_sx = _source(f"{tag}.source {X}", f[X], i_f, l_rest, m_in["gm"],
+                           fl_in * a["load_flicker_frac"] / 2, lmin, wmin) if fold else None
+            m_t = size_device(f"{tag}.tail", f[X], None, a["veff_tail"], lmin, wmin,
+                              l=l_rest, i_d=i_tail, measured=True)
+            gn_ = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
+            nf_src = (gn_(Y, m_sy) * m_sy["gm"] + (gn_(X, m_sx) * m_sx["gm"] if m_sx else 0.0)) \
+                / m_in["gm"] / gn_(X, m_in)
+            new = cdrain(f[X], m_cx["w"]) + cdrain(f[Y], m_cy["w"]) + a["c_route"]
+            if law == "fixed":          # the weakest corner's gm at the same current
+                wl_in = m_in["w"] / m_in["l"]
+                gm_c = min(_gm_at(F[ck][X], wl_in, m_in["l"], ib) for ck in F)
+                boost_new = m_in["gm"] / gm_c      # = boost x (gm needed / gm of the weakest)
+            else:
+                boost_new = 1.0
+            if abs(new - c_own) < 1e-4 * new and abs(boost_new - boost) < 1e-4 * boost:
+                break
+            c_own, boost = new, boost_new
+        devs = {"in": m_in, "casc_x": m_cx, "casc_y": m_cy, "src_y": m_sy, "tail": m_t}
+        if m_sx:
+            devs["src_x"] = m_sx
+        gains = {ck: _a0(topo, F[ck], X, Y, devs, _scale(law, f[X], F[ck][X], m_in)
+                         if ck != nom else 1.0) for ck in F}
+        worst = min(gains, key=gains.get)
+        if gains[worst] >= gain_req:
+            break
+        l_rest *= 1.4
+    else:
+        raise PlanError(f"{tag} ({topo}): DC gain {gains[worst]:.0f} < {gain_req:.0f} at "
+                        f"{worst} even with L = {l_rest:.2f} um")
+    # headroom at the slow corner under the constant-gm bias
+    s_slow = _scale(law, f[X], fs_[X], m_in)
+    stack = []
+    for role in TOPOLOGIES[topo]["stack"]:
+        d = devs[role]
+        kind = X if role in ("in", "casc_x", "src_x", "tail") else Y
+        if role == "in" and law == "constant_gm":
+            v = veff_for_gm(fs_[kind], d["w"] / d["l"], d["l"], d["gm"])[0]
+        else:
+            v = veff_for_i(fs_[kind], d["w"] / d["l"], d["l"], d["id"] * s_slow)
+        # saturation voltage: Veff/n in strong inversion (the source-referred pinch-off),
+        # never below 4 kT/q (weak inversion)
+        ut = K_B * (273.15 + float(slow[1])) / 1.602176634e-19
+        vds = max(v / at_l(fs_[kind], "n", d["l"]), 4 * ut)
+        stack.append({"role": role, "type": kind, "veff_tt": d["veff"], "veff_slow": v,
+                      "vdsat_slow": vds})
+    rng = vdd90 - sum(x["vdsat_slow"] + a["v_margin"] for x in stack)
+    gm = m_in["gm"]
+    gn = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
+    white = gn(X, m_in) / gm + gn(Y, m_sy) * m_sy["gm"] / gm ** 2
+    fl = at_l(f[X], "kf_v", m_in["l"]) / (m_in["w"] * m_in["l"]) + \
+        at_l(f[Y], "kf_v", m_sy["l"]) / (m_sy["w"] * m_sy["l"]) * (m_sy["gm"] / gm) ** 2
+    if m_sx:
+        white += gn(X, m_sx) * m_sx["gm"] / gm ** 2
+        fl += at_l(f[X], "kf_v", m_sx["l"]) / (m_sx["w"] * m_sx["l"]) * (m_sx["gm"] / gm) ** 2
+    psd = 2 * 4 * K_B * 300.15 * white          # differential, input-referred (V^2/Hz)
+    psd_fl = 2 * fl                              # at 1 Hz
+    ph = [dict(x, cl_tot=x["cl"] + c_own, tau=(x["cl"] + c_own) / (x["beta"] * gm),
+               v_knee=k_in * a["veff_in"] / x["beta"], n_tau=math.log(1 / x["eps"]))
+          for x in phases]
+    for x in ph:
+        x["t_slew"] = max(x["dy"] - x["v_knee"], 0.0) * x["cl_tot"] / i_tail
+        x["t_needed"] = x["t_slew"] + x["n_tau"] * x["tau"]
+    gov = max(ph, key=lambda x: x["t_needed"])
+    pi = ph[0]                  # the integration phase: what the AC and settling benches see
+    cl_tot = pi["cl_tot"]
+    sr_min = max(max(pi["dy"] - pi["v_knee"], 0.0) / max(t_s - pi["n_tau"] * pi["tau"], 1e-12),
+                 pi["dy"] / t_s)
+    i_total = i_tail + 2 * (fold * ib)
+    n_mos = 2 * len([r for r in devs if r != "tail"]) + 1
+    ft = gm / (2 * math.pi * cl_tot)
+    return {"topology": topo, "bias_law": law, "tt_boost": boost, "i_tail": i_tail, "i_total": i_total, "i_slow": i_total * s_slow,
+            "slow_scale": s_slow, "gm": gm, "cl": cl_tot, "beta": pi["beta"],
+            "tau": pi["tau"], "t_settle": t_s, "n_tau": pi["n_tau"], "eps": pi["eps"],
+            "v_knee": pi["v_knee"], "dy": pi["dy"], "t_slew": pi["t_slew"],
+            "phases": ph, "governing_phase": gov["name"],
+            "sr_diff": i_tail / cl_tot, "sr_req_diff": sr_min,
+            "ft_open": ft, "gbw": ft, "a0_nom": gains[nom], "a0_worst": gains[worst],
+            "a0_worst_at": "/".join(worst), "a0_db": 20 * math.log10(gains[nom]),
+            "gain_req": gain_req, "swing": rng, "stack": stack,
+            "psd": psd, "psd_flicker": psd_fl, "f_corner": psd_fl / psd,
+            "cgs_in": cgg(f[X], m_in["w"], m_in["l"]),
+            "devices": {k: {x: d[x] for x in ("w", "l", "id", "gm", "veff")}
+                        for k, d in devs.items()},
+            "dev_area_um2": sum((1 if r == "tail" else 2) * d["w"] * d["l"]
+                                for r, d in devs.items()),
+            "n_mos": n_mos}
+
+
+def _scale(law: str, f_nom: dict, f_corner: dict, dev: dict) -> float:
+    return current_scale(f_nom, f_corner, dev) if law == "constant_gm" else 1.0
+
+
+def _gm_at(fit: dict, wl: float, l: float, i: float) -> float:
+    """gm of a device (W/L = wl) at drain current i under a corner's fits."""
+    v = veff_for_i(fit, wl, l, i)
+    return 2 * i / (gm_k(fit, l, v) * v)
+
+
+def _a0(topo: str, f: dict, X: str, Y: str, devs: dict, s: float) -> float:
+    """DC gain at a corner with every current scaled by s (constant-gm bias)."""
+    def gm_(kind, d):
+        return 2 * d["id"] * s / (gm_k(f[kind], d["l"], d["veff"]) * d["veff"])
+
+    def ro(kind, d):
+        return 1 / (lam(f[kind], d["l"]) * d["id"] * s)
+    m_in, cx, cy, sy = devs["in"], devs["casc_x"], devs["casc_y"], devs["src_y"]
+    gm_in = gm_(X, m_in)
+    if topo == "telescopic":
+        r_dn = gm_(X, cx) * ro(X, cx) * ro(X, m_in)
+        r_up = gm_(Y, cy) * ro(Y, cy) * ro(Y, sy)
+    else:
+        sx = devs["src_x"]
+        r_up = gm_(Y, cy) * ro(Y, cy) * (1 / (1 / ro(Y, sy) + 1 / ro(X, m_in)))
+        r_dn = gm_(X, cx) * ro(X, cx) * ro(X, sx)
+    return gm_in / (1 / r_dn + 1 / r_up)
+
+
+# ---- noise and SNDR -----------------------------------------------------------------------------
+@lru_cache(maxsize=64)
+def q_table(a1: float, a2: float, b2: float) -> tuple:
+    """In-band quantisation (+ distortion) power of the ideal loop (Vref^2) vs amplitude,
+    mean of two coherent tones, N = 65536."""
+    from .budget import _q_table
+    return _q_table(round(a1, 9), round(a2, 9), round(b2, 9), ASSUME["fs"], ASSUME["osr"])
+
+
+def noise_terms(d: dict, amp_dbfs: float, temp_k: float) -> dict:
+    """In-band noise powers (Vref^2) of a plan's design at an input level and temperature."""
+    a = ASSUME
+    osr, vref = a["osr"], d["vref"]
+    amps, nq = q_table(d["a1"], d["a2"], d["b2"])
+    q = float(np.interp(amp_dbfs, amps, nq))
+    kt = K_B * temp_k
+    ktc1 = 4 * kt / d["cs1"] / vref ** 2 / osr
+    ng1 = ((d["cs1"] + d["cp1"]) / d["cs1"]) ** 2
+    th_scale = temp_k / 300.15
+    o1 = d["psd1"] * th_scale * math.pi / 2 * d["beta1"] * d["gbw1"] * ng1 / vref ** 2 / osr
+    fl1 = d["psd_fl1"] * ng1 * math.log(a["f_bw"] / (a["fs"] / 65536)) / vref ** 2
+    shape = math.pi ** 2 / (3 * osr ** 3 * d["a1"] ** 2)
+    ktc2 = (4 * kt / d["cs2"] + 4 * kt * d["cd2"] / d["cs2"] ** 2) / vref ** 2 * shape
+    ng2 = ((d["cs2"] + d["cd2"] + d["cp2"]) / d["cs2"]) ** 2
+    o2 = d["psd2"] * th_scale * math.pi / 2 * d["beta2"] * d["gbw2"] * ng2 / vref ** 2 * shape
+    A = 10 ** (amp_dbfs / 20)
+    jit = (2 * math.pi * a["f_in"] * A * a["sigma_t"]) ** 2 / 2 / osr
+    t = {"quantisation": q, "kTC_int1": ktc1, "ota1_thermal": o1, "ota1_flicker": fl1,
+         "kTC_int2": ktc2, "ota2": o2, "jitter": jit}
+    t["total"] = sum(t.values())
+    t["signal"] = A ** 2 / 2
+    return t
+
+
+def predict(d: dict, temp_k: float = 300.15) -> dict:
+    best = None
+    for amp in np.arange(-10.0, -0.99, 0.5):
+        t = noise_terms(d, float(amp), temp_k)
+        s = 10 * math.log10(t["signal"] / t["total"])
+        if best is None or s > best[0]:
+            best = (s, float(amp), t)
+    return {"sndr": best[0], "amp_dbfs": best[1], "terms": best[2]}
+
+
+def dsm_params(d: dict, temp_k: float = 300.15, **over) -> dsm.Params:
+    """Behavioural-model parameters of a plan's design (noise, gain, GBW, slew)."""
+    p = dsm.Params(fs=ASSUME["fs"], vref=d["vref"], a1=d["a1"], a2=d["a2"], b2=d["b2"],
+                   temp_k=temp_k, cs1=d["cs1"], cs2=d["cs2"], cd2=d["cd2"], cp1=d["cp1"],
+                   cp2=d["cp2"], gain1=d["gain1"], gain2=d["gain2"], gbw1=d["gbw1"],
+                   gbw2=d["gbw2"], beta1=d["beta1"], beta2=d["beta2"], sr1=d["sr1"],
+                   sr2=d["sr2"], ota_psd1=d["psd1"] * temp_k / 300.15,
+                   ota_psd2=d["psd2"] * temp_k / 300.15,
+                   # the 1/f level does not scale with T (the white part does): the corner
+                   # moves instead, so prediction and model agree
+                   f_corner1=d["psd_fl1"] / (d["psd1"] * temp_k / 300.15),
+                   sigma_t=ASSUME["sigma_t"])
+    return p.with_(**over) if over else p
+
+
+def gain_required(d: dict) -> dict:
+    """Smallest OTA DC gain whose behavioural SNDR loss (kT/C on, common random numbers,
+    two seeds) is < gain_loss_db; never below OSR."""
+    base = dsm_params(d).with_(gain1=math.inf, gain2=math.inf, gbw1=math.inf, gbw2=math.inf,
+                               sr1=math.inf, sr2=math.inf, ota_psd1=0.0, ota_psd2=0.0,
+                               f_corner1=0.0)
+
+    def m(p):
+        return float(np.mean([dsm.sndr_at(p, -4.0, seed=s)["sndr"] for s in (3, 4)]))
+    ref = m(base)
+    req, table = None, []
+    for g in (3000, 1000, 300, 100, 50, 30):
+        s = m(base.with_(gain1=g, gain2=g))
+        table.append((g, round(s, 2)))
+        if ref - s < ASSUME["gain_loss_db"]:
+            req = g
+        else:
+            break
+    return {"gain_req": float(max(req or 3000, ASSUME["osr"])), "table": table,
+            "ref_sndr": ref}
+
+
+# ---- the plan -----------------------------------------------------------------------------------
+def _plate(kit, c: float) -> tuple[float, float]:
+    """Square MIM plate (side um, capacitance F) of at least c, on the kit grid."""
+    cap = kit.data["capacitor"]
+    lo, hi = float(cap["wmin"]), float(cap["wmax"])
+    if kit.cap_value(lo, lo) >= c:
+        return lo, kit.cap_value(lo, lo)
+    for _ in range(60):
+        m = (lo + hi) / 2
+        if kit.cap_value(m, m) >= c:
+            hi = m
+        else:
+            lo = m
+    side = math.ceil(hi / kit.grid - 1e-9) * kit.grid
+    return side, kit.cap_value(side, side)
+
+
+def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
+            law: str = "constant_gm") -> dict:
+    """OTAs and caps at a given Cs1 (F); returns the design dict the noise model reads."""
+    a = ASSUME
+    a1, a2, b2 = loop["a1"], loop["a2"], loop["b2"]
+    plate_min = kit.cap_value(float(kit.data["capacitor"]["wmin"]),
+                              float(kit.data["capacitor"]["wmin"]))
+    cs1 = max(cs1, plate_min) * mim_scale
+    ci1 = cs1 / a1
+    # integrator 2 in minimum plates (its noise is shaped by the first integrator): the
+    # smallest of Cd2, Cs2 is one plate, the ratios b2/a2 and 1/a2 set the others
+    unit = plate_min * mim_scale
+    cd2 = unit * max(1.0, b2 / a2)
+    cs2 = cd2 * a2 / b2
+    ci2 = cs2 / a2
+    # one SC CMFB: a sense and a refresh capacitor on each output; MIM when the kit's
+    # smallest plate is small enough (<= 2 c_cmfb), else MOS gate capacitors of c_cmfb (the
+    # CM loop tolerates their voltage dependence: the differential signal cancels in it)
+    cmfb_mos = plate_min > 2 * a["c_cmfb"]
+    ccm = a["c_cmfb"] if cmfb_mos else plate_min * mim_scale
+    cp1 = cp2 = a["c_route"]
+    enob = (a["sndr_spec"] + a["margin_db"] - 1.76) / 6.02
+    eps1 = 2.0 ** -(enob + 1)
+    eps2 = min(0.05, eps1 * a1 * a["osr"] / math.pi)
+    for _ in range(4):
+        b1i = ci1 / (ci1 + cs1 + cp1)
+        cl1i = ci1 * (cs1 + cp1) / (ci1 + cs1 + cp1) + a["c_out"] + 2 * ccm
+        b1h = ci1 / (ci1 + cp1)
+        cl1h = cs2 + ci1 * cp1 / (ci1 + cp1) + a["c_out"] + 2 * ccm
+        b2i = ci2 / (ci2 + cs2 + cd2 + cp2)
+        cl2i = ci2 * (cs2 + cd2 + cp2) / (ci2 + cs2 + cd2 + cp2) + a["c_out"] + 2 * ccm
+        dy1 = a1 * 2 * vref
+        dy2 = (a2 * loop["y1_peak_vref"] + b2) * vref
+        cl2h = a["c_comp"] + ci2 * cp2 / (ci2 + cp2) + a["c_out"] + 2 * ccm
+        # the hold phase feeds integrator 2 (OTA1) or the comparator (OTA2): errors there
+        # are divided by the first integrator's in-band gain (eps2) or only move the
+        # comparator's decision (eps2)
+        o1 = size_ota("OTA1", topo, kit, F, pol,
+                      [{"name": "integrate", "cl": cl1i, "beta": b1i, "dy": dy1, "eps": eps1},
+                       {"name": "hold (drives Cs2)", "cl": cl1h, "beta": b1h,
+                        "dy": loop["y1_peak_vref"] * vref, "eps": eps2}],
+                      gain_req, cs1, vdd90, law)
+        o2 = size_ota("OTA2", topo, kit, F, pol,
+                      [{"name": "integrate", "cl": cl2i, "beta": b2i, "dy": dy2, "eps": eps2},
+                       {"name": "hold (comparator)", "cl": cl2h, "beta": ci2 / (ci2 + cp2),
+                        "dy": dy2, "eps": 0.01}],
+                      gain_req, None, vdd90, law)
+        cp1n, cp2n = a["c_route"] + o1["cgs_in"], a["c_route"] + o2["cgs_in"]
+        if abs(cp1n - cp1) < 1e-3 * cp1n and abs(cp2n - cp2) < 1e-3 * cp2n:
+            break
+        cp1, cp2 = cp1n, cp2n
+    return {"vref": vref, "a1": a1, "a2": a2, "b2": b2, "cs1": cs1, "ci1": ci1, "cs2": cs2,
+            "cd2": cd2, "ci2": ci2, "ccm": ccm, "cmfb_mos": cmfb_mos, "cp1": cp1, "cp2": cp2,
+            "gain1": o1["a0_worst"], "gain2": o2["a0_worst"],
+            "gbw1": o1["ft_open"], "gbw2": o2["ft_open"], "beta1": b1i, "beta2": b2i,
+            "sr1": o1["sr_diff"], "sr2": o2["sr_diff"], "psd1": o1["psd"], "psd2": o2["psd"],
+            "psd_fl1": o1["psd_flicker"], "ota1": o1, "ota2": o2, "plate_min": plate_min}
+
+
+def _conditions(kit, d_of, mim: dict) -> dict:
+    """Predicted SNDR of the window's conditions; d_of(mim_scale) gives the design."""
+    a = ASSUME
+    d = d_of(1.0)
+    t_slow, t_fast = 273.15 + float(a["slow"][1]), 273.15 + float(a["fast"][1])
+    out = {"nominal": predict(d, 300.15), "cs_half": predict(halve_cs(d), 300.15),
+           "slow": predict(d, t_slow), "fast": predict(d, t_fast),
+           "mim_low": predict(d_of(mim["low"]), 300.15)}
+    out["worst_90"] = min(("slow", "fast", "mim_low"), key=lambda k: out[k]["sndr"])
+    return out
+
+
+def halve_cs(d: dict) -> dict:
+    """Planted fault: Cs1 drawn at half area (a1 halves, kT/C doubles; Ci1 and OTA kept)."""
+    return dict(d, cs1=d["cs1"] / 2, a1=d["a1"] / 2)
+
+
+def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict:
+    """The lean budget of one kit (module doc); confirm: the behavioural window (N = 65536,
+    several seeds) and the starved-tail search (~1 min)."""
+    from .. import kit as kitmod
+    from .devfit import mim_corners
+    a = ASSUME
+    kit = kitmod.load(kit_name)
+    F = _fits_all(kit_name, fits)
+    for need in (a["nominal"], a["slow"], a["fast"]):
+        if need not in F:
+            raise PlanError(f"fits of kit {kit_name} lack {need}: run make KIT={kit_name} "
+                            "analysis")
+    pol = choose_polarity(F[a["nominal"]], kit.lmin)
+    mim = mim_corners(kit)
+    vdd90 = a["supply_frac"] * kit.supply
+    vref = a["vref_frac"] * vdd90
+    target_lo = a["sndr_spec"] + a["window_db"]
+    options, rejected = {}, {}
+    for topo in TOPOLOGIES:
+        for law in BIAS_LAWS:
+            try:
+                options[(topo, law)] = _plan_topology(kit, F, pol, topo, vref, vdd90, mim,
+                                                      target_lo, law)
+            except (PlanError, BudgetError) as e:
+                rejected[(topo, law)] = str(e)
+    if not options:
+        raise PlanError(f"{kit_name}: no single-stage topology fits: {rejected}")
+    best = min(options, key=lambda t: options[t]["currents"]["total"])
+    p = options[best]
+    p.update({"kit": kit_name, "pdk": kit.pdk, "supply": kit.supply, "vdd90": vdd90,
+              "topology": best[0], "bias_law": best[1],
+              "polarity": {k: pol[k] for k in ("input", "load")},
+              "alternatives": {t: {"total_uA": o["currents"]["total"] * 1e6,
+                                   "swing_v": o["ota1"]["swing"], "a1": o["loop"]["a1"],
+                                   "mim_pF": o["caps"]["total"] * 1e12}
+                               for t, o in options.items()},
+              "rejected": rejected, "mim": mim, "assumptions": dict(a)})
+    finish(p)
+    if confirm:
+        p["behavioural"] = window_sim(p)
+        p["starved_tail"] = starve(p)
+    return p
+
+
+def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
+    a = ASSUME
+    # the OTA's range decides the loop; it depends weakly on the sizes: size once at a
+    # trial Cs1 and a1 = 1/4 to read the range, then choose the loop
+    trial = {"a1": 0.25, "a2": 0.5, "b2": 0.25, "y1_peak_vref": 0.75}
+    d0 = _design(kit, F, pol, topo, vref, trial, 100e-15, vdd90, a["osr"], law=law)
+    swing = min(d0["ota1"]["swing"], d0["ota2"]["swing"])
+    if swing <= 0:
+        raise PlanError(f"{topo}: no output range at {a['slow']} and 90 % supply "
+                        f"({swing:.3f} V)")
+    loop = choose_loop(swing, vref)
+    greq = gain_required({"vref": vref, **loop, "cs1": 100e-15, "cs2": 100e-15,
+                          "cd2": 100e-15 * loop["b2"] / loop["a2"], "cp1": a["c_route"],
+                          "cp2": a["c_route"], "gain1": math.inf, "gain2": math.inf,
+                          "gbw1": math.inf, "gbw2": math.inf, "beta1": 1, "beta2": 1,
+                          "sr1": math.inf, "sr2": math.inf, "psd1": 1e-30, "psd2": 1e-30,
+                          "psd_fl1": 0.0})
+
+    def d_of(cs1):
+        return lambda s: _design(kit, F, pol, topo, vref, loop, cs1, vdd90,
+                                 greq["gain_req"], mim_scale=s, law=law)
+
+    def worst(cs1):
+        c = _conditions(kit, d_of(cs1), mim)
+        return c[c["worst_90"]]["sndr"], c
+    def bisect(ok, lo, hi):             # smallest Cs1 with ok(Cs1), ok monotonic rising
+        for _ in range(28):
+            m = math.sqrt(lo * hi)
+            if ok(m):
+                hi = m
+            else:
+                lo = m
+        return hi
+    if worst(5e-12)[0] < target_lo:
+        raise PlanError(f"{topo}: even Cs1 = 5 pF misses {target_lo} dB")
+    # the window in Cs1: from the smallest Cs1 whose worst corner reaches 72 + window_db to
+    # the largest whose halved Cs1 still falls window_db below 72; Cs1 sits in its
+    # geometric middle (both edges equally far); an empty window keeps the smaller edge
+    cs_lo = bisect(lambda c: worst(c)[0] >= target_lo, 10e-15, 5e-12)
+    hi_db = a["sndr_spec"] - a["window_db"]
+    cs_hi = bisect(lambda c: predict(halve_cs(d_of(c)(1.0)))["sndr"] > hi_db, 10e-15, 5e-12)
+    cs_mid = math.sqrt(cs_lo * cs_hi) if cs_hi > cs_lo else cs_lo
+    side, cs1 = _plate(kit, cs_mid)
+    w, cond = worst(cs1)
+    d = d_of(cs1)(1.0)
+    # a second swing check with the final sizes
+    swing = min(d["ota1"]["swing"], d["ota2"]["swing"])
+    loop["swing_v"] = swing
+    # the OTA range the loop needs: both integrators' peaks with swing_margin (spec ota_swing)
+    loop["swing_need_v"] = a["swing_margin"] * max(loop["y1_peak_v"], loop["y2_peak_v"])
+    loop["margin_y1"] = swing / loop["y1_peak_v"]
+    loop["margin_y2"] = swing / loop["y2_peak_v"]
+    if min(loop["margin_y1"], loop["margin_y2"]) < a["swing_margin"] - 1e-9:
+        raise PlanError(f"{topo}: the sized OTAs' range {swing:.3f} V leaves less than "
+                        f"{a['swing_margin']} x the integrator peaks")
+    window = {"nominal": cond["nominal"]["sndr"], "cs_half": cond["cs_half"]["sndr"],
+              "worst_90": w, "worst_90_at": cond["worst_90"],
+              "slow": cond["slow"]["sndr"], "fast": cond["fast"]["sndr"],
+              "mim_low": cond["mim_low"]["sndr"],
+              "lo": target_lo, "hi": a["sndr_spec"] - a["window_db"],
+              "cs1_range_fF": [cs_lo * 1e15, cs_hi * 1e15],
+              "cs_half_ok": cond["cs_half"]["sndr"] <= a["sndr_spec"] - a["window_db"],
+              "corner_ok": w >= target_lo - 1e-9,
+              "terms_dbfs": {k: 10 * math.log10(v / 0.5) for k, v in
+                             cond["nominal"]["terms"].items() if v > 0 and k != "signal"},
+              # in-band noise of the noise run at the peak level, quantisation excluded
+              # (what the transistor run with noise sources adds to the noiseless one)
+              "noise_floor_allow_db": a["noise_floor_allow_db"],
+              "noise_floor_dbfs": 10 * math.log10(sum(
+                  v for k, v in cond["nominal"]["terms"].items()
+                  if k not in ("quantisation", "total", "signal")) / 0.5),
+              "amp_dbfs": cond["nominal"]["amp_dbfs"]}
+    window["noise_floor_limit_dbfs"] = window["noise_floor_dbfs"] + a["noise_floor_allow_db"]
+    return {"loop": loop, "gain": greq, "vref": vref, "cs1_side_um": side, "design": d,
+            # the comparator decides within comp_t_frac of the period (non-overlap + early
+            # phase); its offset only shifts the loop's threshold
+            "comparator": {"t_decide_s": a["comp_t_frac"] / a["fs"]},
+            "ota1": d["ota1"], "ota2": d["ota2"], "window": window,
+            "currents": currents(kit, d), "caps": caps(kit, d), "mos": mos_count(d),
+            "area": area(kit, d)}
+
+
+def currents(kit, d: dict) -> dict:
+    a = ASSUME
+    o1, o2 = d["ota1"], d["ota2"]
+    # bias: legs of at most i_leg_max each (a constant-gm core and the cascode references)
+    leg = min(a["i_leg_max"], o2["i_tail"] / 2)
+    c = {"OTA1": o1["i_total"], "OTA2": o2["i_total"], "bias": a["n_bias_legs"] * leg,
+         "comparator": a["c_comp"] * kit.supply * a["fs"],
+         "clock": a["c_clock"] * kit.supply * a["fs"]}
+    c["total"] = sum(c.values())
+    c["bias_leg"] = leg
+    c["reference_pins"] = 2 * (d["cs1"] + d["cd2"]) * d["vref"] * a["fs"]
+    return c
+
+
+def caps(kit, d: dict) -> dict:
+    units = {"cs1": 2 * d["cs1"], "ci1": 2 * d["ci1"], "cs2": 2 * d["cs2"], "cd2": 2 * d["cd2"],
+             "ci2": 2 * d["ci2"], "cmfb": 0.0 if d["cmfb_mos"] else 2 * 2 * 2 * d["ccm"]}
+    units["total"] = sum(units.values())
+    return units
+
+
+def mos_count(d: dict) -> dict:
+    a = ASSUME
+    caps_mos = 4 if d["cmfb_mos"] else 0          # CMFB sense + refresh as MOS gate caps
+    c = {"OTA1": d["ota1"]["n_mos"] + a["cmfb_switches"] + caps_mos,
+         "OTA2": d["ota2"]["n_mos"] + a["cmfb_switches"] + caps_mos,
+         "bias": 2 * a["n_bias_legs"]}
+    c.update(a["mos_digital"])
+    c["total"] = sum(c.values())
+    return c
+
+
+def area(kit, d: dict) -> dict:
+    a = ASSUME
+    dens = kit.cap_density
+    cap_total = caps(kit, d)["total"]
+    # plates: each capacitor of unit-ish size on the pitch, with dummies around arrays
+    side_min = float(kit.data["capacitor"]["wmin"])
+    mim = cap_total / dens * ((1 + a["mim_space_um"] / max(side_min, 1.0)) ** 2) * \
+        a["mim_routing"]
+    dev = mos_count(d)["total"] * a["um2_per_mos"]
+    blocks = mim + dev
+    return {"mim_um2": mim, "devices_um2": dev, "blocks_um2": blocks,
+            "total_mm2": blocks * a["floorplan"] * 1e-6,
+            "total_first_floorplan_mm2": blocks * a["floorplan_first"] * 1e-6}
+
+
+def _peak(p: dsm.Params, amps, seeds) -> list[float]:
+    return [max(dsm.sndr_at(p, float(x), N=ASSUME["n_window"], seed=s)["sndr"] for x in amps)
+            for s in seeds]
+
+
+def window_sim(p: dict) -> dict:
+    """The window with the behavioural model with noise (kT/C, OTA thermal and flicker, gain,
+    GBW, slew, jitter): peak SNDR over three amplitudes around the predicted peak, per seed."""
+    a = ASSUME
+    d = p["design"]
+    amp0 = p["window"]["amp_dbfs"]
+    amps = (amp0 - 1.0, amp0, amp0 + 1.0)
+    mim_low = _design_scaled(p, p["mim"]["low"])
+    conds = {"nominal": dsm_params(d), "cs_half": dsm_params(halve_cs(d)),
+             "slow": dsm_params(d, 273.15 + float(a["slow"][1])),
+             "fast": dsm_params(d, 273.15 + float(a["fast"][1])),
+             "mim_low": dsm_params(mim_low)}
+    out = {}
+    for k, prm in conds.items():
+        s = _peak(prm, amps, a["seeds"])
+        out[k] = {"mean": float(np.mean(s)), "min": float(np.min(s)), "max": float(np.max(s)),
+                  "seeds": [round(x, 2) for x in s]}
+    w = min(("slow", "fast", "mim_low"), key=lambda k: out[k]["mean"])
+    out["worst_90"] = w
+    out["cs_half_ok"] = out["cs_half"]["mean"] <= a["sndr_spec"] - a["window_db"]
+    out["corner_ok"] = out[w]["mean"] >= a["sndr_spec"] + a["window_db"]
+    out["n"] = a["n_window"]
+    out["amps_dbfs"] = list(amps)
+    return out
+
+
+def _design_scaled(p: dict, s: float) -> dict:
+    d = dict(p["design"])
+    for k in ("cs1", "ci1", "cs2", "cd2", "ci2"):
+        d[k] = d[k] * s
+    return d
+
+
+def starve(p: dict) -> dict:
+    """OTA1 tail at a fraction f of its current: gm ~ sqrt(f) (GBW), slew ~ f, A0 ~ 1/sqrt(f)
+    (cascode output resistance ~ 1/I).  The threshold is the largest f whose behavioural SNDR
+    (mean over seeds) is below 72 dB; the planted fault takes the largest f at least 10 dB
+    below, so a short transistor run sees it without statistics."""
+    a = ASSUME
+    d = p["design"]
+    amp0 = p["window"]["amp_dbfs"]
+    rows = []
+    thr = fault = None
+    for f in a["starve_fracs"]:
+        prm = dsm_params(d).with_(gbw1=d["gbw1"] * math.sqrt(f), sr1=d["sr1"] * f,
+                                  gain1=d["gain1"] / math.sqrt(f))
+        s = float(np.mean(_peak(prm, (amp0,), a["seeds"][:2])))
+        rows.append({"frac": f, "sndr": round(s, 2)})
+        if thr is None and s < a["sndr_spec"]:
+            thr = f
+        if fault is None and s < a["sndr_spec"] - 10:
+            fault = f
+    return {"table": rows, "threshold_frac": thr, "fault_frac": fault}
+
+
+# ---- report ---------------------------------------------------------------------------------
+def _u(x, unit, scale=1.0, fmt=".3g"):
+    return f"{x * scale:{fmt}} {unit}"
+
+
+def table_md(p: dict) -> str:
+    """The budget table: per block current, gm, Veff, L, caps; totals; the SNDR window."""
+    a = ASSUME
+    L = [f"Lean plan, {p['kit']}: {p['topology']} single-stage cascode OTAs ({p['polarity']['input']} "
+         f"input pair), one SC CMFB each, {p['bias_law'].replace('_', ' ')} bias. Vref {p['vref']:.3f} V differential "
+         f"(fixed, {a['vref_frac']:.0%} of 0.9 VDD); loop a1 {p['loop']['a1']:.4g}, a2 "
+         f"{p['loop']['a2']:.4g}, b2 {p['loop']['b2']:.4g} (NTF (1-z^-1)^2); ideal-loop SQNR "
+         f"{p['loop']['sqnr_db']:.1f} dB at {p['loop']['sqnr_at_dbfs']:g} dBFS (N 65536).", "",
+         "| topology, bias law | OTA range per side at ss/125 C, 0.9 VDD | a1 | total current |",
+         "|---|---|---|---|"]
+    for t, o in p["alternatives"].items():
+        chosen = t == (p["topology"], p["bias_law"])
+        L.append(f"| {t[0]}, {t[1]} bias{' (chosen)' if chosen else ''} | {o['swing_v']:.3f} V | "
+                 f"{o['a1']:.4g} | {o['total_uA']:.2f} uA (MIM {o['mim_pF']:.2f} pF) |")
+    for t, why in p["rejected"].items():
+        L.append(f"| {t[0]}, {t[1]} bias (rejected) | {why} | | |")
+    L += ["", "| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | "
+          "A0 worst (corner) | swing/side | eps | devices (W/L um, Veff V at tt / ss125) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for k in ("ota1", "ota2"):
+        o = p[k]
+        devs = "; ".join(f"{r} {d['w']:.2f}/{d['l']:.2f}" for r, d in o["devices"].items())
+        veffs = ", ".join(f"{s['role']} {s['veff_tt']:.2f}/{s['veff_slow']:.2f}"
+                          for s in o["stack"])
+        L.append(f"| {k.upper()} | {o['i_total'] * 1e6:.2f} uA | {o['i_slow'] * 1e6:.2f} uA | "
+                 f"{o['gm'] * 1e6:.2f} uS | {o['ft_open'] / 1e6:.2f} MHz | "
+                 f"{o['cl'] * 1e15:.0f} fF | {o['beta']:.3f} | {o['a0_worst']:.0f} "
+                 f"({20 * math.log10(o['a0_worst']):.1f} dB, {o['a0_worst_at']}; need "
+                 f"{o['gain_req']:.0f}) | {o['swing']:.3f} V | {o['eps']:.2e} | {devs}; Veff "
+                 f"{veffs} |")
+    c = p["currents"]
+    L += ["", "| current | value |", "|---|---|"]
+    L += [f"| {k} | {v * 1e6:.2f} uA |" for k, v in c.items() if k not in ("total",
+                                                                        "bias_leg")]
+    L += [f"| **total (VDD)** | **{c['total'] * 1e6:.2f} uA** |",
+          f"| bias leg | {c['bias_leg'] * 1e6:.2f} uA |"]
+    d = p["design"]
+    cp = p["caps"]
+    L += ["", f"Capacitors: Cs1 {d['cs1'] * 1e15:.1f} fF (plate {p['cs1_side_um']:.2f} um), "
+          f"Ci1 {d['ci1'] * 1e15:.1f} fF, Cs2 {d['cs2'] * 1e15:.1f} fF, Cd2 "
+          f"{d['cd2'] * 1e15:.1f} fF, Ci2 {d['ci2'] * 1e15:.1f} fF, CMFB plates "
+          f"{d['ccm'] * 1e15:.1f} fF; MIM total {cp['total'] * 1e12:.2f} pF.",
+          f"MOSFETs: {p['mos']['total']} ({', '.join(f'{k} {v}' for k, v in p['mos'].items() if k != 'total')}).",
+          f"Area estimate: MIM {p['area']['mim_um2']:.0f} um2 + devices "
+          f"{p['area']['devices_um2']:.0f} um2 = {p['area']['blocks_um2']:.0f} um2 of blocks; "
+          f"x{a['floorplan']} floorplan = **{p['area']['total_mm2']:.4f} mm2** "
+          f"(x{a['floorplan_first']}, the first design's floorplan: "
+          f"{p['area']['total_first_floorplan_mm2']:.4f} mm2).",
+          f"FoMS (Schreier) = {p['fom_schreier']:.1f} dB at the nominal prediction.", ""]
+    w = p["window"]
+    L += [f"SNDR window (prediction, tt 27 C nominal unless stated): nominal {w['nominal']:.2f} "
+          f"dB; Cs1 halved {w['cs_half']:.2f} dB (needs <= {w['hi']:g}: "
+          f"{'yes' if w['cs_half_ok'] else 'NO'}); worst at 90 % supply {w['worst_90']:.2f} dB "
+          f"at {w['worst_90_at']} (ss/125 {w['slow']:.2f}, ff/-40 {w['fast']:.2f}, MIM low "
+          f"{w['mim_low']:.2f}; needs >= {w['lo']:g}: {'yes' if w['corner_ok'] else 'NO'}).",
+          "In-band terms at the peak (dBFS): " + ", ".join(
+              f"{k} {v:.1f}" for k, v in w["terms_dbfs"].items() if k != "total") + ".", ""]
+    b = p.get("behavioural")
+    if b:
+        L += [f"Behavioural model with noise (N {b['n']}, seeds {list(a['seeds'])}, peak over "
+              f"{b['amps_dbfs']} dBFS): " + "; ".join(
+                  f"{k} {b[k]['mean']:.2f} dB ({b[k]['min']:.2f}..{b[k]['max']:.2f})"
+                  for k in ("nominal", "cs_half", "slow", "fast", "mim_low")) +
+              f". Window: Cs1 halved <= {w['hi']:g}: {'yes' if b['cs_half_ok'] else 'NO'}; "
+              f"worst corner >= {w['lo']:g}: {'yes' if b['corner_ok'] else 'NO'}.", ""]
+    s = p.get("starved_tail")
+    if s:
+        L += ["Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): " +
+              ", ".join(f"f {r['frac']:g}: {r['sndr']:.1f} dB" for r in s["table"]) +
+              f". SNDR < 72 dB from f = {s['threshold_frac']}; the planted fault uses f = "
+              f"{s['fault_frac']} (>= 10 dB below).", ""]
+    return "\n".join(L)
+
+
+def finish(p: dict) -> dict:
+    """Derived figures (FoMS) of a plan."""
+    pw = p["currents"]["total"] * p["supply"]
+    p["power_w"] = pw
+    p["fom_schreier"] = p["window"]["nominal"] + 10 * math.log10(ASSUME["f_bw"] / pw)
+    return p
+
+
+def jsonable(o):
+    if isinstance(o, dict):
+        return {str(k) if not isinstance(k, tuple) else "/".join(k): jsonable(v)
+                for k, v in o.items()}
+    if isinstance(o, (list, tuple)):
+        return [jsonable(x) for x in o]
+    if isinstance(o, (np.floating, np.integer)):
+        return o.item()
+    if isinstance(o, float) and not math.isfinite(o):
+        return str(o)
+    return o
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="lean loop budget of one kit")
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--confirm", action="store_true", help="behavioural window + starved tail")
+    ap.add_argument("--json", help="write the plan here")
+    a = ap.parse_args(argv)
+    p = finish(plan(a.kit, confirm=a.confirm))
+    print(table_md(p))
+    if a.json:
+        Path(a.json).write_text(json.dumps(jsonable(p), indent=1))
+
+
+if __name__ == "__main__":
+    main()

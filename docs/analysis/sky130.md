@@ -66,7 +66,51 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 ![sky130-gmid.png](sky130-gmid.png)
 ![sky130-idvd.png](sky130-idvd.png)
 
-## Loop budget
+## Lean plan (single-stage cascode OTAs)
+
+The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`; the spec's derived rows follow it.
+
+Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, constant gm bias. Vref 0.972 V differential (fixed, 60% of 0.9 VDD); loop a1 0.1667, a2 0.5, b2 0.1667 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536).
+
+| topology, bias law | OTA range per side at ss/125 C, 0.9 VDD | a1 | total current |
+|---|---|---|---|
+| telescopic, constant_gm bias (chosen) | 0.593 V | 0.1667 | 4.14 uA (MIM 0.76 pF) |
+| telescopic, fixed bias | 0.655 V | 0.2 | 4.80 uA (MIM 0.67 pF) |
+| folded, constant_gm bias | 0.808 V | 0.25 | 6.52 uA (MIM 0.69 pF) |
+| folded, fixed bias | 0.850 V | 0.25 | 7.54 uA (MIM 0.71 pF) |
+
+| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | A0 worst (corner) | swing/side | eps | devices (W/L um, Veff V at tt / ss125) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| OTA1 | 1.04 uA | 1.35 uA | 5.59 uS | 11.85 MHz | 75 fF | 0.811 | 110439 (100.9 dB, ff/125; need 128) | 0.593 V | 1.22e-04 | in 1.04/1.80; casc_x 0.42/0.32; casc_y 0.42/1.29; src_y 1.15/7.10; tail 0.42/0.32; Veff src_y 0.17/0.23, casc_y 0.12/0.17, casc_x 0.12/0.15, in 0.17/0.23, tail 0.17/0.22 |
+| OTA2 | 0.91 uA | 1.13 uA | 4.92 uS | 13.38 MHz | 58 fF | 0.560 | 20053 (86.0 dB, sf/125; need 128) | 0.618 V | 8.29e-04 | in 0.42/0.73; casc_x 0.42/0.36; casc_y 0.42/1.47; src_y 0.44/3.07; tail 0.42/0.36; Veff src_y 0.17/0.23, casc_y 0.12/0.16, casc_x 0.12/0.15, in 0.17/0.21, tail 0.17/0.21 |
+
+| current | value |
+|---|---|
+| OTA1 | 1.04 uA |
+| OTA2 | 0.91 uA |
+| bias | 1.82 uA |
+| comparator | 0.09 uA |
+| clock | 0.28 uA |
+| reference_pins | 0.23 uA |
+| **total (VDD)** | **4.14 uA** |
+| bias leg | 0.46 uA |
+
+Capacitors: Cs1 36.0 fF (plate 4.09 um), Ci1 216.2 fF, Cs2 27.7 fF, Cd2 9.2 fF, Ci2 55.5 fF, CMFB plates 9.2 fF; MIM total 0.76 pF.
+MOSFETs: 109 (OTA1 17, OTA2 17, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 1870 um2 + devices 5995 um2 = 7865 um2 of blocks; x1.5 floorplan = **0.0118 mm2** (x2.56, the first design's floorplan: 0.0201 mm2).
+FoMS (Schreier) = 164.8 dB at the nominal prediction.
+
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.55 dB; Cs1 halved 71.22 dB (needs <= 71.5: yes); worst at 90 % supply 72.76 dB at slow (ss/125 72.76, ff/-40 74.18, MIM low 73.07; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -81.2, ota1_thermal -80.4, ota1_flicker -82.6, kTC_int2 -100.2, ota2 -101.3, jitter -147.1.
+
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.40 dB (72.60..74.26); cs_half 71.12 dB (70.35..71.84); slow 72.57 dB (72.05..73.22); fast 74.11 dB (73.61..74.89); mim_low 73.02 dB (72.34..73.52). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.2 dB, f 0.25: 64.3 dB, f 0.125: 43.1 dB, f 0.0625: 18.7 dB, f 0.03125: 6.8 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.125 (>= 10 dB below).
+
+
+## First design's budget (two-stage Miller OTAs)
+
+The blocks drawn today still follow this budget (`icicle.analysis.budget`) until the lean blocks replace them.
 
 ### Budget: sky130 (tt, 27 C)
 
@@ -159,19 +203,23 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | current | total supply current | <= 100 | <= 100 | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |  |
 | area | block area (boundary) | <= 0.04 | <= 0.04 | mm2 | layout boundary incl. guard rings and pins |  |  |
 | supply_sky130 | supply voltage | = 1.8 | = 1.8 | V | SNDR also held at 1.62 V (sndr_90pct) |  |  |
-| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 12.2 | MHz | C_L 151 fF, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 12.7 | MHz | C_L 125 fF, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 125 |  |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00124 |  | as ota1_settle | tt, ss, ff, -40, 125 |  |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 125 |  |
-| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 7.38 | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |  |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 10.98 | V/us | as above | ss, -40, 125 |  |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.75 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 125 |  |
-| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |  |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |  |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |  |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | V/us | as above | ss, -40, 125 |  |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 | mV | input CM = VDD/2 | tt |  |
-| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | ss, -40, 125 |  |
-| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | ss, -40, 125 |  |
-| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | ff, ss, -40, 125 |  |
+| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |  |
+| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |  |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |  |
+| va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |  |
+| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |  |
+| sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |  |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |  |
