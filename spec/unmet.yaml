@@ -21,12 +21,18 @@ entries:
 - {id: area-sg13g2, kit: sg13g2, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1499, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
 - {id: ota1-gain-sg13g2, kit: sg13g2, row: ota1_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 34.4011, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: ota2-gain-sg13g2, kit: sg13g2, row: ota2_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 32.4819, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota1-gbw-sg13g2, kit: sg13g2, row: ota1_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.9326, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota2-gbw-sg13g2, kit: sg13g2, row: ota2_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.2507, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00320328, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: ota2-settle-sg13g2, kit: sg13g2, row: ota2_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00182435, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: ota-pm-sg13g2, kit: sg13g2, row: ota_pm, status: fail, condition: "worst at sf -40 C 1.2 V, ota1 (full form)", measured: 57.1619, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: sndr-peak-corners-sg13g2, kit: sg13g2, row: sndr_peak, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: sndr-90pct-corners-sg13g2, kit: sg13g2, row: sndr_90pct, status: corners, condition: "no committed record at these corner tokens", corners: [ff, sf, fs], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-corners-sg13g2, kit: sg13g2, row: current, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
+- {id: sndr-noiseless-sky130, kit: sky130, row: sndr_noiseless, status: "no record", condition: "transistor transient without noise sources, tt nominal, -3 dBFS", measured: "not built", closes: "issue 17 (lean modulator at transistor level)"}
+- {id: noise-floor-sky130, kit: sky130, row: noise_floor, status: "no record", condition: "noise run less the noiseless run, tt nominal, N 16384", measured: "not built", closes: "issue 17 (lean modulator with trnoise sources)"}
+- {id: sndr-noiseless-sg13g2, kit: sg13g2, row: sndr_noiseless, status: "no record", condition: "transistor transient without noise sources, tt nominal, -3 dBFS", measured: "not built", closes: "issue 17 (lean modulator at transistor level)"}
+- {id: noise-floor-sg13g2, kit: sg13g2, row: noise_floor, status: "no record", condition: "noise run less the noiseless run, tt nominal, N 16384", measured: "not built", closes: "issue 17 (lean modulator with trnoise sources)"}
 - {id: va-match-sg13g2, kit: sg13g2, row: va_match, status: "no record", condition: "no transistor case exported for sg13g2", measured: "not built", closes: "issue 17 (SG13G2 runs of the lean modulator, exported as cases)"}
 - {id: ktc-match-sky130, kit: sky130, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check", closes: "issue 17 (noise sources sized against .noise within 10 %)"}
 - {id: ktc-match-sg13g2, kit: sg13g2, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.986, then 0.879 at N 440 (sd 6.7 %): not resolved", closes: "issue 17 (noise sources sized against .noise within 10 %)"}

@@ -20,13 +20,18 @@ make test          # run the tests, then check the unmet list (what CI runs: .ci
 Not released: figures are still unmet. The one list of unmet figures and unbuilt parts of the
 brief is [spec/unmet.yaml](spec/unmet.yaml); `make unmet` (`python3 -m icicle.unmet`) checks
 it against the committed records and prints it, and CI prints it last with its count. Today
-it holds, on both kits: the area (0.12 / 0.15 mm2 against 0.04); OTA rows that fail at the
-hot or skewed corners of the full form (settling of both OTAs, phase margin; on SKY130 the
-GBW at fs/125 C, on SG13G2 the DC gain at ff/125 C); the corners the modulator runs have not
-covered; SNDR with noise, post-layout SNDR, the Monte Carlo, the planted faults at SNDR level
-and in the top cell, `make signoff`, the kT/C match and the phase-2 variants; on SG13G2 the
-supply current (158.5 uA against 100); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7
-dB, N 4096) and the Verilog-A model's match to the transistor level.
+it holds, on both kits: the area (0.12 / 0.15 mm2 against 0.04); the first design's OTA rows
+that fail at the hot or skewed corners of the full form or against the lean plan's derived
+limits (settling, phase margin, GBW; on SG13G2 also the DC gain at ff/125 C); the corners the
+modulator runs have not covered; SNDR with noise, the noiseless floor and the noise floor,
+post-layout SNDR, the Monte Carlo, the planted faults at SNDR level and in the top cell,
+`make signoff`, the kT/C match and the phase-2 variants; on SG13G2 the supply current (158.5
+uA against 100); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7 dB, N 4096) and the
+Verilog-A model's match to the transistor level.
+
+The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
+`docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it): SKY130 telescopic, constant-gm
+bias, 4.1 uA; SG13G2 folded cascode, fixed bias, 28.6 uA (both at tt, nominal supply).
 
 ## Measured records
 
@@ -54,7 +59,8 @@ Single steps (outputs under `build/<kit>/`):
 
 | command | what |
 |---|---|
-| `make KIT=sky130 analysis` | device fits (`benches/device/`), loop budget, `docs/analysis/<kit>.md` |
+| `make KIT=sky130 analysis` | device fits (`benches/device/`), MIM corners, the lean plan (printed; `build/<kit>/analysis/lean.json`), the first design's budget, `docs/analysis/<kit>.md` |
+| `python3 -m icicle.analysis.lean --kit K [--confirm]` | the lean plan alone (with `--confirm`: the behavioural SNDR window and the starved-tail search) |
 | `make spec` | check the specification table and print it per kit |
 | `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `records/<kit>/figures/` |
 | `make KIT=sky130 sim-modulator` | transistor-level modulator: SNDR and current (short form, N 4096) |

@@ -66,7 +66,51 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 ![sg13g2-gmid.png](sg13g2-gmid.png)
 ![sg13g2-idvd.png](sg13g2-idvd.png)
 
-## Loop budget
+## Lean plan (single-stage cascode OTAs)
+
+The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`; the spec's derived rows follow it.
+
+Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias. Vref 0.648 V differential (fixed, 60% of 0.9 VDD); loop a1 0.1, a2 0.6667, b2 0.1333 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536).
+
+| topology, bias law | OTA range per side at ss/125 C, 0.9 VDD | a1 | total current |
+|---|---|---|---|
+| folded, constant_gm bias | 0.175 V | 0.0625 | 34.06 uA (MIM 7.25 pF) |
+| folded, fixed bias (chosen) | 0.264 V | 0.1 | 28.64 uA (MIM 4.63 pF) |
+| telescopic, constant_gm bias (rejected) | telescopic: no output range at ('ss', '125') and 90 % supply (-0.086 V) | | |
+| telescopic, fixed bias (rejected) | no a1 in (0.3333333333333333, 0.25, 0.2, 0.16666666666666666, 0.125, 0.1, 0.08333333333333333, 0.0625) keeps integrator 1 within 0.041 V / 1.1 at Vref 0.648 V | | |
+
+| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | A0 worst (corner) | swing/side | eps | devices (W/L um, Veff V at tt / ss125) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| OTA1 | 11.63 uA | 11.63 uA | 30.05 uS | 25.08 MHz | 191 fF | 0.887 | 482 (53.7 dB, sf/125; need 128) | 0.264 V | 1.22e-04 | in 1.58/2.34; casc_x 0.34/0.20; casc_y 1.15/0.20; src_y 32.69/5.88; tail 0.34/0.20; src_x 3.16/4.68; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.15, src_x 0.17/0.23 |
+| OTA2 | 12.77 uA | 12.77 uA | 32.60 uS | 16.92 MHz | 307 fF | 0.553 | 310 (49.8 dB, tt/125; need 128) | 0.264 V | 4.97e-04 | in 0.19/0.20; casc_x 0.37/0.20; casc_y 1.27/0.20; src_y 4.07/0.67; tail 0.37/0.20; src_x 0.39/0.53; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.15, src_x 0.17/0.23 |
+
+| current | value |
+|---|---|
+| OTA1 | 11.63 uA |
+| OTA2 | 12.77 uA |
+| bias | 4.00 uA |
+| comparator | 0.06 uA |
+| clock | 0.18 uA |
+| reference_pins | 0.64 uA |
+| **total (VDD)** | **28.64 uA** |
+| bias leg | 1.00 uA |
+
+Capacitors: Cs1 119.0 fF (plate 8.86 um), Ci1 1190.3 fF, Cs2 373.1 fF, Cd2 74.6 fF, Ci2 559.6 fF, CMFB plates 20.0 fF; MIM total 4.63 pF.
+MOSFETs: 121 (OTA1 23, OTA2 23, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 7287 um2 + devices 6655 um2 = 13942 um2 of blocks; x1.5 floorplan = **0.0209 mm2** (x2.56, the first design's floorplan: 0.0357 mm2).
+FoMS (Schreier) = 158.0 dB at the nominal prediction.
+
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.32 dB; Cs1 halved 71.38 dB (needs <= 71.5: yes); worst at 90 % supply 72.60 dB at slow (ss/125 72.60, ff/-40 73.88, MIM low 72.99; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -82.9, ota1_thermal -79.7, ota1_flicker -81.0, kTC_int2 -104.0, ota2 -101.1, jitter -147.1.
+
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.32 dB (72.44..73.99); cs_half 71.31 dB (70.54..72.08); slow 72.52 dB (71.92..73.34); fast 73.87 dB (73.09..74.49); mim_low 73.07 dB (72.35..73.66). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.0 dB, f 0.25: 74.5 dB, f 0.125: 74.8 dB, f 0.0625: 72.7 dB, f 0.03125: 52.2 dB. SNDR < 72 dB from f = 0.03125; the planted fault uses f = 0.03125 (>= 10 dB below).
+
+
+## First design's budget (two-stage Miller OTAs)
+
+The blocks drawn today still follow this budget (`icicle.analysis.budget`) until the lean blocks replace them.
 
 ### Budget: sg13g2 (tt, 27 C)
 
@@ -159,19 +203,23 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | current | total supply current | <= 100 | <= 100 | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |  |
 | area | block area (boundary) | <= 0.04 | <= 0.04 | mm2 | layout boundary incl. guard rings and pins |  |  |
 | supply_sg13g2 | supply voltage | = 1.2 | = 1.2 | V | SNDR also held at 1.08 V (sndr_90pct) |  |  |
-| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 13.3 | MHz | C_L 389 fF, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 12.5 | MHz | C_L 270 fF, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 125 |  |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00124 |  | as ota1_settle | tt, ss, ff, -40, 125 |  |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 125 |  |
-| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 125 |  |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 4.92 | V/us | as above | ss, -40, 125 |  |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 7.32 | V/us | as above | ss, -40, 125 |  |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.5 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 125 |  |
-| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 125 |  |
+| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |  |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |  |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | V/us | as above | ss, -40, 125 |  |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | V/us | as above | ss, -40, 125 |  |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |  |
+| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 | mV | input CM = VDD/2 | tt |  |
-| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | ss, -40, 125 |  |
-| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | ss, -40, 125 |  |
-| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | ff, ss, -40, 125 |  |
+| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |  |
+| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |  |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |  |
+| va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |  |
+| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |  |
+| sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |  |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |  |

@@ -38,15 +38,15 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | supply_sg13g2 | supply voltage | = 1.2 V | 1.2 | 1.2 V | bench setting | +0 | - | BY DESIGN | |
 | ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 34.4 dB | ff 125 C 1.08 V | -7.6 | 34 | FAIL (unmet list) | full |
 | ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 32.48 dB | ff 125 C 1.08 V | -9.52 | 34 | FAIL (unmet list) | full |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 13.3 MHz |  | 13.93 MHz | ss 125 C 1.08 V | +0.633 | 34 | PASS | full |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.5 MHz |  | 13.25 MHz | ss 125 C 1.08 V | +0.751 | 34 | PASS | full |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 25.1 MHz |  | 13.93 MHz | ss 125 C 1.08 V | -11.2 | 34 | FAIL (unmet list) | full |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 16.9 MHz |  | 13.25 MHz | ss 125 C 1.08 V | -3.65 | 34 | FAIL (unmet list) | full |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.003203  | ff 125 C 1.08 V | -0.00308 | 18 | FAIL (unmet list) | full |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 0.001824  | ff 125 C 1.08 V | -0.000584 | 18 | FAIL (unmet list) | full |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00062  |  | 0.001824  | ff 125 C 1.08 V | -0.0012 | 18 | FAIL (unmet list) | full |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 57.16 deg | sf -40 C 1.2 V | -2.84 | 68 | FAIL (unmet list) | full |
 | cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 84.41 deg | ss -40 C 1.08 V | +39.4 | 68 | PASS | full |
-| ota1_slew | OTA1 slew rate (differential) | >= 4.92 V/us |  | 9.192 V/us | sf 125 C 1.08 V | +4.27 | 18 | PASS | full |
-| ota2_slew | OTA2 slew rate (differential) | >= 7.32 V/us |  | 12.97 V/us | sf 125 C 1.08 V | +5.65 | 18 | PASS | full |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.5 V |  | 0.531 V | sf 125 C 1.08 V | +0.031 | 36 | PASS | full |
+| ota1_slew | OTA1 slew rate (differential) | >= 2.46 V/us |  | 9.192 V/us | sf 125 C 1.08 V | +6.73 | 18 | PASS | full |
+| ota2_slew | OTA2 slew rate (differential) | >= 3.66 V/us |  | 12.97 V/us | sf 125 C 1.08 V | +9.31 | 18 | PASS | full |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.25 V |  | 0.531 V | sf 125 C 1.08 V | +0.281 | 36 | PASS | full |
 | cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 5.778 mV | ss -40 C 1.08 V | +24.2 | 36 | PASS | full |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 16.21 mV | tt 27 C 1.2 V | +3.79 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 2.094 ns | ss 125 C 1.08 V | +36.9 | 7 | PASS | short |
@@ -54,8 +54,10 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 1.842 ns | ff -40 C 1.2 V | +0.842 | 14 | PASS | short |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
+| sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) | <= -75.2 dBFS |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (25 entries of spec/unmet.yaml for sg13g2)
+## Unmet (29 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | status | condition | measured | limit | brief | closes |
 |---|---|---|---|---|---|---|---|---|
@@ -63,12 +65,16 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | sg13g2 | area-sg13g2 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1499 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
 | sg13g2 | ota1-gain-sg13g2 | ota1_gain | fail | worst at ff 125 C 1.08 V (full form) | 34.4 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota2-gain-sg13g2 | ota2_gain | fail | worst at ff 125 C 1.08 V (full form) | 32.48 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | ota1-gbw-sg13g2 | ota1_gbw | fail | worst at ss 125 C 1.08 V (full form) | 13.93 MHz | >= 25.1 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | ota2-gbw-sg13g2 | ota2_gbw | fail | worst at ss 125 C 1.08 V (full form) | 13.25 MHz | >= 16.9 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota1-settle-sg13g2 | ota1_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.003203 | <= 0.000122 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | ota2-settle-sg13g2 | ota2_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.001824 | <= 0.00124 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sg13g2 | ota2-settle-sg13g2 | ota2_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.001824 | <= 0.00062 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota-pm-sg13g2 | ota_pm | fail | worst at sf -40 C 1.2 V, ota1 (full form) | 57.16 deg | >= 60 deg |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | sndr-peak-corners-sg13g2 | sndr_peak | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sg13g2 | sndr-90pct-corners-sg13g2 | sndr_90pct | corners | no committed record at these corner tokens | no record at ff, sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sg13g2 | current-corners-sg13g2 | current | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sg13g2 | sndr-noiseless-sg13g2 | sndr_noiseless | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
+| sg13g2 | noise-floor-sg13g2 | noise_floor | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.2 dBFS |  | issue 17 (lean modulator with trnoise sources) |
 | sg13g2 | va-match-sg13g2 | va_match | no record | no transistor case exported for sg13g2 | not built | -1.5 .. 1.5 dB |  | issue 17 (SG13G2 runs of the lean modulator, exported as cases) |
 | sg13g2 | ktc-match-sg13g2 | ktc_match | no record | tt 27 C, >= 4500 samples | 0.986, then 0.879 at N 440 (sd 6.7 %): not resolved | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
 | sg13g2 | sndr-noise-sg13g2 | - | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |

@@ -38,15 +38,15 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | supply_sky130 | supply voltage | = 1.8 V | 1.8 | 1.8 V | bench setting | +0 | - | BY DESIGN | |
 | ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 72.65 dB | sf 125 C 1.62 V | +30.7 | 34 | PASS | full |
 | ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.38 dB | ss 125 C 1.62 V | +29.4 | 34 | PASS | full |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 12.2 MHz |  | 11.53 MHz | fs 125 C 1.62 V | -0.673 | 34 | FAIL (unmet list) | full |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 12.7 MHz |  | 12.56 MHz | fs 125 C 1.62 V | -0.144 | 34 | FAIL (unmet list) | full |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 11.8 MHz |  | 11.53 MHz | fs 125 C 1.62 V | -0.273 | 34 | FAIL (unmet list) | full |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 13.4 MHz |  | 12.56 MHz | fs 125 C 1.62 V | -0.844 | 34 | FAIL (unmet list) | full |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  |  | 0.01013  | sf 125 C 1.62 V | -0.01 | 18 | FAIL (unmet list) | full |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00124  |  | 0.002564  | sf 125 C 1.62 V | -0.00132 | 18 | FAIL (unmet list) | full |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.000829  |  | 0.002564  | sf 125 C 1.62 V | -0.00173 | 18 | FAIL (unmet list) | full |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 45.84 deg | sf 125 C 1.8 V | -14.2 | 68 | FAIL (unmet list) | full |
 | cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.27 deg | ss -40 C 1.62 V | +47.3 | 68 | PASS | full |
-| ota1_slew | OTA1 slew rate (differential) | >= 7.38 V/us |  | 21.64 V/us | fs 125 C 1.62 V | +14.3 | 18 | PASS | full |
-| ota2_slew | OTA2 slew rate (differential) | >= 10.98 V/us |  | 17.1 V/us | fs 125 C 1.62 V | +6.12 | 18 | PASS | full |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.75 V |  | 0.9087 V | ss 125 C 1.62 V | +0.159 | 36 | PASS | full |
+| ota1_slew | OTA1 slew rate (differential) | >= 13.8 V/us |  | 21.64 V/us | fs 125 C 1.62 V | +7.84 | 18 | PASS | full |
+| ota2_slew | OTA2 slew rate (differential) | >= 12.8 V/us |  | 17.1 V/us | fs 125 C 1.62 V | +4.3 | 18 | PASS | full |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.533 V |  | 0.9087 V | ss 125 C 1.62 V | +0.376 | 36 | PASS | full |
 | cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 28.38 mV | tt 27 C 1.8 V | +1.62 | 40 | PASS | in situ |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 10.25 mV | tt 27 C 1.8 V | +9.75 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 3.968 ns | ss -40 C 1.62 V | +35 | 7 | PASS | short |
@@ -54,22 +54,26 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 2.789 ns | ff -40 C 1.8 V | +1.79 | 14 | PASS | short |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | 4.566 dB | tt 27 C 1.8 V | -3.07 | 1 | FAIL (unmet list) | cases |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
+| sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) | <= -75.5 dBFS |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (25 entries of spec/unmet.yaml for sky130)
+## Unmet (27 entries of spec/unmet.yaml for sky130)
 
 | kit | entry | row | status | condition | measured | limit | brief | closes |
 |---|---|---|---|---|---|---|---|---|
 | sky130 | sndr-90pct-sky130 | sndr_90pct | fail | worst at ff -40 C 1.62 V (short form) | 71.68 dB | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sky130 | area-sky130 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1205 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
-| sky130 | ota1-gbw-sky130 | ota1_gbw | fail | worst at fs 125 C 1.62 V (full form) | 11.53 MHz | >= 12.2 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sky130 | ota2-gbw-sky130 | ota2_gbw | fail | worst at fs 125 C 1.62 V (full form) | 12.56 MHz | >= 12.7 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | ota1-gbw-sky130 | ota1_gbw | fail | worst at fs 125 C 1.62 V (full form) | 11.53 MHz | >= 11.8 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | ota2-gbw-sky130 | ota2_gbw | fail | worst at fs 125 C 1.62 V (full form) | 12.56 MHz | >= 13.4 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sky130 | ota1-settle-sky130 | ota1_settle | fail | worst at sf 125 C 1.62 V (full form) | 0.01013 | <= 0.000122 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sky130 | ota2-settle-sky130 | ota2_settle | fail | worst at sf 125 C 1.62 V (full form) | 0.002564 | <= 0.00124 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
+| sky130 | ota2-settle-sky130 | ota2_settle | fail | worst at sf 125 C 1.62 V (full form) | 0.002564 | <= 0.000829 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sky130 | ota-pm-sky130 | ota_pm | fail | worst at sf 125 C 1.8 V, ota1 (full form) | 45.84 deg | >= 60 deg |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sky130 | va-match-sky130 | va_match | fail | exported tt cases, 12 model realisations each | 4.566 dB | -1.5 .. 1.5 dB |  | issue 17 (noise in the transient; cases of the lean netlist) |
 | sky130 | sndr-peak-corners-sky130 | sndr_peak | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sky130 | sndr-90pct-corners-sky130 | sndr_90pct | corners | no committed record at these corner tokens | no record at sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sky130 | current-corners-sky130 | current | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sky130 | sndr-noiseless-sky130 | sndr_noiseless | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
+| sky130 | noise-floor-sky130 | noise_floor | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.5 dBFS |  | issue 17 (lean modulator with trnoise sources) |
 | sky130 | ktc-match-sky130 | ktc_match | no record | tt 27 C, >= 4500 samples | 0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
 | sky130 | sndr-noise-sky130 | - | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
 | sky130 | sndr-ci-sky130 | - | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
