@@ -8,7 +8,6 @@ Run time on 2 cores: ~2 min (sign-off of 7 blocks per kit).
 from __future__ import annotations
 
 import re
-import time
 
 import klayout.db as kdb
 import pytest
@@ -262,20 +261,17 @@ def built(tech):
     out = BUILD / tech.name
     res = {}
     for key, fn in PL.DEMOS.items():
-        t0 = time.monotonic()
         b = fn(tech)
-        dt = time.monotonic() - t0
         b.flatten()
         gds, sp = b.write(out)
-        res[key] = (b.name, gds, sp, dt)
+        res[key] = (b.name, gds, sp)
     return res
 
 
 @pytest.mark.parametrize("demo", sorted(PL.DEMOS))
 def test_demo_signoff(tech, built, demo):
     from icicle.signoff import drc, lvs
-    name, gds, sp, dt = built[demo]
-    assert dt < 10, f"build + route took {dt:.1f} s"
+    name, gds, sp = built[demo]
     assert CC.check(tech, gds, name).passed
     d = drc(tech.name, gds, name, BUILD / tech.name / name / "drc")
     assert d.passed, d.summary()

@@ -35,12 +35,6 @@ PIN_ROLE = {
 }
 
 
-def _lim(r: dict) -> str:
-    sym = {"min": ">=", "max": "<=", "eq": "=", "range": "in"}
-    lim = r["limit"]
-    return f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{sym[r['kind']]} {lim}"
-
-
 def _conf(w: dict) -> str:
     """SNDR records carry their own estimate's spread (noise bins of the run)."""
     return (f" (+-{w['sndr_std_db']:.1f} dB 1 sigma, N {w['n']}, {w['amp_dbfs']:g} dBFS)"
@@ -71,11 +65,6 @@ def netlist(kit_name: str) -> dict:
              "command": f"python3 -m icicle.datasheet --kit {kit_name} --netlist"}
     measured.write_doc(kit_name, "netlist", facts)
     return facts
-
-
-def _runs(kit_name: str) -> list[dict]:
-    """Every modulator run the records cite (records/<kit>/runs/<tag>.json + .bits)."""
-    return measured.runs(kit_name)
 
 
 def psd_png(kit_name: str, run: dict, out: Path) -> Path:
@@ -111,7 +100,7 @@ def runs_section(kit_name: str, assets: Path) -> list[str]:
     from .views import va_vs_transistor as vt
     L = ["", "## Modulator runs (transistor level)", "",
          "Every run the records cite: its bitstream (one bit per line) and conditions are "
-         f"`records/{kit_name}/runs/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma "
+         f"`records/{kit_name}/bitstreams/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma "
          "spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 "
          "noise as bench sources at the input pins; otherwise the transient is noiseless "
          "(quantisation, distortion and settling only). 'netlist' is the hash of the netlist "
@@ -119,7 +108,7 @@ def runs_section(kit_name: str, assets: Path) -> list[str]:
          "| run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock "
          "| netlist |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    runs = _runs(kit_name)
+    runs = measured.runs(kit_name)
     figs = {r.get("bits"): r.get("netlist") for r in
             measured.read(kit_name) + measured.read(kit_name, faults=True)}
     for d in runs:
@@ -213,16 +202,16 @@ def render(kit_name: str, assets: Path | None = None) -> str:
         w = worst.get(r["id"])
         on = " (unmet list)" if r["id"] in listed else ""
         if w is None:
-            L.append(f"| {r['id']} | {r['figure']} | {_lim(r)} {r['unit']} | {brief} | "
+            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {brief} | "
                      f"not measured | | | 0 | OPEN{on} | |")
             continue
         if w.get("form") == "setting":
-            L.append(f"| {r['id']} | {r['figure']} | {_lim(r)} {r['unit']} | {brief} | "
+            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {brief} | "
                      f"{w['value']:g} {r['unit']} | bench setting | {w['margin'] + 0.0:+.3g} | "
                      f"- | {'BY DESIGN' if w['ok'] else 'FAIL'}{on} | |")
             continue
         at = f"{w['corner']} {w['temp']:g} C {w['supply']:.3g} V"
-        L.append(f"| {r['id']} | {r['figure']} | {_lim(r)} {r['unit']} | {brief} | "
+        L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {brief} | "
                  f"{w['value']:.4g} {w['unit']}{_conf(w)} | {at} | {w['margin']:+.3g} | "
                  f"{n_meas[r['id']]} | {'PASS' if w['ok'] else 'FAIL'}{on} | "
                  f"{w.get('form', '')} |")

@@ -106,14 +106,24 @@ def rows_for(rows: list[dict], kit: str) -> list[dict]:
     return [r for r in rows if r["kit"] in (kit, "all")]
 
 
+SYM = {"min": ">=", "max": "<=", "eq": "=", "range": "in"}
+
+
+def limit_str(r: dict) -> str:
+    """A row's limit as written in the tables: '>= 72', '1 .. 10'."""
+    lim = r["limit"]
+    return f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{SYM[r['kind']]} {lim}"
+
+
+def brief_str(r: dict) -> str:
+    return "" if r.get("brief") is None else f"{SYM[r['kind']]} {r['brief']}"
+
+
 def table_md(rows: list[dict], kit: str) -> str:
-    sym = {"min": ">=", "max": "<=", "eq": "=", "range": "in"}
     out = [f"| id | figure | brief | limit | unit | conditions | corners | reason for revision |",
            "|---|---|---|---|---|---|---|---|"]
     for r in rows_for(rows, kit):
-        brief = "" if r.get("brief") is None else f"{sym[r['kind']]} {r['brief']}"
-        lim = r["limit"]
-        lim = f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{sym[r['kind']]} {lim}"
+        brief, lim = brief_str(r), limit_str(r)
         reason = (r.get("revised") or {}).get("reason", "")
         out.append(f"| {r['id']} | {r['figure']} | {brief} | {lim} | {r['unit']} | "
                    f"{r['conditions']} | {', '.join(map(str, r.get('corners', [])))} | {reason} |")

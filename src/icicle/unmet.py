@@ -37,8 +37,7 @@ from .sim import measured
 
 UNMET = ROOT / "spec" / "unmet.yaml"
 STATUSES = ("fail", "no record", "corners", "not built")
-KITS = ("sky130", "sg13g2")
-SYM = {"min": ">=", "max": "<=", "eq": "=", "range": "in"}
+KITS = tuple(kitmod.available())      # every kit folder under kits/
 
 
 class UnmetError(RuntimeError):
@@ -243,10 +242,7 @@ def fresh(kit_name: str, evaluated: list[dict], entries: list[dict] | None = Non
 def _limit(row: dict | None, e: dict) -> tuple[str, str]:
     if row is None:
         return str(e.get("limit", "")), str(e.get("brief", ""))
-    lim = row["limit"]
-    lim = f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{SYM[row['kind']]} {lim}"
-    brief = "" if row.get("brief") is None else f"{SYM[row['kind']]} {row['brief']}"
-    return f"{lim} {row['unit']}".strip(), brief
+    return f"{spec.limit_str(row)} {row['unit']}".strip(), spec.brief_str(row)
 
 
 def table(entries: list[dict], rows: list[dict]) -> str:

@@ -950,8 +950,11 @@ def report_md(b: dict) -> str:
 
 
 def _jsonable(o):
+    """A plan or budget as JSON: numpy scalars to floats, inf/nan to strings, tuple keys
+    (corner, temperature) joined with '/'."""
     if isinstance(o, dict):
-        return {str(k): _jsonable(v) for k, v in o.items()}
+        return {"/".join(map(str, k)) if isinstance(k, tuple) else str(k): _jsonable(v)
+                for k, v in o.items()}
     if isinstance(o, (list, tuple)):
         return [_jsonable(v) for v in o]
     if isinstance(o, (np.floating, np.integer)):

@@ -122,7 +122,7 @@ def make_job(kit: Kit, corner: str, temps: list[float]) -> ng.Job:
                 VGLO=f"{vdd / 6:.4g}", VGSTEP=f"{vdd / 48:.4g}", VDSTEP=f"{vdd / 60:.4g}",
                 TEMPS=" ".join(f"{t:g}" for t in temps))
     return ng.Job(name=corner, bench=BENCH, kit=kit, corner=corner, temp=temps[0],
-                  includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs, timeout=600)
+                  includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs)
 
 
 def _read(path: Path) -> tuple[list[str], np.ndarray]:
@@ -217,8 +217,7 @@ def make_noise_job(kit: Kit, vgs: dict, corner: str = "tt", temp: float = 27.0) 
     subs = dict(VREF=f"{kit.supply / 2:.4g}", FAC=f"{F_CGG:g}", NPTS=str(npts),
                 ACLETS="\n".join(lets), NOISE="\n".join(noise))
     return ng.Job(name=f"noise-{corner}-{temp:g}", bench=NOISE_BENCH, kit=kit, corner=corner,
-                  temp=temp, includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs,
-                  timeout=600)
+                  temp=temp, includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs)
 
 
 def load_noise(kit: Kit, res: ng.Result) -> dict:

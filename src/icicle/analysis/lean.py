@@ -44,12 +44,14 @@ Plan (:func:`plan`):
    Veff in [0.15, 0.25] V and L >= 1.5 Lmin.
 6. Noise and Cs1.  In-band noise: quantisation (ideal loop), kT/C of every sampling
    capacitor (integrator 2's shaped by the first integrator), OTA1 thermal (sampled through
-   its closed-loop bandwidth) and flicker (from kf_v of the fits; the input pair's gate area is
-   raised until its flicker is at most ``flicker_frac`` of kT/C, if that is reachable), OTA2
-   (shaped), clock jitter.  Cs1 is the smallest value whose worst predicted SNDR over {ss/125
-   C, ff/-40 C, MIM low corner} at 90 % supply is >= 72 + ``window_db``; the plan then reports
-   whether Cs1 halved falls >= ``window_db`` below 72 (the window) and shows it with the
-   behavioural model with noise (N = 65536, ``seeds``).
+   its closed-loop bandwidth) and flicker (from kf_v of the fits; the input pair's length is
+   the one of least total referred OTA noise, thermal plus 1/f times the noise gain ((Cs + Cp)
+   / Cs)^2, the current sources' 1/f held to ``load_flicker_frac`` of the pair's), OTA2
+   (shaped), clock jitter.  The window in Cs1 runs from the smallest value whose worst
+   predicted SNDR over {ss/125 C, ff/-40 C, MIM low corner} at 90 % supply is >= 72 +
+   ``window_db`` to the largest whose halved Cs1 still falls ``window_db`` below 72; Cs1 sits
+   in its geometric middle (an empty window keeps the lower edge and says so).  The
+   behavioural model with noise (N = 65536, ``seeds``) shows the window.
 7. Starved tail: the OTA1 tail fraction at which the behavioural SNDR falls below 72 dB (gm ~
    sqrt(f), slew ~ f, A0 ~ 1/sqrt(f) in a cascode): the fault parameter.
 8. Totals: current per block (OTAs at tt, bias legs, comparator and clock C V f), device
@@ -69,8 +71,8 @@ from pathlib import Path
 import numpy as np
 
 from . import dsm
-from .budget import (BudgetError, K_B, at_l, cdrain, cgg, choose_polarity, get_fits, gm_k, lam,
-                     size_device)
+from .budget import (BudgetError, K_B, _jsonable, _q_table, _unit_plate, at_l, cdrain, cgg,
+                     choose_polarity, get_fits, gm_k, halve_cs, lam, size_device)
 
 ASSUME = {
     "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0, "margin_db": 2.0,
@@ -79,11 +81,11 @@ ASSUME = {
     "slow": ("ss", "125"), "fast": ("ff", "-40"), "nominal": ("tt", "27"),
     "swing_margin": 1.1, "v_margin": 0.05,
     "veff_in": 0.17, "veff_src": 0.17, "veff_casc": 0.12, "veff_tail": 0.17,
-    "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15, "cj_w": 0.5e-15,
+    "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
     "a1_set": (1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10, 1 / 12, 1 / 16),
     "a2_set": (1.0, 2 / 3, 1 / 2, 1 / 3, 1 / 4),
     "load_flicker_frac": 0.5,      # current sources' 1/f (input-referred) <= this x the pair's
-    "flicker_frac": 0.25, "gain_loss_db": 0.3, "sigma_t": 50e-12, "f_in": 2e3,
+    "gain_loss_db": 0.3, "sigma_t": 50e-12, "f_in": 2e3,
     "i_leg_max": 1e-6, "n_bias_legs": 4,
     # digital blocks (issue 16 plans them): switched capacitance per clock, device counts
     "c_comp": 20e-15, "c_clock": 60e-15, "comp_t_frac": 0.1,
@@ -95,9 +97,10 @@ ASSUME = {
     "seeds": (1, 2, 3, 4, 5, 6, 7, 8), "n_window": 65536,
     "noise_floor_allow_db": 1.0,   # spec noise_floor: the prediction + this (N 16384: +-0.75 dB)
     "starve_fracs": (0.5, 0.25, 0.125, 0.0625, 0.03125),
-    # area model, calibrated on the first design's signed-off blocks (make blocks):
-    # MIM plate pitch = side + plate spacing, x routing; um2 per MOSFET incl. taps and routing
-    "mim_space_um": 1.5, "mim_routing": 1.6, "um2_per_mos": 55.0, "floorplan": 1.5,
+    # area model, calibrated on the first design's signed-off blocks (make blocks): the
+    # comparators take ~52 and ~59 um2 per MOSFET on the two kits, taps and routing in; MIM
+    # plates on the kit's plate pitch (layout rules) x routing
+    "mim_routing": 1.6, "um2_per_mos": 55.0, "floorplan": 1.5,
     "floorplan_first": 2.56,       # the first design: top 0.1205 mm2 over its blocks 0.047
 }
 
@@ -124,7 +127,7 @@ def veff_for_i(fit: dict, wl: float, l: float, i: float) -> float:
     return math.sqrt(2 * i / (at_l(fit, "kp", l) * wl))
 
 
-def current_scale(f_nom: dict, f_corner: dict, dev: dict) -> float:
+def current_scale(f_corner: dict, dev: dict) -> float:
     """Current factor at a corner under the constant-gm bias: the reference device (the input
     pair's type and geometry) keeps its gm; every mirrored current scales by the same factor."""
     wl = dev["w"] / dev["l"]
@@ -189,24 +192,6 @@ def _fits_all(kit_name: str, fits) -> dict:
         for t in temps:
             out[(c, str(t))] = get_fits(kit_name, raw, c, str(t))
     return out
-
-
-def wl_flicker(fit: dict, l: float, cs: float) -> float:
-    """Input-pair gate area (um2) whose in-band 1/f noise (with the sources' share,
-    load_flicker_frac of it), referred to the integrator input with the noise gain
-    ((Cs + c_route + Cgg)/Cs)^2, is flicker_frac of the in-band kT/C; if no area reaches it
-    (Cgg grows with the area), the area of least referred flicker, Cgg = Cs + c_route."""
-    a = ASSUME
-    csp = cs + a["c_route"]
-    cox = cgg(fit, 1.0, l) / l                  # gate cap per um2 at this L (incl. overlap)
-    n_ln = math.log(a["f_bw"] / (a["fs"] / 65536))
-    k = 2 * at_l(fit, "kf_v", l) * (1 + a["load_flicker_frac"]) * n_ln / cs ** 2
-    allowed = a["flicker_frac"] * 4 * K_B * 300.15 / (cs * a["osr"])
-    qa, qb, qc = k * cox ** 2, 2 * k * csp * cox - allowed, k * csp ** 2
-    disc = qb * qb - 4 * qa * qc
-    if disc < 0:
-        return csp / cox
-    return (-qb - math.sqrt(disc)) / (2 * qa)
 
 
 def _pair_for_noise(tag, f, X, Y, ib, cs, ph, c_own, nf_src, lmin, wmin) -> dict:
@@ -313,7 +298,7 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
         devs = {"in": m_in, "casc_x": m_cx, "casc_y": m_cy, "src_y": m_sy, "tail": m_t}
         if m_sx:
             devs["src_x"] = m_sx
-        gains = {ck: _a0(topo, F[ck], X, Y, devs, _scale(law, f[X], F[ck][X], m_in)
+        gains = {ck: _a0(topo, F[ck], X, Y, devs, _scale(law, F[ck][X], m_in)
                          if ck != nom else 1.0) for ck in F}
         worst = min(gains, key=gains.get)
         if gains[worst] >= gain_req:
@@ -323,7 +308,7 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
         raise PlanError(f"{tag} ({topo}): DC gain {gains[worst]:.0f} < {gain_req:.0f} at "
                         f"{worst} even with L = {l_rest:.2f} um")
     # headroom at the slow corner under the constant-gm bias
-    s_slow = _scale(law, f[X], fs_[X], m_in)
+    s_slow = _scale(law, fs_[X], m_in)
     stack = []
     for role in TOPOLOGIES[topo]["stack"]:
         d = devs[role]
@@ -381,8 +366,8 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             "n_mos": n_mos}
 
 
-def _scale(law: str, f_nom: dict, f_corner: dict, dev: dict) -> float:
-    return current_scale(f_nom, f_corner, dev) if law == "constant_gm" else 1.0
+def _scale(law: str, f_corner: dict, dev: dict) -> float:
+    return current_scale(f_corner, dev) if law == "constant_gm" else 1.0
 
 
 def _gm_at(fit: dict, wl: float, l: float, i: float) -> float:
@@ -411,11 +396,9 @@ def _a0(topo: str, f: dict, X: str, Y: str, devs: dict, s: float) -> float:
 
 
 # ---- noise and SNDR -----------------------------------------------------------------------------
-@lru_cache(maxsize=64)
 def q_table(a1: float, a2: float, b2: float) -> tuple:
     """In-band quantisation (+ distortion) power of the ideal loop (Vref^2) vs amplitude,
-    mean of two coherent tones, N = 65536."""
-    from .budget import _q_table
+    mean of two coherent tones, N = 65536 (cached by the budget module)."""
     return _q_table(round(a1, 9), round(a2, 9), round(b2, 9), ASSUME["fs"], ASSUME["osr"])
 
 
@@ -493,18 +476,10 @@ def gain_required(d: dict) -> dict:
 
 # ---- the plan -----------------------------------------------------------------------------------
 def _plate(kit, c: float) -> tuple[float, float]:
-    """Square MIM plate (side um, capacitance F) of at least c, on the kit grid."""
-    cap = kit.data["capacitor"]
-    lo, hi = float(cap["wmin"]), float(cap["wmax"])
-    if kit.cap_value(lo, lo) >= c:
-        return lo, kit.cap_value(lo, lo)
-    for _ in range(60):
-        m = (lo + hi) / 2
-        if kit.cap_value(m, m) >= c:
-            hi = m
-        else:
-            lo = m
-    side = math.ceil(hi / kit.grid - 1e-9) * kit.grid
+    """Square MIM plate of at least c (the first design's rule), its side snapped up to the
+    kit grid: (side um, capacitance F)."""
+    side, _ = _unit_plate(kit, c)
+    side = math.ceil(side / kit.grid - 1e-9) * kit.grid
     return side, kit.cap_value(side, side)
 
 
@@ -567,7 +542,7 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
             "psd_fl1": o1["psd_flicker"], "ota1": o1, "ota2": o2, "plate_min": plate_min}
 
 
-def _conditions(kit, d_of, mim: dict) -> dict:
+def _conditions(d_of, mim: dict) -> dict:
     """Predicted SNDR of the window's conditions; d_of(mim_scale) gives the design."""
     a = ASSUME
     d = d_of(1.0)
@@ -577,11 +552,6 @@ def _conditions(kit, d_of, mim: dict) -> dict:
            "mim_low": predict(d_of(mim["low"]), 300.15)}
     out["worst_90"] = min(("slow", "fast", "mim_low"), key=lambda k: out[k]["sndr"])
     return out
-
-
-def halve_cs(d: dict) -> dict:
-    """Planted fault: Cs1 drawn at half area (a1 halves, kT/C doubles; Ci1 and OTA kept)."""
-    return dict(d, cs1=d["cs1"] / 2, a1=d["a1"] / 2)
 
 
 def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict:
@@ -651,7 +621,7 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
                                  greq["gain_req"], mim_scale=s, law=law)
 
     def worst(cs1):
-        c = _conditions(kit, d_of(cs1), mim)
+        c = _conditions(d_of(cs1), mim)
         return c[c["worst_90"]]["sndr"], c
     def bisect(ok, lo, hi):             # smallest Cs1 with ok(Cs1), ok monotonic rising
         for _ in range(28):
@@ -746,10 +716,13 @@ def area(kit, d: dict) -> dict:
     a = ASSUME
     dens = kit.cap_density
     cap_total = caps(kit, d)["total"]
-    # plates: each capacitor of unit-ish size on the pitch, with dummies around arrays
+    # plates of the smallest side on the kit's pitch: bottom-plate enclosure on both sides
+    # and the bottom-plate spacing (layout rules of the kit)
+    from ..layout.tech import Tech
+    t = Tech(kit.name)
+    gap = 2 * t.rule("mim_top", "bottom_enc") + t.rule("mim_top", "bottom_space")
     side_min = float(kit.data["capacitor"]["wmin"])
-    mim = cap_total / dens * ((1 + a["mim_space_um"] / max(side_min, 1.0)) ** 2) * \
-        a["mim_routing"]
+    mim = cap_total / dens * ((1 + gap / side_min) ** 2) * a["mim_routing"]
     dev = mos_count(d)["total"] * a["um2_per_mos"]
     blocks = mim + dev
     return {"mim_um2": mim, "devices_um2": dev, "blocks_um2": blocks,
@@ -904,29 +877,16 @@ def finish(p: dict) -> dict:
     return p
 
 
-def jsonable(o):
-    if isinstance(o, dict):
-        return {str(k) if not isinstance(k, tuple) else "/".join(k): jsonable(v)
-                for k, v in o.items()}
-    if isinstance(o, (list, tuple)):
-        return [jsonable(x) for x in o]
-    if isinstance(o, (np.floating, np.integer)):
-        return o.item()
-    if isinstance(o, float) and not math.isfinite(o):
-        return str(o)
-    return o
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description="lean loop budget of one kit")
     ap.add_argument("--kit", required=True)
     ap.add_argument("--confirm", action="store_true", help="behavioural window + starved tail")
     ap.add_argument("--json", help="write the plan here")
     a = ap.parse_args(argv)
-    p = finish(plan(a.kit, confirm=a.confirm))
+    p = plan(a.kit, confirm=a.confirm)
     print(table_md(p))
     if a.json:
-        Path(a.json).write_text(json.dumps(jsonable(p), indent=1))
+        Path(a.json).write_text(json.dumps(_jsonable(p), indent=1))
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ def write(kit_name: str, out: Path | None = None) -> Path:
     bj = ROOT / "build" / kit_name / "analysis" / "budget.json"
     bj.write_text(json.dumps(bud._jsonable(b), indent=1))
     p = lean.plan(kit_name, f.fits, confirm=True)
-    (bj.parent / "lean.json").write_text(json.dumps(lean.jsonable(p), indent=1))
+    (bj.parent / "lean.json").write_text(json.dumps(bud._jsonable(p), indent=1))
     plan_md = lean.table_md(p)
     print(plan_md)
     out = out or ROOT / "docs" / "analysis" / f"{kit_name}.md"

@@ -46,7 +46,7 @@ def names(kit: Kit) -> dict:
         (d / "p.spice").write_text("\n".join(deck) + "\n")
         (d / ".spiceinit").write_text(kit.spiceinit().read_text() + "\nset num_threads=1\n")
         p = subprocess.run([ng.ngspice_bin(), "-b", "p.spice"], cwd=d, env=kit.sim_env(),
-                           capture_output=True, text=True, timeout=120)
+                           capture_output=True, text=True)
     have = set(re.findall(r"^\s*(\w+)\s+\S", p.stdout, re.M))
     out = {}
     for q, cands in CANDIDATES.items():

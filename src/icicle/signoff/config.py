@@ -69,16 +69,13 @@ class Step:
 
 
 def run(cmd: list[str], cwd: Path, label: str, log: Path, env: dict | None = None,
-        timeout: float = 3600, stdin: str | None = None, quiet: bool = False) -> Step:
+        stdin: str | None = None, quiet: bool = False) -> Step:
     """Run a tool, capture its output into log, print the elapsed time."""
     cwd.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     with open(log, "w") as f:
-        try:
-            p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env,
-                               timeout=timeout, input=stdin, text=True)
-        except subprocess.TimeoutExpired:
-            raise SignoffError(f"{label}: timed out after {timeout:.0f} s (log {log})") from None
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env,
+                           input=stdin, text=True)
     dt = time.monotonic() - t0
     if not quiet:
         print(f"[signoff] {label}: {dt:.1f} s", flush=True)

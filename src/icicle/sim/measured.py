@@ -5,7 +5,8 @@ clean`, and the datasheet regenerates from the repository alone:
 
     records/<kit>/figures/<bench>.json   figures of spec rows, one file per bench driver
     records/<kit>/faults/<bench>.json    figures of planted-fault runs (each must FAIL its row)
-    records/<kit>/runs/<tag>.bits|.json  modulator runs the datasheet cites (one bit per line)
+    records/<kit>/bitstreams/<tag>.bits|.json  modulator runs the datasheet cites (bits, one
+                                               per line, and their conditions)
     records/<kit>/<name>.json            other cited results (netlist, current split, ...)
 
 A figure record is one figure of one spec row at one condition:
@@ -48,8 +49,8 @@ def faults_folder(kit: str, base: Path | None = None) -> Path:
     return kit_dir(kit, base) / "faults"
 
 
-def runs_dir(kit: str, base: Path | None = None) -> Path:
-    return kit_dir(kit, base) / "runs"
+def bits_dir(kit: str, base: Path | None = None) -> Path:
+    return kit_dir(kit, base) / "bitstreams"
 
 
 def scratch(kit: str) -> Path:
@@ -133,7 +134,7 @@ def read_doc(kit: str, name: str, base: Path | None = None) -> dict | None:
 
 def write_run(kit: str, tag: str, bits, info: dict, base: Path | None = None) -> Path:
     """A modulator run the datasheet cites: its bitstream (one 0/1 per line) and conditions."""
-    d = runs_dir(kit, base)
+    d = bits_dir(kit, base)
     d.mkdir(parents=True, exist_ok=True)
     (d / f"{tag}.bits").write_text("\n".join(str(int(b)) for b in bits) + "\n")
     (d / f"{tag}.json").write_text(dumps(info))
@@ -142,7 +143,7 @@ def write_run(kit: str, tag: str, bits, info: dict, base: Path | None = None) ->
 
 def runs(kit: str, base: Path | None = None) -> list[dict]:
     out = []
-    for f in sorted(runs_dir(kit, base).glob("*.json")):
+    for f in sorted(bits_dir(kit, base).glob("*.json")):
         d = json.loads(f.read_text())
         if (f.with_suffix(".bits")).is_file():
             d["_bits"] = f.with_suffix(".bits")

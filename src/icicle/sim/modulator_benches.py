@@ -131,8 +131,7 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
                subs={"DUT": dut.name, "NSFX": "_s" if nz else "",
                      "NOISE": ".include noise.inc" if nz else "* no noise sources",
                      "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
-                     "TFROM": f"{SKIP / FS:.6g}"},
-               timeout=6 * 3600)
+                     "TFROM": f"{SKIP / FS:.6g}"})
     j.meta = {"view": f"post-layout ({pex})" if pex else "schematic",
               "kit": kit.name, "corner": corner, "temp": temp, "supply": vdd,
               "vref_diff": vref, "amp_dbfs": amp_dbfs, "amp_diff_peak_v": amp, "f_in": f_in,
@@ -415,6 +414,17 @@ def _rec(info, id_, value, unit, form):
     return r
 
 
+def run_figures(info: dict, **extra) -> list[dict]:
+    """The figures of one short-form run: SNDR (sndr_peak at the nominal supply, sndr_90pct
+    below it) and, at the nominal supply, the supply current."""
+    nominal = abs(info["supply"] - kitmod.load(info["kit"]).supply) < 1e-9
+    recs = [dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"], "dB",
+                      "short"), **extra)]
+    if nominal:
+        recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"), **extra))
+    return recs
+
+
 def bench_of(info: dict) -> str:
     """The record file of a run's figures: the same file whichever command analysed it."""
     if str(info.get("view", "")).startswith("post-layout"):
@@ -543,14 +553,8 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
     if (run_dir / "segmented.json").is_file():
         info = segmented_info(run_dir)
         if record:
-            kit_name = info["kit"]
-            nominal = abs(info["supply"] - kitmod.load(kit_name).supply) < 1e-9
-            recs = [dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"],
-                              "dB", "short"), run_dir=rel(run_dir))]
-            if nominal:
-                recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
-                                 run_dir=rel(run_dir)))
-            record_runs(kit_name, bench_of(info), [info], recs)
+            record_runs(info["kit"], bench_of(info), [info],
+                        run_figures(info, run_dir=rel(run_dir)))
         return info
     kit_name, corner, temp, par = run_conditions(run_dir)
     deck = (run_dir / "deck.spice").read_text()
@@ -581,13 +585,8 @@ def reanalyse(run_dir: Path, record: bool = True) -> dict:
     (od / f"{run_dir.name}.bits").write_text("\n".join(map(str, bits.tolist())) + "\n")
     (od / f"{run_dir.name}.json").write_text(json.dumps(info, indent=1))
     if record:
-        nominal = abs(info["supply"] - kitmod.load(kit_name).supply) < 1e-9
-        recs = [dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"], "dB",
-                          "short"), run_dir=rel(run_dir), step=tstep)]
-        if nominal:
-            recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
-                             run_dir=rel(run_dir), step=tstep))
-        record_runs(kit_name, bench_of(info), [info], recs)
+        record_runs(kit_name, bench_of(info), [info],
+                    run_figures(info, run_dir=rel(run_dir), step=tstep))
     return info
 
 
@@ -660,14 +659,8 @@ def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
     recs, out = [], []
     for info in infos:
         out.append(info)
-        if "sndr" not in info:
-            continue
-        nominal = abs(info["supply"] - kit.supply) < 1e-9
-        recs.append(dict(_rec(info, "sndr_peak" if nominal else "sndr_90pct", info["sndr"],
-                              "dB", "short"), run_dir=rel(info["run_dir"])))
-        if nominal:
-            recs.append(dict(_rec(info, "current", info["itotal_uA"], "uA", "short"),
-                             run_dir=rel(info["run_dir"])))
+        if "sndr" in info:
+            recs += run_figures(info, run_dir=rel(info["run_dir"]))
     record_runs(kit_name, "modulator_pex" if pex else "modulator_corners",
                 [i for i in infos if "sndr" in i], recs)
     return out

@@ -57,7 +57,6 @@ class Job:
     includes: dict = field(default_factory=dict)   # file name -> text, written beside the deck
     subs: dict = field(default_factory=dict)       # {{KEY}} -> text in the deck
     mismatch: bool = False
-    timeout: float = 3600.0
 
 
 @dataclass
@@ -130,12 +129,10 @@ def run(job: Job, workdir: Path) -> Result:
     exe = ngspice_bin()
     deck = prepare(job, workdir)
     t0 = time.time()
-    try:
-        p = subprocess.run([exe, "-b", deck.name], cwd=workdir, env=job.kit.sim_env(),
-                           capture_output=True, text=True, timeout=job.timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{job.bench.name}: ngspice timed out after {job.timeout} s "
-                       f"[run folder {workdir}]") from None
+    # bounded by the deck itself (tran stop time, the simulator's own step limits), not by
+    # the wall clock, which depends on the machine's load
+    p = subprocess.run([exe, "-b", deck.name], cwd=workdir, env=job.kit.sim_env(),
+                       capture_output=True, text=True)
     log = p.stdout + "\n" + p.stderr
     (workdir / "ngspice.log").write_text(log)
     check_log(job, log, p.returncode, workdir)

@@ -119,8 +119,7 @@ def run(job: ng.Job, workdir: Path, n_clocks: int, fs: float, tdel: float, tedge
         c0 = time.process_time()
         w0 = time.time()
         p = subprocess.run([exe, "-b", "-r", raw.name, deck.name], cwd=workdir,
-                           env=job.kit.sim_env(), capture_output=True, text=True,
-                           timeout=job.timeout)
+                           env=job.kit.sim_env(), capture_output=True, text=True)
         wall = time.time() - w0
         log = p.stdout + "\n" + p.stderr
         (workdir / "segment.log").write_text(log)

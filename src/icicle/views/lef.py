@@ -359,7 +359,7 @@ def read_back(tech: Tech, lef: Path, workdir: Path) -> dict:
     tcl = workdir / "read_lef.tcl"
     tcl.write_text(_READ_TCL.format(tech=tech_lef(tech), lef=Path(lef).resolve()))
     p = subprocess.run([exe, "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                       cwd=workdir, timeout=300)
+                       cwd=workdir)
     log = p.stdout + p.stderr
     (workdir / "read_lef.log").write_text(log)
     bad = [l for l in log.splitlines() if re.search(r"\[(ERROR|WARNING) ", l)]

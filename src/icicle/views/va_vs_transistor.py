@@ -63,7 +63,7 @@ def measured_params(kit: str, corner: str, temp: float, supply: float) -> dict:
 
 
 def export(kit: str, tag: str) -> Path:
-    src = measured.runs_dir(kit)            # the runs the records cite
+    src = measured.bits_dir(kit)            # the runs the records cite
     if not (src / f"{tag}.json").is_file():
         src = ROOT / "build" / kit / "modulator"
     info = json.loads((src / f"{tag}.json").read_text())

@@ -179,7 +179,7 @@ def run(kit_name: str, p: dict, workdir: Path, amp_dbfs: float = -2.0, n: int = 
             "VDD": f"{vdd:.6g}", "VREF": f"{p['vref']:.9g}", "AMP": f"{amp:.9g}",
             "FIN": f"{f_in:.12g}", "FS": f"{fs:.12g}",
             "TSTOP": f"{(n + 1) * tclk:.12g}", "TSTEP": f"{tclk / 4:.12g}"}
-    job = ngspice.Job(name=workdir.name, bench=BENCH, kit=kit, subs=subs, timeout=600)
+    job = ngspice.Job(name=workdir.name, bench=BENCH, kit=kit, subs=subs)
     res = ngspice.run(job, workdir)
     bits = sample_bits(workdir / "bit.txt", n, fs, vdd / 2)
     r = analyse(bits, fs, f_bw, f_in=f_in)

@@ -38,7 +38,7 @@ bias, 4.1 uA; SG13G2 folded cascode, fixed bias, 28.6 uA (both at tt, nominal su
 Every figure the datasheets cite is committed under `records/<kit>/` (sim/measured.py):
 `figures/<bench>.json` (one record per spec row and condition, with the command that re-makes
 it and the hash of the netlist it was measured on), `faults/` (planted-fault figures, each
-must fail its row), `runs/<tag>.bits|.json` (modulator bitstreams, one bit per line, and
+must fail its row), `bitstreams/<tag>.bits|.json` (modulator bitstreams, one bit per line, and
 conditions), `netlist.json`, `current_split.json`, `vs_transistor.json`. A bench re-run
 replaces the records of its own conditions and keeps every other; tests never write there.
 `make datasheet` renders `docs/datasheet/<kit>.md` from these records alone (byte-identical

@@ -97,7 +97,7 @@ Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CM
 
 Capacitors: Cs1 119.0 fF (plate 8.86 um), Ci1 1190.3 fF, Cs2 373.1 fF, Cd2 74.6 fF, Ci2 559.6 fF, CMFB plates 20.0 fF; MIM total 4.63 pF.
 MOSFETs: 121 (OTA1 23, OTA2 23, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 7287 um2 + devices 6655 um2 = 13942 um2 of blocks; x1.5 floorplan = **0.0209 mm2** (x2.56, the first design's floorplan: 0.0357 mm2).
+Area estimate: MIM 7811 um2 + devices 6655 um2 = 14466 um2 of blocks; x1.5 floorplan = **0.0217 mm2** (x2.56, the first design's floorplan: 0.0370 mm2).
 FoMS (Schreier) = 158.0 dB at the nominal prediction.
 
 SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.32 dB; Cs1 halved 71.38 dB (needs <= 71.5: yes); worst at 90 % supply 72.60 dB at slow (ss/125 72.60, ff/-40 73.88, MIM low 72.99; needs >= 72.5: yes).

@@ -97,7 +97,7 @@ Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one S
 
 Capacitors: Cs1 36.0 fF (plate 4.09 um), Ci1 216.2 fF, Cs2 27.7 fF, Cd2 9.2 fF, Ci2 55.5 fF, CMFB plates 9.2 fF; MIM total 0.76 pF.
 MOSFETs: 109 (OTA1 17, OTA2 17, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 1870 um2 + devices 5995 um2 = 7865 um2 of blocks; x1.5 floorplan = **0.0118 mm2** (x2.56, the first design's floorplan: 0.0201 mm2).
+Area estimate: MIM 1849 um2 + devices 5995 um2 = 7844 um2 of blocks; x1.5 floorplan = **0.0118 mm2** (x2.56, the first design's floorplan: 0.0201 mm2).
 FoMS (Schreier) = 164.8 dB at the nominal prediction.
 
 SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.55 dB; Cs1 halved 71.22 dB (needs <= 71.5: yes); worst at 90 % supply 72.76 dB at slow (ss/125 72.76, ff/-40 74.18, MIM low 73.07; needs >= 72.5: yes).

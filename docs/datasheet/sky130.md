@@ -91,7 +91,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 ## Modulator runs (transistor level)
 
-Every run the records cite: its bitstream (one bit per line) and conditions are `records/sky130/runs/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 noise as bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only). 'netlist' is the hash of the netlist simulated.
+Every run the records cite: its bitstream (one bit per line) and conditions are `records/sky130/bitstreams/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 noise as bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only). 'netlist' is the hash of the netlist simulated.
 
 | run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
