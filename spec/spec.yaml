@@ -1,6 +1,10 @@
 # icicle-loop specification: one table for both kits.
-# brief = the brief's figure; limit = the project's pass criterion. A limit weaker than the brief
-# needs `revised: {milestone: 1, reason: ...}` (hand analysis or physics). Rows are never removed.
+# brief = the statement of work's figure; limit = the specification's pass criterion.
+# Limits are the specification's and never change: tests/test_spec.py holds every row's limit to
+# the table of tests/cases/spec_limits.yaml. No limit is weaker than its required figure. Rows are
+# never removed. Each row's `from` gives the origin of its limit.
+# The plan (docs/analysis/<kit>.md) may need more or less than a derived limit; where it needs
+# more, the design is sized to the plan: a limit is a floor, not a target.
 # Corners are named by effect (nmos first): tt ss ff sf fs; temperatures in C.
 # `setting` marks a row that is a setting of the design and its benches, not a measurement:
 # its value is read from the configuration the benches actually use (icicle.unmet.settings),
@@ -33,13 +37,11 @@ rows:
 - {id: supply_sg13g2, figure: supply voltage, unit: V, kind: eq, brief: 1.2, limit: 1.2,
    kit: sg13g2, conditions: "SNDR also held at 1.08 V (sndr_90pct)", corners: [], setting: supply}
 # ---- block rows derived by the hand analysis (docs/analysis/<kit>.md, make analysis) ------
-# No brief figure. `from` names the analysis step; where a limit is a number of the budget,
-# `budget` gives its key in the lean plan (icicle.analysis.lean, build/<kit>/analysis/lean.json)
-# and `scale` the unit factor, and tests/test_spec.py holds the limit to it (a changed plan must
-# not move a limit silently). A derived limit moves once, by a factor of 2 at most, with its
-# reason in `moved` (from: the former limit); where the plan asks for more than that, the row
-# moves the 2x (`capped: true`) and the plan's own figure stands in its report. Milestone 1
-# values: budget of commit a691126; moved to the lean plan of issue 14 (single-stage OTAs).
+# No required figure. `from` names the origin of each limit. Where a limit is a figure of the
+# plan, `budget` names that value in the lean plan (icicle.analysis.lean,
+# build/<kit>/analysis/lean.json) and `scale` its unit factor. The limits stay as they are; the
+# plan may need more or less than a limit, and the analysis report prints the plan's need beside
+# each one. Where the plan needs more, the design is sized to the plan.
 - {id: ota1_gain, figure: OTA1 open-loop DC gain (differential), unit: dB, kind: min, brief: null,
    limit: 42, kit: all, conditions: "integrator 1 output at 0 and at full swing, 90 % supply",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota1.gain_req, scale: dB,
@@ -50,23 +52,19 @@ rows:
 - {id: ota1_gbw, figure: OTA1 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 11.8, kit: sky130, conditions: "C_L 75 fF (integration phase), 90 % supply",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota1.ft_open, scale: 1.0e-6,
-   moved: {from: 12.2, reason: "lean plan: single-stage telescopic OTA1 whose tail current slews and then settles (tau = C_L/(beta gm)) to 2^-(ENOB+1) within 0.4 T in both phases"},
-   from: "gm / (2 pi C_L) of the planned OTA1 (icicle.analysis.lean.size_ota)"}
+   from: "gm / (2 pi C_L) of the planned OTA1 (icicle.analysis.lean.size_ota): a single-stage telescopic OTA1 whose tail current slews and then settles (tau = C_L/(beta gm)) to 2^-(ENOB+1) within 0.4 T in both phases"}
 - {id: ota1_gbw, figure: OTA1 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 25.1, kit: sg13g2, conditions: "C_L 191 fF (integration phase), 90 % supply",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota1.ft_open, scale: 1.0e-6,
-   moved: {from: 13.3, reason: "lean plan: the folded OTA1's gm is set by the hold phase (driving Cs2, 0.37 pF of minimum MIM plates), so its unity-gain frequency with the integration load is 1.9x the former one"},
-   from: "as above"}
+   from: "as above, for the folded OTA1, whose gm is set by the hold phase (driving Cs2, 0.37 pF of minimum MIM plates)"}
 - {id: ota2_gbw, figure: OTA2 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 13.4, kit: sky130, conditions: "C_L 58 fF (integration phase), 90 % supply",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota2.ft_open, scale: 1.0e-6,
-   moved: {from: 12.7, reason: "lean plan: single-stage OTA2, ln(a1 OSR/pi) fewer time constants than OTA1"},
    from: "as ota1_gbw, ln(a1 OSR/pi) fewer time constants: its error is shaped by integrator 1"}
 - {id: ota2_gbw, figure: OTA2 open-loop unity-gain frequency with its SC load, unit: MHz, kind: min,
    brief: null, limit: 16.9, kit: sg13g2, conditions: "C_L 307 fF (integration phase), 90 % supply",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: ota2.ft_open, scale: 1.0e-6,
-   moved: {from: 12.5, reason: "lean plan: folded OTA2 into integrator 2's minimum-plate capacitors (a1 = 1/10 sets Cs2/Cd2 = 5)"},
-   from: "as above"}
+   from: "as above, for the folded OTA2 into integrator 2's minimum-plate capacitors (a1 = 1/10 sets Cs2/Cd2 = 5)"}
 - {id: ota1_settle, figure: OTA1 relative settling error at the end of the integration phase,
    unit: "", kind: max, brief: null, limit: 1.22e-4, kit: all,
    conditions: "integrator 1 with its switches and caps, full-scale DAC step, 90 % supply",
@@ -75,13 +73,11 @@ rows:
 - {id: ota2_settle, figure: OTA2 relative settling error at the end of the integration phase,
    unit: "", kind: max, brief: null, limit: 8.29e-4, kit: sky130, conditions: "as ota1_settle",
    corners: [tt, ss, ff, -40, 27, 125], budget: ota2.eps, scale: 1,
-   moved: {from: 1.24e-3, reason: "lean plan: a1 = 1/6 (was 1/4) divides integrator 2's error by a smaller first-integrator gain"},
-   from: "OTA1's error times a1 OSR/pi: integrator 2's error is shaped by integrator 1"}
+   from: "OTA1's error times a1 OSR/pi with the lean plan's a1 = 1/6: integrator 2's error is shaped by integrator 1"}
 - {id: ota2_settle, figure: OTA2 relative settling error at the end of the integration phase,
    unit: "", kind: max, brief: null, limit: 6.2e-4, kit: sg13g2, conditions: "as ota1_settle",
-   corners: [tt, ss, ff, -40, 27, 125], budget: ota2.eps, scale: 1, capped: true,
-   moved: {from: 1.24e-3, reason: "lean plan: a1 = 1/10 (was 1/4) asks 4.97e-4; the limit moves the 2x the spec allows, the plan's figure stands in the budget report"},
-   from: "OTA1's error times a1 OSR/pi: integrator 2's error is shaped by integrator 1"}
+   corners: [tt, ss, ff, -40, 27, 125], budget: ota2.eps, scale: 1,
+   from: "half the first design's figure 1.24e-3 (budget of commit a691126): OTA1's error times a1 OSR/pi at a1 = 1/4, integrator 2's error being shaped by integrator 1"}
 - {id: ota_pm, figure: OTA phase margin of the integrator loop (beta x A), unit: deg, kind: min,
    brief: null, limit: 60, kit: all, conditions: "both OTAs, SC load, feedback factor of the integration phase",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125],
@@ -92,32 +88,26 @@ rows:
 - {id: ota1_slew, figure: OTA1 slew rate (differential), unit: V/us, kind: min, brief: null,
    limit: 13.8, kit: sky130, conditions: "integrator step at full-scale DAC feedback",
    corners: [ss, -40, 125], budget: ota1.sr_req_diff, scale: 1.0e-6,
-   moved: {from: 7.38, reason: "lean plan: the slew rate at which the largest step, slewed to the knee k Veff/beta and then settled with the planned tau, ends inside 0.4 T (the plan's linear settling takes most of the window)"},
-   from: "(dy - V_knee) / (t_s - n_tau tau) of the planned OTA1, at least dy / t_s (icicle.analysis.lean)"}
+   from: "(dy - V_knee) / (t_s - n_tau tau) of the planned OTA1, at least dy / t_s (icicle.analysis.lean): the largest step, slewed to the knee k Veff/beta and then settled with the planned tau, ends inside 0.4 T"}
 - {id: ota1_slew, figure: OTA1 slew rate (differential), unit: V/us, kind: min, brief: null,
    limit: 2.46, kit: sg13g2, conditions: "as above", corners: [ss, -40, 125],
-   budget: ota1.sr_req_diff, scale: 1.0e-6, capped: true,
-   moved: {from: 4.92, reason: "lean plan: the largest step (a1 = 1/10) is below the slewing knee, 0.83 V/us suffice; the limit moves the 2x the spec allows"},
-   from: "as above"}
+   budget: ota1.sr_req_diff, scale: 1.0e-6,
+   from: "half the first design's figure 4.92 V/us (budget of commit a691126): the largest integrator step slewed in the slewing part of its settling window (budget._ota)"}
 - {id: ota2_slew, figure: OTA2 slew rate (differential), unit: V/us, kind: min, brief: null,
    limit: 12.8, kit: sky130, conditions: "as above", corners: [ss, -40, 125],
-   budget: ota2.sr_req_diff, scale: 1.0e-6,
-   moved: {from: 10.98, reason: "lean plan, as ota1_slew"}, from: "as above"}
+   budget: ota2.sr_req_diff, scale: 1.0e-6, from: "as ota1_slew, for the planned OTA2"}
 - {id: ota2_slew, figure: OTA2 slew rate (differential), unit: V/us, kind: min, brief: null,
    limit: 3.66, kit: sg13g2, conditions: "as above", corners: [ss, -40, 125],
-   budget: ota2.sr_req_diff, scale: 1.0e-6, capped: true,
-   moved: {from: 7.32, reason: "lean plan: 1.38 V/us suffice; the limit moves the 2x the spec allows"},
-   from: "as above"}
+   budget: ota2.sr_req_diff, scale: 1.0e-6,
+   from: "half the first design's figure 7.32 V/us (budget of commit a691126), as the sg13g2 ota1_slew row"}
 - {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
    unit: V, kind: min, brief: null, limit: 0.533, kit: sky130, conditions: "90 % supply (1.62 V)",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: loop.swing_need_v, scale: 1,
-   moved: {from: 0.75, reason: "lean plan: a1 = 1/6 keeps integrator 1's peak at 0.48 V (0.50 Vref at -4 dBFS, behavioural model); x 1.1 (>= 10 % margin)"},
-   from: "the larger integrator peak at the peak-SNDR level x swing_margin 1.1 (icicle.analysis.lean.choose_loop)"}
+   from: "the larger integrator peak at the peak-SNDR level x swing_margin 1.1 (icicle.analysis.lean.choose_loop): a1 = 1/6 keeps integrator 1's peak at 0.48 V (0.50 Vref at -4 dBFS, behavioural model)"}
 - {id: ota_swing, figure: OTA linear differential output swing (gain within -6 dB of A0),
    unit: V, kind: min, brief: null, limit: 0.25, kit: sg13g2, conditions: "90 % supply (1.08 V)",
-   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: loop.swing_need_v, scale: 1, capped: true,
-   moved: {from: 0.50, reason: "lean plan: a1 = 1/10 keeps integrator 1's peak at 0.19 V, 0.24 V with the 10 % margin; the limit moves the 2x the spec allows (the planned folded OTA holds 0.26 V at ss/125 C)"},
-   from: "as above"}
+   corners: [tt, ss, ff, sf, fs, -40, 27, 125], budget: loop.swing_need_v, scale: 1,
+   from: "half the first design's figure 0.50 V (budget of commit a691126): integrator 1's peak 0.417 V (0.77 Vref at the peak-SNDR level, behavioural model) x 1.2"}
 - {id: cmfb_error, figure: output common-mode error over the full differential swing,
    unit: mV, kind: max, brief: null, limit: 30, kit: all,
    conditions: "differential output stepped over +-ota_swing, 90 % supply",

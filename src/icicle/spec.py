@@ -1,11 +1,17 @@
-"""The specification table: spec/spec.yaml, checked against the brief's figures (spec/brief.yaml).
+"""The specification table: spec/spec.yaml, checked against the statement of work's figures
+(spec/brief.yaml).
 
-Each row holds a limit with the brief's figure beside it. A limit may be weaker than the brief
-only with a written engineering reason and a `revised` tag (milestone 1, once); rows are never
-removed, so every brief figure must have its row.
+Each row holds a limit with the required figure beside it. Limits are the specification's and
+never change (tests/test_spec.py holds each to tests/cases/spec_limits.yaml). No limit is weaker
+than its required figure; rows are never removed, so every required figure has its row. Each
+row's `from` gives the origin of its limit.
+
+The plan (icicle.analysis.lean) may need more or less than a derived limit. The analysis report
+prints the plan's need beside each limit (table_md's `needs`). Where the plan needs more, the
+design is sized to the plan: a limit is a floor, not a target.
 
     python3 -m icicle.spec --kit sky130        # print the table for a kit
-    python3 -m icicle.spec --check             # fail on a missing brief row / unjustified limit
+    python3 -m icicle.spec --check             # fail on a missing brief row / a weaker limit
 """
 from __future__ import annotations
 
@@ -22,7 +28,7 @@ BRIEF = ROOT / "spec" / "brief.yaml"
 
 
 FIELDS = {"id", "figure", "unit", "kind", "brief", "limit", "kit", "conditions", "corners",
-          "from", "budget", "scale", "revised", "setting", "moved", "capped"}
+          "from", "budget", "scale", "setting"}
 SETTINGS = {"osr", "band_khz", "supply"}      # rows whose value is a setting (unmet.settings)
 
 
@@ -64,27 +70,10 @@ def check(rows: list[dict], brief: dict) -> list[str]:
                 errs.append(f"row {r.get('id', '?')}: no '{key}'")
         if r.get("kind") not in ("min", "max", "eq", "range"):
             errs.append(f"row {r.get('id')}: kind must be min, max, eq or range")
-        mv = r.get("moved")
-        if mv is not None:
-            if not isinstance(mv, dict) or not str(mv.get("reason", "")).strip() or \
-                    not isinstance(mv.get("from"), (int, float)):
-                errs.append(f"row {r.get('id')}: 'moved' needs the former limit and a reason")
-            elif isinstance(r.get("limit"), (int, float)) and mv["from"] and \
-                    not 0.5 - 1e-9 <= float(r["limit"]) / float(mv["from"]) <= 2 + 1e-9:
-                errs.append(f"row {r.get('id')} ({r.get('kit')}): limit {r['limit']} moved by "
-                            f"more than 2x from {mv['from']}")
-        if r.get("capped") and mv is None:
-            errs.append(f"row {r.get('id')}: 'capped' without 'moved'")
         if r.get("setting") is not None and r["setting"] not in SETTINGS:
             errs.append(f"row {r.get('id')}: unknown setting '{r['setting']}' (have "
                         f"{sorted(SETTINGS)})")
         seen.setdefault(r.get("id"), []).append(r)
-        rev = r.get("revised")
-        if rev is not None:
-            if not isinstance(rev, dict) or not str(rev.get("reason", "")).strip():
-                errs.append(f"row {r['id']}: 'revised' needs a written reason")
-            elif rev.get("milestone") != 1:
-                errs.append(f"row {r['id']}: limits may be revised only at milestone 1")
     for bid, b in brief.items():
         for kit in b["kits"]:
             rs = [r for r in seen.get(bid, []) if r.get("kit") in (kit, "all")]
@@ -95,10 +84,9 @@ def check(rows: list[dict], brief: dict) -> list[str]:
                 if r.get("brief") != b["value"]:
                     errs.append(f"row {bid} ({kit}): brief figure {r.get('brief')} differs from "
                                 f"the brief's {b['value']}")
-                if weaker(b["kind"], float(r["limit"]), float(b["value"])) and not (
-                        r.get("revised") and str(r["revised"].get("reason", "")).strip()):
+                if weaker(b["kind"], float(r["limit"]), float(b["value"])):
                     errs.append(f"row {bid} ({kit}): limit {r['limit']} is weaker than the "
-                                f"brief's {b['value']} without a written reason")
+                                f"brief's {b['value']}")
     return errs
 
 
@@ -119,14 +107,41 @@ def brief_str(r: dict) -> str:
     return "" if r.get("brief") is None else f"{SYM[r['kind']]} {r['brief']}"
 
 
-def table_md(rows: list[dict], kit: str) -> str:
-    out = [f"| id | figure | brief | limit | unit | conditions | corners | reason for revision |",
+def fmt(v: float) -> str:
+    """A plan figure as the tables print it (4 significant digits)."""
+    return f"{v:.4g}"
+
+
+def needs_more(kind: str, limit, need: float) -> bool:
+    """True where the plan needs more than the limit: a higher minimum, a lower maximum."""
+    if isinstance(limit, list) or kind not in ("min", "max"):
+        return False
+    return need > float(limit) if kind == "min" else need < float(limit)
+
+
+SIZED = "sized to the plan"
+
+
+def need_str(r: dict, need: float | None) -> str:
+    """The plan's need as the table prints it: '>= 12.3', with the marker where it exceeds
+    the limit."""
+    if need is None:
+        return ""
+    s = f"{SYM[r['kind']]} {fmt(need)}"
+    return f"{s} ({SIZED})" if needs_more(r["kind"], r["limit"], need) else s
+
+
+def table_md(rows: list[dict], kit: str, needs: dict | None = None) -> str:
+    """The kit's rows as a Markdown table. needs: {row id: the plan's need in the row's unit}
+    (the analysis report computes it from the lean plan); without it the column stays empty."""
+    needs = needs or {}
+    out = ["| id | figure | brief | limit | plan needs | unit | conditions | corners |",
            "|---|---|---|---|---|---|---|---|"]
     for r in rows_for(rows, kit):
         brief, lim = brief_str(r), limit_str(r)
-        reason = (r.get("revised") or {}).get("reason", "")
-        out.append(f"| {r['id']} | {r['figure']} | {brief} | {lim} | {r['unit']} | "
-                   f"{r['conditions']} | {', '.join(map(str, r.get('corners', [])))} | {reason} |")
+        need = need_str(r, needs.get(r["id"]))
+        out.append(f"| {r['id']} | {r['figure']} | {brief} | {lim} | {need} | {r['unit']} | "
+                   f"{r['conditions']} | {', '.join(map(str, r.get('corners', [])))} |")
     return "\n".join(out)
 
 
@@ -143,7 +158,7 @@ def main(argv=None):
         print("SPEC CHECK FAILED:\n  " + "\n  ".join(errs), file=sys.stderr)
         return 1
     if a.check:
-        print(f"spec check: {len(rows)} rows, every brief figure present, no unjustified limit")
+        print(f"spec check: {len(rows)} rows, every brief figure present, no weaker limit")
     return 0
 
 

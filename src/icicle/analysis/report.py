@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import time
 from pathlib import Path
 
@@ -25,6 +26,26 @@ def fits_from_json(kit_name: str) -> devfit.Fits:
     return devfit.Fits(d["kit"], d["meta"], d["fits"], d.get("check", []))
 
 
+def plan_value(plan: dict, key: str) -> float:
+    """A value of the lean plan by its dotted key ('ota1.ft_open')."""
+    v = plan
+    for k in key.split("."):
+        v = v[k]
+    return float(v)
+
+
+def plan_needs(rows: list[dict], plan: dict, kit_name: str) -> dict:
+    """{row id: the plan's need in the row's unit} for the kit's rows with a `budget` key:
+    the plan's value times `scale` (`scale: dB` takes 20 log10 of a ratio)."""
+    out = {}
+    for r in spec.rows_for(rows, kit_name):
+        if "budget" not in r:
+            continue
+        v = plan_value(plan, r["budget"])
+        out[r["id"]] = 20 * math.log10(v) if r["scale"] == "dB" else v * float(r["scale"])
+    return out
+
+
 def write(kit_name: str, out: Path | None = None) -> Path:
     t0 = time.time()
     kit = load_kit(kit_name)
@@ -33,6 +54,7 @@ def write(kit_name: str, out: Path | None = None) -> Path:
     bj = ROOT / "build" / kit_name / "analysis" / "budget.json"
     bj.write_text(json.dumps(bud._jsonable(b), indent=1))
     p = lean.plan(kit_name, f.fits, confirm=True)
+    rows = spec.load()
     (bj.parent / "lean.json").write_text(json.dumps(bud._jsonable(p), indent=1))
     plan_md = lean.table_md(p)
     print(plan_md)
@@ -47,12 +69,18 @@ def write(kit_name: str, out: Path | None = None) -> Path:
           "lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`.", ""]
     md += [f"![{p}]({p})" for p in png]
     md += ["", "## Lean plan (single-stage cascode OTAs)", "",
-           "The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`; "
-           "the spec's derived rows follow it.", "", plan_md, "",
+           "The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. "
+           "The specification's limits never change; the plan may need more or less than a "
+           "derived limit, and the specification table below prints its need beside each "
+           "limit. Where the plan needs more, the design is sized to the plan (a limit is a "
+           "floor, not a target).", "", plan_md, "",
            "## First design's budget (two-stage Miller OTAs)", "",
            "The blocks drawn today still follow this budget (`icicle.analysis.budget`) until "
            "the lean blocks replace them.", "", bud.report_md(b), "",
-           "## Specification (spec/spec.yaml)", "", spec.table_md(spec.load(), kit_name), ""]
+           "## Specification (spec/spec.yaml)", "",
+           "`plan needs`: the lean plan's value for each row with a `budget` key, times its "
+           f"`scale`; '{spec.SIZED}' marks a row where the plan needs more than the limit.", "",
+           spec.table_md(rows, kit_name, plan_needs(rows, p, kit_name)), ""]
     out.write_text("\n".join(md))
     print(f"[report] {out} ({time.time() - t0:.1f} s)")
     return out
