@@ -1,5 +1,5 @@
 # The one list of unmet figures: every figure not met and every row, cell, view, fault or CI
-# run of the brief not yet built, per kit. `python3 -m icicle.unmet` (the last step of
+# run the statement of work asks for and not yet built, per kit. `python3 -m icicle.unmet` (the last step of
 # `make test`, hence CI) holds it to the committed records (records/<kit>/) and the spec and
 # prints it last; icicle/unmet.py says what each status means and when an entry is stale.
 # An entry comes off the list when what closes it lands; no release while it holds a row.

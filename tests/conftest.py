@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 # No test writes the committed records (records/<kit>/): every bench a test runs records into
-# a folder of this session (subprocesses inherit it). Tests that read the committed records
+# a folder of this test run (subprocesses inherit it). Tests that read the committed records
 # name measured.COMMITTED explicitly.
 os.environ["ICICLE_RECORDS"] = tempfile.mkdtemp(prefix="icicle-records-")
 

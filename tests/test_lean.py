@@ -32,7 +32,7 @@ def test_plan_meets_its_targets(kit):
     p = plan(kit)
     assert p["currents"]["total"] * 1e6 <= TARGET_UA[kit], lean.table_md(p)
     assert p["mos"]["total"] <= 150
-    assert p["area"]["total_mm2"] <= 0.04            # the brief; the plan aims at 0.02
+    assert p["area"]["total_mm2"] <= 0.04            # required; the plan aims at 0.02
     assert p["currents"]["bias_leg"] <= lean.ASSUME["i_leg_max"] * (1 + 1e-9)
     # the loop fits the OTA's range with >= 10 % margin on both integrators
     assert min(p["loop"]["margin_y1"], p["loop"]["margin_y2"]) >= 1.1 - 1e-9

@@ -1,4 +1,4 @@
-"""The specification table holds every brief row, no limit weaker than its required figure, and
+"""The specification table holds every required row, no limit weaker than its required figure, and
 every limit as frozen in tests/cases/spec_limits.yaml (limits never change). The analysis
 report's spec table prints the plan's need beside each derived limit and marks the rows the
 design is sized to the plan for."""
@@ -16,13 +16,13 @@ FROZEN = Path(__file__).resolve().parent / "cases" / "spec_limits.yaml"
 
 
 def test_table_is_sound():
-    assert spec.check(spec.load(), spec.load_brief()) == []
+    assert spec.check(spec.load(), spec.load_required()) == []
 
 
-def test_missing_brief_row_is_caught():
+def test_missing_required_row_is_caught():
     rows = [r for r in spec.load() if r["id"] != "area"]
-    errs = spec.check(rows, spec.load_brief())
-    assert any("brief row 'area'" in e for e in errs)
+    errs = spec.check(rows, spec.load_required())
+    assert any("required row 'area'" in e for e in errs)
 
 
 @pytest.mark.parametrize("rid, past, at", [
@@ -36,10 +36,10 @@ def test_limit_weaker_than_the_required_figure_is_caught(rid, past, at):
     rows = copy.deepcopy(spec.load())
     r = next(r for r in rows if r["id"] == rid)
     r["limit"] = past
-    errs = spec.check(rows, spec.load_brief())
+    errs = spec.check(rows, spec.load_required())
     assert any(rid in e and "weaker" in e for e in errs), errs
     r["limit"] = at
-    assert spec.check(rows, spec.load_brief()) == []
+    assert spec.check(rows, spec.load_required()) == []
 
 
 @pytest.mark.parametrize("field", ["revised", "moved", "capped"])
@@ -49,19 +49,19 @@ def test_removed_paths_are_unknown_fields(field):
     r = next(r for r in rows if r["id"] == "current")
     r[field] = {"milestone": 1, "reason": "hand analysis", "from": 100} \
         if field != "capped" else True
-    assert any("unknown field" in e and field in e for e in spec.check(rows, spec.load_brief()))
+    assert any("unknown field" in e and field in e for e in spec.check(rows, spec.load_required()))
 
 
-def test_changed_brief_figure_is_caught():
+def test_changed_required_figure_is_caught():
     rows = copy.deepcopy(spec.load())
-    next(r for r in rows if r["id"] == "current")["brief"] = 150
-    assert any("differs from the brief" in e for e in spec.check(rows, spec.load_brief()))
+    next(r for r in rows if r["id"] == "current")["required"] = 150
+    assert any("differs from the statement of work" in e for e in spec.check(rows, spec.load_required()))
 
 
 def test_unknown_field_is_caught():
     rows = copy.deepcopy(spec.load())
     rows[0]["Monte Carlo)"] = None
-    assert any("unknown field" in e for e in spec.check(rows, spec.load_brief()))
+    assert any("unknown field" in e for e in spec.check(rows, spec.load_required()))
 
 
 # ---- limits never change -------------------------------------------------------------------

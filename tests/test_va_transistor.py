@@ -2,7 +2,7 @@
 
 The cases (tests/cases/transistor/<kit>/) are finished transistor-level runs exported with
 `python3 -m icicle.views.va_vs_transistor --kit K --export TAG`: bitstream, conditions and the
-block figures (OTA gain, GBW, slew) the model takes. Tolerance: the brief's 1.5 dB on the mean
+block figures (OTA gain, GBW, slew) the model takes. Tolerance: the required 1.5 dB on the mean
 difference over a kit's cases (module doc of icicle.views.va_vs_transistor for the statistics).
 """
 from __future__ import annotations

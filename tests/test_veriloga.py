@@ -5,7 +5,7 @@ Tolerances and why:
 * N = 32768, tone near f_bw/5, -2 dBFS: 128 in-band bins, ~110 noise bins, so one SNDR
   estimate spreads ~4.34/sqrt(110) ~ 0.4 dB; the Python side is the mean of 4 seeds
   (~0.2 dB), the Verilog-A side one run (its noise comes from its own generator): the
-  difference has ~0.5 dB std, 1.5 dB (the brief's limit) is ~3 sigma.
+  difference has ~0.5 dB std, the required 1.5 dB is ~3 sigma.
 * Planted fault Cs1 x 1/4 (kT/C x 4, coefficients unchanged): the Python model predicts the
   SNDR drop (~6 dB on both kits); the Verilog-A drop must equal it within 1.5 dB, and be
   > 3 dB (a model that ignored cs1 would fail).

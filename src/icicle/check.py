@@ -1,7 +1,7 @@
 """Hold every measured figure against the specification table.
 
     python3 -m icicle.check --kit sky130 [--require]
-One line per (row, condition): kit, corner, temp, supply, measured, limit, brief, margin,
+One line per (row, condition): kit, corner, temp, supply, measured, limit, required, margin,
 PASS/FAIL; the worst margin per row is summarised. Exits non-zero on any FAIL, and with
 --require also when a spec row has no measurement for the kit.
 """
@@ -39,7 +39,7 @@ def evaluate(kit: str, rows=None, recs=None) -> list[dict]:
                            f"for kit {kit}")
         mg = margin(row, m["value"])
         ok = mg >= -1e-9 * max(1.0, abs(m["value"]))
-        out.append(dict(m, limit=row["limit"], kind=row["kind"], brief=row.get("brief"),
+        out.append(dict(m, limit=row["limit"], kind=row["kind"], required=row.get("required"),
                         unit=row["unit"], margin=mg, ok=ok))
     return out
 
@@ -56,10 +56,10 @@ def worst(res: list[dict]) -> dict:
 def fmt(r: dict) -> str:
     lim = r["limit"]
     lim = f"{lim[0]}..{lim[1]}" if isinstance(lim, list) else f"{ {'min': '>=', 'max': '<=', 'eq': '=='}[r['kind']]} {lim}"
-    brief = "" if r["brief"] is None else f"brief {r['brief']}"
+    req = "" if r["required"] is None else f"required {r['required']}"
     return (f"{r['kit']:7s} {r['id']:16s} {r['corner']:>3s} {r['temp']:>5g}C "
             f"{r['supply']:5.3g}V  meas {r['value']:10.4g} {r['unit']:6s} limit {lim:>9s} "
-            f"{brief:11s} margin {r['margin']:+10.4g}  {'PASS' if r['ok'] else 'FAIL'}  "
+            f"{req:14s} margin {r['margin']:+10.4g}  {'PASS' if r['ok'] else 'FAIL'}  "
             f"{r.get('view', '-'):14s} [{r['bench']}]")
 
 

@@ -191,27 +191,27 @@ def render(kit_name: str, assets: Path | None = None) -> str:
     L += ["", "## Specification against measurement", "",
           "Worst margin over every recorded condition (corner, temperature, supply); "
           "'n' = number of recorded conditions.", "",
-          "| id | figure | limit | brief | worst measured | at | margin | n | status | form |",
+          "| id | figure | limit | required | worst measured | at | margin | n | status | form |",
           "|---|---|---|---|---|---|---|---|---|---|"]
     seen = set()
     for r in rows:
         if r["id"] in seen:
             continue
         seen.add(r["id"])
-        brief = "" if r.get("brief") is None else str(r["brief"])
+        req = "" if r.get("required") is None else str(r["required"])
         w = worst.get(r["id"])
         on = " (unmet list)" if r["id"] in listed else ""
         if w is None:
-            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {brief} | "
+            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {req} | "
                      f"not measured | | | 0 | OPEN{on} | |")
             continue
         if w.get("form") == "setting":
-            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {brief} | "
+            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {req} | "
                      f"{w['value']:g} {r['unit']} | bench setting | {w['margin'] + 0.0:+.3g} | "
                      f"- | {'BY DESIGN' if w['ok'] else 'FAIL'}{on} | |")
             continue
         at = f"{w['corner']} {w['temp']:g} C {w['supply']:.3g} V"
-        L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {brief} | "
+        L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | {req} | "
                  f"{w['value']:.4g} {w['unit']}{_conf(w)} | {at} | {w['margin']:+.3g} | "
                  f"{n_meas[r['id']]} | {'PASS' if w['ok'] else 'FAIL'}{on} | "
                  f"{w.get('form', '')} |")

@@ -1,5 +1,5 @@
 """The specification table: spec/spec.yaml, checked against the statement of work's figures
-(spec/brief.yaml).
+(spec/required.yaml).
 
 Each row holds a limit with the required figure beside it. Limits are the specification's and
 never change (tests/test_spec.py holds each to tests/cases/spec_limits.yaml). No limit is weaker
@@ -11,7 +11,7 @@ prints the plan's need beside each limit (table_md's `needs`). Where the plan ne
 design is sized to the plan: a limit is a floor, not a target.
 
     python3 -m icicle.spec --kit sky130        # print the table for a kit
-    python3 -m icicle.spec --check             # fail on a missing brief row / a weaker limit
+    python3 -m icicle.spec --check             # fail on a missing required row / a weaker limit
 """
 from __future__ import annotations
 
@@ -24,10 +24,10 @@ import yaml
 from . import ROOT
 
 SPEC = ROOT / "spec" / "spec.yaml"
-BRIEF = ROOT / "spec" / "brief.yaml"
+REQUIRED = ROOT / "spec" / "required.yaml"
 
 
-FIELDS = {"id", "figure", "unit", "kind", "brief", "limit", "kit", "conditions", "corners",
+FIELDS = {"id", "figure", "unit", "kind", "required", "limit", "kit", "conditions", "corners",
           "from", "budget", "scale", "setting"}
 SETTINGS = {"osr", "band_khz", "supply"}      # rows whose value is a setting (unmet.settings)
 
@@ -45,19 +45,19 @@ def setup(path: Path = SPEC) -> dict:
     return yaml.safe_load(path.read_text())["setup"]
 
 
-def load_brief(path: Path = BRIEF) -> dict:
+def load_required(path: Path = REQUIRED) -> dict:
     return yaml.safe_load(path.read_text())
 
 
-def weaker(kind: str, limit: float, brief: float) -> bool:
+def weaker(kind: str, limit: float, required: float) -> bool:
     if kind == "min":
-        return limit < brief
+        return limit < required
     if kind == "max":
-        return limit > brief
-    return limit != brief
+        return limit > required
+    return limit != required
 
 
-def check(rows: list[dict], brief: dict) -> list[str]:
+def check(rows: list[dict], required: dict) -> list[str]:
     """Problems with the table; empty when it is sound."""
     errs = []
     seen = {}
@@ -74,19 +74,19 @@ def check(rows: list[dict], brief: dict) -> list[str]:
             errs.append(f"row {r.get('id')}: unknown setting '{r['setting']}' (have "
                         f"{sorted(SETTINGS)})")
         seen.setdefault(r.get("id"), []).append(r)
-    for bid, b in brief.items():
+    for bid, b in required.items():
         for kit in b["kits"]:
             rs = [r for r in seen.get(bid, []) if r.get("kit") in (kit, "all")]
             if not rs:
-                errs.append(f"brief row '{bid}' ({b['figure']}) missing for kit {kit}")
+                errs.append(f"required row '{bid}' ({b['figure']}) missing for kit {kit}")
                 continue
             for r in rs:
-                if r.get("brief") != b["value"]:
-                    errs.append(f"row {bid} ({kit}): brief figure {r.get('brief')} differs from "
-                                f"the brief's {b['value']}")
+                if r.get("required") != b["value"]:
+                    errs.append(f"row {bid} ({kit}): required figure {r.get('required')} differs "
+                                f"from the statement of work's {b['value']}")
                 if weaker(b["kind"], float(r["limit"]), float(b["value"])):
                     errs.append(f"row {bid} ({kit}): limit {r['limit']} is weaker than the "
-                                f"brief's {b['value']}")
+                                f"required {b['value']}")
     return errs
 
 
@@ -103,8 +103,8 @@ def limit_str(r: dict) -> str:
     return f"{lim[0]} .. {lim[1]}" if isinstance(lim, list) else f"{SYM[r['kind']]} {lim}"
 
 
-def brief_str(r: dict) -> str:
-    return "" if r.get("brief") is None else f"{SYM[r['kind']]} {r['brief']}"
+def required_str(r: dict) -> str:
+    return "" if r.get("required") is None else f"{SYM[r['kind']]} {r['required']}"
 
 
 def fmt(v: float) -> str:
@@ -135,12 +135,12 @@ def table_md(rows: list[dict], kit: str, needs: dict | None = None) -> str:
     """The kit's rows as a Markdown table. needs: {row id: the plan's need in the row's unit}
     (the analysis report computes it from the lean plan); without it the column stays empty."""
     needs = needs or {}
-    out = ["| id | figure | brief | limit | plan needs | unit | conditions | corners |",
+    out = ["| id | figure | required | limit | plan needs | unit | conditions | corners |",
            "|---|---|---|---|---|---|---|---|"]
     for r in rows_for(rows, kit):
-        brief, lim = brief_str(r), limit_str(r)
+        req, lim = required_str(r), limit_str(r)
         need = need_str(r, needs.get(r["id"]))
-        out.append(f"| {r['id']} | {r['figure']} | {brief} | {lim} | {need} | {r['unit']} | "
+        out.append(f"| {r['id']} | {r['figure']} | {req} | {lim} | {need} | {r['unit']} | "
                    f"{r['conditions']} | {', '.join(map(str, r.get('corners', [])))} |")
     return "\n".join(out)
 
@@ -151,14 +151,14 @@ def main(argv=None):
     ap.add_argument("--check", action="store_true")
     a = ap.parse_args(argv)
     rows = load()
-    errs = check(rows, load_brief())
+    errs = check(rows, load_required())
     if a.kit:
         print(table_md(rows, a.kit))
     if errs:
         print("SPEC CHECK FAILED:\n  " + "\n  ".join(errs), file=sys.stderr)
         return 1
     if a.check:
-        print(f"spec check: {len(rows)} rows, every brief figure present, no weaker limit")
+        print(f"spec check: {len(rows)} rows, every required figure present, no weaker limit")
     return 0
 
 

@@ -10,7 +10,7 @@ An entry is one of:
   no record  a spec row with no committed record for the kit (`measured` says what is known)
   corners    a spec row recorded, but not at every corner token of its row: `corners` lists
              exactly the tokens no record covers
-  not built  a cell, view, fault, variant or CI run of the brief not built yet; `probe` says
+  not built  a cell, view, fault, variant or CI run the statement of work asks for, not built yet; `probe` says
              how the check sees it being built: {test: NAME} (a test function of that name
              exists), {make: TARGET} (the Makefile has the target) or {match: {field: value}}
              (a committed figure or fault record matches)
@@ -64,7 +64,7 @@ def setting_records(kit_name: str, rows: list[dict]) -> list[dict]:
             for r in spec.rows_for(rows, kit_name) if r.get("setting")]
 
 
-# ---- helpers --------------------------------------------------------------------------------
+# ---- shared functions -----------------------------------------------------------------------
 def cond(r: dict) -> tuple:
     return (r["corner"], float(r["temp"]), round(float(r["supply"]), 3), r.get("ota"),
             r.get("what"), r.get("view"), r.get("form"))
@@ -241,23 +241,23 @@ def fresh(kit_name: str, evaluated: list[dict], entries: list[dict] | None = Non
 # ---- printing -----------------------------------------------------------------------------
 def _limit(row: dict | None, e: dict) -> tuple[str, str]:
     if row is None:
-        return str(e.get("limit", "")), str(e.get("brief", ""))
-    return f"{spec.limit_str(row)} {row['unit']}".strip(), spec.brief_str(row)
+        return str(e.get("limit", "")), str(e.get("required", ""))
+    return f"{spec.limit_str(row)} {row['unit']}".strip(), spec.required_str(row)
 
 
 def table(entries: list[dict], rows: list[dict]) -> str:
-    L = ["| kit | entry | row | status | condition | measured | limit | brief | closes |",
+    L = ["| kit | entry | row | status | condition | measured | limit | required | closes |",
          "|---|---|---|---|---|---|---|---|---|"]
     for e in entries:
         row = next((r for r in spec.rows_for(rows, e["kit"]) if r["id"] == e.get("row")), None)
-        lim, brief = _limit(row, e)
+        lim, req = _limit(row, e)
         meas = e.get("measured", "")
         if e["status"] == "fail" and row is not None:
             meas = f"{meas:.4g} {row['unit']}".strip()
         if e["status"] == "corners":
             meas = f"no record at {', '.join(map(str, e['corners']))}"
         L.append(f"| {e['kit']} | {e['id']} | {e.get('row') or '-'} | {e['status']} | "
-                 f"{e.get('condition', '')} | {meas} | {lim} | {brief} | {e['closes']} |")
+                 f"{e.get('condition', '')} | {meas} | {lim} | {req} | {e['closes']} |")
     return "\n".join(L)
 
 
@@ -284,7 +284,7 @@ def main(argv=None):
             print("UNMET LIST CHECK FAILED:\n  " + "\n  ".join(errs))
         else:
             print("[unmet] the list and the committed records agree")
-    print("\n## Unmet figures and unbuilt parts of the brief (spec/unmet.yaml)\n")
+    print("\n## Unmet figures and unbuilt parts of the statement of work (spec/unmet.yaml)\n")
     print(table(entries, rows))
     print(f"\nunmet: {len(entries)}")
     return 1 if errs else 0

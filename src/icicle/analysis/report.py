@@ -66,7 +66,13 @@ def write(kit_name: str, out: Path | None = None) -> Path:
           "", "## Device fits", "", devfit.fit_table(f), "", devfit.corner_table(f), "",
           "## Square law against ngspice's operating point", "", devfit.error_table(f), "",
           "The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and "
-          "lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`.", ""]
+          "lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`. These correct the "
+          "square-law relations gm = 2 ID / Veff and gds = lambda ID, hence the intrinsic gain "
+          "(MOS Device Equations and Matching, small-signal gm, gds, gb; the square law: Triode "
+          "and Active regions; lambda against L: Derivation of I_D vs V_DS with channel-length "
+          "modulation). Matched pairs are planned at the Veff and L of MOS Device Equations and "
+          "Matching, Matching, Rule of thumb 1 (Veff, V_T matching) and Rule of thumb 2 (L, "
+          "beta matching).", ""]
     md += [f"![{p}]({p})" for p in png]
     md += ["", "## Lean plan (single-stage cascode OTAs)", "",
            "The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. "

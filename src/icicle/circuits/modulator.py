@@ -88,7 +88,8 @@ def comparator_width(kit: Kit) -> float:
     comp_offset budget). The A_VT Monte Carlo (fixed seed, ~6 s) runs on first use and is
     cached (digital_benches.avt), so the netlist, the layout and every bench draw the same pair
     whatever ran before (a fallback width used to apply until the comparator benches had run:
-    runs of one session then simulated a 4.0 um pair and laid out a 4.6 um one)."""
+    the runs of 2026-12-16 before commit 3ccad9a simulated a 4.0 um pair and laid out a 4.6 um
+    one)."""
     from ..sim import digital_benches as db      # the bench measures; the circuit sizes from it
     return cmp.pair_width(kit, db.avt(kit), db.OFFSET_TARGET)
 

@@ -11,7 +11,7 @@ model runs with ``noise_on=0`` and with no comparator offset (the netlist has no
 Both records are then quantisation- and distortion-limited, and one N = 4096 SNDR estimate
 spreads ~1.8 dB (9 in-band noise bins, ``confidence`` of the analyser). The Verilog-A side is
 the mean of REALISATIONS chaotic realisations (input amplitude nudged by 0.002 dB each); the
-transistor side is one realisation per case, so the figure held against the brief's 1.5 dB is
+transistor side is one realisation per case, so the figure held against the required 1.5 dB is
 the mean difference over all cases of a kit, reported with its standard error.
 
 CLI::
@@ -40,7 +40,7 @@ from . import veriloga as va
 CASES = ROOT / "tests" / "cases" / "transistor"
 REALISATIONS = 12
 NUDGE_DB = 0.002
-TOL_DB = 1.5            # the brief: Verilog-A SNDR within 1.5 dB of the transistor level
+TOL_DB = 1.5            # required: Verilog-A SNDR within 1.5 dB of the transistor level
 
 
 def measured_params(kit: str, corner: str, temp: float, supply: float) -> dict:

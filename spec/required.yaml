@@ -1,5 +1,5 @@
-# The brief's figures, as given. The specification table (spec.yaml) must carry a row for each,
-# with a limit at least as strict unless that row gives a written engineering reason.
+# The statement of work's required figures, as given. The specification table (spec.yaml) must
+# carry a row for each, with a limit at least as strict: no limit is weaker than its figure.
 # kind: min = figure must be >= limit; max = figure must be <= limit; eq = nominal value.
 sndr_peak:   {figure: peak SNDR, unit: dB, kind: min, value: 72, kits: [sky130, sg13g2],
               conditions: "10 kHz band, OSR 128, nominal supply"}

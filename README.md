@@ -3,8 +3,8 @@
 A generator of switched-capacitor delta-sigma modulators as integrated blocks, on two open
 process kits, from one design source: SKY130 (`sky130A`, 1.8 V) and IHP SG13G2
 (`ihp-sg13g2`, 1.2 V). First release: second-order, 1-bit, fully differential, OSR 128,
-10 kHz band. The specification is [spec/spec.yaml](spec/spec.yaml) (brief figure beside each
-limit).
+10 kHz band. The specification is [spec/spec.yaml](spec/spec.yaml) (the statement of work's
+required figure beside each limit; limits never change).
 
 ## Two commands
 
@@ -18,20 +18,27 @@ make test          # run the tests, then check the unmet list (what CI runs: .ci
 ## Status
 
 Not released: figures are still unmet. The one list of unmet figures and unbuilt parts of the
-brief is [spec/unmet.yaml](spec/unmet.yaml); `make unmet` (`python3 -m icicle.unmet`) checks
-it against the committed records and prints it, and CI prints it last with its count. Today
-it holds, on both kits: the area (0.12 / 0.15 mm2 against 0.04); the first design's OTA rows
-that fail at the hot or skewed corners of the full form or against the lean plan's derived
-limits (settling, phase margin, GBW; on SG13G2 also the DC gain at ff/125 C); the corners the
-modulator runs have not covered; SNDR with noise, the noiseless floor and the noise floor,
-post-layout SNDR, the Monte Carlo, the planted faults at SNDR level and in the top cell,
-`make signoff`, the kT/C match and the phase-2 variants; on SG13G2 the supply current (158.5
-uA against 100); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7 dB, N 4096) and the
-Verilog-A model's match to the transistor level.
+statement of work is [spec/unmet.yaml](spec/unmet.yaml); `make unmet`
+(`python3 -m icicle.unmet`) checks it against the committed records and prints it, and CI
+prints it last with its count. Today it holds, on both kits: the area (0.12 / 0.15 mm2 against
+0.04); the first design's OTA rows that fail at the hot or skewed corners of the full form or
+against the lean plan's derived limits (settling, phase margin, GBW; on SG13G2 also the DC gain
+at ff/125 C); the corners the modulator runs have not covered; SNDR with noise, the noiseless
+floor and the noise floor, post-layout SNDR, the Monte Carlo, the planted faults at SNDR level
+and in the top cell, `make signoff`, the kT/C match and the phase-2 variants; on SG13G2 the
+supply current (158.5 uA against 100); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7 dB,
+N 4096) and the Verilog-A model's match to the transistor level.
 
 The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
 `docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it): SKY130 telescopic, constant-gm
 bias, 4.1 uA; SG13G2 folded cascode, fixed bias, 28.6 uA (both at tt, nominal supply).
+
+The hand analysis takes its device relations from the reference documents and corrects them by
+fits to ngspice (`icicle.analysis.devfit`): gm = 2 I_D / V_eff and gds = lambda I_D, hence the
+intrinsic gain (MOS Device Equations and Matching, small-signal gm, gds, gb); the square law
+(same document, Triode and Active regions); lambda against L (same document, Derivation of I_D
+vs V_DS with channel-length modulation). Matched pairs are planned at the V_eff and L of the
+matching rules (same document, Matching, Rule of thumb 1 and Rule of thumb 2).
 
 ## Measured records
 
@@ -104,14 +111,14 @@ Python entry points need `PYTHONPATH=src` unless `make deps` installed the packa
 | Python 3.11 + numpy, scipy, matplotlib, pyyaml, pytest, klayout | generator, analysis, tests | PyPI (`make deps`, `pyproject.toml`) |
 | process kits `sky130A`, `ihp-sg13g2` | models, rule decks, tech files | `$PDK_ROOT` |
 
-Every package the brief names is served by PyPI; none is substituted.
+Every package the statement of work names is served by PyPI; none is substituted.
 
 ## Where things are
 
 - `kits/<kit>/` every kit-specific fact (models and corners by effect, devices, capacitor,
   layer map and rules, sign-off decks). A new kit is a new folder.
-- `spec/` the specification table, the brief's figures it is checked against, and the unmet
-  list (`unmet.yaml`).
+- `spec/` the specification table, the statement of work's required figures it is checked
+  against (`required.yaml`), and the unmet list (`unmet.yaml`).
 - `records/<kit>/` the committed measured records (above).
 - `src/icicle/` `kit.py`, `spec.py`, `check.py` (measured vs spec), `sim/` (ngspice runner,
   bench drivers), `analysis/` (device fits, loop model, SNDR analyser, budget, report),

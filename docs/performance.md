@@ -1,6 +1,6 @@
 # Modulator simulation speed, current and convergence (measured)
 
-Machine: `chip`, 8 cores (`nproc`), shared: other helpers' ngspice runs kept the load average at
+Machine: `chip`, 8 cores (`nproc`), shared: other ngspice runs on it kept the load average at
 7-10 during every measurement below, so wall times are inflated. Each figure is therefore given
 as ngspice's own CPU time (`Transient analysis time`, one thread, `set num_threads=1`) per
 simulated clock cycle where available, plus time points and Newton iterations per cycle, which
@@ -180,9 +180,9 @@ by the bit pattern of a short run (the loop is chaotic: patterns diverge within 
 change). KLU changes only the linear solver (same points and iterations), so it is kept.
 
 SG13G2: no N = 4096 run has completed (convergence, above): no SNDR figure. Step convergence
-(tran 10n vs 5n at N = 4096) was not run in this session.
+(tran 10n vs 5n at N = 4096) was not run (as of commit 59414bc, 2026-12-16).
 
-## SG13G2 convergence: session of 2026-12-16 (second)
+## SG13G2 convergence: measured 2026-12-16 (commit a075c88)
 
 Runs (tt 27 C, nominal, KLU, `tran 10n`; `--options` as listed; machine loaded, load 6-8):
 
@@ -215,7 +215,7 @@ double-float window (bottom plate to the input on phi1e's complement of phi2, i.
 DAC connected until phi1e rises) and see whether the abort moves; or a bench with the clock
 generator and the Cs1 branch only, run for > 2000 edges.
 
-## SKY130 step convergence at N = 4096 (this session)
+## SKY130 step convergence at N = 4096 (measured 2026-12-16, commit ce5679b)
 
 `python3 -m icicle.sim.modulator_benches --kit sky130 --step-check --n 4096` (tt 27 C, 1.8 V,
 -3 dBFS, KLU; netlist before the grid snapping, W changed <= 0.1 %):
@@ -229,7 +229,7 @@ The bit patterns agree in 69 % of the clocks (chaotic loop, first difference at 
 4.4 dB difference is ~1.7 sigma of the difference of two estimates: not shown converged; a
 2.5 ns run or N 16384 would tell. The earlier 76.2 dB (10 ns, same options) lies between.
 
-## SG13G2 abort: bisection (session of 2026-12-16, third)
+## SG13G2 abort: bisection (measured 2026-12-16, commit 18f8ef9)
 
 Diagnostic decks (ideal elements allowed there only; kept outside the repo, built from the
 TG-version `dut.inc`), 1056 clocks each unless aborted, tt 27 C, KLU, `tran 10n`:
@@ -263,7 +263,7 @@ bootstrapped a run aborted every ~5-15 clocks; with the 4 signal-path switches o
 ~30-50 clocks.
 
 
-### The abort is a NaN in the Newton solution (session of 2026-12-16, fifth)
+### The abort is a NaN in the Newton solution (measured 2026-12-16, commit 3389845)
 
 Reproducer: the first segment of `corner_tt_27C_120_4096_seg` (`build/sg13g2/sim/modulator/...`,
 written by `modulator_benches --kit sg13g2 --corners --segmented --conds tt:27:1.0`), its stop
@@ -322,7 +322,7 @@ ran at ~2.5-3 s per clock wall including restarts.
 | Iref | 1.00 | 1.00 | 1.00 |
 | total | 45.18 | 46.57 | 154.64 (limit 100) |
 
-SG13G2 misses the brief's 100 uA by 55 %. The OTAs and their bias are 150 uA of it. The OTA
+SG13G2 misses the required 100 uA by 55 %. The OTAs and their bias are 150 uA of it. The OTA
 benches give the same: OTA1 with its bias draws 102.5 uA, OTA2 72.7 uA at tt 1.2 V
 (`current_ota*`), against the budget's 26.2 and 9.8 uA. Why: the op-point loop
 (ota_benches.tune) scales gm1 and gm6 until the open-loop GBW at ss/125 C, 90 % supply
@@ -337,7 +337,7 @@ capacitors (its noise is shaped by integrator 1; the MIM's 7 um minimum plate li
 ~1/2 on SG13G2), and replica branches of the bias block at a fraction of a unit (26 uA
 against a 0.5 uA budget line). OPEN.
 
-### Segmented SG13G2 runs of this session (outcome)
+### Segmented SG13G2 runs of 2026-12-16 (outcome, commit 7b3160a)
 
 Three segmented SG13G2 runs of 2080 clocks completed (4 bootstrapped signal switches, TG DAC
 switches; -3 dBFS; loaded machine, load 8-11):
@@ -352,10 +352,10 @@ They give no SNDR: N = 2048 leaves too few noise bins in the band for the analys
 raised after the runs, and the segmented runner held the bits only in memory. Both are fixed
 (a job whose N cannot be analysed is refused when it is built; the bits and conditions are
 written before the analysis). An N = 4096 tt run needs ~3.4 h at this rate: not run to the end
-in this session. The segmented runner does get SG13G2 through thousands of clocks: one abort
+at that commit. The segmented runner does get SG13G2 through thousands of clocks: one abort
 per ~25-35 clocks, each costing < 1 clock of re-simulation.
 
-## Post-layout (session of 2026-12-16, fourth)
+## Post-layout (measured 2026-12-16, commit b0c2334)
 
 Extraction: Magic with each kit's own tech (`kits/<kit>/signoff.yaml`, `pex:`), flat, ports in
 the schematic's order; the integrator outputs y1p/y1n/y2p/y2n carry top-level labels so the
@@ -421,7 +421,7 @@ have -83 to -88 dBFS in the lower half-band, against about -95 for the model. Th
 unshaped, low-frequency error. Its source is not found. Candidates are the simulator's
 numerical error, signal-dependent charge injection, and reference or vcmi settling.
 
-## Session of 2026-12-16, fifth: SKY130 corners at N = 4096
+## SKY130 corners at N = 4096 (measured 2026-12-16, commit 003f85b)
 
 `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ss:125:0.9,ff:-40:0.9`
 and `... --conds tt:27:1.0,tt:27:0.9` (continuous, KLU, `tran 10n`, -3 dBFS, one ngspice
@@ -435,11 +435,11 @@ thread per run, 5-8 runs at once on 8 cores). The sigma of each SNDR estimate is
 | ff -40 C 1.62 V | 4.0 um | 74.2 dB | 72 | +2.2 | 43.5 uA | 5722 (1386) |
 
 - The two 90 % supply runs at tt and ff/-40 pass by only 1.2-1.6 sigma of one estimate. N = 4096 cannot resolve that margin; the full form (N = 16384, sigma ~0.75 dB) can.
-- At 1.62 V, the earlier tt run (netlist of the fourth session) read 80.5 dB; this one reads 74.9 dB. The difference is 2.2 sigma of a difference.
-- The ss and ff runs started before the comparator benches had run. They therefore simulated the 4.0 um fallback pair; see the comparator commit of this session, which removed that fallback. Since then the pair is always 4.6 um (sky130) / 3.5 um (sg13g2), sized from the measured A_VT.
+- At 1.62 V, the earlier tt run (netlist of commit 1408c24) read 80.5 dB; this one reads 74.9 dB. The difference is 2.2 sigma of a difference.
+- The ss and ff runs started before the comparator benches had run. They therefore simulated the 4.0 um fallback pair; commit 3ccad9a removed that fallback. Since then the pair is always 4.6 um (sky130) / 3.5 um (sg13g2), sized from the measured A_VT.
 - ff/-40 C costs 1.6x the CPU of tt: it has more time points per clock.
 
-In-situ integrator common mode (`--cm-error`, new this session): the settled CM at the end of each half period, after 128 clocks.
+In-situ integrator common mode (`--cm-error`, new at commit 8a94c51): the settled CM at the end of each half period, after 128 clocks.
 
 | condition | y1 CM about VDD/2 | y2 CM about VDD/2 | cmfb_error | start-up excursion |
 |---|---|---|---|---|
@@ -450,17 +450,17 @@ In-situ integrator common mode (`--cm-error`, new this session): the settled CM 
 
 The OTA-alone bench (`ota_tb-swing`) reads 2-4 mV, so the modulator is 5-10x worse than the OTA bench predicts, and at tt 1.8 V it is within 1.6 mV of the limit. Between the phase edges the instantaneous CM swings by up to 0.4 V for a few ns. That is the switches' charge and the kicks, not the settled CM, so it is not counted. At ff/-40 C the record's first ~100 clocks (of the 32-clock skip plus the analysed record) include integrator 2's CM start-up.
 
-`make bench` (this session, both kits at once on 2 dedicated cores, the other 6 busy; load 7):
+`make bench` (2026-12-16, commit 8f5d63a; both kits at once on 2 dedicated cores, the other 6 busy; load 7):
 SKY130 763 ms per clock (continuous, 60 clocks, one thread), model load 5.36 s; SG13G2
 1683 ms per clock (the continuous run aborted at clock 16; segmented, 60 clocks), model load
 0.79 s. Targets 50 / 100 ms: 15x and 17x away. Wall 157 s.
 
-## SG13G2: first SNDR figures (session of 2026-12-16, fifth)
+## SG13G2: first SNDR figures (measured 2026-12-16, commit aeab6fd)
 
 `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --segmented --conds
 tt:27:1.0,tt:27:0.9,ss:125:0.9` (N = 4096, -3 dBFS, KLU, `tran 10n`, segmented with restarts,
-three runs at once on a loaded 8-core machine; comparator pair 4.0 um: started before this
-session's comparator fix, the signed-off pair is 3.5 um).
+three runs at once on a loaded 8-core machine; comparator pair 4.0 um: started before the comparator
+fix of commit 3ccad9a, the signed-off pair is 3.5 um).
 
 | condition | SNDR (1 sigma 1.8 dB) | current (all pins, mean) | wall | wall per clock |
 |---|---|---|---|---|
@@ -469,4 +469,4 @@ session's comparator fix, the signed-off pair is 3.5 um).
 | ss 125 C 1.08 V | 84.5 dB | 143.3 uA | 8285 s | 2.01 s |
 
 One abort per ~30-40 clocks, each restarted from the last checkpoint. The SNDR passes with
-+9 dB or more; the current misses the brief by 59 % (OTA and bias sizing, see the current breakdown above).
++9 dB or more; the current misses the required figure by 59 % (OTA and bias sizing, see the current breakdown above).
