@@ -1,13 +1,18 @@
 # icicle-loop. Outputs go under build/<kit>/...; generated reports under docs/.
-#   make all                     the main job, both kits: analysis, spec, block benches, block
-#                                GDS signed off, modulator netlist, datasheet
-#   make KIT=sky130 analysis     device fits, loop budget and report for one kit
+# `make help` lists every target, one line each.
+#   make all                     the main job, both kits: analysis, spec, block benches, every
+#                                block laid out and signed off, the modulator top cell (GDS,
+#                                DRC, LVS), its LEF and extraction, netlist, datasheet
+#   make KIT=sky130 analysis     device fits, the lean plan, the first design's budget and the
+#                                report docs/analysis/<kit>.md for one kit
 #   make KIT=sky130 sim          OTA/bias and comparator/switch/clock benches (short form)
 #   make KIT=sky130 sim-modulator  transistor-level modulator SNDR + current (N 4096: 25-60 min)
 #   make KIT=sky130 sim-corners  modulator short form at ss/125, ff/-40 and 90 % supply (parallel)
 #   make KIT=sky130 current-split  supply current by block (split-supply bench, 300 clocks)
-#   make KIT=sky130 gds          block layouts, DRC/LVS/centroid with the kit's own decks
-#   make KIT=sky130 top          the modulator's top-level layout (blocks placed + routed), DRC/LVS
+#   make KIT=sky130 blocks       every block laid out alone, DRC/LVS/centroid with the kit's decks
+#   make KIT=sky130 gds          the modulator's top cell: GDS (+ PNG in docs/layout)
+#   make KIT=sky130 drc lvs      the kit's DRC / LVS deck on the top cell
+#   make KIT=sky130 top          gds, drc and lvs of the top cell in one run (records the area row)
 #   make KIT=sky130 netlist      modulator netlist + its facts (records/<kit>/netlist.json)
 #   make KIT=sky130 datasheet    docs/datasheet/<kit>.md from the committed records alone
 #   make unmet                   check the committed records against the spec and the unmet list
@@ -22,119 +27,124 @@ BUILD   := build/$(KIT)
 
 TOPPHONY := blocks prims-signoff bench
 .PHONY: $(TOPPHONY) top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test \
-        clean sim sim-modulator sim-corners current-split gds lef netlist datasheet kit-all unmet
+        clean sim sim-modulator sim-corners current-split gds lef netlist datasheet kit-all unmet help
 
-all: analysis-all
+all: analysis-all  ## the main job, both kits (analysis, spec, then kit-all per kit)
 	@$(MAKE) --no-print-directory spec
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k kit-all || exit 1; done
 
 # everything of one kit after its analysis, in dependency order (timed per stage)
-kit-all:
+kit-all:  ## one kit after its analysis: sim blocks top lef pex netlist datasheet (timed)
 	@for t in sim blocks top lef pex netlist datasheet; do s=$$(date +%s); $(MAKE) --no-print-directory KIT=$(KIT) $$t \
 	  || exit 1; echo "=== [$(KIT)] $$t: $$(( $$(date +%s) - s )) s"; done
 
-sim:
+sim:  ## OTA/bias and comparator/switch/clock/DAC benches (short form)
 	$(PYTHON) -m icicle.sim.ota_benches --kit $(KIT)
 	$(PYTHON) -m icicle.sim.digital_benches --kit $(KIT)
 
-sim-modulator:
+sim-modulator:  ## transistor-level modulator: SNDR and current (short form, N 4096)
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT)
 
-sim-corners:
+sim-corners:  ## modulator short form at ss/125, ff/-40 C and 90 % supply (parallel)
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --corners
 
 # ms per simulated clock of the full modulator (one ngspice thread per kit, both kits at once),
 # model load time; figures in build/<kit>/sim/bench/bench.json (docs/performance.md)
-bench:
+bench:  ## ms per simulated clock (one thread, both kits at once), model load time
 	@s=$$(date +%s); for k in $(KITS); do $(PYTHON) -m icicle.sim.modulator_benches --kit $$k --bench & done; \
 	  wait; echo "=== bench: both kits in $$(( $$(date +%s) - s )) s wall on $$(nproc) cores"
 
-current-split:
+current-split:  ## supply current by block (split-supply bench, 300 clocks)
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --split
 
 # every block laid out and signed off alone (a failure names its block)
-blocks:
+blocks:  ## every block laid out alone + DRC/LVS/centroid (build/<kit>/blocks)
 	$(PYTHON) -m icicle.layout.blocks --kit $(KIT) --out $(BUILD)/blocks
 
 # the modulator laid out whole (top cell 'modulator'): GDS, then the kit's DRC and LVS decks;
 # `make top` = gds drc lvs in one run (records the area row once both are clean)
 TOPCMD = $(PYTHON) -m icicle.layout.blocks.top --kit $(KIT) --out $(BUILD)/top
-gds:
+gds:  ## the modulator's top cell: GDS (+ PNG in docs/layout)
 	$(TOPCMD) --png docs/layout --steps gds
-drc:
+drc:  ## the kit's DRC deck on the top cell
 	$(TOPCMD) --steps drc
-lvs:
+lvs:  ## the kit's LVS deck on the top cell
 	$(TOPCMD) --steps lvs
-top:
+top:  ## gds, drc and lvs of the top cell in one run (records the area row)
 	$(TOPCMD) --png docs/layout
 
 # LEF abstract of the top cell (after `make top`): pins with direction, obstructions per layer
 LEF_DIRS := --dir clk=INPUT --dir inp=INPUT --dir inn=INPUT --dir vcm=INPUT --dir vrefp=INPUT \
             --dir vrefn=INPUT --dir iref=INPUT --dir bit=OUTPUT --dir bitb=OUTPUT
-lef:
+lef:  ## LEF abstract of the top cell (after top)
 	@test -f $(BUILD)/top/modulator.gds || { echo "no $(BUILD)/top/modulator.gds: run 'make KIT=$(KIT) top' first"; exit 1; }
 	$(PYTHON) -m icicle.views.lef --kit $(KIT) --gds $(BUILD)/top/modulator.gds --cell modulator \
 	  --out $(BUILD)/top/modulator.lef $(LEF_DIRS)
 
-netlist:
+netlist:  ## modulator netlist and its facts (records/<kit>/netlist.json)
 	$(PYTHON) -m icicle.datasheet --kit $(KIT) --netlist
 
 # from the committed records only (byte-identical on a clean clone: tests/test_datasheet.py)
-datasheet:
+datasheet:  ## docs/datasheet/<kit>.md from the committed records alone
 	$(PYTHON) -m icicle.datasheet --kit $(KIT)
 
-deps:
+deps:  ## install the Python dependencies (pip install -e .)
 	$(PYTHON) -m pip install -q -e .
 
-devfit:
+devfit:  ## device fits of one kit (build/<kit>/analysis/devfit.json, plots)
 	$(PYTHON) -m icicle.analysis.devfit --kit $(KIT)
 
-budget:
+budget:  ## the first design's budget alone
 	$(PYTHON) -m icicle.analysis.budget --kit $(KIT)
 
 # devfit writes build/<kit>/analysis/devfit.json and the plots; report runs the budget on it
-analysis: devfit
+analysis: devfit  ## devfit, then the lean plan, budget and docs/analysis/<kit>.md
 	$(PYTHON) -m icicle.analysis.report --kit $(KIT)
 
-spec:
+spec:  ## check the specification table and print it per kit
 	$(PYTHON) -m icicle.spec --check
 	@for k in $(KITS); do echo "## $$k"; $(PYTHON) -m icicle.spec --kit $$k; done
 
 # primitive matrix (layout foundation): GDS + subcircuit per primitive under build/<kit>/prims
-prims:
+prims:  ## primitive matrix: GDS + subcircuit per primitive (build/<kit>/prims)
 	$(PYTHON) -m icicle.layout.primitives --kit $(KIT) --out $(BUILD)/prims --png ''
 
 # the primitive matrix signed off with the kit's own decks (layout foundation)
-prims-signoff: prims
+prims-signoff: prims  ## the primitive matrix signed off with the kit's own decks
 	$(PYTHON) -m icicle.signoff.batch --kit $(KIT) --dir $(BUILD)/prims --steps drc,lvs \
 	  --report $(BUILD)/prims/signoff.md
 
 # parasitic extraction of the top cell (Magic, kit tech; C: coupling + ground caps, RC: plus
 # wire resistance by extresist), ports in the schematic's order (after `make top`)
-pex:
+pex:  ## parasitic extraction of the top cell, C and RC (after top)
 	@test -f $(BUILD)/top/modulator.gds || { echo "no $(BUILD)/top/modulator.gds: run 'make KIT=$(KIT) top' first"; exit 1; }
 	@for m in C RC; do $(PYTHON) -m icicle.signoff pex --kit $(KIT) --gds $(BUILD)/top/modulator.gds \
 	  --cell modulator --spice $(BUILD)/top/modulator.spice --workdir $(BUILD)/top/pex --mode $$m || exit 1; done
 
 # post-layout SNDR and current (extracted top, C), tt at nominal and 90 % supply
-sim-pex:
+sim-pex:  ## post-layout SNDR and current, tt at nominal and 90 % supply
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT) --corners --pex C --conds tt:27:1.0,tt:27:0.9
 
 # every measured figure against the spec table
-check:
+check:  ## every committed figure (records/<kit>/figures) against the spec
 	$(PYTHON) -m icicle.check --kit $(KIT)
 
 # the tests read each kit's budget (build/<kit>/analysis): build it first
-analysis-all:
+analysis-all:  ## analysis of every kit in KITS
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k analysis || exit 1; done
 
 # every test runs (no skip, xfail or deselection); the unmet list is checked and printed last
-test: analysis-all
+test: analysis-all  ## analysis-all, every test, then the unmet check (what CI runs)
 	$(PYTHON) -m pytest -q --durations=15 tests
 	$(PYTHON) -m icicle.unmet
 
-unmet:
+unmet:  ## the committed records against the spec and the unmet list; prints the list
 	$(PYTHON) -m icicle.unmet
 
-clean:
+clean:  ## remove build/
 	rm -rf build .pytest_cache
+
+# every target of the .PHONY list with its `## ` note, one line each (tests/test_config.py
+# holds the two lists equal)
+help:  ## this list
+	@awk -F':[^#]*## ' '/^[a-z][a-z0-9-]*:[^=]*## /{printf "  %-15s %s\n", $$1, $$2}' $(firstword $(MAKEFILE_LIST))

@@ -44,10 +44,13 @@ matching rules (same document, Matching, Rule of thumb 1 and Rule of thumb 2).
 
 Every figure the datasheets cite is committed under `records/<kit>/` (sim/measured.py):
 `figures/<bench>.json` (one record per spec row and condition, with the command that re-makes
-it and the hash of the netlist it was measured on), `faults/` (planted-fault figures, each
-must fail its row), `bitstreams/<tag>.bits|.json` (modulator bitstreams, one bit per line, and
-conditions), `netlist.json`, `current_split.json`, `vs_transistor.json`. A bench re-run
-replaces the records of its own conditions and keeps every other; tests never write there.
+it and the hash of the netlist it was measured on), `bitstreams/<tag>.bits|.json` (modulator
+bitstreams, one bit per line, and conditions), `netlist.json`, `current_split.json`,
+`vs_transistor.json`. A bench re-run replaces the records of its own conditions and keeps
+every other; tests never write there. Planted-fault figures are to be kept apart in
+`records/<kit>/faults/` (sim/measured.py writes that folder apart from the design's figures,
+and the unmet check requires each of its records to fail its row); no command records one yet
+(`modulator_benches --fault` runs without recording), so no kit has that folder.
 `make datasheet` renders `docs/datasheet/<kit>.md` from these records alone (byte-identical
 on a clean clone).
 
@@ -95,6 +98,7 @@ Single steps (outputs under `build/<kit>/`):
 | `python3 -m icicle.views.veriloga --kit K --compare` | behavioural Verilog-A model (OpenVAF/OSDI) vs Python |
 | `python3 -m icicle.views.lef --kit K --gds G --cell C --out X.lef` | LEF abstract |
 | `make clean` | remove `build/` |
+| `make help` | every make target, one line each |
 
 Python entry points need `PYTHONPATH=src` unless `make deps` installed the package.
 
