@@ -5,7 +5,9 @@ and, for layout, the layer map and rule values.
 """
 from __future__ import annotations
 
+import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -167,6 +169,51 @@ class Kit:
     @property
     def cap_density(self) -> float:
         return float(self.data["capacitor"]["c_area"])
+
+    def plate_sides(self) -> tuple[float, float]:
+        """Smallest and largest side (um) of a square MIM plate: the kit's width range, within
+        its area range per device where it has one, on the grid."""
+        c = self.data["capacitor"]
+        lo, hi, g = float(c["wmin"]), float(c["wmax"]), self.grid
+        if c.get("area_min"):
+            lo = max(lo, math.ceil(math.sqrt(float(c["area_min"])) / g - 1e-6) * g)
+        if c.get("area_max"):
+            hi = min(hi, math.floor(math.sqrt(float(c["area_max"])) / g + 1e-6) * g)
+        return round(lo, 6), round(hi, 6)
+
+    def cap_mismatch(self, w: float, l: float) -> float:
+        """Local mismatch of one w x l um plate: sigma of dC/C (the kit's mismatch model)."""
+        c = self.data["capacitor"]
+        dw = float(c.get("dw", 0.0))
+        return float(c["mismatch"]) / math.sqrt((w + dw) * (l + dw))
+
+    def capacitor_sources(self) -> list[dict]:
+        """Each capacitor fact of kit.yaml against the kit's own file it stands in
+        (capacitor.sources): one row per source with the file, the number found there (in
+        kit.yaml's units) and the verdict. A source whose `value` is given checks the model's
+        form (its pattern has no group): the fact is then that value."""
+        c = self.data["capacitor"]
+        rows = []
+        for fact, sources in (c.get("sources") or {}).items():
+            for src in sources:
+                f = self.pdk_path / src["file"]
+                row = {"fact": fact, "file": src["file"], "kit_yaml": c.get(fact)}
+                if not f.is_file():
+                    rows.append({**row, "found": None, "ok": False, "why": f"no file {f}"})
+                    continue
+                m = re.search(src["pattern"], f.read_text(errors="replace"), re.S)
+                if not m:
+                    rows.append({**row, "found": None, "ok": False,
+                                 "why": f"pattern not found in {src['file']}"})
+                    continue
+                found = (float(src["value"]) if "value" in src
+                         else float(m.group(1)) * float(src.get("scale", 1.0)))
+                ok = (row["kit_yaml"] is not None
+                      and math.isclose(float(row["kit_yaml"]), found, rel_tol=1e-9, abs_tol=1e-30))
+                rows.append({**row, "found": found, "ok": ok,
+                             "why": "" if ok else f"kit.yaml says {row['kit_yaml']}, "
+                                                  f"{src['file']} says {found:g}"})
+        return rows
 
 
 def load(name: str) -> Kit:

@@ -12,7 +12,7 @@ Veff = 0.2 V; the fits' ``gamma`` is the body-effect coefficient, not the noise 
 
 Design flow (:func:`budget`):
 
-1. Full scale: the supply at 90 % (the brief requires the SNDR to hold there) sets every
+1. Full scale: the supply at 90 % (the statement of work requires the SNDR to hold there) sets every
    swing.  Differential reference ``Vref <= vref_frac * 0.9*VDD`` (references Vcm +- Vref/4
    stay a quarter of the supply away from the rails, so the reference switches keep
    overdrive), and ``Vref <= range / (swing_margin * max|y|)`` where ``range = 0.9*VDD -
@@ -670,11 +670,16 @@ def _assemble(kit, f, vref: float, cs1: float, unit: float, gain_req: float,
     return d
 
 
-def _unit_plate(kit, c: float) -> tuple[float, float]:
-    """Square MIM plate side (um) giving c, clamped to the kit's plate range."""
-    cap = kit.data["capacitor"]
-    wmin, wmax = float(cap["wmin"]), float(cap["wmax"])
-    lo, hi = wmin, wmax
+def first_plate_sides(kit) -> tuple[float, float]:
+    """Smallest and largest square plate side (um) the first design was sized and signed off
+    with (kit.yaml first_design.plate_side); the kit's own range is Kit.plate_sides()."""
+    lo, hi = kit.data["first_design"]["plate_side"]
+    return float(lo), float(hi)
+
+
+def _unit_plate(kit, c: float, sides: tuple[float, float]) -> tuple[float, float]:
+    """Square MIM plate side (um) giving c, clamped to the plate side range `sides`."""
+    lo, hi = sides
     if kit.cap_value(lo, lo) >= c:
         return lo, kit.cap_value(lo, lo)
     for _ in range(60):
@@ -740,8 +745,8 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
     ymax = max(sw["y1"]["max"], sw["y2"]["max"])
     vref_max = min(a["vref_frac"] * vdd90, out_range / (a["swing_margin"] * ymax))
     dv1 = dsm.A1 * (10 ** (-3 / 20) + 1) + 0.0       # largest first-integrator step (Vref)
-    unit_min = kit.cap_value(float(kit.data["capacitor"]["wmin"]),
-                             float(kit.data["capacitor"]["wmin"]))
+    side_min = first_plate_sides(kit)[0]
+    unit_min = kit.cap_value(side_min, side_min)
     gain_req = float(ASSUME["osr"])
 
     def design(vref, cs1, unit, greq):
@@ -764,7 +769,7 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
         gain_req = g["gain_req"]
     vref = vref_max
     if cs_req <= unit_min:
-        side, cs1 = _unit_plate(kit, unit_min)
+        side, cs1 = _unit_plate(kit, unit_min, first_plate_sides(kit))
         lo, hi = 0.02, vref_max
         for _ in range(40):
             m = (lo + hi) / 2
@@ -776,7 +781,7 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
         cs_note = (f"Cs1 needed {cs_req * 1e15:.1f} fF < smallest MIM plate "
                    f"{unit_min * 1e15:.1f} fF: Cs1 = 1 plate, Vref lowered to meet the target")
     else:
-        side, cs1 = _unit_plate(kit, cs_req)
+        side, cs1 = _unit_plate(kit, cs_req, first_plate_sides(kit))
         cs_note = f"Cs1 = kT/C-limited value, one plate of {side:.2f} um"
     unit = cs1
     d = design(vref, cs1, unit, gain_req)

@@ -86,6 +86,8 @@ F_CGG = 1e5           # Hz, AC point of the Cgg and gm read-out
 F_WHITE = 1e8         # Hz, where S_id is read as white (thermal) noise (flicker subtracted)
 FLICKER_BAND = (1.0, 100.0)     # Hz, where S_id is fitted as K / f^ef
 NOISE_RANGE = (1.0, 1e10, 10)   # Hz from, to, points per decade
+SIG_DIGITS = 6        # significant digits of every fitted number (fit())
+PLOT_DIGITS = 4       # significant digits of every number drawn (plots(): < 0.1 pixel)
 
 
 def key(x: float) -> str:
@@ -220,15 +222,17 @@ def make_noise_job(kit: Kit, vgs: dict, corner: str = "tt", temp: float = 27.0) 
                   temp=temp, includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs)
 
 
-def load_noise(kit: Kit, res: ng.Result) -> dict:
-    """(kind, i) -> {"cgg": F, "gm": S, "f": Hz array, "sid": A^2/Hz array}."""
+def load_noise(kit: Kit, rundir: Path) -> dict:
+    """(kind, i) -> {"cgg": F, "gm": S, "f": Hz array, "sid": A^2/Hz array}, read from the run
+    folder of one noise bench (its ngspice.log and noise_*.txt)."""
     ls, ws = geometry(kit)
+    vals = ng.parse_values((rundir / "ngspice.log").read_text())
     out = {}
     for i in range(len(ls) * len(ws)):
         for kind in KINDS:
             k = _tag(kind, i)
-            _, a = _read(res.dir / f"noise_{k}.txt")
-            out[kind, i] = {"cgg": res[f"cgg_{k}"], "gm": res[f"gm_{k}"],
+            _, a = _read(rundir / f"noise_{k}.txt")
+            out[kind, i] = {"cgg": vals[f"cgg_{k}"], "gm": vals[f"gm_{k}"],
                             "f": a[:, 0], "sid": a[:, 1] ** 2}
     return out
 
@@ -450,17 +454,48 @@ def load_fits(kit_name: str) -> dict:
     return json.loads(p.read_text())
 
 
-def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
-                 workers: int | None = None, progress: bool = True,
-                 write_json: bool = True) -> Fits:
-    kit = kitmod.load(kit) if isinstance(kit, str) else kit
-    corners = list(corners or kit.corners)
-    temps = [float(t) for t in (temps or kit.temps)]
-    workdir = Path(workdir or ROOT / "build" / kit.name / "analysis" / "device")
-    t0 = time.time()
-    jobs = [make_job(kit, c, temps) for c in corners]
-    res = ng.run_many(jobs, workdir, workers=workers, progress=progress)
-    t1 = time.time()
+def _rounded(x, digits: int = SIG_DIGITS):
+    """x with every float rounded to `digits` significant digits (dicts and lists walked)."""
+    if isinstance(x, float):
+        return float(f"{x:.{digits - 1}e}") if math.isfinite(x) else x
+    if isinstance(x, dict):
+        return {k: _rounded(v, digits) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_rounded(v, digits) for v in x]
+    return x
+
+
+def _temp_key(t: float) -> str:
+    return f"{t:g}"
+
+
+def simulate(kit: Kit, workdir: Path, corners: list[str], temps: list[float],
+             workers: int | None = None, progress: bool = True) -> None:
+    """Run both benches into workdir: the I-V bench per corner (folder <corner>), then the
+    capacitance / noise bench per corner and temperature (folder noise-<corner>-<temp>), each
+    geometry biased at Veff = VEFF_NOISE from that corner's own Vt."""
+    res = ng.run_many([make_job(kit, c, temps) for c in corners], workdir, workers=workers,
+                      progress=progress)
+    njobs = [make_noise_job(kit, noise_vgs(kit, load_sweeps(kit, r.dir, t)), c, t)
+             for c, r in zip(corners, res) for t in temps]
+    ng.run_many(njobs, workdir, workers=workers, progress=progress)
+
+
+def run_contents(kit: Kit, workdir: Path) -> tuple[list[str], list[float]]:
+    """Corners and temperatures of the characterisation in workdir (for a fit again)."""
+    corners = [c for c in kit.corners if any((workdir / c).glob("idvg_*.txt"))]
+    if not corners:
+        raise FileNotFoundError(f"{workdir}: no characterisation run of kit {kit.name} "
+                                "(no <corner>/idvg_<temp>.txt): simulate first")
+    temps = sorted(float(f.stem.split("_", 1)[1]) for f in (workdir / corners[0]).glob("idvg_*.txt"))
+    return corners, temps
+
+
+def fit(kit: Kit, workdir: Path, corners: list[str], temps: list[float]) -> Fits:
+    """Every fit of the runs in workdir (see the module docstring). Each number is rounded to
+    SIG_DIGITS significant digits: the least-squares fits differ in their last digits (~1e-12)
+    with the BLAS kernel and thread count, and the fits, the report and the plots must be the
+    same on any machine."""
     ls, ws = geometry(kit)
     meta = dict(bench=str(BENCH.relative_to(ROOT)), L=ls, W=ws, lref=ls[1], wref=ws[-1],
                 vref=kit.supply / 2, phi2=float(_fitcfg(kit).get("phi2", PHI2)),
@@ -478,37 +513,47 @@ def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
                 flicker_method=f"S_id = K/f^ef fitted over {FLICKER_BAND[0]:g}-"
                                f"{FLICKER_BAND[1]:g} Hz; fc where K/f^ef = white; "
                                "kf_area = fc W L (not W-invariant at fixed Veff: fc ~ gm/(WL)); "
-                               "kf_v = K/gm^2 W L (V^2 um2; S_vg = kf_v/(W L f^ef))")
-    fits, sweeps = {}, {}
-    for c, r in zip(corners, res):
+                               "kf_v = K/gm^2 W L (V^2 um2; S_vg = kf_v/(W L f^ef))",
+                digits=f"every fitted number rounded to {SIG_DIGITS} significant digits")
+    fits, sweeps, noise = {}, {}, {}
+    for c in corners:
         fits[c] = {}
         for t in temps:
-            sw = load_sweeps(kit, r.dir, t)
-            sweeps[c, f"{t:g}"] = sw
-            fits[c][f"{t:g}"] = {k: fit_device(kit, sw, k, t) for k in KINDS}
-    # gate capacitance and noise: one small bench per corner and temperature, biased at
-    # Veff = VEFF_NOISE from that corner's own Vt
-    t2 = time.time()
-    nkeys = [(c, t) for c in corners for t in temps]
-    njobs = [make_noise_job(kit, noise_vgs(kit, sweeps[c, f"{t:g}"]), c, t) for c, t in nkeys]
-    nres = ng.run_many(njobs, workdir, workers=workers, progress=progress)
-    noise = {}
-    for (c, t), r in zip(nkeys, nres):
-        nz = load_noise(kit, r)
-        noise[c, f"{t:g}"] = nz
-        for k in KINDS:
-            fits[c][f"{t:g}"][k].update(noise_fit(kit, nz, k, t))
-    t1 += time.time() - t2
+            tk = _temp_key(t)
+            sw = load_sweeps(kit, workdir / c, t)
+            sweeps[c, tk] = sw
+            nz = load_noise(kit, workdir / f"noise-{c}-{tk}")
+            noise[c, tk] = nz
+            fits[c][tk] = {k: {**fit_device(kit, sw, k, t), **noise_fit(kit, nz, k, t)}
+                           for k in KINDS}
     ck = ("tt", "27") if ("tt", "27") in sweeps else next(iter(sweeps))
     check = check_rows(kit, sweeps[ck], fits[ck[0]][ck[1]])
     meta["check_at"] = list(ck)
-    f = Fits(kit.name, meta, fits, check, sweeps,
-             times=dict(simulate=t1 - t0, fit=time.time() - t1), noise=noise)
+    return Fits(kit.name, _rounded(meta), _rounded(fits), _rounded(check), sweeps, noise=noise)
+
+
+def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
+                 workers: int | None = None, progress: bool = True,
+                 write_json: bool = True) -> Fits:
+    kit = kitmod.load(kit) if isinstance(kit, str) else kit
+    corners = list(corners or kit.corners)
+    temps = [float(t) for t in (temps or kit.temps)]
+    workdir = Path(workdir or ROOT / "build" / kit.name / "analysis" / "device")
+    t0 = time.time()
+    simulate(kit, workdir, corners, temps, workers, progress)
+    t1 = time.time()
+    f = fit(kit, workdir, corners, temps)
+    f.times = dict(simulate=t1 - t0, fit=time.time() - t1)
     if write_json:
-        p = json_path(kit.name)
-        p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(json.dumps(f.to_json(), indent=1))
+        write_fits(f)
     return f
+
+
+def write_fits(f: Fits, path: Path | None = None) -> Path:
+    p = Path(path or json_path(f.kit))
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(f.to_json(), indent=1))
+    return p
 
 
 # ------------------------------------------------------------------------------------------
@@ -628,7 +673,17 @@ def error_table(f: Fits) -> str:
     return "\n".join(out)
 
 
+def _q(x):
+    """x (a number or an array) at PLOT_DIGITS significant digits: the plots draw only what
+    is the same on every machine (see fit())."""
+    if np.ndim(x) == 0:
+        return _rounded(float(x), PLOT_DIGITS)
+    return np.array([_rounded(float(v), PLOT_DIGITS) for v in np.ravel(x)]).reshape(np.shape(x))
+
+
 def plots(kit, fits: Fits, outdir: Path) -> list[Path]:
+    """The three report figures (gm/ID, intrinsic gain, ID(VDS)), drawn from the fits and the
+    sweeps at PLOT_DIGITS significant digits."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -648,11 +703,11 @@ def plots(kit, fits: Fits, outdir: Path) -> list[Path]:
             i = il * len(ws) + iw
             ve = sw.vgs - d["vt_L"][key(l)]
             m = (ve > -0.1) & (ve < 0.6)
-            ax.plot(ve[m], (sw.gm[kind, i] / sw.id[kind, i])[m], label=f"sim L={l:g}")
+            ax.plot(_q(ve[m]), _q((sw.gm[kind, i] / sw.id[kind, i])[m]), label=f"sim L={l:g}")
         v = np.linspace(0.08, 0.6, 100)
-        ax.plot(v, 2 / v, "k--", label="2/Veff")
+        ax.plot(_q(v), _q(2 / v), "k--", label="2/Veff")
         k = d["gm_corr_mean"]
-        ax.plot(v, 2 / (k * v), "k:", label=f"2/(k Veff), k={k:.2f}")
+        ax.plot(_q(v), _q(2 / (k * v)), "k:", label=f"2/(k Veff), k={k:.2f}")
         ax.axvspan(min(VEFFS), max(VEFFS), color="0.9")
         ax.set_ylim(0, 30)
         ax.set_xlabel("Veff = VGS - Vt (V)")
@@ -672,9 +727,9 @@ def plots(kit, fits: Fits, outdir: Path) -> list[Path]:
         a_sim = [r["gain"] for r in fits.check if r["dev"] == kind and r["veff"] == VEFF_LAM]
         a_h = [2 / (d["lam"][key(l)] * VEFF_LAM) for l in ls]
         lx = np.linspace(min(ls) * 0.9, max(ls) * 1.1, 50)
-        ax.plot(ls, a_sim, "o-", color=col, label=f"{kind} sim gm/gds")
-        ax.plot(ls, a_h, "x--", color=col, label=f"{kind} 2/(lam(L) Veff)")
-        ax.plot(lx, 2 * lx / (d["lam_a"] * VEFF_LAM), ":", color=col,
+        ax.plot(_q(ls), _q(a_sim), "o-", color=col, label=f"{kind} sim gm/gds")
+        ax.plot(_q(ls), _q(a_h), "x--", color=col, label=f"{kind} 2/(lam(L) Veff)")
+        ax.plot(_q(lx), _q(2 * lx / (d["lam_a"] * VEFF_LAM)), ":", color=col,
                 label=f"{kind} lam=a/L, a={d['lam_a']:.3f}")
     ax.set_xlabel("L (um)")
     ax.set_ylabel(f"intrinsic gain at Veff={VEFF_LAM} V")
@@ -699,10 +754,10 @@ def plots(kit, fits: Fits, outdir: Path) -> list[Path]:
         for ve, col in zip(VEFFS, ("C0", "C1", "C2")):
             j = int(np.argmin(np.abs(sw.vg_lv - (vt + ve))))
             vel = sw.vg_lv[j] - vt
-            ax.plot(sw.vds, sw.id_d[kind, i][j] * 1e6, color=col, label=f"sim Veff={vel:.3f}")
+            ax.plot(_q(sw.vds), _q(sw.id_d[kind, i][j] * 1e6), color=col, label=f"sim Veff={vel:.3f}")
             vd = sw.vds
             core = np.where(vd < vel, kp * w / l * (vel * vd - vd ** 2 / 2), kp / 2 * w / l * vel ** 2)
-            ax.plot(vd, core * (1 + lam * (vd - vref)) * 1e6, "--", color=col)
+            ax.plot(_q(vd), _q(core * (1 + lam * (vd - vref)) * 1e6), "--", color=col)
         ax.set_xlabel("|VDS| (V)")
         ax.set_ylabel("|ID| (uA)")
         ax.set_title(f"{kind} W={w:g} L={l:g}: sim (solid), K', lam fit (dashed)", fontsize=8)
@@ -722,11 +777,26 @@ def main(argv=None) -> int:
     ap.add_argument("--quick", action="store_true", help="tt, ss, ff, sf, fs at 27 C only")
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--plots", default=str(ROOT / "docs" / "analysis"))
+    ap.add_argument("--refit", metavar="RUN_DIR", type=Path,
+                    help="fit again from the run folders of an earlier characterisation "
+                         "(its corners and temperatures), without simulating")
+    ap.add_argument("--json", type=Path, help="where the fits go (default "
+                    "build/<kit>/analysis/devfit.json)")
     a = ap.parse_args(argv)
     t0 = time.time()
     kit = kitmod.load(a.kit)
-    temps = [27.0] if a.quick else None
-    f = characterise(kit, corners=None, temps=temps, workers=a.workers)
+    if a.refit:
+        try:
+            corners, temps = run_contents(kit, a.refit)
+        except FileNotFoundError as e:
+            print(f"devfit: {e}")
+            return 2
+        f = fit(kit, a.refit, corners, temps)
+        f.times = dict(simulate=0.0, fit=time.time() - t0)
+    else:
+        f = characterise(kit, corners=None, temps=[27.0] if a.quick else None,
+                         workers=a.workers, write_json=False)
+    jp = write_fits(f, a.json)
     print(f"\n[devfit] simulate: {f.times['simulate']:.1f} s, fit: {f.times['fit']:.1f} s")
     print()
     print(fit_table(f))
@@ -737,7 +807,7 @@ def main(argv=None) -> int:
     t1 = time.time()
     files = plots(kit, f, Path(a.plots))
     print(f"\n[devfit] plots: {time.time() - t1:.1f} s -> {', '.join(str(p) for p in files)}")
-    print(f"[devfit] json: {json_path(kit.name)}")
+    print(f"[devfit] json: {jp}")
     print(f"[devfit] total: {time.time() - t0:.1f} s")
     return 0
 

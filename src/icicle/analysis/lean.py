@@ -476,9 +476,9 @@ def gain_required(d: dict) -> dict:
 
 # ---- the plan -----------------------------------------------------------------------------------
 def _plate(kit, c: float) -> tuple[float, float]:
-    """Square MIM plate of at least c (the first design's rule), its side snapped up to the
+    """Square MIM plate of at least c within the kit's plate range, its side snapped up to the
     kit grid: (side um, capacitance F)."""
-    side, _ = _unit_plate(kit, c)
+    side, _ = _unit_plate(kit, c, kit.plate_sides())
     side = math.ceil(side / kit.grid - 1e-9) * kit.grid
     return side, kit.cap_value(side, side)
 
@@ -488,8 +488,8 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
     """OTAs and caps at a given Cs1 (F); returns the design dict the noise model reads."""
     a = ASSUME
     a1, a2, b2 = loop["a1"], loop["a2"], loop["b2"]
-    plate_min = kit.cap_value(float(kit.data["capacitor"]["wmin"]),
-                              float(kit.data["capacitor"]["wmin"]))
+    side_min = kit.plate_sides()[0]
+    plate_min = kit.cap_value(side_min, side_min)
     cs1 = max(cs1, plate_min) * mim_scale
     ci1 = cs1 / a1
     # integrator 2 in minimum plates (its noise is shaped by the first integrator): the
@@ -721,7 +721,7 @@ def area(kit, d: dict) -> dict:
     from ..layout.tech import Tech
     t = Tech(kit.name)
     gap = 2 * t.rule("mim_top", "bottom_enc") + t.rule("mim_top", "bottom_space")
-    side_min = float(kit.data["capacitor"]["wmin"])
+    side_min = kit.plate_sides()[0]
     mim = cap_total / dens * ((1 + gap / side_min) ** 2) * a["mim_routing"]
     dev = mos_count(d)["total"] * a["um2_per_mos"]
     blocks = mim + dev

@@ -109,9 +109,9 @@ def rails(pol: dict) -> dict:
 
 
 def _plate(kit: Kit, c: float) -> tuple[float, int]:
-    """MIM plate side (um) and count m giving capacitance c, within the kit's plate range."""
-    cap = kit.data["capacitor"]
-    wmin, wmax = float(cap["wmin"]), float(cap["wmax"])
+    """MIM plate side (um) and count m giving capacitance c, within the first design's plate
+    range."""
+    wmin, wmax = bud.first_plate_sides(kit)
     m = max(1, math.ceil(c / kit.cap_value(wmax, wmax)))
     lo, hi = wmin, wmax
     if kit.cap_value(lo, lo) * m >= c:
@@ -123,7 +123,7 @@ def _plate(kit: Kit, c: float) -> tuple[float, int]:
 
 
 def cmin(kit: Kit) -> float:
-    w = float(kit.data["capacitor"]["wmin"])
+    w = bud.first_plate_sides(kit)[0]
     return kit.cap_value(w, w)
 
 
@@ -488,7 +488,7 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
         s.mos("MZs", tk, "zs", "vb2", rl["sink"], rl["sink"], u7["unit_w"], u7["l"], m=ms,
               role="sink units (current of the zs node)")
     # observation ports of the first-stage outputs (no device: wires only)
-    plate = (float(kit.data["capacitor"]["wmin"]),) * 2
+    plate = (bud.first_plate_sides(kit)[0],) * 2
     sw_w = max(kit.wmin, c["sw_w"])
     sw_l = kit.lmin
     # output CMFB: senses outp/outn (or, planted fault, nothing) -> cms

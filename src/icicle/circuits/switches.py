@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import math
 
+from ..analysis.budget import first_plate_sides
 from ..kit import Kit
 from .subckt import Subckt
 
@@ -33,9 +34,8 @@ C_BOOT = 100e-15      # F: >= 10x the gate + junction load of ms/m8/m4 (~5-8 fF)
 
 
 def plate_for(kit: Kit, c: float) -> float:
-    """Square MIM plate side (um) of at least c, within the kit's plate range."""
-    cap = kit.data["capacitor"]
-    lo, hi = float(cap["wmin"]), float(cap["wmax"])
+    """Square MIM plate side (um) of at least c, within the first design's plate range."""
+    lo, hi = first_plate_sides(kit)
     if kit.cap_value(lo, lo) >= c:
         return lo
     for _ in range(50):

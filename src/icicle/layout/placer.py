@@ -475,7 +475,7 @@ def demo_caps(t: Tech, name="pl_caps") -> Block:
     r.net("BS", "sensitive", "l")
     r.net("BI", "sensitive", "r")
     r.net("DUM", "supply", "l")
-    s = float(t.kit.data["capacitor"].get("wmin", 2.0))
+    s = t.kit.plate_sides()[0]
     u = cap_unit(t, b.ly, s, s)
     b.cap_array(Match("cint", {"S": 5, "I": 20}, "cc2d_ring", rows=5, cols=5), u,
                 {"S": {"B": "BS"}, "I": {"B": "BI"}}, "TOP", "DUM")
@@ -491,7 +491,7 @@ def demo_dac(t: Tech, name="pl_dac") -> Block:
     for n, side in (("B1", "l"), ("B2", "r"), ("B4", "l")):
         r.net(n, "signal", side)
     r.net("DUM", "supply", "r")
-    s = float(t.kit.data["capacitor"].get("wmin", 2.0))
+    s = t.kit.plate_sides()[0]
     u = cap_unit(t, b.ly, s, s)
     b.cap_array(Match("dac", {"A": 2, "B": 4, "C": 8}, "cc2d_ring", rows=4, cols=4), u,
                 {"A": {"B": "B1"}, "B": {"B": "B2"}, "C": {"B": "B4"}}, "TOP", "DUM")
@@ -548,7 +548,7 @@ def demo_cap4(t: Tech, name="pl_cap4") -> Block:
     r.net("BA", "sensitive", "l")
     r.net("BB", "sensitive", "r")
     r.net("DUM", "supply", "l")
-    s = float(t.kit.data["capacitor"].get("wmin", 2.0))
+    s = t.kit.plate_sides()[0]
     u = cap_unit(t, b.ly, s, s)
     b.cap_array(Match("c22", {"A": 2, "B": 2}, "cc2d_ring", rows=2, cols=2), u,
                 {"A": {"B": "BA"}, "B": {"B": "BB"}}, "TOP", "DUM")

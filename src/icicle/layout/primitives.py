@@ -740,7 +740,7 @@ def matrix(tech: Tech, full: bool = False):
         out.append(("mosfet", f"{kind}_dummies_bottom",
                     dict(kind=kind, w=1.0, l=lmin, nf=2, body="ring", dummies=True,
                          gate="bottom", sd_metal="metal3")))
-    cmin = float(tech.kit.data["capacitor"].get("wmin", 2.0))
+    cmin = tech.kit.plate_sides()[0]
     for s in (cmin, 2 * cmin):
         out.append(("mim", f"mim_{_tag(s)}", dict(w=s, l=s)))
     out.append(("mim", f"mim_2x2_{_tag(cmin)}", dict(w=cmin, l=cmin, rows=2, cols=2)))
