@@ -20,6 +20,10 @@ from __future__ import annotations
 
 import copy
 import json
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -27,6 +31,7 @@ import pytest
 from icicle import kit as kitmod
 from icicle.analysis import devfit
 
+ROOT = Path(__file__).resolve().parents[1]
 KITS = ["sky130", "sg13g2"]
 TOL_GM_LIN = 0.03
 TOL_GM_K = 0.12
@@ -202,3 +207,85 @@ def test_planted_gm_as_noise_is_caught(fits):
         errs = noise_errors(faulty)
         print(f"{fits.kit} {kind}: planted gm-for-S_id -> {errs}")
         assert any(e.startswith("gamma_noise") for e in errs)
+
+
+# --- the same fits and pictures on any machine ------------------------------------------------
+# The least-squares fits differ in their last digits (~1e-12 relative) with OpenBLAS's kernel
+# (OPENBLAS_CORETYPE, set on some processors), its thread count and numpy's SIMD level; the
+# report's pictures then differed by tens of pixels from machine to machine. The fit is run again
+# from the same run folders under other settings: the fits (JSON) and the three pictures must be
+# the same bytes.
+def _simd_found() -> list[str]:
+    from numpy._core import _multiarray_umath as mu
+    return [f for f in mu.__cpu_dispatch__ if mu.__cpu_features__.get(f)]
+
+
+def _settings() -> dict:
+    return {"as is": {},
+            "generic BLAS kernel, 1 thread, no numpy SIMD dispatch": {
+                "OPENBLAS_CORETYPE": "Prescott", "OPENBLAS_NUM_THREADS": "1",
+                "NPY_DISABLE_CPU_FEATURES": " ".join(_simd_found())},
+            "4 BLAS threads": {"OPENBLAS_NUM_THREADS": "4"}}
+
+
+def _refit(kit: str, rundir, out, extra: dict) -> dict:
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), **extra)
+    p = subprocess.run([sys.executable, "-m", "icicle.analysis.devfit", "--kit", kit,
+                        "--refit", str(rundir), "--json", str(out / "devfit.json"),
+                        "--plots", str(out)], env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    return {f.name: f.read_bytes() for f in sorted(out.iterdir())}
+
+
+def json_differences(a, b, path="") -> list[str]:
+    """Paths where two fit records differ (values compared exactly)."""
+    if isinstance(a, dict) and isinstance(b, dict):
+        if set(a) != set(b):
+            return [f"{path}: keys {sorted(set(a) ^ set(b))}"]
+        return [d for k in a for d in json_differences(a[k], b[k], f"{path}/{k}")]
+    if isinstance(a, list) and isinstance(b, list):
+        if len(a) != len(b):
+            return [f"{path}: length"]
+        return [d for i, (x, y) in enumerate(zip(a, b)) for d in json_differences(x, y, f"{path}[{i}]")]
+    return [] if a == b else [f"{path}: {a!r} != {b!r}"]
+
+
+def test_fits_and_pictures_are_the_same_under_other_blas_and_threads(fits, tmp_path):
+    assert fits.workdir is not None
+    outs = {}
+    for i, (name, extra) in enumerate(_settings().items()):
+        outs[name] = _refit(fits.kit, fits.workdir, tmp_path / f"s{i}", extra)
+    ref = outs["as is"]
+    assert sorted(ref) == sorted(["devfit.json"] + [f"{fits.kit}-{p}.png"
+                                                    for p in ("gmid", "gain", "idvd")])
+    for name, got in outs.items():
+        for f in ref:
+            assert got[f] == ref[f], f"{fits.kit}: {f} differs with {name}: " + "; ".join(
+                json_differences(json.loads(ref[f]), json.loads(got[f]))[:5]
+                if f.endswith(".json") else [f"{len(got[f])} vs {len(ref[f])} bytes"])
+    # the fits in this process (the tests' own) are the same numbers
+    assert not json_differences(json.loads(json.dumps(fits.to_json())), json.loads(ref["devfit.json"]))
+
+
+def test_rounding_keeps_machine_noise_out_and_a_real_change_in():
+    x = 0.0020489717114280380
+    assert devfit._rounded(x) == devfit._rounded(x * (1 + 4e-12))        # BLAS noise: gone
+    assert devfit._rounded(x) != devfit._rounded(x * (1 + 2e-6))         # 6th digit: kept
+    assert devfit._rounded({"a": [x, 1.0], "b": "s", "c": 3}) == {"a": [0.00204897, 1.0],
+                                                                   "b": "s", "c": 3}
+    # the comparison catches one value changed in its last kept digit among all the fits
+    a = {"fits": {"tt": {"27": {"nmos": {"vt": 0.701234, "lam": {"0.3": 0.213456}}}}}}
+    b = copy.deepcopy(a)
+    b["fits"]["tt"]["27"]["nmos"]["lam"]["0.3"] = 0.213457
+    assert json_differences(a, b) == ["/fits/tt/27/nmos/lam/0.3: 0.213456 != 0.213457"]
+    assert not json_differences(a, copy.deepcopy(a))
+
+
+def test_refit_of_a_folder_without_runs_is_one_clear_line(tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    p = subprocess.run([sys.executable, "-m", "icicle.analysis.devfit", "--kit", "sky130",
+                        "--refit", str(tmp_path)], env=env, capture_output=True, text=True)
+    assert p.returncode == 2
+    assert p.stdout.strip().splitlines() == [
+        f"devfit: {tmp_path}: no characterisation run of kit sky130 (no <corner>/idvg_<temp>.txt): "
+        "simulate first"]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from icicle import ROOT
+from icicle import ROOT, check, unmet
 from icicle import kit as kitmod
 from icicle.analysis import lean
 from icicle.analysis.budget import SizingError, choose_polarity
@@ -19,6 +19,15 @@ from icicle.analysis.budget import SizingError, choose_polarity
 KITS = ["sky130", "sg13g2"]
 TARGET_UA = {"sky130": 20.0, "sg13g2": 30.0}       # issue 14, tt nominal
 _P: dict = {}
+
+
+def plan_figures(kit: str, p: dict) -> list[dict]:
+    """The plan's estimates of spec rows, evaluated against the spec like measured figures."""
+    k = kitmod.load(kit)
+    base = {"kit": kit, "corner": "tt", "temp": 27.0, "supply": k.supply, "bench": "lean plan",
+            "view": "plan"}
+    return check.evaluate(kit, recs=[dict(base, id="area", value=p["area"]["total_mm2"]),
+                                     dict(base, id="current", value=p["currents"]["total"] * 1e6)])
 
 
 def plan(kit):
@@ -32,7 +41,9 @@ def test_plan_meets_its_targets(kit):
     p = plan(kit)
     assert p["currents"]["total"] * 1e6 <= TARGET_UA[kit], lean.table_md(p)
     assert p["mos"]["total"] <= 150
-    assert p["area"]["total_mm2"] <= 0.04            # required; the plan aims at 0.02
+    # the plan's estimates of spec rows (area, current) against their limits: one past its
+    # limit stands on the unmet list with the plan's figure (status 'plan')
+    assert not unmet.planned(kit, plan_figures(kit, p))
     assert p["currents"]["bias_leg"] <= lean.ASSUME["i_leg_max"] * (1 + 1e-9)
     # the loop fits the OTA's range with >= 10 % margin on both integrators
     assert min(p["loop"]["margin_y1"], p["loop"]["margin_y2"]) >= 1.1 - 1e-9
@@ -125,3 +136,23 @@ def test_mim_corners_measured(kit):
     from icicle.analysis.devfit import mim_corners
     m = mim_corners(kitmod.load(kit))
     assert 0.8 < m["low"] < 1.0 < m["high"] < 1.2, m
+
+
+def test_plan_figures_against_the_list():
+    """unmet.planned: a plan figure just past its limit must be listed with the plan's value;
+    at the limit it passes and a listed one is stale; one item failing among passing ones."""
+    def ev(area, current=50.0):
+        base = {"kit": "sg13g2", "corner": "tt", "temp": 27.0, "supply": 1.2, "bench": "plan"}
+        return check.evaluate("sg13g2", recs=[dict(base, id="area", value=area),
+                                              dict(base, id="current", value=current)])
+    entry = {"id": "plan-area-sg13g2", "kit": "sg13g2", "row": "area", "status": "plan",
+             "measured": 0.04001, "closes": "x"}
+    assert not unmet.planned("sg13g2", ev(0.04), entries=[])                 # at the limit
+    assert unmet.planned("sg13g2", ev(0.04001), entries=[])                  # just past, unlisted
+    assert not unmet.planned("sg13g2", ev(0.04001), entries=[entry])         # listed
+    assert any("stale" in x for x in unmet.planned("sg13g2", ev(0.04), entries=[entry]))
+    assert any("says measured" in x for x in unmet.planned("sg13g2", ev(0.0403), entries=[entry]))
+    # the current just past while the area passes (and the other way round)
+    assert len(unmet.planned("sg13g2", ev(0.03, 100.01), entries=[])) == 1
+    assert not unmet.planned("sg13g2", ev(0.03, 100.0), entries=[])
+    assert any("gives no figure" in x for x in unmet.planned("sg13g2", [], entries=[entry]))

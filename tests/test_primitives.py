@@ -110,7 +110,7 @@ def test_mosfet_bottom_gate(tech):
 @pytest.mark.parametrize("rows,cols,scale", [(1, 1, 1), (1, 1, 2), (2, 2, 1)])
 def test_mim(tech, rows, cols, scale):
     ly = kdb.Layout()
-    s = float(tech.kit.data["capacitor"].get("wmin", 2.0)) * scale
+    s = tech.kit.plate_sides()[0] * scale
     p = P.mim_array(tech, ly, s, s, rows, cols)
     _all_on_grid(p.cell, tech.g)
     n = rows * cols

@@ -1,6 +1,7 @@
 * MIM capacitance of one plate under one library section of the kit's capacitor corners
 * (kits/<kit>/kit.yaml capacitor.corners): the AC current at 1 MHz of a plate driven by 1 V.
-* Filled by icicle.analysis.devfit.mim_corners; the FET libraries are not needed here.
+* Filled by icicle.analysis.devfit.mim_corners (LIBS: a capacitor corner section) and
+* mim_plates (LIBS: the tt sections).
 {{LIBS}}
 .include dut.inc
 V1 a 0 dc 0 ac 1

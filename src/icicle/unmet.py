@@ -10,6 +10,9 @@ An entry is one of:
   no record  a spec row with no committed record for the kit (`measured` says what is known)
   corners    a spec row recorded, but not at every corner token of its row: `corners` lists
              exactly the tokens no record covers
+  plan       a figure of the lean plan (build/<kit>/analysis/lean.json: its estimate of a spec
+             row) that misses the row's limit; `measured` is the plan's value. The tests that
+             make the plan hold it to the list (`planned()`), not the committed records
   not built  a cell, view, fault, variant or CI run the statement of work asks for, not built yet; `probe` says
              how the check sees it being built: {test: NAME} (a test function of that name
              exists), {make: TARGET} (the Makefile has the target) or {match: {field: value}}
@@ -18,7 +21,7 @@ An entry is one of:
 The check fails on: a FAIL not on the list; a listed entry that now passes, whose record is
 gone, or whose probe is now satisfied (stale: take it off); a spec row with neither a record
 nor an entry; a planted-fault record that passes its row (the fault was not caught).
-`fresh()` holds figures measured in CI (tests) to the same list.
+`fresh()` holds figures measured in CI (tests) to the same list, `planned()` the plan's figures.
 """
 from __future__ import annotations
 
@@ -36,7 +39,7 @@ from . import spec
 from .sim import measured
 
 UNMET = ROOT / "spec" / "unmet.yaml"
-STATUSES = ("fail", "no record", "corners", "not built")
+STATUSES = ("fail", "no record", "corners", "plan", "not built")
 KITS = tuple(kitmod.available())      # every kit folder under kits/
 
 
@@ -149,6 +152,8 @@ def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
             continue
         if e["status"] != "not built" and not e.get("row"):
             errs.append(f"entry {eid}: status '{e['status']}' needs the spec row it stands for")
+        if e["status"] == "plan" and not isinstance(e.get("measured"), (int, float)):
+            errs.append(f"entry {eid}: status 'plan' needs the plan's figure as 'measured'")
     if errs:
         return errs, evald
 
@@ -238,6 +243,30 @@ def fresh(kit_name: str, evaluated: list[dict], entries: list[dict] | None = Non
     return out
 
 
+def planned(kit_name: str, evaluated: list[dict], entries: list[dict] | None = None) -> list[str]:
+    """The plan's figures (check.evaluate() of the plan's estimates of spec rows) against the
+    list: a figure past its limit must stand on the list ('plan' of its row) with the plan's
+    value; a listed one that now passes, or that the plan no longer gives, is stale."""
+    entries = load() if entries is None else entries
+    listed = {e["row"]: e for e in entries if e["kit"] == kit_name and e["status"] == "plan"}
+    out = []
+    for r in evaluated:
+        e = listed.get(r["id"])
+        if e is None:
+            if not r["ok"]:
+                out.append(f"plan misses its limit, not on the list: {chk.fmt(r)}")
+        elif r["ok"]:
+            out.append(f"entry {e['id']}: stale, the plan meets {r['id']} now "
+                       f"({r['value']:.4g} {r['unit']}): take it off the list")
+        elif abs(float(e["measured"]) - r["value"]) > 5e-3 * abs(r["value"]) + 1e-12:
+            out.append(f"entry {e['id']}: says measured {e['measured']!r}, the plan says "
+                       f"{r['value']:.4g} {r['unit']}")
+    given = {r["id"] for r in evaluated}
+    out += [f"entry {e['id']}: the plan gives no figure of {rid}" for rid, e in listed.items()
+            if rid not in given]
+    return out
+
+
 # ---- printing -----------------------------------------------------------------------------
 def _limit(row: dict | None, e: dict) -> tuple[str, str]:
     if row is None:
@@ -252,7 +281,7 @@ def table(entries: list[dict], rows: list[dict]) -> str:
         row = next((r for r in spec.rows_for(rows, e["kit"]) if r["id"] == e.get("row")), None)
         lim, req = _limit(row, e)
         meas = e.get("measured", "")
-        if e["status"] == "fail" and row is not None:
+        if e["status"] in ("fail", "plan") and row is not None:
             meas = f"{meas:.4g} {row['unit']}".strip()
         if e["status"] == "corners":
             meas = f"no record at {', '.join(map(str, e['corners']))}"

@@ -73,6 +73,8 @@ from ..sim import ngspice as ng
 
 BENCH = ROOT / "benches" / "device" / "mos_tb-char.spice"
 NOISE_BENCH = ROOT / "benches" / "device" / "mos_tb-noise.spice"
+MIM_BENCH = ROOT / "benches" / "device" / "mim_tb-ac.spice"
+MIM_MC_BENCH = ROOT / "benches" / "device" / "mim_tb-mc.spice"
 L_FACTORS = (1.5, 2.0, 4.0)
 WIDTHS = (1.0, 2.0, 5.0)
 VEFFS = (0.15, 0.2, 0.25)
@@ -434,6 +436,7 @@ class Fits:
     sweeps: dict = field(default_factory=dict, repr=False)   # (corner, temp key) -> Sweeps
     times: dict = field(default_factory=dict)
     noise: dict = field(default_factory=dict, repr=False)    # (corner, temp key) -> load_noise
+    workdir: Path | None = None      # the run folders fitted (fit again: --refit)
 
     def get(self, corner="tt", temp=27.0, kind="nmos") -> dict:
         return self.fits[corner][f"{temp:g}"][kind]
@@ -529,7 +532,8 @@ def fit(kit: Kit, workdir: Path, corners: list[str], temps: list[float]) -> Fits
     ck = ("tt", "27") if ("tt", "27") in sweeps else next(iter(sweeps))
     check = check_rows(kit, sweeps[ck], fits[ck[0]][ck[1]])
     meta["check_at"] = list(ck)
-    return Fits(kit.name, _rounded(meta), _rounded(fits), _rounded(check), sweeps, noise=noise)
+    return Fits(kit.name, _rounded(meta), _rounded(fits), _rounded(check), sweeps, noise=noise,
+                workdir=Path(workdir))
 
 
 def characterise(kit, workdir: Path | None = None, corners=None, temps=None,
@@ -571,7 +575,7 @@ def mim_corners(kit, workdir: Path | None = None) -> dict:
     pdk = str(kit.pdk_path)
     lines = {k: [x.format(pdk=pdk) for x in v] for k, v in corners.items()}
     side = 10.0
-    dut = f".subckt mimdut p n\n{kit.cap('c1', 'p', 'n', w=side, l=side)}\n.ends\n"
+    dut = _mim_dut(kit, side, side)
     f = ROOT / "build" / kit.name / "analysis" / "mim.json"
     key = {"lines": lines, "dut": dut}
     if f.is_file():
@@ -579,7 +583,7 @@ def mim_corners(kit, workdir: Path | None = None) -> dict:
         if d.get("key") == key:
             return d["mim"]
     wd = Path(workdir or f.parent / "mim")
-    jobs = [ng.Job(f"mim_{k}", ROOT / "benches" / "device" / "mim_tb-ac.spice", kit,
+    jobs = [ng.Job(f"mim_{k}", MIM_BENCH, kit,
                    subs={"LIBS": "\n".join(v)}, includes={"dut.inc": dut})
             for k, v in lines.items()]
     res = {j.name[4:]: r["cmim"] for j, r in zip(jobs, ng.run_many(jobs, wd, progress=False))}
@@ -590,6 +594,33 @@ def mim_corners(kit, workdir: Path | None = None) -> dict:
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_text(json.dumps({"key": key, "mim": out}, indent=1))
     return out
+
+
+def _mim_dut(kit: Kit, w: float, l: float) -> str:
+    return f".subckt mimdut p n\n{kit.cap('c1', 'p', 'n', w=w, l=l)}\n.ends\n"
+
+
+def mim_plates(kit: Kit, sizes: list[tuple[float, float]], workdir: Path) -> list[float]:
+    """Capacitance (F) of one plate of each (w, l) um in ngspice at 1 MHz, tt sections: the
+    simulation's word against the kit facts of Kit.cap_value."""
+    libs = "\n".join(kit.model_lines("tt"))
+    jobs = [ng.Job(f"mim_{w:g}x{l:g}", MIM_BENCH, kit, subs={"LIBS": libs},
+                   includes={"dut.inc": _mim_dut(kit, w, l)}) for w, l in sizes]
+    return [r["cmim"] for r in ng.run_many(jobs, workdir, progress=False)]
+
+
+def mim_mismatch(kit: Kit, w: float, l: float, workdir: Path, n: int = 200,
+                 seed: int = 7) -> float:
+    """sigma of dC/C of one w x l um plate from a fixed-seed Monte Carlo of the kit's own
+    mismatch section (two plates, sigma of their difference / sqrt(2)): the simulation's word
+    against Kit.cap_mismatch."""
+    job = ng.Job("mim_mc", MIM_MC_BENCH, kit, "tt", 27, includes={"dut.inc": _mim_dut(kit, w, l)},
+                 subs={"NMC": n, "SEED": seed}, mismatch=True)
+    r = ng.run_many([job], workdir, progress=False)[0]
+    d = np.array([v for k, v in r.values.items() if k.startswith("dcc")])
+    if len(d) != n:
+        raise ng.SimError(f"{MIM_MC_BENCH.name}: {len(d)} of {n} samples [run folder {r.dir}]")
+    return float(d.std(ddof=1) / math.sqrt(2))
 
 
 def fit_table(f: Fits, corner="tt", temp=27.0) -> str:

@@ -31,7 +31,10 @@ N 4096) and the Verilog-A model's match to the transistor level.
 
 The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
 `docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it): SKY130 telescopic, constant-gm
-bias, 4.1 uA; SG13G2 folded cascode, fixed bias, 28.6 uA (both at tt, nominal supply).
+bias, 4.1 uA, 0.0118 mm2 estimated; SG13G2 folded cascode, fixed bias, 9.7 uA (both at tt,
+nominal supply). With SG13G2's real MIM floor (1.145 um plates, from the kit's own files) the
+SG13G2 plan estimates 0.0497 mm2, past the 0.04 mm2 limit: it stands on the list (status
+`plan`) until the re-plan of issue 22.
 
 The hand analysis takes its device relations from the reference documents and corrects them by
 fits to ngspice (`icicle.analysis.devfit`): gm = 2 I_D / V_eff and gds = lambda I_D, hence the
@@ -70,6 +73,7 @@ Single steps (outputs under `build/<kit>/`):
 | command | what |
 |---|---|
 | `make KIT=sky130 analysis` | device fits (`benches/device/`), MIM corners, the lean plan (printed; `build/<kit>/analysis/lean.json`), the first design's budget, `docs/analysis/<kit>.md` |
+| `python3 -m icicle.analysis.devfit --kit K --refit build/K/analysis/device` | the device fits again from the run folders, without simulating (fits at 6 significant digits, plots at 4: the same bytes on any BLAS kernel, thread count or SIMD level) |
 | `python3 -m icicle.analysis.lean --kit K [--confirm]` | the lean plan alone (with `--confirm`: the behavioural SNDR window and the starved-tail search) |
 | `make spec` | check the specification table and print it per kit |
 | `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `records/<kit>/figures/` |
@@ -120,7 +124,9 @@ Every package the statement of work names is served by PyPI; none is substituted
 ## Where things are
 
 - `kits/<kit>/` every kit-specific fact (models and corners by effect, devices, capacitor,
-  layer map and rules, sign-off decks). A new kit is a new folder.
+  layer map and rules, sign-off decks). A new kit is a new folder. Each MIM capacitor fact
+  names the kit file it stands in (`capacitor.sources`; `tests/test_kit_capacitor.py` reads
+  them and checks capacitance and mismatch against ngspice).
 - `spec/` the specification table, the statement of work's required figures it is checked
   against (`required.yaml`), and the unmet list (`unmet.yaml`).
 - `records/<kit>/` the committed measured records (above).

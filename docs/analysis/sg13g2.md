@@ -60,7 +60,7 @@ Square law vs ngspice op point (sg13g2 tt 27 C, W=5 um, VDS=0.6 V); errors in % 
 | pmos | 0.52 | 0.2 | 14.2 | 9.49 | -2 | +5 | -1.2 | -0.3 | +1.1 | +1.1 | -5 | -2 | +4 | -2.2 | 82.9 |
 | pmos | 0.52 | 0.25 | 21.9 | 7.85 | -0 | +2 | -4.4 | +0.3 | +5.3 | +1.3 | -1 | +2 | -3 | -9.2 | 71.4 |
 
-The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`.
+The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`. These correct the square-law relations gm = 2 ID / Veff and gds = lambda ID, hence the intrinsic gain (MOS Device Equations and Matching, small-signal gm, gds, gb; the square law: Triode and Active regions; lambda against L: Derivation of I_D vs V_DS with channel-length modulation). Matched pairs are planned at the Veff and L of MOS Device Equations and Matching, Matching, Rule of thumb 1 (Veff, V_T matching) and Rule of thumb 2 (L, beta matching).
 
 ![sg13g2-gain.png](sg13g2-gain.png)
 ![sg13g2-gmid.png](sg13g2-gmid.png)
@@ -68,44 +68,44 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 ## Lean plan (single-stage cascode OTAs)
 
-The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`; the spec's derived rows follow it.
+The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
 Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias. Vref 0.648 V differential (fixed, 60% of 0.9 VDD); loop a1 0.1, a2 0.6667, b2 0.1333 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536).
 
 | topology, bias law | OTA range per side at ss/125 C, 0.9 VDD | a1 | total current |
 |---|---|---|---|
-| folded, constant_gm bias | 0.175 V | 0.0625 | 34.06 uA (MIM 7.25 pF) |
-| folded, fixed bias (chosen) | 0.264 V | 0.1 | 28.64 uA (MIM 4.63 pF) |
-| telescopic, constant_gm bias (rejected) | telescopic: no output range at ('ss', '125') and 90 % supply (-0.086 V) | | |
+| folded, fixed bias (chosen) | 0.264 V | 0.1 | 9.66 uA (MIM 3.82 pF) |
+| telescopic, constant_gm bias (rejected) | telescopic: no output range at ('ss', '125') and 90 % supply (-0.079 V) | | |
 | telescopic, fixed bias (rejected) | no a1 in (0.3333333333333333, 0.25, 0.2, 0.16666666666666666, 0.125, 0.1, 0.08333333333333333, 0.0625) keeps integrator 1 within 0.041 V / 1.1 at Vref 0.648 V | | |
+| folded, constant_gm bias (rejected) | OTA1 (folded): DC gain 1258 < 3000 at ('ss', '125') even with L = 5.64 um | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | A0 worst (corner) | swing/side | eps | devices (W/L um, Veff V at tt / ss125) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 11.63 uA | 11.63 uA | 30.05 uS | 25.08 MHz | 191 fF | 0.887 | 482 (53.7 dB, sf/125; need 128) | 0.264 V | 1.22e-04 | in 1.58/2.34; casc_x 0.34/0.20; casc_y 1.15/0.20; src_y 32.69/5.88; tail 0.34/0.20; src_x 3.16/4.68; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.15, src_x 0.17/0.23 |
-| OTA2 | 12.77 uA | 12.77 uA | 32.60 uS | 16.92 MHz | 307 fF | 0.553 | 310 (49.8 dB, tt/125; need 128) | 0.264 V | 4.97e-04 | in 0.19/0.20; casc_x 0.37/0.20; casc_y 1.27/0.20; src_y 4.07/0.67; tail 0.37/0.20; src_x 0.39/0.53; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.15, src_x 0.17/0.23 |
+| OTA1 | 6.55 uA | 6.55 uA | 16.92 uS | 13.39 MHz | 201 fF | 0.893 | 490 (53.8 dB, sf/125; need 128) | 0.264 V | 1.22e-04 | in 1.19/3.12; casc_x 0.19/0.20; casc_y 0.65/0.20; src_y 24.55/7.84; tail 0.19/0.20; src_x 2.37/6.24; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.15, src_x 0.17/0.23 |
+| OTA2 | 1.43 uA | 1.43 uA | 3.70 uS | 20.76 MHz | 28 fF | 0.452 | 605 (55.6 dB, ss/125; need 128) | 0.264 V | 4.97e-04 | in 0.15/1.40; casc_x 0.15/0.70; casc_y 0.15/0.21; src_y 2.73/3.99; tail 0.15/0.70; src_x 0.26/3.18; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.14, src_x 0.17/0.23 |
 
 | current | value |
 |---|---|
-| OTA1 | 11.63 uA |
-| OTA2 | 12.77 uA |
-| bias | 4.00 uA |
+| OTA1 | 6.55 uA |
+| OTA2 | 1.43 uA |
+| bias | 1.43 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.64 uA |
-| **total (VDD)** | **28.64 uA** |
-| bias leg | 1.00 uA |
+| reference_pins | 0.57 uA |
+| **total (VDD)** | **9.66 uA** |
+| bias leg | 0.36 uA |
 
-Capacitors: Cs1 119.0 fF (plate 8.86 um), Ci1 1190.3 fF, Cs2 373.1 fF, Cd2 74.6 fF, Ci2 559.6 fF, CMFB plates 20.0 fF; MIM total 4.63 pF.
-MOSFETs: 121 (OTA1 23, OTA2 23, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 7811 um2 + devices 6655 um2 = 14466 um2 of blocks; x1.5 floorplan = **0.0217 mm2** (x2.56, the first design's floorplan: 0.0370 mm2).
-FoMS (Schreier) = 158.0 dB at the nominal prediction.
+Capacitors: Cs1 170.1 fF (plate 10.60 um), Ci1 1700.8 fF, Cs2 10.7 fF, Cd2 2.1 fF, Ci2 16.1 fF, CMFB plates 2.1 fF; MIM total 3.82 pF.
+MOSFETs: 113 (OTA1 19, OTA2 19, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 26934 um2 + devices 6215 um2 = 33149 um2 of blocks; x1.5 floorplan = **0.0497 mm2** (x2.56, the first design's floorplan: 0.0849 mm2).
+FoMS (Schreier) = 162.9 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.32 dB; Cs1 halved 71.38 dB (needs <= 71.5: yes); worst at 90 % supply 72.60 dB at slow (ss/125 72.60, ff/-40 73.88, MIM low 72.99; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -82.9, ota1_thermal -79.7, ota1_flicker -81.0, kTC_int2 -104.0, ota2 -101.1, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.56 dB; Cs1 halved 71.22 dB (needs <= 71.5: yes); worst at 90 % supply 72.83 dB at slow (ss/125 72.83, ff/-40 74.14, MIM low 73.20; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -84.4, ota1_thermal -80.5, ota1_flicker -81.6, kTC_int2 -88.6, ota2 -88.2, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.32 dB (72.44..73.99); cs_half 71.31 dB (70.54..72.08); slow 72.52 dB (71.92..73.34); fast 73.87 dB (73.09..74.49); mim_low 73.07 dB (72.35..73.66). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.56 dB (73.14..74.24); cs_half 71.31 dB (70.75..72.15); slow 72.94 dB (72.54..73.71); fast 74.20 dB (73.32..74.89); mim_low 73.39 dB (72.83..74.06). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.0 dB, f 0.25: 74.5 dB, f 0.125: 74.8 dB, f 0.0625: 72.7 dB, f 0.03125: 52.2 dB. SNDR < 72 dB from f = 0.03125; the planted fault uses f = 0.03125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.5 dB, f 0.25: 74.7 dB, f 0.125: 75.6 dB, f 0.0625: 56.9 dB, f 0.03125: 36.1 dB. SNDR < 72 dB from f = 0.0625; the planted fault uses f = 0.0625 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -194,32 +194,34 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 
 ## Specification (spec/spec.yaml)
 
-| id | figure | brief | limit | unit | conditions | corners | reason for revision |
+`plan needs`: the lean plan's value for each row with a `budget` key, times its `scale`; 'sized to the plan' marks a row where the plan needs more than the limit.
+
+| id | figure | required | limit | plan needs | unit | conditions | corners |
 |---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 | >= 72 | dB | 10 kHz band, OSR 128, fs 2.56 MHz, nominal supply, amplitude sweep | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| sndr_90pct | peak SNDR at 90 % supply | >= 72 | >= 72 | dB | as sndr_peak, VDD = 0.9 x nominal | tt, ss, ff, sf, fs |  |
-| osr | oversampling ratio | = 128 | = 128 |  | fs = 2.56 MHz, 10 kHz band |  |  |
-| bandwidth | signal bandwidth | >= 10 | >= 10 | kHz |  |  |  |
-| current | total supply current | <= 100 | <= 100 | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| area | block area (boundary) | <= 0.04 | <= 0.04 | mm2 | layout boundary incl. guard rings and pins |  |  |
-| supply_sg13g2 | supply voltage | = 1.2 | = 1.2 | V | SNDR also held at 1.08 V (sndr_90pct) |  |  |
-| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |  |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |  |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | V/us | as above | ss, -40, 125 |  |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | V/us | as above | ss, -40, 125 |  |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 | mV | input CM = VDD/2 | tt |  |
-| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |  |
-| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |  |
-| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |  |
-| va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |  |
-| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |  |
-| sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |  |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |  |
+| sndr_peak | peak SNDR | >= 72 | >= 72 |  | dB | 10 kHz band, OSR 128, fs 2.56 MHz, nominal supply, amplitude sweep | tt, ss, ff, sf, fs, -40, 27, 125 |
+| sndr_90pct | peak SNDR at 90 % supply | >= 72 | >= 72 |  | dB | as sndr_peak, VDD = 0.9 x nominal | tt, ss, ff, sf, fs |
+| osr | oversampling ratio | = 128 | = 128 |  |  | fs = 2.56 MHz, 10 kHz band |  |
+| bandwidth | signal bandwidth | >= 10 | >= 10 |  | kHz |  |  |
+| current | total supply current | <= 100 | <= 100 |  | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |
+| area | block area (boundary) | <= 0.04 | <= 0.04 |  | mm2 | layout boundary incl. guard rings and pins |  |
+| supply_sg13g2 | supply voltage | = 1.2 | = 1.2 |  | V | SNDR also held at 1.08 V (sndr_90pct) |  |
+| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 13.39 | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 20.76 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0004974 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
+| cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 0.8294 | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 1.379 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.2423 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
+| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
+| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 |  | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 |  | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |
+| va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
+| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
+| sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -75.49 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |

@@ -60,7 +60,7 @@ Square law vs ngspice op point (sky130 tt 27 C, W=5 um, VDS=0.9 V); errors in % 
 | pmos | 0.6 | 0.2 | 10.5 | 9.62 | -1 | +4 | -1.9 | -0.6 | +0.2 | +0.2 | +73 | -4 | +4 | -2.1 | 152.8 |
 | pmos | 0.6 | 0.25 | 16.3 | 7.98 | -0 | +0 | -5.5 | +0.7 | +3.1 | +0.3 | +78 | -1 | -3 | -8.3 | 130.5 |
 
-The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`.
+The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and lambda(L, Veff) (`lam_v`); see `src/icicle/analysis/devfit.py`. These correct the square-law relations gm = 2 ID / Veff and gds = lambda ID, hence the intrinsic gain (MOS Device Equations and Matching, small-signal gm, gds, gb; the square law: Triode and Active regions; lambda against L: Derivation of I_D vs V_DS with channel-length modulation). Matched pairs are planned at the Veff and L of MOS Device Equations and Matching, Matching, Rule of thumb 1 (Veff, V_T matching) and Rule of thumb 2 (L, beta matching).
 
 ![sky130-gain.png](sky130-gain.png)
 ![sky130-gmid.png](sky130-gmid.png)
@@ -68,7 +68,7 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 ## Lean plan (single-stage cascode OTAs)
 
-The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`; the spec's derived rows follow it.
+The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
 Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, constant gm bias. Vref 0.972 V differential (fixed, 60% of 0.9 VDD); loop a1 0.1667, a2 0.5, b2 0.1667 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536).
 
@@ -100,12 +100,12 @@ MOSFETs: 109 (OTA1 17, OTA2 17, bias 8, comparator (StrongARM + SR latch) 19, cl
 Area estimate: MIM 1849 um2 + devices 5995 um2 = 7844 um2 of blocks; x1.5 floorplan = **0.0118 mm2** (x2.56, the first design's floorplan: 0.0201 mm2).
 FoMS (Schreier) = 164.8 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.55 dB; Cs1 halved 71.22 dB (needs <= 71.5: yes); worst at 90 % supply 72.76 dB at slow (ss/125 72.76, ff/-40 74.18, MIM low 73.07; needs >= 72.5: yes).
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.55 dB; Cs1 halved 71.21 dB (needs <= 71.5: yes); worst at 90 % supply 72.76 dB at slow (ss/125 72.76, ff/-40 74.18, MIM low 73.07; needs >= 72.5: yes).
 In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -81.2, ota1_thermal -80.4, ota1_flicker -82.6, kTC_int2 -100.2, ota2 -101.3, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.40 dB (72.60..74.26); cs_half 71.12 dB (70.35..71.84); slow 72.57 dB (72.05..73.22); fast 74.11 dB (73.61..74.89); mim_low 73.02 dB (72.34..73.52). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.44 dB (72.61..74.26); cs_half 71.13 dB (70.37..71.82); slow 72.57 dB (72.02..73.19); fast 74.09 dB (73.56..74.88); mim_low 73.06 dB (72.36..73.63). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.2 dB, f 0.25: 64.3 dB, f 0.125: 43.1 dB, f 0.0625: 18.7 dB, f 0.03125: 6.8 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.1 dB, f 0.25: 64.2 dB, f 0.125: 43.1 dB, f 0.0625: 18.7 dB, f 0.03125: 6.8 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.125 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -194,32 +194,34 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 
 ## Specification (spec/spec.yaml)
 
-| id | figure | brief | limit | unit | conditions | corners | reason for revision |
+`plan needs`: the lean plan's value for each row with a `budget` key, times its `scale`; 'sized to the plan' marks a row where the plan needs more than the limit.
+
+| id | figure | required | limit | plan needs | unit | conditions | corners |
 |---|---|---|---|---|---|---|---|
-| sndr_peak | peak SNDR | >= 72 | >= 72 | dB | 10 kHz band, OSR 128, fs 2.56 MHz, nominal supply, amplitude sweep | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| sndr_90pct | peak SNDR at 90 % supply | >= 72 | >= 72 | dB | as sndr_peak, VDD = 0.9 x nominal | tt, ss, ff, sf, fs |  |
-| osr | oversampling ratio | = 128 | = 128 |  | fs = 2.56 MHz, 10 kHz band |  |  |
-| bandwidth | signal bandwidth | >= 10 | >= 10 | kHz |  |  |  |
-| current | total supply current | <= 100 | <= 100 | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| area | block area (boundary) | <= 0.04 | <= 0.04 | mm2 | layout boundary incl. guard rings and pins |  |  |
-| supply_sky130 | supply voltage | = 1.8 | = 1.8 | V | SNDR also held at 1.62 V (sndr_90pct) |  |  |
-| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |  |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |  |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| cmfb_pm | CMFB loop phase margin |  | >= 45 | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |  |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | V/us | as above | ss, -40, 125 |  |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| cmfb_error | output common-mode error over the full differential swing |  | <= 30 | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |  |
-| comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 | mV | input CM = VDD/2 | tt |  |
-| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |  |
-| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |  |
-| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |  |
-| va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |  |
-| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |  |
-| sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |  |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |  |
+| sndr_peak | peak SNDR | >= 72 | >= 72 |  | dB | 10 kHz band, OSR 128, fs 2.56 MHz, nominal supply, amplitude sweep | tt, ss, ff, sf, fs, -40, 27, 125 |
+| sndr_90pct | peak SNDR at 90 % supply | >= 72 | >= 72 |  | dB | as sndr_peak, VDD = 0.9 x nominal | tt, ss, ff, sf, fs |
+| osr | oversampling ratio | = 128 | = 128 |  |  | fs = 2.56 MHz, 10 kHz band |  |
+| bandwidth | signal bandwidth | >= 10 | >= 10 |  | kHz |  |  |
+| current | total supply current | <= 100 | <= 100 |  | uA | VDD nominal, fs 2.56 MHz, mean over >= 1000 clock cycles | tt, ss, ff, sf, fs, -40, 27, 125 |
+| area | block area (boundary) | <= 0.04 | <= 0.04 |  | mm2 | layout boundary incl. guard rings and pins |  |
+| supply_sky130 | supply voltage | = 1.8 | = 1.8 |  | V | SNDR also held at 1.62 V (sndr_90pct) |  |
+| ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 11.85 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 13.38 | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0008289 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
+| cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 13.81 (sized to the plan) | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 12.8 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5326 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
+| comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
+| switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 |  | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 |  | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |
+| va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
+| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
+| sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | <= -75.48 | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
