@@ -660,22 +660,25 @@ def mim_array(tech: Tech, layout: kdb.Layout, w: float, l: float, rows: int = 1,
     W, Lc = t.du(w), t.du(l)
     if W < d.r(top, "width") or Lc < d.r(top, "width"):
         raise ValueError("MIM plate below the minimum width")
-    # spacing between units: plate spacing and top-metal spacing (top metal may overhang)
-    ev, et = d.r(top, "enc_via"), d.r(top, "top_enc_via")
-    over = max(0, et - ev)
-    gap = d.even(max(d.r(top, "space"), d.r(tm, "space") + 2 * over))
-    if t.has_rule("mim_top", "top_space"):
-        gap = max(gap, d.even(d.r(tm, "space") + 2 * over))
+    # spacing between units: plate spacing and top-metal spacing. The top metal overhangs the
+    # plate by its via enclosure beyond the plate's, or, on a plate narrower than the top
+    # metal's minimum width (SG13G2: 1.145 um plates, 1.64 um TopMetal1), by half the shortfall
+    ev, et, mw = d.r(top, "enc_via"), d.r(top, "top_enc_via"), d.r(tm, "width")
+
+    def gap(size: int) -> int:
+        over = max(0, et - ev, d.even(max(0, mw - size)) // 2)
+        return d.even(max(d.r(top, "space"), d.r(tm, "space") + 2 * over))
+    gx, gy = gap(W), gap(Lc)
     pins = {}
     lines = []
     for r in range(rows):
         for c in range(cols):
             pn = "T" if single else f"T{r}_{c}"
-            _mim_unit(d, c * (W + gap), r * (Lc + gap), W, Lc, pn)
+            _mim_unit(d, c * (W + gx), r * (Lc + gy), W, Lc, pn)
             cname = "C1" if single else f"C{r}_{c}"
             lines.append(t.kit.cap(cname, pn, "B", w=t.snap(w), l=t.snap(l)))
     eb = d.r(top, "bottom_enc")
-    X1, Y1 = cols * (W + gap) - gap, rows * (Lc + gap) - gap
+    X1, Y1 = cols * (W + gx) - gx, rows * (Lc + gy) - gy
     d.box(bot, -eb, -eb, X1 + eb, Y1 + eb)
     # bottom-plate tab for the pin, left of the plate, clear of the top metal
     tabw = d.even(max(4 * d.r(bot, "width"), d.r(tm, "space")))
