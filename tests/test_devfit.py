@@ -19,6 +19,7 @@ Tolerances (hand/sim - 1, at tt 27 C, Veff = 0.15 / 0.2 / 0.25 V, L = 1.5 / 2 / 
 from __future__ import annotations
 
 import copy
+import dataclasses
 import json
 import os
 import subprocess
@@ -289,3 +290,156 @@ def test_refit_of_a_folder_without_runs_is_one_clear_line(tmp_path):
     assert p.stdout.strip().splitlines() == [
         f"devfit: {tmp_path}: no characterisation run of kit sky130 (no <corner>/idvg_<temp>.txt): "
         "simulate first"]
+
+
+# --- saturation voltage (vdsat_v, vdsat_lin) against ngspice's op-point gds ------------------
+# vdsat is where gds has risen to 2 x gds(VREF) (the swing row: gain within -6 dB of A0). The
+# check reads ngspice's own op-point gds along a 2 mV VDS sweep (benches/device/
+# mos_tb-vdsat.spice) of L = 1.5 Lmin, W = wref biased at the fitted vt_L + Veff, at tt 27 C (the
+# shared fits) and ss 125 C (one characterisation run of its own), and finds the crossing there.
+# Tolerance max(10 %, 15 mV): the fitted vdsat comes from a supply/60 VDS grid and supply/48 VG
+# levels (observed within 3.2 % at tt, ss, ff); the square law's Veff/n is 18-74 % low, and the
+# neighbouring Veff of VEFFS (50 mV on) 13-21 % high, so both are caught. (A slip of one VG
+# level, 25 mV on sg13g2, moves vdsat ~20 mV there: inside the tolerance, not caught.)
+TOL_VDSAT = (0.10, 0.015)
+VEFF_SAT = 0.2                 # V, bias of the vdsat_v check
+VEFF_LIN = (0.1, 0.2, 0.35)    # V, where vdsat_lin is checked: the Veff range an OTA has
+# c1 = dvdsat/dVeff: the square law's gds-halving point moves 1:1 with Veff. sg13g2's long pmos
+# (L = 4 Lmin) moves only 0.42-0.46 (tt..ff, -40..125 C; its large intercept c0 ~ 0.25 V carries
+# most of vdsat), so the bound is 0.3, not 0.5; it still catches a vdsat that does not follow Veff
+# (c1 ~ 0 or < 0) or one in the wrong unit (x1000).
+C1 = (0.3, 2.0)
+SAT_CORNERS = (("tt", 27.0), ("ss", 125.0))
+
+
+def op_gds_crossing(vds: np.ndarray, gds: np.ndarray, vref: float) -> float:
+    """VDS below vref where ngspice's op gds first reaches 2 x gds(vref), scanning down from
+    vref (linear interpolation on the fine sweep)."""
+    g2 = 2 * float(np.interp(vref, vds, gds))
+    k = int(np.searchsorted(vds, vref)) - 1
+    while k >= 0 and gds[k] < g2:
+        k -= 1
+    assert k >= 0, "no crossing below vref"
+    return float(vds[k] + (g2 - gds[k]) / (gds[k + 1] - gds[k]) * (vds[k + 1] - vds[k]))
+
+
+@pytest.fixture(scope="module")
+def sat(fits, tmp_path_factory):
+    """Per corner of SAT_CORNERS: the fits (kind -> dict) and the op-point crossing of each
+    (kind, Veff of VEFF_LIN) at L = 1.5 Lmin, W = wref."""
+    kit = kitmod.load(fits.kit)
+    from icicle.sim import ngspice as ng
+    wd = tmp_path_factory.mktemp(f"vdsat_{fits.kit}")
+    ls, ws = devfit.geometry(kit)
+    f_at = {("tt", 27.0): {k: fits.get("tt", 27, k) for k in devfit.KINDS}}
+    # ss 125 C: the I-V bench of that corner alone (the shared fits are at 27 C only)
+    r = ng.run_many([devfit.make_job(kit, "ss", [125.0])], wd, workers=1, progress=False)[0]
+    sw = devfit.load_sweeps(kit, r.dir, 125.0)
+    f_at["ss", 125.0] = devfit._rounded({k: devfit.fit_device(kit, sw, k, 125.0)
+                                         for k in devfit.KINDS})
+    l, w = ls[0], ws[-1]
+    devs = {ck: [(f"{kind[0]}{j}", kind, w, l, f[kind]["vt_L"][devfit.key(l)] + ve)
+                 for kind in devfit.KINDS for j, ve in enumerate(VEFF_LIN)]
+            for ck, f in f_at.items()}
+    jobs = [devfit.make_vdsat_job(kit, devs[ck], *ck) for ck in SAT_CORNERS]
+    res = ng.run_many(jobs, wd, workers=2, progress=False)
+    out = {}
+    for ck, rr in zip(SAT_CORNERS, res):
+        d = devfit.load_vdsat(kit, rr.dir, devs[ck])
+        sim = {(kind, VEFF_LIN[int(tag[1:])]): op_gds_crossing(d[tag]["vds"], d[tag]["gds"],
+                                                              kit.supply / 2)
+               for tag, kind, *_ in devs[ck]}
+        out[ck] = dict(fits=f_at[ck], sim=sim)
+    return dict(kit=fits.kit, L=devfit.key(l), at=out)
+
+
+def vdsat_errors(sat: dict, ck: tuple, vdsat_of) -> list[str]:
+    """Fitted vdsat (vdsat_of(fits of one kind, L key, Veff)) vs the op-point gds crossing at
+    VEFF_SAT, beyond TOL_VDSAT."""
+    bad = []
+    a = sat["at"][ck]
+    for kind in devfit.KINDS:
+        sim = a["sim"][kind, VEFF_SAT]
+        got = vdsat_of(a["fits"][kind], sat["L"], VEFF_SAT)
+        if abs(got - sim) > max(TOL_VDSAT[0] * sim, TOL_VDSAT[1]):
+            bad.append(f"{kind} {ck[0]} {ck[1]:g} C: vdsat {got:.4f} V, op gds {sim:.4f} V")
+    return bad
+
+
+def _fitted(d, lk, ve):
+    return d["vdsat_v"][lk][devfit.key(ve)]
+
+
+def _veff_over_n(d, lk, ve):       # the square law's saturation voltage (the old model)
+    return ve / d["n_L"][lk]
+
+
+def _next_veff(d, lk, ve):          # read at the neighbouring Veff of VEFFS
+    return d["vdsat_v"][lk][devfit.key(devfit.VEFFS[devfit.VEFFS.index(ve) + 1])]
+
+
+def test_vdsat_matches_op_point_gds(sat):
+    for ck in SAT_CORNERS:
+        a = sat["at"][ck]
+        for kind in devfit.KINDS:
+            d = a["fits"][kind]
+            print(f"{sat['kit']} {ck[0]} {ck[1]:g} C {kind} L={sat['L']}: op gds "
+                  f"{a['sim'][kind, VEFF_SAT]:.4f} V, vdsat_v {_fitted(d, sat['L'], VEFF_SAT):.4f}"
+                  f" V, Veff/n {_veff_over_n(d, sat['L'], VEFF_SAT):.4f} V")
+        assert not vdsat_errors(sat, ck, _fitted), vdsat_errors(sat, ck, _fitted)
+        # the line the plan evaluates, over the Veff range an OTA has
+        for kind in devfit.KINDS:
+            c1, c0 = a["fits"][kind]["vdsat_lin"][sat["L"]]
+            for ve in VEFF_LIN:
+                sim = a["sim"][kind, ve]
+                assert abs(c1 * ve + c0 - sim) <= max(TOL_VDSAT[0] * sim, TOL_VDSAT[1]), (
+                    sat["kit"], ck, kind, ve, c1 * ve + c0, sim)
+
+
+def test_planted_vdsat_as_veff_over_n_is_caught(sat):
+    """The old model (Veff/n) fails the same check at ss 125 C; the fitted vdsat passes it."""
+    ck = ("ss", 125.0)
+    assert not vdsat_errors(sat, ck, _fitted)
+    errs = vdsat_errors(sat, ck, _veff_over_n)
+    print(f"{sat['kit']}: planted Veff/n -> {errs}")
+    assert errs
+
+
+def test_planted_vdsat_at_wrong_veff_is_caught(sat):
+    """vdsat read at the next Veff of VEFFS fails for every kind at both corners."""
+    for ck in SAT_CORNERS:
+        assert not vdsat_errors(sat, ck, _fitted)
+        errs = vdsat_errors(sat, ck, _next_veff)
+        print(f"{sat['kit']}: planted next Veff -> {errs}")
+        assert len(errs) == len(devfit.KINDS), errs
+
+
+def vdsat_sanity_errors(d: dict) -> list[str]:
+    bad = []
+    for lk, byv in d["vdsat_v"].items():
+        v = [byv[devfit.key(ve)] for ve in devfit.VEFFS]
+        if not all(a < b for a, b in zip(v, v[1:])):
+            bad.append(f"L={lk}: vdsat {v} does not rise with Veff")
+        c1 = d["vdsat_lin"][lk][0]
+        if not C1[0] <= c1 <= C1[1]:
+            bad.append(f"L={lk}: c1 {c1:.3f}")
+    return bad
+
+
+def test_vdsat_is_physical(fits, sat):
+    kit = kitmod.load(fits.kit)
+    ls = [devfit.key(l) for l in fits.meta["L"]]
+    every = [(c, 27.0, byt["27"]) for c, byt in fits.fits.items()] + [
+        ("ss", 125.0, sat["at"]["ss", 125.0]["fits"])]
+    for c, t, byk in every:
+        for kind in devfit.KINDS:
+            d = byk[kind]
+            assert sorted(d["vdsat_v"]) == sorted(ls) == sorted(d["vdsat_lin"])
+            assert not vdsat_sanity_errors(d), (fits.kit, c, t, kind, vdsat_sanity_errors(d))
+    # planted: the VG levels of the ID(VDS) sweep read in reverse order
+    sw = fits.sweeps["tt", "27"]
+    rev = dataclasses.replace(sw, id_d={k: v[::-1] for k, v in sw.id_d.items()})
+    for kind in devfit.KINDS:
+        errs = vdsat_sanity_errors(devfit.fit_device(kit, rev, kind, 27.0))
+        print(f"{fits.kit} {kind}: planted reversed VG levels -> {errs}")
+        assert errs

@@ -19,6 +19,14 @@ Methods (all voltages of the pmos are magnitudes; pmos Vt is reported as |Vt|):
   gm_corr  the square law overestimates gm in moderate inversion / velocity saturation:
         hand analysis should use gm = 2 ID / (Veff * k) with k = gm_corr[L] (geometric mean of
         (2 ID / Veff) / gm_ngspice over Veff = 0.15, 0.2, 0.25 V; Veff = VGS - vt_L).
+  vdsat saturation voltage as the output-swing row reads it (gain within -6 dB of A0): the VDS
+        below VREF at which gds = dID/dVDS has risen to twice its value at VDS = VREF (the
+        device's ro halved), from the ID(VDS) sweep (difference quotients at the midpoints of
+        the VDS grid, crossing interpolated in log gds), per VG level, then interpolated to
+        Veff = 0.15, 0.2, 0.25 V (vdsat_v); vdsat_lin = line fit vdsat = c1 Veff + c0 over every
+        VG level with Veff in 0.1..0.35 V. Both at W = wref, per L, every corner and temperature.
+        Checked against ngspice's op-point gds along a 2 mV VDS sweep (benches/device/
+        mos_tb-vdsat.spice, make_vdsat_job): the square-law Veff/n is far below it.
 Gate capacitance and noise (second bench, benches/device/mos_tb-noise.spice, every corner and
 temperature; each geometry biased at Veff = 0.2 V from its own Vt, VDS = VREF, VSB = 0):
   cox   Cgg/(W L) (F/um2) at W = wref, L = lref; Cgg = Im(I_gate)/(2 pi f) at 100 kHz with the
@@ -45,6 +53,8 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
         "gm_corr_lin": {L: [k1, v0 (V)]}  gm = 2 ID / (k1 Veff + v0), the accurate form,
         "lam_v": {L: {Veff: 1/V}} lambda at Veff 0.15/0.2/0.25, "lam_ab": [a, b] lam = a/L + b,
         "gm_id": {L: {Veff: gm/ID from ngspice}},
+        "vdsat_v": {L: {Veff: V}} saturation voltage (gds = 2 x gds(VREF)) at Veff 0.15/0.2/0.25,
+        "vdsat_lin": {L: [c1, c0 (V)]}  vdsat = c1 Veff + c0, fitted over Veff 0.1..0.35 V,
         "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
         "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
         "cox": F/um2, "gamma_noise": -, "kf_area": Hz um2, "kf_v": V^2 um2, "ef": -,
@@ -75,10 +85,12 @@ BENCH = ROOT / "benches" / "device" / "mos_tb-char.spice"
 NOISE_BENCH = ROOT / "benches" / "device" / "mos_tb-noise.spice"
 MIM_BENCH = ROOT / "benches" / "device" / "mim_tb-ac.spice"
 MIM_MC_BENCH = ROOT / "benches" / "device" / "mim_tb-mc.spice"
+VDSAT_BENCH = ROOT / "benches" / "device" / "mos_tb-vdsat.spice"
 L_FACTORS = (1.5, 2.0, 4.0)
 WIDTHS = (1.0, 2.0, 5.0)
 VEFFS = (0.15, 0.2, 0.25)
 VEFF_LAM = 0.2
+VDSAT_LIN_RANGE = (0.1, 0.35)   # V, Veff of the vdsat line fit: the Veff an OTA has at any corner
 PHI2 = 0.8
 KINDS = ("nmos", "pmos")
 K_B_Q = 8.617333e-5  # V/K
@@ -302,6 +314,36 @@ def noise_fit(kit: Kit, nz: dict, kind: str, temp: float = 27.0,
 
 
 # ------------------------------------------------------------------------------------------
+# saturation-voltage check bench: ngspice's own op-point gds along a fine VDS sweep
+def make_vdsat_job(kit: Kit, devices: list[tuple], corner: str = "tt", temp: float = 27.0,
+                   vstep: float = 0.002) -> ng.Job:
+    """devices: (tag, kind, w, l, vgs) each with its own gate source (pmos: -vgs), source and
+    bulk at 0, drain swept 0..supply in steps of vstep (pmos on the mirrored node)."""
+    lines = ["* devices under test: written by icicle.analysis.devfit (vdsat bench)"]
+    iv, opv = [], []
+    for tag, kind, w, l, vgs in devices:
+        sgn = 1 if kind == "nmos" else -1
+        drain = "d" if kind == "nmos" else "dp"
+        lines += [f"Vg{tag} g{tag} 0 {sgn * vgs:.6g}", f"Vm{tag} {drain} d{tag} 0",
+                  kit.mos(tag, kind, f"d{tag}", f"g{tag}", "0", "0", w, l)]
+        iv.append(f"i(vm{tag})")
+        opv.append(kit.op_vector(kind, f"x{tag}", "gds"))
+    subs = dict(IV=" ".join(iv), OPV=" ".join(opv), VDD=f"{kit.supply:.4g}",
+                VREF=f"{kit.supply / 2:.4g}", VSTEP=f"{vstep:g}")
+    return ng.Job(name=f"vdsat-{corner}-{temp:g}", bench=VDSAT_BENCH, kit=kit, corner=corner,
+                  temp=temp, includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs)
+
+
+def load_vdsat(kit: Kit, rundir: Path, devices: list[tuple]) -> dict:
+    """tag -> {"vds": V, "id": A, "gds": S} (magnitudes) of one vdsat bench run."""
+    names, a = _read(rundir / "gds.txt")
+    col = {n.lower(): j for j, n in enumerate(names)}
+    return {tag: {"vds": a[:, 0], "id": np.abs(a[:, col[f"i(vm{tag})".lower()]]),
+                  "gds": np.abs(a[:, col[kit.op_vector(kind, f"x{tag}", "gds").lower()]])}
+            for tag, kind, *_ in devices}
+
+
+# ------------------------------------------------------------------------------------------
 # extraction
 def vt_sqrt(vgs: np.ndarray, idd: np.ndarray) -> tuple[float, float]:
     """(Vt, slope of sqrt(ID)) from the tangent at the steepest point of sqrt(ID)(VGS)."""
@@ -330,6 +372,37 @@ def lam_at(sw: Sweeps, kind: str, i: int, vgs_target: float, vref: float, win: f
     return float(np.interp(vgs_target, sw.vg_lv, lam))
 
 
+def vdsat_rows(sw: Sweeps, kind: str, i: int, vref: float) -> np.ndarray:
+    """Saturation voltage of each VG level of the ID(VDS) sweep: the VDS below vref where
+    gds = dID/dVDS has risen to twice its value at VDS = vref (below it the device's ro has
+    halved: the output-swing row's -6 dB of A0). gds is the difference quotient of
+    neighbouring points, placed at their midpoint (its error is a quarter of the central
+    difference's on the same grid); the crossing is interpolated in log gds, which falls about
+    exponentially through saturation. nan for a level without a crossing below vref."""
+    vm = (sw.vds[1:] + sw.vds[:-1]) / 2
+    out = []
+    for row in sw.id_d[kind, i]:
+        g = np.diff(row) / np.diff(sw.vds)
+        g2 = 2 * float(np.interp(vref, vm, g))
+        k = int(np.searchsorted(vm, vref)) - 1      # last midpoint below vref
+        while k >= 0 and g[k] < g2:
+            k -= 1
+        if k < 0 or not g2 > 0:
+            out.append(math.nan)
+            continue
+        la, lb = math.log(g[k]), math.log(max(g[k + 1], 1e-300))
+        out.append(float(vm[k] + (math.log(g2) - la) / (lb - la) * (vm[k + 1] - vm[k])))
+    return np.array(out)
+
+
+def vdsat_at(sw: Sweeps, kind: str, i: int, vgs_target: float, vref: float) -> float:
+    """Saturation voltage (vdsat_rows) at VGS target, interpolated between the VG levels of the
+    ID(VDS) sweep (as lam_at does for lambda)."""
+    v = vdsat_rows(sw, kind, i, vref)
+    ok = np.isfinite(v)
+    return float(np.interp(vgs_target, sw.vg_lv[ok], v[ok]))
+
+
 def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
                widths: list[float] | None = None) -> dict:
     """Fits of one device kind at one corner/temperature. `widths` overrides the W the fit
@@ -342,7 +415,7 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
     iw = ws.index(wref)
     out = {"phi2": phi2, "vt_L": {}, "kp_L": {}, "n_L": {}, "gamma_L": {}, "lam": {},
            "gm_corr": {}, "gm_corr_lin": {}, "lam_v": {}, "vt_W": {}, "kp_W": {},
-           "gm_id": {}}
+           "gm_id": {}, "vdsat_v": {}, "vdsat_lin": {}}
     for il, l in enumerate(ls):
         for jw, w in enumerate(ws):
             i = il * len(ws) + jw
@@ -377,6 +450,16 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
             out["lam_v"][key(l)] = {key(ve): lam_at(sw, kind, i, vt + ve, vref, 0.1 * kit.supply)
                                     for ve in VEFFS}
             out["gm_id"][key(l)] = gmid
+            out["vdsat_v"][key(l)] = {key(ve): vdsat_at(sw, kind, i, vt + ve, vref)
+                                      for ve in VEFFS}
+            # the straight line over every VG level in VDSAT_LIN_RANGE (no interpolation): the
+            # plan evaluates it at the Veff a corner really has
+            vrow = vdsat_rows(sw, kind, i, vref)
+            ve_row = sw.vg_lv - vt
+            m = ((ve_row >= VDSAT_LIN_RANGE[0] - 1e-9) & (ve_row <= VDSAT_LIN_RANGE[1] + 1e-9)
+                 & np.isfinite(vrow))
+            c1, c0 = np.polyfit(ve_row[m], vrow[m], 1)
+            out["vdsat_lin"][key(l)] = [float(c1), float(c0)]
     lk = [float(k) for k in out["lam"]]
     lv = np.array(list(out["lam"].values()))
     inv = 1 / np.array(lk)
@@ -507,6 +590,10 @@ def fit(kit: Kit, workdir: Path, corners: list[str], temps: list[float]) -> Fits
                 gm_corr="gm = 2 ID / (Veff * k), k = gm_corr[L]",
                 lam_method="dID/dVDS / ID at VDS=vref (line fit over vref +- 0.1 supply), "
                            "Veff=0.2",
+                vdsat_method="VDS below vref where dID/dVDS = 2 x its value at vref "
+                             "(midpoint difference quotients, log-gds crossing), per VG level; "
+                             "vdsat_v interpolated to Veff, vdsat_lin = [c1, c0] line fit over "
+                             f"Veff {VDSAT_LIN_RANGE[0]:g}..{VDSAT_LIN_RANGE[1]:g} V; W = wref",
                 noise_bench=str(NOISE_BENCH.relative_to(ROOT)),
                 noise_bias=f"Veff={VEFF_NOISE} V (own Vt per geometry), VDS=vref, VSB=0",
                 cox_method=f"Cgg/(W L), Cgg = Im(Ig)/(2 pi f) at {F_CGG:g} Hz, saturation: "
@@ -673,6 +760,23 @@ def fit_table(f: Fits, corner="tt", temp=27.0) -> str:
     return "\n".join(out)
 
 
+def vdsat_table(f: Fits, corner: str, temp: float) -> str:
+    """vdsat (gds = 2 x gds(VREF)) against the square law's Veff/n (n = n_L), W = wref."""
+    ls = f.meta["L"]
+    out = [f"Saturation voltage {f.kit} {corner} {temp:g} C (W={f.meta['wref']:g} um): vdsat / "
+           "Veff/n (V), n = n_L; vdsat = c1 Veff + c0", "",
+           "| dev | L | " + " | ".join(f"Veff={ve:g}" for ve in VEFFS) + " | c1, c0 (V) |",
+           "|---|---|" + "---|" * (len(VEFFS) + 1)]
+    for kind in KINDS:
+        d = f.get(corner, temp, kind)
+        for l in ls:
+            n = d["n_L"][key(l)]
+            out.append(f"| {kind} | {l:g} | " + " | ".join(
+                f"{d['vdsat_v'][key(l)][key(ve)]:.3f} / {ve / n:.3f}" for ve in VEFFS)
+                + " | {:.3f}, {:+.3f} |".format(*d["vdsat_lin"][key(l)]))
+    return "\n".join(out)
+
+
 def corner_table(f: Fits, temp=27.0) -> str:
     out = [f"Vt (V) and K' (uA/V^2) by corner, {temp:g} C", "",
            "| corner | nmos Vt | nmos K' | pmos Vt | pmos K' |", "|---|---|---|---|---|"]
@@ -835,6 +939,10 @@ def main(argv=None) -> int:
     print(corner_table(f))
     print()
     print(error_table(f))
+    for c, t in (("tt", 27.0), ("ss", 125.0)):
+        if f"{t:g}" in f.fits.get(c, {}):
+            print()
+            print(vdsat_table(f, c, t))
     t1 = time.time()
     files = plots(kit, f, Path(a.plots))
     print(f"\n[devfit] plots: {time.time() - t1:.1f} s -> {', '.join(str(p) for p in files)}")
