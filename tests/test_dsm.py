@@ -10,12 +10,19 @@ Tolerances:
   in-band bins (OSR 16 on 65536 points): std of the estimate ~ 4.34/sqrt(2000) ~ 0.1 dB.
 * planted faults vs prediction: 1.5 dB (finite gain, linear-model prediction) and 1 dB (Cs
   halved) -- prediction and simulation both carry ~0.3 dB of estimation spread.
+* feed-forward (CIFF) loop: its SQNR within 3 dB of the CIFB loop's (same NTF; the 1-bit
+  fluctuation from one loop's idle pattern to the other's is 1..2 dB); noise sources within
+  1 dB of the budget's formulas (measured agreement 0.3 dB; each chosen to lower the SNR by
+  >= 4 dB, so a CIFF path that ignored it fails).
 """
 from __future__ import annotations
 
 import copy
+import hashlib
+import inspect
 import json
 import math
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +31,7 @@ import pytest
 from icicle import kit as kitmod
 from icicle.analysis import budget as bud
 from icicle.analysis import dsm
-from icicle.analysis.sndr import analyse, coherent_tone, plot_psd
+from icicle.analysis.sndr import analyse, coherent_tone, plot_psd, spectrum
 
 CASES = Path(__file__).parent / "cases"
 FITS = json.loads((CASES / "budget_fits_synthetic.json").read_text())
@@ -230,3 +237,258 @@ def test_budget_confirmed_by_behavioural_model():
     s = b["behavioural"]
     assert abs(s["peak_sndr"] - b["predicted"]["sndr"]) < 1.5
     assert s["cs_halved_peak_sndr"] < 72.0
+
+
+# ---- feed-forward (CIFF) loop ----------------------------------------------------------------
+CIFF = dsm.Params(loop="ciff", a1=0.5, a2=0.5)
+F_IN = coherent_tone(FS, N, FB / 5, FB)[0]       # the tone sndr_at uses
+
+# CIFB bitstreams (sha256 of the bits, N = 16384, seed 3) computed by simulate() as it was
+# before the CIFF loop was added: the CIFB path must stay bit-identical.  "full" switches on
+# every non-ideality (kT/C with DAC caps, OTA noise and flicker, gain, GBW, slewing, offset,
+# hysteresis, mismatch, jitter); "clip" clips both integrators.
+CIFB_REF = {
+    "ideal": (dsm.Params(), -4.0,
+              "5aec0cda02cfd816d3a00ef6a496c553568b92b2fe1fa62d4db4b59fb3b5492c"),
+    "full": (dsm.Params(vref=0.9, cs1=40e-15, cd1=20e-15, cs2=20e-15, cd2=10e-15, cp1=10e-15,
+                        cp2=5e-15, gain1=200.0, gain2=100.0, gbw1=20e6, gbw2=15e6, beta1=0.6,
+                        beta2=0.7, sr1=8e6, sr2=6e6, ota_psd1=1e-16, ota_psd2=2e-16,
+                        f_corner1=20e3, comp_offset=0.01, comp_hyst=0.005, d1=0.002, d2=-0.003,
+                        sigma_t=1e-10, y_clip=0.9), -3.0,
+             "301234c1de3bec2ffbd151d97969abd5a4946ad680609c40d10281270ff9c8e6"),
+    "clip": (dsm.Params(y_clip=0.5), -3.0,
+             "b03205f1b18e0753d1484bdc8883772f006c824af2d140b1649cf6ecb3daa418"),
+}
+
+
+def _bits_hash(p, amp_dbfs):
+    f = coherent_tone(FS, 16384, FB / 5, FB)[0]
+    v = dsm.simulate(p, 10 ** (amp_dbfs / 20), f, 16384, seed=3)
+    return hashlib.sha256((v > 0).astype(np.uint8).tobytes()).hexdigest()
+
+
+@pytest.mark.parametrize("case", sorted(CIFB_REF))
+def test_cifb_bitstream_unchanged(case):
+    p, amp, ref = CIFB_REF[case]
+    assert p.loop == "cifb"
+    assert _bits_hash(p, amp) == ref
+    # planted: the hash sees a change as small as a 1 mV comparator offset
+    assert _bits_hash(p.with_(comp_offset=p.comp_offset + 1e-3), amp) != ref
+
+
+def test_loop_field_checked():
+    with pytest.raises(ValueError, match="loop"):
+        dsm.Params(loop="cifx")
+    assert CIFF.ff_weights() == (1.0, 0.25)          # 2*a2, a1*a2
+
+
+def test_ciff_sqnr_matches_cifb():
+    """Same NTF (1 - z^-1)^2: the ideal CIFF loop at a1 = 1/2 reaches the CIFB loop's SQNR."""
+    rf = dsm.sndr_at(CIFF, -4.0)
+    rb = dsm.sndr_at(dsm.Params(), -4.0)
+    assert rf["sndr"] > 80.0 and abs(rf["sndr"] - rb["sndr"]) <= 3.0, (rf["sndr"], rb["sndr"])
+    pk = dsm.peak_sndr(CIFF, np.arange(-8.0, -1.5, 1.0))      # sweep / peak_sndr with CIFF
+    assert 82.0 <= pk["peak_sndr"] <= 90.0 and -8 <= pk["at_dbfs"] <= -2, pk
+
+
+def _tone_db(x):
+    """Power of the input-frequency component of x (dB re a unit-amplitude sine)."""
+    c = int(round(F_IN * N / FS))
+    return 10 * math.log10(spectrum(x)[c - 2:c + 3].sum() / 0.5)   # Hann main lobe +-2
+
+
+def _signal_in_integrators(p, amp_dbfs=-4.0):
+    """Tone content of y1/a1 and y2/(a1*a2) (dB re the input) and the CIFB loop's."""
+    out = []
+    for q in (p, dsm.Params()):
+        _, y1, y2 = dsm.simulate(q, 10 ** (amp_dbfs / 20), F_IN, N, return_states=True)
+        out.append((_tone_db(y1 / q.a1), _tone_db(y2 / (q.a1 * q.a2))))
+    (f1, f2), (b1, b2) = out
+    return {"y1_below": b1 - f1, "y2_below": b2 - f2}
+
+
+def _integrators_free_of_signal(s):
+    # y1: CIFB's y1/a1 carries ~2x the input (y1 = a1 z^-1 (1 + z^-1) U); CIFF's only the
+    # differenced quantisation error (measured 53 dB below).  y2: the 1-bit comparator's gain
+    # k < 1 makes y2 carry U (1/k - 1) in CIFF against U/k in CIFB, i.e. (1 - k) of it
+    # (measured 6.5 dB below at -4 dBFS); without the direct path y2 carries U/k (0 dB):
+    # 3 dB lies between.
+    return s["y1_below"] >= 30.0 and s["y2_below"] >= 3.0
+
+
+def test_ciff_stf_one_and_integrators_free_of_signal():
+    r = dsm.sndr_at(CIFF, -4.0)
+    assert abs(r["signal_dbfs"] - (-4.0)) < 0.1                 # STF = 1 in band
+    s = _signal_in_integrators(CIFF)
+    assert _integrators_free_of_signal(s), s
+    # the first integrator's peak barely grows with the input (-20 -> -4 dBFS), CIFB's does
+    g = {}
+    for q in (CIFF, dsm.Params()):
+        lo, hi = (dsm.swing_stats(q, 10 ** (a / 20), F_IN)["y1_per_a1"] for a in (-20.0, -4.0))
+        g[q.loop] = hi / lo
+    assert g["ciff"] < 1.1 and g["cifb"] > 1.3, g
+    # the plan's numbers: CIFF y1 per a1 well below CIFB's (so a1 can grow)
+    sf = dsm.swing_stats(CIFF, 10 ** (-4 / 20), F_IN)
+    sb = dsm.swing_stats(dsm.Params(), 10 ** (-4 / 20), F_IN)
+    assert sf["y1_per_a1"] < 0.7 * sb["y1_per_a1"], (sf["y1_per_a1"], sb["y1_per_a1"])
+    assert sf["w"]["max"] > sf["y2"]["max"]     # the comparator sees the weighted sum
+
+
+@pytest.mark.parametrize("a1,a2", [(0.25, 0.5), (1.0, 0.5), (0.5, 0.25)])
+def test_ciff_scales_exactly_with_coefficients(a1, a2):
+    """w/(a1 a2) is the same sequence for any a1, a2 (powers of two: no rounding), so the
+    bitstream is the same and y1/a1, y2/(a1 a2) are the same numbers."""
+    amp = 10 ** (-4 / 20)
+    ref = dsm.swing_stats(CIFF, amp, F_IN)
+    p = CIFF.with_(a1=a1, a2=a2)
+    s = dsm.swing_stats(p, amp, F_IN)
+    assert (s["y1_per_a1"], s["y2_per_a1a2"]) == (ref["y1_per_a1"], ref["y2_per_a1a2"])
+    assert np.array_equal(dsm.simulate(p, amp, F_IN), dsm.simulate(CIFF, amp, F_IN))
+    # planted: a direct-path weight that does not follow a1*a2 breaks the identity
+    bad = p.with_(ff_u=0.25)
+    assert not np.array_equal(dsm.simulate(bad, amp, F_IN), dsm.simulate(CIFF, amp, F_IN))
+
+
+def test_planted_ciff_weight_a2_instead_of_2a2():
+    # c1 = a2 gives NTF = (1 - z^-1)^2 / (1 - z^-1 + z^-2): poles on the unit circle (at
+    # fs/6), the loop at the edge of instability
+    r0 = dsm.sndr_at(CIFF, -4.0)
+    r1 = dsm.sndr_at(CIFF.with_(ff_y1=CIFF.a2), -4.0)
+    assert r0["sndr"] - r1["sndr"] >= 10.0, (r0["sndr"], r1["sndr"])
+
+
+def test_planted_ciff_without_direct_path_puts_signal_back():
+    s = _signal_in_integrators(CIFF.with_(ff_u=0.0))
+    assert not _integrators_free_of_signal(s), s
+    assert s["y2_below"] < 1.0          # y2 carries the signal as in CIFB
+
+
+def test_ciff_ktc_has_no_cd2():
+    p = CIFF.with_(cs1=40e-15, cs2=20e-15)
+    assert dsm.ktc_var(p.with_(cd2=10e-15)) == dsm.ktc_var(p)
+    pb = p.with_(loop="cifb")
+    assert dsm.ktc_var(pb.with_(cd2=10e-15))[1] > dsm.ktc_var(pb)[1]
+
+
+def test_ciff_cs1_halved_costs_3db():
+    # kT/C dominates (in band 2.5e-8 Vref^2 against 6e-10 of quantisation noise)
+    amp = -4.0
+    p = CIFF.with_(vref=0.8, cs1=8e-15)
+    q = _inband_noise(dsm.sndr_at(CIFF, amp))
+    r0 = dsm.sndr_at(p, amp, seed=7)
+    r1 = dsm.sndr_at(p.with_(cs1=4e-15), amp, seed=7)
+    ktc = dsm.ktc_var(p)[0] / OSR
+    pred = 10 * math.log10((q + 2 * ktc) / (q + ktc))
+    assert 2.5 < pred and abs((r0["snr"] - r1["snr"]) - pred) < 1.0, (r0["snr"], r1["snr"], pred)
+
+
+def _k2(p):
+    # integrator-2 input referred to the modulator input: / |a1 z^-1/(1 - z^-1)|^2, in band
+    return math.pi ** 2 / (3 * OSR ** 3 * p.a1 ** 2)
+
+
+_AMP = 10 ** (-4 / 20)
+NOISE_CASES = {
+    "kTC_cs2": (dict(cs2=0.1e-15), lambda p: dsm.ktc_var(p)[1] * _k2(p)),
+    "ota1_thermal": (dict(cs1=1e-12, gbw1=1e9, ota_psd1=1e-15),
+                     lambda p: (dsm.ktc_var(p)[0] + dsm.ota_var(p, 1)) / OSR),
+    "ota1_flicker": (dict(cs1=1e-12, gbw1=1e7, ota_psd1=1e-15, f_corner1=1e6),
+                     lambda p: (dsm.ktc_var(p)[0] + dsm.ota_var(p, 1)) / OSR +
+                     p.ota_psd1 * p.f_corner1 * math.log(FB / (FS / N))),
+    "ota2_thermal": (dict(cs2=1e-12, gbw2=1e9, ota_psd2=1e-12),
+                     lambda p: (dsm.ktc_var(p)[1] + dsm.ota_var(p, 2)) * _k2(p)),
+    "jitter": (dict(sigma_t=80e-9),
+               lambda p: (2 * math.pi * F_IN * _AMP * p.sigma_t) ** 2 / 2 / OSR),
+}
+
+
+@pytest.mark.parametrize("name", sorted(NOISE_CASES))
+def test_ciff_noise_sources_as_predicted(name):
+    """Each noise source reaches the CIFF output as the budget's formulas say (integrator-1
+    input: gain 1 in band; integrator-2 input: divided by the first integrator's gain)."""
+    over, added = NOISE_CASES[name]
+    q = _inband_noise(dsm.sndr_at(CIFF, -4.0))
+    p = CIFF.with_(**over)
+    pred = 10 * math.log10(_AMP ** 2 / 2 / (q + added(p)))
+
+    def ok(r):
+        return abs(r["snr"] - pred) < 1.0
+
+    assert ok(dsm.sndr_at(p, -4.0, seed=5)), pred
+    # planted: a CIFF path that ignored the source would give the ideal loop's SNR
+    assert not ok(dsm.sndr_at(CIFF, -4.0, seed=5))
+
+
+def test_ciff_finite_gain_costs_sqnr():
+    """OTA gain 30: leakage moves the NTF zeros to p ~ 0.984; the linear model predicts
+    +5.1 dB of in-band quantisation noise, the 1-bit loop shows 3.5 dB (mean over -8..-2 dBFS;
+    the CIFB loop behaves the same way: 3.2 predicted, 2.0 simulated).  2 dB is the check."""
+    amps = np.arange(-8.0, -1.5, 1.0)
+    n0 = np.mean([_inband_noise(dsm.sndr_at(CIFF, a)) for a in amps])
+
+    def rise(p):
+        return 10 * math.log10(np.mean([_inband_noise(dsm.sndr_at(p, a)) for a in amps]) / n0)
+
+    assert rise(CIFF.with_(gain1=30.0, gain2=30.0)) >= 2.0
+    assert rise(CIFF.with_(gain1=3000.0, gain2=3000.0)) < 2.0      # gain enough: no loss
+
+
+def _measure(p, amp_dbfs=-4.0):
+    v, y1, y2 = dsm.simulate(p, 10 ** (amp_dbfs / 20), F_IN, N, seed=5, return_states=True)
+    r = analyse(v, FS, FB, f_in=F_IN)
+    return {"sndr": r["sndr"], "sig": r["signal_dbfs"], "y1": float(np.abs(y1).max()),
+            "y2": float(np.abs(y2).max()), "y2_mean": float(y2.mean())}
+
+
+@lru_cache(maxsize=1)
+def _ciff_ideal():
+    return _measure(CIFF)       # the reference every non-ideality case is compared with
+
+
+# (passing case, failing case, check(ideal, result)); each one line, reasons in comments
+NONIDEAL = {
+    # the largest step a1*(|u| + 1) ~ 0.82 Vref cannot slew in t_s = 156 ns at 4 V/us; at
+    # 10 V/us it slews in 82 ns and settles over the 23 time constants left
+    "slew": (dict(gbw1=50e6, sr1=4e6), dict(gbw1=50e6, sr1=10e6),
+             lambda b, r: b["sndr"] - r["sndr"] >= 10.0),
+    # linear settling error exp(-t_s/tau) = 0.14 at 2 MHz shrinks the integrator gains (the
+    # y1 peak); at 20 MHz it is 3e-9.  A gain error alone costs the 1-bit loop no SQNR.
+    "gbw": (dict(gbw1=2e6, gbw2=2e6), dict(gbw1=20e6, gbw2=20e6),
+            lambda b, r: r["y1"] <= 0.9 * b["y1"] and abs(b["sndr"] - r["sndr"]) < 2.0),
+    # the offset at the comparator is shaped by the NTF: the loop moves the mean of y2 by it
+    "offset": (dict(comp_offset=0.05), dict(comp_offset=0.0),
+               lambda b, r: abs(r["y2_mean"] - b["y2_mean"] - 0.05) < 0.005),
+    # hysteresis 0.2 (at w, whose peak is ~1.25) holds decisions and adds in-band noise
+    "hysteresis": (dict(comp_hyst=0.2), dict(comp_hyst=0.01),
+                   lambda b, r: b["sndr"] - r["sndr"] >= 3.0),
+    # y1, y2 peak at ~0.9, 1.0 Vref at a1 = a2 = 1/2: clipping at 0.7 breaks the loop
+    "clip": (dict(y_clip=0.7), dict(y_clip=2.0),
+             lambda b, r: max(r["y1"], r["y2"]) <= 0.7 and b["sndr"] - r["sndr"] >= 10.0),
+    # DAC 1 gain error: the loop makes (1 + d1) v follow u, so the signal drops by 1/(1 + d1);
+    # d2 (the second DAC's) has no DAC to act on in CIFF
+    "dac_mismatch": (dict(d1=0.05), dict(d2=0.05),
+                     lambda b, r: abs(r["sig"] - b["sig"] + 20 * math.log10(1.05)) < 0.02),
+}
+
+
+@pytest.mark.parametrize("name", sorted(NONIDEAL))
+def test_ciff_nonidealities_act(name):
+    good, bad, check = NONIDEAL[name]
+    b = _ciff_ideal()
+    assert check(b, _measure(CIFF.with_(**good)))
+    assert not check(b, _measure(CIFF.with_(**bad)))
+
+
+def test_q_table_loop_keyword():
+    sig = inspect.signature(bud._q_table.__wrapped__)
+    assert list(sig.parameters)[:5] == ["a1", "a2", "b2", "fs", "osr"]
+    assert sig.parameters["loop"].default == "cifb"      # CIFB callers: same call, same key
+    amps, nb = bud._q_table(0.25, 0.5, 0.25, FS, OSR)
+    amps_f, nf = bud._q_table(0.5, 0.5, 0.0, FS, OSR, loop="ciff")   # b2 unused in CIFF
+    assert amps_f == amps
+    sel = [i for i, a in enumerate(amps) if -8 <= a <= -2]
+    d = 10 * math.log10(np.mean([nf[i] for i in sel]) / np.mean([nb[i] for i in sel]))
+    assert abs(d) < 3.0, d
+    # planted: with the keyword dropped the same call is a CIFB loop without its second DAC
+    _, nx = bud._q_table(0.5, 0.5, 0.0, FS, OSR)
+    assert 10 * math.log10(np.mean([nx[i] for i in sel]) / np.mean([nb[i] for i in sel])) > 10

@@ -323,11 +323,11 @@ def loop_pm(wc: float, p2: float, p3: float) -> tuple[float, float]:
 
 # ---------------------------------------------------------------------------------------------
 @lru_cache(maxsize=32)
-def _q_table(a1: float, a2: float, b2: float, fs: float, osr: int) -> tuple:
+def _q_table(a1: float, a2: float, b2: float, fs: float, osr: int, loop: str = "cifb") -> tuple:
     """Quantisation noise power (Vref^2, in band) of the ideal loop vs amplitude (dBFS),
-    mean over two coherent tones."""
+    mean over two coherent tones; ``loop``: dsm.Params.loop ("cifb", or "ciff": b2 unused)."""
     from .sndr import analyse, coherent_tone
-    p = dsm.Params(fs=fs, a1=a1, a2=a2, b2=b2)
+    p = dsm.Params(fs=fs, a1=a1, a2=a2, b2=b2, loop=loop)
     fb = fs / (2 * osr)
     amps = tuple(np.arange(-12.0, -0.99, 1.0))
     nq = []

@@ -1,6 +1,7 @@
 """Behavioural model of the second-order, 1-bit, fully differential SC delta-sigma loop.
 
-Loop (Boser-Wooley, two delaying SC integrators, CIFB)::
+Two loop forms, chosen by ``Params.loop``.  ``"cifb"`` (default; Boser-Wooley, two delaying SC
+integrators, a DAC into each)::
 
     v[n]    = sgn(y2[n] - offset)            (comparator; hysteresis keeps v[n-1] near 0)
     y1[n+1] = p1*y1[n] + g1*a1*(u[n] - v[n]*(1+d1))           + settling error
@@ -9,6 +10,33 @@ Loop (Boser-Wooley, two delaying SC integrators, CIFB)::
 All voltages are differential and in units of the differential reference ``Vref`` (a sine of
 amplitude 1 is 0 dBFS).  With ``b2 = 2*a1*a2`` the linearised loop (comparator gain
 ``1/(a1*a2)``) has NTF = (1 - z^-1)^2 and STF = z^-2.
+
+``"ciff"`` (feed-forward: one DAC, into integrator 1; the comparator input is a passive
+weighted sum)::
+
+    w[n]    = y2[n] + c1*y1[n] + c0*u[n]     (c1 = ff_y1, default 2*a2; c0 = ff_u, default a1*a2)
+    v[n]    = sgn(w[n] - offset)
+    y1[n+1] = p1*y1[n] + g1*a1*(u[n] - v[n]*(1+d1))           + settling error
+    y2[n+1] = p2*y2[n] + g2*a2*y1[n]                           + settling error
+
+Derivation: with delaying integrators the filter from (u - v) to w is
+``c1*a1*z^-1/(1-z^-1) + a1*a2*z^-2/(1-z^-1)^2``; scaled by the comparator gain ``1/(a1*a2)``
+it is ``L = (2 z^-1 - z^-2)/(1-z^-1)^2`` when ``c1 = 2*a2``, so NTF = 1/(1+L) = (1 - z^-1)^2;
+the direct path ``c0*u = a1*a2*u`` adds ``u`` after the scaling, so V = U + NTF*E: STF = 1.
+In the ideal loop, exactly (not only in the linear model), y1 = -a1*z^-1*(1 - z^-1)*E and
+y2 = -a1*a2*z^-2*E with E = v - w/(a1*a2): y1 carries the differenced quantisation error
+and no signal (> 50 dB below CIFB's y1 at the input tone), so a1 can be larger than in CIFB
+for the same swing.  y2 is not
+free of signal with a 1-bit comparator: its effective gain k < 1 leaves U*(1/k - 1) in E (CIFB's
+y2 carries U/k), about 6 dB below CIFB's y2 at -4 dBFS.  Peaks of the ideal loop at -4 dBFS
+(:func:`swing_stats`): y1/a1 = 1.78 (CIFB 2.99), y2/(a1*a2) = 4.00 (CIFB 5.10).  The ideal loop
+scales exactly: y1/a1 and y2/(a1*a2) do not depend on a1, a2 (``w/(a1*a2)`` is the same
+sequence).
+
+b2, cd2 and d2 are not used (no DAC into integrator 2).  The input-referred noise of
+integrator 1 (kT/C of Cs1/Cd1, OTA1 thermal and flicker) enters integrator 1 only; the direct
+path sees the clean (jittered) input -- its own sampling noise, like the comparator offset, is
+at the comparator and shaped by the NTF, so it is not modelled apart from the offset.
 
 Coefficient choice: ``a1 = 1/4`` (Cs1/Ci1), ``a2 = 1/2`` (Cs2/Ci2), ``b2 = 1/4`` (Cd2/Ci2).
 The comparator only sees the sign of y2, so a2, b2 only set the y2 scale; a1 = 1/4 keeps the
@@ -23,8 +51,8 @@ Non-idealities (each a field of :class:`Params`; all default to ideal):
 * kT/C: per single-ended side, sampling + integrating phase deposit ``2kT/C`` (the "phase
   pair"); the two sides are uncorrelated, so the differential input-referred variance is
   ``4kT/Cs`` (+ ``4kT*Cd/Cs^2`` if a separate DAC cap Cd is used).  Added to u[n] as white
-  Gaussian noise, divided by Vref^2.  The second integrator gets ``4kT/Cs2`` (+DAC) at its
-  input (a2 path).
+  Gaussian noise, divided by Vref^2.  The second integrator gets ``4kT/Cs2`` (+DAC in CIFB;
+  CIFF has no Cd2) at its input (a2 path).
 * OTA finite DC gain A (per integrator, with C_p = input parasitic):
   ``p = (1 + 1/A) / (1 + (1 + (Cs+Cp)/Ci)/A)  ~ 1 - (Cs+Cp)/(A*Ci)``  (integrator leakage)
   ``g = 1 / (1 + (1 + (Cs+Cp)/Ci)/A)``                                   (gain error)
@@ -33,8 +61,10 @@ Non-idealities (each a field of :class:`Params`; all default to ideal):
   linear (error ``dy*exp(-t_s/tau)``); otherwise it slews for ``t_sl = (|dy| - SR*tau)/SR``
   and then settles linearly (error ``SR*tau*exp(-(t_s - t_sl)/tau)``); if ``t_sl >= t_s``
   the error is ``|dy| - SR*t_s``.
-* comparator offset and hysteresis (in units of Vref at y2).
-* capacitor mismatch: DAC-path gain errors d1, d2 (Cdac vs Cs).
+* comparator offset and hysteresis (in units of Vref at the comparator input: y2 in CIFB,
+  w in CIFF).
+* capacitor mismatch: DAC-path gain errors d1, d2 (Cdac vs Cs); in CIFF the passive-sum
+  weights ff_y1, ff_u can be set apart from their ideal values.
 * OTA thermal noise: input-referred density ``S`` (V^2/Hz, differential) integrated over the
   closed-loop noise bandwidth ``(pi/2)*beta*GBW`` and referred to the modulator input by
   ``((Cs+Cp)/Cs)^2``: variance per sample ``S*(pi/2)*beta*GBW*((Cs+Cp)/Cs)^2``; flicker noise
@@ -57,6 +87,7 @@ K_B = 1.380649e-23
 
 A1, A2 = 0.25, 0.5
 B2 = 2 * A1 * A2
+LOOPS = ("cifb", "ciff")
 
 
 @dataclass
@@ -96,9 +127,24 @@ class Params:
     # jitter
     sigma_t: float = 0.0
     y_clip: float | None = None
+    # loop form: "cifb" (DAC into both integrators) or "ciff" (one DAC, comparator sum)
+    loop: str = "cifb"
+    # CIFF comparator-sum weights (None: the values that give NTF = (1-z^-1)^2, STF = 1)
+    ff_y1: float | None = None   # weight of y1 (2*a2)
+    ff_u: float | None = None    # weight of the direct input path (a1*a2)
+
+    def __post_init__(self):
+        if self.loop not in LOOPS:
+            raise ValueError(f"loop '{self.loop}' unknown (one of {', '.join(LOOPS)})")
 
     def with_(self, **kw) -> "Params":
         return replace(self, **kw)
+
+    def ff_weights(self) -> tuple[float, float]:
+        """CIFF comparator-sum weights (of y1, of u)."""
+        c1 = 2 * self.a2 if self.ff_y1 is None else self.ff_y1
+        c0 = self.a1 * self.a2 if self.ff_u is None else self.ff_u
+        return c1, c0
 
 
 def _leak(gain, cs, cp, ci):
@@ -112,7 +158,9 @@ def ktc_var(p: Params) -> tuple[float, float]:
     """Differential input-referred kT/C variances (Vref^2) at integrator 1 and 2 inputs."""
     kt = K_B * p.temp_k
     out = []
-    for cs, cd in ((p.cs1, p.cd1), (p.cs2, p.cd2)):
+    # CIFF has no DAC into integrator 2: cd2 is not there
+    cd2 = p.cd2 if p.loop == "cifb" else None
+    for cs, cd in ((p.cs1, p.cd1), (p.cs2, cd2)):
         if cs is None:
             out.append(0.0)
             continue
@@ -164,12 +212,20 @@ def simulate(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int =
              return_states: bool = False):
     """Run the loop; returns the bitstream (+-1 float array), or (v, y1, y2) with states in
     Vref units when ``return_states``.  ``vin_amp`` is the sine amplitude in Vref units."""
+    r = _run(p, vin_amp, f_in, N, seed, return_states)
+    return r[:3] if return_states else r[0]
+
+
+def _run(p: Params, vin_amp: float, f_in: float, N: int, seed: int, states: bool):
+    """(v, y1, y2, w): bitstream, integrator states and comparator input (w = y2 in CIFB);
+    the states are None unless ``states``."""
     rng = np.random.default_rng(seed)
     fs = p.fs
     t = np.arange(N) / fs
     if p.sigma_t > 0:
         t = t + p.sigma_t * rng.standard_normal(N)
     u = vin_amp * np.sin(2 * np.pi * f_in * t)
+    u_direct = u                 # CIFF direct path: jittered input, without integrator-1 noise
     v1, v2 = ktc_var(p)
     o1, o2 = ota_var(p, 1), ota_var(p, 2)
     if v1 + o1 > 0:
@@ -187,13 +243,17 @@ def simulate(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int =
     s2 = _settle_fn(p.gbw2, p.beta2, p.sr2, ts, p.vref)
     a1g, a2g = p.a1 * g1, p.a2 * g2
     f1 = p.a1 * g1 * (1 + p.d1)
-    f2 = p.b2 * g2 * (1 + p.d2)
     off, hh = p.comp_offset, p.comp_hyst / 2
     clip = p.y_clip if p.y_clip else math.inf
     ul = u.tolist()
     nl = n2.tolist()
+    if p.loop == "ciff":
+        c1, c0 = p.ff_weights()
+        return _loop_ciff(N, ul, nl, (c0 * u_direct).tolist(), c1, a1g, a2g, f1, pl1, pl2,
+                          s1, s2, off, hh, clip, states)
+    f2 = p.b2 * g2 * (1 + p.d2)
     out = np.empty(N)
-    if return_states:
+    if states:
         Y1, Y2 = np.empty(N), np.empty(N)
     y1 = y2 = 0.0
     vprev = 1.0
@@ -207,7 +267,7 @@ def simulate(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int =
             v = vprev
         vprev = v
         out[i] = v
-        if return_states:
+        if states:
             Y1[i] = y1
             Y2[i] = y2
         dy1 = a1g * ul[i] - f1 * v + (pl1 - 1.0) * y1
@@ -226,20 +286,69 @@ def simulate(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int =
             y2 = clip
         elif y2 < -clip:
             y2 = -clip
-    if return_states:
-        return out, Y1, Y2
-    return out
+    if states:
+        return out, Y1, Y2, Y2
+    return out, None, None, None
+
+
+def _loop_ciff(N, ul, nl, dl, c1, a1g, a2g, f1, pl1, pl2, s1, s2, off, hh, clip, states):
+    """CIFF per-sample loop (see the module docstring); ``dl`` = direct-path term c0*u."""
+    out = np.empty(N)
+    if states:
+        Y1, Y2, W = np.empty(N), np.empty(N), np.empty(N)
+    y1 = y2 = 0.0
+    vprev = 1.0
+    for i in range(N):
+        w = y2 + c1 * y1 + dl[i]
+        d = w - off
+        if d > hh:
+            v = 1.0
+        elif d < -hh:
+            v = -1.0
+        else:
+            v = vprev
+        vprev = v
+        out[i] = v
+        if states:
+            Y1[i] = y1
+            Y2[i] = y2
+            W[i] = w
+        dy1 = a1g * ul[i] - f1 * v + (pl1 - 1.0) * y1
+        dy2 = a2g * (y1 + nl[i]) + (pl2 - 1.0) * y2          # no DAC into integrator 2
+        if s1 is not None:
+            dy1 -= s1(dy1)
+        if s2 is not None:
+            dy2 -= s2(dy2)
+        y1 += dy1
+        y2 += dy2
+        if y1 > clip:
+            y1 = clip
+        elif y1 < -clip:
+            y1 = -clip
+        if y2 > clip:
+            y2 = clip
+        elif y2 < -clip:
+            y2 = -clip
+    if states:
+        return out, Y1, Y2, W
+    return out, None, None, None
 
 
 def swing_stats(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1) -> dict:
-    """Integrator swing statistics (Vref units and volts): max |y|, 99.9 % quantile, rms."""
-    _, y1, y2 = simulate(p, vin_amp, f_in, N, seed, return_states=True)
+    """Integrator swing statistics (Vref units and volts): max |y|, 99.9 % quantile, rms, for
+    y1, y2 and the comparator input w (= y2 in CIFB); ``y1_per_a1``, ``y2_per_a1a2``: the
+    peaks per unit coefficient (the ideal loop scales exactly with a1, a2: CIFF always, CIFB
+    when b2 = 2*a1*a2)."""
+    _, y1, y2, w = _run(p, vin_amp, f_in, N, seed, True)
     r = {}
-    for name, y in (("y1", y1), ("y2", y2)):
+    for name, y in (("y1", y1), ("y2", y2), ("w", w)):
         a = np.abs(y)
         r[name] = {"max": float(a.max()), "q999": float(np.quantile(a, 0.999)),
                    "rms": float(np.sqrt(np.mean(y ** 2)))}
         r[name].update({k + "_v": v * p.vref for k, v in list(r[name].items())})
+    r["loop"] = p.loop
+    r["y1_per_a1"] = r["y1"]["max"] / p.a1
+    r["y2_per_a1a2"] = r["y2"]["max"] / (p.a1 * p.a2)
     return r
 
 
