@@ -64,7 +64,9 @@ from __future__ import annotations
 
 import argparse
 import json
+import itertools
 import math
+from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
 
@@ -84,6 +86,13 @@ ASSUME = {
     "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
     "a1_set": (1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10, 1 / 12, 1 / 16),
     "a2_set": (1.0, 2 / 3, 1 / 2, 1 / 3, 1 / 4),
+    # the feed-forward loop's integrators carry only shaped quantisation noise: larger a1
+    "a1_set_ff": (1.0, 2 / 3, 1 / 2, 2 / 5, 1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10),
+    # options the plan weighs (plan(): each a full plan, reported with current, MIM, area)
+    "loop": "cifb",                # 'cifb' (Boser-Wooley, two DACs) or 'ciff' (feed-forward)
+    "stack": "standard",           # the cascode stack's Veffs (STACKS)
+    "mim_over_devices": False,     # floorplan: MIM beside the devices or over them
+    "area_aim_mm2": 0.02,          # the plan's area aim (the limit is 0.04 mm2)
     "load_flicker_frac": 0.5,      # current sources' 1/f (input-referred) <= this x the pair's
     "gain_loss_db": 0.3, "sigma_t": 50e-12, "f_in": 2e3,
     "i_leg_max": 1e-6, "n_bias_legs": 4,
@@ -109,6 +118,27 @@ class PlanError(BudgetError):
     pass
 
 
+# the cascode stack's overdrives: the standard one, and one that trades device size (W ~
+# 1/Veff^2) for output range (matched devices no lower than the matched-pair rule's 0.15 V)
+STACKS = {"standard": {"veff_casc": 0.12, "veff_src": 0.17, "veff_tail": 0.17},
+          "low Veff": {"veff_casc": 0.09, "veff_src": 0.15, "veff_tail": 0.15}}
+OPTIONS = {"loop": ("cifb", "ciff"), "vref_frac": (0.6, 0.8), "stack": tuple(STACKS)}
+
+
+@contextmanager
+def assumed(**over):
+    """ASSUME with some entries replaced (an option of the plan), restored afterwards."""
+    old = dict(ASSUME)
+    ASSUME.update(over)
+    if "stack" in over:
+        ASSUME.update(STACKS[over["stack"]])
+    try:
+        yield ASSUME
+    finally:
+        ASSUME.clear()
+        ASSUME.update(old)
+
+
 # ---- device facts under the bias law ----------------------------------------------------------
 def veff_for_gm(fit: dict, wl: float, l: float, gm: float) -> tuple[float, float]:
     """Veff and drain current of a device (W/L = wl) carrying gm, from the fits' square law at
@@ -127,6 +157,36 @@ def veff_for_i(fit: dict, wl: float, l: float, i: float) -> float:
     return math.sqrt(2 * i / (at_l(fit, "kp", l) * wl))
 
 
+def _nearest_l(tab: dict, l: float) -> str:
+    return min(tab, key=lambda s: abs(math.log(float(s) / l)))
+
+
+def lam_at_veff(fit: dict, l: float, veff: float) -> float:
+    """lambda (1/V) of a device at length l and overdrive veff: the fits' per-Veff table
+    (lam_v, measured at VREF) at the nearest L, linear in Veff (extrapolated at the ends)."""
+    tab = fit["lam_v"][_nearest_l(fit["lam_v"], l)]
+    x = sorted((float(k), float(v)) for k, v in tab.items())
+    i = 0 if veff <= x[1][0] else len(x) - 2
+    for j in range(len(x) - 1):
+        if x[j][0] <= veff <= x[j + 1][0]:
+            i = j
+    (x0, y0), (x1, y1) = x[i], x[i + 1]
+    return max(y0 + (y1 - y0) * (veff - x0) / (x1 - x0), 0.25 * min(y0, y1))
+
+
+def vdsat_at(fit: dict, l: float, veff: float) -> float:
+    """Saturation voltage (V) of a device at length l and overdrive veff, measured by the
+    fits (vdsat_lin: the VDS at which gds has doubled from its value at VREF, i.e. the
+    device's ro has halved), at the nearest L."""
+    try:
+        tab = fit["vdsat_lin"]
+    except KeyError:
+        raise PlanError("device fits lack vdsat_lin (the measured saturation voltage): "
+                        "re-run make analysis") from None
+    c1, c0 = tab[_nearest_l(tab, l)]
+    return float(c1) * veff + float(c0)
+
+
 def current_scale(f_corner: dict, dev: dict) -> float:
     """Current factor at a corner under the constant-gm bias: the reference device (the input
     pair's type and geometry) keeps its gm; every mirrored current scales by the same factor."""
@@ -137,12 +197,13 @@ def current_scale(f_corner: dict, dev: dict) -> float:
 
 # ---- loop ---------------------------------------------------------------------------------------
 @lru_cache(maxsize=8)
-def loop_shape(amp_dbfs: float = -4.0) -> dict:
+def loop_shape(amp_dbfs: float = -4.0, loop: str = "cifb") -> dict:
     """Integrator peaks per unit coefficient (y1/a1, y2/(a1 a2)) of the ideal loop at an input
-    level, and its SQNR (N = 65536): the loop scales exactly with a1, a2 when b2 = 2 a1 a2."""
+    level, and its SQNR (N = 65536): the loop scales exactly with a1, a2 (b2 = 2 a1 a2 in the
+    Boser-Wooley loop; the feed-forward sum scales with them)."""
     from .sndr import coherent_tone
     a = ASSUME
-    p = dsm.Params(a1=0.25, a2=0.5, b2=0.25)
+    p = dsm.Params(a1=0.25, a2=0.5, b2=0.25, loop=loop)
     f, _ = coherent_tone(a["fs"], 65536, a["f_bw"] / 5, a["f_bw"])
     sw = dsm.swing_stats(p, 10 ** (amp_dbfs / 20), f)
     pk = dsm.peak_sndr(p, np.arange(-8.0, -0.9, 1.0))
@@ -152,16 +213,18 @@ def loop_shape(amp_dbfs: float = -4.0) -> dict:
 
 def choose_loop(swing: float, vref: float) -> dict:
     a = ASSUME
-    sh = loop_shape(-4.0)
+    ff = a["loop"] == "ciff"
+    sh = loop_shape(-4.0, a["loop"])
     room = swing / (a["swing_margin"] * vref)
-    a1 = next((x for x in a["a1_set"] if sh["y1_per_a1"] * x <= room), None)
+    a1s = a["a1_set_ff"] if ff else a["a1_set"]
+    a1 = next((x for x in a1s if sh["y1_per_a1"] * x <= room), None)
     if a1 is None:
-        raise PlanError(f"no a1 in {a['a1_set']} keeps integrator 1 within {swing:.3f} V "
-                        f"/ {a['swing_margin']} at Vref {vref:.3f} V")
+        raise PlanError(f"no a1 in {tuple(round(x, 4) for x in a1s)} keeps integrator 1 "
+                        f"within {swing:.3f} V / {a['swing_margin']} at Vref {vref:.3f} V")
     a2 = next((x for x in a["a2_set"] if sh["y2_per_a1a2"] * a1 * x <= room), None)
     if a2 is None:
         raise PlanError(f"no a2 in {a['a2_set']} keeps integrator 2 within the swing")
-    return {"a1": a1, "a2": a2, "b2": 2 * a1 * a2,
+    return {"kind": a["loop"], "a1": a1, "a2": a2, "b2": 0.0 if ff else 2 * a1 * a2,
             "y1_peak_vref": sh["y1_per_a1"] * a1, "y2_peak_vref": sh["y2_per_a1a2"] * a1 * a2,
             "y1_peak_v": sh["y1_per_a1"] * a1 * vref, "y2_peak_v": sh["y2_per_a1a2"] * a1 * a2 * vref,
             "margin_y1": swing / (sh["y1_per_a1"] * a1 * vref),
@@ -232,14 +295,39 @@ def _source(name, fit, i_d, l, gm_in, fl_allowed, lmin, wmin) -> dict:
     return m
 
 
+def corner_times(F: dict, X: str, law: str, m_in: dict, i_tail: float, phases: list[dict],
+                 c_own: float, t_s: float) -> dict:
+    """Time each phase needs at every corner of the fits: the output first slews over the kick
+    through Ci and the step, less the knee k Veff/beta, at I_tail/C_L, then settles n_tau =
+    ln(1/eps) time constants C_L/(beta gm), each with that corner's tail current (bias law),
+    Veff and gm.  {(corner, phase name): s}."""
+    wl, l = m_in["w"] / m_in["l"], m_in["l"]
+    out = {}
+    for ck, fc in F.items():
+        it = i_tail * _scale(law, fc[X], m_in)
+        v = veff_for_i(fc[X], wl, l, it / 2)
+        k = gm_k(fc[X], l, v)
+        gm = it / (k * v)                        # 2 (I_tail/2) / (k Veff)
+        for ph in phases:
+            cl = ph["cl"] + c_own
+            vk = k * v / ph["beta"]
+            out[(ck, ph["name"])] = (max(ph["dy"] + ph["kick"] - vk, 0.0) * cl / it
+                                     + math.log(1 / ph["eps"]) * cl / (ph["beta"] * gm))
+    return out
+
+
+EDGE_ROLES = ("casc_x", "casc_y")    # the output cascodes: their Vds is the swing's edge
+
+
 def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
              gain_req: float, cs_flicker: float | None, vdd90: float,
              law: str = "constant_gm") -> dict:
     """Size one fully differential single-stage cascode OTA (see module doc, step 5).
-    law: 'constant_gm' (gm held at every corner, currents scale) or 'fixed' (currents held:
-    tt is sized up until the weakest corner's gm settles in time).  phases: [{name, cl (F,
-    external load), beta, dy (V, largest differential step), eps}], the first the integration
-    phase; the tail current is the largest any phase needs."""
+    law: 'constant_gm' (gm held at every corner, currents scale) or 'fixed' (currents held).
+    phases: [{name, cl (F, external load), beta, dy (V, largest differential step), kick (V,
+    the output's jump the wrong way through Ci when the step arrives, before the OTA
+    responds), eps}], the first the integration phase.  The tail current is the least with
+    which every phase settles at every corner of the fits (corner_times)."""
     a = ASSUME
     nom, slow = a["nominal"], a["slow"]
     f, fs_ = F[nom], F[slow]
@@ -259,7 +347,8 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             for ph in phases:
                 vk = k_in * a["veff_in"] / ph["beta"]
                 cl_p = ph["cl"] + c_own
-                need.append(cl_p / t_s * (max(ph["dy"] - vk, 0.0) + math.log(1 / ph["eps"]) * vk))
+                need.append(cl_p / t_s * (max(ph["dy"] + ph["kick"] - vk, 0.0)
+                                          + math.log(1 / ph["eps"]) * vk))
             i_tail = boost * max(need)
             ib = i_tail / 2
             m_in = size_device(f"{tag}.in pair", f[X], None, a["veff_in"], lmin, wmin,
@@ -286,12 +375,10 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             nf_src = (gn_(Y, m_sy) * m_sy["gm"] + (gn_(X, m_sx) * m_sx["gm"] if m_sx else 0.0)) \
                 / m_in["gm"] / gn_(X, m_in)
             new = cdrain(f[X], m_cx["w"]) + cdrain(f[Y], m_cy["w"]) + a["c_route"]
-            if law == "fixed":          # the weakest corner's gm at the same current
-                wl_in = m_in["w"] / m_in["l"]
-                gm_c = min(_gm_at(F[ck][X], wl_in, m_in["l"], ib) for ck in F)
-                boost_new = m_in["gm"] / gm_c      # = boost x (gm needed / gm of the weakest)
-            else:
-                boost_new = 1.0
+            # the slowest corner sets the current (W grows with it at the same Veff, so every
+            # corner's time scales as 1 / I_tail)
+            times = corner_times(F, X, law, m_in, i_tail, phases, c_own, t_s)
+            boost_new = boost * max(times.values()) / t_s
             if abs(new - c_own) < 1e-4 * new and abs(boost_new - boost) < 1e-4 * boost:
                 break
             c_own, boost = new, boost_new
@@ -307,7 +394,9 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
     else:
         raise PlanError(f"{tag} ({topo}): DC gain {gains[worst]:.0f} < {gain_req:.0f} at "
                         f"{worst} even with L = {l_rest:.2f} um")
-    # headroom at the slow corner under the constant-gm bias
+    # headroom at the slow corner: each device's measured saturation voltage at the Veff the
+    # slow corner gives it (bias law); the devices the cascode bias holds get v_margin more,
+    # the output cascodes end the swing at their own vdsat
     s_slow = _scale(law, fs_[X], m_in)
     stack = []
     for role in TOPOLOGIES[topo]["stack"]:
@@ -317,13 +406,11 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             v = veff_for_gm(fs_[kind], d["w"] / d["l"], d["l"], d["gm"])[0]
         else:
             v = veff_for_i(fs_[kind], d["w"] / d["l"], d["l"], d["id"] * s_slow)
-        # saturation voltage: Veff/n in strong inversion (the source-referred pinch-off),
-        # never below 4 kT/q (weak inversion)
-        ut = K_B * (273.15 + float(slow[1])) / 1.602176634e-19
-        vds = max(v / at_l(fs_[kind], "n", d["l"]), 4 * ut)
+        vds = vdsat_at(fs_[kind], d["l"], v)
         stack.append({"role": role, "type": kind, "veff_tt": d["veff"], "veff_slow": v,
-                      "vdsat_slow": vds})
-    rng = vdd90 - sum(x["vdsat_slow"] + a["v_margin"] for x in stack)
+                      "vdsat_slow": vds, "vds_min": vds + (0.0 if role in EDGE_ROLES
+                                                           else a["v_margin"])})
+    rng = vdd90 - sum(x["vds_min"] for x in stack)
     gm = m_in["gm"]
     gn = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
     white = gn(X, m_in) / gm + gn(Y, m_sy) * m_sy["gm"] / gm ** 2
@@ -334,25 +421,31 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
         fl += at_l(f[X], "kf_v", m_sx["l"]) / (m_sx["w"] * m_sx["l"]) * (m_sx["gm"] / gm) ** 2
     psd = 2 * 4 * K_B * 300.15 * white          # differential, input-referred (V^2/Hz)
     psd_fl = 2 * fl                              # at 1 Hz
+    times = corner_times(F, X, law, m_in, i_tail, phases, c_own, t_s)
+    slowest = max(times, key=times.get)
     ph = [dict(x, cl_tot=x["cl"] + c_own, tau=(x["cl"] + c_own) / (x["beta"] * gm),
                v_knee=k_in * a["veff_in"] / x["beta"], n_tau=math.log(1 / x["eps"]))
           for x in phases]
     for x in ph:
-        x["t_slew"] = max(x["dy"] - x["v_knee"], 0.0) * x["cl_tot"] / i_tail
+        x["t_slew"] = max(x["dy"] + x["kick"] - x["v_knee"], 0.0) * x["cl_tot"] / i_tail
         x["t_needed"] = x["t_slew"] + x["n_tau"] * x["tau"]
-    gov = max(ph, key=lambda x: x["t_needed"])
+        x["t_worst"] = max(t for (c, n), t in times.items() if n == x["name"])
+    gov = max(ph, key=lambda x: x["t_worst"])
     pi = ph[0]                  # the integration phase: what the AC and settling benches see
     cl_tot = pi["cl_tot"]
-    sr_min = max(max(pi["dy"] - pi["v_knee"], 0.0) / max(t_s - pi["n_tau"] * pi["tau"], 1e-12),
-                 pi["dy"] / t_s)
+    travel = pi["dy"] + pi["kick"]
+    sr_min = max(max(travel - pi["v_knee"], 0.0) / max(t_s - pi["n_tau"] * pi["tau"], 1e-12),
+                 travel / t_s)
     i_total = i_tail + 2 * (fold * ib)
     n_mos = 2 * len([r for r in devs if r != "tail"]) + 1
     ft = gm / (2 * math.pi * cl_tot)
     return {"topology": topo, "bias_law": law, "tt_boost": boost, "i_tail": i_tail, "i_total": i_total, "i_slow": i_total * s_slow,
             "slow_scale": s_slow, "gm": gm, "cl": cl_tot, "beta": pi["beta"],
             "tau": pi["tau"], "t_settle": t_s, "n_tau": pi["n_tau"], "eps": pi["eps"],
-            "v_knee": pi["v_knee"], "dy": pi["dy"], "t_slew": pi["t_slew"],
+            "v_knee": pi["v_knee"], "dy": pi["dy"], "kick": pi["kick"], "t_slew": pi["t_slew"],
             "phases": ph, "governing_phase": gov["name"],
+            "slowest": {"corner": "/".join(slowest[0]), "phase": slowest[1],
+                        "t_s": times[slowest]},
             "sr_diff": i_tail / cl_tot, "sr_req_diff": sr_min,
             "ft_open": ft, "gbw": ft, "a0_nom": gains[nom], "a0_worst": gains[worst],
             "a0_worst_at": "/".join(worst), "a0_db": 20 * math.log10(gains[nom]),
@@ -370,43 +463,38 @@ def _scale(law: str, f_corner: dict, dev: dict) -> float:
     return current_scale(f_corner, dev) if law == "constant_gm" else 1.0
 
 
-def _gm_at(fit: dict, wl: float, l: float, i: float) -> float:
-    """gm of a device (W/L = wl) at drain current i under a corner's fits."""
-    v = veff_for_i(fit, wl, l, i)
-    return 2 * i / (gm_k(fit, l, v) * v)
-
-
 def _a0(topo: str, f: dict, X: str, Y: str, devs: dict, s: float) -> float:
-    """DC gain at a corner with every current scaled by s (constant-gm bias)."""
-    def gm_(kind, d):
-        return 2 * d["id"] * s / (gm_k(f[kind], d["l"], d["veff"]) * d["veff"])
-
-    def ro(kind, d):
-        return 1 / (lam(f[kind], d["l"]) * d["id"] * s)
-    m_in, cx, cy, sy = devs["in"], devs["casc_x"], devs["casc_y"], devs["src_y"]
-    gm_in = gm_(X, m_in)
+    """DC gain at a corner with every current scaled by s (the bias law): each device's gm and
+    ro at the Veff that corner gives it, ro from the fits' lambda at that Veff."""
+    def op(kind, d):
+        i = d["id"] * s
+        v = veff_for_i(f[kind], d["w"] / d["l"], d["l"], i)
+        return 2 * i / (gm_k(f[kind], d["l"], v) * v), 1 / (lam_at_veff(f[kind], d["l"], v) * i)
+    (gm_in, ro_in), (gcx, rcx), (gcy, rcy), (_, rsy) = (
+        op(X, devs["in"]), op(X, devs["casc_x"]), op(Y, devs["casc_y"]), op(Y, devs["src_y"]))
     if topo == "telescopic":
-        r_dn = gm_(X, cx) * ro(X, cx) * ro(X, m_in)
-        r_up = gm_(Y, cy) * ro(Y, cy) * ro(Y, sy)
+        r_dn = gcx * rcx * ro_in
+        r_up = gcy * rcy * rsy
     else:
-        sx = devs["src_x"]
-        r_up = gm_(Y, cy) * ro(Y, cy) * (1 / (1 / ro(Y, sy) + 1 / ro(X, m_in)))
-        r_dn = gm_(X, cx) * ro(X, cx) * ro(X, sx)
+        _, rsx = op(X, devs["src_x"])
+        r_up = gcy * rcy * (1 / (1 / rsy + 1 / ro_in))
+        r_dn = gcx * rcx * rsx
     return gm_in / (1 / r_dn + 1 / r_up)
 
 
 # ---- noise and SNDR -----------------------------------------------------------------------------
-def q_table(a1: float, a2: float, b2: float) -> tuple:
+def q_table(a1: float, a2: float, b2: float, loop: str = "cifb") -> tuple:
     """In-band quantisation (+ distortion) power of the ideal loop (Vref^2) vs amplitude,
     mean of two coherent tones, N = 65536 (cached by the budget module)."""
-    return _q_table(round(a1, 9), round(a2, 9), round(b2, 9), ASSUME["fs"], ASSUME["osr"])
+    return _q_table(round(a1, 9), round(a2, 9), round(b2, 9), ASSUME["fs"], ASSUME["osr"],
+                    loop=loop)
 
 
 def noise_terms(d: dict, amp_dbfs: float, temp_k: float) -> dict:
     """In-band noise powers (Vref^2) of a plan's design at an input level and temperature."""
     a = ASSUME
     osr, vref = a["osr"], d["vref"]
-    amps, nq = q_table(d["a1"], d["a2"], d["b2"])
+    amps, nq = q_table(d["a1"], d["a2"], d["b2"], d["loop"])
     q = float(np.interp(amp_dbfs, amps, nq))
     kt = K_B * temp_k
     ktc1 = 4 * kt / d["cs1"] / vref ** 2 / osr
@@ -439,7 +527,8 @@ def predict(d: dict, temp_k: float = 300.15) -> dict:
 
 def dsm_params(d: dict, temp_k: float = 300.15, **over) -> dsm.Params:
     """Behavioural-model parameters of a plan's design (noise, gain, GBW, slew)."""
-    p = dsm.Params(fs=ASSUME["fs"], vref=d["vref"], a1=d["a1"], a2=d["a2"], b2=d["b2"],
+    p = dsm.Params(fs=ASSUME["fs"], loop=d["loop"], vref=d["vref"], a1=d["a1"], a2=d["a2"],
+                   b2=d["b2"],
                    temp_k=temp_k, cs1=d["cs1"], cs2=d["cs2"], cd2=d["cd2"], cp1=d["cp1"],
                    cp2=d["cp2"], gain1=d["gain1"], gain2=d["gain2"], gbw1=d["gbw1"],
                    gbw2=d["gbw2"], beta1=d["beta1"], beta2=d["beta2"], sr1=d["sr1"],
@@ -483,6 +572,15 @@ def _plate(kit, c: float) -> tuple[float, float]:
     return side, kit.cap_value(side, side)
 
 
+def kick(dy: float, c_in: float, cp: float, ci: float, cl_x: float) -> float:
+    """The output's jump the wrong way when the integration phase starts (V, differential):
+    the input step puts the charge Ci dy on the summing node before the OTA responds; the node
+    rises by that over its capacitance (the input capacitors, Cp, and Ci in series with the
+    output's own load cl_x), and the output follows through the Ci : cl_x divider."""
+    c_node = c_in + cp + ci * cl_x / (ci + cl_x)
+    return dy * ci / c_node * ci / (ci + cl_x)
+
+
 def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
             law: str = "constant_gm") -> dict:
     """OTAs and caps at a given Cs1 (F); returns the design dict the noise model reads."""
@@ -495,8 +593,15 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
     # integrator 2 in minimum plates (its noise is shaped by the first integrator): the
     # smallest of Cd2, Cs2 is one plate, the ratios b2/a2 and 1/a2 set the others
     unit = plate_min * mim_scale
-    cd2 = unit * max(1.0, b2 / a2)
-    cs2 = cd2 * a2 / b2
+    ff = loop["kind"] == "ciff"
+    if ff:          # no DAC into integrator 2; the comparator's passive sum y2 + 2 a2 y1 + a1 a2 u
+        cd2, cs2 = 0.0, unit
+        c_sum = unit / min(1.0, 2 * a2, a1 * a2)          # the weight-1 (y2) capacitor
+        csum = {"y2": c_sum, "y1": 2 * a2 * c_sum, "u": a1 * a2 * c_sum}
+    else:
+        cd2 = unit * max(1.0, b2 / a2)
+        cs2 = cd2 * a2 / b2
+        csum = {"y2": 0.0, "y1": 0.0, "u": 0.0}
     ci2 = cs2 / a2
     # one SC CMFB: a sense and a refresh capacitor on each output; MIM when the kit's
     # smallest plate is small enough (<= 2 c_cmfb), else MOS gate capacitors of c_cmfb (the
@@ -511,31 +616,35 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
         b1i = ci1 / (ci1 + cs1 + cp1)
         cl1i = ci1 * (cs1 + cp1) / (ci1 + cs1 + cp1) + a["c_out"] + 2 * ccm
         b1h = ci1 / (ci1 + cp1)
-        cl1h = cs2 + ci1 * cp1 / (ci1 + cp1) + a["c_out"] + 2 * ccm
+        cl1h = cs2 + csum["y1"] + ci1 * cp1 / (ci1 + cp1) + a["c_out"] + 2 * ccm
         b2i = ci2 / (ci2 + cs2 + cd2 + cp2)
         cl2i = ci2 * (cs2 + cd2 + cp2) / (ci2 + cs2 + cd2 + cp2) + a["c_out"] + 2 * ccm
         dy1 = a1 * 2 * vref
         dy2 = (a2 * loop["y1_peak_vref"] + b2) * vref
-        cl2h = a["c_comp"] + ci2 * cp2 / (ci2 + cp2) + a["c_out"] + 2 * ccm
+        cl2h = (csum["y2"] if ff else a["c_comp"]) + ci2 * cp2 / (ci2 + cp2) + a["c_out"] + \
+            2 * ccm
+        cl_x = a["c_out"] + 2 * ccm           # the output's load outside the feedback loop
         # the hold phase feeds integrator 2 (OTA1) or the comparator (OTA2): errors there
         # are divided by the first integrator's in-band gain (eps2) or only move the
         # comparator's decision (eps2)
         o1 = size_ota("OTA1", topo, kit, F, pol,
-                      [{"name": "integrate", "cl": cl1i, "beta": b1i, "dy": dy1, "eps": eps1},
+                      [{"name": "integrate", "cl": cl1i, "beta": b1i, "dy": dy1, "eps": eps1,
+                        "kick": kick(dy1, cs1, cp1, ci1, cl_x)},
                        {"name": "hold (drives Cs2)", "cl": cl1h, "beta": b1h,
-                        "dy": loop["y1_peak_vref"] * vref, "eps": eps2}],
+                        "dy": loop["y1_peak_vref"] * vref, "eps": eps2, "kick": 0.0}],
                       gain_req, cs1, vdd90, law)
         o2 = size_ota("OTA2", topo, kit, F, pol,
-                      [{"name": "integrate", "cl": cl2i, "beta": b2i, "dy": dy2, "eps": eps2},
+                      [{"name": "integrate", "cl": cl2i, "beta": b2i, "dy": dy2, "eps": eps2,
+                        "kick": kick(dy2, cs2 + cd2, cp2, ci2, cl_x)},
                        {"name": "hold (comparator)", "cl": cl2h, "beta": ci2 / (ci2 + cp2),
-                        "dy": dy2, "eps": 0.01}],
+                        "dy": dy2, "eps": 0.01, "kick": 0.0}],
                       gain_req, None, vdd90, law)
         cp1n, cp2n = a["c_route"] + o1["cgs_in"], a["c_route"] + o2["cgs_in"]
         if abs(cp1n - cp1) < 1e-3 * cp1n and abs(cp2n - cp2) < 1e-3 * cp2n:
             break
         cp1, cp2 = cp1n, cp2n
-    return {"vref": vref, "a1": a1, "a2": a2, "b2": b2, "cs1": cs1, "ci1": ci1, "cs2": cs2,
-            "cd2": cd2, "ci2": ci2, "ccm": ccm, "cmfb_mos": cmfb_mos, "cp1": cp1, "cp2": cp2,
+    return {"loop": loop["kind"], "vref": vref, "a1": a1, "a2": a2, "b2": b2, "cs1": cs1,
+            "ci1": ci1, "cs2": cs2, "cd2": cd2, "ci2": ci2, "csum": csum, "ccm": ccm, "cmfb_mos": cmfb_mos, "cp1": cp1, "cp2": cp2,
             "gain1": o1["a0_worst"], "gain2": o2["a0_worst"],
             "gbw1": o1["ft_open"], "gbw2": o2["ft_open"], "beta1": b1i, "beta2": b2i,
             "sr1": o1["sr_diff"], "sr2": o2["sr_diff"], "psd1": o1["psd"], "psd2": o2["psd"],
@@ -554,9 +663,20 @@ def _conditions(d_of, mim: dict) -> dict:
     return out
 
 
+def _option_name(key: tuple) -> str:
+    topo, law, loop, vf, stack = key
+    return (f"{topo}, {law.replace('_', ' ')} bias, {'feed-forward' if loop == 'ciff' else 'Boser-Wooley'} "
+            f"loop, Vref {vf:.0%} of 0.9 VDD, {stack} stack")
+
+
 def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict:
     """The lean budget of one kit (module doc); confirm: the behavioural window (N = 65536,
-    several seeds) and the starved-tail search (~1 min)."""
+    several seeds) and the starved-tail search (~1 min).
+
+    Every option is a whole plan: topology x bias law x loop (Boser-Wooley or feed-forward) x
+    Vref x cascode stack, each in two floorplans (MIM beside or over the devices).  Among the
+    options whose predicted window holds, the plan takes the least current of those within
+    the area aim, else the least area; `choice` says why."""
     from .. import kit as kitmod
     from .devfit import mim_corners
     a = ASSUME
@@ -569,32 +689,58 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
     pol = choose_polarity(F[a["nominal"]], kit.lmin)
     mim = mim_corners(kit)
     vdd90 = a["supply_frac"] * kit.supply
-    vref = a["vref_frac"] * vdd90
     target_lo = a["sndr_spec"] + a["window_db"]
     options, rejected = {}, {}
-    for topo in TOPOLOGIES:
-        for law in BIAS_LAWS:
+    for key in itertools.product(TOPOLOGIES, BIAS_LAWS, *OPTIONS.values()):
+        topo, law, loop, vf, stack = key
+        with assumed(loop=loop, vref_frac=vf, stack=stack):
             try:
-                options[(topo, law)] = _plan_topology(kit, F, pol, topo, vref, vdd90, mim,
-                                                      target_lo, law)
+                options[key] = _plan_topology(kit, F, pol, topo, vf * vdd90, vdd90, mim,
+                                              target_lo, law)
             except (PlanError, BudgetError) as e:
-                rejected[(topo, law)] = str(e)
+                rejected[key] = str(e)
     if not options:
         raise PlanError(f"{kit_name}: no single-stage topology fits: {rejected}")
-    best = min(options, key=lambda t: options[t]["currents"]["total"])
-    p = options[best]
-    p.update({"kit": kit_name, "pdk": kit.pdk, "supply": kit.supply, "vdd90": vdd90,
-              "topology": best[0], "bias_law": best[1],
-              "polarity": {k: pol[k] for k in ("input", "load")},
-              "alternatives": {t: {"total_uA": o["currents"]["total"] * 1e6,
-                                   "swing_v": o["ota1"]["swing"], "a1": o["loop"]["a1"],
-                                   "mim_pF": o["caps"]["total"] * 1e12}
-                               for t, o in options.items()},
-              "rejected": rejected, "mim": mim, "assumptions": dict(a)})
-    finish(p)
-    if confirm:
-        p["behavioural"] = window_sim(p)
-        p["starved_tail"] = starve(p)
+    table = []
+    for key, o in options.items():
+        for over in (False, True):
+            w = o["window"]
+            table.append({"key": key, "mim_over_devices": over, "name": _option_name(key),
+                          "floorplan": "MIM over the devices" if over else "MIM beside",
+                          "total_uA": o["currents"]["total"] * 1e6,
+                          "mim_pF": o["caps"]["total"] * 1e12,
+                          "mim_um2": o["area"]["mim_um2"], "dev_um2": o["area"]["devices_um2"],
+                          "area_mm2": o["area"]["over_mm2" if over else "beside_mm2"],
+                          "a1": o["loop"]["a1"], "swing_v": o["ota1"]["swing"],
+                          "window_ok": w["cs_half_ok"] and w["corner_ok"]})
+    ok = [r for r in table if r["window_ok"]]
+    if not ok:
+        raise PlanError(f"{kit_name}: no option keeps the SNDR window")
+    within = [r for r in ok if r["area_mm2"] <= a["area_aim_mm2"]]
+    if within:
+        best = min(within, key=lambda r: (r["total_uA"], r["area_mm2"]))
+        why = (f"least current ({best['total_uA']:.2f} uA) of the {len(within)} options within "
+               f"the {a['area_aim_mm2']} mm2 area aim whose SNDR window holds")
+    else:
+        best = min(ok, key=lambda r: (r["area_mm2"], r["total_uA"]))
+        why = (f"no option whose window holds meets the {a['area_aim_mm2']} mm2 aim: the least "
+               f"area ({best['area_mm2']:.4f} mm2)")
+    best["chosen"] = True
+    topo, law, loop, vf, stack = best["key"]
+    over = dict(loop=loop, vref_frac=vf, stack=stack, mim_over_devices=best["mim_over_devices"])
+    with assumed(**over):
+        p = options[best["key"]]
+        p["area"] = area(kit, p["design"])
+        p.update({"kit": kit_name, "pdk": kit.pdk, "supply": kit.supply, "vdd90": vdd90,
+                  "topology": topo, "bias_law": law, "option": over,
+                  "polarity": {k: pol[k] for k in ("input", "load")},
+                  "options": table, "choice": why,
+                  "rejected": {_option_name(k): v for k, v in rejected.items()},
+                  "mim": mim, "assumptions": dict(ASSUME)})
+        finish(p)
+        if confirm:
+            p["behavioural"] = window_sim(p)
+            p["starved_tail"] = starve(p)
     return p
 
 
@@ -609,8 +755,9 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
         raise PlanError(f"{topo}: no output range at {a['slow']} and 90 % supply "
                         f"({swing:.3f} V)")
     loop = choose_loop(swing, vref)
-    greq = gain_required({"vref": vref, **loop, "cs1": 100e-15, "cs2": 100e-15,
-                          "cd2": 100e-15 * loop["b2"] / loop["a2"], "cp1": a["c_route"],
+    greq = gain_required({"vref": vref, **loop, "loop": loop["kind"], "cs1": 100e-15,
+                          "cs2": 100e-15, "cd2": 100e-15 * loop["b2"] / loop["a2"],
+                          "cp1": a["c_route"],
                           "cp2": a["c_route"], "gain1": math.inf, "gain2": math.inf,
                           "gbw1": math.inf, "gbw2": math.inf, "beta1": 1, "beta2": 1,
                           "sr1": math.inf, "sr2": math.inf, "psd1": 1e-30, "psd2": 1e-30,
@@ -696,7 +843,8 @@ def currents(kit, d: dict) -> dict:
 
 def caps(kit, d: dict) -> dict:
     units = {"cs1": 2 * d["cs1"], "ci1": 2 * d["ci1"], "cs2": 2 * d["cs2"], "cd2": 2 * d["cd2"],
-             "ci2": 2 * d["ci2"], "cmfb": 0.0 if d["cmfb_mos"] else 2 * 2 * 2 * d["ccm"]}
+             "ci2": 2 * d["ci2"], "cmfb": 0.0 if d["cmfb_mos"] else 2 * 2 * 2 * d["ccm"],
+             "sum": 2 * sum(d["csum"].values())}
     units["total"] = sum(units.values())
     return units
 
@@ -712,22 +860,43 @@ def mos_count(d: dict) -> dict:
     return c
 
 
+def _side_of(kit, c: float) -> float:
+    """Side (um) of the square plate of capacitance c (kit facts), within the kit's range."""
+    return _unit_plate(kit, c, kit.plate_sides())[0]
+
+
 def area(kit, d: dict) -> dict:
+    """Area estimate.  MIM: every capacitor as plates of its own unit on the kit's pitch (the
+    unit's side plus the bottom-plate enclosure on both sides and the bottom-plate spacing,
+    layout rules) x routing: Cs1 and Ci1 in units of the Cs1 plate (ratio matching), the
+    rest in units of the smallest plate.  Devices: per MOSFET (calibrated on the first design).
+    Floorplan: MIM beside the devices (the blocks' sum) or MIM over the devices (the larger of
+    the two; both kits' MIM lies above the metals the devices route on), x floorplan."""
     a = ASSUME
-    dens = kit.cap_density
-    cap_total = caps(kit, d)["total"]
-    # plates of the smallest side on the kit's pitch: bottom-plate enclosure on both sides
-    # and the bottom-plate spacing (layout rules of the kit)
     from ..layout.tech import Tech
     t = Tech(kit.name)
     gap = 2 * t.rule("mim_top", "bottom_enc") + t.rule("mim_top", "bottom_space")
     side_min = kit.plate_sides()[0]
-    mim = cap_total / dens * ((1 + gap / side_min) ** 2) * a["mim_routing"]
+    s1 = _side_of(kit, d["cs1"])
+    units = {"Cs1 plate": (s1, kit.cap_value(s1, s1)),
+             "smallest plate": (side_min, kit.cap_value(side_min, side_min))}
+    c = caps(kit, d)
+    mim = 0.0
+    for name, cap in c.items():
+        if name == "total" or cap <= 0:
+            continue
+        side, cu = units["Cs1 plate" if name in ("cs1", "ci1") else "smallest plate"]
+        mim += cap / cu * (side + gap) ** 2
+    mim *= a["mim_routing"]
     dev = mos_count(d)["total"] * a["um2_per_mos"]
-    blocks = mim + dev
+    beside, over = mim + dev, max(mim, dev)
+    blocks = over if a["mim_over_devices"] else beside
     return {"mim_um2": mim, "devices_um2": dev, "blocks_um2": blocks,
+            "floorplan": "MIM over the devices" if a["mim_over_devices"] else
+                         "MIM beside the devices",
             "total_mm2": blocks * a["floorplan"] * 1e-6,
-            "total_first_floorplan_mm2": blocks * a["floorplan_first"] * 1e-6}
+            "beside_mm2": beside * a["floorplan"] * 1e-6,
+            "over_mm2": over * a["floorplan"] * 1e-6}
 
 
 def _peak(p: dsm.Params, amps, seeds) -> list[float]:
@@ -796,35 +965,46 @@ def _u(x, unit, scale=1.0, fmt=".3g"):
 
 
 def table_md(p: dict) -> str:
-    """The budget table: per block current, gm, Veff, L, caps; totals; the SNDR window."""
-    a = ASSUME
+    """The budget table: the options weighed, per block current, gm, Veff, L, caps; totals;
+    the SNDR window."""
+    a = p["assumptions"]
+    lp = p["loop"]
+    loop = ("feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC)"
+            if lp["kind"] == "ciff" else f"Boser-Wooley, b2 {lp['b2']:.4g}")
     L = [f"Lean plan, {p['kit']}: {p['topology']} single-stage cascode OTAs ({p['polarity']['input']} "
-         f"input pair), one SC CMFB each, {p['bias_law'].replace('_', ' ')} bias. Vref {p['vref']:.3f} V differential "
-         f"(fixed, {a['vref_frac']:.0%} of 0.9 VDD); loop a1 {p['loop']['a1']:.4g}, a2 "
-         f"{p['loop']['a2']:.4g}, b2 {p['loop']['b2']:.4g} (NTF (1-z^-1)^2); ideal-loop SQNR "
-         f"{p['loop']['sqnr_db']:.1f} dB at {p['loop']['sqnr_at_dbfs']:g} dBFS (N 65536).", "",
-         "| topology, bias law | OTA range per side at ss/125 C, 0.9 VDD | a1 | total current |",
-         "|---|---|---|---|"]
-    for t, o in p["alternatives"].items():
-        chosen = t == (p["topology"], p["bias_law"])
-        L.append(f"| {t[0]}, {t[1]} bias{' (chosen)' if chosen else ''} | {o['swing_v']:.3f} V | "
-                 f"{o['a1']:.4g} | {o['total_uA']:.2f} uA (MIM {o['mim_pF']:.2f} pF) |")
-    for t, why in p["rejected"].items():
-        L.append(f"| {t[0]}, {t[1]} bias (rejected) | {why} | | |")
+         f"input pair), one SC CMFB each, {p['bias_law'].replace('_', ' ')} bias, {a['stack']} "
+         f"stack. Vref {p['vref']:.3f} V differential (fixed, {a['vref_frac']:.0%} of 0.9 VDD); "
+         f"loop {loop}, a1 {lp['a1']:.4g}, a2 {lp['a2']:.4g} (NTF (1-z^-1)^2); ideal-loop "
+         f"SQNR {lp['sqnr_db']:.1f} dB at {lp['sqnr_at_dbfs']:g} dBFS (N 65536). "
+         f"{p['area']['floorplan']}.", "",
+         f"Options weighed (each a whole plan; the window is the predicted one): chosen by "
+         f"{p['choice']}.", "",
+         "| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | "
+         "MIM / devices area | area | window |", "|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(p["options"], key=lambda r: (not r.get("chosen"), not r["window_ok"],
+                                                 r["total_uA"], r["area_mm2"])):
+        L.append(f"| {r['name']}{' (chosen)' if r.get('chosen') else ''} | {r['floorplan']} | "
+                 f"{r['swing_v']:.3f} V | {r['a1']:.4g} | {r['total_uA']:.2f} uA | "
+                 f"{r['mim_pF']:.2f} pF | {r['mim_um2']:.0f} / {r['dev_um2']:.0f} um2 | "
+                 f"{r['area_mm2']:.4f} mm2 | {'holds' if r['window_ok'] else 'misses'} |")
+    for name, why in p["rejected"].items():
+        L.append(f"| {name} (rejected) | {why} | | | | | | | |")
     L += ["", "| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | "
-          "A0 worst (corner) | swing/side | eps | devices (W/L um, Veff V at tt / ss125) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
+          "step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | "
+          "eps | devices (W/L um) | Veff tt / ss125, vdsat ss125 (V) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for k in ("ota1", "ota2"):
         o = p[k]
         devs = "; ".join(f"{r} {d['w']:.2f}/{d['l']:.2f}" for r, d in o["devices"].items())
-        veffs = ", ".join(f"{s['role']} {s['veff_tt']:.2f}/{s['veff_slow']:.2f}"
-                          for s in o["stack"])
+        veffs = ", ".join(f"{s['role']} {s['veff_tt']:.2f}/{s['veff_slow']:.2f}, "
+                          f"{s['vdsat_slow']:.2f}" for s in o["stack"])
         L.append(f"| {k.upper()} | {o['i_total'] * 1e6:.2f} uA | {o['i_slow'] * 1e6:.2f} uA | "
                  f"{o['gm'] * 1e6:.2f} uS | {o['ft_open'] / 1e6:.2f} MHz | "
-                 f"{o['cl'] * 1e15:.0f} fF | {o['beta']:.3f} | {o['a0_worst']:.0f} "
-                 f"({20 * math.log10(o['a0_worst']):.1f} dB, {o['a0_worst_at']}; need "
-                 f"{o['gain_req']:.0f}) | {o['swing']:.3f} V | {o['eps']:.2e} | {devs}; Veff "
-                 f"{veffs} |")
+                 f"{o['cl'] * 1e15:.0f} fF | {o['beta']:.3f} | {o['dy']:.3f} + "
+                 f"{o['kick']:.3f} V | {o['slowest']['corner']} ({o['slowest']['phase']}) | "
+                 f"{o['a0_worst']:.0f} ({20 * math.log10(o['a0_worst']):.1f} dB, "
+                 f"{o['a0_worst_at']}; need {o['gain_req']:.0f}) | {o['swing']:.3f} V | "
+                 f"{o['eps']:.2e} | {devs} | {veffs} |")
     c = p["currents"]
     L += ["", "| current | value |", "|---|---|"]
     L += [f"| {k} | {v * 1e6:.2f} uA |" for k, v in c.items() if k not in ("total",
@@ -836,13 +1016,15 @@ def table_md(p: dict) -> str:
     L += ["", f"Capacitors: Cs1 {d['cs1'] * 1e15:.1f} fF (plate {p['cs1_side_um']:.2f} um), "
           f"Ci1 {d['ci1'] * 1e15:.1f} fF, Cs2 {d['cs2'] * 1e15:.1f} fF, Cd2 "
           f"{d['cd2'] * 1e15:.1f} fF, Ci2 {d['ci2'] * 1e15:.1f} fF, CMFB plates "
-          f"{d['ccm'] * 1e15:.1f} fF; MIM total {cp['total'] * 1e12:.2f} pF.",
+          f"{d['ccm'] * 1e15:.1f} fF" + (f", comparator sum {d['csum']['y2'] * 1e15:.1f} / "
+          f"{d['csum']['y1'] * 1e15:.1f} / {d['csum']['u'] * 1e15:.1f} fF (y2 / y1 / u)"
+          if d["loop"] == "ciff" else "") + f"; MIM total {cp['total'] * 1e12:.2f} pF.",
           f"MOSFETs: {p['mos']['total']} ({', '.join(f'{k} {v}' for k, v in p['mos'].items() if k != 'total')}).",
-          f"Area estimate: MIM {p['area']['mim_um2']:.0f} um2 + devices "
-          f"{p['area']['devices_um2']:.0f} um2 = {p['area']['blocks_um2']:.0f} um2 of blocks; "
-          f"x{a['floorplan']} floorplan = **{p['area']['total_mm2']:.4f} mm2** "
-          f"(x{a['floorplan_first']}, the first design's floorplan: "
-          f"{p['area']['total_first_floorplan_mm2']:.4f} mm2).",
+          f"Area estimate: MIM {p['area']['mim_um2']:.0f} um2, devices "
+          f"{p['area']['devices_um2']:.0f} um2; {p['area']['floorplan']}: "
+          f"{p['area']['blocks_um2']:.0f} um2 of blocks x{a['floorplan']} floorplan = "
+          f"**{p['area']['total_mm2']:.4f} mm2** (x{a['floorplan_first']}, the first design's "
+          f"floorplan overhead: {p['area']['blocks_um2'] * a['floorplan_first'] * 1e-6:.4f} mm2).",
           f"FoMS (Schreier) = {p['fom_schreier']:.1f} dB at the nominal prediction.", ""]
     w = p["window"]
     L += [f"SNDR window (prediction, tt 27 C nominal unless stated): nominal {w['nominal']:.2f} "
