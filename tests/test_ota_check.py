@@ -1,0 +1,162 @@
+"""The lean plan's OTAs in simulation (icicle.analysis.ota_check) on committed plan records
+(tests/cases/lean_plan_<kit>.json, copies of build/<kit>/analysis/lean.json): OTA1 at tt 27 C,
+the planted faults (load source at half width, tail at 1/8 of its current), and the -6 dB
+edge finder on an analytic curve."""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from icicle import kit as kitmod
+from icicle.analysis import ota_check as oc
+from icicle.circuits import opcheck
+
+CASES = Path(__file__).parent / "cases"
+KITS = ("sky130", "sg13g2")
+TT = [("tt", 27.0, 1.0)]
+_RUNS = {}
+
+
+def plan(kit):
+    return json.loads((CASES / f"lean_plan_{kit}.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """OTA1 at tt 27 C, once per kit in one parallel run: unfaulted (DC + settling), the load
+    sources at half W (DC), the tail at 1/8 of its current (settling)."""
+    def get(kit, what):
+        if kit not in _RUNS:
+            wd = tmp_path_factory.mktemp(f"ota_check_{kit}")
+            rows = oc.check_many(kit, plan(kit), "ota1",
+                                 {"base": (None, ("dc", "settle")),
+                                  "load": ({"w_src_y": 0.5}, ("dc",)),
+                                  "tail": ({"i_tail": 0.125}, ("settle",))},
+                                 conds=TT, workdir=wd, workers=4)
+            _RUNS[kit] = {k: v[0] for k, v in rows.items()}
+        return _RUNS[kit][what]
+    return get
+
+
+# ---- the measurement ----------------------------------------------------------------------------
+def _tanh_curve(a0, vmax, vod_hi, step=1e-3):
+    """vod = vmax tanh(a0 vid / vmax), sampled every `step` in vod (as the DC bench does) from
+    -vod_hi to +vod_hi: incremental gain a0 (1 - (vod/vmax)^2)."""
+    vod = np.arange(-vod_hi, vod_hi + step / 2, step)
+    vid = vmax / a0 * np.arctanh(vod / vmax)
+    return vod, vid
+
+
+def test_edges_6db_on_tanh():
+    a0, vmax = 1000.0, 0.6
+    edge = vmax * math.sqrt(1 - oc.DB6)          # gain a0 (1 - x^2) = a0 10^(-6/20)
+    vod, vid = _tanh_curve(a0, vmax, 0.59)
+    e = oc.edges_6db(vod, vid)
+    assert e["a0"] == pytest.approx(a0, rel=1e-4)
+    assert e["edge_hi"] == pytest.approx(edge, abs=2e-4)
+    assert e["edge_lo"] == pytest.approx(-edge, abs=2e-4)
+    assert e["swing_per_side"] == pytest.approx(edge, abs=2e-4)
+    # the sweep ends 2 mV past the edge: found; 2 mV short of it: not there (None)
+    past = oc.edges_6db(*_tanh_curve(a0, vmax, edge + 2e-3))
+    assert past["edge_hi"] == pytest.approx(edge, abs=2e-4)
+    inside = oc.edges_6db(*_tanh_curve(a0, vmax, edge - 2e-3))
+    assert inside["edge_hi"] is None and inside["edge_lo"] is None
+    assert inside["swing_per_side"] is None
+    # a gain curve twice as wide has its edges twice as far (the finder follows the curve)
+    wide = oc.edges_6db(*_tanh_curve(a0, 2 * vmax, 1.19))
+    assert wide["edge_hi"] == pytest.approx(2 * edge, abs=4e-4)
+
+
+def test_edges_need_the_centre():
+    vod, vid = _tanh_curve(1000.0, 0.6, 0.5)
+    with pytest.raises(oc.CheckError):
+        oc.edges_6db(vod[vod > 0.01], vid[vod > 0.01])
+
+
+# ---- the netlist --------------------------------------------------------------------------------
+@pytest.mark.parametrize("kit", KITS)
+def test_op_vdsat_name_is_the_models(kit):
+    """kit.yaml's devices.<kind>.op_vdsat is the saturation voltage the model reports."""
+    k = kitmod.load(kit)
+    have = opcheck.names(k)["vdsat"]
+    for kind in ("nmos", "pmos"):
+        assert k.data["devices"][kind]["op_vdsat"] == have
+    assert oc.op_names(k)["vdsat"] == have
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_netlist_holds_the_plan(kit):
+    """Every planned device appears at its W/L on both sides, the tail once; a W fault
+    changes the OTA's device and not its replica."""
+    k, p = kitmod.load(kit), plan(kit)
+    text = oc.netlist(k, p, "ota1")
+    devs = p["ota1"]["devices"]
+    for role, d in devs.items():
+        for side in (("",) if role == "tail" else ("_a", "_b")):
+            line = next(l for l in text.splitlines() if l.startswith(f"X{role}{side} "))
+            assert k._fmt_len(d["w"]) in line and k._fmt_len(d["l"]) in line
+    faulted = oc.netlist(k, p, "ota1", fault={"w_src_y": 0.5})
+    w = devs["src_y"]["w"]
+    ota = [l for l in faulted.splitlines() if l.startswith("Xsrc_y_a ")][0]
+    rep = [l for l in faulted.splitlines() if l.startswith("Xr_src_y ")][0]
+    assert k._fmt_len(w / 2) in ota and k._fmt_len(w) in rep
+    lo, hi = oc.plan_range(p, "ota1", p["vdd90"])
+    assert hi - lo == pytest.approx(p["ota1"]["swing"], abs=1e-9)
+
+
+# ---- the simulated OTA --------------------------------------------------------------------------
+@pytest.mark.parametrize("kit", KITS)
+def test_gain_and_swing_at_tt(kit, runs):
+    r = runs(kit, "base")
+    print(f"{kit} OTA1 tt 27 C: A0 {r['a0']:.4g}, swing/side {r['swing_per_side']:.3f} V "
+          f"(edges {r['edge_lo']:+.3f} / {r['edge_hi']:+.3f} V), CM {r['voc_centre']:.4f} V "
+          f"(target {r['vcm_target']:.4f}), settle error {r['settle_error']:.3g}")
+    assert math.isfinite(r["a0"]) and r["a0"] > 1
+    assert 0 < r["swing_per_side"] < r["vdd"]
+    assert r["edge_lo"] == pytest.approx(-r["edge_hi"], abs=0.01)     # symmetric OTA
+    assert abs(r["voc_centre"] - r["vcm_target"]) < 0.01
+    assert r["a0"] == pytest.approx(np.interp(0.0, r["transfer"]["vod"],
+                                              np.gradient(r["transfer"]["vod"],
+                                                          r["transfer"]["vid"])), rel=1e-6)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_gain_within_10x_of_plan(kit, runs):
+    """The plan's hand-model DC gain (a0_nom, tt 27 C) against the simulated OTA."""
+    r = runs(kit, "base")
+    ratio = r["a0"] / r["plan"]["a0_nom"]
+    print(f"{kit} OTA1 tt 27 C: A0 {r['a0']:.4g}, plan a0_nom {r['plan']['a0_nom']:.4g}, "
+          f"simulated / plan = {ratio:.4g}")
+    assert 0.1 < ratio < 10, f"simulated A0 / plan a0_nom = {ratio:.4g}"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_half_width_load_is_seen(kit, runs):
+    """Load sources at half W (their replicas kept): the CMFB drives them to a larger Veff,
+    and at the planned VDS they lose saturation: the gain falls and the output range over
+    which the gain holds the unfaulted OTA's -6 dB level shrinks (the ideal CMFB holds the
+    output CM; its shift is printed)."""
+    r0, r1 = runs(kit, "base"), runs(kit, "load")
+    ref = oc.edges_6db(r1["transfer"]["vod"], r1["transfer"]["vid"], a0_ref=r0["a0"])
+    sw_ref = ref["swing_per_side"] or 0.0
+    print(f"{kit}: half-W load: A0 {r0['a0']:.4g} -> {r1['a0']:.4g}, swing/side "
+          f"{r0['swing_per_side']:.3f} -> {r1['swing_per_side']:.3f} V (own -6 dB), "
+          f"{sw_ref:.3f} V (unfaulted -6 dB level), CM {r0['voc_centre']:.4f} -> "
+          f"{r1['voc_centre']:.4f} V, src_y Veff {r0['devices']['src_y_a']['veff']:.3f} -> "
+          f"{r1['devices']['src_y_a']['veff']:.3f} V")
+    assert r1["devices"]["src_y_a"]["veff"] > r0["devices"]["src_y_a"]["veff"] + 0.03
+    assert r1["a0"] < 0.7 * r0["a0"]
+    assert sw_ref < r0["swing_per_side"] - 0.05
+    # the unfaulted run against its own A0 is the same measurement as the default
+    own = oc.edges_6db(r0["transfer"]["vod"], r0["transfer"]["vid"], a0_ref=r0["a0"])
+    assert own["swing_per_side"] == pytest.approx(r0["swing_per_side"], abs=1e-9)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_starved_tail_settles_worse(kit, runs):
+    r0, r1 = runs(kit, "base"), runs(kit, "tail")
+    print(f"{kit}: settle error {r0['settle_error']:.3g} -> {r1['settle_error']:.3g} "
+          f"with the tail at 1/8")
+    assert r1["settle_error"] > 10 * r0["settle_error"]
