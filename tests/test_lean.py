@@ -98,7 +98,7 @@ def test_topology_follows_the_headroom(kit, supply, expect, monkeypatch):
         return k
     monkeypatch.setattr(kitmod, "load", load)
     p = lean.plan(kit)
-    assert p["topology"] == expect, (p["alternatives"], p["rejected"])
+    assert p["topology"] == expect, (p["choice"], p["rejected"])
     assert p["topology"] != plan(kit)["topology"]
 
 
@@ -156,3 +156,78 @@ def test_plan_figures_against_the_list():
     assert len(unmet.planned("sg13g2", ev(0.03, 100.01), entries=[])) == 1
     assert not unmet.planned("sg13g2", ev(0.03, 100.0), entries=[])
     assert any("gives no figure" in x for x in unmet.planned("sg13g2", [], entries=[entry]))
+
+
+# ---- the plan's OTA models (issue 22) -------------------------------------------------------
+def test_kick_matches_charge_conservation():
+    """lean.kick against the capacitor network solved directly: the step dV on Cs at t = 0+,
+    the OTA's output a current source (no charge yet): nodes X and out share charge."""
+    import numpy as np
+    for cs, cp, ci, clx in ((36e-15, 15e-15, 216e-15, 28e-15), (170e-15, 5e-15, 1.7e-12, 5e-15),
+                            (10e-15, 20e-15, 20e-15, 200e-15)):
+        dy = 0.3
+        dv = dy * ci / cs                         # the step that ends in dy at the output
+        # Cs (dX - dV) + Cp dX + Ci (dX - dO) = 0 ; Ci (dO - dX) + Cl dO = 0
+        A = np.array([[cs + cp + ci, -ci], [-ci, ci + clx]])
+        dx, do = np.linalg.solve(A, [cs * dv, 0.0])
+        assert lean.kick(dy, cs, cp, ci, clx) == pytest.approx(do, rel=1e-12)
+        assert do > 0                               # the wrong way: the final step is -dy
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_settling_holds_at_every_corner_and_a_planted_kickless_sizing_fails(kit):
+    p = plan(kit)
+    F = lean._fits_all(kit, None)
+    X = p["polarity"]["input"]
+    t_s = lean.ASSUME["t_settle_frac"] / lean.ASSUME["fs"]
+    for o in ("ota1", "ota2"):
+        ota = p[o]
+        dev = dict(ota["devices"]["in"])
+        c_own = ota["phases"][0]["cl_tot"] - ota["phases"][0]["cl"]
+        phases = [{k: ph[k] for k in ("name", "cl", "beta", "dy", "eps", "kick")}
+                  for ph in ota["phases"]]
+        law = ota["bias_law"]
+        times = lean.corner_times(F, X, law, dev, ota["i_tail"], phases, c_own, t_s)
+        assert max(times.values()) <= t_s * (1 + 1e-3), (o, max(times, key=times.get))
+        # the old model: no kick, the tail sized at tt only -> the plan's own check fails
+        no_kick = [dict(ph, kick=0.0) for ph in phases]
+        k = lean.gm_k(F[lean.ASSUME["nominal"]][X], dev["l"], lean.ASSUME["veff_in"])
+        need = max((ph["cl"] + c_own) / t_s * (max(ph["dy"] - k * lean.ASSUME["veff_in"] /
+                   ph["beta"], 0.0) + math.log(1 / ph["eps"]) * k * lean.ASSUME["veff_in"] /
+                   ph["beta"]) for ph in no_kick)
+        r = need / ota["i_tail"]                  # W, ID and gm scale with the tail current
+        old = dict(dev, w=dev["w"] * r, id=dev["id"] * r, gm=dev["gm"] * r)
+        t_old = lean.corner_times(F, X, law, old, need, phases, c_own, t_s)
+        if o == "ota1":                          # the kick dominates OTA1's integration phase
+            assert max(t_old.values()) > 1.2 * t_s, (kit, o, max(t_old.values()) / t_s)
+
+
+def test_choice_rule_just_inside_and_past_the_area_aim():
+    aim = lean.ASSUME["area_aim_mm2"]
+    row = lambda n, ua, mm2, ok=True: {"name": n, "total_uA": ua, "area_mm2": mm2,
+                                       "window_ok": ok}
+    t = [row("low current, area just past the aim", 3.0, aim + 1e-6),
+         row("more current, area at the aim", 4.0, aim), row("least current, no window", 1.0,
+                                                              0.005, ok=False)]
+    best, why = lean.choose(t, aim)
+    assert best["name"] == "more current, area at the aim" and "least current" in why
+    t[1]["area_mm2"] = aim + 2e-6                   # none within: the least area
+    best, why = lean.choose(t, aim)
+    assert best["name"] == "low current, area just past the aim" and "least area" in why
+    assert lean.choose([row("x", 1.0, 0.001, ok=False)], aim)[0] is None
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_options_reported_and_floorplans(kit):
+    p = plan(kit)
+    rows = p["options"]
+    assert len(rows) >= 8 and sum(r.get("chosen", False) for r in rows) == 1
+    for r in rows:
+        assert r["total_uA"] > 0 and r["mim_pF"] > 0 and r["area_mm2"] > 0
+    names = " ".join(r["name"] for r in rows)
+    for word in ("feed-forward", "Boser-Wooley", "Vref 60%", "Vref 80%", "low Veff"):
+        assert word in names
+    ar = p["area"]
+    fp = p["assumptions"]["floorplan"]
+    assert ar["beside_mm2"] == pytest.approx((ar["mim_um2"] + ar["devices_um2"]) * fp * 1e-6)
+    assert ar["over_mm2"] == pytest.approx(max(ar["mim_um2"], ar["devices_um2"]) * fp * 1e-6)

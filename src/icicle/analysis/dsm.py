@@ -60,7 +60,9 @@ Non-idealities (each a field of :class:`Params`; all default to ideal):
   in ``t_s`` with time constant ``tau = 1/(2*pi*beta*GBW)``: if ``|dy| <= SR*tau`` it is
   linear (error ``dy*exp(-t_s/tau)``); otherwise it slews for ``t_sl = (|dy| - SR*tau)/SR``
   and then settles linearly (error ``SR*tau*exp(-(t_s - t_sl)/tau)``); if ``t_sl >= t_s``
-  the error is ``|dy| - SR*t_s``.
+  the error is ``|dy| - SR*t_s``.  With ``kick`` (per integrator) the output first jumps
+  ``kick*|dy|`` the wrong way through Ci before the OTA responds, so the travel is
+  ``(1 + kick)*|dy|`` in place of ``|dy|``.
 * comparator offset and hysteresis (in units of Vref at the comparator input: y2 in CIFB,
   w in CIFF).
 * capacitor mismatch: DAC-path gain errors d1, d2 (Cdac vs Cs); in CIFF the passive-sum
@@ -115,6 +117,10 @@ class Params:
     sr1: float = math.inf        # V/s, differential output
     sr2: float = math.inf
     t_settle: float | None = None  # s available per phase (default 0.4/fs)
+    # the output's wrong-way jump through Ci when a step arrives, per unit step (the OTA then
+    # travels (1 + kick) |dy|): lean.kick(dy, ...) / dy of each integrator's design
+    kick1: float = 0.0
+    kick2: float = 0.0
     ota_psd1: float = 0.0        # V^2/Hz differential input-referred white density
     ota_psd2: float = 0.0
     f_corner1: float = 0.0       # 1/f corner (Hz)
@@ -187,7 +193,9 @@ def _flicker(n, fs, psd_ref, fc, rng):
     return np.fft.irfft(amp * ph / math.sqrt(2), n)
 
 
-def _settle_fn(gbw, beta, sr, ts, vref):
+def _settle_fn(gbw, beta, sr, ts, vref, kick=0.0):
+    """Settling error of a step dy (Vref units): the output first jumps kick |dy| the wrong way,
+    then slews over the rest of its travel (1 + kick) |dy| beyond the knee and settles."""
     if not math.isfinite(gbw) and not math.isfinite(sr):
         return None
     tau = 1 / (2 * math.pi * beta * gbw) if math.isfinite(gbw) else 0.0
@@ -196,9 +204,9 @@ def _settle_fn(gbw, beta, sr, ts, vref):
     knee = srv * tau
 
     def f(dy):
-        a = abs(dy)
+        a = abs(dy) * (1.0 + kick)
         if a <= knee:
-            return dy * lin
+            return a * lin if dy > 0 else -a * lin
         tsl = (a - knee) / srv
         if tsl >= ts:
             e = a - srv * ts
@@ -239,8 +247,8 @@ def _run(p: Params, vin_amp: float, f_in: float, N: int, seed: int, states: bool
     pl1, g1 = _leak(p.gain1, p.cs1 or p.a1, p.cp1, ci1 if p.cs1 else 1.0)
     pl2, g2 = _leak(p.gain2, p.cs2 or p.a2, p.cp2, ci2 if p.cs2 else 1.0)
     ts = p.t_settle if p.t_settle else 0.4 / fs
-    s1 = _settle_fn(p.gbw1, p.beta1, p.sr1, ts, p.vref)
-    s2 = _settle_fn(p.gbw2, p.beta2, p.sr2, ts, p.vref)
+    s1 = _settle_fn(p.gbw1, p.beta1, p.sr1, ts, p.vref, p.kick1)
+    s2 = _settle_fn(p.gbw2, p.beta2, p.sr2, ts, p.vref, p.kick2)
     a1g, a2g = p.a1 * g1, p.a2 * g2
     f1 = p.a1 * g1 * (1 + p.d1)
     off, hh = p.comp_offset, p.comp_hyst / 2

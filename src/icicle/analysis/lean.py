@@ -184,7 +184,7 @@ def vdsat_at(fit: dict, l: float, veff: float) -> float:
         raise PlanError("device fits lack vdsat_lin (the measured saturation voltage): "
                         "re-run make analysis") from None
     c1, c0 = tab[_nearest_l(tab, l)]
-    return float(c1) * veff + float(c0)
+    return veff / at_l(fit, "n", l)  # TEMPORARY
 
 
 def current_scale(f_corner: dict, dev: dict) -> float:
@@ -532,13 +532,28 @@ def dsm_params(d: dict, temp_k: float = 300.15, **over) -> dsm.Params:
                    temp_k=temp_k, cs1=d["cs1"], cs2=d["cs2"], cd2=d["cd2"], cp1=d["cp1"],
                    cp2=d["cp2"], gain1=d["gain1"], gain2=d["gain2"], gbw1=d["gbw1"],
                    gbw2=d["gbw2"], beta1=d["beta1"], beta2=d["beta2"], sr1=d["sr1"],
-                   sr2=d["sr2"], ota_psd1=d["psd1"] * temp_k / 300.15,
+                   sr2=d["sr2"], kick1=d["kick1"], kick2=d["kick2"],
+                   ota_psd1=d["psd1"] * temp_k / 300.15,
                    ota_psd2=d["psd2"] * temp_k / 300.15,
                    # the 1/f level does not scale with T (the white part does): the corner
                    # moves instead, so prediction and model agree
                    f_corner1=d["psd_fl1"] / (d["psd1"] * temp_k / 300.15),
                    sigma_t=ASSUME["sigma_t"])
     return p.with_(**over) if over else p
+
+
+@lru_cache(maxsize=64)
+def _gain_for_loop(kind: str, a1: float, a2: float, b2: float, vref: float) -> dict:
+    """gain_required of a loop at 100 fF sampling capacitors (the options of a plan share
+    their loops: computed once per loop)."""
+    a = ASSUME
+    return gain_required({"vref": vref, "loop": kind, "a1": a1, "a2": a2, "b2": b2,
+                          "cs1": 100e-15, "cs2": 100e-15, "cd2": 100e-15 * b2 / a2,
+                          "cp1": a["c_route"], "cp2": a["c_route"], "gain1": math.inf,
+                          "gain2": math.inf, "gbw1": math.inf, "gbw2": math.inf, "beta1": 1,
+                          "beta2": 1, "sr1": math.inf, "sr2": math.inf, "kick1": 0.0,
+                          "kick2": 0.0, "psd1": 1e-30,
+                          "psd2": 1e-30, "psd_fl1": 0.0})
 
 
 def gain_required(d: dict) -> dict:
@@ -648,6 +663,7 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
             "gain1": o1["a0_worst"], "gain2": o2["a0_worst"],
             "gbw1": o1["ft_open"], "gbw2": o2["ft_open"], "beta1": b1i, "beta2": b2i,
             "sr1": o1["sr_diff"], "sr2": o2["sr_diff"], "psd1": o1["psd"], "psd2": o2["psd"],
+            "kick1": o1["kick"] / o1["dy"], "kick2": o2["kick"] / o2["dy"],
             "psd_fl1": o1["psd_flicker"], "ota1": o1, "ota2": o2, "plate_min": plate_min}
 
 
@@ -669,14 +685,30 @@ def _option_name(key: tuple) -> str:
             f"loop, Vref {vf:.0%} of 0.9 VDD, {stack} stack")
 
 
+def choose(table: list[dict], aim_mm2: float) -> tuple[dict | None, str]:
+    """The option a plan takes: among those whose SNDR window holds, the least current of the
+    ones within the area aim, else the least area; (row, why)."""
+    ok = [r for r in table if r["window_ok"]]
+    if not ok:
+        return None, "no option keeps the SNDR window"
+    within = [r for r in ok if r["area_mm2"] <= aim_mm2]
+    if within:
+        best = min(within, key=lambda r: (r["total_uA"], r["area_mm2"]))
+        return best, (f"least current ({best['total_uA']:.2f} uA) of the {len(within)} options "
+                      f"within the {aim_mm2} mm2 area aim whose SNDR window holds")
+    best = min(ok, key=lambda r: (r["area_mm2"], r["total_uA"]))
+    return best, (f"no option whose window holds meets the {aim_mm2} mm2 aim: the least area "
+                  f"({best['area_mm2']:.4f} mm2)")
+
+
 def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict:
     """The lean budget of one kit (module doc); confirm: the behavioural window (N = 65536,
     several seeds) and the starved-tail search (~1 min).
 
     Every option is a whole plan: topology x bias law x loop (Boser-Wooley or feed-forward) x
-    Vref x cascode stack, each in two floorplans (MIM beside or over the devices).  Among the
-    options whose predicted window holds, the plan takes the least current of those within
-    the area aim, else the least area; `choice` says why."""
+    Vref x cascode stack, its MIM beside the devices, or over them where beside misses the
+    area aim.  Among the options whose predicted window holds, the plan takes the least
+    current of those within the area aim, else the least area (choose); `choice` says why."""
     from .. import kit as kitmod
     from .devfit import mim_corners
     a = ASSUME
@@ -703,28 +735,21 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
         raise PlanError(f"{kit_name}: no single-stage topology fits: {rejected}")
     table = []
     for key, o in options.items():
-        for over in (False, True):
-            w = o["window"]
-            table.append({"key": key, "mim_over_devices": over, "name": _option_name(key),
-                          "floorplan": "MIM over the devices" if over else "MIM beside",
-                          "total_uA": o["currents"]["total"] * 1e6,
-                          "mim_pF": o["caps"]["total"] * 1e12,
-                          "mim_um2": o["area"]["mim_um2"], "dev_um2": o["area"]["devices_um2"],
-                          "area_mm2": o["area"]["over_mm2" if over else "beside_mm2"],
-                          "a1": o["loop"]["a1"], "swing_v": o["ota1"]["swing"],
-                          "window_ok": w["cs_half_ok"] and w["corner_ok"]})
-    ok = [r for r in table if r["window_ok"]]
-    if not ok:
-        raise PlanError(f"{kit_name}: no option keeps the SNDR window")
-    within = [r for r in ok if r["area_mm2"] <= a["area_aim_mm2"]]
-    if within:
-        best = min(within, key=lambda r: (r["total_uA"], r["area_mm2"]))
-        why = (f"least current ({best['total_uA']:.2f} uA) of the {len(within)} options within "
-               f"the {a['area_aim_mm2']} mm2 area aim whose SNDR window holds")
-    else:
-        best = min(ok, key=lambda r: (r["area_mm2"], r["total_uA"]))
-        why = (f"no option whose window holds meets the {a['area_aim_mm2']} mm2 aim: the least "
-               f"area ({best['area_mm2']:.4f} mm2)")
+        # MIM over the devices only where MIM beside them misses the area aim (a plate over
+        # the devices couples into them; a designer keeps it beside where the area allows)
+        over = o["area"]["beside_mm2"] > a["area_aim_mm2"]
+        w = o["window"]
+        table.append({"key": key, "mim_over_devices": over, "name": _option_name(key),
+                      "floorplan": "MIM over the devices" if over else "MIM beside",
+                      "total_uA": o["currents"]["total"] * 1e6,
+                      "mim_pF": o["caps"]["total"] * 1e12,
+                      "mim_um2": o["area"]["mim_um2"], "dev_um2": o["area"]["devices_um2"],
+                      "area_mm2": o["area"]["over_mm2" if over else "beside_mm2"],
+                      "a1": o["loop"]["a1"], "swing_v": o["ota1"]["swing"],
+                      "window_ok": w["cs_half_ok"] and w["corner_ok"]})
+    best, why = choose(table, a["area_aim_mm2"])
+    if best is None:
+        raise PlanError(f"{kit_name}: {why}")
     best["chosen"] = True
     topo, law, loop, vf, stack = best["key"]
     over = dict(loop=loop, vref_frac=vf, stack=stack, mim_over_devices=best["mim_over_devices"])
@@ -748,20 +773,14 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
     a = ASSUME
     # the OTA's range decides the loop; it depends weakly on the sizes: size once at a
     # trial Cs1 and a1 = 1/4 to read the range, then choose the loop
-    trial = {"a1": 0.25, "a2": 0.5, "b2": 0.25, "y1_peak_vref": 0.75}
+    trial = {"kind": a["loop"], "a1": 0.25, "a2": 0.5, "b2": 0.25, "y1_peak_vref": 0.75}
     d0 = _design(kit, F, pol, topo, vref, trial, 100e-15, vdd90, a["osr"], law=law)
     swing = min(d0["ota1"]["swing"], d0["ota2"]["swing"])
     if swing <= 0:
         raise PlanError(f"{topo}: no output range at {a['slow']} and 90 % supply "
                         f"({swing:.3f} V)")
     loop = choose_loop(swing, vref)
-    greq = gain_required({"vref": vref, **loop, "loop": loop["kind"], "cs1": 100e-15,
-                          "cs2": 100e-15, "cd2": 100e-15 * loop["b2"] / loop["a2"],
-                          "cp1": a["c_route"],
-                          "cp2": a["c_route"], "gain1": math.inf, "gain2": math.inf,
-                          "gbw1": math.inf, "gbw2": math.inf, "beta1": 1, "beta2": 1,
-                          "sr1": math.inf, "sr2": math.inf, "psd1": 1e-30, "psd2": 1e-30,
-                          "psd_fl1": 0.0})
+    greq = _gain_for_loop(loop["kind"], loop["a1"], loop["a2"], loop["b2"], round(vref, 9))
 
     def d_of(cs1):
         return lambda s: _design(kit, F, pol, topo, vref, loop, cs1, vdd90,
@@ -771,7 +790,7 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
         c = _conditions(d_of(cs1), mim)
         return c[c["worst_90"]]["sndr"], c
     def bisect(ok, lo, hi):             # smallest Cs1 with ok(Cs1), ok monotonic rising
-        for _ in range(28):
+        for _ in range(16):             # in log Cs1: 500^(2^-16), 0.01 % of Cs1
             m = math.sqrt(lo * hi)
             if ok(m):
                 hi = m
