@@ -1,4 +1,4 @@
-"""The lean plan (icicle.analysis.lean): targets of issue 14, choices asked of the fits, the SNDR
+"""The lean plan (icicle.analysis.lean): targets of issues 14 and 22, choices asked of the fits, the SNDR
 window with both faults, matched-pair rules; each choice is planted to fail once.
 
 Uses the device fits `make analysis` wrote (make test runs it first); the behavioural window
@@ -17,7 +17,7 @@ from icicle.analysis import lean
 from icicle.analysis.budget import SizingError, choose_polarity
 
 KITS = ["sky130", "sg13g2"]
-TARGET_UA = {"sky130": 20.0, "sg13g2": 30.0}       # issue 14, tt nominal
+TARGET_UA = {"sky130": 6.0, "sg13g2": 15.0}        # issue 22, tt nominal
 _P: dict = {}
 
 
@@ -41,6 +41,9 @@ def test_plan_meets_its_targets(kit):
     p = plan(kit)
     assert p["currents"]["total"] * 1e6 <= TARGET_UA[kit], lean.table_md(p)
     assert p["mos"]["total"] <= 150
+    assert p["area"]["total_mm2"] <= lean.ASSUME["area_aim_mm2"]     # 0.02 mm2 estimated
+    # the starved tail fails SNDR at a quarter of its current or more (a short run sees it)
+    assert p["starved_tail"]["threshold_frac"] >= 0.25
     # the plan's estimates of spec rows (area, current) against their limits: one past its
     # limit stands on the unmet list with the plan's figure (status 'plan')
     assert not unmet.planned(kit, plan_figures(kit, p))

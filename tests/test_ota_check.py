@@ -160,3 +160,67 @@ def test_starved_tail_settles_worse(kit, runs):
     print(f"{kit}: settle error {r0['settle_error']:.3g} -> {r1['settle_error']:.3g} "
           f"with the tail at 1/8")
     assert r1["settle_error"] > 10 * r0["settle_error"]
+
+
+# ---- the plan held to simulation (the slow corner: its swing, its worst gain) ----------------
+SS = [("ss", 125.0, 0.9)]
+_SS: dict = {}
+
+
+def ss_run(kit, tmp_path_factory):
+    if kit not in _SS:
+        wd = tmp_path_factory.mktemp(f"ota_check_ss_{kit}")
+        _SS[kit] = oc.check(kit, plan(kit), "ota1", conds=SS, workdir=wd,
+                            benches=("dc", "settle"), workers=2)[0]
+    return _SS[kit]
+
+
+def model_figures(kit: str, p: dict, vdsat: str = "measured", gds: str = "at its VDS"):
+    """The plan's swing (per side) and DC gain of OTA1 at ss/125 C, 90 % supply, from the
+    record's devices and the current fits, with the model the plan uses or a planted old one:
+    vdsat 'veff/n' (every stack device at Veff/n + v_margin), gds 'at VREF' (lambda of the
+    saturated device, whatever its VDS)."""
+    from icicle.analysis import lean
+    F = lean._fits_all(kit, None)
+    o = p["ota1"]
+    X, Y = p["polarity"]["input"], p["polarity"]["load"]
+    fs_ = F[lean.ASSUME["slow"]]
+    s_slow = o["slow_scale"]
+    stack, rng, vds = lean.stack_vds(o["topology"], F, X, Y, o["devices"], o["bias_law"],
+                                     o["k_hold"], p["vdd90"])
+    if vdsat == "veff/n":
+        vm = p["assumptions"]["v_margin"]
+        rng = p["vdd90"] - sum(x["veff_slow"] / lean.at_l(fs_[x["type"]], "n",
+                                                          o["devices"][x["role"]]["l"]) + vm
+                               for x in stack)
+    if gds == "at VREF":
+        vds = {r: 10.0 for r in vds}
+    a0 = lean._a0(o["topology"], fs_, X, Y, o["devices"], s_slow, vds)
+    return rng, a0
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_plan_held_to_simulation_at_the_slow_corner(kit, tmp_path_factory):
+    """OTA1 of the committed plan at ss 125 C, 90 % supply: the simulated -6 dB swing within
+    0.85..1.2 of the plan's (the plan may be a little conservative), the simulated DC gain
+    within 0.8..1.8 of the plan's at that corner (no more than 25 % optimistic), the settling
+    error within eps and the kick within 10 %.  The old models, planted into the plan's own
+    figures, fall outside: vdsat = Veff/n overstates the swing, lambda at VREF the gain."""
+    p = plan(kit)
+    r = ss_run(kit, tmp_path_factory)
+    o = p["ota1"]
+    sw, a0 = model_figures(kit, p)
+    assert sw == pytest.approx(o["swing"], rel=1e-3)
+    assert a0 == pytest.approx(o["a0_corners"]["ss/125"], rel=1e-3)
+    print(f"{kit} OTA1 ss/125 0.9 VDD: swing sim {r['swing_per_side']:.3f} / plan {sw:.3f} V, "
+          f"A0 sim {r['a0']:.4g} / plan {a0:.4g}, settle {r['settle_error']:.3g} (eps "
+          f"{o['eps']:.3g}), kick sim {r['kick']:.3f} / plan {o['kick']:.3f} V")
+    assert 0.85 <= r["swing_per_side"] / sw <= 1.2
+    assert 0.8 <= r["a0"] / a0 <= 1.8
+    assert r["settle_error"] <= o["eps"]
+    assert r["kick"] == pytest.approx(o["kick"], rel=0.1)
+    sw_old, _ = model_figures(kit, p, vdsat="veff/n")
+    _, a0_old = model_figures(kit, p, gds="at VREF")
+    print(f"  planted: swing with Veff/n {sw_old:.3f} V, A0 with lambda at VREF {a0_old:.4g}")
+    assert r["swing_per_side"] / sw_old < 0.85
+    assert r["a0"] / a0_old < 0.8

@@ -54,6 +54,8 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
         "lam_v": {L: {Veff: 1/V}} lambda at Veff 0.15/0.2/0.25, "lam_ab": [a, b] lam = a/L + b,
         "gm_id": {L: {Veff: gm/ID from ngspice}},
         "vdsat_v": {L: {Veff: V}} saturation voltage (gds = 2 x gds(VREF)) at Veff 0.15/0.2/0.25,
+        "vds_k": {L: {k: [c1, c0]}}  the VDS where gds = k x gds(VREF), k in GDS_FACTORS, as
+            a line in Veff (0.1..0.35 V): the plan's gds at a device's VDS (k = 2: vdsat_lin),
         "vdsat_lin": {L: [c1, c0 (V)]}  vdsat = c1 Veff + c0, fitted over Veff 0.1..0.35 V,
         "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
         "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
@@ -91,6 +93,9 @@ WIDTHS = (1.0, 2.0, 5.0)
 VEFFS = (0.15, 0.2, 0.25)
 VEFF_LAM = 0.2
 VDSAT_LIN_RANGE = (0.1, 0.35)   # V, Veff of the vdsat line fit: the Veff an OTA has at any corner
+# gds factors of the VDS table vds_k: the VDS (below VREF) at which gds = k x gds(VREF), a line
+# in Veff per k, so the plan reads a device's gds at the VDS its bias gives it (and back)
+GDS_FACTORS = (1.2, 1.5, 2.0, 3.0, 5.0, 8.0)
 PHI2 = 0.8
 KINDS = ("nmos", "pmos")
 K_B_Q = 8.617333e-5  # V/K
@@ -372,7 +377,7 @@ def lam_at(sw: Sweeps, kind: str, i: int, vgs_target: float, vref: float, win: f
     return float(np.interp(vgs_target, sw.vg_lv, lam))
 
 
-def vdsat_rows(sw: Sweeps, kind: str, i: int, vref: float) -> np.ndarray:
+def vdsat_rows(sw: Sweeps, kind: str, i: int, vref: float, factor: float = 2.0) -> np.ndarray:
     """Saturation voltage of each VG level of the ID(VDS) sweep: the VDS below vref where
     gds = dID/dVDS has risen to twice its value at VDS = vref (below it the device's ro has
     halved: the output-swing row's -6 dB of A0). gds is the difference quotient of
@@ -383,7 +388,7 @@ def vdsat_rows(sw: Sweeps, kind: str, i: int, vref: float) -> np.ndarray:
     out = []
     for row in sw.id_d[kind, i]:
         g = np.diff(row) / np.diff(sw.vds)
-        g2 = 2 * float(np.interp(vref, vm, g))
+        g2 = factor * float(np.interp(vref, vm, g))
         k = int(np.searchsorted(vm, vref)) - 1      # last midpoint below vref
         while k >= 0 and g[k] < g2:
             k -= 1
@@ -415,7 +420,7 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
     iw = ws.index(wref)
     out = {"phi2": phi2, "vt_L": {}, "kp_L": {}, "n_L": {}, "gamma_L": {}, "lam": {},
            "gm_corr": {}, "gm_corr_lin": {}, "lam_v": {}, "vt_W": {}, "kp_W": {},
-           "gm_id": {}, "vdsat_v": {}, "vdsat_lin": {}}
+           "gm_id": {}, "vdsat_v": {}, "vdsat_lin": {}, "vds_k": {}}
     for il, l in enumerate(ls):
         for jw, w in enumerate(ws):
             i = il * len(ws) + jw
@@ -460,6 +465,13 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
                  & np.isfinite(vrow))
             c1, c0 = np.polyfit(ve_row[m], vrow[m], 1)
             out["vdsat_lin"][key(l)] = [float(c1), float(c0)]
+            out["vds_k"][key(l)] = {}
+            for fk in GDS_FACTORS:
+                vrow = vdsat_rows(sw, kind, i, vref, fk)
+                mk = ((ve_row >= VDSAT_LIN_RANGE[0] - 1e-9) & (ve_row <= VDSAT_LIN_RANGE[1] + 1e-9)
+                      & np.isfinite(vrow))
+                c1, c0 = np.polyfit(ve_row[mk], vrow[mk], 1)
+                out["vds_k"][key(l)][f"{fk:g}"] = [float(c1), float(c0)]
     lk = [float(k) for k in out["lam"]]
     lv = np.array(list(out["lam"].values()))
     inv = 1 / np.array(lk)

@@ -174,17 +174,40 @@ def lam_at_veff(fit: dict, l: float, veff: float) -> float:
     return max(y0 + (y1 - y0) * (veff - x0) / (x1 - x0), 0.25 * min(y0, y1))
 
 
-def vdsat_at(fit: dict, l: float, veff: float) -> float:
-    """Saturation voltage (V) of a device at length l and overdrive veff, measured by the
-    fits (vdsat_lin: the VDS at which gds has doubled from its value at VREF, i.e. the
-    device's ro has halved), at the nearest L."""
+def _vds_table(fit: dict, l: float) -> list[tuple[float, list[float]]]:
     try:
-        tab = fit["vdsat_lin"]
+        tab = fit["vds_k"]
     except KeyError:
-        raise PlanError("device fits lack vdsat_lin (the measured saturation voltage): "
-                        "re-run make analysis") from None
-    c1, c0 = tab[_nearest_l(tab, l)]
-    return veff / at_l(fit, "n", l)  # TEMPORARY
+        raise PlanError("device fits lack vds_k (gds against VDS): re-run make analysis") from None
+    return sorted((float(k), c) for k, c in tab[_nearest_l(tab, l)].items())
+
+
+def vds_at(fit: dict, l: float, veff: float, k: float) -> float:
+    """The VDS (V) at which a device of length l and overdrive veff has gds = k x its
+    saturated value (at VREF): the fits' vds_k lines, log-interpolated in k between them and
+    as gds_factor continues them beyond the largest (the inverse of gds_factor)."""
+    pts = [(kk, c[0] * veff + c[1]) for kk, c in _vds_table(fit, l)]
+    if k <= pts[0][0]:
+        return pts[0][1]
+    for (k0, v0), (k1, v1) in zip(pts, pts[1:]):
+        if k0 <= k <= k1:
+            return v0 + (v1 - v0) * math.log(k / k0) / math.log(k1 / k0)
+    k_last, v_last = pts[-1]
+    return v_last * math.sqrt(k_last / k)
+
+
+def gds_factor(fit: dict, l: float, veff: float, vds: float) -> float:
+    """gds at vds over its saturated value (the inverse of vds_at): 1 above the table's
+    smallest factor, log-interpolated in between, and rising as (vds_k / vds)^2 below the
+    largest (the device in triode)."""
+    pts = [(k, c[0] * veff + c[1]) for k, c in _vds_table(fit, l)]     # k up, vds down
+    if vds >= pts[0][1]:
+        return 1.0
+    for (k0, v0), (k1, v1) in zip(pts, pts[1:]):
+        if v1 <= vds <= v0:
+            return math.exp(math.log(k0) + (math.log(k1) - math.log(k0)) * (v0 - vds) / (v0 - v1))
+    k_last, v_last = pts[-1]
+    return k_last * (v_last / max(vds, 1e-3)) ** 2
 
 
 def current_scale(f_corner: dict, dev: dict) -> float:
@@ -317,7 +340,48 @@ def corner_times(F: dict, X: str, law: str, m_in: dict, i_tail: float, phases: l
 
 
 EDGE_ROLES = ("casc_x", "casc_y")    # the output cascodes: their Vds is the swing's edge
+# gds of a held device (the cascode bias fixes its VDS: sources, tail, telescopic input pair)
+# over its saturated value: the plan holds each at the VDS of the largest factor (least VDS,
+# most swing) whose DC gain still meets the requirement at every corner
+K_HOLD = (5.0, 3.0, 2.0, 1.5)
+K_FREE = 1.2         # a device whose VDS no bias holds near saturation (folded input pair)
 
+
+def stack_vds(topo: str, F: dict, X: str, Y: str, devs: dict, law: str, k_hold: float,
+              vdd90: float) -> tuple[list[dict], float, dict]:
+    """The output stack at the slow corner and 90 % supply; (stack, range per side, {role:
+    VDS at the output CM}).  Each held device sits at the VDS where its gds is k_hold x
+    saturated; each output cascode ends the swing where the OTA's gain has fallen 6 dB (the
+    spec's swing row): its side's output resistance R then falls to R_side / (2 + R_side /
+    R_other), i.e. the cascode's gds factor grows by (2 + R_side / R_other) from its value at
+    the output CM (3 for equal sides).  The edges and the CM depend on each other: iterated."""
+    a = ASSUME
+    fs_ = F[a["slow"]]
+    m_in = devs["in"]
+    s_slow = _scale(law, fs_[X], m_in)
+    roles = TOPOLOGIES[topo]["stack"]
+    kind = {r: X if r in ("in", "casc_x", "src_x", "tail") else Y for r in roles}
+    veff = {}
+    for role in roles:
+        d = devs[role]
+        if role == "in" and law == "constant_gm":
+            veff[role] = veff_for_gm(fs_[kind[role]], d["w"] / d["l"], d["l"], d["gm"])[0]
+        else:
+            veff[role] = veff_for_i(fs_[kind[role]], d["w"] / d["l"], d["l"], d["id"] * s_slow)
+    k = {r: (3.0 if r in EDGE_ROLES else k_hold) for r in roles}
+    for _ in range(8):
+        vmin = {r: vds_at(fs_[kind[r]], devs[r]["l"], veff[r], k[r]) for r in roles}
+        rng = vdd90 - sum(vmin.values())
+        vds = {r: vmin[r] + (rng / 2 if r in EDGE_ROLES else 0.0) for r in roles}
+        _, r_dn, r_up, k0 = _gain_parts(topo, fs_, X, Y, devs, s_slow, vds)
+        new = dict(k, casc_x=k0["casc_x"] * (2 + r_dn / r_up),
+                   casc_y=k0["casc_y"] * (2 + r_up / r_dn))
+        if all(abs(new[r] - k[r]) < 1e-3 * k[r] for r in EDGE_ROLES):
+            break
+        k = new
+    stack = [{"role": r, "type": kind[r], "veff_tt": devs[r]["veff"], "veff_slow": veff[r],
+              "k": k[r], "vds_min": vmin[r]} for r in roles]
+    return stack, rng, vds
 
 def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
              gain_req: float, cs_flicker: float | None, vdd90: float,
@@ -385,32 +449,20 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
         devs = {"in": m_in, "casc_x": m_cx, "casc_y": m_cy, "src_y": m_sy, "tail": m_t}
         if m_sx:
             devs["src_x"] = m_sx
-        gains = {ck: _a0(topo, F[ck], X, Y, devs, _scale(law, F[ck][X], m_in)
-                         if ck != nom else 1.0) for ck in F}
-        worst = min(gains, key=gains.get)
+        for k_hold in K_HOLD:       # the least VDS (most swing) whose gain holds everywhere
+            stack, rng, vds = stack_vds(topo, F, X, Y, devs, law, k_hold, vdd90)
+            gains = {ck: _a0(topo, F[ck], X, Y, devs, _scale(law, F[ck][X], m_in)
+                             if ck != nom else 1.0, vds) for ck in F}
+            worst = min(gains, key=gains.get)
+            if gains[worst] >= gain_req:
+                break
         if gains[worst] >= gain_req:
             break
         l_rest *= 1.4
     else:
         raise PlanError(f"{tag} ({topo}): DC gain {gains[worst]:.0f} < {gain_req:.0f} at "
                         f"{worst} even with L = {l_rest:.2f} um")
-    # headroom at the slow corner: each device's measured saturation voltage at the Veff the
-    # slow corner gives it (bias law); the devices the cascode bias holds get v_margin more,
-    # the output cascodes end the swing at their own vdsat
     s_slow = _scale(law, fs_[X], m_in)
-    stack = []
-    for role in TOPOLOGIES[topo]["stack"]:
-        d = devs[role]
-        kind = X if role in ("in", "casc_x", "src_x", "tail") else Y
-        if role == "in" and law == "constant_gm":
-            v = veff_for_gm(fs_[kind], d["w"] / d["l"], d["l"], d["gm"])[0]
-        else:
-            v = veff_for_i(fs_[kind], d["w"] / d["l"], d["l"], d["id"] * s_slow)
-        vds = vdsat_at(fs_[kind], d["l"], v)
-        stack.append({"role": role, "type": kind, "veff_tt": d["veff"], "veff_slow": v,
-                      "vdsat_slow": vds, "vds_min": vds + (0.0 if role in EDGE_ROLES
-                                                           else a["v_margin"])})
-    rng = vdd90 - sum(x["vds_min"] for x in stack)
     gm = m_in["gm"]
     gn = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
     white = gn(X, m_in) / gm + gn(Y, m_sy) * m_sy["gm"] / gm ** 2
@@ -449,7 +501,9 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             "sr_diff": i_tail / cl_tot, "sr_req_diff": sr_min,
             "ft_open": ft, "gbw": ft, "a0_nom": gains[nom], "a0_worst": gains[worst],
             "a0_worst_at": "/".join(worst), "a0_db": 20 * math.log10(gains[nom]),
-            "gain_req": gain_req, "swing": rng, "stack": stack,
+            "gain_req": gain_req, "swing": rng, "stack": stack, "k_hold": k_hold,
+            "a0_corners": {"/".join(ck): g for ck, g in gains.items()},
+            "vds_cm": vds,
             "psd": psd, "psd_flicker": psd_fl, "f_corner": psd_fl / psd,
             "cgs_in": cgg(f[X], m_in["w"], m_in["l"]),
             "devices": {k: {x: d[x] for x in ("w", "l", "id", "gm", "veff")}
@@ -463,22 +517,36 @@ def _scale(law: str, f_corner: dict, dev: dict) -> float:
     return current_scale(f_corner, dev) if law == "constant_gm" else 1.0
 
 
-def _a0(topo: str, f: dict, X: str, Y: str, devs: dict, s: float) -> float:
-    """DC gain at a corner with every current scaled by s (the bias law): each device's gm and
-    ro at the Veff that corner gives it, ro from the fits' lambda at that Veff."""
-    def op(kind, d):
+def _gain_parts(topo: str, f: dict, X: str, Y: str, devs: dict, s: float,
+                vds: dict) -> tuple[float, float, float, dict]:
+    """(gm_in, R_dn (input side), R_up (load side), {role: gds factor}) at a corner with every
+    current scaled by s (the bias law): each device's gm and ro at the Veff that corner gives
+    it; ro from the fits' lambda at that Veff times the gds factor of the VDS the device has
+    at the output CM (vds: {role: V}, stack_vds; K_FREE for a device outside the stack)."""
+    kf = {}
+
+    def op(role, kind):
+        d = devs[role]
         i = d["id"] * s
         v = veff_for_i(f[kind], d["w"] / d["l"], d["l"], i)
-        return 2 * i / (gm_k(f[kind], d["l"], v) * v), 1 / (lam_at_veff(f[kind], d["l"], v) * i)
+        kf[role] = gds_factor(f[kind], d["l"], v, vds[role]) if role in vds else K_FREE
+        return (2 * i / (gm_k(f[kind], d["l"], v) * v),
+                1 / (kf[role] * lam_at_veff(f[kind], d["l"], v) * i))
     (gm_in, ro_in), (gcx, rcx), (gcy, rcy), (_, rsy) = (
-        op(X, devs["in"]), op(X, devs["casc_x"]), op(Y, devs["casc_y"]), op(Y, devs["src_y"]))
+        op("in", X), op("casc_x", X), op("casc_y", Y), op("src_y", Y))
     if topo == "telescopic":
         r_dn = gcx * rcx * ro_in
         r_up = gcy * rcy * rsy
     else:
-        _, rsx = op(X, devs["src_x"])
+        _, rsx = op("src_x", X)
         r_up = gcy * rcy * (1 / (1 / rsy + 1 / ro_in))
         r_dn = gcx * rcx * rsx
+    return gm_in, r_dn, r_up, kf
+
+
+def _a0(topo: str, f: dict, X: str, Y: str, devs: dict, s: float, vds: dict) -> float:
+    """DC gain at a corner (_gain_parts): gm_in (R_dn || R_up)."""
+    gm_in, r_dn, r_up, _ = _gain_parts(topo, f, X, Y, devs, s, vds)
     return gm_in / (1 / r_dn + 1 / r_up)
 
 
@@ -1010,13 +1078,13 @@ def table_md(p: dict) -> str:
         L.append(f"| {name} (rejected) | {why} | | | | | | | |")
     L += ["", "| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | "
           "step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | "
-          "eps | devices (W/L um) | Veff tt / ss125, vdsat ss125 (V) |",
+          "eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for k in ("ota1", "ota2"):
         o = p[k]
         devs = "; ".join(f"{r} {d['w']:.2f}/{d['l']:.2f}" for r, d in o["devices"].items())
         veffs = ", ".join(f"{s['role']} {s['veff_tt']:.2f}/{s['veff_slow']:.2f}, "
-                          f"{s['vdsat_slow']:.2f}" for s in o["stack"])
+                          f"{s['vds_min']:.2f}" for s in o["stack"])
         L.append(f"| {k.upper()} | {o['i_total'] * 1e6:.2f} uA | {o['i_slow'] * 1e6:.2f} uA | "
                  f"{o['gm'] * 1e6:.2f} uS | {o['ft_open'] / 1e6:.2f} MHz | "
                  f"{o['cl'] * 1e15:.0f} fF | {o['beta']:.3f} | {o['dy']:.3f} + "

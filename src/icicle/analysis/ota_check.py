@@ -121,10 +121,14 @@ def targets(plan: dict, which: str) -> dict:
     for role, d in o["devices"].items():
         if role in st:
             s = st[role]
-            vmin = s.get("vds_min", s["vdsat_slow"] + vm)
-            out[role] = {"in_stack": True, "vdsat_slow": s["vdsat_slow"],
+            if "vdsat_slow" in s:        # a plan whose held devices sit at vdsat + v_margin
+                vmin, bias, vsat = s.get("vds_min", s["vdsat_slow"] + vm), \
+                    s["vdsat_slow"] + vm, s["vdsat_slow"]
+            else:                        # a plan that gives each held device its VDS
+                vmin = bias = vsat = s["vds_min"]
+            out[role] = {"in_stack": True, "vdsat_slow": vsat,
                          "veff_slow": s["veff_slow"], "veff_tt": s.get("veff_tt", d["veff"]),
-                         "vds_min": vmin, "vds_bias": s["vdsat_slow"] + vm, "from": "stack"}
+                         "vds_min": vmin, "vds_bias": bias, "from": "stack"}
         else:
             out[role] = {"in_stack": False, "vdsat_slow": None, "veff_slow": None,
                          "veff_tt": d["veff"], "vds_min": None, "vds_bias": d["veff"] + vm,
