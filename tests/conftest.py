@@ -18,7 +18,7 @@ _FITS = {}
 
 @pytest.fixture(scope="session")
 def tt_fits(tmp_path_factory):
-    """Device fits of each kit at the five corners, 27 C, simulated once per test session."""
+    """Device fits of each kit at the five corners, 27 C, simulated once per pytest run."""
     from icicle.analysis import devfit
 
     def get(kit):

@@ -41,7 +41,7 @@ TOL_ID = 0.12
 
 @pytest.fixture(scope="module", params=KITS)
 def fits(request, tt_fits):
-    # shared with the other tests of the session (conftest.tt_fits); a missing kit fails
+    # shared with the other tests of the pytest run (conftest.tt_fits); a missing kit fails
     return tt_fits(request.param)
 
 
