@@ -11,21 +11,24 @@
 * is v(b,t) at the end of phi1 (top open for {{TE}} s, bottom settled to the clean input).
 * Phases: ideal bench sources, period {{TPER}} s (compressed: only the RC loop's time constant
 * matters; the bootstrap recharges in phi2); phi2 first so the boost cap charges before phi1.
+* Every clock edge is delayed by toff = half a noise step: the phase lengths are whole noise
+* steps, so without it each edge would fall on a breakpoint of the trnoise sources, where
+* the SG13G2 (PSP) transient aborted with 'timestep too small' on a change in the 6th digit.
 .include models.inc
 .include dut.inc
-.param tper={{TPER}} tg={{TG}} t1={{T1}} t2={{T2}} te={{TE}} tr={{TR}}
+.param tper={{TPER}} tg={{TG}} t1={{T1}} t2={{T2}} te={{TE}} tr={{TR}} toff={{TOFF}}
 .option seed={{SEED}}
 Vdd vdd 0 {vdd}
 Vin in 0 {vin}
 Vcmi cmi 0 {vcmi}
 Vref ref 0 {vref}
 Vvg vg 0 {vcmi}
-Vp2 phi2 0 pulse(0 {vdd} {tg} {tr} {tr} {t2} {tper})
-Vp2b phi2b 0 pulse({vdd} 0 {tg} {tr} {tr} {t2} {tper})
-Vp1 phi1 0 pulse(0 {vdd} {t2+2*tg} {tr} {tr} {t1} {tper})
-Vp1b phi1b 0 pulse({vdd} 0 {t2+2*tg} {tr} {tr} {t1} {tper})
-Vp1e phi1e 0 pulse(0 {vdd} {t2+2*tg} {tr} {tr} {t1-te} {tper})
-Vp1eb phi1eb 0 pulse({vdd} 0 {t2+2*tg} {tr} {tr} {t1-te} {tper})
+Vp2 phi2 0 pulse(0 {vdd} {tg+toff} {tr} {tr} {t2} {tper})
+Vp2b phi2b 0 pulse({vdd} 0 {tg+toff} {tr} {tr} {t2} {tper})
+Vp1 phi1 0 pulse(0 {vdd} {t2+2*tg+toff} {tr} {tr} {t1} {tper})
+Vp1b phi1b 0 pulse({vdd} 0 {t2+2*tg+toff} {tr} {tr} {t1} {tper})
+Vp1e phi1e 0 pulse(0 {vdd} {t2+2*tg+toff} {tr} {tr} {t1-te} {tper})
+Vp1eb phi1eb 0 pulse({vdd} 0 {t2+2*tg+toff} {tr} {tr} {t1-te} {tper})
 {{NETS}}
 .control
 set noaskquit

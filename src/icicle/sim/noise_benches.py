@@ -160,7 +160,8 @@ def ktc_job(s: dict, temp: float, nf: dict, fault: str | None, corner: str = "tt
     t1, te, t2, tg = (PH[x] * tau for x in ("t1", "te", "t2", "tg"))
     tr = tau / 4
     tper = t1 + t2 + 2 * tg
-    t_end1 = t2 + 2 * tg + t1            # phi1 falls (in each period)
+    toff = dt / 2                        # edges half a noise step off its breakpoints (deck)
+    t_end1 = t2 + 2 * tg + t1 + toff     # phi1 falls (in each period)
     nets = []
     for i in range(1, k + 1):
         nets += [f"Vn{i} cmi n{i} trnoise({rms:.5g} {dt:.5g} 0 0)",
@@ -189,7 +190,8 @@ def ktc_job(s: dict, temp: float, nf: dict, fault: str | None, corner: str = "tt
                subs={"K": k, "SW": net["sw"], "TSW": net["tsw"], "NRMS": f"{rms:.4g}",
                      "NDT": f"{dt:.4g}", "TE": f"{te:.4g}", "TPER": f"{tper:.6g}",
                      "TG": f"{tg:.6g}", "T1": f"{t1:.6g}", "T2": f"{t2:.6g}",
-                     "TR": f"{tr:.4g}", "SEED": SEED, "NETS": "\n".join(nets),
+                     "TR": f"{tr:.4g}", "TOFF": f"{toff:.4g}", "SEED": SEED,
+                     "NETS": "\n".join(nets),
                      "TSTEP": f"{dt:.4g}", "TMAX": f"{dt:.4g}",
                      "TSTOP": f"{n_per * tper:.6g}",
                      "TBOOST": f"{(n_per - 1) * tper + t_end1 - tr:.6g}",
