@@ -20,7 +20,6 @@ entries:
 - {id: current-corners-sky130, kit: sky130, row: current, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-sg13g2, kit: sg13g2, row: current, status: fail, condition: "worst at tt 27 C 1.2 V (short form)", measured: 158.477, closes: "issues 14-17 (lean budget and blocks, <= 30 uA)"}
 - {id: area-sg13g2, kit: sg13g2, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1499, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
-- {id: plan-area-sg13g2, kit: sg13g2, row: area, status: plan, condition: "the lean plan's area estimate with the kit's real MIM floor (1.145 um plates): Ci1 1.7 pF at a1 = 1/10", measured: 0.04972, closes: "issue 22 (re-plan with SG13G2's capacitor floor)"}
 - {id: ota1-gain-sg13g2, kit: sg13g2, row: ota1_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 34.4011, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: ota2-gain-sg13g2, kit: sg13g2, row: ota2_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 32.4819, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
 - {id: ota1-gbw-sg13g2, kit: sg13g2, row: ota1_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.9326, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}

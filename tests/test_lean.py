@@ -1,8 +1,8 @@
 """The lean plan (icicle.analysis.lean): targets of issues 14 and 22, choices asked of the fits, the SNDR
 window with both faults, matched-pair rules; each choice is planted to fail once.
 
-Uses the device fits `make analysis` wrote (make test runs it first); the behavioural window
-and the starved-tail search take ~30 s per kit."""
+Reads the plan `make analysis` wrote (build/<kit>/analysis/lean.json; make test runs it first,
+with its behavioural window and starved-tail search); the planted-supply cases plan anew."""
 from __future__ import annotations
 
 import math
@@ -32,7 +32,7 @@ def plan_figures(kit: str, p: dict) -> list[dict]:
 
 def plan(kit):
     if kit not in _P:
-        _P[kit] = lean.plan(kit, confirm=True)
+        _P[kit] = lean.load_plan(kit)       # `make analysis` (make test runs it first)
     return _P[kit]
 
 
@@ -50,7 +50,9 @@ def test_plan_meets_its_targets(kit):
     assert p["currents"]["bias_leg"] <= lean.ASSUME["i_leg_max"] * (1 + 1e-9)
     # the loop fits the OTA's range with >= 10 % margin on both integrators
     assert min(p["loop"]["margin_y1"], p["loop"]["margin_y2"]) >= 1.1 - 1e-9
-    assert p["loop"]["b2"] == pytest.approx(2 * p["loop"]["a1"] * p["loop"]["a2"])
+    # Boser-Wooley: b2 = 2 a1 a2 for NTF (1 - z^-1)^2; feed-forward: no DAC into integrator 2
+    lp = p["loop"]
+    assert lp["b2"] == pytest.approx(2 * lp["a1"] * lp["a2"] if lp["kind"] == "cifb" else 0.0)
     assert p["loop"]["sqnr_db"] > 82                 # the noiseless floor the spec asks
 
 
@@ -87,12 +89,13 @@ def test_window_check_is_not_a_tautology():
         assert (cs_ok and corner_ok) == ok
 
 
-@pytest.mark.parametrize("kit,supply,expect", [("sky130", 1.2, "folded"),
-                                                ("sg13g2", 1.8, "telescopic")])
+@pytest.mark.parametrize("kit,supply,expect", [("sg13g2", 1.8, "telescopic"),
+                                                ("sky130", 1.2, None)])
 def test_topology_follows_the_headroom(kit, supply, expect, monkeypatch):
-    """The topology is the fits' answer to the headroom, never the kit's name: the same kit
-    with a planted supply (sky130 at 1.2 V, sg13g2 at 1.8 V) plans the other topology, and
-    the plan says why it rejected or outbid the first."""
+    """The topology is the fits' answer to the headroom, never the kit's name: sg13g2 with a
+    planted 1.8 V supply plans the telescopic OTA (folded at 1.2 V); sky130 at 1.2 V has no
+    single-stage cascode with the headroom (its devices' VDS at the gain the loop needs),
+    and the plan says so."""
     real = kitmod.load
 
     def load(name):
@@ -100,6 +103,13 @@ def test_topology_follows_the_headroom(kit, supply, expect, monkeypatch):
         k.data = dict(k.data, supply=supply)
         return k
     monkeypatch.setattr(kitmod, "load", load)
+    # the loop, Vref and stack options do not bear on the topology: one of each
+    monkeypatch.setattr(lean, "OPTIONS", {"loop": ("cifb",), "vref_frac": (0.6,),
+                                          "stack": ("standard",)})
+    if expect is None:          # no single-stage cascode has the headroom: the plan says so
+        with pytest.raises(lean.PlanError, match="no single-stage topology fits"):
+            lean.plan(kit)
+        return
     p = lean.plan(kit)
     assert p["topology"] == expect, (p["choice"], p["rejected"])
     assert p["topology"] != plan(kit)["topology"]
@@ -224,10 +234,14 @@ def test_choice_rule_just_inside_and_past_the_area_aim():
 def test_options_reported_and_floorplans(kit):
     p = plan(kit)
     rows = p["options"]
-    assert len(rows) >= 8 and sum(r.get("chosen", False) for r in rows) == 1
+    # every combination is either a whole plan or rejected with its reason
+    n = len(lean.TOPOLOGIES) * len(lean.BIAS_LAWS) * math.prod(len(v) for v in
+                                                               lean.OPTIONS.values())
+    assert len(rows) + len(p["rejected"]) == n
+    assert len(rows) >= 2 and sum(r.get("chosen", False) for r in rows) == 1
     for r in rows:
         assert r["total_uA"] > 0 and r["mim_pF"] > 0 and r["area_mm2"] > 0
-    names = " ".join(r["name"] for r in rows)
+    names = " ".join([r["name"] for r in rows] + list(p["rejected"]))
     for word in ("feed-forward", "Boser-Wooley", "Vref 60%", "Vref 80%", "low Veff"):
         assert word in names
     ar = p["area"]

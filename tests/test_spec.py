@@ -168,8 +168,8 @@ _PLANS: dict = {}
 
 
 def plan(kit):
-    if kit not in _PLANS:           # the fits of `make analysis` (make test runs it first)
-        _PLANS[kit] = lean.plan(kit)
+    if kit not in _PLANS:           # the plan `make analysis` wrote (make test runs it first)
+        _PLANS[kit] = lean.load_plan(kit)
     return _PLANS[kit]
 
 

@@ -13,12 +13,18 @@ Plan (:func:`plan`):
    sampling TGs and the single-device reference switches keep their overdrive at the slow
    corner.  A larger Vref would shrink Cs1 (kT/C ~ 1/(Cs Vref^2)) and Ci1 (= Cs1/a1 with a1 ~
    swing/Vref) further; the input range is what bounds it.
-2. OTA headroom.  For each single-stage topology (telescopic, folded cascode) the per-side
-   output range at 90 % supply and the slow corner: 0.9 VDD less, for every device of the
-   output's stack, its saturation voltage at ss/125 C (Veff/n, the fits' slope factor, and
-   never below 4 kT/q) plus ``v_margin`` (the gain stays within -6 dB of A0 with that much
-   Vds beyond Vdsat).  Veff at ss/125 C follows the bias law (3), so the
-   headroom is checked with the currents the slow corner really carries.
+2. OTA headroom and gain (:func:`stack_vds`, :func:`_gain_parts`), from the fits' measured
+   gds against VDS (devfit ``vds_k``: the VDS at which gds is k x its saturated value, a line
+   in Veff per k, per corner).  Each held device (the sources, the tail, the telescopic input
+   pair: the cascode bias fixes their VDS) sits at the VDS where its gds is ``k_hold`` x
+   saturated; the plan takes the largest k_hold of K_HOLD (least VDS, most swing) whose DC
+   gain still meets the requirement at every corner.  The per-side output range at 90 %
+   supply and the slow corner is 0.9 VDD less the stack's VDS, each output cascode ending
+   the swing where the OTA's gain has fallen 6 dB (the spec's swing row): its side's output
+   resistance R_side falls to R_side / (2 + R_side / R_other).  The DC gain at each corner
+   takes every device's gm and ro at the Veff that corner gives it and the gds factor of its
+   VDS at the output CM.  Veff at ss/125 C follows the bias law (3).  Held to simulation of
+   the planned OTAs by :mod:`icicle.analysis.ota_check` (tests/test_ota_check.py).
 3. Bias law, asked of the fits per topology: constant gm (a beta-multiplier referenced to a
    switched-capacitor resistor 1/(fs C_R), C_R a MIM plate: gm tracks fs x C, so the OTA's
    settling time constant C_L/(beta gm) is the same fraction of the clock at every corner
@@ -28,15 +34,19 @@ Plan (:func:`plan`):
    corner keeps its headroom).  The plan keeps the law of least total current: constant gm
    where the slow corner's larger Veff still leaves the range the loop needs, fixed currents
    where it does not.  Bias legs of at most ``i_leg_max``.
-4. Loop.  a1 and a2: the largest ratios of ``a1_set`` / ``a2_set`` (b2 = 2 a1 a2, NTF (1 -
-   z^-1)^2) for which both integrators' peaks at the peak-SNDR amplitude (behavioural model)
+4. Loop.  a1 and a2: the largest ratios of ``a1_set`` (``a1_set_ff``) / ``a2_set`` (b2 =
+   2 a1 a2 in the Boser-Wooley loop, NTF (1 - z^-1)^2) for which both integrators' peaks at the peak-SNDR amplitude (behavioural model)
    stay within the OTA's range / ``swing_margin`` (>= 10 % margin).  SQNR of the chosen loop at
    N = 65536.
 5. OTA sizing (per integrator; both phases: integrate with beta = Ci/(Ci+Cs+Cp) into the
    series load, hold while driving the next sampling capacitor; the smaller beta and larger
-   load count).  Single pole plus slew, exact: the output slews at I_tail/C_L until the
-   remaining step is below the knee V_k = k Veff/beta, then settles with tau = C_L/(beta gm)
-   to eps: ``I_tail >= C_L/t_s * ((dy - V_k)+ + n_tau V_k)``, dy the largest step, n_tau =
+   load count).  Single pole plus slew, exact: when the integration phase starts, the input
+   step puts the charge Ci dy on the summing node before the OTA responds, and the output
+   first jumps the wrong way (:func:`kick`: dy Ci/C_node Ci/(Ci + C_out), ~0.8 V on a lightly
+   loaded output); it then slews at I_tail/C_L over the kick and the step until the
+   remaining step is below the knee V_k = k Veff/beta, and settles with tau = C_L/(beta gm) to
+   eps, at every corner of the fits with that corner's current, Veff and gm
+   (:func:`corner_times`: the slowest sets I_tail); dy the largest step, n_tau =
    ln(1/eps), eps = 2^-(ENOB+1) for OTA1 (ENOB of the target SNDR) and a1 OSR/pi larger for
    OTA2 (its error is divided by the first integrator's in-band gain).  DC gain: the smallest
    whose behavioural SNDR loss is < ``gain_loss_db``, never below OSR, met at every corner and
@@ -55,7 +65,16 @@ Plan (:func:`plan`):
 7. Starved tail: the OTA1 tail fraction at which the behavioural SNDR falls below 72 dB (gm ~
    sqrt(f), slew ~ f, A0 ~ 1/sqrt(f) in a cascode): the fault parameter.
 8. Totals: current per block (OTAs at tt, bias legs, comparator and clock C V f), device
-   count, MIM, area (block areas calibrated on the signed-off first design), FoMS.
+   count, MIM, area (:func:`area`: each capacitor as plates of its own unit on the kit's
+   plate pitch; MIM beside the devices, or over them where beside misses the area aim; the
+   devices per MOSFET as calibrated on the signed-off first design), FoMS.
+9. Options (:func:`plan`, :func:`choose`): every combination of topology, bias law, loop
+   (Boser-Wooley, or feed-forward: the integrators carry only shaped quantisation noise, so
+   a1 grows and one DAC remains; the comparator takes the passive sum y2 + 2 a2 y1 + a1 a2 u),
+   Vref (60 or 80 % of 0.9 VDD) and cascode stack (standard, or low Veff for more output
+   range) is a whole plan, reported with current, MIM and area.  Among those whose predicted
+   SNDR window holds, the plan takes the least current within the area aim, else the least
+   area.
 
 The first design's budget (two-stage Miller OTAs) stays in :mod:`icicle.analysis.budget`
 for the blocks that are still drawn from it; it goes when the lean blocks replace them.
@@ -79,9 +98,13 @@ from .budget import (BudgetError, K_B, _jsonable, _q_table, _unit_plate, at_l, c
 ASSUME = {
     "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0, "margin_db": 2.0,
     "window_db": 0.5,              # halved Cs1 below, worst corner above 72 dB by this much
+    "nonideal_db": 0.35,           # the prediction's allowance for what its noise sum omits
     "supply_frac": 0.9, "vref_frac": 0.6,
     "slow": ("ss", "125"), "fast": ("ff", "-40"), "nominal": ("tt", "27"),
-    "swing_margin": 1.1, "v_margin": 0.05,
+    "swing_margin": 1.1,
+    # a device outside the output stack (the folded OTA's tail, whose VDS the input common mode
+    # sets) sits at its Veff + v_margin (the plan's OTAs in simulation, ota_check)
+    "v_margin": 0.05,
     "veff_in": 0.17, "veff_src": 0.17, "veff_casc": 0.12, "veff_tail": 0.17,
     "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
     "a1_set": (1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10, 1 / 12, 1 / 16),
@@ -93,6 +116,7 @@ ASSUME = {
     "stack": "standard",           # the cascode stack's Veffs (STACKS)
     "mim_over_devices": False,     # floorplan: MIM beside the devices or over them
     "area_aim_mm2": 0.02,          # the plan's area aim (the limit is 0.04 mm2)
+    "n_confirm": 6,                # options the behavioural window check may try, at most
     "load_flicker_frac": 0.5,      # current sources' 1/f (input-referred) <= this x the pair's
     "gain_loss_db": 0.3, "sigma_t": 50e-12, "f_in": 2e3,
     "i_leg_max": 1e-6, "n_bias_legs": 4,
@@ -584,10 +608,14 @@ def noise_terms(d: dict, amp_dbfs: float, temp_k: float) -> dict:
 
 
 def predict(d: dict, temp_k: float = 300.15) -> dict:
+    """Peak SNDR from the in-band noise terms, less ``nonideal_db``: what the noise sum leaves
+    out (settling with the kick, finite gain, the loop's response to the noise), measured
+    as the behavioural model's mean shortfall against this prediction (0.1-0.35 dB on the
+    plans of both kits and both loops)."""
     best = None
     for amp in np.arange(-10.0, -0.99, 0.5):
         t = noise_terms(d, float(amp), temp_k)
-        s = 10 * math.log10(t["signal"] / t["total"])
+        s = 10 * math.log10(t["signal"] / t["total"]) - ASSUME["nonideal_db"]
         if best is None or s > best[0]:
             best = (s, float(amp), t)
     return {"sndr": best[0], "amp_dbfs": best[1], "terms": best[2]}
@@ -770,8 +798,8 @@ def choose(table: list[dict], aim_mm2: float) -> tuple[dict | None, str]:
 
 
 def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict:
-    """The lean budget of one kit (module doc); confirm: the behavioural window (N = 65536,
-    several seeds) and the starved-tail search (~1 min).
+    """The lean budget of one kit (module doc); the chosen option's window is confirmed by the
+    behavioural model (N = 65536, several seeds); confirm: also the starved-tail search.
 
     Every option is a whole plan: topology x bias law x loop (Boser-Wooley or feed-forward) x
     Vref x cascode stack, its MIM beside the devices, or over them where beside misses the
@@ -815,26 +843,48 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
                       "area_mm2": o["area"]["over_mm2" if over else "beside_mm2"],
                       "a1": o["loop"]["a1"], "swing_v": o["ota1"]["swing"],
                       "window_ok": w["cs_half_ok"] and w["corner_ok"]})
-    best, why = choose(table, a["area_aim_mm2"])
-    if best is None:
-        raise PlanError(f"{kit_name}: {why}")
+    # the behavioural model (noise, kick, settling, gain) confirms the chosen option's window;
+    # one whose window misses there is marked and the next is taken (at most N_CONFIRM)
+    for _ in range(a["n_confirm"]):
+        best, why = choose(table, a["area_aim_mm2"])
+        if best is None:
+            raise PlanError(f"{kit_name}: {why}")
+        topo, law, loop, vf, stack = best["key"]
+        over = dict(loop=loop, vref_frac=vf, stack=stack,
+                    mim_over_devices=best["mim_over_devices"])
+        with assumed(**over):
+            p = options[best["key"]]
+            p["mim"] = mim
+            b = window_sim(p)
+        if b["cs_half_ok"] and b["corner_ok"]:
+            break
+        best["window_ok"] = False
+        best["behavioural_miss"] = True
+    else:
+        raise PlanError(f"{kit_name}: the behavioural model misses the window of the "
+                        f"{a['n_confirm']} best options")
     best["chosen"] = True
-    topo, law, loop, vf, stack = best["key"]
-    over = dict(loop=loop, vref_frac=vf, stack=stack, mim_over_devices=best["mim_over_devices"])
     with assumed(**over):
-        p = options[best["key"]]
         p["area"] = area(kit, p["design"])
         p.update({"kit": kit_name, "pdk": kit.pdk, "supply": kit.supply, "vdd90": vdd90,
                   "topology": topo, "bias_law": law, "option": over,
                   "polarity": {k: pol[k] for k in ("input", "load")},
-                  "options": table, "choice": why,
+                  "options": table, "choice": why, "behavioural": b,
                   "rejected": {_option_name(k): v for k, v in rejected.items()},
-                  "mim": mim, "assumptions": dict(ASSUME)})
+                  "assumptions": dict(ASSUME)})
         finish(p)
         if confirm:
-            p["behavioural"] = window_sim(p)
             p["starved_tail"] = starve(p)
     return p
+
+
+def load_plan(kit_name: str) -> dict:
+    """The plan `make KIT=<kit> analysis` wrote (build/<kit>/analysis/lean.json)."""
+    from .. import ROOT
+    f = ROOT / "build" / kit_name / "analysis" / "lean.json"
+    if not f.is_file():
+        raise PlanError(f"{f} missing: run make KIT={kit_name} analysis")
+    return json.loads(f.read_text())
 
 
 def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
@@ -1064,7 +1114,8 @@ def table_md(p: dict) -> str:
          f"loop {loop}, a1 {lp['a1']:.4g}, a2 {lp['a2']:.4g} (NTF (1-z^-1)^2); ideal-loop "
          f"SQNR {lp['sqnr_db']:.1f} dB at {lp['sqnr_at_dbfs']:g} dBFS (N 65536). "
          f"{p['area']['floorplan']}.", "",
-         f"Options weighed (each a whole plan; the window is the predicted one): chosen by "
+         f"Options weighed (each a whole plan; the window is the predicted one, the chosen "
+         f"option's confirmed by the behavioural model): chosen by "
          f"{p['choice']}.", "",
          "| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | "
          "MIM / devices area | area | window |", "|---|---|---|---|---|---|---|---|---|"]
@@ -1073,7 +1124,8 @@ def table_md(p: dict) -> str:
         L.append(f"| {r['name']}{' (chosen)' if r.get('chosen') else ''} | {r['floorplan']} | "
                  f"{r['swing_v']:.3f} V | {r['a1']:.4g} | {r['total_uA']:.2f} uA | "
                  f"{r['mim_pF']:.2f} pF | {r['mim_um2']:.0f} / {r['dev_um2']:.0f} um2 | "
-                 f"{r['area_mm2']:.4f} mm2 | {'holds' if r['window_ok'] else 'misses'} |")
+                 f"{r['area_mm2']:.4f} mm2 | "
+                 f"{'misses (behavioural)' if r.get('behavioural_miss') else 'holds' if r['window_ok'] else 'misses'} |")
     for name, why in p["rejected"].items():
         L.append(f"| {name} (rejected) | {why} | | | | | | | |")
     L += ["", "| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | "

@@ -3,8 +3,8 @@ circuits.
 
 The lean plan (:mod:`icicle.analysis.lean`, ``size_ota``) sizes single-stage fully
 differential cascode OTAs (telescopic or folded cascode) from the device fits: DC gain, the
-per-side output range from each stack device's saturation voltage at ss/125 C plus
-``v_margin``, the tail current from a slew-plus-single-pole settling model.  This module
+per-side output range from the VDS it gives each stack device at ss/125 C (``vds_min``), the
+tail current from a settling model with the kick through Ci.  This module
 builds each planned OTA from the plan record alone (build/<kit>/analysis/lean.json) and
 simulates it at the kit's corner sections:
 
@@ -13,7 +13,7 @@ simulates it at the kit's corner sections:
   states no body connection, the rail is the conservative one);
 * its bias, ideal elements only: the tail and the current sources' gates from replicas of the
   same W/L fed by ideal sources at the plan's currents, each replica's drain held at the VDS
-  the plan gives its device (its vdsat at ss/125 C + v_margin) by an ideal high-gain VCVS on
+  the plan gives its device (``vds_min`` of its stack entry) by an ideal high-gain VCVS on
   its gate (a diode-connected replica would mirror at VDS = VGS, several hundred mV away from
   the planned VDS, and carry channel-length modulation into the currents under test);
   each cascode's gate is the VGS of a diode-connected replica at its current, standing on an
@@ -77,7 +77,7 @@ R_HOLD, C_HOLD = 1e6, 1e-6  # bias nodes frozen in a transient (1 s), free at DC
 #                             leakage's drop on R_HOLD lies inside the mirror loop)
 GCM_GM = 4.0              # transient CMFB: CM conductance at the outputs, x the input device's gm
 DB6 = 10 ** (-6 / 20)     # -6 dB
-V_STEP_DC = 2e-3          # output spacing of the DC transfer (V)
+V_STEP_DC = 4e-3          # output spacing of the DC transfer (V)
 V_SPAN = 0.95             # the DC transfer's set-point range, x supply (differential)
 X_ROLES = ("in", "casc_x", "src_x", "tail")      # the input pair's type; the rest the other
 # the devices between each biased node and its rail, per topology (lean.TOPOLOGIES' stacks)

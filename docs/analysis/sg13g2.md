@@ -70,42 +70,72 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
-Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias. Vref 0.648 V differential (fixed, 60% of 0.9 VDD); loop a1 0.1, a2 0.6667, b2 0.1333 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536).
+Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, low Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-| topology, bias law | OTA range per side at ss/125 C, 0.9 VDD | a1 | total current |
-|---|---|---|---|
-| folded, fixed bias (chosen) | 0.264 V | 0.1 | 9.66 uA (MIM 3.82 pF) |
-| telescopic, constant_gm bias (rejected) | telescopic: no output range at ('ss', '125') and 90 % supply (-0.079 V) | | |
-| telescopic, fixed bias (rejected) | no a1 in (0.3333333333333333, 0.25, 0.2, 0.16666666666666666, 0.125, 0.1, 0.08333333333333333, 0.0625) keeps integrator 1 within 0.041 V / 1.1 at Vref 0.648 V | | |
-| folded, constant_gm bias (rejected) | OTA1 (folded): DC gain 1258 < 3000 at ('ss', '125') even with L = 5.64 um | | |
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (12.32 uA) of the 3 options within the 0.02 mm2 area aim whose SNDR window holds.
 
-| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | A0 worst (corner) | swing/side | eps | devices (W/L um, Veff V at tt / ss125) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 6.55 uA | 6.55 uA | 16.92 uS | 13.39 MHz | 201 fF | 0.893 | 490 (53.8 dB, sf/125; need 128) | 0.264 V | 1.22e-04 | in 1.19/3.12; casc_x 0.19/0.20; casc_y 0.65/0.20; src_y 24.55/7.84; tail 0.19/0.20; src_x 2.37/6.24; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.15, src_x 0.17/0.23 |
-| OTA2 | 1.43 uA | 1.43 uA | 3.70 uS | 20.76 MHz | 28 fF | 0.452 | 605 (55.6 dB, ss/125; need 128) | 0.264 V | 4.97e-04 | in 0.15/1.40; casc_x 0.15/0.70; casc_y 0.15/0.21; src_y 2.73/3.99; tail 0.15/0.70; src_x 0.26/3.18; Veff src_y 0.17/0.20, casc_y 0.12/0.14, casc_x 0.12/0.14, src_x 0.17/0.23 |
+| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
+|---|---|---|---|---|---|---|---|---|
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (chosen) | MIM beside | 0.262 V | 0.125 | 12.32 uA | 2.58 pF | 4713 / 6215 um2 | 0.0164 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.262 V | 0.1 | 13.71 uA | 4.50 pF | 6740 / 6215 um2 | 0.0194 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.262 V | 0.2 | 14.46 uA | 2.67 pF | 4490 / 6215 um2 | 0.0161 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 126 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+
+| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OTA1 | 8.26 uA | 8.26 uA | 21.35 uS | 19.89 MHz | 171 fF | 0.861 | 0.216 + 1.216 V | ss/125 (integrate) | 134 (42.5 dB, ss/125; need 128) | 0.262 V | 1.22e-04 | in 1.50/3.12; casc_x 0.65/0.38; casc_y 2.69/0.38; src_y 38.66/7.62; tail 0.47/0.38; src_x 3.70/6.01 | src_y 0.15/0.18, 0.34, casc_y 0.09/0.11, 0.13, casc_x 0.09/0.12, 0.13, src_x 0.15/0.20, 0.22 |
+| OTA2 | 1.90 uA | 1.90 uA | 4.92 uS | 34.48 MHz | 23 fF | 0.339 | 0.096 + 0.008 V | ss/125 (hold (comparator)) | 144 (43.2 dB, ss/125; need 128) | 0.261 V | 6.22e-04 | in 0.15/1.05; casc_x 0.15/0.38; casc_y 0.62/0.38; src_y 3.41/2.92; tail 0.15/0.53; src_x 0.33/2.30 | src_y 0.15/0.18, 0.34, casc_y 0.09/0.11, 0.13, casc_x 0.09/0.12, 0.13, src_x 0.15/0.20, 0.22 |
 
 | current | value |
 |---|---|
-| OTA1 | 6.55 uA |
-| OTA2 | 1.43 uA |
-| bias | 1.43 uA |
+| OTA1 | 8.26 uA |
+| OTA2 | 1.90 uA |
+| bias | 1.90 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.57 uA |
-| **total (VDD)** | **9.66 uA** |
-| bias leg | 0.36 uA |
+| reference_pins | 0.59 uA |
+| **total (VDD)** | **12.32 uA** |
+| bias leg | 0.48 uA |
 
-Capacitors: Cs1 170.1 fF (plate 10.60 um), Ci1 1700.8 fF, Cs2 10.7 fF, Cd2 2.1 fF, Ci2 16.1 fF, CMFB plates 2.1 fF; MIM total 3.82 pF.
+Capacitors: Cs1 133.6 fF (plate 9.38 um), Ci1 1069.0 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 4.3 fF, CMFB plates 2.1 fF, comparator sum 34.4 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.58 pF.
 MOSFETs: 113 (OTA1 19, OTA2 19, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 26934 um2 + devices 6215 um2 = 33149 um2 of blocks; x1.5 floorplan = **0.0497 mm2** (x2.56, the first design's floorplan: 0.0849 mm2).
-FoMS (Schreier) = 162.9 dB at the nominal prediction.
+Area estimate: MIM 4713 um2, devices 6215 um2; MIM beside the devices: 10928 um2 of blocks x1.5 floorplan = **0.0164 mm2** (x2.56, the first design's floorplan overhead: 0.0280 mm2).
+FoMS (Schreier) = 162.2 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.56 dB; Cs1 halved 71.22 dB (needs <= 71.5: yes); worst at 90 % supply 72.83 dB at slow (ss/125 72.83, ff/-40 74.14, MIM low 73.20; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -84.4, ota1_thermal -80.5, ota1_flicker -81.6, kTC_int2 -88.6, ota2 -88.2, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.89 dB; Cs1 halved 71.04 dB (needs <= 71.5: yes); worst at 90 % supply 73.10 dB at slow (ss/125 73.10, ff/-40 74.53, MIM low 73.53; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.9, ota1_thermal -81.3, ota1_flicker -84.4, kTC_int2 -86.8, ota2 -86.0, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.56 dB (73.14..74.24); cs_half 71.31 dB (70.75..72.15); slow 72.94 dB (72.54..73.71); fast 74.20 dB (73.32..74.89); mim_low 73.39 dB (72.83..74.06). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.87 dB (73.20..74.71); cs_half 71.11 dB (70.58..72.15); slow 73.13 dB (72.65..73.63); fast 74.50 dB (73.89..75.14); mim_low 73.53 dB (72.91..74.20). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.5 dB, f 0.25: 74.7 dB, f 0.125: 75.6 dB, f 0.0625: 56.9 dB, f 0.03125: 36.1 dB. SNDR < 72 dB from f = 0.0625; the planted fault uses f = 0.0625 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.9 dB, f 0.25: -22.3 dB, f 0.125: -13.8 dB, f 0.0625: -14.7 dB, f 0.03125: -14.5 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.25 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -207,15 +237,15 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | supply_sg13g2 | supply voltage | = 1.2 | = 1.2 |  | V | SNDR also held at 1.08 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 13.39 | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 20.76 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 19.89 | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 34.48 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0004974 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0006217 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 0.8294 | V/us | as above | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 1.379 | V/us | as above | ss, -40, 125 |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.2423 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 16.66 (sized to the plan) | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.6691 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.2378 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
@@ -224,4 +254,4 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -75.49 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.39 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |

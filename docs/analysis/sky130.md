@@ -70,42 +70,72 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
-Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, constant gm bias. Vref 0.972 V differential (fixed, 60% of 0.9 VDD); loop a1 0.1667, a2 0.5, b2 0.1667 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536).
+Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, fixed bias, low Veff stack. Vref 1.296 V differential (fixed, 80% of 0.9 VDD); loop Boser-Wooley, b2 0.125, a1 0.125, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536). MIM beside the devices.
 
-| topology, bias law | OTA range per side at ss/125 C, 0.9 VDD | a1 | total current |
-|---|---|---|---|
-| telescopic, constant_gm bias (chosen) | 0.593 V | 0.1667 | 4.14 uA (MIM 0.76 pF) |
-| telescopic, fixed bias | 0.655 V | 0.2 | 4.80 uA (MIM 0.67 pF) |
-| folded, constant_gm bias | 0.808 V | 0.25 | 6.52 uA (MIM 0.69 pF) |
-| folded, fixed bias | 0.850 V | 0.25 | 7.54 uA (MIM 0.71 pF) |
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (5.51 uA) of the 17 options within the 0.02 mm2 area aim whose SNDR window holds.
 
-| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | A0 worst (corner) | swing/side | eps | devices (W/L um, Veff V at tt / ss125) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 1.04 uA | 1.35 uA | 5.59 uS | 11.85 MHz | 75 fF | 0.811 | 110439 (100.9 dB, ff/125; need 128) | 0.593 V | 1.22e-04 | in 1.04/1.80; casc_x 0.42/0.32; casc_y 0.42/1.29; src_y 1.15/7.10; tail 0.42/0.32; Veff src_y 0.17/0.23, casc_y 0.12/0.17, casc_x 0.12/0.15, in 0.17/0.23, tail 0.17/0.22 |
-| OTA2 | 0.91 uA | 1.13 uA | 4.92 uS | 13.38 MHz | 58 fF | 0.560 | 20053 (86.0 dB, sf/125; need 128) | 0.618 V | 8.29e-04 | in 0.42/0.73; casc_x 0.42/0.36; casc_y 0.42/1.47; src_y 0.44/3.07; tail 0.42/0.36; Veff src_y 0.17/0.23, casc_y 0.12/0.16, casc_x 0.12/0.15, in 0.17/0.21, tail 0.17/0.21 |
+| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
+|---|---|---|---|---|---|---|---|---|
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (chosen) | MIM beside | 0.588 V | 0.125 | 5.51 uA | 0.73 pF | 1299 / 5995 um2 | 0.0109 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.432 V | 0.125 | 5.57 uA | 1.04 pF | 1638 / 5995 um2 | 0.0114 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.611 V | 0.2 | 5.59 uA | 0.79 pF | 1507 / 5995 um2 | 0.0113 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.510 V | 0.25 | 5.61 uA | 0.92 pF | 1645 / 5995 um2 | 0.0115 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.432 V | 0.1 | 5.70 uA | 0.86 pF | 1546 / 5995 um2 | 0.0113 mm2 | holds |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.542 V | 0.2 | 5.74 uA | 0.90 pF | 1737 / 5995 um2 | 0.0116 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.510 V | 0.125 | 5.88 uA | 1.01 pF | 1560 / 5995 um2 | 0.0113 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.510 V | 0.1 | 5.98 uA | 0.82 pF | 1449 / 5995 um2 | 0.0112 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.510 V | 0.2 | 6.36 uA | 0.89 pF | 1731 / 5995 um2 | 0.0116 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.734 V | 0.25 | 7.76 uA | 0.76 pF | 1378 / 6215 um2 | 0.0114 mm2 | holds |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.679 V | 0.25 | 8.16 uA | 0.84 pF | 1565 / 6215 um2 | 0.0117 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.734 V | 0.1667 | 8.55 uA | 0.72 pF | 1192 / 6215 um2 | 0.0111 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.586 V | 0.125 | 8.83 uA | 0.89 pF | 1472 / 6215 um2 | 0.0115 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.586 V | 0.1667 | 9.31 uA | 1.07 pF | 1554 / 6215 um2 | 0.0117 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.711 V | 0.2 | 9.50 uA | 0.96 pF | 1385 / 6215 um2 | 0.0114 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.652 V | 0.1667 | 9.53 uA | 1.04 pF | 1493 / 6215 um2 | 0.0116 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.750 V | 0.2 | 9.68 uA | 0.94 pF | 1333 / 6215 um2 | 0.0113 mm2 | holds |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.432 V | 0.2 | 5.04 uA | 0.99 pF | 1719 / 5995 um2 | 0.0116 mm2 | misses (behavioural) |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.588 V | 0.1667 | 5.44 uA | 0.84 pF | 1314 / 5995 um2 | 0.0110 mm2 | misses (behavioural) |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.711 V | 0.3333 | 8.72 uA | 0.91 pF | 1506 / 6215 um2 | 0.0116 mm2 | misses |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.519 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.519 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 1000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.383 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 695 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.570 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.372 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 1101 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 1636 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.620 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+
+| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OTA1 | 1.35 uA | 1.35 uA | 7.28 uS | 18.21 MHz | 64 fF | 0.840 | 0.324 + 0.862 V | ss/125 (integrate) | 732 (57.3 dB, ff/125; need 128) | 0.588 V | 1.22e-04 | in 1.01/1.35; casc_x 0.68/0.22; casc_y 0.42/0.56; src_y 1.42/5.24; tail 0.49/0.22 | src_y 0.15/0.18, 0.26, casc_y 0.09/0.11, 0.18, casc_x 0.09/0.10, 0.16, in 0.17/0.20, 0.27, tail 0.15/0.17, 0.16 |
+| OTA2 | 1.26 uA | 1.26 uA | 6.82 uS | 16.72 MHz | 65 fF | 0.585 | 0.404 + 0.296 V | ss/125 (integrate) | 756 (57.6 dB, ff/125; need 128) | 0.596 V | 6.22e-04 | in 0.42/0.53; casc_x 0.64/0.22; casc_y 0.42/0.59; src_y 0.55/2.18; tail 0.46/0.22 | src_y 0.15/0.18, 0.26, casc_y 0.09/0.11, 0.18, casc_x 0.09/0.10, 0.16, in 0.17/0.19, 0.26, tail 0.15/0.17, 0.16 |
 
 | current | value |
 |---|---|
-| OTA1 | 1.04 uA |
-| OTA2 | 0.91 uA |
-| bias | 1.82 uA |
+| OTA1 | 1.35 uA |
+| OTA2 | 1.26 uA |
+| bias | 2.53 uA |
 | comparator | 0.09 uA |
 | clock | 0.28 uA |
-| reference_pins | 0.23 uA |
-| **total (VDD)** | **4.14 uA** |
-| bias leg | 0.46 uA |
+| reference_pins | 0.21 uA |
+| **total (VDD)** | **5.51 uA** |
+| bias leg | 0.63 uA |
 
-Capacitors: Cs1 36.0 fF (plate 4.09 um), Ci1 216.2 fF, Cs2 27.7 fF, Cd2 9.2 fF, Ci2 55.5 fF, CMFB plates 9.2 fF; MIM total 0.76 pF.
+Capacitors: Cs1 22.9 fF (plate 3.23 um), Ci1 183.3 fF, Cs2 37.0 fF, Cd2 9.2 fF, Ci2 74.0 fF, CMFB plates 9.2 fF; MIM total 0.73 pF.
 MOSFETs: 109 (OTA1 17, OTA2 17, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 1849 um2 + devices 5995 um2 = 7844 um2 of blocks; x1.5 floorplan = **0.0118 mm2** (x2.56, the first design's floorplan: 0.0201 mm2).
-FoMS (Schreier) = 164.8 dB at the nominal prediction.
+Area estimate: MIM 1299 um2, devices 5995 um2; MIM beside the devices: 7294 um2 of blocks x1.5 floorplan = **0.0109 mm2** (x2.56, the first design's floorplan overhead: 0.0187 mm2).
+FoMS (Schreier) = 163.7 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.55 dB; Cs1 halved 71.21 dB (needs <= 71.5: yes); worst at 90 % supply 72.76 dB at slow (ss/125 72.76, ff/-40 74.18, MIM low 73.07; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -81.2, ota1_thermal -80.4, ota1_flicker -82.6, kTC_int2 -100.2, ota2 -101.3, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.62 dB; Cs1 halved 71.11 dB (needs <= 71.5: yes); worst at 90 % supply 72.85 dB at slow (ss/125 72.85, ff/-40 74.23, MIM low 73.12; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -81.7, ota1_thermal -80.9, ota1_flicker -83.0, kTC_int2 -101.7, ota2 -102.1, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.44 dB (72.61..74.26); cs_half 71.13 dB (70.37..71.82); slow 72.57 dB (72.02..73.19); fast 74.09 dB (73.56..74.88); mim_low 73.06 dB (72.36..73.63). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.84 dB (73.35..74.40); cs_half 71.34 dB (70.54..71.92); slow 73.04 dB (72.44..73.41); fast 74.46 dB (73.75..75.31); mim_low 73.40 dB (73.03..73.85). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.1 dB, f 0.25: 64.2 dB, f 0.125: 43.1 dB, f 0.0625: 18.7 dB, f 0.03125: 6.8 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 73.4 dB, f 0.25: 9.9 dB, f 0.125: -22.4 dB, f 0.0625: -20.3 dB, f 0.03125: -24.0 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.25 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -207,14 +237,14 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | supply_sky130 | supply voltage | = 1.8 | = 1.8 |  | V | SNDR also held at 1.62 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 11.85 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 13.38 | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 18.21 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 16.72 (sized to the plan) | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0008289 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0006217 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 13.81 (sized to the plan) | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 12.8 | V/us | as above | ss, -40, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 15.45 (sized to the plan) | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 10.54 | V/us | as above | ss, -40, 125 |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5326 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
@@ -224,4 +254,4 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | <= -75.48 | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | <= -76 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |

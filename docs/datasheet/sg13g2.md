@@ -57,13 +57,12 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | noise_floor | in-band noise the noise sources add (noise run less the noiseless run) | <= -75.2 dBFS |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (30 entries of spec/unmet.yaml for sg13g2)
+## Unmet (29 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|
 | sg13g2 | current-sg13g2 | current | fail | worst at tt 27 C 1.2 V (short form) | 158.5 uA | <= 100 uA | <= 100 | issues 14-17 (lean budget and blocks, <= 30 uA) |
 | sg13g2 | area-sg13g2 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1499 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
-| sg13g2 | plan-area-sg13g2 | area | plan | the lean plan's area estimate with the kit's real MIM floor (1.145 um plates): Ci1 1.7 pF at a1 = 1/10 | 0.04972 mm2 | <= 0.04 mm2 | <= 0.04 | issue 22 (re-plan with SG13G2's capacitor floor) |
 | sg13g2 | ota1-gain-sg13g2 | ota1_gain | fail | worst at ff 125 C 1.08 V (full form) | 34.4 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota2-gain-sg13g2 | ota2_gain | fail | worst at ff 125 C 1.08 V (full form) | 32.48 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
 | sg13g2 | ota1-gbw-sg13g2 | ota1_gbw | fail | worst at ss 125 C 1.08 V (full form) | 13.93 MHz | >= 25.1 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
