@@ -255,52 +255,18 @@ def _run(p: Params, vin_amp: float, f_in: float, N: int, seed: int, states: bool
     clip = p.y_clip if p.y_clip else math.inf
     ul = u.tolist()
     nl = n2.tolist()
-    if p.loop == "ciff":
+    if p.loop == "ciff":            # comparator sum w = y2 + c1 y1 + c0 u; no DAC into int. 2
         c1, c0 = p.ff_weights()
-        return _loop_ciff(N, ul, nl, (c0 * u_direct).tolist(), c1, a1g, a2g, f1, pl1, pl2,
-                          s1, s2, off, hh, clip, states)
-    f2 = p.b2 * g2 * (1 + p.d2)
-    out = np.empty(N)
-    if states:
-        Y1, Y2 = np.empty(N), np.empty(N)
-    y1 = y2 = 0.0
-    vprev = 1.0
-    for i in range(N):
-        d = y2 - off
-        if d > hh:
-            v = 1.0
-        elif d < -hh:
-            v = -1.0
-        else:
-            v = vprev
-        vprev = v
-        out[i] = v
-        if states:
-            Y1[i] = y1
-            Y2[i] = y2
-        dy1 = a1g * ul[i] - f1 * v + (pl1 - 1.0) * y1
-        dy2 = a2g * (y1 + nl[i]) - f2 * v + (pl2 - 1.0) * y2
-        if s1 is not None:
-            dy1 -= s1(dy1)
-        if s2 is not None:
-            dy2 -= s2(dy2)
-        y1 += dy1
-        y2 += dy2
-        if y1 > clip:
-            y1 = clip
-        elif y1 < -clip:
-            y1 = -clip
-        if y2 > clip:
-            y2 = clip
-        elif y2 < -clip:
-            y2 = -clip
-    if states:
-        return out, Y1, Y2, Y2
-    return out, None, None, None
+        dl, f2 = (c0 * u_direct).tolist(), 0.0
+    else:                           # w = y2; the DAC b2 into integrator 2
+        c1, dl, f2 = 0.0, [0.0] * N, p.b2 * g2 * (1 + p.d2)
+    return _loop(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, off, hh, clip, states)
 
 
-def _loop_ciff(N, ul, nl, dl, c1, a1g, a2g, f1, pl1, pl2, s1, s2, off, hh, clip, states):
-    """CIFF per-sample loop (see the module docstring); ``dl`` = direct-path term c0*u."""
+def _loop(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, off, hh, clip, states):
+    """The per-sample loop of both forms (see the module docstring): the comparator sees
+    w = y2 + c1 y1 + dl (c1 = 0, dl = 0 in CIFB: w = y2 exactly), integrator 2 takes the DAC
+    f2 (0 in CIFF)."""
     out = np.empty(N)
     if states:
         Y1, Y2, W = np.empty(N), np.empty(N), np.empty(N)
@@ -322,7 +288,7 @@ def _loop_ciff(N, ul, nl, dl, c1, a1g, a2g, f1, pl1, pl2, s1, s2, off, hh, clip,
             Y2[i] = y2
             W[i] = w
         dy1 = a1g * ul[i] - f1 * v + (pl1 - 1.0) * y1
-        dy2 = a2g * (y1 + nl[i]) + (pl2 - 1.0) * y2          # no DAC into integrator 2
+        dy2 = a2g * (y1 + nl[i]) - f2 * v + (pl2 - 1.0) * y2
         if s1 is not None:
             dy1 -= s1(dy1)
         if s2 is not None:
