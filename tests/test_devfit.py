@@ -292,7 +292,7 @@ def test_refit_of_a_folder_without_runs_is_one_clear_line(tmp_path):
         "simulate first"]
 
 
-# --- saturation voltage (vdsat_v, vdsat_lin) against ngspice's op-point gds ------------------
+# --- saturation voltage (vdsat_v, vds_k at k = 2) against ngspice's op-point gds ------------------
 # vdsat is where gds has risen to 2 x gds(VREF) (the swing row: gain within -6 dB of A0). The
 # check reads ngspice's own op-point gds along a 2 mV VDS sweep (benches/device/
 # mos_tb-vdsat.spice) of L = 1.5 Lmin, W = wref biased at the fitted vt_L + Veff, at tt 27 C (the
@@ -303,7 +303,7 @@ def test_refit_of_a_folder_without_runs_is_one_clear_line(tmp_path):
 # level, 25 mV on sg13g2, moves vdsat ~20 mV there: inside the tolerance, not caught.)
 TOL_VDSAT = (0.10, 0.015)
 VEFF_SAT = 0.2                 # V, bias of the vdsat_v check
-VEFF_LIN = (0.1, 0.2, 0.35)    # V, where vdsat_lin is checked: the Veff range an OTA has
+VEFF_LIN = (0.1, 0.2, 0.35)    # V, where the vds_k['2'] line is checked: the Veff range an OTA has
 # c1 = dvdsat/dVeff: the square law's gds-halving point moves 1:1 with Veff. sg13g2's long pmos
 # (L = 4 Lmin) moves only 0.42-0.46 (tt..ff, -40..125 C; its large intercept c0 ~ 0.25 V carries
 # most of vdsat), so the bound is 0.3, not 0.5; it still catches a vdsat that does not follow Veff
@@ -389,7 +389,7 @@ def test_vdsat_matches_op_point_gds(sat):
         assert not vdsat_errors(sat, ck, _fitted), vdsat_errors(sat, ck, _fitted)
         # the line the plan evaluates, over the Veff range an OTA has
         for kind in devfit.KINDS:
-            c1, c0 = a["fits"][kind]["vdsat_lin"][sat["L"]]
+            c1, c0 = a["fits"][kind]["vds_k"][sat["L"]]["2"]
             for ve in VEFF_LIN:
                 sim = a["sim"][kind, ve]
                 assert abs(c1 * ve + c0 - sim) <= max(TOL_VDSAT[0] * sim, TOL_VDSAT[1]), (
@@ -420,7 +420,7 @@ def vdsat_sanity_errors(d: dict) -> list[str]:
         v = [byv[devfit.key(ve)] for ve in devfit.VEFFS]
         if not all(a < b for a, b in zip(v, v[1:])):
             bad.append(f"L={lk}: vdsat {v} does not rise with Veff")
-        c1 = d["vdsat_lin"][lk][0]
+        c1 = d["vds_k"][lk]["2"][0]
         if not C1[0] <= c1 <= C1[1]:
             bad.append(f"L={lk}: c1 {c1:.3f}")
     return bad
@@ -434,7 +434,7 @@ def test_vdsat_is_physical(fits, sat):
     for c, t, byk in every:
         for kind in devfit.KINDS:
             d = byk[kind]
-            assert sorted(d["vdsat_v"]) == sorted(ls) == sorted(d["vdsat_lin"])
+            assert sorted(d["vdsat_v"]) == sorted(ls) == sorted(d["vds_k"])
             assert not vdsat_sanity_errors(d), (fits.kit, c, t, kind, vdsat_sanity_errors(d))
     # planted: the VG levels of the ID(VDS) sweep read in reverse order
     sw = fits.sweeps["tt", "27"]

@@ -230,3 +230,15 @@ def test_plan_held_to_simulation_at_the_slow_corner(kit, tmp_path_factory):
     print(f"  planted: swing with Veff/n {sw_old:.3f} V, A0 with lambda at VREF {a0_old:.4g}")
     assert r["swing_per_side"] / sw_old < 0.85
     assert r["a0"] / a0_old < 0.8
+
+
+def test_missing_plan_is_one_clear_line(tmp_path):
+    """A plan record that is not there: one line naming it, exit 2, no simulation."""
+    import subprocess
+    import sys
+    env = {**__import__("os").environ, "PYTHONPATH": str(Path(__file__).resolve().parents[1] / "src")}
+    p = subprocess.run([sys.executable, "-m", "icicle.analysis.ota_check", "--kit", "sky130",
+                        "--plan", str(tmp_path / "none.json")], env=env, capture_output=True,
+                       text=True)
+    assert p.returncode == 2
+    assert p.stdout.strip().splitlines() == [f"ota_check: no plan record {tmp_path / 'none.json'}"]

@@ -23,8 +23,9 @@ Methods (all voltages of the pmos are magnitudes; pmos Vt is reported as |Vt|):
         below VREF at which gds = dID/dVDS has risen to twice its value at VDS = VREF (the
         device's ro halved), from the ID(VDS) sweep (difference quotients at the midpoints of
         the VDS grid, crossing interpolated in log gds), per VG level, then interpolated to
-        Veff = 0.15, 0.2, 0.25 V (vdsat_v); vdsat_lin = line fit vdsat = c1 Veff + c0 over every
-        VG level with Veff in 0.1..0.35 V. Both at W = wref, per L, every corner and temperature.
+        Veff = 0.15, 0.2, 0.25 V (vdsat_v); its line fit over every VG level with Veff in
+        0.1..0.35 V is vds_k["2"] (the same criterion at k = 2). At W = wref, per L, every
+        corner and temperature.
         Checked against ngspice's op-point gds along a 2 mV VDS sweep (benches/device/
         mos_tb-vdsat.spice, make_vdsat_job): the square-law Veff/n is far below it.
 Gate capacitance and noise (second bench, benches/device/mos_tb-noise.spice, every corner and
@@ -55,8 +56,7 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
         "gm_id": {L: {Veff: gm/ID from ngspice}},
         "vdsat_v": {L: {Veff: V}} saturation voltage (gds = 2 x gds(VREF)) at Veff 0.15/0.2/0.25,
         "vds_k": {L: {k: [c1, c0]}}  the VDS where gds = k x gds(VREF), k in GDS_FACTORS, as
-            a line in Veff (0.1..0.35 V): the plan's gds at a device's VDS (k = 2: vdsat_lin),
-        "vdsat_lin": {L: [c1, c0 (V)]}  vdsat = c1 Veff + c0, fitted over Veff 0.1..0.35 V,
+            a line in Veff (0.1..0.35 V): the plan's gds at a device's VDS (k = 2: vdsat),
         "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
         "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
         "cox": F/um2, "gamma_noise": -, "kf_area": Hz um2, "kf_v": V^2 um2, "ef": -,
@@ -420,7 +420,7 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
     iw = ws.index(wref)
     out = {"phi2": phi2, "vt_L": {}, "kp_L": {}, "n_L": {}, "gamma_L": {}, "lam": {},
            "gm_corr": {}, "gm_corr_lin": {}, "lam_v": {}, "vt_W": {}, "kp_W": {},
-           "gm_id": {}, "vdsat_v": {}, "vdsat_lin": {}, "vds_k": {}}
+           "gm_id": {}, "vdsat_v": {}, "vds_k": {}}
     for il, l in enumerate(ls):
         for jw, w in enumerate(ws):
             i = il * len(ws) + jw
@@ -457,14 +457,9 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
             out["gm_id"][key(l)] = gmid
             out["vdsat_v"][key(l)] = {key(ve): vdsat_at(sw, kind, i, vt + ve, vref)
                                       for ve in VEFFS}
-            # the straight line over every VG level in VDSAT_LIN_RANGE (no interpolation): the
-            # plan evaluates it at the Veff a corner really has
-            vrow = vdsat_rows(sw, kind, i, vref)
+            # straight lines over every VG level in VDSAT_LIN_RANGE (no interpolation): the
+            # plan evaluates them at the Veff a corner really has
             ve_row = sw.vg_lv - vt
-            m = ((ve_row >= VDSAT_LIN_RANGE[0] - 1e-9) & (ve_row <= VDSAT_LIN_RANGE[1] + 1e-9)
-                 & np.isfinite(vrow))
-            c1, c0 = np.polyfit(ve_row[m], vrow[m], 1)
-            out["vdsat_lin"][key(l)] = [float(c1), float(c0)]
             out["vds_k"][key(l)] = {}
             for fk in GDS_FACTORS:
                 vrow = vdsat_rows(sw, kind, i, vref, fk)
@@ -604,7 +599,7 @@ def fit(kit: Kit, workdir: Path, corners: list[str], temps: list[float]) -> Fits
                            "Veff=0.2",
                 vdsat_method="VDS below vref where dID/dVDS = 2 x its value at vref "
                              "(midpoint difference quotients, log-gds crossing), per VG level; "
-                             "vdsat_v interpolated to Veff, vdsat_lin = [c1, c0] line fit over "
+                             "vdsat_v interpolated to Veff, vds_k['2'] = [c1, c0] its line fit over "
                              f"Veff {VDSAT_LIN_RANGE[0]:g}..{VDSAT_LIN_RANGE[1]:g} V; W = wref",
                 noise_bench=str(NOISE_BENCH.relative_to(ROOT)),
                 noise_bias=f"Veff={VEFF_NOISE} V (own Vt per geometry), VDS=vref, VSB=0",
@@ -785,7 +780,7 @@ def vdsat_table(f: Fits, corner: str, temp: float) -> str:
             n = d["n_L"][key(l)]
             out.append(f"| {kind} | {l:g} | " + " | ".join(
                 f"{d['vdsat_v'][key(l)][key(ve)]:.3f} / {ve / n:.3f}" for ve in VEFFS)
-                + " | {:.3f}, {:+.3f} |".format(*d["vdsat_lin"][key(l)]))
+                + " | {:.3f}, {:+.3f} |".format(*d["vds_k"][key(l)]["2"]))
     return "\n".join(out)
 
 

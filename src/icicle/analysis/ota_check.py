@@ -62,6 +62,7 @@ from .. import ROOT
 from .. import kit as kitmod
 from ..circuits import opcheck
 from ..sim import ngspice as ng
+from . import lean
 
 BENCHES = ROOT / "benches"
 DC_BENCH = BENCHES / "ota_plan_tb-dc.spice"
@@ -91,14 +92,13 @@ class CheckError(RuntimeError):
 
 
 # ---- the plan record ----------------------------------------------------------------------------
-def plan_path(kit_name: str) -> Path:
-    return ROOT / "build" / kit_name / "analysis" / "lean.json"
-
-
 def load_plan(kit_name: str, path: str | Path | None = None) -> dict:
-    f = Path(path) if path else plan_path(kit_name)
+    """A plan record: the file given, else the one `make analysis` wrote (lean.load_plan)."""
+    if not path:
+        return lean.load_plan(kit_name)
+    f = Path(path)
     if not f.is_file():
-        raise CheckError(f"no plan record {f}: run make KIT={kit_name} analysis")
+        raise CheckError(f"no plan record {f}")
     return json.loads(f.read_text())
 
 
@@ -109,11 +109,10 @@ def kinds(plan: dict, which: str) -> dict:
 
 
 def targets(plan: dict, which: str) -> dict:
-    """Per role the plan's own figures: vdsat_slow, veff_slow (ss/125 C), veff_tt, vds_min
-    (the VDS it counts in the range: the record's, else vdsat_slow + v_margin) and vds_bias
-    (the VDS the bias gives it: vdsat_slow + v_margin).  A role outside the output's stack
-    (the folded OTA's input pair and tail) has no vdsat in the record: its bias VDS is then
-    its tt Veff + v_margin (marked from='veff_tt')."""
+    """Per role the plan's own figures: veff_slow (ss/125 C), veff_tt, vds_min (the VDS it
+    counts in the range) and vds_bias (the VDS the bias gives it: vds_min for a stack device).
+    A role outside the output's stack (the folded OTA's input pair and tail) has no VDS in the
+    record: its bias VDS is its tt Veff + v_margin (marked from='veff_tt')."""
     o = plan[which]
     vm = float(plan["assumptions"]["v_margin"])
     st = {s["role"]: s for s in o["stack"]}
@@ -121,16 +120,11 @@ def targets(plan: dict, which: str) -> dict:
     for role, d in o["devices"].items():
         if role in st:
             s = st[role]
-            if "vdsat_slow" in s:        # a plan whose held devices sit at vdsat + v_margin
-                vmin, bias, vsat = s.get("vds_min", s["vdsat_slow"] + vm), \
-                    s["vdsat_slow"] + vm, s["vdsat_slow"]
-            else:                        # a plan that gives each held device its VDS
-                vmin = bias = vsat = s["vds_min"]
-            out[role] = {"in_stack": True, "vdsat_slow": vsat,
-                         "veff_slow": s["veff_slow"], "veff_tt": s.get("veff_tt", d["veff"]),
-                         "vds_min": vmin, "vds_bias": bias, "from": "stack"}
+            out[role] = {"in_stack": True, "veff_slow": s["veff_slow"],
+                         "veff_tt": s.get("veff_tt", d["veff"]), "vds_min": s["vds_min"],
+                         "vds_bias": s["vds_min"], "from": "stack"}
         else:
-            out[role] = {"in_stack": False, "vdsat_slow": None, "veff_slow": None,
+            out[role] = {"in_stack": False, "veff_slow": None,
                          "veff_tt": d["veff"], "vds_min": None, "vds_bias": d["veff"] + vm,
                          "from": "veff_tt"}
     return out
@@ -575,7 +569,7 @@ def table(rows: list[dict]) -> str:
                  f"{hi - lo:.3f} | {ls} | {_f(r.get('settle_error'), '.3g')} | "
                  f"{_f(r.get('static_error'), '.3g')} | {_f(r.get('kick'), '.3g')} |")
     s += ["", "Devices at the centre (Vod = 0), side a and tail: VDS, op vdsat, Veff = |VGS| - "
-          "|Vth| (V), ID, gds/ID (1/V) | plan: vds_min, vdsat_slow, Veff tt / slow (V)", "",
+          "|Vth| (V), ID, gds/ID (1/V) | plan: vds_min, Veff tt / slow (V)", "",
           "| device | " + " | ".join(f"{r['corner']} {r['temp']:g} C" for r in rows) +
           " | plan |", "|---" * (len(rows) + 2) + "|"]
     tg = p["stack"]
@@ -589,22 +583,26 @@ def table(rows: list[dict]) -> str:
             cells.append(f"{q['vds']:.3f} / {q['vdsat']:.3f} / {q['veff']:.3f} / "
                          f"{q['id'] * 1e6:.3g} uA / {q['gds'] / max(q['id'], 1e-30):.3g}")
         t = tg[role]
-        cells.append(f"{_f(t['vds_min'], '.3f')} / {_f(t['vdsat_slow'], '.3f')} / "
-                     f"{t['veff_tt']:.3f} / {_f(t['veff_slow'], '.3f')}")
+        cells.append(f"{_f(t['vds_min'], '.3f')} / {t['veff_tt']:.3f} / "
+                     f"{_f(t['veff_slow'], '.3f')}")
         s.append(f"| {lab} | " + " | ".join(cells) + " |")
     return "\n".join(s)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the lean plan's OTAs in simulation")
-    ap.add_argument("--kit", required=True)
+    ap.add_argument("--kit", required=True, choices=kitmod.available())
     ap.add_argument("--plan", help="plan record (default build/<kit>/analysis/lean.json)")
     ap.add_argument("--which", choices=("ota1", "ota2", "both"), default="both")
     ap.add_argument("--workdir")
     ap.add_argument("--workers", type=int)
     ap.add_argument("--json", help="write the rows here")
     a = ap.parse_args(argv)
-    plan = load_plan(a.kit, a.plan)
+    try:
+        plan = load_plan(a.kit, a.plan)
+    except (CheckError, lean.PlanError) as e:     # one line, before any simulation
+        print(f"ota_check: {e}")
+        return 2
     allrows = []
     for w in (("ota1", "ota2") if a.which == "both" else (a.which,)):
         wd = Path(a.workdir) / w if a.workdir else None
@@ -618,4 +616,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())
