@@ -3,9 +3,11 @@
 # `make test`, hence CI) holds it to the committed records (records/<kit>/) and the spec and
 # prints it last; icicle/unmet.py says what each status means and when an entry is stale.
 # An entry comes off the list when what closes it lands; no release while it holds a row.
-# Fields: id, kit, row (spec row id), status, condition, measured (for 'fail': the worst
-# committed record, held to it by the check; for 'plan': the plan's figure, held to the plan by
-# tests/test_lean.py), corners ('corners'), probe ('not built'), closes.
+# Fields: id, kit, row (spec row id), design (default first), status, condition, measured (for
+# 'fail': the worst committed record, held to it by the check; for 'plan': the plan's figure,
+# held to the plan by tests/test_lean.py), corners ('corners'), probe ('not built'), closes.
+# An entry stands for the records of its design only (a record's `design`, default first): a
+# second design (e.g. lean) is held to its own entries on the rows it has records for.
 entries:
 - {id: sndr-90pct-sky130, kit: sky130, row: sndr_90pct, status: fail, condition: "worst at ff -40 C 1.62 V (short form)", measured: 71.6761, closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: area-sky130, kit: sky130, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1205, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}

@@ -171,3 +171,171 @@ def test_cli_prints_the_list_last(capsys):
     assert unmet.main([]) == 0
     out = capsys.readouterr().out.rstrip().splitlines()
     assert out[-1] == f"unmet: {len(unmet.load())}"
+
+
+# ---- a second design: its records are held to its own entries ------------------------------
+LEAN = "lean"
+ROW = "ota1_gbw"                         # a min row of sky130 with a first-design 'fail' entry
+
+
+def _row(kit="sky130", rid=ROW):
+    return next(r for r in spec.rows_for(ROWS, kit) if r["id"] == rid)
+
+
+def _lean_recs(state, values, keep=None):
+    """Copies of the committed first-design records of ROW (sky130) as lean records; values:
+    one value for all of them, or a list (the first record gets the first value, ...)."""
+    src = [r for r in state["recs"]["sky130"] if r["id"] == ROW
+           and measured.design_of(r) == measured.DEFAULT_DESIGN and (keep is None or keep(r))]
+    assert src
+    vals = values if isinstance(values, list) else [values] * len(src)
+    vals = vals + [vals[-1]] * (len(src) - len(vals))
+    return [dict(copy.deepcopy(r), design=LEAN, bench="ota_lean_tb-ac", value=v)
+            for r, v in zip(src, vals)]
+
+
+def _with_lean(state, lean):
+    recs = copy.deepcopy(state["recs"])
+    recs["sky130"] = recs["sky130"] + lean
+    return recs
+
+
+def _lean_entry(status="fail", **kw):
+    return dict({"id": "ota1-gbw-lean-sky130", "kit": "sky130", "row": ROW, "design": LEAN,
+                 "status": status, "condition": "lean OTA", "closes": "issue 15"}, **kw)
+
+
+def test_design_of_and_key():
+    assert measured.design_of({}) == measured.DEFAULT_DESIGN == "first"
+    assert measured.design_of({"design": LEAN}) == LEAN
+    r = {"id": ROW, "corner": "tt", "temp": 27.0, "supply": 1.8}
+    assert "design" in measured.KEY
+    assert measured.key(r) == measured.key(dict(r, design="first"))
+    assert measured.key(r) != measured.key(dict(r, design=LEAN))
+    assert unmet.cond(dict(r, form="full")) != unmet.cond(dict(r, form="full", design=LEAN))
+
+
+def test_records_of_two_designs_are_two_conditions(tmp_path):
+    r = {"id": ROW, "corner": "tt", "temp": 27.0, "supply": 1.8, "value": 12.0, "unit": "MHz"}
+    measured.write("sky130", "b", [r], command="c", netlist="n", base=tmp_path)
+    measured.write("sky130", "b", [dict(r, design=LEAN, value=11.0)], command="c",
+                   netlist="n", base=tmp_path)
+    got = measured.read("sky130", tmp_path)
+    assert sorted((measured.design_of(x), x["value"]) for x in got) == \
+        [("first", 12.0), (LEAN, 11.0)]
+    with pytest.raises(ValueError, match="is not a name"):
+        measured.write("sky130", "b", [dict(r, design="")], command="c", netlist="n",
+                       base=tmp_path)
+
+
+def test_lean_fail_not_on_the_list(state):
+    """(a) a lean FAIL just past the limit, no lean entry: the first design's entry of the
+    same row does not cover it."""
+    lim = float(_row()["limit"])
+    assert _fail_entry(state, row=ROW).get("design") is None
+    errs = run(state, recs=_with_lean(state, _lean_recs(state, [lim - 0.01, lim + 1.0])))
+    assert len(errs) == 1, errs
+    assert errs[0].startswith(f"sky130 {ROW} (design lean): FAIL not on the list"), errs
+    assert "ota_lean_tb-ac" in errs[0]
+
+
+def test_lean_fail_on_the_list(state):
+    """(b) the lean FAIL with a lean 'fail' entry holding its value; (c) a drifted value."""
+    lim = float(_row()["limit"])
+    recs = _with_lean(state, _lean_recs(state, [lim - 0.01, lim + 1.0]))
+    assert not run(state, recs=recs,
+                   entries=state["entries"] + [_lean_entry(measured=lim - 0.01)])
+    errs = run(state, recs=recs, entries=state["entries"] + [_lean_entry(measured=lim - 1.0)])
+    assert errs == [f"entry ota1-gbw-lean-sky130: says measured {lim - 1.0!r}, the worst "
+                    f"record says {lim - 0.01:.4g} MHz [ota_lean_tb-ac]"], errs
+
+
+def test_lean_entry_that_passes_is_stale(state):
+    """(d) lean records at the limit (a min row: passes) with a lean 'fail' entry."""
+    lim = float(_row()["limit"])
+    errs = run(state, recs=_with_lean(state, _lean_recs(state, lim)),
+               entries=state["entries"] + [_lean_entry(measured=lim - 0.01)])
+    assert len(errs) == 1, errs
+    assert errs[0].startswith(f"entry ota1-gbw-lean-sky130: stale, sky130 {ROW} (design lean) "
+                              "now passes"), errs
+
+
+def test_lean_entry_without_lean_records_is_stale(state):
+    """(e) a lean entry and no lean record of its row: the first design's records do not
+    hold it."""
+    for status, extra in (("fail", {"measured": 11.0}), ("corners", {"corners": ["ss"]}),
+                          ("no record", {"measured": "not built"})):
+        errs = run(state, entries=state["entries"] + [_lean_entry(status, **extra)])
+        assert errs == [f"entry ota1-gbw-lean-sky130: stale, the record of sky130 {ROW} "
+                        "(design lean) is gone"], (status, errs)
+
+
+def test_lean_records_at_some_corners_need_a_lean_corners_entry(state):
+    """(f) lean records at tt 27 C only: the corner tokens they leave need a lean entry."""
+    lim = float(_row()["limit"])
+    lean = _lean_recs(state, lim + 1.0,
+                      keep=lambda r: r["corner"] == "tt" and float(r["temp"]) == 27.0)
+    miss = ["ss", "ff", "sf", "fs", -40, 125]
+    recs = _with_lean(state, lean)
+    errs = run(state, recs=recs)
+    assert errs == [f"sky130 {ROW} (design lean): corners {miss} have no record and no list "
+                    "entry"], errs
+    assert not run(state, recs=recs,
+                   entries=state["entries"] + [_lean_entry("corners", corners=miss)])
+    errs = run(state, recs=recs,
+               entries=state["entries"] + [_lean_entry("corners", corners=miss[:-1])])
+    assert errs == [f"entry ota1-gbw-lean-sky130: lists corners {miss[:-1]}, the records "
+                    f"leave {miss} uncovered"], errs
+
+
+def test_lean_records_leave_the_first_design_alone(state):
+    """(g) lean records that all pass do not make the first design's entry stale; without
+    first-design records that entry is stale (gone) and the row has no first-design record,
+    whatever the lean records say; first-design records do not hold a lean entry either."""
+    lim = float(_row()["limit"])
+    first = _fail_entry(state, row=ROW)
+    lean = _lean_recs(state, lim + 1.0)
+    assert not run(state, recs=_with_lean(state, lean))
+    recs = _with_lean(state, lean)
+    recs["sky130"] = [r for r in recs["sky130"] if r["id"] != ROW or r.get("design") == LEAN]
+    errs = run(state, recs=recs)
+    assert errs == [f"entry {first['id']}: stale, the record of sky130 {ROW} is gone",
+                    f"sky130 {ROW}: neither a committed record nor a list entry"], errs
+    # and the other way: first-design records that pass do not make a lean entry stale
+    recs = _with_lean(state, _lean_recs(state, [lim - 0.01, lim + 1.0]))
+    for r in recs["sky130"]:
+        if r["id"] == ROW and r.get("design") is None:
+            r["value"] = lim
+    errs = run(state, recs=recs, entries=state["entries"] + [_lean_entry(measured=lim - 0.01)])
+    assert errs == [f"entry {first['id']}: stale, sky130 {ROW} now passes (worst {lim:.4g}): "
+                    "take it off the list"], errs
+
+
+def test_fresh_holds_each_design_to_its_own_entries(state):
+    """(h) fresh(): a lean FAIL in CI with only the first design's entry listed is reported;
+    a listed lean failure that passes in CI at its failing conditions is stale."""
+    from icicle import check
+    lim = float(_row()["limit"])
+    committed = check.evaluate("sky130", recs=state["recs"]["sky130"])
+    one = _lean_recs(state, lim - 0.01)[:1]
+    ev = check.evaluate("sky130", recs=one)
+    errs = unmet.fresh("sky130", ev, committed=committed)
+    assert len(errs) == 1 and errs[0].startswith("FAIL not on the list (design lean): "), errs
+    entries = state["entries"] + [_lean_entry(measured=lim - 0.01)]
+    com_lean = committed + check.evaluate("sky130", recs=one)
+    assert not unmet.fresh("sky130", ev, entries=entries, committed=com_lean)
+    ev_ok = check.evaluate("sky130", recs=[dict(one[0], value=lim)])
+    errs = unmet.fresh("sky130", ev_ok, entries=entries, committed=com_lean)
+    assert len(errs) == 1 and errs[0].startswith(
+        f"listed sky130 {ROW} (design lean) passes in CI at its failing conditions"), errs
+    # a first-design figure passing at a lean failing condition does not make it stale
+    ev_first = check.evaluate("sky130", recs=[dict(one[0], value=lim, design="first")])
+    assert not unmet.fresh("sky130", ev_first, entries=entries, committed=com_lean)
+
+
+def test_table_has_a_design_column(state):
+    t = unmet.table(state["entries"] + [_lean_entry(measured=11.79)], ROWS).splitlines()
+    assert t[0].startswith("| kit | entry | row | design | status |")
+    assert all(x.count("|") == t[0].count("|") for x in t[2:])
+    assert t[2].split(" | ")[3] == "first"
+    assert t[-1].startswith(f"| sky130 | ota1-gbw-lean-sky130 | {ROW} | lean | fail |")

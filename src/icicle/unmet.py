@@ -22,6 +22,13 @@ The check fails on: a FAIL not on the list; a listed entry that now passes, whos
 gone, or whose probe is now satisfied (stale: take it off); a spec row with neither a record
 nor an entry; a planted-fault record that passes its row (the fault was not caught).
 `fresh()` holds figures measured in CI (tests) to the same list, `planned()` the plan's figures.
+
+Records and entries belong to a design (their `design` field, default "first": see
+icicle/sim/measured.py). Each design's records are held only to the entries of its own design:
+another design (e.g. "lean") is checked the same way on the rows it has records for, and a
+spec row with neither a record nor an entry is asked of the first design only. An entry of
+another design whose design has no record of its row is stale (its record is gone). 'not
+built' and 'plan' entries do not depend on the design.
 """
 from __future__ import annotations
 
@@ -68,9 +75,18 @@ def setting_records(kit_name: str, rows: list[dict]) -> list[dict]:
 
 
 # ---- shared functions -----------------------------------------------------------------------
+design_of = measured.design_of
+FIRST = measured.DEFAULT_DESIGN
+
+
 def cond(r: dict) -> tuple:
     return (r["corner"], float(r["temp"]), round(float(r["supply"]), 3), r.get("ota"),
-            r.get("what"), r.get("view"), r.get("form"))
+            r.get("what"), r.get("view"), r.get("form"), design_of(r))
+
+
+def _name(k: str, rid: str, design: str) -> str:
+    """'<kit> <row>', with the design named when it is not the first."""
+    return f"{k} {rid}" + ("" if design == FIRST else f" (design {design})")
 
 
 def uncovered(row: dict, recs: list[dict]) -> list:
@@ -117,6 +133,57 @@ def make_targets(makefile: Path = ROOT / "Makefile") -> set[str]:
 
 
 # ---- the check --------------------------------------------------------------------------------
+def _check_row(k: str, d: str, row: dict, ev: list[dict], by: dict) -> list[str]:
+    """One spec row of kit k against the list entries of design d. ev: the evaluated records
+    of design d of the kit; by: entries per (kit, row, status, design)."""
+    errs = []
+    rid = row["id"]
+    name = _name(k, rid, d)
+    mine = [r for r in ev if r["id"] == rid]
+    bad = [r for r in mine if not r["ok"]]
+    fail_e = by.get((k, rid, "fail", d), [])
+    none_e = by.get((k, rid, "no record", d), [])
+    corn_e = by.get((k, rid, "corners", d), [])
+    if d != FIRST and not mine:         # another design is held only on the rows it records
+        return [f"entry {e['id']}: stale, the record of {name} is gone"
+                for e in fail_e + none_e + corn_e]
+    if bad and not fail_e:
+        w = min(bad, key=lambda r: r["margin"])
+        errs.append(f"{name}: FAIL not on the list: {chk.fmt(w)}")
+    for e in fail_e:
+        if not mine:
+            errs.append(f"entry {e['id']}: stale, the record of {name} is gone")
+        elif not bad:
+            errs.append(f"entry {e['id']}: stale, {name} now passes (worst "
+                        f"{min(mine, key=lambda r: r['margin'])['value']:.4g}): take "
+                        "it off the list")
+        else:
+            w = min(bad, key=lambda r: r["margin"])
+            m = e.get("measured")
+            if not isinstance(m, (int, float)) or \
+                    abs(float(m) - w["value"]) > 5e-3 * abs(w["value"]) + 1e-12:
+                errs.append(f"entry {e['id']}: says measured {m!r}, the worst record "
+                            f"says {w['value']:.4g} {w['unit']} [{w['bench']}]")
+    if not mine and not none_e:
+        errs.append(f"{name}: neither a committed record nor a list entry")
+    for e in none_e:
+        if mine:
+            errs.append(f"entry {e['id']}: stale, {name} has a record now "
+                        f"({len(mine)}): take it off the list")
+    if mine:
+        miss = uncovered(row, mine)
+        if miss and not corn_e:
+            errs.append(f"{name}: corners {miss} have no record and no list entry")
+        for e in corn_e:
+            if [str(x) for x in e.get("corners") or []] != [str(x) for x in miss]:
+                errs.append(f"entry {e['id']}: lists corners {e.get('corners')}, the "
+                            f"records leave {miss} uncovered")
+    elif corn_e:
+        errs.append(f"entry {corn_e[0]['id']}: {name} has no record at all "
+                    "(status 'no record')")
+    return errs
+
+
 def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
           tests: set[str], targets: set[str], kits=KITS) -> tuple[list[str], dict]:
     """Problems (empty when the list and the records agree) and the evaluated records per kit.
@@ -154,56 +221,24 @@ def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
             errs.append(f"entry {eid}: status '{e['status']}' needs the spec row it stands for")
         if e["status"] == "plan" and not isinstance(e.get("measured"), (int, float)):
             errs.append(f"entry {eid}: status 'plan' needs the plan's figure as 'measured'")
+        if "design" in e and not (isinstance(e["design"], str) and e["design"]):
+            errs.append(f"entry {eid}: design {e['design']!r} is not a name")
     if errs:
         return errs, evald
 
     by = {}
     for e in entries:
         if e.get("row"):
-            by.setdefault((e["kit"], e["row"], e["status"]), []).append(e)
+            by.setdefault((e["kit"], e["row"], e["status"], design_of(e)), []).append(e)
     for k in kits:
         ev = evald[k]
-        for row in {r["id"]: r for r in spec.rows_for(rows, k)}.values():
-            rid = row["id"]
-            mine = [r for r in ev if r["id"] == rid]
-            bad = [r for r in mine if not r["ok"]]
-            fail_e = by.get((k, rid, "fail"), [])
-            none_e = by.get((k, rid, "no record"), [])
-            corn_e = by.get((k, rid, "corners"), [])
-            if bad and not fail_e:
-                w = min(bad, key=lambda r: r["margin"])
-                errs.append(f"{k} {rid}: FAIL not on the list: {chk.fmt(w)}")
-            for e in fail_e:
-                if not mine:
-                    errs.append(f"entry {e['id']}: stale, the record of {k} {rid} is gone")
-                elif not bad:
-                    errs.append(f"entry {e['id']}: stale, {k} {rid} now passes (worst "
-                                f"{min(mine, key=lambda r: r['margin'])['value']:.4g}): take "
-                                "it off the list")
-                else:
-                    w = min(bad, key=lambda r: r["margin"])
-                    m = e.get("measured")
-                    if not isinstance(m, (int, float)) or \
-                            abs(float(m) - w["value"]) > 5e-3 * abs(w["value"]) + 1e-12:
-                        errs.append(f"entry {e['id']}: says measured {m!r}, the worst record "
-                                    f"says {w['value']:.4g} {w['unit']} [{w['bench']}]")
-            if not mine and not none_e:
-                errs.append(f"{k} {rid}: neither a committed record nor a list entry")
-            for e in none_e:
-                if mine:
-                    errs.append(f"entry {e['id']}: stale, {k} {rid} has a record now "
-                                f"({len(mine)}): take it off the list")
-            if mine:
-                miss = uncovered(row, mine)
-                if miss and not corn_e:
-                    errs.append(f"{k} {rid}: corners {miss} have no record and no list entry")
-                for e in corn_e:
-                    if [str(x) for x in e.get("corners") or []] != [str(x) for x in miss]:
-                        errs.append(f"entry {e['id']}: lists corners {e.get('corners')}, the "
-                                    f"records leave {miss} uncovered")
-            elif corn_e:
-                errs.append(f"entry {corn_e[0]['id']}: {k} {rid} has no record at all "
-                            "(status 'no record')")
+        # the first design always; another one when it has records or row entries of the kit
+        designs = {FIRST} | {design_of(r) for r in ev} | \
+            {design_of(e) for e in entries if e["kit"] == k and e.get("row")}
+        for d in sorted(designs, key=lambda x: (x != FIRST, x)):
+            ev_d = [r for r in ev if design_of(r) == d]
+            for row in {r["id"]: r for r in spec.rows_for(rows, k)}.values():
+                errs += _check_row(k, d, row, ev_d, by)
     for e in entries:
         if e["status"] != "not built":
             continue
@@ -224,22 +259,28 @@ def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
 def fresh(kit_name: str, evaluated: list[dict], entries: list[dict] | None = None,
           committed: list[dict] | None = None) -> list[str]:
     """Figures measured in CI against the list: a FAIL must stand on the list ('fail' of its
-    row); a listed failure whose failing conditions were measured here and all pass now is
-    stale. evaluated: check.evaluate() output of the CI run."""
+    row and its design); a listed failure whose failing conditions (of its design) were
+    measured here and all pass now is stale. evaluated: check.evaluate() output of the CI run."""
     entries = load() if entries is None else entries
-    listed = {e["row"] for e in entries if e["kit"] == kit_name and e["status"] == "fail"}
+    listed = {(e["row"], design_of(e)) for e in entries
+              if e["kit"] == kit_name and e["status"] == "fail"}
     out = []
     for r in evaluated:
-        if not r["ok"] and r["id"] not in listed:
-            out.append(f"FAIL not on the list: {chk.fmt(r)}")
+        d = design_of(r)
+        if not r["ok"] and (r["id"], d) not in listed:
+            out.append("FAIL not on the list" + ("" if d == FIRST else f" (design {d})")
+                       + f": {chk.fmt(r)}")
     if committed is None:
         committed = chk.evaluate(kit_name, recs=measured.read(kit_name, measured.COMMITTED))
-    for rid in listed:
-        failing = {cond(r) for r in committed if r["id"] == rid and not r["ok"]}
+    for rid, d in sorted(listed):
+        # cond() holds the design: a record is compared with records of its own design only
+        failing = {cond(r) for r in committed
+                   if r["id"] == rid and design_of(r) == d and not r["ok"]}
         here = [r for r in evaluated if r["id"] == rid and cond(r) in failing]
         if here and all(r["ok"] for r in here):
-            out.append(f"listed {kit_name} {rid} passes in CI at its failing conditions "
-                       f"({', '.join(chk.fmt(r) for r in here)}): take it off the list")
+            out.append(f"listed {_name(kit_name, rid, d)} passes in CI at its failing "
+                       f"conditions ({', '.join(chk.fmt(r) for r in here)}): take it off "
+                       "the list")
     return out
 
 
@@ -275,8 +316,9 @@ def _limit(row: dict | None, e: dict) -> tuple[str, str]:
 
 
 def table(entries: list[dict], rows: list[dict]) -> str:
-    L = ["| kit | entry | row | status | condition | measured | limit | required | closes |",
-         "|---|---|---|---|---|---|---|---|---|"]
+    L = ["| kit | entry | row | design | status | condition | measured | limit | required | "
+         "closes |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     for e in entries:
         row = next((r for r in spec.rows_for(rows, e["kit"]) if r["id"] == e.get("row")), None)
         lim, req = _limit(row, e)
@@ -285,7 +327,8 @@ def table(entries: list[dict], rows: list[dict]) -> str:
             meas = f"{meas:.4g} {row['unit']}".strip()
         if e["status"] == "corners":
             meas = f"no record at {', '.join(map(str, e['corners']))}"
-        L.append(f"| {e['kit']} | {e['id']} | {e.get('row') or '-'} | {e['status']} | "
+        L.append(f"| {e['kit']} | {e['id']} | {e.get('row') or '-'} | {design_of(e)} | "
+                 f"{e['status']} | "
                  f"{e.get('condition', '')} | {meas} | {lim} | {req} | {e['closes']} |")
     return "\n".join(L)
 

@@ -10,11 +10,14 @@ clean`, and the datasheet regenerates from the repository alone:
     records/<kit>/<name>.json            other cited results (netlist, current split, ...)
 
 A figure record is one figure of one spec row at one condition:
-    {id, corner, temp, supply, value, unit, form, [view, ota, what, noise, fault], kit, bench,
-     command, netlist}
+    {id, corner, temp, supply, value, unit, form, [view, ota, what, noise, fault, design], kit,
+     bench, command, netlist}
 `command` re-makes it; `netlist` is the sha256 (16 hex) of the netlist text it simulated or
-signed off. A re-run replaces the records of its own conditions (KEY) and never drops
-another's, so a partial run (one corner, one kit) cannot lose a figure measured before.
+signed off. `design` names the circuit the figure belongs to when several designs answer the
+same spec rows (e.g. "lean"); a record without it belongs to the first design (DEFAULT_DESIGN),
+and the unmet list holds each design's figures separately (icicle/unmet.py). A re-run replaces
+the records of its own conditions (KEY, which holds the design) and never drops another's, so a
+partial run (one corner, one kit, one design) cannot lose a figure measured before.
 
 Tests write nowhere in records/: tests/conftest.py points ICICLE_RECORDS at a temporary folder.
 """
@@ -30,7 +33,15 @@ from .. import ROOT
 
 COMMITTED = ROOT / "records"
 # what makes two records "the same condition" (a re-run replaces it)
-KEY = ("id", "corner", "temp", "supply", "view", "form", "ota", "what", "noise", "fault")
+KEY = ("id", "corner", "temp", "supply", "view", "form", "ota", "what", "noise", "fault",
+       "design")
+# the design a record without a `design` field belongs to
+DEFAULT_DESIGN = "first"
+
+
+def design_of(rec: dict) -> str:
+    """The design a record (or an unmet-list entry) belongs to: its `design`, else the first."""
+    return rec.get("design") or DEFAULT_DESIGN
 
 
 def root() -> Path:
@@ -63,7 +74,8 @@ def netlist_hash(text: str) -> str:
 
 
 def key(r: dict) -> tuple:
-    return tuple(round(float(r[k]), 4) if k == "supply" else r.get(k) for k in KEY)
+    return tuple(round(float(r[k]), 4) if k == "supply" else
+                 design_of(r) if k == "design" else r.get(k) for k in KEY)
 
 
 def dumps(obj) -> str:
@@ -90,6 +102,8 @@ def write(kit: str, bench: str, records: list[dict], *, command: str, netlist: s
                 raise ValueError(f"{bench}: record {r} has no '{k}'")
         if not isinstance(r["value"], (int, float)) or not math.isfinite(r["value"]):
             raise ValueError(f"{bench}: {r['id']} value {r['value']!r} is not a finite number")
+        if "design" in r and not (isinstance(r["design"], str) and r["design"]):
+            raise ValueError(f"{bench}: {r['id']} design {r['design']!r} is not a name")
         if faults and not r.get("fault"):
             raise ValueError(f"{bench}: a fault record names its fault")
         if not faults and r.get("fault"):
