@@ -104,7 +104,7 @@ def test_netlist_holds_the_plan(kit):
     rep = [l for l in faulted.splitlines() if l.startswith("Xr_src_y ")][0]
     assert k._fmt_len(w / 2) in ota and k._fmt_len(w) in rep
     lo, hi = oc.plan_range(p, "ota1", p["vdd90"])
-    assert hi - lo == pytest.approx(p["ota1"]["swing"], abs=1e-9)
+    assert hi - lo == pytest.approx(p["ota1"]["swing_stack"], abs=1e-9)
 
 
 # ---- the simulated OTA --------------------------------------------------------------------------
@@ -216,7 +216,8 @@ def test_plan_held_to_simulation_at_the_slow_corner(kit, tmp_path_factory):
     r = ss_run(kit, tmp_path_factory)
     o = p["ota1"]
     sw, a0 = model_figures(kit, p)
-    assert sw == pytest.approx(o["swing"], rel=1e-3)
+    # the stack's own range (the plan's "swing" is what the bias levels leave of it)
+    assert sw == pytest.approx(o["swing_stack"], rel=1e-3)
     assert a0 == pytest.approx(o["a0_corners"]["ss/125"], rel=1e-3)
     print(f"{kit} OTA1 ss/125 0.9 VDD: swing sim {r['swing_per_side']:.3f} / plan {sw:.3f} V, "
           f"A0 sim {r['a0']:.4g} / plan {a0:.4g}, settle {r['settle_error']:.3g} (eps "

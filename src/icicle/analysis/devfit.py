@@ -57,6 +57,10 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
         "vdsat_v": {L: {Veff: V}} saturation voltage (gds = 2 x gds(VREF)) at Veff 0.15/0.2/0.25,
         "vds_k": {L: {k: [c1, c0]}}  the VDS where gds = k x gds(VREF), k in GDS_FACTORS, as
             a line in Veff (0.1..0.35 V): the plan's gds at a device's VDS (k = 2: vdsat),
+        "dvt_op": {L: {Veff: V}} the model's op-point vth less the fitted Vt at VDS = VREF
+            (the op-point check's Veff = |VGS| - |vth| = the fits' Veff - dvt_op),
+        "vdsat_op": {L: [c1, c0]} the model's op-point saturation voltage (BSIM4 vdsat, PSP
+            vdss) at VDS = VREF, a line in the fits' Veff (0.1..0.35 V),
         "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
         "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
         "cox": F/um2, "gamma_noise": -, "kf_area": Hz um2, "kf_v": V^2 um2, "ef": -,
@@ -136,7 +140,7 @@ def make_job(kit: Kit, corner: str, temps: list[float]) -> ng.Job:
         lines.append(f"Vmp{i} dp dp{i} 0")
         iv += [f"i(vmn{i})", f"i(vmp{i})"]
         for kind, inst in (("nmos", f"xn{i}"), ("pmos", f"xp{i}")):
-            opv += [kit.op_vector(kind, inst, "gm"), kit.op_vector(kind, inst, "gds")]
+            opv += [kit.op_vector(kind, inst, q) for q in ("gm", "gds") + op_q(kit)]
     vdd = kit.supply
     subs = dict(IV=" ".join(iv), OPV=" ".join(opv), VDD=f"{vdd:.4g}", VREF=f"{vdd / 2:.4g}",
                 VSTEP="0.005", VSTEP2="0.01", VBMAX=f"{vdd / 3:.4g}", VBSTEP=f"{vdd / 9:.4g}",
@@ -144,6 +148,14 @@ def make_job(kit: Kit, corner: str, temps: list[float]) -> ng.Job:
                 TEMPS=" ".join(f"{t:g}" for t in temps))
     return ng.Job(name=corner, bench=BENCH, kit=kit, corner=corner, temp=temps[0],
                   includes={"dut.inc": "\n".join(lines) + "\n"}, subs=subs)
+
+
+def op_q(kit: Kit) -> tuple[str, str]:
+    """The model's own operating-point threshold and saturation voltage (BSIM4 vth / vdsat,
+    PSP vth / vdss): the quantities the op-point check reads (Veff = |VGS| - |vth|)."""
+    from ..circuits import opcheck
+    nm = opcheck.names(kit)
+    return nm["vth"], nm["vdsat"]
 
 
 def _read(path: Path) -> tuple[list[str], np.ndarray]:
@@ -165,6 +177,8 @@ class Sweeps:
     vds: np.ndarray
     vg_lv: np.ndarray
     id_d: dict                      # (kind, i) -> ID[vg_level, vds]
+    vth: dict = field(default_factory=dict)     # (kind, i) -> the model's op vth(vgs)
+    vdsat_op: dict = field(default_factory=dict)  # (kind, i) -> the model's op vdsat(vgs)
 
 
 def load_sweeps(kit: Kit, rundir: Path, temp: float) -> Sweeps:
@@ -175,12 +189,15 @@ def load_sweeps(kit: Kit, rundir: Path, temp: float) -> Sweeps:
     names, a = _read(rundir / f"idvg_{t}.txt")
     col = {n.lower(): j for j, n in enumerate(names)}
     vgs = a[:, 0]
-    idd, gm, gds = {}, {}, {}
+    idd, gm, gds, vth, vds_op = {}, {}, {}, {}, {}
     for i in range(ngeo):
         for kind, c in (("nmos", "n"), ("pmos", "p")):
             idd[kind, i] = np.abs(a[:, col[f"i(vm{c}{i})"]])
             gm[kind, i] = np.abs(a[:, col[kit.op_vector(kind, f"x{c}{i}", "gm").lower()]])
             gds[kind, i] = np.abs(a[:, col[kit.op_vector(kind, f"x{c}{i}", "gds").lower()]])
+            qv, qs = op_q(kit)
+            vth[kind, i] = np.abs(a[:, col[kit.op_vector(kind, f"x{c}{i}", qv).lower()]])
+            vds_op[kind, i] = np.abs(a[:, col[kit.op_vector(kind, f"x{c}{i}", qs).lower()]])
     names, b = _read(rundir / f"body_{t}.txt")
     col = {n.lower(): j for j, n in enumerate(names)}
     nb = int(round(vdd / 0.01)) + 1
@@ -199,7 +216,7 @@ def load_sweeps(kit: Kit, rundir: Path, temp: float) -> Sweeps:
     for i in range(ngeo):
         for kind, c in (("nmos", "n"), ("pmos", "p")):
             id_d[kind, i] = np.abs(d[:, col[f"i(vm{c}{i})"]]).reshape(nlev, nd)
-    return Sweeps(vgs, idd, gm, gds, b[:nb, 0], vsb, id_b, d[:nd, 0], vg_lv, id_d)
+    return Sweeps(vgs, idd, gm, gds, b[:nb, 0], vsb, id_b, d[:nd, 0], vg_lv, id_d, vth, vds_op)
 
 
 # ------------------------------------------------------------------------------------------
@@ -420,7 +437,7 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
     iw = ws.index(wref)
     out = {"phi2": phi2, "vt_L": {}, "kp_L": {}, "n_L": {}, "gamma_L": {}, "lam": {},
            "gm_corr": {}, "gm_corr_lin": {}, "lam_v": {}, "vt_W": {}, "kp_W": {},
-           "gm_id": {}, "vdsat_v": {}, "vds_k": {}}
+           "gm_id": {}, "vdsat_v": {}, "vds_k": {}, "dvt_op": {}, "vdsat_op": {}}
     for il, l in enumerate(ls):
         for jw, w in enumerate(ws):
             i = il * len(ws) + jw
@@ -455,6 +472,16 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
             out["lam_v"][key(l)] = {key(ve): lam_at(sw, kind, i, vt + ve, vref, 0.1 * kit.supply)
                                     for ve in VEFFS}
             out["gm_id"][key(l)] = gmid
+            # the model's own op quantities at VDS = vref: its threshold less the fitted one
+            # at each Veff (the op-point check's Veff = the fits' Veff - dvt_op), and its
+            # saturation voltage, a line in the fits' Veff over VDSAT_LIN_RANGE
+            if sw.vth:
+                out["dvt_op"][key(l)] = {
+                    key(ve): float(np.interp(vt + ve, sw.vgs, sw.vth[kind, i]) - vt)
+                    for ve in VEFFS}
+                vv = np.linspace(*VDSAT_LIN_RANGE, 11)
+                c1, c0 = np.polyfit(vv, np.interp(vt + vv, sw.vgs, sw.vdsat_op[kind, i]), 1)
+                out["vdsat_op"][key(l)] = [float(c1), float(c0)]
             out["vdsat_v"][key(l)] = {key(ve): vdsat_at(sw, kind, i, vt + ve, vref)
                                       for ve in VEFFS}
             # straight lines over every VG level in VDSAT_LIN_RANGE (no interpolation): the

@@ -91,7 +91,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dsm
+from . import dsm, lean_bias
 from .budget import (BudgetError, K_B, _jsonable, _q_table, _unit_plate, at_l, cdrain, cgg,
                      choose_polarity, get_fits, gm_k, halve_cs, lam, size_device)
 
@@ -105,8 +105,24 @@ ASSUME = {
     # a device outside the output stack (the folded OTA's tail, whose VDS the input common mode
     # sets) sits at its Veff + v_margin (the plan's OTAs in simulation, ota_check)
     "v_margin": 0.05,
+    # every held device at least this far above the model's own saturation voltage (devfit
+    # vdsat_op) at the slow corner: the op-point check's "saturated" with room for the bias
+    "v_sat_margin": 0.03,
+    "veff_op_margin": 0.01,        # matched devices' op Veff above the rule's 0.15 V (veff_fit)
+    # ... and at the other corners the bias levels are sized at (lean_bias.CORNERS; the
+    # probes' saturation voltage is the diode's, a held device near its knee needs ~5 mV more)
+    "v_sat_margin_other": 0.03,
     "veff_in": 0.17, "veff_src": 0.17, "veff_casc": 0.12, "veff_tail": 0.17,
     "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
+    # the spec's OTA floors (unity-gain frequency, slew: spec_floors) are met at every corner
+    # of the fits with this margin: the benches put the lean OTAs' unity-gain frequency up
+    # to 10 % below the plan's (sky130 0.90-0.94, sg13g2 0.95-1.0: gm 4 % and C_L 4 % off)
+    "floor_margin": 1.2,
+    # the settling model's time x this: the lean OTAs in their clocked integrators
+    # (ota_lean_benches) settle up to 22 % later than slew at I_tail/C_L then exp(-t/tau)
+    # predicts (sky130 OTA2 at ss 125 C: the fully steered pair lowers the tail's VDS and its
+    # current, the step slews at 0.74 of I_tail/C_L)
+    "settle_model": 1.25,
     "a1_set": (1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10, 1 / 12, 1 / 16),
     "a2_set": (1.0, 2 / 3, 1 / 2, 1 / 3, 1 / 4),
     # the feed-forward loop's integrators carry only shaped quantisation noise: larger a1
@@ -116,7 +132,10 @@ ASSUME = {
     "stack": "standard",           # the cascode stack's Veffs (STACKS)
     "mim_over_devices": False,     # floorplan: MIM beside the devices or over them
     "area_aim_mm2": 0.02,          # the plan's area aim (the limit is 0.04 mm2)
-    "n_confirm": 6,                # options the behavioural window check may try, at most
+    "n_confirm": 12,               # options the plan may try (bias levels, behavioural window)
+    "n_range_loss": 3,             # re-plans of an option with its bias levels' range loss
+    "range_loss": {},              # {role: V} the bias levels give a held device above its
+    #                                stack VDS at the slow corner (plan(); lean_bias)
     "load_flicker_frac": 0.5,      # current sources' 1/f (input-referred) <= this x the pair's
     "gain_loss_db": 0.3, "sigma_t": 50e-12, "f_in": 2e3,
     "i_leg_max": 1e-6, "n_bias_legs": 4,
@@ -125,7 +144,7 @@ ASSUME = {
     "mos_digital": {"comparator (StrongARM + SR latch)": 19, "clock generator": 16,
                     "switches (TG signal, single-device references)": 24,
                     "DAC gating": 8},
-    "cmfb_switches": 8,            # one SC CMFB per OTA: 4 single-device switches per side
+    "cmfb_switches": 16,           # one SC CMFB per OTA: 4 TG switches per side
     "c_cmfb": 20e-15,              # CMFB sense / refresh capacitor when a MIM plate is larger
     "seeds": (1, 2, 3, 4, 5, 6, 7, 8), "n_window": 65536,
     "noise_floor_allow_db": 1.0,   # spec noise_floor: the prediction + this (N 16384: +-0.75 dB)
@@ -145,7 +164,8 @@ class PlanError(BudgetError):
 # the cascode stack's overdrives: the standard one, and one that trades device size (W ~
 # 1/Veff^2) for output range (matched devices no lower than the matched-pair rule's 0.15 V)
 STACKS = {"standard": {"veff_casc": 0.12, "veff_src": 0.17, "veff_tail": 0.17},
-          "low Veff": {"veff_casc": 0.09, "veff_src": 0.15, "veff_tail": 0.15}}
+          "low Veff": {"veff_casc": 0.09, "veff_src": 0.15, "veff_tail": 0.15},
+          "lowest Veff": {"veff_casc": 0.07, "veff_src": 0.15, "veff_tail": 0.15}}
 OPTIONS = {"loop": ("cifb", "ciff"), "vref_frac": (0.6, 0.8), "stack": tuple(STACKS)}
 
 
@@ -175,6 +195,23 @@ def veff_for_gm(fit: dict, wl: float, l: float, gm: float) -> tuple[float, float
     a, b, c = kp * wl, -gm * k1, -gm * v0
     v = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
     return v, kp / 2 * wl * v * v
+
+
+def veff_fit(fit: dict, l: float, veff_op: float) -> float:
+    """The fits' Veff (VGS - Vt of the sqrt(ID) tangent, what the square law sizes with) of a
+    device whose op-point Veff (|VGS| - the model's vth, what the matched-pair rule reads) is
+    veff_op (+ veff_op_margin: the OTA's devices sit at lower VDS than the fits' VREF, where
+    DIBL raises the threshold by ~0.01 V): veff_op + dvt_op at its length (devfit)."""
+    tab = fit.get("dvt_op")
+    if not tab:
+        raise PlanError("device fits without dvt_op: run make analysis (devfit) again")
+    row = tab[_nearest_l(tab, l)]
+    xs = sorted((float(k), float(v)) for k, v in row.items())
+    veff_op = veff_op + ASSUME["veff_op_margin"]
+    v = veff_op
+    for _ in range(3):
+        v = veff_op + float(np.interp(v, [x for x, _ in xs], [y for _, y in xs]))
+    return v
 
 
 def veff_for_i(fit: dict, wl: float, l: float, i: float) -> float:
@@ -314,8 +351,9 @@ def _pair_for_noise(tag, f, X, Y, ib, cs, ph, c_own, nf_src, lmin, wmin) -> dict
     n_ln = math.log(a["f_bw"] / (a["fs"] / 65536))
     best = None
     for mult in (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0):
-        m = size_device(f"{tag}.in pair", f[X], None, a["veff_in"], lmin, wmin,
-                        l=1.5 * lmin * mult, i_d=ib, measured=True)
+        l = 1.5 * lmin * mult
+        m = size_device(f"{tag}.in pair", f[X], None, veff_fit(f[X], l, a["veff_in"]), lmin,
+                        wmin, l=l, i_d=ib, measured=True)
         gn = at_l(f[X], "gamma_noise", m["l"]) * (1 + nf_src)
         cl = ph["cl"] + c_own
         th = 2 * K_B * 300.15 * gn * ph["beta"] / cl / a["osr"]       # sampled, in band
@@ -332,13 +370,15 @@ def _source(name, fit, i_d, l, gm_in, fl_allowed, lmin, wmin) -> dict:
     """A current source (matched mirror) at veff_src, lengthened until its 1/f noise referred
     to the input pair, kf_v/(W L) (gm/gm_in)^2, is at most fl_allowed (V^2 at 1 Hz)."""
     a = ASSUME
-    m = size_device(name, fit, None, a["veff_src"], lmin, wmin, l=l, i_d=i_d, measured=True)
+    m = size_device(name, fit, None, veff_fit(fit, l, a["veff_src"]), lmin, wmin, l=l,
+                    i_d=i_d, measured=True)
     for _ in range(6):
         fl = at_l(fit, "kf_v", m["l"]) / (m["w"] * m["l"]) * (m["gm"] / gm_in) ** 2
         if fl <= fl_allowed * (1 + 1e-6):
             break
-        m = size_device(name, fit, None, a["veff_src"], lmin, wmin,
-                        l=m["l"] * math.sqrt(fl / fl_allowed), i_d=i_d, measured=True)
+        l = m["l"] * math.sqrt(fl / fl_allowed)
+        m = size_device(name, fit, None, veff_fit(fit, l, a["veff_src"]), lmin, wmin,
+                        l=l, i_d=i_d, measured=True)
     return m
 
 
@@ -358,8 +398,9 @@ def corner_times(F: dict, X: str, law: str, m_in: dict, i_tail: float, phases: l
         for ph in phases:
             cl = ph["cl"] + c_own
             vk = k * v / ph["beta"]
-            out[(ck, ph["name"])] = (max(ph["dy"] + ph["kick"] - vk, 0.0) * cl / it
-                                     + math.log(1 / ph["eps"]) * cl / (ph["beta"] * gm))
+            out[(ck, ph["name"])] = ASSUME["settle_model"] * (
+                max(ph["dy"] + ph["kick"] - vk, 0.0) * cl / it
+                + math.log(1 / ph["eps"]) * cl / (ph["beta"] * gm))
     return out
 
 
@@ -372,7 +413,7 @@ K_FREE = 1.2         # a device whose VDS no bias holds near saturation (folded 
 
 
 def stack_vds(topo: str, F: dict, X: str, Y: str, devs: dict, law: str, k_hold: float,
-              vdd90: float) -> tuple[list[dict], float, dict]:
+              vdd90: float, corner: tuple | None = None) -> tuple[list[dict], float, dict]:
     """The output stack at the slow corner and 90 % supply; (stack, range per side, {role:
     VDS at the output CM}).  Each held device sits at the VDS where its gds is k_hold x
     saturated; each output cascode ends the swing where the OTA's gain has fallen 6 dB (the
@@ -380,9 +421,9 @@ def stack_vds(topo: str, F: dict, X: str, Y: str, devs: dict, law: str, k_hold: 
     R_other), i.e. the cascode's gds factor grows by (2 + R_side / R_other) from its value at
     the output CM (3 for equal sides).  The edges and the CM depend on each other: iterated."""
     a = ASSUME
-    fs_ = F[a["slow"]]
+    fs_ = F[corner or a["slow"]]
     m_in = devs["in"]
-    s_slow = _scale(law, fs_[X], m_in)
+    s_slow = _scale(law, fs_[X], m_in) if (corner or a["slow"]) != a["nominal"] else 1.0
     roles = TOPOLOGIES[topo]["stack"]
     kind = {r: X if r in ("in", "casc_x", "src_x", "tail") else Y for r in roles}
     veff = {}
@@ -394,7 +435,19 @@ def stack_vds(topo: str, F: dict, X: str, Y: str, devs: dict, law: str, k_hold: 
             veff[role] = veff_for_i(fs_[kind[role]], d["w"] / d["l"], d["l"], d["id"] * s_slow)
     k = {r: (3.0 if r in EDGE_ROLES else k_hold) for r in roles}
     for _ in range(8):
-        vmin = {r: vds_at(fs_[kind[r]], devs[r]["l"], veff[r], k[r]) for r in roles}
+        # a held device at the VDS of its gds factor, never below the model's saturation
+        # voltage + margin; an output cascode at the swing's edge (where the gain is -6 dB)
+        vmin = {r: vds_at(fs_[kind[r]], devs[r]["l"], veff[r], k[r]) if r in EDGE_ROLES
+                else max(vds_at(fs_[kind[r]], devs[r]["l"], veff[r], k[r]),
+                         lean_bias.vdsat_op(fs_[kind[r]], devs[r]["l"], veff[r]) + a["v_sat_margin"])
+                for r in roles}
+        # a held device gets the VDS its bias level really gives it at the slow corner: the
+        # level also holds it at the other corners (range_loss {role: V}, found by the chosen
+        # option's levels, lean_bias)
+        if (corner or a["slow"]) == a["slow"]:
+            for r, v in (a.get("range_loss") or {}).items():
+                if r in vmin:
+                    vmin[r] += v
         rng = vdd90 - sum(vmin.values())
         vds = {r: vmin[r] + (rng / 2 if r in EDGE_ROLES else 0.0) for r in roles}
         _, r_dn, r_up, k0 = _gain_parts(topo, fs_, X, Y, devs, s_slow, vds)
@@ -407,16 +460,52 @@ def stack_vds(topo: str, F: dict, X: str, Y: str, devs: dict, law: str, k_hold: 
               "k": k[r], "vds_min": vmin[r]} for r in roles]
     return stack, rng, vds
 
+def corner_ft(F: dict, X: str, law: str, m_in: dict, i_tail: float,
+              cl: float) -> tuple[dict, dict]:
+    """Unity-gain frequency gm/(2 pi cl) (Hz) and slew I_tail/cl (V/s, differential) at every
+    corner of the fits, with that corner's tail current (bias law) and gm (as corner_times)."""
+    wl, l = m_in["w"] / m_in["l"], m_in["l"]
+    ft, sr = {}, {}
+    for ck, fc in F.items():
+        it = i_tail * _scale(law, fc[X], m_in)
+        v = veff_for_i(fc[X], wl, l, it / 2)
+        ft[ck] = it / (gm_k(fc[X], l, v) * v) / (2 * math.pi * cl)
+        sr[ck] = it / cl
+    return ft, sr
+
+
+@lru_cache(maxsize=None)
+def _spec_floors(kit_name: str, which: str) -> tuple:
+    from .. import spec
+    rows = {r["id"]: r for r in spec.rows_for(spec.load(), kit_name)}
+    out = []
+    for key, rid in (("gbw", f"{which}_gbw"), ("sr", f"{which}_slew"), ("swing", "ota_swing")):
+        r = rows.get(rid)
+        if r is not None:
+            out.append((key, float(r["limit"]) / float(r.get("scale") or 1.0)))
+    return tuple(out)
+
+
+def spec_floors(kit_name: str, which: str) -> dict:
+    """The spec's floors of OTA `which` (ota1 / ota2) for the kit: unity-gain frequency (Hz),
+    differential slew (V/s) and linear swing (V), from the rows <which>_gbw, <which>_slew and
+    ota_swing (their limits in the rows' units over their scale); absent rows give no floor."""
+    return dict(_spec_floors(kit_name, which))
+
+
 def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
              gain_req: float, cs_flicker: float | None, vdd90: float,
-             law: str = "constant_gm") -> dict:
+             law: str = "constant_gm", floors: dict | None = None) -> dict:
     """Size one fully differential single-stage cascode OTA (see module doc, step 5).
     law: 'constant_gm' (gm held at every corner, currents scale) or 'fixed' (currents held).
     phases: [{name, cl (F, external load), beta, dy (V, largest differential step), kick (V,
     the output's jump the wrong way through Ci when the step arrives, before the OTA
     responds), eps}], the first the integration phase.  The tail current is the least with
-    which every phase settles at every corner of the fits (corner_times)."""
+    which every phase settles at every corner of the fits (corner_times), raised where needed
+    so that the unity-gain frequency and the slew with the integration phase's load meet the
+    spec's floors (``floors``: {'gbw': Hz, 'sr': V/s}) x floor_margin at every corner."""
     a = ASSUME
+    floors = floors or {}
     nom, slow = a["nominal"], a["slow"]
     f, fs_ = F[nom], F[slow]
     X, Y = pol["input"], pol["load"]
@@ -430,16 +519,17 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
     fold = TOPOLOGIES[topo]["fold"]
     for _gain_iter in range(10):
         for _ in range(30):         # the OTA's own drain capacitance loads its output
-            k_in = gm_k(f[X], l_in, a["veff_in"])
+            v_in = veff_fit(f[X], l_in, a["veff_in"])
+            k_in = gm_k(f[X], l_in, v_in)
             need = []
             for ph in phases:
-                vk = k_in * a["veff_in"] / ph["beta"]
+                vk = k_in * v_in / ph["beta"]
                 cl_p = ph["cl"] + c_own
                 need.append(cl_p / t_s * (max(ph["dy"] + ph["kick"] - vk, 0.0)
                                           + math.log(1 / ph["eps"]) * vk))
             i_tail = boost * max(need)
             ib = i_tail / 2
-            m_in = size_device(f"{tag}.in pair", f[X], None, a["veff_in"], lmin, wmin,
+            m_in = size_device(f"{tag}.in pair", f[X], None, v_in, lmin, wmin,
                                l=l_in, i_d=ib, measured=True)
             if cs_flicker is not None:
                 m_in = _pair_for_noise(tag, f, X, Y, ib, cs_flicker, phases[0], c_own,
@@ -466,7 +556,12 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             # the slowest corner sets the current (W grows with it at the same Veff, so every
             # corner's time scales as 1 / I_tail)
             times = corner_times(F, X, law, m_in, i_tail, phases, c_own, t_s)
-            boost_new = boost * max(times.values()) / t_s
+            boost_settle = boost * max(times.values()) / t_s
+            ft_c, sr_c = corner_ft(F, X, law, m_in, i_tail, phases[0]["cl"] + c_own)
+            boost_floor = boost * a["floor_margin"] * max(
+                floors.get("gbw", 0.0) / min(ft_c.values()),
+                floors.get("sr", 0.0) / min(sr_c.values()))
+            boost_new = max(boost_settle, boost_floor)
             if abs(new - c_own) < 1e-4 * new and abs(boost_new - boost) < 1e-4 * boost:
                 break
             c_own, boost = new, boost_new
@@ -487,6 +582,9 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
         raise PlanError(f"{tag} ({topo}): DC gain {gains[worst]:.0f} < {gain_req:.0f} at "
                         f"{worst} even with L = {l_rest:.2f} um")
     s_slow = _scale(law, fs_[X], m_in)
+    # the range at tt 27 C and nominal supply (the benches' nominal condition), beside the
+    # slow corner's at 90 % supply that the loop is planned with
+    st_tt, rng_tt, _ = stack_vds(topo, F, X, Y, devs, law, k_hold, kit.supply, nom)
     gm = m_in["gm"]
     gn = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
     white = gn(X, m_in) / gm + gn(Y, m_sy) * m_sy["gm"] / gm ** 2
@@ -500,7 +598,7 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
     times = corner_times(F, X, law, m_in, i_tail, phases, c_own, t_s)
     slowest = max(times, key=times.get)
     ph = [dict(x, cl_tot=x["cl"] + c_own, tau=(x["cl"] + c_own) / (x["beta"] * gm),
-               v_knee=k_in * a["veff_in"] / x["beta"], n_tau=math.log(1 / x["eps"]))
+               v_knee=k_in * m_in["veff"] / x["beta"], n_tau=math.log(1 / x["eps"]))
           for x in phases]
     for x in ph:
         x["t_slew"] = max(x["dy"] + x["kick"] - x["v_knee"], 0.0) * x["cl_tot"] / i_tail
@@ -515,6 +613,13 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
     i_total = i_tail + 2 * (fold * ib)
     n_mos = 2 * len([r for r in devs if r != "tail"]) + 1
     ft = gm / (2 * math.pi * cl_tot)
+    ft_c, sr_c = corner_ft(F, X, law, m_in, i_tail, cl_tot)
+    ft_w, sr_w = min(ft_c, key=ft_c.get), min(sr_c, key=sr_c.get)
+    floor = {"gbw_hz": floors.get("gbw"), "sr": floors.get("sr"), "margin": a["floor_margin"],
+             "ft_min": ft_c[ft_w], "ft_min_at": "/".join(ft_w), "sr_min": sr_c[sr_w],
+             "set_by": "spec floor" if boost_floor > boost_settle * (1 + 1e-3) else "settling",
+             # the tail current settling alone would need (the floors' raise over it)
+             "i_tail_settling": i_tail * min(1.0, boost_settle / boost)}
     return {"topology": topo, "bias_law": law, "tt_boost": boost, "i_tail": i_tail, "i_total": i_total, "i_slow": i_total * s_slow,
             "slow_scale": s_slow, "gm": gm, "cl": cl_tot, "beta": pi["beta"],
             "tau": pi["tau"], "t_settle": t_s, "n_tau": pi["n_tau"], "eps": pi["eps"],
@@ -526,6 +631,13 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             "ft_open": ft, "gbw": ft, "a0_nom": gains[nom], "a0_worst": gains[worst],
             "a0_worst_at": "/".join(worst), "a0_db": 20 * math.log10(gains[nom]),
             "gain_req": gain_req, "swing": rng, "stack": stack, "k_hold": k_hold,
+            "floor": floor, "swing_tt_nominal": rng_tt,
+            "stack_tt": {x["role"]: x["vds_min"] for x in st_tt},
+            # every current's factor at each corner under the bias law (1 for fixed currents)
+            "i_scale_corners": {"/".join(ck): _scale(law, F[ck][X], m_in) for ck in F},
+            "ft_corners": {"/".join(ck): v for ck, v in ft_c.items()},
+            "t_corners": {"/".join(ck): t for (ck, n), t in times.items()
+                          if n == phases[0]["name"]},
             "a0_corners": {"/".join(ck): g for ck, g in gains.items()},
             "vds_cm": vds,
             "psd": psd, "psd_flicker": psd_fl, "f_corner": psd_fl / psd,
@@ -743,13 +855,13 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
                         "kick": kick(dy1, cs1, cp1, ci1, cl_x)},
                        {"name": "hold (drives Cs2)", "cl": cl1h, "beta": b1h,
                         "dy": loop["y1_peak_vref"] * vref, "eps": eps2, "kick": 0.0}],
-                      gain_req, cs1, vdd90, law)
+                      gain_req, cs1, vdd90, law, spec_floors(kit.name, "ota1"))
         o2 = size_ota("OTA2", topo, kit, F, pol,
                       [{"name": "integrate", "cl": cl2i, "beta": b2i, "dy": dy2, "eps": eps2,
                         "kick": kick(dy2, cs2 + cd2, cp2, ci2, cl_x)},
                        {"name": "hold (comparator)", "cl": cl2h, "beta": ci2 / (ci2 + cp2),
                         "dy": dy2, "eps": 0.01, "kick": 0.0}],
-                      gain_req, None, vdd90, law)
+                      gain_req, None, vdd90, law, spec_floors(kit.name, "ota2"))
         cp1n, cp2n = a["c_route"] + o1["cgs_in"], a["c_route"] + o2["cgs_in"]
         if abs(cp1n - cp1) < 1e-3 * cp1n and abs(cp2n - cp2) < 1e-3 * cp2n:
             break
@@ -843,39 +955,169 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
                       "area_mm2": o["area"]["over_mm2" if over else "beside_mm2"],
                       "a1": o["loop"]["a1"], "swing_v": o["ota1"]["swing"],
                       "window_ok": w["cs_half_ok"] and w["corner_ok"]})
-    # the behavioural model (noise, kick, settling, gain) confirms the chosen option's window;
-    # one whose window misses there is marked and the next is taken (at most N_CONFIRM)
+    # each option in the order choose() gives (at most n_confirm) gets its bias levels
+    # (bias_and_range; where the levels cost range the stack did not count, the option is
+    # planned again with that loss, _with_levels); the first whose range meets the spec's
+    # ota_swing and whose window the behavioural model (noise, kick, settling, gain)
+    # confirms is taken; if none meets the floor, the least current whose levels and window
+    # hold (the row then stands on the unmet list with the plan's figure)
+    floor = spec_floors(kit_name, "ota1").get("swing", 0.0)
+    short, chosen = [], None
+
+    def with_levels(best):
+        """The option with its bias levels (re-planned with their range loss): (p, over,
+        loss) or None when the levels miss the loop's need."""
+        topo_, law_, loop_, vf_, stack_ = best["key"]
+        over_ = dict(loop=loop_, vref_frac=vf_, stack=stack_,
+                     mim_over_devices=best["mim_over_devices"])
+        options[best["key"]]["mim"] = mim
+        with assumed(**over_):
+            p_, loss_, miss_ = _with_levels(kit, F, pol, options[best["key"]], best["key"],
+                                            vdd90, mim, target_lo)
+        options[best["key"]] = p_
+        best["swing_v"] = p_["ota1"]["swing"]
+        best["total_uA"] = p_["currents"]["total"] * 1e6
+        if miss_:
+            best["bias_miss"] = miss_
+            return None
+        return p_, over_, loss_
+
+    def confirmed(best, p_, over_, loss_):
+        with assumed(**over_, range_loss=loss_):
+            b_ = window_sim(p_)
+        if b_["cs_half_ok"] and b_["corner_ok"]:
+            return b_
+        best["behavioural_miss"] = True
+        return None
+
     for _ in range(a["n_confirm"]):
         best, why = choose(table, a["area_aim_mm2"])
         if best is None:
-            raise PlanError(f"{kit_name}: {why}")
-        topo, law, loop, vf, stack = best["key"]
-        over = dict(loop=loop, vref_frac=vf, stack=stack,
-                    mim_over_devices=best["mim_over_devices"])
-        with assumed(**over):
-            p = options[best["key"]]
-            p["mim"] = mim
-            b = window_sim(p)
-        if b["cs_half_ok"] and b["corner_ok"]:
             break
-        best["window_ok"] = False
-        best["behavioural_miss"] = True
-    else:
-        raise PlanError(f"{kit_name}: the behavioural model misses the window of the "
-                        f"{a['n_confirm']} best options")
+        best["window_ok"] = False              # out of choose() unless it is taken
+        o = options[best["key"]]
+        if min(o["ota1"]["swing"], o["ota2"]["swing"]) < floor:
+            # the stack alone misses the floor (the levels only take range): kept for later
+            best["swing_short"] = (f"range {min(o['ota1']['swing'], o['ota2']['swing']):.3f} V "
+                                   f"below the spec's ota_swing {floor:.3f} V")
+            short.append((best, why))
+            continue
+        r = with_levels(best)
+        if r is None:
+            continue
+        p, over, loss = r
+        rng = min(p["ota1"]["swing"], p["ota2"]["swing"])
+        if rng < floor:
+            best["swing_short"] = (f"range with its bias levels {rng:.3f} V below the spec's "
+                                   f"ota_swing {floor:.3f} V")
+            short.append((best, why))
+            continue
+        b = confirmed(best, p, over, loss)
+        if b is not None:
+            chosen = (best, p, over, why, loss, b)
+            break
+    if chosen is None:
+        # no option meets the floor: the first (least current) whose levels and window hold
+        for best, why in short:
+            r = with_levels(best)
+            if r is None:
+                continue
+            p, over, loss = r
+            b = confirmed(best, p, over, loss)
+            if b is not None:
+                rng = min(p["ota1"]["swing"], p["ota2"]["swing"])
+                why += (f"; no option weighed meets the spec's ota_swing: the least current "
+                        f"whose levels and window hold (range {rng:.3f} V with its bias levels)")
+                chosen = (best, p, over, why, loss, b)
+                break
+    if chosen is None:
+        tried = "; ".join(f"{r['name']}: {r['bias_miss']}" for r in table
+                          if r.get("bias_miss"))
+        raise PlanError(f"{kit_name}: the behavioural model or the bias misses the "
+                        f"{a['n_confirm']} best options" + (f" ({tried})" if tried else ""))
+    best, p, over, why, loss, b = chosen
+    best["window_ok"] = True
+    topo, law = best["key"][:2]
+    over["range_loss"] = loss
     best["chosen"] = True
     with assumed(**over):
-        p["area"] = area(kit, p["design"])
         p.update({"kit": kit_name, "pdk": kit.pdk, "supply": kit.supply, "vdd90": vdd90,
                   "topology": topo, "bias_law": law, "option": over,
                   "polarity": {k: pol[k] for k in ("input", "load")},
                   "options": table, "choice": why, "behavioural": b,
                   "rejected": {_option_name(k): v for k, v in rejected.items()},
                   "assumptions": dict(ASSUME)})
+        # the legs' sum replaces the bias estimate the options were weighed with
+        c = p["currents"]
+        c["bias"] = sum(p[w]["bias"]["i_bias"] for w in ("ota1", "ota2"))
+        c["total"] = sum(c[k] for k in ("OTA1", "OTA2", "bias", "comparator", "clock"))
+        p["mos"]["bias"] = sum(p[w]["bias"]["n_mos"] for w in ("ota1", "ota2"))
+        p["mos"]["total"] = sum(v for k, v in p["mos"].items() if k != "total")
+        p["area"] = area(kit, p["design"], p["mos"])
         finish(p)
         if confirm:
             p["starved_tail"] = starve(p)
     return p
+
+
+def _with_levels(kit, F, pol, p: dict, key: tuple, vdd90: float, mim: dict,
+                 target_lo: float) -> tuple[dict, dict, str | None]:
+    """An option with its bias levels (bias_and_range); where the levels give the held
+    devices more VDS than the stack counted, the option is planned again with that loss
+    (ASSUME range_loss: the loop's a1 and every size follow), at most n_range_loss times.
+    (plan, loss {role: V}, why it misses or None)."""
+    topo, law, loop, vf, stack = key
+    slow = "/".join(ASSUME["slow"])
+    loss: dict = {}
+    miss = bias_and_range(kit, F, pol, p)
+    for _ in range(ASSUME["n_range_loss"]):
+        if not miss:
+            break
+        for lv_name, role in LEVEL_ROLE[topo].items():
+            loss[role] = loss.get(role, 0.0) + max(
+                p[w]["bias"]["levels"][lv_name]["v_below_at"][slow]
+                - p[w]["bias"]["levels"][lv_name]["v_plan_slow"] for w in ("ota1", "ota2"))
+        ASSUME["range_loss"] = dict(loss)
+        try:
+            p = _plan_topology(kit, F, pol, topo, vf * vdd90, vdd90, mim, target_lo, law)
+        except (PlanError, BudgetError) as e:
+            return p, loss, f"with the levels' range loss {loss}: {e}"
+        p["mim"] = mim
+        miss = bias_and_range(kit, F, pol, p)
+    return p, loss, miss
+
+
+# the held device whose VDS a cascode level adds to (lean_bias: vbcy holds src_y; vbcx the
+# telescopic pair over the tail, the folded src_x)
+LEVEL_ROLE = {"telescopic": {"vbcy": "src_y", "vbcx": "in"},
+              "folded": {"vbcy": "src_y", "vbcx": "src_x"}}
+
+
+def bias_and_range(kit, F: dict, pol: dict, p: dict) -> str | None:
+    """The option's bias legs and CMFB (lean_bias: every size the OTA block draws), and each
+    OTA's range with the VDS its levels really give at the slow corner (``swing``; the
+    stack's own is kept as ``swing_stack``) and at tt nominal.  None, or why the range now
+    misses the loop's need (the integrators' peaks x swing_margin)."""
+    from .. import ROOT
+    need = p["loop"]["swing_need_v"]
+    for w in ("ota1", "ota2"):
+        o = p[w]
+        o["bias"] = b = lean_bias.size(kit, F, o, pol, ASSUME, p["design"]["ccm"],
+                                       ROOT / "build" / kit.name / "analysis" / "levels" / w,
+                                       kit.supply)
+        slow, nom = "/".join(ASSUME["slow"]), "/".join(ASSUME["nominal"])
+        held = [x for n, x in b["levels"].items() if n in ("vbcx", "vbcy")]
+        o.setdefault("swing_stack", o["swing"])
+        o.setdefault("swing_tt_stack", o["swing_tt_nominal"])
+        o["swing"] = o["swing_stack"] - sum(x["v_below_at"][slow] - x["v_plan_slow"]
+                                            for x in held)
+        o["swing_tt_nominal"] = o["swing_tt_stack"] - sum(
+            x["v_below_at"][nom] - sum(o["stack_tt"][r] for r in x["below"]) for x in held)
+    for w in ("ota1", "ota2"):
+        if p[w]["swing"] < need:
+            return (f"{w}: the range with its bias levels {p[w]['swing']:.3f} V is below the "
+                    f"loop's need {need:.3f} V")
+    return None
 
 
 def load_plan(kit_name: str) -> dict:
@@ -1002,7 +1244,7 @@ def _side_of(kit, c: float) -> float:
     return _unit_plate(kit, c, kit.plate_sides())[0]
 
 
-def area(kit, d: dict) -> dict:
+def area(kit, d: dict, mos: dict | None = None) -> dict:
     """Area estimate.  MIM: every capacitor as plates of its own unit on the kit's pitch (the
     unit's side plus the bottom-plate enclosure on both sides and the bottom-plate spacing,
     layout rules) x routing: Cs1 and Ci1 in units of the Cs1 plate (ratio matching), the
@@ -1025,7 +1267,7 @@ def area(kit, d: dict) -> dict:
         side, cu = units["Cs1 plate" if name in ("cs1", "ci1") else "smallest plate"]
         mim += cap / cu * (side + gap) ** 2
     mim *= a["mim_routing"]
-    dev = mos_count(d)["total"] * a["um2_per_mos"]
+    dev = (mos or mos_count(d))["total"] * a["um2_per_mos"]
     beside, over = mim + dev, max(mim, dev)
     blocks = over if a["mim_over_devices"] else beside
     return {"mim_um2": mim, "devices_um2": dev, "blocks_um2": blocks,
@@ -1125,7 +1367,7 @@ def table_md(p: dict) -> str:
                  f"{r['swing_v']:.3f} V | {r['a1']:.4g} | {r['total_uA']:.2f} uA | "
                  f"{r['mim_pF']:.2f} pF | {r['mim_um2']:.0f} / {r['dev_um2']:.0f} um2 | "
                  f"{r['area_mm2']:.4f} mm2 | "
-                 f"{'misses (behavioural)' if r.get('behavioural_miss') else 'holds' if r['window_ok'] else 'misses'} |")
+                 f"{'misses (behavioural)' if r.get('behavioural_miss') else ('misses (bias: ' + r['bias_miss'] + ')') if r.get('bias_miss') else ('holds; ' + r['swing_short']) if r.get('swing_short') else 'holds' if r['window_ok'] else 'misses'} |")
     for name, why in p["rejected"].items():
         L.append(f"| {name} (rejected) | {why} | | | | | | | |")
     L += ["", "| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | "
@@ -1144,6 +1386,19 @@ def table_md(p: dict) -> str:
                  f"{o['a0_worst']:.0f} ({20 * math.log10(o['a0_worst']):.1f} dB, "
                  f"{o['a0_worst_at']}; need {o['gain_req']:.0f}) | {o['swing']:.3f} V | "
                  f"{o['eps']:.2e} | {devs} | {veffs} |")
+    for k in ("ota1", "ota2"):
+        o = p[k]
+        fl = o.get("floor") or {}
+        b = o.get("bias") or {}
+        lv = "; ".join(f"{n} (L {x['t']['l']:.2f} um: VDS " + ", ".join(
+            f"{c} {v:.3f}" for c, v in x["v_below_at"].items()) + " V)"
+            for n, x in (b.get("levels") or {}).items())
+        L.append(f"{k.upper()}: tail current set by {fl.get('set_by', '-')} (settling alone "
+                 f"{fl.get('i_tail_settling', o['i_tail']) * 1e6:.2f} uA, planned "
+                 f"{o['i_tail'] * 1e6:.2f} uA; spec floors {_u(fl.get('gbw_hz') or 0, 'MHz', 1e-6)}"
+                 f" x {fl.get('margin', 1):g}, lowest ft {_u(fl.get('ft_min', 0), 'MHz', 1e-6)} at "
+                 f"{fl.get('ft_min_at', '-')}); range with its bias levels {o['swing']:.3f} V "
+                 f"(the stack's {o.get('swing_stack', o['swing']):.3f} V); levels: {lv or '-'}.")
     c = p["currents"]
     L += ["", "| current | value |", "|---|---|"]
     L += [f"| {k} | {v * 1e6:.2f} uA |" for k, v in c.items() if k not in ("total",

@@ -1,0 +1,214 @@
+"""Lean OTAs at transistor level (icicle.sim.ota_lean_benches), short form on both kits: tt
+27 C nominal, ss 125 C and ff -40 C at 90 % supply, OTA1 and OTA2, every bench.
+
+Each spec figure is held to the spec and the unmet list (design 'lean'), and to the committed
+full form; each is checked by an independent method (cross_checks), the plan is held to the
+benches, the op-point check is clean.  Planted cases: each cross-check with a factor of 2 and
+with a swapped sense, the op-point check just past and just inside each of its limits, a real
+input pair narrowed until its Veff passes 0.25 V.
+"""
+from __future__ import annotations
+
+import copy
+import math
+
+import pytest
+
+from icicle import check, spec, unmet
+from icicle.circuits import opcheck
+from icicle.sim import measured
+from icicle.sim import ota_lean_benches as ob
+
+KITS = ("sky130", "sg13g2")
+ROWS = {"ota1_gain", "ota2_gain", "ota1_gbw", "ota2_gbw", "ota_pm", "cmfb_pm", "ota_swing",
+        "cmfb_error", "ota1_settle", "ota2_settle", "ota1_slew", "ota2_slew"}
+BENCHES = ("ota_lean_tb-ac", "ota_lean_tb-swing", "ota_lean_tb-settle")
+_RUN: dict = {}
+
+
+def short(kit):
+    if kit not in _RUN:
+        _RUN[kit] = ob.run(kit, full=False, workers=2, progress=False)
+    return _RUN[kit]
+
+
+def _row(out, which, corner):
+    return next(r for r in out["rows"] if r["which"] == which and r["corner"] == corner)
+
+
+# ---- configuration against the spec ------------------------------------------------------------
+def test_conditions_and_clock_are_the_specs():
+    s = spec.setup()
+    assert ob.FS == pytest.approx(float(s["fs_hz"]))
+    lo = float(s["vdd_low_frac"])
+    assert ob.SHORT == [("tt", 27.0, 1.0), ("ss", 125.0, lo), ("ff", -40.0, lo)]
+    from icicle import kit as kitmod
+    for k in KITS:
+        kit = kitmod.load(k)
+        full = ob.conditions(kit, True)
+        assert {c for c, _, _ in full} == set(kit.corners) >= {"tt", "ss", "ff", "sf", "fs"}
+        assert sorted({t for _, t, _ in full}) == sorted(float(t) for t in s["temps"])
+        assert sorted({f for _, _, f in full}) == [lo, 1.0]
+
+
+# ---- the short form -------------------------------------------------------------------------
+@pytest.mark.parametrize("kit", KITS)
+def test_short_form_against_spec_list_and_records(kit):
+    out = short(kit)
+    ev = check.evaluate(kit, recs=out["records"])
+    # every row measured for each OTA at each condition (a row silently missing would pass)
+    for cd in ob.SHORT:
+        here = {r["id"] for r in ev if (r["corner"], float(r["temp"])) == cd[:2]}
+        assert here == ROWS, (cd, ROWS - here)
+    assert all(r["design"] == "lean" for r in ev)
+    # every figure passes, or fails where it stands on the list with its number
+    errs = unmet.fresh(kit, ev)
+    assert not errs, "\n".join(errs)
+    # the committed full form is this netlist's and reproduces at the short form's conditions
+    text = "\n".join(out["nets"][w]["text"] for w in ("ota1", "ota2"))
+    assert measured.reproduce(kit, [dict(r, form="full") for r in out["records"]], text,
+                              BENCHES, rel=2e-3) == []
+    print("\n" + ob.table(kit, out["rows"]))
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_op_point_check_is_clean(kit):
+    out = short(kit)
+    bad = [(r["which"], r["corner"], o["device"], o["flags"]) for r in out["rows"]
+           for o in r["opcheck"] if not o["ok"]]
+    assert not bad, bad
+    # the matched pairs were checked at tt (Veff, L) and every device at every corner
+    tt = _row(out, "ota1", "tt")
+    assert {o["match"] for o in tt["opcheck"]} >= {"in", "src_y"}
+    assert len(tt["opcheck"]) >= 9
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_cross_checks_hold(kit):
+    out = short(kit)
+    for r in out["rows"]:
+        xc = r["xc"]
+        for k in ("ugf_vs_gm_cl", "decay_vs_beta_wu", "current_vs_branches"):
+            assert xc[k]["ok"], (r["which"], r["corner"], k, xc[k])
+        if "slew_vs_itail_cl" in xc:
+            assert xc["slew_vs_itail_cl"]["ok"], (r["which"], r["corner"], xc["slew_vs_itail_cl"])
+    # the plan's largest step slews on every OTA: the slew check ran at least once per OTA
+    for w in ("ota1", "ota2"):
+        assert any("slew_vs_itail_cl" in r["xc"] for r in out["rows"] if r["which"] == w)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_plan_held_to_the_benches(kit):
+    """The plan's unity-gain frequency and swing within 15 %, its settling time within 10 %
+    (the time to the plan's eps after the largest step), its current within 5 %, of OTA1 and
+    OTA2 at tt 27 C nominal and ss 125 C at 90 % supply."""
+    out = short(kit)
+    p = out["plan"]
+    bad = []
+    for w in ("ota1", "ota2"):
+        o = p[w]
+        for corner, key, swing in (("tt", "tt/27", o["swing_tt_nominal"]),
+                                   ("ss", "ss/125", o["swing"])):
+            r = _row(out, w, corner)
+            for what, sim, plan, tol in (
+                    ("ugf", r["ugf"], o["ft_corners"][key], 0.15),
+                    ("swing", r["swing"], swing, 0.15),
+                    ("settling time", r["t_settle_sim"], o["t_corners"][key], 0.10),
+                    ("supply current", r["isup"],
+                     o["i_total"] * o["i_scale_corners"][key], 0.05)):
+                q = sim / plan
+                print(f"{kit} {w} {corner}: {what} bench {sim:.4g} / plan {plan:.4g} = {q:.3f}")
+                if abs(q - 1) > tol:
+                    bad.append(f"{w} {corner} {what}: bench/plan {q:.3f} (tolerance {tol})")
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_noise_against_the_plan(kit):
+    """Input-referred white floor and 1/f coefficient at tt against the plan's (the plan's
+    gamma and kf fits, the bench's .noise of the whole OTA: within a factor 1.5)."""
+    out = short(kit)
+    for w in ("ota1", "ota2"):
+        r, o = _row(out, w, "tt"), out["plan"][w]
+        qw = r["psd_white"] / o["psd"]
+        qf = r["psd_flicker_1hz"] / o["psd_flicker"]
+        print(f"{kit} {w}: white {qw:.3f}, 1/f {qf:.3f} of the plan's")
+        assert 1 / 1.5 <= qw <= 1.5, (w, qw)
+        assert 1 / 1.5 <= qf <= 1.5, (w, qf)
+
+
+# ---- planted cases --------------------------------------------------------------------------
+def _xc_row(out):
+    return copy.deepcopy(_row(out, "ota1", "ss"))
+
+
+@pytest.mark.parametrize("field,check_name", [
+    ("ugf", "ugf_vs_gm_cl"), ("step_rate", "slew_vs_itail_cl"),
+    ("decay_rate", "decay_vs_beta_wu"), ("isup", "current_vs_branches")])
+def test_each_cross_check_catches_a_factor_of_two(field, check_name):
+    base = _xc_row(short("sky130"))
+    assert ob.cross_checks(base)[check_name]["ok"]
+    for f in (2.0, 0.5):
+        r = copy.deepcopy(base)
+        r[field] *= f
+        if field == "ugf":            # the settling check reads the AC figure too
+            r["decay_rate"] *= f
+        assert ob.cross_checks(r)[check_name]["ok"] is False, (field, f)
+
+
+def test_current_check_catches_two_percent():
+    base = _xc_row(short("sky130"))
+    for f, ok in ((1.025, False), (0.975, False), (1.015, True), (0.985, True)):
+        r = copy.deepcopy(base)
+        r["isup"] = r["i_branches"] * f
+        assert ob.cross_checks(r)["current_vs_branches"]["ok"] is ok, f
+
+
+def _op(veff=0.2, vds=0.3, vdsat=0.1, l_x=2.0):
+    from icicle import kit as kitmod
+    kit = kitmod.load("sky130")
+    devs = [{"label": "xo.in_a", "kind": "pmos", "role": "in", "match": "in",
+             "l": l_x * kit.lmin, "w": 1.0},
+            {"label": "xo.casc_x_a", "kind": "pmos", "role": "casc_x", "match": None,
+             "l": kit.lmin, "w": 1.0}]
+    op = {"xo.in_a": {"vgs": 0.5 + veff, "vth": 0.5, "vds": vds, "vdsat": vdsat, "id": 1e-6},
+          "xo.casc_x_a": {"vgs": 0.55, "vth": 0.5, "vds": 0.3, "vdsat": 0.1, "id": 1e-6}}
+    return kit, devs, op
+
+
+@pytest.mark.parametrize("veff,ok", [(0.26, False), (0.25, True), (0.15, True),
+                                     (0.149, False)])
+def test_op_check_veff_window(veff, ok):
+    kit, devs, op = _op(veff=veff)
+    rows = {r["device"]: r for r in ob.op_rows(kit, devs, op, "tt", 27.0)}
+    assert rows["xo.in_a"]["ok"] is ok, rows["xo.in_a"]
+    assert rows["xo.casc_x_a"]["ok"]            # the cascode (not matched) stays clean
+    # the Veff rule holds at tt only: the same pair at ss 125 C is not flagged
+    rows = {r["device"]: r for r in ob.op_rows(kit, devs, op, "ss", 125.0)}
+    assert rows["xo.in_a"]["ok"]
+
+
+def test_op_check_length_and_saturation():
+    kit, devs, op = _op(l_x=1.49)
+    assert not ob.op_rows(kit, devs, op, "tt", 27.0)[0]["ok"]
+    kit, devs, op = _op(l_x=1.5)
+    assert ob.op_rows(kit, devs, op, "tt", 27.0)[0]["ok"]
+    kit, devs, op = _op(vds=0.1, vdsat=0.1)            # at VDSAT: not saturated
+    r = ob.op_rows(kit, devs, op, "ff", -40.0)
+    assert not r[0]["ok"] and r[1]["ok"]               # one device fails, the other passes
+    kit, devs, op = _op(vds=0.101, vdsat=0.1)
+    assert ob.op_rows(kit, devs, op, "ff", -40.0)[0]["ok"]
+    assert opcheck.VEFF == (0.15, 0.25) and opcheck.L_FACTOR == 1.5
+
+
+def test_narrowed_input_pair_fails_the_op_check():
+    """A real planted pair: OTA1's input devices at 0.4 of their width (Veff up by ~1/sqrt(0.4),
+    past 0.25 V) at tt; the rest of the OTA's devices stay clean."""
+    out = ob.run("sky130", which=("ota1",), conds=[("tt", 27.0, 1.0)], benches=("ac",),
+                 fault={"w_in": 0.4}, workers=2, progress=False,
+                 workdir=ob.ROOT / "build" / "sky130" / "ota_lean_fault")
+    rows = out["rows"][0]["opcheck"]
+    pair = [r for r in rows if r["match"] == "in"]
+    assert pair and all(not r["ok"] and any("Veff" in f for f in r["flags"]) for r in pair), pair
+    assert all(r["veff"] > 0.25 for r in pair)
+    print("planted pair:", [(r["device"], round(r["veff"], 3)) for r in pair])
