@@ -129,9 +129,15 @@ sim-pex:  ## post-layout SNDR and current, tt at nominal and 90 % supply
 check:  ## every committed figure (records/<kit>/figures) against the spec
 	$(PYTHON) -m icicle.check --kit $(KIT)
 
-# the tests read each kit's budget (build/<kit>/analysis): build it first
-analysis-all:  ## analysis of every kit in KITS
-	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k analysis || exit 1; done
+# the tests read each kit's budget (build/<kit>/analysis): build it first.  The kits run side
+# by side (the plan is one Python thread per kit; each kit's log is printed when both end)
+analysis-all:  ## analysis of every kit in KITS (in parallel, logs in build/analysis-<kit>.log)
+	@mkdir -p build; for k in $(KITS); do \
+	  ( $(MAKE) --no-print-directory KIT=$$k analysis > build/analysis-$$k.log 2>&1; \
+	    echo $$? > build/analysis-$$k.rc ) & \
+	done; wait; rc=0; for k in $(KITS); do cat build/analysis-$$k.log; \
+	  [ "$$(cat build/analysis-$$k.rc)" = 0 ] || { echo "analysis of $$k failed"; rc=1; }; \
+	done; exit $$rc
 
 # every test runs (no skip, xfail or deselection); the unmet list is checked and printed last
 test: analysis-all  ## analysis-all, every test, then the unmet check (what CI runs)

@@ -26,7 +26,8 @@ Vp2b phi2b 0 0
 * --- CM loop: break between cms and cmg
 Vbo cms cmg dc 0 ac 0
 Iio 0 cmg dc 0 ac 0
-Eco ecm 0 vol='v(vbt) + (v(outp)+v(outn))/2 - v(vcm)'
+* clamped to the rails (unclamped, Newton found false points with the gate volts away)
+Eco ecm 0 vol='max(min(v(vbt) + (v(outp)+v(outn))/2 - v(vcm), v(vdd)), 0)'
 Lco ecm cmg 1e14
 * --- differential input: DC from -vod through the low-pass, AC from Vac
 Efb fb 0 vol='-(v(outp)-v(outn))'
@@ -46,7 +47,9 @@ Cip outp snn {ci}
 Cin outn snp {ci}
 Clp outp 0 {cl}
 Cln outn 0 {cl}
-.option gmin=1e-15
+* rshunt: 10 TOhm from every node to ground (three decades above a cascode's output
+* resistance): without it the operating point of SG13G2's OTA1 at ss 27 C failed
+.option gmin=1e-15 rshunt=1e13
 .control
 set noaskquit
 op

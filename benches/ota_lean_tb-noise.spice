@@ -16,7 +16,8 @@ Vp1 phi1 0 0
 Vp1b phi1b 0 {vdd}
 Vp2 phi2 0 {vdd}
 Vp2b phi2b 0 0
-Eco ecm 0 vol='v(vbt) + (v(outp)+v(outn))/2 - v(vcm)'
+* clamped to the rails (unclamped, Newton found false points with the gate volts away)
+Eco ecm 0 vol='max(min(v(vbt) + (v(outp)+v(outn))/2 - v(vcm), v(vdd)), 0)'
 Lco ecm cmg 1e14
 Rco cms cmg 1
 Efb fb 0 vol='-(v(outp)-v(outn))'

@@ -63,8 +63,10 @@ Eco ecm 0 vol='v(vbt) + (v(outp)+v(outn))/2 - v(vcm)'
 Sco ecm cmg ini 0 swini
 * the CM loop closed: the plates' node drives the tail's gate
 Vcmj cms cmg 0
-* 1e-4-level settling needs the solution accurate below the default reltol (1e-3 of the node)
-.option reltol=1e-5 vntol=1e-7 abstol=1e-14 gmin=1e-15 method=gear
+* 1e-4-level settling needs the solution accurate below the default reltol (1e-3 of the node):
+* reltol 1e-5 (5 uV on a 0.5 V node, the default vntol 1 uV: both well under 1e-4 of a 0.2 V
+* step); vntol 1e-7 made the SG13G2 OTA1 run 50x slower for nothing
+.option reltol=1e-5 gmin=1e-15 method=gear
 .control
 set noaskquit
 tran {{TPRINT}} {{TEND}} 0 {{TMAX}}

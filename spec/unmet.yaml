@@ -11,24 +11,24 @@
 entries:
 - {id: sndr-90pct-sky130, kit: sky130, row: sndr_90pct, status: fail, condition: "worst at ff -40 C 1.62 V (short form)", measured: 71.6761, closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: area-sky130, kit: sky130, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1205, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
-- {id: ota1-gbw-sky130, kit: sky130, row: ota1_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 11.5273, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota2-gbw-sky130, kit: sky130, row: ota2_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 12.5558, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota1-settle-sky130, kit: sky130, row: ota1_settle, status: fail, condition: "worst at sf 125 C 1.62 V (full form)", measured: 0.0101338, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota2-settle-sky130, kit: sky130, row: ota2_settle, status: fail, condition: "worst at sf 125 C 1.62 V (full form)", measured: 0.00256351, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota-pm-sky130, kit: sky130, row: ota_pm, status: fail, condition: "worst at sf 125 C 1.8 V, ota1 (full form)", measured: 45.8397, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota1-gbw-sky130, kit: sky130, row: ota1_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 11.5273, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota2-gbw-sky130, kit: sky130, row: ota2_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 12.5558, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota1-settle-sky130, kit: sky130, row: ota1_settle, status: fail, condition: "worst at sf 125 C 1.62 V (full form)", measured: 0.0101338, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota2-settle-sky130, kit: sky130, row: ota2_settle, status: fail, condition: "worst at sf 125 C 1.62 V (full form)", measured: 0.00256351, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota-pm-sky130, kit: sky130, row: ota_pm, status: fail, condition: "worst at sf 125 C 1.8 V, ota1 (full form)", measured: 45.8397, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
 - {id: va-match-sky130, kit: sky130, row: va_match, status: fail, condition: "exported tt cases, 12 model realisations each", measured: 4.5659, closes: "issue 17 (noise in the transient; cases of the lean netlist)"}
 - {id: sndr-peak-corners-sky130, kit: sky130, row: sndr_peak, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: sndr-90pct-corners-sky130, kit: sky130, row: sndr_90pct, status: corners, condition: "no committed record at these corner tokens", corners: [sf, fs], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-corners-sky130, kit: sky130, row: current, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-sg13g2, kit: sg13g2, row: current, status: fail, condition: "worst at tt 27 C 1.2 V (short form)", measured: 158.477, closes: "issues 14-17 (lean budget and blocks, <= 30 uA)"}
 - {id: area-sg13g2, kit: sg13g2, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1499, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
-- {id: ota1-gain-sg13g2, kit: sg13g2, row: ota1_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 34.4011, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota2-gain-sg13g2, kit: sg13g2, row: ota2_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 32.4819, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota1-gbw-sg13g2, kit: sg13g2, row: ota1_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.9326, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota2-gbw-sg13g2, kit: sg13g2, row: ota2_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.2507, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00320328, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota2-settle-sg13g2, kit: sg13g2, row: ota2_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00182435, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
-- {id: ota-pm-sg13g2, kit: sg13g2, row: ota_pm, status: fail, condition: "worst at sf -40 C 1.2 V, ota1 (full form)", measured: 57.1619, closes: "issue 15 (lean OTA and bias: every OTA row at every corner)"}
+- {id: ota1-gain-sg13g2, kit: sg13g2, row: ota1_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 34.4011, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota2-gain-sg13g2, kit: sg13g2, row: ota2_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 32.4819, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota1-gbw-sg13g2, kit: sg13g2, row: ota1_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.9326, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota2-gbw-sg13g2, kit: sg13g2, row: ota2_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.2507, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00320328, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota2-settle-sg13g2, kit: sg13g2, row: ota2_settle, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 0.00182435, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
+- {id: ota-pm-sg13g2, kit: sg13g2, row: ota_pm, status: fail, condition: "worst at sf -40 C 1.2 V, ota1 (full form)", measured: 57.1619, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
 - {id: sndr-peak-corners-sg13g2, kit: sg13g2, row: sndr_peak, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: sndr-90pct-corners-sg13g2, kit: sg13g2, row: sndr_90pct, status: corners, condition: "no committed record at these corner tokens", corners: [ff, sf, fs], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-corners-sg13g2, kit: sg13g2, row: current, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}

@@ -23,8 +23,13 @@ Plan (:func:`plan`):
    the swing where the OTA's gain has fallen 6 dB (the spec's swing row): its side's output
    resistance R_side falls to R_side / (2 + R_side / R_other).  The DC gain at each corner
    takes every device's gm and ro at the Veff that corner gives it and the gds factor of its
-   VDS at the output CM.  Veff at ss/125 C follows the bias law (3).  Held to simulation of
-   the planned OTAs by :mod:`icicle.analysis.ota_check` (tests/test_ota_check.py).
+   VDS at the output CM.  Veff at ss/125 C follows the bias law (3).  A held device never
+   sits below the model's own saturation voltage + v_sat_margin (devfit vdsat_op); a matched
+   device's Veff is the model's op-point Veff (|VGS| - vth, devfit dvt_op), the quantity the
+   matched-pair rule reads.  The bias levels that hold these VDS at every corner
+   (:mod:`icicle.analysis.lean_bias`) cost range at the slow corner: the chosen option is
+   planned again with that loss.  Held to the lean OTA at transistor level by
+   :mod:`icicle.sim.ota_lean_benches` (tests/test_ota_lean.py).
 3. Bias law, asked of the fits per topology: constant gm (a beta-multiplier referenced to a
    switched-capacitor resistor 1/(fs C_R), C_R a MIM plate: gm tracks fs x C, so the OTA's
    settling time constant C_L/(beta gm) is the same fraction of the clock at every corner
@@ -103,7 +108,7 @@ ASSUME = {
     "slow": ("ss", "125"), "fast": ("ff", "-40"), "nominal": ("tt", "27"),
     "swing_margin": 1.1,
     # a device outside the output stack (the folded OTA's tail, whose VDS the input common mode
-    # sets) sits at its Veff + v_margin (the plan's OTAs in simulation, ota_check)
+    # sets) sits at its Veff + v_margin
     "v_margin": 0.05,
     # every held device at least this far above the model's own saturation voltage (devfit
     # vdsat_op) at the slow corner: the op-point check's "saturated" with room for the bias
@@ -111,13 +116,18 @@ ASSUME = {
     "veff_op_margin": 0.01,        # matched devices' op Veff above the rule's 0.15 V (veff_fit)
     # ... and at the other corners the bias levels are sized at (lean_bias.CORNERS; the
     # probes' saturation voltage is the diode's, a held device near its knee needs ~5 mV more)
-    "v_sat_margin_other": 0.03,
+    "v_sat_margin_other": 0.02,
+    # the tail (its gate on the CMFB, its current what the mirrors leave it: near its knee its
+    # VGS rises above the probe's) at the other corners; it costs no range (the telescopic
+    # pair's level is bound by the slow corner)
+    "v_sat_margin_tail": 0.03,
     "veff_in": 0.17, "veff_src": 0.17, "veff_casc": 0.12, "veff_tail": 0.17,
     "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
     # the spec's OTA floors (unity-gain frequency, slew: spec_floors) are met at every corner
     # of the fits with this margin: the benches put the lean OTAs' unity-gain frequency up
-    # to 10 % below the plan's (sky130 0.90-0.94, sg13g2 0.95-1.0: gm 4 % and C_L 4 % off)
-    "floor_margin": 1.2,
+    # to 11 % below the plan's (sky130 0.89-0.94, sg13g2 0.94-1.0: gm ~4 % and C_L ~4 % off;
+    # 1.2 took the SG13G2 plan to a 28-71 uA OTA1 and less range)
+    "floor_margin": 1.1,
     # the settling model's time x this: the lean OTAs in their clocked integrators
     # (ota_lean_benches) settle up to 22 % later than slew at I_tail/C_L then exp(-t/tau)
     # predicts (sky130 OTA2 at ss 125 C: the fully steered pair lowers the tail's VDS and its
@@ -134,6 +144,7 @@ ASSUME = {
     "area_aim_mm2": 0.02,          # the plan's area aim (the limit is 0.04 mm2)
     "n_confirm": 12,               # options the plan may try (bias levels, behavioural window)
     "n_range_loss": 3,             # re-plans of an option with its bias levels' range loss
+    "n_short": 8,                  # options below the swing floor the plan weighs with levels
     "range_loss": {},              # {role: V} the bias levels give a held device above its
     #                                stack VDS at the slow corner (plan(); lean_bias)
     "load_flicker_frac": 0.5,      # current sources' 1/f (input-referred) <= this x the pair's
@@ -1017,12 +1028,15 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
             chosen = (best, p, over, why, loss, b)
             break
     if chosen is None:
-        # no option meets the floor: the first (least current) whose levels and window hold
-        for best, why in short:
+        # no option meets the floor: the least current with its levels (the re-plan with the
+        # levels' loss moves an option's current: each of the first n_short is planned so)
+        # whose window holds
+        done = []
+        for best, why in short[:a["n_short"]]:
             r = with_levels(best)
-            if r is None:
-                continue
-            p, over, loss = r
+            if r is not None:
+                done.append((r[0]["currents"]["total"], best, why, r))
+        for _, best, why, (p, over, loss) in sorted(done, key=lambda x: x[0]):
             b = confirmed(best, p, over, loss)
             if b is not None:
                 rng = min(p["ota1"]["swing"], p["ota2"]["swing"])

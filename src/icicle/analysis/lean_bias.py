@@ -194,7 +194,8 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
 
     def need(role, c):
         """The model's saturation voltage of a held device at corner c + margin."""
-        m = assume["v_sat_margin"] if c == slow else assume["v_sat_margin_other"]
+        m = (assume["v_sat_margin"] if c == slow else
+             assume["v_sat_margin_tail"] if role == "tail" else assume["v_sat_margin_other"])
         return abs(grid[c][n_grid + held.index(role)]["v_below"]) + m
 
     grid_legs = []

@@ -30,12 +30,10 @@ supply current (158.5 uA against 100); on SKY130 the SNDR at 90 % supply at ff/-
 N 4096) and the Verilog-A model's match to the transistor level.
 
 The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
-`docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it, with every option it weighed):
-SKY130 telescopic, fixed bias, Boser-Wooley loop, 5.5 uA, 0.011 mm2 estimated; SG13G2 folded
-cascode, fixed bias, feed-forward loop, 12.3 uA, 0.016 mm2 (both at tt, nominal supply). Its
-OTA models are held to simulation of the planned OTAs (`python3 -m icicle.analysis.ota_check
---kit K`: DC gain, -6 dB swing, settling with the kick through Ci, at tt, ss/125 C and
-ff/-40 C).
+`docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it, with every option it weighed),
+its record in `build/<kit>/analysis/lean.json`. The lean OTAs are drawn from that record with
+their bias legs (`icicle.circuits.ota_lean`) and held to the spec and to the plan at transistor
+level (`python3 -m icicle.sim.ota_lean_benches --kit K`, records with `design: lean`).
 
 The hand analysis takes its device relations from the reference documents and corrects them by
 fits to ngspice (`icicle.analysis.devfit`): gm = 2 I_D / V_eff and gds = lambda I_D, hence the
@@ -75,7 +73,6 @@ Single steps (outputs under `build/<kit>/`):
 |---|---|
 | `make KIT=sky130 analysis` | device fits (`benches/device/`), MIM corners, the lean plan (printed; `build/<kit>/analysis/lean.json`), the first design's budget, `docs/analysis/<kit>.md` |
 | `python3 -m icicle.analysis.devfit --kit K --refit build/K/analysis/device` | the device fits again from the run folders, without simulating (fits at 6 significant digits, plots at 4: the same bytes on any BLAS kernel, thread count or SIMD level) |
-| `python3 -m icicle.analysis.ota_check --kit K [--plan F] [--which ota1\|ota2\|both]` | the plan's OTAs simulated (own netlists at the plan's W/L and currents, replica bias, ideal CMFB): A0, -6 dB swing, settling error and kick, AC, against the plan's figures |
 | `python3 -m icicle.analysis.lean --kit K [--confirm]` | the lean plan alone (with `--confirm`: the behavioural SNDR window and the starved-tail search) |
 | `make spec` | check the specification table and print it per kit |
 | `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `records/<kit>/figures/` |

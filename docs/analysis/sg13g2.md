@@ -70,72 +70,90 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
-Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, low Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
+Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.1, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (12.32 uA) of the 3 options within the 0.02 mm2 area aim whose SNDR window holds.
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (18.02 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.204 V with its bias levels).
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (chosen) | MIM beside | 0.262 V | 0.125 | 12.32 uA | 2.58 pF | 4713 / 6215 um2 | 0.0164 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.262 V | 0.1 | 13.71 uA | 4.50 pF | 6740 / 6215 um2 | 0.0194 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.262 V | 0.2 | 14.46 uA | 2.67 pF | 4490 / 6215 um2 | 0.0161 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.204 V | 0.1667 | 31.66 uA | 1.62 pF | 3354 / 7095 um2 | 0.0157 mm2 | holds; range with its bias levels 0.204 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.193 V | 0.1 | 17.03 uA | 2.19 pF | 3891 / 7095 um2 | 0.0165 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05815396590599209, 'src_x': 0.05064886735833568}: OTA1 (folded): DC gain 73 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.212 V | 0.125 | 27.93 uA | 3.46 pF | 5298 / 7095 um2 | 0.0186 mm2 | misses (bias: with the levels' range loss {'src_y': 0.053323877896926775, 'src_x': 0.03317477810229813}: OTA1 (folded): DC gain 64 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.210 V | 0.125 | 28.25 uA | 3.42 pF | 5250 / 7095 um2 | 0.0185 mm2 | misses (bias: with the levels' range loss {'src_y': 0.061301850667457636, 'src_x': 0.05284156273113316}: OTA1 (folded): DC gain 70 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.197 V | 0.125 | 31.95 uA | 2.51 pF | 4630 / 7095 um2 | 0.0176 mm2 | holds; range with its bias levels 0.195 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.204 V | 0.2 | 69.58 uA | 2.44 pF | 4067 / 7095 um2 | 0.0167 mm2 | holds; range with its bias levels 0.203 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.205 V | 0.2 | 73.18 uA | 2.63 pF | 4435 / 7095 um2 | 0.0173 mm2 | holds; range with its bias levels 0.198 V below the spec's ota_swing 0.250 V |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 6 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 18 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 44 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 77 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 126 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 82 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 105 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 8.26 uA | 8.26 uA | 21.35 uS | 19.89 MHz | 171 fF | 0.861 | 0.216 + 1.216 V | ss/125 (integrate) | 134 (42.5 dB, ss/125; need 128) | 0.262 V | 1.22e-04 | in 1.50/3.12; casc_x 0.65/0.38; casc_y 2.69/0.38; src_y 38.66/7.62; tail 0.47/0.38; src_x 3.70/6.01 | src_y 0.15/0.18, 0.34, casc_y 0.09/0.11, 0.13, casc_x 0.09/0.12, 0.13, src_x 0.15/0.20, 0.22 |
-| OTA2 | 1.90 uA | 1.90 uA | 4.92 uS | 34.48 MHz | 23 fF | 0.339 | 0.096 + 0.008 V | ss/125 (hold (comparator)) | 144 (43.2 dB, ss/125; need 128) | 0.261 V | 6.22e-04 | in 0.15/1.05; casc_x 0.15/0.38; casc_y 0.62/0.38; src_y 3.41/2.92; tail 0.15/0.53; src_x 0.33/2.30 | src_y 0.15/0.18, 0.34, casc_y 0.09/0.11, 0.13, casc_x 0.09/0.12, 0.13, src_x 0.15/0.20, 0.22 |
+| OTA1 | 25.23 uA | 25.23 uA | 58.81 uS | 35.79 MHz | 262 fF | 0.890 | 0.173 + 1.312 V | ss/125 (integrate) | 161 (44.1 dB, ss/125; need 128) | 0.204 V | 1.22e-04 | in 2.58/2.34; casc_x 3.30/0.38; casc_y 13.59/0.38; src_y 62.56/5.71; tail 1.44/0.38; src_x 6.21/4.54 | src_y 0.18/0.21, 0.32, casc_y 0.07/0.08, 0.13, casc_x 0.07/0.09, 0.10, src_x 0.18/0.23, 0.32 |
+| OTA2 | 3.09 uA | 3.09 uA | 7.00 uS | 47.18 MHz | 24 fF | 0.342 | 0.077 + 0.007 V | ss/125 (hold (comparator)) | 170 (44.6 dB, ss/125; need 128) | 0.204 V | 4.97e-04 | in 0.15/0.93; casc_x 0.40/0.38; casc_y 1.66/0.38; src_y 3.42/2.55; tail 0.18/0.38; src_x 0.34/2.03 | src_y 0.18/0.21, 0.32, casc_y 0.07/0.08, 0.13, casc_x 0.07/0.09, 0.10, src_x 0.18/0.23, 0.32 |
+OTA1: tail current set by spec floor (settling alone 8.34 uA, planned 12.61 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.204 V (the stack's 0.212 V); levels: vbcy (L 3.42 um: VDS ss/125 0.320, tt/27 0.236, ff/-40 0.172 V); vbcx (L 7.30 um: VDS ss/125 0.321, tt/27 0.228, ff/-40 0.174 V); vcmi (L 6.45 um: VDS ss/125 0.322, tt/27 0.235, ff/-40 0.182 V).
+OTA2: tail current set by settling (settling alone 1.55 uA, planned 1.55 uA; spec floors 16.9 MHz x 1.1, lowest ft 39.8 MHz at ss/125); range with its bias levels 0.204 V (the stack's 0.211 V); levels: vbcy (L 4.33 um: VDS ss/125 0.320, tt/27 0.236, ff/-40 0.173 V); vbcx (L 9.35 um: VDS ss/125 0.321, tt/27 0.231, ff/-40 0.180 V); vcmi (L 5.46 um: VDS ss/125 0.306, tt/27 0.228, ff/-40 0.183 V).
 
 | current | value |
 |---|---|
-| OTA1 | 8.26 uA |
-| OTA2 | 1.90 uA |
-| bias | 1.90 uA |
+| OTA1 | 25.23 uA |
+| OTA2 | 3.09 uA |
+| bias | 7.47 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.59 uA |
-| **total (VDD)** | **12.32 uA** |
-| bias leg | 0.48 uA |
+| reference_pins | 0.92 uA |
+| **total (VDD)** | **36.04 uA** |
+| bias leg | 0.77 uA |
 
-Capacitors: Cs1 133.6 fF (plate 9.38 um), Ci1 1069.0 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 4.3 fF, CMFB plates 2.1 fF, comparator sum 34.4 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.58 pF.
-MOSFETs: 113 (OTA1 19, OTA2 19, bias 8, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 4713 um2, devices 6215 um2; MIM beside the devices: 10928 um2 of blocks x1.5 floorplan = **0.0164 mm2** (x2.56, the first design's floorplan overhead: 0.0280 mm2).
-FoMS (Schreier) = 162.2 dB at the nominal prediction.
+Capacitors: Cs1 208.4 fF (plate 11.73 um), Ci1 2084.4 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 4.3 fF, CMFB plates 2.1 fF, comparator sum 43.0 / 43.0 / 2.1 fF (y2 / y1 / u); MIM total 4.79 pF.
+MOSFETs: 145 (OTA1 27, OTA2 27, bias 24, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 7781 um2, devices 7975 um2; MIM beside the devices: 15756 um2 of blocks x1.5 floorplan = **0.0236 mm2** (x2.56, the first design's floorplan overhead: 0.0403 mm2).
+FoMS (Schreier) = 158.0 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.89 dB; Cs1 halved 71.04 dB (needs <= 71.5: yes); worst at 90 % supply 73.10 dB at slow (ss/125 73.10, ff/-40 74.53, MIM low 73.53; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.9, ota1_thermal -81.3, ota1_flicker -84.4, kTC_int2 -86.8, ota2 -86.0, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 74.39 dB; Cs1 halved 70.95 dB (needs <= 71.5: yes); worst at 90 % supply 73.59 dB at slow (ss/125 73.59, ff/-40 75.03, MIM low 74.03; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -87.8, ota1_thermal -83.5, ota1_flicker -85.9, kTC_int2 -84.9, ota2 -84.3, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.87 dB (73.20..74.71); cs_half 71.11 dB (70.58..72.15); slow 73.13 dB (72.65..73.63); fast 74.50 dB (73.89..75.14); mim_low 73.53 dB (72.91..74.20). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.44 dB (73.79..75.41); cs_half 71.17 dB (70.70..71.98); slow 73.74 dB (73.02..74.72); fast 75.20 dB (74.75..76.17); mim_low 74.14 dB (73.70..74.86). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.9 dB, f 0.25: -22.3 dB, f 0.125: -13.8 dB, f 0.0625: -14.7 dB, f 0.03125: -14.5 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.25 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 75.0 dB, f 0.25: 75.3 dB, f 0.125: -20.0 dB, f 0.0625: -18.2 dB, f 0.03125: -15.4 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -237,15 +255,15 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | supply_sg13g2 | supply voltage | = 1.2 | = 1.2 |  | V | SNDR also held at 1.08 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 19.89 | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 34.48 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.79 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 47.18 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0006217 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0004974 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 16.66 (sized to the plan) | V/us | as above | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.6691 | V/us | as above | ss, -40, 125 |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.2378 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 11.18 (sized to the plan) | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.5358 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.1902 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
@@ -254,4 +272,4 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.39 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -77.05 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
