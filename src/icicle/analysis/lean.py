@@ -76,10 +76,12 @@ Plan (:func:`plan`):
 9. Options (:func:`plan`, :func:`choose`): every combination of topology, bias law, loop
    (Boser-Wooley, or feed-forward: the integrators carry only shaped quantisation noise, so
    a1 grows and one DAC remains; the comparator takes the passive sum y2 + 2 a2 y1 + a1 a2 u),
-   Vref (60 or 80 % of 0.9 VDD) and cascode stack (standard, or low Veff for more output
-   range) is a whole plan, reported with current, MIM and area.  Among those whose predicted
-   SNDR window holds, the plan takes the least current within the area aim, else the least
-   area.
+   Vref (60 or 80 % of 0.9 VDD) and cascode stack (standard, low or lowest Veff: more output
+   range for larger devices, STACKS) is a whole plan, reported with current, MIM and area.
+   Among those whose predicted SNDR window holds and whose range meets the spec's ota_swing,
+   the plan takes the least current within the area aim, else the least area; only where
+   none meets the swing, the least current of the others (the row then stands on the unmet
+   list with the plan's figure).
 
 The first design's budget (two-stage Miller OTAs) stays in :mod:`icicle.analysis.budget`
 for the blocks that are still drawn from it; it goes when the lean blocks replace them.
@@ -172,11 +174,15 @@ class PlanError(BudgetError):
     pass
 
 
-# the cascode stack's overdrives: the standard one, and one that trades device size (W ~
-# 1/Veff^2) for output range (matched devices no lower than the matched-pair rule's 0.15 V)
-STACKS = {"standard": {"veff_casc": 0.12, "veff_src": 0.17, "veff_tail": 0.17},
-          "low Veff": {"veff_casc": 0.09, "veff_src": 0.15, "veff_tail": 0.15},
-          "lowest Veff": {"veff_casc": 0.07, "veff_src": 0.15, "veff_tail": 0.15}}
+# the cascode stack's overdrives: the standard one, and ones that trade device size (W ~
+# 1/Veff^2, its capacitance) for output range.  Matched devices (input pair, sources) no
+# lower than the matched-pair rule's 0.15 V; the tail is no pair (its mismatch only moves
+# the common mode), so the lowest stack takes it down to 0.10 V: in the telescopic stack the
+# pair and the tail are two of the five VDS the range is left of
+STACKS = {"standard": {"veff_casc": 0.12, "veff_src": 0.17, "veff_tail": 0.17, "veff_in": 0.17},
+          "low Veff": {"veff_casc": 0.09, "veff_src": 0.15, "veff_tail": 0.15, "veff_in": 0.17},
+          "lowest Veff": {"veff_casc": 0.06, "veff_src": 0.15, "veff_tail": 0.10,
+                          "veff_in": 0.15}}
 OPTIONS = {"loop": ("cifb", "ciff"), "vref_frac": (0.6, 0.8), "stack": tuple(STACKS)}
 
 
@@ -559,7 +565,7 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             m_sx = _source(f"{tag}.source {X}", f[X], i_f, l_rest, m_in["gm"],
                            fl_in * a["load_flicker_frac"] / 2, lmin, wmin) if fold else None
             m_t = size_device(f"{tag}.tail", f[X], None, a["veff_tail"], lmin, wmin,
-                              l=l_rest, i_d=i_tail, measured=True)
+                              matched=False, l=l_rest, i_d=i_tail, measured=True)
             gn_ = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
             nf_src = (gn_(Y, m_sy) * m_sy["gm"] + (gn_(X, m_sx) * m_sx["gm"] if m_sx else 0.0)) \
                 / m_in["gm"] / gn_(X, m_in)
@@ -983,8 +989,12 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
                      mim_over_devices=best["mim_over_devices"])
         options[best["key"]]["mim"] = mim
         with assumed(**over_):
-            p_, loss_, miss_ = _with_levels(kit, F, pol, options[best["key"]], best["key"],
-                                            vdd90, mim, target_lo)
+            try:
+                p_, loss_, miss_ = _with_levels(kit, F, pol, options[best["key"]], best["key"],
+                                                vdd90, mim, target_lo)
+            except lean_bias.BiasPlanError as e:       # a level the kit cannot draw
+                best["bias_miss"] = str(e)
+                return None
         options[best["key"]] = p_
         best["swing_v"] = p_["ota1"]["swing"]
         best["total_uA"] = p_["currents"]["total"] * 1e6
@@ -1002,7 +1012,13 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
         return None
 
     for _ in range(a["n_confirm"]):
-        best, why = choose(table, a["area_aim_mm2"])
+        # the options whose stack alone meets the floor first (by current): the levels only
+        # take range, so an option below it stays below it
+        best, why = choose([r for r in table if r["swing_v"] >= floor], a["area_aim_mm2"])
+        meets = f" and whose range meets the spec's ota_swing {floor:.3f} V"
+        if best is None:
+            best, why = choose(table, a["area_aim_mm2"])
+            meets = ""
         if best is None:
             break
         best["window_ok"] = False              # out of choose() unless it is taken
@@ -1025,7 +1041,7 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
             continue
         b = confirmed(best, p, over, loss)
         if b is not None:
-            chosen = (best, p, over, why, loss, b)
+            chosen = (best, p, over, why + meets, loss, b)
             break
     if chosen is None:
         # no option meets the floor: the least current with its levels (the re-plan with the

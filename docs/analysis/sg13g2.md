@@ -70,55 +70,55 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
-Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.1, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
+Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.3333 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (18.02 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.204 V with its bias levels).
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (16.67 uA) of the 8 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.228 V with its bias levels).
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.204 V | 0.1667 | 31.66 uA | 1.62 pF | 3354 / 7095 um2 | 0.0157 mm2 | holds; range with its bias levels 0.204 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.193 V | 0.1 | 17.03 uA | 2.19 pF | 3891 / 7095 um2 | 0.0165 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05815396590599209, 'src_x': 0.05064886735833568}: OTA1 (folded): DC gain 73 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.229 V | 0.1667 | 21.01 uA | 1.55 pF | 3262 / 7095 um2 | 0.0155 mm2 | holds; range with its bias levels 0.228 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.166 V | 0.0625 | 12.73 uA | 5.05 pF | 8008 / 6875 um2 | 0.0120 mm2 | misses (bias: level vbcx: VDS 0.390 V at tt/27 outside the triode device's range (L 0.26..16.0 um)) |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.012 V | 0.125 | 15.30 uA | 2.36 pF | 4432 / 7095 um2 | 0.0173 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11687095091334992, 'src_x': 0.15546831236283554}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.194 V | 0.1 | 15.99 uA | 2.12 pF | 3792 / 7095 um2 | 0.0163 mm2 | misses (bias: with the levels' range loss {'src_y': 0.06170137626879135, 'src_x': 0.06289135921209033}: OTA1 (folded): DC gain 80 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.166 V | 0.125 | 16.46 uA | 4.11 pF | 6813 / 6875 um2 | 0.0103 mm2 | misses (bias: level vbcx: VDS 0.517 V at ss/125 outside the triode device's range (L 0.26..16.0 um)) |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.012 V | 0.1 | 19.49 uA | 4.19 pF | 6357 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11646122896439581, 'src_x': 0.14805198203688014}: OTA1 (folded): DC gain 2 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.014 V | 0.1667 | 21.55 uA | 3.29 pF | 5282 / 7095 um2 | 0.0186 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11670311943036499, 'src_x': 0.1510590099198692}: OTA1 (folded): DC gain 2 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.233 V | 0.125 | 25.94 uA | 3.20 pF | 4938 / 7095 um2 | 0.0180 mm2 | holds; range with its bias levels 0.233 V below the spec's ota_swing 0.250 V |
 | folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.212 V | 0.125 | 27.93 uA | 3.46 pF | 5298 / 7095 um2 | 0.0186 mm2 | misses (bias: with the levels' range loss {'src_y': 0.053323877896926775, 'src_x': 0.03317477810229813}: OTA1 (folded): DC gain 64 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.210 V | 0.125 | 28.25 uA | 3.42 pF | 5250 / 7095 um2 | 0.0185 mm2 | misses (bias: with the levels' range loss {'src_y': 0.061301850667457636, 'src_x': 0.05284156273113316}: OTA1 (folded): DC gain 70 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.2 | 29.47 uA | 2.31 pF | 3911 / 7095 um2 | 0.0165 mm2 | holds; range with its bias levels 0.225 V below the spec's ota_swing 0.250 V |
 | folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.197 V | 0.125 | 31.95 uA | 2.51 pF | 4630 / 7095 um2 | 0.0176 mm2 | holds; range with its bias levels 0.195 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.204 V | 0.2 | 69.58 uA | 2.44 pF | 4067 / 7095 um2 | 0.0167 mm2 | holds; range with its bias levels 0.203 V below the spec's ota_swing 0.250 V |
 | folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.205 V | 0.2 | 73.18 uA | 2.63 pF | 4435 / 7095 um2 | 0.0173 mm2 | holds; range with its bias levels 0.198 V below the spec's ota_swing 0.250 V |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1, 0.0833, 0.0625) keeps integrator 1 within 0.166 V / 1.1 at Vref 0.864 V | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 10 < 128 at ('fs', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (1.0, 0.6667, 0.5, 0.4, 0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1) keeps integrator 1 within 0.166 V / 1.1 at Vref 0.864 V | | | | | | | |
 | folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 100 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 80 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 105 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
@@ -127,33 +127,33 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 25.23 uA | 25.23 uA | 58.81 uS | 35.79 MHz | 262 fF | 0.890 | 0.173 + 1.312 V | ss/125 (integrate) | 161 (44.1 dB, ss/125; need 128) | 0.204 V | 1.22e-04 | in 2.58/2.34; casc_x 3.30/0.38; casc_y 13.59/0.38; src_y 62.56/5.71; tail 1.44/0.38; src_x 6.21/4.54 | src_y 0.18/0.21, 0.32, casc_y 0.07/0.08, 0.13, casc_x 0.07/0.09, 0.10, src_x 0.18/0.23, 0.32 |
-| OTA2 | 3.09 uA | 3.09 uA | 7.00 uS | 47.18 MHz | 24 fF | 0.342 | 0.077 + 0.007 V | ss/125 (hold (comparator)) | 170 (44.6 dB, ss/125; need 128) | 0.204 V | 4.97e-04 | in 0.15/0.93; casc_x 0.40/0.38; casc_y 1.66/0.38; src_y 3.42/2.55; tail 0.18/0.38; src_x 0.34/2.03 | src_y 0.18/0.21, 0.32, casc_y 0.07/0.08, 0.13, casc_x 0.07/0.09, 0.10, src_x 0.18/0.23, 0.32 |
-OTA1: tail current set by spec floor (settling alone 8.34 uA, planned 12.61 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.204 V (the stack's 0.212 V); levels: vbcy (L 3.42 um: VDS ss/125 0.320, tt/27 0.236, ff/-40 0.172 V); vbcx (L 7.30 um: VDS ss/125 0.321, tt/27 0.228, ff/-40 0.174 V); vcmi (L 6.45 um: VDS ss/125 0.322, tt/27 0.235, ff/-40 0.182 V).
-OTA2: tail current set by settling (settling alone 1.55 uA, planned 1.55 uA; spec floors 16.9 MHz x 1.1, lowest ft 39.8 MHz at ss/125); range with its bias levels 0.204 V (the stack's 0.211 V); levels: vbcy (L 4.33 um: VDS ss/125 0.320, tt/27 0.236, ff/-40 0.173 V); vbcx (L 9.35 um: VDS ss/125 0.321, tt/27 0.231, ff/-40 0.180 V); vcmi (L 5.46 um: VDS ss/125 0.306, tt/27 0.228, ff/-40 0.183 V).
+| OTA1 | 15.51 uA | 15.51 uA | 39.10 uS | 35.93 MHz | 173 fF | 0.860 | 0.216 + 1.209 V | ss/125 (integrate) | 134 (42.6 dB, ss/125; need 128) | 0.229 V | 1.22e-04 | in 1.96/2.34; casc_x 2.31/0.27; casc_y 8.55/0.27; src_y 39.62/5.88; tail 1.67/0.27; src_x 3.93/4.68 | src_y 0.18/0.21, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.23, 0.34 |
+| OTA2 | 2.63 uA | 2.63 uA | 6.42 uS | 42.15 MHz | 24 fF | 0.440 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 141 (43.0 dB, ss/125; need 128) | 0.228 V | 6.22e-04 | in 0.15/0.89; casc_x 0.39/0.27; casc_y 1.45/0.27; src_y 2.86/2.51; tail 0.28/0.27; src_x 0.28/2.00 | src_y 0.18/0.21, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.23, 0.34 |
+OTA1: tail current set by spec floor (settling alone 5.31 uA, planned 7.76 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.229 V (the stack's 0.236 V); levels: vbcy (L 3.29 um: VDS ss/125 0.320, tt/27 0.234, ff/-40 0.168 V); vbcx (L 8.22 um: VDS ss/125 0.339, tt/27 0.237, ff/-40 0.177 V); vcmi (L 8.89 um: VDS ss/125 0.257, tt/27 0.192, ff/-40 0.153 V).
+OTA2: tail current set by settling (settling alone 1.31 uA, planned 1.31 uA; spec floors 16.9 MHz x 1.1, lowest ft 35.4 MHz at ss/125); range with its bias levels 0.228 V (the stack's 0.236 V); levels: vbcy (L 3.65 um: VDS ss/125 0.320, tt/27 0.234, ff/-40 0.168 V); vbcx (L 5.91 um: VDS ss/125 0.340, tt/27 0.235, ff/-40 0.173 V); vcmi (L 4.84 um: VDS ss/125 0.260, tt/27 0.194, ff/-40 0.156 V).
 
 | current | value |
 |---|---|
-| OTA1 | 25.23 uA |
-| OTA2 | 3.09 uA |
-| bias | 7.47 uA |
+| OTA1 | 15.51 uA |
+| OTA2 | 2.63 uA |
+| bias | 6.69 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.92 uA |
-| **total (VDD)** | **36.04 uA** |
-| bias leg | 0.77 uA |
+| reference_pins | 0.58 uA |
+| **total (VDD)** | **25.08 uA** |
+| bias leg | 0.66 uA |
 
-Capacitors: Cs1 208.4 fF (plate 11.73 um), Ci1 2084.4 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 4.3 fF, CMFB plates 2.1 fF, comparator sum 43.0 / 43.0 / 2.1 fF (y2 / y1 / u); MIM total 4.79 pF.
+Capacitors: Cs1 130.4 fF (plate 9.27 um), Ci1 1043.1 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.56 pF.
 MOSFETs: 145 (OTA1 27, OTA2 27, bias 24, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 7781 um2, devices 7975 um2; MIM beside the devices: 15756 um2 of blocks x1.5 floorplan = **0.0236 mm2** (x2.56, the first design's floorplan overhead: 0.0403 mm2).
-FoMS (Schreier) = 158.0 dB at the nominal prediction.
+Area estimate: MIM 4889 um2, devices 7975 um2; MIM beside the devices: 12864 um2 of blocks x1.5 floorplan = **0.0193 mm2** (x2.56, the first design's floorplan overhead: 0.0329 mm2).
+FoMS (Schreier) = 159.2 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 74.39 dB; Cs1 halved 70.95 dB (needs <= 71.5: yes); worst at 90 % supply 73.59 dB at slow (ss/125 73.59, ff/-40 75.03, MIM low 74.03; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -87.8, ota1_thermal -83.5, ota1_flicker -85.9, kTC_int2 -84.9, ota2 -84.3, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.94 dB; Cs1 halved 71.01 dB (needs <= 71.5: yes); worst at 90 % supply 73.16 dB at slow (ss/125 73.16, ff/-40 74.57, MIM low 73.57; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.7, ota1_thermal -81.7, ota1_flicker -84.3, kTC_int2 -86.8, ota2 -85.6, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.44 dB (73.79..75.41); cs_half 71.17 dB (70.70..71.98); slow 73.74 dB (73.02..74.72); fast 75.20 dB (74.75..76.17); mim_low 74.14 dB (73.70..74.86). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.23 dB (73.66..74.71); cs_half 71.17 dB (70.80..71.89); slow 73.33 dB (72.90..73.77); fast 74.74 dB (74.19..75.60); mim_low 73.77 dB (73.27..74.42). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 75.0 dB, f 0.25: 75.3 dB, f 0.125: -20.0 dB, f 0.0625: -18.2 dB, f 0.03125: -15.4 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.9 dB, f 0.25: 74.8 dB, f 0.125: -19.5 dB, f 0.0625: -24.0 dB, f 0.03125: -14.7 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -255,15 +255,15 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | supply_sg13g2 | supply voltage | = 1.2 | = 1.2 |  | V | SNDR also held at 1.08 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.79 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 47.18 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.93 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 42.15 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0004974 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0006217 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 11.18 (sized to the plan) | V/us | as above | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.5358 | V/us | as above | ss, -40, 125 |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.1902 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 10.87 (sized to the plan) | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4762 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.212 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
@@ -272,4 +272,4 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -77.05 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.46 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
