@@ -57,10 +57,11 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
         "vdsat_v": {L: {Veff: V}} saturation voltage (gds = 2 x gds(VREF)) at Veff 0.15/0.2/0.25,
         "vds_k": {L: {k: [c1, c0]}}  the VDS where gds = k x gds(VREF), k in GDS_FACTORS, as
             a line in Veff (0.1..0.35 V): the plan's gds at a device's VDS (k = 2: vdsat),
-        "dvt_op": {L: {Veff: V}} the model's op-point vth less the fitted Vt at VDS = VREF
-            (the op-point check's Veff = |VGS| - |vth| = the fits' Veff - dvt_op),
+        "jd_op": {L: {Veff_op: A}} drain current per square (ID L / W, widest W) at the
+            model's op-point Veff = |VGS| - |vth| (what the matched-pair rule reads), VDS =
+            VREF, Veff_op 0.10..0.30 V; L the L_FACTORS and the long L_LONG_FACTORS,
         "vdsat_op": {L: [c1, c0]} the model's op-point saturation voltage (BSIM4 vdsat, PSP
-            vdss) at VDS = VREF, a line in the fits' Veff (0.1..0.35 V),
+            vdss) at VDS = VREF, a line in the fits' Veff (0.1..0.35 V), the same lengths,
         "vt_L": {L: V}, "kp_L": {L: A/V^2}, "n_L": {L: -}, "gamma_L": {L: V^0.5},
         "vt_W": {W: V}, "kp_W": {W: A/V^2}     (at lref)
         "cox": F/um2, "gamma_noise": -, "kf_area": Hz um2, "kf_v": V^2 um2, "ef": -,
@@ -93,6 +94,11 @@ MIM_BENCH = ROOT / "benches" / "device" / "mim_tb-ac.spice"
 MIM_MC_BENCH = ROOT / "benches" / "device" / "mim_tb-mc.spice"
 VDSAT_BENCH = ROOT / "benches" / "device" / "mos_tb-vdsat.spice"
 L_FACTORS = (1.5, 2.0, 4.0)
+# long devices (the lean OTA's current sources and noise-sized pairs reach ~45 Lmin) at the
+# widest W, in the same sweep: only the op-point tables (jd_op, vdsat_op) read them; every
+# other fit stays on L_FACTORS
+L_LONG_FACTORS = (12.0, 40.0)
+VEFF_OP = tuple(round(0.10 + 0.01 * j, 2) for j in range(21))   # jd_op's grid, 0.10..0.30 V
 WIDTHS = (1.0, 2.0, 5.0)
 VEFFS = (0.15, 0.2, 0.25)
 VEFF_LAM = 0.2
@@ -122,6 +128,17 @@ def geometry(kit: Kit) -> tuple[list[float], list[float]]:
     return ls, list(WIDTHS)
 
 
+def long_geometry(kit: Kit) -> list[tuple[float, float]]:
+    """(W, L) of the long devices, swept after the L_FACTORS x WIDTHS grid."""
+    return [(WIDTHS[-1], round(f * kit.lmin, 4)) for f in L_LONG_FACTORS]
+
+
+def sweep_geometry(kit: Kit) -> list[tuple[float, float]]:
+    """Every (W, L) of the I-V sweep, in its index order: the grid, then the long devices."""
+    ls, ws = geometry(kit)
+    return [(w, l) for l in ls for w in ws] + long_geometry(kit)
+
+
 def _fitcfg(kit: Kit) -> dict:
     return dict(kit.data.get("fit", {}) or {})
 
@@ -129,8 +146,7 @@ def _fitcfg(kit: Kit) -> dict:
 # ------------------------------------------------------------------------------------------
 # benches
 def make_job(kit: Kit, corner: str, temps: list[float]) -> ng.Job:
-    ls, ws = geometry(kit)
-    geo = [(w, l) for l in ls for w in ws]
+    geo = sweep_geometry(kit)
     lines = ["* devices under test: written by icicle.analysis.devfit"]
     iv, opv = [], []
     for i, (w, l) in enumerate(geo):
@@ -182,8 +198,7 @@ class Sweeps:
 
 
 def load_sweeps(kit: Kit, rundir: Path, temp: float) -> Sweeps:
-    ls, ws = geometry(kit)
-    ngeo = len(ls) * len(ws)
+    ngeo = len(sweep_geometry(kit))
     vdd = kit.supply
     t = f"{temp:g}"
     names, a = _read(rundir / f"idvg_{t}.txt")
@@ -437,7 +452,7 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
     iw = ws.index(wref)
     out = {"phi2": phi2, "vt_L": {}, "kp_L": {}, "n_L": {}, "gamma_L": {}, "lam": {},
            "gm_corr": {}, "gm_corr_lin": {}, "lam_v": {}, "vt_W": {}, "kp_W": {},
-           "gm_id": {}, "vdsat_v": {}, "vds_k": {}, "dvt_op": {}, "vdsat_op": {}}
+           "gm_id": {}, "vdsat_v": {}, "vds_k": {}, "jd_op": {}, "vdsat_op": {}}
     for il, l in enumerate(ls):
         for jw, w in enumerate(ws):
             i = il * len(ws) + jw
@@ -472,16 +487,8 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
             out["lam_v"][key(l)] = {key(ve): lam_at(sw, kind, i, vt + ve, vref, 0.1 * kit.supply)
                                     for ve in VEFFS}
             out["gm_id"][key(l)] = gmid
-            # the model's own op quantities at VDS = vref: its threshold less the fitted one
-            # at each Veff (the op-point check's Veff = the fits' Veff - dvt_op), and its
-            # saturation voltage, a line in the fits' Veff over VDSAT_LIN_RANGE
             if sw.vth:
-                out["dvt_op"][key(l)] = {
-                    key(ve): float(np.interp(vt + ve, sw.vgs, sw.vth[kind, i]) - vt)
-                    for ve in VEFFS}
-                vv = np.linspace(*VDSAT_LIN_RANGE, 11)
-                c1, c0 = np.polyfit(vv, np.interp(vt + vv, sw.vgs, sw.vdsat_op[kind, i]), 1)
-                out["vdsat_op"][key(l)] = [float(c1), float(c0)]
+                _op_tables(out, sw, kind, i, wfit[jw], l, vt)
             out["vdsat_v"][key(l)] = {key(ve): vdsat_at(sw, kind, i, vt + ve, vref)
                                       for ve in VEFFS}
             # straight lines over every VG level in VDSAT_LIN_RANGE (no interpolation): the
@@ -494,6 +501,10 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
                       & np.isfinite(vrow))
                 c1, c0 = np.polyfit(ve_row[mk], vrow[mk], 1)
                 out["vds_k"][key(l)][f"{fk:g}"] = [float(c1), float(c0)]
+    if sw.vth:
+        n0 = len(ls) * len(ws)
+        for j, (w, l) in enumerate(long_geometry(kit)):
+            _op_tables(out, sw, kind, n0 + j, w, l, vt_sqrt(sw.vgs, sw.id[kind, n0 + j])[0])
     lk = [float(k) for k in out["lam"]]
     lv = np.array(list(out["lam"].values()))
     inv = 1 / np.array(lk)
@@ -609,6 +620,21 @@ def run_contents(kit: Kit, workdir: Path) -> tuple[list[str], list[float]]:
                                 "(no <corner>/idvg_<temp>.txt): simulate first")
     temps = sorted(float(f.stem.split("_", 1)[1]) for f in (workdir / corners[0]).glob("idvg_*.txt"))
     return corners, temps
+
+
+def _op_tables(out: dict, sw: "Sweeps", kind: str, i: int, w: float, l: float,
+               vt: float) -> None:
+    """The model's own op quantities of sweep device i (W w, L l) at VDS = VREF: the drain
+    current per square at each op-point Veff (|VGS| - the model's vth, what the matched-pair
+    rule reads) of VEFF_OP (jd_op), and its saturation voltage (BSIM4 vdsat, PSP vdss), a
+    line in the fits' Veff (VGS - vt) over VDSAT_LIN_RANGE (vdsat_op)."""
+    veff_op = sw.vgs - sw.vth[kind, i]
+    o = np.argsort(veff_op)
+    out["jd_op"][key(l)] = {key(v): float(np.interp(v, veff_op[o], sw.id[kind, i][o]) * l / w)
+                            for v in VEFF_OP}
+    vv = np.linspace(*VDSAT_LIN_RANGE, 11)
+    c1, c0 = np.polyfit(vv, np.interp(vt + vv, sw.vgs, sw.vdsat_op[kind, i]), 1)
+    out["vdsat_op"][key(l)] = [float(c1), float(c0)]
 
 
 def fit(kit: Kit, workdir: Path, corners: list[str], temps: list[float]) -> Fits:

@@ -25,7 +25,7 @@ Plan (:func:`plan`):
    takes every device's gm and ro at the Veff that corner gives it and the gds factor of its
    VDS at the output CM.  Veff at ss/125 C follows the bias law (3).  A held device never
    sits below the model's own saturation voltage + v_sat_margin (devfit vdsat_op); a matched
-   device's Veff is the model's op-point Veff (|VGS| - vth, devfit dvt_op), the quantity the
+   device's Veff is the model's op-point Veff (|VGS| - vth, devfit jd_op), the quantity the
    matched-pair rule reads.  The bias levels that hold these VDS at every corner
    (:mod:`icicle.analysis.lean_bias`) cost range at the slow corner: the chosen option is
    planned again with that loss.  Held to the lean OTA at transistor level by
@@ -99,8 +99,9 @@ from pathlib import Path
 import numpy as np
 
 from . import dsm, lean_bias
-from .budget import (BudgetError, K_B, _jsonable, _q_table, _unit_plate, at_l, cdrain, cgg,
-                     choose_polarity, get_fits, gm_k, halve_cs, lam, size_device)
+from .budget import (L_FACTOR, MATCHED_VEFF, BudgetError, K_B, _jsonable, _q_table,
+                     _unit_plate, at_l, cdrain, cgg, choose_polarity, get_fits, gm_k, halve_cs,
+                     lam, size_device)
 
 ASSUME = {
     "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0, "margin_db": 2.0,
@@ -124,6 +125,11 @@ ASSUME = {
     # pair's level is bound by the slow corner)
     "v_sat_margin_tail": 0.03,
     "veff_in": 0.17, "veff_src": 0.17, "veff_casc": 0.12, "veff_tail": 0.17,
+    # the tail's length (x Lmin): its reference vbt is its replica as a diode (VDS = VGS), the
+    # tail in the OTA sits ~0.35 V lower; the output CM is off by the VGS that costs, ~ lambda
+    # x 0.35 V x Veff / 2: at 1.5 Lmin the benches put it at 14-27 mV (sky130) against the
+    # spec's 30 mV, lambda ~ 1/L
+    "l_tail_lmin": 6.0,
     "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
     # the spec's OTA floors (unity-gain frequency, slew: spec_floors) are met at every corner
     # of the fits with this margin: the benches put the lean OTAs' unity-gain frequency up
@@ -214,21 +220,55 @@ def veff_for_gm(fit: dict, wl: float, l: float, gm: float) -> tuple[float, float
     return v, kp / 2 * wl * v * v
 
 
-def veff_fit(fit: dict, l: float, veff_op: float) -> float:
-    """The fits' Veff (VGS - Vt of the sqrt(ID) tangent, what the square law sizes with) of a
-    device whose op-point Veff (|VGS| - the model's vth, what the matched-pair rule reads) is
-    veff_op (+ veff_op_margin: the OTA's devices sit at lower VDS than the fits' VREF, where
-    DIBL raises the threshold by ~0.01 V): veff_op + dvt_op at its length (devfit)."""
-    tab = fit.get("dvt_op")
+def jd_op(fit: dict, l: float, veff_op: float) -> float:
+    """Drain current per square (ID L / W, A) of a device of length l at op-point Veff
+    veff_op (|VGS| - the model's vth): devfit's jd_op, linear in Veff, log-linear in L
+    between the measured lengths (1.5 Lmin .. 40 Lmin), the end values beyond them."""
+    tab = fit.get("jd_op")
     if not tab:
-        raise PlanError("device fits without dvt_op: run make analysis (devfit) again")
-    row = tab[_nearest_l(tab, l)]
-    xs = sorted((float(k), float(v)) for k, v in row.items())
-    veff_op = veff_op + ASSUME["veff_op_margin"]
-    v = veff_op
+        raise PlanError("device fits without jd_op: run make analysis (devfit) again")
+    ls = sorted(tab, key=float)
+
+    def at(lk):
+        xs = sorted((float(k), float(v)) for k, v in tab[lk].items())
+        return float(np.interp(veff_op, [x for x, _ in xs], [y for _, y in xs]))
+    x = min(max(math.log(l), math.log(float(ls[0]))), math.log(float(ls[-1])))
+    for a_, b_ in zip(ls, ls[1:]):
+        la, lb = math.log(float(a_)), math.log(float(b_))
+        if la <= x <= lb:
+            f = (x - la) / (lb - la)
+            return math.exp((1 - f) * math.log(at(a_)) + f * math.log(at(b_)))
+    return at(ls[0])
+
+
+def veff_fit(fit: dict, l: float, veff_op: float) -> float:
+    """The fits' square-law Veff (what size_device sizes with, kp at the nearest fitted L) that
+    gives a device of length l the drain current per square the model has at op-point Veff
+    veff_op (+ veff_op_margin: the OTA's devices sit at lower VDS than the fits' VREF, where
+    DIBL raises the threshold by ~0.01 V): sqrt(2 jd_op / kp).  The matched-pair rule reads
+    the op-point Veff; a long device's kp and threshold differ from the nearest fitted
+    length's, which jd_op measures (up to 40 Lmin)."""
+    return math.sqrt(2 * jd_op(fit, l, veff_op + ASSUME["veff_op_margin"]) / at_l(fit, "kp", l))
+
+
+def size_matched(name: str, fit: dict, veff_op: float, lmin: float, wmin: float, l: float,
+                 i_d: float) -> dict:
+    """A device of a matched pair carrying i_d at op-point Veff veff_op, length l (the
+    statement of work's rule, held here on the op-point Veff: Veff in [0.15, 0.25] V, L >=
+    1.5 Lmin); a device too narrow for wmin is lengthened and sized again at its new L."""
+    if not (MATCHED_VEFF[0] - 1e-9 <= veff_op <= MATCHED_VEFF[1] + 1e-9):
+        raise PlanError(f"device {name}: matched pair Veff {veff_op:.3f} V outside "
+                        f"[{MATCHED_VEFF[0]}, {MATCHED_VEFF[1]}] V")
+    if l < L_FACTOR * lmin - 1e-9:
+        raise PlanError(f"device {name}: matched pair L {l:.3f} um < {L_FACTOR} Lmin")
     for _ in range(3):
-        v = veff_op + float(np.interp(v, [x for x, _ in xs], [y for _, y in xs]))
-    return v
+        m = size_device(name, fit, None, veff_fit(fit, l, veff_op), lmin, wmin,
+                        matched=False, l=l, i_d=i_d, measured=True)
+        if abs(m["l"] - l) < 1e-9:
+            break
+        l = m["l"]
+    m.update(matched=True, veff_op=veff_op)
+    return m
 
 
 def veff_for_i(fit: dict, wl: float, l: float, i: float) -> float:
@@ -369,8 +409,7 @@ def _pair_for_noise(tag, f, X, Y, ib, cs, ph, c_own, nf_src, lmin, wmin) -> dict
     best = None
     for mult in (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0):
         l = 1.5 * lmin * mult
-        m = size_device(f"{tag}.in pair", f[X], None, veff_fit(f[X], l, a["veff_in"]), lmin,
-                        wmin, l=l, i_d=ib, measured=True)
+        m = size_matched(f"{tag}.in pair", f[X], a["veff_in"], lmin, wmin, l, ib)
         gn = at_l(f[X], "gamma_noise", m["l"]) * (1 + nf_src)
         cl = ph["cl"] + c_own
         th = 2 * K_B * 300.15 * gn * ph["beta"] / cl / a["osr"]       # sampled, in band
@@ -387,15 +426,13 @@ def _source(name, fit, i_d, l, gm_in, fl_allowed, lmin, wmin) -> dict:
     """A current source (matched mirror) at veff_src, lengthened until its 1/f noise referred
     to the input pair, kf_v/(W L) (gm/gm_in)^2, is at most fl_allowed (V^2 at 1 Hz)."""
     a = ASSUME
-    m = size_device(name, fit, None, veff_fit(fit, l, a["veff_src"]), lmin, wmin, l=l,
-                    i_d=i_d, measured=True)
+    m = size_matched(name, fit, a["veff_src"], lmin, wmin, l, i_d)
     for _ in range(6):
         fl = at_l(fit, "kf_v", m["l"]) / (m["w"] * m["l"]) * (m["gm"] / gm_in) ** 2
         if fl <= fl_allowed * (1 + 1e-6):
             break
         l = m["l"] * math.sqrt(fl / fl_allowed)
-        m = size_device(name, fit, None, veff_fit(fit, l, a["veff_src"]), lmin, wmin,
-                        l=l, i_d=i_d, measured=True)
+        m = size_matched(name, fit, a["veff_src"], lmin, wmin, l, i_d)
     return m
 
 
@@ -478,16 +515,21 @@ def stack_vds(topo: str, F: dict, X: str, Y: str, devs: dict, law: str, k_hold: 
     return stack, rng, vds
 
 def corner_ft(F: dict, X: str, law: str, m_in: dict, i_tail: float,
-              cl: float) -> tuple[dict, dict]:
-    """Unity-gain frequency gm/(2 pi cl) (Hz) and slew I_tail/cl (V/s, differential) at every
-    corner of the fits, with that corner's tail current (bias law) and gm (as corner_times)."""
+              cl: float, travel_beta: float = math.inf) -> tuple[dict, dict]:
+    """Unity-gain frequency gm/(2 pi cl) (Hz) and the step's rate (V/s, differential) at every
+    corner of the fits, with that corner's tail current (bias law) and gm (as corner_times).
+    The rate is the slew I_tail/cl where the step slews, else the linear response's initial
+    rate travel beta gm / cl (travel_beta: the step's output travel, dy + kick, x beta): the
+    rate the settling bench measures for the plan's largest step (a step below the knee never
+    reaches I_tail/cl)."""
     wl, l = m_in["w"] / m_in["l"], m_in["l"]
     ft, sr = {}, {}
     for ck, fc in F.items():
         it = i_tail * _scale(law, fc[X], m_in)
         v = veff_for_i(fc[X], wl, l, it / 2)
-        ft[ck] = it / (gm_k(fc[X], l, v) * v) / (2 * math.pi * cl)
-        sr[ck] = it / cl
+        gm = it / (gm_k(fc[X], l, v) * v)
+        ft[ck] = gm / (2 * math.pi * cl)
+        sr[ck] = min(it, travel_beta * gm) / cl
     return ft, sr
 
 
@@ -546,8 +588,7 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
                                           + math.log(1 / ph["eps"]) * vk))
             i_tail = boost * max(need)
             ib = i_tail / 2
-            m_in = size_device(f"{tag}.in pair", f[X], None, v_in, lmin, wmin,
-                               l=l_in, i_d=ib, measured=True)
+            m_in = size_matched(f"{tag}.in pair", f[X], a["veff_in"], lmin, wmin, l_in, ib)
             if cs_flicker is not None:
                 m_in = _pair_for_noise(tag, f, X, Y, ib, cs_flicker, phases[0], c_own,
                                        nf_src, lmin, wmin)
@@ -565,7 +606,8 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             m_sx = _source(f"{tag}.source {X}", f[X], i_f, l_rest, m_in["gm"],
                            fl_in * a["load_flicker_frac"] / 2, lmin, wmin) if fold else None
             m_t = size_device(f"{tag}.tail", f[X], None, a["veff_tail"], lmin, wmin,
-                              matched=False, l=l_rest, i_d=i_tail, measured=True)
+                              matched=False, l=max(l_rest, a["l_tail_lmin"] * lmin),
+                              i_d=i_tail, measured=True)
             gn_ = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
             nf_src = (gn_(Y, m_sy) * m_sy["gm"] + (gn_(X, m_sx) * m_sx["gm"] if m_sx else 0.0)) \
                 / m_in["gm"] / gn_(X, m_in)
@@ -574,7 +616,8 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             # corner's time scales as 1 / I_tail)
             times = corner_times(F, X, law, m_in, i_tail, phases, c_own, t_s)
             boost_settle = boost * max(times.values()) / t_s
-            ft_c, sr_c = corner_ft(F, X, law, m_in, i_tail, phases[0]["cl"] + c_own)
+            ft_c, sr_c = corner_ft(F, X, law, m_in, i_tail, phases[0]["cl"] + c_own,
+                                   (phases[0]["dy"] + phases[0]["kick"]) * phases[0]["beta"])
             boost_floor = boost * a["floor_margin"] * max(
                 floors.get("gbw", 0.0) / min(ft_c.values()),
                 floors.get("sr", 0.0) / min(sr_c.values()))
@@ -630,7 +673,7 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
     i_total = i_tail + 2 * (fold * ib)
     n_mos = 2 * len([r for r in devs if r != "tail"]) + 1
     ft = gm / (2 * math.pi * cl_tot)
-    ft_c, sr_c = corner_ft(F, X, law, m_in, i_tail, cl_tot)
+    ft_c, sr_c = corner_ft(F, X, law, m_in, i_tail, cl_tot, travel * pi["beta"])
     ft_w, sr_w = min(ft_c, key=ft_c.get), min(sr_c, key=sr_c.get)
     floor = {"gbw_hz": floors.get("gbw"), "sr": floors.get("sr"), "margin": a["floor_margin"],
              "ft_min": ft_c[ft_w], "ft_min_at": "/".join(ft_w), "sr_min": sr_c[sr_w],

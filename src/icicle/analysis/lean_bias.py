@@ -5,20 +5,22 @@ devices comes from here, so the circuit never calls into the analysis.  Until th
 feeds them from the one reference, each leg's current is an ideal source at a bench pin.
 
 * Mirror legs set the OTA's currents: the current sources (src_y; the folded OTA's src_x too)
-  copy a stacked replica, the cascode's replica (gate on the cascode level, same current
-  density as the OTA's cascode) over the source's replica (same W/L per current, its gate on
-  the stack's top drain, the wide-swing cascode mirror's input side).  The replica's drain
-  sits at the VDS the OTA's source has, so the copy holds channel-length modulation and the
-  held device's gds factor alike.  Every device a leg copies is n units of its replica's
-  width (the OTA's device m = n): a replica of another width does not track (narrow-width
-  threshold: a 53 um PMOS of SG13G2 sat 120 mV above its 3.3 um replica).
+  copy a diode-connected replica (same W/L per current).  Every device a leg copies is n
+  units of its replica's width (the OTA's device m = n): a replica of another width does not
+  track (narrow-width threshold: a 53 um PMOS of SG13G2 sat 120 mV above its 3.3 um
+  replica).  The diode sits at VDS = VGS, the OTA's source at the VDS its level holds: the
+  copy differs by the source's channel-length modulation between the two (the benches'
+  supply current against the plan's).  (A replica stacked under its cascode's replica, the
+  wide-swing mirror's input side, needs VGS - VDS of the source above the cascode's
+  saturation voltage: at 125 C the SG13G2 sources' threshold left the replica cascode in
+  triode.)
 * The CMFB drives the tail's gate: its gate capacitance is a few fF, so one minimum MIM plate
   senses the output CM with a divider near 1 (the load sources' gates are 0.1-4 pF: a plate
   on them is a divider of 1/10-1/2000, a CM loop that needs hundreds of clocks to settle).
   The tail current then is what the mirrors leave it (2 I_src_y in the telescopic OTA, 2
-  (I_src_y - I_src_x) in the folded one).  Its reference vbt (the CMFB's refresh level) comes
-  from the tail reference leg: the tail's replica at the tail's VDS, under or over an input
-  device's replica whose gate is at the input CM.
+  (I_src_y - I_src_x) in the folded one).  Its reference vbt (the CMFB's refresh level) is
+  the tail's replica, diode-connected: the output CM sits off vcm by the tail's VGS change
+  between its VDS in the OTA and in the diode (the swing bench's CM error).
 * Levels make the cascode gates (vbcx, vbcy) and the input common mode (vcmi): a replica of
   the device on top (one unit at its unit current, diode-connected) over a triode device
   whose gate is the level.  The replica's VGS is the top device's, body effect included; the
@@ -130,7 +132,7 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
          workdir: Path, vdd: float) -> dict:
     """Bias legs, levels and CMFB of one planned OTA (p_ota: lean.size_ota's record).
     Every device a leg copies is drawn as n units of the replica's width (the OTA's device
-    m = n, its replica one unit, the cascode's or the input's replica I_src/I_partner units):
+    m = n, its replica one unit):
     a replica of another width does not track (narrow-width threshold).  The levels' triode
     lengths come from simulation at three corners (module doc)."""
     nom, slow = tuple(assume["nominal"]), tuple(assume["slow"])
@@ -161,19 +163,18 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
         pairs = [("src_y", "casc_y"), ("src_x", "casc_x"), ("tail", "in")]
     else:
         raise BiasPlanError(f"unknown topology '{topo}'")
-    # ---- units: every leg's source and partner as n units of one width each
+    # ---- units: every leg's source and its partner (the device on it, whose one unit a
+    # level's diode copies) as n units of one width each
     units = {r: {"n": 1, "w": _snap(kit, devs[r]["w"])} for r in devs}
     legs = {}
     for src, part in pairs:
         ds, dp = devs[src], devs[part]
         n_w = min(int(ds["w"] / wmin + 1e-9), int(dp["w"] / wmin + 1e-9))
         n = max(1, min(n_w, math.ceil(ds["id"] / I_LEG_AIM)))
-        k = max(1, round(ds["id"] / dp["id"]))       # the partner replica's units
         units[src] = {"n": n, "w": _units(ds["w"], n, kit)}
         units[part] = {"n": n, "w": _units(dp["w"], n, kit)}
-        legs[src] = {"kind": kind[src], "i": ds["id"] / n, "n": n, "partner": part,
-                     "src": {"w": units[src]["w"], "l": ds["l"], "m": 1},
-                     "par": {"w": units[part]["w"], "l": dp["l"], "m": k}, "vds": vds(src)}
+        legs[src] = {"kind": kind[src], "i": ds["id"] / n, "n": n,
+                     "src": {"w": units[src]["w"], "l": ds["l"], "m": 1}, "vds": vds(src)}
     # ---- levels (module doc): the triode device's length by simulation at three corners
     # (level_sim, a grid of lengths): the least that holds every device below at the model's
     # saturation voltage + margin at each corner and at the plan's VDS at the slow corner;
@@ -249,7 +250,7 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     below = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "nmos")
     above = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "pmos")
     i_bias = sum(lg["i"] for lg in legs.values()) + sum(x["i"] for x in levels.values())
-    n_mos = 2 * len(legs) + 2 * len(levels)
+    n_mos = len(legs) + 2 * len(levels)
     return {"units": units, "legs": legs, "levels": levels, "cmfb": cmfb,
             "cm_out": {"above_vss": below, "below_vdd": above},
             "i_bias": i_bias, "n_mos": n_mos}

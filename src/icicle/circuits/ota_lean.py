@@ -17,10 +17,10 @@ outn; b: input inn, output outp; the pair's type X, the other Y):
                can break the loop): the tail's gate is a few fF against one plate, so the
                divider is near 1 (lean_bias module doc).  TG switches at the kit's minimum.
 
-Bias legs (``bias``): the current sources' mirrors as stacked replicas (the cascode's replica
-over the source's, gate on the top drain), the tail reference (the tail's replica with an
-input replica whose gate is at vcmi) and the levels vbcx, vbcy and vcmi (a replica of the
-device on top, diode-connected, over a triode device whose gate is the level).  Each leg's
+Bias legs (``bias``): the current sources' mirrors (one unit of each source, diode-connected),
+the tail reference vbt (one unit of the tail, diode-connected) and the levels vbcx, vbcy and
+vcmi (a replica of the device on top, diode-connected, over a triode device whose gate is the
+level).  Each leg's
 current enters (an nmos leg) or leaves (a pmos leg) at its output node: until the bias block
 feeds them, a bench puts an ideal current source at each (``bias_pins``).
 """
@@ -135,24 +135,19 @@ def bias(kit: Kit, plan: dict, which: str = "ota1") -> Subckt:
     b = o["bias"]
     kd = kinds(plan, which)
     s = Subckt(kit, f"{which}_lean_bias", bias_ports(plan, which), comment=(
-        f"bias legs of {which} (lean plan): mirror legs as stacked replicas, the tail's "
-        f"reference, level diodes; {b['i_bias'] * 1e6:.3g} uA in {len(b['legs']) + len(b['levels'])} legs"))
-    casc_gate = {"casc_x": "vbcx", "casc_y": "vbcy"}
-    for src, node in (("src_y", "vbsy"), ("src_x", "vbsx")):
+        f"bias legs of {which} (lean plan): the sources' and the tail's replicas (diodes), "
+        f"the levels; {b['i_bias'] * 1e6:.3g} uA in {len(b['legs']) + len(b['levels'])} legs"))
+    # each copied device's replica, diode-connected: always saturated at every corner (a
+    # replica stacked under its cascode's replica, the wide-swing mirror's input side, left
+    # that cascode in triode at 125 C where the source's threshold is low)
+    for src, node in (("src_y", "vbsy"), ("src_x", "vbsx"), ("tail", "vbt")):
         lg = b["legs"].get(src)
         if lg is None:
             continue
-        k, r, q = lg["kind"], lg["src"], lg["par"]
-        s.mos(f"r{src}", k, f"{node}_s", node, RAIL[k], RAIL[k], r["w"], r["l"], m=r["m"],
-              role=f"{src} replica (stack bottom, gate on its top drain)")
-        s.mos(f"r{lg['partner']}_{src}", k, node, casc_gate[lg["partner"]], f"{node}_s",
-              RAIL[k], q["w"], q["l"], m=q["m"], role=f"{lg['partner']} replica over it")
-    lg = b["legs"]["tail"]
-    k, r, q = lg["kind"], lg["src"], lg["par"]
-    s.mos("rtail", k, "vbt_s", "vbt", RAIL[k], RAIL[k], r["w"], r["l"], m=r["m"],
-          role="tail replica (CMFB reference vbt)")
-    s.mos("rin", k, "vbt", "vcmi", "vbt_s", RAIL[k], q["w"], q["l"], m=q["m"],
-          role="input replica at the input CM (the tail's VDS)")
+        k, r = lg["kind"], lg["src"]
+        s.mos(f"r{src}", k, node, node, RAIL[k], RAIL[k], r["w"], r["l"], m=r["m"],
+              role=f"{src} replica (diode" + (", the CMFB reference vbt)" if src == "tail"
+                                              else ")"))
     for node, lv in b["levels"].items():
         k = lv["kind"]
         s.mos(f"l{node}", k, node, node, f"{node}_a", RAIL[k], lv["top_unit"]["w"],
