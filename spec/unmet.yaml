@@ -65,3 +65,4 @@ entries:
 - {id: phase2-order3-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
 - {id: phase2-osr-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: lower-OSR variant", measured: "not built", probe: {test: test_variant_low_osr}, closes: "phase 2"}
 - {id: phase2-3level-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: 3-level quantiser variant", measured: "not built", probe: {test: test_variant_three_level}, closes: "phase 2"}
+- {id: lean-ota-swing-sg13g2, kit: sg13g2, row: ota_swing, design: lean, status: fail, condition: "worst at ss 125 C 1.08 V, ota2 (full form; 9 of 60 records fail, all at 125 C)", measured: 0.22106, closes: "the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.220 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24)"}

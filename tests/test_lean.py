@@ -127,6 +127,15 @@ def test_matched_pair_rules_are_enforced():
         size_device("pair", f, None, 0.17, k.lmin, k.wmin, l=1.49 * k.lmin, i_d=1e-6,
                     measured=True)
     size_device("pair", f, None, 0.15, k.lmin, k.wmin, l=1.5 * k.lmin, i_d=1e-6, measured=True)
+    # the lean plan holds the rule on the op-point Veff (lean.size_matched)
+    for veff, l_x, ok in ((0.149, 1.5, False), (0.251, 1.5, False), (0.15, 1.49, False),
+                          (0.15, 1.5, True), (0.25, 40.0, True)):
+        if ok:
+            m = lean.size_matched("pair", f, veff, k.lmin, k.wmin, l_x * k.lmin, 1e-6)
+            assert m["matched"] and m["veff_op"] == veff
+        else:
+            with pytest.raises(lean.PlanError, match="Veff" if l_x >= 1.5 else "L"):
+                lean.size_matched("pair", f, veff, k.lmin, k.wmin, l_x * k.lmin, 1e-6)
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -135,7 +144,7 @@ def test_matched_devices_of_the_plan(kit):
     for o in ("ota1", "ota2"):
         for role, d in plan(kit)[o]["devices"].items():
             if role in ("in", "src_y", "src_x"):
-                assert 0.15 - 1e-9 <= d["veff"] <= 0.25 + 1e-9, (o, role, d)
+                assert d["matched"] and 0.15 - 1e-9 <= d["veff_op"] <= 0.25 + 1e-9, (o, role, d)
                 assert d["l"] >= 1.5 * k.lmin - 1e-9, (o, role, d)
 
 

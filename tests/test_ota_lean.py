@@ -180,6 +180,28 @@ def test_plan_held_to_the_benches(kit):
     assert not bad, bad
 
 
+VEFF_TOL = 0.012       # V: the matched devices' op-point Veff at tt against the plan's
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_matched_veff_as_planned(kit):
+    """Each matched device's op-point Veff (|VGS| - the model's vth) at tt 27 C in the bench
+    against the plan's (its op Veff + veff_op_margin, devfit jd_op at the device's length):
+    within VEFF_TOL, so the pair rule's 0.15 V holds by the plan and not by luck."""
+    out = short(kit)
+    p = out["plan"]
+    bad = []
+    for w in ("ota1", "ota2"):
+        devs = p[w]["devices"]
+        for o in _row(out, w, "tt")["opcheck"]:
+            if o["match"] in devs and devs[o["match"]].get("matched"):
+                want = devs[o["match"]]["veff_op"] + p["assumptions"]["veff_op_margin"]
+                print(f"{kit} {w} {o['device']}: Veff {o['veff']:.4f} V, plan {want:.4f} V")
+                if abs(o["veff"] - want) > VEFF_TOL:
+                    bad.append((w, o["device"], round(o["veff"], 4), round(want, 4)))
+    assert not bad, bad
+
+
 @pytest.mark.parametrize("kit", KITS)
 def test_noise_against_the_plan(kit):
     """Input-referred white floor and 1/f coefficient at tt against the plan's (the plan's

@@ -72,88 +72,88 @@ The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean
 
 Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.3333 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (16.67 uA) of the 8 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.228 V with its bias levels).
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (17.16 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.220 V with its bias levels).
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.229 V | 0.1667 | 21.01 uA | 1.55 pF | 3262 / 7095 um2 | 0.0155 mm2 | holds; range with its bias levels 0.228 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.166 V | 0.0625 | 12.73 uA | 5.05 pF | 8008 / 6875 um2 | 0.0120 mm2 | misses (bias: level vbcx: VDS 0.390 V at tt/27 outside the triode device's range (L 0.26..16.0 um)) |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.012 V | 0.125 | 15.30 uA | 2.36 pF | 4432 / 7095 um2 | 0.0173 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11687095091334992, 'src_x': 0.15546831236283554}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.194 V | 0.1 | 15.99 uA | 2.12 pF | 3792 / 7095 um2 | 0.0163 mm2 | misses (bias: with the levels' range loss {'src_y': 0.06170137626879135, 'src_x': 0.06289135921209033}: OTA1 (folded): DC gain 80 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.166 V | 0.125 | 16.46 uA | 4.11 pF | 6813 / 6875 um2 | 0.0103 mm2 | misses (bias: level vbcx: VDS 0.517 V at ss/125 outside the triode device's range (L 0.26..16.0 um)) |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.012 V | 0.1 | 19.49 uA | 4.19 pF | 6357 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11646122896439581, 'src_x': 0.14805198203688014}: OTA1 (folded): DC gain 2 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.014 V | 0.1667 | 21.55 uA | 3.29 pF | 5282 / 7095 um2 | 0.0186 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11670311943036499, 'src_x': 0.1510590099198692}: OTA1 (folded): DC gain 2 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.233 V | 0.125 | 25.94 uA | 3.20 pF | 4938 / 7095 um2 | 0.0180 mm2 | holds; range with its bias levels 0.233 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.212 V | 0.125 | 27.93 uA | 3.46 pF | 5298 / 7095 um2 | 0.0186 mm2 | misses (bias: with the levels' range loss {'src_y': 0.053323877896926775, 'src_x': 0.03317477810229813}: OTA1 (folded): DC gain 64 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.2 | 29.47 uA | 2.31 pF | 3911 / 7095 um2 | 0.0165 mm2 | holds; range with its bias levels 0.225 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.197 V | 0.125 | 31.95 uA | 2.51 pF | 4630 / 7095 um2 | 0.0176 mm2 | holds; range with its bias levels 0.195 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.205 V | 0.2 | 73.18 uA | 2.63 pF | 4435 / 7095 um2 | 0.0173 mm2 | holds; range with its bias levels 0.198 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.220 V | 0.1667 | 21.72 uA | 1.56 pF | 3267 / 7095 um2 | 0.0155 mm2 | holds; range with its bias levels 0.220 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.0625 | 13.20 uA | 5.04 pF | 7989 / 6875 um2 | 0.0120 mm2 | misses (bias: level vbcx: VDS 0.327 V at ff/-40 outside the triode device's range (L 0.26..16.0 um)) |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.225 V | 0.1 | 16.29 uA | 2.12 pF | 3799 / 7095 um2 | 0.0163 mm2 | misses (bias: with the levels' range loss {'src_y': 0.03177561912074772, 'src_x': 0.05241896991079126}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.019 V | 0.125 | 16.65 uA | 2.60 pF | 4947 / 7095 um2 | 0.0181 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11703347858648466, 'src_x': 0.13715519234780466}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.018 V | 0.1 | 19.91 uA | 4.31 pF | 6564 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11676341328914125, 'src_x': 0.13591716707667245}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.018 V | 0.1667 | 23.63 uA | 3.61 pF | 5828 / 7095 um2 | 0.0194 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11878106076086542, 'src_x': 0.14251475068695213}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.219 V | 0.125 | 26.52 uA | 3.29 pF | 5084 / 7095 um2 | 0.0183 mm2 | holds; range with its bias levels 0.219 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.195 V | 0.1 | 28.44 uA | 4.41 pF | 6628 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05025680649821401, 'src_x': 0.026006994142070583}: OTA1 (folded): DC gain 63 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.222 V | 0.2 | 30.35 uA | 2.32 pF | 3925 / 7095 um2 | 0.0165 mm2 | holds; range with its bias levels 0.222 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.185 V | 0.125 | 32.67 uA | 2.51 pF | 4627 / 7095 um2 | 0.0176 mm2 | misses (bias: with the levels' range loss {'src_y': 0.052977552311575526, 'src_x': 0.04912897731773924}: OTA1 (folded): DC gain 52 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.1 | 54.41 uA | 20.13 pF | 25717 / 6875 um2 | 0.0386 mm2 | holds; range 0.155 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.195 V | 0.2 | 73.86 uA | 2.63 pF | 4445 / 7095 um2 | 0.0173 mm2 | holds; range with its bias levels 0.189 V below the spec's ota_swing 0.250 V |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 8 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1, 0.0833, 0.0625) keeps integrator 1 within 0.166 V / 1.1 at Vref 0.864 V | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 7 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (1.0, 0.6667, 0.5, 0.4, 0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1) keeps integrator 1 within 0.166 V / 1.1 at Vref 0.864 V | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 100 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 33 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 59 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 105 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 65 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1, 0.0833, 0.0625) keeps integrator 1 within 0.152 V / 1.1 at Vref 0.864 V | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (1.0, 0.6667, 0.5, 0.4, 0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1) keeps integrator 1 within 0.152 V / 1.1 at Vref 0.864 V | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 88 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 98 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 15.51 uA | 15.51 uA | 39.10 uS | 35.93 MHz | 173 fF | 0.860 | 0.216 + 1.209 V | ss/125 (integrate) | 134 (42.6 dB, ss/125; need 128) | 0.229 V | 1.22e-04 | in 1.96/2.34; casc_x 2.31/0.27; casc_y 8.55/0.27; src_y 39.62/5.88; tail 1.67/0.27; src_x 3.93/4.68 | src_y 0.18/0.21, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.23, 0.34 |
-| OTA2 | 2.63 uA | 2.63 uA | 6.42 uS | 42.15 MHz | 24 fF | 0.440 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 141 (43.0 dB, ss/125; need 128) | 0.228 V | 6.22e-04 | in 0.15/0.89; casc_x 0.39/0.27; casc_y 1.45/0.27; src_y 2.86/2.51; tail 0.28/0.27; src_x 0.28/2.00 | src_y 0.18/0.21, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.23, 0.34 |
-OTA1: tail current set by spec floor (settling alone 5.31 uA, planned 7.76 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.229 V (the stack's 0.236 V); levels: vbcy (L 3.29 um: VDS ss/125 0.320, tt/27 0.234, ff/-40 0.168 V); vbcx (L 8.22 um: VDS ss/125 0.339, tt/27 0.237, ff/-40 0.177 V); vcmi (L 8.89 um: VDS ss/125 0.257, tt/27 0.192, ff/-40 0.153 V).
-OTA2: tail current set by settling (settling alone 1.31 uA, planned 1.31 uA; spec floors 16.9 MHz x 1.1, lowest ft 35.4 MHz at ss/125); range with its bias levels 0.228 V (the stack's 0.236 V); levels: vbcy (L 3.65 um: VDS ss/125 0.320, tt/27 0.234, ff/-40 0.168 V); vbcx (L 5.91 um: VDS ss/125 0.340, tt/27 0.235, ff/-40 0.173 V); vcmi (L 4.84 um: VDS ss/125 0.260, tt/27 0.194, ff/-40 0.156 V).
+| OTA1 | 15.70 uA | 15.70 uA | 38.72 uS | 35.89 MHz | 172 fF | 0.861 | 0.216 + 1.219 V | ss/125 (integrate) | 134 (42.6 dB, ss/125; need 128) | 0.220 V | 1.22e-04 | in 1.87/2.34; casc_x 2.34/0.27; casc_y 8.65/0.27; src_y 38.21/5.86; tail 4.11/0.78; src_x 3.80/4.67 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.34 |
+| OTA2 | 2.89 uA | 2.89 uA | 7.10 uS | 46.30 MHz | 24 fF | 0.435 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.223 V | 6.22e-04 | in 0.15/1.03; casc_x 0.43/0.27; casc_y 1.59/0.27; src_y 3.05/2.57; tail 0.75/0.78; src_x 0.30/2.05 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+OTA1: tail current set by spec floor (settling alone 5.34 uA, planned 7.85 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.220 V (the stack's 0.227 V); levels: vbcy (L 3.39 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 8.14 um: VDS ss/125 0.340, tt/27 0.238, ff/-40 0.178 V); vcmi (L 9.12 um: VDS ss/125 0.244, tt/27 0.183, ff/-40 0.149 V).
+OTA2: tail current set by settling (settling alone 1.44 uA, planned 1.44 uA; spec floors 16.9 MHz x 1.1, lowest ft 35.6 MHz at ss/125); range with its bias levels 0.223 V (the stack's 0.231 V); levels: vbcy (L 3.44 um: VDS ss/125 0.326, tt/27 0.239, ff/-40 0.172 V); vbcx (L 11.15 um: VDS ss/125 0.337, tt/27 0.238, ff/-40 0.182 V); vcmi (L 4.21 um: VDS ss/125 0.243, tt/27 0.181, ff/-40 0.146 V).
 
 | current | value |
 |---|---|
-| OTA1 | 15.51 uA |
-| OTA2 | 2.63 uA |
-| bias | 6.69 uA |
+| OTA1 | 15.70 uA |
+| OTA2 | 2.89 uA |
+| bias | 6.31 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.58 uA |
-| **total (VDD)** | **25.08 uA** |
-| bias leg | 0.66 uA |
+| reference_pins | 0.57 uA |
+| **total (VDD)** | **25.14 uA** |
+| bias leg | 0.72 uA |
 
-Capacitors: Cs1 130.4 fF (plate 9.27 um), Ci1 1043.1 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.56 pF.
-MOSFETs: 145 (OTA1 27, OTA2 27, bias 24, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 4889 um2, devices 7975 um2; MIM beside the devices: 12864 um2 of blocks x1.5 floorplan = **0.0193 mm2** (x2.56, the first design's floorplan overhead: 0.0329 mm2).
-FoMS (Schreier) = 159.2 dB at the nominal prediction.
+Capacitors: Cs1 130.0 fF (plate 9.26 um), Ci1 1039.7 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.55 pF.
+MOSFETs: 139 (OTA1 27, OTA2 27, bias 18, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 4880 um2, devices 7645 um2; MIM beside the devices: 12525 um2 of blocks x1.5 floorplan = **0.0188 mm2** (x2.56, the first design's floorplan overhead: 0.0321 mm2).
+FoMS (Schreier) = 159.1 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.94 dB; Cs1 halved 71.01 dB (needs <= 71.5: yes); worst at 90 % supply 73.16 dB at slow (ss/125 73.16, ff/-40 74.57, MIM low 73.57; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.7, ota1_thermal -81.7, ota1_flicker -84.3, kTC_int2 -86.8, ota2 -85.6, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.92 dB; Cs1 halved 71.02 dB (needs <= 71.5: yes); worst at 90 % supply 73.15 dB at slow (ss/125 73.15, ff/-40 74.55, MIM low 73.56; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.7, ota1_thermal -81.8, ota1_flicker -84.1, kTC_int2 -86.8, ota2 -85.6, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.23 dB (73.66..74.71); cs_half 71.17 dB (70.80..71.89); slow 73.33 dB (72.90..73.77); fast 74.74 dB (74.19..75.60); mim_low 73.77 dB (73.27..74.42). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.17 dB (73.71..74.92); cs_half 71.22 dB (70.78..72.07); slow 73.29 dB (72.88..74.02); fast 74.70 dB (74.11..75.49); mim_low 73.72 dB (73.26..74.49). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.9 dB, f 0.25: 74.8 dB, f 0.125: -19.5 dB, f 0.0625: -24.0 dB, f 0.03125: -14.7 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.7 dB, f 0.25: 75.1 dB, f 0.125: -19.9 dB, f 0.0625: -23.7 dB, f 0.03125: -14.8 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -255,14 +255,14 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | supply_sg13g2 | supply voltage | = 1.2 | = 1.2 |  | V | SNDR also held at 1.08 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.93 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 42.15 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.89 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 46.3 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
 | ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0006217 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 10.87 (sized to the plan) | V/us | as above | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4762 | V/us | as above | ss, -40, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 10.92 (sized to the plan) | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4755 | V/us | as above | ss, -40, 125 |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.212 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
@@ -272,4 +272,4 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.46 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.44 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |

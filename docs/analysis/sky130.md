@@ -70,90 +70,90 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
-Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 1.296 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.2, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
+Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.972 V differential (fixed, 60% of 0.9 VDD); loop Boser-Wooley, b2 0.1667, a1 0.1667, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (7.69 uA) of the 14 options within the 0.02 mm2 area aim whose SNDR window holds and whose range meets the spec's ota_swing 0.533 V.
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (7.42 uA) of the 17 options within the 0.02 mm2 area aim whose SNDR window holds and whose range meets the spec's ota_swing 0.533 V.
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.601 V | 0.2 | 7.69 uA | 0.78 pF | 1498 / 6875 um2 | 0.0126 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.431 V | 0.2 | 7.36 uA | 1.00 pF | 1734 / 6875 um2 | 0.0129 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.609 V | 0.1667 | 7.78 uA | 0.79 pF | 1238 / 6875 um2 | 0.0122 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.431 V | 0.125 | 7.98 uA | 1.08 pF | 1678 / 6875 um2 | 0.0128 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.557 V | 0.2 | 8.00 uA | 0.89 pF | 1728 / 6875 um2 | 0.0129 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.401 V | 0.125 | 8.01 uA | 1.06 pF | 1656 / 6875 um2 | 0.0128 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.431 V | 0.1 | 8.03 uA | 0.88 pF | 1559 / 6875 um2 | 0.0127 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.501 V | 0.1 | 8.08 uA | 0.88 pF | 1559 / 6875 um2 | 0.0127 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.501 V | 0.25 | 8.10 uA | 0.93 pF | 1657 / 6875 um2 | 0.0128 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.401 V | 0.08333 | 8.24 uA | 1.01 pF | 1808 / 6875 um2 | 0.0130 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.501 V | 0.125 | 8.48 uA | 1.05 pF | 1601 / 6875 um2 | 0.0127 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.401 V | 0.2 | 8.95 uA | 1.11 pF | 1967 / 6875 um2 | 0.0133 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.501 V | 0.1667 | 9.00 uA | 0.91 pF | 1733 / 6875 um2 | 0.0129 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.366 V | 0.125 | 9.66 uA | 1.15 pF | 2189 / 6875 um2 | 0.0136 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.425 V | 0.125 | 10.18 uA | 1.15 pF | 2192 / 6875 um2 | 0.0136 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.765 V | 0.25 | 10.51 uA | 0.74 pF | 1360 / 7095 um2 | 0.0127 mm2 | holds |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.710 V | 0.25 | 11.11 uA | 0.83 pF | 1555 / 7095 um2 | 0.0130 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.765 V | 0.1667 | 11.45 uA | 0.69 pF | 1166 / 7095 um2 | 0.0124 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.587 V | 0.125 | 12.02 uA | 0.88 pF | 1462 / 7095 um2 | 0.0128 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.700 V | 0.25 | 12.15 uA | 0.84 pF | 1562 / 7095 um2 | 0.0130 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.587 V | 0.2 | 12.20 uA | 0.88 pF | 1606 / 7095 um2 | 0.0131 mm2 | holds |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.710 V | 0.2 | 12.50 uA | 0.92 pF | 1342 / 7095 um2 | 0.0127 mm2 | holds |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.523 V | 0.2 | 12.66 uA | 0.99 pF | 1837 / 7095 um2 | 0.0134 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.587 V | 0.1667 | 12.70 uA | 1.07 pF | 1550 / 7095 um2 | 0.0130 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.712 V | 0.2 | 12.78 uA | 0.95 pF | 1371 / 7095 um2 | 0.0127 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.765 V | 0.2 | 12.93 uA | 0.89 pF | 1293 / 7095 um2 | 0.0126 mm2 | holds |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.654 V | 0.1667 | 13.62 uA | 1.08 pF | 1526 / 7095 um2 | 0.0129 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.535 V | 0.1667 | 7.35 uA | 0.82 pF | 1297 / 6875 um2 | 0.0123 mm2 | misses (behavioural) |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.523 V | 0.125 | 8.15 uA | 0.71 pF | 1286 / 6875 um2 | 0.0122 mm2 | holds; range with its bias levels 0.523 V below the spec's ota_swing 0.533 V |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.710 V | 0.3333 | 11.47 uA | 0.88 pF | 1476 / 7095 um2 | 0.0129 mm2 | misses |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.712 V | 0.3333 | 12.50 uA | 0.90 pF | 1500 / 7095 um2 | 0.0129 mm2 | misses |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.355 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.355 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.580 V | 0.1667 | 7.42 uA | 0.83 pF | 1312 / 6875 um2 | 0.0123 mm2 | holds |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.528 V | 0.25 | 7.08 uA | 0.93 pF | 1655 / 6875 um2 | 0.0128 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.587 V | 0.125 | 7.54 uA | 0.72 pF | 1296 / 6875 um2 | 0.0123 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.587 V | 0.2 | 7.75 uA | 0.79 pF | 1505 / 6875 um2 | 0.0126 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.528 V | 0.125 | 7.75 uA | 1.03 pF | 1580 / 6875 um2 | 0.0127 mm2 | holds |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.528 V | 0.2 | 7.84 uA | 0.90 pF | 1735 / 6875 um2 | 0.0129 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.528 V | 0.1 | 7.90 uA | 0.83 pF | 1462 / 6875 um2 | 0.0125 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.472 V | 0.2 | 7.95 uA | 1.01 pF | 1747 / 6875 um2 | 0.0129 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.334 V | 0.1 | 8.02 uA | 1.32 pF | 2028 / 6875 um2 | 0.0134 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.472 V | 0.125 | 8.03 uA | 1.09 pF | 1684 / 6875 um2 | 0.0128 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.406 V | 0.08333 | 8.12 uA | 1.04 pF | 1840 / 6875 um2 | 0.0131 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.472 V | 0.1 | 8.17 uA | 0.89 pF | 1573 / 6875 um2 | 0.0127 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.375 V | 0.08333 | 8.28 uA | 1.02 pF | 1820 / 6875 um2 | 0.0130 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.406 V | 0.1 | 8.33 uA | 1.28 pF | 1941 / 6875 um2 | 0.0132 mm2 | holds |
+| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.333 V | 0.0625 | 8.54 uA | 1.25 pF | 2191 / 6875 um2 | 0.0136 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.1 | 8.83 uA | 1.27 pF | 1931 / 6875 um2 | 0.0132 mm2 | holds |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.426 V | 0.125 | 9.59 uA | 1.17 pF | 2212 / 6875 um2 | 0.0136 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.397 V | 0.125 | 10.05 uA | 1.16 pF | 2201 / 6875 um2 | 0.0136 mm2 | holds |
+| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.333 V | 0.125 | 10.13 uA | 1.32 pF | 2545 / 6875 um2 | 0.0141 mm2 | holds |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.731 V | 0.25 | 10.35 uA | 0.75 pF | 1374 / 7095 um2 | 0.0127 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.25 | 10.67 uA | 0.75 pF | 1373 / 7095 um2 | 0.0127 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.731 V | 0.1667 | 11.52 uA | 0.71 pF | 1186 / 7095 um2 | 0.0124 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.1667 | 11.62 uA | 0.71 pF | 1185 / 7095 um2 | 0.0124 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.543 V | 0.125 | 11.87 uA | 0.90 pF | 1483 / 7095 um2 | 0.0129 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.125 | 12.18 uA | 0.89 pF | 1482 / 7095 um2 | 0.0129 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.2 | 12.28 uA | 0.89 pF | 1618 / 7095 um2 | 0.0131 mm2 | holds |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.543 V | 0.2 | 12.41 uA | 1.00 pF | 1849 / 7095 um2 | 0.0134 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.543 V | 0.1667 | 12.59 uA | 1.10 pF | 1577 / 7095 um2 | 0.0130 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.1667 | 12.89 uA | 1.10 pF | 1577 / 7095 um2 | 0.0130 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.731 V | 0.2 | 12.99 uA | 0.92 pF | 1321 / 7095 um2 | 0.0126 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.2 | 12.99 uA | 0.98 pF | 1399 / 7095 um2 | 0.0127 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.2 | 13.15 uA | 0.92 pF | 1320 / 7095 um2 | 0.0126 mm2 | holds |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.675 V | 0.1667 | 13.45 uA | 1.11 pF | 1560 / 7095 um2 | 0.0130 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.3333 | 12.73 uA | 0.92 pF | 1520 / 7095 um2 | 0.0129 mm2 | misses |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 1000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.307 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | telescopic: the sized OTAs' range 0.299 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.319 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.313 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.523 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.523 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.426 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | folded: the sized OTAs' range 0.580 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 434 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.631 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.631 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.584 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 689 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | folded: the sized OTAs' range 0.737 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.376 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.443 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 501 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 882 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 1450 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.632 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.599 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 759 < 3000 at ('fs', '125') even with L = 6.51 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | folded: the sized OTAs' range 0.755 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.687 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 2.54 uA | 2.54 uA | 12.24 uS | 30.77 MHz | 63 fF | 0.749 | 0.518 + 0.758 V | ss/125 (hold (drives Cs2)) | 540 (54.6 dB, ff/125; need 128) | 0.601 V | 1.22e-04 | in 1.40/1.35; casc_x 2.90/0.22; casc_y 0.72/0.22; src_y 1.71/5.18; tail 2.09/0.22 | src_y 0.19/0.23, 0.30, casc_y 0.06/0.07, 0.13, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.17 |
-| OTA2 | 1.59 uA | 1.59 uA | 7.40 uS | 27.08 MHz | 43 fF | 0.541 | 0.231 + 0.063 V | ss/125 (hold (comparator)) | 545 (54.7 dB, ff/125; need 128) | 0.604 V | 9.95e-04 | in 0.42/0.62; casc_x 1.82/0.22; casc_y 0.45/0.22; src_y 0.52/2.52; tail 1.31/0.22 | src_y 0.19/0.23, 0.30, casc_y 0.06/0.07, 0.13, casc_x 0.06/0.07, 0.13, in 0.21/0.23, 0.29, tail 0.10/0.12, 0.17 |
-OTA1: tail current set by settling (settling alone 2.54 uA, planned 2.54 uA; spec floors 11.8 MHz x 1.1, lowest ft 26 MHz at ss/125); range with its bias levels 0.601 V (the stack's 0.609 V); levels: vbcy (L 4.46 um: VDS ss/125 0.301, tt/27 0.229, ff/-40 0.177 V); vcmi (L 3.17 um: VDS ss/125 0.195, tt/27 0.154, ff/-40 0.124 V); vbcx (L 1.65 um: VDS ss/125 0.461, tt/27 0.365, ff/-40 0.310 V).
-OTA2: tail current set by settling (settling alone 1.59 uA, planned 1.59 uA; spec floors 13.4 MHz x 1.1, lowest ft 24 MHz at ss/125); range with its bias levels 0.604 V (the stack's 0.612 V); levels: vbcy (L 6.87 um: VDS ss/125 0.301, tt/27 0.238, ff/-40 0.195 V); vcmi (L 1.31 um: VDS ss/125 0.176, tt/27 0.141, ff/-40 0.120 V); vbcx (L 2.41 um: VDS ss/125 0.458, tt/27 0.364, ff/-40 0.307 V).
+| OTA1 | 2.33 uA | 2.33 uA | 11.28 uS | 22.23 MHz | 81 fF | 0.817 | 0.324 + 0.886 V | ss/125 (integrate) | 537 (54.6 dB, ff/125; need 128) | 0.580 V | 1.22e-04 | in 1.31/1.35; casc_x 2.66/0.22; casc_y 0.66/0.22; src_y 1.91/5.14; tail 6.72/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+| OTA2 | 1.58 uA | 1.58 uA | 7.56 uS | 20.27 MHz | 59 fF | 0.561 | 0.404 + 0.238 V | ss/125 (integrate) | 534 (54.5 dB, ff/125; need 128) | 0.576 V | 8.29e-04 | in 0.42/0.66; casc_x 1.80/0.22; casc_y 0.45/0.22; src_y 0.61/2.49; tail 4.55/0.90 | src_y 0.17/0.21, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+OTA1: tail current set by settling (settling alone 2.33 uA, planned 2.33 uA; spec floors 11.8 MHz x 1.1, lowest ft 18.8 MHz at ss/125); range with its bias levels 0.580 V (the stack's 0.587 V); levels: vbcy (L 4.36 um: VDS ss/125 0.284, tt/27 0.218, ff/-40 0.169 V); vcmi (L 4.12 um: VDS ss/125 0.220, tt/27 0.178, ff/-40 0.145 V); vbcx (L 2.19 um: VDS ss/125 0.510, tt/27 0.403, ff/-40 0.339 V).
+OTA2: tail current set by settling (settling alone 1.58 uA, planned 1.58 uA; spec floors 13.4 MHz x 1.1, lowest ft 17.2 MHz at ss/125); range with its bias levels 0.576 V (the stack's 0.584 V); levels: vbcy (L 6.46 um: VDS ss/125 0.286, tt/27 0.226, ff/-40 0.186 V); vcmi (L 1.80 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.143 V); vbcx (L 3.21 um: VDS ss/125 0.512, tt/27 0.410, ff/-40 0.345 V).
 
 | current | value |
 |---|---|
-| OTA1 | 2.54 uA |
-| OTA2 | 1.59 uA |
-| bias | 9.86 uA |
+| OTA1 | 2.33 uA |
+| OTA2 | 1.58 uA |
+| bias | 9.38 uA |
 | comparator | 0.09 uA |
 | clock | 0.28 uA |
-| reference_pins | 0.14 uA |
-| **total (VDD)** | **14.37 uA** |
-| bias leg | 0.80 uA |
+| reference_pins | 0.25 uA |
+| **total (VDD)** | **13.66 uA** |
+| bias leg | 0.79 uA |
 
-Capacitors: Cs1 21.8 fF (plate 3.16 um), Ci1 109.2 fF, Cs2 9.2 fF, Cd2 0.0 fF, Ci2 18.5 fF, CMFB plates 9.2 fF, comparator sum 92.5 / 92.5 / 9.2 fF (y2 / y1 / u); MIM total 0.78 pF.
-MOSFETs: 137 (OTA1 25, OTA2 25, bias 20, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 1498 um2, devices 7535 um2; MIM beside the devices: 9033 um2 of blocks x1.5 floorplan = **0.0135 mm2** (x2.56, the first design's floorplan overhead: 0.0231 mm2).
-FoMS (Schreier) = 159.5 dB at the nominal prediction.
+Capacitors: Cs1 41.0 fF (plate 4.38 um), Ci1 246.3 fF, Cs2 27.7 fF, Cd2 9.2 fF, Ci2 55.5 fF, CMFB plates 9.2 fF; MIM total 0.83 pF.
+MOSFETs: 133 (OTA1 25, OTA2 25, bias 16, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 1312 um2, devices 7315 um2; MIM beside the devices: 8627 um2 of blocks x1.5 floorplan = **0.0129 mm2** (x2.56, the first design's floorplan overhead: 0.0221 mm2).
+FoMS (Schreier) = 159.6 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.61 dB; Cs1 halved 71.11 dB (needs <= 71.5: yes); worst at 90 % supply 72.82 dB at slow (ss/125 72.82, ff/-40 74.25, MIM low 73.12; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -81.5, ota1_thermal -80.8, ota1_flicker -83.6, kTC_int2 -100.8, ota2 -103.4, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.48 dB; Cs1 halved 71.27 dB (needs <= 71.5: yes); worst at 90 % supply 72.71 dB at slow (ss/125 72.71, ff/-40 74.09, MIM low 73.00; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -81.8, ota1_thermal -80.7, ota1_flicker -82.7, kTC_int2 -100.2, ota2 -101.0, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.73 dB (73.27..74.51); cs_half 71.32 dB (70.65..72.08); slow 72.98 dB (72.11..73.63); fast 74.49 dB (73.85..75.31); mim_low 73.44 dB (72.73..74.02). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.83 dB (73.35..74.64); cs_half 71.49 dB (70.85..72.27); slow 72.97 dB (72.23..73.75); fast 74.40 dB (73.47..75.27); mim_low 73.45 dB (72.62..74.03). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.7 dB, f 0.25: 75.3 dB, f 0.125: 16.5 dB, f 0.0625: -23.9 dB, f 0.03125: -23.9 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.6 dB, f 0.25: 52.2 dB, f 0.125: -15.7 dB, f 0.0625: -23.2 dB, f 0.03125: -20.0 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.25 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -255,15 +255,15 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | supply_sky130 | supply voltage | = 1.8 | = 1.8 |  | V | SNDR also held at 1.62 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 30.77 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 27.08 (sized to the plan) | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 22.23 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 20.27 (sized to the plan) | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0009947 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0008289 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 10.63 | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 1.881 | V/us | as above | ss, -40, 125 |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5707 (sized to the plan) | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 12.39 | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 4.844 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5326 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
@@ -272,4 +272,4 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | <= -76.03 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | <= -75.83 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
