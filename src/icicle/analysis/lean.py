@@ -127,8 +127,8 @@ ASSUME = {
     "veff_in": 0.17, "veff_src": 0.17, "veff_casc": 0.12, "veff_tail": 0.17,
     # the tail's length (x Lmin): its reference vbt is its replica as a diode (VDS = VGS), the
     # tail in the OTA sits ~0.35 V lower; the output CM is off by the VGS that costs, ~ lambda
-    # x 0.35 V x Veff / 2: at 1.5 Lmin the benches put it at 14-27 mV (sky130) against the
-    # spec's 30 mV, lambda ~ 1/L
+    # x 0.35 V x Veff / 2: at 1.5 Lmin the benches put it at 14-27 mV on the 1.8 V kit
+    # against the spec's 30 mV, lambda ~ 1/L
     "l_tail_lmin": 6.0,
     "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
     # the spec's OTA floors (unity-gain frequency, slew: spec_floors) are met at every corner
@@ -702,7 +702,8 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             "vds_cm": vds,
             "psd": psd, "psd_flicker": psd_fl, "f_corner": psd_fl / psd,
             "cgs_in": cgg(f[X], m_in["w"], m_in["l"]),
-            "devices": {k: {x: d[x] for x in ("w", "l", "id", "gm", "veff")}
+            "devices": {k: {x: d[x] for x in ("w", "l", "id", "gm", "veff", "matched", "veff_op")
+                            if x in d}
                         for k, d in devs.items()},
             "dev_area_um2": sum((1 if r == "tail" else 2) * d["w"] * d["l"]
                                 for r, d in devs.items()),
@@ -1463,7 +1464,7 @@ def table_md(p: dict) -> str:
         o = p[k]
         fl = o.get("floor") or {}
         b = o.get("bias") or {}
-        lv = "; ".join(f"{n} (L {x['t']['l']:.2f} um: VDS " + ", ".join(
+        lv = "; ".join(f"{n} (L {x['t']['ns']} x {x['t']['l']:.2f} um: VDS " + ", ".join(
             f"{c} {v:.3f}" for c, v in x["v_below_at"].items()) + " V)"
             for n, x in (b.get("levels") or {}).items())
         L.append(f"{k.upper()}: tail current set by {fl.get('set_by', '-')} (settling alone "

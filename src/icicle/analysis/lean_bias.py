@@ -57,8 +57,12 @@ RAIL = {"nmos": "vss", "pmos": "vdd"}
 
 I_LEG_AIM = 0.5e-6        # a mirror leg carries its device's current / n, n the largest
 #                           number of units the widths allow, down to about this
-L_GRID = 14               # lengths tried for a level's triode device, 2 Lmin .. L_MAX_UM
+L_GRID = 18               # lengths tried for a level's triode device, 2 Lmin .. L_CHAIN_UM
 L_MAX_UM = 16.0           # inside both kits' model bins at the narrowest width (20 um stalls sky130's op)
+# a triode device longer than L_MAX_UM is drawn as a chain of equal devices in series (gates
+# and bodies common): a level that holds two stacked devices (the telescopic pair over its
+# tail) at a 1.62 V supply needs ~0.5-0.6 V across it
+L_CHAIN_UM = 64.0
 LEVEL_BENCH = ROOT / "benches" / "device" / "mos_tb-level.spice"
 CORNERS = (("ss", "125"), ("tt", "27"), ("ff", "-40"))   # the slow corner first
 
@@ -108,9 +112,12 @@ def _level_job(kit, corner: tuple, legs: list[dict], vdd: float) -> ng.Job:
         lines.append(f"B{j} vdd g{j} I={lg['i']:.6g}*tanh(max(v(vdd)-v(g{j}),0)/0.05)"
                      if k == "nmos" else
                      f"B{j} g{j} vss I={lg['i']:.6g}*tanh(max(v(g{j})-v(vss),0)/0.05)")
-        lines += [kit.mos(f"c{j}", k, f"g{j}", f"g{j}", f"a{j}", r, w=lg["top"]["w"],
-                          l=lg["top"]["l"]),
-                  kit.mos(f"t{j}", k, f"a{j}", f"g{j}", r, r, w=lg["t"]["w"], l=lg["t"]["l"])]
+        lines.append(kit.mos(f"c{j}", k, f"g{j}", f"g{j}", f"a{j}", r, w=lg["top"]["w"],
+                             l=lg["top"]["l"]))
+        ns, l_seg = chain(kit, lg["t"]["l"])
+        nodes = [f"a{j}"] + [f"a{j}_{q}" for q in range(1, ns)] + [r]
+        lines += [kit.mos(f"t{j}_{q}", k, nodes[q], f"g{j}", nodes[q + 1], r,
+                          w=lg["t"]["w"], l=l_seg) for q in range(ns)]
         prints += [f"let vb{j} = abs(v(a{j}) - v({r}))", f"print vb{j}",
                    f"let lv{j} = abs(v(g{j}) - v({r}))", f"print lv{j}"]
     return ng.Job(name=f"{corner[0]}_{corner[1]}", bench=LEVEL_BENCH, kit=kit,
@@ -122,6 +129,13 @@ def _level_job(kit, corner: tuple, legs: list[dict], vdd: float) -> ng.Job:
 def _snap(kit, x: float) -> float:
     g = kit.grid
     return round(round(x / g) * g, 6)
+
+
+def chain(kit, l: float) -> tuple[int, float]:
+    """A triode device of length l as ns equal devices in series of at most L_MAX_UM each:
+    (ns, each one's length on the kit's grid)."""
+    ns = max(1, math.ceil(l / L_MAX_UM - 1e-9))
+    return ns, _snap(kit, l / ns)
 
 
 def _units(w: float, n: int, kit) -> float:
@@ -180,7 +194,7 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     # saturation voltage + margin at each corner and at the plan's VDS at the slow corner;
     # the VDS it gives at each corner interpolated on the grid (the benches measure it)
     wd = Path(workdir)
-    ls = [_snap(kit, x) for x in np.geomspace(2 * lmin, L_MAX_UM, L_GRID)]
+    ls = [_snap(kit, x) for x in np.geomspace(2 * lmin, L_CHAIN_UM, L_GRID)]
     # under a constant-gm bias every current follows the corner (the plan's factor)
     scale = {c: float(p_ota.get("i_scale_corners", {}).get("/".join(c), 1.0)) for c in CORNERS}
 
@@ -229,10 +243,11 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
                                     f"the triode device's range (L {ls[0]}..{ls[-1]} um)")
             o = np.argsort(v)
             lreq.append(float(np.exp(np.interp(req[c], v[o], np.log(np.array(ls_j)[o])))))
-        l_t = _snap(kit, max(lreq) * 1.02)
+        ns, l_seg = chain(kit, max(lreq) * 1.02)
+        l_t = ns * l_seg
         levels[name] = {"kind": k, "i": devs[top]["id"] / units[top]["n"], "below": list(below),
                         "top": top, "top_unit": {"w": units[top]["w"], "l": devs[top]["l"]},
-                        "t": {"w": wmin, "l": l_t},
+                        "t": {"w": wmin, "l": l_seg, "ns": ns},
                         "v_need": {"/".join(c): req[c] for c in CORNERS},
                         "v_plan_slow": sum(vds(r) for r in below),
                         "v_below_at": {"/".join(c): float(np.interp(math.log(l_t), np.log(ls_j),
@@ -250,7 +265,7 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     below = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "nmos")
     above = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "pmos")
     i_bias = sum(lg["i"] for lg in legs.values()) + sum(x["i"] for x in levels.values())
-    n_mos = len(legs) + 2 * len(levels)
+    n_mos = len(legs) + sum(1 + x["t"]["ns"] for x in levels.values())
     return {"units": units, "legs": legs, "levels": levels, "cmfb": cmfb,
             "cm_out": {"above_vss": below, "below_vdd": above},
             "i_bias": i_bias, "n_mos": n_mos}

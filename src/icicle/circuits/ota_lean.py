@@ -152,8 +152,13 @@ def bias(kit: Kit, plan: dict, which: str = "ota1") -> Subckt:
         k = lv["kind"]
         s.mos(f"l{node}", k, node, node, f"{node}_a", RAIL[k], lv["top_unit"]["w"],
               lv["top_unit"]["l"], role=f"level {node}: {lv['top']} replica (diode)")
-        s.mos(f"l{node}_t", k, f"{node}_a", node, RAIL[k], RAIL[k], lv["t"]["w"], lv["t"]["l"],
-              role=f"level {node}: triode device (its VDS the held devices')")
+        # the triode device, a chain of ns equal devices in series where it is long
+        ns = lv["t"].get("ns", 1)
+        chain = [f"{node}_a"] + [f"{node}_t{q}" for q in range(1, ns)] + [RAIL[k]]
+        for q in range(ns):
+            s.mos(f"l{node}_t" + (f"{q}" if ns > 1 else ""), k, chain[q], node, chain[q + 1],
+                  RAIL[k], lv["t"]["w"], lv["t"]["l"],
+                  role=f"level {node}: triode device (its VDS the held devices')")
     return s
 
 
