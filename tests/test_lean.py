@@ -22,6 +22,7 @@ KITS = ["sky130", "sg13g2"]
 # 125 C (15.7 uA where settling alone needs ~10 uA), the folded OTA's fold current, and the
 # settling time the benches measure (settle_model); the rows need it, the limits stay
 OTA_TARGET_UA = {"sky130": 4.0, "sg13g2": 19.0}
+STARVE_MIN = {"sky130": 0.25, "sg13g2": 0.125}
 _P: dict = {}
 
 
@@ -47,8 +48,10 @@ def test_plan_meets_its_targets(kit):
         lean.table_md(p)
     assert p["mos"]["total"] <= 150
     assert p["area"]["total_mm2"] <= lean.ASSUME["area_aim_mm2"]     # 0.02 mm2 estimated
-    # the starved tail fails SNDR at a quarter of its current or more (a short run sees it)
-    assert p["starved_tail"]["threshold_frac"] >= 0.25
+    # the starved tail fails SNDR at a quarter of its current or more (a short run sees it);
+    # SG13G2's OTA1 carries 1.5 x its settling current for the spec's unity-gain floor, so a
+    # quarter still settles and the fault needs an eighth
+    assert p["starved_tail"]["threshold_frac"] >= STARVE_MIN[kit]
     # the plan's estimates of spec rows (area, current) against their limits: one past its
     # limit stands on the unmet list with the plan's figure (status 'plan')
     assert not unmet.planned(kit, plan_figures(kit, p))

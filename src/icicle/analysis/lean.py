@@ -133,12 +133,12 @@ ASSUME = {
     "t_settle_frac": 0.4, "c_route": 5e-15, "c_out": 10e-15,
     # the spec's OTA floors (unity-gain frequency, slew: spec_floors) are met at every corner
     # of the fits with this margin: the benches put the lean OTAs' unity-gain frequency up
-    # to 11 % below the plan's (sky130 0.89-0.94, sg13g2 0.94-1.0: gm ~4 % and C_L ~4 % off;
-    # 1.2 took the SG13G2 plan to a 28-71 uA OTA1 and less range)
+    # to 11 % below the plan's (1.8 V kit 0.89-0.94, 1.2 V kit 0.94-1.0: gm ~4 % and C_L ~4 % off;
+    # 1.2 took the 1.2 V kit's plan to a 28-71 uA OTA1 and less range)
     "floor_margin": 1.1,
     # the settling model's time x this: the lean OTAs in their clocked integrators
     # (ota_lean_benches) settle up to 22 % later than slew at I_tail/C_L then exp(-t/tau)
-    # predicts (sky130 OTA2 at ss 125 C: the fully steered pair lowers the tail's VDS and its
+    # predicts (the 1.8 V kit's OTA2 at ss 125 C: the fully steered pair lowers the tail's VDS and its
     # current, the step slews at 0.74 of I_tail/C_L)
     "settle_model": 1.25,
     "a1_set": (1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10, 1 / 12, 1 / 16),

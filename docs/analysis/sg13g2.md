@@ -77,15 +77,15 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
 | folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.220 V | 0.1667 | 21.72 uA | 1.56 pF | 3267 / 7095 um2 | 0.0155 mm2 | holds; range with its bias levels 0.220 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.0625 | 13.20 uA | 5.04 pF | 7989 / 6875 um2 | 0.0120 mm2 | misses (bias: level vbcx: VDS 0.327 V at ff/-40 outside the triode device's range (L 0.26..16.0 um)) |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.225 V | 0.1 | 16.29 uA | 2.12 pF | 3799 / 7095 um2 | 0.0163 mm2 | misses (bias: with the levels' range loss {'src_y': 0.03177561912074772, 'src_x': 0.05241896991079126}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.019 V | 0.125 | 16.65 uA | 2.60 pF | 4947 / 7095 um2 | 0.0181 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11703347858648466, 'src_x': 0.13715519234780466}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.018 V | 0.1 | 19.91 uA | 4.31 pF | 6564 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11676341328914125, 'src_x': 0.13591716707667245}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.018 V | 0.1667 | 23.63 uA | 3.61 pF | 5828 / 7095 um2 | 0.0194 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11878106076086542, 'src_x': 0.14251475068695213}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.219 V | 0.125 | 26.52 uA | 3.29 pF | 5084 / 7095 um2 | 0.0183 mm2 | holds; range with its bias levels 0.219 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.195 V | 0.1 | 28.44 uA | 4.41 pF | 6628 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05025680649821401, 'src_x': 0.026006994142070583}: OTA1 (folded): DC gain 63 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.027 V | 0.0625 | 13.20 uA | 5.04 pF | 7989 / 6875 um2 | 0.0120 mm2 | misses (bias: with the levels' range loss {'src_y': 0.055278294942385287, 'in': 0.12597078564617703}: OTA1 (telescopic): DC gain 0 < 128 at ('fs', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.1 | 16.29 uA | 2.12 pF | 3799 / 7095 um2 | 0.0163 mm2 | misses (bias: with the levels' range loss {'src_y': 0.03126521793931181, 'src_x': 0.0525132884827173}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.019 V | 0.125 | 16.65 uA | 2.60 pF | 4947 / 7095 um2 | 0.0181 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11648404106338028, 'src_x': 0.13742730314185508}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.017 V | 0.1 | 19.91 uA | 4.31 pF | 6564 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11656671449602451, 'src_x': 0.1352090587648126}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.019 V | 0.1667 | 23.63 uA | 3.61 pF | 5828 / 7095 um2 | 0.0194 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11901391009555606, 'src_x': 0.14228225116987003}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.220 V | 0.125 | 26.52 uA | 3.29 pF | 5084 / 7095 um2 | 0.0183 mm2 | holds; range with its bias levels 0.219 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.195 V | 0.1 | 28.44 uA | 4.41 pF | 6628 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05055837815659625, 'src_x': 0.025362664639737353}: OTA1 (folded): DC gain 63 < 3000 at ('ss', '125') even with L = 5.64 um) |
 | folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.222 V | 0.2 | 30.35 uA | 2.32 pF | 3925 / 7095 um2 | 0.0165 mm2 | holds; range with its bias levels 0.222 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.185 V | 0.125 | 32.67 uA | 2.51 pF | 4627 / 7095 um2 | 0.0176 mm2 | misses (bias: with the levels' range loss {'src_y': 0.052977552311575526, 'src_x': 0.04912897731773924}: OTA1 (folded): DC gain 52 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.185 V | 0.125 | 32.67 uA | 2.51 pF | 4627 / 7095 um2 | 0.0176 mm2 | misses (bias: with the levels' range loss {'src_y': 0.053139382719099626, 'src_x': 0.048413935676333564}: OTA1 (folded): DC gain 52 < 3000 at ('ss', '125') even with L = 5.64 um) |
 | telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.1 | 54.41 uA | 20.13 pF | 25717 / 6875 um2 | 0.0386 mm2 | holds; range 0.155 V below the spec's ota_swing 0.250 V |
 | folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.195 V | 0.2 | 73.86 uA | 2.63 pF | 4445 / 7095 um2 | 0.0173 mm2 | holds; range with its bias levels 0.189 V below the spec's ota_swing 0.250 V |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
@@ -128,9 +128,9 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | OTA1 | 15.70 uA | 15.70 uA | 38.72 uS | 35.89 MHz | 172 fF | 0.861 | 0.216 + 1.219 V | ss/125 (integrate) | 134 (42.6 dB, ss/125; need 128) | 0.220 V | 1.22e-04 | in 1.87/2.34; casc_x 2.34/0.27; casc_y 8.65/0.27; src_y 38.21/5.86; tail 4.11/0.78; src_x 3.80/4.67 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.34 |
-| OTA2 | 2.89 uA | 2.89 uA | 7.10 uS | 46.30 MHz | 24 fF | 0.435 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.223 V | 6.22e-04 | in 0.15/1.03; casc_x 0.43/0.27; casc_y 1.59/0.27; src_y 3.05/2.57; tail 0.75/0.78; src_x 0.30/2.05 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-OTA1: tail current set by spec floor (settling alone 5.34 uA, planned 7.85 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.220 V (the stack's 0.227 V); levels: vbcy (L 3.39 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 8.14 um: VDS ss/125 0.340, tt/27 0.238, ff/-40 0.178 V); vcmi (L 9.12 um: VDS ss/125 0.244, tt/27 0.183, ff/-40 0.149 V).
-OTA2: tail current set by settling (settling alone 1.44 uA, planned 1.44 uA; spec floors 16.9 MHz x 1.1, lowest ft 35.6 MHz at ss/125); range with its bias levels 0.223 V (the stack's 0.231 V); levels: vbcy (L 3.44 um: VDS ss/125 0.326, tt/27 0.239, ff/-40 0.172 V); vbcx (L 11.15 um: VDS ss/125 0.337, tt/27 0.238, ff/-40 0.182 V); vcmi (L 4.21 um: VDS ss/125 0.243, tt/27 0.181, ff/-40 0.146 V).
+| OTA2 | 2.89 uA | 2.89 uA | 7.10 uS | 46.30 MHz | 24 fF | 0.435 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.224 V | 6.22e-04 | in 0.15/1.03; casc_x 0.43/0.27; casc_y 1.59/0.27; src_y 3.05/2.57; tail 0.75/0.78; src_x 0.30/2.05 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+OTA1: tail current set by spec floor (settling alone 5.34 uA, planned 7.85 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.220 V (the stack's 0.227 V); levels: vbcy (L 1 x 3.38 um: VDS ss/125 0.326, tt/27 0.239, ff/-40 0.172 V); vbcx (L 1 x 8.12 um: VDS ss/125 0.341, tt/27 0.238, ff/-40 0.178 V); vcmi (L 1 x 9.14 um: VDS ss/125 0.244, tt/27 0.183, ff/-40 0.149 V).
+OTA2: tail current set by settling (settling alone 1.44 uA, planned 1.44 uA; spec floors 16.9 MHz x 1.1, lowest ft 35.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.231 V); levels: vbcy (L 1 x 3.44 um: VDS ss/125 0.325, tt/27 0.238, ff/-40 0.171 V); vbcx (L 1 x 11.12 um: VDS ss/125 0.337, tt/27 0.239, ff/-40 0.182 V); vcmi (L 1 x 4.20 um: VDS ss/125 0.243, tt/27 0.181, ff/-40 0.147 V).
 
 | current | value |
 |---|---|
@@ -151,9 +151,9 @@ FoMS (Schreier) = 159.1 dB at the nominal prediction.
 SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.92 dB; Cs1 halved 71.02 dB (needs <= 71.5: yes); worst at 90 % supply 73.15 dB at slow (ss/125 73.15, ff/-40 74.55, MIM low 73.56; needs >= 72.5: yes).
 In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.7, ota1_thermal -81.8, ota1_flicker -84.1, kTC_int2 -86.8, ota2 -85.6, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.17 dB (73.71..74.92); cs_half 71.22 dB (70.78..72.07); slow 73.29 dB (72.88..74.02); fast 74.70 dB (74.11..75.49); mim_low 73.72 dB (73.26..74.49). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.18 dB (73.71..74.93); cs_half 71.19 dB (70.66..72.07); slow 73.27 dB (72.89..74.02); fast 74.74 dB (74.11..75.49); mim_low 73.75 dB (73.24..74.49). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.7 dB, f 0.25: 75.1 dB, f 0.125: -19.9 dB, f 0.0625: -23.7 dB, f 0.03125: -14.8 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.6 dB, f 0.25: 75.1 dB, f 0.125: -19.9 dB, f 0.0625: -23.7 dB, f 0.03125: -14.8 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)

@@ -76,7 +76,7 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.580 V | 0.1667 | 7.42 uA | 0.83 pF | 1312 / 6875 um2 | 0.0123 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.579 V | 0.1667 | 7.42 uA | 0.83 pF | 1312 / 6875 um2 | 0.0123 mm2 | holds |
 | telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.528 V | 0.25 | 7.08 uA | 0.93 pF | 1655 / 6875 um2 | 0.0128 mm2 | holds |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.587 V | 0.125 | 7.54 uA | 0.72 pF | 1296 / 6875 um2 | 0.0123 mm2 | holds |
 | telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.587 V | 0.2 | 7.75 uA | 0.79 pF | 1505 / 6875 um2 | 0.0126 mm2 | holds |
@@ -127,10 +127,10 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 2.33 uA | 2.33 uA | 11.28 uS | 22.23 MHz | 81 fF | 0.817 | 0.324 + 0.886 V | ss/125 (integrate) | 537 (54.6 dB, ff/125; need 128) | 0.580 V | 1.22e-04 | in 1.31/1.35; casc_x 2.66/0.22; casc_y 0.66/0.22; src_y 1.91/5.14; tail 6.72/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+| OTA1 | 2.33 uA | 2.33 uA | 11.28 uS | 22.23 MHz | 81 fF | 0.817 | 0.324 + 0.886 V | ss/125 (integrate) | 537 (54.6 dB, ff/125; need 128) | 0.579 V | 1.22e-04 | in 1.31/1.35; casc_x 2.66/0.22; casc_y 0.66/0.22; src_y 1.91/5.14; tail 6.72/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
 | OTA2 | 1.58 uA | 1.58 uA | 7.56 uS | 20.27 MHz | 59 fF | 0.561 | 0.404 + 0.238 V | ss/125 (integrate) | 534 (54.5 dB, ff/125; need 128) | 0.576 V | 8.29e-04 | in 0.42/0.66; casc_x 1.80/0.22; casc_y 0.45/0.22; src_y 0.61/2.49; tail 4.55/0.90 | src_y 0.17/0.21, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
-OTA1: tail current set by settling (settling alone 2.33 uA, planned 2.33 uA; spec floors 11.8 MHz x 1.1, lowest ft 18.8 MHz at ss/125); range with its bias levels 0.580 V (the stack's 0.587 V); levels: vbcy (L 4.36 um: VDS ss/125 0.284, tt/27 0.218, ff/-40 0.169 V); vcmi (L 4.12 um: VDS ss/125 0.220, tt/27 0.178, ff/-40 0.145 V); vbcx (L 2.19 um: VDS ss/125 0.510, tt/27 0.403, ff/-40 0.339 V).
-OTA2: tail current set by settling (settling alone 1.58 uA, planned 1.58 uA; spec floors 13.4 MHz x 1.1, lowest ft 17.2 MHz at ss/125); range with its bias levels 0.576 V (the stack's 0.584 V); levels: vbcy (L 6.46 um: VDS ss/125 0.286, tt/27 0.226, ff/-40 0.186 V); vcmi (L 1.80 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.143 V); vbcx (L 3.21 um: VDS ss/125 0.512, tt/27 0.410, ff/-40 0.345 V).
+OTA1: tail current set by settling (settling alone 2.33 uA, planned 2.33 uA; spec floors 11.8 MHz x 1.1, lowest ft 18.8 MHz at ss/125); range with its bias levels 0.579 V (the stack's 0.587 V); levels: vbcy (L 1 x 4.35 um: VDS ss/125 0.284, tt/27 0.218, ff/-40 0.169 V); vcmi (L 1 x 4.13 um: VDS ss/125 0.220, tt/27 0.178, ff/-40 0.145 V); vbcx (L 1 x 2.17 um: VDS ss/125 0.510, tt/27 0.401, ff/-40 0.338 V).
+OTA2: tail current set by settling (settling alone 1.58 uA, planned 1.58 uA; spec floors 13.4 MHz x 1.1, lowest ft 17.2 MHz at ss/125); range with its bias levels 0.576 V (the stack's 0.584 V); levels: vbcy (L 1 x 6.42 um: VDS ss/125 0.285, tt/27 0.226, ff/-40 0.186 V); vcmi (L 1 x 1.80 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.143 V); vbcx (L 1 x 3.20 um: VDS ss/125 0.512, tt/27 0.411, ff/-40 0.345 V).
 
 | current | value |
 |---|---|
