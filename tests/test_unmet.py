@@ -178,6 +178,18 @@ LEAN = "lean"
 ROW = "ota1_gbw"                         # a min row of sky130 with a first-design 'fail' entry
 
 
+@pytest.fixture(scope="module")
+def bare(state):
+    """The committed state without sky130's own lean records and lean entries (the cases
+    below plant theirs on the first design's records of ROW)."""
+    st = dict(state)
+    st["recs"] = dict(state["recs"], sky130=[r for r in state["recs"]["sky130"]
+                                             if measured.design_of(r) != LEAN])
+    st["entries"] = [e for e in state["entries"]
+                     if not (e["kit"] == "sky130" and unmet.design_of(e) == LEAN)]
+    return st
+
+
 def _row(kit="sky130", rid=ROW):
     return next(r for r in spec.rows_for(ROWS, kit) if r["id"] == rid)
 
@@ -228,100 +240,100 @@ def test_records_of_two_designs_are_two_conditions(tmp_path):
                        base=tmp_path)
 
 
-def test_lean_fail_not_on_the_list(state):
+def test_lean_fail_not_on_the_list(bare):
     """(a) a lean FAIL just past the limit, no lean entry: the first design's entry of the
     same row does not cover it."""
     lim = float(_row()["limit"])
-    assert _fail_entry(state, row=ROW).get("design") is None
-    errs = run(state, recs=_with_lean(state, _lean_recs(state, [lim - 0.01, lim + 1.0])))
+    assert _fail_entry(bare, row=ROW).get("design") is None
+    errs = run(bare, recs=_with_lean(bare, _lean_recs(bare, [lim - 0.01, lim + 1.0])))
     assert len(errs) == 1, errs
     assert errs[0].startswith(f"sky130 {ROW} (design lean): FAIL not on the list"), errs
     assert "ota_lean_tb-ac" in errs[0]
 
 
-def test_lean_fail_on_the_list(state):
+def test_lean_fail_on_the_list(bare):
     """(b) the lean FAIL with a lean 'fail' entry holding its value; (c) a drifted value."""
     lim = float(_row()["limit"])
-    recs = _with_lean(state, _lean_recs(state, [lim - 0.01, lim + 1.0]))
-    assert not run(state, recs=recs,
-                   entries=state["entries"] + [_lean_entry(measured=lim - 0.01)])
-    errs = run(state, recs=recs, entries=state["entries"] + [_lean_entry(measured=lim - 1.0)])
+    recs = _with_lean(bare, _lean_recs(bare, [lim - 0.01, lim + 1.0]))
+    assert not run(bare, recs=recs,
+                   entries=bare["entries"] + [_lean_entry(measured=lim - 0.01)])
+    errs = run(bare, recs=recs, entries=bare["entries"] + [_lean_entry(measured=lim - 1.0)])
     assert errs == [f"entry ota1-gbw-lean-sky130: says measured {lim - 1.0!r}, the worst "
                     f"record says {lim - 0.01:.4g} MHz [ota_lean_tb-ac]"], errs
 
 
-def test_lean_entry_that_passes_is_stale(state):
+def test_lean_entry_that_passes_is_stale(bare):
     """(d) lean records at the limit (a min row: passes) with a lean 'fail' entry."""
     lim = float(_row()["limit"])
-    errs = run(state, recs=_with_lean(state, _lean_recs(state, lim)),
-               entries=state["entries"] + [_lean_entry(measured=lim - 0.01)])
+    errs = run(bare, recs=_with_lean(bare, _lean_recs(bare, lim)),
+               entries=bare["entries"] + [_lean_entry(measured=lim - 0.01)])
     assert len(errs) == 1, errs
     assert errs[0].startswith(f"entry ota1-gbw-lean-sky130: stale, sky130 {ROW} (design lean) "
                               "now passes"), errs
 
 
-def test_lean_entry_without_lean_records_is_stale(state):
+def test_lean_entry_without_lean_records_is_stale(bare):
     """(e) a lean entry and no lean record of its row: the first design's records do not
     hold it."""
     for status, extra in (("fail", {"measured": 11.0}), ("corners", {"corners": ["ss"]}),
                           ("no record", {"measured": "not built"})):
-        errs = run(state, entries=state["entries"] + [_lean_entry(status, **extra)])
+        errs = run(bare, entries=bare["entries"] + [_lean_entry(status, **extra)])
         assert errs == [f"entry ota1-gbw-lean-sky130: stale, the record of sky130 {ROW} "
                         "(design lean) is gone"], (status, errs)
 
 
-def test_lean_records_at_some_corners_need_a_lean_corners_entry(state):
+def test_lean_records_at_some_corners_need_a_lean_corners_entry(bare):
     """(f) lean records at tt 27 C only: the corner tokens they leave need a lean entry."""
     lim = float(_row()["limit"])
-    lean = _lean_recs(state, lim + 1.0,
+    lean = _lean_recs(bare, lim + 1.0,
                       keep=lambda r: r["corner"] == "tt" and float(r["temp"]) == 27.0)
     miss = ["ss", "ff", "sf", "fs", -40, 125]
-    recs = _with_lean(state, lean)
-    errs = run(state, recs=recs)
+    recs = _with_lean(bare, lean)
+    errs = run(bare, recs=recs)
     assert errs == [f"sky130 {ROW} (design lean): corners {miss} have no record and no list "
                     "entry"], errs
-    assert not run(state, recs=recs,
-                   entries=state["entries"] + [_lean_entry("corners", corners=miss)])
-    errs = run(state, recs=recs,
-               entries=state["entries"] + [_lean_entry("corners", corners=miss[:-1])])
+    assert not run(bare, recs=recs,
+                   entries=bare["entries"] + [_lean_entry("corners", corners=miss)])
+    errs = run(bare, recs=recs,
+               entries=bare["entries"] + [_lean_entry("corners", corners=miss[:-1])])
     assert errs == [f"entry ota1-gbw-lean-sky130: lists corners {miss[:-1]}, the records "
                     f"leave {miss} uncovered"], errs
 
 
-def test_lean_records_leave_the_first_design_alone(state):
+def test_lean_records_leave_the_first_design_alone(bare):
     """(g) lean records that all pass do not make the first design's entry stale; without
     first-design records that entry is stale (gone) and the row has no first-design record,
     whatever the lean records say; first-design records do not hold a lean entry either."""
     lim = float(_row()["limit"])
-    first = _fail_entry(state, row=ROW)
-    lean = _lean_recs(state, lim + 1.0)
-    assert not run(state, recs=_with_lean(state, lean))
-    recs = _with_lean(state, lean)
+    first = _fail_entry(bare, row=ROW)
+    lean = _lean_recs(bare, lim + 1.0)
+    assert not run(bare, recs=_with_lean(bare, lean))
+    recs = _with_lean(bare, lean)
     recs["sky130"] = [r for r in recs["sky130"] if r["id"] != ROW or r.get("design") == LEAN]
-    errs = run(state, recs=recs)
+    errs = run(bare, recs=recs)
     assert errs == [f"entry {first['id']}: stale, the record of sky130 {ROW} is gone",
                     f"sky130 {ROW}: neither a committed record nor a list entry"], errs
     # and the other way: first-design records that pass do not make a lean entry stale
-    recs = _with_lean(state, _lean_recs(state, [lim - 0.01, lim + 1.0]))
+    recs = _with_lean(bare, _lean_recs(bare, [lim - 0.01, lim + 1.0]))
     for r in recs["sky130"]:
         if r["id"] == ROW and r.get("design") is None:
             r["value"] = lim
-    errs = run(state, recs=recs, entries=state["entries"] + [_lean_entry(measured=lim - 0.01)])
+    errs = run(bare, recs=recs, entries=bare["entries"] + [_lean_entry(measured=lim - 0.01)])
     assert errs == [f"entry {first['id']}: stale, sky130 {ROW} now passes (worst {lim:.4g}): "
                     "take it off the list"], errs
 
 
-def test_fresh_holds_each_design_to_its_own_entries(state):
+def test_fresh_holds_each_design_to_its_own_entries(bare):
     """(h) fresh(): a lean FAIL in CI with only the first design's entry listed is reported;
     a listed lean failure that passes in CI at its failing conditions is stale."""
     from icicle import check
     lim = float(_row()["limit"])
-    committed = check.evaluate("sky130", recs=state["recs"]["sky130"])
-    one = _lean_recs(state, lim - 0.01)[:1]
+    committed = check.evaluate("sky130", recs=bare["recs"]["sky130"])
+    one = _lean_recs(bare, lim - 0.01)[:1]
     ev = check.evaluate("sky130", recs=one)
     errs = unmet.fresh("sky130", ev, committed=committed)
     assert len(errs) == 1 and errs[0].startswith("FAIL not on the list (design lean): "), errs
-    entries = state["entries"] + [_lean_entry(measured=lim - 0.01)]
+    entries = bare["entries"] + [_lean_entry(measured=lim - 0.01)]
     com_lean = committed + check.evaluate("sky130", recs=one)
     assert not unmet.fresh("sky130", ev, entries=entries, committed=com_lean)
     ev_ok = check.evaluate("sky130", recs=[dict(one[0], value=lim)])

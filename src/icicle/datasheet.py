@@ -155,8 +155,11 @@ def runs_section(kit_name: str, assets: Path) -> list[str]:
 def render(kit_name: str, assets: Path | None = None) -> str:
     """The datasheet's Markdown; its PSD plot is written to `assets` (default: beside it)."""
     rows = spec.rows_for(spec.load(), kit_name)
-    res = chk.evaluate(kit_name, recs=measured.read(kit_name)
-                       + unmet.setting_records(kit_name, spec.load()))
+    # the modulator this sheet is of is the first design; a later design's block records
+    # (design 'lean') stand in their own table below
+    allres = chk.evaluate(kit_name, recs=measured.read(kit_name)
+                          + unmet.setting_records(kit_name, spec.load()))
+    res = [r for r in allres if unmet.design_of(r) == unmet.FIRST]
     nl = measured.read_doc(kit_name, "netlist")
     if nl is None:
         raise FileNotFoundError(f"records/{kit_name}/netlist.json missing: run "
@@ -215,6 +218,25 @@ def render(kit_name: str, assets: Path | None = None) -> str:
                  f"{w['value']:.4g} {w['unit']}{_conf(w)} | {at} | {w['margin']:+.3g} | "
                  f"{n_meas[r['id']]} | {'PASS' if w['ok'] else 'FAIL'}{on} | "
                  f"{w.get('form', '')} |")
+    for d in sorted({unmet.design_of(r) for r in allres} - {unmet.FIRST}):
+        dres = [r for r in allres if unmet.design_of(r) == d]
+        dw = chk.worst(dres)
+        L += ["", f"## Blocks of design '{d}' (their own records)", "",
+              "Worst margin over every recorded condition of the blocks measured so far.", "",
+              "| id | figure | limit | worst measured | at | margin | n | status |",
+              "|---|---|---|---|---|---|---|---|"]
+        for r in rows:
+            w = dw.get(r["id"])
+            if w is None:
+                continue
+            n = sum(1 for x in dres if x["id"] == r["id"])
+            on = " (unmet list)" if any(unmet.design_of(e) == d for e in listed.get(r["id"], [])) \
+                else ""
+            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | "
+                     f"{w['value']:.4g} {w['unit']} | {w['corner']} {w['temp']:g} C "
+                     f"{w['supply']:.3g} V | {w['margin']:+.3g} | {n} | "
+                     f"{'PASS' if w['ok'] else 'FAIL'}{on} |")
+            dw.pop(r["id"])
     mine = [e for e in unmet.load() if e["kit"] == kit_name]
     L += ["", f"## Unmet ({len(mine)} entries of spec/unmet.yaml for {kit_name})", "",
           unmet.table(mine, spec.load())]

@@ -57,6 +57,8 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
         "vdsat_v": {L: {Veff: V}} saturation voltage (gds = 2 x gds(VREF)) at Veff 0.15/0.2/0.25,
         "vds_k": {L: {k: [c1, c0]}}  the VDS where gds = k x gds(VREF), k in GDS_FACTORS, as
             a line in Veff (0.1..0.35 V): the plan's gds at a device's VDS (k = 2: vdsat),
+        "kf_v_op_L": {L: V^2 um2} input-referred flicker coefficient at the widest W at the
+            op-point tables' lengths (L_FACTORS and L_LONG_FACTORS),
         "jd_op": {L: {Veff_op: A}} drain current per square (ID L / W, widest W) at the
             model's op-point Veff = |VGS| - |vth| (what the matched-pair rule reads), VDS =
             VREF, Veff_op 0.10..0.30 V; L the L_FACTORS and the long L_LONG_FACTORS,
@@ -238,9 +240,8 @@ def load_sweeps(kit: Kit, rundir: Path, temp: float) -> Sweeps:
 # capacitance / noise bench (tt, 27 C): every geometry at Veff = VEFF_NOISE, VDS = VREF
 def noise_vgs(kit: Kit, sw: "Sweeps") -> dict:
     """Gate bias of each geometry: its own sqrt(ID)-tangent Vt (tt 27 C sweep) + VEFF_NOISE."""
-    ls, ws = geometry(kit)
     return {(kind, i): vt_sqrt(sw.vgs, sw.id[kind, i])[0] + VEFF_NOISE
-            for kind in KINDS for i in range(len(ls) * len(ws))}
+            for kind in KINDS for i in range(len(sweep_geometry(kit)))}
 
 
 def _tag(kind: str, i: int) -> str:
@@ -248,8 +249,7 @@ def _tag(kind: str, i: int) -> str:
 
 
 def make_noise_job(kit: Kit, vgs: dict, corner: str = "tt", temp: float = 27.0) -> ng.Job:
-    ls, ws = geometry(kit)
-    geo = [(w, l) for l in ls for w in ws]
+    geo = sweep_geometry(kit)
     lines = ["* devices under test: written by icicle.analysis.devfit (noise bench)"]
     lets, noise = [], []
     flo, fhi, npts = NOISE_RANGE
@@ -276,10 +276,9 @@ def make_noise_job(kit: Kit, vgs: dict, corner: str = "tt", temp: float = 27.0) 
 def load_noise(kit: Kit, rundir: Path) -> dict:
     """(kind, i) -> {"cgg": F, "gm": S, "f": Hz array, "sid": A^2/Hz array}, read from the run
     folder of one noise bench (its ngspice.log and noise_*.txt)."""
-    ls, ws = geometry(kit)
     vals = ng.parse_values((rundir / "ngspice.log").read_text())
     out = {}
-    for i in range(len(ls) * len(ws)):
+    for i in range(len(sweep_geometry(kit))):
         for kind in KINDS:
             k = _tag(kind, i)
             _, a = _read(rundir / f"noise_{k}.txt")
@@ -334,6 +333,16 @@ def noise_fit(kit: Kit, nz: dict, kind: str, temp: float = 27.0,
                 out["white_flat_L"][key(l)] = sw_ / white_level(f, sid, kf, ef, 10 * F_WHITE)
                 out["ef_L"][key(l)] = ef
                 out.setdefault("kf_v_L", {})[key(l)] = kf / gm ** 2 * w * l
+    # the input-referred flicker at every length the op-point tables have (the grid's at the
+    # widest W, then the long devices): the lean plan's 1/f at a device's own length
+    out["kf_v_op_L"] = dict(out["kf_v_L"])
+    n0 = len(ls) * len(ws)
+    for j, (w, l) in enumerate(long_geometry(kit)):
+        d = nz.get((kind, n0 + j))
+        if d is None:
+            continue
+        kf, _ = flicker_fit(d["f"], np.asarray(d[sid_key], float))
+        out["kf_v_op_L"][key(l)] = kf / d["gm"] ** 2 * w * l
     # Cgg = cox_area W L + c_w W (channel + per-width overlap/fringe), all nine geometries
     A = np.array([[w * l, w] for w, l in geo_wl])
     (ca, cw), *_ = np.linalg.lstsq(A, np.array(cgg), rcond=None)

@@ -48,10 +48,10 @@ Plan (:func:`plan`):
    load count).  Single pole plus slew, exact: when the integration phase starts, the input
    step puts the charge Ci dy on the summing node before the OTA responds, and the output
    first jumps the wrong way (:func:`kick`: dy Ci/C_node Ci/(Ci + C_out), ~0.8 V on a lightly
-   loaded output); it then slews at I_tail/C_L over the kick and the step until the
-   remaining step is below the knee V_k = k Veff/beta, and settles with tau = C_L/(beta gm) to
-   eps, at every corner of the fits with that corner's current, Veff and gm
-   (:func:`corner_times`: the slowest sets I_tail); dy the largest step, n_tau =
+   loaded output); it then travels the kick and the step under the pair's tanh law (slewing
+   at I_tail/C_L far from the end, settling with tau = C_L/(beta gm) near it) to eps, at
+   every corner of the fits with that corner's current, Veff and gm (:func:`corner_times`,
+   :func:`tanh_settle`: the slowest sets I_tail); dy the largest step, n_tau =
    ln(1/eps), eps = 2^-(ENOB+1) for OTA1 (ENOB of the target SNDR) and a1 OSR/pi larger for
    OTA2 (its error is divided by the first integrator's in-band gain).  DC gain: the smallest
    whose behavioural SNDR loss is < ``gain_loss_db``, never below OSR, met at every corner and
@@ -136,11 +136,12 @@ ASSUME = {
     # to 11 % below the plan's (1.8 V kit 0.89-0.94, 1.2 V kit 0.94-1.0: gm ~4 % and C_L ~4 % off;
     # 1.2 took the 1.2 V kit's plan to a 28-71 uA OTA1 and less range)
     "floor_margin": 1.1,
-    # the settling model's time x this: the lean OTAs in their clocked integrators
-    # (ota_lean_benches) settle up to 22 % later than slew at I_tail/C_L then exp(-t/tau)
-    # predicts (the 1.8 V kit's OTA2 at ss 125 C: the fully steered pair lowers the tail's VDS and its
-    # current, the step slews at 0.74 of I_tail/C_L)
-    "settle_model": 1.25,
+    # the settling model's time (corner_times: the pair's tanh law, slew and linear settling
+    # in one) x this: against the lean OTAs in their clocked integrators (ota_lean_benches)
+    # the model alone gives bench/plan 0.91-1.17 (the telescopic OTA2 slews at 0.75-0.80 of
+    # I_tail/C_L: the fully steered pair lowers the tail's VDS and its current, which the
+    # model does not hold); 1.1 keeps the plan on the safe side of all but that one
+    "settle_model": 1.1,
     "a1_set": (1 / 3, 1 / 4, 1 / 5, 1 / 6, 1 / 8, 1 / 10, 1 / 12, 1 / 16),
     "a2_set": (1.0, 2 / 3, 1 / 2, 1 / 3, 1 / 4),
     # the feed-forward loop's integrators carry only shaped quantisation noise: larger a1
@@ -413,7 +414,7 @@ def _pair_for_noise(tag, f, X, Y, ib, cs, ph, c_own, nf_src, lmin, wmin) -> dict
         gn = at_l(f[X], "gamma_noise", m["l"]) * (1 + nf_src)
         cl = ph["cl"] + c_own
         th = 2 * K_B * 300.15 * gn * ph["beta"] / cl / a["osr"]       # sampled, in band
-        fl = 2 * at_l(f[X], "kf_v", m["l"]) / (m["w"] * m["l"]) * \
+        fl = 2 * at_l(f[X], "kf_v_op", m["l"]) / (m["w"] * m["l"]) * \
             (1 + a["load_flicker_frac"]) * n_ln
         ng = ((cs + a["c_route"] + cgg(f[X], m["w"], m["l"])) / cs) ** 2
         tot = (th + fl) * ng
@@ -428,7 +429,7 @@ def _source(name, fit, i_d, l, gm_in, fl_allowed, lmin, wmin) -> dict:
     a = ASSUME
     m = size_matched(name, fit, a["veff_src"], lmin, wmin, l, i_d)
     for _ in range(6):
-        fl = at_l(fit, "kf_v", m["l"]) / (m["w"] * m["l"]) * (m["gm"] / gm_in) ** 2
+        fl = at_l(fit, "kf_v_op", m["l"]) / (m["w"] * m["l"]) * (m["gm"] / gm_in) ** 2
         if fl <= fl_allowed * (1 + 1e-6):
             break
         l = m["l"] * math.sqrt(fl / fl_allowed)
@@ -438,10 +439,13 @@ def _source(name, fit, i_d, l, gm_in, fl_allowed, lmin, wmin) -> dict:
 
 def corner_times(F: dict, X: str, law: str, m_in: dict, i_tail: float, phases: list[dict],
                  c_own: float, t_s: float) -> dict:
-    """Time each phase needs at every corner of the fits: the output first slews over the kick
-    through Ci and the step, less the knee k Veff/beta, at I_tail/C_L, then settles n_tau =
-    ln(1/eps) time constants C_L/(beta gm), each with that corner's tail current (bias law),
-    Veff and gm.  {(corner, phase name): s}."""
+    """Time each phase needs at every corner of the fits, with that corner's tail current
+    (bias law), Veff and gm: the output travels the kick through Ci and the step, v0 = dy +
+    kick, to eps dy, the pair delivering I_tail tanh(v gm beta / I_tail) into C_L (the
+    large-signal law of a differential pair: slewing far from the end, exponential with tau
+    = C_L/(beta gm) near it, and the smooth passage between that a slew-then-linear split
+    misses): t = tau ln(sinh(a v0) / sinh(a eps dy)), a = gm beta / I_tail.
+    {(corner, phase name): s}."""
     wl, l = m_in["w"] / m_in["l"], m_in["l"]
     out = {}
     for ck, fc in F.items():
@@ -451,11 +455,22 @@ def corner_times(F: dict, X: str, law: str, m_in: dict, i_tail: float, phases: l
         gm = it / (k * v)                        # 2 (I_tail/2) / (k Veff)
         for ph in phases:
             cl = ph["cl"] + c_own
-            vk = k * v / ph["beta"]
-            out[(ck, ph["name"])] = ASSUME["settle_model"] * (
-                max(ph["dy"] + ph["kick"] - vk, 0.0) * cl / it
-                + math.log(1 / ph["eps"]) * cl / (ph["beta"] * gm))
+            out[(ck, ph["name"])] = ASSUME["settle_model"] * tanh_settle(
+                ph["dy"] + ph["kick"], ph["eps"] * ph["dy"], it, gm, ph["beta"], cl)
     return out
+
+
+def tanh_settle(v0: float, v_end: float, i_tail: float, gm: float, beta: float,
+                cl: float) -> float:
+    """Time (s) for dv/dt = -(I_tail/C_L) tanh(a v), a = gm beta / I_tail, to take v from v0 to
+    v_end: tau ln(sinh(a v0) / sinh(a v_end)), tau = C_L/(beta gm) (log-sinh kept finite
+    for a large a v0)."""
+    a = gm * beta / i_tail
+
+    def lsinh(x):
+        return x - math.log(2) + math.log1p(-math.exp(-2 * x)) if x > 20 else \
+            math.log(math.sinh(x))
+    return cl / (beta * gm) * (lsinh(a * v0) - lsinh(a * v_end))
 
 
 EDGE_ROLES = ("casc_x", "casc_y")    # the output cascodes: their Vds is the swing's edge
@@ -600,7 +615,7 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
             m_cy = size_device(f"{tag}.cascode {Y}", f[Y], None, a["veff_casc"], lmin, wmin,
                                matched=False, l=l_rest, i_d=ib if not fold else i_f,
                                measured=True)
-            fl_in = at_l(f[X], "kf_v", m_in["l"]) / (m_in["w"] * m_in["l"])
+            fl_in = at_l(f[X], "kf_v_op", m_in["l"]) / (m_in["w"] * m_in["l"])
             m_sy = _source(f"{tag}.source {Y}", f[Y], ib + i_f, l_rest, m_in["gm"],
                            fl_in * a["load_flicker_frac"] / (2 if fold else 1), lmin, wmin)
             m_sx = _source(f"{tag}.source {X}", f[X], i_f, l_rest, m_in["gm"],
@@ -648,11 +663,11 @@ def size_ota(tag: str, topo: str, kit, F: dict, pol: dict, phases: list[dict],
     gm = m_in["gm"]
     gn = lambda kind, d: at_l(f[kind], "gamma_noise", d["l"])
     white = gn(X, m_in) / gm + gn(Y, m_sy) * m_sy["gm"] / gm ** 2
-    fl = at_l(f[X], "kf_v", m_in["l"]) / (m_in["w"] * m_in["l"]) + \
-        at_l(f[Y], "kf_v", m_sy["l"]) / (m_sy["w"] * m_sy["l"]) * (m_sy["gm"] / gm) ** 2
+    fl = at_l(f[X], "kf_v_op", m_in["l"]) / (m_in["w"] * m_in["l"]) + \
+        at_l(f[Y], "kf_v_op", m_sy["l"]) / (m_sy["w"] * m_sy["l"]) * (m_sy["gm"] / gm) ** 2
     if m_sx:
         white += gn(X, m_sx) * m_sx["gm"] / gm ** 2
-        fl += at_l(f[X], "kf_v", m_sx["l"]) / (m_sx["w"] * m_sx["l"]) * (m_sx["gm"] / gm) ** 2
+        fl += at_l(f[X], "kf_v_op", m_sx["l"]) / (m_sx["w"] * m_sx["l"]) * (m_sx["gm"] / gm) ** 2
     psd = 2 * 4 * K_B * 300.15 * white          # differential, input-referred (V^2/Hz)
     psd_fl = 2 * fl                              # at 1 Hz
     times = corner_times(F, X, law, m_in, i_tail, phases, c_own, t_s)

@@ -8,9 +8,9 @@ feeds them from the one reference, each leg's current is an ideal source at a be
   copy a diode-connected replica (same W/L per current).  Every device a leg copies is n
   units of its replica's width (the OTA's device m = n): a replica of another width does not
   track (narrow-width threshold: a 53 um PMOS of SG13G2 sat 120 mV above its 3.3 um
-  replica).  The diode sits at VDS = VGS, the OTA's source at the VDS its level holds: the
-  copy differs by the source's channel-length modulation between the two (the benches'
-  supply current against the plan's).  (A replica stacked under its cascode's replica, the
+  replica).  The diode sits at VDS = VGS, the OTA's source at the VDS its level holds, where
+  it carries less: the leg carries its unit current over that copy ratio, simulated at tt
+  (the ratio at each corner is in the record).  (A replica stacked under its cascode's replica, the
   wide-swing mirror's input side, needs VGS - VDS of the source above the cascode's
   saturation voltage: at 125 C the SG13G2 sources' threshold left the replica cascode in
   triode.)
@@ -98,6 +98,18 @@ def _level_job(kit, corner: tuple, legs: list[dict], vdd: float) -> ng.Job:
     for j, lg in enumerate(legs):
         k = lg["kind"]
         r = RAIL[k]
+        if lg.get("mirror"):
+            # a mirror leg's diode at its unit current and the OTA's unit on its gate, its
+            # drain held at the VDS the level gives the OTA's device: the copied current
+            lines += [f"I{j} vdd g{j} {lg['i']:.6g}" if k == "nmos" else
+                      f"I{j} g{j} vss {lg['i']:.6g}",
+                      kit.mos(f"p{j}", k, f"g{j}", f"g{j}", r, r, w=lg["w"], l=lg["l"]),
+                      kit.mos(f"m{j}", k, f"d{j}", f"g{j}", r, r, w=lg["w"], l=lg["l"]),
+                      (f"Vm{j} d{j} vss {lg['vds']:.6g}" if k == "nmos" else
+                       f"Vm{j} vdd d{j} {lg['vds']:.6g}")]
+            prints += [f"let vb{j} = abs(i(vm{j})) / {lg['i']:.6g}", f"print vb{j}",
+                       f"let lv{j} = abs(v(g{j}) - v({r}))", f"print lv{j}"]
+            continue
         if lg.get("probe"):
             # a held device's unit, diode-connected at its unit current: its VGS, hence the
             # model's own saturation voltage, is the one it has in the OTA
@@ -253,6 +265,20 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
                         "v_below_at": {"/".join(c): float(np.interp(math.log(l_t), np.log(ls_j),
                                                                     rows[c]))
                                        for c in CORNERS}}
+    # ---- each mirror leg carries its unit current over the copy ratio at tt (simulated): the
+    # diode sits at VDS = VGS, the OTA's source at the VDS its level gives it, where it
+    # carries less (3-6 % on the benches with the leg at the unit current)
+    held_lv = {lv_["below"][0]: n_ for n_, lv_ in levels.items() if len(lv_["below"]) == 1}
+    mir = [m for m in legs if m != "tail" and m in held_lv]
+    if mir:
+        ml = {c: [{"mirror": True, "kind": legs[m]["kind"], "w": units[m]["w"],
+                   "l": devs[m]["l"], "i": legs[m]["i"] * scale[c],
+                   "vds": levels[held_lv[m]]["v_below_at"]["/".join(c)]} for m in mir]
+              for c in CORNERS}
+        res = level_sim(kit, CORNERS, ml, wd / "mirror", vdd)
+        for j, m in enumerate(mir):
+            legs[m]["ratio"] = {"/".join(c): float(res[c][j]["v_below"]) for c in CORNERS}
+            legs[m]["i"] = legs[m]["i"] / legs[m]["ratio"]["/".join(nom)]
     # ---- CMFB: a minimum plate senses and refreshes on each output, TG switches
     dt = devs["tail"]
     cg = cgg(F[nom][kind["tail"]], dt["w"], dt["l"])
