@@ -65,6 +65,6 @@ entries:
 - {id: phase2-order3-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
 - {id: phase2-osr-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: lower-OSR variant", measured: "not built", probe: {test: test_variant_low_osr}, closes: "phase 2"}
 - {id: phase2-3level-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: 3-level quantiser variant", measured: "not built", probe: {test: test_variant_three_level}, closes: "phase 2"}
-- {id: lean-ota-swing-sg13g2, kit: sg13g2, row: ota_swing, design: lean, status: fail, condition: "worst at ss 125 C 1.08 V, ota2 (full form; 9 of 60 records fail, all at 125 C)", measured: 0.221839, closes: "the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.220 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24)"}
-- {id: lean-ota1-settle-sky130, kit: sky130, row: ota1_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 1 of 30 records fail)", measured: 0.000660198, closes: "the lean switches (issue 25): at ss -40 C and 90 % supply the bench's transmission gates (the first design's, width scaled to the capacitor) barely conduct at mid-rail; the step settles at 0.27 of beta 2 pi f_u while the OTA's op point passes"}
-- {id: lean-ota2-settle-sky130, kit: sky130, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 4 of 30 records fail: ss -40 C both supplies, tt -40 C and ss 27 C at 90 %)", measured: 0.0848204, closes: "the lean switches (issue 25): the same gates 8 x wider take the error at ss -40 C from 0.073 to 0.015 and pass tt -40 C; the switch's Ron over its signal range at the cold slow corner is the lean switches' row"}
+- {id: lean-ota-swing-sg13g2, kit: sg13g2, row: ota_swing, design: lean, status: fail, condition: "worst at fs 125 C 1.08 V, ota2 (full form; 10 of 60 records fail, all at 125 C)", measured: 0.221673, closes: "the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24)"}
+- {id: lean-ota1-settle-sky130, kit: sky130, row: ota1_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 1 of 30 records fail)", measured: 0.00102616, closes: "the lean switches (issue 25): at ss -40 C and 90 % supply the bench's transmission gates (the first design's, width scaled to the capacitor) barely conduct at mid-rail; the step settles at 0.27 of beta 2 pi f_u while the OTA's op point passes"}
+- {id: lean-ota2-settle-sky130, kit: sky130, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 4 of 30 records fail: ss -40 C both supplies, tt -40 C and ss 27 C at 90 %)", measured: 0.0762456, closes: "the lean switches (issue 25): the same gates 8 x wider take the error at ss -40 C from 0.073 to 0.015 (an earlier sizing) and pass tt -40 C; the switch's Ron over its signal range at the cold slow corner is the lean switches' row"}

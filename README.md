@@ -33,7 +33,10 @@ The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
 `docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it, with every option it weighed),
 its record in `build/<kit>/analysis/lean.json`. The lean OTAs are drawn from that record with
 their bias legs (`icicle.circuits.ota_lean`) and held to the spec and to the plan at transistor
-level (`python3 -m icicle.sim.ota_lean_benches --kit K`, records with `design: lean`).
+level (`python3 -m icicle.sim.ota_lean_benches --kit K`, records with `design: lean`). On
+the list for the lean OTAs: SKY130's settling at ss -40 C (the bench's transmission gates
+barely conduct there; the lean switches are to come) and SG13G2's linear swing at 125 C
+(0.22 V against 0.25).
 
 The hand analysis takes its device relations from the reference documents and corrects them by
 fits to ngspice (`icicle.analysis.devfit`): gm = 2 I_D / V_eff and gds = lambda I_D, hence the

@@ -72,22 +72,22 @@ The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean
 
 Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.3333 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (17.16 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.220 V with its bias levels).
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (17.00 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.225 V with its bias levels).
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.220 V | 0.1667 | 21.72 uA | 1.56 pF | 3267 / 7095 um2 | 0.0155 mm2 | holds; range with its bias levels 0.220 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.027 V | 0.0625 | 13.20 uA | 5.04 pF | 7989 / 6875 um2 | 0.0120 mm2 | misses (bias: with the levels' range loss {'src_y': 0.055278294942385287, 'in': 0.12597078564617703}: OTA1 (telescopic): DC gain 0 < 128 at ('fs', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.1 | 16.29 uA | 2.12 pF | 3799 / 7095 um2 | 0.0163 mm2 | misses (bias: with the levels' range loss {'src_y': 0.03126521793931181, 'src_x': 0.0525132884827173}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.019 V | 0.125 | 16.65 uA | 2.60 pF | 4947 / 7095 um2 | 0.0181 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11648404106338028, 'src_x': 0.13742730314185508}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.017 V | 0.1 | 19.91 uA | 4.31 pF | 6564 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11656671449602451, 'src_x': 0.1352090587648126}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.019 V | 0.1667 | 23.63 uA | 3.61 pF | 5828 / 7095 um2 | 0.0194 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11901391009555606, 'src_x': 0.14228225116987003}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.220 V | 0.125 | 26.52 uA | 3.29 pF | 5084 / 7095 um2 | 0.0183 mm2 | holds; range with its bias levels 0.219 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.195 V | 0.1 | 28.44 uA | 4.41 pF | 6628 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05055837815659625, 'src_x': 0.025362664639737353}: OTA1 (folded): DC gain 63 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.222 V | 0.2 | 30.35 uA | 2.32 pF | 3925 / 7095 um2 | 0.0165 mm2 | holds; range with its bias levels 0.222 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.185 V | 0.125 | 32.67 uA | 2.51 pF | 4627 / 7095 um2 | 0.0176 mm2 | misses (bias: with the levels' range loss {'src_y': 0.053139382719099626, 'src_x': 0.048413935676333564}: OTA1 (folded): DC gain 52 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.1 | 54.41 uA | 20.13 pF | 25717 / 6875 um2 | 0.0386 mm2 | holds; range 0.155 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.195 V | 0.2 | 73.86 uA | 2.63 pF | 4445 / 7095 um2 | 0.0173 mm2 | holds; range with its bias levels 0.189 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.225 V | 0.1667 | 21.69 uA | 1.61 pF | 3338 / 7095 um2 | 0.0156 mm2 | holds; range with its bias levels 0.225 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.024 V | 0.0625 | 13.29 uA | 5.25 pF | 8256 / 6875 um2 | 0.0124 mm2 | misses (bias: with the levels' range loss {'src_y': 0.055859153072661205, 'in': 0.12297190319994455}: OTA1 (telescopic): DC gain 0 < 128 at ('fs', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.225 V | 0.1 | 16.60 uA | 2.19 pF | 3884 / 7095 um2 | 0.0165 mm2 | misses (bias: with the levels' range loss {'src_y': 0.031430645071244934, 'src_x': 0.05254057646275123}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.016 V | 0.125 | 16.71 uA | 2.74 pF | 5116 / 7095 um2 | 0.0183 mm2 | misses (bias: with the levels' range loss {'src_y': 0.116585215028296, 'src_x': 0.13426690514825146}: OTA1 (folded): DC gain 2 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.018 V | 0.1 | 20.44 uA | 4.48 pF | 6763 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11679153270348885, 'src_x': 0.13578154713726942}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.017 V | 0.1667 | 26.73 uA | 3.94 pF | 6220 / 7095 um2 | 0.0200 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11839924623324038, 'src_x': 0.13855203638540703}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.222 V | 0.125 | 27.16 uA | 3.39 pF | 5213 / 7095 um2 | 0.0185 mm2 | holds; range with its bias levels 0.221 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.194 V | 0.1 | 28.84 uA | 4.57 pF | 6820 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.04998519218045938, 'src_x': 0.02169496440252633}: OTA1 (folded): DC gain 65 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.219 V | 0.2 | 30.93 uA | 2.42 pF | 4044 / 7095 um2 | 0.0167 mm2 | holds; range with its bias levels 0.219 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.187 V | 0.125 | 33.50 uA | 2.62 pF | 4762 / 7095 um2 | 0.0178 mm2 | misses (bias: with the levels' range loss {'src_y': 0.053829398082248736, 'src_x': 0.04460481160185381}: OTA1 (folded): DC gain 53 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.152 V | 0.1 | 56.47 uA | 21.26 pF | 27002 / 6875 um2 | 0.0405 mm2 | holds; range 0.152 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.200 V | 0.2 | 82.39 uA | 2.75 pF | 4587 / 7095 um2 | 0.0175 mm2 | holds; range with its bias levels 0.193 V below the spec's ota_swing 0.250 V |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
@@ -127,33 +127,33 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 15.70 uA | 15.70 uA | 38.72 uS | 35.89 MHz | 172 fF | 0.861 | 0.216 + 1.219 V | ss/125 (integrate) | 134 (42.6 dB, ss/125; need 128) | 0.220 V | 1.22e-04 | in 1.87/2.34; casc_x 2.34/0.27; casc_y 8.65/0.27; src_y 38.21/5.86; tail 4.11/0.78; src_x 3.80/4.67 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.34 |
-| OTA2 | 2.89 uA | 2.89 uA | 7.10 uS | 46.30 MHz | 24 fF | 0.435 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.224 V | 6.22e-04 | in 0.15/1.03; casc_x 0.43/0.27; casc_y 1.59/0.27; src_y 3.05/2.57; tail 0.75/0.78; src_x 0.30/2.05 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-OTA1: tail current set by spec floor (settling alone 5.34 uA, planned 7.85 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.220 V (the stack's 0.227 V); levels: vbcy (L 1 x 3.38 um: VDS ss/125 0.326, tt/27 0.239, ff/-40 0.172 V); vbcx (L 1 x 8.12 um: VDS ss/125 0.341, tt/27 0.238, ff/-40 0.178 V); vcmi (L 1 x 9.14 um: VDS ss/125 0.244, tt/27 0.183, ff/-40 0.149 V).
-OTA2: tail current set by settling (settling alone 1.44 uA, planned 1.44 uA; spec floors 16.9 MHz x 1.1, lowest ft 35.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.231 V); levels: vbcy (L 1 x 3.44 um: VDS ss/125 0.325, tt/27 0.238, ff/-40 0.171 V); vbcx (L 1 x 11.12 um: VDS ss/125 0.337, tt/27 0.239, ff/-40 0.182 V); vcmi (L 1 x 4.20 um: VDS ss/125 0.243, tt/27 0.181, ff/-40 0.147 V).
+| OTA1 | 16.32 uA | 16.32 uA | 40.23 uS | 35.89 MHz | 178 fF | 0.861 | 0.216 + 1.227 V | ss/125 (integrate) | 135 (42.6 dB, ss/125; need 128) | 0.225 V | 1.22e-04 | in 1.94/2.34; casc_x 2.43/0.27; casc_y 8.99/0.27; src_y 38.28/5.65; tail 4.27/0.78; src_x 4.03/4.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+| OTA2 | 2.57 uA | 2.57 uA | 6.31 uS | 41.38 MHz | 24 fF | 0.431 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.228 V | 6.22e-04 | in 0.15/1.16; casc_x 0.38/0.27; casc_y 1.41/0.27; src_y 2.93/2.77; tail 0.67/0.78; src_x 0.30/2.31 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+OTA1: tail current set by spec floor (settling alone 5.14 uA, planned 8.16 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.225 V (the stack's 0.232 V); levels: vbcy (L 1 x 3.44 um: VDS ss/125 0.326, tt/27 0.238, ff/-40 0.171 V); vbcx (L 1 x 8.69 um: VDS ss/125 0.336, tt/27 0.235, ff/-40 0.177 V); vcmi (L 1 x 8.83 um: VDS ss/125 0.245, tt/27 0.183, ff/-40 0.148 V).
+OTA2: tail current set by settling (settling alone 1.28 uA, planned 1.28 uA; spec floors 16.9 MHz x 1.1, lowest ft 31.8 MHz at ss/125); range with its bias levels 0.228 V (the stack's 0.235 V); levels: vbcy (L 1 x 3.87 um: VDS ss/125 0.325, tt/27 0.238, ff/-40 0.172 V); vbcx (L 1 x 12.35 um: VDS ss/125 0.332, tt/27 0.236, ff/-40 0.182 V); vcmi (L 1 x 4.72 um: VDS ss/125 0.243, tt/27 0.181, ff/-40 0.147 V).
 
 | current | value |
 |---|---|
-| OTA1 | 15.70 uA |
-| OTA2 | 2.89 uA |
-| bias | 6.31 uA |
+| OTA1 | 16.32 uA |
+| OTA2 | 2.57 uA |
+| bias | 5.89 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.57 uA |
-| **total (VDD)** | **25.14 uA** |
-| bias leg | 0.72 uA |
+| reference_pins | 0.60 uA |
+| **total (VDD)** | **25.02 uA** |
+| bias leg | 0.64 uA |
 
-Capacitors: Cs1 130.0 fF (plate 9.26 um), Ci1 1039.7 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.55 pF.
+Capacitors: Cs1 136.0 fF (plate 9.47 um), Ci1 1088.3 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.66 pF.
 MOSFETs: 139 (OTA1 27, OTA2 27, bias 18, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 4880 um2, devices 7645 um2; MIM beside the devices: 12525 um2 of blocks x1.5 floorplan = **0.0188 mm2** (x2.56, the first design's floorplan overhead: 0.0321 mm2).
-FoMS (Schreier) = 159.1 dB at the nominal prediction.
+Area estimate: MIM 5018 um2, devices 7645 um2; MIM beside the devices: 12663 um2 of blocks x1.5 floorplan = **0.0190 mm2** (x2.56, the first design's floorplan overhead: 0.0324 mm2).
+FoMS (Schreier) = 159.2 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.92 dB; Cs1 halved 71.02 dB (needs <= 71.5: yes); worst at 90 % supply 73.15 dB at slow (ss/125 73.15, ff/-40 74.55, MIM low 73.56; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.7, ota1_thermal -81.8, ota1_flicker -84.1, kTC_int2 -86.8, ota2 -85.6, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.93 dB; Cs1 halved 71.01 dB (needs <= 71.5: yes); worst at 90 % supply 73.16 dB at slow (ss/125 73.16, ff/-40 74.54, MIM low 73.56; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.9, ota1_thermal -81.9, ota1_flicker -83.8, kTC_int2 -86.8, ota2 -85.5, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.18 dB (73.71..74.93); cs_half 71.19 dB (70.66..72.07); slow 73.27 dB (72.89..74.02); fast 74.74 dB (74.11..75.49); mim_low 73.75 dB (73.24..74.49). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.14 dB (73.54..74.73); cs_half 71.15 dB (70.51..71.87); slow 73.27 dB (72.84..73.90); fast 74.77 dB (74.28..75.38); mim_low 73.85 dB (73.55..74.54). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.6 dB, f 0.25: 75.1 dB, f 0.125: -19.9 dB, f 0.0625: -23.7 dB, f 0.03125: -14.8 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.8 dB, f 0.25: 75.0 dB, f 0.125: -19.8 dB, f 0.0625: -24.0 dB, f 0.03125: -14.7 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -256,13 +256,13 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.89 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 46.3 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 41.38 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
 | ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0006217 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 10.92 (sized to the plan) | V/us | as above | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4755 | V/us | as above | ss, -40, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 10.99 (sized to the plan) | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4748 | V/us | as above | ss, -40, 125 |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.212 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |

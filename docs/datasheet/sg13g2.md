@@ -46,7 +46,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 84.41 deg | ss -40 C 1.08 V | +39.4 | 68 | PASS | full |
 | ota1_slew | OTA1 slew rate (differential) | >= 2.46 V/us |  | 9.192 V/us | sf 125 C 1.08 V | +6.73 | 18 | PASS | full |
 | ota2_slew | OTA2 slew rate (differential) | >= 3.66 V/us |  | 12.97 V/us | sf 125 C 1.08 V | +9.31 | 18 | PASS | full |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.25 V |  | 0.531 V | sf 125 C 1.08 V | +0.281 | 36 | PASS | full |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.25 V |  | 0.531 V | sf 125 C 1.08 V | +0.281 | 36 | PASS (unmet list) | full |
 | cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 5.778 mV | ss -40 C 1.08 V | +24.2 | 36 | PASS | full |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 16.21 mV | tt 27 C 1.2 V | +3.79 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 2.094 ns | ss 125 C 1.08 V | +36.9 | 7 | PASS | short |
@@ -57,39 +57,59 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | noise_floor | in-band noise the noise sources add (noise run less the noiseless run) | <= -75.2 dBFS |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (29 entries of spec/unmet.yaml for sg13g2)
+## Blocks of design 'lean' (their own records)
 
-| kit | entry | row | status | condition | measured | limit | required | closes |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2 | current-sg13g2 | current | fail | worst at tt 27 C 1.2 V (short form) | 158.5 uA | <= 100 uA | <= 100 | issues 14-17 (lean budget and blocks, <= 30 uA) |
-| sg13g2 | area-sg13g2 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1499 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
-| sg13g2 | ota1-gain-sg13g2 | ota1_gain | fail | worst at ff 125 C 1.08 V (full form) | 34.4 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | ota2-gain-sg13g2 | ota2_gain | fail | worst at ff 125 C 1.08 V (full form) | 32.48 dB | >= 42 dB |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | ota1-gbw-sg13g2 | ota1_gbw | fail | worst at ss 125 C 1.08 V (full form) | 13.93 MHz | >= 25.1 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | ota2-gbw-sg13g2 | ota2_gbw | fail | worst at ss 125 C 1.08 V (full form) | 13.25 MHz | >= 16.9 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | ota1-settle-sg13g2 | ota1_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.003203 | <= 0.000122 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | ota2-settle-sg13g2 | ota2_settle | fail | worst at ff 125 C 1.08 V (full form) | 0.001824 | <= 0.00062 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | ota-pm-sg13g2 | ota_pm | fail | worst at sf -40 C 1.2 V, ota1 (full form) | 57.16 deg | >= 60 deg |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sg13g2 | sndr-peak-corners-sg13g2 | sndr_peak | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sg13g2 | sndr-90pct-corners-sg13g2 | sndr_90pct | corners | no committed record at these corner tokens | no record at ff, sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sg13g2 | current-corners-sg13g2 | current | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sg13g2 | sndr-noiseless-sg13g2 | sndr_noiseless | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
-| sg13g2 | noise-floor-sg13g2 | noise_floor | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.2 dBFS |  | issue 17 (lean modulator with trnoise sources) |
-| sg13g2 | va-match-sg13g2 | va_match | no record | no transistor case exported for sg13g2 | not built | -1.5 .. 1.5 dB |  | issue 17 (SG13G2 runs of the lean modulator, exported as cases) |
-| sg13g2 | ktc-match-sg13g2 | ktc_match | no record | tt 27 C, >= 4500 samples | 0.986, then 0.879 at N 440 (sd 6.7 %): not resolved | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
-| sg13g2 | sndr-noise-sg13g2 | - | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
-| sg13g2 | sndr-ci-sg13g2 | - | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
-| sg13g2 | sndr-pex-sg13g2 | - | not built | post-layout SNDR and current (extracted top cell) | not built |  |  | issue 17, then the signoff issue |
-| sg13g2 | mc30-sg13g2 | - | not built | 30-run Monte Carlo of SNDR at 90 % supply | not built |  |  | the signoff issue after issue 17 |
-| sg13g2 | mc200-sg13g2 | - | not built | make mc N=200 (block Monte Carlo target) | not built |  |  | the signoff issue |
-| sg13g2 | fault-cs-half-sg13g2 | - | not built | planted fault Cs1 halved: SNDR below 72 dB | not built |  |  | issue 17 |
-| sg13g2 | fault-tail-sg13g2 | - | not built | planted fault starved OTA tail: SNDR below 72 dB | not built |  |  | issue 17 |
-| sg13g2 | fault-dac-flip-sg13g2 | - | not built | planted fault DAC polarity flipped: SNDR far below 72 dB | not built |  |  | issue 17 |
-| sg13g2 | top-faults-sg13g2 | - | not built | top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC) | not built |  |  | issue 18 |
-| sg13g2 | signoff-sg13g2 | - | not built | make signoff (DRC, LVS, PEX, post-layout figures in one target) | not built |  |  | the signoff issue |
-| sg13g2 | phase2-order3-sg13g2 | - | not built | phase 2: third-order variant | not built |  |  | phase 2 |
-| sg13g2 | phase2-osr-sg13g2 | - | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
-| sg13g2 | phase2-3level-sg13g2 | - | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
+Worst margin over every recorded condition of the blocks measured so far.
+
+| id | figure | limit | worst measured | at | margin | n | status |
+|---|---|---|---|---|---|---|---|
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB | 47.85 dB | ss 125 C 1.08 V | +5.85 | 30 | PASS |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB | 49.99 dB | ss 125 C 1.08 V | +7.99 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 25.1 MHz | 27.09 MHz | ss 125 C 1.08 V | +1.99 | 30 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 16.9 MHz | 30.25 MHz | ss 125 C 1.08 V | +13.3 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  | 9.245e-05  | ff 125 C 1.08 V | +2.95e-05 | 30 | PASS |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00062  | 0.0002863  | ff 125 C 1.08 V | +0.000334 | 30 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg | 78.17 deg | ff -40 C 1.08 V | +18.2 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg | 73.26 deg | ss -40 C 1.08 V | +28.3 | 60 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | >= 2.46 V/us | 49.81 V/us | fs 125 C 1.08 V | +47.4 | 30 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | >= 3.66 V/us | 3.851 V/us | ss 125 C 1.2 V | +0.191 | 30 | PASS |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.25 V | 0.2217 V | fs 125 C 1.08 V | -0.0283 | 60 | FAIL (unmet list) |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV | 12.04 mV | ss -40 C 1.08 V | +18 | 60 | PASS |
+
+## Unmet (30 entries of spec/unmet.yaml for sg13g2)
+
+| kit | entry | row | design | status | condition | measured | limit | required | closes |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2 | current-sg13g2 | current | first | fail | worst at tt 27 C 1.2 V (short form) | 158.5 uA | <= 100 uA | <= 100 | issues 14-17 (lean budget and blocks, <= 30 uA) |
+| sg13g2 | area-sg13g2 | area | first | fail | top cell boundary, DRC 0, LVS clean | 0.1499 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
+| sg13g2 | ota1-gain-sg13g2 | ota1_gain | first | fail | worst at ff 125 C 1.08 V (full form) | 34.4 dB | >= 42 dB |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sg13g2 | ota2-gain-sg13g2 | ota2_gain | first | fail | worst at ff 125 C 1.08 V (full form) | 32.48 dB | >= 42 dB |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sg13g2 | ota1-gbw-sg13g2 | ota1_gbw | first | fail | worst at ss 125 C 1.08 V (full form) | 13.93 MHz | >= 25.1 MHz |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sg13g2 | ota2-gbw-sg13g2 | ota2_gbw | first | fail | worst at ss 125 C 1.08 V (full form) | 13.25 MHz | >= 16.9 MHz |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sg13g2 | ota1-settle-sg13g2 | ota1_settle | first | fail | worst at ff 125 C 1.08 V (full form) | 0.003203 | <= 0.000122 |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sg13g2 | ota2-settle-sg13g2 | ota2_settle | first | fail | worst at ff 125 C 1.08 V (full form) | 0.001824 | <= 0.00062 |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sg13g2 | ota-pm-sg13g2 | ota_pm | first | fail | worst at sf -40 C 1.2 V, ota1 (full form) | 57.16 deg | >= 60 deg |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sg13g2 | sndr-peak-corners-sg13g2 | sndr_peak | first | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sg13g2 | sndr-90pct-corners-sg13g2 | sndr_90pct | first | corners | no committed record at these corner tokens | no record at ff, sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sg13g2 | current-corners-sg13g2 | current | first | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sg13g2 | sndr-noiseless-sg13g2 | sndr_noiseless | first | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
+| sg13g2 | noise-floor-sg13g2 | noise_floor | first | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.2 dBFS |  | issue 17 (lean modulator with trnoise sources) |
+| sg13g2 | va-match-sg13g2 | va_match | first | no record | no transistor case exported for sg13g2 | not built | -1.5 .. 1.5 dB |  | issue 17 (SG13G2 runs of the lean modulator, exported as cases) |
+| sg13g2 | ktc-match-sg13g2 | ktc_match | first | no record | tt 27 C, >= 4500 samples | 0.986, then 0.879 at N 440 (sd 6.7 %): not resolved | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
+| sg13g2 | sndr-noise-sg13g2 | - | first | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
+| sg13g2 | sndr-ci-sg13g2 | - | first | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
+| sg13g2 | sndr-pex-sg13g2 | - | first | not built | post-layout SNDR and current (extracted top cell) | not built |  |  | issue 17, then the signoff issue |
+| sg13g2 | mc30-sg13g2 | - | first | not built | 30-run Monte Carlo of SNDR at 90 % supply | not built |  |  | the signoff issue after issue 17 |
+| sg13g2 | mc200-sg13g2 | - | first | not built | make mc N=200 (block Monte Carlo target) | not built |  |  | the signoff issue |
+| sg13g2 | fault-cs-half-sg13g2 | - | first | not built | planted fault Cs1 halved: SNDR below 72 dB | not built |  |  | issue 17 |
+| sg13g2 | fault-tail-sg13g2 | - | first | not built | planted fault starved OTA tail: SNDR below 72 dB | not built |  |  | issue 17 |
+| sg13g2 | fault-dac-flip-sg13g2 | - | first | not built | planted fault DAC polarity flipped: SNDR far below 72 dB | not built |  |  | issue 17 |
+| sg13g2 | top-faults-sg13g2 | - | first | not built | top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC) | not built |  |  | issue 18 |
+| sg13g2 | signoff-sg13g2 | - | first | not built | make signoff (DRC, LVS, PEX, post-layout figures in one target) | not built |  |  | the signoff issue |
+| sg13g2 | phase2-order3-sg13g2 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
+| sg13g2 | phase2-osr-sg13g2 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
+| sg13g2 | phase2-3level-sg13g2 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
+| sg13g2 | lean-ota-swing-sg13g2 | ota_swing | lean | fail | worst at fs 125 C 1.08 V, ota2 (full form; 10 of 60 records fail, all at 125 C) | 0.2217 V | >= 0.25 V |  | the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24) |
 
 ## Modulator runs (transistor level)
 
@@ -119,5 +139,6 @@ Each record file and the commands that made its records:
 - `records/sg13g2/figures/layout_top.json`: `make KIT=sg13g2 top`
 - `records/sg13g2/figures/modulator_corners.json`: `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds ss:125:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:1 --n 4096 --segmented`
 - `records/sg13g2/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
+- `records/sg13g2/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sg13g2 --full --record`
 - `records/sg13g2/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
 - `python3 -m icicle.check --kit sg13g2`: every figure, one line each

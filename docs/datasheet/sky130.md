@@ -57,37 +57,58 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | noise_floor | in-band noise the noise sources add (noise run less the noiseless run) | <= -75.5 dBFS |  | not measured | | | 0 | OPEN (unmet list) | |
 
-## Unmet (27 entries of spec/unmet.yaml for sky130)
+## Blocks of design 'lean' (their own records)
 
-| kit | entry | row | status | condition | measured | limit | required | closes |
-|---|---|---|---|---|---|---|---|---|
-| sky130 | sndr-90pct-sky130 | sndr_90pct | fail | worst at ff -40 C 1.62 V (short form) | 71.68 dB | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sky130 | area-sky130 | area | fail | top cell boundary, DRC 0, LVS clean | 0.1205 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
-| sky130 | ota1-gbw-sky130 | ota1_gbw | fail | worst at fs 125 C 1.62 V (full form) | 11.53 MHz | >= 11.8 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sky130 | ota2-gbw-sky130 | ota2_gbw | fail | worst at fs 125 C 1.62 V (full form) | 12.56 MHz | >= 13.4 MHz |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sky130 | ota1-settle-sky130 | ota1_settle | fail | worst at sf 125 C 1.62 V (full form) | 0.01013 | <= 0.000122 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sky130 | ota2-settle-sky130 | ota2_settle | fail | worst at sf 125 C 1.62 V (full form) | 0.002564 | <= 0.000829 |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sky130 | ota-pm-sky130 | ota_pm | fail | worst at sf 125 C 1.8 V, ota1 (full form) | 45.84 deg | >= 60 deg |  | issue 15 (lean OTA and bias: every OTA row at every corner) |
-| sky130 | va-match-sky130 | va_match | fail | exported tt cases, 12 model realisations each | 4.566 dB | -1.5 .. 1.5 dB |  | issue 17 (noise in the transient; cases of the lean netlist) |
-| sky130 | sndr-peak-corners-sky130 | sndr_peak | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sky130 | sndr-90pct-corners-sky130 | sndr_90pct | corners | no committed record at these corner tokens | no record at sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sky130 | current-corners-sky130 | current | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sky130 | sndr-noiseless-sky130 | sndr_noiseless | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
-| sky130 | noise-floor-sky130 | noise_floor | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.5 dBFS |  | issue 17 (lean modulator with trnoise sources) |
-| sky130 | ktc-match-sky130 | ktc_match | no record | tt 27 C, >= 4500 samples | 0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
-| sky130 | sndr-noise-sky130 | - | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
-| sky130 | sndr-ci-sky130 | - | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
-| sky130 | sndr-pex-sky130 | - | not built | post-layout SNDR and current (extracted top cell) | not built |  |  | issue 17, then the signoff issue |
-| sky130 | mc30-sky130 | - | not built | 30-run Monte Carlo of SNDR at 90 % supply | not built |  |  | the signoff issue after issue 17 |
-| sky130 | mc200-sky130 | - | not built | make mc N=200 (block Monte Carlo target) | not built |  |  | the signoff issue |
-| sky130 | fault-cs-half-sky130 | - | not built | planted fault Cs1 halved: SNDR below 72 dB | not built |  |  | issue 17 |
-| sky130 | fault-tail-sky130 | - | not built | planted fault starved OTA tail: SNDR below 72 dB | not built |  |  | issue 17 |
-| sky130 | fault-dac-flip-sky130 | - | not built | planted fault DAC polarity flipped: SNDR far below 72 dB | not built |  |  | issue 17 |
-| sky130 | top-faults-sky130 | - | not built | top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC) | not built |  |  | issue 18 |
-| sky130 | signoff-sky130 | - | not built | make signoff (DRC, LVS, PEX, post-layout figures in one target) | not built |  |  | the signoff issue |
-| sky130 | phase2-order3-sky130 | - | not built | phase 2: third-order variant | not built |  |  | phase 2 |
-| sky130 | phase2-osr-sky130 | - | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
-| sky130 | phase2-3level-sky130 | - | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
+Worst margin over every recorded condition of the blocks measured so far.
+
+| id | figure | limit | worst measured | at | margin | n | status |
+|---|---|---|---|---|---|---|---|
+| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB | 49.56 dB | ss -40 C 1.62 V | +7.56 | 30 | PASS |
+| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB | 48.54 dB | sf -40 C 1.62 V | +6.54 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 11.8 MHz | 15.12 MHz | ss 125 C 1.62 V | +3.32 | 30 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 13.4 MHz | 14.63 MHz | ss 125 C 1.62 V | +1.23 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  | 0.001026  | ss -40 C 1.62 V | -0.000904 | 30 | FAIL (unmet list) |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.000829  | 0.07625  | ss -40 C 1.62 V | -0.0754 | 30 | FAIL (unmet list) |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg | 87.09 deg | fs -40 C 1.8 V | +27.1 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | >= 45 deg | 76.61 deg | sf -40 C 1.62 V | +31.6 | 60 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | >= 13.8 V/us | 22.52 V/us | ss -40 C 1.62 V | +8.72 | 30 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | >= 12.8 V/us | 18.3 V/us | ss 27 C 1.62 V | +5.5 | 30 | PASS |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.533 V | 0.5781 V | ss 125 C 1.62 V | +0.0451 | 60 | PASS |
+| cmfb_error | output common-mode error over the full differential swing | <= 30 mV | 6.298 mV | fs 125 C 1.8 V | +23.7 | 60 | PASS |
+
+## Unmet (29 entries of spec/unmet.yaml for sky130)
+
+| kit | entry | row | design | status | condition | measured | limit | required | closes |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130 | sndr-90pct-sky130 | sndr_90pct | first | fail | worst at ff -40 C 1.62 V (short form) | 71.68 dB | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sky130 | area-sky130 | area | first | fail | top cell boundary, DRC 0, LVS clean | 0.1205 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
+| sky130 | ota1-gbw-sky130 | ota1_gbw | first | fail | worst at fs 125 C 1.62 V (full form) | 11.53 MHz | >= 11.8 MHz |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sky130 | ota2-gbw-sky130 | ota2_gbw | first | fail | worst at fs 125 C 1.62 V (full form) | 12.56 MHz | >= 13.4 MHz |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sky130 | ota1-settle-sky130 | ota1_settle | first | fail | worst at sf 125 C 1.62 V (full form) | 0.01013 | <= 0.000122 |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sky130 | ota2-settle-sky130 | ota2_settle | first | fail | worst at sf 125 C 1.62 V (full form) | 0.002564 | <= 0.000829 |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sky130 | ota-pm-sky130 | ota_pm | first | fail | worst at sf 125 C 1.8 V, ota1 (full form) | 45.84 deg | >= 60 deg |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
+| sky130 | va-match-sky130 | va_match | first | fail | exported tt cases, 12 model realisations each | 4.566 dB | -1.5 .. 1.5 dB |  | issue 17 (noise in the transient; cases of the lean netlist) |
+| sky130 | sndr-peak-corners-sky130 | sndr_peak | first | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sky130 | sndr-90pct-corners-sky130 | sndr_90pct | first | corners | no committed record at these corner tokens | no record at sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sky130 | current-corners-sky130 | current | first | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
+| sky130 | sndr-noiseless-sky130 | sndr_noiseless | first | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
+| sky130 | noise-floor-sky130 | noise_floor | first | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.5 dBFS |  | issue 17 (lean modulator with trnoise sources) |
+| sky130 | ktc-match-sky130 | ktc_match | first | no record | tt 27 C, >= 4500 samples | 0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
+| sky130 | sndr-noise-sky130 | - | first | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
+| sky130 | sndr-ci-sky130 | - | first | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
+| sky130 | sndr-pex-sky130 | - | first | not built | post-layout SNDR and current (extracted top cell) | not built |  |  | issue 17, then the signoff issue |
+| sky130 | mc30-sky130 | - | first | not built | 30-run Monte Carlo of SNDR at 90 % supply | not built |  |  | the signoff issue after issue 17 |
+| sky130 | mc200-sky130 | - | first | not built | make mc N=200 (block Monte Carlo target) | not built |  |  | the signoff issue |
+| sky130 | fault-cs-half-sky130 | - | first | not built | planted fault Cs1 halved: SNDR below 72 dB | not built |  |  | issue 17 |
+| sky130 | fault-tail-sky130 | - | first | not built | planted fault starved OTA tail: SNDR below 72 dB | not built |  |  | issue 17 |
+| sky130 | fault-dac-flip-sky130 | - | first | not built | planted fault DAC polarity flipped: SNDR far below 72 dB | not built |  |  | issue 17 |
+| sky130 | top-faults-sky130 | - | first | not built | top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC) | not built |  |  | issue 18 |
+| sky130 | signoff-sky130 | - | first | not built | make signoff (DRC, LVS, PEX, post-layout figures in one target) | not built |  |  | the signoff issue |
+| sky130 | phase2-order3-sky130 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
+| sky130 | phase2-osr-sky130 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
+| sky130 | phase2-3level-sky130 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
+| sky130 | lean-ota1-settle-sky130 | ota1_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 1 of 30 records fail) | 0.001026 | <= 0.000122 |  | the lean switches (issue 25): at ss -40 C and 90 % supply the bench's transmission gates (the first design's, width scaled to the capacitor) barely conduct at mid-rail; the step settles at 0.27 of beta 2 pi f_u while the OTA's op point passes |
+| sky130 | lean-ota2-settle-sky130 | ota2_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 4 of 30 records fail: ss -40 C both supplies, tt -40 C and ss 27 C at 90 %) | 0.07625 | <= 0.000829 |  | the lean switches (issue 25): the same gates 8 x wider take the error at ss -40 C from 0.073 to 0.015 (an earlier sizing) and pass tt -40 C; the switch's Ron over its signal range at the cold slow corner is the lean switches' row |
 
 ## Modulator runs (transistor level)
 
@@ -147,6 +168,7 @@ Each record file and the commands that made its records:
 - `records/sky130/figures/modulator_cm.json`: `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ff_-40C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ss_125C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_180_4096`
 - `records/sky130/figures/modulator_corners.json`: `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ff:-40:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ss:125:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:1 --n 4096`
 - `records/sky130/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
+- `records/sky130/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sky130 --full --record`
 - `records/sky130/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
 - `records/sky130/figures/va_vs_transistor.json`: `python3 -m icicle.views.va_vs_transistor --kit sky130`
 - `python3 -m icicle.check --kit sky130`: every figure, one line each
