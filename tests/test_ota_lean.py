@@ -290,10 +290,11 @@ def test_op_check_length_and_saturation():
 
 
 def test_lengthened_input_pair_fails_the_op_check():
-    """A real planted pair: OTA1's input devices at 4 x their length, same width (Veff up by
-    ~2 in strong inversion, past 0.25 V) at tt; the rest of the OTA's devices stay clean."""
+    """A real planted pair: OTA1's input devices at 2.5 x their length, same width (Veff up by
+    ~1.6 in strong inversion, past 0.25 V: 0.29 V) at tt.  (The tail under the telescopic
+    pair leaves saturation with it: the pair's larger VGS lifts their common source.)"""
     out = ob.run("sky130", which=("ota1",), conds=[("tt", 27.0, 1.0)], benches=("ac",),
-                 fault={"l_in": 4.0}, workers=2, progress=False,
+                 fault={"l_in": 2.5}, workers=2, progress=False,
                  workdir=ob.ROOT / "build" / "sky130" / "ota_lean_fault")
     rows = out["rows"][0]["opcheck"]
     pair = [r for r in rows if r["match"] == "in"]
