@@ -66,6 +66,11 @@ class Kit:
         return float(self.data["wmin"])
 
     @property
+    def lmax(self) -> float:
+        """The longest single device the analysis draws at Wmin (um)."""
+        return float(self.data["lmax"])
+
+    @property
     def grid(self) -> float:
         return float(self.data["grid"])
 

@@ -57,12 +57,11 @@ RAIL = {"nmos": "vss", "pmos": "vdd"}
 
 I_LEG_AIM = 0.5e-6        # a mirror leg carries its device's current / n, n the largest
 #                           number of units the widths allow, down to about this
-L_GRID = 18               # lengths tried for a level's triode device, 2 Lmin .. L_CHAIN_UM
-L_MAX_UM = 16.0           # inside both kits' model bins at the narrowest width (20 um stalls sky130's op)
-# a triode device longer than L_MAX_UM is drawn as a chain of equal devices in series (gates
-# and bodies common): a level that holds two stacked devices (the telescopic pair over its
-# tail) at a 1.62 V supply needs ~0.5-0.6 V across it
-L_CHAIN_UM = 64.0
+L_GRID = 18               # lengths tried for a level's triode device, 2 Lmin .. the chain's
+# a triode device longer than the kit's lmax is drawn as a chain of equal devices in series
+# (gates and bodies common), at most N_CHAIN of them: a level that holds two stacked devices
+# (the telescopic pair over its tail) at a 1.62 V supply needs ~0.5-0.6 V across it
+N_CHAIN = 4
 LEVEL_BENCH = ROOT / "benches" / "device" / "mos_tb-level.spice"
 CORNERS = (("ss", "125"), ("tt", "27"), ("ff", "-40"))   # the slow corner first
 
@@ -144,9 +143,9 @@ def _snap(kit, x: float) -> float:
 
 
 def chain(kit, l: float) -> tuple[int, float]:
-    """A triode device of length l as ns equal devices in series of at most L_MAX_UM each:
-    (ns, each one's length on the kit's grid)."""
-    ns = max(1, math.ceil(l / L_MAX_UM - 1e-9))
+    """A triode device of length l as ns equal devices in series of at most the kit's lmax
+    each: (ns, each one's length on the kit's grid)."""
+    ns = max(1, math.ceil(l / kit.lmax - 1e-9))
     return ns, _snap(kit, l / ns)
 
 
@@ -206,7 +205,7 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     # saturation voltage + margin at each corner and at the plan's VDS at the slow corner;
     # the VDS it gives at each corner interpolated on the grid (the benches measure it)
     wd = Path(workdir)
-    ls = [_snap(kit, x) for x in np.geomspace(2 * lmin, L_CHAIN_UM, L_GRID)]
+    ls = [_snap(kit, x) for x in np.geomspace(2 * lmin, N_CHAIN * kit.lmax, L_GRID)]
     # under a constant-gm bias every current follows the corner (the plan's factor)
     scale = {c: float(p_ota.get("i_scale_corners", {}).get("/".join(c), 1.0)) for c in CORNERS}
 

@@ -574,10 +574,6 @@ def main(argv=None):
     ap.add_argument("--write", help="write the filled decks here, do not simulate")
     ap.add_argument("--record", action="store_true",
                     help="write the figures to records/<kit> (design 'lean')")
-    ap.add_argument("--settle-short", action="store_true",
-                    help="with --full: the settling bench at the short form's three conditions "
-                         "only (they cover every corner token of the settling rows; a clocked "
-                         "SG13G2 OTA1 run takes minutes at reltol 1e-5)")
     a = ap.parse_args(argv)
     which = ("ota1", "ota2") if a.which == "both" else (a.which,)
     try:
@@ -589,26 +585,14 @@ def main(argv=None):
         for p in write_decks(a.kit, a.write, a.full, which, plan):
             print(p)
         return 0
-    if a.full and a.settle_short:
-        out = run(a.kit, True, which, plan=plan, workers=a.workers,
-                  benches=("ac", "swing", "noise"))
-        st = run(a.kit, True, which, plan=plan, workers=a.workers, conds=SHORT,
-                 benches=("settle",))
-        byc = {(r["which"], r["corner"], r["temp"], r["supply_frac"]): r for r in out["rows"]}
-        for r in st["rows"]:
-            x = byc[(r["which"], r["corner"], r["temp"], r["supply_frac"])]
-            x.update({k: v for k, v in r.items() if k not in ("xc", "opcheck", "op")})
-            x["xc"] = cross_checks(x)
-        out["records"] += st["records"]
-    else:
-        out = run(a.kit, a.full, which, plan=plan, workers=a.workers)
+    out = run(a.kit, a.full, which, plan=plan, workers=a.workers)
     print(table(a.kit, out["rows"]))
     ev = chk.evaluate(a.kit, recs=out["records"])
     for r in ev:
         print(chk.fmt(r))
     if a.record:
         cmd = f"python3 -m icicle.sim.ota_lean_benches --kit {a.kit}" + \
-            (" --full" if a.full else "") + (" --settle-short" if a.settle_short else "") + \
+            (" --full" if a.full else "") + \
             " --record"
         text = "\n".join(out["nets"][w]["text"] for w in which)
         measured.write(a.kit, "ota_lean", out["records"], command=cmd, netlist=text)

@@ -96,7 +96,7 @@ Single steps (outputs under `build/<kit>/`):
 | `make unmet` | the committed records against the spec and the unmet list; prints the list |
 | `make KIT=sg13g2 prims-signoff` | primitive matrix, signed off with the kit's own decks |
 | `make KIT=sky130 check` | every committed figure (`records/<kit>/figures/`) against the spec |
-| `python3 -m icicle.sim.ota_lean_benches --kit K [--full [--settle-short]] [--record]` | the lean OTAs (one SC CMFB each) at transistor level with their bias legs, `benches/ota_lean_tb-{ac,swing,settle,noise}.spice`: short form tt 27 C nominal, ss 125 C and ff -40 C at 90 % supply; `--full` every corner, temperature and both supplies (`--settle-short`: the clocked settling bench at the short form's three conditions only, which cover the settling and slew rows' corner tokens); `--record` writes `records/<kit>/figures/ota_lean.json` (design `lean`) and `records/<kit>/ota_lean.json` |
+| `python3 -m icicle.sim.ota_lean_benches --kit K [--full] [--record]` | the lean OTAs (one SC CMFB each) at transistor level with their bias legs, `benches/ota_lean_tb-{ac,swing,settle,noise}.spice`: short form tt 27 C nominal, ss 125 C and ff -40 C at 90 % supply; `--full` every corner, temperature and both supplies; `--record` writes `records/<kit>/figures/ota_lean.json` (design `lean`) and `records/<kit>/ota_lean.json` |
 | `python3 -m icicle.sim.ota_lean_benches --kit K --write DIR` | the filled lean-OTA decks with their `models.inc` and `dut.inc`, not simulated: `cd DIR/<run> && ngspice deck.spice` |
 | `python3 -m icicle.sim.ota_benches --kit K [--full]` | OTA/bias benches (short form; `--full`: all corners, MC) |
 | `python3 -m icicle.sim.digital_benches --kit K [--full]` | comparator, switch, clock generator, DAC benches |
