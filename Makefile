@@ -6,10 +6,12 @@
 #   make KIT=sky130 analysis     device fits, the lean plan, the first design's budget and the
 #                                report docs/analysis/<kit>.md for one kit
 #   make KIT=sky130 sim          OTA/bias and comparator/switch/clock benches (short form)
+#   make KIT=sky130 sim-lean     the lean OTAs with their bias block, and the bias block alone
 #   make KIT=sky130 sim-modulator  transistor-level modulator SNDR + current (N 4096: 25-60 min)
 #   make KIT=sky130 sim-corners  modulator short form at ss/125, ff/-40 and 90 % supply (parallel)
 #   make KIT=sky130 current-split  supply current by block (split-supply bench, 300 clocks)
 #   make KIT=sky130 blocks       every block laid out alone, DRC/LVS/centroid with the kit's decks
+#   make KIT=sky130 lean-blocks  the lean OTAs and bias block laid out and signed off alike
 #   make KIT=sky130 gds          the modulator's top cell: GDS (+ PNG in docs/layout)
 #   make KIT=sky130 drc lvs      the kit's DRC / LVS deck on the top cell
 #   make KIT=sky130 top          gds, drc and lvs of the top cell in one run (records the area row)
@@ -25,9 +27,9 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT   ?= /opt/pdk
 BUILD   := build/$(KIT)
 
-TOPPHONY := blocks prims-signoff bench
+TOPPHONY := blocks lean-blocks prims-signoff bench
 .PHONY: $(TOPPHONY) top all analysis-all deps analysis devfit budget spec prims drc lvs pex sim-pex check test \
-        clean sim sim-modulator sim-corners current-split gds lef netlist datasheet kit-all unmet help
+        clean sim sim-lean sim-modulator sim-corners current-split gds lef netlist datasheet kit-all unmet help
 
 all: analysis-all  ## the main job, both kits (analysis, spec, then kit-all per kit)
 	@$(MAKE) --no-print-directory spec
@@ -41,6 +43,11 @@ kit-all:  ## one kit after its analysis: sim blocks top lef pex netlist datashee
 sim:  ## OTA/bias and comparator/switch/clock/DAC benches (short form)
 	$(PYTHON) -m icicle.sim.ota_benches --kit $(KIT)
 	$(PYTHON) -m icicle.sim.digital_benches --kit $(KIT)
+
+# the lean design's OTAs (with the bias block) and the bias block alone, from the lean plan
+sim-lean:  ## lean OTAs and bias block benches (short form; FULL=1 every corner, RECORD=1)
+	$(PYTHON) -m icicle.sim.ota_lean_benches --kit $(KIT) $(if $(FULL),--full) $(if $(RECORD),--record)
+	$(PYTHON) -m icicle.sim.bias_lean_benches --kit $(KIT) $(if $(RECORD),--record)
 
 sim-modulator:  ## transistor-level modulator: SNDR and current (short form, N 4096)
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT)
@@ -60,6 +67,11 @@ current-split:  ## supply current by block (split-supply bench, 300 clocks)
 # every block laid out and signed off alone (a failure names its block)
 blocks:  ## every block laid out alone + DRC/LVS/centroid (build/<kit>/blocks)
 	$(PYTHON) -m icicle.layout.blocks --kit $(KIT) --out $(BUILD)/blocks
+
+# the lean design's OTAs and bias block, from the lean plan record (after analysis)
+lean-blocks:  ## lean OTAs + bias block laid out + DRC/LVS/centroid (docs/layout summary)
+	$(PYTHON) -m icicle.layout.blocks --kit $(KIT) --design lean --out $(BUILD)/blocks-lean \
+	  --png docs/layout
 
 # the modulator laid out whole (top cell 'modulator'): GDS, then the kit's DRC and LVS decks;
 # `make top` = gds drc lvs in one run (records the area row once both are clean)

@@ -2,8 +2,8 @@
 * operating point, supply current, differential loop gain with the integrator's own capacitors,
 * and the CM loop gain.
 * dut.inc (icicle.sim.ota_lean_benches): the OTA (instance Xo, supply vdda: its current alone)
-* and its bias legs (Xb, supply vdd) fed by ideal current sources at their pins (the bias block
-* comes later); nodes inp inn outp outn vcm vcmi vbt cms cmg phi1 phi1b phi2 phi2b.
+* and the bias block of both OTAs (Xb, supply vdd) fed by the reference current at its pin iref;
+* nodes inp inn outp outn vcm vcmi vbt cms cmg phi1 phi1b phi2 phi2b.
 * Clocks static in the phi2 state: the CMFB's refresh plates beside its sense plates (their load).
 * DC: the SC CMFB's steady state (cms = vbt + output CM - vcm) by an E source through 1e14 H
 * (closed at DC, open in AC); the differential input held by -vod through a 1e9 s low-pass, so

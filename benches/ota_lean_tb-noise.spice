@@ -1,6 +1,6 @@
 * Lean OTA: input-referred noise density, differential (kit-neutral).
-* dut.inc (icicle.sim.ota_lean_benches): the OTA (Xo, supply vdda) and its bias legs (Xb) fed
-* by ideal current sources (noiseless at their pins: the bias block's noise is its own).
+* dut.inc (icicle.sim.ota_lean_benches): the OTA (Xo, supply vdda) and the bias block (Xb) fed
+* by the reference current at its pin iref (the block's own noise included).
 * Operating point as in ota_lean_tb-ac (CMFB steady state through 1e14 H, the input held by
 * -vod through a 1e9 s low-pass); load cl at each output.  .noise of v(outp, outn) referred to
 * the differential source Vac, 1 Hz to 100 MHz, written to noise.txt (V^2/Hz); Python reads the

@@ -1,7 +1,7 @@
 * Lean OTA in its integrator, clocked at fs with the modulator's switches: one largest step
 * (kit-neutral).
 * dut.inc (icicle.sim.ota_lean_benches): the OTA (Xo, supply vdda, its CM loop closed here:
-* cms joined to cmg) and its bias legs (Xb) fed by ideal current sources at their pins; the modulator's
+* cms joined to cmg) and the bias block (Xb) fed by the reference current at its pin iref; the modulator's
 * bottom-plate switch ({{SW}}) and top-plate switch ({{TSW}}).  Per side: the input capacitor
 * Cs ({{CS}}: Cs, + Cd for integrator 2), its bottom plate switched between two levels, its top
 * plate to vcmi on phi1 and to the summing node on phi2; Ci ({{CI}}) from the output to the

@@ -1,6 +1,6 @@
 * Lean OTA: DC transfer over the output range, gain and output CM error (kit-neutral).
-* dut.inc (icicle.sim.ota_lean_benches): the OTA (Xo, supply vdda) and its bias legs (Xb) fed
-* by ideal current sources at their pins.  The SC CMFB at its steady state (cms = cmg = vbt +
+* dut.inc (icicle.sim.ota_lean_benches): the OTA (Xo, supply vdda) and the bias block (Xb) fed
+* by the reference current at its pin iref.  The SC CMFB at its steady state (cms = cmg = vbt +
 * output CM - vcm, the charge balance its plates reach after a few clocks; clocks static).
 * The differential input is set by the swept source Vset through an ideal unity feedback
 * (vid = vset - vod), so the points fall evenly in the output (step {{VSTEP}} V) from rail to

@@ -113,6 +113,15 @@ rows:
    conditions: "differential output stepped over +-ota_swing, 90 % supply",
    corners: [tt, ss, ff, sf, fs, -40, 27, 125],
    from: "30 mV keeps both stages' devices in saturation with the 0.2 V headroom per side the budget assumed"}
+- {id: bias_current, figure: "bias block supply current, its reference current included",
+   unit: uA, kind: max, required: null, limit: 1.5, kit: sky130,
+   conditions: "one reference pin, every OTA bias output loaded by its OTA's gates",
+   corners: [tt, ss, ff, -40, 27, 125],
+   from: "the lean blocks' share of the 100 uA supply current: SKY130's lean OTAs take 1.6-1.7 uA each; the bias block under either one's"}
+- {id: bias_current, figure: "bias block supply current, its reference current included",
+   unit: uA, kind: max, required: null, limit: 3, kit: sg13g2,
+   conditions: "as above", corners: [tt, ss, ff, -40, 27, 125],
+   from: "as above: SG13G2's lean OTA2 takes 2.6 uA and OTA1 16 uA; the bias block at most 3 uA, 15 % of the OTAs'"}
 - {id: comp_offset, figure: "comparator input offset (3 sigma, Monte Carlo)", unit: mV, kind: max,
    required: null, limit: 20, kit: all, conditions: "input CM = VDD/2", corners: [tt],
    from: "budget assumes 20 mV; the loop tolerates > 150 mV (comp_offset_tolerance), so it is not critical"}
@@ -129,6 +138,14 @@ rows:
    corners: [tt, ff, ss, -40, 27, 125],
    from: ">= 1 ns at the fastest corner so no two switches conduct at once; <= 10 ns (5 % of T/2) so settling time is not eaten"}
 # ---- project checks of the views and the noise model (no required figure) ----------------
+- {id: pex_gbw_ratio, figure: "OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic",
+   unit: "", kind: range, required: null, limit: [0.9, 1.1], kit: all,
+   conditions: "tt 27 C, nominal supply, the same bench and run for both netlists", corners: [tt],
+   from: "the plan budgets a few fF of routing on each OTA node (c_route 5 fF): a layout within that keeps the unity-gain frequency within 10 % of the schematic's, so the plan's figures hold after layout"}
+- {id: mos_count, figure: MOSFETs of the modulator, unit: "", kind: max, required: null,
+   limit: 150, kit: all, conditions: "the modulator netlist, every block; a series stack counts its devices",
+   corners: [],
+   from: "the lean budget (issue 14): transient time per clock grows with the devices; the first design's 320 cost 0.8 / 1.9 s a clock, a 142-device probe 4x less"}
 - {id: va_match, figure: "Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases",
    unit: dB, kind: range, required: null, limit: [-1.5, 1.5], kit: all,
    conditions: "same input and conditions as each exported transistor run (tests/cases/transistor)",

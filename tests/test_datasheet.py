@@ -90,3 +90,26 @@ def test_committed_datasheet_regenerates_byte_identical(kit, tmp_path, monkeypat
     assert md == committed.read_text(), f"{committed} differs from its records: make datasheet"
     for png in tmp_path.glob("*.png"):
         assert png.read_bytes() == (committed.parent / png.name).read_bytes(), png.name
+
+
+def test_lean_table_shows_each_view_and_the_views_side_by_side(tmp_records):
+    """The lean blocks' table: a view column (the schematic's worst, the extracted view's
+    worst), then the extracted figure beside the schematic's at the same condition."""
+    sch = [dict(_rec("ota1_gbw", 18.0), unit="MHz", design="lean", view="schematic",
+                form="full"),
+           dict(_rec("ota1_gbw", 12.5, "ss", 125.0, 1.62), unit="MHz", design="lean",
+                view="schematic", form="full")]
+    ext = [dict(_rec("ota1_gbw", 13.5), unit="MHz", design="lean", view="extracted",
+                form="nominal")]
+    measured.write("sky130", "ota_lean", sch, command="c sch", netlist="* schematic\n")
+    measured.write("sky130", "ota_lean", ext, command="c ext", netlist="* extracted\n")
+    md = ds.render("sky130")
+    lines = [ln for ln in md.splitlines() if ln.startswith("| ota1_gbw |")]
+    views = [ln.split(" | ")[2] for ln in lines[1:3]]      # the first is the first design's
+    assert views == ["schematic", "extracted"], lines
+    assert "12.5 MHz" in lines[1] and "ss 125 C" in lines[1] and "| 2 |" in lines[1]
+    assert "13.5 MHz" in lines[2] and "tt 27 C" in lines[2] and "| 1 |" in lines[2]
+    side = lines[3]
+    assert side.startswith("| ota1_gbw | tt 27 C 1.8 V | 18 MHz | 13.5 MHz | 0.750 | ")
+    hs, hx = (measured.netlist_hash(t) for t in ("* schematic\n", "* extracted\n"))
+    assert side.endswith(f"| {hs}, {hx} |")

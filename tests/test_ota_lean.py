@@ -119,7 +119,7 @@ def test_short_form_against_spec_list_and_records(kit):
     for cd in ob.SHORT:
         here = {r["id"] for r in ev if (r["corner"], float(r["temp"])) == cd[:2]}
         assert here == ROWS, (cd, ROWS - here)
-    assert all(r["design"] == "lean" for r in ev)
+    assert all(r["design"] == "lean" and r["view"] == "schematic" for r in ev)
     # every figure passes, or fails where it stands on the list with its number
     errs = unmet.fresh(kit, ev)
     assert not errs, "\n".join(errs)
@@ -163,8 +163,9 @@ def test_cross_checks_hold(kit):
 @pytest.mark.parametrize("kit", KITS)
 def test_plan_held_to_the_benches(kit):
     """The plan's unity-gain frequency and swing within 15 %, its settling time within
-    T_SETTLE_TOL (the time to the plan's eps after the largest step), its current within 5 %,
-    of OTA1 and OTA2 at tt 27 C nominal and ss 125 C at 90 % supply."""
+    T_SETTLE_TOL (the time to the plan's eps after the largest step), its current within 5 %
+    (with the bias block's drift over corners the plan simulated: plan_current), of OTA1 and
+    OTA2 at tt 27 C nominal and ss 125 C at 90 % supply."""
     out = short(kit)
     p = out["plan"]
     bad = []
@@ -177,8 +178,7 @@ def test_plan_held_to_the_benches(kit):
                     ("ugf", r["ugf"], o["ft_corners"][key], 0.15),
                     ("swing", r["swing"], swing, 0.15),
                     ("settling time", r["t_settle_sim"], o["t_corners"][key], T_SETTLE_TOL),
-                    ("supply current", r["isup"],
-                     o["i_total"] * o["i_scale_corners"][key], 0.05)):
+                    ("supply current", r["isup"], ob.plan_current(p, w, key), 0.05)):
                 q = sim / plan
                 print(f"{kit} {w} {corner}: {what} bench {sim:.4g} / plan {plan:.4g} = {q:.3f}")
                 if abs(q - 1) > tol:
@@ -301,3 +301,56 @@ def test_lengthened_input_pair_fails_the_op_check():
     assert pair and all(not r["ok"] and any("Veff" in f for f in r["flags"]) for r in pair), pair
     assert all(r["veff"] > 0.25 for r in pair)
     print("planted pair:", [(r["device"], round(r["veff"], 3)) for r in pair])
+
+
+# the rows the starved tail must fail (the integrator's step: slewed and settled with the
+# tail's current) and those it must leave passing (the phase margins and the CM error do not
+# need the current).  Its unity-gain frequency follows gm; the folded OTA's gain falls with
+# its pair's current (its output branch keeps its own: SG13G2's OTA1 at an eighth misses
+# 42 dB); the range follows the bias levels sized for the full current (SKY130's falls to
+# 0.51 V at ss 125 C): printed, not asserted either way.  SG13G2's slew row (2.46 V/us,
+# half the first design's figure) sits far below what its lean OTA1 slews (~50 V/us):
+# starved to the plan's eighth it still slews ~16 V/us, so there the row cannot fail; the
+# slew is held to have fallen by half at least on both kits, and to fail its row where the
+# unfaulted slew times twice the fraction is below the limit (SKY130)
+STARVED_FAIL = {"ota1_settle"}
+STARVED_PASS = {"ota_pm", "cmfb_pm", "cmfb_error"}
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_starved_tail_fails_slew_and_settling(kit):
+    """The plan's starved tail (its fault fraction of the tail current, planted in the bias
+    block: src_y's copy cut until the tail carries that fraction, found by simulation, the
+    tail's reference with it) at ss 125 C, 90 % supply: OTA1's settling row fails, and its slew row wherever the
+    spec's limit is within the starved slew (SKY130), while its gain, phase margins and CM
+    error in the same run pass; the unfaulted short form passes them all at that condition."""
+    p = ob.load_plan(kit)
+    frac = p["starved_tail"]["fault_frac"]
+    cond = next(c for c in ob.SHORT if c[0] == "ss")
+    wd = ob.ROOT / "build" / kit / "ota_lean_starved"
+    fault, got = ob.plant_starved_tail(kit, p, "ota1", frac, cond, wd / "plant")
+    out = ob.run(kit, which=("ota1",), conds=[cond], benches=("ac", "swing", "settle"),
+                 bias_fault=fault, workers=2, progress=False, workdir=wd)
+    r = out["rows"][0]
+    ok = {e["id"]: e["ok"] for e in check.evaluate(kit, recs=out["records"])}
+    base = _row(short(kit), "ota1", "ss")
+    print(f"{kit} starved to {frac:g}: tail {r['i_tail'] * 1e6:.3f} uA "
+          f"({r['i_tail'] / base['i_tail']:.3f} of it), ugf {r['ugf'] / 1e6:.2f} MHz, slew "
+          f"{r['step_rate'] / 1e6:.2f} V/us (of {base['step_rate'] / 1e6:.2f}), settle "
+          f"{r['settle_error']:.3g}; rows {ok}")
+    assert STARVED_FAIL | STARVED_PASS | {"ota1_slew", "ota1_gain"} <= set(ok), set(ok)
+    assert not any(ok[x] for x in STARVED_FAIL), ok
+    assert all(ok[x] for x in STARVED_PASS), ok
+    slew_lim = next(x["limit"] for x in spec.rows_for(spec.load(), kit) if x["id"] == "ota1_slew")
+    # the slew follows the tail's current: where the unfaulted slew x twice the fraction is
+    # below the spec's limit, the starved slew must fail its row (SKY130)
+    if base["step_rate"] / 1e6 * 2 * frac < slew_lim:
+        assert not ok["ota1_slew"], ok
+    assert r["step_rate"] <= 0.5 * base["step_rate"]
+    # the tail carries the plan's fraction (within 10 % of it) as planted
+    assert got == pytest.approx(frac, rel=0.1)
+    assert r["i_tail"] / base["i_tail"] == pytest.approx(frac, rel=0.1)
+    ok0 = {e["id"]: e["ok"] for e in check.evaluate(kit, recs=short(kit)["records"])
+           if e.get("ota", "ota1") == "ota1" and e["corner"] == "ss"
+           and e["id"] in STARVED_FAIL | STARVED_PASS | {"ota1_slew"}}
+    assert all(ok0.values()), ok0

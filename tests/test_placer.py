@@ -71,6 +71,19 @@ def test_symmetric_pattern():
     assert all(row == row[::-1] for row in g)
 
 
+def test_symmetric_centre_column_takes_pairs():
+    """Two odd members (17 + 17 units) in 7 rows of 5: the mirrored cells hold 28 units, so
+    two pairs go to the centre column (each cell its own mirror): every member stays mirror
+    symmetric, one cell is left empty; with 6 rows of 5 they cannot fit."""
+    g = pattern(Match("y", {"a": 17, "b": 17}, "symmetric", rows=7))
+    assert len(g) == 7 and len(g[0]) == 5
+    assert all(row == row[::-1] for row in g)
+    cells = [x for row in g for x in row]
+    assert cells.count("a") == 17 and cells.count("b") == 17 and cells.count(DUMMY) == 1
+    with pytest.raises(ValueError, match="do not fit"):
+        pattern(Match("y", {"a": 17, "b": 17}, "symmetric", rows=6, cols=5))
+
+
 def test_odd_counts_rejected():
     with pytest.raises(ValueError, match="odd"):
         pattern(Match("g", {"A": 3, "B": 3}, "cc2d", rows=2))

@@ -20,7 +20,7 @@ import pytest
 from icicle import ROOT
 from icicle import kit as kitmod
 from icicle.signoff import SignoffError, drc, lvs, pex
-from icicle.signoff.lvs import parse_netgen, rewrite_schematic
+from icicle.signoff.lvs import SIZES, parse_netgen, rewrite_schematic
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import signoff_layouts as SL  # noqa: E402
@@ -177,11 +177,13 @@ def test_fault_width(kitname):
 @pytest.mark.parametrize("kitname", KITS)
 @pytest.mark.parametrize("fault", ["open", "short"])
 def test_fault_connectivity(kitname, fault):
-    """Source rail cut (open) / source tied to bulk (short): LVS fails in every flow."""
+    """Source rail cut (open) / source tied to bulk (short): LVS fails in every kit flow (the
+    size census beside them finds the sizes equal: the fault is in the connections)."""
     k, (gds, cell, sp) = _case(kitname, w=2.0, nf=4, fault=fault)
     r = _timed(kitname, "lvs cell", lvs, k, gds, cell, sp, gds.parent / "lvs")
     assert not r.passed
-    assert all(not c.passed for c in r.checks), r.summary()
+    flows = [c for c in r.checks if c.name != SIZES]
+    assert flows and all(not c.passed for c in flows), r.summary()
     # the fault must not be a DRC error: the harness finds it by connectivity alone
     d = drc(k, gds, cell, gds.parent / "drc")
     assert d.passed, d.summary()
@@ -203,6 +205,16 @@ def test_pex(kitname, mode):
 
 # ------------------------------------------------------------------------------------------
 # parsers, errors, CLI (fast)
+def test_parasitics_in_one_order_whatever_magics():
+    """Two orders of the same extracted elements (and of their nodes) give one text, each
+    element's nodes in name order, renumbered in it."""
+    from icicle.signoff.pex import sorted_parasitics
+    a = ".subckt x a b\nX0 a b d\nC7 b a 2f\nC3 a 0 1f $ **FLOATING\nR4 n1 a 3\n.ends\n"
+    b = ".subckt x a b\nX0 a b d\nC0 0 a 1f $ **FLOATING\nC1 a b 2f\nR0 a n1 3\n.ends\n"
+    assert sorted_parasitics(a) == sorted_parasitics(b) == \
+        ".subckt x a b\nX0 a b d\nC0 0 a 1f $ **FLOATING\nC1 a b 2f\nR0 a n1 3\n.ends\n"
+
+
 def test_parse_netgen_property_error():
     text = ("Netlists match uniquely with property errors.\n"
             "sky130_fd_pr__nfet_01v8:0 vs. sky130_fd_pr__nfet_01v8:1:\n"

@@ -351,3 +351,92 @@ def test_table_has_a_design_column(state):
     assert all(x.count("|") == t[0].count("|") for x in t[2:])
     assert t[2].split(" | ")[3] == "first"
     assert t[-1].startswith(f"| sky130 | ota1-gbw-lean-sky130 | {ROW} | lean | fail |")
+
+
+# ---- a second view: figures of a netlist extracted from the layout ---------------------------
+VIEW = "extracted"
+
+
+def _extracted_recs(state, value):
+    """A lean record of ROW at tt 27 C nominal in the extracted view (the lean schematic
+    records: copies of the first design's, all passing)."""
+    src = next(r for r in _lean_recs(state, 0.0) if r["corner"] == "tt"
+               and float(r["temp"]) == 27.0 and abs(float(r["supply"]) - 1.8) < 1e-9)
+    return [dict(src, view=VIEW, form="nominal", value=value)]
+
+
+def test_view_of_and_key():
+    assert measured.view_of({}) == measured.DEFAULT_VIEW == "schematic"
+    assert measured.view_of({"view": VIEW}) == VIEW
+    r = {"id": ROW, "corner": "tt", "temp": 27.0, "supply": 1.8}
+    assert "view" in measured.KEY
+    assert measured.key(r) == measured.key(dict(r, view="schematic"))
+    assert measured.key(r) != measured.key(dict(r, view=VIEW))
+    assert unmet.cond(r | {"form": "x"}) == unmet.cond(r | {"form": "x", "view": "schematic"})
+    assert unmet.cond(r | {"form": "x"}) != unmet.cond(r | {"form": "x", "view": VIEW})
+
+
+def test_a_rerun_replaces_only_its_own_view(tmp_path):
+    r = {"id": ROW, "corner": "tt", "temp": 27.0, "supply": 1.8, "value": 12.0, "unit": "MHz",
+         "design": LEAN, "view": "schematic"}
+    measured.write("sky130", "b", [r, dict(r, view=VIEW, value=9.0)], command="c",
+                   netlist="n", base=tmp_path)
+    measured.write("sky130", "b", [dict(r, value=13.0)], command="c", netlist="n",
+                   base=tmp_path)
+    got = measured.read("sky130", tmp_path)
+    assert sorted((measured.view_of(x), x["value"]) for x in got) == \
+        [("extracted", 9.0), ("schematic", 13.0)]
+
+
+def test_extracted_fail_stands_on_its_own_entry(bare):
+    """An extracted FAIL at tt beside passing lean schematic records: not covered by a lean
+    schematic entry; covered by a lean extracted one holding its value; no corners asked of the
+    extracted view, and a corners entry of it is an error."""
+    lim = float(_row()["limit"])
+    recs = _with_lean(bare, _lean_recs(bare, lim + 1.0) + _extracted_recs(bare, lim - 0.5))
+    errs = run(bare, recs=recs, entries=bare["entries"] + [_lean_entry(measured=lim - 0.5)])
+    assert len(errs) == 2, errs
+    assert errs[0].startswith(f"entry ota1-gbw-lean-sky130: stale, sky130 {ROW} (design lean) "
+                              "now passes"), errs
+    assert errs[1].startswith(f"sky130 {ROW} (design lean, view extracted): FAIL not on the "
+                              "list"), errs
+    ent = _lean_entry(measured=lim - 0.5, view=VIEW)
+    assert not run(bare, recs=recs, entries=bare["entries"] + [ent])
+    errs = run(bare, recs=recs, entries=bare["entries"] + [dict(ent, measured=lim - 1.0)])
+    assert errs and "says measured" in errs[0], errs
+    corn = dict(ent, id="c1", status="corners", corners=["ss"])
+    errs = run(bare, recs=recs, entries=bare["entries"] + [ent, corn])
+    assert errs == [f"entry c1: sky130 {ROW} (design lean, view extracted) is measured at the "
+                    "conditions of its command: the corners are the schematic's (no 'corners' "
+                    "entry)"], errs
+    # without extracted records the extracted entry is stale
+    errs = run(bare, recs=_with_lean(bare, _lean_recs(bare, lim + 1.0)),
+               entries=bare["entries"] + [ent])
+    assert errs == [f"entry ota1-gbw-lean-sky130: stale, the record of sky130 {ROW} (design "
+                    "lean, view extracted) is gone"], errs
+
+
+def test_fresh_holds_each_view_to_its_own_entries(bare):
+    from icicle import check
+    lim = float(_row()["limit"])
+    x = _extracted_recs(bare, lim - 0.5)
+    committed = check.evaluate("sky130", recs=bare["recs"]["sky130"] + x)
+    ev = check.evaluate("sky130", recs=x)
+    errs = unmet.fresh("sky130", ev, committed=committed,
+                       entries=bare["entries"] + [_lean_entry(measured=lim - 0.5)])
+    assert len(errs) == 1 and errs[0].startswith(
+        "FAIL not on the list (design lean, view extracted): "), errs
+    entries = bare["entries"] + [_lean_entry(measured=lim - 0.5, view=VIEW)]
+    assert not unmet.fresh("sky130", ev, committed=committed, entries=entries)
+    ev_ok = check.evaluate("sky130", recs=[dict(x[0], value=lim)])
+    errs = unmet.fresh("sky130", ev_ok, committed=committed, entries=entries)
+    assert len(errs) == 1 and errs[0].startswith(
+        f"listed sky130 {ROW} (design lean, view extracted) passes in CI"), errs
+    # the same condition's schematic figure passing does not make the extracted entry stale
+    ev_sch = check.evaluate("sky130", recs=[dict(x[0], value=lim, view="schematic")])
+    assert not unmet.fresh("sky130", ev_sch, committed=committed, entries=entries)
+
+
+def test_table_names_a_view_beside_the_design(state):
+    t = unmet.table([_lean_entry(measured=11.79, view=VIEW)], ROWS).splitlines()
+    assert t[-1].startswith(f"| sky130 | ota1-gbw-lean-sky130 | {ROW} | lean (extracted) | fail |")

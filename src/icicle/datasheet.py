@@ -152,6 +152,56 @@ def runs_section(kit_name: str, assets: Path) -> list[str]:
     return L
 
 
+def _same(r: dict) -> tuple:
+    """A record's condition but for its view and form (where two views are compared)."""
+    return (r["id"], r["corner"], float(r["temp"]), round(float(r["supply"]), 4), r.get("ota"),
+            r.get("what"))
+
+
+def design_section(d: str, dres: list[dict], rows: list[dict], listed: dict) -> list[str]:
+    """The table of a later design's blocks: per spec row and view (the schematic first) the
+    worst evaluated record; then each other view's figures beside the schematic's at the same
+    condition."""
+    views = sorted({unmet.view_of(r) for r in dres}, key=lambda v: (v != unmet.SCHEMATIC, v))
+    L = ["", f"## Blocks of design '{d}' (their own records)", "",
+         "Worst margin over every recorded condition of the blocks measured so far, per view: "
+         "the schematic, or a netlist extracted from the block's layout (measured at the "
+         "conditions its command runs).", "",
+         "| id | figure | view | limit | worst measured | at | margin | n | status |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    mine = {v: [r for r in dres if unmet.view_of(r) == v] for v in views}
+    worst = {v: chk.worst(mine[v]) for v in views}
+    for r in rows:
+        for v in views:
+            w = worst[v].pop(r["id"], None)
+            if w is None:
+                continue
+            n = sum(1 for x in mine[v] if x["id"] == r["id"])
+            on = " (unmet list)" if any(unmet.design_of(e) == d and unmet.view_of(e) == v
+                                        for e in listed.get(r["id"], [])) else ""
+            L.append(f"| {r['id']} | {r['figure']} | {v} | {spec.limit_str(r)} {r['unit']} | "
+                     f"{w['value']:.4g} {w['unit']} | {w['corner']} {w['temp']:g} C "
+                     f"{w['supply']:.3g} V | {w['margin']:+.3g} | {n} | "
+                     f"{'PASS' if w['ok'] else 'FAIL'}{on} |")
+    order = {r["id"]: i for i, r in enumerate(rows)}
+    sch = {_same(r): r for r in mine.get(unmet.SCHEMATIC, [])}
+    for v in views[1:]:
+        L += ["", f"The {v} view beside the schematic at the same condition (each record "
+              "names the netlist it simulated):", "",
+              f"| id | at | schematic | {v} | {v} / schematic | netlists (schematic, {v}) |",
+              "|---|---|---|---|---|---|"]
+        for x in sorted(mine[v], key=lambda r: (order.get(r["id"], len(order)), _same(r))):
+            s = sch.get(_same(x))
+            at = (f"{x['corner']} {x['temp']:g} C {x['supply']:.3g} V"
+                  + (f", {x['ota']}" if x.get("ota") else ""))
+            L.append(f"| {x['id']} | {at} | "
+                     + (f"{s['value']:.4g} {s['unit']}" if s else "not measured") + " | "
+                     + f"{x['value']:.4g} {x['unit']} | "
+                     + (f"{x['value'] / s['value']:.3f}" if s and s["value"] else "-")
+                     + f" | {s['netlist'] if s else '-'}, {x['netlist']} |")
+    return L
+
+
 def render(kit_name: str, assets: Path | None = None) -> str:
     """The datasheet's Markdown; its PSD plot is written to `assets` (default: beside it)."""
     rows = spec.rows_for(spec.load(), kit_name)
@@ -219,24 +269,7 @@ def render(kit_name: str, assets: Path | None = None) -> str:
                  f"{n_meas[r['id']]} | {'PASS' if w['ok'] else 'FAIL'}{on} | "
                  f"{w.get('form', '')} |")
     for d in sorted({unmet.design_of(r) for r in allres} - {unmet.FIRST}):
-        dres = [r for r in allres if unmet.design_of(r) == d]
-        dw = chk.worst(dres)
-        L += ["", f"## Blocks of design '{d}' (their own records)", "",
-              "Worst margin over every recorded condition of the blocks measured so far.", "",
-              "| id | figure | limit | worst measured | at | margin | n | status |",
-              "|---|---|---|---|---|---|---|---|"]
-        for r in rows:
-            w = dw.get(r["id"])
-            if w is None:
-                continue
-            n = sum(1 for x in dres if x["id"] == r["id"])
-            on = " (unmet list)" if any(unmet.design_of(e) == d for e in listed.get(r["id"], [])) \
-                else ""
-            L.append(f"| {r['id']} | {r['figure']} | {spec.limit_str(r)} {r['unit']} | "
-                     f"{w['value']:.4g} {w['unit']} | {w['corner']} {w['temp']:g} C "
-                     f"{w['supply']:.3g} V | {w['margin']:+.3g} | {n} | "
-                     f"{'PASS' if w['ok'] else 'FAIL'}{on} |")
-            dw.pop(r["id"])
+        L += design_section(d, [r for r in allres if unmet.design_of(r) == d], rows, listed)
     mine = [e for e in unmet.load() if e["kit"] == kit_name]
     L += ["", f"## Unmet ({len(mine)} entries of spec/unmet.yaml for {kit_name})", "",
           unmet.table(mine, spec.load())]

@@ -75,6 +75,12 @@ class Kit:
         return float(self.data["grid"])
 
     @property
+    def length_scale(self) -> float:
+        """Metres per bare length number (no unit suffix) in the kit's netlists: 1e-6 where the
+        kit's model libraries set `.option scale=1u` (ngspice.length_unit ''), else 1."""
+        return 1e-6 if self.data["ngspice"]["length_unit"] == "" else 1.0
+
+    @property
     def temps(self) -> list[float]:
         return list(self.data["temps"])
 
@@ -141,6 +147,11 @@ class Kit:
 
     def _fmt_len(self, x: float) -> str:
         return f"{x:.4g}"
+
+    def as_written(self, x: float) -> float:
+        """Length x (um) as an instance line of this kit states it (the value simulated and
+        compared by LVS): what a layout must draw."""
+        return float(self._fmt_len(x))
 
     def mos(self, name: str, kind: str, d: str, g: str, s: str, b: str,
             w: float, l: float, nf: int = 1, m: int = 1) -> str:

@@ -29,6 +29,11 @@ another design (e.g. "lean") is checked the same way on the rows it has records 
 spec row with neither a record nor an entry is asked of the first design only. An entry of
 another design whose design has no record of its row is stale (its record is gone). 'not
 built' and 'plan' entries do not depend on the design.
+Records and entries are of a view too (their `view` field, default "schematic"): the figures
+of a netlist extracted from the layout (e.g. "extracted") are held only to the entries of their
+own view and design, on the rows they have records for; their corner coverage is not asked
+(a post-layout view is measured at the conditions its command runs: the schematic covers the
+corners), so a 'corners' entry of such a view is an error.
 """
 from __future__ import annotations
 
@@ -76,17 +81,27 @@ def setting_records(kit_name: str, rows: list[dict]) -> list[dict]:
 
 # ---- shared functions -----------------------------------------------------------------------
 design_of = measured.design_of
+view_of = measured.view_of
 FIRST = measured.DEFAULT_DESIGN
+SCHEMATIC = measured.DEFAULT_VIEW
 
 
 def cond(r: dict) -> tuple:
     return (r["corner"], float(r["temp"]), round(float(r["supply"]), 3), r.get("ota"),
-            r.get("what"), r.get("view"), r.get("form"), design_of(r))
+            r.get("what"), view_of(r), r.get("form"), design_of(r))
 
 
-def _name(k: str, rid: str, design: str) -> str:
-    """'<kit> <row>', with the design named when it is not the first."""
-    return f"{k} {rid}" + ("" if design == FIRST else f" (design {design})")
+def _tag(design: str, view: str) -> str:
+    """' (design D, view V)': the design and view named when they are not the first design's
+    schematic."""
+    parts = ([] if design == FIRST else [f"design {design}"]) + \
+        ([] if view == SCHEMATIC else [f"view {view}"])
+    return f" ({', '.join(parts)})" if parts else ""
+
+
+def _name(k: str, rid: str, design: str, view: str = SCHEMATIC) -> str:
+    """'<kit> <row>', with the design and view named (_tag)."""
+    return f"{k} {rid}{_tag(design, view)}"
 
 
 def uncovered(row: dict, recs: list[dict]) -> list:
@@ -133,18 +148,21 @@ def make_targets(makefile: Path = ROOT / "Makefile") -> set[str]:
 
 
 # ---- the check --------------------------------------------------------------------------------
-def _check_row(k: str, d: str, row: dict, ev: list[dict], by: dict) -> list[str]:
-    """One spec row of kit k against the list entries of design d. ev: the evaluated records
-    of design d of the kit; by: entries per (kit, row, status, design)."""
+def _check_row(k: str, d: str, row: dict, ev: list[dict], by: dict,
+               v: str = SCHEMATIC) -> list[str]:
+    """One spec row of kit k against the list entries of design d and view v. ev: the
+    evaluated records of design d and view v of the kit; by: entries per (kit, row, status,
+    design, view)."""
     errs = []
     rid = row["id"]
-    name = _name(k, rid, d)
+    name = _name(k, rid, d, v)
     mine = [r for r in ev if r["id"] == rid]
     bad = [r for r in mine if not r["ok"]]
-    fail_e = by.get((k, rid, "fail", d), [])
-    none_e = by.get((k, rid, "no record", d), [])
-    corn_e = by.get((k, rid, "corners", d), [])
-    if d != FIRST and not mine:         # another design is held only on the rows it records
+    fail_e = by.get((k, rid, "fail", d, v), [])
+    none_e = by.get((k, rid, "no record", d, v), [])
+    corn_e = by.get((k, rid, "corners", d, v), [])
+    # another design or view is held only on the rows it records
+    if (d != FIRST or v != SCHEMATIC) and not mine:
         return [f"entry {e['id']}: stale, the record of {name} is gone"
                 for e in fail_e + none_e + corn_e]
     if bad and not fail_e:
@@ -170,7 +188,10 @@ def _check_row(k: str, d: str, row: dict, ev: list[dict], by: dict) -> list[str]
         if mine:
             errs.append(f"entry {e['id']}: stale, {name} has a record now "
                         f"({len(mine)}): take it off the list")
-    if mine:
+    if v != SCHEMATIC:
+        errs += [f"entry {e['id']}: {name} is measured at the conditions of its command: "
+                 "the corners are the schematic's (no 'corners' entry)" for e in corn_e]
+    elif mine:
         miss = uncovered(row, mine)
         if miss and not corn_e:
             errs.append(f"{name}: corners {miss} have no record and no list entry")
@@ -221,24 +242,28 @@ def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
             errs.append(f"entry {eid}: status '{e['status']}' needs the spec row it stands for")
         if e["status"] == "plan" and not isinstance(e.get("measured"), (int, float)):
             errs.append(f"entry {eid}: status 'plan' needs the plan's figure as 'measured'")
-        if "design" in e and not (isinstance(e["design"], str) and e["design"]):
-            errs.append(f"entry {eid}: design {e['design']!r} is not a name")
+        for f in ("design", "view"):
+            if f in e and not (isinstance(e[f], str) and e[f]):
+                errs.append(f"entry {eid}: {f} {e[f]!r} is not a name")
     if errs:
         return errs, evald
 
     by = {}
     for e in entries:
         if e.get("row"):
-            by.setdefault((e["kit"], e["row"], e["status"], design_of(e)), []).append(e)
+            by.setdefault((e["kit"], e["row"], e["status"], design_of(e), view_of(e)),
+                          []).append(e)
     for k in kits:
         ev = evald[k]
-        # the first design always; another one when it has records or row entries of the kit
-        designs = {FIRST} | {design_of(r) for r in ev} | \
-            {design_of(e) for e in entries if e["kit"] == k and e.get("row")}
-        for d in sorted(designs, key=lambda x: (x != FIRST, x)):
-            ev_d = [r for r in ev if design_of(r) == d]
+        # the first design's schematic always; another design or view when it has records or
+        # row entries of the kit
+        groups = {(FIRST, SCHEMATIC)} | {(design_of(r), view_of(r)) for r in ev} | \
+            {(design_of(e), view_of(e)) for e in entries if e["kit"] == k and e.get("row")}
+        for d, v in sorted(groups, key=lambda x: (x[0] != FIRST, x[0], x[1] != SCHEMATIC,
+                                                  x[1])):
+            ev_dv = [r for r in ev if design_of(r) == d and view_of(r) == v]
             for row in {r["id"]: r for r in spec.rows_for(rows, k)}.values():
-                errs += _check_row(k, d, row, ev_d, by)
+                errs += _check_row(k, d, row, ev_dv, by, v)
     for e in entries:
         if e["status"] != "not built":
             continue
@@ -259,26 +284,27 @@ def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
 def fresh(kit_name: str, evaluated: list[dict], entries: list[dict] | None = None,
           committed: list[dict] | None = None) -> list[str]:
     """Figures measured in CI against the list: a FAIL must stand on the list ('fail' of its
-    row and its design); a listed failure whose failing conditions (of its design) were
-    measured here and all pass now is stale. evaluated: check.evaluate() output of the CI run."""
+    row, its design and its view); a listed failure whose failing conditions (of its design and
+    view) were measured here and all pass now is stale. evaluated: check.evaluate() output of
+    the CI run."""
     entries = load() if entries is None else entries
-    listed = {(e["row"], design_of(e)) for e in entries
+    listed = {(e["row"], design_of(e), view_of(e)) for e in entries
               if e["kit"] == kit_name and e["status"] == "fail"}
     out = []
     for r in evaluated:
-        d = design_of(r)
-        if not r["ok"] and (r["id"], d) not in listed:
-            out.append("FAIL not on the list" + ("" if d == FIRST else f" (design {d})")
-                       + f": {chk.fmt(r)}")
+        d, v = design_of(r), view_of(r)
+        if not r["ok"] and (r["id"], d, v) not in listed:
+            out.append(f"FAIL not on the list{_tag(d, v)}: {chk.fmt(r)}")
     if committed is None:
         committed = chk.evaluate(kit_name, recs=measured.read(kit_name, measured.COMMITTED))
-    for rid, d in sorted(listed):
-        # cond() holds the design: a record is compared with records of its own design only
+    for rid, d, v in sorted(listed):
+        # cond() holds the design and the view: a record is compared with records of its own
+        # design and view only
         failing = {cond(r) for r in committed
-                   if r["id"] == rid and design_of(r) == d and not r["ok"]}
+                   if r["id"] == rid and design_of(r) == d and view_of(r) == v and not r["ok"]}
         here = [r for r in evaluated if r["id"] == rid and cond(r) in failing]
         if here and all(r["ok"] for r in here):
-            out.append(f"listed {_name(kit_name, rid, d)} passes in CI at its failing "
+            out.append(f"listed {_name(kit_name, rid, d, v)} passes in CI at its failing "
                        f"conditions ({', '.join(chk.fmt(r) for r in here)}): take it off "
                        "the list")
     return out
@@ -327,7 +353,8 @@ def table(entries: list[dict], rows: list[dict]) -> str:
             meas = f"{meas:.4g} {row['unit']}".strip()
         if e["status"] == "corners":
             meas = f"no record at {', '.join(map(str, e['corners']))}"
-        L.append(f"| {e['kit']} | {e['id']} | {e.get('row') or '-'} | {design_of(e)} | "
+        v = "" if view_of(e) == SCHEMATIC else f" ({view_of(e)})"
+        L.append(f"| {e['kit']} | {e['id']} | {e.get('row') or '-'} | {design_of(e)}{v} | "
                  f"{e['status']} | "
                  f"{e.get('condition', '')} | {meas} | {lim} | {req} | {e['closes']} |")
     return "\n".join(L)

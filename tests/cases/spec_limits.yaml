@@ -37,3 +37,7 @@ limits:
 - {id: sndr_noiseless, kit: all, limit: 82}
 - {id: noise_floor, kit: sky130, limit: -75.5}
 - {id: noise_floor, kit: sg13g2, limit: -75.2}
+- {id: bias_current, kit: sky130, limit: 1.5}
+- {id: bias_current, kit: sg13g2, limit: 3}
+- {id: mos_count, kit: all, limit: 150}
+- {id: pex_gbw_ratio, kit: all, limit: [0.9, 1.1]}

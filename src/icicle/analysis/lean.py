@@ -36,9 +36,9 @@ Plan (:func:`plan`):
    and tt is sized for tt; the slow corner carries more current, by the factor the fits give
    with kp and the moderate-inversion correction of ss/125 C) or fixed currents from the
    reference pin (tt is sized up until the weakest corner's gm settles in time; the slow
-   corner keeps its headroom).  The plan keeps the law of least total current: constant gm
-   where the slow corner's larger Veff still leaves the range the loop needs, fixed currents
-   where it does not.  Bias legs of at most ``i_leg_max``.
+   corner keeps its headroom).  The options keep the fixed law, the one the bias block draws
+   (both kits' plans chose it when both laws were weighed).  The bias block (lean_bias.block): every leg from the one reference
+   pin, the spec's bias_current shared among them (``lean_bias.leg_current``).
 4. Loop.  a1 and a2: the largest ratios of ``a1_set`` (``a1_set_ff``) / ``a2_set`` (b2 =
    2 a1 a2 in the Boser-Wooley loop, NTF (1 - z^-1)^2) for which both integrators' peaks at the peak-SNDR amplitude (behavioural model)
    stay within the OTA's range / ``swing_margin`` (>= 10 % margin).  SQNR of the chosen loop at
@@ -158,7 +158,6 @@ ASSUME = {
     #                                stack VDS at the slow corner (plan(); lean_bias)
     "load_flicker_frac": 0.5,      # current sources' 1/f (input-referred) <= this x the pair's
     "gain_loss_db": 0.3, "sigma_t": 50e-12, "f_in": 2e3,
-    "i_leg_max": 1e-6, "n_bias_legs": 4,
     # digital blocks (issue 16 plans them): switched capacitance per clock, device counts
     "c_comp": 20e-15, "c_clock": 60e-15, "comp_t_frac": 0.1,
     "mos_digital": {"comparator (StrongARM + SR latch)": 19, "clock generator": 16,
@@ -376,9 +375,11 @@ def choose_loop(swing: float, vref: float) -> dict:
 
 # ---- single-stage cascode OTA -------------------------------------------------------------
 # bias laws: constant gm (currents track the devices: tt sized for tt) or fixed currents
-# (the reference pin's, tt sized for the weakest corner); the plan keeps the one of least
-# current per topology, so a kit whose slow corner leaves no headroom under constant gm says so
-BIAS_LAWS = ("constant_gm", "fixed")
+# (the reference pin's, tt sized for the weakest corner).  Both are modelled (the law's
+# corner scale), but the bias block (lean_bias.block) draws fixed currents from the
+# reference pin only (a constant-gm core needs its SC resistor, not drawn), so the options
+# keep the fixed law; neither kit's plan chose constant gm when both were weighed
+BIAS_LAWS = ("fixed",)
 TOPOLOGIES = {
     # devices of one side between the output and the rails (headroom), in order; the input
     # pair's type is X, the other Y.  Folded: the fold sources carry I_b + I_f (I_f = I_b).
@@ -1136,13 +1137,17 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
                   "options": table, "choice": why, "behavioural": b,
                   "rejected": {_option_name(k): v for k, v in rejected.items()},
                   "assumptions": dict(ASSUME)})
-        # the legs' sum replaces the bias estimate the options were weighed with
+        # the bias block (every leg from the one reference pin) replaces the bias estimate
+        # the options were weighed with
+        from .. import ROOT
+        p["bias_block"] = lean_bias.block(kit, F, p, ASSUME, ROOT / "build" / kit.name /
+                                          "analysis" / "levels" / "block", kit.supply)
         c = p["currents"]
-        c["bias"] = sum(p[w]["bias"]["i_bias"] for w in ("ota1", "ota2"))
+        c["bias"] = p["bias_block"]["i_total"]
         c["total"] = sum(c[k] for k in ("OTA1", "OTA2", "bias", "comparator", "clock"))
-        p["mos"]["bias"] = sum(p[w]["bias"]["n_mos"] for w in ("ota1", "ota2"))
+        p["mos"]["bias"] = p["bias_block"]["n_mos"]
         p["mos"]["total"] = sum(v for k, v in p["mos"].items() if k != "total")
-        p["area"] = area(kit, p["design"], p["mos"])
+        p["area"] = area(kit, p["design"], p["mos"], p["bias_block"]["stacks"])
         finish(p)
         if confirm:
             p["starved_tail"] = starve(p)
@@ -1193,7 +1198,7 @@ def bias_and_range(kit, F: dict, pol: dict, p: dict) -> str | None:
         o = p[w]
         o["bias"] = b = lean_bias.size(kit, F, o, pol, ASSUME, p["design"]["ccm"],
                                        ROOT / "build" / kit.name / "analysis" / "levels" / w,
-                                       kit.supply)
+                                       kit.supply, leg_current(kit.name, p))
         slow, nom = "/".join(ASSUME["slow"]), "/".join(ASSUME["nominal"])
         held = [x for n, x in b["levels"].items() if n in ("vbcx", "vbcy")]
         o.setdefault("swing_stack", o["swing"])
@@ -1298,15 +1303,33 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
 def currents(kit, d: dict) -> dict:
     a = ASSUME
     o1, o2 = d["ota1"], d["ota2"]
-    # bias: legs of at most i_leg_max each (a constant-gm core and the cascode references)
-    leg = min(a["i_leg_max"], o2["i_tail"] / 2)
-    c = {"OTA1": o1["i_total"], "OTA2": o2["i_total"], "bias": a["n_bias_legs"] * leg,
+    # bias: the block's reference, its master copy and one leg per output (lean_bias.block)
+    leg = leg_current(kit.name, d)
+    c = {"OTA1": o1["i_total"], "OTA2": o2["i_total"], "bias": (2 + _n_outputs(d)) * leg,
          "comparator": a["c_comp"] * kit.supply * a["fs"],
          "clock": a["c_clock"] * kit.supply * a["fs"]}
     c["total"] = sum(c.values())
     c["bias_leg"] = leg
     c["reference_pins"] = 2 * (d["cs1"] + d["cd2"]) * d["vref"] * a["fs"]
     return c
+
+
+def leg_current(kit_name: str, d: dict) -> float:
+    """A bias leg's current: the spec's bias_current of the kit shared among the block's
+    legs (lean_bias.leg_current)."""
+    from .. import spec
+    row = next((r for r in spec.rows_for(spec.load(), kit_name) if r["id"] == "bias_current"),
+               None)
+    if row is None:
+        raise PlanError(f"{kit_name}: the spec has no bias_current row to share among the "
+                        "bias legs")
+    return lean_bias.leg_current(float(row["limit"]), _n_outputs(d))
+
+
+def _n_outputs(d: dict) -> int:
+    """Outputs of the bias block: per OTA the tail reference, the sources' references and
+    three levels (vbcx, vbcy, vcmi): 5 (telescopic) or 6 (folded)."""
+    return sum(5 + (d[w]["topology"] == "folded") for w in ("ota1", "ota2"))
 
 
 def caps(kit, d: dict) -> dict:
@@ -1322,7 +1345,7 @@ def mos_count(d: dict) -> dict:
     caps_mos = 4 if d["cmfb_mos"] else 0          # CMFB sense + refresh as MOS gate caps
     c = {"OTA1": d["ota1"]["n_mos"] + a["cmfb_switches"] + caps_mos,
          "OTA2": d["ota2"]["n_mos"] + a["cmfb_switches"] + caps_mos,
-         "bias": 2 * a["n_bias_legs"]}
+         "bias": 3 + 2 * _n_outputs(d)}
     c.update(a["mos_digital"])
     c["total"] = sum(c.values())
     return c
@@ -1333,11 +1356,13 @@ def _side_of(kit, c: float) -> float:
     return _unit_plate(kit, c, kit.plate_sides())[0]
 
 
-def area(kit, d: dict, mos: dict | None = None) -> dict:
+def area(kit, d: dict, mos: dict | None = None, stacks: list | None = None) -> dict:
     """Area estimate.  MIM: every capacitor as plates of its own unit on the kit's pitch (the
     unit's side plus the bottom-plate enclosure on both sides and the bottom-plate spacing,
     layout rules) x routing: Cs1 and Ci1 in units of the Cs1 plate (ratio matching), the
-    rest in units of the smallest plate.  Devices: per MOSFET (calibrated on the first design).
+    rest in units of the smallest plate.  Devices: per MOSFET (calibrated on the first design),
+    but a series stack (stacks: [devices, w, l], lean_bias.block) as one device and the area of
+    its further gates (w x (l + the poly spacing) each: one diffusion, its gates in a row).
     Floorplan: MIM beside the devices (the blocks' sum) or MIM over the devices (the larger of
     the two; both kits' MIM lies above the metals the devices route on), x floorplan."""
     a = ASSUME
@@ -1356,7 +1381,10 @@ def area(kit, d: dict, mos: dict | None = None) -> dict:
         side, cu = units["Cs1 plate" if name in ("cs1", "ci1") else "smallest plate"]
         mim += cap / cu * (side + gap) ** 2
     mim *= a["mim_routing"]
-    dev = (mos or mos_count(d))["total"] * a["um2_per_mos"]
+    stacks = stacks or []
+    gates = sum((k - 1) * w * (l + t.rule("poly", "space")) for k, w, l in stacks)
+    dev = ((mos or mos_count(d))["total"] - sum(k - 1 for k, _, _ in stacks)) \
+        * a["um2_per_mos"] + gates
     beside, over = mim + dev, max(mim, dev)
     blocks = over if a["mim_over_devices"] else beside
     return {"mim_um2": mim, "devices_um2": dev, "blocks_um2": blocks,

@@ -1,17 +1,23 @@
-"""The lean OTAs' bias legs and CMFB, sized by the plan (part of the plan record).
+"""The lean OTAs' bias block and CMFB, sized by the plan (part of the plan record).
 
-Every size the lean OTA block (:mod:`icicle.circuits.ota_lean`) draws beside the OTA's own
-devices comes from here, so the circuit never calls into the analysis.  Until the bias block
-feeds them from the one reference, each leg's current is an ideal source at a bench pin.
+Every size the lean OTA block and the bias block (:mod:`icicle.circuits.ota_lean`) draw
+comes from here, so the circuit never calls into the analysis.
 
+* Legs of about ``leg_current`` (the spec's bias_current shared among the outputs).  A leg's
+  replica is k units of the device it copies in series, gates common, at the unit's current
+  / k: a series stack with common gate and body carries the current of one device k times
+  as long, and each of its units is the unit it copies (one long device would not be: a
+  1.8 um copy of a 0.225 um cascode sat 170 mV off it on SKY130).  The plan still simulates
+  what is left (the copy ratio of a mirror leg, the VGS offset of a level's replica).  The
+  cost is k devices a leg.
 * Mirror legs set the OTA's currents: the current sources (src_y; the folded OTA's src_x too)
-  copy a diode-connected replica (same W/L per current).  Every device a leg copies is n
-  units of its replica's width (the OTA's device m = n): a replica of another width does not
-  track (narrow-width threshold: a 53 um PMOS of SG13G2 sat 120 mV above its 3.3 um
-  replica).  The diode sits at VDS = VGS, the OTA's source at the VDS its level holds, where
-  it carries less: the leg carries its unit current over that copy ratio, simulated at tt
-  (the ratio at each corner is in the record).  (A replica stacked under its cascode's replica, the
-  wide-swing mirror's input side, needs VGS - VDS of the source above the cascode's
+  copy a diode-connected replica.  Every device a leg copies is n units of one width (the
+  OTA's device m = n), its replica of that width: a replica of another width does not track
+  (narrow-width threshold: a 53 um PMOS of SG13G2 sat 120 mV above its 3.3 um replica).  The
+  diode sits at VDS = VGS, the OTA's source at the VDS its level holds: the leg carries its
+  current over the copy ratio, the OTA's unit against its replica, simulated at tt (the
+  ratio at each corner is in the record).  (A replica stacked under its cascode's replica,
+  the wide-swing mirror's input side, needs VGS - VDS of the source above the cascode's
   saturation voltage: at 125 C the SG13G2 sources' threshold left the replica cascode in
   triode.)
 * The CMFB drives the tail's gate: its gate capacitance is a few fF, so one minimum MIM plate
@@ -19,11 +25,12 @@ feeds them from the one reference, each leg's current is an ideal source at a be
   on them is a divider of 1/10-1/2000, a CM loop that needs hundreds of clocks to settle).
   The tail current then is what the mirrors leave it (2 I_src_y in the telescopic OTA, 2
   (I_src_y - I_src_x) in the folded one).  Its reference vbt (the CMFB's refresh level) is
-  the tail's replica, diode-connected: the output CM sits off vcm by the tail's VGS change
-  between its VDS in the OTA and in the diode (the swing bench's CM error).
+  the tail's replica, diode-connected, its leg corrected by the copy ratio like a mirror's:
+  the output CM sits off vcm by the tail's VGS change between its VDS in the OTA and in the
+  diode (the swing bench's CM error).
 * Levels make the cascode gates (vbcx, vbcy) and the input common mode (vcmi): a replica of
-  the device on top (one unit at its unit current, diode-connected) over a triode device
-  whose gate is the level.  The replica's VGS is the top device's, body effect included; the
+  the device on top, diode-connected, over a triode device whose gate is the level.  The
+  replica's VGS is the top device's, body effect included, up to the simulated offset; the
   triode device's VDS, the held devices' VDS, is a multiple of the replica's Veff set by the
   two devices' W/L ratio, so it follows the corners as the held devices' saturation voltage
   does.  (A single diode in strong inversion, sized at ss 125 C, left the telescopic tail 90 mV
@@ -31,6 +38,9 @@ feeds them from the one reference, each leg's current is an ideal source at a be
   device's length comes from simulation (benches/device/mos_tb-level.spice) at ss 125 C, tt
   27 C and ff -40 C: the least that keeps every held device the model's saturation voltage +
   v_sat_margin above at each corner, and the plan's VDS at the slow corner.
+* The bias block (:func:`block`) feeds every leg from the one reference pin: the reference
+  into an nmos diode, a master copy into a pmos diode, and per output a copy of the other
+  type.
 """
 from __future__ import annotations
 
@@ -54,9 +64,12 @@ def vdsat_op(fit: dict, l: float, veff: float) -> float:
     return c1 * veff + c0
 
 RAIL = {"nmos": "vss", "pmos": "vdd"}
+NODE = {"src_y": "vbsy", "src_x": "vbsx", "tail": "vbt"}      # a mirror leg's output node
 
-I_LEG_AIM = 0.5e-6        # a mirror leg carries its device's current / n, n the largest
-#                           number of units the widths allow, down to about this
+I_UNIT_AIM = 0.5e-6       # a copied device is n units, n the largest number its width allows
+#                           with each unit carrying at least this
+BIAS_FILL = 0.85          # the bias block's legs fill this much of the spec's bias_current
+#                           (its reference and master copy carry a leg's current each)
 L_GRID = 18               # lengths tried for a level's triode device, 2 Lmin .. the chain's
 # a triode device longer than the kit's lmax is drawn as a chain of equal devices in series
 # (gates and bodies common), at most N_CHAIN of them: a level that holds two stacked devices
@@ -85,35 +98,72 @@ def level_sim(kit, corners, legs: dict, workdir: Path, vdd: float) -> dict:
             for c, r in zip(corners, res)}
 
 
+def stack_lines(kit, name: str, k: str, top: str, gate: str, bottom: str, w: float, l: float,
+                ns: int) -> list[str]:
+    """ns equal devices in series from `top` to `bottom`, gates on `gate`, bodies at the rail:
+    one device of length ns l (a series stack with common gate and body carries the current
+    of one device of the summed length: the channel's charge integral adds up segment by
+    segment)."""
+    r = RAIL[k]
+    nodes = [top] + [f"{name}_{q}" for q in range(1, ns)] + [bottom]
+    return [kit.mos(f"{name}s{q}", k, nodes[q], gate, nodes[q + 1], r, w=w, l=l)
+            for q in range(ns)]
+
+
 def _level_job(kit, corner: tuple, legs: list[dict], vdd: float) -> ng.Job:
     """Level legs at forced currents (benches/device/mos_tb-level.spice), one ngspice run at
-    corner (name, temp C).  A leg {kind, top: {w, l}, t: {w, l}, i}: the current i into
-    (nmos) or out of (pmos) its level node g; the top device's replica, diode-connected, from
-    g to a; the triode device t from a to the rail, its gate on g.  {'v_below': |V(a) - rail|
-    (the held devices' VDS it gives), 'level': |V(g) - rail|} per leg."""
+    corner (name, temp C).  A leg {kind, top: replica {w, l, ns}, t: {w, l}, i}: the current i
+    into (nmos) or out of (pmos) its level node g; the replica of the device on top,
+    diode-connected, from g to a; the triode device t from a to the rail, its gate on g.
+    {'v_below': |V(a) - rail|, 'level': |V(g) - rail|} per leg.  Other legs: 'mirror' (a
+    replica `rep` at its leg current and the OTA's unit (w, l) on its gate, drain held at
+    vds: v_below is the copy ratio, the unit's current over k x the leg's), 'probe' (a unit
+    at its current: v_below its saturation voltage), 'diode' (a replica at its leg current:
+    level is its output), 'offset' (the replica at i / k and the unit at i, each
+    diode-connected over a source held vs above the rail, body at the rail: v_below is the
+    replica's VGS less the unit's)."""
     from ..circuits import opcheck
     vdsat_name = opcheck.names(kit)["vdsat"]
     lines, prints = ["* level legs at forced currents (lean_bias.level_sim)"], []
+
+    def force(j, node, i, k):
+        return f"I{j}{node} vdd {node} {i:.6g}" if k == "nmos" else f"I{j}{node} {node} vss {i:.6g}"
+
+    def held(name, node, v, k):
+        return f"V{name} {node} vss {v:.6g}" if k == "nmos" else f"V{name} vdd {node} {v:.6g}"
+
     for j, lg in enumerate(legs):
         k = lg["kind"]
         r = RAIL[k]
-        if lg.get("mirror"):
-            # a mirror leg's diode at its unit current and the OTA's unit on its gate, its
-            # drain held at the VDS the level gives the OTA's device: the copied current
-            lines += [f"I{j} vdd g{j} {lg['i']:.6g}" if k == "nmos" else
-                      f"I{j} g{j} vss {lg['i']:.6g}",
-                      kit.mos(f"p{j}", k, f"g{j}", f"g{j}", r, r, w=lg["w"], l=lg["l"]),
-                      kit.mos(f"m{j}", k, f"d{j}", f"g{j}", r, r, w=lg["w"], l=lg["l"]),
-                      (f"Vm{j} d{j} vss {lg['vds']:.6g}" if k == "nmos" else
-                       f"Vm{j} vdd d{j} {lg['vds']:.6g}")]
-            prints += [f"let vb{j} = abs(i(vm{j})) / {lg['i']:.6g}", f"print vb{j}",
-                       f"let lv{j} = abs(v(g{j}) - v({r}))", f"print lv{j}"]
+        if lg.get("mirror") or lg.get("diode"):
+            # the replica at its leg current: the output level, and (a mirror leg) the OTA's
+            # unit on its gate, its drain held at the VDS the level gives that device
+            rep = lg["rep"]
+            lines += [force(j, f"g{j}", lg["i"], k)] + stack_lines(
+                kit, f"p{j}", k, f"g{j}", f"g{j}", r, rep["w"], rep["l"], rep["ns"])
+            prints += [f"let lv{j} = abs(v(g{j}) - v({r}))", f"print lv{j}"]
+            if lg.get("diode"):
+                prints += [f"let vb{j} = 0", f"print vb{j}"]
+                continue
+            lines += [kit.mos(f"m{j}", k, f"d{j}", f"g{j}", r, r, w=lg["w"], l=lg["l"]),
+                      held(f"m{j}", f"d{j}", lg["vds"], k)]
+            prints += [f"let vb{j} = abs(i(vm{j})) / ({lg['i']:.6g} * {rep['k']})",
+                       f"print vb{j}"]
+            continue
+        if lg.get("offset"):
+            rep, u = lg["rep"], lg["unit"]
+            lines += [force(j, f"g{j}", lg["i"] / rep["k"], k), held(f"s{j}", f"s{j}", lg["vs"], k),
+                      force(j, f"h{j}", lg["i"], k), held(f"u{j}", f"u{j}", lg["vs"], k),
+                      kit.mos(f"o{j}", k, f"h{j}", f"h{j}", f"u{j}", r, w=u["w"], l=u["l"])]
+            lines += stack_lines(kit, f"p{j}", k, f"g{j}", f"g{j}", f"s{j}", rep["w"], rep["l"],
+                                 rep["ns"])
+            prints += [f"let vb{j} = abs(v(g{j}) - v(s{j})) - abs(v(h{j}) - v(u{j}))",
+                       f"print vb{j}", f"let lv{j} = abs(v(g{j}) - v({r}))", f"print lv{j}"]
             continue
         if lg.get("probe"):
             # a held device's unit, diode-connected at its unit current: its VGS, hence the
             # model's own saturation voltage, is the one it has in the OTA
-            lines += [f"I{j} vdd g{j} {lg['i']:.6g}" if k == "nmos" else
-                      f"I{j} g{j} vss {lg['i']:.6g}",
+            lines += [force(j, f"g{j}", lg["i"], k),
                       kit.mos(f"p{j}", k, f"g{j}", f"g{j}", r, r, w=lg["w"], l=lg["l"])]
             prints += [f"let vb{j} = {kit.op_vector(k, f'xp{j}', vdsat_name)}", f"print vb{j}",
                        f"let lv{j} = abs(v(g{j}) - v({r}))", f"print lv{j}"]
@@ -123,12 +173,10 @@ def _level_job(kit, corner: tuple, legs: list[dict], vdd: float) -> ng.Job:
         lines.append(f"B{j} vdd g{j} I={lg['i']:.6g}*tanh(max(v(vdd)-v(g{j}),0)/0.05)"
                      if k == "nmos" else
                      f"B{j} g{j} vss I={lg['i']:.6g}*tanh(max(v(g{j})-v(vss),0)/0.05)")
-        lines.append(kit.mos(f"c{j}", k, f"g{j}", f"g{j}", f"a{j}", r, w=lg["top"]["w"],
-                             l=lg["top"]["l"]))
+        lines += stack_lines(kit, f"c{j}", k, f"g{j}", f"g{j}", f"a{j}", lg["top"]["w"],
+                             lg["top"]["l"], lg["top"]["ns"])
         ns, l_seg = chain(kit, lg["t"]["l"])
-        nodes = [f"a{j}"] + [f"a{j}_{q}" for q in range(1, ns)] + [r]
-        lines += [kit.mos(f"t{j}_{q}", k, nodes[q], f"g{j}", nodes[q + 1], r,
-                          w=lg["t"]["w"], l=l_seg) for q in range(ns)]
+        lines += stack_lines(kit, f"t{j}", k, f"a{j}", f"g{j}", r, lg["t"]["w"], l_seg, ns)
         prints += [f"let vb{j} = abs(v(a{j}) - v({r}))", f"print vb{j}",
                    f"let lv{j} = abs(v(g{j}) - v({r}))", f"print lv{j}"]
     return ng.Job(name=f"{corner[0]}_{corner[1]}", bench=LEVEL_BENCH, kit=kit,
@@ -149,17 +197,30 @@ def chain(kit, l: float) -> tuple[int, float]:
     return ns, _snap(kit, l / ns)
 
 
+def leg_current(limit_ua: float, n_outputs: int) -> float:
+    """The current a leg aims at (A): BIAS_FILL of the spec's bias_current over the outputs,
+    the reference and the master copy."""
+    return BIAS_FILL * limit_ua * 1e-6 / (n_outputs + 2)
+
+
+def replica(w: float, l: float, i_unit: float, i_leg: float) -> dict:
+    """A leg's replica of a unit (w, l) carrying i_unit: k units in series, gates common, at
+    i_unit / k, k the nearest to i_unit / i_leg: {w, l, ns = k, k} (module doc)."""
+    k = max(1, round(i_unit / i_leg))
+    return {"w": w, "l": l, "ns": k, "k": k}
+
+
 def _units(w: float, n: int, kit) -> float:
     return _snap(kit, w / n)
 
 
 def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
-         workdir: Path, vdd: float) -> dict:
-    """Bias legs, levels and CMFB of one planned OTA (p_ota: lean.size_ota's record).
-    Every device a leg copies is drawn as n units of the replica's width (the OTA's device
-    m = n, its replica one unit):
-    a replica of another width does not track (narrow-width threshold).  The levels' triode
-    lengths come from simulation at three corners (module doc)."""
+         workdir: Path, vdd: float, i_leg: float) -> dict:
+    """Bias legs, levels and CMFB of one planned OTA (p_ota: lean.size_ota's record), each
+    leg about i_leg.  Every device a leg copies is drawn as n units of the replica's width
+    (the OTA's device m = n, its replica a stack of those units): a replica of another width
+    does not track (narrow-width threshold).  The levels' triode lengths come from simulation
+    at three corners (module doc)."""
     nom, slow = tuple(assume["nominal"]), tuple(assume["slow"])
     f_sl = F[slow]
     X, Y = pol["input"], pol["load"]
@@ -181,25 +242,24 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
         # vcmi holds the tail, so it comes before vbcx, which holds the tail and the pair
         lv = [("vbcy", Y, ("src_y",), "casc_y"), ("vcmi", X, ("tail",), "in"),
               ("vbcx", X, ("tail", "in"), "casc_x")]
-        pairs = [("src_y", "casc_y"), ("tail", "in")]
     elif topo == "folded":
         lv = [("vbcy", Y, ("src_y",), "casc_y"), ("vbcx", X, ("src_x",), "casc_x"),
               ("vcmi", X, ("tail",), "in")]
-        pairs = [("src_y", "casc_y"), ("src_x", "casc_x"), ("tail", "in")]
     else:
         raise BiasPlanError(f"unknown topology '{topo}'")
-    # ---- units: every leg's source and its partner (the device on it, whose one unit a
-    # level's diode copies) as n units of one width each
-    units = {r: {"n": 1, "w": _snap(kit, devs[r]["w"])} for r in devs}
+    # ---- units: every device a leg or a level copies as n units of one width, n the most
+    # the width allows with each unit carrying at least I_UNIT_AIM: the fewer units its
+    # replica stack needs
+    units = {}
+    for r, d in devs.items():
+        n = max(1, min(int(d["w"] / wmin + 1e-9), math.ceil(d["id"] / I_UNIT_AIM)))
+        units[r] = {"n": n, "w": _units(d["w"], n, kit)}
     legs = {}
-    for src, part in pairs:
-        ds, dp = devs[src], devs[part]
-        n_w = min(int(ds["w"] / wmin + 1e-9), int(dp["w"] / wmin + 1e-9))
-        n = max(1, min(n_w, math.ceil(ds["id"] / I_LEG_AIM)))
-        units[src] = {"n": n, "w": _units(ds["w"], n, kit)}
-        units[part] = {"n": n, "w": _units(dp["w"], n, kit)}
-        legs[src] = {"kind": kind[src], "i": ds["id"] / n, "n": n,
-                     "src": {"w": units[src]["w"], "l": ds["l"], "m": 1}, "vds": vds(src)}
+    for src in [x for x in ("src_y", "src_x", "tail") if x in devs]:
+        ds, n = devs[src], units[src]["n"]
+        rep = replica(units[src]["w"], ds["l"], ds["id"] / n, i_leg)
+        legs[src] = {"kind": kind[src], "i": ds["id"] / n / rep["k"], "n": n, "src": rep,
+                     "vds": vds(src)}
     # ---- levels (module doc): the triode device's length by simulation at three corners
     # (level_sim, a grid of lengths): the least that holds every device below at the model's
     # saturation voltage + margin at each corner and at the plan's VDS at the slow corner;
@@ -224,21 +284,37 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
              assume["v_sat_margin_tail"] if role == "tail" else assume["v_sat_margin_other"])
         return abs(grid[c][n_grid + held.index(role)]["v_below"]) + m
 
-    grid_legs = []
+    # a level's replica carries the unit's current / k, so its triode device is k times as
+    # long for the same VDS (module doc)
+    grid_legs, ls_of, rep_of = [], {}, {}
     for name, k, below, top in lv:
         u = units[top]
-        grid_legs += [{"kind": k, "top": {"w": u["w"], "l": devs[top]["l"]},
-                       "t": {"w": wmin, "l": x}, "i": devs[top]["id"] / u["n"]} for x in ls]
+        rep_of[name] = rep = replica(u["w"], devs[top]["l"], devs[top]["id"] / u["n"], i_leg)
+        ls_of[name] = [_snap(kit, x * rep["k"]) for x in ls]
+        grid_legs += [{"kind": k, "top": rep, "t": {"w": wmin, "l": x},
+                       "i": devs[top]["id"] / u["n"] / rep["k"]} for x in ls_of[name]]
     n_grid = len(grid_legs)
-    grid = level_sim(kit, CORNERS, {c: scaled(grid_legs + probes, c) for c in CORNERS},
+    # each level's replica against the unit it copies, both over the held devices' VDS: the
+    # offset of their VGS is what the held devices gain (lengths differ: the threshold's
+    # length dependence)
+    offs = [{"offset": True, "kind": k, "rep": rep_of[name],
+             "unit": {"w": units[top]["w"], "l": devs[top]["l"]},
+             "i": devs[top]["id"] / units[top]["n"], "vs": sum(vds(r) for r in below)}
+            for name, k, below, top in lv]
+    grid = level_sim(kit, CORNERS, {c: scaled(grid_legs + probes + offs, c) for c in CORNERS},
                      wd / "grid", vdd)
+    off = {name: {c: float(grid[c][n_grid + len(probes) + j]["v_below"]) for c in CORNERS}
+           for j, (name, _, _, _) in enumerate(lv)}
     levels = {}
     for j, (name, k, below, top) in enumerate(lv):
+        lsn = ls_of[name]
         seg = {c: grid[c][j * len(ls):(j + 1) * len(ls)] for c in CORNERS}
         # the lengths at which every corner carries the current (a level short of the rail)
         okl = [all(seg[c][i]["ok"] for c in CORNERS) for i in range(len(ls))]
-        ls_j = [x for x, o in zip(ls, okl) if o]
-        rows = {c: np.array([x["v_below"] for x, o in zip(seg[c], okl) if o]) for c in CORNERS}
+        ls_j = [x for x, o in zip(lsn, okl) if o]
+        # the held devices' VDS: the replica's bottom plus its VGS offset from the unit
+        rows = {c: np.array([x["v_below"] + off[name][c] for x, o in zip(seg[c], okl) if o])
+                for c in CORNERS}
         # the VDS each corner must give: each held device's saturation; a device that an
         # earlier level holds (the telescopic tail under the pair, held by vcmi) counts
         # with the VDS that level gives it
@@ -251,13 +327,14 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
             v = rows[c]
             if len(v) < 2 or not (v.min() <= req[c] <= v.max()):
                 raise BiasPlanError(f"level {name}: VDS {req[c]:.3f} V at {'/'.join(c)} outside "
-                                    f"the triode device's range (L {ls[0]}..{ls[-1]} um)")
+                                    f"the triode device's range (L {lsn[0]}..{lsn[-1]} um)")
             o = np.argsort(v)
             lreq.append(float(np.exp(np.interp(req[c], v[o], np.log(np.array(ls_j)[o])))))
         ns, l_seg = chain(kit, max(lreq) * 1.02)
         l_t = ns * l_seg
-        levels[name] = {"kind": k, "i": devs[top]["id"] / units[top]["n"], "below": list(below),
-                        "top": top, "top_unit": {"w": units[top]["w"], "l": devs[top]["l"]},
+        levels[name] = {"kind": k, "i": devs[top]["id"] / units[top]["n"] / rep_of[name]["k"],
+                        "below": list(below), "top": top, "top_rep": rep_of[name],
+                        "offset": {"/".join(c): off[name][c] for c in CORNERS},
                         "t": {"w": wmin, "l": l_seg, "ns": ns},
                         "v_need": {"/".join(c): req[c] for c in CORNERS},
                         "v_plan_slow": sum(vds(r) for r in below),
@@ -268,16 +345,31 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     # diode sits at VDS = VGS, the OTA's source at the VDS its level gives it, where it
     # carries less (3-6 % on the benches with the leg at the unit current)
     held_lv = {lv_["below"][0]: n_ for n_, lv_ in levels.items() if len(lv_["below"]) == 1}
-    mir = [m for m in legs if m != "tail" and m in held_lv]
+    # (the tail's current is the CMFB's; its replica still gives vbt, the gate voltage at
+    # which the tail carries its planned current, so it is corrected too)
+    mir = [m for m in legs if m in held_lv]
     if mir:
         ml = {c: [{"mirror": True, "kind": legs[m]["kind"], "w": units[m]["w"],
-                   "l": devs[m]["l"], "i": legs[m]["i"] * scale[c],
+                   "l": devs[m]["l"], "i": legs[m]["i"] * scale[c], "rep": legs[m]["src"],
                    "vds": levels[held_lv[m]]["v_below_at"]["/".join(c)]} for m in mir]
               for c in CORNERS}
         res = level_sim(kit, CORNERS, ml, wd / "mirror", vdd)
         for j, m in enumerate(mir):
             legs[m]["ratio"] = {"/".join(c): float(res[c][j]["v_below"]) for c in CORNERS}
             legs[m]["i"] = legs[m]["i"] / legs[m]["ratio"]["/".join(nom)]
+    # ---- every output as the bias block draws it (replica stacks at their leg currents, the
+    # levels' triode devices at their lengths), at the three corners: the levels the block
+    # must give (its bench holds it to them)
+    outs = [(NODE[r], {"diode": True, "kind": lg["kind"], "rep": lg["src"], "i": lg["i"]})
+            for r, lg in legs.items()]
+    outs += [(n_, {"kind": x["kind"], "top": x["top_rep"], "i": x["i"],
+                   "t": {"w": x["t"]["w"], "l": x["t"]["l"] * x["t"]["ns"]}})
+             for n_, x in levels.items()]
+    res = level_sim(kit, CORNERS, {c: [dict(o, i=o["i"] * scale[c]) for _, o in outs]
+                                   for c in CORNERS}, wd / "outputs", vdd)
+    outputs = {n_: {"kind": o["kind"], "i": o["i"],
+                    "v": {"/".join(c): float(res[c][j]["level"]) for c in CORNERS}}
+               for j, (n_, o) in enumerate(outs)}
     # ---- CMFB: a minimum plate senses and refreshes on each output, TG switches
     dt = devs["tail"]
     cg = cgg(F[nom][kind["tail"]], dt["w"], dt["l"])
@@ -290,8 +382,10 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     below = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "nmos")
     above = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "pmos")
     i_bias = sum(lg["i"] for lg in legs.values()) + sum(x["i"] for x in levels.values())
-    n_mos = len(legs) + sum(1 + x["t"]["ns"] for x in levels.values())
-    return {"units": units, "legs": legs, "levels": levels, "cmfb": cmfb,
+    n_mos = (sum(lg["src"]["ns"] for lg in legs.values())
+             + sum(x["top_rep"]["ns"] + x["t"]["ns"] for x in levels.values()))
+    return {"units": units, "legs": legs, "levels": levels, "outputs": outputs, "cmfb": cmfb,
+            "i_leg": i_leg,
             "cm_out": {"above_vss": below, "below_vdd": above},
             "i_bias": i_bias, "n_mos": n_mos}
 
@@ -300,3 +394,113 @@ def cm_out(bias: dict, vdd: float) -> float:
     """The OTA's output CM target at supply vdd: the middle of the plan's per-side range."""
     c = bias["cm_out"]
     return (c["above_vss"] + vdd - c["below_vdd"]) / 2
+
+
+# ---- the bias block: every leg fed from the one reference pin ---------------------------------
+V_MIR = 0.15              # the mirrors' Veff at tt: square law still near (a copy's current
+#                           follows its length), the VT mismatch's current error 2 dVT / Veff
+N_MIR_ITER = 3            # length corrections of the copies (each a simulation at tt)
+
+
+def _length_for(fit: dict, w: float, i: float, veff: float) -> float:
+    """L at which a device of width w carries i at veff (square law with the fits' kp at
+    that length; a fixed number of substitutions, kp varies slowly with L)."""
+    l = 1.0
+    for _ in range(12):
+        l = at_l(fit, "kp", l) * w * veff ** 2 / (2 * i)
+    return l
+
+
+def mirror_unit(kit, fit: dict, i: float) -> dict:
+    """A mirror device at current i: the widest of 4 .. 1 x Wmin whose length for V_MIR is at
+    most half the kit's lmax (copies of up to twice the reference's length stay one device),
+    else Wmin at that length (a lower Veff)."""
+    for k in (4, 3, 2, 1):
+        w = _snap(kit, k * kit.wmin)
+        l = _length_for(fit, w, i, V_MIR)
+        if l <= kit.lmax / 2:
+            return {"w": w, "l": _snap(kit, max(l, 4 * kit.lmin))}
+    return {"w": _snap(kit, kit.wmin), "l": _snap(kit, kit.lmax / 2)}
+
+
+def _mirror_job(kit, corner: tuple, blk: dict, vdd: float) -> ng.Job:
+    """The block's mirrors at corner: the reference current into the nmos diode, the master
+    copy into the pmos diode, each output's copy with its drain held at the level that output
+    has at that corner (plan).  Prints ic<j> = the copy's current."""
+    c = "/".join(corner)
+    ref, mas = blk["ref"], blk["master"]
+    lines = ["* the bias block's mirrors, outputs held at their planned levels "
+             "(lean_bias.block)", f"Iref vdd nref {blk['i_ref']:.6g}",
+             kit.mos("ref", "nmos", "nref", "nref", "vss", "vss", w=ref["w"], l=ref["l"]),
+             kit.mos("mas", "nmos", "pref", "nref", "vss", "vss", w=ref["w"], l=ref["l"]),
+             kit.mos("pdi", "pmos", "pref", "pref", "vdd", "vdd", w=mas["w"], l=mas["l"])]
+    prints = []
+    for j, o in enumerate(blk["outputs"]):
+        cp = o["copy"]
+        g = "nref" if cp["kind"] == "nmos" else "pref"
+        v = o["v"][c] if o["kind"] == "nmos" else vdd - o["v"][c]
+        lines += stack_lines(kit, f"c{j}", cp["kind"], f"d{j}", g, RAIL[cp["kind"]], cp["w"],
+                             cp["l"], cp["ns"])
+        lines.append(f"Vc{j} d{j} vss {v:.6g}")
+        prints += [f"let ic{j} = abs(i(vc{j}))", f"print ic{j}"]
+    return ng.Job(name=f"{corner[0]}_{corner[1]}", bench=LEVEL_BENCH, kit=kit,
+                  corner=corner[0], temp=float(corner[1]), params={"vdd": f"{vdd:.6g}"},
+                  includes={"dut.inc": "\n".join(lines) + "\n"},
+                  subs={"PRINTS": "\n".join(prints)})
+
+
+def block(kit, F: dict, p: dict, assume: dict, workdir: Path, vdd: float) -> dict:
+    """The bias block of both OTAs (module doc): the reference current (a leg's) into an nmos
+    diode, a master copy into a pmos diode, and per output a copy of the other type that
+    feeds its replica (an nmos leg from vdd through a pmos copy, a pmos leg into an nmos
+    sink).  The copies have the reference's width and a length by current (I ~ 1/L far above
+    Lmin), corrected N_MIR_ITER times by simulation at tt with each drain at its output's
+    planned level (channel-length modulation); their currents at the three corners are in
+    the record.  No loop references itself: the reference pin starts it, no start-up path."""
+    if p.get("bias_law") != "fixed":
+        raise BiasPlanError(f"the bias block draws fixed currents; the plan's law is "
+                            f"'{p.get('bias_law')}'")
+    nom = tuple(assume["nominal"])
+    i_leg = p["ota1"]["bias"]["i_leg"]
+    ref = mirror_unit(kit, F[nom]["nmos"], i_leg)
+    mas = mirror_unit(kit, F[nom]["pmos"], i_leg)
+    unit = {"nmos": ref, "pmos": mas}
+    outs = []
+    for w_ in ("ota1", "ota2"):
+        for node, o in p[w_]["bias"]["outputs"].items():
+            ck = "pmos" if o["kind"] == "nmos" else "nmos"
+            outs.append({"ota": w_, "node": node, "kind": o["kind"], "i": o["i"], "v": o["v"],
+                         "copy": {"kind": ck, "w": unit[ck]["w"],
+                                  "l_total": unit[ck]["l"] * i_leg / o["i"]}})
+    blk = {"i_ref": i_leg, "ref": ref, "master": mas, "outputs": outs}
+    wd = Path(workdir)
+
+    def lay(o):
+        ns, l_seg = chain(kit, o["copy"]["l_total"])
+        o["copy"].update(ns=ns, l=l_seg)
+    for o in outs:
+        lay(o)
+    for it in range(N_MIR_ITER):
+        r = ng.run_many([_mirror_job(kit, nom, blk, vdd)], wd / f"iter{it}", progress=False)[0]
+        for j, o in enumerate(outs):
+            o["copy"]["l_total"] = o["copy"]["l"] * o["copy"]["ns"] * r[f"ic{j}"] / o["i"]
+            lay(o)
+    res = ng.run_many([_mirror_job(kit, c, blk, vdd) for c in CORNERS], wd / "corners",
+                      progress=False)
+    for j, o in enumerate(outs):
+        o["copy"].pop("l_total")
+        o["i_copy"] = {"/".join(c): float(x[f"ic{j}"]) for c, x in zip(CORNERS, res)}
+    blk["i_total"] = 2 * i_leg + sum(o["i"] for o in outs)
+    blk["n_mos"] = 3 + sum(o["copy"]["ns"] for o in outs) + sum(
+        p[w_]["bias"]["n_mos"] for w_ in ("ota1", "ota2"))
+    # the series stacks (devices in series, gates common) as (devices, w, l): the layout draws
+    # each as one diffusion with its gates in a row, so past its first device a stack costs
+    # its gates' area, not a device each (lean.area)
+    stacks = [(o["copy"]["ns"], o["copy"]["w"], o["copy"]["l"]) for o in outs]
+    for w_ in ("ota1", "ota2"):
+        b = p[w_]["bias"]
+        stacks += [(lg["src"]["ns"], lg["src"]["w"], lg["src"]["l"]) for lg in b["legs"].values()]
+        stacks += [(x["ns"], x["w"], x["l"]) for lv in b["levels"].values()
+                   for x in (lv["top_rep"], lv["t"])]
+    blk["stacks"] = [list(x) for x in stacks if x[0] > 1]
+    return blk

@@ -17,14 +17,17 @@ outn; b: input inn, output outp; the pair's type X, the other Y):
                can break the loop): the tail's gate is a few fF against one plate, so the
                divider is near 1 (lean_bias module doc).  TG switches at the kit's minimum.
 
-Bias legs (``bias``): the current sources' mirrors (one unit of each source, diode-connected),
-the tail reference vbt (one unit of the tail, diode-connected) and the levels vbcx, vbcy and
-vcmi (a replica of the device on top, diode-connected, over a triode device whose gate is the
-level).  Each leg's
-current enters (an nmos leg) or leaves (a pmos leg) at its output node: until the bias block
-feeds them, a bench puts an ideal current source at each (``bias_pins``).
+Bias block (``bias_block``, both OTAs, one reference pin iref): the reference current into an
+nmos diode, a master copy into a pmos diode, and per output a copy of the other type feeding
+that output's replica: the current sources' and the tail's replicas (diodes; vbt is the CMFB
+reference) and the levels vbcx, vbcy and vcmi (a replica of the device on top over a triode
+device whose gate is the level).  A replica is k units of the device it copies in series,
+gates common, so each leg carries 0.1-0.3 uA (lean_bias module doc).  No loop references
+itself: the reference pin starts the block, no start-up path is needed.
 """
 from __future__ import annotations
+
+import math
 
 from ..kit import Kit
 from .subckt import Subckt
@@ -53,10 +56,6 @@ def bias_nodes(plan: dict, which: str) -> list[str]:
 def ports(plan: dict, which: str) -> list[str]:
     return (["inp", "inn", "outp", "outn", "vdd", "vss"] + bias_nodes(plan, which)
             + ["vcm"] + CLOCKS + ["cms", "cmg"])
-
-
-def bias_ports(plan: dict, which: str) -> list[str]:
-    return ["vdd", "vss"] + bias_nodes(plan, which) + ["vcmi"]
 
 
 def _check(plan: dict, which: str) -> dict:
@@ -129,54 +128,73 @@ def build(kit: Kit, plan: dict, which: str = "ota1", fault: dict | None = None) 
     return s
 
 
-def bias(kit: Kit, plan: dict, which: str = "ota1") -> Subckt:
-    """The bias legs of OTA `which`: `<which>_lean_bias` (ports :func:`bias_ports`)."""
-    o = _check(plan, which)
-    b = o["bias"]
-    kd = kinds(plan, which)
-    s = Subckt(kit, f"{which}_lean_bias", bias_ports(plan, which), comment=(
-        f"bias legs of {which} (lean plan): the sources' and the tail's replicas (diodes), "
-        f"the levels; {b['i_bias'] * 1e6:.3g} uA in {len(b['legs']) + len(b['levels'])} legs"))
-    # each copied device's replica, diode-connected: always saturated at every corner (a
-    # replica stacked under its cascode's replica, the wide-swing mirror's input side, left
-    # that cascode in triode at 125 C where the source's threshold is low)
-    for src, node in (("src_y", "vbsy"), ("src_x", "vbsx"), ("tail", "vbt")):
-        lg = b["legs"].get(src)
-        if lg is None:
-            continue
-        k, r = lg["kind"], lg["src"]
-        s.mos(f"r{src}", k, node, node, RAIL[k], RAIL[k], r["w"], r["l"], m=r["m"],
-              role=f"{src} replica (diode" + (", the CMFB reference vbt)" if src == "tail"
-                                              else ")"))
-    for node, lv in b["levels"].items():
-        k = lv["kind"]
-        s.mos(f"l{node}", k, node, node, f"{node}_a", RAIL[k], lv["top_unit"]["w"],
-              lv["top_unit"]["l"], role=f"level {node}: {lv['top']} replica (diode)")
-        # the triode device, a chain of ns equal devices in series where it is long
-        ns = lv["t"].get("ns", 1)
-        chain = [f"{node}_a"] + [f"{node}_t{q}" for q in range(1, ns)] + [RAIL[k]]
-        for q in range(ns):
-            s.mos(f"l{node}_t" + (f"{q}" if ns > 1 else ""), k, chain[q], node, chain[q + 1],
-                  RAIL[k], lv["t"]["w"], lv["t"]["l"],
-                  role=f"level {node}: triode device (its VDS the held devices')")
+def block_ports(plan: dict) -> list[str]:
+    """The bias block's ports: supplies, the reference pin, then per OTA k its bias inputs
+    and input common mode, each named with k (vbt1 ... vcmi1, vbt2 ... vcmi2)."""
+    return ["vdd", "vss", "iref"] + [f"{n}{w[-1]}" for w in ("ota1", "ota2")
+                                     for n in bias_nodes(plan, w) + ["vcmi"]]
+
+
+def _stack(s: Subckt, name, k, top, gate, bottom, w, l, ns, role):
+    """ns equal devices in series from top to bottom, gates common: one device of ns x l (a
+    device longer than the kit's lmax is drawn so).  The segments below the top one work in
+    triode by design (role '... stack segment')."""
+    nodes = [top] + [f"{name}_{q}" for q in range(1, ns)] + [bottom]
+    for q in range(ns):
+        s.mos(f"{name}" + (f"_s{q}" if ns > 1 else ""), k, nodes[q], gate, nodes[q + 1],
+              RAIL[k], w, l, role=role + (" (stack segment)" if q else ""))
+
+
+def bias_block(kit: Kit, plan: dict, fault: dict | None = None) -> Subckt:
+    """The bias block of both OTAs, `bias_lean` (ports :func:`block_ports`), from the plan's
+    bias_block record (module doc).  fault (planted, tests only): {output: factor} scales
+    that output's copy current (its length / factor)."""
+    if "bias_block" not in plan:
+        raise OtaError(f"plan record has no bias block: run make KIT="
+                       f"{plan.get('kit', '<kit>')} analysis")
+    blk = plan["bias_block"]
+    fault = fault or {}
+    s = Subckt(kit, "bias_lean" + ("_fault" if fault else ""), block_ports(plan), comment=(
+        f"bias block of both lean OTAs: reference {blk['i_ref'] * 1e9:.0f} nA at iref, "
+        f"{len(blk['outputs'])} legs, {blk['i_total'] * 1e6:.3g} uA in all (plan)"
+        + (f"; planted fault {fault}" if fault else "")))
+    ref, mas = blk["ref"], blk["master"]
+    # the reference diode, and its master copy into the pmos diode: both mirror types from
+    # one pin, whatever type each leg's replica is
+    s.mos("mref", "nmos", "iref", "iref", "vss", "vss", ref["w"], ref["l"],
+          role="reference diode")
+    s.mos("mmas", "nmos", "pref", "iref", "vss", "vss", ref["w"], ref["l"],
+          role="master copy (feeds the pmos diode)")
+    s.mos("mpref", "pmos", "pref", "pref", "vdd", "vdd", mas["w"], mas["l"],
+          role="pmos mirror diode")
+    gate = {"nmos": "iref", "pmos": "pref"}
+    for o in blk["outputs"]:
+        w_, node = o["ota"], o["node"]
+        out = f"{node}{w_[-1]}"
+        b = plan[w_]["bias"]
+        cp = o["copy"]
+        f = fault.get(out, 1.0)
+        ns, l_c = cp["ns"], cp["l"]
+        if f != 1.0:
+            # the planted copy f times as strong: its length / f, in as many devices of at
+            # most the kit's lmax (beyond, the model has no bin)
+            ns = max(1, math.ceil(cp["l"] * cp["ns"] / f / kit.lmax - 1e-9))
+            l_c = round(round(cp["l"] * cp["ns"] / f / ns / kit.grid) * kit.grid, 6)
+        _stack(s, f"c{out}", cp["kind"], out, gate[cp["kind"]], RAIL[cp["kind"]], cp["w"],
+               l_c, ns, role=f"copy feeding {out}")
+        k = o["kind"]
+        if node in b["levels"]:
+            lv = b["levels"][node]
+            tu = lv["top_rep"]
+            # a replica of the device on top over the triode device
+            _stack(s, f"r{out}", k, out, out, f"{out}_a", tu["w"], tu["l"], tu["ns"],
+                   role=f"level {out}: {lv['top']} replica")
+            _stack(s, f"t{out}", k, f"{out}_a", out, RAIL[k], lv["t"]["w"], lv["t"]["l"],
+                   lv["t"]["ns"], role=f"level {out}: triode device")
+        else:
+            src = next(r for r, n in (("src_y", "vbsy"), ("src_x", "vbsx"), ("tail", "vbt"))
+                       if n == node)
+            r = b["legs"][src]["src"]
+            _stack(s, f"r{out}", k, out, out, RAIL[k], r["w"], r["l"], r["ns"],
+                   role=f"{src} replica" + (" (the CMFB reference)" if src == "tail" else ""))
     return s
-
-
-def bias_pins(plan: dict, which: str) -> list[tuple[str, str, float]]:
-    """(node, kind, current A) of every bias leg: an nmos leg's current flows from vdd into
-    its node, a pmos leg's from its node to vss."""
-    b = plan[which]["bias"]
-    node = {"src_y": "vbsy", "src_x": "vbsx", "tail": "vbt"}
-    out = [(node[r], lg["kind"], lg["i"]) for r, lg in b["legs"].items()]
-    out += [(n, lv["kind"], lv["i"]) for n, lv in b["levels"].items()]
-    return out
-
-
-def current_sources(plan: dict, which: str, prefix: str = "Ib", scale: float = 1.0) -> list[str]:
-    """Bench lines: an ideal current source at each bias pin (the reference of the bias
-    block to come), each current x scale."""
-    lines = []
-    for node, k, i in bias_pins(plan, which):
-        a, b = ("vdd", node) if k == "nmos" else (node, "vss")
-        lines.append(f"{prefix}{node} {a} {b} {i * scale:.6g}")
-    return lines

@@ -140,6 +140,16 @@ def pattern(g: Match) -> list[list[str]]:
             raise ValueError(f"group {g.name}: no centre cell for odd member {m}")
         (r, c), _ = single.pop(0)
         grid[r][c] = m
+    short = sum(need.values()) - len(double)
+    if short > 0 and g.pattern == "symmetric" and 2 * short <= len(single):
+        # a centre column cell is its own mirror: two of them take a member's pair where
+        # the mirrored cells run out (the member stays mirror symmetric)
+        for _ in range(short):
+            m = max(need, key=lambda k: (need[k], -list(need).index(k)))
+            need[m] -= 1
+            for _ in range(2):
+                (r, c), _ = single.pop(0)
+                grid[r][c] = m
     if sum(need.values()) > len(double):
         raise ValueError(f"group {g.name}: {n} units do not fit {rows} x {cols}")
     for ((r, c), q), m in zip(double, _weighted(double, need)):

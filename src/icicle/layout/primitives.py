@@ -369,10 +369,12 @@ def guard_ring(tech: Tech, layout: kdb.Layout, kind: str, inner_w: float, inner_
 # MOSFET
 def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: int = 1, *,
            gate: str = "top", body: str = "ring", sd_metal: str = "metal2",
-           dummies: bool = False, name: str | None = None) -> Prim:
+           dummies: bool = False, name: str | None = None, series: bool = False) -> Prim:
     """MOSFET of `nf` fingers, each `w` um wide (total W = w * nf), length `l` um.
 
     kind: 'nmos' | 'pmos'. Fingers share source/drain; source regions are the even ones.
+    series: the nf gates in series instead (nf devices of W = w, one diffusion, gates at the
+    poly spacing, no contact between them): source at the left end, drain at the right.
     gate: 'top' | 'bottom' - side of the poly strap joining all gates and its contact head.
     body: 'ring' (closed tap ring, pin B), 'strip' (one tap line on the source side),
           'none' (no tie; B is then a floating port).
@@ -392,7 +394,8 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
     m1 = "metal1"
     if t.level(sd_metal) <= t.level(m1):
         raise ValueError("sd_metal must be above metal1")
-    nm = name or (f"{kind}_w{_tag(w)}_l{_tag(l)}_nf{nf}_{body}" + ("_dum" if dummies else "")
+    nm = name or (f"{kind}_w{_tag(w)}_l{_tag(l)}_{'ns' if series else 'nf'}{nf}_{body}"
+                  + ("_dum" if dummies else "")
                   + ("_gbot" if gate == "bottom" else "")
                   + (f"_{sd_metal}" if sd_metal != "metal2" else ""))
     d = _Draw(t, layout, nm)
@@ -408,14 +411,15 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
     Wc = max(Wf, d.even(sc + 2 * ce))
     if Wc > Wf:
         gs = max(gs, ce + d.r("poly", "space_diff"))
-    sd = sc + 2 * gs
+    sd = d.r("poly", "space") if series else sc + 2 * gs
     ext = max(d.r("diff", "ext_over_gate"), gs + sc + ce)
     xtot = 2 * ext + nf * L + (nf - 1) * sd
     ents = _levels_to(t, m1)                       # contact..metal1
     # diff, gates
     d.box(dev["diff"], 0, 0, xtot, Wf)
     gx = [ext + i * (L + sd) for i in range(nf)]
-    cols = [gx[0] - gs - sc] + [x + L + gs for x in gx]   # contact column x0 of S/D regions
+    # contact column x0 of the S/D regions (in series: the two ends only)
+    cols = [gx[0] - gs - sc] + [x + L + gs for x in (gx[-1:] if series else gx)]
     if Wc > Wf:
         for c0 in cols:
             d.box(dev["diff"], c0 - ce, 0, c0 + sc + ce, Wc)
@@ -456,8 +460,8 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
     # source bar (metal1) below the strips
     sp1 = d.r(m1, "space")
     bh = d.even(2 * d.r(m1, "width"))
-    src = [j for j in range(nf + 1) if j % 2 == 0]
-    drn = [j for j in range(nf + 1) if j % 2 == 1]
+    src = [j for j in range(len(cols)) if j % 2 == 0]
+    drn = [j for j in range(len(cols)) if j % 2 == 1]
     sb1 = sy0 - sp1
     sb0 = sb1 - bh
     bx0, bx1 = cx[src[0]] - sw[m1] // 2, cx[src[-1]] + sw[m1] // 2
@@ -589,14 +593,19 @@ def mosfet(tech: Tech, layout: kdb.Layout, kind: str, w: float, l: float, nf: in
     d.pin(m1, bars[m1], "G")
     if gate == "bottom":
         _mirror(d)
-    W = w * nf
+    W = w if series else w * nf
     sub = d.cell.name
-    inst = t.kit.mos("M1", kind, "D", "G", "S", "B", w=t.snap(W), l=t.snap(l), nf=nf)
+    if series:                                     # drain end to source end
+        nodes = ["D"] + [f"n{i}" for i in range(1, nf)] + ["S"]
+        inst = "\n".join(t.kit.mos(f"M{i + 1}", kind, nodes[i], "G", nodes[i + 1], "B",
+                                   w=t.snap(w), l=t.snap(l)) for i in range(nf))
+    else:
+        inst = t.kit.mos("M1", kind, "D", "G", "S", "B", w=t.snap(W), l=t.snap(l), nf=nf)
     spice = f".subckt {sub} D G S B\n{inst}\n.ends {sub}\n"
     dv = t.kit.data["devices"][kind]
     info = {"kind": kind, "model": dv["model"], "W": round(W, 6), "w_finger": w, "L": l,
-            "nf": nf, "body": body, "gate": gate, "sd_metal": sd_metal, "dummies": dummies,
-            "pins": d.pins, "bbox": _bbox_um(d)}
+            "nf": nf, "series": series, "body": body, "gate": gate, "sd_metal": sd_metal,
+            "dummies": dummies, "pins": d.pins, "bbox": _bbox_um(d)}
     return Prim(d.cell, spice, info)
 
 

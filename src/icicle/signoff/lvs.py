@@ -2,12 +2,20 @@
 
 Every flow listed for the kit must pass: the circuits match uniquely, pins match, device
 sizes match (no property errors), and no project cell is treated as a black box.
+
+Beside the kit decks, the project's size census (:func:`census`, stricter than any deck,
+never looser): per device model and exact L on the kit's grid, the total W of the extracted
+netlist (the magic-netgen flow's ext2spice output) equals the schematic's within half a grid
+step. The kit decks may compare sizes with a tolerance (SKY130's netgen setup: 1 %, so an L
+one grid step off on a 1.35 um device passes it) or find a W mismatch only as an unmatched
+device; the census names the sizes that differ.
 """
 from __future__ import annotations
 
 import fnmatch
 import re
 import shutil
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,13 +24,17 @@ from .config import SignoffError, config, kit_file, kit_of, run, tool
 from .magic import extract
 
 
+SIZES = "sizes"              # the size census's check name in an LvsReport (beside the flows)
+
+
 @dataclass
 class LvsCheck:
-    name: str                    # flow name from signoff.yaml (netgen, run_lvs)
+    name: str                    # flow name from signoff.yaml (netgen, run_lvs), or SIZES
     passed: bool
     problems: list = field(default_factory=list)    # short messages, empty when passed
     seconds: float = 0.0
     report: Path | None = None
+    netlist: Path | None = None  # the layout's extracted netlist (magic-netgen flows)
 
 
 @dataclass
@@ -129,7 +141,7 @@ def _netgen_flow(kit: Kit, flow: dict, gds: Path, cell: str, sch: Path, wd: Path
     problems = parse_netgen(text, cell)
     problems += black_boxes(text + log.read_text(errors="replace"),
                             flow.get("device_cells") or [])
-    return LvsCheck(flow["name"], not problems, problems, t_ext + st.seconds, report)
+    return LvsCheck(flow["name"], not problems, problems, t_ext + st.seconds, report, ext)
 
 
 # ------------------------------------------------------------------------------ kit script
@@ -227,12 +239,146 @@ def _script_flow(kit: Kit, flow: dict, gds: Path, cell: str, sch: Path, wd: Path
     return LvsCheck(flow["name"], not problems, problems, st.seconds, report)
 
 
+# ------------------------------------------------------------------------------ size census
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+       "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+class CensusError(ValueError):
+    """A netlist the census cannot read (a size that is no number, a missing subcircuit)."""
+
+
+def spice_number(tok: str, bare: float) -> float:
+    """A SPICE length in metres: a scale suffix (u, n, meg ...) applies, letters after it are
+    ignored as SPICE does; a bare number is multiplied by `bare` (the netlist's `.option
+    scale`, else the kit's :attr:`Kit.length_scale`)."""
+    m = _NUM.match(tok.strip())
+    if not m:
+        raise CensusError(f"not a number: {tok!r}")
+    v = float(m.group(1))
+    return v * (_SI[m.group(2).lower()] if m.group(2) else bare)
+
+
+def _cards(text: str) -> list[str]:
+    """Netlist cards: continuation lines joined, comments and blank lines dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if out:
+                out[-1] += " " + line[1:]
+            continue
+        out.append(line)
+    return out
+
+
+def census(text: str, cell: str, length_scale: float, grid: float) -> dict:
+    """Device sizes of subcircuit `cell` of a netlist, child subcircuits expanded:
+    {(model, L in grid steps): total W in um}. W is a device's total width over its fingers
+    (BSIM4's W and PSP's w with ng fingers both are; Kit.mos writes so), so an instance adds
+    W x m; nf / ng only say how that W is split, and a layout's fingers may be extracted as
+    one device or one device each. Devices without W and L (none in the project's blocks)
+    are left to the kit decks. An L off the kit grid is an error."""
+    cards = _cards(text)
+    bare = length_scale
+    for c in cards:
+        m = re.match(r"^\.options?\b.*\bscale\s*=\s*(\S+)", c, re.I)
+        if m:
+            bare = spice_number(m.group(1), 1.0)
+    subs: dict = {}
+    cur = None
+    for c in cards:
+        low = c.lower()
+        if low.startswith(".subckt"):
+            cur = c.split()[1].lower()
+            subs[cur] = []
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None and not low.startswith("."):
+            subs[cur].append(c)
+    if cell.lower() not in subs:
+        raise CensusError(f"no .subckt {cell} in the netlist")
+    memo: dict = {}
+
+    def one(name: str, stack: tuple) -> dict:
+        if name in memo:
+            return memo[name]
+        if name in stack:
+            raise CensusError(f"subcircuit {name} instantiates itself")
+        tot: dict = {}
+        for c in subs[name]:
+            toks = c.split()
+            kv = {}
+            pos = []
+            for tk in toks[1:]:
+                if "=" in tk:
+                    k, v = tk.split("=", 1)
+                    kv[k.lower()] = v
+                else:
+                    pos.append(tk)
+            if not pos:
+                continue
+            model = pos[-1].lower()
+            mult = 1.0
+            for k in ("m", "mult"):
+                if k in kv:
+                    mult *= spice_number(kv[k], 1.0)
+            if model in subs and toks[0][:1].upper() == "X":
+                for key, w in one(model, stack + (name,)).items():
+                    tot[key] = tot.get(key, 0.0) + w * mult
+                continue
+            if "w" not in kv or "l" not in kv:
+                continue
+            w = spice_number(kv["w"], bare) * 1e6
+            l_um = spice_number(kv["l"], bare) * 1e6
+            steps = l_um / grid
+            if abs(steps - round(steps)) > 1e-3:
+                raise CensusError(f"{toks[0]} ({model}): L={l_um:.6g} um is off the "
+                                  f"{grid} um grid")
+            key = (model, int(round(steps)))
+            tot[key] = tot.get(key, 0.0) + w * mult
+        memo[name] = tot
+        return tot
+    return one(cell.lower(), ())
+
+
+def compare_census(layout: dict, schematic: dict, grid: float, first: int = 8) -> list[str]:
+    """Differences of two censuses (:func:`census`): every (model, L) whose total W differs
+    by more than half a grid step; the first `first` named, the rest counted."""
+    diff = []
+    for key in sorted(set(layout) | set(schematic)):
+        a, b = layout.get(key, 0.0), schematic.get(key, 0.0)
+        if abs(a - b) > grid / 2:
+            model, steps = key
+            diff.append(f"{model} L={round(steps * grid, 6):g} um: total W layout "
+                        f"{round(a, 6):g} um, schematic {round(b, 6):g} um")
+    if len(diff) > first:
+        diff = diff[:first] + [f"... and {len(diff) - first} more sizes differ"]
+    return diff
+
+
+def size_census(kit: Kit, extracted: Path, cell: str, sch: Path) -> LvsCheck:
+    """The size census of the extracted netlist against the schematic (module doc)."""
+    t0 = time.monotonic()
+    try:
+        lay = census(extracted.read_text(errors="replace"), cell, kit.length_scale, kit.grid)
+        ref = census(sch.read_text(errors="replace"), cell, kit.length_scale, kit.grid)
+        problems = [f"sizes differ: {d}" for d in compare_census(lay, ref, kit.grid)]
+    except CensusError as e:
+        problems = [f"size census: {e}"]
+    return LvsCheck(SIZES, not problems, problems, time.monotonic() - t0, extracted)
+
+
 _RUNNERS = {"magic-netgen": _netgen_flow, "kit-script": _script_flow}
 
 
 def lvs(kit: Kit | str, gds, cell: str, schematic_spice, workdir) -> LvsReport:
     """Compare cell `cell` of `gds` with subcircuit `cell` of `schematic_spice` with every
-    LVS flow of the kit."""
+    LVS flow of the kit, then the size census of the extracted netlist (:func:`size_census`,
+    check SIZES): the verdict fails if any of them does."""
     k = kit_of(kit)
     gds = Path(gds).resolve()
     sch = Path(schematic_spice).resolve()
@@ -254,4 +400,9 @@ def lvs(kit: Kit | str, gds, cell: str, schematic_spice, workdir) -> LvsReport:
         d = wd / flow["name"]
         d.mkdir(parents=True, exist_ok=True)
         rep.checks.append(fn(k, flow, gds, cell, sch, d))
+    ext = next((c.netlist for c in rep.checks if c.netlist), None)
+    if ext is None:
+        raise SignoffError(f"kit {k.name}: no LVS flow extracts the layout's netlist "
+                           "(magic-netgen): the size census needs it")
+    rep.checks.append(size_census(k, ext, cell, sch))
     return rep

@@ -41,6 +41,23 @@ def reorder_ports(text: str, cell: str, ports: list[str]) -> str:
                   flags=re.I | re.M)
 
 
+def sorted_parasitics(text: str) -> str:
+    """The parasitic elements (C, R lines) in one order, each with its two nodes in name order,
+    renamed C0.. / R0.. in it: Magic writes them, and the two nodes of each, in an order that
+    changes from run to run, so one layout would give netlist texts of different hashes (and a
+    simulator, summing in another order, figures a few 1e-4 apart)."""
+    lines = text.split("\n")
+    at = {k: [i for i, ln in enumerate(lines) if ln[:1].upper() == k] for k in "CR"}
+    for k, idx in at.items():
+        body = []
+        for i in idx:
+            _, a, b, rest = lines[i].split(None, 3)
+            body.append(" ".join(sorted((a, b)) + [rest]))
+        for n, (i, b) in enumerate(zip(idx, sorted(body))):
+            lines[i] = f"{k}{n} {b}"
+    return "\n".join(lines)
+
+
 def pex(kit, gds, cell: str, workdir, mode: str = "C", suffix: str = "_pex",
         schematic_spice=None, ports: list[str] | None = None) -> Path:
     """Extract cell `cell` of `gds`; returns the netlist path (subckt <cell><suffix>).
@@ -67,6 +84,6 @@ def pex(kit, gds, cell: str, workdir, mode: str = "C", suffix: str = "_pex",
             raise SignoffError(f"schematic {schematic_spice} defines no .subckt {cell}")
     if ports:
         text = reorder_ports(text, cell, list(ports))
-    text = rename_subckt(text, cell, cell + suffix)
+    text = sorted_parasitics(rename_subckt(text, cell, cell + suffix))
     out.write_text(f"* parasitic extraction ({mode}) of {cell}, kit {k.name}, by Magic\n" + text)
     return out

@@ -15,9 +15,12 @@ A figure record is one figure of one spec row at one condition:
 `command` re-makes it; `netlist` is the sha256 (16 hex) of the netlist text it simulated or
 signed off. `design` names the circuit the figure belongs to when several designs answer the
 same spec rows (e.g. "lean"); a record without it belongs to the first design (DEFAULT_DESIGN),
-and the unmet list holds each design's figures separately (icicle/unmet.py). A re-run replaces
-the records of its own conditions (KEY, which holds the design) and never drops another's, so a
-partial run (one corner, one kit, one design) cannot lose a figure measured before.
+and the unmet list holds each design's figures separately (icicle/unmet.py). `view` names what
+was simulated: the schematic (DEFAULT_VIEW, also a record without it) or a netlist extracted
+from the layout (e.g. "extracted"); the unmet list holds each view's figures separately too. A
+re-run replaces the records of its own conditions (KEY, which holds the design and the view) and
+never drops another's, so a partial run (one corner, one kit, one design, one view) cannot lose
+a figure measured before.
 
 Tests write nowhere in records/: tests/conftest.py points ICICLE_RECORDS at a temporary folder.
 """
@@ -37,11 +40,19 @@ KEY = ("id", "corner", "temp", "supply", "view", "form", "ota", "what", "noise",
        "design")
 # the design a record without a `design` field belongs to
 DEFAULT_DESIGN = "first"
+# the view a record without a `view` field was measured on
+DEFAULT_VIEW = "schematic"
 
 
 def design_of(rec: dict) -> str:
     """The design a record (or an unmet-list entry) belongs to: its `design`, else the first."""
     return rec.get("design") or DEFAULT_DESIGN
+
+
+def view_of(rec: dict) -> str:
+    """The view a record (or an unmet-list entry) was measured on: its `view`, else the
+    schematic."""
+    return rec.get("view") or DEFAULT_VIEW
 
 
 def root() -> Path:
@@ -75,7 +86,8 @@ def netlist_hash(text: str) -> str:
 
 def key(r: dict) -> tuple:
     return tuple(round(float(r[k]), 4) if k == "supply" else
-                 design_of(r) if k == "design" else r.get(k) for k in KEY)
+                 design_of(r) if k == "design" else view_of(r) if k == "view" else r.get(k)
+                 for k in KEY)
 
 
 def dumps(obj) -> str:
@@ -167,10 +179,11 @@ def runs(kit: str, base: Path | None = None) -> list[dict]:
 
 def reproduce(kit: str, fresh: list[dict], netlist_text: str, benches: tuple,
               rel: float = 1e-3) -> list[str]:
-    """Committed records of `benches` (their 'bench' field) against figures measured now at
-    the same conditions: the netlist must be the one simulated now and every value must
-    reproduce within `rel`. Empty when the records are current."""
-    com = [r for r in read(kit, COMMITTED) if r["bench"] in benches]
+    """Committed records of `benches` (their 'bench' field) and of the views measured now
+    against figures measured now at the same conditions: the netlist must be the one simulated
+    now and every value must reproduce within `rel`. Empty when the records are current."""
+    views = {view_of(r) for r in fresh}
+    com = [r for r in read(kit, COMMITTED) if r["bench"] in benches and view_of(r) in views]
     out = []
     h = netlist_hash(netlist_text)
     stale = sorted({r["netlist"] for r in com} - {h})

@@ -113,44 +113,90 @@ def integrator(plan: dict, which: str) -> dict:
 
 
 # ---- netlist --------------------------------------------------------------------------------
-def i_scale(plan: dict, which: str, corner: str, temp: float) -> float:
-    """The bias law's current factor at a corner (plan: 1 under fixed currents; under a
-    constant-gm bias every current follows the corner), for the ideal sources at the pins."""
-    sc = plan[which].get("i_scale_corners") or {}
-    key = f"{corner}/{temp:g}"
-    if plan[which].get("bias_law") == "fixed":
-        return 1.0
-    if key not in sc:
-        raise BenchError(f"plan has no current factor of {which} at {key}")
-    return float(sc[key])
-
-
 def netlist(kit, plan: dict, which: str, fault: dict | None = None,
-            scale: float = 1.0) -> dict:
-    """dut.inc of OTA `which`: its bias legs (Xb, supply vdd) with an ideal current source at
-    each pin (x scale: the bias law at a corner), the OTA (Xo, supply vdda, CM loop pins cms
-    cmg).  {'text', 'ota', 'bias'}."""
+            bias_fault: dict | None = None) -> dict:
+    """dut.inc of OTA `which`: the bias block of both OTAs (Xb, supply vdd) fed by the
+    reference current at its pin iref (the bench's one ideal source), the other OTA's bias
+    outputs left open; the OTA (Xo, supply vdda, CM loop pins cms cmg).  fault: the OTA's
+    planted fault (ota_lean.build), bias_fault: the block's (ota_lean.bias_block).
+    {'text', 'ota', 'bias'}."""
     ota = ol.build(kit, plan, which, fault)
-    bs = ol.bias(kit, plan, which)
+    bs = ol.bias_block(kit, plan, bias_fault)
     op = ol.ports(plan, which)
-    bp = ol.bias_ports(plan, which)
+    k = which[-1]
+    own = {f"{n}{k}": n for n in ol.bias_nodes(plan, which) + ["vcmi"]}
+    bp = [own.get(p, p if p in ("vdd", "vss", "iref") else f"nc_{p}")
+          for p in ol.block_ports(plan)]
     xo = [{"vdd": "vdda"}.get(p, p) for p in op]
     lines = [bs.spice(), ota.spice(),
-             "* the bias legs' currents: ideal sources at the pins (the bias block to come)",
-             *ol.current_sources(plan, which, scale=scale),
+             "* the reference current into the bias block's pin (from the bias supply)",
+             f"Iref vdd iref {plan['bias_block']['i_ref']:.6g}",
              f"Xb {' '.join(bp)} {bs.name}", f"Xo {' '.join(xo)} {ota.name}", ""]
     return {"text": "\n".join(lines), "ota": ota, "bias": bs}
 
 
+def starved_tail(plan: dict, which: str, frac: float) -> dict:
+    """The planted starved tail as a bias-block fault: the tail carries what the load
+    sources leave it (the CMFB sets its gate), 2 I_src_y (telescopic) or 2 (I_src_y - I_src_x)
+    (folded), so src_y's copy is scaled until the tail carries frac of its current; the
+    tail's reference vbt (its replica's leg) by frac too, so the CMFB holds the output CM
+    with the starved tail (else the tail's gate would leave the CM ~kT/q ln(1/frac) off)."""
+    d = plan[which]["devices"]
+    isy = d["src_y"]["id"]
+    isx = d["src_x"]["id"] if "src_x" in d else 0.0
+    k = which[-1]
+    return {f"vbsy{k}": (isx + frac * (isy - isx)) / isy, f"vbt{k}": frac}
+
+
+def plant_starved_tail(kit_name: str, plan: dict, which: str, frac: float, cond,
+                       workdir: Path, iters: int = 3) -> tuple[dict, float]:
+    """The starved tail planted at the plan's fraction by simulation: starved_tail's fault,
+    then src_y's copy factor corrected `iters` times (secant on the tail's current in the AC
+    bench's operating point at cond): the folded OTA's tail is a difference of two copied
+    currents, and a copy's ratio moves with its current.  (fault, the tail's fraction)."""
+    fault = starved_tail(plan, which, frac)
+    ky = f"vbsy{which[-1]}"
+
+    def tail(f):
+        out = run(kit_name, which=(which,), conds=[cond], benches=("ac",), plan=plan,
+                  bias_fault=f, workers=1, progress=False, workdir=workdir)
+        return out["rows"][0]["i_tail"]
+    base = tail(None)
+    pts = [(fault[ky], tail(fault) / base)]
+    for _ in range(iters):
+        (x1, y1) = pts[-1]
+        x0, y0 = pts[-2] if len(pts) > 1 else (1.0, 1.0)
+        x = x1 + (frac - y1) * (x1 - x0) / (y1 - y0) if y1 != y0 else x1
+        fault = dict(fault, **{ky: x})
+        pts.append((x, tail(fault) / base))
+    return fault, pts[-1][1]
+
+
+def plan_current(plan: dict, which: str, key: str) -> float:
+    """The OTA's supply current the plan gives at corner key ('ss/125'): its planned current
+    (x the bias law's factor) x the drift of its bias over corners, as the plan simulated
+    it (lean_bias): src_y's copy current and its replica's copy ratio at that corner over
+    tt.  The supply current is 2 I_src_y in both topologies."""
+    o = plan[which]
+    out = next(x for x in plan["bias_block"]["outputs"]
+               if x["ota"] == which and x["node"] == "vbsy")
+    lg = o["bias"]["legs"]["src_y"]
+    nom = "/".join(plan["assumptions"]["nominal"])
+    drift = (out["i_copy"][key] / out["i_copy"][nom]) * (lg["ratio"][key] / lg["ratio"][nom])
+    return o["i_total"] * o["i_scale_corners"][key] * drift
+
+
 def device_list(net: dict) -> list[dict]:
-    """Every MOSFET of the OTA and its bias legs: label, kind, instance path, role, match, L."""
+    """Every MOSFET of the OTA and its bias block: label, kind, instance path, role, match, L,
+    and whether it is diode-connected (its gate on its drain)."""
     out = []
     for inst, sub in (("xo", net["ota"]), ("xb", net["bias"])):
         for d in sub.devices:
             if d.kind in ("nmos", "pmos"):
                 out.append({"label": f"{inst}.{d.name}", "kind": d.kind,
                             "path": f"{inst}.x{d.name}".lower(), "role": d.role,
-                            "match": d.match, "l": d.l, "w": d.w})
+                            "match": d.match, "l": d.l, "w": d.w,
+                            "diode": d.nodes[0] == d.nodes[1]})
     return out
 
 
@@ -186,7 +232,10 @@ def _clock(t_edge_cycle: int, tper: float) -> tuple[str, str, float]:
     return f(p1), f(p2), t_edge
 
 
-def jobs_for(kit, plan, which, cond, net, tag="", benches=("ac", "swing", "settle", "noise")):
+def jobs_for(kit, plan, which, cond, net, tag="", benches=("ac", "swing", "settle", "noise"),
+             devs: list[dict] | None = None):
+    """The bench jobs of OTA `which` at `cond`; devs: the devices whose operating point the AC
+    job prints (default device_list(net): an extracted OTA has its own, icicle.sim.ota_lean_pex)."""
     c, t, f = cond
     vdd = kit.supply * f
     b = plan[which]["bias"]
@@ -200,7 +249,8 @@ def jobs_for(kit, plan, which, cond, net, tag="", benches=("ac", "swing", "settl
         jobs.append(ng.Job(name=name + "_ac", bench=BENCH["ac"], kit=kit, corner=c, temp=t,
                            params=dict(base, cs=f"{it['c_in']:.6g}", ci=f"{it['ci']:.6g}",
                                        cp=f"{it['cp_all']:.6g}", cl=f"{it['cl']:.6g}"),
-                           includes=inc, subs={"OPV": _opv(kit, device_list(net))}))
+                           includes=inc,
+                           subs={"OPV": _opv(kit, device_list(net) if devs is None else devs)}))
     if "swing" in benches:
         jobs.append(ng.Job(name=name + "_swing", bench=BENCH["swing"], kit=kit, corner=c,
                            temp=t, params=base, includes=inc,
@@ -350,13 +400,17 @@ def branch_current(kit, plan, which, op: dict) -> float:
 def op_rows(kit, devs: list[dict], op: dict, corner: str, temp: float) -> list[dict]:
     """Op-point check of one condition: every device saturated (|VDS| > the model's VDSAT);
     at tt 27 C the matched pairs at Veff (|VGS| - |Vth|) in opcheck.VEFF and L >= L_FACTOR
-    Lmin.  The CMFB switches and the bias levels' triode devices are excluded from the
-    saturation check (they work in triode by design)."""
+    Lmin.  The CMFB switches, the bias levels' triode devices and the segments of a series
+    stack below its top one are excluded from the saturation check (they work in triode by
+    design), and so are diode-connected devices (VDS = VGS: saturated whatever the model's
+    VDSAT says in weak inversion, where it is a few kT/q and may pass a small VGS)."""
     rows = []
     at_tt = corner == "tt" and abs(temp - 27.0) < 1e-9
     for d in devs:
-        # a switch and a level's triode device work in triode by design
-        if any(x in (d["role"] or "") for x in ("switch", "triode")):
+        # a switch, a level's triode device and a stack's lower segment work in triode
+        if any(x in (d["role"] or "") for x in ("switch", "triode", "stack segment")):
+            continue
+        if d.get("diode"):
             continue
         q = op[d["label"]]
         veff = q["vgs"] - q["vth"]
@@ -404,19 +458,19 @@ def cross_checks(r: dict) -> dict:
 def run(kit_name: str, full: bool = False, which=("ota1", "ota2"), plan: dict | None = None,
         workdir: str | Path | None = None, workers: int | None = None, conds=None,
         fault: dict | None = None, benches=("ac", "swing", "settle", "noise"),
-        progress: bool = True) -> dict:
+        progress: bool = True, bias_fault: dict | None = None) -> dict:
     """Simulate the lean OTAs; {'rows': [per OTA and condition], 'records': [spec figures],
-    'nets': {which: netlist}, 'plan': plan}.  fault: planted (ota_lean.build)."""
+    'nets': {which: netlist}, 'plan': plan}.  fault: planted in the OTA (ota_lean.build),
+    bias_fault in the bias block (ota_lean.bias_block)."""
     kit = kitmod.load(kit_name)
     plan = plan or load_plan(kit_name)
     conds = [(c, float(t), float(f)) for c, t, f in (conds or conditions(kit, full))]
     wd = Path(workdir) if workdir else ROOT / "build" / kit_name / "ota_lean"
-    nets = {w: netlist(kit, plan, w, fault) for w in which}
+    nets = {w: netlist(kit, plan, w, fault, bias_fault) for w in which}
     jobs, idx = [], []
     for w in which:
         for cd in conds:
-            net = netlist(kit, plan, w, fault, i_scale(plan, w, cd[0], cd[1]))
-            js = jobs_for(kit, plan, w, cd, net, benches=benches)
+            js = jobs_for(kit, plan, w, cd, nets[w], benches=benches)
             jobs += js
             idx += [(w, cd, j.name.rsplit("_", 1)[1]) for j in js]
     t0 = time.time()
@@ -432,7 +486,8 @@ def run(kit_name: str, full: bool = False, which=("ota1", "ota2"), plan: dict | 
             b = plan[w]["bias"]
             vcmo = (b["cm_out"]["above_vss"] + vdd - b["cm_out"]["below_vdd"]) / 2
             r = {"kit": kit_name, "which": w, "corner": c, "temp": t, "supply_frac": f,
-                 "vdd": vdd, "vcm_out": vcmo, "integrator": it, "fault": fault or {}}
+                 "vdd": vdd, "vcm_out": vcmo, "integrator": it, "fault": fault or {},
+                 "bias_fault": bias_fault or {}}
             if (w, cd, "ac") in res:
                 x = res[(w, cd, "ac")]
                 op = op_values(x, devs)
@@ -456,11 +511,13 @@ def run(kit_name: str, full: bool = False, which=("ota1", "ota2"), plan: dict | 
             "seconds": time.time() - t0, "form": form}
 
 
-def records(kit, which: str, r: dict, form: str) -> list[dict]:
-    """Spec figures of one OTA at one condition (design 'lean')."""
+def records(kit, which: str, r: dict, form: str,
+            view: str = measured.DEFAULT_VIEW) -> list[dict]:
+    """Spec figures of one OTA at one condition (design 'lean') of one view: the schematic,
+    or the netlist extracted from its layout (icicle.sim.ota_lean_pex)."""
     n = which[-1]
     base = {"corner": r["corner"], "temp": r["temp"], "supply": round(r["vdd"], 4),
-            "form": form, "design": DESIGN, "kit": kit.name}
+            "form": form, "design": DESIGN, "view": view, "kit": kit.name}
     out = []
 
     def put(rid, value, unit, bench, ota=False, note=""):
@@ -541,7 +598,7 @@ def write_decks(kit_name: str, out_dir: str | Path, full: bool = False,
     out = []
     for w in which:
         for cd in conditions(kit, full):
-            net = netlist(kit, plan, w, scale=i_scale(plan, w, cd[0], cd[1]))
+            net = netlist(kit, plan, w)
             for j in jobs_for(kit, plan, w, cd, net):
                 out.append(ng.prepare(j, Path(out_dir) / j.name))
     return out

@@ -12,8 +12,13 @@ The modulator's blocks (MODULATOR_BLOCKS, also in BLOCKS): the two OTAs with the
 drawn from the modulator's own child subcircuits; its switch (the transmission gate); the
 capacitor arrays of the two integrators (the modulator's own cap devices, :mod:`.caparray`).
 
-CLI: ``python3 -m icicle.layout.blocks --kit K --out build/<kit>/blocks/ [--png docs/layout]``
-writes GDS + spice per block, signs each off (DRC, LVS, centroid) and prints a summary.
+The lean design's blocks (LEAN_BLOCKS, apart from BLOCKS): its two OTAs (ota_lean.build, input
+pair, load sources and CMFB plates matched) and the bias block of both OTAs from one reference
+pin (ota_lean.bias_block), every size from the lean plan record (build/<kit>/analysis/lean.json).
+
+CLI: ``python3 -m icicle.layout.blocks --kit K [--design lean] --out build/<kit>/blocks/
+[--png docs/layout]`` writes GDS + spice per block, signs each off (DRC, LVS, centroid) and
+prints a summary.
 """
 from __future__ import annotations
 
@@ -22,6 +27,7 @@ from ...circuits import clockgen as cg
 from ...circuits import comparator as cmp
 from ...circuits import dac as dac_mod
 from ...circuits import logic
+from ...circuits import ota_lean
 from ...circuits import switches as sw
 from ...circuits.subckt import Subckt
 from ...kit import Kit
@@ -32,7 +38,7 @@ from . import caparray
 
 from ...circuits.modulator import comparator_width  # one source: the modulator's rule
 
-__all__ = ["BLOCKS", "MODULATOR_BLOCKS", "modulator_part", "modulator_top", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
+__all__ = ["BLOCKS", "MODULATOR_BLOCKS", "LEAN_BLOCKS", "DESIGNS", "modulator_part", "modulator_top", "subckt", "layout", "build", "flatten", "flat_spice", "comparator_width"]
 
 
 # block -> (Subckt factory, layout options)
@@ -91,8 +97,34 @@ MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the 
 BLOCKS.update(MODULATOR_BLOCKS)
 
 
+def _plan(k: Kit) -> dict:
+    """The lean plan record of kit k (`make KIT=<kit> analysis` writes it)."""
+    from ...analysis.lean import load_plan
+    return load_plan(k.name)
+
+
+# The lean design's blocks, drawn from the plan record alone (the Subckts its benches simulate):
+# the parallel copies of a device as fingers of shared units and series chains as one
+# diffusion, the CMFB plates beside the devices at the kit's MIM spacings
+# (compact.build_compact: dense, caps_beside, caps_tight). The CMFB switches and the output
+# cascodes in rings of their own between the devices and the plates, and the output and plate
+# nets kept off other nets' neighbour tracks (near_caps, short_nets): the outputs' and
+# refresh plates' parasitic capacitance loads the OTA (extracted unity-gain frequency, see
+# icicle.sim.ota_lean_pex), the long nets are then the internal cascode nodes instead.
+LEAN_OPTS = {"dense": True, "caps_beside": True, "caps_tight": True,
+             "near_caps": ("CMFB switch", "casc_x", "casc_y"),
+             "short_nets": ("outp", "outn", "r1a", "r1b")}
+LEAN_BLOCKS = {
+    "ota1_lean": (lambda k: ota_lean.build(k, _plan(k), "ota1"), LEAN_OPTS),
+    "ota2_lean": (lambda k: ota_lean.build(k, _plan(k), "ota2"), LEAN_OPTS),
+    "bias_lean": (lambda k: ota_lean.bias_block(k, _plan(k)), LEAN_OPTS),
+}
+
+DESIGNS = {"first": BLOCKS, "lean": LEAN_BLOCKS}
+
+
 def _entry(block: str):
-    return BLOCKS.get(block) or MODULATOR_BLOCKS[block]
+    return BLOCKS.get(block) or LEAN_BLOCKS[block]
 
 
 def subckt(kit: Kit | str, block: str) -> Subckt:

@@ -1,28 +1,37 @@
-"""python3 -m icicle.layout.blocks --kit K --out build/<kit>/blocks/ [--png docs/layout]
-[--blocks a,b] [--no-check]: GDS + spice per block, one grouped DRC run, LVS and centroid
-check per block, summary table (cell, area um2, DRC, LVS, centroid, seconds)."""
+"""python3 -m icicle.layout.blocks --kit K [--design first|lean] --out build/<kit>/blocks/
+[--png docs/layout] [--blocks a,b] [--no-check] [--doc F]: GDS + spice per block, one grouped
+DRC run, LVS and centroid check per block, summary table (cell, devices, area um2, size, DRC,
+LVS, centroid with the matched groups). The lean design's summary (without timings) also goes
+to docs/layout/<kit>-lean-blocks.txt unless --doc says otherwise ('' for none)."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import BLOCKS
+from ... import ROOT
+from . import DESIGNS
 from .signoff import build_kit, signoff_kit, table
+
+DOC = {"lean": "docs/layout/{kit}-lean-blocks.txt"}     # design -> committed summary
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True)
+    ap.add_argument("--design", choices=sorted(DESIGNS), default="first",
+                    help="which design's blocks (first: BLOCKS, lean: LEAN_BLOCKS)")
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default=None, help="folder for <kit>-blk-<block>.png")
-    ap.add_argument("--blocks", default=",".join(BLOCKS),
-                    help="comma list of blocks (default: all)")
+    ap.add_argument("--blocks", default=None,
+                    help="comma list of blocks (default: all of the design)")
     ap.add_argument("--no-check", action="store_true", help="build only, no sign-off")
     ap.add_argument("--jobs", type=int, default=2, help="parallel LVS runs")
+    ap.add_argument("--doc", default=None,
+                    help="summary file without timings (default: the design's, if any)")
     a = ap.parse_args(argv)
-    out = Path(a.out or f"build/{a.kit}/blocks")
-    names = [b for b in a.blocks.split(",") if b]
+    out = Path(a.out or f"build/{a.kit}/blocks" + ("" if a.design == "first" else f"-{a.design}"))
+    names = [b for b in (a.blocks or ",".join(DESIGNS[a.design])).split(",") if b]
     try:
         built = build_kit(a.kit, out, names, png=a.png)
     except ValueError as e:          # a device the generator cannot draw as sized
@@ -30,12 +39,18 @@ def main(argv=None):
         return 2
     if a.no_check:
         for r in built.values():
-            print(f"{r['cell']:12s} {r['area_um2']:10.1f} um2  {r['gds']}")
+            print(f"{r['cell']:14s} {r['area_um2']:10.1f} um2  {r['gds']}")
         return 0
     res = signoff_kit(a.kit, out, built, jobs=a.jobs)
     txt = table(a.kit, res)
     print(txt)
     (out / "summary.txt").write_text(txt + "\n")
+    doc = a.doc if a.doc is not None else DOC.get(a.design, "")
+    if doc:
+        f = ROOT / doc.format(kit=a.kit)
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text(table(a.kit, res, timing=False, title=f"{a.design} design blocks") + "\n")
+        print(f"summary: {f}")
     return 0 if all(r["drc"] and r["lvs"] and r["centroid"] for r in res.values()) else 1
 
 

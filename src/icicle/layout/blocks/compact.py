@@ -21,7 +21,10 @@ gridded maze router on metal2 (vertical) / metal3 (horizontal).
   (metal3, labelled) sits on the block boundary;
 * MIM capacitors in bands above, each with a bottom-plate tab and a top-metal strip brought
   down to metal3 on a grid node; the plates of a matched group (same plate) are an array
-  (cc2d or mirror symmetric, uniform pitch, tagged), arrays side by side.
+  (cc2d or mirror symmetric, uniform pitch, tagged), arrays side by side;
+* opt-in for nets whose capacitance matters (a high-impedance output, a plate's switched
+  node): the devices on them in small rings between the others and the plates beside
+  (near_caps), and the other nets kept off their neighbour tracks (short_nets).
 
 Correct by construction (node pitch), then signed off by the kit decks.
 """
@@ -46,17 +49,19 @@ class RouteFail(RuntimeError):
     pass
 
 
-def negotiate(terms: dict, route_net, extra: dict | None = None, iters: int = 60):
+def negotiate(terms: dict, route_net, extra: dict | None = None, iters: int = 60,
+              cost: dict | None = None):
     """Negotiated congestion (PathFinder) over the node grid, for the blocks and the top.
 
     terms: net -> list of terminal node sets; extra: net -> one more terminal set (a boundary
-    edge for a port); route_net(net, terminal sets, occ, hist, pres) -> (nodes, edges) or None.
+    edge for a port); route_net(net, terminal sets, occ, hist, pres) -> (nodes, edges) or None;
+    cost: node -> extra price of its history from the start.
     Nets may share a node at a price that grows with every iteration until none is shared;
     small nets first, supplies last. Returns ({net: (nodes, edges)}, iterations)."""
     extra = extra or {}
     order = sorted(terms, key=lambda n: (n in ("vdd", "vss"), len(terms[n])))
     occ: dict = {}
-    hist: dict = {}
+    hist: dict = dict(cost or {})
     paths: dict = {}
     pres, best, over = 0.5, (1 << 30, 0), None
     for it in range(iters):
@@ -144,15 +149,18 @@ class Grid:
             self.claims[n] = net if o in (None, net) else "#blocked"
 
 
-def cunit(t: Tech, ly: kdb.Layout, kind: str, w: float, l: float, nf: int, p: int) -> Unit:
+def cunit(t: Tech, ly: kdb.Layout, kind: str, w: float, l: float, nf: int, p: int,
+          series: bool = False) -> Unit:
     """Device unit: gate and source bars stretched left to a pin column xl; the drain pin at
-    the drain strip column dcol; dcol - xl a multiple of the grid pitch p."""
-    name = f"c{kind[0]}_w{P._tag(w)}_l{P._tag(l)}_nf{nf}"
+    the drain strip column dcol; dcol - xl a multiple of the grid pitch p. series: nf
+    devices of W = w in series (:func:`primitives.mosfet`), source left, drain right."""
+    name = f"c{kind[0]}_w{P._tag(w)}_l{P._tag(l)}_{'ns' if series else 'nf'}{nf}"
     c = ly.cell(name)
     key = ("_cu", name)
     if c is not None and key in ly.__dict__.get("_icicle", {}):
         return ly._icicle[key]
-    prim = P.mosfet(t, ly, kind, round(w / nf, 6), l, nf, body="none", name=name)
+    prim = P.mosfet(t, ly, kind, w if series else round(w / nf, 6), l, nf, body="none",
+                    name=name, series=series)
     pins = {k: dict(v) for k, v in prim.info["pins"].items()}
     for v in pins.values():
         v["box"] = kdb.Box(*(int(round(x / t.dbu)) for x in v["box"]))
@@ -192,12 +200,20 @@ class Compact(Block):
         self.fixed: list = []         # (net, li, box): metal2/3 shapes drawn by units / caps
         self.terms: list = []         # (net, set of nodes) fixed terminals (caps)
         self.gap_rows = gap_rows
+        self.caps_tight = False       # plate margins from the kit's MIM rules (cap_below)
+        self.east = set()             # port nets whose pin is on the right side only
+        self.short = set()            # nets whose neighbour nodes cost the other nets more
         s = [space(t, r) for r in ("diff", "poly", "metal1", "metal2")]
         if t.has("li"):
             s.append(space(t, "li"))
         self.gx = _even(t, max(s) + t.r("diff", "space"))
 
     # ------------------------------------------------------------------ placement
+    def ring_margin(self) -> int:
+        """Space (dbu) between a region's units and the inner edge of its tap ring."""
+        t = self.t
+        return _even(t, 4 * t.r("diff", "space") + 2 * t.r("poly", "space"))
+
     def _ring_probe(self, kind):
         t = self.t
         probe = P.guard_ring(t, self.ly, "p" if kind == "nmos" else "n", 1.0, 1.0)
@@ -254,7 +270,7 @@ class Compact(Block):
         bb = kdb.Box()
         for u, ox, oy, _, _ in placed:
             bb += u.bbox.moved(ox, oy)
-        marg = _even(t, 4 * t.r("diff", "space") + 2 * t.r("poly", "space"))
+        marg = self.ring_margin()
         tw = self._ring_probe(kind)
         inner = bb.enlarged(marg, marg)
         return dict(kind=kind, body=body, placed=placed, inner=inner,
@@ -310,6 +326,91 @@ class Compact(Block):
         p = self.g.p
         return math.ceil((pr.cell.bbox().width() + self.t.du(5.0) + 2 * p) / p) * p
 
+    def cap_extra(self) -> int:
+        """Margin (dbu) of a plate's claim zone: 1 um beyond the kit's top-plate to
+        bottom-metal spacing (own metal or via stacks near the plate)."""
+        t = self.t
+        return t.du(1.0) + (t.r("mim_top", "space_bottom_metal")
+                            if t.has_rule("mim_top", "space_bottom_metal") else 0)
+
+    def cap_clear(self) -> int:
+        """Zone (dbu) around the top plate kept free of metal3 where the bottom plate is on
+        metal3, the routing layer (claims then add half a pad and the metal3 spacing).
+        Tight: the kit's bottom-plate spacing to other metal beyond the bottom plate's
+        enclosure of the top plate, or the top plate's own spacing to bottom metal, the
+        larger (SKY130 capm.3 + capm.2b_a, capm.11)."""
+        t = self.t
+        if self.caps_tight:
+            return max(t.r("mim_top", "bottom_enc") + t.r("mim_top", "bottom_space"),
+                       t.r("mim_top", "space_bottom_metal")) - self.g.sp[M3]
+        return self.cap_extra() + t.du(1.4)
+
+    def _cap_keep(self) -> int:
+        """Distance (dbu) of a node from the clear zone: a metal3 pad (loose) or the claim
+        growth of a zone, half a pad and the spacing (tight)."""
+        g = self.g
+        return max(g.pad[M3]) // 2 + g.sp[M3] if self.caps_tight else max(g.pad[M3])
+
+    def cap_lead(self) -> int:
+        """How far (dbu) a plate's claims reach left of the plate placed at x0 by
+        :meth:`caps_commit`: the bottom plate's strap to a node beyond the clear zone where
+        the plate is on the routing layer, else the claim margin."""
+        t, g = self.t, self.g
+        if t.level(t.mim["bottom"]) == t.level(M3):
+            return self.cap_clear() + self._cap_keep() + max(g.pad[M3]) + g.sp[M3] + g.p
+        return self.cap_extra() + g.p
+
+    def _plate_boxes(self, pr):
+        """(bottom metal, top plate, top metal) bounding boxes of a plate cell, in its
+        coordinates."""
+        t, ly = self.t, self.ly
+        return tuple(kdb.Region(pr.cell.begin_shapes_rec(ly.layer(*t.layer(r)))).bbox()
+                     for r in (t.mim["bottom"], t.mim["top"], t.mim["top_metal"]))
+
+    def cap_below(self, pr) -> int:
+        """Offset (dbu, on the grid) of a plate cell's origin above its top-plate node row.
+        Loose: the T strip, pad, a 1 um claim margin and spacing below the cell. Tight: the
+        T stack's pads at their metal's spacing from the plate's bottom and top metal, and
+        (bottom plate on metal3) the node outside the clear zone (:meth:`cap_clear`)."""
+        t, g = self.t, self.g
+        bot = t.mim["bottom"]
+        if not self.caps_tight:
+            sw = max(g.pad[M3]) + 2 * space(t, bot)
+            return t.dsnap(sw + self.cap_extra() + max(g.pad[M3]) + g.sp[M3]
+                           - pr.cell.bbox().bottom)
+        botb, capb, tmb = self._plate_boxes(pr)
+        tm = t.mim["top_metal"]
+        stack = via_pads(t, None, tm, M3, 0, 0)
+        # the stack's pads at their metal's spacing from the plate's bottom metal and (a
+        # notch of the top-plate strip) from the plate's top metal
+        need = max(stack[bot].height() // 2 + space(t, bot) - botb.bottom,
+                   stack[tm].height() // 2 + space(t, tm) - tmb.bottom)
+        if t.level(bot) == t.level(M3):
+            need = max(need, self.cap_clear() + self._cap_keep() - capb.bottom)
+        return math.ceil(need / t.g) * t.g
+
+    def cap_band(self, pr) -> int:
+        """Row pitch (dbu, a grid multiple) of a band of plates like `pr`: the plate row and
+        the next row's node. Loose: 4 um and a grid pitch above the cell; tight: the next
+        node row as far above the plate as :meth:`cap_below` keeps it below, and the bottom
+        plates at least their spacing apart."""
+        t, g = self.t, self.g
+        p = g.p
+        if not self.caps_tight:
+            sw = max(g.pad[M3]) + 2 * space(t, t.mim["bottom"])
+            return math.ceil((sw + self.cap_extra() + max(g.pad[M3]) + g.sp[M3]
+                              + pr.cell.bbox().height() + t.du(4.0) + p) / p) * p
+        below = self.cap_below(pr)
+        botb, capb, tmb = self._plate_boxes(pr)
+        bot, tm = t.mim["bottom"], t.mim["top_metal"]
+        stack = via_pads(t, None, tm, M3, 0, 0)
+        top = max(botb.top + stack[bot].height() // 2 + space(t, bot),
+                  tmb.top + stack[tm].height() // 2 + space(t, tm))
+        if t.level(bot) == t.level(M3):
+            top = max(top, capb.top + self.cap_clear() + self._cap_keep())
+        band = max(below + top, botb.height() + t.r("mim_top", "bottom_space"))
+        return math.ceil(band / p) * p
+
     def caps_commit(self, prims, y0, pitch: int | None = None, x0: int = 0):
         """Caps in a row from x = 0 upwards of y0 (the lowest T node row). pitch: plates at
         a uniform column pitch (a matched row; None in prims leaves a column empty).
@@ -334,13 +435,10 @@ class Compact(Block):
                     - tab.center().x
             else:
                 ox = math.ceil((x - bb.left + tab.center().x) / p) * p - tab.center().x
-            # claim zone around the plate (own m3 metal or stacks): grow by 1 um extra
-            extra = t.du(1.0) + (t.r("mim_top", "space_bottom_metal")
-                                 if t.has_rule("mim_top", "space_bottom_metal") else 0)
-            sw = max(g.pad[M3]) + 2 * space(t, bot)
+            # claim zone around the plate (own m3 metal or stacks)
+            extra = self.cap_extra()
             ny = j0 * p
-            oy = ny + sw + extra + max(g.pad[M3]) + g.sp[M3] - bb.bottom
-            oy = t.dsnap(oy)
+            oy = ny + self.cap_below(pr)
             inst = self.cell.insert(kdb.CellInstArray(pr.cell.cell_index(), kdb.Trans(ox, oy)))
             placed.append((inst, d))
             pnet, nnet = d.nodes
@@ -367,12 +465,15 @@ class Compact(Block):
                 # the plate is on the routing layer: keep other metal3 clear of the MIM
                 # (zone around the top plate) and leave the tab on the metal above, over a
                 # strap to a node outside that zone
-                clear = extra + t.du(1.4)
+                clear = self.cap_clear()
                 for q in topl.merged().each():
                     self.fixed.append(("#blocked", 1, q.bbox().moved(ox, oy).enlarged(clear,
                                                                                       clear)))
+                # the bottom plate's own metal3 (its tab reaches beyond the top plate)
+                botm = self._plate_boxes(pr)[0].moved(ox, oy)
+                self.fixed.append(("#blocked", 1, botm))
                 capl = topl.bbox().moved(ox, oy).left
-                xn = math.floor((capl - clear - max(g.pad[M3])) / p) * p
+                xn = math.floor((min(capl - clear, botm.left) - self._cap_keep()) / p) * p
                 up = t.conductors[km3 + 1]
                 yb = jb * p
                 a = via_pads(t, self.cell, bot, up, xb, yb)
@@ -453,7 +554,10 @@ class Compact(Block):
         for net, nodes in self.terms:
             terms.setdefault(net, []).append(nodes)
         edge = {(1, i, j) for i in (g.i0, g.i1) for j in range(g.j0, g.j1 + 1)}
-        paths, _ = negotiate(terms, self._route_net, {n: edge for n in ports if n in terms})
+        east = {n for n in edge if n[1] == g.i1}
+        extra = {n: east if n in self.east else edge for n in ports if n in terms}
+        paths = self._route_spaced(terms, extra) if self.short else \
+            negotiate(terms, self._route_net, extra)[0]
         # draw
         mine: dict = {}                  # (layer idx, net) -> Region of its metal
         for net, li, box in self.fixed:
@@ -506,6 +610,21 @@ class Compact(Block):
                 self.cell.shapes((L2, L3)[li]).insert(kdb.Box(
                     math.floor(b.left / gg) * gg, math.floor(b.bottom / gg) * gg,
                     math.ceil(b.right / gg) * gg, math.ceil(b.top / gg) * gg))
+
+    def _route_spaced(self, terms: dict, extra: dict):
+        """Every net routed, then routed again with each grid node next to a short net's
+        path on the same layer 1 + NEAR_COST times dearer (a neighbour track only where a
+        detour costs more: less coupling into the short nets; their own paths stay cheap).
+        The first routing where the second does not route."""
+        paths, _ = negotiate(terms, self._route_net, extra)
+        mine = {n for net in self.short if net in paths for n in paths[net][0]}
+        near = {m for net in self.short if net in paths for li, i, j in paths[net][0]
+                for m in ((li, i + 1, j), (li, i - 1, j), (li, i, j + 1), (li, i, j - 1))}
+        try:
+            return negotiate(terms, self._route_net, extra,
+                             cost={m: NEAR_COST for m in near - mine})[0]
+        except RouteFail:
+            return paths
 
     def _route_net(self, net, ts, occ, hist, pres):
         g = self.g
@@ -580,8 +699,14 @@ class Compact(Block):
         return tree, edges
 
 
+ROW_STEPS = 4              # dense: wider row widths tried up to the latch-up bound
+REGION_GAP = 2.0           # um between the tap rings of two regions (and a region and the cap
+                           # bands beside it)
 ARRAY_MAX = 2 * ROW_MAX     # um: widest row of a matched array (a region's rows are short
                             # enough that no device is far from both ring sides)
+NEAR_COST = 1.5             # short_nets: history price of a node next to one (higher prices
+                            # sent the other nets, and the short nets, on longer detours)
+NEAR_ROW = 8.0              # um: row width of the near_caps regions (a narrow column)
 CAP_ROW_MAX = 80.0          # um: widest row of MIM plates (no latch-up distance to keep)
 PATTERN_ORDER = ("cc1d", "cc2d", "symmetric", "interdigitated")
 
@@ -616,10 +741,12 @@ def _splits(t: Tech, W: float, nf0: int, whole: bool = False):
 
 
 def _array_plan(name: str, counts: dict, upitch: int, t: Tech, patterns=PATTERN_ORDER,
-                rpitch: int | None = None, wmax: float = ARRAY_MAX):
+                rpitch: int | None = None, wmax: float = ARRAY_MAX, lu: int | None = None):
     """(Match, grid) for members {name: units}: the first valid pattern of `patterns` whose
     rows fit wmax um (unit column pitch upitch, row pitch rpitch dbu), fewest empty cells
-    first, then the squarest."""
+    first, then the squarest. lu (dbu): instead of the row width, the array's centre within
+    lu of its nearest side (the latch-up distance to its ring, whatever its width), and the
+    array of the shortest longer side first (the most compact, empty cells included)."""
     n = sum(counts.values())
     lim = t.du(wmax)
     rpitch = rpitch or upitch
@@ -634,10 +761,14 @@ def _array_plan(name: str, counts: dict, upitch: int, t: Tech, patterns=PATTERN_
             except ValueError:
                 continue
             cols = len(grid[0])
-            if cols * upitch > lim and cols > 1:
+            if lu is not None:
+                if min(cols * upitch, len(grid) * rpitch) > 2 * lu:
+                    continue
+            elif cols * upitch > lim and cols > 1:
                 continue
             empty = sum(row.count(DUMMY) for row in grid)
-            key = (empty, abs(cols * upitch - len(grid) * rpitch))
+            key = (empty, abs(cols * upitch - len(grid) * rpitch)) if lu is None else \
+                (max(cols * upitch, len(grid) * rpitch), empty)
             if best is None or key < best[0]:
                 best = (key, m, grid)
         if best:
@@ -645,8 +776,125 @@ def _array_plan(name: str, counts: dict, upitch: int, t: Tech, patterns=PATTERN_
     return None
 
 
+def _split_array(t: Tech, b: "Compact", cell: str, nm: str, ds: list, gap_rows: int):
+    """(unit, Match, grid) of a matched set: each device's m copies split into k units of
+    nf fingers (:func:`_splits`); an exact split (W on the grid: LVS decks that compare W
+    exactly) before any pattern; within a tier the best pattern first, then the best split.
+    None if no pattern fits."""
+    a, p = ds[0], b.g.p
+    splits = _splits(t, a.w, a.nf, whole=all(d.m > 1 for d in ds))
+    tiers = [[x for x in splits if x[3] <= 1e-6],
+             [x for x in splits if 1e-6 < x[3] < SPLIT_ERR],
+             [x for x in splits if x[3] >= SPLIT_ERR]]
+    for pat, tier in [(pt, tr) for tr in tiers for pt in PATTERN_ORDER]:
+        for k, nf, wf, _ in tier:
+            try:
+                u = cunit(t, b.ly, a.kind, round(wf * nf, 4), t.snap(a.l), nf, p)
+            except ValueError as e:
+                raise ValueError(f"{cell}.{a.name} (W={a.w} L={a.l} um, unit w={wf}): not "
+                                 f"drawable: {e}") from None
+            upitch = math.ceil((u.bbox.width() + b.gx) / p) * p
+            mem = {d.name: d.m * k for d in ds}
+            plan = _array_plan(nm, mem, upitch, t, (pat,),
+                               rpitch=u.bbox.height() + max(b.gx, p * (1 + gap_rows)))
+            if plan:
+                return (u,) + plan
+    return None
+
+
+def _dense_array(t: Tech, b: "Compact", nm: str, ds: list, gap_rows: int):
+    """(unit, Match, grid) for a matched set whose devices have parallel copies: the members'
+    fingers, each as wide as the netlist's (W/nf: a copy drawn as the mirror legs' replica
+    is), grouped into units of nf_u fingers, nf_u a divisor of every member's finger count.
+    A common centroid (cc1d, cc2d: linear gradients cancel both ways) wherever one exists,
+    else a mirror-symmetric array, one of a single unit per member (all on the axis: no
+    gradient cancels along it) last; the most compact (the shortest longer side) of those.
+    None for single copies (the split search draws those)."""
+    a, p = ds[0], b.g.p
+    if all(d.m == 1 for d in ds):
+        return None
+    lim = _lu_limit(t)
+    lu = t.du(lim) - b.ring_margin() if lim else None
+    wf = t.snap(a.w / a.nf)
+    fingers = {d.name: d.m * d.nf for d in ds}
+    gcd = 0
+    for f in fingers.values():
+        gcd = math.gcd(gcd, f)
+    best = None
+    for nfu in (n for n in range(1, gcd + 1) if gcd % n == 0):
+        try:
+            u = cunit(t, b.ly, a.kind, round(wf * nfu, 4), t.snap(a.l), nfu, p)
+        except ValueError:
+            continue
+        if u.bbox.width() > t.du(ARRAY_MAX):
+            break                           # more fingers are only wider
+        upitch = math.ceil((u.bbox.width() + b.gx) / p) * p
+        rpitch = u.bbox.height() + max(b.gx, p * (1 + gap_rows))
+        mem = {n: f // nfu for n, f in fingers.items()}
+        for pat in ("cc1d", "cc2d", "symmetric"):
+            plan = _array_plan(nm, mem, upitch, t, (pat,), rpitch=rpitch, lu=lu)
+            if plan is None:
+                continue
+            grid = plan[1]
+            rank = 0 if pat != "symmetric" else (1 if min(mem.values()) > 1 else 2)
+            key = (rank, max(len(grid[0]) * upitch, len(grid) * rpitch))
+            if best is None or key < best[0]:
+                best = (key, (u,) + plan)
+    return best[1] if best else None
+
+
+def _chains(free: list, devs: list, ports: set) -> list:
+    """Series chains among the free devices, each drawn as one diffusion with its gates in
+    series (dense): devices of one kind, W, L, gate and body, single (nf = m = 1), each
+    one's source the next one's drain on a node that nothing else touches and no port is."""
+    use: dict = {}
+    for d in devs:
+        for n in (d.nodes if d.kind == "cap" else d.nodes[:4]):
+            use[n] = use.get(n, 0) + 1
+    single = [d for d in free if d.nf == 1 and d.m == 1]
+    by_drain = {}
+    for d in single:
+        by_drain.setdefault(d.nodes[0], []).append(d)
+
+    def nxt(d):
+        n = d.nodes[2]
+        cand = by_drain.get(n, [])
+        if n in ports or use.get(n) != 2 or len(cand) != 1:
+            return None
+        e = cand[0]
+        same = (e.kind, e.w, e.l, e.nodes[1], e.nodes[3]) == (d.kind, d.w, d.l, d.nodes[1],
+                                                              d.nodes[3])
+        return e if same and e is not d else None
+    heads = {id(e) for d in single if (e := nxt(d))}
+    out = []
+    for d in single:
+        if id(d) in heads:
+            continue
+        ch = [d]
+        while (e := nxt(ch[-1])) and e not in ch:
+            ch.append(e)
+        if len(ch) > 1:
+            out.append(ch)
+    return out
+
+
+def _free_units(t: Tech, b: "Compact", d: Device, rw: float) -> list:
+    """Units of an unmatched device, dense: all its fingers (m copies x nf, each W/nf wide)
+    in one unit, or in the fewest units of near-equal finger counts no wider than a row."""
+    wf, p = t.snap(d.w / d.nf), b.g.p
+    n = d.m * d.nf
+    for q in range(1, n):
+        sizes = [n // q + (1 if i < n % q else 0) for i in range(q)]
+        us = [cunit(t, b.ly, d.kind, round(wf * f, 4), t.snap(d.l), f, p) for f in sizes]
+        if max(u.bbox.width() for u in us) <= t.du(rw):
+            return us
+    return [cunit(t, b.ly, d.kind, wf, t.snap(d.l), 1, p)] * n
+
+
 def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pairs=(),
-                  gap_rows: int = 0, cap_grids: dict | None = None):
+                  gap_rows: int = 0, cap_grids: dict | None = None, dense: bool = False,
+                  caps_beside: bool = False, caps_tight: bool = False, near_caps=(),
+                  short_nets=()):
     """Matched groups (``Device.match``): devices of one group with the same kind, W, L, nf
     and body form a common-centroid array (members = devices, m x k units each; a group
     member with no identical partner is drawn as a plain device); MIM capacitors of one
@@ -654,9 +902,30 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
     centroid check. cap_grids: {group: (pattern, grid, dummy device, dummy scheme)} a given
     plate grid
     (rows bottom up, device names, DUMMY for a unit of the dummy device) instead of a
-    computed pattern (see :func:`_caps`)."""
+    computed pattern (see :func:`_cap_blocks`).
+
+    dense (opt-in per block): the parallel copies (m) of a device are fingers of shared
+    units (one diffusion, one pin column per unit instead of per copy): a free device is one
+    unit of all its fingers (split where wider than a row), a matched group takes the most
+    compact array (:func:`_dense_array`); a chain of single devices in series is one
+    diffusion with its gates in series (:func:`_chains`); rows as wide as latch-up allows
+    and the regions on a skyline, the row width and packing of the least block.
+    caps_beside (opt-in): the capacitor
+    bands stand right of the device regions, from their bottom, instead of above them (a
+    block whose plates would stand in a column taller than its devices). caps_tight (opt-in):
+    the plates' margins from the kit's MIM rules alone (:meth:`Compact.cap_below`,
+    :meth:`Compact.cap_band`) instead of the engine's 1 um and 4 um margins.
+    near_caps (opt-in): roles of unmatched devices drawn in regions of their own beside the
+    cap bands (:func:`column`), e.g. the switches of a plate and the devices on its node:
+    those nets stay short. short_nets (opt-in): nets kept light (:meth:`Compact._route_spaced`: the
+    other nets off their neighbour tracks; with caps_beside a port among them has its pin on
+    the plates' side)."""
     from .core import SUPPLY  # noqa: F401
     b = Compact(t, s.name, gap_rows)
+    b.caps_tight = caps_tight
+    if caps_beside:              # a short net's port pin on the plates' side, past them
+        b.east = set(short_nets) & set(s.ports)
+    b.short = set(short_nets)
     p = b.g.p
     rw = min(row_width, ROW_MAX)
     # matched groups -> sets of identical devices
@@ -667,9 +936,17 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
             groups.setdefault(d.match, {}).setdefault(key, []).append(d)
     regions: dict = {}
     alone = set()
+
+    def _near(d):                   # region group: the near_caps roles apart
+        return "near" if d.role in near_caps else ""
     names: set = set()
+    own = _match_names(s)
     for gname, sets in groups.items():
-        short = gname.split("_")[-1] if "_" in gname else gname
+        # the group's name as the circuit gives it (flatten prefixes child groups with the
+        # instance path): the shortest '_'-suffix that is a group name of the circuit
+        parts = gname.split("_")
+        short = next((x for x in ("_".join(parts[i:]) for i in range(len(parts) - 1, -1, -1))
+                      if x in own), gname)
         for key, ds in sets.items():
             if len(ds) < 2:
                 alone.update(d.name for d in ds)
@@ -680,31 +957,11 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
             while nm in names:
                 nm, i = f"{short}{i}", i + 1
             names.add(nm)
-            plan = None
-            splits = _splits(t, a.w, a.nf, whole=all(d.m > 1 for d in ds))
-            # an exact split (W on the grid: LVS decks that compare W exactly) before any
-            # pattern; within a tier the best pattern first, then the best split
-            tiers = [[x for x in splits if x[3] <= 1e-6],
-                     [x for x in splits if 1e-6 < x[3] < SPLIT_ERR],
-                     [x for x in splits if x[3] >= SPLIT_ERR]]
-            for pat, tier in [(pt, tr) for tr in tiers for pt in PATTERN_ORDER]:
-                for k, nf, wf, _ in tier:
-                    try:
-                        u = cunit(t, b.ly, a.kind, round(wf * nf, 4), t.snap(a.l), nf, p)
-                    except ValueError as e:
-                        raise ValueError(f"{s.name}.{a.name} (W={a.w} L={a.l} um, unit w="
-                                         f"{wf}): not drawable: {e}") from None
-                    upitch = math.ceil((u.bbox.width() + b.gx) / p) * p
-                    mem = {d.name: d.m * k for d in ds}
-                    plan = _array_plan(nm, mem, upitch, t, (pat,),
-                                       rpitch=u.bbox.height() + max(b.gx, p * (1 + gap_rows)))
-                    if plan:
-                        break
-                if plan:
-                    break
+            plan = (_dense_array(t, b, nm, ds, gap_rows) if dense else None) \
+                or _split_array(t, b, s.name, nm, ds, gap_rows)
             if plan is None:
                 raise ValueError(f"group {gname}: no matched arrangement of {len(ds)} devices")
-            m, grid = plan
+            u, m, grid = plan
             arr = Array(m, u, grid, {}, a.nodes[3], "none")
             b.arrays.append(arr)
             nets = {d.name: dict(zip("DGS", d.nodes[:3])) for d in ds}
@@ -717,31 +974,122 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
                         continue
                     idx = cnt[mm] = cnt.get(mm, -1) + 1
                     row.append((u, nets[mm], (arr, mm, idx)))
-                regions.setdefault((a.kind, a.nodes[3]), []).append(("row", row, None))
-    for d in devs:
-        if d.kind == "cap" or (d.match and d.kind in ("nmos", "pmos") and d.name not in alone):
+                regions.setdefault((a.kind, a.nodes[3], ""), []).append(("row", row, None))
+    free = [d for d in devs if d.kind in ("nmos", "pmos")
+            and not (d.match and d.name not in alone)]
+    chains = _chains(free, devs, set(s.ports)) if dense else []
+    inchain = {d.name for ch in chains for d in ch}
+    for ch in chains:
+        a = ch[0]
+        while ch:                   # pieces no wider than a row (latch-up), the rest after
+            for n in range(len(ch), 0, -1):
+                try:
+                    u = cunit(t, b.ly, a.kind, t.snap(a.w), t.snap(a.l), n, p, series=n > 1)
+                except ValueError as e:
+                    raise ValueError(f"{s.name}.{ch[0].name}..{ch[n - 1].name} (W={a.w} "
+                                     f"L={a.l} um, {n} in series): not drawable: {e}") from None
+                if n == 1 or u.bbox.width() <= t.du(rw):
+                    break
+            regions.setdefault((a.kind, a.nodes[3], _near(a)), []).append(
+                (u, {"D": ch[0].nodes[0], "G": a.nodes[1], "S": ch[n - 1].nodes[2]}, None))
+            ch = ch[n:]
+    for d in free:
+        if d.name in inchain:
             continue
         if d.kind == "nmos" and d.nodes[3] != "vss":
             raise ValueError(f"{d.name}: nmos body {d.nodes[3]} is not the substrate (vss)")
         try:
-            u = cunit(t, b.ly, d.kind, round(t.snap(d.w / d.nf) * d.nf, 4), t.snap(d.l),
-                      d.nf, p)
+            us = _free_units(t, b, d, rw) if dense else [cunit(
+                t, b.ly, d.kind, round(t.snap(d.w / d.nf) * d.nf, 4), t.snap(d.l), d.nf, p)
+            ] * d.m
         except ValueError as e:
             raise ValueError(f"{s.name}.{d.name} (W={d.w} L={d.l} um): not drawable: {e}") \
                 from None
-        for _ in range(d.m):
-            regions.setdefault((d.kind, d.nodes[3]), []).append(
+        for u in us:
+            regions.setdefault((d.kind, d.nodes[3], _near(d)), []).append(
                 (u, dict(zip("DGS", d.nodes[:3])), None))
-    keys = sorted(regions, key=lambda k: (k[0] != "nmos", k[1] != "vdd", k[1]))
-    plans = []
-    for k in keys:
-        plans += _lu_plans(b, t, k[0], k[1], regions[k], rw)
-    # shelf packing of the region rings: target width ~ sqrt of the total area
-    gap = t.du(2.0)
-    tot = sum((pl["outer"].width() + gap) * (pl["outer"].height() + gap) for pl in plans)
-    W = max([pl["outer"].width() for pl in plans] + [int(math.sqrt(tot) * 1.1)])
-    x = y = 0
-    shelf_h = 0
+    keys = sorted(regions, key=lambda k: (k[0] != "nmos", k[1] != "vdd", k[1], k[2]))
+    side = [k for k in keys if k[2]]
+    keys = [k for k in keys if not k[2]]
+    gap = t.du(REGION_GAP)
+    caps = [d for d in devs if d.kind == "cap"]
+    cblocks = _cap_blocks(b, t, caps, cap_grids or {}) if caps else []
+    cw, ch = _cap_size(b, cblocks) if cblocks else (0, 0)
+    lead = gap + b.cap_lead() if cblocks else 0
+
+    def area(pk):            # the block's box: the rings and the cap bands above / beside
+        r = pk[1]
+        if caps_beside:
+            return (r.width() + lead + cw) * max(r.height(), ch)
+        return max(r.width(), cw) * (r.height() + (ch + p if cblocks else 0))
+
+    def column(pk):
+        """The packing pk with the near_caps regions (rows NEAR_ROW um wide) side by side
+        right of it, from its bottom, next to the cap bands beside: their nets to the plates
+        short (nmos and pmos halves of a switch in rings abreast: rows level)."""
+        out, bb = list(pk[0]), kdb.Box(pk[1])
+        x, y = bb.right + gap, bb.bottom
+        for k in side:
+            for pl in _lu_plans(b, t, k[0], k[1], regions[k], NEAR_ROW):
+                pl["tag"] = "_near" + pl["tag"]
+                o = pl["outer"]
+                dx = math.ceil((x - o.left) / p) * p
+                dy = t.dsnap(y - o.bottom)
+                out.append((pl, dx, dy))
+                bb += o.moved(dx, dy)
+                x = o.right + dx + gap
+        return out, bb
+
+    def packed(width):
+        """Region plans of rows `width` um wide, packed: shelves of a width ~ the square
+        root of the total area (dense: the width and order, kit order, tallest or widest
+        first, of the least block on the skyline); the near_caps column (:func:`column`)
+        beside. Every candidate, in the order tried."""
+        plans = []
+        for k in keys:
+            plans += _lu_plans(b, t, k[0], k[1], regions[k], width)
+        tot = sum((pl["outer"].width() + gap) * (pl["outer"].height() + gap) for pl in plans)
+        W = max([pl["outer"].width() for pl in plans] + [int(math.sqrt(tot) * 1.1)])
+        out = [column(_shelves(t, plans, W, gap, p))]
+        if dense:
+            wmin = max(pl["outer"].width() for pl in plans)
+            orders = (plans, sorted(plans, key=lambda pl: -pl["outer"].height()),
+                      sorted(plans, key=lambda pl: -pl["outer"].width()))
+            for order in orders:
+                for w in {sum(pl["outer"].width() + gap for pl in order[:i])
+                          for i in range(len(order) + 1)} | {W}:
+                    out.append(column(_skyline(t, order, max(w, wmin), gap, p)))
+        return out
+
+    lim = _lu_limit(t)
+    widths = [rw]
+    if dense and lim:
+        # wider rows, up to a row's middle within the latch-up distance of its ring's sides:
+        # the row width of the least block (a region too wide for latch-up is left out)
+        top = 2 * (lim - b.ring_margin() * t.dbu)
+        widths += [rw + (top - rw) * i / ROW_STEPS for i in range(1, ROW_STEPS + 1)]
+    cands, err = [], None
+    for w in widths:
+        try:
+            cands += packed(w)
+        except ValueError as e:
+            err = err or e
+    if not cands:
+        raise err
+    packing = min(cands, key=area)
+    for pl, dx, dy in packing[0]:
+        b.region_commit(pl, dx, dy)
+    if cblocks:
+        _caps(b, t, cblocks, caps_beside)
+    b.route_all(set(s.ports))
+    return b
+
+
+def _shelves(t: Tech, plans: list, W: int, gap: int, p: int):
+    """Shelf packing of region plans in the given order, shelves at most W wide: ([(plan,
+    dx, dy)], bounding box of the rings)."""
+    x = y = shelf_h = 0
+    out, bb = [], kdb.Box()
     for pl in plans:
         o = pl["outer"]
         if x and x + o.width() > W:
@@ -749,14 +1097,62 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
             shelf_h = 0
         dx = math.ceil((x - o.left) / p) * p
         dy = t.dsnap(y - o.bottom)
-        b.region_commit(pl, dx, dy)
+        out.append((pl, dx, dy))
+        bb += o.moved(dx, dy)
         x = o.right + dx + gap
         shelf_h = max(shelf_h, o.height())
-    caps = [d for d in devs if d.kind == "cap"]
-    if caps:
-        _caps(b, t, caps, cap_grids or {})
-    b.route_all(set(s.ports))
-    return b
+    return out, bb
+
+
+def _skyline(t: Tech, plans: list, W: int, gap: int, p: int):
+    """Bottom-left packing of region plans in the given order within width W: each ring at
+    the lowest place (then the leftmost) on the skyline of those before it. Same result form
+    as :func:`_shelves`."""
+    sky = [(0, W, 0)]                       # (x0, x1, top) segments, left to right
+    out, bb = [], kdb.Box()
+    for pl in plans:
+        o = pl["outer"]
+        best = None
+        for x0, _, _ in sky:
+            dx = math.ceil((x0 - o.left) / p) * p
+            xa, xb = o.left + dx, o.right + dx + gap
+            if xb > W + gap and x0 > 0:
+                continue
+            y = max(top for a, b2, top in sky if a < xb and b2 > xa)
+            if best is None or (y, xa) < best[:2]:
+                best = (y, xa, dx)
+        y, xa, dx = best
+        dy = t.dsnap(y - o.bottom)
+        box = o.moved(dx, dy)
+        out.append((pl, dx, dy))
+        bb += box
+        xb, top = box.right + gap, box.top + gap
+        new = []
+        for a, b2, h in sky:
+            if b2 <= xa or a >= xb:
+                new.append((a, b2, h))
+                continue
+            if a < xa:
+                new.append((a, xa, h))
+            if b2 > xb:
+                new.append((xb, b2, h))
+        new.append((xa, xb, top))
+        sky = sorted(new)
+    return out, bb
+
+
+def _match_names(s) -> set:
+    """Match group names of subcircuit s and of every child, as written in the circuits."""
+    out = {d.match for d in s.devices if d.match}
+    for c in s.children:
+        out |= _match_names(c)
+    return out
+
+
+def _lu_limit(t: Tech) -> float | None:
+    """Latch-up distance (um) a diffusion may lie from its tap ring: the kit's tap max_dist
+    less 0.5 um of margin; None if the kit states none."""
+    return t.rule("tap", "max_dist") - 0.5 if t.has_rule("tap", "max_dist") else None
 
 
 def _lu_worst(t: Tech, plan) -> float:
@@ -783,7 +1179,7 @@ def _lu_plans(b: "Compact", t: Tech, kind: str, body: str, items: list, rw: floa
     LU.b 20 um), else split: the matched arrays apart from the free rows, then each array
     apart. (Wide array rows under a tall stack of free rows left the middle of the region
     > 15 um from every ring side: SKY130 LU.2 on the bias block.)"""
-    lim = t.rule("tap", "max_dist") - 0.5 if t.has_rule("tap", "max_dist") else None
+    lim = _lu_limit(t)
     forced = [it for it in items if it[0] == "row"]
     free = [it for it in items if it[0] != "row"]
 
@@ -811,10 +1207,11 @@ def _lu_plans(b: "Compact", t: Tech, kind: str, body: str, items: list, rw: floa
                      f"(latch-up limit {lim + 0.5:.1f} um) however it is split")
 
 
-def _caps(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None):
-    """Cap bands above the devices: each matched group of one plate size is an array (rows of
-    its pattern, uniform column pitch, tagged); arrays side by side, the unmatched plates in a
-    block after them; each array's rows at its own uniform row pitch.
+def _cap_blocks(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None):
+    """The cap bands, [(rows of (device, plate, member) | None, column pitch, array |
+    None)], placed by :func:`_caps`: each matched group of one plate size is an array (rows
+    of its pattern, uniform column pitch, tagged); arrays side by side, the unmatched plates
+    in a block after them; each array's rows at its own uniform row pitch.
 
     grids {group: (pattern, grid, dummy, scheme)}: the group's plates in the given grid (a
     capacitor array block: arrangements the computed patterns cannot give, e.g. two 1-unit
@@ -830,14 +1227,6 @@ def _caps(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None):
             sets.setdefault((d.match, t.snap(d.w), t.snap(d.l)), []).append(d)
         else:
             free.append(d)
-    # band height of an array: its plate row (T strip, pads, blocked zone) plus the row gap
-    extra = t.du(1.0) + (t.r("mim_top", "space_bottom_metal")
-                         if t.has_rule("mim_top", "space_bottom_metal") else 0)
-    sw = max(b.g.pad[M3]) + 2 * space(t, t.mim["bottom"])
-
-    def band_of(h):
-        return math.ceil((sw + extra + max(b.g.pad[M3]) + b.g.sp[M3] + h + t.du(4.0) + p)
-                         / p) * p
     blocks = []                 # (rows [[(d, prim, member) | None]], pitch, array | None)
     for (gname, w, l), ds in sets.items():
         if gname in grids:
@@ -866,7 +1255,7 @@ def _caps(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None):
         pitch = b.cap_pitch(pr)
         mem = {d.name: d.m for d in ds}
         plan = _array_plan(gname, mem, pitch, t, ("cc2d", "symmetric", "interdigitated"),
-                           rpitch=band_of(pr.cell.bbox().height()), wmax=CAP_ROW_MAX)
+                           rpitch=b.cap_band(pr), wmax=CAP_ROW_MAX)
         if plan is None:
             raise ValueError(f"cap group {gname}: no matched arrangement")
         m, grid = plan
@@ -881,12 +1270,32 @@ def _caps(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None):
         pitch = max(b.cap_pitch(it[1]) for it in per)
         ncol = max(1, min(len(per), t.du(CAP_ROW_MAX) // pitch))
         blocks.append(([per[i:i + ncol] for i in range(0, len(per), ncol)], pitch, None))
-    y0 = math.ceil((b.cell.bbox().top + t.du(1.0)) / p) * p
-    x0 = 0
+    return blocks
+
+
+def _cap_size(b: "Compact", blocks: list) -> tuple[int, int]:
+    """(width, height) dbu of the cap bands of :func:`_cap_blocks` side by side."""
+    p = b.g.p
+    w = sum(max(len(r) for r in rows) * pitch + 2 * p for rows, pitch, _ in blocks)
+    h = max(len(rows) * max(b.cap_band(c[1]) for row in rows for c in row if c is not None)
+            for rows, _, _ in blocks)
+    return w, h
+
+
+def _caps(b: "Compact", t: Tech, blocks: list, beside: bool = False):
+    """Place the cap bands of :func:`_cap_blocks` above the devices, or beside them (right
+    of the devices, from their bottom)."""
+    p = b.g.p
+    bb = b.cell.bbox()
+    if beside:
+        y0 = math.floor(bb.bottom / p) * p
+        x0 = math.ceil((bb.right + t.du(REGION_GAP) + b.cap_lead()) / p) * p
+    else:
+        y0 = math.ceil((bb.top + t.du(1.0)) / p) * p
+        x0 = 0
     cnt: dict = {}
     for rows, pitch, arr in blocks:
-        band = band_of(max(c[1].cell.bbox().height() for row in rows for c in row
-                           if c is not None))
+        band = max(b.cap_band(c[1]) for row in rows for c in row if c is not None)
         for r, cells in enumerate(rows):
             placed = b.caps_commit([None if c is None else (c[0], c[1]) for c in cells],
                                    y0 + r * band, pitch, x0)

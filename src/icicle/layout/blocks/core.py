@@ -319,25 +319,40 @@ ROW_MAX = 20.0      # um: a row is at most this wide, so no device is more than 
                     # SKY130 LU.2/3, 20 um SG13G2 LU.b)
 
 
-def build(kit_or_tech, s: Subckt, row_width: float = 20.0, pairs=(),
-          gap_rows=(0, 1, 2, 3), cap_grids: dict | None = None) -> tuple:
-    """Layout of subcircuit `s`: returns (block, flat spice). The block's top cell is
-    block.cell (named s.name), flattened, with unit tags on matched groups. Compact rows
-    routed over the devices (:mod:`.compact`); the row gap (routing grid rows between device
-    rows: the values of `gap_rows` in turn) grows until every net routes. cap_grids: given
-    plate grids of capacitor groups (:func:`.compact._caps`)."""
+def compose(kit_or_tech, s: Subckt, row_width: float = 20.0, pairs=(),
+            gap_rows=(0, 1, 2, 3), cap_grids: dict | None = None, **opts):
+    """The block of subcircuit `s` placed and routed, its units still instances (the unit
+    tags go onto the geometry when :func:`finish` flattens it). Compact rows routed over the
+    devices (:mod:`.compact`); the row gap (routing grid rows between device rows: the
+    values of `gap_rows` in turn) grows until every net routes. cap_grids: given plate grids
+    of capacitor groups (:func:`.compact._cap_blocks`); opts: the compact engine's layout
+    options (:func:`.compact.build_compact`)."""
     from .compact import RouteFail, build_compact
     t = kit_or_tech if isinstance(kit_or_tech, Tech) else Tech(kit_or_tech)
-    devs = flatten(s)
+    # every size as the netlist line states it (the netlist rounds a size to its printed
+    # digits: the layout draws what is simulated and what LVS compares)
+    k = t.kit
+    devs = [d if d.kind == "sub" else replace(d, w=k.as_written(d.w), l=k.as_written(d.l))
+            for d in flatten(s)]
     err = None
     for gr in gap_rows:
         try:
-            b = build_compact(t, s, devs, row_width, pairs, gr, cap_grids)
-            break
+            return build_compact(t, s, devs, row_width, pairs, gr, cap_grids, **opts)
         except RouteFail as e:
             err = e
-    else:
-        raise err
+    raise err
+
+
+def finish(b):
+    """Flatten a composed block (its top cell named as the subcircuit), unit tags on."""
     _strip_texts(b.cell)
     b.flatten()
-    return b, flat_spice(s, devs)
+    return b
+
+
+def build(kit_or_tech, s: Subckt, **opts) -> tuple:
+    """Layout of subcircuit `s` (:func:`compose`, then :func:`finish`): returns (block, flat
+    spice). The block's top cell is block.cell (named s.name), flattened, with unit tags on
+    matched groups."""
+    b = finish(compose(kit_or_tech, s, **opts))
+    return b, flat_spice(s, flatten(s))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import BLOCKS, block
+from . import BLOCKS, block, flatten
 from ..tech import Tech
 
 GROUP_CELL = "ICICLE_BLOCKS"
@@ -41,7 +41,8 @@ def build_kit(kit: str, out: Path, names=None, png: str | None = None) -> dict:
         res[name] = {"cell": s.name, "gds": gds, "spice": sp, "build_s": round(dt, 2),
                      "area_um2": round(bb.width() * bb.height(), 1),
                      "size_um": (round(bb.width(), 2), round(bb.height(), 2)),
-                     "group_box": bb.transformed(tr), "matched": len(b.arrays)}
+                     "group_box": bb.transformed(tr), "matched": len(b.arrays),
+                     "devices": sum(d.m for d in flatten(s) if d.kind != "sub")}
         x += bb.width() + GAP_UM
         if png:
             from ..primitives import render_png
@@ -100,23 +101,30 @@ def signoff_kit(kit: str, out: Path, built: dict, jobs: int = 2) -> dict:
         # a block without matched groups has no tagged units: nothing to check
         r["centroid"] = c.passed or (not r.get("matched") and not c.groups)
         r["centroid_report"] = c
-        r["groups"] = len(c.groups)
+        r["groups"] = sorted(g.name for g in c.groups)
     return built
 
 
-def table(kit: str, res: dict) -> str:
-    lines = [f"blocks sign-off, kit {kit}",
-             f"{'cell':12s} {'area um2':>10s} {'size um':>16s} {'DRC':>6s} {'LVS':>5s} "
-             f"{'centroid':>9s} {'build s':>8s} {'DRC s*':>7s} {'LVS s':>6s}"]
+def table(kit: str, res: dict, timing: bool = True, title: str = "blocks") -> str:
+    """Summary: cell, devices (every parallel copy counted), area, size, DRC errors, LVS,
+    centroid with the matched groups checked; timing: the seconds of each step too (left out
+    of a committed summary, whose text then changes only with the layout)."""
+    lines = [f"{title} sign-off, kit {kit}",
+             f"{'cell':14s} {'devices':>7s} {'area um2':>10s} {'size um':>16s} {'DRC':>5s} "
+             f"{'LVS':>5s}  centroid (matched groups)"
+             + (f"  {'build s':>8s} {'DRC s*':>7s} {'LVS s':>6s}" if timing else "")]
     for r in res.values():
-        cen = ("pass" if r["centroid"] else "FAIL") + (f"({r['groups']})" if r["groups"]
-                                                        else "(-)")
-        lines.append(f"{r['cell']:12s} {r['area_um2']:10.1f} {str(r['size_um']):>16s} "
-                     f"{('0' if r['drc'] else str(r['drc_errors'])):>6s} "
-                     f"{'pass' if r['lvs'] else 'FAIL':>5s} {cen:>9s} {r['build_s']:8.2f} "
-                     f"{r['drc_s']:7.1f} {r['lvs_s']:6.1f}")
-    lines.append("* one DRC run over all blocks grouped in one GDS (cell "
-                 f"{GROUP_CELL}); centroid (n) = matched groups checked")
+        cen = ("pass" if r["centroid"] else "FAIL") + (
+            ": " + " ".join(r["groups"]) if r["groups"] else " (no matched group)")
+        lines.append(f"{r['cell']:14s} {r['devices']:7d} {r['area_um2']:10.1f} "
+                     f"{str(r['size_um']):>16s} "
+                     f"{('0' if r['drc'] else str(r['drc_errors'])):>5s} "
+                     f"{'pass' if r['lvs'] else 'FAIL':>5s}  {cen}"
+                     + (f"  {r['build_s']:8.2f} {r['drc_s']:7.1f} {r['lvs_s']:6.1f}"
+                        if timing else ""))
+    lines.append(f"DRC: the kit's decks, one run over all blocks grouped in one GDS (cell "
+                 f"{GROUP_CELL}){'*' if timing else ''}; LVS: the kit's flows and the size "
+                 "census; centroid: the matched groups read back from the layout")
     d = next(iter(res.values()))["drc_report"]
     if not d.passed:
         lines.append(d.summary())

@@ -1,0 +1,128 @@
+"""The lean bias block at transistor level (icicle.sim.bias_lean_benches) on both kits, at the
+OTA benches' three conditions: every output's level and copy current against the plan, the
+start-up from 0 V, the supply current held to the spec (bias_current) and the unmet list, the
+committed records reproduced.  Planted cases: one output's copy current cut by a tenth fails
+its current check while every other output passes; each tolerance just past and just inside,
+on each side; the plan's legs and total against the spec's bias_current.
+"""
+from __future__ import annotations
+
+import copy
+
+import pytest
+
+from icicle import check, spec, unmet
+from icicle.analysis import lean
+from icicle.sim import bias_lean_benches as bb
+from icicle.sim import measured
+from icicle.sim import ota_lean_benches as ob
+
+KITS = ("sky130", "sg13g2")
+_RUN: dict = {}
+
+
+def short(kit, fault=None):
+    key = (kit, tuple(sorted((fault or {}).items())))
+    if key not in _RUN:
+        _RUN[key] = bb.run(kit, fault=fault, workers=2, progress=False,
+                           workdir=bb.ROOT / "build" / kit / ("bias_lean_fault" if fault
+                                                              else "bias_lean"))
+    return _RUN[key]
+
+
+def test_conditions_are_the_ota_benches_and_the_specs():
+    s = spec.setup()
+    lo = float(s["vdd_low_frac"])
+    assert bb.SHORT == ob.SHORT == [("tt", 27.0, 1.0), ("ss", 125.0, lo), ("ff", -40.0, lo)]
+    # every condition's corner and temperature is one the spec row lists
+    rows = [r for r in spec.load() if r["id"] == "bias_current"]
+    assert {r["kit"] for r in rows} == set(KITS)
+    for r in rows:
+        toks = {str(c) for c in r["corners"]}
+        for c, t, _ in bb.SHORT:
+            assert c in toks and f"{t:g}" in toks
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_block_against_plan_spec_and_records(kit):
+    out = short(kit)
+    for r in out["rows"]:
+        for x in r["outputs"]:
+            assert x["v_ok"], (r["corner"], x)
+            assert x["i_ok"], (r["corner"], x)
+            assert x["start_ok"], (r["corner"], x)
+    ev = check.evaluate(kit, recs=out["records"])
+    assert {(r["id"], r["corner"]) for r in ev} == {("bias_current", c) for c, _, _ in bb.SHORT}
+    assert all(r["design"] == "lean" for r in ev)
+    errs = unmet.fresh(kit, ev)
+    assert not errs, "\n".join(errs)
+    assert measured.reproduce(kit, out["records"], out["netlist"], ("bias_lean_tb-op",),
+                              rel=2e-3) == []
+    print("\n" + bb.table(kit, out))
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_supply_current_is_the_legs(kit):
+    """Independent of the bench's supply ammeter: the reference, the master copy and every
+    output's copy current, summed from the operating point, within 2 %."""
+    out = short(kit)
+    p = lean.load_plan(kit)
+    for r in out["rows"]:
+        legs = sum(x["i"] for x in r["outputs"]) + 2 * p["bias_block"]["i_ref"]
+        assert r["isup"] == pytest.approx(legs, rel=0.02), r["corner"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_plan_legs_and_total(kit):
+    """Legs of about 0.1 uA (none above 1 uA) and the block's total under the spec's limit,
+    in the plan record."""
+    p = lean.load_plan(kit)
+    b = p["bias_block"]
+    assert all(o["i"] <= 1e-6 for o in b["outputs"])
+    assert len(b["outputs"]) == sum(len(ob.ol.bias_nodes(p, w)) + 1 for w in ("ota1", "ota2"))
+    lim = next(r["limit"] for r in spec.load() if r["id"] == "bias_current"
+               and r["kit"] == kit)
+    assert b["i_total"] * 1e6 <= lim
+
+
+def test_one_starved_output_fails_alone():
+    """A copy current cut by a tenth (vbsy1's copy 11 % longer) fails that output's current
+    check at every condition while every other output passes both checks (a diode's level
+    moves by a few mV with it: the current is the sharper check)."""
+    kit = "sky130"
+    out = short(kit, fault={"vbsy1": 0.9})
+    for r in out["rows"]:
+        bad = {x["out"] for x in r["outputs"] if not (x["v_ok"] and x["i_ok"])}
+        assert bad == {"vbsy1"}, (r["corner"], bad)
+        x = next(x for x in r["outputs"] if x["out"] == "vbsy1")
+        assert not x["i_ok"]
+        assert x["v"] < x["v_plan"]             # less current, a lower diode level
+
+
+@pytest.mark.parametrize("field,tol,rel", [("v", bb.V_TOL, False), ("i", bb.I_TOL, True)])
+def test_each_tolerance_just_past_and_just_inside(field, tol, rel):
+    base = {"out": "x", "v": 0.5, "v_plan": 0.5, "i": 1e-7, "i_plan": 1e-7}
+    for sign in (1, -1):
+        for k, ok in ((0.98, True), (1.02, False)):
+            x = copy.deepcopy(base)
+            plan = x[f"{field}_plan"]
+            x[field] = plan * (1 + sign * tol * k) if rel else plan + sign * tol * k
+            assert bb.output_ok(x)[field] is ok, (field, sign, k)
+
+
+def test_start_up_check_sees_an_output_that_never_settles(tmp_path):
+    """start_result on a planted waveform (wrdata columns: t, v per output): one output up
+    after 5 us, one still creeping at the end of the run (a second state, or a start too
+    slow): the first gets its time, the second none."""
+    import types
+
+    import numpy as np
+    t = np.linspace(0, bb.T_RUN, 4001)
+    up = np.where(t < 5e-6, 0.7 * t / 5e-6, 0.7)
+    creep = 0.5 + 0.05 * t / bb.T_RUN                  # 2.5 mV in the last tenth
+    np.savetxt(tmp_path / "start.txt", np.column_stack([t, up, t, creep]))
+    outs = [{"out": "a", "rail": "vss"}, {"out": "b", "rail": "vss"}]
+    st = bb.start_result(types.SimpleNamespace(dir=tmp_path), outs, 1.8)
+    assert st["a"]["t_up"] == pytest.approx(5e-6, abs=bb.T_RUN / 4000)
+    assert st["a"]["final"] == pytest.approx(0.7)
+    assert st["b"]["t_up"] is None

@@ -1,0 +1,148 @@
+"""The lean design's blocks laid out (icicle.layout.blocks.LEAN_BLOCKS: ota1_lean, ota2_lean,
+bias_lean, from the lean plan record) on every kit: DRC 0 with the kit's decks, LVS clean
+(the kit's flows and the size census), centroid check passing with the matched groups named.
+
+Faults planted here, in test code, on the drawn layout while the schematic stays nominal:
+* one device of OTA1's input pair (in_a) drawn at 0.9 W on the grid, and separately one
+  grid step longer: LVS fails on every kit, the size census naming exactly that device's
+  model and L (not an unrelated mismatch);
+* two units of different members of OTA1's input pair swapped in the drawn array: the
+  centroid check fails naming group `in`, while the nominal layout passes.
+
+One DRC run per kit over all blocks grouped in one GDS; LVS runs two at a time.
+"""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+
+import pytest
+
+from icicle import ROOT
+from icicle import kit as kitmod
+from icicle.analysis.lean import load_plan
+from icicle.circuits.subckt import Subckt
+from icicle.layout import blocks as B
+from icicle.layout.blocks.core import compose, finish
+from icicle.layout.blocks.signoff import build_kit, signoff_kit
+from icicle.layout.centroid import check as centroid
+from icicle.layout.tech import Tech
+from icicle.signoff.lvs import SIZES, census, lvs
+
+KITS = kitmod.available()
+BUILD = ROOT / "build" / "test_lean_layout"
+FAULTS = ("w09", "lstep")
+_RES: dict = {}
+
+
+def _faulted(t: Tech, s: Subckt, how: str) -> Subckt:
+    """Subckt s with in_a mis-sized: 0.9 W on the grid (copies that would fall below the
+    kit's Wmin become one device of 0.9 x their total W), or L one grid step longer."""
+    k = t.kit
+
+    def bad(d):
+        if how == "lstep":
+            return replace(d, l=round(d.l + k.grid, 6))
+        w = t.snap(0.9 * d.w)
+        return replace(d, w=w) if w >= k.wmin else replace(d, w=t.snap(0.9 * d.w * d.m), m=1)
+    return Subckt(s.kit, s.name, s.ports, [bad(d) if d.name == "in_a" else d
+                                          for d in s.devices], s.children, s.comment)
+
+
+def _fault_lvs(kit: str, how: str):
+    t = Tech(kit)
+    s = B.subckt(t.kit, "ota1_lean")
+    b, _ = B.build(t, _faulted(t, s, how), **B.LEAN_BLOCKS["ota1_lean"][1])
+    out = BUILD / kit / f"fault_{how}"
+    out.mkdir(parents=True, exist_ok=True)
+    gds, sp = out / f"{s.name}.gds", out / f"{s.name}.spice"
+    b.ly.write(str(gds))
+    sp.write_text(B.flat_spice(s, B.flatten(s)))       # the schematic stays nominal
+    return lvs(kit, gds, s.name, sp, out / "lvs")
+
+
+def _signed(kit: str) -> dict:
+    if kit not in _RES:
+        kitmod.load(kit).pdk_path               # a missing kit is a failure, not a skip
+        out = BUILD / kit
+        built = build_kit(kit, out, list(B.LEAN_BLOCKS))
+        # the faulted layouts' LVS beside the blocks' own (two at a time in all)
+        with ThreadPoolExecutor(max_workers=1) as ex:
+            fut = {h: ex.submit(_fault_lvs, kit, h) for h in FAULTS}
+            res = signoff_kit(kit, out, built, jobs=1)
+            _RES[kit] = (res, {h: f.result() for h, f in fut.items()})
+    return _RES[kit]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("blk", list(B.LEAN_BLOCKS))
+def test_lean_block_signoff(kit, blk):
+    r = _signed(kit)[0][blk]
+    assert r["drc"], f"{blk}: {r['drc_errors']} DRC errors {sorted(r['drc_rules'])}\n" \
+        + r["drc_report"].summary()
+    assert r["lvs"], r["lvs_report"].summary()
+    assert any(c.name == SIZES and c.passed for c in r["lvs_report"].checks)
+    assert r["centroid"], r["centroid_report"].summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("which", ["ota1", "ota2"])
+def test_lean_ota_groups_named(kit, which):
+    """The input pair, the load sources (src_x too where the plan folds the OTA) and the
+    CMFB plates are tagged, checked and pass."""
+    rep = _signed(kit)[0][f"{which}_lean"]["centroid_report"]
+    want = {"in", "src_y", "cmfb"}
+    if load_plan(kit)[which]["topology"] == "folded":
+        want.add("src_x")
+    assert want <= {g.name for g in rep.groups}, rep.summary()
+    assert rep.passed, rep.summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("how", FAULTS)
+def test_missized_input_device_fails_lvs(kit, how):
+    """in_a drawn mis-sized, the schematic nominal: LVS fails, and the size census names
+    exactly the input device's sizes: its model at its L (and at the longer L), layout total
+    W less than the schematic's by what was taken off."""
+    t = Tech(kit)
+    s = B.subckt(t.kit, "ota1_lean")
+    v = _signed(kit)[1][how]
+    assert not v.passed, v.summary()
+    sizes = next(c for c in v.checks if c.name == SIZES)
+    assert not sizes.passed, v.summary()
+    k = t.kit
+    ref = census(s.spice(), s.name, k.length_scale, k.grid)
+    a = next(d for d in s.devices if d.name == "in_a")
+    f = next(d for d in _faulted(t, s, how).devices if d.name == "in_a")
+    model = k.data["devices"][a.kind]["model"].lower()
+    l0, l1 = round(a.l / k.grid), round(f.l / k.grid)
+    want = {(model, l0): ref[(model, l0)] - a.w * a.m + (f.w * f.m if l1 == l0 else 0.0)}
+    if l1 != l0:
+        want[(model, l1)] = ref.get((model, l1), 0.0) + f.w * f.m
+    expect = [f"sizes differ: {m} L={round(n * k.grid, 6):g} um: total W layout "
+              f"{round(w, 6):g} um, schematic {round(ref.get((m, n), 0.0), 6):g} um"
+              for (m, n), w in sorted(want.items())]
+    assert sizes.problems == expect, v.summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_swapped_input_pair_fails_centroid(kit):
+    """Two units of different members of OTA1's input pair swapped in the drawn array: the
+    centroid check fails for group `in` alone; the nominal layout passes."""
+    nominal = _signed(kit)[0]["ota1_lean"]["centroid_report"]
+    assert nominal.passed and nominal.group("in").passed, nominal.summary()
+    t = Tech(kit)
+    s = B.subckt(t.kit, "ota1_lean")
+    b = compose(t, s, **B.LEAN_BLOCKS["ota1_lean"][1])
+    arr = next(a for a in b.arrays if a.match.name == "in")
+    ua = next(i for i, m, n in arr.insts if m == "in_a" and n == 0)
+    ub = next(i for i, m, n in arr.insts if m == "in_b" and n == 0)
+    ua.trans, ub.trans = ub.trans, ua.trans
+    rep = centroid(t, finish(b).ly, s.name)
+    g = rep.group("in")
+    # a common-centroid array: the centroids part; a mirror-symmetric one (the check reads
+    # x only): a unit without its mirror image
+    assert not rep.passed and not g.passed and (
+        g.offset > g.limit or any("not symmetric" in x for x in g.problems)), rep.summary()
+    assert "group in (" in rep.summary() and "FAIL" in g.summary()
+    assert all(x.passed for x in rep.groups if x.name != "in"), rep.summary()

@@ -31,12 +31,17 @@ N 4096) and the Verilog-A model's match to the transistor level.
 
 The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
 `docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it, with every option it weighed),
-its record in `build/<kit>/analysis/lean.json`. The lean OTAs are drawn from that record with
-their bias legs (`icicle.circuits.ota_lean`) and held to the spec and to the plan at transistor
-level (`python3 -m icicle.sim.ota_lean_benches --kit K`, records with `design: lean`). On
-the list for the lean OTAs: SKY130's settling at ss -40 C (the bench's transmission gates
-barely conduct there; the lean switches are to come) and SG13G2's linear swing at 125 C
-(0.22 V against 0.25).
+its record in `build/<kit>/analysis/lean.json`. The lean OTAs and their bias block (every bias
+from one reference pin, legs of ~0.1-0.2 uA) are drawn from that record
+(`icicle.circuits.ota_lean`) and held to the spec and to the plan at transistor level (`make
+KIT=<kit> sim-lean`, records with `design: lean`); `make KIT=<kit> lean-blocks` lays them out
+and signs them off; `python3 -m icicle.sim.ota_lean_pex --kit <kit>` extracts OTA1 from its
+layout and runs its AC and settling benches on both netlists (records with `view: extracted`).
+On the list for the lean blocks: the plan's 198 / 173 MOSFETs against the 150 of the
+mos_count row (the bias block's replica stacks hold it under 1.5 / 3 uA); SKY130's settling at
+ss -40 C (the bench's transmission gates barely conduct there; the lean switches are to come);
+SKY130's extracted OTA1 (unity-gain frequency 0.80 of the schematic's, settling 1.26e-4);
+SG13G2's linear swing at 125 C (0.23 V against 0.25) and OTA1's settling at ff 125 C.
 
 The hand analysis takes its device relations from the reference documents and corrects them by
 fits to ngspice (`icicle.analysis.devfit`): gm = 2 I_D / V_eff and gds = lambda I_D, hence the
@@ -96,7 +101,8 @@ Single steps (outputs under `build/<kit>/`):
 | `make unmet` | the committed records against the spec and the unmet list; prints the list |
 | `make KIT=sg13g2 prims-signoff` | primitive matrix, signed off with the kit's own decks |
 | `make KIT=sky130 check` | every committed figure (`records/<kit>/figures/`) against the spec |
-| `python3 -m icicle.sim.ota_lean_benches --kit K [--full] [--record]` | the lean OTAs (one SC CMFB each) at transistor level with their bias legs, `benches/ota_lean_tb-{ac,swing,settle,noise}.spice`: short form tt 27 C nominal, ss 125 C and ff -40 C at 90 % supply; `--full` every corner, temperature and both supplies; `--record` writes `records/<kit>/figures/ota_lean.json` (design `lean`) and `records/<kit>/ota_lean.json` |
+| `python3 -m icicle.sim.ota_lean_benches --kit K [--full] [--record]` | the lean OTAs (one SC CMFB each) at transistor level with their bias block (one reference current at its pin), `benches/ota_lean_tb-{ac,swing,settle,noise}.spice`: short form tt 27 C nominal, ss 125 C and ff -40 C at 90 % supply; `--full` every corner, temperature and both supplies; `--record` writes `records/<kit>/figures/ota_lean.json` (design `lean`) and `records/<kit>/ota_lean.json` |
+| `python3 -m icicle.sim.bias_lean_benches --kit K [--record]` | the lean bias block, `benches/bias_lean_tb-{op,start}.spice`: every output level and copy current against the plan, start-up from 0 V with both OTAs as load, supply current (row bias_current), at the OTA benches' three conditions; `--record` writes `records/<kit>/figures/bias_lean.json` |
 | `python3 -m icicle.sim.ota_lean_benches --kit K --write DIR` | the filled lean-OTA decks with their `models.inc` and `dut.inc`, not simulated: `cd DIR/<run> && ngspice deck.spice` |
 | `python3 -m icicle.sim.ota_benches --kit K [--full]` | OTA/bias benches (short form; `--full`: all corners, MC) |
 | `python3 -m icicle.sim.digital_benches --kit K [--full]` | comparator, switch, clock generator, DAC benches |

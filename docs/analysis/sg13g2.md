@@ -72,34 +72,19 @@ The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean
 
 Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.3333 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (17.00 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.225 V with its bias levels).
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (17.38 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.224 V with its bias levels).
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.225 V | 0.1667 | 21.69 uA | 1.61 pF | 3338 / 7095 um2 | 0.0156 mm2 | holds; range with its bias levels 0.225 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.024 V | 0.0625 | 13.29 uA | 5.25 pF | 8256 / 6875 um2 | 0.0124 mm2 | misses (bias: with the levels' range loss {'src_y': 0.055859153072661205, 'in': 0.12297190319994455}: OTA1 (telescopic): DC gain 0 < 128 at ('fs', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.225 V | 0.1 | 16.60 uA | 2.19 pF | 3884 / 7095 um2 | 0.0165 mm2 | misses (bias: with the levels' range loss {'src_y': 0.031430645071244934, 'src_x': 0.05254057646275123}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | -0.016 V | 0.125 | 16.71 uA | 2.74 pF | 5116 / 7095 um2 | 0.0183 mm2 | misses (bias: with the levels' range loss {'src_y': 0.116585215028296, 'src_x': 0.13426690514825146}: OTA1 (folded): DC gain 2 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | -0.018 V | 0.1 | 20.44 uA | 4.48 pF | 6763 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11679153270348885, 'src_x': 0.13578154713726942}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | -0.017 V | 0.1667 | 26.73 uA | 3.94 pF | 6220 / 7095 um2 | 0.0200 mm2 | misses (bias: with the levels' range loss {'src_y': 0.11839924623324038, 'src_x': 0.13855203638540703}: OTA1 (folded): DC gain 1 < 128 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.222 V | 0.125 | 27.16 uA | 3.39 pF | 5213 / 7095 um2 | 0.0185 mm2 | holds; range with its bias levels 0.221 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.194 V | 0.1 | 28.84 uA | 4.57 pF | 6820 / 7095 um2 | 0.0106 mm2 | misses (bias: with the levels' range loss {'src_y': 0.04998519218045938, 'src_x': 0.02169496440252633}: OTA1 (folded): DC gain 65 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.219 V | 0.2 | 30.93 uA | 2.42 pF | 4044 / 7095 um2 | 0.0167 mm2 | holds; range with its bias levels 0.219 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.187 V | 0.125 | 33.50 uA | 2.62 pF | 4762 / 7095 um2 | 0.0178 mm2 | misses (bias: with the levels' range loss {'src_y': 0.053829398082248736, 'src_x': 0.04460481160185381}: OTA1 (folded): DC gain 53 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.152 V | 0.1 | 56.47 uA | 21.26 pF | 27002 / 6875 um2 | 0.0405 mm2 | holds; range 0.152 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.200 V | 0.2 | 82.39 uA | 2.75 pF | 4587 / 7095 um2 | 0.0175 mm2 | holds; range with its bias levels 0.193 V below the spec's ota_swing 0.250 V |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 3 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.224 V | 0.1667 | 21.68 uA | 1.61 pF | 3338 / 8140 um2 | 0.0172 mm2 | holds; range with its bias levels 0.224 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.0625 | 13.71 uA | 5.25 pF | 8256 / 7700 um2 | 0.0124 mm2 | misses (bias: level vbcx: VDS 0.325 V at ff/-40 outside the triode device's range (L 0.52..128.0 um)) |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.1 | 17.26 uA | 2.19 pF | 3884 / 8140 um2 | 0.0180 mm2 | misses (bias: with the levels' range loss {'src_y': 0.032032757673691514, 'src_x': 0.04972550799768055}: OTA1 (folded): DC gain 98 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.187 V | 0.125 | 22.19 uA | 2.62 pF | 4762 / 8140 um2 | 0.0194 mm2 | misses (bias: with the levels' range loss {'src_y': 0.054883065821917376, 'src_x': 0.04617325873474992}: OTA1 (folded): DC gain 52 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.222 V | 0.125 | 27.83 uA | 3.39 pF | 5213 / 8140 um2 | 0.0122 mm2 | holds; range with its bias levels 0.221 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.189 V | 0.1 | 29.36 uA | 4.57 pF | 6820 / 8140 um2 | 0.0122 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05497857804259543, 'src_x': 0.029038677067837915}: OTA1 (folded): DC gain 59 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.221 V | 0.2 | 31.32 uA | 2.42 pF | 4044 / 8140 um2 | 0.0183 mm2 | holds; range with its bias levels 0.221 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.152 V | 0.1 | 56.22 uA | 21.26 pF | 27002 / 7700 um2 | 0.0405 mm2 | misses (bias: level vbcx: VDS 0.322 V at ff/-40 outside the triode device's range (L 0.52..128.0 um)) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.190 V | 0.2 | 82.29 uA | 2.75 pF | 4587 / 8140 um2 | 0.0191 mm2 | holds; range with its bias levels 0.183 V below the spec's ota_swing 0.250 V |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
@@ -110,15 +95,6 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 | telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (1.0, 0.6667, 0.5, 0.4, 0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1) keeps integrator 1 within 0.152 V / 1.1 at Vref 0.864 V | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 88 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 29 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 52 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 98 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
@@ -127,31 +103,31 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 16.32 uA | 16.32 uA | 40.23 uS | 35.89 MHz | 178 fF | 0.861 | 0.216 + 1.227 V | ss/125 (integrate) | 135 (42.6 dB, ss/125; need 128) | 0.225 V | 1.22e-04 | in 1.94/2.34; casc_x 2.43/0.27; casc_y 8.99/0.27; src_y 38.28/5.65; tail 4.27/0.78; src_x 4.03/4.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-| OTA2 | 2.57 uA | 2.57 uA | 6.31 uS | 41.38 MHz | 24 fF | 0.431 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.228 V | 6.22e-04 | in 0.15/1.16; casc_x 0.38/0.27; casc_y 1.41/0.27; src_y 2.93/2.77; tail 0.67/0.78; src_x 0.30/2.31 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-OTA1: tail current set by spec floor (settling alone 5.14 uA, planned 8.16 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.225 V (the stack's 0.232 V); levels: vbcy (L 1 x 3.44 um: VDS ss/125 0.326, tt/27 0.238, ff/-40 0.171 V); vbcx (L 1 x 8.69 um: VDS ss/125 0.336, tt/27 0.235, ff/-40 0.177 V); vcmi (L 1 x 8.83 um: VDS ss/125 0.245, tt/27 0.183, ff/-40 0.148 V).
-OTA2: tail current set by settling (settling alone 1.28 uA, planned 1.28 uA; spec floors 16.9 MHz x 1.1, lowest ft 31.8 MHz at ss/125); range with its bias levels 0.228 V (the stack's 0.235 V); levels: vbcy (L 1 x 3.87 um: VDS ss/125 0.325, tt/27 0.238, ff/-40 0.172 V); vbcx (L 1 x 12.35 um: VDS ss/125 0.332, tt/27 0.236, ff/-40 0.182 V); vcmi (L 1 x 4.72 um: VDS ss/125 0.243, tt/27 0.181, ff/-40 0.147 V).
+| OTA1 | 16.32 uA | 16.32 uA | 40.23 uS | 35.89 MHz | 178 fF | 0.861 | 0.216 + 1.227 V | ss/125 (integrate) | 135 (42.6 dB, ss/125; need 128) | 0.224 V | 1.22e-04 | in 1.94/2.34; casc_x 2.43/0.27; casc_y 8.99/0.27; src_y 38.28/5.65; tail 4.27/0.78; src_x 4.03/4.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+| OTA2 | 2.57 uA | 2.57 uA | 6.31 uS | 41.38 MHz | 24 fF | 0.431 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.227 V | 6.22e-04 | in 0.15/1.16; casc_x 0.38/0.27; casc_y 1.41/0.27; src_y 2.93/2.77; tail 0.67/0.78; src_x 0.30/2.31 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+OTA1: tail current set by spec floor (settling alone 5.14 uA, planned 8.16 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.231 V); levels: vbcy (L 1 x 3.65 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 2 x 8.62 um: VDS ss/125 0.335, tt/27 0.236, ff/-40 0.178 V); vcmi (L 1 x 14.46 um: VDS ss/125 0.259, tt/27 0.191, ff/-40 0.150 V).
+OTA2: tail current set by settling (settling alone 1.28 uA, planned 1.28 uA; spec floors 16.9 MHz x 1.1, lowest ft 31.8 MHz at ss/125); range with its bias levels 0.227 V (the stack's 0.235 V); levels: vbcy (L 1 x 5.18 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 2 x 12.13 um: VDS ss/125 0.331, tt/27 0.236, ff/-40 0.182 V); vcmi (L 2 x 10.14 um: VDS ss/125 0.249, tt/27 0.186, ff/-40 0.150 V).
 
 | current | value |
 |---|---|
 | OTA1 | 16.32 uA |
 | OTA2 | 2.57 uA |
-| bias | 5.89 uA |
+| bias | 2.69 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
 | reference_pins | 0.60 uA |
-| **total (VDD)** | **25.02 uA** |
-| bias leg | 0.64 uA |
+| **total (VDD)** | **21.82 uA** |
+| bias leg | 0.18 uA |
 
 Capacitors: Cs1 136.0 fF (plate 9.47 um), Ci1 1088.3 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.66 pF.
-MOSFETs: 139 (OTA1 27, OTA2 27, bias 18, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 5018 um2, devices 7645 um2; MIM beside the devices: 12663 um2 of blocks x1.5 floorplan = **0.0190 mm2** (x2.56, the first design's floorplan overhead: 0.0324 mm2).
-FoMS (Schreier) = 159.2 dB at the nominal prediction.
+MOSFETs: 173 (OTA1 27, OTA2 27, bias 52, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 5018 um2, devices 8509 um2; MIM beside the devices: 13527 um2 of blocks x1.5 floorplan = **0.0203 mm2** (x2.56, the first design's floorplan overhead: 0.0346 mm2).
+FoMS (Schreier) = 159.7 dB at the nominal prediction.
 
 SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.93 dB; Cs1 halved 71.01 dB (needs <= 71.5: yes); worst at 90 % supply 73.16 dB at slow (ss/125 73.16, ff/-40 74.54, MIM low 73.56; needs >= 72.5: yes).
 In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.9, ota1_thermal -81.9, ota1_flicker -83.8, kTC_int2 -86.8, ota2 -85.5, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.14 dB (73.54..74.73); cs_half 71.15 dB (70.51..71.87); slow 73.27 dB (72.84..73.90); fast 74.77 dB (74.28..75.38); mim_low 73.85 dB (73.55..74.54). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.13 dB (73.54..74.74); cs_half 71.20 dB (70.50..72.11); slow 73.30 dB (72.84..74.12); fast 74.72 dB (74.10..75.38); mim_low 73.89 dB (73.56..74.55). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
 Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.8 dB, f 0.25: 75.0 dB, f 0.125: -19.8 dB, f 0.0625: -24.0 dB, f 0.03125: -14.7 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
 
@@ -265,10 +241,13 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4748 | V/us | as above | ss, -40, 125 |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.212 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| bias_current | bias block supply current, its reference current included |  | <= 3 |  | uA | as above | tt, ss, ff, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
 | switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 |  | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 |  | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic |  | 0.9 .. 1.1 |  |  | tt 27 C, nominal supply, the same bench and run for both netlists | tt |
+| mos_count | MOSFETs of the modulator |  | <= 150 |  |  | the modulator netlist, every block; a series stack counts its devices |  |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |

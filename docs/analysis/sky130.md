@@ -72,81 +72,57 @@ The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean
 
 Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 1.296 V differential (fixed, 80% of 0.9 VDD); loop Boser-Wooley, b2 0.125, a1 0.125, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (6.94 uA) of the 14 options within the 0.02 mm2 area aim whose SNDR window holds and whose range meets the spec's ota_swing 0.533 V.
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (4.96 uA) of the 9 options within the 0.02 mm2 area aim whose SNDR window holds and whose range meets the spec's ota_swing 0.533 V.
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.579 V | 0.125 | 6.94 uA | 0.77 pF | 1342 / 6875 um2 | 0.0123 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.529 V | 0.25 | 6.48 uA | 0.97 pF | 1701 / 6875 um2 | 0.0129 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.528 V | 0.2 | 6.83 uA | 0.91 pF | 1754 / 6875 um2 | 0.0129 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.528 V | 0.1 | 7.01 uA | 0.88 pF | 1518 / 6875 um2 | 0.0126 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.588 V | 0.1667 | 7.03 uA | 0.90 pF | 1379 / 6875 um2 | 0.0124 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.529 V | 0.125 | 7.08 uA | 1.11 pF | 1665 / 6875 um2 | 0.0128 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.2 | 7.33 uA | 1.06 pF | 1796 / 6875 um2 | 0.0130 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.407 V | 0.2 | 7.51 uA | 1.17 pF | 2027 / 6875 um2 | 0.0134 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.407 V | 0.08333 | 7.56 uA | 1.11 pF | 1917 / 6875 um2 | 0.0132 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.407 V | 0.1 | 7.77 uA | 1.36 pF | 2029 / 6875 um2 | 0.0134 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.125 | 7.79 uA | 1.16 pF | 1757 / 6875 um2 | 0.0129 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.1 | 7.82 uA | 0.95 pF | 1639 / 6875 um2 | 0.0128 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.334 V | 0.08333 | 8.13 uA | 1.57 pF | 2343 / 6875 um2 | 0.0138 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.08333 | 8.21 uA | 1.09 pF | 1896 / 6875 um2 | 0.0132 mm2 | holds |
-| telescopic, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.334 V | 0.0625 | 8.27 uA | 1.34 pF | 2291 / 6875 um2 | 0.0137 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.1 | 8.50 uA | 1.34 pF | 1999 / 6875 um2 | 0.0133 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.405 V | 0.125 | 8.51 uA | 1.18 pF | 2216 / 6875 um2 | 0.0136 mm2 | holds |
-| telescopic, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.332 V | 0.125 | 9.26 uA | 1.33 pF | 2553 / 6875 um2 | 0.0141 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.373 V | 0.125 | 9.43 uA | 1.16 pF | 2194 / 6875 um2 | 0.0136 mm2 | holds |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.731 V | 0.1667 | 9.70 uA | 0.72 pF | 1195 / 7095 um2 | 0.0124 mm2 | holds |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.665 V | 0.2 | 10.00 uA | 0.93 pF | 1664 / 7095 um2 | 0.0131 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.1667 | 10.17 uA | 0.72 pF | 1196 / 7095 um2 | 0.0124 mm2 | holds |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.543 V | 0.125 | 10.58 uA | 0.94 pF | 1528 / 7095 um2 | 0.0129 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.2 | 10.76 uA | 0.91 pF | 1644 / 7095 um2 | 0.0131 mm2 | holds |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.731 V | 0.2 | 10.85 uA | 1.00 pF | 1421 / 7095 um2 | 0.0128 mm2 | holds |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.543 V | 0.2 | 10.96 uA | 1.03 pF | 1877 / 7095 um2 | 0.0135 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.701 V | 0.25 | 11.01 uA | 0.88 pF | 1599 / 7095 um2 | 0.0130 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.125 | 11.28 uA | 0.94 pF | 1528 / 7095 um2 | 0.0129 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.2 | 11.87 uA | 0.97 pF | 1371 / 7095 um2 | 0.0127 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.1667 | 12.07 uA | 1.17 pF | 1648 / 7095 um2 | 0.0131 mm2 | holds |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.543 V | 0.125 | 12.31 uA | 1.42 pF | 1980 / 7095 um2 | 0.0136 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.578 V | 0.2 | 6.72 uA | 0.80 pF | 1515 / 6875 um2 | 0.0126 mm2 | misses (behavioural) |
-| folded, constant gm bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.731 V | 0.25 | 8.74 uA | 0.76 pF | 1377 / 7095 um2 | 0.0127 mm2 | misses |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.25 | 9.29 uA | 0.76 pF | 1378 / 7095 um2 | 0.0127 mm2 | misses |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.3333 | 11.48 uA | 0.97 pF | 1564 / 7095 um2 | 0.0130 mm2 | misses |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.2 | 11.99 uA | 1.04 pF | 1460 / 7095 um2 | 0.0128 mm2 | misses |
-| folded, constant gm bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.675 V | 0.1667 | 12.02 uA | 1.18 pF | 1633 / 7095 um2 | 0.0131 mm2 | misses |
-| telescopic, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 1000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.580 V | 0.125 | 4.96 uA | 0.77 pF | 1342 / 7700 um2 | 0.0136 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.586 V | 0.2 | 5.08 uA | 0.80 pF | 1515 / 7700 um2 | 0.0138 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.1 | 5.35 uA | 0.95 pF | 1639 / 7700 um2 | 0.0140 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.588 V | 0.1667 | 5.41 uA | 0.90 pF | 1379 / 7700 um2 | 0.0136 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.08333 | 5.49 uA | 1.09 pF | 1896 / 7700 um2 | 0.0144 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.2 | 5.54 uA | 1.06 pF | 1796 / 7700 um2 | 0.0142 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.125 | 5.71 uA | 1.16 pF | 1757 / 7700 um2 | 0.0142 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.1 | 5.93 uA | 1.34 pF | 1999 / 7700 um2 | 0.0145 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.373 V | 0.125 | 6.70 uA | 1.16 pF | 2194 / 7700 um2 | 0.0148 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.1667 | 8.46 uA | 0.72 pF | 1196 / 8140 um2 | 0.0140 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.2 | 8.95 uA | 0.91 pF | 1644 / 8140 um2 | 0.0147 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.701 V | 0.25 | 9.08 uA | 0.88 pF | 1599 / 8140 um2 | 0.0146 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.125 | 9.15 uA | 0.94 pF | 1528 / 8140 um2 | 0.0145 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.2 | 10.16 uA | 0.97 pF | 1371 / 8140 um2 | 0.0143 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.1667 | 10.33 uA | 1.17 pF | 1648 / 8140 um2 | 0.0147 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.25 | 8.02 uA | 0.76 pF | 1378 / 8140 um2 | 0.0143 mm2 | misses |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.3333 | 10.12 uA | 0.97 pF | 1564 / 8140 um2 | 0.0146 mm2 | misses |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.2 | 10.38 uA | 1.04 pF | 1460 / 8140 um2 | 0.0144 mm2 | misses |
 | telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.313 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.376 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, constant gm bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.332 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 501 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 882 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
-| folded, constant gm bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (folded): DC gain 1450 < 3000 at ('ss', '125') even with L = 6.51 um | | | | | | | |
 | folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.599 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 | folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 761 < 3000 at ('fs', '125') even with L = 6.51 um | | | | | | | |
 | folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | folded: the sized OTAs' range 0.756 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 1.68 uA | 1.68 uA | 8.15 uS | 19.63 MHz | 66 fF | 0.845 | 0.324 + 0.924 V | ss/125 (integrate) | 537 (54.6 dB, ff/125; need 128) | 0.579 V | 1.22e-04 | in 0.94/1.35; casc_x 1.92/0.22; casc_y 0.48/0.22; src_y 1.24/4.63; tail 4.86/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
-| OTA2 | 1.63 uA | 1.63 uA | 7.82 uS | 18.92 MHz | 66 fF | 0.584 | 0.404 + 0.295 V | ss/125 (integrate) | 533 (54.5 dB, ff/125; need 128) | 0.576 V | 6.22e-04 | in 0.42/0.64; casc_x 1.86/0.22; casc_y 0.46/0.22; src_y 0.65/2.55; tail 4.71/0.90 | src_y 0.17/0.21, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
-OTA1: tail current set by settling (settling alone 1.68 uA, planned 1.68 uA; spec floors 11.8 MHz x 1.1, lowest ft 16.6 MHz at ss/125); range with its bias levels 0.579 V (the stack's 0.587 V); levels: vbcy (L 1 x 5.92 um: VDS ss/125 0.284, tt/27 0.225, ff/-40 0.185 V); vcmi (L 1 x 3.83 um: VDS ss/125 0.220, tt/27 0.176, ff/-40 0.142 V); vbcx (L 1 x 3.00 um: VDS ss/125 0.510, tt/27 0.408, ff/-40 0.343 V).
-OTA2: tail current set by settling (settling alone 1.63 uA, planned 1.63 uA; spec floors 13.4 MHz x 1.1, lowest ft 16 MHz at ss/125); range with its bias levels 0.576 V (the stack's 0.584 V); levels: vbcy (L 1 x 6.17 um: VDS ss/125 0.285, tt/27 0.226, ff/-40 0.186 V); vcmi (L 1 x 1.74 um: VDS ss/125 0.221, tt/27 0.172, ff/-40 0.144 V); vbcx (L 1 x 3.10 um: VDS ss/125 0.512, tt/27 0.410, ff/-40 0.345 V).
+| OTA1 | 1.68 uA | 1.68 uA | 8.15 uS | 19.63 MHz | 66 fF | 0.845 | 0.324 + 0.924 V | ss/125 (integrate) | 537 (54.6 dB, ff/125; need 128) | 0.580 V | 1.22e-04 | in 0.94/1.35; casc_x 1.92/0.22; casc_y 0.48/0.22; src_y 1.24/4.63; tail 4.86/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+| OTA2 | 1.63 uA | 1.63 uA | 7.82 uS | 18.92 MHz | 66 fF | 0.584 | 0.404 + 0.295 V | ss/125 (integrate) | 533 (54.5 dB, ff/125; need 128) | 0.577 V | 6.22e-04 | in 0.42/0.64; casc_x 1.86/0.22; casc_y 0.46/0.22; src_y 0.65/2.55; tail 4.71/0.90 | src_y 0.17/0.21, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+OTA1: tail current set by settling (settling alone 1.68 uA, planned 1.68 uA; spec floors 11.8 MHz x 1.1, lowest ft 16.6 MHz at ss/125); range with its bias levels 0.580 V (the stack's 0.587 V); levels: vbcy (L 3 x 14.97 um: VDS ss/125 0.284, tt/27 0.224, ff/-40 0.184 V); vcmi (L 1 x 13.80 um: VDS ss/125 0.220, tt/27 0.169, ff/-40 0.137 V); vbcx (L 2 x 9.54 um: VDS ss/125 0.509, tt/27 0.404, ff/-40 0.349 V).
+OTA2: tail current set by settling (settling alone 1.63 uA, planned 1.63 uA; spec floors 13.4 MHz x 1.1, lowest ft 16 MHz at ss/125); range with its bias levels 0.577 V (the stack's 0.584 V); levels: vbcy (L 3 x 15.59 um: VDS ss/125 0.285, tt/27 0.224, ff/-40 0.185 V); vcmi (L 1 x 12.87 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.143 V); vbcx (L 2 x 10.00 um: VDS ss/125 0.511, tt/27 0.407, ff/-40 0.352 V).
 
 | current | value |
 |---|---|
 | OTA1 | 1.68 uA |
 | OTA2 | 1.63 uA |
-| bias | 8.75 uA |
+| bias | 1.24 uA |
 | comparator | 0.09 uA |
 | clock | 0.28 uA |
 | reference_pins | 0.23 uA |
-| **total (VDD)** | **12.43 uA** |
-| bias leg | 0.82 uA |
+| **total (VDD)** | **4.92 uA** |
+| bias leg | 0.11 uA |
 
 Capacitors: Cs1 25.1 fF (plate 3.39 um), Ci1 200.5 fF, Cs2 37.0 fF, Cd2 9.2 fF, Ci2 74.0 fF, CMFB plates 9.2 fF; MIM total 0.77 pF.
-MOSFETs: 133 (OTA1 25, OTA2 25, bias 16, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 1342 um2, devices 7315 um2; MIM beside the devices: 8657 um2 of blocks x1.5 floorplan = **0.0130 mm2** (x2.56, the first design's floorplan overhead: 0.0222 mm2).
-FoMS (Schreier) = 160.0 dB at the nominal prediction.
+MOSFETs: 198 (OTA1 25, OTA2 25, bias 81, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 1342 um2, devices 8104 um2; MIM beside the devices: 9446 um2 of blocks x1.5 floorplan = **0.0142 mm2** (x2.56, the first design's floorplan overhead: 0.0242 mm2).
+FoMS (Schreier) = 164.0 dB at the nominal prediction.
 
 SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.52 dB; Cs1 halved 71.13 dB (needs <= 71.5: yes); worst at 90 % supply 72.84 dB at slow (ss/125 72.84, ff/-40 74.06, MIM low 73.02; needs >= 72.5: yes).
 In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -82.1, ota1_thermal -81.4, ota1_flicker -81.5, kTC_int2 -101.7, ota2 -102.1, jitter -147.1.
@@ -265,10 +241,13 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 6.948 | V/us | as above | ss, -40, 125 |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5326 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| bias_current | bias block supply current, its reference current included |  | <= 1.5 |  | uA | one reference pin, every OTA bias output loaded by its OTA's gates | tt, ss, ff, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive |  | <= 39 | <= 39.06 | ns | 90 % supply | tt, ss, ff, -40, 27, 125 |
 | switch_ron | sampling/DAC switch on-resistance over the signal range |  | <= 10 |  | kOhm | 90 % supply, input range of the path | tt, ss, ff, -40, 27, 125 |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) |  | 1 .. 10 |  | ns | 90 % supply | tt, ff, ss, -40, 27, 125 |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic |  | 0.9 .. 1.1 |  |  | tt 27 C, nominal supply, the same bench and run for both netlists | tt |
+| mos_count | MOSFETs of the modulator |  | <= 150 |  |  | the modulator netlist, every block; a series stack counts its devices |  |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |

@@ -48,10 +48,13 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | ota2_slew | OTA2 slew rate (differential) | >= 3.66 V/us |  | 12.97 V/us | sf 125 C 1.08 V | +9.31 | 18 | PASS | full |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.25 V |  | 0.531 V | sf 125 C 1.08 V | +0.281 | 36 | PASS (unmet list) | full |
 | cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 5.778 mV | ss -40 C 1.08 V | +24.2 | 36 | PASS | full |
+| bias_current | bias block supply current, its reference current included | <= 3 uA |  | not measured | | | 0 | OPEN (unmet list) | |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 16.21 mV | tt 27 C 1.2 V | +3.79 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 2.094 ns | ss 125 C 1.08 V | +36.9 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 1.788 kOhm | ss 125 C 1.08 V | +8.21 | 7 | PASS | short |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 1.842 ns | ff -40 C 1.2 V | +0.842 | 14 | PASS | short |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
+| mos_count | MOSFETs of the modulator | <= 150  |  | not measured | | | 0 | OPEN (unmet list) | |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
@@ -59,24 +62,42 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 ## Blocks of design 'lean' (their own records)
 
-Worst margin over every recorded condition of the blocks measured so far.
+Worst margin over every recorded condition of the blocks measured so far, per view: the schematic, or a netlist extracted from the block's layout (measured at the conditions its command runs).
 
-| id | figure | limit | worst measured | at | margin | n | status |
-|---|---|---|---|---|---|---|---|
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB | 47.85 dB | ss 125 C 1.08 V | +5.85 | 30 | PASS |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB | 49.99 dB | ss 125 C 1.08 V | +7.99 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 25.1 MHz | 27.09 MHz | ss 125 C 1.08 V | +1.99 | 30 | PASS |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 16.9 MHz | 30.25 MHz | ss 125 C 1.08 V | +13.3 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  | 9.245e-05  | ff 125 C 1.08 V | +2.95e-05 | 30 | PASS |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.00062  | 0.0002863  | ff 125 C 1.08 V | +0.000334 | 30 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg | 78.17 deg | ff -40 C 1.08 V | +18.2 | 60 | PASS |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg | 73.26 deg | ss -40 C 1.08 V | +28.3 | 60 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | >= 2.46 V/us | 49.81 V/us | fs 125 C 1.08 V | +47.4 | 30 | PASS |
-| ota2_slew | OTA2 slew rate (differential) | >= 3.66 V/us | 3.851 V/us | ss 125 C 1.2 V | +0.191 | 30 | PASS |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.25 V | 0.2217 V | fs 125 C 1.08 V | -0.0283 | 60 | FAIL (unmet list) |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV | 12.04 mV | ss -40 C 1.08 V | +18 | 60 | PASS |
+| id | figure | view | limit | worst measured | at | margin | n | status |
+|---|---|---|---|---|---|---|---|---|
+| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.61 dB | ff 125 C 1.08 V | +5.61 | 30 | PASS |
+| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 50.16 dB | ff 125 C 1.08 V | +8.16 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 25.1 MHz | 26.52 MHz | ss 125 C 1.08 V | +1.42 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 25.1 MHz | 33.1 MHz | tt 27 C 1.2 V | +8 | 1 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 16.9 MHz | 29.72 MHz | ss 125 C 1.08 V | +12.8 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.0001604  | ff 125 C 1.08 V | -3.84e-05 | 30 | FAIL (unmet list) |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 6.493e-06  | tt 27 C 1.2 V | +0.000116 | 1 | PASS |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.00062  | 0.0002758  | ff 125 C 1.08 V | +0.000344 | 30 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 78.3 deg | ff -40 C 1.08 V | +18.3 | 60 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 77.86 deg | tt 27 C 1.2 V | +17.9 | 1 | PASS |
+| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 75.39 deg | ss -40 C 1.08 V | +30.4 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 86.79 deg | tt 27 C 1.2 V | +41.8 | 1 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | schematic | >= 2.46 V/us | 48.41 V/us | fs 125 C 1.08 V | +46 | 30 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | extracted | >= 2.46 V/us | 42.24 V/us | tt 27 C 1.2 V | +39.8 | 1 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | schematic | >= 3.66 V/us | 3.823 V/us | ss 125 C 1.08 V | +0.163 | 30 | PASS |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2269 V | fs 125 C 1.08 V | -0.0231 | 60 | FAIL (unmet list) |
+| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 13.06 mV | ff 125 C 1.2 V | +16.9 | 60 | PASS |
+| bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.713 uA | ff -40 C 1.08 V | +0.287 | 3 | PASS |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9173  | tt 27 C 1.2 V | +0.0173 | 1 | PASS |
 
-## Unmet (30 entries of spec/unmet.yaml for sg13g2)
+The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
+
+| id | at | schematic | extracted | extracted / schematic | netlists (schematic, extracted) |
+|---|---|---|---|---|---|
+| ota1_gbw | tt 27 C 1.2 V | 36.09 MHz | 33.1 MHz | 0.917 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
+| ota1_settle | tt 27 C 1.2 V | 1.392e-05  | 6.493e-06  | 0.467 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
+| ota_pm | tt 27 C 1.2 V, ota1 | 80.66 deg | 77.86 deg | 0.965 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
+| cmfb_pm | tt 27 C 1.2 V, ota1 | 85.99 deg | 86.79 deg | 1.009 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
+| ota1_slew | tt 27 C 1.2 V | 54.93 V/us | 42.24 V/us | 0.769 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
+| pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9173  | - | -, 51ba1ff9ae9c0a3f |
+
+## Unmet (35 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -109,7 +130,12 @@ Worst margin over every recorded condition of the blocks measured so far.
 | sg13g2 | phase2-order3-sg13g2 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
 | sg13g2 | phase2-osr-sg13g2 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
 | sg13g2 | phase2-3level-sg13g2 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
-| sg13g2 | lean-ota-swing-sg13g2 | ota_swing | lean | fail | worst at fs 125 C 1.08 V, ota2 (full form; 10 of 60 records fail, all at 125 C) | 0.2217 V | >= 0.25 V |  | the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24) |
+| sg13g2 | lean-ota-swing-sg13g2 | ota_swing | lean | fail | worst at fs 125 C 1.08 V, ota2 (full form; 10 of 60 records fail, all at 125 C; with the bias block) | 0.2269 V | >= 0.25 V |  | the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24) |
+| sg13g2 | lean-ota1-settle-sg13g2 | ota1_settle | lean | fail | ff 125 C 1.08 V (full form; 1 of 30 records fail), with the bias block | 0.0001604 | <= 0.000122 |  | the bias block's folded-OTA currents at the hot fast corner: its source copies drift apart there (src_x +3 %, src_y -0.5 % at ff 125 C against tt; the tail carries 2 (I_src_y - I_src_x), 4 % short), the output CM sits 12-13 mV below vcm and the step ends near the edge of the range the row above lacks at 125 C (the same row passed, 9.2e-05, with ideal sources at the legs). Tried: the tail's leg one unit (CM error unchanged), the tail's replica cascoded at its VDS (the cascode left saturation, the error 2.4e-04). Next: src_x and src_y copies from one stack ratio, or their difference trimmed at the hot corner |
+| sg13g2 | bias-current-sg13g2 | bias_current | first | no record | the first design's bias generator is not measured on this row (the lean bias block is: design lean) | not built | <= 3 uA |  | issue 27 (the lean modulator; the first design's blocks go) |
+| sg13g2 | mos-count-sg13g2 | mos_count | first | no record | the first design's netlist (320 MOSFETs, records/sg13g2/netlist.json) is not recorded on this row | not built | <= 150 |  | issue 27 (the lean modulator's netlist check records its count) |
+| sg13g2 | mos-count-plan-sg13g2 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 52 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA | 173 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
+| sg13g2 | pex-gbw-ratio-sg13g2 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
 
 ## Modulator runs (transistor level)
 
@@ -135,10 +161,11 @@ PSD of `corner_tt_27C_120_4096_seg` (`python3 -m icicle.datasheet --kit sg13g2` 
 
 Each record file and the commands that made its records:
 
+- `records/sg13g2/figures/bias_lean.json`: `python3 -m icicle.sim.bias_lean_benches --kit sg13g2 --record`
 - `records/sg13g2/figures/digital.json`: `python3 -m icicle.sim.digital_benches --kit sg13g2`
 - `records/sg13g2/figures/layout_top.json`: `make KIT=sg13g2 top`
 - `records/sg13g2/figures/modulator_corners.json`: `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds ss:125:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:1 --n 4096 --segmented`
 - `records/sg13g2/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
-- `records/sg13g2/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sg13g2 --full --record`
+- `records/sg13g2/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sg13g2 --full --record`; `python3 -m icicle.sim.ota_lean_pex --kit sg13g2 --record`
 - `records/sg13g2/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
 - `python3 -m icicle.check --kit sg13g2`: every figure, one line each

@@ -48,10 +48,13 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | ota2_slew | OTA2 slew rate (differential) | >= 12.8 V/us |  | 17.1 V/us | fs 125 C 1.62 V | +4.3 | 18 | PASS | full |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.533 V |  | 0.9087 V | ss 125 C 1.62 V | +0.376 | 36 | PASS | full |
 | cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 28.38 mV | tt 27 C 1.8 V | +1.62 | 40 | PASS | in situ |
+| bias_current | bias block supply current, its reference current included | <= 1.5 uA |  | not measured | | | 0 | OPEN (unmet list) | |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) | <= 20 mV |  | 10.25 mV | tt 27 C 1.8 V | +9.75 | 1 | PASS | short |
 | comp_delay | comparator decision + latch delay at 1 mV overdrive | <= 39 ns |  | 3.968 ns | ss -40 C 1.62 V | +35 | 7 | PASS | short |
 | switch_ron | sampling/DAC switch on-resistance over the signal range | <= 10 kOhm |  | 1.94 kOhm | ss 125 C 1.62 V | +8.06 | 7 | PASS | short |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | 1 .. 10 ns |  | 2.789 ns | ff -40 C 1.8 V | +1.79 | 14 | PASS | short |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
+| mos_count | MOSFETs of the modulator | <= 150  |  | not measured | | | 0 | OPEN (unmet list) | |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | 4.566 dB | tt 27 C 1.8 V | -3.07 | 1 | FAIL (unmet list) | cases |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
@@ -59,24 +62,42 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 
 ## Blocks of design 'lean' (their own records)
 
-Worst margin over every recorded condition of the blocks measured so far.
+Worst margin over every recorded condition of the blocks measured so far, per view: the schematic, or a netlist extracted from the block's layout (measured at the conditions its command runs).
 
-| id | figure | limit | worst measured | at | margin | n | status |
-|---|---|---|---|---|---|---|---|
-| ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB | 49.56 dB | ss -40 C 1.62 V | +7.56 | 30 | PASS |
-| ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB | 48.54 dB | sf -40 C 1.62 V | +6.54 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | >= 11.8 MHz | 15.12 MHz | ss 125 C 1.62 V | +3.32 | 30 | PASS |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | >= 13.4 MHz | 14.63 MHz | ss 125 C 1.62 V | +1.23 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | <= 0.000122  | 0.001026  | ss -40 C 1.62 V | -0.000904 | 30 | FAIL (unmet list) |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | <= 0.000829  | 0.07625  | ss -40 C 1.62 V | -0.0754 | 30 | FAIL (unmet list) |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg | 87.09 deg | fs -40 C 1.8 V | +27.1 | 60 | PASS |
-| cmfb_pm | CMFB loop phase margin | >= 45 deg | 76.61 deg | sf -40 C 1.62 V | +31.6 | 60 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | >= 13.8 V/us | 22.52 V/us | ss -40 C 1.62 V | +8.72 | 30 | PASS |
-| ota2_slew | OTA2 slew rate (differential) | >= 12.8 V/us | 18.3 V/us | ss 27 C 1.62 V | +5.5 | 30 | PASS |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.533 V | 0.5781 V | ss 125 C 1.62 V | +0.0451 | 60 | PASS |
-| cmfb_error | output common-mode error over the full differential swing | <= 30 mV | 6.298 mV | fs 125 C 1.8 V | +23.7 | 60 | PASS |
+| id | figure | view | limit | worst measured | at | margin | n | status |
+|---|---|---|---|---|---|---|---|---|
+| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.48 dB | ss -40 C 1.62 V | +5.48 | 30 | PASS |
+| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 47.01 dB | ss -40 C 1.62 V | +5.01 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 11.8 MHz | 15.48 MHz | ss 125 C 1.62 V | +3.68 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 11.8 MHz | 14.87 MHz | tt 27 C 1.8 V | +3.07 | 1 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 13.4 MHz | 15.23 MHz | ss 125 C 1.62 V | +1.83 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.001266  | ss -40 C 1.62 V | -0.00114 | 30 | FAIL (unmet list) |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 0.0001257  | tt 27 C 1.8 V | -3.71e-06 | 1 | FAIL (unmet list) |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.000829  | 0.07837  | ss -40 C 1.62 V | -0.0775 | 30 | FAIL (unmet list) |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 87.05 deg | fs -40 C 1.8 V | +27.1 | 60 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 85.83 deg | tt 27 C 1.8 V | +25.8 | 1 | PASS |
+| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 76.49 deg | sf -40 C 1.62 V | +31.5 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 81.69 deg | tt 27 C 1.8 V | +36.7 | 1 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | schematic | >= 13.8 V/us | 21.03 V/us | ss -40 C 1.62 V | +7.23 | 30 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | extracted | >= 13.8 V/us | 18.3 V/us | tt 27 C 1.8 V | +4.5 | 1 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | schematic | >= 12.8 V/us | 19.02 V/us | ss 27 C 1.62 V | +6.22 | 30 | PASS |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.533 V | 0.582 V | ss 125 C 1.62 V | +0.049 | 60 | PASS |
+| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 9.269 mV | fs 125 C 1.8 V | +20.7 | 60 | PASS |
+| bias_current | bias block supply current, its reference current included | schematic | <= 1.5 uA | 1.238 uA | ss 125 C 1.62 V | +0.262 | 3 | PASS |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.8023  | tt 27 C 1.8 V | -0.0977 | 1 | FAIL (unmet list) |
 
-## Unmet (29 entries of spec/unmet.yaml for sky130)
+The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
+
+| id | at | schematic | extracted | extracted / schematic | netlists (schematic, extracted) |
+|---|---|---|---|---|---|
+| ota1_gbw | tt 27 C 1.8 V | 18.53 MHz | 14.87 MHz | 0.802 | bacfd5165c6ef98c, 36d084630a25f526 |
+| ota1_settle | tt 27 C 1.8 V | 1.298e-05  | 0.0001257  | 9.687 | bacfd5165c6ef98c, 36d084630a25f526 |
+| ota_pm | tt 27 C 1.8 V, ota1 | 87.54 deg | 85.83 deg | 0.980 | bacfd5165c6ef98c, 36d084630a25f526 |
+| cmfb_pm | tt 27 C 1.8 V, ota1 | 81.11 deg | 81.69 deg | 1.007 | bacfd5165c6ef98c, 36d084630a25f526 |
+| ota1_slew | tt 27 C 1.8 V | 24.48 V/us | 18.3 V/us | 0.748 | bacfd5165c6ef98c, 36d084630a25f526 |
+| pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.8023  | - | -, 36d084630a25f526 |
+
+## Unmet (35 entries of spec/unmet.yaml for sky130)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -107,8 +128,14 @@ Worst margin over every recorded condition of the blocks measured so far.
 | sky130 | phase2-order3-sky130 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
 | sky130 | phase2-osr-sky130 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
 | sky130 | phase2-3level-sky130 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
-| sky130 | lean-ota1-settle-sky130 | ota1_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 1 of 30 records fail) | 0.001026 | <= 0.000122 |  | the lean switches (issue 25): at ss -40 C and 90 % supply the bench's transmission gates (the first design's, width scaled to the capacitor) barely conduct at mid-rail; the step settles at 0.27 of beta 2 pi f_u while the OTA's op point passes |
-| sky130 | lean-ota2-settle-sky130 | ota2_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 4 of 30 records fail: ss -40 C both supplies, tt -40 C and ss 27 C at 90 %) | 0.07625 | <= 0.000829 |  | the lean switches (issue 25): the same gates 8 x wider take the error at ss -40 C from 0.073 to 0.015 (an earlier sizing) and pass tt -40 C; the switch's Ron over its signal range at the cold slow corner is the lean switches' row |
+| sky130 | lean-ota1-settle-sky130 | ota1_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 1 of 30 records fail; with the bias block) | 0.001266 | <= 0.000122 |  | the lean switches (issue 25): at ss -40 C and 90 % supply the bench's transmission gates (the first design's, width scaled to the capacitor) barely conduct at mid-rail; the step settles at 0.27 of beta 2 pi f_u while the OTA's op point passes |
+| sky130 | lean-ota2-settle-sky130 | ota2_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 4 of 30 records fail: ss -40 C both supplies, tt -40 C and ss 27 C at 90 %; with the bias block) | 0.07837 | <= 0.000829 |  | the lean switches (issue 25): the same gates 8 x wider take the error at ss -40 C from 0.073 to 0.015 (an earlier sizing) and pass tt -40 C; the switch's Ron over its signal range at the cold slow corner is the lean switches' row |
+| sky130 | bias-current-sky130 | bias_current | first | no record | the first design's bias generator is not measured on this row (the lean bias block is: design lean) | not built | <= 1.5 uA |  | issue 27 (the lean modulator; the first design's blocks go) |
+| sky130 | mos-count-sky130 | mos_count | first | no record | the first design's netlist (320 MOSFETs, records/sky130/netlist.json) is not recorded on this row | not built | <= 150 |  | issue 27 (the lean modulator's netlist check records its count) |
+| sky130 | mos-count-plan-sky130 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 81 devices (ten legs of ~0.1 uA from units of 0.4-0.8 uA) to hold bias_current 1.5 uA; legs at the units' own current would take 29 devices and ~8.7 uA | 198 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
+| sky130 | pex-gbw-ratio-sky130 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
+| sky130 | lean-ota1-settle-extracted-sky130 | ota1_settle | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.0001257 | <= 0.000122 |  | the layout's parasitics on the output and CMFB nodes (outp/outn ~9.5 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.80 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04. Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals |
+| sky130 | lean-pex-gbw-ratio-sky130 | pex_gbw_ratio | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.8023 | 0.9 .. 1.1 |  | the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80). Next: those nets drawn short on the upper metals, or the plan's C_L counting them |
 
 ## Modulator runs (transistor level)
 
@@ -163,12 +190,13 @@ mean difference +4.57 dB (standard error 1.27 dB over 2 cases), limit +-1.5 dB: 
 
 Each record file and the commands that made its records:
 
+- `records/sky130/figures/bias_lean.json`: `python3 -m icicle.sim.bias_lean_benches --kit sky130 --record`
 - `records/sky130/figures/digital.json`: `python3 -m icicle.sim.digital_benches --kit sky130`
 - `records/sky130/figures/layout_top.json`: `make KIT=sky130 top`
 - `records/sky130/figures/modulator_cm.json`: `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ff_-40C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ss_125C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_180_4096`
 - `records/sky130/figures/modulator_corners.json`: `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ff:-40:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds ss:125:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:0.9 --n 4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --corners --conds tt:27:1 --n 4096`
 - `records/sky130/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
-- `records/sky130/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sky130 --full --record`
+- `records/sky130/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sky130 --full --record`; `python3 -m icicle.sim.ota_lean_pex --kit sky130 --record`
 - `records/sky130/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
 - `records/sky130/figures/va_vs_transistor.json`: `python3 -m icicle.views.va_vs_transistor --kit sky130`
 - `python3 -m icicle.check --kit sky130`: every figure, one line each
