@@ -1,9 +1,9 @@
-* Diode-connected devices at forced currents: their VGS at the operating point (kit-neutral).
-* dut.inc (icicle.analysis.lean_bias): per item j a device with gate and drain on g<j>, its
-* source on s<j> (held by an ideal source vsb from its rail: a cascode's source above the held
-* device below it), its body at its rail, and the current i<j> forced into (nmos) or out of
-* (pmos) g<j>.  Prints vgs<j> = |V(g<j>) - V(s<j>)|.  The lean plan sizes its bias levels with
-* it: the cascodes' VGS where the plan puts them and the level diodes' VGS against length.
+* Bias legs at forced currents, at their operating point (kit-neutral).
+* dut.inc (icicle.analysis.lean_bias, level_sim and the bias block's mirrors): each leg's
+* devices, bodies at their rails, with its current forced into (nmos) or out of (pmos) its
+* node; held nodes by ideal sources.  The PRINTS lines: the figures of each leg (a level and the VDS
+* it gives, a copy's current, a replica's VGS offset), one `print` each.  The lean plan sizes
+* its bias legs, levels and mirror copies with it.
 .include models.inc
 .include dut.inc
 Vdd vdd 0 {vdd}

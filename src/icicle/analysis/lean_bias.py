@@ -295,8 +295,8 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
                        "i": devs[top]["id"] / u["n"] / rep["k"]} for x in ls_of[name]]
     n_grid = len(grid_legs)
     # each level's replica against the unit it copies, both over the held devices' VDS: the
-    # offset of their VGS is what the held devices gain (lengths differ: the threshold's
-    # length dependence)
+    # offset of their VGS is what the held devices gain (the stack's units sit at other VDS
+    # than the unit in the OTA: drain-induced barrier lowering)
     offs = [{"offset": True, "kind": k, "rep": rep_of[name],
              "unit": {"w": units[top]["w"], "l": devs[top]["l"]},
              "i": devs[top]["id"] / units[top]["n"], "vs": sum(vds(r) for r in below)}
