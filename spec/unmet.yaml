@@ -81,3 +81,5 @@ entries:
 - {id: pex-gbw-ratio-sg13g2, kit: sg13g2, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: lean-ota1-settle-extracted-sky130, kit: sky130, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.0001257, closes: "the layout's parasitics on the output and CMFB nodes (outp/outn ~9.5 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.80 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04. Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals"}
 - {id: lean-pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.8023, closes: "the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80). Next: those nets drawn short on the upper metals, or the plan's C_L counting them"}
+- {id: centroid-first-sky130, kit: sky130, status: "not built", condition: "the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um", groups: {ota1: [ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}
+- {id: centroid-first-sg13g2, kit: sg13g2, status: "not built", condition: "the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only)", groups: {ota1: [ota_c1_c, ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, nref, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}

@@ -7,7 +7,9 @@ Faults planted here, in test code, on the drawn layout while the schematic stays
   grid step longer: LVS fails on every kit, the size census naming exactly that device's
   model and L (not an unrelated mismatch);
 * two units of different members of OTA1's input pair swapped in the drawn array: the
-  centroid check fails naming group `in`, while the nominal layout passes.
+  centroid check fails naming group `in`, while the nominal layout passes;
+* one unit of OTA1's input pair moved one grid step in x alone, and in y alone: the check
+  fails naming group `in` and that axis, the other axis and the other groups pass.
 
 One DRC run per kit over all blocks grouped in one GDS; LVS runs two at a time.
 """
@@ -16,6 +18,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
+import klayout.db as kdb
 import pytest
 
 from icicle import ROOT
@@ -88,14 +91,18 @@ def test_lean_block_signoff(kit, blk):
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("which", ["ota1", "ota2"])
 def test_lean_ota_groups_named(kit, which):
-    """The input pair, the load sources (src_x too where the plan folds the OTA) and the
-    CMFB plates are tagged, checked and pass."""
+    """The input pair and the load sources (src_x too where the plan folds the OTA) are
+    tagged, checked and pass, each a common centroid in x and y (offsets within the
+    tolerance on both axes). The CMFB plates are single plates, no matched group."""
     rep = _signed(kit)[0][f"{which}_lean"]["centroid_report"]
-    want = {"in", "src_y", "cmfb"}
+    want = {"in", "src_y"}
     if load_plan(kit)[which]["topology"] == "folded":
         want.add("src_x")
-    assert want <= {g.name for g in rep.groups}, rep.summary()
+    assert want == {g.name for g in rep.groups}, rep.summary()
     assert rep.passed, rep.summary()
+    for g in rep.groups:
+        assert g.offset_x <= g.tol and g.offset_y <= g.tol and len(g.members) == 2, g.summary()
+        assert min(m[3] for m in g.members.values()) >= 2, g.summary()
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -140,9 +147,32 @@ def test_swapped_input_pair_fails_centroid(kit):
     ua.trans, ub.trans = ub.trans, ua.trans
     rep = centroid(t, finish(b).ly, s.name)
     g = rep.group("in")
-    # a common-centroid array: the centroids part; a mirror-symmetric one (the check reads
-    # x only): a unit without its mirror image
-    assert not rep.passed and not g.passed and (
-        g.offset > g.limit or any("not symmetric" in x for x in g.problems)), rep.summary()
+    assert not rep.passed and not g.passed and g.offset > g.limit, rep.summary()
     assert "group in (" in rep.summary() and "FAIL" in g.summary()
+    assert all(x.passed for x in rep.groups if x.name != "in"), rep.summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_grid_step_in_one_axis_fails_centroid(kit, axis):
+    """One unit of OTA1's input pair moved one grid step in x alone, or in y alone: the check
+    fails for group `in`, naming the axis moved and not the other; every other group passes."""
+    nominal = _signed(kit)[0]["ota1_lean"]["centroid_report"]
+    assert nominal.passed, nominal.summary()
+    t = Tech(kit)
+    s = B.subckt(t.kit, "ota1_lean")
+    b = compose(t, s, **B.LEAN_BLOCKS["ota1_lean"][1])
+    arr = next(a for a in b.arrays if a.match.name == "in")
+    u = next(i for i, m, n in arr.insts if m == "in_b" and n == 0)
+    step = t.du(t.grid)
+    u.trans = kdb.Trans(u.trans.disp.x + (step if axis == "x" else 0),
+                        u.trans.disp.y + (step if axis == "y" else 0))
+    rep = centroid(t, finish(b).ly, s.name)
+    g = rep.group("in")
+    other = "y" if axis == "x" else "x"
+    assert not g.passed, rep.summary()
+    assert any(f"group in: centroids of in_a and in_b differ in {axis} by" in p
+               for p in g.problems), g.summary()
+    assert getattr(g, f"offset_{axis}") > g.tol
+    assert getattr(g, f"offset_{other}") <= g.tol, g.summary()
     assert all(x.passed for x in rep.groups if x.name != "in"), rep.summary()

@@ -1,8 +1,11 @@
-"""Placer, router and centroid check: pattern unit tests, centroid check on the demo blocks,
-planted faults (a unit swapped / moved -> centroid FAIL naming the group and the offset; an
-unroutable request -> RouteError naming the net) and the demo blocks DRC / LVS clean with the
-kits' own decks (both kits): MOS dummy units at the row ends (a removed dummy fails the pattern check),
-interdigitated and symmetric arrays (a shifted unit fails), a 4 x 4 MIM array with a dummy ring.
+"""Placer, router and centroid check: pattern unit tests (every member's centroid at the
+grid's centre in x and y, odd counts around a Latin core), the check's verdict on given unit
+positions (each axis at its tolerance passes, just past fails, in both orders of the members),
+centroid check on the demo blocks, planted faults (a unit swapped / moved -> centroid FAIL
+naming the group and the axis; an unroutable request -> RouteError naming the net) and the
+demo blocks DRC / LVS clean with the kits' own decks (both kits): MOS dummy units at the row
+ends (a removed dummy fails the pattern check), ABBA rows, a 4 x 4 MIM array with a dummy
+ring; an interdigitated ABAB row and a mirror-symmetric column fail the check.
 Run time on 2 cores: ~2 min (sign-off of 7 blocks per kit).
 """
 from __future__ import annotations
@@ -16,7 +19,7 @@ from icicle import ROOT
 from icicle import kit as kitmod
 from icicle.layout import centroid as CC
 from icicle.layout import placer as PL
-from icicle.layout.placer import DUMMY, Match, pattern
+from icicle.layout.placer import DUMMY, Block, Match, pattern
 from icicle.layout.router import RouteError, Router
 from icicle.layout.tech import Tech
 
@@ -39,8 +42,34 @@ def test_cc1d_abba():
     assert pattern(Match("g", {"A": 2, "B": 4}, "cc1d")) == [["B", "A", "B", "B", "A", "B"]]
 
 
-def test_interdigitated():
-    assert pattern(Match("g", {"A": 3, "B": 3}, "interdigitated")) == [list("ABABAB")]
+def _centre(grid, m):
+    pts = _cells(grid, m)
+    return (sum(r for r, _ in pts) / len(pts), sum(c for _, c in pts) / len(pts))
+
+
+@pytest.mark.parametrize("members,rows", [({"a": 17, "b": 17}, 3), ({"a": 17, "b": 17}, 5),
+                                          ({"A": 3, "B": 3}, 3), ({"A": 3, "B": 3, "C": 3}, 3),
+                                          ({"A": 5, "B": 3, "C": 2}, 3),
+                                          ({"A": 9, "B": 9, "C": 4}, 5)])
+def test_odd_members_latin_core(members, rows):
+    """Members of odd count share a centred cyclic Latin square: every member's centroid is
+    the grid's centre in x and in y exactly, the dummies point symmetric."""
+    g = pattern(Match("g", members, "cc2d", rows=rows))
+    R, C = len(g), len(g[0])
+    for m, n in members.items():
+        assert len(_cells(g, m)) == n
+        assert _centre(g, m) == ((R - 1) / 2, (C - 1) / 2), (m, g)
+    d = set(_cells(g, DUMMY))
+    assert d == {(R - 1 - r, C - 1 - c) for r, c in d}
+
+
+def test_two_odd_members_core():
+    """3 + 3 units: the 3 x 3 core, A and B once in each row and column, dummies on the
+    diagonal; A B / B A rows (two rows) cannot hold the y centroids together."""
+    assert pattern(Match("g", {"A": 3, "B": 3}, "cc2d", rows=3)) == [
+        ["~", "A", "B"], ["B", "~", "A"], ["A", "B", "~"]]
+    with pytest.raises(ValueError, match="fewer than 3 units"):
+        pattern(Match("g", {"A": 1, "B": 1}, "cc2d", rows=3))
 
 
 @pytest.mark.parametrize("members,rows", [({"A": 4, "B": 4}, 2), ({"A": 2, "B": 4}, 2),
@@ -67,6 +96,7 @@ def test_cc2d_ring_dummies():
 
 
 def test_symmetric_pattern():
+    """The fallback for groups without a common centroid: mirror symmetric rows."""
     g = pattern(Match("s", {"A": 4, "B": 4}, "symmetric", rows=2, cols=4))
     assert all(row == row[::-1] for row in g)
 
@@ -132,8 +162,8 @@ def test_centroid_demo_passes(tech, demo):
     b.flatten()
     rep = CC.check(tech, b.ly, b.name)
     assert rep.passed, rep.summary()
-    for g in rep.groups:       # ABAB: centroids one unit pitch apart by construction
-        assert g.offset <= g.tol + (g.pitch[0] if g.pattern == "interdigitated" else 0)
+    for g in rep.groups:
+        assert g.offset_x <= g.tol and g.offset_y <= g.tol, g.summary()
 
 
 def _unit(b, group, member, idx):
@@ -153,7 +183,9 @@ def test_planted_swap_fails(tech):
     g = rep.group("dp")
     assert not g.passed and g.offset > g.limit
     assert rep.group("mir").passed
-    assert re.search(r"group dp .*FAIL offset [0-9.]+ um, limit", rep.summary())
+    assert re.search(r"group dp .*FAIL offset x [0-9.]+ um, y [0-9.]+ um, tolerance",
+                     rep.summary())
+    assert re.search(r"group dp: centroids of A and B differ in [xy] by", rep.summary())
 
 
 def test_planted_move_fails(tech):
@@ -218,25 +250,61 @@ def test_planted_dummy_removed_fails(tech):
     assert rep.group("cld").passed
 
 
-def test_planted_symmetric_shift_fails(tech):
-    """Symmetric 1:2 mirror with one A unit shifted by 0.2 um -> centroid FAIL."""
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_planted_grid_step_fails(tech, axis):
+    """1:2 mirror (BABBAB): one A unit moved one grid step in x alone, or in y alone ->
+    FAIL naming the group and that axis only; the unmoved block passes."""
+    b = PL.demo_mir12(tech)
+    b.flatten()
+    assert CC.check(tech, b.ly, b.name).passed
     b = PL.demo_mir12(tech)
     u = _unit(b, "m12", "A", 0)
-    u.trans = kdb.Trans(u.trans.disp.x + tech.du(0.2), u.trans.disp.y)
+    dx, dy = (tech.du(tech.grid), 0) if axis == "x" else (0, tech.du(tech.grid))
+    u.trans = kdb.Trans(u.trans.disp.x + dx, u.trans.disp.y + dy)
     b.flatten()
     g = CC.check(tech, b.ly, b.name).group("m12")
-    assert not g.passed and g.offset > g.limit
-    assert any("not symmetric" in p for p in g.problems)
+    assert not g.passed
+    other = "y" if axis == "x" else "x"
+    assert any(f"group m12: centroids of A and B differ in {axis} by" in p for p in g.problems)
+    assert not any(f"differ in {other}" in p for p in g.problems), g.summary()
+    assert getattr(g, f"offset_{other}") < 1e-9
 
 
-def test_planted_interdigitated_swap_fails(tech):
-    """ABAB...: the first A and the last B swapped -> centroids more than a pitch apart."""
+def test_interdigitated_row_fails(tech):
+    """ABABABAB (the demo's ABBABAAB row drawn as ABAB): the x centroids one unit pitch
+    apart, y equal: FAIL in x alone."""
     b = PL.demo_cmp(tech)
-    a, bb = _unit(b, "cin", "A", 0), _unit(b, "cin", "B", 3)
-    a.trans, bb.trans = bb.trans, a.trans
+    arr = next(a for a in b.arrays if a.match.name == "cin")
+    pos = sorted((i.trans.disp.x, i) for i, m, _ in arr.insts if m != DUMMY)
+    xs = [x for x, _ in pos]
+    a_units = [i for i, m, _ in arr.insts if m == "A"]
+    b_units = [i for i, m, _ in arr.insts if m == "B"]
+    y = pos[0][1].trans.disp.y
+    for k, inst in enumerate(a_units):
+        inst.trans = kdb.Trans(xs[2 * k], y)
+    for k, inst in enumerate(b_units):
+        inst.trans = kdb.Trans(xs[2 * k + 1], y)
     b.flatten()
     g = CC.check(tech, b.ly, b.name).group("cin")
-    assert not g.passed and g.offset > g.pitch[0] + g.tol
+    assert not g.passed and g.offset_x > g.tol and g.offset_y < 1e-9, g.summary()
+    assert any("differ in x" in p for p in g.problems)
+
+
+def test_mirror_column_fails(tech):
+    """A mirror-symmetric column (the placer's fallback, one unit per member in two rows):
+    x equal, y a row pitch apart: FAIL in y alone."""
+    b = Block(tech, "pl_col", *PL.mos_layers(tech))
+    b.router.net("IA", "bias")
+    b.router.net("IB", "bias")
+    b.router.net("VSS", "supply")
+    u = PL.mos_unit(tech, b.ly, "nmos", 1.0, round(4 * tech.kit.lmin, 4), 4)
+    b.mos_array(Match("col", {"A": 1, "B": 1}, "symmetric", rows=2, cols=1), u,
+                {"A": {"D": "IA", "G": "IA", "S": "VSS"},
+                 "B": {"D": "IB", "G": "IA", "S": "VSS"}}, "VSS")
+    b.flatten()
+    g = CC.check(tech, b.ly, b.name).group("col")
+    assert not g.passed and g.offset_x < 1e-9 and g.offset_y > g.tol, g.summary()
+    assert any("group col: centroids of A and B differ in y by" in p for p in g.problems)
 
 
 def test_cap4_ring(tech):
@@ -290,3 +358,71 @@ def test_demo_signoff(tech, built, demo):
     assert d.passed, d.summary()
     v = lvs(tech.name, gds, name, sp, BUILD / tech.name / name / "lvs")
     assert v.passed, v.summary()
+
+
+# ------------------------------------------------------------------------------ the verdict
+def _units(pts: dict, grid_step=0.005):
+    """Unit tuples for centroid.judge: {member: [(x, y), ...]} (um)."""
+    return [(m, i, x, y, (1, 1), "cc2d", "none") for m, ps in pts.items()
+            for i, (x, y) in enumerate(ps)]
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_judge_tolerance_each_axis(axis, order):
+    """Two members of 2 units: a centroid offset of exactly the tolerance (grid / 4) on one
+    axis passes, a hair past fails naming that axis; the other axis stays 0. Either member
+    may carry the offset."""
+    grid = 0.005
+    tol = grid / 4
+    for d, ok in ((tol, True), (tol * 1.0001, False)):
+        off = [0.0, 0.0]
+        off[axis] = 2 * d                  # one unit moved by 2 d moves its member's mean by d
+        moved, still = order
+        pts = {moved: [(0.0 + off[0], 0.0 + off[1]), (2.0, 2.0)],
+               still: [(2.0, 0.0), (0.0, 2.0)]}
+        g = CC.judge("g", _units(pts), grid)
+        assert g.tol == tol
+        assert g.passed is ok, g.summary()
+        ax = "xy"[axis]
+        assert abs(getattr(g, f"offset_{ax}") - d) < 1e-12
+        assert getattr(g, f"offset_{'yx'[axis]}") == 0.0
+        if not ok:
+            assert any(f"differ in {ax} by" in p for p in g.problems), g.summary()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_judge_reports_the_largest_offset(order):
+    """Three members at unequal offsets, listed in either order: the reported offset per axis
+    is the largest pairwise one (not the least), and the message names that pair."""
+    base = {"A": [(0.0, 0.0), (4.0, 4.0)], "B": [(4.0, 0.0), (0.0, 4.0)],
+            "C": [(0.2, 0.0), (4.0, 4.6)]}          # C off by 0.1 in x, 0.3 in y
+    items = list(base.items()) if order == 0 else list(reversed(base.items()))
+    g = CC.judge("g", _units(dict(items)), 0.005)
+    assert abs(g.offset_x - 0.1) < 1e-9 and abs(g.offset_y - 0.3) < 1e-9, g.summary()
+    assert g.offset == g.offset_y
+    assert any("differ in y" in p and "C" in p for p in g.problems)
+
+
+def test_check_garbled_or_empty_input_fails(tech, tmp_path):
+    """A file that is no GDS, a missing file, an empty layout, a cell without tagged units and
+    a unit tag that cannot be parsed: each FAIL with the reason, never a pass."""
+    bad = tmp_path / "garbled.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbage" * 4)
+    for path, why in ((bad, "cannot read"), (tmp_path / "none.gds", "cannot read")):
+        rep = CC.check(tech, path, "x")
+        assert not rep.passed and any(why in p for p in rep.problems), rep.summary()
+    ly = kdb.Layout()
+    rep = CC.check(tech, ly)
+    assert not rep.passed and rep.problems
+    ly.create_cell("empty")
+    rep = CC.check(tech, ly, "empty")
+    assert not rep.passed and "no tagged units found" in rep.problems
+    b = PL.demo_mir12(tech)
+    b.flatten()
+    li = b.ly.layer(*tech.layer(tech.devices["nmos"]["diff"]))
+    sh = next(s for s in b.cell.shapes(li).each() if s.prop_id)
+    sh.set_property(CC.TAG_KEY, "icicle_unit group=m12 member")
+    rep = CC.check(tech, b.ly, b.name)
+    assert not rep.passed and any("unparsed tag field" in p for p in rep.problems)
+    assert CC.main(["--kit", tech.name, "--gds", str(bad), "--cell", "x"]) == 1

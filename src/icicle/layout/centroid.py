@@ -11,16 +11,22 @@ unit, the MIM top plate of a capacitor unit. Each tag is verified against the ge
   metal; position = centre of the plate AND bottom metal.
 
 Per group: each member's centroid (mean unit position) and spread (rms distance from its
-centroid). Tolerance (stated): ``tol = max(grid, 1 % of the smaller unit pitch)`` of the group.
+centroid). The verdict, whatever pattern the tag names:
 
-* cc1d / cc2d / cc2d_ring: all member centroids within tol of the group centre, and every
-  member point symmetric about it (each unit has a unit of the same member at the mirrored
-  place, within tol); cc2d_ring also needs the outer ring of cells to be dummies;
-* symmetric: x centroids within tol, every member mirror symmetric about the vertical axis;
-* interdigitated: centroids within one unit pitch (plus tol) of each other;
-* dummies (member ``dummy``): mirror symmetric like the pattern (about the vertical axis for
-  symmetric / interdigitated, point symmetric otherwise); the tag's ``dummy=ends`` scheme needs
-  a dummy at both ends of every row, ``dummy=ring`` (any pattern) an outer ring of dummies.
+* every member's centroid coincides with every other's in x and in y, each axis judged on
+  its own: ``|dx| <= tol`` and ``|dy| <= tol``. Units are drawn on the kit's grid, so a
+  common centroid drawn as planned is exact; one unit of a member with n units moved by one
+  grid step g moves that member's centroid by g / n. The tolerance is half that for the
+  largest member: ``tol = g / (2 n_max)``: any drawn displacement fails, float rounding
+  passes. (Two members of a single unit each cannot share a centroid: such a group
+  fails.)
+* the units of a group have one gate / plate shape and orientation;
+* dummies (member ``dummy``) lie point symmetric about the members' centre; the tag's
+  ``dummy=ends`` scheme needs a dummy at both ends of every row, ``dummy=ring`` (or the
+  pattern ``cc2d_ring``) an outer ring of dummies.
+
+A tag that cannot be parsed, a tag on the wrong geometry, a GDS that cannot be read or a
+cell without any tagged unit fails the check (never a pass).
 
 CLI: ``python3 -m icicle.layout.centroid --kit K --gds G --cell C`` (exit 1 on FAIL).
 """
@@ -44,9 +50,9 @@ class GroupResult:
     name: str
     pattern: str
     members: dict = field(default_factory=dict)   # member -> (cx, cy, spread, n) um
-    offset: float = 0.0                           # largest centroid offset (um)
-    tol: float = 0.0                              # geometric tolerance (grid / 1 % pitch)
-    limit: float = 0.0                            # offset limit applied (tol, + pitch if ABAB)
+    offset_x: float = 0.0                         # largest centroid offset in x (um)
+    offset_y: float = 0.0                         # largest centroid offset in y (um)
+    tol: float = 0.0                              # tolerance per axis: grid / (2 n_max)
     pitch: tuple = (0.0, 0.0)
     problems: list = field(default_factory=list)
 
@@ -54,10 +60,19 @@ class GroupResult:
     def passed(self) -> bool:
         return not self.problems
 
+    @property
+    def offset(self) -> float:
+        """The larger of the two axes' offsets (each is judged against tol on its own)."""
+        return max(self.offset_x, self.offset_y)
+
+    @property
+    def limit(self) -> float:
+        return self.tol
+
     def summary(self) -> str:
         s = (f"group {self.name} ({self.pattern}): {'PASS' if self.passed else 'FAIL'} "
-             f"offset {self.offset:.4f} um, limit {self.limit:.4f} um "
-             f"(pitch {self.pitch[0]:.3f} x {self.pitch[1]:.3f} um)")
+             f"offset x {self.offset_x:.5f} um, y {self.offset_y:.5f} um, tolerance "
+             f"{self.tol:.5f} um each (pitch {self.pitch[0]:.3f} x {self.pitch[1]:.3f} um)")
         for m, (x, y, sp, n) in sorted(self.members.items()):
             s += f"\n    {m}: {n} units, centroid ({x:.4f}, {y:.4f}) um, spread {sp:.3f} um"
         for p in self.problems:
@@ -69,7 +84,7 @@ class GroupResult:
 class CentroidReport:
     cell: str
     groups: list = field(default_factory=list)
-    problems: list = field(default_factory=list)  # tag / geometry problems
+    problems: list = field(default_factory=list)  # tag / geometry / input problems
 
     @property
     def passed(self) -> bool:
@@ -85,10 +100,29 @@ class CentroidReport:
         return "\n".join(lines)
 
 
-def _parse(tag: str):
+class TagError(ValueError):
+    pass
+
+
+def _parse(tag):
+    """The tag's fields, None for a property that is not a unit tag; TagError for a unit tag
+    that cannot be read (a field without '=', a missing group / member / index)."""
     if not isinstance(tag, str) or not tag.startswith("icicle_unit"):
         return None
-    return dict(kv.split("=", 1) for kv in tag.split()[1:])
+    out = {}
+    for kv in tag.split()[1:]:
+        if "=" not in kv:
+            raise TagError(f"unparsed tag field '{kv}' in '{tag}'")
+        k, v = kv.split("=", 1)
+        out[k] = v
+    miss = [k for k in ("group", "member", "index") if k not in out]
+    if miss:
+        raise TagError(f"tag '{tag}' lacks {', '.join(miss)}")
+    try:
+        int(out["index"])
+    except ValueError:
+        raise TagError(f"tag '{tag}': index is not a number") from None
+    return out
 
 
 def _pitch(vals, tolu):
@@ -97,29 +131,114 @@ def _pitch(vals, tolu):
     return min(d) if d else 0.0
 
 
+def judge(name: str, units: list, grid: float) -> GroupResult:
+    """The verdict on one group (module doc) from its units, each (member, index, x, y,
+    shape signature, pattern, dummy scheme), positions in um; grid the kit's grid (um)."""
+    pat = units[0][5]
+    g = GroupResult(name, pat)
+    g.pitch = (_pitch([u[2] for u in units], grid), _pitch([u[3] for u in units], grid))
+    sigs = {u[4] for u in units}
+    if len(sigs) > 1:
+        g.problems.append(f"units differ in gate/plate shape or orientation: {sorted(sigs)}")
+    real = [u for u in units if u[0] != "dummy"]
+    mem: dict = {}
+    for u in real:
+        mem.setdefault(u[0], []).append((u[2], u[3]))
+    if not mem:
+        g.tol = grid / 2
+        g.problems.append("no member units (dummies only)")
+        return g
+    g.tol = tol = grid / (2 * max(len(p) for p in mem.values()))
+    cx_all = sum(u[2] for u in real) / len(real)
+    cy_all = sum(u[3] for u in real) / len(real)
+    for m, pts in mem.items():
+        cx = sum(p[0] for p in pts) / len(pts)
+        cy = sum(p[1] for p in pts) / len(pts)
+        sp = math.sqrt(sum((p[0] - cx) ** 2 + (p[1] - cy) ** 2 for p in pts) / len(pts))
+        g.members[m] = (cx, cy, sp, len(pts))
+    if len(mem) < 2:
+        g.problems.append(f"one member only ({next(iter(mem))}): nothing to match")
+    names = sorted(mem)
+    for ax, k in (("x", 0), ("y", 1)):
+        offs = [(abs(g.members[a][k] - g.members[b][k]), a, b, g.members[a][k] - g.members[b][k])
+                for i, a in enumerate(names) for b in names[i + 1:]]
+        if not offs:
+            continue
+        d, a, b, dd = max(offs)
+        setattr(g, f"offset_{ax}", d)
+        if d > tol:
+            g.problems.append(f"group {name}: centroids of {a} and {b} differ in {ax} by "
+                              f"{dd:+.5f} um (tolerance {tol:.5f} um)")
+    # dummies: point symmetric about the members' centre, and where the scheme puts them
+    dum = [(u[2], u[3]) for u in units if u[0] == "dummy"]
+    for (x, y) in dum:
+        mx, my = 2 * cx_all - x, 2 * cy_all - y
+        if not any(abs(mx - p[0]) <= grid / 2 and abs(my - p[1]) <= grid / 2 for p in dum):
+            g.problems.append(f"dummies not symmetric: dummy at ({x:.3f}, {y:.3f}) has "
+                              f"no dummy at its mirror ({mx:.3f}, {my:.3f})")
+            break
+    if units[0][6] == "ends":
+        rows: dict = {}
+        for u in units:
+            key = next((k for k in rows if abs(k - u[3]) <= grid / 2), u[3])
+            rows.setdefault(key, []).append(u)
+        for y, row in sorted(rows.items()):
+            ends = (min(row, key=lambda u: u[2]), max(row, key=lambda u: u[2]))
+            bad = [u for u in ends if u[0] != "dummy"]
+            if bad:
+                g.problems.append(f"row at y {y:.3f} um: end unit {bad[0][0]}:"
+                                  f"{bad[0][1]} at x {bad[0][2]:.3f} is not a dummy")
+                break
+    if pat == "cc2d_ring" or units[0][6] == "ring":     # any pattern drawn in a ring
+        xs = [u[2] for u in units]
+        ys = [u[3] for u in units]
+        for u in real:
+            if min(abs(u[2] - min(xs)), abs(u[2] - max(xs)), abs(u[3] - min(ys)),
+                   abs(u[3] - max(ys))) <= grid / 2:
+                g.problems.append(f"unit {u[0]}:{u[1]} on the dummy ring")
+                break
+    return g
+
+
 def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
-    """Centroid check of every tagged group in `cell` of `layout` (GDS path or Layout)."""
+    """Centroid check of every tagged group in `cell` of `layout` (GDS path or Layout).
+    An unreadable GDS, a missing cell or an unparsed tag is a FAIL with the reason."""
     t = Tech(tech) if isinstance(tech, str) else tech
     if isinstance(layout, (str, Path)):
         ly = kdb.Layout()
-        ly.read(str(layout))
+        try:
+            if not Path(layout).is_file():
+                raise OSError("no such file")
+            ly.read(str(layout))
+        except Exception as e:      # noqa: BLE001 - any reader error is the verdict
+            rep = CentroidReport(cell or str(layout))
+            rep.problems.append(f"cannot read {layout}: {str(e).splitlines()[0] if str(e) else e}")
+            return rep
     else:
         ly = layout
-    top = ly.cell(cell) if cell else ly.top_cell()
+    top = ly.cell(cell) if cell else (ly.top_cell() if ly.cells() else None)
+    if top is None:
+        rep = CentroidReport(cell or "?")
+        rep.problems.append(f"no cell {cell}" if cell else "empty layout (no cell)")
+        return rep
     rep = CentroidReport(top.name)
     dbu = ly.dbu
     poly = kdb.Region(top.begin_shapes_rec(ly.layer(*t.layer("poly"))))
     mim_top = t.layer(t.mim["top"]) if t.mim else None
     mim_bot = kdb.Region(top.begin_shapes_rec(ly.layer(*t.layer(t.mim["bottom"])))) \
         if t.mim else kdb.Region()
-    units = {}      # group -> list of (member, index, x, y, signature, pattern)
+    units = {}      # group -> list of (member, index, x, y, signature, pattern, dummy)
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         it = top.begin_shapes_rec(li)
         while not it.at_end():
             sh = it.shape()
             if sh.prop_id:
-                tag = _parse(sh.property(TAG_KEY))
+                try:
+                    tag = _parse(sh.property(TAG_KEY))
+                except TagError as e:
+                    rep.problems.append(str(e))
+                    tag = None
                 if tag:
                     poly_ = sh.polygon.transformed(it.trans())
                     reg = kdb.Region(poly_)
@@ -140,7 +259,12 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
                         c = cap.bbox().center()
                         sig = (cap.bbox().width(), cap.bbox().height())
                     else:
-                        diff = t.layer(t.devices[tag.get("kind", "nmos")]["diff"])
+                        kind = tag.get("kind", "nmos")
+                        if kind not in t.devices:
+                            rep.problems.append(f"unit {where}: unknown kind '{kind}'")
+                            it.next()
+                            continue
+                        diff = t.layer(t.devices[kind]["diff"])
                         if lay != diff:
                             rep.problems.append(f"unit {where}: tag not on diffusion")
                             it.next()
@@ -167,89 +291,7 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
                          tag.get("pattern", "cc2d"), tag.get("dummy", "none")))
             it.next()
     for gname, us in sorted(units.items()):
-        pat = us[0][5]
-        g = GroupResult(gname, pat)
-        grid = t.grid
-        px = _pitch([u[2] for u in us], grid)
-        py = _pitch([u[3] for u in us], grid)
-        g.pitch = (px, py)
-        pitches = [p for p in (px, py) if p > 0]
-        g.tol = max(grid, 0.01 * min(pitches)) if pitches else grid
-        tol = g.tol
-        # ABAB leaves the members one pitch apart by construction: the limit says so
-        g.limit = tol + (max(px, py) if pat == "interdigitated" else 0.0)
-        sigs = {u[4] for u in us}
-        if len(sigs) > 1:
-            g.problems.append(f"units differ in gate/plate shape or orientation: {sorted(sigs)}")
-        real = [u for u in us if u[0] != "dummy"]
-        mem = {}
-        for u in real:
-            mem.setdefault(u[0], []).append((u[2], u[3]))
-        cx_all = sum(u[2] for u in real) / len(real)
-        cy_all = sum(u[3] for u in real) / len(real)
-        for m, pts in mem.items():
-            cx = sum(p[0] for p in pts) / len(pts)
-            cy = sum(p[1] for p in pts) / len(pts)
-            sp = math.sqrt(sum((p[0] - cx) ** 2 + (p[1] - cy) ** 2 for p in pts) / len(pts))
-            g.members[m] = (cx, cy, sp, len(pts))
-        names = sorted(mem)
-        offs = []
-        for i, a in enumerate(names):
-            for b in names[i + 1:]:
-                ax, ay = g.members[a][:2]
-                bx, by = g.members[b][:2]
-                if pat == "symmetric":
-                    offs.append((abs(ax - bx), a, b, ax - bx, 0.0))
-                else:
-                    offs.append((math.hypot(ax - bx, ay - by), a, b, ax - bx, ay - by))
-        if offs:
-            d, a, b, dx, dy = max(offs)
-            g.offset = d
-            lim = g.limit
-            if d > lim:
-                g.problems.append(f"centroids of {a} and {b} differ by {d:.4f} um "
-                                  f"(dx {dx:.4f}, dy {dy:.4f}) > tolerance {lim:.4f} um")
-        # symmetry of every member
-        if pat in ("cc1d", "cc2d", "cc2d_ring", "symmetric"):
-            for m, pts in mem.items():
-                for (x, y) in pts:
-                    mx, my = (2 * cx_all - x, y) if pat == "symmetric" else \
-                        (2 * cx_all - x, 2 * cy_all - y)
-                    if not any(abs(mx - p[0]) <= tol and abs(my - p[1]) <= tol for p in pts):
-                        g.problems.append(f"pattern not symmetric: {m} unit at ({x:.3f}, "
-                                          f"{y:.3f}) has no {m} unit at its mirror "
-                                          f"({mx:.3f}, {my:.3f})")
-                        break
-        # dummies: placed symmetrically like the members, and where the scheme puts them
-        dum = [(u[2], u[3]) for u in us if u[0] == "dummy"]
-        xmirror = pat in ("symmetric", "interdigitated")
-        for (x, y) in dum:
-            mx, my = (2 * cx_all - x, y) if xmirror else (2 * cx_all - x, 2 * cy_all - y)
-            if not any(abs(mx - p[0]) <= tol and abs(my - p[1]) <= tol for p in dum):
-                g.problems.append(f"dummies not symmetric: dummy at ({x:.3f}, {y:.3f}) has "
-                                  f"no dummy at its mirror ({mx:.3f}, {my:.3f})")
-                break
-        if us[0][6] == "ends":
-            rows: dict = {}
-            for u in us:
-                key = next((k for k in rows if abs(k - u[3]) <= tol), u[3])
-                rows.setdefault(key, []).append(u)
-            for y, row in sorted(rows.items()):
-                ends = (min(row, key=lambda u: u[2]), max(row, key=lambda u: u[2]))
-                bad = [u for u in ends if u[0] != "dummy"]
-                if bad:
-                    g.problems.append(f"row at y {y:.3f} um: end unit {bad[0][0]}:"
-                                      f"{bad[0][1]} at x {bad[0][2]:.3f} is not a dummy")
-                    break
-        if pat == "cc2d_ring" or us[0][6] == "ring":     # any pattern drawn in a ring
-            xs = [u[2] for u in us]
-            ys = [u[3] for u in us]
-            for u in real:
-                if min(abs(u[2] - min(xs)), abs(u[2] - max(xs)), abs(u[3] - min(ys)),
-                       abs(u[3] - max(ys))) <= tol:
-                    g.problems.append(f"unit {u[0]}:{u[1]} on the dummy ring")
-                    break
-        rep.groups.append(g)
+        rep.groups.append(judge(gname, us, t.grid))
     if not units:
         rep.problems.append("no tagged units found")
     return rep

@@ -3,18 +3,21 @@
 Matching constraints are data (:class:`Match`): a group name, its members with unit counts and
 the pattern wanted:
 
-* ``interdigitated`` - one row, ABAB (weighted round robin); centroids within one unit pitch;
-* ``cc1d``           - one row, ABBA / BAAB: point symmetric about the row centre;
-* ``cc2d``           - rows x cols, every member point symmetric about the array centre;
+* ``cc1d``           - one row, ABBA / BAAB;
+* ``cc2d``           - rows x cols: even counts in point-symmetric pairs of cells, the
+  members of odd count around a centred cyclic Latin square (:func:`pattern`);
 * ``cc2d_ring``      - ``cc2d`` inside a ring of dummy units (capacitor arrays);
-* ``symmetric``      - every member mirror symmetric about the vertical axis (pairs (r, c) and
-  (r, C-1-c)); x centroids equal.
+* ``symmetric``      - the fallback for a group that has no common centroid (members of one
+  unit): mirror symmetric about the vertical axis, x centroids equal, y not (the centroid
+  check fails it; a generator asks for it last).
+
+Each of cc1d, cc2d and cc2d_ring puts every member's centroid at the grid's centre in x and
+in y.
 
 :func:`pattern` turns a group into a grid (rows of member names, ``DUMMY`` for dummies). Pairs
 of symmetric cells are handed out by weighted round robin (the member with the largest share of
-its units still to place first) so that units of each member are spread over the array; a
-member with an odd count takes the centre cell (only one such member, and only if the grid has
-a centre). Cells left over are dummies. Gate orientation is uniform: every unit of an array is
+its units still to place first) so that units of each member are spread over the array; the
+members of odd count share the centred core. Cells left over are dummies. Gate orientation is uniform: every unit of an array is
 the same cell, placed without rotation or mirroring. Groups are placed relative to each other
 on one vertical symmetry axis (x = 0): differential halves are mirror images.
 
@@ -27,15 +30,15 @@ netlist only - ``purge_devices`` in its rfmos mapping - while its netgen flow ke
 no schematic can match both.)
 
 Differential nets are mirrored in x (spines at -x / +x) but their trunks are one track apart in
-y, not at the same y: in every pattern that matches (cc1d, cc2d, symmetric, interdigitated)
+y, not at the same y: in every pattern that matches (cc1d, cc2d)
 each member has units on both sides of the axis, so the trunk of INP must reach units right of
 the axis and the trunk of INN units left of it - both cross the axis in the same channel and
 cannot share one y. And the unit is never mirrored (uniform gate orientation), so its pin
 columns (S left, D right) are not mirror images either. Same-y mirrored trunks would need
 each half on its own side (no common centroid) or mirrored units (broken orientation rule).
 
-Blocks (demonstrations, one per kit): ``cmp`` (comparator pair ABAB interdigitated over
-symmetric pmos loads), ``mir12`` (1:2 mirror, symmetric BABBAB), ``cap4`` (2 x 2 cc2d MIM core
+Blocks (demonstrations, one per kit): ``cmp`` (comparator pair ABBA BAAB over pmos
+loads ABBA), ``mir12`` (1:2 mirror, BABBAB), ``cap4`` (2 x 2 cc2d MIM core
 in a dummy ring, 4 x 4), ``ota`` (diff pair 2x4 cc2d + 1:1 pmos mirror 2x4,
 routed), ``mirror`` (nmos mirror 1:2:4, 2x7 cc2d), ``caps`` (Cs:Ci = 1:4 as 5 + 20 units,
 cc2d in a dummy ring, 7x7) and ``dac`` (1:2:4 binary caps, 4x4 cc2d in a dummy ring, 6x6). Each block yields GDS, its generated subcircuit and tags that the
@@ -61,7 +64,7 @@ from .units import Unit, cap_unit, mos_unit, space, _even
 
 DUMMY = "~"
 TAG_KEY = 1                      # GDS property attribute carrying the unit tag
-PATTERNS = ("interdigitated", "cc1d", "cc2d", "cc2d_ring", "symmetric")
+PATTERNS = ("cc1d", "cc2d", "cc2d_ring", "symmetric")
 
 
 @dataclass
@@ -96,54 +99,100 @@ def _weighted(order_items, need: dict) -> list:
     return out
 
 
+def _core(s: int, symbols: list) -> list[list[str]]:
+    """s x s cyclic Latin square (row 0 bottom): cell (i, j) holds symbols[(j - i) mod s].
+    Every symbol sits once in each row and each column, so each one's centroid is the
+    square's centre in x and in y; symbols[0] fills the diagonal (a point-symmetric set) and
+    the mirror of symbol a is symbol -a."""
+    return [[symbols[(j - i) % s] for j in range(s)] for i in range(s)]
+
+
 def pattern(g: Match) -> list[list[str]]:
-    """Grid (row 0 = bottom) of member names for the group, DUMMY where a dummy goes."""
+    """Grid (row 0 = bottom) of member names for the group, DUMMY where a dummy goes.
+
+    Every member's centroid is the grid's centre in x and in y. Even counts go in
+    point-symmetric pairs of cells ((r, c) and (R-1-r, C-1-c)). The k members of odd count
+    share a centred core of s x s cells, s = k (k odd) or k + 1 (k even, the extra symbol a
+    dummy on the diagonal): a cyclic Latin square, each of them once per row and column of it
+    (:func:`_core`); each keeps its other units in pairs. One odd member: the centre cell
+    (s = 1). Two: A B / B A rows cannot hold their centroids together in y, the 3 x 3 core
+    can. The grid then needs an odd number of rows and columns, at least s of each."""
     mem = dict(g.members)
     n = sum(mem.values())
-    if g.pattern == "interdigitated":
-        return [_weighted(range(n), mem)]
     rows = g.rows or (1 if g.pattern == "cc1d" else (2 if n <= 16 else int(round(math.sqrt(n)))))
-    cols = g.cols or math.ceil(n / rows)
-    odd = [m for m, k in mem.items() if k % 2]
     if g.pattern == "symmetric":
-        centre = cols % 2 == 1
-        cells = [(r, c) for r in range(rows) for c in range((cols + 1) // 2)]
-        pairs = [((r, c), (r, cols - 1 - c)) for r, c in cells]
-        if len(odd) > (rows if centre else 0):
-            raise ValueError(f"group {g.name}: odd unit counts {odd} need centre-column cells")
-    else:
-        centre = rows % 2 == 1 and cols % 2 == 1
-        if len(odd) > (1 if centre else 0):
-            # try one more column to get a centre cell
-            if len(odd) == 1 and rows % 2 == 1 and not g.cols:
-                cols += 1
-                centre = True
-            else:
-                raise ValueError(f"group {g.name}: members {odd} have odd unit counts; a "
-                                 "common centroid needs even counts (or one odd member and an "
-                                 "odd x odd grid)")
-        allc = [(r, c) for r in range(rows) for c in range(cols)]
-        pairs, seen = [], set()
-        for r, c in allc:
-            if (r, c) in seen:
-                continue
+        return _mirror(g, rows)
+    odd = [m for m, k in mem.items() if k % 2]
+    s = 0 if not odd else (len(odd) if len(odd) % 2 else len(odd) + 1)
+    # the core's dummies (k even) take cells too
+    cols = g.cols or math.ceil((n + (s if odd and len(odd) % 2 == 0 else 0)) / rows)
+    if odd:
+        short = [m for m in odd if mem[m] < s]
+        if short:
+            raise ValueError(f"group {g.name}: members {short} have fewer than {s} units: "
+                             f"{len(odd)} members of odd count share a common centroid only "
+                             f"with {s} units each or more")
+        if cols % 2 == 0 and not g.cols and rows % 2 == 1:
+            cols += 1                       # one more column for a centred core
+        if rows % 2 == 0 or cols % 2 == 0 or rows < s or cols < s:
+            raise ValueError(f"group {g.name}: members {odd} have odd unit counts; their "
+                             f"common centroid needs an odd x odd grid of at least {s} x {s} "
+                             f"(a centred core), not {rows} x {cols}")
+    grid = [[None] * cols for _ in range(rows)]
+    if s:
+        r0, c0 = (rows - s) // 2, (cols - s) // 2
+        core = _core(s, ([] if len(odd) % 2 else [DUMMY]) + odd)
+        for i in range(s):
+            for j in range(s):
+                grid[r0 + i][c0 + j] = core[i][j]
+    pairs, seen = [], set()
+    for r in range(rows):
+        for c in range(cols):
             q = (rows - 1 - r, cols - 1 - c)
+            if grid[r][c] is not None or (r, c) in seen:
+                continue
+            if q == (r, c):                 # the centre cell of no odd member: a dummy
+                grid[r][c] = DUMMY
+                continue
             seen |= {(r, c), q}
             pairs.append(((r, c), q))
+    need = {m: (k - (s if m in odd else 0)) // 2 for m, k in mem.items()}
+    need = {m: v for m, v in need.items() if v}
+    if sum(need.values()) > len(pairs):
+        raise ValueError(f"group {g.name}: {n} units do not fit {rows} x {cols}")
+    for ((r, c), q), m in zip(pairs, _weighted(pairs, need) if need else [DUMMY] * len(pairs)):
+        grid[r][c] = m
+        grid[q[0]][q[1]] = m
+    if g.pattern == "cc2d_ring":
+        C = cols + 2
+        grid = [[DUMMY] * C] + [[DUMMY] + row + [DUMMY] for row in grid] + [[DUMMY] * C]
+    return grid
+
+
+def _mirror(g: Match, rows: int) -> list[list[str]]:
+    """The fallback for a group with no common centroid (members of a single unit): every
+    member mirror symmetric about the vertical axis, pairs (r, c) and (r, C-1-c), a member of
+    odd count on the centre column (two centre cells take a pair where the mirrored cells run
+    out). Its x centroids coincide, its y centroids do not where members sit in other rows:
+    the centroid check fails it."""
+    mem = dict(g.members)
+    n = sum(mem.values())
+    cols = g.cols or math.ceil(n / rows)
+    odd = [m for m, k in mem.items() if k % 2]
+    centre = cols % 2 == 1
+    cells = [(r, c) for r in range(rows) for c in range((cols + 1) // 2)]
+    pairs = [((r, c), (r, cols - 1 - c)) for r, c in cells]
+    if len(odd) > (rows if centre else 0):
+        raise ValueError(f"group {g.name}: odd unit counts {odd} need centre-column cells")
     grid = [[DUMMY] * cols for _ in range(rows)]
-    # centre cell(s) first for odd members
     single = [p for p in pairs if p[0] == p[1]]
     double = [p for p in pairs if p[0] != p[1]]
     need = {m: k // 2 for m, k in mem.items() if k // 2}
     for m in odd:
-        if not single:
-            raise ValueError(f"group {g.name}: no centre cell for odd member {m}")
         (r, c), _ = single.pop(0)
         grid[r][c] = m
     short = sum(need.values()) - len(double)
-    if short > 0 and g.pattern == "symmetric" and 2 * short <= len(single):
-        # a centre column cell is its own mirror: two of them take a member's pair where
-        # the mirrored cells run out (the member stays mirror symmetric)
+    if short > 0 and 2 * short <= len(single):
         for _ in range(short):
             m = max(need, key=lambda k: (need[k], -list(need).index(k)))
             need[m] -= 1
@@ -155,9 +204,6 @@ def pattern(g: Match) -> list[list[str]]:
     for ((r, c), q), m in zip(double, _weighted(double, need)):
         grid[r][c] = m
         grid[q[0]][q[1]] = m
-    if g.pattern == "cc2d_ring":
-        C = cols + 2
-        grid = [[DUMMY] * C] + [[DUMMY] + row + [DUMMY] for row in grid] + [[DUMMY] * C]
     return grid
 
 
@@ -510,8 +556,8 @@ def demo_dac(t: Tech, name="pl_dac") -> Block:
 
 
 def demo_cmp(t: Tech, name="pl_cmp") -> Block:
-    """Comparator input pair, interdigitated ABAB (4 + 4 units in one row, dummy at each end),
-    over symmetric pmos loads (2 + 2 units, ABBA mirror symmetric about the axis), routed."""
+    """Comparator input pair (4 + 4 units in one row, ABBABAAB, dummy at each end) over pmos
+    loads (2 + 2 units, ABBA), routed."""
     H, V = mos_layers(t)
     b = Block(t, name, H, V)
     r = b.router
@@ -522,10 +568,10 @@ def demo_cmp(t: Tech, name="pl_cmp") -> Block:
     r.net("VSS", "supply", "l")
     nu = mos_unit(t, b.ly, "nmos", 1.0, round(2 * t.kit.lmin, 4), 4)
     pu = mos_unit(t, b.ly, "pmos", 1.0, round(2 * t.kit.lmin, 4), 4)
-    b.mos_array(Match("cin", {"A": 4, "B": 4}, "interdigitated"), nu,
+    b.mos_array(Match("cin", {"A": 4, "B": 4}, "cc1d"), nu,
                 {"A": {"D": "OUTN", "G": "INP", "S": "TAIL"},
                  "B": {"D": "OUTP", "G": "INN", "S": "TAIL"}}, "VSS")
-    b.mos_array(Match("cld", {"A": 2, "B": 2}, "symmetric", rows=1, cols=4), pu,
+    b.mos_array(Match("cld", {"A": 2, "B": 2}, "cc1d"), pu,
                 {"A": {"D": "OUTN", "G": "OUTP", "S": "VDD"},
                  "B": {"D": "OUTP", "G": "OUTN", "S": "VDD"}}, "VDD", gap_y=1.0)
     b.route()
@@ -533,8 +579,7 @@ def demo_cmp(t: Tech, name="pl_cmp") -> Block:
 
 
 def demo_mir12(t: Tech, name="pl_mir12") -> Block:
-    """nmos current mirror 1:2 (2 + 4 units, one row, mirror symmetric BABBAB about the
-    axis, dummy at each end), routed."""
+    """nmos current mirror 1:2 (2 + 4 units, one row, BABBAB, dummy at each end), routed."""
     H, V = mos_layers(t)
     b = Block(t, name, H, V)
     r = b.router
@@ -542,7 +587,7 @@ def demo_mir12(t: Tech, name="pl_mir12") -> Block:
     r.net("IOUT", "bias")
     r.net("VSS", "supply")
     u = mos_unit(t, b.ly, "nmos", 1.0, round(4 * t.kit.lmin, 4), 4)
-    b.mos_array(Match("m12", {"A": 2, "B": 4}, "symmetric", rows=1, cols=6), u,
+    b.mos_array(Match("m12", {"A": 2, "B": 4}, "cc1d"), u,
                 {"A": {"D": "IREF", "G": "IREF", "S": "VSS"},
                  "B": {"D": "IOUT", "G": "IREF", "S": "VSS"}}, "VSS")
     b.route()

@@ -1,13 +1,17 @@
 """python3 -m icicle.layout.blocks --kit K [--design first|lean] --out build/<kit>/blocks/
 [--png docs/layout] [--blocks a,b] [--no-check] [--doc F]: GDS + spice per block, one grouped
 DRC run, LVS and centroid check per block, summary table (cell, devices, area um2, size, DRC,
-LVS, centroid with the matched groups). The lean design's summary (without timings) also goes
+LVS, centroid with the matched groups and their x / y offsets); a centroid failure the unmet
+list names by kit, block and group is printed with its entry and does not fail the run. The
+lean design's summary (without timings) also goes
 to docs/layout/<kit>-lean-blocks.txt unless --doc says otherwise ('' for none)."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
+
+import yaml
 
 from ... import ROOT
 from . import DESIGNS
@@ -51,7 +55,23 @@ def main(argv=None):
         f.parent.mkdir(parents=True, exist_ok=True)
         f.write_text(table(a.kit, res, timing=False, title=f"{a.design} design blocks") + "\n")
         print(f"summary: {f}")
-    return 0 if all(r["drc"] and r["lvs"] and r["centroid"] for r in res.values()) else 1
+    # a centroid failure on the unmet list (an entry naming the kit, block and group) is
+    # printed with its entry and does not stop the main job; any other failure does
+    entries = yaml.safe_load((ROOT / "spec" / "unmet.yaml").read_text())["entries"]
+    listed = {(blk, g): e["id"] for e in entries if e.get("kit") == a.kit
+              for blk, gs in (e.get("groups") or {}).items() for g in gs}
+    ok_cen = True
+    for name, r in res.items():
+        bad = [g.name for g in r["centroid_report"].groups if not g.passed]
+        if r["centroid"]:
+            continue
+        unl = [g for g in bad if (name, g) not in listed] + r["centroid_report"].problems
+        if unl or not bad:
+            ok_cen = False
+        else:
+            print(f"{name}: centroid FAIL in groups {', '.join(bad)}: on the unmet list "
+                  f"({', '.join(sorted({listed[(name, g)] for g in bad}))})")
+    return 0 if ok_cen and all(r["drc"] and r["lvs"] for r in res.values()) else 1
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ gridded maze router on metal2 (vertical) / metal3 (horizontal).
 * units of one kind and body net share one tap ring (the substrate / well tie, within
   latch-up distance: rows at most ROW_MAX wide); the identical devices of a matched group
   (same kind, W, L, body) are an array of split units in their region: common centroid
-  (cc1d ABBA, cc2d) where the unit counts allow it, else mirror symmetric, rows at most
+  (cc1d ABBA, cc2d; odd counts around a centred Latin core), rows at most
   ARRAY_MAX wide, tagged for the centroid check;
 * pins: a via from the pin's bar to metal2 and a short metal2 stub to the nearest free grid
   node; every drawn metal2 / metal3 shape reserves the grid nodes a different net may not use
@@ -21,7 +21,7 @@ gridded maze router on metal2 (vertical) / metal3 (horizontal).
   (metal3, labelled) sits on the block boundary;
 * MIM capacitors in bands above, each with a bottom-plate tab and a top-metal strip brought
   down to metal3 on a grid node; the plates of a matched group (same plate) are an array
-  (cc2d or mirror symmetric, uniform pitch, tagged), arrays side by side;
+  (cc2d, uniform pitch, tagged), arrays side by side;
 * opt-in for nets whose capacitance matters (a high-impedance output, a plate's switched
   node): the devices on them in small rings between the others and the plates beside
   (near_caps), and the other nets kept off their neighbour tracks (short_nets).
@@ -708,7 +708,9 @@ NEAR_COST = 1.5             # short_nets: history price of a node next to one (h
                             # sent the other nets, and the short nets, on longer detours)
 NEAR_ROW = 8.0              # um: row width of the near_caps regions (a narrow column)
 CAP_ROW_MAX = 80.0          # um: widest row of MIM plates (no latch-up distance to keep)
-PATTERN_ORDER = ("cc1d", "cc2d", "symmetric", "interdigitated")
+# placer.pattern: a common centroid in x and y first; 'symmetric' (x only: the centroid check
+# fails it) only for a group that has none (a member of a single unit)
+PATTERN_ORDER = ("cc1d", "cc2d", "symmetric")
 
 
 SPLIT_ERR = 0.002            # rounding errors of W below this count as equal (LVS
@@ -752,10 +754,9 @@ def _array_plan(name: str, counts: dict, upitch: int, t: Tech, patterns=PATTERN_
     rpitch = rpitch or upitch
     for pat in patterns:
         best = None
-        rows_c = (1,) if pat in ("cc1d", "interdigitated") else range(1, n + 1)
+        rows_c = (1,) if pat == "cc1d" else range(1, n + 1)
         for rows in rows_c:
-            m = Match(name, dict(counts), pat, rows=rows if pat not in ("interdigitated",)
-                      else None)
+            m = Match(name, dict(counts), pat, rows=rows)
             try:
                 grid = pattern(m)
             except ValueError:
@@ -806,10 +807,10 @@ def _dense_array(t: Tech, b: "Compact", nm: str, ds: list, gap_rows: int):
     """(unit, Match, grid) for a matched set whose devices have parallel copies: the members'
     fingers, each as wide as the netlist's (W/nf: a copy drawn as the mirror legs' replica
     is), grouped into units of nf_u fingers, nf_u a divisor of every member's finger count.
-    A common centroid (cc1d, cc2d: linear gradients cancel both ways) wherever one exists,
-    else a mirror-symmetric array, one of a single unit per member (all on the axis: no
-    gradient cancels along it) last; the most compact (the shortest longer side) of those.
-    None for single copies (the split search draws those)."""
+    A common centroid in x and y (cc1d, cc2d: linear gradients cancel both ways; odd unit
+    counts share a centred Latin core, placer.pattern), the most compact (the shortest longer
+    side, then the fewest empty cells). None for single copies (the split search draws
+    those) or where no finger grouping has a common centroid."""
     a, p = ds[0], b.g.p
     if all(d.m == 1 for d in ds):
         return None
@@ -831,13 +832,13 @@ def _dense_array(t: Tech, b: "Compact", nm: str, ds: list, gap_rows: int):
         upitch = math.ceil((u.bbox.width() + b.gx) / p) * p
         rpitch = u.bbox.height() + max(b.gx, p * (1 + gap_rows))
         mem = {n: f // nfu for n, f in fingers.items()}
-        for pat in ("cc1d", "cc2d", "symmetric"):
+        for pat in ("cc1d", "cc2d"):
             plan = _array_plan(nm, mem, upitch, t, (pat,), rpitch=rpitch, lu=lu)
             if plan is None:
                 continue
             grid = plan[1]
-            rank = 0 if pat != "symmetric" else (1 if min(mem.values()) > 1 else 2)
-            key = (rank, max(len(grid[0]) * upitch, len(grid) * rpitch))
+            key = (max(len(grid[0]) * upitch, len(grid) * rpitch),
+                   sum(row.count(DUMMY) for row in grid))
             if best is None or key < best[0]:
                 best = (key, (u,) + plan)
     return best[1] if best else None
@@ -1013,7 +1014,7 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
     keys = [k for k in keys if not k[2]]
     gap = t.du(REGION_GAP)
     caps = [d for d in devs if d.kind == "cap"]
-    cblocks = _cap_blocks(b, t, caps, cap_grids or {}) if caps else []
+    cblocks = _cap_blocks(b, t, caps, cap_grids or {}, caps_beside) if caps else []
     cw, ch = _cap_size(b, cblocks) if cblocks else (0, 0)
     lead = gap + b.cap_lead() if cblocks else 0
 
@@ -1207,7 +1208,8 @@ def _lu_plans(b: "Compact", t: Tech, kind: str, body: str, items: list, rw: floa
                      f"(latch-up limit {lim + 0.5:.1f} um) however it is split")
 
 
-def _cap_blocks(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None):
+def _cap_blocks(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = None,
+                beside: bool = False):
     """The cap bands, [(rows of (device, plate, member) | None, column pitch, array |
     None)], placed by :func:`_caps`: each matched group of one plate size is an array (rows
     of its pattern, uniform column pitch, tagged); arrays side by side, the unmatched plates
@@ -1254,7 +1256,7 @@ def _cap_blocks(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = 
         pr = P.mim_cap(t, b.ly, w, l)
         pitch = b.cap_pitch(pr)
         mem = {d.name: d.m for d in ds}
-        plan = _array_plan(gname, mem, pitch, t, ("cc2d", "symmetric", "interdigitated"),
+        plan = _array_plan(gname, mem, pitch, t, ("cc2d", "symmetric"),
                            rpitch=b.cap_band(pr), wmax=CAP_ROW_MAX)
         if plan is None:
             raise ValueError(f"cap group {gname}: no matched arrangement")
@@ -1268,7 +1270,8 @@ def _cap_blocks(b: "Compact", t: Tech, caps: list[Device], grids: dict | None = 
     if free:
         per = [(d, P.mim_cap(t, b.ly, d.w, d.l), None) for d in free for _ in range(d.m)]
         pitch = max(b.cap_pitch(it[1]) for it in per)
-        ncol = max(1, min(len(per), t.du(CAP_ROW_MAX) // pitch))
+        # beside the devices: one column (the band stands as tall as the device rings)
+        ncol = 1 if beside else max(1, min(len(per), t.du(CAP_ROW_MAX) // pitch))
         blocks.append(([per[i:i + ncol] for i in range(0, len(per), ncol)], pitch, None))
     return blocks
 

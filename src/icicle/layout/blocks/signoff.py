@@ -125,6 +125,13 @@ def table(kit: str, res: dict, timing: bool = True, title: str = "blocks") -> st
     lines.append(f"DRC: the kit's decks, one run over all blocks grouped in one GDS (cell "
                  f"{GROUP_CELL}){'*' if timing else ''}; LVS: the kit's flows and the size "
                  "census; centroid: the matched groups read back from the layout")
+    lines.append("centroid offsets (largest between two members' centroids, each axis judged "
+                 "on its own against the tolerance, grid / (2 x the most units of a member)):")
+    for r in res.values():
+        for g in r["centroid_report"].groups:
+            lines.append(f"  {r['cell']:14s} {g.name:10s} {g.pattern:10s} x {g.offset_x:9.5f} "
+                         f"um  y {g.offset_y:9.5f} um  tolerance {g.tol:.5f} um  "
+                         f"{'pass' if g.passed else 'FAIL'}")
     d = next(iter(res.values()))["drc_report"]
     if not d.passed:
         lines.append(d.summary())
