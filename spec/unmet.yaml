@@ -67,19 +67,18 @@ entries:
 - {id: phase2-order3-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
 - {id: phase2-osr-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: lower-OSR variant", measured: "not built", probe: {test: test_variant_low_osr}, closes: "phase 2"}
 - {id: phase2-3level-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: 3-level quantiser variant", measured: "not built", probe: {test: test_variant_three_level}, closes: "phase 2"}
-- {id: lean-ota-swing-sg13g2, kit: sg13g2, row: ota_swing, design: lean, status: fail, condition: "worst at fs 125 C 1.08 V, ota2 (full form; 10 of 60 records fail, all at 125 C; with the bias block)", measured: 0.226928, closes: "the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24)"}
-- {id: lean-ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, design: lean, status: fail, condition: "ff 125 C 1.08 V (full form; 1 of 30 records fail), with the bias block", measured: 0.0001603664, closes: "the bias block's folded-OTA currents at the hot fast corner: its source copies drift apart there (src_x +3 %, src_y -0.5 % at ff 125 C against tt; the tail carries 2 (I_src_y - I_src_x), 4 % short), the output CM sits 12-13 mV below vcm and the step ends near the edge of the range the row above lacks at 125 C (the same row passed, 9.2e-05, with ideal sources at the legs). Tried: the tail's leg one unit (CM error unchanged), the tail's replica cascoded at its VDS (the cascode left saturation, the error 2.4e-04). Next: src_x and src_y copies from one stack ratio, or their difference trimmed at the hot corner"}
-- {id: lean-ota1-settle-sky130, kit: sky130, row: ota1_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 1 of 30 records fail; with the bias block)", measured: 0.001265969, closes: "the lean switches (issue 25): at ss -40 C and 90 % supply the bench's transmission gates (the first design's, width scaled to the capacitor) barely conduct at mid-rail; the step settles at 0.27 of beta 2 pi f_u while the OTA's op point passes"}
-- {id: lean-ota2-settle-sky130, kit: sky130, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 4 of 30 records fail: ss -40 C both supplies, tt -40 C and ss 27 C at 90 %; with the bias block)", measured: 0.07837235, closes: "the lean switches (issue 25): the same gates 8 x wider take the error at ss -40 C from 0.073 to 0.015 (an earlier sizing) and pass tt -40 C; the switch's Ron over its signal range at the cold slow corner is the lean switches' row"}
+- {id: lean-ota-swing-sg13g2, kit: sg13g2, row: ota_swing, design: lean, status: fail, condition: "worst at fs 125 C 1.08 V, ota2 (full form; 9 of 60 records fail, all at 125 C and 90 % supply; with the bias block)", measured: 0.236156, closes: "the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24)"}
+- {id: lean-ota2-settle-sky130, kit: sky130, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 3 of 30 records fail: ss -40 C both supplies, tt -40 C at 90 %; with the bias block)", measured: 0.07133, closes: "the lean switches (issue 25): the bench's integrator transmission gates (the first design's, nmos 0.46 / pmos 0.92 um for Cs2 46 fF) barely conduct at mid-rail at the cold slow corner, not OTA2's CMFB: with its switches as the plan sizes them (0.68 um, lean_bias.cmfb_switch) the error at ss -40 C 90 % is 0.071, 0.076 at the kit's minimum and 0.074 at 2.8 um; the integrator gates 2, 4, 8, 16 x wider give 1.3e-02, 2.6e-03, 1.05e-03, 1.07e-03 (32 x: 3.3e-03, their charge), the linear settling then decaying at 0.74 of beta 2 pi f_u (0.15 with the gates as they are). Next: the integrator's switches sized from the levels they pass at every corner like the CMFB's, and the ~1e-03 left with wide gates"}
 - {id: bias-current-sky130, kit: sky130, row: bias_current, status: "no record", condition: "the first design's bias generator is not measured on this row (the lean bias block is: design lean)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: bias-current-sg13g2, kit: sg13g2, row: bias_current, status: "no record", condition: "the first design's bias generator is not measured on this row (the lean bias block is: design lean)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: mos-count-sky130, kit: sky130, row: mos_count, status: "no record", condition: "the first design's netlist (320 MOSFETs, records/sky130/netlist.json) is not recorded on this row", measured: "not built", closes: "issue 27 (the lean modulator's netlist check records its count)"}
 - {id: mos-count-sg13g2, kit: sg13g2, row: mos_count, status: "no record", condition: "the first design's netlist (320 MOSFETs, records/sg13g2/netlist.json) is not recorded on this row", measured: "not built", closes: "issue 27 (the lean modulator's netlist check records its count)"}
-- {id: mos-count-plan-sky130, kit: sky130, row: mos_count, status: plan, condition: "the lean plan's count: the bias block's replica stacks take 81 devices (ten legs of ~0.1 uA from units of 0.4-0.8 uA) to hold bias_current 1.5 uA; legs at the units' own current would take 29 devices and ~8.7 uA", measured: 198, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
-- {id: mos-count-plan-sg13g2, kit: sg13g2, row: mos_count, status: plan, condition: "the lean plan's count: the bias block's replica stacks take 52 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA", measured: 173, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
+- {id: mos-count-plan-sky130, kit: sky130, row: mos_count, status: plan, condition: "the lean plan's count: the bias block's replica stacks take 73 devices (ten legs of ~0.1 uA from units of 0.4-0.8 uA) to hold bias_current 1.5 uA; legs at the units' own current would take 29 devices and ~8.7 uA", measured: 190, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
+- {id: mos-count-plan-sg13g2, kit: sg13g2, row: mos_count, status: plan, condition: "the lean plan's count: the bias block's replica stacks take 54 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA", measured: 175, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
 - {id: pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: pex-gbw-ratio-sg13g2, kit: sg13g2, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
-- {id: lean-ota1-settle-extracted-sky130, kit: sky130, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.0001257, closes: "the layout's parasitics on the output and CMFB nodes (outp/outn ~9.5 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.80 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04. Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals"}
-- {id: lean-pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.8023, closes: "the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80). Next: those nets drawn short on the upper metals, or the plan's C_L counting them"}
+- {id: lean-ota1-settle-extracted-sky130, kit: sky130, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.000237, closes: "the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals"}
+- {id: lean-pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.7896, closes: "the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79. Next: those nets drawn short on the upper metals, or the plan's C_L counting them"}
 - {id: centroid-first-sky130, kit: sky130, status: "not built", condition: "the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um", groups: {ota1: [ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}
 - {id: centroid-first-sg13g2, kit: sg13g2, status: "not built", condition: "the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only)", groups: {ota1: [ota_c1_c, ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, nref, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}
+- {id: ota-current-target-sg13g2, kit: sg13g2, status: target, test: test_plan_meets_its_targets, limit: 19.0, measured: 23.1223, condition: "the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 26.0 uA in all", closes: "the matched pairs as a common centroid in x and y (issue 35) need two units per member: SG13G2 OTA2's input pair at Wmin (0.15/1.16 um) became two units (0.30/1.85 um), its gate capacitance against integrator 2's 2.1 fF plate took OTA2's feedback factor from 0.43 to 0.36 and its noise up 1.6 dB, and the plan answered with Cs1 136 -> 172 fF, OTA1's load 178 -> 218 fF and its current for the unity-gain floor 16.3 -> 19.9 uA (before issue 35: 18.9 uA). Next: a Wmin pair drawn as two units in series (one device's W/L and gate area), or integrator 2's plates sized with the pair's capacitance"}

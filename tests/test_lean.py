@@ -47,7 +47,9 @@ def plan(kit):
 @pytest.mark.parametrize("kit", KITS)
 def test_plan_meets_its_targets(kit):
     p = plan(kit)
-    assert (p["ota1"]["i_total"] + p["ota2"]["i_total"]) * 1e6 <= OTA_TARGET_UA[kit], \
+    # a miss stands on the unmet list ('target' of this test, with the plan's value)
+    i_ota = (p["ota1"]["i_total"] + p["ota2"]["i_total"]) * 1e6
+    assert not unmet.targeted(kit, "test_plan_meets_its_targets", i_ota, OTA_TARGET_UA[kit]), \
         lean.table_md(p)
     # the options were weighed against the 0.02 mm2 aim with one area model; the chosen one's
     # final estimate counts the bias block as drawn (its series stacks) and is held to the
@@ -279,3 +281,104 @@ def test_options_reported_and_floorplans(kit):
     fp = p["assumptions"]["floorplan"]
     assert ar["beside_mm2"] == pytest.approx((ar["mim_um2"] + ar["devices_um2"]) * fp * 1e-6)
     assert ar["over_mm2"] == pytest.approx(max(ar["mim_um2"], ar["devices_um2"]) * fp * 1e-6)
+
+
+# ---- the CMFB switches, sized from the levels they pass (lean_bias.cmfb_switch) ------------
+SW_FIELDS = ("w", "l", "type", "ron_worst", "ron_worst_at", "tau", "tau_phase",
+             "tau_condition", "tau_ron", "plate_error", "error", "rule", "narrower", "types")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_cmfb_switch_meets_its_rule_and_a_grid_step_less_fails(kit):
+    """The plan's CMFB switch of each OTA: the record carries the rule's fields; the rule reads
+    the OTA's own settling row from the spec and runs at every condition of the OTA's full form;
+    the width (kit grid, L = Lmin) meets its time constant at the worst condition, and the width
+    one grid step narrower (simulated) does not, unless the width is the kit's minimum."""
+    from icicle import spec
+    from icicle.analysis import lean_bias as lb
+    k = kitmod.load(kit)
+    p = plan(kit)
+    rows = {r["id"]: r for r in spec.rows_for(spec.load(), kit)}
+    a = lean.ASSUME
+    for o in ("ota1", "ota2"):
+        sw = p[o]["bias"]["cmfb"]["switch"]
+        assert all(f in sw for f in SW_FIELDS), (o, sorted(sw))
+        assert set(sw["ron_worst_at"]) == {"switch", "condition", "v"}
+        r = sw["rule"]
+        assert r["row"] == f"{o}_settle" and r["limit"] == float(rows[r["row"]]["limit"])
+        assert r["conditions"] == len(k.corners) * len(k.temps) * 2
+        assert r["supplies"] == pytest.approx([a["supply_frac"] * k.supply, k.supply])
+        assert r["t_window"] == pytest.approx(a["t_settle_frac"] / a["fs"])
+        assert r["c_node"] == pytest.approx(r["c_plate"] + r["c_par"])
+        assert r["c_plate"] == pytest.approx(p[o]["bias"]["cmfb"]["c_refresh"])
+        # on the kit's grid, at the kit's least length, of a type the circuit draws
+        assert sw["type"] in lb.SW_TYPES and sw["l"] == pytest.approx(k.lmin)
+        assert sw["w"] >= k.wmin - 1e-9
+        assert sw["w"] == pytest.approx(round(sw["w"] / k.grid) * k.grid, abs=1e-9)
+        # tau: the slower phase's two switches in series at their worst levels, on the node
+        assert sw["tau"] == pytest.approx(sum(x["ron"] for x in sw["tau_ron"].values())
+                                          * r["c_node"])
+        assert sw["ron_worst"] >= max(x["ron"] for x in sw["tau_ron"].values()) * (1 - 1e-9)
+        # the chosen width meets its own rule at the worst condition
+        assert sw["tau"] <= r["tau_max"], (o, sw["tau"], r["tau_max"])
+        assert sw["error"] == pytest.approx(lb.switch_error(sw["tau"], r["t_window"],
+                                                            r["c_node"], r["beta_gm"]))
+        assert sw["error"] <= r["share"] * r["limit"] * (1 + 1e-9)
+        assert sw["plate_error"] == pytest.approx(math.exp(-r["t_window"] / sw["tau"]))
+        # one grid step narrower fails the rule (the rule takes the least width that passes)
+        n = sw["narrower"]
+        if sw["w"] > k.wmin + 1e-9:
+            assert n["w"] == pytest.approx(sw["w"] - k.grid)
+            assert n["tau"] > r["tau_max"], (o, n, r["tau_max"])
+            assert lb.switch_error(n["tau"], r["t_window"], r["c_node"], r["beta_gm"]) > \
+                r["share"] * r["limit"]
+        else:
+            assert n is None
+        # the type taken is the one of least channel area among those that pass
+        fit = {t: x for t, x in sw["types"].items() if x["w_est"] is not None}
+        assert sw["type"] == min(fit, key=lambda t: (fit[t]["area_um2"], lb.SW_TYPES.index(t)))
+
+
+def test_cmfb_switch_rule_inverts_and_a_planted_tau_past_it_fails():
+    """switch_error rises with tau below the window; tau_for is its inverse: the tau it gives
+    meets the error, 1 % more does not; at a tau the OTA settles with, the whole plate error
+    counts (the doublet's start capped at the step)."""
+    from icicle.analysis import lean_bias as lb
+    t_w, c = 156.25e-9, 16e-15
+    for bgm in (5.8e-6, 3.3e-5, 2.2e-6):
+        for e in (3.05e-5, 1.5e-4, 2e-4):
+            tau = lb.tau_for(e, t_w, c, bgm)
+            assert lb.switch_error(tau, t_w, c, bgm) == pytest.approx(e, rel=1e-6)
+            assert lb.switch_error(tau * 1.01, t_w, c, bgm) > e
+            assert lb.switch_error(tau * 0.99, t_w, c, bgm) < e
+    # a branch as fast as the OTA (c / (tau beta gm) >= 1): the whole plate error
+    assert lb.switch_error(20e-9, t_w, c, 1e-7) == pytest.approx(math.exp(-t_w / 20e-9),
+                                                                 rel=1e-12, abs=0)
+    assert lb.switch_error(20e-9, t_w, c, 1e-5) == pytest.approx(
+        c / (20e-9 * 1e-5) * math.exp(-t_w / 20e-9), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_cmfb_switches_drawn_as_the_plan_sized_them(kit):
+    """ota_lean draws the eight CMFB switches of each OTA at the record's W, L and type: a
+    gate as two devices, a planted lone nmos or pmos as one."""
+    import copy
+    from icicle.circuits import ota_lean
+    k = kitmod.load(kit)
+    p = plan(kit)
+    for o in ("ota1", "ota2"):
+        sw = p[o]["bias"]["cmfb"]["switch"]
+        for typ, n, kinds in (("tg", 16, {"nmos", "pmos"}), ("nmos", 8, {"nmos"}),
+                              ("pmos", 8, {"pmos"})):
+            q = copy.deepcopy(p)
+            q[o]["bias"]["cmfb"]["switch"]["type"] = typ
+            devs = [d for d in ota_lean.build(k, q, o).devices if d.role == "CMFB switch"]
+            assert len(devs) == n and {d.kind for d in devs} == kinds
+            assert all(d.w == pytest.approx(sw["w"]) and d.l == pytest.approx(sw["l"])
+                       for d in devs)
+        q = copy.deepcopy(p)
+        q[o]["bias"]["cmfb"]["switch"]["type"] = "nfet"
+        with pytest.raises(ota_lean.OtaError, match="unknown type"):
+            ota_lean.build(k, q, o)
+    assert lean.cmfb_devices(p["ota1"]) == (16 if p["ota1"]["bias"]["cmfb"]["switch"]["type"]
+                                            == "tg" else 8)

@@ -440,3 +440,26 @@ def test_fresh_holds_each_view_to_its_own_entries(bare):
 def test_table_names_a_view_beside_the_design(state):
     t = unmet.table([_lean_entry(measured=11.79, view=VIEW)], ROWS).splitlines()
     assert t[-1].startswith(f"| sky130 | ota1-gbw-lean-sky130 | {ROW} | lean (extracted) | fail |")
+
+
+def test_target_entries(state):
+    """unmet.targeted: a value at its target passes unlisted, a hair past fails unlisted and
+    passes listed with that value; a listed entry whose value meets the target is stale, one
+    whose measured or target moved is flagged; a malformed 'target' entry fails the check."""
+    e = {"id": "t-x", "kit": "sky130", "status": "target", "test": "test_t", "limit": 10.0,
+         "measured": 10.001, "closes": "-"}
+    assert unmet.targeted("sky130", "test_t", 10.0, 10.0, entries=[]) == []
+    assert unmet.targeted("sky130", "test_t", 10.001, 10.0, entries=[])
+    assert unmet.targeted("sky130", "test_t", 10.001, 10.0, entries=[e]) == []
+    assert any("stale" in x for x in unmet.targeted("sky130", "test_t", 10.0, 10.0,
+                                                     entries=[e]))
+    assert any("says measured" in x for x in unmet.targeted("sky130", "test_t", 12.0, 10.0,
+                                                            entries=[e]))
+    assert any("says target" in x for x in unmet.targeted("sky130", "test_t", 10.001, 9.0,
+                                                          entries=[e]))
+    # another kit's or another test's entry does not cover it
+    assert unmet.targeted("sg13g2", "test_t", 10.001, 10.0, entries=[e])
+    assert unmet.targeted("sky130", "test_u", 10.001, 10.0, entries=[e])
+    bad = dict(e, measured="high")
+    errs = run(state, entries=state["entries"] + [bad])
+    assert any("status 'target' needs" in x for x in errs), errs

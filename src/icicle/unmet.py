@@ -13,6 +13,10 @@ An entry is one of:
   plan       a figure of the lean plan (build/<kit>/analysis/lean.json: its estimate of a spec
              row) that misses the row's limit; `measured` is the plan's value. The tests that
              make the plan hold it to the list (`planned()`), not the committed records
+  target     a test's own target (an issue's aim, not a spec row: `test` names the test, `limit`
+             the target, `measured` the value) that the design misses; the test holds its
+             value to the entry (`targeted()`): a miss not listed fails, a listed one that
+             now meets its target or whose value moved is stale
   not built  a cell, view, fault, variant or CI run the statement of work asks for, not built yet; `probe` says
              how the check sees it being built: {test: NAME} (a test function of that name
              exists), {make: TARGET} (the Makefile has the target) or {match: {field: value}}
@@ -51,7 +55,7 @@ from . import spec
 from .sim import measured
 
 UNMET = ROOT / "spec" / "unmet.yaml"
-STATUSES = ("fail", "no record", "corners", "plan", "not built")
+STATUSES = ("fail", "no record", "corners", "plan", "target", "not built")
 KITS = tuple(kitmod.available())      # every kit folder under kits/
 
 
@@ -238,6 +242,12 @@ def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
         if e.get("kit") not in kits:
             errs.append(f"entry {eid}: unknown kit '{e.get('kit')}' (have {list(kits)})")
             continue
+        if e["status"] == "target":
+            if not (e.get("test") and isinstance(e.get("limit"), (int, float))
+                    and isinstance(e.get("measured"), (int, float))):
+                errs.append(f"entry {eid}: status 'target' needs 'test', 'limit' and "
+                            "'measured' (numbers)")
+            continue
         if e["status"] != "not built" and not e.get("row"):
             errs.append(f"entry {eid}: status '{e['status']}' needs the spec row it stands for")
         if e["status"] == "plan" and not isinstance(e.get("measured"), (int, float)):
@@ -331,6 +341,31 @@ def planned(kit_name: str, evaluated: list[dict], entries: list[dict] | None = N
     given = {r["id"] for r in evaluated}
     out += [f"entry {e['id']}: the plan gives no figure of {rid}" for rid, e in listed.items()
             if rid not in given]
+    return out
+
+
+def targeted(kit_name: str, test: str, value: float, target: float,
+             entries: list[dict] | None = None) -> list[str]:
+    """A test's value against its own target (`value <= target`) and the list: a miss must
+    stand on the list ('target' of that test and kit, `measured` the value within 0.5 %,
+    `limit` the target); a listed one that now meets its target is stale."""
+    entries = load() if entries is None else entries
+    es = [e for e in entries if e["kit"] == kit_name and e["status"] == "target"
+          and e.get("test") == test]
+    ok = value <= target
+    if not es:
+        return [] if ok else [f"{test} ({kit_name}): {value:.4g} misses its target "
+                              f"{target:.4g}, not on the list"]
+    e = es[0]
+    if ok:
+        return [f"entry {e['id']}: stale, {test} meets its target now ({value:.4g} <= "
+                f"{target:.4g}): take it off the list"]
+    out = []
+    if abs(float(e["limit"]) - target) > 1e-12 * max(1.0, abs(target)):
+        out.append(f"entry {e['id']}: says target {e['limit']!r}, the test holds {target:.4g}")
+    if abs(float(e["measured"]) - value) > 5e-3 * abs(value) + 1e-12:
+        out.append(f"entry {e['id']}: says measured {e['measured']!r}, the test measures "
+                   f"{value:.4g}")
     return out
 
 

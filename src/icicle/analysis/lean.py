@@ -255,7 +255,10 @@ def size_matched(name: str, fit: dict, veff_op: float, lmin: float, wmin: float,
                  i_d: float) -> dict:
     """A device of a matched pair carrying i_d at op-point Veff veff_op, length l (the
     statement of work's rule, held here on the op-point Veff: Veff in [0.15, 0.25] V, L >=
-    1.5 Lmin); a device too narrow for wmin is lengthened and sized again at its new L."""
+    1.5 Lmin); a device narrower than lean_bias.MATCHED_UNITS x wmin is lengthened and sized again at
+    its new L: the layout draws each member of a pair as a common centroid in x and y, which
+    needs at least two units per member (a single unit's centroid is the unit itself)."""
+    wmin = lean_bias.MATCHED_UNITS * wmin
     if not (MATCHED_VEFF[0] - 1e-9 <= veff_op <= MATCHED_VEFF[1] + 1e-9):
         raise PlanError(f"device {name}: matched pair Veff {veff_op:.3f} V outside "
                         f"[{MATCHED_VEFF[0]}, {MATCHED_VEFF[1]}] V")
@@ -1146,6 +1149,8 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
         c["bias"] = p["bias_block"]["i_total"]
         c["total"] = sum(c[k] for k in ("OTA1", "OTA2", "bias", "comparator", "clock"))
         p["mos"]["bias"] = p["bias_block"]["n_mos"]
+        # the OTAs with their CMFB switches as sized (lean_bias.cmfb_switch)
+        p["mos"].update({k: v for k, v in mos_count(p["design"]).items() if k in ("OTA1", "OTA2")})
         p["mos"]["total"] = sum(v for k, v in p["mos"].items() if k != "total")
         p["area"] = area(kit, p["design"], p["mos"], p["bias_block"]["stacks"])
         finish(p)
@@ -1198,7 +1203,7 @@ def bias_and_range(kit, F: dict, pol: dict, p: dict) -> str | None:
         o = p[w]
         o["bias"] = b = lean_bias.size(kit, F, o, pol, ASSUME, p["design"]["ccm"],
                                        ROOT / "build" / kit.name / "analysis" / "levels" / w,
-                                       kit.supply, leg_current(kit.name, p))
+                                       kit.supply, leg_current(kit.name, p), which=w)
         slow, nom = "/".join(ASSUME["slow"]), "/".join(ASSUME["nominal"])
         held = [x for n, x in b["levels"].items() if n in ("vbcx", "vbcy")]
         o.setdefault("swing_stack", o["swing"])
@@ -1340,11 +1345,18 @@ def caps(kit, d: dict) -> dict:
     return units
 
 
+def cmfb_devices(o: dict) -> int:
+    """MOSFETs of an OTA's CMFB switches: 8 switches of the type its bias record sized
+    (lean_bias.cmfb_switch: a gate is two devices, a lone device one), else the assumption."""
+    sw = o.get("bias", {}).get("cmfb", {}).get("switch")
+    return 8 * (2 if sw["type"] == "tg" else 1) if sw else ASSUME["cmfb_switches"]
+
+
 def mos_count(d: dict) -> dict:
     a = ASSUME
     caps_mos = 4 if d["cmfb_mos"] else 0          # CMFB sense + refresh as MOS gate caps
-    c = {"OTA1": d["ota1"]["n_mos"] + a["cmfb_switches"] + caps_mos,
-         "OTA2": d["ota2"]["n_mos"] + a["cmfb_switches"] + caps_mos,
+    c = {"OTA1": d["ota1"]["n_mos"] + cmfb_devices(d["ota1"]) + caps_mos,
+         "OTA2": d["ota2"]["n_mos"] + cmfb_devices(d["ota2"]) + caps_mos,
          "bias": 3 + 2 * _n_outputs(d)}
     c.update(a["mos_digital"])
     c["total"] = sum(c.values())
@@ -1516,6 +1528,24 @@ def table_md(p: dict) -> str:
                  f" x {fl.get('margin', 1):g}, lowest ft {_u(fl.get('ft_min', 0), 'MHz', 1e-6)} at "
                  f"{fl.get('ft_min_at', '-')}); range with its bias levels {o['swing']:.3f} V "
                  f"(the stack's {o.get('swing_stack', o['swing']):.3f} V); levels: {lv or '-'}.")
+        sw = (b.get("cmfb") or {}).get("switch") or {}
+        if "rule" in sw:
+            r = sw["rule"]
+            at = sw["ron_worst_at"]
+            alt = ", ".join(f"{t} {x['w_est']:g} um" if x["w_est"] else f"{t} none ({x['why']})"
+                            for t, x in sw["types"].items())
+            L.append(f"{k.upper()} CMFB switches (lean_bias.cmfb_switch, {r['conditions']} "
+                     f"conditions): {sw['type']} W/L {sw['w']:g}/{sw['l']:g} um "
+                     f"({sw['channel_x_min']:g} x Wmin); worst Ron {sw['ron_worst'] / 1e3:.0f} kOhm "
+                     f"({at['switch']} at {at['v']:.3f} V, {at['condition']}); tau "
+                     f"{sw['tau'] * 1e9:.1f} ns ({sw['tau_phase']}, {sw['tau_condition']}) on "
+                     f"{r['c_node'] * 1e15:.1f} fF (plate {r['c_plate'] * 1e15:.1f} + "
+                     f"{r['c_par'] * 1e15:.0f}), <= {r['tau_max'] * 1e9:.1f} ns: plate error "
+                     f"{sw['plate_error']:.2e}, in the output {sw['error']:.2e} <= "
+                     f"{r['share']:g} x {r['row']} {r['limit']:g}"
+                     + (f"; {sw['narrower']['w']:g} um gives {sw['narrower']['tau'] * 1e9:.2f} ns"
+                        if sw.get("narrower") else "; the kit's minimum width")
+                     + f"; each type's width by the ladder: {alt}.")
     c = p["currents"]
     L += ["", "| current | value |", "|---|---|"]
     L += [f"| {k} | {v * 1e6:.2f} uA |" for k, v in c.items() if k not in ("total",

@@ -38,6 +38,40 @@ comes from here, so the circuit never calls into the analysis.
   device's length comes from simulation (benches/device/mos_tb-level.spice) at ss 125 C, tt
   27 C and ff -40 C: the least that keeps every held device the model's saturation voltage +
   v_sat_margin above at each corner, and the plan's VDS at the slow corner.
+* The CMFB switches (:func:`cmfb_switch`) are sized from the levels they pass, by
+  simulation (benches/device/tg_tb-ron.spice: Ron = 1 mV / I of each switch, swept over the
+  passed level from vss to the supply, with the tail's replica at its leg current giving vbt;
+  one deck per corner, every temperature and both supplies of the OTA's full form, so 30
+  conditions).  Per side sw1 passes vcm (the output CM target, the middle of the plan's
+  range) and sw3 the output anywhere in that range (both on r1), sw2 passes vbt and sw4 cms,
+  vbt within the cmfb_error row's limit (both on r2).  In each phase two of them sit in
+  series with the refresh plate (phi1 sw1 + sw2, phi2 sw3 + sw4), each at the worst level it
+  passes: tau = (Ron_a + Ron_b)(C_plate + C_SW_PAR), the worst over phases and conditions
+  (C_SW_PAR 7 fF: the r1 / r2 nets of SKY130's extracted OTA1).  On the output (phi2) the
+  plate and its switches are a series R-C branch: a pole-zero doublet whose slow part decays
+  with tau and starts at 1 / (R beta gm) of the step (the branch current through the closed
+  loop's output impedance; the OTA's least beta gm over its phases and corners), so the
+  error it leaves at the end of the settling window t_w (0.4 T) is min(1, C / (tau beta gm))
+  exp(-t_w / tau) (:func:`switch_error`); it is held to SW_SHARE (1/4) of the OTA's settling
+  row (ota1_settle / ota2_settle, read from the spec).  A transmission gate, a lone nmos and
+  a lone pmos are each swept on a ladder of widths (1 .. 64 Wmin, L = Lmin: a longer switch
+  needs W in proportion to L for the same Ron, so a channel area and injected charge growing
+  with L^2); the type of least channel area that meets the rule is taken (a lone device only
+  where the levels it passes let it conduct at every condition: at the cold slow corner and
+  90 % supply the mid-range output leaves a lone pmos short on both kits, a lone nmos on
+  SKY130 within 64 Wmin and on SG13G2 below ~20 x the gate's width; the plan report lists
+  each type's width), and its width is the least on the kit's grid that meets
+  it (the next grid step narrower is simulated and fails; tau against W is not monotonic on
+  the grid's scale, the models' width bins).  Measured on SKY130's OTA1 (integrator bench,
+  ss -40 C, 90 % supply): the minimum gate leaves 1.27e-3 (its Ron reaches 3 MOhm at
+  mid-range); 0.84-1.375 um give 5.8-8.1e-5.  Width costs at the hot corners: the switches'
+  diffusion leakage (tens of pA per um at 125 C, from the rails into r2 and cms) shifts the
+  output CM by ~I T / C_plate and the charge each edge injects grows with W: SKY130's OTA1 at
+  ss 125 C 90 % gives 4.7e-5 at 0.42 um, 6.2e-5 at 1.0, 6.6e-5 at 1.115 and 7.5e-5 at 1.375
+  um; SG13G2's OTA2 at ff 125 C 90 % (2.1 fF plates) 3.2e-4 at 0.15 um and 4.5e-4 at 0.195
+  um (an earlier SG13G2 OTA1: 1.6e-4 at 0.15, 3.8e-4 at 0.26, 1.0e-3 at 0.5 um).  So the
+  rule takes the least width that meets it, not a margin above it; it pairs each condition's
+  worst Ron with the OTA's least beta gm (at the hot corners), so it errs wide.
 * The bias block (:func:`block`) feeds every leg from the one reference pin: the reference
   into an nmos diode, a master copy into a pmos diode, and per output a copy of the other
   type.
@@ -63,6 +97,8 @@ def vdsat_op(fit: dict, l: float, veff: float) -> float:
     c1, c0 = tab[min(tab, key=lambda s: abs(math.log(float(s) / l)))]
     return c1 * veff + c0
 
+MATCHED_UNITS = 2         # a matched device's fewest units (lean.size_matched makes it wide
+#                           enough): the layout's common centroid in x and y needs two per member
 RAIL = {"nmos": "vss", "pmos": "vdd"}
 NODE = {"src_y": "vbsy", "src_x": "vbsx", "tail": "vbt"}      # a mirror leg's output node
 
@@ -185,6 +221,253 @@ def _level_job(kit, corner: tuple, legs: list[dict], vdd: float) -> ng.Job:
                   subs={"PRINTS": "\n".join(prints)})
 
 
+# ---- the CMFB switches: sized from the levels they pass, by simulation (module doc) -----------
+SW_BENCH = ROOT / "benches" / "device" / "tg_tb-ron.spice"
+SW_DV = 1e-3              # V across a switch under test (Ron = SW_DV / I: the triode's origin)
+SW_STEP = 0.005           # V, step of the passed level from vss to the supply
+SW_LADDER = (1, 2, 4, 8, 16, 32, 64)   # widths (x Wmin) of the first sweep
+SW_POINTS = 12            # widths per confirming sweep, evenly inside the bracket
+N_SW_ROUNDS = 4           # confirming sweeps at most (a bracket of up to 13^4 grid steps)
+SW_TYPES = ("tg", "nmos", "pmos")
+# the refresh plate's node capacitance beside the plate (parasitic allowance): the
+# extracted SKY130 OTA1 carries ~7 fF on each of r1, r2 (the switches' junctions and the
+# routing; icicle.sim.ota_lean_pex), more than the plan's 5 fF routing per node
+C_SW_PAR = 7e-15
+# the share of the OTA's settling row (ota<n>_settle) the refresh plate's own settling may take
+# at the end of the window
+SW_SHARE = 0.25
+
+
+def _switch_job(kit, corner: str, temps: list[float], widths: list[float], l: float,
+                tail: dict, supplies: list[float]) -> ng.Job:
+    """benches/device/tg_tb-ron.spice at one corner, every temperature and supply in one run
+    (`option temp` between them: the models load once): per width a transmission gate, a
+    lone nmos and a lone pmos, each Vr<type><q> SW_DV below the swept node; the tail's
+    replica (tail: {kind, i, rep}) as a diode; per temperature i and supply j the replica's
+    output vbt<i>_<j> and ron<i>_<j>.txt (the swept level, then each switch's current,
+    SW_TYPES order per width)."""
+    lines = ["* CMFB switches under test and the tail's replica (lean_bias.switch_sim)"]
+    cols = []
+    for q, w in enumerate(widths):
+        for t in SW_TYPES:
+            far = f"{t}{q}"
+            if t in ("tg", "nmos"):
+                lines.append(kit.mos(f"{t}{q}n", "nmos", "pin", "vdd", far, "vss", w=w, l=l))
+            if t in ("tg", "pmos"):
+                lines.append(kit.mos(f"{t}{q}p", "pmos", "pin", "vss", far, "vdd", w=w, l=l))
+            lines.append(f"Vr{far} pin {far} {SW_DV:g}")
+            cols.append(f"i(vr{far})")
+    k, rep = tail["kind"], tail["rep"]
+    lines.append(f"It vdd vt {tail['i']:.6g}" if k == "nmos" else f"It vt vss {tail['i']:.6g}")
+    lines += stack_lines(kit, "rt", k, "vt", "vt", RAIL[k], rep["w"], rep["l"], rep["ns"])
+    runs = []
+    for i, t in enumerate(temps):
+        runs.append(f"option temp = {t:g}")
+        for j, v in enumerate(supplies):
+            runs += [f"alter vdd dc = {v:.6g}", "op", f"let vbt{i}_{j} = v(vt)",
+                     f"print vbt{i}_{j}", f"dc vp 0 {v:.6g} {SW_STEP:g}",
+                     f"wrdata ron{i}_{j}.txt {' '.join(cols)}"]
+    return ng.Job(name=corner, bench=SW_BENCH, kit=kit, corner=corner, temp=float(temps[0]),
+                  params={"vdd": f"{supplies[-1]:.6g}"},
+                  includes={"dut.inc": "\n".join(lines) + "\n"},
+                  subs={"RUNS": "\n".join(runs)})
+
+
+def switch_sim(kit, widths: list[float], l: float, tail: dict, supplies: list[float],
+               workdir: Path) -> dict:
+    """The switches of widths (um, length l) and the tail's replica at every corner and
+    temperature of the kit, each supply: {(corner, temp, j): {'vbt': V, 'v': levels,
+    'ron': {(type, width): Ron per level}}} (one deck per corner)."""
+    temps = [float(t) for t in kit.temps]
+    jobs = [_switch_job(kit, c, temps, widths, l, tail, supplies) for c in kit.corners]
+    res = ng.run_many(jobs, Path(workdir), progress=False)
+    out = {}
+    for c, r in zip(kit.corners, res):
+        for i, t in enumerate(temps):
+            for j in range(len(supplies)):
+                a = np.loadtxt(r.dir / f"ron{i}_{j}.txt", skiprows=1, ndmin=2)
+                ron = {}
+                for q, w in enumerate(widths):
+                    for m, typ in enumerate(SW_TYPES):
+                        cur = np.abs(a[:, 1 + q * len(SW_TYPES) + m])
+                        ron[(typ, w)] = SW_DV / np.maximum(cur, 1e-30)
+                out[(c, f"{t:g}", j)] = {"vbt": r[f"vbt{i}_{j}"], "v": a[:, 0], "ron": ron}
+    return out
+
+
+def _ron_max(v: np.ndarray, ron: np.ndarray, lo: float, hi: float) -> tuple[float, float]:
+    """The largest Ron over the passed levels lo..hi (the sweep's points inside, and both ends
+    interpolated in log Ron): (Ron, the level)."""
+    lr = np.log(ron)
+    xs = np.concatenate([[lo, hi], v[(v > lo) & (v < hi)]])
+    ys = np.interp(xs, v, lr)
+    i = int(np.argmax(ys))
+    return float(np.exp(ys[i])), float(xs[i])
+
+
+def _width_for(pts: dict, tau_max: float, kit) -> float:
+    """The least width on the kit's grid (>= Wmin) at which tau reaches tau_max, from the
+    simulated points {W: tau}: log tau against log W between the nearest points either side
+    (the two nearest passing or failing ones where none brackets it), rounded up."""
+    ws = sorted(pts)
+    hi = [w for w in ws if pts[w] <= tau_max]
+    lo = [w for w in ws if pts[w] > tau_max]
+    if hi and not lo:
+        return round(kit.wmin, 6) if hi[0] <= kit.wmin else hi[0]
+    a, b = ((lo[-1], hi[0]) if hi and lo else (lo[-2], lo[-1]) if len(lo) > 1 else (ws[0], ws[0]))
+    if a == b:
+        return round(a, 6)
+    x0, x1, y0, y1 = math.log(a), math.log(b), math.log(pts[a]), math.log(pts[b])
+    w = math.exp(x0 + (math.log(tau_max) - y0) * (x1 - x0) / (y1 - y0))
+    g = kit.grid
+    return round(max(kit.wmin, math.ceil(w / g - 1e-6) * g), 6)
+
+
+def switch_levels(cm: dict, vdd: float, vbt: float, cm_err: float) -> dict:
+    """The levels each CMFB switch passes at supply vdd (ota_lean: sw1 r1-vcm and sw2 r2-vbt
+    on phi1, sw3 r1-out and sw4 r2-cms on phi2): vcm the output CM target, out anywhere in the
+    plan's range (cm: above_vss .. vdd - below_vdd), vbt the tail's reference, cms = vbt +
+    (output CM - vcm) within the cmfb_error row's cm_err: {switch: (lo, hi)}."""
+    lo, hi = cm["above_vss"], vdd - cm["below_vdd"]
+    vcm = (lo + hi) / 2
+    return {"sw1": (vcm, vcm), "sw2": (vbt, vbt), "sw3": (lo, hi),
+            "sw4": (vbt - cm_err, vbt + cm_err)}
+
+
+PHASES = {"phi1": ("sw1", "sw2"), "phi2": ("sw3", "sw4")}
+
+
+def switch_tau(sim: dict, t: str, w: float, cm: dict, supplies: list[float], cm_err: float,
+               c_node: float) -> dict:
+    """The refresh plate's time constant with switches of type t and width w: per phase the
+    two switches in series with the plate (their Ron at the worst level each passes) times
+    the plate and its node capacitance c_node; the worst over every corner, temperature and
+    supply.  {'tau', 'phase', 'cond', 'r': {switch: (Ron, level)}, 'worst': the largest single
+    Ron {switch, ron, v, cond}}."""
+    best, worst = None, None
+    for (c, tmp, j), x in sim.items():
+        lv = switch_levels(cm, supplies[j], x["vbt"], cm_err)
+        r = {s: _ron_max(x["v"], x["ron"][(t, w)], *lv[s]) for s in lv}
+        cond = f"{c}/{tmp}/{supplies[j]:.4g}"
+        for ph, (a, b) in PHASES.items():
+            tau = (r[a][0] + r[b][0]) * c_node
+            if best is None or tau > best["tau"]:
+                best = {"tau": tau, "phase": ph, "cond": cond,
+                        "r": {s: r[s] for s in (a, b)}, "vbt": x["vbt"]}
+        s = max(r, key=lambda k: r[k][0])
+        if worst is None or r[s][0] > worst["ron"]:
+            worst = {"switch": s, "ron": r[s][0], "v": r[s][1], "cond": cond}
+    best["worst"] = worst
+    return best
+
+
+def switch_error(tau: float, t_win: float, c_node: float, beta_gm: float) -> float:
+    """The OTA's settling error the refresh plate leaves at the end of the window (module
+    doc): the plate and its switches are a series R-C branch on the output (R = tau /
+    c_node), a pole-zero doublet whose slow part decays with tau and starts at 1 / (R beta gm)
+    of the step (the branch current V / R through the closed loop's output impedance 1 /
+    (beta gm)), at most the whole step: min(1, c_node / (tau beta gm)) exp(-t_win / tau)."""
+    return min(1.0, c_node / (tau * beta_gm)) * math.exp(-t_win / tau)
+
+
+def tau_for(e_max: float, t_win: float, c_node: float, beta_gm: float) -> float:
+    """The largest tau whose switch_error is e_max (the error rises with tau below t_win):
+    bisection in log tau, a fixed 60 halvings between t_win / 1e4 and t_win."""
+    lo, hi = math.log(t_win * 1e-4), math.log(t_win)
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if switch_error(math.exp(mid), t_win, c_node, beta_gm) > e_max:
+            hi = mid
+        else:
+            lo = mid
+    return math.exp(lo)
+
+
+def cmfb_switch(kit, tail: dict, cm: dict, c_plate: float, beta_gm: float, assume: dict,
+                limit: float, workdir: Path, row: str = "ota1_settle") -> dict:
+    """The CMFB switches' type and width (module doc): the least width on the kit's grid at
+    Lmin whose refresh-plate time constant tau (switch_tau: both switches of the slower phase
+    in series, at the worst level each passes, at every corner, temperature and supply) keeps
+    the error it leaves in the OTA's output (switch_error; beta_gm: the OTA's least beta gm)
+    at the end of the plan's settling window within SW_SHARE x limit (the OTA's settling
+    row).  Each type (transmission gate, lone nmos, lone pmos) is swept on a ladder of widths;
+    a type that passes is interpolated to its width (log tau against log W), the type of least
+    channel area taken (a gate counts both devices), and its width found on the grid by sweeps
+    inside the ladder's bracket (SW_POINTS widths each, N_SW_ROUNDS at most): the least
+    simulated width that passes, the grid step below it simulated and failing."""
+    g, wmin, l = kit.grid, kit.wmin, kit.lmin
+    supplies = [assume["supply_frac"] * kit.supply, kit.supply]
+    from .. import spec
+    rows = {r["id"]: r for r in spec.rows_for(spec.load(), kit.name)}
+    cm_err = float(rows["cmfb_error"]["limit"]) * 1e-3 if "cmfb_error" in rows else 0.0
+    t_win = assume["t_settle_frac"] / assume["fs"]
+    e_max = SW_SHARE * limit
+    c_node = c_plate + C_SW_PAR
+    tau_max = tau_for(e_max, t_win, c_node, beta_gm)
+    wd = Path(workdir)
+    ladder = [_snap(kit, k * wmin) for k in SW_LADDER]
+    sim = switch_sim(kit, ladder, l, tail, supplies, wd / "ladder")
+    types, pts = {}, {}
+    for t in SW_TYPES:
+        taus = [switch_tau(sim, t, w, cm, supplies, cm_err, c_node)["tau"] for w in ladder]
+        pts[t] = dict(zip(ladder, taus))
+        if min(taus) > tau_max:
+            types[t] = {"w_est": None, "tau_ladder": {str(w): x for w, x in pts[t].items()},
+                        "why": f"tau {min(taus) * 1e9:.3g} ns at {ladder[-1]} um > "
+                               f"{tau_max * 1e9:.3g} ns"}
+            continue
+        w_est = _width_for(pts[t], tau_max, kit)
+        types[t] = {"w_est": w_est, "tau_ladder": {str(w): x for w, x in pts[t].items()},
+                    "area_um2": (2 if t == "tg" else 1) * w_est * l}
+    fit = [t for t in SW_TYPES if types[t]["w_est"] is not None]
+    if not fit:
+        raise BiasPlanError(f"CMFB switch: no type meets tau <= {tau_max * 1e9:.3g} ns up to "
+                            f"{ladder[-1]} um ({'; '.join(types[t]['why'] for t in SW_TYPES)})")
+    # the least channel area; a gate before a lone device at equal area (its two devices'
+    # injected charges are of opposite sign)
+    typ = min(fit, key=lambda t: (types[t]["area_um2"], SW_TYPES.index(t)))
+    # the crossing on the grid: the ladder's least passing width and the failing one below
+    # it bracket it; each sweep puts up to SW_POINTS widths evenly inside the bracket (tau
+    # against W is not monotonic on the grid's scale: the models' width bins)
+    tc = {w: switch_tau(sim, typ, w, cm, supplies, cm_err, c_node) for w in ladder}
+    hi = min(w for w in ladder if tc[w]["tau"] <= tau_max)
+    lo = max((w for w in ladder if w < hi), default=None)
+    rounds = []
+    for it in range(N_SW_ROUNDS):
+        if lo is None or hi - lo <= g * 1.5:
+            break
+        n = int(round((hi - lo) / g)) - 1          # grid widths inside the bracket
+        m = min(n, SW_POINTS)
+        ks = sorted({round(1 + q * (n - 1) / max(m - 1, 1)) for q in range(m)})
+        ws = [round(lo + k * g, 6) for k in ks]
+        sim_c = switch_sim(kit, ws, l, tail, supplies, wd / f"confirm{it}")
+        tc.update({x: switch_tau(sim_c, typ, x, cm, supplies, cm_err, c_node) for x in ws})
+        rounds.append({str(x): tc[x]["tau"] for x in ws})
+        hi = min([x for x in ws if tc[x]["tau"] <= tau_max] + [hi])
+        lo = max(x for x in [lo] + ws if x < hi)
+    else:
+        if hi - lo > g * 1.5:
+            raise BiasPlanError(f"CMFB switch: the {typ} width not resolved to the grid in "
+                                f"{N_SW_ROUNDS} sweeps ({lo} .. {hi} um)")
+    w = hi
+    x = tc[w]
+    narrower = round(w - g, 6)
+    return {"w": w, "l": l, "type": typ,
+            "ron_worst": x["worst"]["ron"],
+            "ron_worst_at": {"switch": x["worst"]["switch"], "condition": x["worst"]["cond"],
+                             "v": round(x["worst"]["v"], 4)},
+            "tau": x["tau"], "tau_phase": x["phase"], "tau_condition": x["cond"],
+            "tau_ron": {s: {"ron": r, "v": round(v, 4)} for s, (r, v) in x["r"].items()},
+            "plate_error": math.exp(-t_win / x["tau"]),
+            "error": switch_error(x["tau"], t_win, c_node, beta_gm),
+            "rule": {"row": row, "limit": limit, "share": SW_SHARE, "error_max": e_max,
+                     "t_window": t_win, "c_plate": c_plate, "c_par": C_SW_PAR,
+                     "c_node": c_node, "beta_gm": beta_gm, "tau_max": tau_max,
+                     "cm_err": cm_err, "supplies": supplies, "conditions": len(sim)},
+            "narrower": ({"w": narrower, "tau": tc[narrower]["tau"]} if w > wmin else None),
+            "types": types, "rounds": rounds, "channel_x_min": round(w / wmin, 3)}
+
+
 def _snap(kit, x: float) -> float:
     g = kit.grid
     return round(round(x / g) * g, 6)
@@ -215,12 +498,13 @@ def _units(w: float, n: int, kit) -> float:
 
 
 def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
-         workdir: Path, vdd: float, i_leg: float) -> dict:
-    """Bias legs, levels and CMFB of one planned OTA (p_ota: lean.size_ota's record), each
-    leg about i_leg.  Every device a leg copies is drawn as n units of the replica's width
+         workdir: Path, vdd: float, i_leg: float, which: str = "ota1") -> dict:
+    """Bias legs, levels and CMFB of one planned OTA `which` (p_ota: lean.size_ota's record),
+    each leg about i_leg.  Every device a leg copies is drawn as n units of the replica's width
     (the OTA's device m = n, its replica a stack of those units): a replica of another width
     does not track (narrow-width threshold).  The levels' triode lengths come from simulation
-    at three corners (module doc)."""
+    at three corners, the CMFB switches from simulation at every corner, temperature and
+    supply of the OTA's full form (module doc)."""
     nom, slow = tuple(assume["nominal"]), tuple(assume["slow"])
     f_sl = F[slow]
     X, Y = pol["input"], pol["load"]
@@ -252,7 +536,9 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     # replica stack needs
     units = {}
     for r, d in devs.items():
-        n = max(1, min(int(d["w"] / wmin + 1e-9), math.ceil(d["id"] / I_UNIT_AIM)))
+        # a matched device at least MATCHED_UNITS units (its width allows it: size_matched)
+        n = max(MATCHED_UNITS if d.get("matched") else 1,
+                min(int(d["w"] / wmin + 1e-9), math.ceil(d["id"] / I_UNIT_AIM)))
         units[r] = {"n": n, "w": _units(d["w"], n, kit)}
     legs = {}
     for src in [x for x in ("src_y", "src_x", "tail") if x in devs]:
@@ -370,17 +656,29 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     outputs = {n_: {"kind": o["kind"], "i": o["i"],
                     "v": {"/".join(c): float(res[c][j]["level"]) for c in CORNERS}}
                for j, (n_, o) in enumerate(outs)}
-    # ---- CMFB: a minimum plate senses and refreshes on each output, TG switches
+    # ---- the output CM target: the middle of the plan's range at any supply
+    below = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "nmos")
+    above = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "pmos")
+    # ---- CMFB: a minimum plate senses and refreshes on each output; its switches sized from
+    # the levels they pass, by simulation at every condition of the OTA's full form (module doc)
     dt = devs["tail"]
     cg = cgg(F[nom][kind["tail"]], dt["w"], dt["l"])
     side = kit.plate_sides()[0]
     n_plate = max(1, round(ccm / kit.cap_value(side, side)))
+    from .. import spec
+    row = f"{which}_settle"
+    lim = next(float(r["limit"]) for r in spec.rows_for(spec.load(), kit.name) if r["id"] == row)
+    # the OTA's least beta gm: its phases' least feedback factor, gm at its slowest corner (gm
+    # follows the plan's unity-gain frequency over the corners at a fixed load)
+    ft = p_ota["ft_corners"]
+    beta_gm = (min(ph["beta"] for ph in p_ota["phases"]) * p_ota["gm"] * min(ft.values())
+               / ft["/".join(nom)])
+    lt = legs["tail"]
+    sw = cmfb_switch(kit, {"kind": lt["kind"], "i": lt["i"], "rep": lt["src"]},
+                     {"above_vss": below, "below_vdd": above}, ccm, beta_gm, assume, lim,
+                     wd / "cmfb_switch", row=row)
     cmfb = {"control": "tail", "c_sense": ccm, "c_refresh": ccm, "plate_um": side,
-            "units": n_plate, "switch": {"w": wmin, "l": lmin, "type": "tg"},
-            "cg_control": cg, "divider": ccm / (ccm + cg)}
-    # ---- the output CM target: the middle of the plan's range at any supply
-    below = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "nmos")
-    above = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "pmos")
+            "units": n_plate, "switch": sw, "cg_control": cg, "divider": ccm / (ccm + cg)}
     i_bias = sum(lg["i"] for lg in legs.values()) + sum(x["i"] for x in levels.values())
     n_mos = (sum(lg["src"]["ns"] for lg in legs.values())
              + sum(x["top_rep"]["ns"] + x["t"]["ns"] for x in levels.values()))

@@ -15,7 +15,8 @@ outn; b: input inn, output outp; the pair's type X, the other Y):
                reference) and phi2 puts beside the sense plate.  Steady state: cms = vbt +
                (output CM - vcm).  cms drives the tail's gate cmg (joined outside, so a bench
                can break the loop): the tail's gate is a few fF against one plate, so the
-               divider is near 1 (lean_bias module doc).  TG switches at the kit's minimum.
+               divider is near 1 (lean_bias module doc).  Its switches of the type and
+               size the plan simulated from the levels they pass (lean_bias.cmfb_switch).
 
 Bias block (``bias_block``, both OTAs, one reference pin iref): the reference current into an
 nmos diode, a master copy into a pmos diode, and per output a copy of the other type feeding
@@ -68,9 +69,15 @@ def _check(plan: dict, which: str) -> dict:
     return o
 
 
-def _tg(s: Subckt, name, a, b, on, onb, w, l):
-    s.mos(f"{name}n", "nmos", a, on, b, "vss", w, l, role="CMFB switch")
-    s.mos(f"{name}p", "pmos", a, onb, b, "vdd", w, l, role="CMFB switch")
+def _tg(s: Subckt, name, a, b, on, onb, w, l, typ="tg"):
+    """A CMFB switch of the plan's type (lean_bias.cmfb_switch): a transmission gate ('tg':
+    nmos gate on the phase, pmos on its complement), or a lone 'nmos' or 'pmos'."""
+    if typ not in ("tg", "nmos", "pmos"):
+        raise OtaError(f"CMFB switch: unknown type '{typ}'")
+    if typ in ("tg", "nmos"):
+        s.mos(f"{name}n", "nmos", a, on, b, "vss", w, l, role="CMFB switch")
+    if typ in ("tg", "pmos"):
+        s.mos(f"{name}p", "pmos", a, onb, b, "vdd", w, l, role="CMFB switch")
 
 
 def build(kit: Kit, plan: dict, which: str = "ota1", fault: dict | None = None) -> Subckt:
@@ -112,19 +119,22 @@ def build(kit: Kit, plan: dict, which: str = "ota1", fault: dict | None = None) 
             mos("casc_y" + side, "casc_y", out, "vbcy", "nf" + side)
             mos("casc_x" + side, "casc_x", out, "vbcx", "nx" + side)
             mos("src_x" + side, "src_x", "nx" + side, "vbsx", xr, match="src_x")
-    # the CMFB (module doc)
+    # the CMFB (module doc). Its plates are no matched group: each is one plate (two single
+    # units share no centroid), and the loop does not rest on their ratio: in steady state
+    # each sense plate holds its refresh plate's voltage whatever their sizes; a mismatch d
+    # of the sense pair turns a differential output v_d into a CM ripple d v_d / 2 on cms
     c = o["bias"]["cmfb"]
     side_um = c["plate_um"]
     sw = c["switch"]
     for side, out in (("a", "outn"), ("b", "outp")):
-        s.cap(f"ccs{side}", out, "cms", c["units"], (side_um, side_um), match="cmfb",
-              role="CMFB sense")
+        s.cap(f"ccs{side}", out, "cms", c["units"], (side_um, side_um), role="CMFB sense")
         s.cap(f"ccr{side}", f"r1{side}", f"r2{side}", c["units"], (side_um, side_um),
-              match="cmfb", role="CMFB refresh")
-        _tg(s, f"sw1{side}", f"r1{side}", "vcm", "phi1", "phi1b", sw["w"], sw["l"])
-        _tg(s, f"sw2{side}", f"r2{side}", "vbt", "phi1", "phi1b", sw["w"], sw["l"])
-        _tg(s, f"sw3{side}", f"r1{side}", out, "phi2", "phi2b", sw["w"], sw["l"])
-        _tg(s, f"sw4{side}", f"r2{side}", "cms", "phi2", "phi2b", sw["w"], sw["l"])
+              role="CMFB refresh")
+        t = sw.get("type", "tg")
+        _tg(s, f"sw1{side}", f"r1{side}", "vcm", "phi1", "phi1b", sw["w"], sw["l"], t)
+        _tg(s, f"sw2{side}", f"r2{side}", "vbt", "phi1", "phi1b", sw["w"], sw["l"], t)
+        _tg(s, f"sw3{side}", f"r1{side}", out, "phi2", "phi2b", sw["w"], sw["l"], t)
+        _tg(s, f"sw4{side}", f"r2{side}", "cms", "phi2", "phi2b", sw["w"], sw["l"], t)
     return s
 
 

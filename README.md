@@ -35,13 +35,22 @@ its record in `build/<kit>/analysis/lean.json`. The lean OTAs and their bias blo
 from one reference pin, legs of ~0.1-0.2 uA) are drawn from that record
 (`icicle.circuits.ota_lean`) and held to the spec and to the plan at transistor level (`make
 KIT=<kit> sim-lean`, records with `design: lean`); `make KIT=<kit> lean-blocks` lays them out
-and signs them off; `python3 -m icicle.sim.ota_lean_pex --kit <kit>` extracts OTA1 from its
-layout and runs its AC and settling benches on both netlists (records with `view: extracted`).
-On the list for the lean blocks: the plan's 198 / 173 MOSFETs against the 150 of the
-mos_count row (the bias block's replica stacks hold it under 1.5 / 3 uA); SKY130's settling at
-ss -40 C (the bench's transmission gates barely conduct there; the lean switches are to come);
-SKY130's extracted OTA1 (unity-gain frequency 0.80 of the schematic's, settling 1.26e-4);
-SG13G2's linear swing at 125 C (0.23 V against 0.25) and OTA1's settling at ff 125 C.
+and signs them off, every matched group a common centroid in x and in y (the summary
+`docs/layout/<kit>-lean-blocks.txt` prints each group's offsets; a matched device is at least
+two units, the plan sizes it so); `python3 -m icicle.sim.ota_lean_pex --kit <kit>` extracts
+OTA1 from its layout and runs its AC and settling benches on both netlists (records with
+`view: extracted`). The first design's blocks keep groups with no common centroid (single-unit
+members, the integrator arrays' p and n rows): the check fails them and the unmet list names
+them by block and group.
+The CMFB switches are sized by the plan from the levels they pass, simulated at every
+condition of the full form (`lean_bias.cmfb_switch`, `benches/device/tg_tb-ron.spice`): OTA1
+settles at every condition on both kits. On the list for the lean blocks: the plan's
+190 / 175 MOSFETs against the 150 of the mos_count row (the bias block's replica stacks hold
+it under 1.5 / 3 uA); SKY130's OTA2 settling at -40 C and 90 % supply (the bench's integrator
+transmission gates barely conduct there; the lean switches are to come); SKY130's extracted
+OTA1 (unity-gain frequency 0.79 of the schematic's, settling 2.37e-4); SG13G2's linear swing
+at 125 C (0.236 V against 0.25) and its OTA1 + OTA2 current against the test's 19 uA target
+(23.1 uA: the input pair of OTA2 drawn as two units for its common centroid).
 
 The hand analysis takes its device relations from the reference documents and corrects them by
 fits to ngspice (`icicle.analysis.devfit`): gm = 2 I_D / V_eff and gds = lambda I_D, hence the

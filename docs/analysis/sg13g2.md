@@ -72,19 +72,19 @@ The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean
 
 Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.3333 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (17.38 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.224 V with its bias levels).
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (19.00 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.224 V with its bias levels).
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.224 V | 0.1667 | 21.68 uA | 1.61 pF | 3338 / 8140 um2 | 0.0172 mm2 | holds; range with its bias levels 0.224 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.0625 | 13.71 uA | 5.25 pF | 8256 / 7700 um2 | 0.0124 mm2 | misses (bias: level vbcx: VDS 0.325 V at ff/-40 outside the triode device's range (L 0.52..128.0 um)) |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.1 | 17.26 uA | 2.19 pF | 3884 / 8140 um2 | 0.0180 mm2 | misses (bias: with the levels' range loss {'src_y': 0.032032757673691514, 'src_x': 0.04972550799768055}: OTA1 (folded): DC gain 98 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.187 V | 0.125 | 22.19 uA | 2.62 pF | 4762 / 8140 um2 | 0.0194 mm2 | misses (bias: with the levels' range loss {'src_y': 0.054883065821917376, 'src_x': 0.04617325873474992}: OTA1 (folded): DC gain 52 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.222 V | 0.125 | 27.83 uA | 3.39 pF | 5213 / 8140 um2 | 0.0122 mm2 | holds; range with its bias levels 0.221 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.189 V | 0.1 | 29.36 uA | 4.57 pF | 6820 / 8140 um2 | 0.0122 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05497857804259543, 'src_x': 0.029038677067837915}: OTA1 (folded): DC gain 59 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.221 V | 0.2 | 31.32 uA | 2.42 pF | 4044 / 8140 um2 | 0.0183 mm2 | holds; range with its bias levels 0.221 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.152 V | 0.1 | 56.22 uA | 21.26 pF | 27002 / 7700 um2 | 0.0405 mm2 | misses (bias: level vbcx: VDS 0.322 V at ff/-40 outside the triode device's range (L 0.52..128.0 um)) |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.190 V | 0.2 | 82.29 uA | 2.75 pF | 4587 / 8140 um2 | 0.0191 mm2 | holds; range with its bias levels 0.183 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.224 V | 0.1667 | 25.92 uA | 1.76 pF | 3529 / 8140 um2 | 0.0175 mm2 | holds; range with its bias levels 0.224 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.0625 | 14.09 uA | 5.42 pF | 8462 / 7700 um2 | 0.0127 mm2 | misses (bias: level vbcx: VDS 0.399 V at tt/27 outside the triode device's range (L 0.52..128.0 um)) |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.1 | 17.69 uA | 2.25 pF | 3967 / 8140 um2 | 0.0182 mm2 | misses (bias: with the levels' range loss {'src_y': 0.03270542198595311, 'src_x': 0.05098245694201453}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.223 V | 0.125 | 29.36 uA | 3.47 pF | 5261 / 8140 um2 | 0.0122 mm2 | holds; range with its bias levels 0.223 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.189 V | 0.1 | 31.11 uA | 4.86 pF | 7179 / 8140 um2 | 0.0122 mm2 | misses (bias: with the levels' range loss {'src_y': 0.055115295129190445, 'src_x': 0.027021063141568824}: OTA1 (folded): DC gain 60 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.224 V | 0.2 | 39.75 uA | 2.63 pF | 4307 / 8140 um2 | 0.0187 mm2 | holds; range with its bias levels 0.224 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.152 V | 0.1 | 59.21 uA | 22.34 pF | 28234 / 7700 um2 | 0.0424 mm2 | misses (bias: level vbcx: VDS 0.322 V at ff/-40 outside the triode device's range (L 0.52..128.0 um)) |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM over the devices | 0.184 V | 0.125 | 86.62 uA | 3.11 pF | 5379 / 8140 um2 | 0.0122 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05911843923852739, 'src_x': 0.04489494249042547}: OTA1 (folded): DC gain 51 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.188 V | 0.2 | 137.45 uA | 3.27 pF | 5218 / 8140 um2 | 0.0122 mm2 | holds; range with its bias levels 0.186 V below the spec's ota_swing 0.250 V |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
 | telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
@@ -103,33 +103,35 @@ Options weighed (each a whole plan; the window is the predicted one, the chosen 
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 16.32 uA | 16.32 uA | 40.23 uS | 35.89 MHz | 178 fF | 0.861 | 0.216 + 1.227 V | ss/125 (integrate) | 135 (42.6 dB, ss/125; need 128) | 0.224 V | 1.22e-04 | in 1.94/2.34; casc_x 2.43/0.27; casc_y 8.99/0.27; src_y 38.28/5.65; tail 4.27/0.78; src_x 4.03/4.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-| OTA2 | 2.57 uA | 2.57 uA | 6.31 uS | 41.38 MHz | 24 fF | 0.431 | 0.064 + 0.010 V | ss/125 (hold (comparator)) | 135 (42.6 dB, ss/125; need 128) | 0.227 V | 6.22e-04 | in 0.15/1.16; casc_x 0.38/0.27; casc_y 1.41/0.27; src_y 2.93/2.77; tail 0.67/0.78; src_x 0.30/2.31 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-OTA1: tail current set by spec floor (settling alone 5.14 uA, planned 8.16 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.231 V); levels: vbcy (L 1 x 3.65 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 2 x 8.62 um: VDS ss/125 0.335, tt/27 0.236, ff/-40 0.178 V); vcmi (L 1 x 14.46 um: VDS ss/125 0.259, tt/27 0.191, ff/-40 0.150 V).
-OTA2: tail current set by settling (settling alone 1.28 uA, planned 1.28 uA; spec floors 16.9 MHz x 1.1, lowest ft 31.8 MHz at ss/125); range with its bias levels 0.227 V (the stack's 0.235 V); levels: vbcy (L 1 x 5.18 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 2 x 12.13 um: VDS ss/125 0.331, tt/27 0.236, ff/-40 0.182 V); vcmi (L 2 x 10.14 um: VDS ss/125 0.249, tt/27 0.186, ff/-40 0.150 V).
+| OTA1 | 19.91 uA | 19.91 uA | 49.09 uS | 35.89 MHz | 218 fF | 0.863 | 0.216 + 1.264 V | ss/125 (integrate) | 135 (42.6 dB, ss/125; need 128) | 0.224 V | 1.22e-04 | in 2.37/2.34; casc_x 2.97/0.27; casc_y 10.97/0.27; src_y 46.71/5.65; tail 5.21/0.78; src_x 4.91/4.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+| OTA2 | 3.21 uA | 3.21 uA | 7.90 uS | 50.15 MHz | 25 fF | 0.359 | 0.064 + 0.008 V | ss/125 (hold (comparator)) | 134 (42.6 dB, ss/125; need 128) | 0.224 V | 6.22e-04 | in 0.30/1.85; casc_x 0.48/0.27; casc_y 1.77/0.27; src_y 5.95/4.47; tail 0.84/0.78; src_x 0.62/3.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
+OTA1: tail current set by spec floor (settling alone 6.32 uA, planned 9.96 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.232 V); levels: vbcy (L 1 x 5.00 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 2 x 11.72 um: VDS ss/125 0.334, tt/27 0.235, ff/-40 0.176 V); vcmi (L 2 x 9.96 um: VDS ss/125 0.261, tt/27 0.191, ff/-40 0.149 V).
+OTA1 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.15/0.13 um (1 x Wmin); worst Ron 2193 kOhm (sw3 at 0.555 V, ss/-40/1.08); tau 21.9 ns (phi2, ss/-40/1.08) on 9.1 fF (plate 2.1 + 7), <= 26.8 ns: plate error 8.09e-04, in the output 1.03e-05 <= 0.25 x ota1_settle 0.000122; the kit's minimum width; each type's width by the ladder: tg 0.15 um, nmos 2.905 um, pmos none (tau 2.3e+03 ns at 9.6 um > 26.8 ns).
+OTA2: tail current set by settling (settling alone 1.61 uA, planned 1.61 uA; spec floors 16.9 MHz x 1.1, lowest ft 38.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.231 V); levels: vbcy (L 1 x 4.12 um: VDS ss/125 0.327, tt/27 0.240, ff/-40 0.172 V); vbcx (L 2 x 9.72 um: VDS ss/125 0.335, tt/27 0.237, ff/-40 0.179 V); vcmi (L 1 x 15.43 um: VDS ss/125 0.247, tt/27 0.185, ff/-40 0.150 V).
+OTA2 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.195/0.13 um (1.3 x Wmin); worst Ron 2127 kOhm (sw3 at 0.555 V, ss/-40/1.08); tau 21.7 ns (phi2, ss/-40/1.08) on 9.1 fF (plate 2.1 + 7), <= 22.0 ns: plate error 7.36e-04, in the output 1.43e-04 <= 0.25 x ota2_settle 0.00062; 0.19 um gives 22.23 ns; each type's width by the ladder: tg 0.155 um, nmos 3.225 um, pmos none (tau 3.08e+03 ns at 9.6 um > 22 ns).
 
 | current | value |
 |---|---|
-| OTA1 | 16.32 uA |
-| OTA2 | 2.57 uA |
-| bias | 2.69 uA |
+| OTA1 | 19.91 uA |
+| OTA2 | 3.21 uA |
+| bias | 2.59 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.60 uA |
-| **total (VDD)** | **21.82 uA** |
+| reference_pins | 0.76 uA |
+| **total (VDD)** | **25.96 uA** |
 | bias leg | 0.18 uA |
 
-Capacitors: Cs1 136.0 fF (plate 9.47 um), Ci1 1088.3 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 2.66 pF.
-MOSFETs: 173 (OTA1 27, OTA2 27, bias 52, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 5018 um2, devices 8509 um2; MIM beside the devices: 13527 um2 of blocks x1.5 floorplan = **0.0203 mm2** (x2.56, the first design's floorplan overhead: 0.0346 mm2).
-FoMS (Schreier) = 159.7 dB at the nominal prediction.
+Capacitors: Cs1 171.7 fF (plate 10.64 um), Ci1 1373.4 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 3.30 pF.
+MOSFETs: 175 (OTA1 27, OTA2 27, bias 54, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 5820 um2, devices 8519 um2; MIM beside the devices: 14339 um2 of blocks x1.5 floorplan = **0.0215 mm2** (x2.56, the first design's floorplan overhead: 0.0367 mm2).
+FoMS (Schreier) = 159.3 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.93 dB; Cs1 halved 71.01 dB (needs <= 71.5: yes); worst at 90 % supply 73.16 dB at slow (ss/125 73.16, ff/-40 74.54, MIM low 73.56; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -85.9, ota1_thermal -81.9, ota1_flicker -83.8, kTC_int2 -86.8, ota2 -85.5, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 74.19 dB; Cs1 halved 70.95 dB (needs <= 71.5: yes); worst at 90 % supply 73.41 dB at slow (ss/125 73.41, ff/-40 74.81, MIM low 73.81; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -86.9, ota1_thermal -82.9, ota1_flicker -84.8, kTC_int2 -86.8, ota2 -83.9, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.13 dB (73.54..74.74); cs_half 71.20 dB (70.50..72.11); slow 73.30 dB (72.84..74.12); fast 74.72 dB (74.10..75.38); mim_low 73.89 dB (73.56..74.55). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.18 dB (73.68..74.79); cs_half 70.95 dB (70.33..71.97); slow 73.40 dB (72.99..73.96); fast 74.86 dB (74.35..75.37); mim_low 73.84 dB (73.42..74.50). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.8 dB, f 0.25: 75.0 dB, f 0.125: -19.8 dB, f 0.0625: -24.0 dB, f 0.03125: -14.7 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 75.0 dB, f 0.25: 73.8 dB, f 0.125: -18.6 dB, f 0.0625: -17.9 dB, f 0.03125: -15.3 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -232,13 +234,13 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.89 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 41.38 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 50.15 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
 | ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0006217 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 10.99 (sized to the plan) | V/us | as above | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4748 | V/us | as above | ss, -40, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 11.32 (sized to the plan) | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4627 | V/us | as above | ss, -40, 125 |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.212 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | bias_current | bias block supply current, its reference current included |  | <= 3 |  | uA | as above | tt, ss, ff, -40, 27, 125 |
@@ -251,4 +253,4 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.44 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.78 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |

@@ -72,64 +72,66 @@ The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean
 
 Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 1.296 V differential (fixed, 80% of 0.9 VDD); loop Boser-Wooley, b2 0.125, a1 0.125, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (4.96 uA) of the 9 options within the 0.02 mm2 area aim whose SNDR window holds and whose range meets the spec's ota_swing 0.533 V.
+Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (5.02 uA) of the 7 options within the 0.02 mm2 area aim whose SNDR window holds and whose range meets the spec's ota_swing 0.533 V.
 
 | option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
 |---|---|---|---|---|---|---|---|---|
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.580 V | 0.125 | 4.96 uA | 0.77 pF | 1342 / 7700 um2 | 0.0136 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.586 V | 0.2 | 5.08 uA | 0.80 pF | 1515 / 7700 um2 | 0.0138 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.1 | 5.35 uA | 0.95 pF | 1639 / 7700 um2 | 0.0140 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.588 V | 0.1667 | 5.41 uA | 0.90 pF | 1379 / 7700 um2 | 0.0136 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.08333 | 5.49 uA | 1.09 pF | 1896 / 7700 um2 | 0.0144 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.2 | 5.54 uA | 1.06 pF | 1796 / 7700 um2 | 0.0142 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.125 | 5.71 uA | 1.16 pF | 1757 / 7700 um2 | 0.0142 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.1 | 5.93 uA | 1.34 pF | 1999 / 7700 um2 | 0.0145 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.373 V | 0.125 | 6.70 uA | 1.16 pF | 2194 / 7700 um2 | 0.0148 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.1667 | 8.46 uA | 0.72 pF | 1196 / 8140 um2 | 0.0140 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.2 | 8.95 uA | 0.91 pF | 1644 / 8140 um2 | 0.0147 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.701 V | 0.25 | 9.08 uA | 0.88 pF | 1599 / 8140 um2 | 0.0146 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.125 | 9.15 uA | 0.94 pF | 1528 / 8140 um2 | 0.0145 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.2 | 10.16 uA | 0.97 pF | 1371 / 8140 um2 | 0.0143 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.1667 | 10.33 uA | 1.17 pF | 1648 / 8140 um2 | 0.0147 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.25 | 8.02 uA | 0.76 pF | 1378 / 8140 um2 | 0.0143 mm2 | misses |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.3333 | 10.12 uA | 0.97 pF | 1564 / 8140 um2 | 0.0146 mm2 | misses |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.2 | 10.38 uA | 1.04 pF | 1460 / 8140 um2 | 0.0144 mm2 | misses |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.313 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.580 V | 0.125 | 5.02 uA | 0.77 pF | 1342 / 7700 um2 | 0.0136 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.586 V | 0.2 | 5.34 uA | 0.78 pF | 1501 / 7700 um2 | 0.0138 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.1 | 5.42 uA | 0.95 pF | 1639 / 7700 um2 | 0.0140 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.588 V | 0.1667 | 5.48 uA | 0.90 pF | 1379 / 7700 um2 | 0.0136 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.08333 | 5.54 uA | 1.09 pF | 1896 / 7700 um2 | 0.0144 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.125 | 5.79 uA | 1.16 pF | 1759 / 7700 um2 | 0.0142 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.2 | 5.80 uA | 1.06 pF | 1797 / 7700 um2 | 0.0142 mm2 | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.1 | 5.99 uA | 1.34 pF | 1999 / 7700 um2 | 0.0145 mm2 | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.373 V | 0.125 | 6.98 uA | 1.16 pF | 2196 / 7700 um2 | 0.0148 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.2 | 9.47 uA | 0.92 pF | 1646 / 8140 um2 | 0.0147 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.701 V | 0.25 | 9.50 uA | 0.88 pF | 1600 / 8140 um2 | 0.0146 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.2 | 10.33 uA | 0.98 pF | 1373 / 8140 um2 | 0.0143 mm2 | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.1667 | 10.73 uA | 1.14 pF | 1590 / 8140 um2 | 0.0146 mm2 | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.25 | 8.56 uA | 0.75 pF | 1372 / 8140 um2 | 0.0143 mm2 | misses |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.1667 | 8.70 uA | 0.72 pF | 1188 / 8140 um2 | 0.0140 mm2 | misses |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.3333 | 10.53 uA | 0.97 pF | 1565 / 8140 um2 | 0.0146 mm2 | misses |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.2 | 10.57 uA | 1.04 pF | 1462 / 8140 um2 | 0.0144 mm2 | misses |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.315 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 | telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.376 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.599 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.378 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.424 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.600 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 | folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 761 < 3000 at ('fs', '125') even with L = 6.51 um | | | | | | | |
 | folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | folded: the sized OTAs' range 0.756 V leaves less than 1.1 x the integrator peaks | | | | | | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | OTA1 | 1.68 uA | 1.68 uA | 8.15 uS | 19.63 MHz | 66 fF | 0.845 | 0.324 + 0.924 V | ss/125 (integrate) | 537 (54.6 dB, ff/125; need 128) | 0.580 V | 1.22e-04 | in 0.94/1.35; casc_x 1.92/0.22; casc_y 0.48/0.22; src_y 1.24/4.63; tail 4.86/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
-| OTA2 | 1.63 uA | 1.63 uA | 7.82 uS | 18.92 MHz | 66 fF | 0.584 | 0.404 + 0.295 V | ss/125 (integrate) | 533 (54.5 dB, ff/125; need 128) | 0.577 V | 6.22e-04 | in 0.42/0.64; casc_x 1.86/0.22; casc_y 0.46/0.22; src_y 0.65/2.55; tail 4.71/0.90 | src_y 0.17/0.21, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+| OTA2 | 1.69 uA | 1.69 uA | 8.18 uS | 19.39 MHz | 67 fF | 0.567 | 0.404 + 0.280 V | ss/125 (integrate) | 536 (54.6 dB, ff/125; need 128) | 0.579 V | 6.22e-04 | in 0.84/1.20; casc_x 1.93/0.22; casc_y 0.48/0.22; src_y 1.10/4.11; tail 4.88/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
 OTA1: tail current set by settling (settling alone 1.68 uA, planned 1.68 uA; spec floors 11.8 MHz x 1.1, lowest ft 16.6 MHz at ss/125); range with its bias levels 0.580 V (the stack's 0.587 V); levels: vbcy (L 3 x 14.97 um: VDS ss/125 0.284, tt/27 0.224, ff/-40 0.184 V); vcmi (L 1 x 13.80 um: VDS ss/125 0.220, tt/27 0.169, ff/-40 0.137 V); vbcx (L 2 x 9.54 um: VDS ss/125 0.509, tt/27 0.404, ff/-40 0.349 V).
-OTA2: tail current set by settling (settling alone 1.63 uA, planned 1.63 uA; spec floors 13.4 MHz x 1.1, lowest ft 16 MHz at ss/125); range with its bias levels 0.577 V (the stack's 0.584 V); levels: vbcy (L 3 x 15.59 um: VDS ss/125 0.285, tt/27 0.224, ff/-40 0.185 V); vcmi (L 1 x 12.87 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.143 V); vbcx (L 2 x 10.00 um: VDS ss/125 0.511, tt/27 0.407, ff/-40 0.352 V).
+OTA1 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 1.115/0.15 um (2.655 x Wmin); worst Ron 1125 kOhm (sw3 at 0.880 V, ss/-40/1.62); tau 18.3 ns (phi2, ss/-40/1.62) on 16.2 fF (plate 9.2 + 7), <= 18.4 ns: plate error 1.97e-04, in the output 3.00e-05 <= 0.25 x ota1_settle 0.000122; 1.11 um gives 18.40 ns; each type's width by the ladder: tg 0.97 um, nmos none (tau 74.7 ns at 26.88 um > 18.4 ns), pmos none (tau 1.84e+06 ns at 26.88 um > 18.4 ns).
+OTA2: tail current set by settling (settling alone 1.69 uA, planned 1.69 uA; spec floors 13.4 MHz x 1.1, lowest ft 16.4 MHz at ss/125); range with its bias levels 0.579 V (the stack's 0.586 V); levels: vbcy (L 3 x 14.88 um: VDS ss/125 0.285, tt/27 0.224, ff/-40 0.184 V); vcmi (L 1 x 13.59 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.141 V); vbcx (L 2 x 9.49 um: VDS ss/125 0.510, tt/27 0.404, ff/-40 0.349 V).
+OTA2 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.68/0.15 um (1.619 x Wmin); worst Ron 1415 kOhm (sw3 at 0.870 V, ss/-40/1.62); tau 23.1 ns (phi2, ss/-40/1.62) on 16.2 fF (plate 9.2 + 7), <= 23.1 ns: plate error 1.14e-03, in the output 2.05e-04 <= 0.25 x ota2_settle 0.000829; 0.675 um gives 23.24 ns; each type's width by the ladder: tg 0.785 um, nmos none (tau 73.8 ns at 26.88 um > 23.1 ns), pmos none (tau 1.84e+06 ns at 26.88 um > 23.1 ns).
 
 | current | value |
 |---|---|
 | OTA1 | 1.68 uA |
-| OTA2 | 1.63 uA |
-| bias | 1.24 uA |
+| OTA2 | 1.69 uA |
+| bias | 1.26 uA |
 | comparator | 0.09 uA |
 | clock | 0.28 uA |
 | reference_pins | 0.23 uA |
-| **total (VDD)** | **4.92 uA** |
+| **total (VDD)** | **5.00 uA** |
 | bias leg | 0.11 uA |
 
 Capacitors: Cs1 25.1 fF (plate 3.39 um), Ci1 200.5 fF, Cs2 37.0 fF, Cd2 9.2 fF, Ci2 74.0 fF, CMFB plates 9.2 fF; MIM total 0.77 pF.
-MOSFETs: 198 (OTA1 25, OTA2 25, bias 81, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 1342 um2, devices 8104 um2; MIM beside the devices: 9446 um2 of blocks x1.5 floorplan = **0.0142 mm2** (x2.56, the first design's floorplan overhead: 0.0242 mm2).
+MOSFETs: 190 (OTA1 25, OTA2 25, bias 73, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 1342 um2, devices 8097 um2; MIM beside the devices: 9439 um2 of blocks x1.5 floorplan = **0.0142 mm2** (x2.56, the first design's floorplan overhead: 0.0242 mm2).
 FoMS (Schreier) = 164.0 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.52 dB; Cs1 halved 71.13 dB (needs <= 71.5: yes); worst at 90 % supply 72.84 dB at slow (ss/125 72.84, ff/-40 74.06, MIM low 73.02; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -82.1, ota1_thermal -81.4, ota1_flicker -81.5, kTC_int2 -101.7, ota2 -102.1, jitter -147.1.
+SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.52 dB; Cs1 halved 71.13 dB (needs <= 71.5: yes); worst at 90 % supply 72.84 dB at slow (ss/125 72.84, ff/-40 74.05, MIM low 73.03; needs >= 72.5: yes).
+In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -82.1, ota1_thermal -81.4, ota1_flicker -81.5, kTC_int2 -101.7, ota2 -101.8, jitter -147.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.75 dB (73.05..74.58); cs_half 71.42 dB (70.78..72.11); slow 73.18 dB (72.43..73.92); fast 74.49 dB (73.91..75.30); mim_low 73.45 dB (72.78..74.18). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.82 dB (73.11..74.55); cs_half 71.41 dB (70.98..72.03); slow 73.09 dB (72.53..73.68); fast 74.47 dB (73.70..75.26); mim_low 73.51 dB (72.83..74.26). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 74.0 dB, f 0.25: 30.0 dB, f 0.125: -20.8 dB, f 0.0625: -18.5 dB, f 0.03125: -22.3 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.25 (>= 10 dB below).
+Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 73.8 dB, f 0.25: 30.0 dB, f 0.125: -20.6 dB, f 0.0625: -18.4 dB, f 0.03125: -23.7 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.25 (>= 10 dB below).
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -232,13 +234,13 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 19.63 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 18.92 (sized to the plan) | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 19.39 (sized to the plan) | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
 | ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0006217 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 14.37 (sized to the plan) | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 6.948 | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 6.599 | V/us | as above | ss, -40, 125 |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5326 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | bias_current | bias block supply current, its reference current included |  | <= 1.5 |  | uA | one reference pin, every OTA bias output loaded by its OTA's gates | tt, ss, ff, -40, 27, 125 |

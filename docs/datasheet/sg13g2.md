@@ -66,36 +66,36 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 
 | id | figure | view | limit | worst measured | at | margin | n | status |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.61 dB | ff 125 C 1.08 V | +5.61 | 30 | PASS |
-| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 50.16 dB | ff 125 C 1.08 V | +8.16 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 25.1 MHz | 26.52 MHz | ss 125 C 1.08 V | +1.42 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 25.1 MHz | 33.1 MHz | tt 27 C 1.2 V | +8 | 1 | PASS |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 16.9 MHz | 29.72 MHz | ss 125 C 1.08 V | +12.8 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.0001604  | ff 125 C 1.08 V | -3.84e-05 | 30 | FAIL (unmet list) |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 6.493e-06  | tt 27 C 1.2 V | +0.000116 | 1 | PASS |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.00062  | 0.0002758  | ff 125 C 1.08 V | +0.000344 | 30 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 78.3 deg | ff -40 C 1.08 V | +18.3 | 60 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 77.86 deg | tt 27 C 1.2 V | +17.9 | 1 | PASS |
-| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 75.39 deg | ss -40 C 1.08 V | +30.4 | 60 | PASS |
-| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 86.79 deg | tt 27 C 1.2 V | +41.8 | 1 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | schematic | >= 2.46 V/us | 48.41 V/us | fs 125 C 1.08 V | +46 | 30 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | extracted | >= 2.46 V/us | 42.24 V/us | tt 27 C 1.2 V | +39.8 | 1 | PASS |
-| ota2_slew | OTA2 slew rate (differential) | schematic | >= 3.66 V/us | 3.823 V/us | ss 125 C 1.08 V | +0.163 | 30 | PASS |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2269 V | fs 125 C 1.08 V | -0.0231 | 60 | FAIL (unmet list) |
-| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 13.06 mV | ff 125 C 1.2 V | +16.9 | 60 | PASS |
-| bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.713 uA | ff -40 C 1.08 V | +0.287 | 3 | PASS |
-| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9173  | tt 27 C 1.2 V | +0.0173 | 1 | PASS |
+| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.83 dB | ff 125 C 1.08 V | +5.83 | 30 | PASS |
+| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 50.06 dB | ss 125 C 1.08 V | +8.06 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 25.1 MHz | 26.58 MHz | ss 125 C 1.08 V | +1.48 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 25.1 MHz | 33.54 MHz | tt 27 C 1.2 V | +8.44 | 1 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 16.9 MHz | 35.28 MHz | ss 125 C 1.08 V | +18.4 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.000119  | ff 125 C 1.08 V | +3e-06 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 5.103e-06  | tt 27 C 1.2 V | +0.000117 | 1 | PASS |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.00062  | 0.0004459  | ff 125 C 1.08 V | +0.000174 | 30 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 78.15 deg | ff -40 C 1.08 V | +18.1 | 60 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 78.96 deg | tt 27 C 1.2 V | +19 | 1 | PASS |
+| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 67.72 deg | ss -40 C 1.08 V | +22.7 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 91.62 deg | tt 27 C 1.2 V | +46.6 | 1 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | schematic | >= 2.46 V/us | 49.92 V/us | fs 125 C 1.08 V | +47.5 | 30 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | extracted | >= 2.46 V/us | 43.64 V/us | tt 27 C 1.2 V | +41.2 | 1 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | schematic | >= 3.66 V/us | 3.975 V/us | ss 125 C 1.08 V | +0.315 | 30 | PASS |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2362 V | fs 125 C 1.08 V | -0.0138 | 60 | FAIL (unmet list) |
+| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 11.54 mV | ff 125 C 1.2 V | +18.5 | 60 | PASS |
+| bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.615 uA | ff -40 C 1.08 V | +0.385 | 3 | PASS |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9299  | tt 27 C 1.2 V | +0.0299 | 1 | PASS |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
 
 | id | at | schematic | extracted | extracted / schematic | netlists (schematic, extracted) |
 |---|---|---|---|---|---|
-| ota1_gbw | tt 27 C 1.2 V | 36.09 MHz | 33.1 MHz | 0.917 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
-| ota1_settle | tt 27 C 1.2 V | 1.392e-05  | 6.493e-06  | 0.467 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
-| ota_pm | tt 27 C 1.2 V, ota1 | 80.66 deg | 77.86 deg | 0.965 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
-| cmfb_pm | tt 27 C 1.2 V, ota1 | 85.99 deg | 86.79 deg | 1.009 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
-| ota1_slew | tt 27 C 1.2 V | 54.93 V/us | 42.24 V/us | 0.769 | 04895dcdd378c570, 51ba1ff9ae9c0a3f |
-| pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9173  | - | -, 51ba1ff9ae9c0a3f |
+| ota1_gbw | tt 27 C 1.2 V | 36.07 MHz | 33.54 MHz | 0.930 | d66243adc8f824e6, 6c596464332f5c43 |
+| ota1_settle | tt 27 C 1.2 V | 2.598e-05  | 5.103e-06  | 0.196 | d66243adc8f824e6, 6c596464332f5c43 |
+| ota_pm | tt 27 C 1.2 V, ota1 | 80.64 deg | 78.96 deg | 0.979 | d66243adc8f824e6, 6c596464332f5c43 |
+| cmfb_pm | tt 27 C 1.2 V, ota1 | 88.38 deg | 91.62 deg | 1.037 | d66243adc8f824e6, 6c596464332f5c43 |
+| ota1_slew | tt 27 C 1.2 V | 56.36 V/us | 43.64 V/us | 0.774 | d66243adc8f824e6, 6c596464332f5c43 |
+| pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9299  | - | -, 6c596464332f5c43 |
 
 ## Unmet (35 entries of spec/unmet.yaml for sg13g2)
 
@@ -130,12 +130,12 @@ The extracted view beside the schematic at the same condition (each record names
 | sg13g2 | phase2-order3-sg13g2 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
 | sg13g2 | phase2-osr-sg13g2 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
 | sg13g2 | phase2-3level-sg13g2 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
-| sg13g2 | lean-ota-swing-sg13g2 | ota_swing | lean | fail | worst at fs 125 C 1.08 V, ota2 (full form; 10 of 60 records fail, all at 125 C; with the bias block) | 0.2269 V | >= 0.25 V |  | the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24) |
-| sg13g2 | lean-ota1-settle-sg13g2 | ota1_settle | lean | fail | ff 125 C 1.08 V (full form; 1 of 30 records fail), with the bias block | 0.0001604 | <= 0.000122 |  | the bias block's folded-OTA currents at the hot fast corner: its source copies drift apart there (src_x +3 %, src_y -0.5 % at ff 125 C against tt; the tail carries 2 (I_src_y - I_src_x), 4 % short), the output CM sits 12-13 mV below vcm and the step ends near the edge of the range the row above lacks at 125 C (the same row passed, 9.2e-05, with ideal sources at the legs). Tried: the tail's leg one unit (CM error unchanged), the tail's replica cascoded at its VDS (the cascode left saturation, the error 2.4e-04). Next: src_x and src_y copies from one stack ratio, or their difference trimmed at the hot corner |
+| sg13g2 | lean-ota-swing-sg13g2 | ota_swing | lean | fail | worst at fs 125 C 1.08 V, ota2 (full form; 9 of 60 records fail, all at 125 C and 90 % supply; with the bias block) | 0.2362 V | >= 0.25 V |  | the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24) |
 | sg13g2 | bias-current-sg13g2 | bias_current | first | no record | the first design's bias generator is not measured on this row (the lean bias block is: design lean) | not built | <= 3 uA |  | issue 27 (the lean modulator; the first design's blocks go) |
 | sg13g2 | mos-count-sg13g2 | mos_count | first | no record | the first design's netlist (320 MOSFETs, records/sg13g2/netlist.json) is not recorded on this row | not built | <= 150 |  | issue 27 (the lean modulator's netlist check records its count) |
-| sg13g2 | mos-count-plan-sg13g2 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 52 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA | 173 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
+| sg13g2 | mos-count-plan-sg13g2 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 54 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA | 175 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
 | sg13g2 | pex-gbw-ratio-sg13g2 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
+| sg13g2 | centroid-first-sg13g2 | - | first | not built | the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
 
 ## Modulator runs (transistor level)
 

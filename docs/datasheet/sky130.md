@@ -66,36 +66,36 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 
 | id | figure | view | limit | worst measured | at | margin | n | status |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.48 dB | ss -40 C 1.62 V | +5.48 | 30 | PASS |
+| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.47 dB | ss -40 C 1.62 V | +5.47 | 30 | PASS |
 | ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 47.01 dB | ss -40 C 1.62 V | +5.01 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 11.8 MHz | 15.48 MHz | ss 125 C 1.62 V | +3.68 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 11.8 MHz | 14.87 MHz | tt 27 C 1.8 V | +3.07 | 1 | PASS |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 13.4 MHz | 15.23 MHz | ss 125 C 1.62 V | +1.83 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.001266  | ss -40 C 1.62 V | -0.00114 | 30 | FAIL (unmet list) |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 0.0001257  | tt 27 C 1.8 V | -3.71e-06 | 1 | FAIL (unmet list) |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.000829  | 0.07837  | ss -40 C 1.62 V | -0.0775 | 30 | FAIL (unmet list) |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 87.05 deg | fs -40 C 1.8 V | +27.1 | 60 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 85.83 deg | tt 27 C 1.8 V | +25.8 | 1 | PASS |
-| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 76.49 deg | sf -40 C 1.62 V | +31.5 | 60 | PASS |
-| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 81.69 deg | tt 27 C 1.8 V | +36.7 | 1 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | schematic | >= 13.8 V/us | 21.03 V/us | ss -40 C 1.62 V | +7.23 | 30 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | extracted | >= 13.8 V/us | 18.3 V/us | tt 27 C 1.8 V | +4.5 | 1 | PASS |
-| ota2_slew | OTA2 slew rate (differential) | schematic | >= 12.8 V/us | 19.02 V/us | ss 27 C 1.62 V | +6.22 | 30 | PASS |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.533 V | 0.582 V | ss 125 C 1.62 V | +0.049 | 60 | PASS |
-| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 9.269 mV | fs 125 C 1.8 V | +20.7 | 60 | PASS |
-| bias_current | bias block supply current, its reference current included | schematic | <= 1.5 uA | 1.238 uA | ss 125 C 1.62 V | +0.262 | 3 | PASS |
-| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.8023  | tt 27 C 1.8 V | -0.0977 | 1 | FAIL (unmet list) |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 11.8 MHz | 14.9 MHz | ss 125 C 1.62 V | +3.1 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 11.8 MHz | 14.13 MHz | tt 27 C 1.8 V | +2.33 | 1 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 13.4 MHz | 14.88 MHz | ss 125 C 1.62 V | +1.48 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 6.868e-05  | ss -40 C 1.62 V | +5.33e-05 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 0.000237  | tt 27 C 1.8 V | -0.000115 | 1 | FAIL (unmet list) |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.000829  | 0.07133  | ss -40 C 1.62 V | -0.0705 | 30 | FAIL (unmet list) |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 87.1 deg | fs -40 C 1.8 V | +27.1 | 60 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 85.65 deg | tt 27 C 1.8 V | +25.6 | 1 | PASS |
+| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 80.97 deg | ss -40 C 1.62 V | +36 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 82.61 deg | tt 27 C 1.8 V | +37.6 | 1 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | schematic | >= 13.8 V/us | 21.59 V/us | ss -40 C 1.8 V | +7.79 | 30 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | extracted | >= 13.8 V/us | 16.46 V/us | tt 27 C 1.8 V | +2.66 | 1 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | schematic | >= 12.8 V/us | 17.89 V/us | ss 27 C 1.62 V | +5.09 | 30 | PASS |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.533 V | 0.5894 V | ss 125 C 1.62 V | +0.0564 | 60 | PASS |
+| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 6.809 mV | sf -40 C 1.62 V | +23.2 | 60 | PASS |
+| bias_current | bias block supply current, its reference current included | schematic | <= 1.5 uA | 1.261 uA | ss 125 C 1.62 V | +0.239 | 3 | PASS |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.7896  | tt 27 C 1.8 V | -0.11 | 1 | FAIL (unmet list) |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
 
 | id | at | schematic | extracted | extracted / schematic | netlists (schematic, extracted) |
 |---|---|---|---|---|---|
-| ota1_gbw | tt 27 C 1.8 V | 18.53 MHz | 14.87 MHz | 0.802 | bacfd5165c6ef98c, 36d084630a25f526 |
-| ota1_settle | tt 27 C 1.8 V | 1.298e-05  | 0.0001257  | 9.687 | bacfd5165c6ef98c, 36d084630a25f526 |
-| ota_pm | tt 27 C 1.8 V, ota1 | 87.54 deg | 85.83 deg | 0.980 | bacfd5165c6ef98c, 36d084630a25f526 |
-| cmfb_pm | tt 27 C 1.8 V, ota1 | 81.11 deg | 81.69 deg | 1.007 | bacfd5165c6ef98c, 36d084630a25f526 |
-| ota1_slew | tt 27 C 1.8 V | 24.48 V/us | 18.3 V/us | 0.748 | bacfd5165c6ef98c, 36d084630a25f526 |
-| pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.8023  | - | -, 36d084630a25f526 |
+| ota1_gbw | tt 27 C 1.8 V | 17.89 MHz | 14.13 MHz | 0.790 | bbbfb27caf60755d, 334cb2ad49cd7983 |
+| ota1_settle | tt 27 C 1.8 V | 1.607e-05  | 0.000237  | 14.752 | bbbfb27caf60755d, 334cb2ad49cd7983 |
+| ota_pm | tt 27 C 1.8 V, ota1 | 87.51 deg | 85.65 deg | 0.979 | bbbfb27caf60755d, 334cb2ad49cd7983 |
+| cmfb_pm | tt 27 C 1.8 V, ota1 | 82.35 deg | 82.61 deg | 1.003 | bbbfb27caf60755d, 334cb2ad49cd7983 |
+| ota1_slew | tt 27 C 1.8 V | 23.37 V/us | 16.46 V/us | 0.704 | bbbfb27caf60755d, 334cb2ad49cd7983 |
+| pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.7896  | - | -, 334cb2ad49cd7983 |
 
 ## Unmet (35 entries of spec/unmet.yaml for sky130)
 
@@ -128,14 +128,14 @@ The extracted view beside the schematic at the same condition (each record names
 | sky130 | phase2-order3-sky130 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
 | sky130 | phase2-osr-sky130 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
 | sky130 | phase2-3level-sky130 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
-| sky130 | lean-ota1-settle-sky130 | ota1_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 1 of 30 records fail; with the bias block) | 0.001266 | <= 0.000122 |  | the lean switches (issue 25): at ss -40 C and 90 % supply the bench's transmission gates (the first design's, width scaled to the capacitor) barely conduct at mid-rail; the step settles at 0.27 of beta 2 pi f_u while the OTA's op point passes |
-| sky130 | lean-ota2-settle-sky130 | ota2_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 4 of 30 records fail: ss -40 C both supplies, tt -40 C and ss 27 C at 90 %; with the bias block) | 0.07837 | <= 0.000829 |  | the lean switches (issue 25): the same gates 8 x wider take the error at ss -40 C from 0.073 to 0.015 (an earlier sizing) and pass tt -40 C; the switch's Ron over its signal range at the cold slow corner is the lean switches' row |
+| sky130 | lean-ota2-settle-sky130 | ota2_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 3 of 30 records fail: ss -40 C both supplies, tt -40 C at 90 %; with the bias block) | 0.07133 | <= 0.000829 |  | the lean switches (issue 25): the bench's integrator transmission gates (the first design's, nmos 0.46 / pmos 0.92 um for Cs2 46 fF) barely conduct at mid-rail at the cold slow corner, not OTA2's CMFB: with its switches as the plan sizes them (0.68 um, lean_bias.cmfb_switch) the error at ss -40 C 90 % is 0.071, 0.076 at the kit's minimum and 0.074 at 2.8 um; the integrator gates 2, 4, 8, 16 x wider give 1.3e-02, 2.6e-03, 1.05e-03, 1.07e-03 (32 x: 3.3e-03, their charge), the linear settling then decaying at 0.74 of beta 2 pi f_u (0.15 with the gates as they are). Next: the integrator's switches sized from the levels they pass at every corner like the CMFB's, and the ~1e-03 left with wide gates |
 | sky130 | bias-current-sky130 | bias_current | first | no record | the first design's bias generator is not measured on this row (the lean bias block is: design lean) | not built | <= 1.5 uA |  | issue 27 (the lean modulator; the first design's blocks go) |
 | sky130 | mos-count-sky130 | mos_count | first | no record | the first design's netlist (320 MOSFETs, records/sky130/netlist.json) is not recorded on this row | not built | <= 150 |  | issue 27 (the lean modulator's netlist check records its count) |
-| sky130 | mos-count-plan-sky130 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 81 devices (ten legs of ~0.1 uA from units of 0.4-0.8 uA) to hold bias_current 1.5 uA; legs at the units' own current would take 29 devices and ~8.7 uA | 198 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
+| sky130 | mos-count-plan-sky130 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 73 devices (ten legs of ~0.1 uA from units of 0.4-0.8 uA) to hold bias_current 1.5 uA; legs at the units' own current would take 29 devices and ~8.7 uA | 190 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
 | sky130 | pex-gbw-ratio-sky130 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
-| sky130 | lean-ota1-settle-extracted-sky130 | ota1_settle | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.0001257 | <= 0.000122 |  | the layout's parasitics on the output and CMFB nodes (outp/outn ~9.5 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.80 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04. Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals |
-| sky130 | lean-pex-gbw-ratio-sky130 | pex_gbw_ratio | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.8023 | 0.9 .. 1.1 |  | the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80). Next: those nets drawn short on the upper metals, or the plan's C_L counting them |
+| sky130 | lean-ota1-settle-extracted-sky130 | ota1_settle | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.000237 | <= 0.000122 |  | the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals |
+| sky130 | lean-pex-gbw-ratio-sky130 | pex_gbw_ratio | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.7896 | 0.9 .. 1.1 |  | the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79. Next: those nets drawn short on the upper metals, or the plan's C_L counting them |
+| sky130 | centroid-first-sky130 | - | first | not built | the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
 
 ## Modulator runs (transistor level)
 
