@@ -97,7 +97,7 @@ The extracted view beside the schematic at the same condition (each record names
 | ota1_slew | tt 27 C 1.2 V | 56.36 V/us | 43.64 V/us | 0.774 | d66243adc8f824e6, 6c596464332f5c43 |
 | pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9299  | - | -, 6c596464332f5c43 |
 
-## Unmet (35 entries of spec/unmet.yaml for sg13g2)
+## Unmet (36 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -136,6 +136,7 @@ The extracted view beside the schematic at the same condition (each record names
 | sg13g2 | mos-count-plan-sg13g2 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 54 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA | 175 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
 | sg13g2 | pex-gbw-ratio-sg13g2 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
 | sg13g2 | centroid-first-sg13g2 | - | first | not built | the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
+| sg13g2 | ota-current-target-sg13g2 | - | lean | target | the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 26.0 uA in all | 23.1223 | 19.0 |  | the matched pairs as a common centroid in x and y (issue 35) need two units per member: SG13G2 OTA2's input pair at Wmin (0.15/1.16 um) became two units (0.30/1.85 um), its gate capacitance against integrator 2's 2.1 fF plate took OTA2's feedback factor from 0.43 to 0.36 and its noise up 1.6 dB, and the plan answered with Cs1 136 -> 172 fF, OTA1's load 178 -> 218 fF and its current for the unity-gain floor 16.3 -> 19.9 uA (before issue 35: 18.9 uA). Next: a Wmin pair drawn as two units in series (one device's W/L and gate area), or integrator 2's plates sized with the pair's capacitance |
 
 ## Modulator runs (transistor level)
 
