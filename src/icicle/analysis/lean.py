@@ -1149,7 +1149,10 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
         c["bias"] = p["bias_block"]["i_total"]
         c["total"] = sum(c[k] for k in ("OTA1", "OTA2", "bias", "comparator", "clock"))
         p["mos"]["bias"] = p["bias_block"]["n_mos"]
-        # the OTAs with their CMFB switches as sized (lean_bias.cmfb_switch)
+        # the chosen option's CMFB switches (lean_bias.size_switch), then the OTAs' devices
+        for w in ("ota1", "ota2"):
+            lean_bias.size_switch(kit, p[w], ASSUME, ROOT / "build" / kit.name / "analysis" /
+                                  "levels" / w, w)
         p["mos"].update({k: v for k, v in mos_count(p["design"]).items() if k in ("OTA1", "OTA2")})
         p["mos"]["total"] = sum(v for k, v in p["mos"].items() if k != "total")
         p["area"] = area(kit, p["design"], p["mos"], p["bias_block"]["stacks"])
@@ -1203,7 +1206,7 @@ def bias_and_range(kit, F: dict, pol: dict, p: dict) -> str | None:
         o = p[w]
         o["bias"] = b = lean_bias.size(kit, F, o, pol, ASSUME, p["design"]["ccm"],
                                        ROOT / "build" / kit.name / "analysis" / "levels" / w,
-                                       kit.supply, leg_current(kit.name, p), which=w)
+                                       kit.supply, leg_current(kit.name, p))
         slow, nom = "/".join(ASSUME["slow"]), "/".join(ASSUME["nominal"])
         held = [x for n, x in b["levels"].items() if n in ("vbcx", "vbcy")]
         o.setdefault("swing_stack", o["swing"])

@@ -468,6 +468,29 @@ def cmfb_switch(kit, tail: dict, cm: dict, c_plate: float, beta_gm: float, assum
             "types": types, "rounds": rounds, "channel_x_min": round(w / wmin, 3)}
 
 
+def size_switch(kit, p_ota: dict, assume: dict, workdir: Path, which: str = "ota1") -> dict:
+    """The CMFB switches of one planned OTA `which` (p_ota with its bias record from
+    :func:`size`), sized from the levels they pass by simulation at every condition of the
+    OTA's full form (:func:`cmfb_switch`, module doc); written into its record
+    (bias.cmfb.switch) and returned."""
+    from .. import spec
+    nom = "/".join(assume["nominal"])
+    b = p_ota["bias"]
+    row = f"{which}_settle"
+    lim = next(float(r["limit"]) for r in spec.rows_for(spec.load(), kit.name) if r["id"] == row)
+    # the OTA's least beta gm: its phases' least feedback factor, gm at its slowest corner (gm
+    # follows the plan's unity-gain frequency over the corners at a fixed load)
+    ft = p_ota["ft_corners"]
+    beta_gm = (min(ph["beta"] for ph in p_ota["phases"]) * p_ota["gm"] * min(ft.values())
+               / ft[nom])
+    lt = b["legs"]["tail"]
+    sw = cmfb_switch(kit, {"kind": lt["kind"], "i": lt["i"], "rep": lt["src"]},
+                     dict(b["cm_out"]), b["cmfb"]["c_sense"], beta_gm, assume, lim,
+                     Path(workdir) / "cmfb_switch", row=row)
+    b["cmfb"]["switch"] = sw
+    return sw
+
+
 def _snap(kit, x: float) -> float:
     g = kit.grid
     return round(round(x / g) * g, 6)
@@ -498,13 +521,12 @@ def _units(w: float, n: int, kit) -> float:
 
 
 def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
-         workdir: Path, vdd: float, i_leg: float, which: str = "ota1") -> dict:
-    """Bias legs, levels and CMFB of one planned OTA `which` (p_ota: lean.size_ota's record),
+         workdir: Path, vdd: float, i_leg: float) -> dict:
+    """Bias legs, levels and CMFB plates of one planned OTA (p_ota: lean.size_ota's record),
     each leg about i_leg.  Every device a leg copies is drawn as n units of the replica's width
     (the OTA's device m = n, its replica a stack of those units): a replica of another width
     does not track (narrow-width threshold).  The levels' triode lengths come from simulation
-    at three corners, the CMFB switches from simulation at every corner, temperature and
-    supply of the OTA's full form (module doc)."""
+    at three corners (module doc); the CMFB switches are left to :func:`size_switch`."""
     nom, slow = tuple(assume["nominal"]), tuple(assume["slow"])
     f_sl = F[slow]
     X, Y = pol["input"], pol["load"]
@@ -659,26 +681,15 @@ def size(kit, F: dict, p_ota: dict, pol: dict, assume: dict, ccm: float,
     # ---- the output CM target: the middle of the plan's range at any supply
     below = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "nmos")
     above = sum(st[r]["vds_min"] for r in st if st[r]["type"] == "pmos")
-    # ---- CMFB: a minimum plate senses and refreshes on each output; its switches sized from
-    # the levels they pass, by simulation at every condition of the OTA's full form (module doc)
+    # ---- CMFB: a minimum plate senses and refreshes on each output; its switches are sized
+    # (size_switch) once the plan has chosen its option: nothing the options are weighed by
+    # depends on them
     dt = devs["tail"]
     cg = cgg(F[nom][kind["tail"]], dt["w"], dt["l"])
     side = kit.plate_sides()[0]
     n_plate = max(1, round(ccm / kit.cap_value(side, side)))
-    from .. import spec
-    row = f"{which}_settle"
-    lim = next(float(r["limit"]) for r in spec.rows_for(spec.load(), kit.name) if r["id"] == row)
-    # the OTA's least beta gm: its phases' least feedback factor, gm at its slowest corner (gm
-    # follows the plan's unity-gain frequency over the corners at a fixed load)
-    ft = p_ota["ft_corners"]
-    beta_gm = (min(ph["beta"] for ph in p_ota["phases"]) * p_ota["gm"] * min(ft.values())
-               / ft["/".join(nom)])
-    lt = legs["tail"]
-    sw = cmfb_switch(kit, {"kind": lt["kind"], "i": lt["i"], "rep": lt["src"]},
-                     {"above_vss": below, "below_vdd": above}, ccm, beta_gm, assume, lim,
-                     wd / "cmfb_switch", row=row)
     cmfb = {"control": "tail", "c_sense": ccm, "c_refresh": ccm, "plate_um": side,
-            "units": n_plate, "switch": sw, "cg_control": cg, "divider": ccm / (ccm + cg)}
+            "units": n_plate, "switch": None, "cg_control": cg, "divider": ccm / (ccm + cg)}
     i_bias = sum(lg["i"] for lg in legs.values()) + sum(x["i"] for x in levels.values())
     n_mos = (sum(lg["src"]["ns"] for lg in legs.values())
              + sum(x["top_rep"]["ns"] + x["t"]["ns"] for x in levels.values()))
