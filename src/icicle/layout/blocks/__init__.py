@@ -77,8 +77,9 @@ def modulator_top(k: Kit) -> Subckt:
 # OTAs with their CM loops closed, as the modulator instantiates them; the bias generator).
 # Every W (per finger) and L of the netlist is on the kit's grid (circuits/subckt.py), so the
 # units are split exactly (kit decks that compare W exactly); matched devices whose W is an
-# odd number of grid steps cannot be halved exactly and are drawn mirror symmetric (3 units
-# each where W/3 is on the grid, else stacked) instead of ABBA.
+# odd number of grid steps cannot be halved exactly: 3 units each where W/3 is on the grid
+# (around a centred Latin core, a common centroid in x and y), else one unit each, stacked
+# mirror symmetric (the centroid check fails those: the unmet list's centroid-first entries).
 MODULATOR_BLOCKS = {       # OTAs: one routing row between device rows from the start (with
     # none the switch rows congest: ~12 s lost before the retry)
     "ota1": (lambda k: modulator_part(k, "ota1_cl"), {"gap_rows": (1, 2, 3)}),

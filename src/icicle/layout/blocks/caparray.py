@@ -12,8 +12,10 @@ every member is mirror symmetric about the array's vertical axis (pattern 'symme
 x centroids equal). A full 2-D common centroid of all members is impossible: two 1-unit
 members (Cs1p, Cs1n; Cd2p, Cd2n) cannot both sit on the one centre cell. The p and n rows are
 one row pitch apart in y, which a linear gradient turns into a common-mode (p vs n) error,
-not a ratio error. The dummy ring gives every active plate the same neighbourhood (edge
-effects of etch / fringe field alike for all).
+not a ratio error; the centroid check, which holds every group in x and in y, fails the
+group for it (the unmet list's centroid-first entries, until the lean modulator replaces
+these arrays). The dummy ring gives every active plate the same neighbourhood (edge effects of
+etch / fringe field alike for all).
 
 Dummy plates: top plate on `dmy` (a port: tie it to vss at the top level), bottom plate on
 vss; not both on one net, so no LVS deck sees a shorted capacitor it might drop from one
