@@ -30,7 +30,7 @@ from icicle.layout.blocks.core import compose, finish
 from icicle.layout.blocks.signoff import build_kit, signoff_kit
 from icicle.layout.centroid import check as centroid
 from icicle.layout.tech import Tech
-from icicle.signoff.lvs import SIZES, census, lvs
+from icicle.signoff.lvs import SIZES, census, compare_census, lvs
 
 KITS = kitmod.available()
 BUILD = ROOT / "build" / "test_lean_layout"
@@ -60,8 +60,9 @@ def _fault_lvs(kit: str, how: str):
     out.mkdir(parents=True, exist_ok=True)
     gds, sp = out / f"{s.name}.gds", out / f"{s.name}.spice"
     b.ly.write(str(gds))
-    sp.write_text(B.flat_spice(s, B.flatten(s)))       # the schematic stays nominal
-    return lvs(kit, gds, s.name, sp, out / "lvs")
+    # the schematic stays nominal; the antenna diodes this build drew are added (no fault)
+    sp.write_text(B.flat_spice(s, B.flatten(s) + b.diodes))
+    return lvs(kit, gds, s.name, sp, out / "lvs", ports=s.ports)
 
 
 def _signed(kit: str) -> dict:
@@ -108,9 +109,9 @@ def test_lean_ota_groups_named(kit, which):
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("how", FAULTS)
 def test_missized_input_device_fails_lvs(kit, how):
-    """in_a drawn mis-sized, the schematic nominal: LVS fails, and the size census names
-    exactly the input device's sizes: its model at its L (and at the longer L), layout total
-    W less than the schematic's by what was taken off."""
+    """in_a drawn mis-sized, the schematic nominal: LVS fails, and the finger census names
+    exactly the input device's fingers: at the drawn size one each, fewer at the schematic's
+    size by as many."""
     t = Tech(kit)
     s = B.subckt(t.kit, "ota1_lean")
     v = _signed(kit)[1][how]
@@ -122,14 +123,14 @@ def test_missized_input_device_fails_lvs(kit, how):
     a = next(d for d in s.devices if d.name == "in_a")
     f = next(d for d in _faulted(t, s, how).devices if d.name == "in_a")
     model = k.data["devices"][a.kind]["model"].lower()
-    l0, l1 = round(a.l / k.grid), round(f.l / k.grid)
-    want = {(model, l0): ref[(model, l0)] - a.w * a.m + (f.w * f.m if l1 == l0 else 0.0)}
-    if l1 != l0:
-        want[(model, l1)] = ref.get((model, l1), 0.0) + f.w * f.m
-    expect = [f"sizes differ: {m} L={round(n * k.grid, 6):g} um: total W layout "
-              f"{round(w, 6):g} um, schematic {round(ref.get((m, n), 0.0), 6):g} um"
-              for (m, n), w in sorted(want.items())]
-    assert sizes.problems == expect, v.summary()
+
+    def key(d):
+        return (model, round(d.l / k.grid), round(d.w / d.nf / k.grid))
+    lay = dict(ref)
+    lay[key(a)] -= a.nf * a.m
+    lay[key(f)] = lay.get(key(f), 0) + f.nf * f.m
+    expect = [f"sizes differ: {x}" for x in compare_census(lay, ref, k.grid)]
+    assert expect and sizes.problems == expect, v.summary()
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -345,18 +345,18 @@ def built(tech):
         b = fn(tech)
         b.flatten()
         gds, sp = b.write(out)
-        res[key] = (b.name, gds, sp)
+        res[key] = (b.name, gds, sp, b.ports())     # the demo block declares its pin order
     return res
 
 
 @pytest.mark.parametrize("demo", sorted(PL.DEMOS))
 def test_demo_signoff(tech, built, demo):
     from icicle.signoff import drc, lvs
-    name, gds, sp = built[demo]
+    name, gds, sp, ports = built[demo]
     assert CC.check(tech, gds, name).passed
     d = drc(tech.name, gds, name, BUILD / tech.name / name / "drc")
     assert d.passed, d.summary()
-    v = lvs(tech.name, gds, name, sp, BUILD / tech.name / name / "lvs")
+    v = lvs(tech.name, gds, name, sp, BUILD / tech.name / name / "lvs", ports=ports)
     assert v.passed, v.summary()
 
 

@@ -20,7 +20,7 @@ import pytest
 from icicle import ROOT
 from icicle import kit as kitmod
 from icicle.signoff import SignoffError, drc, lvs, pex
-from icicle.signoff.lvs import SIZES, parse_netgen, rewrite_schematic
+from icicle.signoff.lvs import PORTS, SIZES, parse_netgen, rewrite_schematic, subckt_ports
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import signoff_layouts as SL  # noqa: E402
@@ -126,8 +126,10 @@ def test_matrix_lvs(kitname, label):
     """LVS clean against the primitive's own subcircuit, every LVS flow of the kit."""
     gds, _, cells = _matrix(kitname)
     cell, sp = cells[label]
+    # a primitive's subcircuit is its own declaration of the pin order
     rep = _timed(kitname, "lvs cell", lvs, kitname, gds, cell, sp,
-                 BUILD / kitname / "matrix" / "lvs" / cell)
+                 BUILD / kitname / "matrix" / "lvs" / cell,
+                 ports=subckt_ports(sp.read_text(), cell))
     assert rep.passed, rep.summary()
 
 
@@ -146,7 +148,8 @@ def test_control_clean(kitname):
     k, (gds, cell, sp) = _case(kitname, w=2.0, nf=2)
     r = _timed(kitname, "drc cell", drc, k, gds, cell, gds.parent / "drc")
     assert r.passed, r.summary()
-    lr = _timed(kitname, "lvs cell", lvs, k, gds, cell, sp, gds.parent / "lvs")
+    lr = _timed(kitname, "lvs cell", lvs, k, gds, cell, sp, gds.parent / "lvs",
+                ports=SL.PORTS)
     assert lr.passed, lr.summary()
 
 
@@ -165,13 +168,16 @@ def test_fault_spacing(kitname):
 def test_fault_width(kitname):
     """Drawn W 2.0 um, schematic W 2.4 um: LVS fails naming the W property / device."""
     k, (gds, cell, sp) = _case(kitname, w=2.0, nf=2, w_schematic=2.4)
-    r = _timed(kitname, "lvs cell", lvs, k, gds, cell, sp, gds.parent / "lvs")
+    r = _timed(kitname, "lvs cell", lvs, k, gds, cell, sp, gds.parent / "lvs",
+                ports=SL.PORTS)
     assert not r.passed
     text = " ".join(r.problems).lower()
     assert "property" in text or "unmatched device" in text, r.summary()
     assert "w" in text
-    # every LVS flow of the kit catches it on its own
-    assert all(not c.passed for c in r.checks), r.summary()
+    # every LVS flow of the kit and the finger census catch it on their own (the port order
+    # is right)
+    assert all(not c.passed for c in r.checks if c.name != PORTS), r.summary()
+    assert next(c for c in r.checks if c.name == PORTS).passed, r.summary()
 
 
 @pytest.mark.parametrize("kitname", KITS)
@@ -180,9 +186,10 @@ def test_fault_connectivity(kitname, fault):
     """Source rail cut (open) / source tied to bulk (short): LVS fails in every kit flow (the
     size census beside them finds the sizes equal: the fault is in the connections)."""
     k, (gds, cell, sp) = _case(kitname, w=2.0, nf=4, fault=fault)
-    r = _timed(kitname, "lvs cell", lvs, k, gds, cell, sp, gds.parent / "lvs")
+    r = _timed(kitname, "lvs cell", lvs, k, gds, cell, sp, gds.parent / "lvs",
+                ports=SL.PORTS)
     assert not r.passed
-    flows = [c for c in r.checks if c.name != SIZES]
+    flows = [c for c in r.checks if c.name not in (SIZES, PORTS)]
     assert flows and all(not c.passed for c in flows), r.summary()
     # the fault must not be a DRC error: the harness finds it by connectivity alone
     d = drc(k, gds, cell, gds.parent / "drc")
@@ -245,7 +252,8 @@ def test_cli_exit_codes():
     k, (gds, cell, sp) = _case(KITS[0], w=2.0, nf=4, fault="short")
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     base = [sys.executable, "-m", "icicle.signoff", "lvs", "--kit", k.name, "--gds", str(gds),
-            "--cell", cell, "--spice", str(sp), "--workdir", str(gds.parent / "cli")]
+            "--cell", cell, "--spice", str(sp), "--ports", ",".join(SL.PORTS),
+            "--workdir", str(gds.parent / "cli")]
     p = subprocess.run(base, env=env, capture_output=True, text=True)
     assert p.returncode == 1 and "FAIL" in p.stdout, p.stdout + p.stderr
     p = subprocess.run(base[:3] + ["drc", "--kit", k.name, "--gds", str(gds) + ".missing",

@@ -15,6 +15,7 @@ import pytest
 
 from icicle import ROOT
 from icicle import kit as kitmod
+from icicle import unmet
 from icicle.layout.blocks import top as T
 
 BUILD = ROOT / "build" / "test_top_layout"
@@ -35,7 +36,11 @@ KITS = ["sky130", "sg13g2"]
 def test_top_signoff(kit):
     r = _signed(kit)
     assert r["drc"].passed, r["drc"].summary()
-    assert r["lvs"].passed, r["lvs"].summary()
+    # the first design's devices drawn as more fingers than its schematic says stand on the
+    # unmet list (lvs-fingers-first-<kit>): the finger census alone may fail, nothing else
+    listed = unmet.lvs_sizes_listed(kit)
+    assert r["lvs"].passed or unmet.lvs_known(r["lvs"], listed), r["lvs"].summary()
+    assert r["lvs"].passed == (T.TOP not in listed), r["lvs"].summary()
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -171,6 +171,27 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name}: no device role '{kind}'") from None
 
+    def diode(self, name: str, body: str, net: str, w: float, l: float, m: int = 1) -> str:
+        """Instance line of the kit's antenna protection diode (devices.diode): a w x l um
+        junction between the protected net and the body of its region (:attr:`diode_region`;
+        the kit's line says which is anode and which cathode), its area and perimeter in um2
+        and um where the kit's line states those, times the kit's area_scale / perim_scale
+        (the units of the kit's own netlists)."""
+        dev = self._dev("diode")
+        a_s, p_s = float(dev.get("area_scale", 1.0)), float(dev.get("perim_scale", 1.0))
+        return dev["inst"].format(name=name, body=body, net=net, w=self._fmt_len(w),
+                                  l=self._fmt_len(l), area=f"{w * l * a_s:.6g}",
+                                  perim=f"{2 * (w + l) * p_s:.6g}", m=m)
+
+    @property
+    def diode_region(self) -> str:
+        """The device kind (nmos | pmos) whose diffusion, implant and region the protection
+        diode takes (devices.diode.region)."""
+        r = self._dev("diode").get("region")
+        if r not in ("nmos", "pmos"):
+            raise KitError(f"kit {self.name}: devices.diode.region must be nmos or pmos")
+        return r
+
     def cap(self, name: str, p: str, n: str, w: float, l: float, m: int = 1) -> str:
         c = self.data["capacitor"]
         return c["inst"].format(name=name, p=p, n=n, w=self._fmt_len(w), l=self._fmt_len(l), m=m)

@@ -67,6 +67,25 @@ def load(path: Path = UNMET) -> list[dict]:
     return yaml.safe_load(Path(path).read_text())["entries"]
 
 
+def lvs_sizes_listed(kit_name: str, entries: list[dict] | None = None) -> dict:
+    """{cell: entry id} of the cells whose LVS finger census the list says fails (an entry's
+    `lvs_sizes`: cells drawn as other fingers than their schematic says)."""
+    entries = load() if entries is None else entries
+    return {c: e["id"] for e in entries if e.get("kit") == kit_name
+            for c in e.get("lvs_sizes") or []}
+
+
+def lvs_known(report, listed: dict) -> str | None:
+    """The entry id when an LVS report fails only in its finger census (check 'sizes') and
+    its cell is listed (:func:`lvs_sizes_listed`); None otherwise (a pass, or any other
+    failure)."""
+    from .signoff.lvs import SIZES
+    bad = [c.name for c in report.checks if not c.passed]
+    if report.cell in listed and bad == [SIZES]:
+        return listed[report.cell]
+    return None
+
+
 # ---- the configuration rows (settings, not measurements) -----------------------------------
 def settings(kit_name: str) -> dict:
     """Values of the `setting` rows as the benches use them (not as the spec says them)."""

@@ -74,6 +74,9 @@ class Drawer:
         return m
 
 
+
+PORTS = ("D", "G", "S", "B")     # the test cell's declared pin order
+
 def mos(kit, kind: str = "nmos", w: float = 1.0, l: float | None = None, nf: int = 1,
         fault: str | None = None, cell: str = "DUT", w_schematic: float | None = None):
     """Draw a MOSFET test cell. Returns (klayout Layout, cell name, schematic SPICE text).
@@ -163,7 +166,7 @@ def mos(kit, kind: str = "nmos", w: float = 1.0, l: float | None = None, nf: int
         x0 = src[-1][2] + r["met1_space"] - r["grid"]
         d.box(L["met1"], x0, bot_y0, x0 + 0.6, bot_y1)
     ws = w if w_schematic is None else w_schematic
-    sch = (f".subckt {cell} D G S B\n"
+    sch = (f".subckt {cell} {' '.join(PORTS)}\n"
            + kit.mos("1", kind, "D", "G", "S", "B", ws, l, nf=nf) + "\n.ends\n")
     return d.ly, cell, sch
 

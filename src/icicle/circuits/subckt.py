@@ -14,7 +14,7 @@ from ..kit import Kit
 @dataclass
 class Device:
     name: str
-    kind: str            # nmos | pmos | cap | sub
+    kind: str            # nmos | pmos | cap | diode | sub (diode: nodes body, net)
     nodes: tuple
     w: float = 0.0       # um, total width (mos) or plate width (cap)
     l: float = 0.0       # um
@@ -77,6 +77,8 @@ class Subckt:
             return self.kit.mos(d.name, d.kind, *d.nodes, w=d.w, l=d.l, nf=d.nf, m=d.m)
         if d.kind == "cap":
             return self.kit.cap(d.name, *d.nodes, w=d.w, l=d.l, m=d.m)
+        if d.kind == "diode":
+            return self.kit.diode(d.name, *d.nodes, w=d.w, l=d.l, m=d.m)
         return f"X{d.name} {' '.join(d.nodes)} {d.role}"
 
     def spice(self, top=True) -> str:

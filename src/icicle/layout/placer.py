@@ -637,7 +637,7 @@ def build_all(kit: str, out: Path, png: str | None = None, check: bool = False):
             print(rep.summary())
             d = drc(kit, gds, b.name, out / "signoff" / b.name / "drc")
             print(d.summary())
-            v = lvs(kit, gds, b.name, sp, out / "signoff" / b.name / "lvs")
+            v = lvs(kit, gds, b.name, sp, out / "signoff" / b.name / "lvs", ports=b.ports())
             print(v.summary())
             res[key].update(centroid=rep.passed, drc=d.passed, lvs=v.passed)
     return res

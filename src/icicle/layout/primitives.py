@@ -708,6 +708,64 @@ def mim_cap(tech: Tech, layout: kdb.Layout, w: float, l: float, name: str | None
 
 
 # ----------------------------------------------------------------------------------------------
+# antenna protection diode
+def diode(tech: Tech, layout: kdb.Layout, w: float = 0.0, l: float = 0.0,
+          name: str | None = None, well: bool = False) -> Prim:
+    """Antenna protection diode of the kit (layout.yaml `diode:` role, kit.yaml `devices:
+    diode`): a diffusion w x l um of the kit's diode region kind (Kit.diode_region: the
+    nmos' n+ in the substrate, or the pmos' p+ in the n-well; its diffusion and implant, no
+    gate), contacts up to metal1 over it, and the kit's diode marker layer around it (its
+    enclosure from the kit), which makes the kit's decks extract it as the diode device and
+    its antenna decks count it as a tie-down. w, l below the kit's minimum side are raised to
+    it. Pin C (the protected net) on metal1; the other terminal is the body of the region
+    the diode is placed in (the substrate, or the n-well and its tap). well: draw the kind's
+    well around it too (a diode standing alone; in a block the region's ring has it)."""
+    t = tech
+    kind = t.kit.diode_region
+    dev = t.devices[kind]
+    dmin = t.rule("diode", "min_side")
+    W, L = t.du(max(w, dmin)), t.du(max(l, dmin))
+    d = _Draw(t, layout, name or f"diode_w{_tag(W * t.dbu)}_l{_tag(L * t.dbu)}")
+    d.box(dev["diff"], 0, 0, W, L)
+    imp = dev["implant"]
+    if t.has(imp):
+        e = d.r(imp, "enc_diff")
+        d.box(imp, -e, -e, W + e, L + e)
+    me = t.du(t.rule("diode", "marker_enc")) if t.rule("diode", "marker_enc") > 0 else 0
+    d.box("diode", -me, -me, W + me, L + me)
+    if well and dev.get("well") and t.has(dev["well"]):
+        ew = d.r(dev["well"], "enc_pdiff")
+        d.box(dev["well"], -ew, -ew, W + ew, L + ew)
+    lo = kdb.Box(0, 0, W, L)
+    lower = "diff"
+    for cut, cond in _levels_to(t, "metal1"):
+        s, sp, elo, elo_e, ehi, ehi_e = _cut_rules(d, cut, lower)
+        e = max(elo, elo_e)
+        cuts = _cut_array(d, cut, lo.left + e, lo.bottom + e, lo.right - e, lo.top - e)
+        bb = kdb.Box()
+        for c in cuts:
+            bb += c
+        eh = max(ehi, ehi_e)
+        cb = bb.enlarged(eh, eh)
+        wmin = d.r(cond, "width")
+        if cb.width() < wmin or cb.height() < wmin:
+            cb = cb.enlarged(d.even(max(0, wmin - cb.width())) // 2,
+                             d.even(max(0, wmin - cb.height())) // 2)
+        while cb.width() * cb.height() * t.dbu ** 2 < t.area(cond) - 1e-12:
+            cb = cb.enlarged(t.g, t.g)
+        lo = d.box(cond, cb.left, cb.bottom, cb.right, cb.top)
+        lower = cond
+    d.pin("metal1", lo, "C")
+    ws, ls = round(W * t.dbu, 6), round(L * t.dbu, 6)
+    inst = t.kit.diode("D1", "B", "C", w=ws, l=ls)
+    spice = f".subckt {d.cell.name} C B\n{inst}\n.ends {d.cell.name}\n"
+    info = {"kind": "diode", "model": t.kit.data["devices"]["diode"]["model"], "w": ws, "l": ls,
+            "area": round(ws * ls, 8), "perim": round(2 * (ws + ls), 6), "pins": d.pins,
+            "bbox": _bbox_um(d)}
+    return Prim(d.cell, spice, info)
+
+
+# ----------------------------------------------------------------------------------------------
 # labels
 def label(tech: Tech, cell: kdb.Cell, role: str, x: float, y: float, text: str):
     """A label text on the role's label purpose at (x, y) um (snapped to grid)."""

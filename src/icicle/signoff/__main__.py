@@ -1,5 +1,7 @@
-"""CLI: python3 -m icicle.signoff drc|lvs|pex --kit K --gds G --cell C [--spice S]
-Prints a short report; exits 1 on a failed check, 2 when the step could not run."""
+"""CLI: python3 -m icicle.signoff drc|antenna|lvs|pex --kit K --gds G --cell C [--spice S]
+[--ports p1,p2,...]. LVS needs the schematic (--spice) and the cell's declared port order
+(--ports, the order a parent connects it by). Prints a short report; exits 1 on a failed
+check, 2 when the step could not run."""
 from __future__ import annotations
 
 import argparse
@@ -7,16 +9,17 @@ import sys
 import time
 from pathlib import Path
 
-from . import SignoffError, drc, lvs, pex
+from . import SignoffError, antenna, drc, lvs, pex
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m icicle.signoff", description=__doc__)
-    ap.add_argument("step", choices=["drc", "lvs", "pex"])
+    ap.add_argument("step", choices=["drc", "antenna", "lvs", "pex"])
     ap.add_argument("--kit", required=True)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--spice", help="schematic netlist (LVS: required; PEX: port order)")
+    ap.add_argument("--ports", help="LVS: the cell's declared port order, comma separated")
     ap.add_argument("--workdir", help="default build/signoff/<kit>/<cell>")
     ap.add_argument("--mode", choices=["C", "RC"], default="C", help="PEX mode")
     a = ap.parse_args(argv)
@@ -28,10 +31,17 @@ def main(argv=None) -> int:
             r = drc(a.kit, a.gds, a.cell, wd / "drc")
             print(r.summary())
             ok = r.passed
+        elif a.step == "antenna":
+            r = antenna(a.kit, a.gds, a.cell, wd / "antenna")
+            print(r.summary())
+            ok = r.passed
         elif a.step == "lvs":
             if not a.spice:
                 ap.error("lvs needs --spice (the schematic netlist)")
-            r = lvs(a.kit, a.gds, a.cell, a.spice, wd / "lvs")
+            if not a.ports:
+                ap.error("lvs needs --ports (the cell's declared port order)")
+            r = lvs(a.kit, a.gds, a.cell, a.spice, wd / "lvs",
+                    ports=[p for p in a.ports.split(",") if p])
             print(r.summary())
             ok = r.passed
         else:

@@ -14,6 +14,7 @@ import time
 from pathlib import Path
 
 from . import drc, lvs
+from .lvs import subckt_ports
 
 
 def has_devices(spice: Path) -> bool:
@@ -46,7 +47,9 @@ def main(argv=None) -> int:
             fail |= not r.passed
         if "lvs" in steps:
             if has_devices(sp):
-                r = lvs(a.kit, g, c, sp, d / "signoff" / c / "lvs")
+                # a primitive's subcircuit is its own declaration of the pin order
+                r = lvs(a.kit, g, c, sp, d / "signoff" / c / "lvs",
+                        ports=subckt_ports(sp.read_text(), c))
                 row["lvs"] = "clean" if r.passed else "FAIL: " + "; ".join(
                     p for ch in r.checks for p in ch.problems)[:200]
                 fail |= not r.passed

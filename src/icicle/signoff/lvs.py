@@ -3,12 +3,23 @@
 Every flow listed for the kit must pass: the circuits match uniquely, pins match, device
 sizes match (no property errors), and no project cell is treated as a black box.
 
-Beside the kit decks, the project's size census (:func:`census`, stricter than any deck,
-never looser): per device model and exact L on the kit's grid, the total W of the extracted
-netlist (the magic-netgen flow's ext2spice output) equals the schematic's within half a grid
-step. The kit decks may compare sizes with a tolerance (SKY130's netgen setup: 1 %, so an L
-one grid step off on a 1.35 um device passes it) or find a W mismatch only as an unmatched
-device; the census names the sizes that differ.
+Sizes are compared exactly, per device, on the kit's grid, two ways:
+
+* **netgen, per device, exactly:** the magic-netgen flow runs netgen with a project setup file
+  (:func:`exact_setup`) that sources the kit's setup and then tightens every device's W and L
+  tolerance from the kit's 1 % to below one grid step of the largest size in the schematic.
+  netgen matches each layout device to its schematic device by connectivity (parallel
+  devices on the same nets merged, their W added, as the kit's setup says), so a device one
+  grid step wide of its twin is a property error even where the totals per model are equal.
+* **the finger census** (:func:`census`, check SIZES): per device model, exact L and exact W
+  per finger, the number of fingers in the extracted netlist equals the schematic's (W / nf
+  per finger, times nf x m). It holds the multiplicity, which netgen's parallel merge folds
+  into W: two fingers of W/2 for one of W fail here.
+
+And the port order (check PORTS, :func:`port_order`): the schematic's `.subckt` line lists the
+ports in the block's declared order (the order its parent connects by). Pins are matched by
+name in every flow, so a swap in the `.subckt` line passes them; it fails here, naming the
+ports.
 """
 from __future__ import annotations
 
@@ -24,7 +35,9 @@ from .config import SignoffError, config, kit_file, kit_of, run, tool
 from .magic import extract
 
 
-SIZES = "sizes"              # the size census's check name in an LvsReport (beside the flows)
+SIZES = "sizes"              # the finger census's check name in an LvsReport (beside the flows)
+PORTS = "ports"              # the port-order check's name
+EXACT_MARK = "icicle-exact-setup"    # printed by the project setup file once it has run
 
 
 @dataclass
@@ -107,6 +120,9 @@ def parse_netgen(text: str, cell: str) -> list[str]:
         pins = re.findall(r"^(\S+)\s+\|\s*\(no matching pin\)|^\(no matching pin\)\s+\|\s*(\S+)",
                           text, re.M)
         names = [a or b for a, b in pins]
+        # a pin row whose two sides name different nets: layout | schematic **Mismatch**
+        names += [f"layout {a} vs schematic {b}" for a, b in
+                  re.findall(r"^(\S+)\s+\|(\S+) \*\*Mismatch\*\*", text, re.M)]
         problems.append("pin mismatch" + (f": {', '.join(names)}" if names else ""))
     if "Netlists do not match" in text:
         # the first mismatch fragment lines help to locate the fault
@@ -123,9 +139,49 @@ def parse_netgen(text: str, cell: str) -> list[str]:
     return problems
 
 
+def exact_tolerance(sch_text: str, cell: str, length_scale: float, grid: float) -> float:
+    """The relative W / L tolerance netgen is given: below one grid step of the largest size
+    netgen can compare (the sum of every W and L of the schematic's cell bounds any merged
+    device): grid / (4 x that sum). Float rounding of a sum of sizes (~1e-16) stays far
+    below it."""
+    tot = 0.0
+    for (model, steps, wsteps), n in census(sch_text, cell, length_scale, grid).items():
+        tot += n * (wsteps + steps) * grid
+    if tot <= 0:
+        raise CensusError(f"no sized device in .subckt {cell}")
+    return grid / (4 * tot)
+
+
+def exact_setup(kit_setup: Path, tol: float, out: Path) -> Path:
+    """A netgen setup file: the kit's setup (sourced as is), then the W and L tolerance of
+    every cell of both circuits set to `tol` (relative). It prints EXACT_MARK with the
+    number of cells it tightened, and an error line for a cell it could not; the flow
+    fails without the mark or with such a line."""
+    out.write_text(
+        "# Project setup: the kit's netgen setup, then W and L compared exactly (see\n"
+        "# icicle.signoff.lvs: the tolerance is below one grid step of the largest size).\n"
+        f"source {{{kit_setup}}}\n"
+        "set icicle_n 0\n"
+        "foreach icicle_c [list {-circuit1} {-circuit2}] {\n"
+        "  foreach icicle_d [cells list -all $icicle_c] {\n"
+        f"    if {{[catch {{property \"$icicle_c $icicle_d\" tolerance {{w {tol:.6g}}} "
+        f"{{l {tol:.6g}}}}} err]}} {{\n"
+        f"      puts \"{EXACT_MARK} error: $icicle_d: $err\"\n"
+        "    } else { incr icicle_n }\n"
+        "  }\n"
+        "}\n"
+        f"puts \"{EXACT_MARK}: tolerance {tol:.6g} on $icicle_n cells\"\n")
+    return out
+
+
 def _netgen_flow(kit: Kit, flow: dict, gds: Path, cell: str, sch: Path, wd: Path) -> LvsCheck:
-    setup = kit_file(kit, flow["setup"], "netgen setup file")
+    kit_setup = kit_file(kit, flow["setup"], "netgen setup file")
     exe = tool("netgen")
+    try:
+        tol = exact_tolerance(sch.read_text(errors="replace"), cell, kit.length_scale, kit.grid)
+    except CensusError as e:
+        raise SignoffError(f"schematic {sch}: {e}") from None
+    setup = exact_setup(kit_setup, tol, wd / "exact_setup.tcl")
     ext, t_ext = extract(kit, flow["rcfile"], gds, cell, wd / "extract", "lvs",
                          label=f"LVS {kit.name} {flow['name']} extract ({cell})")
     report = wd / "netgen.out"
@@ -138,10 +194,23 @@ def _netgen_flow(kit: Kit, flow: dict, gds: Path, cell: str, sch: Path, wd: Path
         raise SignoffError(f"netgen wrote no report (rc {st.returncode}, see {log}):\n"
                            + log.read_text(errors="replace")[-2000:])
     text = report.read_text(errors="replace")
+    logtext = log.read_text(errors="replace")
     problems = parse_netgen(text, cell)
-    problems += black_boxes(text + log.read_text(errors="replace"),
-                            flow.get("device_cells") or [])
+    problems += black_boxes(text + logtext, flow.get("device_cells") or [])
+    problems += setup_problems(logtext)
     return LvsCheck(flow["name"], not problems, problems, t_ext + st.seconds, report, ext)
+
+
+def setup_problems(log: str) -> list[str]:
+    """The project setup's own verdict from netgen's log: it must have run (EXACT_MARK with
+    a count of at least one cell) and set every cell's tolerance."""
+    errs = [ln.strip() for ln in log.splitlines() if ln.startswith(f"{EXACT_MARK} error")]
+    m = re.search(rf"^{EXACT_MARK}: tolerance \S+ on (\d+) cells", log, re.M)
+    if m is None:
+        return ["netgen: the project setup (exact W/L tolerance) did not run"] + errs
+    if int(m.group(1)) == 0:
+        errs.append("netgen: the project setup tightened no cell")
+    return errs
 
 
 # ------------------------------------------------------------------------------ kit script
@@ -276,12 +345,13 @@ def _cards(text: str) -> list[str]:
 
 
 def census(text: str, cell: str, length_scale: float, grid: float) -> dict:
-    """Device sizes of subcircuit `cell` of a netlist, child subcircuits expanded:
-    {(model, L in grid steps): total W in um}. W is a device's total width over its fingers
-    (BSIM4's W and PSP's w with ng fingers both are; Kit.mos writes so), so an instance adds
-    W x m; nf / ng only say how that W is split, and a layout's fingers may be extracted as
-    one device or one device each. Devices without W and L (none in the project's blocks)
-    are left to the kit decks. An L off the kit grid is an error."""
+    """Device fingers of subcircuit `cell` of a netlist, child subcircuits expanded:
+    {(model, L in grid steps, W per finger in grid steps): number of fingers}. W is a
+    device's total width over its fingers (BSIM4's W and PSP's w with ng fingers both are;
+    Kit.mos writes so), so an instance adds nf x m fingers of W / nf (nf or ng, 1 if absent);
+    an extracted netlist lists every drawn finger as its own device. Devices without W and L
+    (none in the project's blocks) are left to the kit decks. An L or a W per finger off the
+    kit grid is an error."""
     cards = _cards(text)
     bare = length_scale
     for c in cards:
@@ -302,6 +372,12 @@ def census(text: str, cell: str, length_scale: float, grid: float) -> dict:
     if cell.lower() not in subs:
         raise CensusError(f"no .subckt {cell} in the netlist")
     memo: dict = {}
+
+    def steps(um: float, what: str, name: str, model: str) -> int:
+        n = um / grid
+        if abs(n - round(n)) > 1e-3:
+            raise CensusError(f"{name} ({model}): {what}={um:.6g} um is off the {grid} um grid")
+        return int(round(n))
 
     def one(name: str, stack: tuple) -> dict:
         if name in memo:
@@ -326,59 +402,118 @@ def census(text: str, cell: str, length_scale: float, grid: float) -> dict:
             for k in ("m", "mult"):
                 if k in kv:
                     mult *= spice_number(kv[k], 1.0)
+            if mult != int(mult) or mult < 1:
+                raise CensusError(f"{toks[0]} ({model}): multiplicity {mult:g} is no count")
             if model in subs and toks[0][:1].upper() == "X":
-                for key, w in one(model, stack + (name,)).items():
-                    tot[key] = tot.get(key, 0.0) + w * mult
+                for key, n in one(model, stack + (name,)).items():
+                    tot[key] = tot.get(key, 0) + n * int(mult)
                 continue
             if "w" not in kv or "l" not in kv:
                 continue
+            nf = 1.0
+            for k in ("nf", "ng"):
+                if k in kv:
+                    nf = spice_number(kv[k], 1.0)
+            if nf != int(nf) or nf < 1:
+                raise CensusError(f"{toks[0]} ({model}): finger count {nf:g} is no count")
             w = spice_number(kv["w"], bare) * 1e6
             l_um = spice_number(kv["l"], bare) * 1e6
-            steps = l_um / grid
-            if abs(steps - round(steps)) > 1e-3:
-                raise CensusError(f"{toks[0]} ({model}): L={l_um:.6g} um is off the "
-                                  f"{grid} um grid")
-            key = (model, int(round(steps)))
-            tot[key] = tot.get(key, 0.0) + w * mult
+            key = (model, steps(l_um, "L", toks[0], model),
+                   steps(w / nf, "W per finger", toks[0], model))
+            tot[key] = tot.get(key, 0) + int(nf) * int(mult)
         memo[name] = tot
         return tot
     return one(cell.lower(), ())
 
 
 def compare_census(layout: dict, schematic: dict, grid: float, first: int = 8) -> list[str]:
-    """Differences of two censuses (:func:`census`): every (model, L) whose total W differs
-    by more than half a grid step; the first `first` named, the rest counted."""
+    """Differences of two censuses (:func:`census`): every (model, L, W per finger) whose
+    number of fingers differs; the first `first` named, the rest counted."""
     diff = []
     for key in sorted(set(layout) | set(schematic)):
-        a, b = layout.get(key, 0.0), schematic.get(key, 0.0)
-        if abs(a - b) > grid / 2:
-            model, steps = key
-            diff.append(f"{model} L={round(steps * grid, 6):g} um: total W layout "
-                        f"{round(a, 6):g} um, schematic {round(b, 6):g} um")
+        a, b = layout.get(key, 0), schematic.get(key, 0)
+        if a != b:
+            model, ls, ws = key
+            diff.append(f"{model} L={round(ls * grid, 6):g} um W={round(ws * grid, 6):g} um "
+                        f"per finger: layout {a}, schematic {b} fingers")
     if len(diff) > first:
         diff = diff[:first] + [f"... and {len(diff) - first} more sizes differ"]
     return diff
 
 
 def size_census(kit: Kit, extracted: Path, cell: str, sch: Path) -> LvsCheck:
-    """The size census of the extracted netlist against the schematic (module doc)."""
+    """The finger census of the extracted netlist against the schematic (module doc)."""
     t0 = time.monotonic()
     try:
         lay = census(extracted.read_text(errors="replace"), cell, kit.length_scale, kit.grid)
         ref = census(sch.read_text(errors="replace"), cell, kit.length_scale, kit.grid)
         problems = [f"sizes differ: {d}" for d in compare_census(lay, ref, kit.grid)]
+        if not ref:
+            problems.append(f"size census: no sized device in the schematic's {cell}")
     except CensusError as e:
         problems = [f"size census: {e}"]
     return LvsCheck(SIZES, not problems, problems, time.monotonic() - t0, extracted)
 
 
+# ------------------------------------------------------------------------------ port order
+def subckt_ports(text: str, cell: str) -> list[str]:
+    """The ports of `.subckt cell` in a netlist, in their order (continuation lines joined;
+    parameters `k=v` left out)."""
+    for c in _cards(text):
+        toks = c.split()
+        if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1].lower() == cell.lower():
+            return [t for t in toks[2:] if "=" not in t]
+    raise CensusError(f"no .subckt {cell} in the netlist")
+
+
+def port_order(sch_ports: list, declared: list, cell: str) -> list[str]:
+    """Problems of the schematic's `.subckt` port order against the block's declared order:
+    ports missing or extra by name, then every position where the two orders differ (two
+    ports that traded places are named as a swap)."""
+    sch, dec = [str(p) for p in sch_ports], [str(p) for p in declared]
+    if not dec:
+        return [f"no declared port order for {cell}"]
+    probs = []
+    dup = sorted({p for p in sch if sch.count(p) > 1} | {p for p in dec if dec.count(p) > 1})
+    if dup:
+        probs.append(f"ports listed twice: {', '.join(dup)}")
+    extra = [p for p in sch if p not in dec]
+    miss = [p for p in dec if p not in sch]
+    if extra:
+        probs.append(f"the schematic's .subckt {cell} has ports the block does not declare: "
+                     f"{', '.join(extra)}")
+    if miss:
+        probs.append(f"the schematic's .subckt {cell} lacks declared ports: {', '.join(miss)}")
+    if probs:
+        return probs
+    bad = [i for i, (a, b) in enumerate(zip(sch, dec)) if a != b]
+    if len(bad) == 2 and sch[bad[0]] == dec[bad[1]] and sch[bad[1]] == dec[bad[0]]:
+        i, j = bad
+        return [f"ports {dec[i]} and {dec[j]} swapped: the schematic's .subckt {cell} lists "
+                f"{sch[i]} at position {i + 1} and {sch[j]} at position {j + 1}; the block "
+                f"declares {dec[i]} at {i + 1} and {dec[j]} at {j + 1}"]
+    return [f"port order differs at position {i + 1}: the schematic's .subckt {cell} lists "
+            f"{sch[i]}, the block declares {dec[i]}" for i in bad]
+
+
+def port_check(sch: Path, cell: str, declared) -> LvsCheck:
+    t0 = time.monotonic()
+    try:
+        problems = port_order(subckt_ports(sch.read_text(errors="replace"), cell),
+                              list(declared), cell)
+    except CensusError as e:
+        problems = [f"port order: {e}"]
+    return LvsCheck(PORTS, not problems, problems, time.monotonic() - t0, sch)
+
+
 _RUNNERS = {"magic-netgen": _netgen_flow, "kit-script": _script_flow}
 
 
-def lvs(kit: Kit | str, gds, cell: str, schematic_spice, workdir) -> LvsReport:
+def lvs(kit: Kit | str, gds, cell: str, schematic_spice, workdir, *, ports) -> LvsReport:
     """Compare cell `cell` of `gds` with subcircuit `cell` of `schematic_spice` with every
-    LVS flow of the kit, then the size census of the extracted netlist (:func:`size_census`,
-    check SIZES): the verdict fails if any of them does."""
+    LVS flow of the kit (netgen with the exact setup), then the finger census of the
+    extracted netlist (check SIZES) and the schematic's port order against `ports`, the
+    block's declared order (check PORTS): the verdict fails if any of them does."""
     k = kit_of(kit)
     gds = Path(gds).resolve()
     sch = Path(schematic_spice).resolve()
@@ -387,6 +522,8 @@ def lvs(kit: Kit | str, gds, cell: str, schematic_spice, workdir) -> LvsReport:
             raise SignoffError(f"{what} not found: {p}")
     if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", sch.read_text(), re.I | re.M):
         raise SignoffError(f"schematic {sch} defines no .subckt {cell}")
+    if isinstance(ports, str) or not ports:
+        raise SignoffError(f"LVS of {cell} needs the block's declared port order (a list)")
     flows = config(k).get("lvs") or []
     if not flows:
         raise SignoffError(f"kit {k.name}: signoff.yaml lists no LVS flow")
@@ -405,4 +542,5 @@ def lvs(kit: Kit | str, gds, cell: str, schematic_spice, workdir) -> LvsReport:
         raise SignoffError(f"kit {k.name}: no LVS flow extracts the layout's netlist "
                            "(magic-netgen): the size census needs it")
     rep.checks.append(size_census(k, ext, cell, sch))
+    rep.checks.append(port_check(sch, cell, ports))
     return rep

@@ -112,9 +112,13 @@ def _plan(k: Kit) -> dict:
 # nets kept off other nets' neighbour tracks (near_caps, short_nets): the outputs' and
 # refresh plates' parasitic capacitance loads the OTA (extracted unity-gain frequency, see
 # icicle.sim.ota_lean_pex), the long nets are then the internal cascode nodes instead.
+# A net whose antenna ratio (estimated from the drawn block, against the kit's rules) reaches
+# the kit's limit gets the kit's protection diode beside one of its gates (antenna_diodes,
+# core.compose); never the OTA inputs (a diode's junction on the summing node).
 LEAN_OPTS = {"dense": True, "caps_beside": True, "caps_tight": True,
              "near_caps": ("CMFB switch", "casc_x", "casc_y"),
-             "short_nets": ("outp", "outn", "r1a", "r1b")}
+             "short_nets": ("outp", "outn", "r1a", "r1b"),
+             "antenna_diodes": True, "no_diode_nets": ("inp", "inn")}
 LEAN_BLOCKS = {
     "ota1_lean": (lambda k: ota_lean.build(k, _plan(k), "ota1"), LEAN_OPTS),
     "ota2_lean": (lambda k: ota_lean.build(k, _plan(k), "ota2"), LEAN_OPTS),

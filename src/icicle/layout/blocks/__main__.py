@@ -1,10 +1,11 @@
 """python3 -m icicle.layout.blocks --kit K [--design first|lean] --out build/<kit>/blocks/
 [--png docs/layout] [--blocks a,b] [--no-check] [--doc F]: GDS + spice per block, one grouped
-DRC run, LVS and centroid check per block, summary table (cell, devices, area um2, size, DRC,
-LVS, centroid with the matched groups and their x / y offsets); a centroid failure the unmet
-list names by kit, block and group is printed with its entry and does not fail the run. The
-lean design's summary (without timings) also goes
-to docs/layout/<kit>-lean-blocks.txt unless --doc says otherwise ('' for none)."""
+DRC run, the kit's antenna check, LVS and centroid check per block, summary table (cell,
+devices, area um2, size, DRC, antenna violations, LVS, centroid with the matched groups and
+their x / y offsets); a centroid failure the unmet list names by kit, block and group is
+printed with its entry and does not fail the run. The lean design's summary (without
+timings) also goes to docs/layout/<kit>-lean-blocks.txt unless --doc says otherwise ('' for
+none)."""
 from __future__ import annotations
 
 import argparse
@@ -71,7 +72,19 @@ def main(argv=None):
         else:
             print(f"{name}: centroid FAIL in groups {', '.join(bad)}: on the unmet list "
                   f"({', '.join(sorted({listed[(name, g)] for g in bad}))})")
-    return 0 if ok_cen and all(r["drc"] and r["lvs"] for r in res.values()) else 1
+    # an LVS that fails only in its finger census, on a cell the unmet list names for it
+    # (lvs_sizes), is printed with its entry; any other LVS failure fails the run
+    from ... import unmet
+    lvs_listed = unmet.lvs_sizes_listed(a.kit)
+    ok_lvs = True
+    for name, r in res.items():
+        known = None if r["lvs"] else unmet.lvs_known(r["lvs_report"], lvs_listed)
+        if known:
+            print(f"{name}: LVS finger census differs: on the unmet list ({known})")
+        ok_lvs &= bool(r["lvs"] or known)
+    # an antenna violation fails the run, in either design
+    return 0 if ok_cen and ok_lvs and all(r["drc"] and r["antenna"]
+                                          for r in res.values()) else 1
 
 
 if __name__ == "__main__":

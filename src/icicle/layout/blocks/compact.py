@@ -191,6 +191,32 @@ def cunit(t: Tech, ly: kdb.Layout, kind: str, w: float, l: float, nf: int, p: in
     return u
 
 
+def _col(u: Unit) -> int:
+    """The unit's pin column the placer puts on the routing grid: the gate / source column
+    of a device, the one pin of a diode."""
+    return u.pins["G"]["col"] if "G" in u.pins else next(iter(u.pins.values()))["col"]
+
+
+def dunit(t: Tech, ly: kdb.Layout, w: float, l: float) -> Unit:
+    """Antenna protection diode unit (:func:`primitives.diode`): its pin C (the protected
+    net) on metal1 at the centre of its contacts, on a grid column of the placer."""
+    name = f"cd_w{P._tag(w)}_l{P._tag(l)}"
+    key = ("_cu", name)
+    if key in ly.__dict__.get("_icicle", {}):
+        return ly._icicle[key]
+    prim = P.diode(t, ly, w, l, name=name)
+    cb = kdb.Box(*(int(round(x / t.dbu)) for x in prim.info["pins"]["C"]["box"]))
+    pins = {"C": {"layer": "metal1", "box": cb, "col": t.dsnap(cb.center().x),
+                  "y": t.dsnap(cb.center().y), "dir": "up"}}
+    u = Unit("diode", prim.cell, prim.cell.bbox(), pins,
+             t.layer(t.devices[t.kit.diode_region]["diff"]),
+             dict(w=prim.info["w"], l=prim.info["l"], nf=1, m2=[]))
+    if not hasattr(ly, "_icicle"):
+        ly._icicle = {}
+    ly._icicle[key] = u
+    return u
+
+
 class Compact(Block):
     def __init__(self, t: Tech, name: str, gap_rows: int = 0):
         H, V = mos_layers(t)
@@ -256,7 +282,7 @@ class Compact(Block):
                 if it is None:
                     continue
                 u, nets, tag = it
-                xl = u.pins["G"]["col"]
+                xl = _col(u)
                 if pitch:
                     ox = c * pitch - xl
                 elif x is None:
@@ -286,10 +312,10 @@ class Compact(Block):
             if tag is not None:
                 arr, m, idx = tag
                 arr.insts.append((inst, m, idx))
-            for pn in ("G", "S", "D"):
+            for pn in [q for q in ("G", "S", "D") if q in u.pins] or list(u.pins):
                 pi = u.pins[pn]
                 self.pins.append((nets[pn], pi["layer"], X + pi["col"], Y + pi["y"], pi["dir"]))
-            for b in u.params["m2"]:
+            for b in u.params.get("m2", []):
                 self.fixed.append((nets["D"], 0, b.moved(X, Y)))
         inner = plan["inner"].moved(dx, dy)
         kind = plan["kind"]
@@ -706,6 +732,7 @@ ARRAY_MAX = 2 * ROW_MAX     # um: widest row of a matched array (a region's rows
                             # enough that no device is far from both ring sides)
 NEAR_COST = 1.5             # short_nets: history price of a node next to one (higher prices
                             # sent the other nets, and the short nets, on longer detours)
+ANTENNA_GROUP = "~antenna"  # region group of the antenna diodes (sorts last of the side column)
 NEAR_ROW = 8.0              # um: row width of the near_caps regions (a narrow column)
 CAP_ROW_MAX = 80.0          # um: widest row of MIM plates (no latch-up distance to keep)
 # placer.pattern: a common centroid in x and y first; 'symmetric' (x only: the centroid check
@@ -1009,6 +1036,19 @@ def build_compact(t: Tech, s, devs: list[Device], row_width: float = ROW_MAX, pa
         for u in us:
             regions.setdefault((d.kind, d.nodes[3], _near(d)), []).append(
                 (u, dict(zip("DGS", d.nodes[:3])), None))
+    # antenna protection diodes (kind 'diode', nodes: the body of their region, the net): in
+    # a region of their own of the kit's diode kind (Kit.diode_region) on that body, the last
+    # of the side column (ANTENNA_GROUP sorts after the near_caps group). Put among the
+    # devices (SG13G2 OTA1's phi2 diode in the CMFB switches' or the main pmos region), it
+    # re-routed the switch region: outp to phi2 coupling 0.2 -> 1.5 fF, the extracted
+    # settling error 5e-6 -> 2e-3 (ota_lean_pex); in its own region 1.1e-5
+    for d in devs:
+        if d.kind != "diode":
+            continue
+        body, net = d.nodes
+        key = (t.kit.diode_region, body, ANTENNA_GROUP)
+        for _ in range(d.m):
+            regions.setdefault(key, []).append((dunit(t, b.ly, d.w, d.l), {"C": net}, None))
     keys = sorted(regions, key=lambda k: (k[0] != "nmos", k[1] != "vdd", k[1], k[2]))
     side = [k for k in keys if k[2]]
     keys = [k for k in keys if not k[2]]

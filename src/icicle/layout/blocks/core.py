@@ -319,14 +319,27 @@ ROW_MAX = 20.0      # um: a row is at most this wide, so no device is more than 
                     # SKY130 LU.2/3, 20 um SG13G2 LU.b)
 
 
+ANTENNA_ROUNDS = 4      # builds at most: each adds the diodes its estimate asks for
+
+
 def compose(kit_or_tech, s: Subckt, row_width: float = 20.0, pairs=(),
-            gap_rows=(0, 1, 2, 3), cap_grids: dict | None = None, **opts):
+            gap_rows=(0, 1, 2, 3), cap_grids: dict | None = None,
+            antenna_diodes: bool = False, no_diode_nets=(), **opts):
     """The block of subcircuit `s` placed and routed, its units still instances (the unit
     tags go onto the geometry when :func:`finish` flattens it). Compact rows routed over the
     devices (:mod:`.compact`); the row gap (routing grid rows between device rows: the
     values of `gap_rows` in turn) grows until every net routes. cap_grids: given plate grids
     of capacitor groups (:func:`.compact._cap_blocks`); opts: the compact engine's layout
-    options (:func:`.compact.build_compact`)."""
+    options (:func:`.compact.build_compact`).
+
+    antenna_diodes (opt-in): the drawn block's antenna ratios are estimated from its own
+    geometry against the kit's rules (:mod:`..antenna`); a net whose estimate reaches the
+    kit's limit (times its `margin`) gets the kit's protection diode (:func:`antenna_diode`,
+    placed in the region of a gate on the net) and the block is drawn again, until no net
+    asks for one (at most ANTENNA_ROUNDS builds). The diodes are `block.diodes` (Devices of
+    kind 'diode', in the block's flat netlist: :func:`build`); `block.antenna` the last
+    estimate. no_diode_nets: nets that never get one (a net among them over the limit is
+    left to the sign-off, which then fails)."""
     from .compact import RouteFail, build_compact
     t = kit_or_tech if isinstance(kit_or_tech, Tech) else Tech(kit_or_tech)
     # every size as the netlist line states it (the netlist rounds a size to its printed
@@ -334,13 +347,48 @@ def compose(kit_or_tech, s: Subckt, row_width: float = 20.0, pairs=(),
     k = t.kit
     devs = [d if d.kind == "sub" else replace(d, w=k.as_written(d.w), l=k.as_written(d.l))
             for d in flatten(s)]
-    err = None
-    for gr in gap_rows:
-        try:
-            return build_compact(t, s, devs, row_width, pairs, gr, cap_grids, **opts)
-        except RouteFail as e:
-            err = e
-    raise err
+
+    def once(extra):
+        err = None
+        for gr in gap_rows:
+            try:
+                return build_compact(t, s, devs + extra, row_width, pairs, gr, cap_grids,
+                                     **opts)
+            except RouteFail as e:
+                err = e
+        raise err
+    diodes: list = []
+    for _ in range(ANTENNA_ROUNDS if antenna_diodes else 1):
+        b = once(diodes)
+        b.diodes, b.antenna = list(diodes), None
+        if not antenna_diodes:
+            return b
+        from .. import antenna as ant
+        pins = [(n, lay, x, y) for n, lay, x, y, _ in b.pins]
+        b.antenna = ant.estimate(t, b.cell, pins)
+        need = ant.needs_diode(t, b.cell, pins, ant.config(t).get("margin", 1.0),
+                               est=b.antenna)
+        have = {d.nodes[1] for d in diodes}
+        new = [n for n in sorted(need) if n not in have and n not in no_diode_nets
+               and not n.startswith("gate@")]
+        if not new:
+            return b
+        diodes += [antenna_diode(t, n, devs) for n in new]
+    return b
+
+
+def antenna_diode(t: Tech, net: str, devs: list) -> Device:
+    """The kit's protection diode (devices.diode, the kit's least side) on `net`, in a region
+    of the kit's diode kind (Kit.diode_region): between the net and that region's body (the
+    body of such a device whose gate is on the net, else of the block's first such device)."""
+    dk = t.kit.diode_region
+    body = next((d.nodes[3] for d in devs if d.kind == dk and d.nodes[1] == net),
+                next((d.nodes[3] for d in devs if d.kind == dk), None))
+    if body is None:
+        raise ValueError(f"net {net}: no {dk} in the block, no region for its diode")
+    side = t.rule("diode", "min_side")
+    name = "ant_" + "".join(c if c.isalnum() else "_" for c in net)
+    return Device(name, "diode", (body, net), side, side, role="antenna diode")
 
 
 def finish(b):
@@ -353,6 +401,6 @@ def finish(b):
 def build(kit_or_tech, s: Subckt, **opts) -> tuple:
     """Layout of subcircuit `s` (:func:`compose`, then :func:`finish`): returns (block, flat
     spice). The block's top cell is block.cell (named s.name), flattened, with unit tags on
-    matched groups."""
+    matched groups; the flat spice holds the block's antenna diodes too (block.diodes)."""
     b = finish(compose(kit_or_tech, s, **opts))
-    return b, flat_spice(s, flatten(s))
+    return b, flat_spice(s, flatten(s) + list(getattr(b, "diodes", [])))

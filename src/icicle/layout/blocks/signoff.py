@@ -38,7 +38,8 @@ def build_kit(kit: str, out: Path, names=None, png: str | None = None) -> dict:
         c.copy_tree(b.cell)
         tr = kdb.DTrans(kdb.DVector(x - bb.left, -bb.bottom))
         top.insert(kdb.DCellInstArray(c.cell_index(), tr))
-        res[name] = {"cell": s.name, "gds": gds, "spice": sp, "build_s": round(dt, 2),
+        res[name] = {"cell": s.name, "gds": gds, "spice": sp, "ports": list(s.ports),
+                     "build_s": round(dt, 2),
                      "area_um2": round(bb.width() * bb.height(), 1),
                      "size_um": (round(bb.width(), 2), round(bb.height(), 2)),
                      "group_box": bb.transformed(tr), "matched": len(b.arrays),
@@ -55,7 +56,7 @@ def build_kit(kit: str, out: Path, names=None, png: str | None = None) -> dict:
 
 
 def signoff_kit(kit: str, out: Path, built: dict, jobs: int = 2) -> dict:
-    from ...signoff import drc, lvs
+    from ...signoff import antenna, drc, lvs
     from ..centroid import check as ccheck
     out = Path(out)
     t = Tech(kit)
@@ -90,12 +91,20 @@ def signoff_kit(kit: str, out: Path, built: dict, jobs: int = 2) -> dict:
     def one(item):
         name, r = item
         t1 = time.monotonic()
-        v = lvs(kit, r["gds"], r["cell"], r["spice"], out / "signoff" / r["cell"] / "lvs")
+        v = lvs(kit, r["gds"], r["cell"], r["spice"], out / "signoff" / r["cell"] / "lvs",
+                ports=r["ports"])
         return name, v, time.monotonic() - t1
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         for name, v, dt in ex.map(one, list(built.items())):
             r = built[name]
             r["lvs"], r["lvs_s"], r["lvs_report"] = v.passed, round(dt, 1), v
+    def ant(item):                  # the kit's antenna check, per block
+        name, r = item
+        return name, antenna(kit, r["gds"], r["cell"], out / "signoff" / r["cell"] / "antenna")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        for name, v in ex.map(ant, list(built.items())):
+            r = built[name]
+            r["antenna"], r["antenna_s"], r["antenna_report"] = v.passed, round(v.seconds, 1), v
     for r in built.values():
         c = ccheck(t, r["gds"], r["cell"])
         # a block without matched groups has no tagged units: nothing to check
@@ -106,25 +115,30 @@ def signoff_kit(kit: str, out: Path, built: dict, jobs: int = 2) -> dict:
 
 
 def table(kit: str, res: dict, timing: bool = True, title: str = "blocks") -> str:
-    """Summary: cell, devices (every parallel copy counted), area, size, DRC errors, LVS,
-    centroid with the matched groups checked; timing: the seconds of each step too (left out
-    of a committed summary, whose text then changes only with the layout)."""
+    """Summary: cell, devices (every parallel copy counted), area, size, DRC errors, antenna
+    violations (ANT), LVS, centroid with the matched groups checked; timing: the seconds of
+    each step too (left out of a committed summary, whose text then changes only with the
+    layout)."""
     lines = [f"{title} sign-off, kit {kit}",
              f"{'cell':14s} {'devices':>7s} {'area um2':>10s} {'size um':>16s} {'DRC':>5s} "
-             f"{'LVS':>5s}  centroid (matched groups)"
-             + (f"  {'build s':>8s} {'DRC s*':>7s} {'LVS s':>6s}" if timing else "")]
+             f"{'ANT':>5s} {'LVS':>5s}  centroid (matched groups)"
+             + (f"  {'build s':>8s} {'DRC s*':>7s} {'ANT s':>6s} {'LVS s':>6s}"
+                if timing else "")]
     for r in res.values():
         cen = ("pass" if r["centroid"] else "FAIL") + (
             ": " + " ".join(r["groups"]) if r["groups"] else " (no matched group)")
         lines.append(f"{r['cell']:14s} {r['devices']:7d} {r['area_um2']:10.1f} "
                      f"{str(r['size_um']):>16s} "
                      f"{('0' if r['drc'] else str(r['drc_errors'])):>5s} "
+                     f"{r['antenna_report'].errors:5d} "
                      f"{'pass' if r['lvs'] else 'FAIL':>5s}  {cen}"
-                     + (f"  {r['build_s']:8.2f} {r['drc_s']:7.1f} {r['lvs_s']:6.1f}"
-                        if timing else ""))
+                     + (f"  {r['build_s']:8.2f} {r['drc_s']:7.1f} {r['antenna_s']:6.1f} "
+                        f"{r['lvs_s']:6.1f}" if timing else ""))
     lines.append(f"DRC: the kit's decks, one run over all blocks grouped in one GDS (cell "
-                 f"{GROUP_CELL}){'*' if timing else ''}; LVS: the kit's flows and the size "
-                 "census; centroid: the matched groups read back from the layout")
+                 f"{GROUP_CELL}){'*' if timing else ''}; ANT: the kit's antenna check per "
+                 "block, violations; LVS: the kit's flows (netgen with W and L exact per "
+                 "device), the finger census and the port order; centroid: the matched groups "
+                 "read back from the layout")
     lines.append("centroid offsets (largest between two members' centroids, each axis judged "
                  "on its own against the tolerance, grid / (2 x the most units of a member)):")
     for r in res.values():
@@ -136,6 +150,8 @@ def table(kit: str, res: dict, timing: bool = True, title: str = "blocks") -> st
     if not d.passed:
         lines.append(d.summary())
     for r in res.values():
+        if not r["antenna"]:
+            lines.append(r["antenna_report"].summary())
         if not r["lvs"]:
             lines.append(r["lvs_report"].summary())
         if not r["centroid"]:

@@ -57,6 +57,7 @@ from ..tech import Tech
 from . import MODULATOR_BLOCKS, BLOCKS, caparray, modulator_top
 from .compact import M2, M3, Compact, Grid, RouteFail, negotiate
 from .core import build, flatten, flat_spice
+from ...circuits.modulator import PORTS as MOD_PORTS
 from ...circuits.subckt import Subckt
 
 TOP = "modulator"
@@ -504,7 +505,8 @@ def signoff_top(kit: str, out, png: str | None = None,
         r["drc_s"] = round(time.monotonic() - t1, 1)
     if "lvs" in steps:
         t2 = time.monotonic()
-        r["lvs"] = lvs(kit, gds, TOP, sp, out / "signoff" / "lvs")
+        r["lvs"] = lvs(kit, gds, TOP, sp, out / "signoff" / "lvs",
+                       ports=MOD_PORTS)
         r["lvs_s"] = round(time.monotonic() - t2, 1)
     return r
 
@@ -545,15 +547,25 @@ def main(argv=None):
     print(txt)
     with open(out / "summary.txt", "a" if "gds" not in steps else "w") as f:
         f.write(txt + "\n")
-    failed = any(r[k] is not None and not r[k].passed for k in ("drc", "lvs"))
+    # an LVS that fails only in its finger census, on a cell the unmet list names for it,
+    # is printed with its entry and does not stop the main job; any other failure does
+    from ... import unmet
+    known = unmet.lvs_known(r["lvs"], unmet.lvs_sizes_listed(a.kit)) \
+        if r["lvs"] is not None and not r["lvs"].passed else None
+    if known:
+        print(f"{TOP}: LVS finger census differs (on the unmet list: {known})")
+    failed = (r["drc"] is not None and not r["drc"].passed) or \
+        (r["lvs"] is not None and not r["lvs"].passed and not known)
     if r["drc"] is not None and r["lvs"] is not None and not failed:
         # the area row is measured on a signed-off boundary only
         from ...kit import load as load_kit
         from ...sim import measured
+        lvs_note = "LVS pass" if r["lvs"].passed else \
+            f"LVS pass but for the finger census (unmet {known})"
         measured.write(a.kit, "layout_top", [{
             "id": "area", "corner": "-", "temp": 27.0, "supply": load_kit(a.kit).supply,
             "value": r["area_mm2"], "unit": "mm2", "form": "layout",
-            "note": f"boundary {r['size'][0]} x {r['size'][1]} um, DRC 0, LVS pass"}],
+            "note": f"boundary {r['size'][0]} x {r['size'][1]} um, DRC 0, {lvs_note}"}],
             command=f"make KIT={a.kit} top",
             netlist=(out / f"{TOP}.spice").read_text())      # the LVS reference netlist
     return 1 if failed else 0

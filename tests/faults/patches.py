@@ -1,0 +1,82 @@
+"""Apply a planted-fault patch (a unified diff under tests/faults/) to a copy of a text.
+
+Strict: every hunk's context and removed lines must match the text exactly at the hunk's
+line (no fuzz, no offset); a patch that no longer applies raises PatchError, so the test
+that uses it fails instead of running on an unplanted copy. Text before the first `---`
+line is the patch's own description (its first line says it is a deliberate test bug).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+MARK = "DELIBERATE TEST BUG"
+_HUNK = re.compile(r"^@@ -(\d+)(?:,(\d+))? \+(\d+)(?:,(\d+))? @@")
+
+
+class PatchError(ValueError):
+    """The patch is malformed, lacks its marking, or does not apply to the text."""
+
+
+def hunks(patch: str) -> list[tuple[int, list[str], list[str]]]:
+    """[(first old line, 1-based; old lines; new lines)] of a one-file unified diff."""
+    lines = patch.splitlines()
+    if not lines or MARK not in lines[0]:
+        raise PatchError(f"the patch's first line does not say '{MARK}'")
+    try:
+        i = next(n for n, ln in enumerate(lines) if ln.startswith("--- "))
+    except StopIteration:
+        raise PatchError("no '---' line: not a unified diff") from None
+    if i + 1 >= len(lines) or not lines[i + 1].startswith("+++ "):
+        raise PatchError("no '+++' line after '---'")
+    out = []
+    n = i + 2
+    while n < len(lines):
+        m = _HUNK.match(lines[n])
+        if not m:
+            raise PatchError(f"line {n + 1}: expected a hunk header, got {lines[n]!r}")
+        old_len = int(m.group(2) or 1)
+        new_len = int(m.group(4) or 1)
+        old, new = [], []
+        n += 1
+        while n < len(lines) and not lines[n].startswith("@@"):
+            ln = lines[n]
+            tag, body = ln[:1], ln[1:]
+            if tag == " ":
+                old.append(body)
+                new.append(body)
+            elif tag == "-":
+                old.append(body)
+            elif tag == "+":
+                new.append(body)
+            elif ln.startswith("\\"):
+                pass
+            else:
+                raise PatchError(f"line {n + 1}: not a diff line: {ln!r}")
+            n += 1
+        if (len(old), len(new)) != (old_len, new_len):
+            raise PatchError(f"hunk at old line {m.group(1)}: {len(old)}/{len(new)} lines, "
+                             f"header says {old_len}/{new_len}")
+        out.append((int(m.group(1)), old, new))
+    if not out:
+        raise PatchError("the patch has no hunk")
+    return out
+
+
+def apply(patch: str | Path, text: str) -> str:
+    """`text` with the patch applied (see module doc); the text's final newline kept."""
+    if isinstance(patch, Path):
+        patch = patch.read_text()
+    src = text.splitlines()
+    res: list[str] = []
+    pos = 0
+    for start, old, new in hunks(patch):
+        k = start - 1
+        if k < pos or src[k:k + len(old)] != old:
+            got = src[k:k + len(old)]
+            raise PatchError(f"hunk at line {start} does not apply: expected {old!r}, "
+                             f"found {got!r}")
+        res += src[pos:k] + new
+        pos = k + len(old)
+    res += src[pos:]
+    return "\n".join(res) + ("\n" if text.endswith("\n") else "")

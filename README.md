@@ -84,6 +84,25 @@ take 55-95 min per kit (SKY130) and ~2.3 h segmented (SG13G2) and run separately
 `make KIT=<kit> sim-corners`, then `make KIT=<kit> datasheet`. Post-layout runs (extracted top cell, C): `make KIT=<kit> sim-pex`
 (SKY130 ~2 s per clock loaded; SG13G2 needs the segmented runner, see docs/performance.md).
 
+Sign-off of a block (`make KIT=<kit> lean-blocks`, `blocks`; `python3 -m icicle.signoff
+drc|antenna|lvs|pex`):
+- **DRC** with the kit's full decks (density and fill only on a finished tile).
+- **Antenna** with the kit's own check: SG13G2 `run_drc.py --antenna_only` (cumulative metal
+  and via ratios), SKY130 Magic `antennacheck` (the kit tech file's `model partial` rules).
+  Where the layout engine's own estimate of a net's ratio reaches the kit's rule, the block
+  gets the kit's protection diode on that net (SG13G2 `dpantenna` in an n-well region of its
+  own, SKY130 `diode_pw2nd_05v5`), drawn by the project and listed in the block's flat LVS
+  netlist (physical only: the benches simulate the circuit without it; the extracted views
+  carry it). Never on the OTA inputs.
+- **LVS exact per device and by port order:** the kit's flows (SG13G2 also IHP's
+  `run_lvs.py`), netgen run with a project setup that sources the kit's and tightens every
+  device's W and L tolerance from 1 % to below one grid step of the largest size (netgen
+  matches each device by connectivity, parallel copies merged), the finger census (per model,
+  L and W per finger: the number of fingers, so the multiplicity too), and the schematic's
+  `.subckt` port order held against the block's declared order (a parent connects by
+  position; every flow matches pins by name). Planted copies: `tests/faults/lvs/`,
+  `tests/test_lvs_exact.py`.
+
 Single steps (outputs under `build/<kit>/`):
 
 | command | what |

@@ -69,35 +69,35 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 | ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.83 dB | ff 125 C 1.08 V | +5.83 | 30 | PASS |
 | ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 50.06 dB | ss 125 C 1.08 V | +8.06 | 30 | PASS |
 | ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 25.1 MHz | 26.58 MHz | ss 125 C 1.08 V | +1.48 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 25.1 MHz | 33.54 MHz | tt 27 C 1.2 V | +8.44 | 1 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 25.1 MHz | 33.51 MHz | tt 27 C 1.2 V | +8.41 | 1 | PASS |
 | ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 16.9 MHz | 35.28 MHz | ss 125 C 1.08 V | +18.4 | 30 | PASS |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.000119  | ff 125 C 1.08 V | +3e-06 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 5.103e-06  | tt 27 C 1.2 V | +0.000117 | 1 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 1.114e-05  | tt 27 C 1.2 V | +0.000111 | 1 | PASS |
 | ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.00062  | 0.0004459  | ff 125 C 1.08 V | +0.000174 | 30 | PASS |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 78.15 deg | ff -40 C 1.08 V | +18.1 | 60 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 78.96 deg | tt 27 C 1.2 V | +19 | 1 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 78.9 deg | tt 27 C 1.2 V | +18.9 | 1 | PASS |
 | cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 67.72 deg | ss -40 C 1.08 V | +22.7 | 60 | PASS |
-| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 91.62 deg | tt 27 C 1.2 V | +46.6 | 1 | PASS |
+| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 91.18 deg | tt 27 C 1.2 V | +46.2 | 1 | PASS |
 | ota1_slew | OTA1 slew rate (differential) | schematic | >= 2.46 V/us | 49.92 V/us | fs 125 C 1.08 V | +47.5 | 30 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | extracted | >= 2.46 V/us | 43.64 V/us | tt 27 C 1.2 V | +41.2 | 1 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | extracted | >= 2.46 V/us | 43.04 V/us | tt 27 C 1.2 V | +40.6 | 1 | PASS |
 | ota2_slew | OTA2 slew rate (differential) | schematic | >= 3.66 V/us | 3.975 V/us | ss 125 C 1.08 V | +0.315 | 30 | PASS |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2362 V | fs 125 C 1.08 V | -0.0138 | 60 | FAIL (unmet list) |
 | cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 11.54 mV | ff 125 C 1.2 V | +18.5 | 60 | PASS |
 | bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.615 uA | ff -40 C 1.08 V | +0.385 | 3 | PASS |
-| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9299  | tt 27 C 1.2 V | +0.0299 | 1 | PASS |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9291  | tt 27 C 1.2 V | +0.0291 | 1 | PASS |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
 
 | id | at | schematic | extracted | extracted / schematic | netlists (schematic, extracted) |
 |---|---|---|---|---|---|
-| ota1_gbw | tt 27 C 1.2 V | 36.07 MHz | 33.54 MHz | 0.930 | d66243adc8f824e6, 6c596464332f5c43 |
-| ota1_settle | tt 27 C 1.2 V | 2.598e-05  | 5.103e-06  | 0.196 | d66243adc8f824e6, 6c596464332f5c43 |
-| ota_pm | tt 27 C 1.2 V, ota1 | 80.64 deg | 78.96 deg | 0.979 | d66243adc8f824e6, 6c596464332f5c43 |
-| cmfb_pm | tt 27 C 1.2 V, ota1 | 88.38 deg | 91.62 deg | 1.037 | d66243adc8f824e6, 6c596464332f5c43 |
-| ota1_slew | tt 27 C 1.2 V | 56.36 V/us | 43.64 V/us | 0.774 | d66243adc8f824e6, 6c596464332f5c43 |
-| pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9299  | - | -, 6c596464332f5c43 |
+| ota1_gbw | tt 27 C 1.2 V | 36.07 MHz | 33.51 MHz | 0.929 | d66243adc8f824e6, e5293dbf6b5acce8 |
+| ota1_settle | tt 27 C 1.2 V | 2.598e-05  | 1.114e-05  | 0.429 | d66243adc8f824e6, e5293dbf6b5acce8 |
+| ota_pm | tt 27 C 1.2 V, ota1 | 80.64 deg | 78.9 deg | 0.978 | d66243adc8f824e6, e5293dbf6b5acce8 |
+| cmfb_pm | tt 27 C 1.2 V, ota1 | 88.38 deg | 91.18 deg | 1.032 | d66243adc8f824e6, e5293dbf6b5acce8 |
+| ota1_slew | tt 27 C 1.2 V | 56.36 V/us | 43.04 V/us | 0.764 | d66243adc8f824e6, e5293dbf6b5acce8 |
+| pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9291  | - | -, e5293dbf6b5acce8 |
 
-## Unmet (36 entries of spec/unmet.yaml for sg13g2)
+## Unmet (37 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -136,6 +136,7 @@ The extracted view beside the schematic at the same condition (each record names
 | sg13g2 | mos-count-plan-sg13g2 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 54 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA | 175 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
 | sg13g2 | pex-gbw-ratio-sg13g2 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
 | sg13g2 | centroid-first-sg13g2 | - | first | not built | the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
+| sg13g2 | lvs-fingers-first-sg13g2 | - | first | not built | the first design's blocks and its top cell (make KIT=sg13g2 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the comparator's pairs (2 x 3.5 um drawn as 4 x 1.75 um at L 0.26 and 0.39 um), OTA1's nmos L 4.08 um (2 x 9.02 um drawn as 4 x 4.51 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match) |
 | sg13g2 | ota-current-target-sg13g2 | - | lean | target | the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 26.0 uA in all | 23.1223 | 19.0 |  | the matched pairs as a common centroid in x and y (issue 35) need two units per member: SG13G2 OTA2's input pair at Wmin (0.15/1.16 um) became two units (0.30/1.85 um), its gate capacitance against integrator 2's 2.1 fF plate took OTA2's feedback factor from 0.43 to 0.36 and its noise up 1.6 dB, and the plan answered with Cs1 136 -> 172 fF, OTA1's load 178 -> 218 fF and its current for the unity-gain floor 16.3 -> 19.9 uA (before issue 35: 18.9 uA). Next: a Wmin pair drawn as two units in series (one device's W/L and gate area), or integrator 2's plates sized with the pair's capacitance |
 
 ## Modulator runs (transistor level)

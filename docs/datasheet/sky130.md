@@ -97,7 +97,7 @@ The extracted view beside the schematic at the same condition (each record names
 | ota1_slew | tt 27 C 1.8 V | 23.37 V/us | 16.46 V/us | 0.704 | bbbfb27caf60755d, 334cb2ad49cd7983 |
 | pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.7896  | - | -, 334cb2ad49cd7983 |
 
-## Unmet (35 entries of spec/unmet.yaml for sky130)
+## Unmet (36 entries of spec/unmet.yaml for sky130)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -136,6 +136,7 @@ The extracted view beside the schematic at the same condition (each record names
 | sky130 | lean-ota1-settle-extracted-sky130 | ota1_settle | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.000237 | <= 0.000122 |  | the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals |
 | sky130 | lean-pex-gbw-ratio-sky130 | pex_gbw_ratio | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.7896 | 0.9 .. 1.1 |  | the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79. Next: those nets drawn short on the upper metals, or the plan's C_L counting them |
 | sky130 | centroid-first-sky130 | - | first | not built | the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
+| sky130 | lvs-fingers-first-sky130 | - | first | not built | the first design's blocks and its top cell (make KIT=sky130 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the bias block's nfet L 8.85 um (2 x 4.395 um drawn as 6 x 1.465 um), the comparator's pairs (2 x 4.6 um drawn as 4 x 2.3 um at L 0.3 and 0.45 um), OTA1's pfet L 2.01 um (2 x 4.455 um drawn as 6 x 1.485 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match) |
 
 ## Modulator runs (transistor level)
 
