@@ -257,7 +257,9 @@ def test_missing_report_fails(kit, tmp_path, monkeypatch):
     def quiet(cmd, cwd, label, log, **kw):
         Path(log).write_text("")
         return Step(label, 0.0, 0, Path(log))
-    monkeypatch.setattr(amod, "run", quiet)
+    monkeypatch.setattr(amod, "run", quiet)                 # Magic's run
+    monkeypatch.setattr(importlib.import_module("icicle.signoff.config"), "run", quiet)
+    #                                                        a kit script's (config.kit_script)
     with pytest.raises(SignoffError, match="no report|did not run"):
         antenna(kit, r["blocks"]["ota1_lean"][2], "ota1_lean", tmp_path / "w")
     rep = r["reps"]["group"]                    # a real log cut before the check: the same

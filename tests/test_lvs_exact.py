@@ -36,7 +36,7 @@ from icicle.layout.tech import Tech
 from icicle.signoff import SignoffError, lvs
 from icicle.signoff.config import kit_file, tool
 
-sys.path.insert(0, str(Path(__file__).parent / "faults"))
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import patches  # noqa: E402
 
 L = importlib.import_module("icicle.signoff.lvs")     # the module (the package exports lvs())

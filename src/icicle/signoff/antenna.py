@@ -23,14 +23,13 @@ from __future__ import annotations
 
 import fnmatch
 import re
-import shutil
 import time
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
-from .config import SignoffError, config, kit_file, kit_of, run, tool
+from .config import SignoffError, config, kit_file, kit_of, kit_script, run, tool
 
 
 @dataclass
@@ -247,25 +246,12 @@ def parse_lyrdb(path: Path, expect=(), ratio_values: dict | None = None
 
 
 def _script(kit: Kit, cfg: dict, gds: Path, cell: str, wd: Path, rep: AntennaReport):
-    script = kit_file(kit, cfg["script"], "antenna runner script")
-    py = tool(cfg.get("python", "python3"))
-    for t in cfg.get("requires") or []:
-        tool(t)
-    run_dir = wd / "run"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    kw = dict(gds=gds, cell=cell, workdir=run_dir, gds_stem=gds.stem)
-    args = [py, str(script)] + [a.format(**kw) for a in cfg.get("args", [])]
     log = wd / "antenna.log"
-    st = run(args, wd, f"ANTENNA {kit.name} {cfg.get('name', 'deck')} ({cell})", log)
-    report = run_dir / cfg["report"].format(**kw)
-    rep.seconds, rep.log, rep.report = st.seconds, log, report
+    rep.log = log
     rep.tool = cfg.get("name", Path(cfg["script"]).name)
-    if not report.is_file():
-        raise SignoffError(f"antenna runner {script} produced no report {report} "
-                           f"(rc {st.returncode}, see {log}):\n"
-                           + log.read_text(errors="replace")[-2000:])
+    st, _, report = kit_script(kit, cfg, gds, cell, wd, "antenna",
+                               f"ANTENNA {kit.name} {cfg.get('name', 'deck')} ({cell})", log)
+    rep.seconds, rep.report = st.seconds, report
     viols = parse_lyrdb(report, cfg.get("expect") or [], cfg.get("ratio_values"))
     ok_rc = cfg.get("exit_codes") or {"pass": 0, "fail": 1}
     if st.returncode not in (ok_rc["pass"], ok_rc["fail"]):

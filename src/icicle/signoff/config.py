@@ -82,6 +82,31 @@ def run(cmd: list[str], cwd: Path, label: str, log: Path, env: dict | None = Non
     return Step(label, dt, p.returncode, log)
 
 
+def kit_script(kit: Kit, cfg: dict, gds: Path, cell: str, wd: Path, what: str, label: str,
+               log: Path, **extra) -> tuple[Step, Path, Path]:
+    """Run a kit's own sign-off script (`tool: kit-script` in signoff.yaml: `script` under the
+    kit folder, run by `python` with `args`; the tools it `requires` must be on PATH) in a
+    fresh run folder wd/run. The args may name {gds}, {cell}, {workdir} (the run folder),
+    {gds_stem} and any `extra`. Returns (step, run folder, its report: `report` formatted
+    alike); a missing report is a SignoffError naming the runner and its log."""
+    script = kit_file(kit, cfg["script"], f"{what} runner script")
+    py = tool(cfg.get("python", "python3"))
+    for t in cfg.get("requires") or []:
+        tool(t)
+    run_dir = wd / "run"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    kw = dict(gds=gds, cell=cell, workdir=run_dir, gds_stem=gds.stem, **extra)
+    st = run([py, str(script)] + [a.format(**kw) for a in cfg.get("args", [])], wd, label, log)
+    report = run_dir / cfg["report"].format(**kw)
+    if not report.is_file():
+        raise SignoffError(f"{what} runner {script} produced no report {report} "
+                           f"(rc {st.returncode}, see {log}):\n"
+                           + log.read_text(errors="replace")[-2000:])
+    return st, run_dir, report
+
+
 def timed(label: str):
     """Context manager printing the elapsed time of a block."""
     class _T:

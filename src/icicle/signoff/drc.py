@@ -7,13 +7,12 @@ and why (reason given by the kit's signoff.yaml).
 from __future__ import annotations
 
 import re
-import shutil
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
-from .config import SignoffError, config, kit_file, kit_of, run, tool
+from .config import SignoffError, config, kit_file, kit_of, kit_script, run, tool
 
 MAX_LOCATIONS = 20      # locations kept per rule
 
@@ -169,25 +168,11 @@ def _klayout_deck(kit: Kit, deck: dict, gds: Path, cell: str, wd: Path, rep: Drc
 
 
 def _script_deck(kit: Kit, deck: dict, gds: Path, cell: str, wd: Path, rep: DrcReport):
-    script = kit_file(kit, deck["script"], "DRC runner script")
-    py = tool(deck.get("python", "python3"))
-    for t in deck.get("requires") or []:
-        tool(t)
-    run_dir = wd / "run"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    kw = dict(gds=gds, cell=cell, workdir=run_dir, gds_stem=gds.stem)
-    args = [py, str(script)] + [a.format(**kw) for a in deck.get("args", [])]
     log = wd / f"{deck['name']}.log"
-    st = run(args, wd, f"DRC {kit.name} {deck['name']} ({cell})", log)
-    rep.times[deck["name"]] = st.seconds
     rep.logs[deck["name"]] = log
-    report = run_dir / deck["report"].format(**kw)
-    if not report.is_file():
-        raise SignoffError(f"DRC runner {script} produced no report {report} "
-                           f"(rc {st.returncode}, see {log}):\n"
-                           + log.read_text(errors="replace")[-2000:])
+    st, _, report = kit_script(kit, deck, gds, cell, wd, "DRC",
+                               f"DRC {kit.name} {deck['name']} ({cell})", log)
+    rep.times[deck["name"]] = st.seconds
     rep.violations += parse_lyrdb(report, deck["name"])
 
 

@@ -25,13 +25,12 @@ from __future__ import annotations
 
 import fnmatch
 import re
-import shutil
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
-from .config import SignoffError, config, kit_file, kit_of, run, tool
+from .config import SignoffError, config, kit_file, kit_of, kit_script, run, tool
 from .magic import extract
 
 
@@ -279,25 +278,12 @@ def parse_lvsdb(path: Path, cell: str) -> list[str]:
 
 
 def _script_flow(kit: Kit, flow: dict, gds: Path, cell: str, sch: Path, wd: Path) -> LvsCheck:
-    script = kit_file(kit, flow["script"], "LVS runner script")
-    py = tool(flow.get("python", "python3"))
-    for t in flow.get("requires") or []:
-        tool(t)
-    run_dir = wd / "run"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
     sch2 = wd / f"{cell}.schematic.spice"
     sch2.write_text(rewrite_schematic(sch.read_text(), flow.get("schematic_elements") or {}))
-    kw = dict(gds=gds, cell=cell, workdir=run_dir, gds_stem=gds.stem, schematic=sch2)
-    args = [py, str(script)] + [a.format(**kw) for a in flow.get("args", [])]
     log = wd / f"{flow['name']}.log"
-    st = run(args, wd, f"LVS {kit.name} {flow['name']} ({cell})", log)
+    st, _, report = kit_script(kit, flow, gds, cell, wd, "LVS",
+                               f"LVS {kit.name} {flow['name']} ({cell})", log, schematic=sch2)
     text = log.read_text(errors="replace")
-    report = run_dir / flow["report"].format(**kw)
-    if not report.is_file():
-        raise SignoffError(f"LVS runner {script} produced no database {report} "
-                           f"(rc {st.returncode}, see {log}):\n" + text[-2000:])
     ok_sig, bad_sig = flow.get("pass_text"), flow.get("fail_text")
     problems = parse_lvsdb(report, cell)
     if bad_sig and bad_sig in text and not problems:

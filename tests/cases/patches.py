@@ -1,4 +1,5 @@
-"""Apply a planted-fault patch (a unified diff under tests/faults/) to a copy of a text.
+"""Apply a planted-fault patch (a unified diff under tests/faults/) to a copy of a text (the
+tests' own tool: the patches are the planted bugs, this module is none).
 
 Strict: every hunk's context and removed lines must match the text exactly at the hunk's
 line (no fuzz, no offset); a patch that no longer applies raises PatchError, so the test
