@@ -12,7 +12,7 @@
 # layout is held to its own entries on the rows it has records for.
 entries:
 - {id: sndr-90pct-sky130, kit: sky130, row: sndr_90pct, status: fail, condition: "worst at ff -40 C 1.62 V (short form)", measured: 71.6761, closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
-- {id: area-sky130, kit: sky130, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1205, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
+- {id: area-sky130, kit: sky130, row: area, status: fail, condition: "top cell boundary (375.65 x 340.27 um), DRC 0, LVS clean but for the finger census (lvs-fingers-first-sky130)", measured: 0.1278, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
 - {id: ota1-gbw-sky130, kit: sky130, row: ota1_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 11.5273, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
 - {id: ota2-gbw-sky130, kit: sky130, row: ota2_gbw, status: fail, condition: "worst at fs 125 C 1.62 V (full form)", measured: 12.5558, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
 - {id: ota1-settle-sky130, kit: sky130, row: ota1_settle, status: fail, condition: "worst at sf 125 C 1.62 V (full form)", measured: 0.0101338, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
@@ -23,7 +23,7 @@ entries:
 - {id: sndr-90pct-corners-sky130, kit: sky130, row: sndr_90pct, status: corners, condition: "no committed record at these corner tokens", corners: [sf, fs], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-corners-sky130, kit: sky130, row: current, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-sg13g2, kit: sg13g2, row: current, status: fail, condition: "worst at tt 27 C 1.2 V (short form)", measured: 158.477, closes: "issues 14-17 (lean budget and blocks, <= 30 uA)"}
-- {id: area-sg13g2, kit: sg13g2, row: area, status: fail, condition: "top cell boundary, DRC 0, LVS clean", measured: 0.1499, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
+- {id: area-sg13g2, kit: sg13g2, row: area, status: fail, condition: "top cell boundary (415.44 x 367.44 um), DRC 0, LVS clean but for the finger census (lvs-fingers-first-sg13g2)", measured: 0.1526, closes: "issue 17 (lean modulator, <= 150 MOSFETs), then compaction"}
 - {id: ota1-gain-sg13g2, kit: sg13g2, row: ota1_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 34.4011, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
 - {id: ota2-gain-sg13g2, kit: sg13g2, row: ota2_gain, status: fail, condition: "worst at ff 125 C 1.08 V (full form)", measured: 32.4819, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}
 - {id: ota1-gbw-sg13g2, kit: sg13g2, row: ota1_gbw, status: fail, condition: "worst at ss 125 C 1.08 V (full form)", measured: 13.9326, closes: "the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json)"}

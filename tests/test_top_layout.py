@@ -3,12 +3,15 @@ placed and routed by the project's own router; kit DRC 0 (full decks, density/fi
 and LVS clean (flat, sizes compared) against the generator's modulator netlist; every top
 port pinned once on metal3 at the boundary; every child instance of the netlist placed; the
 cell's boundary lower-left corner at (0, 0), so its LEF abstract (ORIGIN 0 0, FOREIGN 0 0)
-puts every pin exactly on the GDS pin shapes.
+puts every pin exactly on the GDS pin shapes; the committed area row is the drawing's
+boundary and area exactly (a stale row, one grid step off, fails).
 
 Run time per kit (2 cores): sky130 ~1.5 min (build 65 s, DRC 17 s, LVS 11 s), sg13g2 ~3 min
 (build 100 s, DRC 56 s, LVS 24 s); both kits run in CI.
 """
 from __future__ import annotations
+
+import re
 
 import klayout.db as kdb
 import pytest
@@ -17,6 +20,7 @@ from icicle import ROOT
 from icicle import kit as kitmod
 from icicle import unmet
 from icicle.layout.blocks import top as T
+from icicle.sim import measured
 
 BUILD = ROOT / "build" / "test_top_layout"
 _RES: dict = {}
@@ -132,3 +136,61 @@ def test_top_at_origin_lef_pins_placed(kit):
     assert bad != text
     err = placed_mismatch(g, bad, (37.005, 12.34))
     assert {e.split()[1] for e in err} == set(g["pins"]), err     # every pin is off
+
+
+# ------------------------------------------------------------------------------ the record
+_BOUNDARY = re.compile(r"\bboundary (\d+(?:\.\d+)?) x (\d+(?:\.\d+)?) um\b")
+
+
+def record_problems(kit: str, r: dict, records: list) -> list[str]:
+    """The committed area row of the top cell (its bench layout_top) against a fresh drawing
+    `r` (signoff_top's size and area): the boundary its note states and the area, exactly on
+    the kit's grid. A row missing, doubled or whose note states no boundary is a problem."""
+    recs = [x for x in records if x.get("bench") == "layout_top" and x.get("id") == "area"]
+    if len(recs) != 1:
+        return [f"{kit}: {len(recs)} committed area rows of the top cell (one expected)"]
+    rec = recs[0]
+    m = _BOUNDARY.search(str(rec.get("note", "")))
+    if not m:
+        return [f"{kit}: the committed area row's note states no boundary: {rec.get('note')!r}"]
+    g = kitmod.load(kit).grid
+    out = []
+    (w, h), (fw, fh) = (float(m.group(1)), float(m.group(2))), r["size"]
+    if abs(w - fw) > g / 2 or abs(h - fh) > g / 2:
+        out.append(f"{kit}: committed boundary {w} x {h} um, drawn {fw} x {fh} um "
+                   f"(make KIT={kit} top records it)")
+    if rec.get("value") != r["area_mm2"]:
+        out.append(f"{kit}: committed area {rec.get('value')} mm2, drawn {r['area_mm2']} mm2 "
+                   f"(make KIT={kit} top records it)")
+    return out
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_area_record_is_the_drawing(kit):
+    """The committed area row (records/<kit>/figures/layout_top.json) is the top cell drawn
+    here: its boundary and area exactly (a record written before a layout change fails)."""
+    r = _signed(kit)
+    assert record_problems(kit, r, measured.read(kit, measured.COMMITTED)) == []
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_stale_area_record_fails(kit):
+    """Planted copies of the committed row: the boundary one grid step wider or taller (the
+    area as that boundary gives it) fails; the row removed, doubled or its note garbled fails;
+    the row as committed passes."""
+    r = _signed(kit)
+    rec = next(x for x in measured.read(kit, measured.COMMITTED)
+               if x.get("bench") == "layout_top")
+    g = kitmod.load(kit).grid
+    w, h = r["size"]
+    assert record_problems(kit, r, [rec]) == []
+    for dw, dh in ((g, 0.0), (0.0, g), (-g, 0.0), (0.0, -g)):
+        ww, hh = round(w + dw, 6), round(h + dh, 6)
+        stale = dict(rec, note=_BOUNDARY.sub(f"boundary {ww} x {hh} um", rec["note"]),
+                     value=round(ww * hh * 1e-6, 4))
+        p = record_problems(kit, r, [stale])
+        assert p and "boundary" in p[0], (dw, dh, p)
+    assert record_problems(kit, r, [dict(rec, value=round(rec["value"] + 1e-4, 4))])
+    assert record_problems(kit, r, [])
+    assert record_problems(kit, r, [rec, rec])
+    assert "states no boundary" in record_problems(kit, r, [dict(rec, note="DRC 0")])[0]

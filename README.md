@@ -20,7 +20,7 @@ make test          # run the tests, then check the unmet list (what CI runs: .ci
 Not released: figures are still unmet. The one list of unmet figures and unbuilt parts of the
 statement of work is [spec/unmet.yaml](spec/unmet.yaml); `make unmet`
 (`python3 -m icicle.unmet`) checks it against the committed records and prints it, and CI
-prints it last with its count. Today it holds, on both kits: the area (0.12 / 0.15 mm2 against
+prints it last with its count. Today it holds, on both kits: the area (0.13 / 0.15 mm2 against
 0.04); the first design's OTA rows that fail at the hot or skewed corners of the full form or
 against the lean plan's derived limits (settling, phase margin, GBW; on SG13G2 also the DC gain
 at ff/125 C); the corners the modulator runs have not covered; SNDR with noise, the noiseless

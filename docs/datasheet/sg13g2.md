@@ -34,7 +34,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
 | current | total supply current | <= 100 uA | 100 | 158.5 uA (mean over N 4096 clocks) | tt 27 C 1.2 V | -58.5 | 1 | FAIL (unmet list) | short |
-| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1499 mm2 | - 27 C 1.2 V | -0.11 | 1 | FAIL (unmet list) | layout |
+| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1526 mm2 | - 27 C 1.2 V | -0.113 | 1 | FAIL (unmet list) | layout |
 | supply_sg13g2 | supply voltage | = 1.2 V | 1.2 | 1.2 V | bench setting | +0 | - | BY DESIGN | |
 | ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 34.4 dB | ff 125 C 1.08 V | -7.6 | 34 | FAIL (unmet list) | full |
 | ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 32.48 dB | ff 125 C 1.08 V | -9.52 | 34 | FAIL (unmet list) | full |
@@ -102,7 +102,7 @@ The extracted view beside the schematic at the same condition (each record names
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2 | current-sg13g2 | current | first | fail | worst at tt 27 C 1.2 V (short form) | 158.5 uA | <= 100 uA | <= 100 | issues 14-17 (lean budget and blocks, <= 30 uA) |
-| sg13g2 | area-sg13g2 | area | first | fail | top cell boundary, DRC 0, LVS clean | 0.1499 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
+| sg13g2 | area-sg13g2 | area | first | fail | top cell boundary (415.44 x 367.44 um), DRC 0, LVS clean but for the finger census (lvs-fingers-first-sg13g2) | 0.1526 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
 | sg13g2 | ota1-gain-sg13g2 | ota1_gain | first | fail | worst at ff 125 C 1.08 V (full form) | 34.4 dB | >= 42 dB |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
 | sg13g2 | ota2-gain-sg13g2 | ota2_gain | first | fail | worst at ff 125 C 1.08 V (full form) | 32.48 dB | >= 42 dB |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
 | sg13g2 | ota1-gbw-sg13g2 | ota1_gbw | first | fail | worst at ss 125 C 1.08 V (full form) | 13.93 MHz | >= 25.1 MHz |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |

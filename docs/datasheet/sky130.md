@@ -34,7 +34,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | osr | oversampling ratio | = 128  | 128 | 128  | bench setting | +0 | - | BY DESIGN | |
 | bandwidth | signal bandwidth | >= 10 kHz | 10 | 10 kHz | bench setting | +0 | - | BY DESIGN | |
 | current | total supply current | <= 100 uA | 100 | 45.46 uA (mean over N 4096 clocks) | tt 27 C 1.8 V | +54.5 | 1 | PASS (unmet list) | short |
-| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1205 mm2 | - 27 C 1.8 V | -0.0805 | 1 | FAIL (unmet list) | layout |
+| area | block area (boundary) | <= 0.04 mm2 | 0.04 | 0.1278 mm2 | - 27 C 1.8 V | -0.0878 | 1 | FAIL (unmet list) | layout |
 | supply_sky130 | supply voltage | = 1.8 V | 1.8 | 1.8 V | bench setting | +0 | - | BY DESIGN | |
 | ota1_gain | OTA1 open-loop DC gain (differential) | >= 42 dB |  | 72.65 dB | sf 125 C 1.62 V | +30.7 | 34 | PASS | full |
 | ota2_gain | OTA2 open-loop DC gain (differential) | >= 42 dB |  | 71.38 dB | ss 125 C 1.62 V | +29.4 | 34 | PASS | full |
@@ -102,7 +102,7 @@ The extracted view beside the schematic at the same condition (each record names
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130 | sndr-90pct-sky130 | sndr_90pct | first | fail | worst at ff -40 C 1.62 V (short form) | 71.68 dB | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
-| sky130 | area-sky130 | area | first | fail | top cell boundary, DRC 0, LVS clean | 0.1205 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
+| sky130 | area-sky130 | area | first | fail | top cell boundary (375.65 x 340.27 um), DRC 0, LVS clean but for the finger census (lvs-fingers-first-sky130) | 0.1278 mm2 | <= 0.04 mm2 | <= 0.04 | issue 17 (lean modulator, <= 150 MOSFETs), then compaction |
 | sky130 | ota1-gbw-sky130 | ota1_gbw | first | fail | worst at fs 125 C 1.62 V (full form) | 11.53 MHz | >= 11.8 MHz |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
 | sky130 | ota2-gbw-sky130 | ota2_gbw | first | fail | worst at fs 125 C 1.62 V (full form) | 12.56 MHz | >= 13.4 MHz |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
 | sky130 | ota1-settle-sky130 | ota1_settle | first | fail | worst at sf 125 C 1.62 V (full form) | 0.01013 | <= 0.000122 |  | the lean modulator (its OTAs: the lean OTA, design lean, records/<kit>/figures/ota_lean.json) |
