@@ -177,3 +177,20 @@ def test_grid_step_in_one_axis_fails_centroid(kit, axis):
     assert getattr(g, f"offset_{axis}") > g.tol
     assert getattr(g, f"offset_{other}") <= g.tol, g.summary()
     assert all(x.passed for x in rep.groups if x.name != "in"), rep.summary()
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_summary_is_the_drawing(kit):
+    """docs/layout/<kit>-lean-blocks.txt (make KIT=<kit> lean-blocks writes it) is the summary
+    of the blocks drawn and signed off here, byte for byte: sizes, areas, device counts, the
+    checks' verdicts and the centroid offsets (a summary written before a layout change
+    fails; the lines that differ are named)."""
+    from icicle.layout.blocks.__main__ import DOC
+    from icicle.layout.blocks.signoff import table
+    fresh = table(kit, _signed(kit)[0], timing=False, title="lean design blocks") + "\n"
+    path = DOC["lean"].format(kit=kit)
+    committed = (ROOT / path).read_text()
+    diff = [f"committed: {a!r}\n    drawn: {b!r}" for a, b in
+            zip(committed.splitlines(), fresh.splitlines()) if a != b]
+    assert committed == fresh, f"{path} is stale (make KIT={kit} lean-blocks):\n" + \
+        "\n".join(diff[:6])
