@@ -7,7 +7,6 @@ PASS/FAIL; the worst margin per row is summarised. Exits non-zero on any FAIL, a
 """
 from __future__ import annotations
 
-import argparse
 import sys
 
 from . import spec
@@ -64,8 +63,9 @@ def fmt(r: dict) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from . import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.kit)
     ap.add_argument("--require", action="store_true",
                     help="fail when a spec row has no measurement")
     a = ap.parse_args(argv)
@@ -91,4 +91,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from . import cli
+    sys.exit(cli.run(main))

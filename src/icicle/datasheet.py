@@ -13,7 +13,6 @@ modulator.spice, from the same source the benches simulate) and its facts
 """
 from __future__ import annotations
 
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -286,8 +285,9 @@ def render(kit_name: str, assets: Path | None = None) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from . import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.kit)
     ap.add_argument("--out", help="markdown file (default docs/datasheet/<kit>.md)")
     ap.add_argument("--netlist", action="store_true",
                     help="write the netlist and records/<kit>/netlist.json, then stop")
@@ -310,4 +310,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from . import cli
+    sys.exit(cli.run(main))

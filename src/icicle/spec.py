@@ -15,7 +15,6 @@ design is sized to the plan: a limit is a floor, not a target.
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -146,8 +145,9 @@ def table_md(rows: list[dict], kit: str, needs: dict | None = None) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit")
+    from . import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", type=cli.kit)
     ap.add_argument("--check", action="store_true")
     a = ap.parse_args(argv)
     rows = load()
@@ -163,4 +163,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from . import cli
+    sys.exit(cli.run(main))

@@ -41,7 +41,6 @@ corners), so a 'corners' entry of such a view is an error.
 """
 from __future__ import annotations
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -421,7 +420,8 @@ def committed_records(kits=KITS) -> tuple[dict, dict]:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    from . import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--print", action="store_true", help="print the list only, no check")
     a = ap.parse_args(argv)
     rows, entries = spec.load(), load()
@@ -444,4 +444,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from . import cli
+    sys.exit(cli.run(main))

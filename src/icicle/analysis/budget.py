@@ -72,7 +72,6 @@ Design flow (:func:`budget`):
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 from dataclasses import asdict
@@ -970,13 +969,15 @@ def _jsonable(o):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="noise budget / hand analysis of the modulator")
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description="noise budget / hand analysis of the modulator")
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", default="27")
     ap.add_argument("--fits", help="JSON file of device fits (default: the kit's fitted file)")
     ap.add_argument("--no-confirm", action="store_true")
     args = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     fits = json.loads(Path(args.fits).read_text()) if args.fits else None
     b = budget(args.kit, fits, args.corner, args.temp, confirm=not args.no_confirm)
     print(report_md(b))
@@ -988,4 +989,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

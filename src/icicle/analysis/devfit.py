@@ -76,7 +76,6 @@ JSON (build/<kit>/analysis/devfit.json, read by load_fits(kit)):
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import time
@@ -976,8 +975,9 @@ def plots(kit, fits: Fits, outdir: Path) -> list[Path]:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True, choices=kitmod.available())
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--quick", action="store_true", help="tt, ss, ff, sf, fs at 27 C only")
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--plots", default=str(ROOT / "docs" / "analysis"))
@@ -987,6 +987,7 @@ def main(argv=None) -> int:
     ap.add_argument("--json", type=Path, help="where the fits go (default "
                     "build/<kit>/analysis/devfit.json)")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     t0 = time.time()
     kit = kitmod.load(a.kit)
     if a.refit:
@@ -1021,4 +1022,6 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -88,7 +88,6 @@ for the blocks that are still drawn from it; it goes when the lean blocks replac
 """
 from __future__ import annotations
 
-import argparse
 import json
 import itertools
 import math
@@ -1604,11 +1603,13 @@ def finish(p: dict) -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="lean loop budget of one kit")
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description="lean loop budget of one kit")
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--confirm", action="store_true", help="behavioural window + starved tail")
     ap.add_argument("--json", help="write the plan here")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     p = plan(a.kit, confirm=a.confirm)
     print(table_md(p))
     if a.json:
@@ -1616,4 +1617,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -8,7 +8,6 @@ budget (the blocks still drawn from it), prints the plan's table and writes the 
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import time
@@ -93,11 +92,14 @@ def write(kit_name: str, out: Path | None = None) -> Path:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.kit)
     a = ap.parse_args(argv)
     write(a.kit)
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

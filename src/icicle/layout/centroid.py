@@ -32,7 +32,6 @@ CLI: ``python3 -m icicle.layout.centroid --kit K --gds G --cell C`` (exit 1 on F
 """
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -298,8 +297,9 @@ def check(tech: Tech | str, layout, cell: str | None = None) -> CentroidReport:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.kit)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell")
     a = ap.parse_args(argv)
@@ -309,4 +309,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -49,7 +49,6 @@ centroid + DRC + LVS, ``--png docs/layout`` for pictures).
 """
 from __future__ import annotations
 
-import argparse
 import math
 import time
 from dataclasses import dataclass, field
@@ -644,8 +643,9 @@ def build_all(kit: str, out: Path, png: str | None = None, check: bool = False):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default=None, help="folder for PNG pictures (e.g. docs/layout)")
     ap.add_argument("--check", action="store_true", help="centroid check, DRC and LVS")
@@ -655,4 +655,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -12,7 +12,6 @@ writes a GDS per primitive of a small matrix and PNGs to docs/layout/<kit>-<prim
 """
 from __future__ import annotations
 
-import argparse
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -856,8 +855,9 @@ def _lyp(tech: Tech):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.kit)
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default="docs/layout", help="PNG folder ('' to skip)")
     ap.add_argument("--full", action="store_true", help="the full MOSFET sign-off sweep")
@@ -882,4 +882,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

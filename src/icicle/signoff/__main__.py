@@ -4,18 +4,19 @@
 check, 2 when the step could not run."""
 from __future__ import annotations
 
-import argparse
 import sys
 import time
 from pathlib import Path
 
 from . import SignoffError, antenna, drc, lvs, pex
+from .config import step_tools, tool
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m icicle.signoff", description=__doc__)
+    from .. import cli
+    ap = cli.ArgumentParser(prog="python3 -m icicle.signoff", description=__doc__)
     ap.add_argument("step", choices=["drc", "antenna", "lvs", "pex"])
-    ap.add_argument("--kit", required=True)
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--spice", help="schematic netlist (LVS: required; PEX: port order)")
@@ -27,6 +28,11 @@ def main(argv=None) -> int:
     wd = Path(a.workdir) if a.workdir else ROOT / "build" / "signoff" / a.kit / a.cell
     t0 = time.monotonic()
     try:
+        for t in step_tools(a.kit, a.step):       # every tool, before any folder is made
+            tool(t)
+        for f, what in ((a.gds, "GDS file"), (a.spice, "schematic netlist")):
+            if f and not Path(f).is_file():
+                raise SignoffError(f"{what} not found: {f}")
         if a.step == "drc":
             r = drc(a.kit, a.gds, a.cell, wd / "drc")
             print(r.summary())
@@ -56,4 +62,6 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -7,7 +7,6 @@ Exits 1 when any cell fails.
 """
 from __future__ import annotations
 
-import argparse
 import re
 import sys
 import time
@@ -23,8 +22,9 @@ def has_devices(spice: Path) -> bool:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--dir", required=True)
     ap.add_argument("--steps", default="drc,lvs")
     ap.add_argument("--report", help="Markdown report file")
@@ -70,4 +70,6 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

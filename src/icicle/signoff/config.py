@@ -82,6 +82,25 @@ def run(cmd: list[str], cwd: Path, label: str, log: Path, env: dict | None = Non
     return Step(label, dt, p.returncode, log)
 
 
+_KIND_TOOLS = {"magic": ["magic"], "klayout": ["klayout"], "magic-netgen": ["magic", "netgen"]}
+
+
+def step_tools(kit: Kit | str, step: str) -> list[str]:
+    """The executables a sign-off step of the kit runs (signoff.yaml: drc decks, lvs flows,
+    antenna, pex), from each entry's `tool` kind, `python` and `requires`."""
+    c = config(kit)
+    ent = {"drc": (c.get("drc") or {}).get("decks") or [], "lvs": c.get("lvs") or [],
+           "antenna": [c["antenna"]] if c.get("antenna") else [],
+           "pex": [c["pex"]] if c.get("pex") else []}[step]
+    out: list[str] = []
+    for e in ent:
+        kind = e.get("tool")
+        names = ([e.get("python", "python3")] + list(e.get("requires") or [])
+                 if kind == "kit-script" else _KIND_TOOLS.get(kind, [kind]))
+        out += [n for n in names if n not in out]
+    return out
+
+
 def kit_script(kit: Kit, cfg: dict, gds: Path, cell: str, wd: Path, what: str, label: str,
                log: Path, **extra) -> tuple[Step, Path, Path]:
     """Run a kit's own sign-off script (`tool: kit-script` in signoff.yaml: `script` under the

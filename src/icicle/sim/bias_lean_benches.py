@@ -12,7 +12,6 @@ CLI: ``python3 -m icicle.sim.bias_lean_benches --kit K [--record] [--write DIR]`
 """
 from __future__ import annotations
 
-import argparse
 import sys
 import time
 from pathlib import Path
@@ -195,13 +194,15 @@ def write_decks(kit_name: str, out_dir: str | Path) -> list[Path]:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="lean bias block benches (op, start-up)")
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description="lean bias block benches (op, start-up)")
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--record", action="store_true",
                     help="write records/<kit>/figures/bias_lean.json")
     ap.add_argument("--write", help="write the filled decks here and stop")
     ap.add_argument("--workers", type=int, default=None)
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     try:
         if a.write:
             for p in write_decks(a.kit, a.write):
@@ -223,4 +224,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

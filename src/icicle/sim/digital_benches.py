@@ -16,7 +16,6 @@ build/<kit>/measured/currents/<block>.json (tt, 27 C, nominal supply).
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import sys
@@ -279,11 +278,13 @@ def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--full", action="store_true")
     ap.add_argument("--workers", type=int)
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     recs, info, cur = run(a.kit, a.full, workers=a.workers)
     for r in recs:
         print(f"  {r['id']:16s} {r['corner']:>3s} {r['temp']:>5g}C {r['supply']:.3g}V "
@@ -294,4 +295,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

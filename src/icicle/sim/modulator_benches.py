@@ -22,7 +22,6 @@ figures carry the command that re-makes them and the hash of the netlist simulat
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import os
@@ -622,6 +621,42 @@ CORNERS = [("ss", 125.0, 1.0), ("ff", -40.0, 1.0), ("tt", 27.0, 0.9), ("ss", 125
            ("ff", -40.0, 0.9)]
 
 
+def usable_n(n: int) -> None:
+    """InputError unless the analyser can use a record of n clocks: a prime tone bin in band
+    and enough noise bins (the same test job() makes before it simulates), before any work."""
+    from .. import cli
+    try:
+        f_in, _ = sa.coherent_tone(FS, n, tone_target(n), F_BW)
+        sa.analyse(np.sign(np.random.default_rng(0).standard_normal(n)), FS, F_BW, f_in=f_in)
+    except ValueError as e:
+        raise cli.InputError(f"N = {n} cannot be analysed ({e}); use N >= 4096") from None
+
+
+def parse_conds(text: str, kit) -> list:
+    """--conds 'corner:temp:vfrac,...' -> [(corner, temp, vfrac)]: every corner the kit's,
+    temp a number, vfrac a number in 0.5 .. 1.2; InputError naming the item otherwise."""
+    from .. import cli
+    out = []
+    for item in [x for x in text.split(",") if x.strip()] or [""]:
+        parts = item.strip().split(":")
+        if len(parts) != 3:
+            raise cli.InputError(f"--conds item {item!r} is not corner:temp:vfrac")
+        c, t, f = parts
+        if c not in kit.corners:
+            raise cli.InputError(f"--conds item {item!r}: unknown corner '{c}' (kit "
+                                 f"{kit.name}: {', '.join(kit.corners)})")
+        try:
+            t, f = float(t), float(f)
+        except ValueError:
+            raise cli.InputError(f"--conds item {item!r}: temp and vfrac must be numbers") \
+                from None
+        if not 0.5 <= f <= 1.2:
+            raise cli.InputError(f"--conds item {item!r}: vfrac {f:g} is no supply fraction "
+                                 "(0.5 .. 1.2)")
+        out.append((c, t, f))
+    return out
+
+
 def corners(kit_name: str, n: int = N_SHORT, workers: int | None = None,
             options: str = OPTIONS, conds=None, segmented: bool = False,
             pex: str | None = None) -> list[dict]:
@@ -715,8 +750,9 @@ def full(kit_name: str, n: int = N_FULL, workers: int | None = None) -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--full", action="store_true")
     ap.add_argument("--step-check", action="store_true")
     ap.add_argument("--n", type=int)
@@ -742,6 +778,13 @@ def main(argv=None):
     ap.add_argument("--reanalyse", metavar="RUN_DIR",
                     help="analyse and record a finished run folder instead of simulating")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
+    # bad input fails here, before any work (one line: icicle.cli.run)
+    if a.n is not None and not (a.bench or a.split or a.step_check):
+        usable_n(a.n)
+    conds = parse_conds(a.conds, kitmod.load(a.kit)) if a.conds else None
+    if a.conds and not a.corners:
+        raise cli.InputError("--conds needs --corners")
     t0 = time.time()
     if a.bench:
         bench(a.kit, a.n or 60)
@@ -756,8 +799,6 @@ def main(argv=None):
     if a.reanalyse:
         print(json.dumps(reanalyse(Path(a.reanalyse)), indent=1))
     elif a.corners:
-        conds = [(c, float(t), float(f)) for c, t, f in
-                 (x.split(":") for x in a.conds.split(","))] if a.conds else None
         print(json.dumps(corners(a.kit, a.n or N_SHORT, options=a.options.replace(";", "\n"),
                                  conds=conds, segmented=a.segmented, pex=a.pex), indent=1,
                          default=str))
@@ -778,4 +819,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

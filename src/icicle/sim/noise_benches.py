@@ -39,7 +39,6 @@ draw 2 Cs1 while kT/C is computed for the drawn Cs1: variance x1/2).
 """
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 import time
@@ -259,18 +258,22 @@ def table(rows) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", default="sky130")
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", default="sky130", type=cli.installed_kit)
     ap.add_argument("--temps", type=float, nargs="+", default=[27.0])
     ap.add_argument("--fault", choices=FAULTS)
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--n-per", type=int, default=N_PER,
                     help="clock periods per copy (samples = copies x (n_per - skip))")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     rows = run_kit(a.kit, a.temps, a.fault, a.workers, n_per=a.n_per)
     bad = [r for r in rows if r["dev_pct"] > TOL * 100]
     return 1 if bad else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

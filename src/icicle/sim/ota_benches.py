@@ -14,7 +14,6 @@ build/<kit>/measured/currents/<block>.json (no spec row: summed later).
 """
 from __future__ import annotations
 
-import argparse
 import math
 import json
 import time
@@ -408,12 +407,14 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--full", action="store_true")
     ap.add_argument("--fault", help="planted fault (cc_half, no_cmfb, pair_lmin, pair_wide)")
     ap.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     out = run(a.kit, a.full, a.fault, record=not a.fault, workers=a.workers)
     for r in out["records"]:
         print(f"  {r['id']:11s} {r.get('ota', ''):5s} {r['corner']:>3s} {r['temp']:>5g}C "
@@ -427,4 +428,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

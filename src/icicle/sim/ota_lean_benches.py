@@ -26,7 +26,6 @@ check (matched pairs at Veff 0.15-0.25 V and L >= 1.5 Lmin at tt, every device s
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import time
@@ -622,8 +621,9 @@ def summary(out: dict) -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True, choices=kitmod.available())
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--full", action="store_true", help="every corner token, both supplies")
     ap.add_argument("--which", choices=("ota1", "ota2", "both"), default="both")
     ap.add_argument("--plan", help="plan record (default build/<kit>/analysis/lean.json)")
@@ -632,6 +632,7 @@ def main(argv=None):
     ap.add_argument("--record", action="store_true",
                     help="write the figures to records/<kit> (design 'lean')")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     which = ("ota1", "ota2") if a.which == "both" else (a.which,)
     try:
         plan = load_plan(a.kit, a.plan)
@@ -658,4 +659,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -25,7 +25,6 @@ figures into records/<kit>/ota_lean_pex.json.
 """
 from __future__ import annotations
 
-import argparse
 import re
 import time
 from pathlib import Path
@@ -306,12 +305,14 @@ def command(kit_name: str) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True, choices=kitmod.available())
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--record", action="store_true",
                     help="write the extracted view's figures to records/<kit>")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     out = run(a.kit, workers=a.workers)
     print(table(out))
     for r in chk.evaluate(a.kit, recs=out["records"]):
@@ -324,4 +325,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -31,7 +31,6 @@ CLI::
 """
 from __future__ import annotations
 
-import argparse
 import re
 from pathlib import Path
 
@@ -388,8 +387,9 @@ def read_back(tech: Tech, lef: Path, workdir: Path) -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="LEF abstract of a GDS cell")
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description="LEF abstract of a GDS cell")
+    ap.add_argument("--kit", required=True, type=cli.kit)
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
@@ -411,4 +411,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -21,7 +21,6 @@ CLI::
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import shutil
@@ -159,11 +158,13 @@ def table(res: dict) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--export", nargs="*", default=None, metavar="TAG",
                     help="copy finished transistor runs (build/<kit>/modulator/TAG) as cases")
     a = ap.parse_args(argv)
+    cli.need("ngspice")                        # before any work: one line
     if a.export:
         for t in a.export:
             print("case", export(a.kit, t))
@@ -184,4 +185,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

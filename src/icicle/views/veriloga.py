@@ -21,7 +21,6 @@ CLI::
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import os
@@ -204,14 +203,21 @@ def run_python(p: dict, amp_dbfs: float = -2.0, n: int = 8192, seed: int = 1,
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Verilog-A behavioural modulator: run in ngspice")
-    ap.add_argument("--kit", required=True)
+    from .. import cli
+    ap = cli.ArgumentParser(description="Verilog-A behavioural modulator: run in ngspice")
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--n", type=int, default=32768)
     ap.add_argument("--amp", type=float, default=-2.0, help="input amplitude (dBFS)")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--compare", action="store_true", help="also run the Python model")
     a = ap.parse_args(argv)
-    p = params_for_kit(a.kit)
+    cli.need("ngspice")                        # before any work: one line
+    from ..sim.modulator_benches import usable_n
+    usable_n(a.n)                              # the analyser's N, before any work
+    try:
+        p = params_for_kit(a.kit)
+    except VAError as e:                       # a missing analysis record: one line
+        raise cli.InputError(str(e)) from None
     wd = ROOT / "build" / a.kit / "veriloga" / f"run_n{a.n}_a{a.amp:g}_s{a.seed}"
     r = run(a.kit, p, wd, a.amp, a.n, a.seed)
     print(f"parameters ({a.kit}): " + ", ".join(f"{k}={v:.4g} [{p['source'][k]}]"
@@ -225,4 +231,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    from .. import cli
+    sys.exit(cli.run(main))

@@ -8,7 +8,6 @@ timings) also goes to docs/layout/<kit>-lean-blocks.txt unless --doc says otherw
 none)."""
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -22,8 +21,9 @@ DOC = {"lean": "docs/layout/{kit}-lean-blocks.txt"}     # design -> committed su
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--kit", required=True)
+    from ... import cli
+    ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--design", choices=sorted(DESIGNS), default="first",
                     help="which design's blocks (first: BLOCKS, lean: LEAN_BLOCKS)")
     ap.add_argument("--out", default=None)
@@ -88,4 +88,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import sys
+    from ... import cli
+    sys.exit(cli.run(main))

@@ -528,9 +528,9 @@ def table(r: dict) -> str:
 
 
 def main(argv=None):
-    import argparse
-    ap = argparse.ArgumentParser(description="modulator top cell: build + DRC + LVS")
-    ap.add_argument("--kit", required=True)
+    from ... import cli
+    ap = cli.ArgumentParser(description="modulator top cell: build + DRC + LVS")
+    ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--out", default=None)
     ap.add_argument("--png", default=None, help="folder for <kit>-top.png")
     ap.add_argument("--steps", default="gds,drc,lvs",
@@ -573,4 +573,5 @@ def main(argv=None):
 
 if __name__ == "__main__":
     import sys
-    sys.exit(main())
+    from ... import cli
+    sys.exit(cli.run(main))

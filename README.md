@@ -103,6 +103,11 @@ drc|antenna|lvs|pex`):
   position; every flow matches pins by name). Planted copies: `tests/faults/lvs/`,
   `tests/test_lvs_exact.py`.
 
+Bad input fails in one line (`<command>: error: ...`, exit 2) before any simulation or drawing
+and leaves `build/` and `records/` untouched (`icicle.cli`, `tests/test_cli.py`): an unknown
+kit, a missing `$PDK_ROOT` or process-kit folder, a missing tool (ngspice, magic, ...), an N the
+SNDR analyser cannot use, a malformed or unknown corner condition, an unknown fault or view.
+
 Single steps (outputs under `build/<kit>/`):
 
 | command | what |
