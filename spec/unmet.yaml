@@ -46,9 +46,9 @@ entries:
 - {id: sndr-pex-sky130, kit: sky130, status: "not built", condition: "post-layout SNDR and current (extracted top cell)", measured: "not built", probe: {match: {id: sndr_peak, view: post-layout*}}, closes: "issue 17, then the signoff issue"}
 - {id: mc30-sky130, kit: sky130, status: "not built", condition: "30-run Monte Carlo of SNDR at 90 % supply", measured: "not built", probe: {match: {id: sndr_90pct, form: mc}}, closes: "the signoff issue after issue 17"}
 - {id: mc200-sky130, kit: sky130, status: "not built", condition: "make mc N=200 (block Monte Carlo target)", measured: "not built", probe: {make: mc}, closes: "the signoff issue"}
-- {id: fault-cs-half-sky130, kit: sky130, status: "not built", condition: "planted fault Cs1 halved: SNDR below 72 dB", measured: "not built", probe: {match: {fault: cs_half}}, closes: "issue 17"}
-- {id: fault-tail-sky130, kit: sky130, status: "not built", condition: "planted fault starved OTA tail: SNDR below 72 dB", measured: "not built", probe: {match: {fault: tail_starved, id: sndr_peak}}, closes: "issue 17"}
-- {id: fault-dac-flip-sky130, kit: sky130, status: "not built", condition: "planted fault DAC polarity flipped: SNDR far below 72 dB", measured: "not built", probe: {match: {fault: dac_flip}}, closes: "issue 17"}
+- {id: fault-cs-half-sky130, kit: sky130, status: "not built", condition: "planted fault Cs1 halved: SNDR below 72 dB (the planted copy tests/faults/modulator/sky130-modulator-cs_half.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet)", measured: "not built", probe: {match: {fault: cs_half}}, closes: "issue 17"}
+- {id: fault-tail-sky130, kit: sky130, status: "not built", condition: "planted fault starved OTA tail: SNDR below 72 dB (the planted copy tests/faults/modulator/sky130-modulator-tail_starved.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet)", measured: "not built", probe: {match: {fault: tail_starved, id: sndr_peak}}, closes: "issue 17"}
+- {id: fault-dac-flip-sky130, kit: sky130, status: "not built", condition: "planted fault DAC polarity flipped: SNDR far below 72 dB (the planted copy tests/faults/modulator/sky130-modulator-dac_flip.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet)", measured: "not built", probe: {match: {fault: dac_flip}}, closes: "issue 17"}
 - {id: top-faults-sky130, kit: sky130, status: "not built", condition: "top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC)", measured: "not built", probe: {test: test_top_planted_faults}, closes: "issue 18"}
 - {id: signoff-sky130, kit: sky130, status: "not built", condition: "make signoff (DRC, LVS, PEX, post-layout figures in one target)", measured: "not built", probe: {make: signoff}, closes: "the signoff issue"}
 - {id: phase2-order3-sky130, kit: sky130, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
@@ -59,9 +59,9 @@ entries:
 - {id: sndr-pex-sg13g2, kit: sg13g2, status: "not built", condition: "post-layout SNDR and current (extracted top cell)", measured: "not built", probe: {match: {id: sndr_peak, view: post-layout*}}, closes: "issue 17, then the signoff issue"}
 - {id: mc30-sg13g2, kit: sg13g2, status: "not built", condition: "30-run Monte Carlo of SNDR at 90 % supply", measured: "not built", probe: {match: {id: sndr_90pct, form: mc}}, closes: "the signoff issue after issue 17"}
 - {id: mc200-sg13g2, kit: sg13g2, status: "not built", condition: "make mc N=200 (block Monte Carlo target)", measured: "not built", probe: {make: mc}, closes: "the signoff issue"}
-- {id: fault-cs-half-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault Cs1 halved: SNDR below 72 dB", measured: "not built", probe: {match: {fault: cs_half}}, closes: "issue 17"}
-- {id: fault-tail-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault starved OTA tail: SNDR below 72 dB", measured: "not built", probe: {match: {fault: tail_starved, id: sndr_peak}}, closes: "issue 17"}
-- {id: fault-dac-flip-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault DAC polarity flipped: SNDR far below 72 dB", measured: "not built", probe: {match: {fault: dac_flip}}, closes: "issue 17"}
+- {id: fault-cs-half-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault Cs1 halved: SNDR below 72 dB (the planted copy tests/faults/modulator/sg13g2-modulator-cs_half.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet)", measured: "not built", probe: {match: {fault: cs_half}}, closes: "issue 17"}
+- {id: fault-tail-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault starved OTA tail: SNDR below 72 dB (the planted copy tests/faults/modulator/sg13g2-modulator-tail_starved.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet)", measured: "not built", probe: {match: {fault: tail_starved, id: sndr_peak}}, closes: "issue 17"}
+- {id: fault-dac-flip-sg13g2, kit: sg13g2, status: "not built", condition: "planted fault DAC polarity flipped: SNDR far below 72 dB (the planted copy tests/faults/modulator/sg13g2-modulator-dac_flip.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet)", measured: "not built", probe: {match: {fault: dac_flip}}, closes: "issue 17"}
 - {id: top-faults-sg13g2, kit: sg13g2, status: "not built", condition: "top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC)", measured: "not built", probe: {test: test_top_planted_faults}, closes: "issue 18"}
 - {id: signoff-sg13g2, kit: sg13g2, status: "not built", condition: "make signoff (DRC, LVS, PEX, post-layout figures in one target)", measured: "not built", probe: {make: signoff}, closes: "the signoff issue"}
 - {id: phase2-order3-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}

@@ -8,24 +8,40 @@ on each side; the plan's legs and total against the spec's bias_current.
 from __future__ import annotations
 
 import copy
+import sys
+from pathlib import Path
 
 import pytest
 
 from icicle import check, spec, unmet
+from icicle import kit as kitmod
 from icicle.analysis import lean
+from icicle.circuits import ota_lean as ol
 from icicle.sim import bias_lean_benches as bb
 from icicle.sim import measured
 from icicle.sim import ota_lean_benches as ob
 
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import patches  # noqa: E402
+
 KITS = ("sky130", "sg13g2")
+FAULTS = Path(__file__).parent / "faults" / "ota_lean"
 _RUN: dict = {}
 
 
-def short(kit, fault=None):
-    key = (kit, tuple(sorted((fault or {}).items())))
+def short(kit, plant: str | None = None):
+    """The short form of the block, or of a copy with the planted patch
+    tests/faults/ota_lean/<kit>-bias_lean-<plant>.patch applied to its subcircuit text."""
+    key = (kit, plant)
     if key not in _RUN:
-        _RUN[key] = bb.run(kit, fault=fault, workers=2, progress=False,
-                           workdir=bb.ROOT / "build" / kit / ("bias_lean_fault" if fault
+        texts = None
+        if plant:
+            k, p = kitmod.load(kit), bb.load_plan(kit)
+            text = ol.bias_block(k, p).spice()
+            texts = {"bias": patches.apply(FAULTS / f"{kit}-bias_lean-{plant}.patch", text)}
+            assert texts["bias"] != text
+        _RUN[key] = bb.run(kit, texts=texts, workers=2, progress=False,
+                           workdir=bb.ROOT / "build" / kit / ("bias_lean_" + plant if plant
                                                               else "bias_lean"))
     return _RUN[key]
 
@@ -86,11 +102,12 @@ def test_plan_legs_and_total(kit):
 
 
 def test_one_starved_output_fails_alone():
-    """A copy current cut by a tenth (vbsy1's copy 11 % longer) fails that output's current
-    check at every condition while every other output passes both checks (a diode's level
-    moves by a few mV with it: the current is the sharper check)."""
+    """A copy current cut by a tenth (tests/faults/ota_lean/sky130-bias_lean-vbsy1_weak.patch:
+    vbsy1's copy 11 % longer) fails that output's current check at every condition while
+    every other output passes both checks (a diode's level moves by a few mV with it: the
+    current is the sharper check)."""
     kit = "sky130"
-    out = short(kit, fault={"vbsy1": 0.9})
+    out = short(kit, "vbsy1_weak")
     for r in out["rows"]:
         bad = {x["out"] for x in r["outputs"] if not (x["v_ok"] and x["i_ok"])}
         assert bad == {"vbsy1"}, (r["corner"], bad)

@@ -167,14 +167,20 @@ def test_cap_arrays_centroid(kit, blk):
 @pytest.mark.parametrize("swap,why", [(((1, 3), (1, 2)), "differ in x"),    # Cs1p <-> Ci1p
                                       (((0, 2), (1, 2)), "on the dummy ring")])
 def test_planted_swap_fails_centroid(kit, swap, why):
-    """Not vacuous: a copy of integrator 1's array with two units swapped (a generator
-    parameter) fails the centroid check, read back from the drawn layout."""
+    """Not vacuous: integrator 1's array built from a copy of its options with two cells of
+    the grid swapped (edited here) fails the centroid check, read back from the drawn layout."""
+    import copy
     from icicle.layout.blocks import caparray
     from icicle.layout.centroid import check
     kitmod.load(kit).pdk_path
     t = Tech(kit)
     s = B.subckt(t.kit, "int1_caps")
-    b, _ = B.build(t, s, **caparray.options("int1_caps", swap=swap))
+    opts = copy.deepcopy(caparray.options("int1_caps"))
+    g = opts["cap_grids"][caparray.GROUP["int1_caps"]][1]
+    (r0, c0), (r1, c1) = swap
+    g[r0][c0], g[r1][c1] = g[r1][c1], g[r0][c0]
+    assert opts != caparray.options("int1_caps")
+    b, _ = B.build(t, s, **opts)
     rep = check(t, b.ly, s.name)
     assert not rep.passed, rep.summary()
     assert why in rep.summary(), rep.summary()

@@ -102,7 +102,8 @@ def test_bad_condition(conds, says):
 
 
 @pytest.mark.parametrize("args,says", [
-    (["--fault", "zz"], "argument --fault: invalid choice: 'zz'"),
+    # no planted fault in the product: the flag is gone (the planted copies are tests/faults)
+    (["--fault", "cs_half"], "unrecognized arguments: --fault cs_half"),
     (["--corners", "--pex", "XY"], "argument --pex: invalid choice: 'XY'"),
     (["--conds", "tt:27:1.0"], "--conds needs --corners")])
 def test_unknown_fault_or_view(args, says):

@@ -65,10 +65,10 @@ def test_gds_matches_op_point(fits):
     assert _max_err(rows, "err_gds_v") < TOL_GDS
 
 
-def id_errors(kit, fits, widths=None):
-    """Square-law ID error of the tt 27 C fit (optionally refitted believing other widths)."""
+def id_errors(kit, fits, f=None):
+    """Square-law ID error of the tt 27 C fit f (default: refitted from the sweeps)."""
     sw = fits.sweeps["tt", "27"]
-    f = {kind: devfit.fit_device(kit, sw, kind, 27.0, widths=widths) for kind in devfit.KINDS}
+    f = f or {kind: devfit.fit_device(kit, sw, kind, 27.0) for kind in devfit.KINDS}
     return [r["err_id"] for r in devfit.check_rows(kit, sw, f)]
 
 
@@ -77,11 +77,18 @@ def test_square_law_current(fits):
     assert max(abs(e) for e in id_errors(kit, fits)) < TOL_ID
 
 
-def test_planted_wrong_width_is_caught(fits):
-    """A fit fed a wrong W (2x) must break the ID check above."""
+def test_planted_wrong_width_is_caught(fits, monkeypatch):
+    """A fit fed a wrong W (2x: the geometry it reads, replaced here) must break the ID check
+    above (which reads the true W)."""
     kit = kitmod.load(fits.kit)
-    _, ws = devfit.geometry(kit)
-    errs = id_errors(kit, fits, widths=[2 * w for w in ws])
+    ls, ws = devfit.geometry(kit)
+    sw = fits.sweeps["tt", "27"]
+    with monkeypatch.context() as m:
+        m.setattr(devfit, "geometry", lambda k: (ls, [2 * w for w in ws]))
+        f = {kind: devfit.fit_device(kit, sw, kind, 27.0) for kind in devfit.KINDS}
+    assert devfit.geometry(kit) == (ls, ws)
+    errs = id_errors(kit, fits, f)
+    print(f"{fits.kit}: planted 2x W -> max |ID error| {max(abs(e) for e in errs):.3f}")
     assert max(abs(e) for e in errs) > TOL_ID
 
 
@@ -197,14 +204,14 @@ def test_planted_gm_as_noise_is_caught(fits):
     kit = kitmod.load(fits.kit)
     nz = fits.noise["tt", "27"]
     bad = {}
-    for k, d in nz.items():       # spectrum rescaled so that its white level reads gm
+    for k, d in nz.items():       # a copy whose 'sid' is rescaled so its white level reads gm
         kf, ef = devfit.flicker_fit(d["f"], d["sid"])
         s_w = devfit.white_level(d["f"], d["sid"], kf, ef, devfit.F_WHITE)
-        bad[k] = dict(d, sid_fault=d["sid"] * d["gm"] / s_w)
+        bad[k] = dict(d, sid=d["sid"] * d["gm"] / s_w)
     for kind in devfit.KINDS:
         ok = devfit.noise_fit(kit, nz, kind)
         assert not noise_errors(ok)
-        faulty = devfit.noise_fit(kit, bad, kind, sid_key="sid_fault")
+        faulty = devfit.noise_fit(kit, bad, kind)
         errs = noise_errors(faulty)
         print(f"{fits.kit} {kind}: planted gm-for-S_id -> {errs}")
         assert any(e.startswith("gamma_noise") for e in errs)

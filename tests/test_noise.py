@@ -1,12 +1,48 @@
 """kT/C of integrator 1's sampling network (icicle.sim.noise_benches): the planted faults are
-caught; the modulator noise run's sources have the in-band density they are sized for."""
+caught; the modulator noise run's sources have the in-band density they are sized for.
+The planted faults are patches under tests/faults/noise/: one of the network text (dut.inc),
+one of the bench module's source (run from a patched copy loaded as a module of its own)."""
+import importlib.util
+import sys
+from pathlib import Path
+
 import pytest
 
 from icicle.sim import noise_benches as nb
 
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import patches  # noqa: E402
+
+FAULTS_DIR = Path(__file__).parent / "faults" / "noise"
+
 # planted-fault runs: fewer samples suffice (the faults move the variance x2 / x1/2, against
 # a relative std sqrt(2/N) = 14 % at N = 8 x 15)
 N_PER_FAULT = nb.N_SKIP + 15
+
+# fault: (patch file, what it patches, the line before, the line after)
+PLANTED = {
+    "formula": ("noise_benches-formula.patch", "source",
+                "    rms = math.sqrt(S / (2 * dt))", "    rms = math.sqrt(S / dt)"),
+    "cs_double": ("{kit}-network-cs_double.patch", "network", "m=1", "m=2"),
+}
+
+
+def _changed(a: str, b: str) -> list[tuple[str, str]]:
+    """(old, new) of the lines that differ between two texts of the same line count."""
+    la, lb = a.splitlines(), b.splitlines()
+    assert len(la) == len(lb)
+    return [(x, y) for x, y in zip(la, lb) if x != y]
+
+
+def _load_copy(path: Path, monkeypatch):
+    """The module at `path` as icicle.sim._planted_noise_benches (relative imports resolve in
+    the package)."""
+    name = "icicle.sim._planted_noise_benches"
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, name, mod)
+    spec.loader.exec_module(mod)
+    return mod
 
 
 # The fault-free match (row ktc_match, 10 %) is not resolved in a CI-sized run (N 440: sd
@@ -15,10 +51,28 @@ N_PER_FAULT = nb.N_SKIP + 15
 # at any N.
 # on the kit whose fault-free run matches (a fault must move a matching run out of 10 %)
 @pytest.mark.parametrize("kit", ["sg13g2"])
-@pytest.mark.parametrize("fault", nb.FAULTS)
-def test_ktc_planted_fault(kit, fault, tmp_path):
-    r = nb.run_kit(kit, (27.0,), fault, workers=2, root=tmp_path, record=False,
-                   verbose=False, n_per=N_PER_FAULT)[0]
+@pytest.mark.parametrize("fault", sorted(PLANTED))
+def test_ktc_planted_fault(kit, fault, tmp_path, monkeypatch):
+    pfile, target, before, after = PLANTED[fault]
+    patch = FAULTS_DIR / pfile.format(kit=kit)
+    kw = dict(workers=2, root=tmp_path / "run", record=False, verbose=False,
+              n_per=N_PER_FAULT)
+    if target == "source":
+        orig = Path(nb.__file__).read_text()
+        planted = patches.apply(patch, orig)
+        assert _changed(orig, planted) == [(before, after)]
+        copy = tmp_path / "planted_noise_benches.py"
+        copy.write_text(planted)
+        r = _load_copy(copy, monkeypatch).run_kit(kit, (27.0,), **kw)[0]
+    else:
+        orig = nb.network(nb.setup(kit))["text"]
+        planted = patches.apply(patch, orig)
+        ch = _changed(orig, planted)
+        assert len(ch) == 1 and ch[0][0].startswith("XCs ") and ch[0][0].endswith(before) \
+            and ch[0][1] == ch[0][0][:-len(before)] + after, ch
+        r = nb.run_kit(kit, (27.0,), text=planted, **kw)[0]
+    print(f"{kit} {fault}: ratio {r['ratio']:.3f}, |ratio - 1| {r['dev_pct']:.1f} % "
+          f"(tolerance {nb.TOL * 100:g} %)")
     assert r["dev_pct"] > nb.TOL * 100, nb.table([r])
 
 

@@ -15,12 +15,33 @@ import math
 import numpy as np
 import pytest
 
+import sys
+from pathlib import Path
+
 from icicle import check, spec, unmet
+from icicle import kit as kitmod
 from icicle.circuits import opcheck
+from icicle.circuits import ota_lean as ol
 from icicle.sim import measured
 from icicle.sim import ota_lean_benches as ob
 
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import patches  # noqa: E402
+
 KITS = ("sky130", "sg13g2")
+FAULTS = Path(__file__).parent / "faults" / "ota_lean"
+
+
+def planted(kit: str, block: str, name: str) -> str:
+    """The generated subcircuit text of `block` ('ota1' or 'bias') with the planted patch
+    tests/faults/ota_lean/<kit>-<subcircuit>-<name>.patch applied (strict: a patch that no
+    longer applies fails the test)."""
+    k, p = kitmod.load(kit), ob.load_plan(kit)
+    s = ol.bias_block(k, p) if block == "bias" else ol.build(k, p, block)
+    text = s.spice()
+    out = patches.apply(FAULTS / f"{kit}-{s.name}-{name}.patch", text)
+    assert out != text
+    return out
 ROWS = {"ota1_gain", "ota2_gain", "ota1_gbw", "ota2_gbw", "ota_pm", "cmfb_pm", "ota_swing",
         "cmfb_error", "ota1_settle", "ota2_settle", "ota1_slew", "ota2_slew"}
 BENCHES = ("ota_lean_tb-ac", "ota_lean_tb-swing", "ota_lean_tb-settle")
@@ -290,16 +311,19 @@ def test_op_check_length_and_saturation():
 
 
 def test_lengthened_input_pair_fails_the_op_check():
-    """A real planted pair: OTA1's input devices at 2.5 x their length, same width (Veff up by
-    ~1.6 in strong inversion, past 0.25 V: 0.29 V) at tt.  (The tail under the telescopic
-    pair leaves saturation with it: the pair's larger VGS lifts their common source.)"""
+    """A real planted pair (tests/faults/ota_lean/sky130-ota1_lean-l_in.patch): OTA1's input
+    devices at 2.5 x their length, same width (Veff up by ~1.6 in strong inversion, past
+    0.25 V: 0.29 V) at tt.  (The tail under the telescopic pair leaves saturation with it:
+    the pair's larger VGS lifts their common source.)"""
     out = ob.run("sky130", which=("ota1",), conds=[("tt", 27.0, 1.0)], benches=("ac",),
-                 fault={"l_in": 2.5}, workers=2, progress=False,
-                 workdir=ob.ROOT / "build" / "sky130" / "ota_lean_fault")
+                 texts={"ota1": {"ota": planted("sky130", "ota1", "l_in")}}, workers=2,
+                 progress=False, workdir=ob.ROOT / "build" / "sky130" / "ota_lean_planted")
     rows = out["rows"][0]["opcheck"]
     pair = [r for r in rows if r["match"] == "in"]
     assert pair and all(not r["ok"] and any("Veff" in f for f in r["flags"]) for r in pair), pair
     assert all(r["veff"] > 0.25 for r in pair)
+    # the op check judges the devices as simulated: the pair's length read from the text
+    assert all(r["l"] == pytest.approx(2.5 * 1.35) for r in pair), pair
     print("planted pair:", [(r["device"], round(r["veff"], 3)) for r in pair])
 
 
@@ -319,18 +343,20 @@ STARVED_PASS = {"ota_pm", "cmfb_pm", "cmfb_error"}
 
 @pytest.mark.parametrize("kit", KITS)
 def test_starved_tail_fails_slew_and_settling(kit):
-    """The plan's starved tail (its fault fraction of the tail current, planted in the bias
-    block: src_y's copy cut until the tail carries that fraction, found by simulation, the
-    tail's reference with it) at ss 125 C, 90 % supply: OTA1's settling row fails, and its slew row wherever the
-    spec's limit is within the starved slew (SKY130), while its gain, phase margins and CM
-    error in the same run pass; the unfaulted short form passes them all at that condition."""
+    """The plan's starved tail (its fault fraction of the tail current), planted in a copy of
+    the bias block (tests/faults/ota_lean/<kit>-bias_lean-starved_tail.patch: src_y's copy
+    weakened until the tail carries that fraction, the tail's reference with it) at ss 125 C,
+    90 % supply: the tail carries the fraction (measured); OTA1's settling row fails, and its
+    slew row wherever the spec's limit is within the starved slew (SKY130), while its phase
+    margins and CM error in the same run pass; the unfaulted short form passes them all at
+    that condition."""
     p = ob.load_plan(kit)
     frac = p["starved_tail"]["fault_frac"]
     cond = next(c for c in ob.SHORT if c[0] == "ss")
     wd = ob.ROOT / "build" / kit / "ota_lean_starved"
-    fault, got = ob.plant_starved_tail(kit, p, "ota1", frac, cond, wd / "plant")
     out = ob.run(kit, which=("ota1",), conds=[cond], benches=("ac", "swing", "settle"),
-                 bias_fault=fault, workers=2, progress=False, workdir=wd)
+                 texts={"ota1": {"bias": planted(kit, "bias", "starved_tail")}}, workers=2,
+                 progress=False, workdir=wd)
     r = out["rows"][0]
     ok = {e["id"]: e["ok"] for e in check.evaluate(kit, recs=out["records"])}
     base = _row(short(kit), "ota1", "ss")
@@ -348,7 +374,6 @@ def test_starved_tail_fails_slew_and_settling(kit):
         assert not ok["ota1_slew"], ok
     assert r["step_rate"] <= 0.5 * base["step_rate"]
     # the tail carries the plan's fraction (within 10 % of it) as planted
-    assert got == pytest.approx(frac, rel=0.1)
     assert r["i_tail"] / base["i_tail"] == pytest.approx(frac, rel=0.1)
     ok0 = {e["id"]: e["ok"] for e in check.evaluate(kit, recs=short(kit)["records"])
            if e.get("ota", "ota1") == "ota1" and e["corner"] == "ss"

@@ -109,7 +109,7 @@ def runs_section(kit_name: str, assets: Path) -> list[str]:
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     runs = measured.runs(kit_name)
     figs = {r.get("bits"): r.get("netlist") for r in
-            measured.read(kit_name) + measured.read(kit_name, faults=True)}
+            measured.read(kit_name) + measured.read(kit_name, planted=True)}
     for d in runs:
         ms = d.get("ms_per_cycle") or (1e3 * d["cpu_s"] / (d["n"] + d.get("skip", 32))
                                        if d.get("cpu_s") else None)
@@ -276,7 +276,7 @@ def render(kit_name: str, assets: Path | None = None) -> str:
     L += ["", "## Reproduce", "",
           "Each record file and the commands that made its records:", ""]
     for f in sorted(measured.folder(kit_name).glob("*.json")) + \
-            sorted(measured.faults_folder(kit_name).glob("*.json")):
+            sorted(measured.planted_folder(kit_name).glob("*.json")):
         cmds = sorted({r["command"] for r in json.loads(f.read_text())})
         L.append(f"- `records/{kit_name}/{f.parent.name}/{f.name}`: "
                  + "; ".join(f"`{c}`" for c in cmds))

@@ -160,6 +160,29 @@ class Kit:
         return dev["inst"].format(name=name, d=d, g=g, s=s, b=b, w=self._fmt_len(w),
                                   l=self._fmt_len(l), nf=nf, m=m)
 
+    def read_mos(self, line: str) -> dict | None:
+        """A MOSFET instance line of this kit read back (the inverse of :meth:`mos`): {name,
+        kind, d, g, s, b, w, l, nf, m} (w, l in um), or None where the line is no MOSFET of
+        the kit's form."""
+        for kind in ("nmos", "pmos"):
+            m = _template_re(self._dev(kind)["inst"]).fullmatch(line.strip())
+            if m:
+                g = m.groupdict()
+                return {"name": g["name"], "kind": kind, "d": g["d"], "g": g["g"],
+                        "s": g["s"], "b": g["b"], "w": float(g["w"]), "l": float(g["l"]),
+                        "nf": int(g["nf"]), "m": int(g["m"])}
+        return None
+
+    def read_cap(self, line: str) -> dict | None:
+        """A capacitor instance line of this kit read back (the inverse of :meth:`cap`):
+        {name, p, n, w, l, m}, or None."""
+        m = _template_re(self.data["capacitor"]["inst"]).fullmatch(line.strip())
+        if not m:
+            return None
+        g = m.groupdict()
+        return {"name": g["name"], "p": g["p"], "n": g["n"], "w": float(g["w"]),
+                "l": float(g["l"]), "m": int(g["m"])}
+
     def op_vector(self, kind: str, path: str, param: str) -> str:
         """ngspice vector of an operating-point parameter (gm, gds, id, vth...) of a device.
         path is its instance path, e.g. 'xdut.xm1' (X<name> of mos() inside instance Xdut)."""
@@ -251,6 +274,19 @@ class Kit:
                              "why": "" if ok else f"kit.yaml says {row['kit_yaml']}, "
                                                   f"{src['file']} says {found:g}"})
         return rows
+
+
+def _template_re(template: str) -> re.Pattern:
+    """A regular expression matching the lines an instance template writes: each {field} one
+    token (numbers for w, l, nf, m)."""
+    out, pos = [], 0
+    for m in re.finditer(r"\{(\w+)\}", template):
+        out.append(re.escape(template[pos:m.start()]))
+        f = m.group(1)
+        out.append(f"(?P<{f}>[-+0-9.eE]+)" if f in ("w", "l", "nf", "m") else f"(?P<{f}>\\S+)")
+        pos = m.end()
+    out.append(re.escape(template[pos:]))
+    return re.compile("".join(out))
 
 
 def load(name: str) -> Kit:

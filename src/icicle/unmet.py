@@ -227,17 +227,17 @@ def _check_row(k: str, d: str, row: dict, ev: list[dict], by: dict,
     return errs
 
 
-def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
+def check(rows: list[dict], entries: list[dict], recs: dict, planted: dict,
           tests: set[str], targets: set[str], kits=KITS) -> tuple[list[str], dict]:
     """Problems (empty when the list and the records agree) and the evaluated records per kit.
-    recs / faults: {kit: [records]} (committed figures / planted-fault figures)."""
+    recs / planted: {kit: [records]} (committed figures / figures of planted copies)."""
     errs = []
     seen = set()
     evald = {}
     for k in kits:
         krows = spec.rows_for(rows, k)
         evald[k] = chk.evaluate(k, rows, recs.get(k, []) + setting_records(k, rows))
-        for f in chk.evaluate(k, rows, faults.get(k, [])):
+        for f in chk.evaluate(k, rows, planted.get(k, [])):
             if f["ok"]:
                 errs.append(f"{k}: planted fault '{f.get('fault')}' not caught: {f['id']} "
                             f"{f['value']:.4g} {f['unit']} passes its limit "
@@ -301,7 +301,7 @@ def check(rows: list[dict], entries: list[dict], recs: dict, faults: dict,
         if "make" in p and p["make"] in targets:
             errs.append(f"entry {e['id']}: stale, 'make {p['make']}' exists: take it off the list")
         if "match" in p:
-            pool = recs.get(e["kit"], []) + faults.get(e["kit"], [])
+            pool = recs.get(e["kit"], []) + planted.get(e["kit"], [])
             hit = [r for r in pool if _matches(r, p["match"])]
             if hit:
                 errs.append(f"entry {e['id']}: stale, a committed record matches "
@@ -416,7 +416,7 @@ def table(entries: list[dict], rows: list[dict]) -> str:
 def committed_records(kits=KITS) -> tuple[dict, dict]:
     base = measured.COMMITTED
     return ({k: measured.read(k, base) for k in kits},
-            {k: measured.read(k, base, faults=True) for k in kits})
+            {k: measured.read(k, base, planted=True) for k in kits})
 
 
 def main(argv=None):

@@ -300,10 +300,8 @@ def white_level(f: np.ndarray, sid: np.ndarray, k: float, ef: float, f0: float) 
     return s - k / f0 ** ef
 
 
-def noise_fit(kit: Kit, nz: dict, kind: str, temp: float = 27.0,
-              sid_key: str = "sid") -> dict:
-    """Cox_eff, gamma_noise, flicker of one device kind from the noise bench data.
-    sid_key selects what is read as the drain-noise density (a test plants a fault with it)."""
+def noise_fit(kit: Kit, nz: dict, kind: str, temp: float = 27.0) -> dict:
+    """Cox_eff, gamma_noise, flicker of one device kind from the noise bench data."""
     ls, ws = geometry(kit)
     lref, wref = ls[1], ws[-1]
     kt = K_B * (temp + 273.15)
@@ -315,7 +313,7 @@ def noise_fit(kit: Kit, nz: dict, kind: str, temp: float = 27.0,
             out[tbl][key(l)] = {}
         for jw, w in enumerate(ws):
             d = nz[kind, il * len(ws) + jw]
-            f, sid, gm = d["f"], np.asarray(d[sid_key], float), d["gm"]
+            f, sid, gm = d["f"], np.asarray(d["sid"], float), d["gm"]
             kf, ef = flicker_fit(f, sid)
             sw_ = white_level(f, sid, kf, ef, F_WHITE)
             fc = (kf / sw_) ** (1 / ef)
@@ -340,7 +338,7 @@ def noise_fit(kit: Kit, nz: dict, kind: str, temp: float = 27.0,
         d = nz.get((kind, n0 + j))
         if d is None:
             continue
-        kf, _ = flicker_fit(d["f"], np.asarray(d[sid_key], float))
+        kf, _ = flicker_fit(d["f"], np.asarray(d["sid"], float))
         out["kf_v_op_L"][key(l)] = kf / d["gm"] ** 2 * w * l
     # Cgg = cox_area W L + c_w W (channel + per-width overlap/fringe), all nine geometries
     A = np.array([[w * l, w] for w, l in geo_wl])
@@ -448,12 +446,9 @@ def vdsat_at(sw: Sweeps, kind: str, i: int, vgs_target: float, vref: float) -> f
     return float(np.interp(vgs_target, sw.vg_lv[ok], v[ok]))
 
 
-def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
-               widths: list[float] | None = None) -> dict:
-    """Fits of one device kind at one corner/temperature. `widths` overrides the W the fit
-    believes each geometry has (to plant a fault in tests); default: the simulated ones."""
+def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float) -> dict:
+    """Fits of one device kind at one corner/temperature."""
     ls, ws = geometry(kit)
-    wfit = list(widths) if widths else ws
     phi2 = float(_fitcfg(kit).get("phi2", PHI2))
     vref = kit.supply / 2
     lref, wref = ls[1], ws[-1]
@@ -465,7 +460,7 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
         for jw, w in enumerate(ws):
             i = il * len(ws) + jw
             vt, sl = vt_sqrt(sw.vgs, sw.id[kind, i])
-            kp = 2 * sl ** 2 * l / wfit[jw]
+            kp = 2 * sl ** 2 * l / w
             if l == lref:
                 out["vt_W"][key(w)] = vt
                 out["kp_W"][key(w)] = kp
@@ -496,7 +491,7 @@ def fit_device(kit: Kit, sw: Sweeps, kind: str, temp: float,
                                     for ve in VEFFS}
             out["gm_id"][key(l)] = gmid
             if sw.vth:
-                _op_tables(out, sw, kind, i, wfit[jw], l, vt)
+                _op_tables(out, sw, kind, i, w, l, vt)
             out["vdsat_v"][key(l)] = {key(ve): vdsat_at(sw, kind, i, vt + ve, vref)
                                       for ve in VEFFS}
             # straight lines over every VG level in VDSAT_LIN_RANGE (no interpolation): the

@@ -11,7 +11,7 @@ fallen. Each branch is a chain of slow inverters (delay cells, long L):
 Both are two delay cells; the delay cell length is chosen so both stay inside 1..10 ns over
 the corners (spec clock_nonoverlap). Outputs go through buffers (2 inverters true, 3
 complement); the complement skew is one fast inverter (~0.1 ns), small against the
-non-overlap. `delay_lx=1` removes the delay (planted fault: fast cells give < 1 ns).
+non-overlap. `delay_lx` is the delay cells' length in Lmin (DELAY_LX).
 """
 from __future__ import annotations
 

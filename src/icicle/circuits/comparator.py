@@ -43,17 +43,14 @@ def pair_width(kit: Kit, avt: float, offset_3sigma: float, lx: float = PAIR_LX) 
     return max(round(math.ceil(w * 10) / 10, 1), 2 * W_UNIT)
 
 
-def comparator(kit: Kit, w_in: float, name: str = "comparator", lx: float = PAIR_LX,
-               mismatch_pct: float = 0.0) -> Subckt:
-    """mismatch_pct: planted width mismatch of the input pair (fault tests only)."""
+def comparator(kit: Kit, w_in: float, name: str = "comparator", lx: float = PAIR_LX) -> Subckt:
     s = Subckt(kit, name, list(PORTS),
                comment=f"StrongARM + SR NOR latch, input pair W={w_in} um L={lx} Lmin")
     lp = s.lmin(lx)
     ll = s.lmin(LATCH_LX)
     lm = s.lmin(1)
     wl = max(2 * W_UNIT, w_in * LATCH_W_FRAC)
-    s.mos("m1", "nmos", "x", "inp", "tail", "vss", w=w_in * (1 + mismatch_pct / 100), l=lp,
-          match="pair", role="input")
+    s.mos("m1", "nmos", "x", "inp", "tail", "vss", w=w_in, l=lp, match="pair", role="input")
     s.mos("m2", "nmos", "y", "inn", "tail", "vss", w=w_in, l=lp, match="pair", role="input")
     s.mos("m0", "nmos", "tail", "clk", "vss", "vss", w=max(2 * W_UNIT, w_in * TAIL_W_FRAC),
           l=s.lmin(TAIL_LX), role="tail")

@@ -41,10 +41,6 @@ Capacitors are integer counts of the budget's unit plate (layout draws them as a
 Cs1 = 1, Ci1 = 4, Cs2 = 2, Cd2 = 1, Ci2 = 4 units (ratios exact by construction).
 
 Pins: vdd vss vrefp vrefn vcm iref clk inp inn bit bitb.
-Planted faults (generator parameter): 'cs_half' (Cs1 drawn at half area: kT/C noise +3 dB
-and a1 halved), 'dac_flip' (DAC polarity error), 'no_cmfb' (OTA1 output CMFB open),
-'tail_starved' (OTA1's tail at ~1/16 of its current: gain, GBW and slew collapse, the
-integrator leaks).
 """
 from __future__ import annotations
 
@@ -64,7 +60,6 @@ from .switches import bootstrap, tg
 PORTS = ["vdd", "vss", "vrefp", "vrefn", "vcm", "iref", "clk", "inp", "inn", "bit", "bitb"]
 SPLIT_BLOCKS = ["clk", "bias", "ota1", "ota2", "cmp", "dac", "sw"]   # split_supply pins vdd_<b>
 I_REF = 1e-6
-FAULTS = ("cs_half", "dac_flip", "no_cmfb", "tail_starved")
 # unit counts per side, from the loop coefficients: Cs1 = 1 unit (kT/C-sized by the budget)
 VCM_DECAP = 16      # units of the unit plate on each top-plate CM reference (see build())
 UNITS = {"cs1": 1, "ci1": 4, "cs2": 2, "cd2": 1, "ci2": 4}
@@ -110,7 +105,7 @@ def signal_switch(kit: Kit, style: str = SIGNAL_SWITCH, name: str | None = None)
     return tg(kit, name or "tgin")
 
 
-def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
+def build(kit: Kit, b: dict, name: str | None = None,
           i_ref: float = I_REF, top_sw: str = "tg", in_sw: str = SIGNAL_SWITCH,
           dac_style: str = dac_mod.DAC_STYLE, split_supply: bool = False,
           clk_delay_lx: float | None = None, vcm_decap: int | None = None,
@@ -120,15 +115,11 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     split_supply: bench-only variant for the current breakdown: each block's vdd is its own
     pin (SPLIT_PINS, after PORTS), so the bench measures every block with its own source; the
     circuit is otherwise identical."""
-    if fault and fault not in FAULTS:
-        raise ValueError(f"unknown fault '{fault}' (have {FAULTS})")
     n = unit_counts(b)
     side = float(b["unit_side_um"])
     unit = (round(side, 2), round(side, 2))
-    half = round(side / math.sqrt(2), 2)
     z1, z2 = ota_mod.size_pair(kit, b)
-    o1 = ota_mod.build(kit, b, "ota1", z1,
-                       fault=fault if fault in ("no_cmfb", "tail_starved") else None)
+    o1 = ota_mod.build(kit, b, "ota1", z1)
     o2 = ota_mod.build(kit, b, "ota2", z2)
     w1, w2 = ota_mod.wrapper(kit, o1), ota_mod.wrapper(kit, o2)
     bs = bias_mod.build(kit, [z1, z2], i_ref=i_ref)
@@ -154,13 +145,13 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     tsw = sw if top_sw == "bootstrap" else top_switch(kit)
     dac = dac_mod.dac(kit, style=dac_style)
 
-    s = Subckt(kit, name or ("modulator" + (f"_{fault}" if fault else "")),
+    s = Subckt(kit, name or "modulator",
                list(PORTS) + ([f"vdd_{k}" for k in SPLIT_BLOCKS] if split_supply else []),
                comment=(f"2nd-order 1-bit FD SC delta-sigma modulator (a1 {b['loop']['a1']}, "
                         f"a2 {b['loop']['a2']}, b2 {b['loop']['b2']}); unit cap "
                         f"{b['caps']['unit'] * 1e15:.1f} fF ({side:.2f} um plate); "
                         f"units Cs1 {n['cs1']} Ci1 {n['ci1']} Cs2 {n['cs2']} Cd2 {n['cd2']} "
-                        f"Ci2 {n['ci2']}" + (f"; FAULT {fault}" if fault else "")))
+                        f"Ci2 {n['ci2']}"))
     def pv_(block):
         return [f"vdd_{block}" if split_supply else "vdd", "vss"]
     pv = pv_("sw")
@@ -176,11 +167,7 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
         s.inst(f"s1in{sd}", sw, [f"in{sd}", f"b1{sd}"] + ph1 + pv)
         s.inst(f"s1cm{sd}", tsw, ["vcmi1", f"t1{sd}"] + ph1e + pv)
         s.inst(f"s1sum{sd}", tsw, [f"t1{sd}", f"g1{sd}"] + ph2e + pv)
-        if fault == "cs_half":
-            s.cap(f"Cs1{sd}", f"t1{sd}", f"b1{sd}", n["cs1"], (half, half), match="c1",
-                  role="Cs1 (FAULT: half area)")
-        else:
-            s.cap(f"Cs1{sd}", f"t1{sd}", f"b1{sd}", n["cs1"], unit, match="c1", role="Cs1")
+        s.cap(f"Cs1{sd}", f"t1{sd}", f"b1{sd}", n["cs1"], unit, match="c1", role="Cs1")
         s.cap(f"Ci1{sd}", f"g1{sd}", f"y1{o}", n["ci1"], unit, match="c1", role="Ci1")
         # ---- integrator 2
         s.inst(f"s2in{sd}", sw, [f"y1{sd}", f"b2{sd}"] + ph1 + pv)
@@ -210,7 +197,7 @@ def build(kit: Kit, b: dict, fault: str | None = None, name: str | None = None,
     # ---- comparator + latch: evaluates on phi1
     s.inst("cmp", comp, ["y2p", "y2n", "phi1", "bit", "bitb"] + pv_("cmp"))
     # ---- DACs on phi2 (crossed: see module doc)
-    x = ("b1p", "b1n", "d2n", "d2p") if fault == "dac_flip" else ("b1n", "b1p", "d2p", "d2n")
+    x = ("b1n", "b1p", "d2p", "d2n")
     s.inst("dac1", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[0], x[1]] + pv_("dac"))
     s.inst("dac2", dac, ["bit", "bitb", "phi2", "vrefp", "vrefn", x[2], x[3]] + pv_("dac"))
     s.units = n

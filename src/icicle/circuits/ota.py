@@ -416,35 +416,23 @@ def _cmfb(s: Subckt, tag, sp, sn, node, ref_sense, ref_ctl, plate, sw_w, sw_l, n
         _tg(s, f"S{tag}{side}4", f"{tag}r{side}2", node, "phi2", "phi2b", sw_w, sw_l)
 
 
-def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
-          fault: str | None = None) -> Subckt:
-    """The OTA subcircuit `<kit>_<which>`.  fault (tests only): 'cc_half' halves the Miller
-    cap, 'no_cmfb' leaves the output-CMFB sense caps unconnected, 'pair_lmin' draws the input
-    pair at Lmin, 'pair_wide' makes the input pair 4x wider (Veff down to ~half),
-    'tail_starved' draws the tail as one unit at 16/m times its L (~1/16 of its current at the
-    same gate bias: the first stage's gm and slew collapse, integrator leakage rises)."""
+def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None) -> Subckt:
+    """The OTA subcircuit `<which>`."""
     z = sizes or size_ota(kit, b, which)
     c = CHOICE
-    name = f"{which}" + (f"_{fault}" if fault else "")
-    s = Subckt(kit, name, PORTS, comment=(
+    s = Subckt(kit, which, PORTS, comment=(
         f"{which}: two-stage Miller OTA, SC CMFB; GBW target {z['gbw_target'] / 1e6:.1f} MHz, "
         f"Cc {z['cc'] * 1e15:.0f} fF, C_L {z['cl'] * 1e15:.0f} fF, I {z['i_total'] * 1e6:.1f} uA"))
     m1, m3, m5, m6, m7 = (z[k] for k in ("m1", "m3", "m5", "m6", "m7"))
     pol = z["pol"]
     rl = rails(pol)
     w1, l1 = m1["w"], m1["l"]
-    if fault == "pair_lmin":
-        w1, l1 = w1 * kit.lmin / l1, kit.lmin
-    if fault == "pair_wide":
-        w1 = 4 * w1
     ti, tl, tc, tk = pol["input"], pol["load"], pol["cs"], pol["sink"]
     # input-pair bulk: a PMOS sits in its own well, tied to the common source (no body effect,
     # so the input CM generated in bias.py tracks |Vt| exactly); an NMOS bulk is the substrate
     bulk_in = "cs" if ti == "pmos" else "vss"
     # first stage
     m5_m, m5_l = _wm(m5, 1), m5["l"]
-    if fault == "tail_starved":
-        m5_m, m5_l = 1, s.snap(m5["l"] * max(1.0, 16 / m5_m))
     s.mos("M5", pol["tail"], "cs", "vbp", rl["tail"], rl["tail"], *_wm(m5), m5_l,
           m=m5_m, match="tail", role="tail")
     s.mos("M1", ti, "x1n", "inp", "cs", bulk_in, w1, l1, match="in", role="input")
@@ -468,8 +456,7 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
             bulk = "vss" if rz["kind"] == "nmos" else g
             s.mos(f"MZ{side}", rz["kind"], g, gate, f"z{side}", bulk, rz["w"], rz["l"],
                   role="nulling resistor (triode)")
-        cc = z["cc"] / (2 if fault == "cc_half" else 1)
-        side_um, m = _plate(kit, cc)
+        side_um, m = _plate(kit, z["cc"])
         s.cap(f"CC{side}", f"z{side}", o, m, (side_um, side_um), match="cc",
               role="Miller cap")
     rz = z["rz_dev"]
@@ -491,11 +478,8 @@ def build(kit: Kit, b: dict, which: str = "ota1", sizes: dict | None = None,
     plate = (bud.first_plate_sides(kit)[0],) * 2
     sw_w = max(kit.wmin, c["sw_w"])
     sw_l = kit.lmin
-    # output CMFB: senses outp/outn (or, planted fault, nothing) -> cms
-    if fault == "no_cmfb":
-        _cmfb(s, "co", "ncp", "ncn", "cms", "vcm", "vb2", plate, sw_w, sw_l)
-    else:
-        _cmfb(s, "co", "outp", "outn", "cms", "vcm", "vb2", plate, sw_w, sw_l)
+    # output CMFB: senses outp/outn -> cms
+    _cmfb(s, "co", "outp", "outn", "cms", "vcm", "vb2", plate, sw_w, sw_l)
     _cmfb(s, "c1", "x1p", "x1n", "x1s", "vx1", "vb1", plate, sw_w, sw_l,
           n=cmfb_units(kit, m3, tl))
     return s

@@ -28,8 +28,6 @@ itself: the reference pin starts the block, no start-up path is needed.
 """
 from __future__ import annotations
 
-import math
-
 from ..kit import Kit
 from .subckt import Subckt
 
@@ -80,29 +78,25 @@ def _tg(s: Subckt, name, a, b, on, onb, w, l, typ="tg"):
         s.mos(f"{name}p", "pmos", a, onb, b, "vdd", w, l, role="CMFB switch")
 
 
-def build(kit: Kit, plan: dict, which: str = "ota1", fault: dict | None = None) -> Subckt:
-    """The OTA subcircuit `<which>_lean` (ports: :func:`ports`).  fault (planted, tests
-    only): {'w_<role>': factor} scales that role's W, {'l_<role>': factor} its L."""
+def build(kit: Kit, plan: dict, which: str = "ota1") -> Subckt:
+    """The OTA subcircuit `<which>_lean` (ports: :func:`ports`)."""
     o = _check(plan, which)
-    fault = fault or {}
     kd = kinds(plan, which)
     devs = o["devices"]
     topo = o["topology"]
-    name = f"{which}_lean" + ("_fault" if fault else "")
+    name = f"{which}_lean"
     s = Subckt(kit, name, ports(plan, which), comment=(
         f"{which} (lean plan, {plan.get('kit', kit.name)}): {topo} cascode OTA, "
         f"{kd['in']} input pair, one SC CMFB on the tail; plan tail "
-        f"{o['i_tail'] * 1e6:.3g} uA, ft {o['ft_open'] / 1e6:.3g} MHz (tt)"
-        + (f"; planted fault {fault}" if fault else "")))
+        f"{o['i_tail'] * 1e6:.3g} uA, ft {o['ft_open'] / 1e6:.3g} MHz (tt)"))
 
     units = o["bias"]["units"]
 
     def mos(dev, role, d, g, src, match=None):
         # n units of the replica's width (lean_bias): the legs copy one unit
         u = units[role]
-        w = u["w"] * fault.get(f"w_{role}", 1.0)
-        l = devs[role]["l"] * fault.get(f"l_{role}", 1.0)
-        s.mos(dev, kd[role], d, g, src, RAIL[kd[role]], w, l, m=u["n"], match=match,
+        s.mos(dev, kd[role], d, g, src, RAIL[kd[role]], u["w"], devs[role]["l"], m=u["n"],
+              match=match,
               role=role)
 
     xr, yr = RAIL[kd["in"]], RAIL[kd["src_y"]]
@@ -155,19 +149,16 @@ def _stack(s: Subckt, name, k, top, gate, bottom, w, l, ns, role):
               RAIL[k], w, l, role=role + (" (stack segment)" if q else ""))
 
 
-def bias_block(kit: Kit, plan: dict, fault: dict | None = None) -> Subckt:
+def bias_block(kit: Kit, plan: dict) -> Subckt:
     """The bias block of both OTAs, `bias_lean` (ports :func:`block_ports`), from the plan's
-    bias_block record (module doc).  fault (planted, tests only): {output: factor} scales
-    that output's copy current (its length / factor)."""
+    bias_block record (module doc)."""
     if "bias_block" not in plan:
         raise OtaError(f"plan record has no bias block: run make KIT="
                        f"{plan.get('kit', '<kit>')} analysis")
     blk = plan["bias_block"]
-    fault = fault or {}
-    s = Subckt(kit, "bias_lean" + ("_fault" if fault else ""), block_ports(plan), comment=(
+    s = Subckt(kit, "bias_lean", block_ports(plan), comment=(
         f"bias block of both lean OTAs: reference {blk['i_ref'] * 1e9:.0f} nA at iref, "
-        f"{len(blk['outputs'])} legs, {blk['i_total'] * 1e6:.3g} uA in all (plan)"
-        + (f"; planted fault {fault}" if fault else "")))
+        f"{len(blk['outputs'])} legs, {blk['i_total'] * 1e6:.3g} uA in all (plan)"))
     ref, mas = blk["ref"], blk["master"]
     # the reference diode, and its master copy into the pmos diode: both mirror types from
     # one pin, whatever type each leg's replica is
@@ -183,15 +174,8 @@ def bias_block(kit: Kit, plan: dict, fault: dict | None = None) -> Subckt:
         out = f"{node}{w_[-1]}"
         b = plan[w_]["bias"]
         cp = o["copy"]
-        f = fault.get(out, 1.0)
-        ns, l_c = cp["ns"], cp["l"]
-        if f != 1.0:
-            # the planted copy f times as strong: its length / f, in as many devices of at
-            # most the kit's lmax (beyond, the model has no bin)
-            ns = max(1, math.ceil(cp["l"] * cp["ns"] / f / kit.lmax - 1e-9))
-            l_c = round(round(cp["l"] * cp["ns"] / f / ns / kit.grid) * kit.grid, 6)
         _stack(s, f"c{out}", cp["kind"], out, gate[cp["kind"]], RAIL[cp["kind"]], cp["w"],
-               l_c, ns, role=f"copy feeding {out}")
+               cp["l"], cp["ns"], role=f"copy feeding {out}")
         k = o["kind"]
         if node in b["levels"]:
             lv = b["levels"][node]

@@ -103,3 +103,43 @@ class Subckt:
             if d.match:
                 g.setdefault(d.match, []).append(d)
         return g
+
+
+def read(kit: Kit, text: str, name: str, like: Subckt | None = None) -> Subckt:
+    """Subcircuit `name` of a netlist text, read back: its MOSFETs and capacitors with the
+    sizes the text states (:meth:`Kit.read_mos`, :meth:`Kit.read_cap`), an instance of a
+    subcircuit of the text as a child instance (kind 'sub', role that subcircuit), any other
+    line as kind 'other' (a diode, a line of another form).  Roles and matching groups come from `like` (the generated
+    subcircuit of that name) by device name: what a bench simulated when it was handed a
+    text, with the generator's labels.  No such subcircuit in the text raises ValueError."""
+    lines = text.splitlines()
+    try:
+        i = next(n for n, ln in enumerate(lines)
+                 if ln.split()[:2] == [".subckt", name])
+    except StopIteration:
+        raise ValueError(f"no subcircuit '{name}' in the netlist text") from None
+    ports = lines[i].split()[2:]
+    defined = {ln.split()[1] for ln in lines if ln.split()[:1] == [".subckt"]}
+    s = Subckt(kit, name, ports, children=list(like.children) if like else [])
+    known = {d.name: d for d in like.devices} if like else {}
+    for ln in lines[i + 1:]:
+        tok = ln.split()
+        if not tok or ln.startswith("*"):
+            continue
+        if tok[0] == ".ends":
+            return s
+        m, c = kit.read_mos(ln), kit.read_cap(ln)
+        ref = known.get((m or c or {"name": tok[0][1:]})["name"])
+        match, role = (ref.match, ref.role) if ref else (None, "")
+        if m:
+            s.devices.append(Device(m["name"], m["kind"], (m["d"], m["g"], m["s"], m["b"]),
+                                    m["w"], m["l"], m["nf"], m["m"], match, role))
+        elif c:
+            s.devices.append(Device(c["name"], "cap", (c["p"], c["n"]), c["w"], c["l"], 1,
+                                    c["m"], match, role))
+        elif tok[-1] in defined:
+            # a child instance: X<name> <nodes> <subcircuit>
+            s.devices.append(Device(tok[0][1:], "sub", tuple(tok[1:-1]), role=tok[-1]))
+        else:
+            s.devices.append(Device(tok[0][1:], "other", tuple(tok[1:]), role=role))
+    raise ValueError(f"subcircuit '{name}' has no .ends line")

@@ -30,6 +30,7 @@ from pathlib import Path
 
 from ..kit import Kit
 from .config import SignoffError, config, kit_file, kit_of, kit_script, run, tool
+from .magic import extract_head
 
 
 @dataclass
@@ -95,15 +96,8 @@ def _nums(text: str) -> list[float]:
 
 
 # ------------------------------------------------------------------------------ Magic
+# after the shared head (magic.extract_head, options "do local" then "no all")
 _MAGIC = """\
-gds readonly true
-gds read {gds}
-load {cell}
-select top cell
-expand
-extract do local
-extract no all
-extract all
 feedback clear
 antennacheck debug
 antennacheck
@@ -174,7 +168,7 @@ def _magic(kit: Kit, cfg: dict, gds: Path, cell: str, wd: Path, rep: AntennaRepo
     rc = kit_file(kit, cfg["rcfile"], "Magic startup file (rcfile)")
     exe = tool("magic")
     script = wd / "magic_antenna.tcl"
-    script.write_text(_MAGIC.format(gds=gds, cell=cell))
+    script.write_text(extract_head(gds, cell, ("do local", "no all")) + _MAGIC)
     log = wd / "magic_antenna.log"
     st = run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], wd,
              f"ANTENNA {kit.name} magic ({cell})", log)

@@ -6,15 +6,15 @@ from pathlib import Path
 from ..kit import Kit
 from .config import SignoffError, kit_file, run, tool
 
-_HEAD = """\
-gds readonly true
-gds read {gds}
-load {cell}
-select top cell
-expand
-extract do local
-extract all
-"""
+def extract_head(gds, cell: str, options: tuple = ("do local",)) -> str:
+    """The Magic script's head every extraction shares: read the GDS read-only, load the cell,
+    expand it, set the extraction options (`extract <option>` lines, in order) and extract
+    the whole hierarchy."""
+    return "\n".join(["gds readonly true", f"gds read {gds}", f"load {cell}",
+                      "select top cell", "expand"] + [f"extract {o}" for o in options]
+                     + ["extract all", ""])
+
+
 _LVS = """\
 ext2spice lvs
 ext2spice -o {out}
@@ -55,7 +55,7 @@ def extract(kit: Kit, rcfile: str, gds: Path, cell: str, wd: Path, mode: str = "
         out.unlink()
     tail = {"lvs": _LVS, "C": _PEX_C, "RC": _PEX_RC}[mode]
     script = wd / f"magic_{mode}.tcl"
-    script.write_text(_HEAD.format(gds=gds, cell=cell) + tail.format(out=out, tol=tolerance))
+    script.write_text(extract_head(gds, cell) + tail.format(out=out, tol=tolerance))
     log = wd / f"magic_{mode}.log"
     st = run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], wd,
              label or f"extract {kit.name} {mode} ({cell})", log)

@@ -23,6 +23,7 @@ from .. import kit as kitmod
 from ..analysis import lean_bias
 from ..circuits import opcheck
 from ..circuits import ota_lean as ol
+from ..circuits import subckt as sub
 from . import measured
 from . import ngspice as ng
 from .ota_lean_benches import DESIGN, SHORT, BenchError, cond_name, load_plan
@@ -56,12 +57,21 @@ def outputs(plan: dict) -> list[dict]:
     return out
 
 
-def netlist(kit, plan: dict, fault: dict | None = None, load: bool = False,
-            vdd: float | None = None) -> dict:
+def netlist(kit, plan: dict, load: bool = False, vdd: float | None = None,
+            texts: dict | None = None) -> dict:
     """dut.inc: the block (Xb) and the reference current; load: both OTAs on its outputs
-    (the start-up bench's load, module doc)."""
-    bs = ol.bias_block(kit, plan, fault)
-    lines = [bs.spice(), f"Iref vdd iref {plan['bias_block']['i_ref']:.6g}",
+    (the start-up bench's load, module doc).  texts: {'bias' | 'ota1' | 'ota2': subcircuit
+    text} simulated in place of the generated one of the same name (a copy a test edited);
+    'bias' is then the block read back from its text."""
+    texts = dict(texts or {})
+    bad = set(texts) - {"bias", "ota1", "ota2"}
+    if bad:
+        raise BenchError(f"texts: unknown block(s) {sorted(bad)} (have bias, ota1, ota2)")
+    bs = ol.bias_block(kit, plan)
+    bs_text = texts.get("bias") or bs.spice()
+    if "bias" in texts:
+        bs = sub.read(kit, bs_text, bs.name, bs)
+    lines = [bs_text, f"Iref vdd iref {plan['bias_block']['i_ref']:.6g}",
              f"Xb {' '.join(ol.block_ports(plan))} {bs.name}"]
     if load:
         for w in ("ota1", "ota2"):
@@ -72,13 +82,13 @@ def netlist(kit, plan: dict, fault: dict | None = None, load: bool = False,
                      "outn": f"outn{k}", "vdd": "vdda", "vcm": f"vcm{k}", "cms": f"cms{k}",
                      "cmg": f"vbt{k}"}
             nodes.update({n: f"{n}{k}" for n in ol.bias_nodes(plan, w)})
-            lines += [ota.spice(), f"Vcm{k} vcm{k} 0 pwl(0 0 {T_RAMP:.6g} {vcmo:.6g})",
+            lines += [texts.get(w) or ota.spice(), f"Vcm{k} vcm{k} 0 pwl(0 0 {T_RAMP:.6g} {vcmo:.6g})",
                       f"Xo{k} {' '.join(nodes.get(p, p) for p in ol.ports(plan, w))} "
                       f"{ota.name}"]
     return {"text": "\n".join(lines) + "\n", "bias": bs}
 
 
-def jobs_for(kit, plan: dict, cond, fault: dict | None = None, tag: str = "") -> list:
+def jobs_for(kit, plan: dict, cond, tag: str = "", texts: dict | None = None) -> list:
     c, t, f = cond
     vdd = kit.supply * f
     outs = outputs(plan)
@@ -92,11 +102,12 @@ def jobs_for(kit, plan: dict, cond, fault: dict | None = None, tag: str = "") ->
     name = f"{tag}bias_{cond_name(*cond)}"
     return [ng.Job(name=name + "_op", bench=BENCH["op"], kit=kit, corner=c, temp=t,
                    params={"vdd": f"{vdd:.6g}"},
-                   includes={"dut.inc": netlist(kit, plan, fault)["text"]},
+                   includes={"dut.inc": netlist(kit, plan, texts=texts)["text"]},
                    subs={"PRINTS": "\n".join(prints)}),
             ng.Job(name=name + "_start", bench=BENCH["start"], kit=kit, corner=c, temp=t,
                    params={"vdd": f"{vdd:.6g}", "tramp": f"{T_RAMP:.6g}"},
-                   includes={"dut.inc": netlist(kit, plan, fault, load=True, vdd=vdd)["text"]},
+                   includes={"dut.inc": netlist(kit, plan, load=True, vdd=vdd,
+                                                   texts=texts)["text"]},
                    subs={"OUTS": " ".join(f"v({o['out']})" for o in outs),
                          "TSTEP": f"{T_STEP:.6g}", "TSTOP": f"{T_RUN:.6g}"})]
 
@@ -123,9 +134,11 @@ def output_ok(x: dict) -> dict:
             "i": abs(x["i"] / x["i_plan"] - 1) <= I_TOL}
 
 
-def run(kit_name: str, plan: dict | None = None, conds=None, fault: dict | None = None,
+def run(kit_name: str, plan: dict | None = None, conds=None,
         workdir: str | Path | None = None, workers: int | None = None,
-        progress: bool = True) -> dict:
+        progress: bool = True, texts: dict | None = None) -> dict:
+    """The block's benches at each condition; texts: subcircuit texts simulated in place of
+    the generated ones (:func:`netlist`)."""
     kit = kitmod.load(kit_name)
     plan = plan or load_plan(kit_name)
     if "bias_block" not in plan:
@@ -134,7 +147,8 @@ def run(kit_name: str, plan: dict | None = None, conds=None, fault: dict | None 
     conds = [(c, float(t), float(f)) for c, t, f in (conds or SHORT)]
     wd = Path(workdir) if workdir else ROOT / "build" / kit_name / "bias_lean"
     outs = outputs(plan)
-    jobs = [j for cd in conds for j in jobs_for(kit, plan, cd, fault)]
+    net = netlist(kit, plan, texts=texts)["text"]          # bad texts fail before any run
+    jobs = [j for cd in conds for j in jobs_for(kit, plan, cd, texts=texts)]
     t0 = time.time()
     res = ng.run_many(jobs, wd, workers=workers, progress=progress)
     rows = []
@@ -156,9 +170,8 @@ def run(kit_name: str, plan: dict | None = None, conds=None, fault: dict | None 
         rows.append({"corner": c, "temp": t, "supply_frac": f, "vdd": vdd,
                      "isup": op["isup"], "outputs": per,
                      "t_up": max((x["t_up"] or T_RUN) for x in per)})
-    net = netlist(kit, plan, fault)["text"]
     return {"kit": kit_name, "rows": rows, "records": records(rows), "netlist": net,
-            "seconds": time.time() - t0, "fault": fault or {}}
+            "seconds": time.time() - t0, "texts": sorted(texts or {})}
 
 
 def records(rows: list[dict]) -> list[dict]:

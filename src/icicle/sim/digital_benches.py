@@ -65,22 +65,21 @@ def _cap_sub(kit, name, ports, c):
     return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
 
 
-def blocks(kit, faults=(), w_in=None):
-    """Subcircuits under test; faults: 'pair_small', 'no_delay', 'switch_min'."""
-    if "pair_small" in faults:
-        comp = cmp.comparator(kit, w_in=max(kit.wmin, 0.5), lx=1.0)
-    else:
-        comp = cmp.comparator(kit, w_in=w_in)
-    clk = cg.clockgen(kit, delay_lx=1.0 if "no_delay" in faults else cg.DELAY_LX)
+BLOCKS = ("comparator", "clockgen", "switch", "dac")
+
+
+def blocks(kit, w_in: float) -> dict[str, str]:
+    """{block: netlist text} of the subcircuits under test (w_in: comparator input pair W, um)."""
     # switch_ron is a figure of the switch the modulator draws (one source), not of a variant
-    sw = (swmod.tg(kit, "sw", w=kit.wmin) if "switch_min" in faults
-          else modmod.signal_switch(kit, name="sw"))
-    return {"comparator": comp, "clockgen": clk, "switch": sw, "dac": dacmod.dac(kit)}
+    return {"comparator": cmp.comparator(kit, w_in=w_in).spice(),
+            "clockgen": cg.clockgen(kit).spice(),
+            "switch": modmod.signal_switch(kit, name="sw").spice(),
+            "dac": dacmod.dac(kit).spice()}
 
 
 def netlist_text(blk: dict) -> str:
     """The blocks under test as one text (its hash goes with every record of the benches)."""
-    return "".join(blk[b].spice() for b in sorted(blk))
+    return "".join(blk[b] for b in sorted(blk))
 
 
 def avt_job(kit, n=40):
@@ -92,12 +91,12 @@ def avt_job(kit, n=40):
                subs={"NMC": n, "SEED": 11}, mismatch=True), w * l
 
 
-def jobs(kit, full: bool, blk: dict, which=("comparator", "clockgen", "switch", "dac"),
-         conds=None) -> list[Job]:
+def jobs(kit, full: bool, blk: dict, which=BLOCKS, conds=None) -> list[Job]:
+    """Bench jobs of the blocks in `which`; blk: {block: netlist text} (blocks())."""
     T = 1 / FS
     conds = conds or conditions(kit, full)
     out = []
-    inc_cmp = blk["comparator"].spice() + _cap_sub(kit, "qload", ["p", "n"], 10e-15)
+    inc_cmp = blk["comparator"] + _cap_sub(kit, "qload", ["p", "n"], 10e-15)
     for c, t, f in conds:
         v = kit.supply * f
         p = {"vdd": v, "fs": FS, "vcm": v / 2}
@@ -112,12 +111,12 @@ def jobs(kit, full: bool, blk: dict, which=("comparator", "clockgen", "switch", 
                                      "TH0": f"{3.5 * T - 2e-9:.5g}", "TK0": f"{1.5 * T - 1e-9:.5g}",
                                      "TK1": f"{1.5 * T + 30e-9:.5g}"}))
         if "clockgen" in which:
-            inc = blk["clockgen"].spice() + _cap_sub(kit, "loads", cg.PORTS[1:9] + ["vss"], LOAD_C)
+            inc = blk["clockgen"] + _cap_sub(kit, "loads", cg.PORTS[1:9] + ["vss"], LOAD_C)
             out.append(Job(f"clockgen_{tg}", BENCH / "clockgen_tb-tran.spice", kit, c, t,
                            params=p, includes={"dut.inc": inc},
                            subs={"TSTOP": f"{2 * T:.5g}", "T0": f"{T:.5g}", "VDD": v}))
         if "switch" in which:
-            inc = blk["switch"].spice() + _cap_sub(kit, "csamp", ["p", "n"], LOAD_C)
+            inc = blk["switch"] + _cap_sub(kit, "csamp", ["p", "n"], LOAD_C)
             lo, hi = RANGE_MARGIN, v - RANGE_MARGIN
             vins = " ".join(f"{lo + (hi - lo) * i / (N_RON - 1):.4f}" for i in range(N_RON))
             out.append(Job(f"switch_{tg}", BENCH / "switch_tb-ron.spice", kit, c, t, params=p,
@@ -126,7 +125,7 @@ def jobs(kit, full: bool, blk: dict, which=("comparator", "clockgen", "switch", 
                                  "TMEAS": f"{T - 3e-9:.5g}", "TAFTER": f"{1.1 * T:.5g}",
                                  "TI0": f"{T / 2:.5g}", "TI1": f"{1.5 * T:.5g}"}))
         if "dac" in which:
-            inc = blk["dac"].spice() + _cap_sub(kit, "cdac", ["p", "n"], LOAD_C)
+            inc = blk["dac"] + _cap_sub(kit, "cdac", ["p", "n"], LOAD_C)
             out.append(Job(f"dac_{tg}", BENCH / "dac_tb-tran.spice", kit, c, t,
                            params={**p, "vref": _vref(kit, v)}, includes={"dut.inc": inc},
                            subs={"TSTOP": f"{2 * T:.5g}", "T1": f"{T - 2e-9:.5g}",
@@ -144,7 +143,7 @@ def _vref(kit, v):
 
 
 def mc_jobs(kit, blk, n: int, chunks: int = 2) -> list[Job]:
-    inc = blk["comparator"].spice()
+    inc = blk["comparator"]
     v = kit.supply
     per = math.ceil(n / chunks)
     out = []
@@ -239,8 +238,15 @@ def avt(kit) -> float:
     return a
 
 
-def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc=True,
-        write: bool = True, workers: int | None = None, root: Path | None = None):
+def run(kit_name: str, full: bool = False, which=None, conds=None, mc=True,
+        write: bool = True, workers: int | None = None, root: Path | None = None,
+        texts: dict | None = None):
+    """Benches of the blocks in `which` (default all); returns (records, info, currents).
+    texts: {block: netlist text} simulated in place of the generated block's text (e.g. a copy
+    a test edited); keys among BLOCKS. Nothing is written when texts is given."""
+    bad = sorted(set(texts or ()) - set(BLOCKS))
+    if bad:
+        raise ValueError(f"unknown block(s) {bad} in texts (have {list(BLOCKS)})")
     kit = kitmod.load(kit_name)
     root = root or ROOT / "build" / kit_name / "digital" / ("full" if full else "short")
     t0 = time.time()
@@ -248,8 +254,8 @@ def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc
     w_in = cmp.pair_width(kit, a_vt, OFFSET_TARGET)
     print(f"{kit_name}: A_VT {a_vt * 1e3:.2f} mV*um -> input pair W {w_in} um, "
           f"L {cmp.PAIR_LX} Lmin", flush=True)
-    blk = blocks(kit, faults, w_in)
-    which = which or ("comparator", "clockgen", "switch", "dac")
+    blk = {**blocks(kit, w_in), **(texts or {})}
+    which = which or BLOCKS
     js = jobs(kit, full, blk, which, conds)
     mcj = mc_jobs(kit, blk, 200 if full else 20) if (mc and "comparator" in which) else []
     res = run_many(mcj + js, root, workers=workers)
@@ -259,7 +265,7 @@ def run(kit_name: str, full: bool = False, faults=(), which=None, conds=None, mc
         r["form"] = "full" if full else "short"
     info.append({"block": "comparator", "avt_mV_um": a_vt * 1e3, "w_in_um": w_in,
                  "l_in_um": round(cmp.PAIR_LX * kit.lmin, 4)})
-    if write and not faults:
+    if write and texts is None:
         measured.write(kit_name, "digital", recs,
                        command=f"python3 -m icicle.sim.digital_benches --kit {kit_name}"
                                + (" --full" if full else ""),

@@ -67,7 +67,7 @@ def folder(kit: str, base: Path | None = None) -> Path:
     return kit_dir(kit, base) / "figures"
 
 
-def faults_folder(kit: str, base: Path | None = None) -> Path:
+def planted_folder(kit: str, base: Path | None = None) -> Path:
     return kit_dir(kit, base) / "faults"
 
 
@@ -100,7 +100,7 @@ def _sort(recs: list[dict]) -> list[dict]:
 
 
 def write(kit: str, bench: str, records: list[dict], *, command: str, netlist: str,
-          faults: bool = False, base: Path | None = None) -> Path:
+          planted: bool = False, base: Path | None = None) -> Path:
     """Merge records into <bench>.json: same-condition records are replaced, others kept."""
     if not command or not isinstance(command, str):
         raise ValueError(f"{bench}: a record needs the command that re-makes it")
@@ -116,11 +116,11 @@ def write(kit: str, bench: str, records: list[dict], *, command: str, netlist: s
             raise ValueError(f"{bench}: {r['id']} value {r['value']!r} is not a finite number")
         if "design" in r and not (isinstance(r["design"], str) and r["design"]):
             raise ValueError(f"{bench}: {r['id']} design {r['design']!r} is not a name")
-        if faults and not r.get("fault"):
+        if planted and not r.get("fault"):
             raise ValueError(f"{bench}: a fault record names its fault")
-        if not faults and r.get("fault"):
+        if not planted and r.get("fault"):
             raise ValueError(f"{bench}: {r['id']} is a planted-fault figure: write it with "
-                             "faults=True (records/<kit>/faults), never among the design's")
+                             "planted=True (records/<kit>/faults), never among the design's")
         rec = dict(r, kit=kit, command=command, netlist=h)
         rec.setdefault("bench", bench)        # the deck's name where the driver gives it
         new.append(rec)
@@ -128,7 +128,7 @@ def write(kit: str, bench: str, records: list[dict], *, command: str, netlist: s
     if len(set(keys)) != len(keys):
         raise ValueError(f"{bench}: two records of one condition in one run: "
                          f"{[k for k in keys if keys.count(k) > 1][:2]}")
-    p = (faults_folder if faults else folder)(kit, base) / f"{bench}.json"
+    p = (planted_folder if planted else folder)(kit, base) / f"{bench}.json"
     old = json.loads(p.read_text()) if p.is_file() else []
     mine = set(keys)
     merged = _sort([r for r in old if key(r) not in mine] + new)
@@ -137,9 +137,9 @@ def write(kit: str, bench: str, records: list[dict], *, command: str, netlist: s
     return p
 
 
-def read(kit: str, base: Path | None = None, faults: bool = False) -> list[dict]:
+def read(kit: str, base: Path | None = None, planted: bool = False) -> list[dict]:
     out = []
-    d = (faults_folder if faults else folder)(kit, base)
+    d = (planted_folder if planted else folder)(kit, base)
     for p in sorted(d.glob("*.json")):
         out += json.loads(p.read_text())
     return out

@@ -1,6 +1,6 @@
 """Modulator transient benches: transistor-level runs, bitstreams, SNDR, current.
 
-    python3 -m icicle.sim.modulator_benches --kit K [--full] [--fault F] [--n N] [--step S]
+    python3 -m icicle.sim.modulator_benches --kit K [--full] [--n N] [--step S]
 
 Short form (CI): one run per kit, tt 27 C, nominal supply, one amplitude (-3 dBFS), N_SHORT
 clocks; records sndr_peak and current. Full form (make): amplitude sweep (peak SNDR, dynamic
@@ -87,7 +87,7 @@ def confidence(res: dict) -> dict:
 
 
 def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
-        step=STEP, fault=None, seed=1, f_in=None, options: str = OPTIONS, bench: Path = BENCH,
+        step=STEP, seed=1, f_in=None, options: str = OPTIONS, bench: Path = BENCH,
         build_kw: dict | None = None, check_n: bool = True, pex: str | None = None,
         noise: bool = False):
     """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench);
@@ -96,12 +96,12 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
     (build/<kit>/top/pex, `make pex`) in place of the schematic subcircuit; noise: the
     bench's trnoise sources at the input pins (noise_sources), seeded by `seed`."""
     if pex:
-        if fault or build_kw:
+        if build_kw:
             raise ValueError("a post-layout run takes the extracted netlist as it is "
-                             "(no fault, no build options)")
+                             "(no build options)")
         dut = pex_dut(kit.name, pex)
     else:
-        dut = modmod.build(kit, b, fault=fault, **(build_kw or {}))
+        dut = modmod.build(kit, b, **(build_kw or {}))
     if f_in is None:
         f_in, cyc = sa.coherent_tone(FS, n, tone_target(n), F_BW)
     else:
@@ -118,7 +118,7 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
     total = n + SKIP
     tstop = total / FS
     vdd = vfrac * kit.supply
-    nz = noise_sources(b, temp, fault) if noise else None
+    nz = noise_sources(b, temp) if noise else None
     if noise and bench != BENCH:
         raise ValueError(f"{tag}: noise sources exist in {BENCH.name} only (a segmented run "
                          "would repeat each segment's noise sequence)")
@@ -134,24 +134,24 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
     j.meta = {"view": f"post-layout ({pex})" if pex else "schematic",
               "kit": kit.name, "corner": corner, "temp": temp, "supply": vdd,
               "vref_diff": vref, "amp_dbfs": amp_dbfs, "amp_diff_peak_v": amp, "f_in": f_in,
-              "cycles": cyc, "n": n, "skip": SKIP, "fs": FS, "step": step, "fault": fault,
+              "cycles": cyc, "n": n, "skip": SKIP, "fs": FS, "step": step,
               "seed": seed, "options": options,               "noise": nz or "none (deterministic transient)", "tag": tag}
     return j
 
 
-def noise_sources(b: dict, temp: float, fault: str | None = None) -> dict:
+def noise_sources(b: dict, temp: float) -> dict:
     """Input-referred noise of integrator 1 per sample, as one trnoise per input pin.
 
     Cs1 samples the input in phi1 and the reference in phi2, on both sides: the differential
     sampled variance is 4 kT / Cs1 (the same expression as analysis/dsm.py and the Verilog-A
-    model; Cs1 as drawn, so 'cs_half' doubles it), plus OTA1's white noise sampled through its
+    model; Cs1 of the budget, b['caps']['cs1']), plus OTA1's white noise sampled through its
     closed-loop bandwidth (budget density). Integrator 2's noise is shaped by the first
     integrator's gain and left out. The source (noise_pwl) holds a new value per clock and
     interpolates; the samples are then a moving average of white values whose weights sum to
     one, so the in-band (low-frequency) density is exactly that of white samples of the
     source's variance, whatever the sampling instant. Each pin carries half the variance."""
     d = b["design"]
-    cs1 = float(b["caps"]["cs1"]) * (0.5 if fault == "cs_half" else 1.0)
+    cs1 = float(b["caps"]["cs1"])
     kt = 1.380649e-23 * (273.15 + temp)
     v_ktc = 4 * kt / cs1
     cp1 = float(d.get("cp1", 0.0))
@@ -251,8 +251,6 @@ def command(kit_name: str, info: dict) -> str:
         c += f" --pex {str(info['view']).split('(')[-1].rstrip(')').strip() or 'C'}"
     if isinstance(info.get("noise"), dict):
         c += " --noise"
-    if info.get("fault"):
-        c += f" --fault {info['fault']}"
     return c
 
 
@@ -408,8 +406,6 @@ def _rec(info, id_, value, unit, form):
          "sndr_std_db": info["confidence"]["sndr_std_db"], "bits": info["tag"] + ".bits"}
     if isinstance(info.get("noise"), dict):
         r["noise"] = "trnoise"
-    if info.get("fault"):
-        r["fault"] = info["fault"]
     return r
 
 
@@ -434,8 +430,8 @@ def bench_of(info: dict) -> str:
 
 
 def record_runs(kit_name: str, bench: str, infos: list[dict], recs: list[dict]) -> None:
-    """Write the figures of analysed runs and cite the runs (one write per netlist simulated);
-    planted-fault runs go to records/<kit>/faults, where each must fail its row."""
+    """Write the figures of analysed runs and cite the runs (one write per netlist
+    simulated)."""
     by: dict = {}
     for i in infos:
         text = i.get("netlist_text") or (Path(i["run_dir"]) / "dut.inc").read_text()
@@ -446,21 +442,20 @@ def record_runs(kit_name: str, bench: str, infos: list[dict], recs: list[dict]) 
         if not mine:
             continue
         measured.write(kit_name, bench, mine, netlist=text,
-                       command=" ; ".join(sorted({command(kit_name, i) for i in group})),
-                       faults=any(r.get("fault") for r in mine))
+                       command=" ; ".join(sorted({command(kit_name, i) for i in group})))
         for i in group:
             cite(kit_name, i)
 
 
-def short(kit_name: str, n: int = N_SHORT, record: bool = True, fault: str | None = None,
+def short(kit_name: str, n: int = N_SHORT, record: bool = True,
           workers: int | None = None, step: float = STEP, options: str = OPTIONS,
           tag_suffix: str = "", noise: bool = False) -> dict:
     """One transistor-level run (tt 27 C, nominal supply, AMP_SHORT): sndr_peak, current."""
     kit = kitmod.load(kit_name)
     b = get_budget(kit_name)
-    tag = (f"short_tt_27C_{int(round(kit.supply * 100))}_{n}" + (f"_{fault}" if fault else "")
+    tag = (f"short_tt_27C_{int(round(kit.supply * 100))}_{n}"
            + ("_noise" if noise else "") + tag_suffix)
-    info = run_jobs([job(kit, b, tag, n=n, fault=fault, step=step, options=options,
+    info = run_jobs([job(kit, b, tag, n=n, step=step, options=options,
                          noise=noise)],
                     workers)[0]
     recs = [_rec(info, "sndr_peak", info["sndr"], "dB", "short"),
@@ -756,7 +751,6 @@ def main(argv=None):
     ap.add_argument("--full", action="store_true")
     ap.add_argument("--step-check", action="store_true")
     ap.add_argument("--n", type=int)
-    ap.add_argument("--fault", choices=modmod.FAULTS)
     ap.add_argument("--bench", action="store_true",
                     help="ms per clock (one thread) and model load time, N clocks (default 60)")
     ap.add_argument("--noise", action="store_true",
@@ -810,7 +804,7 @@ def main(argv=None):
         out = full(a.kit, a.n or N_FULL)
         print(json.dumps(out["summary"], indent=1), "\nDR", out["dr_db"])
     else:
-        out = short(a.kit, a.n or N_SHORT, record=not a.fault, fault=a.fault, step=a.step,
+        out = short(a.kit, a.n or N_SHORT, step=a.step,
                     options=a.options.replace(";", "\n"), tag_suffix=a.tag, noise=a.noise)
         i = out["info"]
         print(json.dumps({k: v for k, v in i.items() if k != "states"}, indent=1))

@@ -1,6 +1,6 @@
 """kT/C noise of integrator 1's sampling network: .noise, and a transient with a sized trnoise.
 
-    python3 -m icicle.sim.noise_benches --kit sky130 [--temps 27 125] [--fault F]
+    python3 -m icicle.sim.noise_benches --kit sky130 [--temps 27 125]
 
 The modulator's transient has no device noise (ngspice transients are noiseless); the plan is
 to add kT/C and OTA noise as trnoise sources sized against .noise.  This module holds the
@@ -34,8 +34,6 @@ the kit MIM; bottom-plate sampling):
 
 Recorded: build/<kit>/measured/info/sampling_ktc.json, id 'ktc_match', value |ratio - 1| in %
 (ratio = sampled variance / (kT/Cs1)); not a spec row (spec/spec.yaml has none for it).
-Planted faults ('fault'): 'formula' (rms = sqrt(S/dt): variance x2), 'cs_double' (both benches
-draw 2 Cs1 while kT/C is computed for the drawn Cs1: variance x1/2).
 """
 from __future__ import annotations
 
@@ -59,7 +57,6 @@ DT_DIV = 20           # trnoise step = tau / DT_DIV (interpolation bias ~0.45/DT
 K_COPIES = 8          # independent networks per transient (same time points, more samples)
 N_PER = 60            # clock periods
 N_SKIP = 5            # start-up periods dropped (boost caps charging from zero)
-FAULTS = ("formula", "cs_double")
 SEED = 7
 # phase lengths in units of tau (the run time is in time points: dt = tau/DT_DIV each):
 # phi1e (t1 - te = 8 tau) for the loop's noise to build up from the clean phi2 state
@@ -74,7 +71,7 @@ def _tag(t):
     return f"{t:g}C".replace("-", "m")
 
 
-def network(s: dict, fault: str | None) -> dict:
+def network(s: dict) -> dict:
     """dut.inc text: the modulator's switches, their on-state variant, Cs as drawn."""
     kit = s["kit"]
     sw = modmod.signal_switch(kit)
@@ -89,11 +86,9 @@ def network(s: dict, fault: str | None) -> dict:
     body = text[text.index(hdr) + len(hdr):text.index(f".ends {sw.name}")]
     swon = (f"* {sw.name} in its on state, boost-cap nodes {ct} {cb} as ports (bench only)\n"
             f".subckt {sw.name}_on {' '.join(sw.ports)} {ct} {cb}{body}.ends {sw.name}_on\n")
-    b_units = 2 if fault == "cs_double" else 1
-    c = Subckt(kit, "cs", ["t", "b"], comment="Cs1 as the modulator draws it (units x plate)"
-               + (" FAULT: doubled" if b_units == 2 else ""))
+    c = Subckt(kit, "cs", ["t", "b"], comment="Cs1 as the modulator draws it (units x plate)")
     side = round(s["side"], 2)            # as modulator.build() rounds the unit plate
-    c.cap("Cs", "t", "b", s["units"] * b_units, (side, side))
+    c.cap("Cs", "t", "b", s["units"], (side, side))
     return {"text": text + "\n" + swon + "\n" + tsw.spice() + "\n" + c.spice(),
             "sw": sw.name, "swon": f"{sw.name}_on", "tsw": tsw.name}
 
@@ -114,10 +109,10 @@ def setup(kit_name: str) -> dict:
             "vin": v / 2, "vref": v / 2 + float(b["vref"]) / 2, "vdd": v}
 
 
-def noise_job(s: dict, temp: float, fault: str | None, corner: str = "tt") -> Job:
-    net = network(s, fault)
+def noise_job(s: dict, temp: float, net: dict, corner: str = "tt") -> Job:
+    """The .noise bench of the network `net` (network(s))."""
     tper = 400e-9          # boost-voltage run: generous half periods (the modulator's T/2)
-    return Job(f"noise_{corner}_{_tag(temp)}" + (f"_{fault}" if fault else ""),
+    return Job(f"noise_{corner}_{_tag(temp)}",
                BENCHES / "sampling_tb-noise.spice", s["kit"], corner, temp,
                params={"vdd": s["vdd"], "vin": s["vin"], "vcmi": s["vcmi"]},
                includes={"dut.inc": net["text"]},
@@ -144,18 +139,18 @@ def noise_figures(r) -> dict:
             "model_vs_nyq": s_model / (4 * kt * r1)}
 
 
-def trnoise_source(S: float, tau: float, fault: str | None = None) -> tuple[float, float]:
+def trnoise_source(S: float, tau: float) -> tuple[float, float]:
     """(rms, dt) of a trnoise of white one-sided density S (V^2/Hz) over the band 1/(2 dt)."""
     dt = tau / DT_DIV
-    rms = math.sqrt(S / dt) if fault == "formula" else math.sqrt(S / (2 * dt))
+    rms = math.sqrt(S / (2 * dt))
     return rms, dt
 
 
-def ktc_job(s: dict, temp: float, nf: dict, fault: str | None, corner: str = "tt",
+def ktc_job(s: dict, temp: float, nf: dict, net: dict, corner: str = "tt",
             n_per: int = N_PER, k: int = K_COPIES) -> Job:
-    net = network(s, fault)
+    """The sampled-variance transient of the network `net` (network(s))."""
     tau = nf["tau"]
-    rms, dt = trnoise_source(nf["S_nyq"], tau, fault)
+    rms, dt = trnoise_source(nf["S_nyq"], tau)
     t1, te, t2, tg = (PH[x] * tau for x in ("t1", "te", "t2", "tg"))
     tr = tau / 4
     tper = t1 + t2 + 2 * tg
@@ -182,7 +177,7 @@ def ktc_job(s: dict, temp: float, nf: dict, fault: str | None, corner: str = "tt
     smp += ["let var_pool = (" + " + ".join(f"var{i}" for i in range(1, k + 1)) + f")/{k}",
             f"let n_samp = {k * ns}", "print var_pool n_samp",
             "wrdata samples.txt " + " ".join(f"x{i}" for i in range(1, k + 1))]
-    return Job(f"ktc_{corner}_{_tag(temp)}" + (f"_{fault}" if fault else ""),
+    return Job(f"ktc_{corner}_{_tag(temp)}",
                BENCHES / "sampling_tb-ktc.spice", s["kit"], corner, temp,
                params={"vdd": s["vdd"], "vin": s["vin"], "vcmi": s["vcmi"], "vref": s["vref"]},
                includes={"dut.inc": net["text"]},
@@ -197,16 +192,21 @@ def ktc_job(s: dict, temp: float, nf: dict, fault: str | None, corner: str = "tt
                      "SAMPLE": "\n".join(smp)})
 
 
-def run_kit(kit_name: str, temps=(27.0,), fault: str | None = None, workers: int = 2,
-            root: Path | None = None, record: bool = True, verbose: bool = True,
-            n_per: int = N_PER) -> list[dict]:
-    """Both benches at tt for each temperature; rows of the table (records when fault-free)."""
+def run_kit(kit_name: str, temps=(27.0,), workers: int = 2, root: Path | None = None,
+            record: bool = True, verbose: bool = True, n_per: int = N_PER,
+            text: str | None = None) -> list[dict]:
+    """Both benches at tt for each temperature; rows of the table (and the record).
+    text: dut.inc text simulated in place of network(s)["text"] (e.g. a copy a test edited);
+    nothing is recorded when it is given."""
     s = setup(kit_name)
     root = root or ROOT / "build" / kit_name / "sim" / "noise"
     t0 = time.time()
-    nres = run_many([noise_job(s, t, fault) for t in temps], root, workers, progress=verbose)
+    net = network(s)
+    if text is not None:
+        net = {**net, "text": text}
+    nres = run_many([noise_job(s, t, net) for t in temps], root, workers, progress=verbose)
     nfs = [noise_figures(r) for r in nres]
-    kres = run_many([ktc_job(s, t, nf, fault, n_per=n_per) for t, nf in zip(temps, nfs)],
+    kres = run_many([ktc_job(s, t, nf, net, n_per=n_per) for t, nf in zip(temps, nfs)],
                     root, workers,
                     progress=verbose)
     rows = []
@@ -215,20 +215,20 @@ def run_kit(kit_name: str, temps=(27.0,), fault: str | None = None, workers: int
         var = kr["var_pool"]
         n = int(kr["n_samp"])
         ratio = var / ktc
-        rows.append({"kit": kit_name, "temp": t, "fault": fault, "cs": s["cs"], "ktc": ktc,
+        rows.append({"kit": kit_name, "temp": t, "cs": s["cs"], "ktc": ktc,
                      "v2_noise": nf["v2_noise"], "S_nyq": nf["S_nyq"],
                      "S_model": nf["S_model"], "model_vs_nyq": nf["model_vs_nyq"],
                      "r_loop": nf["r_loop"], "tau": nf["tau"], "vboost_noise": nf["vboost"],
                      "vboost_tran": kr["vboost"], "var": var, "n": n,
                      "rel_std": math.sqrt(2 / n), "ratio": ratio,
                      "dev_pct": abs(ratio - 1) * 100, "margin_pct": TOL * 100 - abs(ratio - 1) * 100,
-                     "rms": trnoise_source(nf["S_nyq"], nf["tau"], fault)[0],
-                     "dt": trnoise_source(nf["S_nyq"], nf["tau"], fault)[1],
+                     "rms": trnoise_source(nf["S_nyq"], nf["tau"])[0],
+                     "dt": trnoise_source(nf["S_nyq"], nf["tau"])[1],
                      "sec_noise": nr.seconds, "sec_tran": kr.seconds})
     if verbose:
         print(table(rows))
         print(f"  total {time.time() - t0:.0f} s")
-    if record and not fault:
+    if record and text is None:
         measured.write(kit_name, "sampling_ktc", [
             {"id": "ktc_match", "corner": "tt", "temp": r["temp"], "supply": s["vdd"],
              "value": r["ratio"], "unit": "", "form": "short",
@@ -252,8 +252,7 @@ def table(rows) -> str:
                    f"{r['v2_noise'] * 1e12:8.4g} {r['var'] * 1e12:8.4g} {r['ratio']:6.3f} "
                    f"{r['margin_pct']:8.1f} {r['n']:5d} {r['rel_std'] * 100:5.1f} "
                    f"{r['tau'] * 1e12:7.1f} {r['dt'] * 1e12:6.1f} {r['rms'] * 1e3:7.2f} "
-                   f"{r['vboost_noise']:5.3f}/{r['vboost_tran']:5.3f}"
-                   + (f"  FAULT {r['fault']}" if r["fault"] else ""))
+                   f"{r['vboost_noise']:5.3f}/{r['vboost_tran']:5.3f}")
     return "\n".join(out)
 
 
@@ -262,13 +261,12 @@ def main(argv=None):
     ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", default="sky130", type=cli.installed_kit)
     ap.add_argument("--temps", type=float, nargs="+", default=[27.0])
-    ap.add_argument("--fault", choices=FAULTS)
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--n-per", type=int, default=N_PER,
                     help="clock periods per copy (samples = copies x (n_per - skip))")
     a = ap.parse_args(argv)
     cli.need("ngspice")                        # before any work: one line
-    rows = run_kit(a.kit, a.temps, a.fault, a.workers, n_per=a.n_per)
+    rows = run_kit(a.kit, a.temps, a.workers, n_per=a.n_per)
     bad = [r for r in rows if r["dev_pct"] > TOL * 100]
     return 1 if bad else 0
 

@@ -1,6 +1,6 @@
 """OTA and bias benches: build the netlists from the budget, run, record the figures.
 
-    python3 -m icicle.sim.ota_benches --kit K [--full] [--fault F]
+    python3 -m icicle.sim.ota_benches --kit K [--full]
 
 Short form (CI): tt 27 C, ss 125 C, ff -40 C at 90 % supply, tt 27 C nominal supply.
 Full form: every corner x every temperature x {90 %, 100 %} supply.
@@ -26,6 +26,7 @@ from ..circuits import bias as bias_mod
 from ..circuits import opcheck
 from ..circuits import ota as ota_mod
 from ..circuits import modulator as modmod
+from ..circuits import subckt as sub_mod
 from ..circuits.subckt import Subckt
 from . import measured
 from . import ngspice as ng
@@ -43,14 +44,21 @@ def conditions(kit, full: bool) -> list[tuple[str, float, float]]:
             ("tt", 27.0, kit.supply)]
 
 
-def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1",
-            trim: dict | None = None):
+def netlist(kit, b: dict, trim: dict | None = None, texts: dict | None = None):
+    """The OTAs, their bias generator and loads; texts: {'ota1' | 'ota2': subcircuit text}
+    simulated in place of the generated OTA (a copy a test edited), its devices then read back
+    from that text."""
+    texts = dict(texts or {})
+    if set(texts) - {"ota1", "ota2"}:
+        raise ValueError(f"texts: unknown block(s) {sorted(set(texts) - {'ota1', 'ota2'})} "
+                         "(have ota1, ota2)")
     z1, z2 = ota_mod.size_pair(kit, b, trim=trim)
     subs = {}
     for z in (z1, z2):
         w = z["which"]
-        subs[w] = ota_mod.build(kit, b, w, z, fault=fault if w == fault_ota else None)
-        subs[w].name = w
+        subs[w] = ota_mod.build(kit, b, w, z)
+        if w in texts:
+            subs[w] = sub_mod.read(kit, texts[w], w, subs[w])
     bs = bias_mod.build(kit, [z1, z2], i_ref=I_REF)
     text = bs.spice()
     loads = {}
@@ -62,7 +70,7 @@ def netlist(kit, b: dict, fault: str | None = None, fault_ota: str = "ota1",
         loads[z["which"]] = s.name
         text += s.spice()
     for w in ("ota1", "ota2"):
-        text += subs[w].spice()
+        text += texts.get(w) or subs[w].spice()
     return {"sizes": {"ota1": z1, "ota2": z2}, "subs": subs, "bias": bs, "text": text,
             "loads": loads, "sw": modmod.signal_switch(kit), "tsw": modmod.top_switch(kit)}
 
@@ -327,17 +335,18 @@ def tune(kit, b: dict, force: bool = False, workers: int | None = None,
     return trim
 
 
-def run(kit_name: str, full: bool = False, fault: str | None = None, record: bool = True,
+def run(kit_name: str, full: bool = False, record: bool = True,
         workers: int | None = None, benches: tuple = ("ac", "swing", "settle"),
-        only_ss125: bool = False) -> dict:
-    """benches: which of 'ac', 'swing' to run; only_ss125: the slow hot corner only
-    (planted-fault tests run only what must catch the fault)."""
+        only_ss125: bool = False, texts: dict | None = None, root: Path | None = None) -> dict:
+    """benches: which of 'ac', 'swing' to run; only_ss125: the slow hot corner only;
+    texts: OTA subcircuit texts simulated in place of the generated ones (:func:`netlist`;
+    nothing is recorded then); root: the run folder."""
     kit = kitmod.load(kit_name)
     b = budget(kit_name, confirm=False)
     trim = tune(kit, b, workers=workers)
-    net = netlist(kit, b, fault, trim=trim)
+    net = netlist(kit, b, trim=trim, texts=texts)
     form = "full" if full else "short"
-    root = ROOT / "build" / kit_name / "sim" / ("ota" + (f"_{fault}" if fault else ""))
+    root = root or ROOT / "build" / kit_name / "sim" / "ota"
     t0 = time.time()
     v90 = 0.9 * kit.supply
     conds = [("ss", 125.0, v90)] if only_ss125 else conditions(kit, full)
@@ -388,7 +397,7 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
                         note="OTA + bias generator supply current from the AC bench op"))
         if j.corner == "tt" and j.temp == 27.0 and abs(v - 0.9 * kit.supply) < 1e-9:
             ops[which] = opcheck.rows(kit, net["subs"][which], r.values, "xo")
-    if record and not fault:
+    if record and not texts:
         st = [r for r in recs if r["bench"] == "ota_tb-settle"]
         cmd = f"python3 -m icicle.sim.ota_benches --kit {kit_name}" + (" --full" if full else "")
         if "settle" in benches:
@@ -401,7 +410,8 @@ def run(kit_name: str, full: bool = False, fault: str | None = None, record: boo
         for w in ("ota1", "ota2"):
             (p / f"{w}.json").write_text(json.dumps([c for c in cur if c["id"].endswith(w)],
                                                     indent=1))
-    print(f"{kit_name} {form}{' fault ' + fault if fault else ''}: {len(res)} runs in "
+    print(f"{kit_name} {form}{' (edited ' + ', '.join(sorted(texts)) + ')' if texts else ''}: "
+          f"{len(res)} runs in "
           f"{time.time() - t0:.0f} s")
     return {"records": recs, "currents": cur, "opcheck": ops, "net": net}
 
@@ -411,11 +421,10 @@ def main(argv=None):
     ap = cli.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True, type=cli.installed_kit)
     ap.add_argument("--full", action="store_true")
-    ap.add_argument("--fault", help="planted fault (cc_half, no_cmfb, pair_lmin, pair_wide)")
     ap.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
     a = ap.parse_args(argv)
     cli.need("ngspice")                        # before any work: one line
-    out = run(a.kit, a.full, a.fault, record=not a.fault, workers=a.workers)
+    out = run(a.kit, a.full, workers=a.workers)
     for r in out["records"]:
         print(f"  {r['id']:11s} {r.get('ota', ''):5s} {r['corner']:>3s} {r['temp']:>5g}C "
               f"{r['supply']:.3g}V {r['value']:10.4g} {r['unit']}")

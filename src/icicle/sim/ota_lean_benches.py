@@ -39,6 +39,7 @@ from .. import kit as kitmod
 from ..analysis import lean
 from ..circuits import opcheck
 from ..circuits import ota_lean as ol
+from ..circuits import subckt as sub
 from ..circuits import switches as swmod
 from . import measured
 from . import ngspice as ng
@@ -112,63 +113,36 @@ def integrator(plan: dict, which: str) -> dict:
 
 
 # ---- netlist --------------------------------------------------------------------------------
-def netlist(kit, plan: dict, which: str, fault: dict | None = None,
-            bias_fault: dict | None = None) -> dict:
+def netlist(kit, plan: dict, which: str, texts: dict | None = None) -> dict:
     """dut.inc of OTA `which`: the bias block of both OTAs (Xb, supply vdd) fed by the
     reference current at its pin iref (the bench's one ideal source), the other OTA's bias
-    outputs left open; the OTA (Xo, supply vdda, CM loop pins cms cmg).  fault: the OTA's
-    planted fault (ota_lean.build), bias_fault: the block's (ota_lean.bias_block).
-    {'text', 'ota', 'bias'}."""
-    ota = ol.build(kit, plan, which, fault)
-    bs = ol.bias_block(kit, plan, bias_fault)
+    outputs left open; the OTA (Xo, supply vdda, CM loop pins cms cmg).  texts: {'ota' |
+    'bias': subcircuit text} simulated in place of the generated one of the same name (a
+    copy a test edited); the devices are then read back from it.  {'text', 'ota', 'bias'}
+    (the subcircuits as simulated)."""
+    ota = ol.build(kit, plan, which)
+    bs = ol.bias_block(kit, plan)
+    texts = dict(texts or {})
+    bad = set(texts) - {"ota", "bias"}
+    if bad:
+        raise BenchError(f"texts: unknown block(s) {sorted(bad)} (have ota, bias)")
+    subs = {}
+    for key, gen in (("bias", bs), ("ota", ota)):
+        txt = texts.get(key)
+        subs[key] = (gen, gen.spice()) if txt is None else (sub.read(kit, txt, gen.name, gen),
+                                                            txt)
+    (bs, bs_text), (ota, ota_text) = subs["bias"], subs["ota"]
     op = ol.ports(plan, which)
     k = which[-1]
     own = {f"{n}{k}": n for n in ol.bias_nodes(plan, which) + ["vcmi"]}
     bp = [own.get(p, p if p in ("vdd", "vss", "iref") else f"nc_{p}")
           for p in ol.block_ports(plan)]
     xo = [{"vdd": "vdda"}.get(p, p) for p in op]
-    lines = [bs.spice(), ota.spice(),
+    lines = [bs_text, ota_text,
              "* the reference current into the bias block's pin (from the bias supply)",
              f"Iref vdd iref {plan['bias_block']['i_ref']:.6g}",
              f"Xb {' '.join(bp)} {bs.name}", f"Xo {' '.join(xo)} {ota.name}", ""]
     return {"text": "\n".join(lines), "ota": ota, "bias": bs}
-
-
-def starved_tail(plan: dict, which: str, frac: float) -> dict:
-    """The planted starved tail as a bias-block fault: the tail carries what the load
-    sources leave it (the CMFB sets its gate), 2 I_src_y (telescopic) or 2 (I_src_y - I_src_x)
-    (folded), so src_y's copy is scaled until the tail carries frac of its current; the
-    tail's reference vbt (its replica's leg) by frac too, so the CMFB holds the output CM
-    with the starved tail (else the tail's gate would leave the CM ~kT/q ln(1/frac) off)."""
-    d = plan[which]["devices"]
-    isy = d["src_y"]["id"]
-    isx = d["src_x"]["id"] if "src_x" in d else 0.0
-    k = which[-1]
-    return {f"vbsy{k}": (isx + frac * (isy - isx)) / isy, f"vbt{k}": frac}
-
-
-def plant_starved_tail(kit_name: str, plan: dict, which: str, frac: float, cond,
-                       workdir: Path, iters: int = 3) -> tuple[dict, float]:
-    """The starved tail planted at the plan's fraction by simulation: starved_tail's fault,
-    then src_y's copy factor corrected `iters` times (secant on the tail's current in the AC
-    bench's operating point at cond): the folded OTA's tail is a difference of two copied
-    currents, and a copy's ratio moves with its current.  (fault, the tail's fraction)."""
-    fault = starved_tail(plan, which, frac)
-    ky = f"vbsy{which[-1]}"
-
-    def tail(f):
-        out = run(kit_name, which=(which,), conds=[cond], benches=("ac",), plan=plan,
-                  bias_fault=f, workers=1, progress=False, workdir=workdir)
-        return out["rows"][0]["i_tail"]
-    base = tail(None)
-    pts = [(fault[ky], tail(fault) / base)]
-    for _ in range(iters):
-        (x1, y1) = pts[-1]
-        x0, y0 = pts[-2] if len(pts) > 1 else (1.0, 1.0)
-        x = x1 + (frac - y1) * (x1 - x0) / (y1 - y0) if y1 != y0 else x1
-        fault = dict(fault, **{ky: x})
-        pts.append((x, tail(fault) / base))
-    return fault, pts[-1][1]
 
 
 def plan_current(plan: dict, which: str, key: str) -> float:
@@ -456,16 +430,19 @@ def cross_checks(r: dict) -> dict:
 
 def run(kit_name: str, full: bool = False, which=("ota1", "ota2"), plan: dict | None = None,
         workdir: str | Path | None = None, workers: int | None = None, conds=None,
-        fault: dict | None = None, benches=("ac", "swing", "settle", "noise"),
-        progress: bool = True, bias_fault: dict | None = None) -> dict:
+        benches=("ac", "swing", "settle", "noise"), progress: bool = True,
+        texts: dict | None = None) -> dict:
     """Simulate the lean OTAs; {'rows': [per OTA and condition], 'records': [spec figures],
-    'nets': {which: netlist}, 'plan': plan}.  fault: planted in the OTA (ota_lean.build),
-    bias_fault in the bias block (ota_lean.bias_block)."""
+    'nets': {which: netlist}, 'plan': plan}.  texts: {which: {'ota' | 'bias': subcircuit
+    text}} simulated in place of the generated ones (:func:`netlist`)."""
     kit = kitmod.load(kit_name)
     plan = plan or load_plan(kit_name)
     conds = [(c, float(t), float(f)) for c, t, f in (conds or conditions(kit, full))]
     wd = Path(workdir) if workdir else ROOT / "build" / kit_name / "ota_lean"
-    nets = {w: netlist(kit, plan, w, fault, bias_fault) for w in which}
+    texts = texts or {}
+    if set(texts) - set(which):
+        raise BenchError(f"texts for {sorted(set(texts) - set(which))}: not simulated here")
+    nets = {w: netlist(kit, plan, w, texts.get(w)) for w in which}
     jobs, idx = [], []
     for w in which:
         for cd in conds:
@@ -485,8 +462,8 @@ def run(kit_name: str, full: bool = False, which=("ota1", "ota2"), plan: dict | 
             b = plan[w]["bias"]
             vcmo = (b["cm_out"]["above_vss"] + vdd - b["cm_out"]["below_vdd"]) / 2
             r = {"kit": kit_name, "which": w, "corner": c, "temp": t, "supply_frac": f,
-                 "vdd": vdd, "vcm_out": vcmo, "integrator": it, "fault": fault or {},
-                 "bias_fault": bias_fault or {}}
+                 "vdd": vdd, "vcm_out": vcmo, "integrator": it,
+                 "texts": sorted(texts.get(w, {}))}
             if (w, cd, "ac") in res:
                 x = res[(w, cd, "ac")]
                 op = op_values(x, devs)

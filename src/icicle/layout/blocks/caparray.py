@@ -37,18 +37,13 @@ DUMMY_DEV = "Cdum"
 DUMMY_NET = "dmy"
 
 
-def grid(name: str, swap=None) -> list[list[str]]:
+def grid(name: str) -> list[list[str]]:
     """Plate grid of array `name` (rows bottom up), ring of DUMMY cells around the p row and
-    the n row. swap ((r0, c0), (r1, c1)): exchange two cells (a planted fault for the tests:
-    a broken centroid)."""
+    the n row."""
     row = ROWS[name]
     C = len(row) + 2
-    g = [[DUMMY] * C] + [[DUMMY] + [d.format(s=s) for d in row] + [DUMMY] for s in "pn"] \
+    return [[DUMMY] * C] + [[DUMMY] + [d.format(s=s) for d in row] + [DUMMY] for s in "pn"] \
         + [[DUMMY] * C]
-    if swap:
-        (r0, c0), (r1, c1) = swap
-        g[r0][c0], g[r1][c1] = g[r1][c1], g[r0][c0]
-    return g
 
 
 def subckt(k: Kit, top: Subckt, name: str) -> Subckt:
@@ -75,6 +70,6 @@ def subckt(k: Kit, top: Subckt, name: str) -> Subckt:
     return s
 
 
-def options(name: str, swap=None) -> dict:
+def options(name: str) -> dict:
     """Layout options of array `name` for blocks.build()."""
-    return {"cap_grids": {GROUP[name]: ("symmetric", grid(name, swap), DUMMY_DEV, "ring")}}
+    return {"cap_grids": {GROUP[name]: ("symmetric", grid(name), DUMMY_DEV, "ring")}}

@@ -66,10 +66,20 @@ Every figure the datasheets cite is committed under `records/<kit>/` (sim/measur
 it and the hash of the netlist it was measured on), `bitstreams/<tag>.bits|.json` (modulator
 bitstreams, one bit per line, and conditions), `netlist.json`, `current_split.json`,
 `vs_transistor.json`. A bench re-run replaces the records of its own conditions and keeps
-every other; tests never write there. Planted-fault figures are to be kept apart in
+every other; tests never write there. Figures of planted copies are to be kept apart in
 `records/<kit>/faults/` (sim/measured.py writes that folder apart from the design's figures,
-and the unmet check requires each of its records to fail its row); no command records one yet
-(`modulator_benches --fault` runs without recording), so no kit has that folder.
+and the unmet check requires each of its records to fail its row); no command records one yet,
+so no kit has that folder.
+
+## Planted faults
+
+A planted fault is a file under `tests/faults/` (a patch, or for the layout a script), never a
+switch in the product: a test applies it to a copy of the generated netlist text, layout or
+source and runs the check that must catch it (the benches take a block's text in place of the
+generated one: `texts=`). Each file's first line says it is a deliberate test bug;
+`tests/test_faults.py` holds the fixed list of files and the test that applies each, and
+holds `src/` free of fault parameters, options and functions. A patch that no longer applies
+to the generated text fails its test (`tests/cases/patches.py`: exact hunks, no fuzz).
 `make datasheet` renders `docs/datasheet/<kit>.md` from these records alone (byte-identical
 on a clean clone).
 
@@ -106,7 +116,8 @@ drc|antenna|lvs|pex`):
 Bad input fails in one line (`<command>: error: ...`, exit 2) before any simulation or drawing
 and leaves `build/` and `records/` untouched (`icicle.cli`, `tests/test_cli.py`): an unknown
 kit, a missing `$PDK_ROOT` or process-kit folder, a missing tool (ngspice, magic, ...), an N the
-SNDR analyser cannot use, a malformed or unknown corner condition, an unknown fault or view.
+SNDR analyser cannot use, a malformed or unknown corner condition, an unknown view, an
+option the product does not have (`--fault`: planted faults are tests' files).
 
 Single steps (outputs under `build/<kit>/`):
 
@@ -127,7 +138,7 @@ Single steps (outputs under `build/<kit>/`):
 | `make KIT=sky130 top lef pex` | the same in one run (records the area row), LEF, extraction (C and RC) |
 | `make KIT=sky130 sim-pex` | post-layout SNDR and current, tt at nominal and 90 % supply |
 | `python3 -m icicle.sim.modulator_benches --kit K --cm-error RUN_DIR...` | in-situ integrator CM (cmfb_error) of finished continuous runs (every `--corners` run records it) |
-| `python3 -m icicle.sim.modulator_benches --kit K --noise [--fault cs_half]` | run with kT/C + OTA noise (trnoise at the input pins) |
+| `python3 -m icicle.sim.modulator_benches --kit K --noise` | run with kT/C + OTA noise (trnoise at the input pins) |
 | `python3 -m icicle.views.va_vs_transistor --kit K` | Verilog-A model vs the exported transistor runs |
 | `make KIT=sky130 netlist` | modulator netlist (`build/<kit>/modulator/`) and its facts (`records/<kit>/netlist.json`) |
 | `make KIT=sky130 datasheet` | `docs/datasheet/<kit>.md` from the committed records alone |

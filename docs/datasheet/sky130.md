@@ -120,9 +120,9 @@ The extracted view beside the schematic at the same condition (each record names
 | sky130 | sndr-pex-sky130 | - | first | not built | post-layout SNDR and current (extracted top cell) | not built |  |  | issue 17, then the signoff issue |
 | sky130 | mc30-sky130 | - | first | not built | 30-run Monte Carlo of SNDR at 90 % supply | not built |  |  | the signoff issue after issue 17 |
 | sky130 | mc200-sky130 | - | first | not built | make mc N=200 (block Monte Carlo target) | not built |  |  | the signoff issue |
-| sky130 | fault-cs-half-sky130 | - | first | not built | planted fault Cs1 halved: SNDR below 72 dB | not built |  |  | issue 17 |
-| sky130 | fault-tail-sky130 | - | first | not built | planted fault starved OTA tail: SNDR below 72 dB | not built |  |  | issue 17 |
-| sky130 | fault-dac-flip-sky130 | - | first | not built | planted fault DAC polarity flipped: SNDR far below 72 dB | not built |  |  | issue 17 |
+| sky130 | fault-cs-half-sky130 | - | first | not built | planted fault Cs1 halved: SNDR below 72 dB (the planted copy tests/faults/modulator/sky130-modulator-cs_half.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet) | not built |  |  | issue 17 |
+| sky130 | fault-tail-sky130 | - | first | not built | planted fault starved OTA tail: SNDR below 72 dB (the planted copy tests/faults/modulator/sky130-modulator-tail_starved.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet) | not built |  |  | issue 17 |
+| sky130 | fault-dac-flip-sky130 | - | first | not built | planted fault DAC polarity flipped: SNDR far below 72 dB (the planted copy tests/faults/modulator/sky130-modulator-dac_flip.patch applies to the first design's netlist; no command runs a planted modulator copy to SNDR yet) | not built |  |  | issue 17 |
 | sky130 | top-faults-sky130 | - | first | not built | top cell planted faults: short, open, spacing cut, mis-sized device (LVS, DRC) | not built |  |  | issue 18 |
 | sky130 | signoff-sky130 | - | first | not built | make signoff (DRC, LVS, PEX, post-layout figures in one target) | not built |  |  | the signoff issue |
 | sky130 | phase2-order3-sky130 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
