@@ -45,9 +45,10 @@ sim:  ## OTA/bias and comparator/switch/clock/DAC benches (short form)
 	$(PYTHON) -m icicle.sim.digital_benches --kit $(KIT)
 
 # the lean design's OTAs (with the bias block) and the bias block alone, from the lean plan
-sim-lean:  ## lean OTAs and bias block benches (short form; FULL=1 every corner, RECORD=1)
+sim-lean:  ## lean OTAs, bias block and clock generator benches (short form; FULL=1, RECORD=1)
 	$(PYTHON) -m icicle.sim.ota_lean_benches --kit $(KIT) $(if $(FULL),--full) $(if $(RECORD),--record)
 	$(PYTHON) -m icicle.sim.bias_lean_benches --kit $(KIT) $(if $(RECORD),--record)
+	$(PYTHON) -m icicle.sim.clock_lean_benches --kit $(KIT) $(if $(RECORD),--record)
 
 sim-modulator:  ## transistor-level modulator: SNDR and current (short form, N 4096)
 	$(PYTHON) -m icicle.sim.modulator_benches --kit $(KIT)

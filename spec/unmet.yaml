@@ -84,3 +84,11 @@ entries:
 - {id: lvs-fingers-first-sky130, kit: sky130, status: "not built", condition: "the first design's blocks and its top cell (make KIT=sky130 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the bias block's nfet L 8.85 um (2 x 4.395 um drawn as 6 x 1.465 um), the comparator's pairs (2 x 4.6 um drawn as 4 x 2.3 um at L 0.3 and 0.45 um), OTA1's pfet L 2.01 um (2 x 4.455 um drawn as 6 x 1.485 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal)", lvs_sizes: [bias, comparator, ota1_cl, modulator], measured: "not built", probe: {test: test_first_design_fingers_as_drawn}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match)"}
 - {id: lvs-fingers-first-sg13g2, kit: sg13g2, status: "not built", condition: "the first design's blocks and its top cell (make KIT=sg13g2 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the comparator's pairs (2 x 3.5 um drawn as 4 x 1.75 um at L 0.26 and 0.39 um), OTA1's nmos L 4.08 um (2 x 9.02 um drawn as 4 x 4.51 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal)", lvs_sizes: [comparator, ota1_cl, modulator], measured: "not built", probe: {test: test_first_design_fingers_as_drawn}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match)"}
 - {id: ota-current-target-sg13g2, kit: sg13g2, design: lean, status: target, test: test_plan_meets_its_targets, limit: 19.0, measured: 23.1223, condition: "the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 26.0 uA in all", closes: "the matched pairs as a common centroid in x and y (issue 35) need two units per member: SG13G2 OTA2's input pair at Wmin (0.15/1.16 um) became two units (0.30/1.85 um), its gate capacitance against integrator 2's 2.1 fF plate took OTA2's feedback factor from 0.43 to 0.36 and its noise up 1.6 dB, and the plan answered with Cs1 136 -> 172 fF, OTA1's load 178 -> 218 fF and its current for the unity-gain floor 16.3 -> 19.9 uA (before issue 35: 18.9 uA). Next: a Wmin pair drawn as two units in series (one device's W/L and gate area), or integrator 2's plates sized with the pair's capacitance"}
+- {id: switches-lean-sky130, kit: sky130, status: "not built", condition: "the lean switch cells (transmission gates on the signal path, one NMOS to the low reference and the top-plate CM node, one PMOS to the high reference, none bootstrapped): Ron over each switch's range and charge injection against the plan's error at the four conditions (tt 27 C, ss 125 C / 90 %, ff -40 C / 90 %, ss -40 C / 90 %), their layouts signed off. Seen before sizing: a TG of 1 / 2 um (n / p) at mid-supply, ss -40 C, 90 % supply measures 1.0 MOhm (SKY130) and 120 kOhm (SG13G2) against switch_ron 10 kOhm, whose limit was derived from the first design's Cs2", measured: "not built", probe: {test: test_lean_switch_ron}, closes: "issue 25 (second part)"}
+- {id: refs-lean-sky130, kit: sky130, status: "not built", condition: "the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions", measured: "not built", probe: {test: test_lean_reference_settling}, closes: "issue 25 (second part)"}
+- {id: clock-bias-leg-sky130, kit: sky130, status: "not built", condition: "the lean clock generator's bias current (records/sky130/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block", measured: "not built", probe: {test: test_bias_block_feeds_the_clock}, closes: "issue 27 (the lean modulator assembled)"}
+- {id: clock-switch-mos-target-sky130, kit: sky130, design: lean, status: target, test: test_clock_and_switch_mosfets, limit: 40, measured: 55, condition: "MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator", closes: "fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part)"}
+- {id: switches-lean-sg13g2, kit: sg13g2, status: "not built", condition: "the lean switch cells (transmission gates on the signal path, one NMOS to the low reference and the top-plate CM node, one PMOS to the high reference, none bootstrapped): Ron over each switch's range and charge injection against the plan's error at the four conditions (tt 27 C, ss 125 C / 90 %, ff -40 C / 90 %, ss -40 C / 90 %), their layouts signed off. Seen before sizing: a TG of 1 / 2 um (n / p) at mid-supply, ss -40 C, 90 % supply measures 1.0 MOhm (SKY130) and 120 kOhm (SG13G2) against switch_ron 10 kOhm, whose limit was derived from the first design's Cs2", measured: "not built", probe: {test: test_lean_switch_ron}, closes: "issue 25 (second part)"}
+- {id: refs-lean-sg13g2, kit: sg13g2, status: "not built", condition: "the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions", measured: "not built", probe: {test: test_lean_reference_settling}, closes: "issue 25 (second part)"}
+- {id: clock-bias-leg-sg13g2, kit: sg13g2, status: "not built", condition: "the lean clock generator's bias current (records/sg13g2/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block", measured: "not built", probe: {test: test_bias_block_feeds_the_clock}, closes: "issue 27 (the lean modulator assembled)"}
+- {id: clock-switch-mos-target-sg13g2, kit: sg13g2, design: lean, status: target, test: test_clock_and_switch_mosfets, limit: 40, measured: 55, condition: "MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator", closes: "fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part)"}

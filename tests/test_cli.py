@@ -17,7 +17,8 @@ from icicle import ROOT
 # module -> the arguments before --kit (a sub-command)
 INSTALLED = {
     "icicle.analysis.lean": [], "icicle.analysis.budget": [], "icicle.analysis.devfit": [],
-    "icicle.sim.bias_lean_benches": [], "icicle.sim.digital_benches": [],
+    "icicle.sim.bias_lean_benches": [], "icicle.sim.clock_lean_benches": [],
+    "icicle.sim.digital_benches": [],
     "icicle.sim.modulator_benches": [], "icicle.sim.noise_benches": [],
     "icicle.sim.ota_benches": [], "icicle.sim.ota_lean_benches": [],
     "icicle.sim.ota_lean_pex": [], "icicle.layout.blocks": [], "icicle.layout.blocks.top": [],

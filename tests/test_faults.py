@@ -37,6 +37,8 @@ PLANTED = {
        for k in _KITS for b, f in (("comparator", "pair_small"), ("clockgen", "no_delay"),
                                    ("switch", "switch_min"))},
     "noise/noise_benches-formula.patch": "test_noise.py::test_ktc_planted_fault",
+    **{f"clock/{k}-clock_lean-strong_copy.patch": "test_clock_lean.py::test_planted_strong_copies_fail"
+       for k in _KITS},
     "noise/sg13g2-network-cs_double.patch": "test_noise.py::test_ktc_planted_fault",
     "ota_lean/sky130-ota1_lean-l_in.patch":
         "test_ota_lean.py::test_lengthened_input_pair_fails_the_op_check",
@@ -77,7 +79,7 @@ def test_each_plant_is_marked_and_applied_by_its_test(rel):
 
 
 # ---- no fault switch in the product --------------------------------------------------------
-_FUNC = {"fault", "faults", "faulty", "plant", "starved"}   # words of a planting function
+_FUNC = {"fault", "faults", "faulty", "plant"}   # words of a planting function
 _NAME = {"fault", "faults"}                                 # words of a switch's name
 
 
@@ -123,7 +125,7 @@ def test_no_fault_switch_under_src():
     ("def build(kit, fault=None):\n    pass\n", "parameter fault"),
     ("def run(kit, *, bias_fault=None):\n    pass\n", "parameter bias_fault"),
     ("def plant_starved_tail(kit):\n    pass\n", "function plant_starved_tail"),
-    ("def starved_tail(plan):\n    pass\n", "function starved_tail"),
+    ("def fault_factors(plan):\n    pass\n", "function fault_factors"),
     ("ap.add_argument('--fault', choices=('a',))\n", "option --fault"),
     ("FAULTS = ('cs_half',)\n", "name FAULTS"),
 ])
@@ -135,4 +137,4 @@ def test_scanner_finds_each_planted_switch(source, kind):
 def test_scanner_passes_a_clean_source():
     assert switches("def build(kit, texts=None):\n    ap.add_argument('--kit')\n"
                     "DEFAULT_VIEW = 1\ndef planted_folder(kit, default=None):\n"
-                    "    fault = 1\n") == []
+                    "    fault = 1\ndef _starved(kit):\n    pass\n") == []

@@ -27,7 +27,7 @@ from ...circuits import clockgen as cg
 from ...circuits import comparator as cmp
 from ...circuits import dac as dac_mod
 from ...circuits import logic
-from ...circuits import ota_lean
+from ...circuits import clock_lean, ota_lean
 from ...circuits import switches as sw
 from ...circuits.subckt import Subckt
 from ...kit import Kit
@@ -119,10 +119,13 @@ LEAN_OPTS = {"dense": True, "caps_beside": True, "caps_tight": True,
              "near_caps": ("CMFB switch", "casc_x", "casc_y"),
              "short_nets": ("outp", "outn", "r1a", "r1b"),
              "antenna_diodes": True, "no_diode_nets": ("inp", "inn")}
+# The clock generator: its gates and copies in rows, the starved nodes' plates beside them.
+CLOCK_OPTS = {"dense": True, "caps_beside": True, "caps_tight": True, "antenna_diodes": True}
 LEAN_BLOCKS = {
     "ota1_lean": (lambda k: ota_lean.build(k, _plan(k), "ota1"), LEAN_OPTS),
     "ota2_lean": (lambda k: ota_lean.build(k, _plan(k), "ota2"), LEAN_OPTS),
     "bias_lean": (lambda k: ota_lean.bias_block(k, _plan(k)), LEAN_OPTS),
+    "clock_lean": (lambda k: clock_lean.clockgen(k, _plan(k)), CLOCK_OPTS),
 }
 
 DESIGNS = {"first": BLOCKS, "lean": LEAN_BLOCKS}

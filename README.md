@@ -39,7 +39,13 @@ and signs them off, every matched group a common centroid in x and in y (the sum
 `docs/layout/<kit>-lean-blocks.txt` prints each group's offsets; a matched device is at least
 two units, the plan sizes it so); `python3 -m icicle.sim.ota_lean_pex --kit <kit>` extracts
 OTA1 from its layout and runs its AC and settling benches on both netlists (records with
-`view: extracted`). The first design's blocks keep groups with no common centroid (single-unit
+`view: extracted`). The lean clock generator (`icicle.circuits.clock_lean`: two phases, their
+early versions and complements from the one clock pin; each delay a copy of a bias current
+discharging a kit plate, no long-L delay cell) is benched at tt 27 C, ss 125 C, ff -40 C and
+ss -40 C (90 % supply) on every edge, its non-overlap read at VDD/2 and at 10/90 %, every node
+against the rails (`sim-lean`); its bias current is chosen by simulation and recorded
+(`records/<kit>/clock_bias.json`, `python3 -m icicle.sim.clock_lean_benches --kit <kit>
+--tune`), and `lean-blocks` draws and signs it off with the OTAs. The first design's blocks keep groups with no common centroid (single-unit
 members, the integrator arrays' p and n rows): the check fails them and the unmet list names
 them by block and group.
 The CMFB switches are sized by the plan from the levels they pass, simulated at every
@@ -147,6 +153,7 @@ Single steps (outputs under `build/<kit>/`):
 | `make KIT=sky130 check` | every committed figure (`records/<kit>/figures/`) against the spec |
 | `python3 -m icicle.sim.ota_lean_benches --kit K [--full] [--record]` | the lean OTAs (one SC CMFB each) at transistor level with their bias block (one reference current at its pin), `benches/ota_lean_tb-{ac,swing,settle,noise}.spice`: short form tt 27 C nominal, ss 125 C and ff -40 C at 90 % supply; `--full` every corner, temperature and both supplies; `--record` writes `records/<kit>/figures/ota_lean.json` (design `lean`) and `records/<kit>/ota_lean.json` |
 | `python3 -m icicle.sim.bias_lean_benches --kit K [--record]` | the lean bias block, `benches/bias_lean_tb-{op,start}.spice`: every output level and copy current against the plan, start-up from 0 V with both OTAs as load, supply current (row bias_current), at the OTA benches' three conditions; `--record` writes `records/<kit>/figures/bias_lean.json` |
+| `python3 -m icicle.sim.clock_lean_benches --kit K [--tune] [--record]` | the lean clock generator, `benches/clock_lean_tb-tran.spice`, at the four conditions: each edge's non-overlap (late to early, late to late, complement to early) and early/late lead at VDD/2 and 10/90 %, every node's excursion past the rails, the supply current; `--tune` chooses and records the bias current (`records/<kit>/clock_bias.json`), `--record` writes `records/<kit>/figures/clock_lean.json` (row clock_nonoverlap, design `lean`) |
 | `python3 -m icicle.sim.ota_lean_benches --kit K --write DIR` | the filled lean-OTA decks with their `models.inc` and `dut.inc`, not simulated: `cd DIR/<run> && ngspice deck.spice` |
 | `python3 -m icicle.sim.ota_benches --kit K [--full]` | OTA/bias benches (short form; `--full`: all corners, MC) |
 | `python3 -m icicle.sim.digital_benches --kit K [--full]` | comparator, switch, clock generator, DAC benches |

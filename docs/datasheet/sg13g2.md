@@ -84,6 +84,7 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2362 V | fs 125 C 1.08 V | -0.0138 | 60 | FAIL (unmet list) |
 | cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 11.54 mV | ff 125 C 1.2 V | +18.5 | 60 | PASS |
 | bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.615 uA | ff -40 C 1.08 V | +0.385 | 3 | PASS |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | schematic | 1 .. 10 ns | 1.032 ns | ff -40 C 1.08 V | +0.0318 | 8 | PASS |
 | pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9291  | tt 27 C 1.2 V | +0.0291 | 1 | PASS |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
@@ -97,7 +98,7 @@ The extracted view beside the schematic at the same condition (each record names
 | ota1_slew | tt 27 C 1.2 V | 56.36 V/us | 43.04 V/us | 0.764 | d66243adc8f824e6, e5293dbf6b5acce8 |
 | pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9291  | - | -, e5293dbf6b5acce8 |
 
-## Unmet (37 entries of spec/unmet.yaml for sg13g2)
+## Unmet (41 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -138,6 +139,10 @@ The extracted view beside the schematic at the same condition (each record names
 | sg13g2 | centroid-first-sg13g2 | - | first | not built | the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
 | sg13g2 | lvs-fingers-first-sg13g2 | - | first | not built | the first design's blocks and its top cell (make KIT=sg13g2 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the comparator's pairs (2 x 3.5 um drawn as 4 x 1.75 um at L 0.26 and 0.39 um), OTA1's nmos L 4.08 um (2 x 9.02 um drawn as 4 x 4.51 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match) |
 | sg13g2 | ota-current-target-sg13g2 | - | lean | target | the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 26.0 uA in all | 23.1223 | 19.0 |  | the matched pairs as a common centroid in x and y (issue 35) need two units per member: SG13G2 OTA2's input pair at Wmin (0.15/1.16 um) became two units (0.30/1.85 um), its gate capacitance against integrator 2's 2.1 fF plate took OTA2's feedback factor from 0.43 to 0.36 and its noise up 1.6 dB, and the plan answered with Cs1 136 -> 172 fF, OTA1's load 178 -> 218 fF and its current for the unity-gain floor 16.3 -> 19.9 uA (before issue 35: 18.9 uA). Next: a Wmin pair drawn as two units in series (one device's W/L and gate area), or integrator 2's plates sized with the pair's capacitance |
+| sg13g2 | switches-lean-sg13g2 | - | first | not built | the lean switch cells (transmission gates on the signal path, one NMOS to the low reference and the top-plate CM node, one PMOS to the high reference, none bootstrapped): Ron over each switch's range and charge injection against the plan's error at the four conditions (tt 27 C, ss 125 C / 90 %, ff -40 C / 90 %, ss -40 C / 90 %), their layouts signed off. Seen before sizing: a TG of 1 / 2 um (n / p) at mid-supply, ss -40 C, 90 % supply measures 1.0 MOhm (SKY130) and 120 kOhm (SG13G2) against switch_ron 10 kOhm, whose limit was derived from the first design's Cs2 | not built |  |  | issue 25 (second part) |
+| sg13g2 | refs-lean-sg13g2 | - | first | not built | the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions | not built |  |  | issue 25 (second part) |
+| sg13g2 | clock-bias-leg-sg13g2 | - | first | not built | the lean clock generator's bias current (records/sg13g2/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block | not built |  |  | issue 27 (the lean modulator assembled) |
+| sg13g2 | clock-switch-mos-target-sg13g2 | - | lean | target | MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator | 55 | 40 |  | fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part) |
 
 ## Modulator runs (transistor level)
 
@@ -164,6 +169,7 @@ PSD of `corner_tt_27C_120_4096_seg` (`python3 -m icicle.datasheet --kit sg13g2` 
 Each record file and the commands that made its records:
 
 - `records/sg13g2/figures/bias_lean.json`: `python3 -m icicle.sim.bias_lean_benches --kit sg13g2 --record`
+- `records/sg13g2/figures/clock_lean.json`: `python3 -m icicle.sim.clock_lean_benches --kit sg13g2`
 - `records/sg13g2/figures/digital.json`: `python3 -m icicle.sim.digital_benches --kit sg13g2`
 - `records/sg13g2/figures/layout_top.json`: `make KIT=sg13g2 top`
 - `records/sg13g2/figures/modulator_corners.json`: `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds ss:125:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:0.9 --n 4096 --segmented`; `python3 -m icicle.sim.modulator_benches --kit sg13g2 --corners --conds tt:27:1 --n 4096 --segmented`

@@ -84,6 +84,7 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.533 V | 0.5894 V | ss 125 C 1.62 V | +0.0564 | 60 | PASS |
 | cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 6.809 mV | sf -40 C 1.62 V | +23.2 | 60 | PASS |
 | bias_current | bias block supply current, its reference current included | schematic | <= 1.5 uA | 1.261 uA | ss 125 C 1.62 V | +0.239 | 3 | PASS |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | schematic | 1 .. 10 ns | 1.198 ns | ss 125 C 1.62 V | +0.198 | 8 | PASS |
 | pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.7896  | tt 27 C 1.8 V | -0.11 | 1 | FAIL (unmet list) |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
@@ -97,7 +98,7 @@ The extracted view beside the schematic at the same condition (each record names
 | ota1_slew | tt 27 C 1.8 V | 23.37 V/us | 16.46 V/us | 0.704 | bbbfb27caf60755d, 334cb2ad49cd7983 |
 | pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.7896  | - | -, 334cb2ad49cd7983 |
 
-## Unmet (36 entries of spec/unmet.yaml for sky130)
+## Unmet (40 entries of spec/unmet.yaml for sky130)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -137,6 +138,10 @@ The extracted view beside the schematic at the same condition (each record names
 | sky130 | lean-pex-gbw-ratio-sky130 | pex_gbw_ratio | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.7896 | 0.9 .. 1.1 |  | the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79. Next: those nets drawn short on the upper metals, or the plan's C_L counting them |
 | sky130 | centroid-first-sky130 | - | first | not built | the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
 | sky130 | lvs-fingers-first-sky130 | - | first | not built | the first design's blocks and its top cell (make KIT=sky130 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the bias block's nfet L 8.85 um (2 x 4.395 um drawn as 6 x 1.465 um), the comparator's pairs (2 x 4.6 um drawn as 4 x 2.3 um at L 0.3 and 0.45 um), OTA1's pfet L 2.01 um (2 x 4.455 um drawn as 6 x 1.485 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match) |
+| sky130 | switches-lean-sky130 | - | first | not built | the lean switch cells (transmission gates on the signal path, one NMOS to the low reference and the top-plate CM node, one PMOS to the high reference, none bootstrapped): Ron over each switch's range and charge injection against the plan's error at the four conditions (tt 27 C, ss 125 C / 90 %, ff -40 C / 90 %, ss -40 C / 90 %), their layouts signed off. Seen before sizing: a TG of 1 / 2 um (n / p) at mid-supply, ss -40 C, 90 % supply measures 1.0 MOhm (SKY130) and 120 kOhm (SG13G2) against switch_ron 10 kOhm, whose limit was derived from the first design's Cs2 | not built |  |  | issue 25 (second part) |
+| sky130 | refs-lean-sky130 | - | first | not built | the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions | not built |  |  | issue 25 (second part) |
+| sky130 | clock-bias-leg-sky130 | - | first | not built | the lean clock generator's bias current (records/sky130/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block | not built |  |  | issue 27 (the lean modulator assembled) |
+| sky130 | clock-switch-mos-target-sky130 | - | lean | target | MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator | 55 | 40 |  | fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part) |
 
 ## Modulator runs (transistor level)
 
@@ -192,6 +197,7 @@ mean difference +4.57 dB (standard error 1.27 dB over 2 cases), limit +-1.5 dB: 
 Each record file and the commands that made its records:
 
 - `records/sky130/figures/bias_lean.json`: `python3 -m icicle.sim.bias_lean_benches --kit sky130 --record`
+- `records/sky130/figures/clock_lean.json`: `python3 -m icicle.sim.clock_lean_benches --kit sky130`
 - `records/sky130/figures/digital.json`: `python3 -m icicle.sim.digital_benches --kit sky130`
 - `records/sky130/figures/layout_top.json`: `make KIT=sky130 top`
 - `records/sky130/figures/modulator_cm.json`: `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ff_-40C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_ss_125C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_162_4096`; `python3 -m icicle.sim.modulator_benches --kit sky130 --cm-error build/sky130/sim/modulator/corner_tt_27C_180_4096`
