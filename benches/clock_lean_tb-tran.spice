@@ -15,7 +15,7 @@ Xld phi1 phi1b phi1e phi2 phi2b phi2e 0 loads
 .control
 * the operating point first (the bias copies settled, the generator in one of its states);
 * the first period brings the generator into step with the clock, the second is measured
-tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+tran {{TSTEP}} {{TSTOP}} 0 {{TSTEP}}
 let hi = {vdd}*0.9
 let mid = {vdd}*0.5
 let lo = {vdd}*0.1

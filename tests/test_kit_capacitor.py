@@ -125,3 +125,17 @@ def test_plate_mismatch_against_monte_carlo(kit, tmp_path):
         wrong = _planted(k, mismatch=float(k.data["capacitor"]["mismatch"]) * f)
         r = ratio * k.cap_mismatch(10.0, 10.0) / wrong.cap_mismatch(10.0, 10.0)
         assert not 0.8 < r < 1.25
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_square_plate_is_the_least_on_the_grid(kit):
+    """Kit.square_plate: a side on the grid whose plate holds at least c, one grid step less
+    holding less; the kit's smallest side below its range, its largest above."""
+    k = kitmod.load(kit)
+    lo, hi = k.plate_sides()
+    for c in (k.cap_value(lo, lo) * 1.5, 9.245e-15, 50e-15, 0.2e-12):
+        s = k.square_plate(c)
+        assert abs(s / k.grid - round(s / k.grid)) < 1e-6, s
+        assert k.cap_value(s, s) >= c > k.cap_value(s - k.grid, s - k.grid), (c, s)
+    assert k.square_plate(0.0) == pytest.approx(lo)
+    assert k.square_plate(10 * k.cap_value(hi, hi)) == pytest.approx(hi)

@@ -241,6 +241,17 @@ class Kit:
             hi = min(hi, math.floor(math.sqrt(float(c["area_max"])) / g + 1e-6) * g)
         return round(lo, 6), round(hi, 6)
 
+    def square_plate(self, c: float) -> float:
+        """Side (um) of the smallest square MIM plate of at least c (F) within the kit's plate
+        range (:meth:`plate_sides`; the largest where none reaches c), snapped up to the grid."""
+        lo, hi = self.plate_sides()
+        if self.cap_value(lo, lo) < c:
+            for _ in range(60):
+                m = (lo + hi) / 2
+                lo, hi = (m, hi) if self.cap_value(m, m) < c else (lo, m)
+            lo = hi
+        return math.ceil(lo / self.grid - 1e-9) * self.grid
+
     def cap_mismatch(self, w: float, l: float) -> float:
         """Local mismatch of one w x l um plate: sigma of dC/C (the kit's mismatch model)."""
         c = self.data["capacitor"]

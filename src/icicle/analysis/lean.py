@@ -869,8 +869,7 @@ def gain_required(d: dict) -> dict:
 def _plate(kit, c: float) -> tuple[float, float]:
     """Square MIM plate of at least c within the kit's plate range, its side snapped up to the
     kit grid: (side um, capacitance F)."""
-    side, _ = _unit_plate(kit, c, kit.plate_sides())
-    side = math.ceil(side / kit.grid - 1e-9) * kit.grid
+    side = kit.square_plate(c)
     return side, kit.cap_value(side, side)
 
 

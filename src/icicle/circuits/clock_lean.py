@@ -41,11 +41,7 @@ D_MODEL = 1.73e-9     # s: the model's delay, the geometric middle of the 1 .. 3
 def plate(kit: Kit, plan: dict) -> float:
     """Side (um) of the square plate on each starved node: the smallest of at least the
     plan's unit capacitance and C_NODE_MIN."""
-    c = max(float(plan["design"]["plate_min"]), C_NODE_MIN)
-    side = kit.plate_sides()[0]
-    while kit.cap_value(side, side) < c - 1e-18:
-        side = round(side + 10 * kit.grid, 6)
-    return side
+    return kit.square_plate(max(float(plan["design"]["plate_min"]), C_NODE_MIN))
 
 
 def model_current(kit: Kit, plan: dict) -> float:

@@ -44,10 +44,6 @@ Pins: vdd vss vrefp vrefn vcm iref clk inp inn bit bitb.
 """
 from __future__ import annotations
 
-import json
-import math
-
-from .. import ROOT
 from ..kit import Kit
 from . import bias as bias_mod
 from . import clockgen as cg

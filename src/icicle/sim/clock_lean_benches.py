@@ -35,33 +35,31 @@ from pathlib import Path
 
 from .. import ROOT
 from .. import kit as kitmod
-from . import measured
 from ..analysis.lean import PlanError, load_plan
 from ..circuits import clock_lean as cl
 from ..circuits.subckt import Subckt
+from . import measured
 from . import ngspice as ng
+from .ota_lean_benches import FS, SHORT, BenchError
 
 BENCH = ROOT / "benches" / "clock_lean_tb-tran.spice"
-FS = 2.56e6
 LOAD_C = 10e-15           # F per phase line: the switch gates it drives and its wiring
 RAIL_TOL = 0.05           # V: no node further outside the rails
 DESIGN = "lean"
 AIM = (1e-9, 3e-9)        # s: the non-overlap window aimed at (inside the spec's 1 .. 10 ns)
 T_STEP = 20e-12           # s: print step and largest internal step of the transient: coarser
-T_MAX = 20e-12            # steps (0.5 ns) moved the intervals by 5-10 % and the rails by 70 mV
+                          # steps (0.5 ns) moved the intervals by 5-10 % and the rails by 70 mV
 CMD = "python3 -m icicle.sim.clock_lean_benches --kit {kit}"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def conditions(kit) -> list[tuple]:
-    """The lean blocks' four conditions: (corner, temp, supply fraction)."""
-    return [("tt", 27.0, 1.0), ("ss", 125.0, 0.9), ("ff", -40.0, 0.9), ("ss", -40.0, 0.9)]
+    """The lean blocks' four conditions: the OTA benches' three (ota_lean_benches.SHORT) and
+    the slow corner cold at the same low supply: (corner, temp, supply fraction)."""
+    lo = next(f for c, _, f in SHORT if c == "ss")
+    return list(SHORT) + [("ss", -40.0, lo)]
 
 
-# (name, ending signal, its edge, level, starting signal, its edge, level): t(start) - t(end)
+# edge -> (the phase that ends, the phase that starts)
 EDGES = {"E21": ("2", "1"), "E12": ("1", "2")}
 
 
@@ -69,14 +67,14 @@ def intervals(e: str, s: str) -> list[tuple]:
     """The intervals of one edge: phase e ends, phase s starts.  (key, (sig, dir, level),
     (sig, dir, level)); the interval is t(second) - t(first)."""
     return [
-        (f"no_late_early_mid", (f"phi{e}", "fall", "mid"), (f"phi{s}e", "rise", "mid")),
-        (f"no_late_early_1090", (f"phi{e}", "fall", "lo"), (f"phi{s}e", "rise", "lo")),
-        (f"no_late_late_mid", (f"phi{e}", "fall", "mid"), (f"phi{s}", "rise", "mid")),
-        (f"no_late_late_1090", (f"phi{e}", "fall", "lo"), (f"phi{s}", "rise", "lo")),
-        (f"no_compl_early_mid", (f"phi{e}b", "rise", "mid"), (f"phi{s}e", "rise", "mid")),
-        (f"no_compl_early_1090", (f"phi{e}b", "rise", "hi"), (f"phi{s}e", "rise", "lo")),
-        (f"lead_mid", (f"phi{e}e", "fall", "mid"), (f"phi{e}", "fall", "mid")),
-        (f"lead_1090", (f"phi{e}e", "fall", "lo"), (f"phi{e}", "fall", "hi")),
+        ("no_late_early_mid", (f"phi{e}", "fall", "mid"), (f"phi{s}e", "rise", "mid")),
+        ("no_late_early_1090", (f"phi{e}", "fall", "lo"), (f"phi{s}e", "rise", "lo")),
+        ("no_late_late_mid", (f"phi{e}", "fall", "mid"), (f"phi{s}", "rise", "mid")),
+        ("no_late_late_1090", (f"phi{e}", "fall", "lo"), (f"phi{s}", "rise", "lo")),
+        ("no_compl_early_mid", (f"phi{e}b", "rise", "mid"), (f"phi{s}e", "rise", "mid")),
+        ("no_compl_early_1090", (f"phi{e}b", "rise", "hi"), (f"phi{s}e", "rise", "lo")),
+        ("lead_mid", (f"phi{e}e", "fall", "mid"), (f"phi{e}", "fall", "mid")),
+        ("lead_1090", (f"phi{e}e", "fall", "lo"), (f"phi{e}", "fall", "hi")),
     ]
 
 
@@ -86,7 +84,7 @@ def _nodes(s: Subckt, path: str = "xdut") -> list[str]:
     out = []
     for d in s.devices:
         for n in d.nodes:
-            if n not in s.ports and n not in ("0",):
+            if n not in s.ports and n != "0":
                 out.append(f"{path}.{n}")
     for d in s.devices:
         if d.kind == "sub":
@@ -98,9 +96,7 @@ def _nodes(s: Subckt, path: str = "xdut") -> list[str]:
 def dut(kit, plan: dict, text: str | None = None) -> str:
     """dut.inc: the generator (or `text`, a generator's netlist text simulated in its place:
     a copy a test edited) and the phase-line loads (its hash goes with every record)."""
-    side = kit.plate_sides()[0]
-    while kit.cap_value(side, side) < LOAD_C:
-        side = round(side + kit.grid * 10, 6)
+    side = kit.square_plate(LOAD_C)
     lines = ["phi1", "phi1b", "phi1e", "phi2", "phi2b", "phi2e"]
     loads = Subckt(kit, "loads", lines + ["vss"], comment="phase-line loads (kit capacitors)")
     for n in lines:
@@ -109,7 +105,7 @@ def dut(kit, plan: dict, text: str | None = None) -> str:
 
 
 def job(kit, plan: dict, cond, i_bias: float, tag: str = "", text: str | None = None,
-        t_step: float = T_STEP, t_max: float = T_MAX) -> tuple:
+        t_step: float = T_STEP) -> tuple:
     c, t, f = cond
     vdd = kit.supply * f
     T = 1 / FS
@@ -134,8 +130,7 @@ def job(kit, plan: dict, cond, i_bias: float, tag: str = "", text: str | None = 
                   bench=BENCH, kit=kit, corner=c, temp=t,
                   params={"vdd": f"{vdd:.6g}", "fs": f"{FS:.6g}", "ibias": f"{i_bias:.6g}"},
                   includes={"dut.inc": dut(kit, plan, text)},
-                  subs={"TSTEP": f"{t_step:.3g}", "TMAX": f"{t_max:.3g}", "TSTOP": f"{2 * T:.6g}",
-                        "T0": f"{t0:.6g}",
+                  subs={"TSTEP": f"{t_step:.3g}", "TSTOP": f"{2 * T:.6g}", "T0": f"{t0:.6g}",
                         "MEAS": "\n".join(meas), "RAILS": "\n".join(rails)}), nodes
 
 

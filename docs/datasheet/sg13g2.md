@@ -84,7 +84,7 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2362 V | fs 125 C 1.08 V | -0.0138 | 60 | FAIL (unmet list) |
 | cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 11.54 mV | ff 125 C 1.2 V | +18.5 | 60 | PASS |
 | bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.615 uA | ff -40 C 1.08 V | +0.385 | 3 | PASS |
-| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | schematic | 1 .. 10 ns | 1.032 ns | ff -40 C 1.08 V | +0.0318 | 8 | PASS |
+| clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | schematic | 1 .. 10 ns | 1.03 ns | ff -40 C 1.08 V | +0.0304 | 8 | PASS |
 | pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9291  | tt 27 C 1.2 V | +0.0291 | 1 | PASS |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
