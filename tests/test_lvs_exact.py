@@ -13,6 +13,22 @@ generated schematic netlist, the layout left as drawn:
   by name) and the port-order check fails naming both; a parent that instances the block by
   position (its layout: the block's cell with the parent's pins on the block's) passes its own
   LVS with the unplanted block and fails it with the swapped one.
+* cap_step: one CMFB sense plate (ccsa) one grid step wider; cap_pair_step: ccsa one step
+  wider and ccsb one step narrower (the total per model equal). Each fails netgen's property
+  comparison naming the plate(s), in the property the kit's setup compares for the MIM cell
+  (read from the kit's setup file: SG13G2's compares cap_cmim by an area and a perimeter
+  derived from w and l, which it deletes, so the project setup tightens area there; SKY130's
+  keeps W and L), the finger census, and every other flow of the kit (IHP's run_lvs: an
+  unmatched net); not the port order. The kit's netgen setup alone (1 %) passes all of them.
+  The plates are on their own nets here; where netgen merges parallel plates (area added),
+  a +-1 step pair on them is left to the census (a case of two plates in parallel).
+* w_offgrid: Xtail's W times 1.01, off the grid: `python3 -m icicle.signoff lvs` and the
+  library's lvs() refuse it in one line naming the device and the grid before any tool runs
+  (nothing written), and so does the block layout entry given those sizes.
+
+The project setup counts only the cells whose size properties it tightened, and names each
+cell where the kit's setup deleted w and l and what it tightened instead; a sized device's cell
+with nothing left to tighten is an error, not a count.
 
 A gate that cannot run fails: no netgen report, a report without its final result, the
 project setup's mark missing from netgen's log, a cell without shapes, a schematic without
@@ -21,6 +37,8 @@ the cell, a garbled patch.
 from __future__ import annotations
 
 import importlib
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -47,6 +65,7 @@ FAULTS = Path(__file__).parent / "faults" / "lvs"
 BUILD = ROOT / "build" / "test_lvs_exact"
 # the device(s) each size plant touches, as netgen names them in its property errors
 PLANTED = {"w_step": ["sw1an"], "l_step": ["in_a"], "pair_step": ["src_y_a", "src_y_b"]}
+CAP_PLANTED = {"cap_step": ["ccsa"], "cap_pair_step": ["ccsa", "ccsb"]}
 _BLK: dict = {}
 
 
@@ -88,7 +107,8 @@ def _check(rep, name):
 def test_every_planted_patch_is_marked():
     files = sorted(FAULTS.glob("*.patch"))
     assert {f.name for f in files} == {f"{k}-{CELL}-{p}.patch" for k in KITS
-                                       for p in list(PLANTED) + ["port_swap"]}
+                                       for p in list(PLANTED) + list(CAP_PLANTED)
+                                       + ["port_swap", "w_offgrid"]}
     for f in files:
         assert f.read_text().splitlines()[0].startswith(patches.MARK), f
 
@@ -126,16 +146,18 @@ def test_size_plant_fails(kit, plant):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_kit_setup_alone_misses_the_pair_step(kit):
-    """The kit's own netgen setup (1 % on W) finds no property error in pair_step: the
-    project setup is what catches it."""
-    rep = _lvs(kit, "pair_step")
+@pytest.mark.parametrize("plant", ["pair_step", "cap_step", "cap_pair_step"])
+def test_kit_setup_alone_misses_the_pair_step(kit, plant):
+    """The kit's own netgen setup (1 % on W, on SG13G2's plates 1 % on area and perimeter)
+    finds no property error in pair_step, cap_step or cap_pair_step: the project setup is
+    what catches them."""
+    rep = _lvs(kit, plant)
     ng = _check(rep, "netgen")
     k = kitmod.load(kit)
-    flow = next(f for f in L.config(k)["lvs"] if f["tool"] == "magic-netgen")
+    flow = _netgen_flow(k)
     wd = ng.report.parent
     out = wd / "kit_setup.out"
-    sch = _schematic(kit, "pair_step")
+    sch = _schematic(kit, plant)
     subprocess.run([tool("netgen"), "-batch", "lvs", f"{ng.netlist} {CELL}", f"{sch} {CELL}",
                     str(kit_file(k, flow["setup"], "netgen setup")), str(out)],
                    cwd=wd, capture_output=True, text=True, check=False)
@@ -143,6 +165,129 @@ def test_kit_setup_alone_misses_the_pair_step(kit):
     assert "Final result" in text
     assert "Property errors were found" not in text
     assert L.parse_netgen(text, CELL) == []
+
+
+def _netgen_flow(k) -> dict:
+    return next(f for f in L.config(k)["lvs"] if f["tool"] == "magic-netgen")
+
+
+def _kit_setup(k) -> Path:
+    return kit_file(k, _netgen_flow(k)["setup"], "netgen setup")
+
+
+def _deletes_wl(k, model: str) -> bool:
+    """Whether the kit's netgen setup file deletes w and l of `model` (the first `delete` line
+    after the model is listed): the kit's own file says what netgen compares."""
+    text = _kit_setup(k).read_text()
+    i = text.index(f"lappend devices {model}\n")
+    line = next(ln for ln in text[i:].splitlines() if " delete " in ln)
+    return {"w", "l"} <= set(line.split("delete", 1)[1].split())
+
+
+def _cap_model(k) -> str:
+    return k.data["capacitor"]["model"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("plant", sorted(CAP_PLANTED))
+def test_cap_plant_fails(kit, plant):
+    """Which check caught each plate plant: netgen's property comparison (the property the
+    kit's setup compares for the MIM cell, tightened by the project setup), the finger
+    census, and every other flow of the kit; never the port order."""
+    rep = _lvs(kit, plant)
+    k = kitmod.load(kit)
+    caught = {c.name for c in rep.checks if not c.passed}
+    flows = {f["name"] for f in L.config(k)["lvs"]}
+    assert caught == flows | {L.SIZES}, rep.summary()
+    ng = _check(rep, "netgen")
+    props = [p for p in ng.problems if p.startswith("property errors")]
+    assert props, rep.summary()
+    prop = "area" if _deletes_wl(k, _cap_model(k)) else "w"
+    for dev in CAP_PLANTED[plant]:
+        assert f"{_cap_model(k)}:{dev}: {prop} circuit1" in props[0], rep.summary()
+    sz = _check(rep, L.SIZES)
+    assert all(p.startswith("sizes differ") and _cap_model(k) in p for p in sz.problems), \
+        rep.summary()
+    log = (ng.report.parent / "netgen.log").read_text()
+    assert L.setup_problems(log) == [], log[-2000:]
+
+
+def _netgen(k, lay: str, sch: str, setup: Path, d: Path) -> tuple[str, str]:
+    """netgen of two netlist texts (cell top) with a setup file: (report, log)."""
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "lay.spice").write_text(lay)
+    (d / "sch.spice").write_text(sch)
+    p = subprocess.run([tool("netgen"), "-batch", "lvs", "lay.spice top", "sch.spice top",
+                        str(setup), "out.txt"], cwd=d, capture_output=True, text=True)
+    assert (d / "out.txt").is_file(), p.stdout[-2000:] + p.stderr[-2000:]
+    return (d / "out.txt").read_text(), p.stdout + p.stderr
+
+
+def _plates(k, sides) -> str:
+    """A cell `top` of plates, each (p, n, w) with the kit's smallest square plate's l."""
+    lo, _ = k.plate_sides()
+    return (".subckt top a b c\n" + "\n".join(
+        k.cap(f"c{i}", p, n, w=w, l=lo) for i, (p, n, w) in enumerate(sides))
+        + "\n.ends top\n")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_parallel_plate_pair_is_left_to_the_census(kit, tmp_path):
+    """Two plates in parallel, one a grid step wider and one a step narrower in the
+    schematic (the totals equal): where the kit's setup compares the plates by added area
+    (w and l deleted, SG13G2), netgen merges them and cannot see the pair even with the
+    project setup; where it keeps W (SKY130) netgen fails it. The census fails it on both."""
+    k = kitmod.load(kit)
+    lo, g = k.plate_sides()[0] + 2 * k.grid, k.grid
+    lay = _plates(k, [("a", "b", lo), ("a", "b", lo), ("b", "c", lo)])
+    sch = _plates(k, [("a", "b", lo + g), ("a", "b", lo - g), ("b", "c", lo)])
+    setup = L.exact_setup(_kit_setup(k), L.exact_tolerances(sch, "top", k.length_scale, g),
+                          {_cap_model(k)}, tmp_path / "exact_setup.tcl")
+    report, log = _netgen(k, lay, sch, setup, tmp_path / "ng")
+    assert L.setup_problems(log) == [], log[-2000:]
+    merged = _deletes_wl(k, _cap_model(k))
+    assert (L.parse_netgen(report, "top") == []) == merged, report[-3000:]
+    diff = L.compare_census(L.census(lay, "top", k.length_scale, g),
+                            L.census(sch, "top", k.length_scale, g), g)
+    assert len(diff) == 3 and all(_cap_model(k) in d for d in diff), diff
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_setup_counts_only_what_it_tightened(kit, tmp_path):
+    """The mark's count on a cell of one MOSFET and one plate: with the kit's setup, both
+    device cells of both circuits (4), and a line for the plate's cell where the kit's setup
+    deleted w and l, naming area among what was tightened instead; with a setup that also
+    deletes what the kit compares in their place, the plate's cells are not counted (2) and
+    the flow fails naming the cell."""
+    k = kitmod.load(kit)
+    cap = _cap_model(k)
+    lo, _ = k.plate_sides()
+    net = (".subckt top a b c\n" + k.mos("m1", "nmos", "a", "b", "c", "c", w=1.0, l=k.lmin)
+           + "\n" + k.cap("c1", "a", "b", w=lo, l=lo) + "\n.ends top\n")
+    models = {m for m, _, _ in L.census(net, "top", k.length_scale, k.grid)}
+    assert len(models) == 2 and cap in models
+    tols = L.exact_tolerances(net, "top", k.length_scale, k.grid)
+    setup = L.exact_setup(_kit_setup(k), tols, models, tmp_path / "exact.tcl")
+    _, log = _netgen(k, net, net, setup, tmp_path / "kit")
+    assert L.setup_problems(log) == [], log[-2000:]
+    assert f"{L.EXACT_MARK}: tolerance {tols['w']:.6g} on 4 cells" in log, log[-2000:]
+    deleted = [ln for ln in log.splitlines() if "w, l deleted" in ln]
+    if _deletes_wl(k, cap):
+        assert len(deleted) == 2 and all(cap in ln and "area" in ln.split("tightened")[1]
+                                         for ln in deleted), deleted
+    else:
+        assert deleted == [], deleted
+    # a kit setup that leaves the plate nothing to compare: not counted, and an error
+    bare = tmp_path / "bare_setup.tcl"
+    bare.write_text(f"source {{{_kit_setup(k)}}}\n" + "".join(
+        f"catch {{property \"{c} {cap}\" delete {key}}}\n"
+        for c in ("-circuit1", "-circuit2") for key in L.SIZE_KEYS))
+    setup = L.exact_setup(bare, tols, models, tmp_path / "exact_bare.tcl")
+    _, log = _netgen(k, net, net, setup, tmp_path / "bare")
+    assert f"{L.EXACT_MARK}: tolerance {tols['w']:.6g} on 2 cells" in log, log[-2000:]
+    probs = L.setup_problems(log)
+    assert len(probs) == 2 and all(f"error: {cap}: the kit's setup left no size property"
+                                   in p for p in probs), probs
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -204,6 +349,69 @@ def test_parent_by_position(kit):
     assert not ng.passed, bad.summary()
     text = " ".join(ng.problems)
     assert "pin mismatch" in text and "vbsy" in text and "vbcy" in text, bad.summary()
+
+
+# ------------------------------------------------------------------------------ off the grid
+def _offgrid(kit: str) -> str:
+    _, spice, _ = _block(kit)
+    return patches.apply(FAULTS / f"{kit}-{CELL}-w_offgrid.patch", spice)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_off_grid_schematic_fails_in_one_line(kit, tmp_path):
+    """python3 -m icicle.signoff lvs with Xtail's W off the grid: exit 2, one line in the
+    CLI's form naming the device, its model and the kit's grid, before any tool runs and
+    without writing (its work folder is not made); the library's lvs() refuses it alike
+    (SignoffError) before any flow makes its folder."""
+    gds, _, ports = _block(kit)
+    k = kitmod.load(kit)
+    text = _offgrid(kit)
+    model = next(ln for ln in text.splitlines() if ln.startswith("Xtail ")).split()[5]
+    sch = tmp_path / f"{CELL}.spice"
+    sch.write_text(text)
+    wd = tmp_path / "wd"
+    p = subprocess.run([sys.executable, "-m", "icicle.signoff", "lvs", "--kit", kit, "--gds",
+                        str(gds), "--cell", CELL, "--spice", str(sch), "--ports",
+                        ",".join(ports), "--workdir", str(wd)], cwd=ROOT,
+                       env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
+                       capture_output=True, text=True)
+    lines = p.stderr.strip().splitlines()
+    assert p.returncode == 2 and len(lines) == 1 and not p.stdout.strip(), p.stdout + p.stderr
+    says = f"Xtail ({model}): W per finger="
+    grid = f"is off the {k.grid:g} um grid"
+    assert lines[0].startswith(f"python3 -m icicle.signoff: error: --spice {sch}: {says}"), \
+        lines[0]
+    assert lines[0].endswith(grid), lines[0]
+    assert not wd.exists()
+    with pytest.raises(SignoffError, match=re.escape(says) + ".*" + re.escape(grid)):
+        lvs(kit, gds, CELL, sch, wd, ports=ports)
+    assert not wd.exists()
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_off_grid_block_sizes_fail_in_one_line(kit, tmp_path, monkeypatch, capsys):
+    """The block's devices as the off-grid text states them (read back by subckt.read, the
+    benches' texts= form) handed to the layout: the builder refuses them (ValueError naming
+    the device and the grid) before drawing, and the block layout entry (python3 -m
+    icicle.layout.blocks) exits 2 with that one line before its output folder is made."""
+    from icicle.circuits.subckt import read
+    from icicle.layout.blocks import __main__ as blocks_main
+    k = kitmod.load(kit)
+    bad = read(k, _offgrid(kit), CELL, like=B.subckt(kit, CELL))
+    says = f"{CELL}.tail ("
+    grid = f"is off the kit's {k.grid:g} um grid"
+    with pytest.raises(ValueError, match=re.escape(says) + ".*" + re.escape(grid)):
+        B.layout(kit, bad, **B.LEAN_BLOCKS[CELL][1])
+    monkeypatch.setitem(B.LEAN_BLOCKS, CELL, (lambda _k: bad, B.LEAN_BLOCKS[CELL][1]))
+    out = tmp_path / "blocks"
+    with pytest.raises(SystemExit) as e:
+        blocks_main.main(["--kit", kit, "--design", "lean", "--blocks", CELL, "--out",
+                          str(out), "--no-check", "--doc", ""])
+    cap = capsys.readouterr()
+    lines = cap.err.strip().splitlines()
+    assert e.value.code == 2 and len(lines) == 1 and not cap.out.strip(), cap.out + cap.err
+    assert f"error: kit {kit}: {says}" in lines[0] and lines[0].endswith(grid), lines[0]
+    assert not out.exists()
 
 
 # ------------------------------------------------------------------------------ can't run

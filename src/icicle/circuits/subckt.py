@@ -97,6 +97,25 @@ class Subckt:
         emit(self)
         return "\n".join(out)
 
+    def off_grid(self) -> list[str]:
+        """Devices of this subcircuit and of its children whose size, as the netlist line
+        states it (:meth:`Kit.as_written`), is off the kit's grid: a MOSFET's W per finger or
+        L, a plate's or a diode's W or L. None can be drawn as sized, and LVS compares the
+        drawn size exactly. One message per size, naming the device and the grid."""
+        k, out = self.kit, []
+        for d in self.devices:
+            if d.kind == "sub":
+                continue
+            nf = d.nf if d.kind in ("nmos", "pmos") else 1
+            for what, v in ((f"W{' per finger' if nf > 1 else ''}", k.as_written(d.w) / nf),
+                            ("L", k.as_written(d.l))):
+                if abs(v / k.grid - round(v / k.grid)) > 1e-6:
+                    out.append(f"{self.name}.{d.name} ({d.kind}): {what}={v:.6g} um is off "
+                               f"the kit's {k.grid:g} um grid")
+        for c in self.children:
+            out += [p for p in c.off_grid() if p not in out]
+        return out
+
     def matched(self) -> dict[str, list[Device]]:
         g: dict[str, list[Device]] = {}
         for d in self.devices:

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import SignoffError, antenna, drc, lvs, pex
 from .config import step_tools, tool
+from .lvs import schematic_problem
 
 
 def main(argv=None) -> int:
@@ -46,6 +47,9 @@ def main(argv=None) -> int:
                 ap.error("lvs needs --spice (the schematic netlist)")
             if not a.ports:
                 ap.error("lvs needs --ports (the cell's declared port order)")
+            bad = schematic_problem(a.kit, a.spice, a.cell)   # a size off the grid: before
+            if bad:                                            # any tool runs, one line
+                ap.error(f"--spice {a.spice}: {bad}")
             r = lvs(a.kit, a.gds, a.cell, a.spice, wd / "lvs",
                     ports=[p for p in a.ports.split(",") if p])
             print(r.summary())

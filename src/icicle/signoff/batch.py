@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from . import drc, lvs
-from .lvs import subckt_ports
+from .lvs import schematic_problem, subckt_ports
 
 
 def has_devices(spice: Path) -> bool:
@@ -35,6 +35,12 @@ def main(argv=None) -> int:
     if not gdss:
         print(f"no GDS in {d}", file=sys.stderr)
         return 2
+    if "lvs" in steps:              # a schematic LVS cannot use: one line, before any tool
+        for g in gdss:
+            sp = g.with_suffix(".spice")
+            bad = has_devices(sp) and schematic_problem(a.kit, sp, g.stem)
+            if bad:
+                ap.error(f"{sp}: {bad}")
     rows, fail, t00 = [], False, time.monotonic()
     for g in gdss:
         c = g.stem

@@ -6,15 +6,22 @@ sizes match (no property errors), and no project cell is treated as a black box.
 Sizes are compared exactly, per device, on the kit's grid, two ways:
 
 * **netgen, per device, exactly:** the magic-netgen flow runs netgen with a project setup file
-  (:func:`exact_setup`) that sources the kit's setup and then tightens every device's W and L
-  tolerance from the kit's 1 % to below one grid step of the largest size in the schematic.
-  netgen matches each layout device to its schematic device by connectivity (parallel
-  devices on the same nets merged, their W added, as the kit's setup says), so a device one
-  grid step wide of its twin is a property error even where the totals per model are equal.
+  (:func:`exact_setup`) that sources the kit's setup and then tightens, on every sized
+  device's cell, the size properties the kit's setup leaves it from the kit's 1 % to below
+  one grid step of the largest value in the schematic: W and L, or what the kit compares in
+  their place (SG13G2's setup compares cap_cmim by an area and a perimeter derived from w
+  and l, and deletes w and l). netgen matches each layout device to its schematic device by
+  connectivity (parallel devices on the same nets merged, their W or area added, as the
+  kit's setup says), so a device one grid step wide of its twin is a property error even
+  where the totals per model are equal. Plates merged in parallel by added area hide a
+  +-1 step pair among them: the census below holds those.
 * **the finger census** (:func:`census`, check SIZES): per device model, exact L and exact W
   per finger, the number of fingers in the extracted netlist equals the schematic's (W / nf
   per finger, times nf x m). It holds the multiplicity, which netgen's parallel merge folds
   into W: two fingers of W/2 for one of W fail here.
+
+A schematic with a size off the kit's grid (:func:`schematic_problem`) is refused before any
+flow runs.
 
 And the port order (check PORTS, :func:`port_order`): the schematic's `.subckt` line lists the
 ports in the block's declared order (the order its parent connects by). Pins are matched by
@@ -106,7 +113,10 @@ def parse_netgen(text: str, cell: str) -> list[str]:
     if "Circuits match uniquely." not in text.split("Final result")[-1] and not any(
             "Circuits match uniquely" in f for f in finals[-1:]):
         problems.append(f"circuits do not match uniquely ({finals[-1].strip()})")
-    if "Property errors were found" in text:
+    # netgen states property errors in its final result, or, where the final result is
+    # another failure (a pin match after resolving symmetries by property), before it
+    if re.search(r"Property errors were found|match uniquely with property errors|"
+                 r"cells had property errors", text):
         props = []
         for m in re.finditer(r"^(\S+) vs\. (\S+):\n((?:\s+.+\n)+)", text, re.M):
             for line in m.group(3).strip().splitlines():
@@ -138,49 +148,100 @@ def parse_netgen(text: str, cell: str) -> list[str]:
     return problems
 
 
-def exact_tolerance(sch_text: str, cell: str, length_scale: float, grid: float) -> float:
-    """The relative W / L tolerance netgen is given: below one grid step of the largest size
-    netgen can compare (the sum of every W and L of the schematic's cell bounds any merged
-    device): grid / (4 x that sum). Float rounding of a sum of sizes (~1e-16) stays far
-    below it."""
-    tot = 0.0
+# netgen properties the project setup tightens on a sized device's cell, where the kit's setup
+# leaves them: the sizes, or what the kit compares in their place (an area and a perimeter
+# derived from w and l, which it then deletes; netgen 1.5.321 with the perimeter at 1e-6 did
+# not tell plates of 1 x 4 and 2 x 2 um apart: the area is what compares). Perimeter keys
+# both ways kits spell them.
+SIZE_KEYS = ("w", "l", "area", "perimeter", "perim")
+
+
+def exact_tolerances(sch_text: str, cell: str, length_scale: float, grid: float) -> dict:
+    """The relative tolerance netgen is given per size property (:data:`SIZE_KEYS`): below
+    the least change of the largest value netgen can compare. Sizes on the grid are multiples
+    of one grid step g (W, L), plate areas of g^2, perimeters of 2 g; the schematic cell's sum
+    of every W and L (of every W x L) bounds any merged device's: W, L and perimeter get
+    g / (4 x sum of W and L), area g^2 / (4 x sum of W x L). Float rounding of a sum of
+    sizes (~1e-16) stays far below them."""
+    n_wl = n_area = 0
     for (model, steps, wsteps), n in census(sch_text, cell, length_scale, grid).items():
-        tot += n * (wsteps + steps) * grid
-    if tot <= 0:
+        n_wl += n * (wsteps + steps)
+        n_area += n * wsteps * steps
+    if n_wl <= 0:
         raise CensusError(f"no sized device in .subckt {cell}")
-    return grid / (4 * tot)
+    t = 1 / (4 * n_wl)
+    return {"w": t, "l": t, "perimeter": t, "perim": t, "area": 1 / (4 * n_area)}
 
 
-def exact_setup(kit_setup: Path, tol: float, out: Path) -> Path:
-    """A netgen setup file: the kit's setup (sourced as is), then the W and L tolerance of
-    every cell of both circuits set to `tol` (relative). It prints EXACT_MARK with the
-    number of cells it tightened, and an error line for a cell it could not; the flow
-    fails without the mark or with such a line."""
-    out.write_text(
-        "# Project setup: the kit's netgen setup, then W and L compared exactly (see\n"
-        "# icicle.signoff.lvs: the tolerance is below one grid step of the largest size).\n"
-        f"source {{{kit_setup}}}\n"
-        "set icicle_n 0\n"
-        "foreach icicle_c [list {-circuit1} {-circuit2}] {\n"
-        "  foreach icicle_d [cells list -all $icicle_c] {\n"
-        f"    if {{[catch {{property \"$icicle_c $icicle_d\" tolerance {{w {tol:.6g}}} "
-        f"{{l {tol:.6g}}}}} err]}} {{\n"
-        f"      puts \"{EXACT_MARK} error: $icicle_d: $err\"\n"
-        "    } else { incr icicle_n }\n"
-        "  }\n"
-        "}\n"
-        f"puts \"{EXACT_MARK}: tolerance {tol:.6g} on $icicle_n cells\"\n")
+def exact_tolerance(sch_text: str, cell: str, length_scale: float, grid: float) -> float:
+    """The W / L tolerance of :func:`exact_tolerances`: grid / (4 x the sum of every W and
+    L of the schematic's cell)."""
+    return exact_tolerances(sch_text, cell, length_scale, grid)["w"]
+
+
+def exact_setup(kit_setup: Path, tols: dict, models, out: Path) -> Path:
+    """A netgen setup file: the kit's setup (sourced as is), then, on each cell of both
+    circuits that is one of `models` (the schematic's sized device models; other cells keep
+    the kit's setup), each size property (:data:`SIZE_KEYS`) the kit's setup left on it
+    tightened to its tolerance in `tols` (relative). Where the kit's setup deleted w or l, a
+    line names the cell and what was tightened in their place; a cell with none left is an
+    error line and is not counted. It prints EXACT_MARK with the number of cells it
+    tightened; the flow fails without the mark or with an error line."""
+    out.write_text(_SETUP.format(
+        setup=kit_setup, mark=EXACT_MARK, keys=" ".join(SIZE_KEYS),
+        tols=" ".join(f"{k} {tols[k]:.6g}" for k in SIZE_KEYS), tol=f"{tols['w']:.6g}",
+        area=f"{tols['area']:.6g}", models=" ".join(sorted({str(m).lower() for m in models}))))
     return out
+
+
+_SETUP = """\
+# Project setup: the kit's netgen setup, then every size property it compares made exact
+# (see icicle.signoff.lvs: below one grid step of the largest value).
+source {{{setup}}}
+array set icicle_tol {{{tols}}}
+set icicle_models {{{models}}}
+set icicle_n 0
+foreach icicle_c [list {{-circuit1}} {{-circuit2}}] {{
+  foreach icicle_d [cells list -all $icicle_c] {{
+    if {{[lsearch -exact $icicle_models [string tolower $icicle_d]] < 0}} continue
+    if {{[catch {{property "$icicle_c $icicle_d"}} icicle_p]}} {{
+      puts "{mark} error: $icicle_d: $icicle_p"
+      continue
+    }}
+    set icicle_have {{}}
+    foreach icicle_k $icicle_p {{ lappend icicle_have [string tolower [lindex $icicle_k 0]] }}
+    set icicle_done {{}}
+    foreach icicle_k {{{keys}}} {{
+      if {{[lsearch -exact $icicle_have $icicle_k] < 0}} continue
+      set icicle_t [list $icicle_k $icicle_tol($icicle_k)]
+      if {{[catch {{property "$icicle_c $icicle_d" tolerance $icicle_t}} err]}} {{
+        puts "{mark} error: $icicle_d: $icicle_k: $err"
+      }} else {{ lappend icicle_done $icicle_k }}
+    }}
+    if {{$icicle_done eq {{}}}} {{
+      puts "{mark} error: $icicle_d: the kit's setup left no size property (it keeps: $icicle_have)"
+      continue
+    }}
+    incr icicle_n
+    if {{[lsearch -exact $icicle_done w] < 0 || [lsearch -exact $icicle_done l] < 0}} {{
+      puts "{mark}: $icicle_c $icicle_d: w, l deleted by the kit's setup; tightened $icicle_done"
+    }}
+  }}
+}}
+puts "{mark}: tolerance {tol} on $icicle_n cells (area {area})"
+"""
 
 
 def _netgen_flow(kit: Kit, flow: dict, gds: Path, cell: str, sch: Path, wd: Path) -> LvsCheck:
     kit_setup = kit_file(kit, flow["setup"], "netgen setup file")
     exe = tool("netgen")
     try:
-        tol = exact_tolerance(sch.read_text(errors="replace"), cell, kit.length_scale, kit.grid)
+        text = sch.read_text(errors="replace")
+        tols = exact_tolerances(text, cell, kit.length_scale, kit.grid)
+        models = {m for m, _, _ in census(text, cell, kit.length_scale, kit.grid)}
     except CensusError as e:
         raise SignoffError(f"schematic {sch}: {e}") from None
-    setup = exact_setup(kit_setup, tol, wd / "exact_setup.tcl")
+    setup = exact_setup(kit_setup, tols, models, wd / "exact_setup.tcl")
     ext, t_ext = extract(kit, flow["rcfile"], gds, cell, wd / "extract", "lvs",
                          label=f"LVS {kit.name} {flow['name']} extract ({cell})")
     report = wd / "netgen.out"
@@ -492,6 +553,18 @@ def port_check(sch: Path, cell: str, declared) -> LvsCheck:
     return LvsCheck(PORTS, not problems, problems, time.monotonic() - t0, sch)
 
 
+def schematic_problem(kit: Kit | str, sch, cell: str) -> str | None:
+    """What makes a schematic unusable for LVS of `cell`, in one line, or None: no .subckt
+    `cell`, or a size the census cannot read, e.g. off the kit's grid (it names the device
+    and the grid). Checked before any flow runs."""
+    k = kit_of(kit)
+    try:
+        census(Path(sch).read_text(errors="replace"), cell, k.length_scale, k.grid)
+    except CensusError as e:
+        return str(e)
+    return None
+
+
 _RUNNERS = {"magic-netgen": _netgen_flow, "kit-script": _script_flow}
 
 
@@ -508,6 +581,9 @@ def lvs(kit: Kit | str, gds, cell: str, schematic_spice, workdir, *, ports) -> L
             raise SignoffError(f"{what} not found: {p}")
     if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", sch.read_text(), re.I | re.M):
         raise SignoffError(f"schematic {sch} defines no .subckt {cell}")
+    bad = schematic_problem(k, sch, cell)
+    if bad:                     # before any flow runs
+        raise SignoffError(f"schematic {sch}: {bad}")
     if isinstance(ports, str) or not ports:
         raise SignoffError(f"LVS of {cell} needs the block's declared port order (a list)")
     flows = config(k).get("lvs") or []

@@ -8,7 +8,6 @@ timings) also goes to docs/layout/<kit>-lean-blocks.txt unless --doc says otherw
 none)."""
 from __future__ import annotations
 
-import sys
 from pathlib import Path
 
 import yaml
@@ -39,9 +38,8 @@ def main(argv=None):
     names = [b for b in (a.blocks or ",".join(DESIGNS[a.design])).split(",") if b]
     try:
         built = build_kit(a.kit, out, names, png=a.png)
-    except ValueError as e:          # a device the generator cannot draw as sized
-        print(f"kit {a.kit}: {e}", file=sys.stderr)
-        return 2
+    except ValueError as e:          # a size off the grid, a device the generator cannot draw
+        ap.error(f"kit {a.kit}: {e}")
     if a.no_check:
         for r in built.values():
             print(f"{r['cell']:14s} {r['area_um2']:10.1f} um2  {r['gds']}")

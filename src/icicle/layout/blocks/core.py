@@ -342,6 +342,7 @@ def compose(kit_or_tech, s: Subckt, row_width: float = 20.0, pairs=(),
     left to the sign-off, which then fails)."""
     from .compact import RouteFail, build_compact
     t = kit_or_tech if isinstance(kit_or_tech, Tech) else Tech(kit_or_tech)
+    grid_check(s)
     # every size as the netlist line states it (the netlist rounds a size to its printed
     # digits: the layout draws what is simulated and what LVS compares)
     k = t.kit
@@ -396,6 +397,16 @@ def finish(b):
     _strip_texts(b.cell)
     b.flatten()
     return b
+
+
+def grid_check(s: Subckt) -> None:
+    """ValueError (one line: the first device off the grid and the grid, how many more) where
+    a size of `s` is off the kit's grid (:meth:`Subckt.off_grid`): before anything is
+    drawn."""
+    bad = s.off_grid()
+    if bad:
+        raise ValueError(bad[0] + (f" (and {len(bad) - 1} more sizes off the grid)"
+                                   if len(bad) > 1 else ""))
 
 
 def build(kit_or_tech, s: Subckt, **opts) -> tuple:

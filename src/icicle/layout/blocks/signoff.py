@@ -9,7 +9,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import BLOCKS, block, flatten
+from . import BLOCKS, _entry, build, flatten, subckt
+from .core import grid_check
 from ..tech import Tech
 
 GROUP_CELL = "ICICLE_BLOCKS"
@@ -17,17 +18,23 @@ GAP_UM = 20.0
 
 
 def build_kit(kit: str, out: Path, names=None, png: str | None = None) -> dict:
+    """Draw the named blocks (default: BLOCKS) into `out`. Every block's sizes are held to
+    the kit's grid first (:func:`.core.grid_check`, ValueError): a size off it fails before
+    anything is drawn or written."""
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     t = Tech(kit)
+    subs = {name: subckt(t.kit, name) for name in names or list(BLOCKS)}
+    for s in subs.values():
+        grid_check(s)
+    out.mkdir(parents=True, exist_ok=True)
     res = {}
     lyg = kdb.Layout()
     lyg.dbu = t.dbu
     top = lyg.create_cell(GROUP_CELL)
     x = 0.0
-    for name in names or list(BLOCKS):
+    for name, s in subs.items():
         t0 = time.monotonic()
-        b, spice, s = block(kit, name)
+        b, spice = build(Tech(kit), s, **_entry(name)[1])
         dt = time.monotonic() - t0
         gds, sp = out / f"{s.name}.gds", out / f"{s.name}.spice"
         b.ly.write(str(gds))
