@@ -14,8 +14,9 @@ Iref vdd iref {iref}
 Vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
 Vip inp{{NSFX}} 0 sin({vdd/2} {amp/2} {fin} {tdel})
 Vin inn{{NSFX}} 0 sin({vdd/2} {-amp/2} {fin} {tdel})
-* noise run only: kT/C and OTA noise of integrator 1 as white PWL sources (noise.inc) in series
-* with each input pin (modulator_benches.noise_sources, noise_pwl); otherwise the transient is noiseless
+* noise run only: kT/C and OTA noise of integrator 1 as seeded white PWL sources (noise.inc), each
+* input pin the sum of its input source and its sequence (modulator_benches.noise_sources,
+* noise_pwl); otherwise the transient is noiseless
 {{NOISE}}
 {{OPTIONS}}
 Xdut vdd 0 vrefp vrefn vcm iref clk inp inn bit bitb {{DUT}}

@@ -4,7 +4,7 @@
 * budget's Cs1 (subckt cs: ports t b).  Output: the noise density of v(b,t), the voltage the
 * top switch freezes on Cs, and its integral (kT/C for a pure RC loop, whatever the Ron).
 * The noise input is Vl, a 0 V source in series with the loop where the transient bench puts
-* its trnoise: inoise is the equivalent series density the trnoise must have.  The same source
+* its noise source: inoise is the equivalent series density that source must have.  The same source
 * measures the loop's resistance Re(Z) (AC): at Vds = 0 the switches are in thermal
 * equilibrium, so Nyquist fixes the density at 4kT Re(Z) whatever the device model says.
 * .noise linearises at the DC op, where the bootstrap capacitor has no DC path (its charge is

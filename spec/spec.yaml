@@ -153,7 +153,7 @@ rows:
    from: "the model stands in for the transistor level in system simulation: within the 1.5 dB that one N 16384 SNDR estimate resolves"}
 - {id: ktc_match, figure: "sampled variance of integrator 1's sampling network over kT/Cs1",
    unit: "", kind: range, required: null, limit: [0.9, 1.1], kit: all,
-   conditions: "tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %)",
+   conditions: "tt 27 C, transient with a seeded noise source sized from .noise, >= 4500 samples (sd <= 2 %)",
    corners: [tt], from: "the noise run's sources are sized from kT/C: 10 % is 0.4 dB of in-band noise"}
 # ---- the lean plan's noise rows (issue 14; measured by the modulator runs of issue 17) --------
 - {id: sndr_noiseless, figure: SNDR of the transistor-level transient without noise sources,

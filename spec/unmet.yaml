@@ -35,13 +35,13 @@ entries:
 - {id: sndr-90pct-corners-sg13g2, kit: sg13g2, row: sndr_90pct, status: corners, condition: "no committed record at these corner tokens", corners: [ff, sf, fs], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: current-corners-sg13g2, kit: sg13g2, row: current, status: corners, condition: "no committed record at these corner tokens", corners: [ss, ff, sf, fs, -40, 125], closes: "issue 17 (lean modulator; corners in CI), the signoff issue"}
 - {id: sndr-noiseless-sky130, kit: sky130, row: sndr_noiseless, status: "no record", condition: "transistor transient without noise sources, tt nominal, -3 dBFS", measured: "not built", closes: "issue 17 (lean modulator at transistor level)"}
-- {id: noise-floor-sky130, kit: sky130, row: noise_floor, status: "no record", condition: "noise run less the noiseless run, tt nominal, N 16384", measured: "not built", closes: "issue 17 (lean modulator with trnoise sources)"}
+- {id: noise-floor-sky130, kit: sky130, row: noise_floor, status: "no record", condition: "noise run less the noiseless run, tt nominal, N 16384", measured: "not built", closes: "issue 17 (lean modulator with seeded noise sources)"}
 - {id: sndr-noiseless-sg13g2, kit: sg13g2, row: sndr_noiseless, status: "no record", condition: "transistor transient without noise sources, tt nominal, -3 dBFS", measured: "not built", closes: "issue 17 (lean modulator at transistor level)"}
-- {id: noise-floor-sg13g2, kit: sg13g2, row: noise_floor, status: "no record", condition: "noise run less the noiseless run, tt nominal, N 16384", measured: "not built", closes: "issue 17 (lean modulator with trnoise sources)"}
+- {id: noise-floor-sg13g2, kit: sg13g2, row: noise_floor, status: "no record", condition: "noise run less the noiseless run, tt nominal, N 16384", measured: "not built", closes: "issue 17 (lean modulator with seeded noise sources)"}
 - {id: va-match-sg13g2, kit: sg13g2, row: va_match, status: "no record", condition: "no transistor case exported for sg13g2", measured: "not built", closes: "issue 17 (SG13G2 runs of the lean modulator, exported as cases)"}
-- {id: ktc-match-sky130, kit: sky130, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check", closes: "issue 17 (noise sources sized against .noise within 10 %)"}
-- {id: ktc-match-sg13g2, kit: sg13g2, row: ktc_match, status: "no record", condition: "tt 27 C, >= 4500 samples", measured: "0.986, then 0.879 at N 440 (sd 6.7 %): not resolved", closes: "issue 17 (noise sources sized against .noise within 10 %)"}
-- {id: sndr-noise-sky130, kit: sky130, status: "not built", condition: "SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply", measured: "not built", probe: {match: {id: sndr_peak, noise: trnoise}}, closes: "issue 17"}
+- {id: ktc-match-sky130, kit: sky130, row: ktc_match, status: fail, condition: "tt 27 C, 4544 samples (8 seeded runs, seeds 7..14; sd of the pooled ratio 0.018), python3 -m icicle.sim.noise_benches --kit sky130", measured: 0.8964, closes: "the lean modulator's noise runs (issue 44): the source is sized from 4kT R_loop while the loop capacitance is 6 % above Cs1 (switch parasitics, c_loop 51.3 fF against 48.3 fF) and the held source reads up to 2.5 % low: 0.92-0.94 expected, 0.896 measured, within one sd of the limit; edges of tau/4 read 0.858"}
+- {id: noise-repeat-modulator-sg13g2, kit: sg13g2, status: "not built", condition: "the modulator's noise run (modulator_tb-tran.spice with its seeded input sequences) run twice, tests/test_noise_repeats.py", measured: "not built: the first design's SG13G2 continuous transient aborts at clock 21 of 40 (timestep too small, node iref) and a noise run cannot be segmented; SKY130's runs twice with the same samples", probe: {test: test_sg13g2_modulator_noise_run_repeats}, closes: "the lean modulator (issue 27), its noise runs (issue 44)"}
+- {id: sndr-noise-sky130, kit: sky130, status: "not built", condition: "SNDR with kT/C and OTA noise (seeded PWL sources) at tt nominal and 90 % supply", measured: "not built", probe: {match: {id: sndr_peak, noise: pwl}}, closes: "issue 17"}
 - {id: sndr-ci-sky130, kit: sky130, status: "not built", condition: "a transistor-level modulator short form in CI (SNDR with noise, current)", measured: "not built", probe: {test: test_modulator_short_form_in_ci}, closes: "issue 17"}
 - {id: sndr-pex-sky130, kit: sky130, status: "not built", condition: "post-layout SNDR and current (extracted top cell)", measured: "not built", probe: {match: {id: sndr_peak, view: post-layout*}}, closes: "issue 17, then the signoff issue"}
 - {id: mc30-sky130, kit: sky130, status: "not built", condition: "30-run Monte Carlo of SNDR at 90 % supply", measured: "not built", probe: {match: {id: sndr_90pct, form: mc}}, closes: "the signoff issue after issue 17"}
@@ -54,7 +54,7 @@ entries:
 - {id: phase2-order3-sky130, kit: sky130, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
 - {id: phase2-osr-sky130, kit: sky130, status: "not built", condition: "phase 2: lower-OSR variant", measured: "not built", probe: {test: test_variant_low_osr}, closes: "phase 2"}
 - {id: phase2-3level-sky130, kit: sky130, status: "not built", condition: "phase 2: 3-level quantiser variant", measured: "not built", probe: {test: test_variant_three_level}, closes: "phase 2"}
-- {id: sndr-noise-sg13g2, kit: sg13g2, status: "not built", condition: "SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply", measured: "not built", probe: {match: {id: sndr_peak, noise: trnoise}}, closes: "issue 17"}
+- {id: sndr-noise-sg13g2, kit: sg13g2, status: "not built", condition: "SNDR with kT/C and OTA noise (seeded PWL sources) at tt nominal and 90 % supply", measured: "not built", probe: {match: {id: sndr_peak, noise: pwl}}, closes: "issue 17"}
 - {id: sndr-ci-sg13g2, kit: sg13g2, status: "not built", condition: "a transistor-level modulator short form in CI (SNDR with noise, current)", measured: "not built", probe: {test: test_modulator_short_form_in_ci}, closes: "issue 17"}
 - {id: sndr-pex-sg13g2, kit: sg13g2, status: "not built", condition: "post-layout SNDR and current (extracted top cell)", measured: "not built", probe: {match: {id: sndr_peak, view: post-layout*}}, closes: "issue 17, then the signoff issue"}
 - {id: mc30-sg13g2, kit: sg13g2, status: "not built", condition: "30-run Monte Carlo of SNDR at 90 % supply", measured: "not built", probe: {match: {id: sndr_90pct, form: mc}}, closes: "the signoff issue after issue 17"}

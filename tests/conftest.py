@@ -10,6 +10,9 @@ sys.path.insert(0, str(ROOT / "src"))
 # a folder of this test run (subprocesses inherit it). Tests that read the committed records
 # name measured.COMMITTED explicitly.
 os.environ["ICICLE_RECORDS"] = tempfile.mkdtemp(prefix="icicle-records-")
+# Every deck the ngspice runner prepares in this run is listed here (icicle.sim.ngspice,
+# DECK_LOG); tests/test_run_end.py scans them all once every other test has run.
+os.environ["ICICLE_DECK_LOG"] = str(Path(tempfile.mkdtemp(prefix="icicle-decks-")) / "decks.txt")
 
 import pytest  # noqa: E402
 
@@ -28,3 +31,12 @@ def tt_fits(tmp_path_factory):
                                              write_json=False)
         return _FITS[kit]
     return get
+
+
+END_OF_RUN = "test_run_end.py"
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The end-of-run checks (tests/test_run_end.py) run after every other test: they read
+    what the run wrote."""
+    items.sort(key=lambda it: it.path.name == END_OF_RUN)

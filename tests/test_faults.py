@@ -32,7 +32,10 @@ PLANTED = {
        for k in _KITS for p, t in (("w_step", "test_size_plant_fails"),
                                    ("l_step", "test_size_plant_fails"),
                                    ("pair_step", "test_size_plant_fails"),
-                                   ("port_swap", "test_port_swap_fails_naming_both_ports"))},
+                                   ("port_swap", "test_port_swap_fails_naming_both_ports"),
+                                   ("cap_step", "test_cap_plant_fails"),
+                                   ("cap_pair_step", "test_cap_plant_fails"),
+                                   ("w_offgrid", "test_off_grid_schematic_fails_in_one_line"))},
     **{f"digital/{k}-{b}-{f}.patch": "test_comparator.py::test_planted_fault_fails"
        for k in _KITS for b, f in (("comparator", "pair_small"), ("clockgen", "no_delay"),
                                    ("switch", "switch_min"))},
@@ -40,6 +43,7 @@ PLANTED = {
     **{f"clock/{k}-clock_lean-strong_copy.patch": "test_clock_lean.py::test_planted_strong_copies_fail"
        for k in _KITS},
     "noise/sg13g2-network-cs_double.patch": "test_noise.py::test_ktc_planted_fault",
+    "noise/sky130-network-cs_double.patch": "test_noise.py::test_ktc_planted_fault",
     "ota_lean/sky130-ota1_lean-l_in.patch":
         "test_ota_lean.py::test_lengthened_input_pair_fails_the_op_check",
     **{f"ota_lean/{k}-bias_lean-starved_tail.patch":

@@ -66,7 +66,7 @@ def test_planted_copy_changes_only_its_lines(kit, plant):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_noise_run_sources(kit, tmp_path):
-    """The noise run's trnoise sources follow Cs1 as drawn (kT/C as analysis/dsm.py) and
+    """The noise run's seeded PWL sources follow Cs1 as drawn (kT/C as analysis/dsm.py) and
     exist only when asked for; a segmented run refuses them (it would repeat the sequence)."""
     import math
     from icicle import kit as kitmod
@@ -82,8 +82,12 @@ def test_noise_run_sources(kit, tmp_path):
     quiet = ng.prepare(mb.job(k, b, "q"), tmp_path / "q").read_text()
     loud = ng.prepare(mb.job(k, b, "l", noise=True), tmp_path / "l").read_text()
     assert ".include noise.inc" not in quiet and ".include noise.inc" in loud
-    inc = (tmp_path / "l" / "noise.inc").read_text().splitlines()
-    assert [x.split()[:3] for x in inc] == [["Vnp", "inp", "inp_s"], ["Vnn", "inn", "inn_s"]]
+    inc = [x for x in (tmp_path / "l" / "noise.inc").read_text().splitlines()
+           if not x.startswith("*")]
+    # grounded sequences, each pin their sum with the bench's input source
+    assert [x.split()[:3] for x in inc] == [["Vnp", "np", "0"], ["Binp", "inp", "0"],
+                                            ["Vnn", "nn", "0"], ["Binn", "inn", "0"]]
+    assert inc[1].split()[3] == "V=v(inp_s)+v(np)" and inc[3].split()[3] == "V=v(inn_s)+v(nn)"
     v = np.array([float(x) for x in inc[0].split("pwl(")[1].rstrip(")").split()[3::2]])
     assert abs(v.std() / nz["rms_pin"] - 1) < 0.05       # 4130 values: std error ~1 %
     with pytest.raises(ValueError):

@@ -18,11 +18,12 @@ FAULTS_DIR = Path(__file__).parent / "faults" / "noise"
 # planted-fault runs: fewer samples suffice (the faults move the variance x2 / x1/2, against
 # a relative std sqrt(2/N) = 14 % at N = 8 x 15)
 N_PER_FAULT = nb.N_SKIP + 15
+KITS = ["sky130", "sg13g2"]
 
 # fault: (patch file, what it patches, the line before, the line after)
 PLANTED = {
     "formula": ("noise_benches-formula.patch", "source",
-                "    rms = math.sqrt(S / (2 * dt))", "    rms = math.sqrt(S / dt)"),
+                "    return math.sqrt(S / (2 * dt)), dt", "    return math.sqrt(S / dt), dt"),
     "cs_double": ("{kit}-network-cs_double.patch", "network", "m=1", "m=2"),
 }
 
@@ -45,18 +46,17 @@ def _load_copy(path: Path, monkeypatch):
     return mod
 
 
-# The fault-free match (row ktc_match, 10 %) is not resolved in a CI-sized run (N 440: sd
-# 6.7 %; sky130 read 0.840, sg13g2 0.986 then 0.879): it stands on the unmet list until a run
-# of >= 4500 samples records it. The planted faults move the variance x2 / x1/2 and are seen
-# at any N.
-# on the kit whose fault-free run matches (a fault must move a matching run out of 10 %)
-@pytest.mark.parametrize("kit", ["sg13g2"])
+# The fault-free match (row ktc_match, 10 %) is the record of a >= 4500-sample run
+# (records/<kit>/figures/sampling_ktc.json, `python3 -m icicle.sim.noise_benches --kit K`). The
+# planted faults move the variance x2 / x1/2: one seeded transient of 8 copies x 15 samples
+# (sd sqrt(2/120) = 13 %) sees them; the seed is fixed, so the run is the same every time.
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("fault", sorted(PLANTED))
 def test_ktc_planted_fault(kit, fault, tmp_path, monkeypatch):
     pfile, target, before, after = PLANTED[fault]
     patch = FAULTS_DIR / pfile.format(kit=kit)
     kw = dict(workers=2, root=tmp_path / "run", record=False, verbose=False,
-              n_per=N_PER_FAULT)
+              n_per=N_PER_FAULT, runs=1)
     if target == "source":
         orig = Path(nb.__file__).read_text()
         planted = patches.apply(patch, orig)
@@ -72,7 +72,8 @@ def test_ktc_planted_fault(kit, fault, tmp_path, monkeypatch):
             and ch[0][1] == ch[0][0][:-len(before)] + after, ch
         r = nb.run_kit(kit, (27.0,), text=planted, **kw)[0]
     print(f"{kit} {fault}: ratio {r['ratio']:.3f}, |ratio - 1| {r['dev_pct']:.1f} % "
-          f"(tolerance {nb.TOL * 100:g} %)")
+          f"(tolerance {nb.TOL * 100:g} %), seed {r['seeds']}, {r['n']} samples, sd "
+          f"sqrt(2/N) {r['rel_std']:.3f}")
     assert r["dev_pct"] > nb.TOL * 100, nb.table([r])
 
 

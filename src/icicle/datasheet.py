@@ -100,8 +100,8 @@ def runs_section(kit_name: str, assets: Path) -> list[str]:
     L = ["", "## Modulator runs (transistor level)", "",
          "Every run the records cite: its bitstream (one bit per line) and conditions are "
          f"`records/{kit_name}/bitstreams/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma "
-         "spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 "
-         "noise as bench sources at the input pins; otherwise the transient is noiseless "
+         "spread of one estimate (in-band noise bins of N). Noise 'pwl': kT/C and OTA1 "
+         "noise as seeded bench sources at the input pins; otherwise the transient is noiseless "
          "(quantisation, distortion and settling only). 'netlist' is the hash of the netlist "
          "simulated.", "",
          "| run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock "
@@ -118,7 +118,7 @@ def runs_section(kit_name: str, assets: Path) -> list[str]:
         seg = f" (segmented, {seg['restarts']} restarts)" if isinstance(seg, dict) else ""
         L.append(f"| {d['tag']} | {d.get('view', 'schematic')} | {d['corner']} | "
                  f"{d['temp']:g} C | {d['supply']:.3g} V | "
-                 f"{'trnoise' if isinstance(nz, dict) else 'none'} | {d.get('fault') or '-'} | "
+                 f"{'pwl' if isinstance(nz, dict) else 'none'} | {d.get('fault') or '-'} | "
                  f"{d['n']} | {d['sndr']:.1f} dB (+-{d['confidence']['sndr_std_db']:.1f}) | "
                  f"{d['itotal_uA']:.1f} uA | {f'{ms:.0f}' if ms else 'n/a'}{seg} | "
                  f"{figs.get(d['tag'] + '.bits', '-')} |")

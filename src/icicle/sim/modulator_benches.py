@@ -51,6 +51,11 @@ STEP = 10e-9            # tran max step (convergence shown by step_check)
 N_SHORT = 4096
 # simulator options of every modulator run (docs/performance.md: measured for speed and SNDR)
 OPTIONS = ".option klu"   # KLU: 2.25x less CPU per cycle than Sparse 1.3 on SKY130 (same points)
+# a noise run's: Sparse 1.3. With KLU the first design's transient crawled once the noise
+# sequences were at its input pins (about 0.5 ns of simulated time per second after the supply
+# ramp, on both kits, with the sequences zeroed too); on Sparse it runs as the noiseless bench
+# (2 us from rest: SKY130 769 time points against 757, SG13G2 782 against 778)
+NOISE_OPTIONS = "* Sparse 1.3, ngspice's default solver (a noise run: with KLU it crawls)"
 AMP_SHORT = -3.0        # dBFS
 _BUDGETS: dict = {}
 
@@ -87,14 +92,15 @@ def confidence(res: dict) -> dict:
 
 
 def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
-        step=STEP, seed=1, f_in=None, options: str = OPTIONS, bench: Path = BENCH,
+        step=STEP, seed=1, f_in=None, options: str | None = None, bench: Path = BENCH,
         build_kw: dict | None = None, check_n: bool = True, pex: str | None = None,
         noise: bool = False):
     """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench);
     check_n: refuse an N whose record the SNDR analyser cannot use (off for runs that only
-    measure current or compare bit patterns); pex: 'C' or 'RC' runs the extracted top cell
+    measure current or compare bit patterns); options: the simulator's option lines (default
+    OPTIONS, NOISE_OPTIONS with noise); pex: 'C' or 'RC' runs the extracted top cell
     (build/<kit>/top/pex, `make pex`) in place of the schematic subcircuit; noise: the
-    bench's trnoise sources at the input pins (noise_sources), seeded by `seed`."""
+    bench's noise sources at the input pins (noise_sources, noise_pwl), seeded by `seed`."""
     if pex:
         if build_kw:
             raise ValueError("a post-layout run takes the extracted netlist as it is "
@@ -119,6 +125,8 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
     tstop = total / FS
     vdd = vfrac * kit.supply
     nz = noise_sources(b, temp) if noise else None
+    if options is None:
+        options = NOISE_OPTIONS if nz else OPTIONS
     if noise and bench != BENCH:
         raise ValueError(f"{tag}: noise sources exist in {BENCH.name} only (a segmented run "
                          "would repeat each segment's noise sequence)")
@@ -140,7 +148,7 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
 
 
 def noise_sources(b: dict, temp: float) -> dict:
-    """Input-referred noise of integrator 1 per sample, as one trnoise per input pin.
+    """Input-referred noise of integrator 1 per sample, as one seeded source per input pin.
 
     Cs1 samples the input in phi1 and the reference in phi2, on both sides: the differential
     sampled variance is 4 kT / Cs1 (the same expression as analysis/dsm.py and the Verilog-A
@@ -167,17 +175,21 @@ NOISE_PHASE = 0.25    # noise breakpoints a quarter period after the clock edges
 
 def noise_pwl(rms: float, n: int, seed: int, t_clk: float = 1 / FS,
               phase: float = NOISE_PHASE) -> str:
-    """Two independent white sequences (one value per clock, linear in between: what trnoise
-    draws) as PWL sources in series with the input pins; their points sit at (k + phase) T.
-    trnoise itself puts its points on multiples of T, on the clock edges, and the transient
-    aborted there ('timestep too small' at 2 T on SKY130, all three noise runs)."""
+    """Two independent white sequences (one value per clock, linear in between) drawn here with
+    a fixed seed, as grounded PWL sources; each input pin is the bench's input source plus its
+    sequence (a B source: v(inp) = v(inp_s) + v(np)). Their points sit at (k + phase) T.
+    The simulator's trnoise cannot be seeded in this ngspice build (icicle.sim.seeding), and
+    it puts its points on multiples of T, on the clock edges, where the transient aborted
+    ('timestep too small' at 2 T on SKY130, all three noise runs). A noise run takes
+    NOISE_OPTIONS (Sparse): with KLU it crawls (docs/performance.md)."""
     rng = np.random.default_rng(seed)
     t = (np.arange(n) + phase) * t_clk
-    out = []
-    for name, pin in (("Vnp", "inp"), ("Vnn", "inn")):
+    out = [f"* input noise: two white sequences of numpy default_rng(seed={seed}), rms {rms:.6g} V"]
+    for name, node, pin in (("Vnp", "np", "inp"), ("Vnn", "nn", "inn")):
         v = rng.standard_normal(n) * rms
         pts = " ".join(f"{a:.9g} {b:.6g}" for a, b in zip(np.r_[0.0, t], np.r_[v[0], v]))
-        out.append(f"{name} {pin} {pin}_s pwl({pts})")
+        out.append(f"{name} {node} 0 pwl({pts})")
+        out.append(f"B{pin} {pin} 0 V=v({pin}_s)+v({node})")
     return "\n".join(out) + "\n"
 
 
@@ -405,7 +417,7 @@ def _rec(info, id_, value, unit, form):
          "n": info["n"], "amp_dbfs": info["amp_dbfs"], "view": info.get("view", "schematic"),
          "sndr_std_db": info["confidence"]["sndr_std_db"], "bits": info["tag"] + ".bits"}
     if isinstance(info.get("noise"), dict):
-        r["noise"] = "trnoise"
+        r["noise"] = "pwl"          # seeded white sequences at the input pins (noise_pwl)
     return r
 
 
@@ -448,7 +460,7 @@ def record_runs(kit_name: str, bench: str, infos: list[dict], recs: list[dict]) 
 
 
 def short(kit_name: str, n: int = N_SHORT, record: bool = True,
-          workers: int | None = None, step: float = STEP, options: str = OPTIONS,
+          workers: int | None = None, step: float = STEP, options: str | None = None,
           tag_suffix: str = "", noise: bool = False) -> dict:
     """One transistor-level run (tt 27 C, nominal supply, AMP_SHORT): sndr_peak, current."""
     kit = kitmod.load(kit_name)
@@ -754,11 +766,12 @@ def main(argv=None):
     ap.add_argument("--bench", action="store_true",
                     help="ms per clock (one thread) and model load time, N clocks (default 60)")
     ap.add_argument("--noise", action="store_true",
-                    help="kT/C + OTA noise as trnoise at the input pins (short form only)")
+                    help="kT/C + OTA noise as seeded PWL sources at the input pins (short form only)")
     ap.add_argument("--pex", choices=("C", "RC"),
                     help="with --corners: the extracted top cell (make top pex) instead")
     ap.add_argument("--step", type=float, default=STEP)
-    ap.add_argument("--options", default=OPTIONS, help="simulator option line(s), ';'-separated")
+    ap.add_argument("--options", help="simulator option line(s), ';'-separated (default: "
+                    f"'{OPTIONS}', a noise run Sparse)")
     ap.add_argument("--tag", default="", help="suffix of the run tag")
     ap.add_argument("--corners", action="store_true",
                     help="short-form run at the extreme corners and 90 %% supply (CORNERS)")
@@ -773,6 +786,7 @@ def main(argv=None):
                     help="analyse and record a finished run folder instead of simulating")
     a = ap.parse_args(argv)
     cli.need("ngspice")                        # before any work: one line
+    opts = a.options.replace(";", "\n") if a.options else None
     # bad input fails here, before any work (one line: icicle.cli.run)
     if a.n is not None and not (a.bench or a.split or a.step_check):
         usable_n(a.n)
@@ -793,11 +807,11 @@ def main(argv=None):
     if a.reanalyse:
         print(json.dumps(reanalyse(Path(a.reanalyse)), indent=1))
     elif a.corners:
-        print(json.dumps(corners(a.kit, a.n or N_SHORT, options=a.options.replace(";", "\n"),
+        print(json.dumps(corners(a.kit, a.n or N_SHORT, options=opts or OPTIONS,
                                  conds=conds, segmented=a.segmented, pex=a.pex), indent=1,
                          default=str))
     elif a.split:
-        print(json.dumps(split(a.kit, a.n or 300, options=a.options.replace(";", "\n")), indent=1))
+        print(json.dumps(split(a.kit, a.n or 300, options=opts or OPTIONS), indent=1))
     elif a.step_check:
         print(json.dumps(step_check(a.kit, a.n or 300, a.step), indent=1))
     elif a.full:
@@ -805,7 +819,7 @@ def main(argv=None):
         print(json.dumps(out["summary"], indent=1), "\nDR", out["dr_db"])
     else:
         out = short(a.kit, a.n or N_SHORT, step=a.step,
-                    options=a.options.replace(";", "\n"), tag_suffix=a.tag, noise=a.noise)
+                    options=opts, tag_suffix=a.tag, noise=a.noise)
         i = out["info"]
         print(json.dumps({k: v for k, v in i.items() if k != "states"}, indent=1))
         print("states", json.dumps(i["states"]))

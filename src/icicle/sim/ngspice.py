@@ -23,6 +23,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kit import Kit
+from . import seeding
+
+DECK_LOG = "ICICLE_DECK_LOG"     # a file that collects the path of every deck prepared
 
 # Lines of ngspice's output that mean the run is not to be trusted.
 _FATAL = [
@@ -83,26 +86,42 @@ def ngspice_bin() -> str:
 
 
 def prepare(job: Job, workdir: Path) -> Path:
-    workdir.mkdir(parents=True, exist_ok=True)
+    """The run folder of `job`: deck, models.inc, its includes and .spiceinit. A deck with a
+    random source this ngspice build does not seed (icicle.sim.seeding) is refused before
+    anything is written."""
     deck = job.bench.read_text()
     for k, v in job.subs.items():
         deck = deck.replace("{{" + k + "}}", str(v))
     left = re.findall(r"\{\{(\w+)\}\}", deck)
     if left:
         raise SimError(f"{job.bench.name}: unfilled fields {sorted(set(left))}")
-    (workdir / "deck.spice").write_text(deck)
     kit = job.kit
     inc = [f"* models for kit {kit.name}, corner {job.corner}, T = {job.temp} C"]
     inc += kit.model_lines(job.corner, job.mismatch)
     inc.append(f".temp {job.temp}")
     inc += [f".param {k}={v}" for k, v in job.params.items()]
-    (workdir / "models.inc").write_text("\n".join(inc) + "\n")
-    for fname, text in job.includes.items():
+    files = {"deck.spice": deck, "models.inc": "\n".join(inc) + "\n", **job.includes}
+    bad = seeding.problems(files, job.mismatch)
+    if bad:
+        raise SimError(f"{job.bench.name}: unseeded random source: {bad[0]}"
+                       + (f" (and {len(bad) - 1} more)" if len(bad) > 1 else ""))
+    workdir.mkdir(parents=True, exist_ok=True)
+    for fname, text in files.items():
         (workdir / fname).write_text(text)
+    _log_deck(workdir / "deck.spice", job)
     init = kit.spiceinit().read_text()
     # several ngspice processes run at once: one thread each, else 10x slower (toolchain notes)
     (workdir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     return workdir / "deck.spice"
+
+
+def _log_deck(deck: Path, job: Job) -> None:
+    """Append the deck's path, its mismatch flag and its bench to the file $ICICLE_DECK_LOG
+    names, if set (the test run sets it: tests/test_run_end.py scans every deck it wrote)."""
+    log = os.environ.get(DECK_LOG)
+    if log:
+        with open(log, "a") as f:
+            f.write(f"{deck}\t{int(job.mismatch)}\t{job.bench.name}\n")
 
 
 def check_log(job: Job, log: str, rc: int, where: Path) -> None:

@@ -160,12 +160,12 @@ def sample_bits(bit_txt: Path, n: int, fs: float, vth: float) -> np.ndarray:
     return np.where(np.interp(ts, t, v) > vth, 1.0, -1.0)
 
 
-def run(kit_name: str, p: dict, workdir: Path, amp_dbfs: float = -2.0, n: int = 8192,
+def job(kit_name: str, p: dict, name: str, amp_dbfs: float = -2.0, n: int = 8192,
         seed: int = 1, osdi: Path | None = None, f_target: float | None = None,
-        osr: int = 128) -> dict:
-    """Run the Verilog-A model on ngspice: bitstream, SNDR (sndr.analyse) and timing."""
+        osr: int = 128) -> ngspice.Job:
+    """The Verilog-A model's bench (benches/dsm_va_tb-tran.spice) as a runner job; its
+    conditions in job.meta (f_in, fs, f_bw, vdd, n, amp_dbfs)."""
     kit = kitmod.load(kit_name)
-    workdir = Path(workdir)
     osdi = compile_va(osdi or ROOT / "build" / kit_name / "veriloga" / "dsm2.osdi")
     v = p["values"]
     fs = v.get("fs", 2.56e6)
@@ -178,8 +178,20 @@ def run(kit_name: str, p: dict, workdir: Path, amp_dbfs: float = -2.0, n: int = 
             "VDD": f"{vdd:.6g}", "VREF": f"{p['vref']:.9g}", "AMP": f"{amp:.9g}",
             "FIN": f"{f_in:.12g}", "FS": f"{fs:.12g}",
             "TSTOP": f"{(n + 1) * tclk:.12g}", "TSTEP": f"{tclk / 4:.12g}"}
-    job = ngspice.Job(name=workdir.name, bench=BENCH, kit=kit, subs=subs)
-    res = ngspice.run(job, workdir)
+    j = ngspice.Job(name=name, bench=BENCH, kit=kit, subs=subs)
+    j.meta = {"f_in": f_in, "fs": fs, "f_bw": f_bw, "vdd": vdd, "n": n, "amp_dbfs": amp_dbfs}
+    return j
+
+
+def run(kit_name: str, p: dict, workdir: Path, amp_dbfs: float = -2.0, n: int = 8192,
+        seed: int = 1, osdi: Path | None = None, f_target: float | None = None,
+        osr: int = 128) -> dict:
+    """Run the Verilog-A model on ngspice: bitstream, SNDR (sndr.analyse) and timing."""
+    workdir = Path(workdir)
+    job_ = job(kit_name, p, workdir.name, amp_dbfs, n, seed, osdi, f_target, osr)
+    m = job_.meta
+    f_in, fs, f_bw, vdd = m["f_in"], m["fs"], m["f_bw"], m["vdd"]
+    res = ngspice.run(job_, workdir)
     bits = sample_bits(workdir / "bit.txt", n, fs, vdd / 2)
     r = analyse(bits, fs, f_bw, f_in=f_in)
     tt = res.values.get("trantime")

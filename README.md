@@ -77,6 +77,20 @@ every other; tests never write there. Figures of planted copies are to be kept a
 and the unmet check requires each of its records to fail its row); no command records one yet,
 so no kit has that folder.
 
+## Noise that repeats
+
+Every random number a bench draws comes from a seed the simulator honours, so the same deck
+gives the same samples on every run (`icicle.sim.seeding`): the kT/C bench's sources are
+`trrandom` under `.option seed=N` (this ngspice build does not seed `trnoise`), the
+modulator's noise run takes PWL sequences drawn in Python with a fixed seed, the Monte Carlo
+benches `setseed N` and redraw every sample with `mc_source`, the Verilog-A model takes its
+seed as a parameter. The ngspice runner refuses a deck with a random source this build cannot
+seed, or one the deck leaves unseeded, before it writes anything;
+`tests/test_noise_repeats.py` runs each such bench's short form twice in two run folders and
+requires the same samples, byte for byte; `tests/test_run_end.py`, after every other test,
+reads every deck the test run wrote again and holds each bench that draws random numbers to
+that list.
+
 ## Planted faults
 
 A planted fault is a file under `tests/faults/` (a patch, or for the layout a script), never a
@@ -111,13 +125,19 @@ drc|antenna|lvs|pex`):
   netlist (physical only: the benches simulate the circuit without it; the extracted views
   carry it). Never on the OTA inputs.
 - **LVS exact per device and by port order:** the kit's flows (SG13G2 also IHP's
-  `run_lvs.py`), netgen run with a project setup that sources the kit's and tightens every
-  device's W and L tolerance from 1 % to below one grid step of the largest size (netgen
-  matches each device by connectivity, parallel copies merged), the finger census (per model,
-  L and W per finger: the number of fingers, so the multiplicity too), and the schematic's
-  `.subckt` port order held against the block's declared order (a parent connects by
-  position; every flow matches pins by name). Planted copies: `tests/faults/lvs/`,
-  `tests/test_lvs_exact.py`.
+  `run_lvs.py`), netgen run with a project setup that sources the kit's and tightens the size
+  properties the kit's setup compares on every sized device from 1 % to below one grid step
+  of the largest value: W and L, or what the kit compares in their place (SG13G2's `cap_cmim`:
+  an area and a perimeter derived from w and l, which it deletes). Its log line counts only
+  the cells it tightened and names each one whose W and L were deleted; a sized device with
+  nothing left to tighten fails. netgen matches each device by connectivity, parallel copies
+  merged; the finger census (per model, L and W per finger: the number of fingers, so the
+  multiplicity too, and a +-1 step pair of plates netgen merges by added area); and the
+  schematic's `.subckt` port order held against the block's declared order (a parent
+  connects by position; every flow matches pins by name). Planted copies:
+  `tests/faults/lvs/`, `tests/test_lvs_exact.py`. A size off the kit's grid, in a schematic
+  handed to LVS or in a block's devices, fails in one line naming the device and the grid
+  before any tool runs.
 
 Bad input fails in one line (`<command>: error: ...`, exit 2) before any simulation or drawing
 and leaves `build/` and `records/` untouched (`icicle.cli`, `tests/test_cli.py`): an unknown
@@ -144,7 +164,7 @@ Single steps (outputs under `build/<kit>/`):
 | `make KIT=sky130 top lef pex` | the same in one run (records the area row), LEF, extraction (C and RC) |
 | `make KIT=sky130 sim-pex` | post-layout SNDR and current, tt at nominal and 90 % supply |
 | `python3 -m icicle.sim.modulator_benches --kit K --cm-error RUN_DIR...` | in-situ integrator CM (cmfb_error) of finished continuous runs (every `--corners` run records it) |
-| `python3 -m icicle.sim.modulator_benches --kit K --noise` | run with kT/C + OTA noise (trnoise at the input pins) |
+| `python3 -m icicle.sim.modulator_benches --kit K --noise` | run with kT/C + OTA noise (seeded PWL sources at the input pins) |
 | `python3 -m icicle.views.va_vs_transistor --kit K` | Verilog-A model vs the exported transistor runs |
 | `make KIT=sky130 netlist` | modulator netlist (`build/<kit>/modulator/`) and its facts (`records/<kit>/netlist.json`) |
 | `make KIT=sky130 datasheet` | `docs/datasheet/<kit>.md` from the committed records alone |

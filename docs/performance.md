@@ -392,21 +392,32 @@ Speed on this machine (8 cores, load 11-14), 132 clocks each, sky130 tt 1.8 V
 
 ## Noise in the transient (modulator_benches --noise)
 
-The transient has no device noise of its own. A noise run adds two `trnoise` sources in the
-bench, in series with the input pins. Their total differential variance per sample is
+The transient has no device noise of its own. A noise run adds two seeded noise sources in
+the bench, in series with the input pins. Their total differential variance per sample is
 4 kT / Cs1 (Cs1 as drawn) plus OTA1's white density sampled through its closed-loop
 bandwidth. This is the same expression as the Python and Verilog-A loop models.
 
 The first form used `trnoise` with a one-clock step. trnoise puts its points on multiples of
 T, on the clock edges, and all three SKY130 noise runs aborted at 2 T ('timestep too small',
-node phi1e). The sources are now PWL sources of one white value per clock, linear in between
-(what trnoise draws), with their points a quarter period after the clock edges
+node phi1e); trnoise cannot be seeded in this ngspice build either (the same deck gives other
+samples on every run). The sources are now PWL sources of one white value per clock, linear in
+between, drawn in Python with a fixed seed, with their points a quarter period after the clock edges
 (`modulator_benches.noise_pwl`, seeded). Each sample is then a moving average of two white
 values whose weights sum to one, so the in-band density is exactly that of white samples with
 the source's variance, at any sampling phase. The sample variance itself depends on the phase:
 (1-f)^2 + f^2. `tests/test_noise.py::test_noise_source_has_exact_inband_density` shows both in
 ngspice: 65 536 samples of each pin at three phases, the in-band density within 10 % of rms^2,
 the variance as predicted, and the two pins independent.
+
+The sequences are grounded PWL sources, and each input pin is a B source summing the bench's
+input source and its sequence. A noise run uses ngspice's default solver, Sparse 1.3, not KLU
+(`modulator_benches.NOISE_OPTIONS`). With KLU the first design's transient crawled once the
+sequences were at its input pins: about 0.5 ns of simulated time per second after the supply
+ramp. This happened on SKY130 with the sequences as PWL sources in series with the pins, even
+as 0 V DC sources, and on SG13G2 with the grounded sum, even with the sequences zeroed. On
+Sparse both run as the noiseless bench does. For 2 us from rest: SKY130 757 time points
+noiseless against 769 with noise, SG13G2 778 against 782. This was measured 2026-12-18 on
+copies of the bench's deck.
 
 ## Verilog-A against transistor level (views/va_vs_transistor.py)
 

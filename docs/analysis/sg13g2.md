@@ -251,6 +251,6 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic |  | 0.9 .. 1.1 |  |  | tt 27 C, nominal supply, the same bench and run for both netlists | tt |
 | mos_count | MOSFETs of the modulator |  | <= 150 |  |  | the modulator netlist, every block; a series stack counts its devices |  |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
-| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with the trnoise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
+| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with a seeded noise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
 | noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.78 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |

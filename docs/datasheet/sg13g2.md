@@ -56,7 +56,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
 | mos_count | MOSFETs of the modulator | <= 150  |  | not measured | | | 0 | OPEN (unmet list) | |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | not measured | | | 0 | OPEN (unmet list) | |
-| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
+| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | 0.9083  | tt 27 C 1.2 V | +0.00834 | 1 | PASS | short |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | noise_floor | in-band noise the noise sources add (noise run less the noiseless run) | <= -75.2 dBFS |  | not measured | | | 0 | OPEN (unmet list) | |
 
@@ -115,10 +115,10 @@ The extracted view beside the schematic at the same condition (each record names
 | sg13g2 | sndr-90pct-corners-sg13g2 | sndr_90pct | first | corners | no committed record at these corner tokens | no record at ff, sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sg13g2 | current-corners-sg13g2 | current | first | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sg13g2 | sndr-noiseless-sg13g2 | sndr_noiseless | first | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
-| sg13g2 | noise-floor-sg13g2 | noise_floor | first | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.2 dBFS |  | issue 17 (lean modulator with trnoise sources) |
+| sg13g2 | noise-floor-sg13g2 | noise_floor | first | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.2 dBFS |  | issue 17 (lean modulator with seeded noise sources) |
 | sg13g2 | va-match-sg13g2 | va_match | first | no record | no transistor case exported for sg13g2 | not built | -1.5 .. 1.5 dB |  | issue 17 (SG13G2 runs of the lean modulator, exported as cases) |
-| sg13g2 | ktc-match-sg13g2 | ktc_match | first | no record | tt 27 C, >= 4500 samples | 0.986, then 0.879 at N 440 (sd 6.7 %): not resolved | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
-| sg13g2 | sndr-noise-sg13g2 | - | first | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
+| sg13g2 | noise-repeat-modulator-sg13g2 | - | first | not built | the modulator's noise run (modulator_tb-tran.spice with its seeded input sequences) run twice, tests/test_noise_repeats.py | not built: the first design's SG13G2 continuous transient aborts at clock 21 of 40 (timestep too small, node iref) and a noise run cannot be segmented; SKY130's runs twice with the same samples |  |  | the lean modulator (issue 27), its noise runs (issue 44) |
+| sg13g2 | sndr-noise-sg13g2 | - | first | not built | SNDR with kT/C and OTA noise (seeded PWL sources) at tt nominal and 90 % supply | not built |  |  | issue 17 |
 | sg13g2 | sndr-ci-sg13g2 | - | first | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
 | sg13g2 | sndr-pex-sg13g2 | - | first | not built | post-layout SNDR and current (extracted top cell) | not built |  |  | issue 17, then the signoff issue |
 | sg13g2 | mc30-sg13g2 | - | first | not built | 30-run Monte Carlo of SNDR at 90 % supply | not built |  |  | the signoff issue after issue 17 |
@@ -146,7 +146,7 @@ The extracted view beside the schematic at the same condition (each record names
 
 ## Modulator runs (transistor level)
 
-Every run the records cite: its bitstream (one bit per line) and conditions are `records/sg13g2/bitstreams/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 noise as bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only). 'netlist' is the hash of the netlist simulated.
+Every run the records cite: its bitstream (one bit per line) and conditions are `records/sg13g2/bitstreams/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'pwl': kT/C and OTA1 noise as seeded bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only). 'netlist' is the hash of the netlist simulated.
 
 | run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -176,4 +176,5 @@ Each record file and the commands that made its records:
 - `records/sg13g2/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
 - `records/sg13g2/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sg13g2 --full --record`; `python3 -m icicle.sim.ota_lean_pex --kit sg13g2 --record`
 - `records/sg13g2/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sg13g2`; `python3 -m icicle.sim.ota_benches --kit sg13g2 --full`
+- `records/sg13g2/figures/sampling_ktc.json`: `python3 -m icicle.sim.noise_benches --kit sg13g2 --temps 27`
 - `python3 -m icicle.check --kit sg13g2`: every figure, one line each

@@ -56,7 +56,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
 | mos_count | MOSFETs of the modulator | <= 150  |  | not measured | | | 0 | OPEN (unmet list) | |
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases | -1.5 .. 1.5 dB |  | 4.566 dB | tt 27 C 1.8 V | -3.07 | 1 | FAIL (unmet list) | cases |
-| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | not measured | | | 0 | OPEN (unmet list) | |
+| ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 | 0.9 .. 1.1  |  | 0.8964  | tt 27 C 1.8 V | -0.00365 | 1 | FAIL (unmet list) | short |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources | >= 82 dB |  | not measured | | | 0 | OPEN (unmet list) | |
 | noise_floor | in-band noise the noise sources add (noise run less the noiseless run) | <= -75.5 dBFS |  | not measured | | | 0 | OPEN (unmet list) | |
 
@@ -114,9 +114,9 @@ The extracted view beside the schematic at the same condition (each record names
 | sky130 | sndr-90pct-corners-sky130 | sndr_90pct | first | corners | no committed record at these corner tokens | no record at sf, fs | >= 72 dB | >= 72 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sky130 | current-corners-sky130 | current | first | corners | no committed record at these corner tokens | no record at ss, ff, sf, fs, -40, 125 | <= 100 uA | <= 100 | issue 17 (lean modulator; corners in CI), the signoff issue |
 | sky130 | sndr-noiseless-sky130 | sndr_noiseless | first | no record | transistor transient without noise sources, tt nominal, -3 dBFS | not built | >= 82 dB |  | issue 17 (lean modulator at transistor level) |
-| sky130 | noise-floor-sky130 | noise_floor | first | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.5 dBFS |  | issue 17 (lean modulator with trnoise sources) |
-| sky130 | ktc-match-sky130 | ktc_match | first | no record | tt 27 C, >= 4500 samples | 0.840 at N 440 (sd 6.7 %), stop 10: not a 10 % check | 0.9 .. 1.1 |  | issue 17 (noise sources sized against .noise within 10 %) |
-| sky130 | sndr-noise-sky130 | - | first | not built | SNDR with kT/C and OTA noise (trnoise) at tt nominal and 90 % supply | not built |  |  | issue 17 |
+| sky130 | noise-floor-sky130 | noise_floor | first | no record | noise run less the noiseless run, tt nominal, N 16384 | not built | <= -75.5 dBFS |  | issue 17 (lean modulator with seeded noise sources) |
+| sky130 | ktc-match-sky130 | ktc_match | first | fail | tt 27 C, 4544 samples (8 seeded runs, seeds 7..14; sd of the pooled ratio 0.018), python3 -m icicle.sim.noise_benches --kit sky130 | 0.8964 | 0.9 .. 1.1 |  | the lean modulator's noise runs (issue 44): the source is sized from 4kT R_loop while the loop capacitance is 6 % above Cs1 (switch parasitics, c_loop 51.3 fF against 48.3 fF) and the held source reads up to 2.5 % low: 0.92-0.94 expected, 0.896 measured, within one sd of the limit; edges of tau/4 read 0.858 |
+| sky130 | sndr-noise-sky130 | - | first | not built | SNDR with kT/C and OTA noise (seeded PWL sources) at tt nominal and 90 % supply | not built |  |  | issue 17 |
 | sky130 | sndr-ci-sky130 | - | first | not built | a transistor-level modulator short form in CI (SNDR with noise, current) | not built |  |  | issue 17 |
 | sky130 | sndr-pex-sky130 | - | first | not built | post-layout SNDR and current (extracted top cell) | not built |  |  | issue 17, then the signoff issue |
 | sky130 | mc30-sky130 | - | first | not built | 30-run Monte Carlo of SNDR at 90 % supply | not built |  |  | the signoff issue after issue 17 |
@@ -145,7 +145,7 @@ The extracted view beside the schematic at the same condition (each record names
 
 ## Modulator runs (transistor level)
 
-Every run the records cite: its bitstream (one bit per line) and conditions are `records/sky130/bitstreams/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'trnoise': kT/C and OTA1 noise as bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only). 'netlist' is the hash of the netlist simulated.
+Every run the records cite: its bitstream (one bit per line) and conditions are `records/sky130/bitstreams/<run>.bits` / `.json`. SNDR at -3 dBFS; +- is the 1-sigma spread of one estimate (in-band noise bins of N). Noise 'pwl': kT/C and OTA1 noise as seeded bench sources at the input pins; otherwise the transient is noiseless (quantisation, distortion and settling only). 'netlist' is the hash of the netlist simulated.
 
 | run | view | corner | T | supply | noise | fault | N | SNDR | current | ms/clock | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -205,5 +205,6 @@ Each record file and the commands that made its records:
 - `records/sky130/figures/ota_ac.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
 - `records/sky130/figures/ota_lean.json`: `python3 -m icicle.sim.ota_lean_benches --kit sky130 --full --record`; `python3 -m icicle.sim.ota_lean_pex --kit sky130 --record`
 - `records/sky130/figures/ota_settle.json`: `python3 -m icicle.sim.ota_benches --kit sky130`; `python3 -m icicle.sim.ota_benches --kit sky130 --full`
+- `records/sky130/figures/sampling_ktc.json`: `python3 -m icicle.sim.noise_benches --kit sky130 --temps 27`
 - `records/sky130/figures/va_vs_transistor.json`: `python3 -m icicle.views.va_vs_transistor --kit sky130`
 - `python3 -m icicle.check --kit sky130`: every figure, one line each
