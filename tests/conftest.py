@@ -13,6 +13,9 @@ os.environ["ICICLE_RECORDS"] = tempfile.mkdtemp(prefix="icicle-records-")
 # Every deck the ngspice runner prepares in this run is listed here (icicle.sim.ngspice,
 # DECK_LOG); tests/test_run_end.py scans them all once every other test has run.
 os.environ["ICICLE_DECK_LOG"] = str(Path(tempfile.mkdtemp(prefix="icicle-decks-")) / "decks.txt")
+# Every planted file applied in this run is listed here (tests/cases/patches.py, record);
+# tests/test_run_end.py holds the fixed list of tests/test_faults.py to it.
+os.environ["ICICLE_FAULT_LOG"] = str(Path(tempfile.mkdtemp(prefix="icicle-faults-")) / "applied.txt")
 
 import pytest  # noqa: E402
 

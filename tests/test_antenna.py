@@ -20,12 +20,16 @@ import importlib
 import importlib.util
 import re
 import shutil
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 import yaml
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import patches  # noqa: E402
 
 from icicle import ROOT
 from icicle import kit as kitmod
@@ -98,6 +102,7 @@ def _signed(kit: str) -> dict:
     planted = out / "planted" / f"{s1.name}.gds"
     planted.parent.mkdir()
     wire = _fault().plant(kit, g1, planted, s1.name, net, WIRE_UM)
+    patches.record(FAULT)                   # the planted file was applied in this run
     protected = out / "protected" / f"{s1.name}.gds"
     protected.parent.mkdir()
     _with_diode(t, planted, protected, s1.name, wire)

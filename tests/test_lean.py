@@ -1,12 +1,15 @@
 """The lean plan (icicle.analysis.lean): targets of issues 14 and 22, choices asked of the fits, the SNDR
-window with both faults, matched-pair rules; each choice is planted to fail once.
+window, matched-pair rules; each choice is planted to fail once. The planted SNDR faults (Cs1
+halved, the starved tail at the fraction its patch fixes) are predicted here at every
+condition of the plan's table, as the spec judges them.
 
 Reads the plan `make analysis` wrote (build/<kit>/analysis/lean.json; make test runs it first,
-with its behavioural window and starved-tail search); the planted-supply cases plan anew."""
+with its behavioural window); the planted-supply cases plan anew."""
 from __future__ import annotations
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -16,13 +19,15 @@ from icicle import kit as kitmod
 from icicle.analysis import lean
 from icicle.analysis.budget import SizingError, choose_polarity
 
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import patches  # noqa: E402
+
 KITS = ["sky130", "sg13g2"]
 # OTA1 + OTA2 at tt nominal: issue 23's targets, 4 uA (SKY130) and 12 uA (SG13G2).  The
 # SG13G2 plan is raised to 19 uA: OTA1 at the spec's 25.1 MHz unity-gain floor x 1.1 at ss
 # 125 C (15.7 uA where settling alone needs ~10 uA), the folded OTA's fold current, and the
 # settling time the benches measure (settle_model); the rows need it, the limits stay
 OTA_TARGET_UA = {"sky130": 4.0, "sg13g2": 19.0}
-STARVE_MIN = {"sky130": 0.25, "sg13g2": 0.125}
 _P: dict = {}
 
 
@@ -58,10 +63,6 @@ def test_plan_meets_its_targets(kit):
     assert chosen["area_mm2"] <= lean.ASSUME["area_aim_mm2"]
     print(f"{kit}: area estimate {p['area']['total_mm2']:.4f} mm2 with the bias block "
           f"(options' estimate {chosen['area_mm2']:.4f} mm2, aim {lean.ASSUME['area_aim_mm2']})")
-    # the starved tail fails SNDR at a quarter of its current or more (a short run sees it);
-    # SG13G2's OTA1 carries 1.5 x its settling current for the spec's unity-gain floor, so a
-    # quarter still settles and the fault needs an eighth
-    assert p["starved_tail"]["threshold_frac"] >= STARVE_MIN[kit]
     # the plan's estimates of spec rows (area, currents, devices) against their limits: one past its
     # limit stands on the unmet list with the plan's figure (status 'plan')
     assert not unmet.planned(kit, plan_figures(kit, p))
@@ -87,14 +88,65 @@ def test_window_holds_in_the_prediction_and_the_model(kit):
     assert abs(b["slow"]["mean"] - w["slow"]) < 0.6
 
 
+# the planted SNDR faults of the plan's design, predicted (behavioural model, mean over two
+# seeds at the predicted peak level): Cs1 halved (kT/C doubles, a1 halves), and the starved
+# tail at the fraction its patch fixes (gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f))
+FAULT_DIR = Path(__file__).parent / "faults" / "ota_lean"
+
+
+def _fault_params(p: dict, fault: str, prm):
+    d = p["design"]
+    if fault == "cs_half":
+        return prm.with_(cs1=prm.cs1 / 2, a1=prm.a1 / 2)
+    f = float(patches.header_value(FAULT_DIR / f"{p['kit']}-bias_lean-starved_tail.patch",
+                                   "Tail fraction"))
+    return prm.with_(gbw1=d["gbw1"] * math.sqrt(f), sr1=d["sr1"] * f,
+                     gain1=d["gain1"] / math.sqrt(f))
+
+
+def verdict(got: dict, spec_db: float) -> tuple[float, list]:
+    """(least figure, conditions below the spec) of a fault's figures per condition: caught
+    when any condition fails the spec."""
+    return min(got.values()), [c for c, v in got.items() if v < spec_db]
+
+
 @pytest.mark.parametrize("kit", KITS)
-def test_starved_tail_fault_parameter(kit):
-    s = plan(kit)["starved_tail"]
-    assert s["threshold_frac"] is not None and s["fault_frac"] is not None
-    rows = {r["frac"]: r["sndr"] for r in s["table"]}
-    assert rows[s["fault_frac"]] < 62                  # far below 72 dB: a short run sees it
-    bigger = [f for f in rows if f > s["threshold_frac"]]
-    assert all(rows[f] >= 72 for f in bigger), rows    # the threshold is the first below
+@pytest.mark.parametrize("fault", ["cs_half", "tail_starved"])
+def test_faults_predicted_at_each_condition(kit, fault):
+    """Each fault counts as caught when the spec's 72 dB fails at any condition of the plan's
+    table (tt nominal; ss 125 C, ff -40 C and the MIM's low corner at 90 % supply); the test
+    says at which. One that no condition catches stands on the unmet list with its best
+    figure ('target' of this test and fault)."""
+    from icicle.analysis import dsm
+    p = plan(kit)
+    d = p["design"]
+    a = lean.ASSUME
+    amp = p["window"]["amp_dbfs"]
+    conds = {"tt 27 C": lean.dsm_params(d),
+             "ss 125 C, 90 %": lean.dsm_params(d, 273.15 + float(a["slow"][1])),
+             "ff -40 C, 90 %": lean.dsm_params(d, 273.15 + float(a["fast"][1])),
+             "MIM low, 90 %": lean.dsm_params(lean._design_scaled(p, p["mim"]["low"]))}
+    got = {}
+    for c, prm in conds.items():
+        q = _fault_params(p, fault, prm)
+        got[c] = float(sum(dsm.sndr_at(q, amp, seed=s)["sndr"] for s in (1, 2)) / 2)
+    least, caught = verdict(got, a["sndr_spec"])
+    print(f"{kit} {fault}: " + ", ".join(f"{c} {v:.2f} dB" for c, v in got.items())
+          + f"; caught at {caught or 'no condition'}")
+    # caught: the least figure over the conditions below the spec's 72 dB; a miss stands on
+    # the list ('target' of this test and fault, its best figure as 'measured')
+    assert not unmet.targeted(kit, f"test_faults_predicted_at_each_condition[{fault}]",
+                              least, a["sndr_spec"] - 1e-9)
+
+
+def test_fault_verdict_takes_the_least_condition():
+    """One condition just below 72 dB among others above catches the fault, in either order,
+    and is named; all at or above 72 dB is a miss whose least figure is reported (a verdict
+    that took the greatest figure fails here)."""
+    for got in ({"a": 73.0, "b": 71.99, "c": 74.0}, {"c": 74.0, "b": 71.99, "a": 73.0}):
+        assert verdict(got, 72.0) == (71.99, ["b"])
+    assert verdict({"a": 72.0, "b": 75.0}, 72.0) == (72.0, [])
+    assert verdict({"b": 75.0, "a": 72.0}, 72.0) == (72.0, [])
 
 
 def test_window_check_is_not_a_tautology():

@@ -120,8 +120,8 @@ def test_twice_gives_the_same_samples(bench, kit, tmp_path):
 
 
 def test_a_random_deck_without_seed_differs_twice(tmp_path):
-    """The comparison above can fail: the kT/C deck with its seed line taken out gives other
-    samples on a second run (the deck's trrandom then draws from the clock's seed)."""
+    """The comparison above can fail: a trrandom deck without a seed gives other samples on a
+    second run (ngspice then seeds itself; two runs started together differ too)."""
     import subprocess
     deck = ("* trrandom without a seed (test deck)\n"
             "V1 n1 0 trrandom(2 1n 0 1 0)\nR1 n1 0 1k\n"
@@ -134,7 +134,4 @@ def test_a_random_deck_without_seed_differs_twice(tmp_path):
         r = subprocess.run(["ngspice", "-b", "d.spice"], cwd=d, capture_output=True, text=True)
         assert r.returncode == 0, r.stdout[-800:] + r.stderr[-800:]
         outs.append((d / "out.txt").read_text())
-        # ngspice draws its default seed from the clock in seconds: let one tick pass
-        import time
-        time.sleep(1.1)
     assert outs[0] != outs[1]

@@ -334,7 +334,7 @@ def test_lengthened_input_pair_fails_the_op_check():
 # 42 dB); the range follows the bias levels sized for the full current (SKY130's falls to
 # 0.51 V at ss 125 C): printed, not asserted either way.  SG13G2's slew row (2.46 V/us,
 # half the first design's figure) sits far below what its lean OTA1 slews (~50 V/us):
-# starved to the plan's eighth it still slews ~16 V/us, so there the row cannot fail; the
+# starved to an eighth (its patch) it still slews ~16 V/us, so there the row cannot fail; the
 # slew is held to have fallen by half at least on both kits, and to fail its row where the
 # unfaulted slew times twice the fraction is below the limit (SKY130)
 STARVED_FAIL = {"ota1_settle"}
@@ -343,15 +343,15 @@ STARVED_PASS = {"ota_pm", "cmfb_pm", "cmfb_error"}
 
 @pytest.mark.parametrize("kit", KITS)
 def test_starved_tail_fails_slew_and_settling(kit):
-    """The plan's starved tail (its fault fraction of the tail current), planted in a copy of
+    """The starved tail (the fraction of the tail current fixed in its patch), planted in a copy of
     the bias block (tests/faults/ota_lean/<kit>-bias_lean-starved_tail.patch: src_y's copy
     weakened until the tail carries that fraction, the tail's reference with it) at ss 125 C,
     90 % supply: the tail carries the fraction (measured); OTA1's settling row fails, and its
     slew row wherever the spec's limit is within the starved slew (SKY130), while its phase
     margins and CM error in the same run pass; the unfaulted short form passes them all at
     that condition."""
-    p = ob.load_plan(kit)
-    frac = p["starved_tail"]["fault_frac"]
+    frac = float(patches.header_value(FAULTS / f"{kit}-bias_lean-starved_tail.patch",
+                                      "Tail fraction"))
     cond = next(c for c in ob.SHORT if c[0] == "ss")
     wd = ob.ROOT / "build" / kit / "ota_lean_starved"
     out = ob.run(kit, which=("ota1",), conds=[cond], benches=("ac", "swing", "settle"),
@@ -373,7 +373,7 @@ def test_starved_tail_fails_slew_and_settling(kit):
     if base["step_rate"] / 1e6 * 2 * frac < slew_lim:
         assert not ok["ota1_slew"], ok
     assert r["step_rate"] <= 0.5 * base["step_rate"]
-    # the tail carries the plan's fraction (within 10 % of it) as planted
+    # the tail carries the patch's fraction (within 10 % of it) as planted
     assert r["i_tail"] / base["i_tail"] == pytest.approx(frac, rel=0.1)
     ok0 = {e["id"]: e["ok"] for e in check.evaluate(kit, recs=short(kit)["records"])
            if e.get("ota", "ota1") == "ota1" and e["corner"] == "ss"

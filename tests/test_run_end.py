@@ -1,6 +1,9 @@
 """End-of-run checks: they read what the whole test run wrote, so tests/conftest.py runs this
 file after every other test.
 
+Every planted file of the fixed list (tests/test_faults.py) must have been applied by a test in
+this run: the applier lists each file it applies (tests/cases/patches.py, $ICICLE_FAULT_LOG).
+
 Every deck the ngspice runner prepared in this run (listed in $ICICLE_DECK_LOG by
 icicle.sim.ngspice) is read again from its run folder with its includes: none may carry a
 random source that this ngspice build cannot seed or that the deck leaves unseeded
@@ -10,6 +13,7 @@ tests/test_noise_repeats.py runs twice.
 from __future__ import annotations
 
 import os
+import sys
 from pathlib import Path
 
 import pytest
@@ -17,7 +21,11 @@ import pytest
 from icicle.sim import ngspice as ng
 from icicle.sim import seeding
 
+import test_faults
 import test_noise_repeats
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import patches  # noqa: E402
 
 
 def logged_decks(log: Path) -> list[tuple[Path, bool, str]]:
@@ -101,3 +109,61 @@ def test_scan_fails_on_a_planted_deck_among_clean_ones(tmp_path):
     log.unlink()
     with pytest.raises(FileNotFoundError):
         scan(log, set())
+
+
+def unapplied(listed, log: Path, faults_dir: Path) -> list[str]:
+    """The files of the fixed list (paths under faults_dir) that the applier's log does not
+    name; a log that is missing or names a file outside faults_dir is an error."""
+    if not log.is_file():
+        raise FileNotFoundError(f"no fault log {log}: the applier listed no file")
+    root = faults_dir.resolve()
+    applied = set()
+    for n, line in enumerate(log.read_text().splitlines(), 1):
+        p = Path(line)
+        if not p.is_absolute() or root not in p.parents:
+            raise ValueError(f"{log}:{n}: not a file under {root}: {line!r}")
+        applied.add(p.relative_to(root).as_posix())
+    return sorted(set(listed) - applied)
+
+
+def test_every_listed_fault_file_was_applied():
+    log = Path(os.environ[patches.FAULT_LOG])
+    missing = unapplied(test_faults.PLANTED, log, test_faults.FAULTS)
+    print(f"{len(test_faults.PLANTED) - len(missing)} of {len(test_faults.PLANTED)} planted "
+          f"files applied in this run")
+    assert not missing, "listed planted files no test applied in this run:\n" + \
+        "\n".join(f"  {m} (applied by {test_faults.PLANTED[m]})" for m in missing)
+
+
+def test_unapplied_finds_the_one_file_left_out(tmp_path):
+    """A log naming every listed file but one fails on that one; a garbled or missing log
+    fails."""
+    faults = tmp_path / "faults"
+    listed = ["a/x.patch", "a/y.patch", "b/z.py"]
+    for rel in listed:
+        (faults / rel).parent.mkdir(parents=True, exist_ok=True)
+        (faults / rel).write_text("DELIBERATE TEST BUG\n")
+    log = tmp_path / "applied.txt"
+    log.write_text("".join(f"{(faults / r).resolve()}\n" for r in listed))
+    assert unapplied(listed, log, faults) == []
+    log.write_text("".join(f"{(faults / r).resolve()}\n" for r in listed if r != "a/y.patch"))
+    assert unapplied(listed, log, faults) == ["a/y.patch"]
+    log.write_text("a/x.patch\n")
+    with pytest.raises(ValueError):
+        unapplied(listed, log, faults)
+    log.unlink()
+    with pytest.raises(FileNotFoundError):
+        unapplied(listed, log, faults)
+
+
+def test_the_applier_lists_what_it_applies(tmp_path, monkeypatch):
+    """patches.apply lists a planted file once all its hunks applied, not before."""
+    log = tmp_path / "applied.txt"
+    monkeypatch.setenv(patches.FAULT_LOG, str(log))
+    patch = tmp_path / "p.patch"
+    patch.write_text("DELIBERATE TEST BUG (test case)\n--- a/t\n+++ b/t\n@@ -1 +1 @@\n-a\n+b\n")
+    with pytest.raises(patches.PatchError):
+        patches.apply(patch, "c\n")
+    assert not log.exists()
+    assert patches.apply(patch, "a\n") == "b\n"
+    assert log.read_text() == f"{patch.resolve()}\n"

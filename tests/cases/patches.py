@@ -5,11 +5,18 @@ Strict: every hunk's context and removed lines must match the text exactly at th
 line (no fuzz, no offset); a patch that no longer applies raises PatchError, so the test
 that uses it fails instead of running on an unplanted copy. Text before the first `---`
 line is the patch's own description (its first line says it is a deliberate test bug).
+
+Every planted file applied in a test run is listed (record): the file $ICICLE_FAULT_LOG
+names, which tests/conftest.py sets; tests/test_run_end.py fails on a file of the fixed list
+(tests/test_faults.py) that no test applied.
 """
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
+
+FAULT_LOG = "ICICLE_FAULT_LOG"
 
 MARK = "DELIBERATE TEST BUG"
 _HUNK = re.compile(r"^@@ -(\d+)(?:,(\d+))? \+(\d+)(?:,(\d+))? @@")
@@ -64,10 +71,30 @@ def hunks(patch: str) -> list[tuple[int, list[str], list[str]]]:
     return out
 
 
+def header_value(patch: str | Path, key: str) -> str:
+    """The value of a 'Key: value' line in a patch's description (before its '---' line)."""
+    text = patch.read_text() if isinstance(patch, Path) else patch
+    head = text.split("\n--- ", 1)[0]
+    m = re.search(rf"^{re.escape(key)}:\s*(\S+)\s*$", head, re.M)
+    if not m:
+        raise PatchError(f"no '{key}:' line in the patch's description")
+    return m.group(1)
+
+
+def record(path: Path) -> None:
+    """List a planted file as applied in this run (module doc)."""
+    log = os.environ.get(FAULT_LOG)
+    if log:
+        with open(log, "a") as f:
+            f.write(f"{Path(path).resolve()}\n")
+
+
 def apply(patch: str | Path, text: str) -> str:
-    """`text` with the patch applied (see module doc); the text's final newline kept."""
-    if isinstance(patch, Path):
-        patch = patch.read_text()
+    """`text` with the patch applied (see module doc); the text's final newline kept. A patch
+    given as a file is listed as applied (record) once every hunk applied."""
+    path = patch if isinstance(patch, Path) else None
+    if path is not None:
+        patch = path.read_text()
     src = text.splitlines()
     res: list[str] = []
     pos = 0
@@ -80,4 +107,6 @@ def apply(patch: str | Path, text: str) -> str:
         res += src[pos:k] + new
         pos = k + len(old)
     res += src[pos:]
+    if path is not None:
+        record(path)
     return "\n".join(res) + ("\n" if text.endswith("\n") else "")

@@ -67,13 +67,11 @@ Plan (:func:`plan`):
    ``window_db`` to the largest whose halved Cs1 still falls ``window_db`` below 72; Cs1 sits
    in its geometric middle (an empty window keeps the lower edge and says so).  The
    behavioural model with noise (N = 65536, ``seeds``) shows the window.
-7. Starved tail: the OTA1 tail fraction at which the behavioural SNDR falls below 72 dB (gm ~
-   sqrt(f), slew ~ f, A0 ~ 1/sqrt(f) in a cascode): the fault parameter.
-8. Totals: current per block (OTAs at tt, bias legs, comparator and clock C V f), device
+7. Totals: current per block (OTAs at tt, bias legs, comparator and clock C V f), device
    count, MIM, area (:func:`area`: each capacitor as plates of its own unit on the kit's
    plate pitch; MIM beside the devices, or over them where beside misses the area aim; the
    devices per MOSFET as calibrated on the signed-off first design), FoMS.
-9. Options (:func:`plan`, :func:`choose`): every combination of topology, bias law, loop
+8. Options (:func:`plan`, :func:`choose`): every combination of topology, bias law, loop
    (Boser-Wooley, or feed-forward: the integrators carry only shaped quantisation noise, so
    a1 grows and one DAC remains; the comparator takes the passive sum y2 + 2 a2 y1 + a1 a2 u),
    Vref (60 or 80 % of 0.9 VDD) and cascode stack (standard, low or lowest Veff: more output
@@ -166,7 +164,6 @@ ASSUME = {
     "c_cmfb": 20e-15,              # CMFB sense / refresh capacitor when a MIM plate is larger
     "seeds": (1, 2, 3, 4, 5, 6, 7, 8), "n_window": 65536,
     "noise_floor_allow_db": 1.0,   # spec noise_floor: the prediction + this (N 16384: +-0.75 dB)
-    "starve_fracs": (0.5, 0.25, 0.125, 0.0625, 0.03125),
     # area model, calibrated on the first design's signed-off blocks (make blocks): the
     # comparators take ~52 and ~59 um2 per MOSFET on the two kits, taps and routing in; MIM
     # plates on the kit's plate pitch (layout rules) x routing
@@ -987,9 +984,9 @@ def choose(table: list[dict], aim_mm2: float) -> tuple[dict | None, str]:
                   f"({best['area_mm2']:.4f} mm2)")
 
 
-def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict:
+def plan(kit_name: str, fits: dict | None = None) -> dict:
     """The lean budget of one kit (module doc); the chosen option's window is confirmed by the
-    behavioural model (N = 65536, several seeds); confirm: also the starved-tail search.
+    behavioural model (N = 65536, several seeds).
 
     Every option is a whole plan: topology x bias law x loop (Boser-Wooley or feed-forward) x
     Vref x cascode stack, its MIM beside the devices, or over them where beside misses the
@@ -1155,8 +1152,6 @@ def plan(kit_name: str, fits: dict | None = None, confirm: bool = False) -> dict
         p["mos"]["total"] = sum(v for k, v in p["mos"].items() if k != "total")
         p["area"] = area(kit, p["design"], p["mos"], p["bias_block"]["stacks"])
         finish(p)
-        if confirm:
-            p["starved_tail"] = starve(p)
     return p
 
 
@@ -1446,28 +1441,6 @@ def _design_scaled(p: dict, s: float) -> dict:
     return d
 
 
-def starve(p: dict) -> dict:
-    """OTA1 tail at a fraction f of its current: gm ~ sqrt(f) (GBW), slew ~ f, A0 ~ 1/sqrt(f)
-    (cascode output resistance ~ 1/I).  The threshold is the largest f whose behavioural SNDR
-    (mean over seeds) is below 72 dB; the planted fault takes the largest f at least 10 dB
-    below, so a short transistor run sees it without statistics."""
-    a = ASSUME
-    d = p["design"]
-    amp0 = p["window"]["amp_dbfs"]
-    rows = []
-    thr = fault = None
-    for f in a["starve_fracs"]:
-        prm = dsm_params(d).with_(gbw1=d["gbw1"] * math.sqrt(f), sr1=d["sr1"] * f,
-                                  gain1=d["gain1"] / math.sqrt(f))
-        s = float(np.mean(_peak(prm, (amp0,), a["seeds"][:2])))
-        rows.append({"frac": f, "sndr": round(s, 2)})
-        if thr is None and s < a["sndr_spec"]:
-            thr = f
-        if fault is None and s < a["sndr_spec"] - 10:
-            fault = f
-    return {"table": rows, "threshold_frac": thr, "fault_frac": fault}
-
-
 # ---- report ---------------------------------------------------------------------------------
 def _u(x, unit, scale=1.0, fmt=".3g"):
     return f"{x * scale:{fmt}} {unit}"
@@ -1584,12 +1557,6 @@ def table_md(p: dict) -> str:
                   for k in ("nominal", "cs_half", "slow", "fast", "mim_low")) +
               f". Window: Cs1 halved <= {w['hi']:g}: {'yes' if b['cs_half_ok'] else 'NO'}; "
               f"worst corner >= {w['lo']:g}: {'yes' if b['corner_ok'] else 'NO'}.", ""]
-    s = p.get("starved_tail")
-    if s:
-        L += ["Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): " +
-              ", ".join(f"f {r['frac']:g}: {r['sndr']:.1f} dB" for r in s["table"]) +
-              f". SNDR < 72 dB from f = {s['threshold_frac']}; the planted fault uses f = "
-              f"{s['fault_frac']} (>= 10 dB below).", ""]
     return "\n".join(L)
 
 
@@ -1605,11 +1572,10 @@ def main(argv=None):
     from .. import cli
     ap = cli.ArgumentParser(description="lean loop budget of one kit")
     ap.add_argument("--kit", required=True, type=cli.installed_kit)
-    ap.add_argument("--confirm", action="store_true", help="behavioural window + starved tail")
     ap.add_argument("--json", help="write the plan here")
     a = ap.parse_args(argv)
     cli.need("ngspice")                        # before any work: one line
-    p = plan(a.kit, confirm=a.confirm)
+    p = plan(a.kit)
     print(table_md(p))
     if a.json:
         Path(a.json).write_text(json.dumps(_jsonable(p), indent=1))

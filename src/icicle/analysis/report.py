@@ -3,7 +3,7 @@ budget and the spec table.
 
     python3 -m icicle.analysis.report --kit sky130
 Reads the fits written by `icicle.analysis.devfit` (build/<kit>/analysis/devfit.json), runs
-the lean plan (with its behavioural window and starved-tail search) and the first design's
+the lean plan (with its behavioural window) and the first design's
 budget (the blocks still drawn from it), prints the plan's table and writes the report.
 """
 from __future__ import annotations
@@ -52,7 +52,7 @@ def write(kit_name: str, out: Path | None = None) -> Path:
     b = bud.budget(kit_name, f.fits, "tt", "27", confirm=True)
     bj = ROOT / "build" / kit_name / "analysis" / "budget.json"
     bj.write_text(json.dumps(bud._jsonable(b), indent=1))
-    p = lean.plan(kit_name, f.fits, confirm=True)
+    p = lean.plan(kit_name, f.fits)
     rows = spec.load()
     (bj.parent / "lean.json").write_text(json.dumps(bud._jsonable(p), indent=1))
     plan_md = lean.table_md(p)

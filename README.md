@@ -98,8 +98,12 @@ switch in the product: a test applies it to a copy of the generated netlist text
 source and runs the check that must catch it (the benches take a block's text in place of the
 generated one: `texts=`). Each file's first line says it is a deliberate test bug;
 `tests/test_faults.py` holds the fixed list of files and the test that applies each, and
-holds `src/` free of fault parameters, options and functions. A patch that no longer applies
-to the generated text fails its test (`tests/cases/patches.py`: exact hunks, no fuzz).
+holds `src/` free of fault parameters, options, functions, locals and fault-keyed tables (what
+its scanner still finds stands on the unmet list by name). A patch that no longer applies
+to the generated text fails its test (`tests/cases/patches.py`: exact hunks, no fuzz). The
+applier lists every file it applies; `tests/test_run_end.py`, after every other test, fails
+on a listed file that no test applied in the run. The starved tail's fraction is fixed in
+its patch (its `Tail fraction:` line); the plan holds no fault.
 `make datasheet` renders `docs/datasheet/<kit>.md` from these records alone (byte-identical
 on a clean clone).
 
@@ -151,7 +155,7 @@ Single steps (outputs under `build/<kit>/`):
 |---|---|
 | `make KIT=sky130 analysis` | device fits (`benches/device/`), MIM corners, the lean plan (printed; `build/<kit>/analysis/lean.json`), the first design's budget, `docs/analysis/<kit>.md` |
 | `python3 -m icicle.analysis.devfit --kit K --refit build/K/analysis/device` | the device fits again from the run folders, without simulating (fits at 6 significant digits, plots at 4: the same bytes on any BLAS kernel, thread count or SIMD level) |
-| `python3 -m icicle.analysis.lean --kit K [--confirm]` | the lean plan alone (with `--confirm`: the behavioural SNDR window and the starved-tail search) |
+| `python3 -m icicle.analysis.lean --kit K` | the lean plan alone, with its behavioural SNDR window |
 | `make spec` | check the specification table and print it per kit |
 | `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `records/<kit>/figures/` |
 | `make KIT=sky130 sim-modulator` | transistor-level modulator: SNDR and current (short form, N 4096) |

@@ -131,8 +131,6 @@ In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -86.9, ota1_therm
 
 Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.18 dB (73.68..74.79); cs_half 70.95 dB (70.33..71.97); slow 73.40 dB (72.99..73.96); fast 74.86 dB (74.35..75.37); mim_low 73.84 dB (73.42..74.50). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 75.0 dB, f 0.25: 73.8 dB, f 0.125: -18.6 dB, f 0.0625: -17.9 dB, f 0.03125: -15.3 dB. SNDR < 72 dB from f = 0.125; the planted fault uses f = 0.125 (>= 10 dB below).
-
 
 ## First design's budget (two-stage Miller OTAs)
 

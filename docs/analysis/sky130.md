@@ -131,8 +131,6 @@ In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -82.1, ota1_therm
 
 Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.82 dB (73.11..74.55); cs_half 71.41 dB (70.98..72.03); slow 73.09 dB (72.53..73.68); fast 74.47 dB (73.70..75.26); mim_low 73.51 dB (72.83..74.26). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
 
-Starved OTA1 tail (behavioural, gm ~ sqrt(f), slew ~ f, A0 ~ 1/sqrt(f)): f 0.5: 73.8 dB, f 0.25: 30.0 dB, f 0.125: -20.6 dB, f 0.0625: -18.4 dB, f 0.03125: -23.7 dB. SNDR < 72 dB from f = 0.25; the planted fault uses f = 0.25 (>= 10 dB below).
-
 
 ## First design's budget (two-stage Miller OTAs)
 
