@@ -18,7 +18,6 @@ FAULTS_DIR = Path(__file__).parent / "faults" / "noise"
 # planted-fault runs: fewer samples suffice (the faults move the variance x2 / x1/2, against
 # a relative std sqrt(2/N) = 14 % at N = 8 x 15)
 N_PER_FAULT = nb.N_SKIP + 15
-KITS = ["sky130", "sg13g2"]
 
 # fault: (patch file, what it patches, the line before, the line after)
 PLANTED = {
@@ -50,8 +49,11 @@ def _load_copy(path: Path, monkeypatch):
 # (records/<kit>/figures/sampling_ktc.json, `python3 -m icicle.sim.noise_benches --kit K`). The
 # planted faults move the variance x2 / x1/2: one seeded transient of 8 copies x 15 samples
 # (sd sqrt(2/120) = 13 %) sees them; the seed is fixed, so the run is the same every time.
-@pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("fault", sorted(PLANTED))
+# Cs drawn twice on both kits; the formula (kit-neutral code) on one
+CASES = [("cs_double", "sky130"), ("cs_double", "sg13g2"), ("formula", "sg13g2")]
+
+
+@pytest.mark.parametrize("fault,kit", CASES)
 def test_ktc_planted_fault(kit, fault, tmp_path, monkeypatch):
     pfile, target, before, after = PLANTED[fault]
     patch = FAULTS_DIR / pfile.format(kit=kit)

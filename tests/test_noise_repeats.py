@@ -2,16 +2,16 @@
 gives the same samples.
 
 The benches (REPEATS): the kT/C transient (seeded trrandom sources), the modulator's noise run
-(PWL sequences drawn in Python with a fixed seed), the comparator's offset and A_VT Monte
-Carlo and the MIM mismatch Monte Carlo (setseed, then mc_source per sample), the Verilog-A
-modulator (its own counter-based generator, seeded by a model parameter). Each runs a short
-form of its deck (few samples, few clocks: the deck's text is the product's, only the counts
-are smaller), twice, and every sample it writes or prints must be equal, byte for byte; each
-on both kits, but the modulator's noise run on SKY130 only: the first design's SG13G2
-transient aborts without the segmented runner (clock 21 of 40, 'timestep too small', node
-iref), and a noise run cannot be segmented (spec/unmet.yaml, noise-repeat-modulator-sg13g2).
-tests/test_run_end.py holds this list to every deck with a random source that the test run
-wrote.
+(PWL sequences drawn in Python with a fixed seed), the comparator's offset and A_VT Monte Carlo
+and the MIM mismatch Monte Carlo (setseed, then mc_source per sample), the Verilog-A modulator
+(its own counter-based generator, seeded by a model parameter). Each runs a short form of its
+deck (few samples, few clocks: the deck's text is the product's, only the counts are smaller;
+the modulator's 8 clocks from rest, no start-up clocks dropped), twice, and every sample it
+writes or prints must be equal, byte for byte; each on both kits, but the modulator's noise run
+on SKY130 only: the first design's SG13G2 transient aborts without the segmented runner (clock
+21 of 40, 'timestep too small', node iref), and a noise run cannot be segmented
+(spec/unmet.yaml, noise-repeat-modulator-sg13g2). tests/test_run_end.py holds this list to
+every deck with a random source that the test run wrote.
 """
 from __future__ import annotations
 
@@ -37,9 +37,10 @@ def _ktc(kit_name: str, wd: Path) -> list[ng.Job]:
 def _modulator_noise(kit_name: str, wd: Path) -> list[ng.Job]:
     from icicle.sim import modulator_benches as mb
     k = kitmod.load(kit_name)
-    # 8 clocks after the start-up: too few for the SNDR analyser, so the tone is given
+    # 8 clocks from rest, no start-up clocks dropped: too few for the SNDR analyser, so the
+    # tone is given
     return [mb.job(k, mb.get_budget(kit_name), "noise_repeat", n=8, noise=True,
-                   check_n=False, f_in=5e3)]
+                   check_n=False, f_in=5e3, skip=0)]
 
 
 def _comparator_mc(kit_name: str, wd: Path) -> list[ng.Job]:

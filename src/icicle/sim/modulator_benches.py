@@ -94,13 +94,14 @@ def confidence(res: dict) -> dict:
 def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfrac=1.0,
         step=STEP, seed=1, f_in=None, options: str | None = None, bench: Path = BENCH,
         build_kw: dict | None = None, check_n: bool = True, pex: str | None = None,
-        noise: bool = False):
+        noise: bool = False, skip: int = SKIP):
     """build_kw: modulator.build() keywords (e.g. split_supply=True with the split bench);
     check_n: refuse an N whose record the SNDR analyser cannot use (off for runs that only
     measure current or compare bit patterns); options: the simulator's option lines (default
     OPTIONS, NOISE_OPTIONS with noise); pex: 'C' or 'RC' runs the extracted top cell
     (build/<kit>/top/pex, `make pex`) in place of the schematic subcircuit; noise: the
-    bench's noise sources at the input pins (noise_sources, noise_pwl), seeded by `seed`."""
+    bench's noise sources at the input pins (noise_sources, noise_pwl), seeded by `seed`;
+    skip: the start-up clocks before the record (SKIP; the input starts after them)."""
     if pex:
         if build_kw:
             raise ValueError("a post-layout run takes the extracted netlist as it is "
@@ -121,7 +122,7 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
         raise ValueError(f"{tag}: N = {n} cannot be analysed ({e}); use N >= 4096") from None
     vref = b["vref"]
     amp = vref * 10 ** (amp_dbfs / 20)
-    total = n + SKIP
+    total = n + skip
     tstop = total / FS
     vdd = vfrac * kit.supply
     nz = noise_sources(b, temp) if noise else None
@@ -132,17 +133,17 @@ def job(kit, b, tag, n=N_SHORT, amp_dbfs=AMP_SHORT, corner="tt", temp=27.0, vfra
                          "would repeat each segment's noise sequence)")
     j = ng.Job(tag, bench, kit, corner, temp,
                params={"vdd": vdd, "vref": vref, "iref": modmod.I_REF, "fs": FS, "amp": amp,
-                       "fin": f_in, "tdel": SKIP / FS, "tedge": T_EDGE},
+                       "fin": f_in, "tdel": skip / FS, "tedge": T_EDGE},
                includes={"dut.inc": dut.spice(),
                          **({"noise.inc": noise_pwl(nz["rms_pin"], total + 2, seed)} if nz else {})},
                subs={"DUT": dut.name, "NSFX": "_s" if nz else "",
                      "NOISE": ".include noise.inc" if nz else "* no noise sources",
                      "OPTIONS": options, "TSTEP": f"{step:.4g}", "TSTOP": f"{tstop:.6g}",
-                     "TFROM": f"{SKIP / FS:.6g}"})
+                     "TFROM": f"{skip / FS:.6g}"})
     j.meta = {"view": f"post-layout ({pex})" if pex else "schematic",
               "kit": kit.name, "corner": corner, "temp": temp, "supply": vdd,
               "vref_diff": vref, "amp_dbfs": amp_dbfs, "amp_diff_peak_v": amp, "f_in": f_in,
-              "cycles": cyc, "n": n, "skip": SKIP, "fs": FS, "step": step,
+              "cycles": cyc, "n": n, "skip": skip, "fs": FS, "step": step,
               "seed": seed, "options": options,               "noise": nz or "none (deterministic transient)", "tag": tag}
     return j
 
