@@ -25,9 +25,12 @@ prints it last with its count. Today it holds, on both kits: the area (0.13 / 0.
 against the lean plan's derived limits (settling, phase margin, GBW; on SG13G2 also the DC gain
 at ff/125 C); the corners the modulator runs have not covered; SNDR with noise, the noiseless
 floor and the noise floor, post-layout SNDR, the Monte Carlo, the planted faults at SNDR level
-and in the top cell, `make signoff`, the kT/C match and the phase-2 variants; on SG13G2 the
-supply current (158.5 uA against 100); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7 dB,
-N 4096) and the Verilog-A model's match to the transistor level.
+and in the top cell, `make signoff` and the phase-2 variants; the lean plan's fault window
+(its Cs1 sized around the planted 'Cs1 halved', found by the fault scanner); on SG13G2 the
+supply current (158.5 uA against 100) and the modulator's noise run twice (the first design's
+continuous transient aborts); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7 dB, N 4096),
+the kT/C match (0.896 against 0.9, 4544 samples, sd 0.018) and the Verilog-A model's match to
+the transistor level.
 
 The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
 `docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it, with every option it weighed),
