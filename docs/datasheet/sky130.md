@@ -98,7 +98,7 @@ The extracted view beside the schematic at the same condition (each record names
 | ota1_slew | tt 27 C 1.8 V | 23.37 V/us | 16.46 V/us | 0.704 | bbbfb27caf60755d, 334cb2ad49cd7983 |
 | pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.7896  | - | -, 334cb2ad49cd7983 |
 
-## Unmet (40 entries of spec/unmet.yaml for sky130)
+## Unmet (41 entries of spec/unmet.yaml for sky130)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -142,6 +142,7 @@ The extracted view beside the schematic at the same condition (each record names
 | sky130 | refs-lean-sky130 | - | first | not built | the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions | not built |  |  | issue 25 (second part) |
 | sky130 | clock-bias-leg-sky130 | - | first | not built | the lean clock generator's bias current (records/sky130/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block | not built |  |  | issue 27 (the lean modulator assembled) |
 | sky130 | clock-switch-mos-target-sky130 | - | lean | target | MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator | 55 | 40 |  | fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part) |
+| sky130 | fault-window-in-plan-sky130 | - | lean | target | fault code in the product, found by tests/test_faults.py's scanner: the lean plan sizes Cs1 inside a window whose upper edge is the largest Cs1 whose halved copy (budget.halve_cs) still predicts <= 71.5 dB, and weighs every option by it (its cs_half conditions in the prediction and the behavioural model); the plan's corner target is 72.5 dB, the fault's need, not the design's | 4 | 0 |  | issue 43: the corner target from the design's own statistics, no fault in the plan, the lean blocks re-sized, re-measured and re-drawn |
 
 ## Modulator runs (transistor level)
 
