@@ -163,9 +163,9 @@ rows:
 - {id: noise_floor, figure: "in-band noise the noise sources add (noise run less the noiseless run)",
    unit: dBFS, kind: max, required: null, limit: -75.5, kit: sky130,
    conditions: "tt 27 C, nominal supply, peak-SNDR level, N 16384", corners: [tt],
-   budget: window.noise_floor_limit_dbfs, scale: 1,
+   budget: sndr.noise_floor_limit_dbfs, scale: 1,
    from: "kT/C of every sampling capacitor + OTA1 thermal and flicker + OTA2 + jitter (icicle.analysis.lean.noise_terms) + 1 dB"}
 - {id: noise_floor, figure: "in-band noise the noise sources add (noise run less the noiseless run)",
    unit: dBFS, kind: max, required: null, limit: -75.2, kit: sg13g2,
    conditions: "tt 27 C, nominal supply, peak-SNDR level, N 16384", corners: [tt],
-   budget: window.noise_floor_limit_dbfs, scale: 1, from: "as above"}
+   budget: sndr.noise_floor_limit_dbfs, scale: 1, from: "as above"}

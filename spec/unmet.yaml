@@ -92,5 +92,3 @@ entries:
 - {id: refs-lean-sg13g2, kit: sg13g2, status: "not built", condition: "the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions", measured: "not built", probe: {test: test_lean_reference_settling}, closes: "issue 25 (second part)"}
 - {id: clock-bias-leg-sg13g2, kit: sg13g2, status: "not built", condition: "the lean clock generator's bias current (records/sg13g2/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block", measured: "not built", probe: {test: test_bias_block_feeds_the_clock}, closes: "issue 27 (the lean modulator assembled)"}
 - {id: clock-switch-mos-target-sg13g2, kit: sg13g2, design: lean, status: target, test: test_clock_and_switch_mosfets, limit: 40, measured: 55, condition: "MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator", closes: "fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part)"}
-- {id: fault-window-in-plan-sky130, kit: sky130, design: lean, status: target, test: test_no_fault_switch_under_src, limit: 0, measured: 4, finds: ["src/icicle/analysis/budget.py: function halve_cs", "src/icicle/analysis/lean.py: dict keyed by fault 'cs_half'", "src/icicle/analysis/lean.py: dict keyed by fault 'cs_half'", "src/icicle/analysis/lean.py: dict keyed by fault 'cs_half'"], condition: "fault code in the product, found by tests/test_faults.py's scanner: the lean plan sizes Cs1 inside a window whose upper edge is the largest Cs1 whose halved copy (budget.halve_cs) still predicts <= 71.5 dB, and weighs every option by it (its cs_half conditions in the prediction and the behavioural model); the plan's corner target is 72.5 dB, the fault's need, not the design's", closes: "issue 43: the corner target from the design's own statistics, no fault in the plan, the lean blocks re-sized, re-measured and re-drawn"}
-- {id: fault-window-in-plan-sg13g2, kit: sg13g2, design: lean, status: target, test: test_no_fault_switch_under_src, limit: 0, measured: 4, finds: ["src/icicle/analysis/budget.py: function halve_cs", "src/icicle/analysis/lean.py: dict keyed by fault 'cs_half'", "src/icicle/analysis/lean.py: dict keyed by fault 'cs_half'", "src/icicle/analysis/lean.py: dict keyed by fault 'cs_half'"], condition: "fault code in the product, found by tests/test_faults.py's scanner: the lean plan sizes Cs1 inside a window whose upper edge is the largest Cs1 whose halved copy (budget.halve_cs) still predicts <= 71.5 dB, and weighs every option by it (its cs_half conditions in the prediction and the behavioural model); the plan's corner target is 72.5 dB, the fault's need, not the design's", closes: "issue 43: the corner target from the design's own statistics, no fault in the plan, the lean blocks re-sized, re-measured and re-drawn"}

@@ -201,13 +201,26 @@ def test_budget_follows_planted_polarity():
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def halved_cs(d: dict) -> dict:
+    """The planted fault 'Cs1 halved' on a copy of a budget's design: kT/C doubles and a1
+    halves (Ci1, the OTA and the parasitics unchanged)."""
+    return dict(d, cs1=d["cs1"] / 2, a1=d["a1"] / 2)
+
+
+def test_halved_cs_halves_a_copy_only():
+    d = {"cs1": 40e-15, "a1": 0.25, "ci1": 160e-15}
+    h = halved_cs(d)
+    assert (h["cs1"], h["a1"], h["ci1"]) == (20e-15, 0.125, 160e-15)
+    assert d == {"cs1": 40e-15, "a1": 0.25, "ci1": 160e-15}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_budget_meets_target_and_cs_halved_fails(kit):
     b = bud.budget(kit, fits=FITS, confirm=False)
     assert b["predicted"]["sndr"] >= b["target_sndr"] - 0.05
     assert b["currents"]["total"] <= 100e-6
-    assert b["cs_halved"]["sndr"] < 72.0
-    # the halved design, re-predicted independently of the stored flag
-    assert bud.predict(bud.halve_cs(b["design"]))["sndr"] < 72.0
+    # the planted fault on a copy of the first design's budget, predicted below 72 dB
+    assert bud.predict(halved_cs(b["design"]))["sndr"] < 72.0
     for t in ("ota1", "ota2"):
         assert b[t]["a0"] >= b[t]["gain_req"]
         for d in b[t]["devices"]:
@@ -227,7 +240,7 @@ def test_budget_meets_target_and_cs_halved_fails(kit):
         assert o["devices"][0]["veff"] >= 0.17 - 1e-9
         assert o["polarity"]["input"] == b["polarity"]["input"]
     md = bud.report_md(b)
-    assert "Cs halved" in md
+    assert "halved" not in md                     # no fault in the budget's report
     for word in ("SR req", "SR achieved", "GBW req", "C1", "Cc", "gm6", "I tail"):
         assert word in md
 
@@ -236,7 +249,10 @@ def test_budget_confirmed_by_behavioural_model():
     b = bud.budget("sky130", fits=FITS, confirm=True)
     s = b["behavioural"]
     assert abs(s["peak_sndr"] - b["predicted"]["sndr"]) < 1.5
-    assert s["cs_halved_peak_sndr"] < 72.0
+    # the planted fault on a copy, in the behavioural model at the budget's own levels
+    h = dsm.peak_sndr(bud.d_params(halved_cs(b["design"]), 300.15), np.arange(-8.0, -1.5, 1.0),
+                      seed=11)
+    assert h["peak_sndr"] < 72.0, h
 
 
 # ---- feed-forward (CIFF) loop ----------------------------------------------------------------

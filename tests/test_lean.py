@@ -1,10 +1,11 @@
-"""The lean plan (icicle.analysis.lean): targets of issues 14 and 22, choices asked of the fits, the SNDR
-window, matched-pair rules; each choice is planted to fail once. The planted SNDR faults (Cs1
-halved, the starved tail at the fraction its patch fixes) are predicted here at every
-condition of the plan's table, as the spec judges them.
+"""The lean plan (icicle.analysis.lean): targets of issues 14 and 22, choices asked of the fits, the
+corner target and the margin the plan derives from its own design, matched-pair rules; each
+choice is planted to fail once. The planted SNDR faults (Cs1 halved, the starved tail at the
+fraction its patch fixes) are predicted here at every condition of the plan's table, as the
+spec judges them; no fault enters the plan.
 
 Reads the plan `make analysis` wrote (build/<kit>/analysis/lean.json; make test runs it first,
-with its behavioural window); the planted-supply cases plan anew."""
+with its behavioural model at the corners); the planted-supply cases plan anew."""
 from __future__ import annotations
 
 import math
@@ -78,14 +79,166 @@ def test_plan_meets_its_targets(kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_window_holds_in_the_prediction_and_the_model(kit):
+def test_corner_target_holds_in_the_prediction_and_the_model(kit):
+    """The chosen design reaches 72 dB + its own margin at the worst condition at 90 % supply,
+    predicted and in the behavioural model with noise; the two agree within the spread of an
+    N 65536 estimate; the behavioural verdict is re-judged here from its seeds."""
     p = plan(kit)
-    w, b = p["window"], p["behavioural"]
-    assert w["cs_half_ok"] and w["corner_ok"], lean.table_md(p)
-    assert b["cs_half_ok"] and b["corner_ok"], lean.table_md(p)
+    w, b = p["sndr"], p["behavioural"]
+    a = lean.ASSUME
+    assert w["target"] == pytest.approx(a["sndr_spec"] + w["margin"]["sized_for_db"])
+    assert w["corner_ok"] and w["worst_90"] >= w["target"] - 1e-9, lean.table_md(p)
+    assert w["worst_90"] == pytest.approx(min(w[k] for k in lean.AT_90))
+    assert w["worst_90"] == pytest.approx(w[w["worst_90_at"]])
+    assert b["corner_ok"], lean.table_md(p)
+    # the behavioural verdict from its seeds, independently of its stored fields
+    import statistics
+    worst = min(lean.AT_90, key=lambda k: statistics.mean(b[k]["seeds"]))
+    sd = statistics.stdev(b[worst]["seeds"])
+    assert worst == b["worst_90"]
+    assert statistics.mean(b[worst]["seeds"]) >= b["target"] - 3 * sd / math.sqrt(
+        len(b[worst]["seeds"])) - 0.01
+    assert b["target"] == w["target"]
     # the model and the prediction agree within the spread of an N 65536 estimate
     assert abs(b["nominal"]["mean"] - w["nominal"]) < 0.6
     assert abs(b["slow"]["mean"] - w["slow"]) < 0.6
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_margin_is_derived_from_the_design(kit):
+    """The corner target's margin: the analyser's bias plus three times the spread of one
+    N 16384 estimate with noise and of the mismatch Monte Carlo, never below the 2 dB floor;
+    measured at the design sized for it (within margin_tol_db). Cross-checks: the estimate's
+    spread from the runs' mean spectrum (formula) within a factor 1.5 of the seeds' spread;
+    the bias again from 16 other seeds; the Monte Carlo's draws against the kit's plate
+    mismatch and the spec's comp_offset limit."""
+    from icicle.analysis import dsm
+    p = plan(kit)
+    a = lean.ASSUME
+    m = p["sndr"]["margin"]
+    derived = m["bias_db"] + 3 * math.hypot(m["sd_est_db"], m["sd_mc_db"])
+    assert m["derived_db"] == pytest.approx(derived)
+    assert m["db"] == pytest.approx(max(2.0, derived))
+    assert m["db"] >= 3 * m["sd_est_db"] and m["db"] >= 2.0
+    assert m["db"] <= m["sized_for_db"] + a["margin_tol_db"] + 1e-9
+    assert (m["n_est"], m["n_model"], m["seeds"], m["mc_draws"]) == (16384, 65536, 32, 30)
+    # the spread of one estimate, two ways (a factor 2 either way fails)
+    r = m["sd_est_db"] / m["sd_est_formula_db"]
+    assert 1 / 1.5 <= r <= 1.5, (m["sd_est_db"], m["sd_est_formula_db"])
+    assert m["sd_est_db"] > 0.05 and m["sd_mc_db"] > 0
+    # the bias again from 16 seeds the plan did not use, at the margin's condition: the two
+    # agree within 4 standard errors of their difference
+    d = p["design"] if m["at"] != "mim_low" else lean._design_scaled(p, p["mim"]["low"])
+    temp = {"slow": 273.15 + float(a["slow"][1]), "fast": 273.15 + float(a["fast"][1])}
+    prm = lean.dsm_params(d, temp.get(m["at"], 300.15))
+    seeds = range(101, 117)
+    est = [dsm.sndr_at(prm, m["amp_dbfs"], N=16384, seed=s)["sndr"] for s in seeds]
+    ref = [dsm.sndr_at(prm, m["amp_dbfs"], N=65536, seed=s)["sndr"] for s in seeds]
+    import statistics
+    bias = statistics.mean(ref) - statistics.mean(est)
+    se = math.hypot(statistics.stdev(est) / 4, statistics.stdev(ref) / 4,
+                    m["sd_est_db"] / math.sqrt(32))
+    print(f"{kit}: margin {m['db']:.2f} dB (derived {m['derived_db']:.2f}): bias "
+          f"{m['bias_db']:.2f} dB, again {bias:.2f} +- {se:.2f}; sd_est {m['sd_est_db']:.2f} "
+          f"(formula {m['sd_est_formula_db']:.2f}); sd_mc {m['sd_mc_db']:.3f} dB")
+    assert abs(bias - m["bias_db"]) <= 4 * se + 0.05, (bias, m["bias_db"], se)
+    # the Monte Carlo's draws: the comparator offset at the spec's 3 sigma, each capacitor
+    # ratio at the kit's plate mismatch of its two plates over sqrt(2) (30 draws: the sample
+    # standard deviation within 0.6 .. 1.4 of the expected one)
+    k = kitmod.load(kit)
+    from icicle import spec
+    row = next(r for r in spec.rows_for(spec.load(), kit) if r["id"] == "comp_offset")
+    assert row["unit"] == "mV"
+    off = float(row["limit"]) * 1e-3 / 3           # V
+    assert lean.spec_limit(kit, "comp_offset") == pytest.approx(3 * off)
+    assert 0.6 * off <= m["mc_sigma"]["comp_offset_v"] <= 1.4 * off
+    dd = p["design"]
+    pairs = {"a1": ("cs1", "ci1"), "a2": ("cs2", "ci2")}
+    pairs.update({"b2": ("cd2", "ci2")} if dd["loop"] != "ciff" else {})
+    for name, (c1, c2) in pairs.items():
+        want = math.hypot(lean.cap_sigma(k, dd[c1]), lean.cap_sigma(k, dd[c2])) / math.sqrt(2)
+        assert 0.6 * want <= m["mc_sigma"][name] <= 1.4 * want, (name, m["mc_sigma"][name], want)
+
+
+def test_cap_sigma_follows_the_area():
+    """A plate of four times the capacitance has about half the mismatch (Pelgrom; the edge
+    bias dw of a kit that has one moves it a little), and a 10 x 10 um plate's is the kit's
+    coefficient over 10 um, on both kits."""
+    for kit in KITS:
+        k = kitmod.load(kit)
+        s1, s4 = lean.cap_sigma(k, 50e-15), lean.cap_sigma(k, 200e-15)
+        assert s1 > s4 > 0 and s4 == pytest.approx(s1 / 2, rel=0.1)
+        c = k.data["capacitor"]
+        s10 = lean.cap_sigma(k, 100 * k.cap_density)
+        assert s10 == pytest.approx(float(c["mismatch"]) / (10 + float(c.get("dw", 0.0))))
+
+
+def test_corner_target_verdicts_just_past_their_limits():
+    """Planted: the prediction's verdict, the behavioural model's (mean less three standard
+    errors) and the margin's floor, each just inside and just past its limit."""
+    t = 75.0
+    assert lean.meets_target(t, t) and not lean.meets_target(t - 0.001, t)
+    ok, tol = lean.model_meets_target(t - 0.3, 0.8, 8, t)       # 3 x 0.8 / sqrt(8) = 0.849
+    assert ok and tol == pytest.approx(3 * 0.8 / math.sqrt(8))
+    assert not lean.model_meets_target(t - tol - 0.001, 0.8, 8, t)[0]
+    assert lean.model_meets_target(t - tol + 0.001, 0.8, 8, t)[0]
+    # the margin: derived where above the floor, else the floor (both sides)
+    sig = lean.ASSUME["margin_sigmas"]
+    db, der = lean.margin_of(1.0, 0.5, 0.1)
+    assert der == pytest.approx(1.0 + sig * math.hypot(0.5, 0.1)) and db == der
+    db, der = lean.margin_of(0.2, 0.3, 0.1)
+    assert der < 2.0 and db == lean.ASSUME["margin_floor_db"]
+    # the Monte Carlo's spread counts: a larger sd_mc gives a larger margin
+    assert lean.margin_of(1.0, 0.5, 0.4)[0] > lean.margin_of(1.0, 0.5, 0.1)[0]
+
+
+def test_worst_condition_is_the_least():
+    """The worst condition is the one of least SNDR, in any order (min for max fails)."""
+    for got in ({"slow": 74.0, "fast": 73.2, "mim_low": 75.0},
+                {"mim_low": 75.0, "fast": 73.2, "slow": 74.0}):
+        assert lean.worst_of(got) == "fast"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_no_fault_in_the_plan(kit):
+    """No planted fault enters the plan: its record names none (halved, starved, fault)
+    and its margin is measured at the design itself."""
+    import json
+    p = plan(kit)
+
+    def keys(x):
+        if isinstance(x, dict):
+            for k, v in x.items():
+                yield str(k)
+                yield from keys(v)
+        elif isinstance(x, list):
+            for v in x:
+                yield from keys(v)
+    bad = [k for k in keys(p) if re.search(r"half|halv|starv|fault", k, re.I)]
+    assert not bad, bad
+    text = json.dumps(p["sndr"]) + lean.table_md(p)
+    assert not re.search(r"halved|starved|fault", text, re.I)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_plan_conditions_are_the_spec_s(kit):
+    """The plan's SNDR limit, its conditions at 90 % supply and the N of its margin are the
+    spec's and the benches' (fs, OSR, band and the 90 % factor: tests/test_config.py)."""
+    import yaml
+    from icicle import spec
+    from icicle.sim import modulator_benches as mb
+    a = lean.ASSUME
+    rows = {r["id"]: r for r in spec.rows_for(spec.load(), kit)}
+    assert a["sndr_spec"] == float(rows["sndr_peak"]["limit"]) == float(
+        rows["sndr_90pct"]["limit"])
+    setup = yaml.safe_load(spec.SPEC.read_text())["setup"]
+    corners90 = [str(c) for c in rows["sndr_90pct"]["corners"]]
+    for c, t in (a["slow"], a["fast"]):
+        assert c in corners90 and float(t) in [float(x) for x in setup["temps"]], (c, t)
+    assert a["nominal"] == ("tt", "27")
+    assert a["n_est"] == mb.N_FULL               # the spec's runs: N 16384
+    assert a["n_model"] > a["n_est"]
+    assert plan(kit)["supply"] == kitmod.load(kit).supply
 
 
 # the planted SNDR faults of the plan's design, predicted (behavioural model, mean over two
@@ -121,7 +274,7 @@ def test_faults_predicted_at_each_condition(kit, fault):
     p = plan(kit)
     d = p["design"]
     a = lean.ASSUME
-    amp = p["window"]["amp_dbfs"]
+    amp = p["sndr"]["amp_dbfs"]
     conds = {"tt 27 C": lean.dsm_params(d),
              "ss 125 C, 90 %": lean.dsm_params(d, 273.15 + float(a["slow"][1])),
              "ff -40 C, 90 %": lean.dsm_params(d, 273.15 + float(a["fast"][1])),
@@ -149,18 +302,6 @@ def test_fault_verdict_takes_the_least_condition():
     assert verdict({"b": 75.0, "a": 72.0}, 72.0) == (72.0, [])
 
 
-def test_window_check_is_not_a_tautology():
-    """Planted: a window entry just past each edge must read as failed."""
-    a = lean.ASSUME
-    for nominal, half, worst, ok in ((73.4, a["sndr_spec"] - a["window_db"] + 0.01, 72.6,
-                                      False),
-                                     (73.4, 71.4, a["sndr_spec"] + a["window_db"] - 0.01, False),
-                                     (73.4, 71.4, 72.6, True)):
-        cs_ok = half <= a["sndr_spec"] - a["window_db"]
-        corner_ok = worst >= a["sndr_spec"] + a["window_db"] - 1e-9
-        assert (cs_ok and corner_ok) == ok
-
-
 @pytest.mark.parametrize("kit,supply,expect", [("sg13g2", 1.8, "telescopic"),
                                                 ("sky130", 1.2, None)])
 def test_topology_follows_the_headroom(kit, supply, expect, monkeypatch):
@@ -181,7 +322,7 @@ def test_topology_follows_the_headroom(kit, supply, expect, monkeypatch):
     monkeypatch.setattr(lean, "OPTIONS", {"loop": ("cifb",), "vref_frac": (0.6,),
                                           "stack": ("lowest Veff",)})
     if expect is None:          # no single-stage cascode has the headroom: the plan says so
-        # (the stack leaves no range, or no option's bias levels and window hold)
+        # (the stack leaves no range, or no option's bias levels and SNDR hold)
         with pytest.raises(lean.PlanError,
                            match=r"no single-stage topology fits|misses the \d+ best options"):
             lean.plan(kit)
@@ -303,9 +444,9 @@ def test_settling_holds_at_every_corner_and_a_planted_kickless_sizing_fails(kit)
 def test_choice_rule_just_inside_and_past_the_area_aim():
     aim = lean.ASSUME["area_aim_mm2"]
     row = lambda n, ua, mm2, ok=True: {"name": n, "total_uA": ua, "area_mm2": mm2,
-                                       "window_ok": ok}
+                                       "sndr_ok": ok}
     t = [row("low current, area just past the aim", 3.0, aim + 1e-6),
-         row("more current, area at the aim", 4.0, aim), row("least current, no window", 1.0,
+         row("more current, area at the aim", 4.0, aim), row("least current, misses the target", 1.0,
                                                               0.005, ok=False)]
     best, why = lean.choose(t, aim)
     assert best["name"] == "more current, area at the aim" and "least current" in why

@@ -485,7 +485,11 @@ def test_garbled_patch_fails():
     good = (FAULTS / f"sky130-{CELL}-w_step.patch").read_text()
     with pytest.raises(patches.PatchError, match="DELIBERATE"):
         patches.apply(good.split("\n", 1)[1], spice)
+    # the first line the patch removes, changed in the text: the patch no longer applies
+    gone = next(ln[1:] for ln in good.split("\n---", 1)[1].splitlines()[2:]
+                if ln.startswith("-"))
+    assert gone in spice
     with pytest.raises(patches.PatchError, match="does not apply"):
-        patches.apply(good, spice.replace("W=1.115 L=0.15", "W=1.11 L=0.15"))
+        patches.apply(good, spice.replace(gone, gone.replace(" W=", " W=9")))
     with pytest.raises(patches.PatchError):
         patches.apply(good.replace("@@ -", "@@ x"), spice)

@@ -26,8 +26,8 @@ Design flow (:func:`budget`):
    value whose predicted SNDR reaches ``sndr_spec + margin_db``: this is the power optimum,
    since every OTA current scales with the load capacitance, so the optimum design *is*
    kT/C-limited at its margin.  If the kit's smallest MIM plate exceeds that Cs1, Cs1 is that
-   plate and Vref is lowered until the prediction meets the same target (keeps the design
-   kT/C-limited near the limit, as the planted fault 'Cs halved' requires).
+   plate and Vref is lowered until the prediction meets the same target (the smaller full
+   scale keeps the OTA swings, and so their currents, at what the target needs).
 3. Input-pair polarity (:func:`choose_polarity`), chosen from the fits, never by kit: the
    device type with the lower in-band input-referred noise of a reference device -- the same
    drain current (``pol_i_ref``), Veff (``veff_in``) and gate area (``pol_area_um2``) at
@@ -398,15 +398,6 @@ def d_params(d: dict, temp_k: float = 300.15, **over) -> dsm.Params:
                    comp_offset=d.get("comp_offset", 0.0), d1=d.get("d1", 0.0),
                    d2=d.get("d2", 0.0), sigma_t=d.get("sigma_t", 0.0))
     return p.with_(**over) if over else p
-
-
-def halve_cs(d: dict) -> dict:
-    """Planted fault: sampling capacitor Cs1 halved (Ci1, OTA and parasitics unchanged), so
-    kT/C doubles and a1 halves."""
-    h = dict(d)
-    h["cs1"] = d["cs1"] / 2
-    h["a1"] = d["a1"] / 2
-    return h
 
 
 # ---------------------------------------------------------------------------------------------
@@ -786,8 +777,6 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
     d = design(vref, cs1, unit, gain_req)
     pr = predict(d, temp_k)
     pr_hot = predict(d, 273.15 + max(kit.temps))
-    h = halve_cs(d)
-    pr_half = predict(h, temp_k)
     comp = comp_offset_tolerance(vref, cs1, -4.0)
     # area
     n_units = 2 * (1 + a["n_ci"] + a["n_cs2"] + a["n_cd2"] + a["n_ci"])
@@ -833,8 +822,6 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
         "currents": d["currents"], "power_w": p,
         "predicted": {"sndr": pr["sndr"], "amp_dbfs": pr["amp_dbfs"], "terms_dbfs": terms_db,
                       "sndr_hot": pr_hot["sndr"], "hot_temp": max(kit.temps)},
-        "cs_halved": {"sndr": pr_half["sndr"], "amp_dbfs": pr_half["amp_dbfs"],
-                      "below_spec": pr_half["sndr"] < a["sndr_spec"]},
         "fom_schreier": pr["sndr"] + 10 * math.log10(a["f_bw"] / p),
         "area": {"cap_um2": cap_area, "cc_um2": cc_area, "dev_um2": dev_area, "total_um2": cap_area + dev_area},
         "design": {k: v for k, v in d.items() if k not in ("ota1", "ota2")},
@@ -842,10 +829,7 @@ def _budget(kit, f, corner, temp, confirm) -> dict:
     if confirm:
         amps = np.arange(-8.0, -1.5, 1.0)
         sim = dsm.peak_sndr(d_params(d, temp_k), amps, seed=11)
-        simh = dsm.peak_sndr(d_params(h, temp_k), amps, seed=11)
-        b["behavioural"] = {"peak_sndr": sim["peak_sndr"], "at_dbfs": sim["at_dbfs"],
-                            "cs_halved_peak_sndr": simh["peak_sndr"],
-                            "cs_halved_at_dbfs": simh["at_dbfs"]}
+        b["behavioural"] = {"peak_sndr": sim["peak_sndr"], "at_dbfs": sim["at_dbfs"]}
         b["fom_schreier_sim"] = sim["peak_sndr"] + 10 * math.log10(a["f_bw"] / p)
     return b
 
@@ -897,14 +881,11 @@ def report_md(b: dict) -> str:
     pr = b["predicted"]
     L += [f"| signal | {pr['amp_dbfs']:.1f} |", "",
           f"Predicted peak SNDR {pr['sndr']:.1f} dB (target {b['target_sndr']:.1f}; "
-          f"{pr['sndr_hot']:.1f} dB at {pr['hot_temp']} C). "
-          f"Cs halved: {b['cs_halved']['sndr']:.1f} dB "
-          f"({'below' if b['cs_halved']['below_spec'] else 'NOT below'} 72 dB).", ""]
+          f"{pr['sndr_hot']:.1f} dB at {pr['hot_temp']} C).", ""]
     if "behavioural" in b:
         s = b["behavioural"]
         L += [f"Behavioural model (N=65536, all non-idealities): peak SNDR "
-              f"{s['peak_sndr']:.1f} dB at {s['at_dbfs']:.0f} dBFS; Cs halved "
-              f"{s['cs_halved_peak_sndr']:.1f} dB.", ""]
+              f"{s['peak_sndr']:.1f} dB at {s['at_dbfs']:.0f} dBFS.", ""]
     L += ["| cap | value |", "|---|---|"]
     for k, v in b["caps"].items():
         L.append(f"| {k} | {_si(v, 'F')} |")

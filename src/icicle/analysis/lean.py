@@ -52,21 +52,25 @@ Plan (:func:`plan`):
    at I_tail/C_L far from the end, settling with tau = C_L/(beta gm) near it) to eps, at
    every corner of the fits with that corner's current, Veff and gm (:func:`corner_times`,
    :func:`tanh_settle`: the slowest sets I_tail); dy the largest step, n_tau =
-   ln(1/eps), eps = 2^-(ENOB+1) for OTA1 (ENOB of the target SNDR) and a1 OSR/pi larger for
+   ln(1/eps), eps = 2^-(ENOB+1) for OTA1 (ENOB of 72 dB + ``settle_margin_db``) and a1 OSR/pi larger for
    OTA2 (its error is divided by the first integrator's in-band gain).  DC gain: the smallest
    whose behavioural SNDR loss is < ``gain_loss_db``, never below OSR, met at every corner and
    temperature of the fits (L of cascodes and sources grows until it is).  Matched pairs at
    Veff in [0.15, 0.25] V and L >= 1.5 Lmin.
 6. Noise and Cs1.  In-band noise: quantisation (ideal loop), kT/C of every sampling
-   capacitor (integrator 2's shaped by the first integrator), OTA1 thermal (sampled through
+   capacitor (integrator 2's shaped by the first integrator; its capacitors are whole minimum
+   plates, as few as keep that shaped kT/C within ``int2_ktc_share`` of integrator 1's),
+   OTA1 thermal (sampled through
    its closed-loop bandwidth) and flicker (from kf_v of the fits; the input pair's length is
    the one of least total referred OTA noise, thermal plus 1/f times the noise gain ((Cs + Cp)
    / Cs)^2, the current sources' 1/f held to ``load_flicker_frac`` of the pair's), OTA2
-   (shaped), clock jitter.  The window in Cs1 runs from the smallest value whose worst
-   predicted SNDR over {ss/125 C, ff/-40 C, MIM low corner} at 90 % supply is >= 72 +
-   ``window_db`` to the largest whose halved Cs1 still falls ``window_db`` below 72; Cs1 sits
-   in its geometric middle (an empty window keeps the lower edge and says so).  The
-   behavioural model with noise (N = 65536, ``seeds``) shows the window.
+   (shaped), clock jitter.  Cs1 is the smallest plate whose worst predicted SNDR over
+   {ss/125 C, ff/-40 C, MIM low corner} at 90 % supply reaches the corner target, 72 dB plus
+   the margin of the design's own statistics (:func:`margin`: the analyser's bias at the
+   spec runs' N 16384 against the model's N 65536, and three times the spread of one N 16384
+   estimate with noise and of a mismatch Monte Carlo at 90 % supply; never below the first
+   design's 2 dB), measured at the design sized for it until it no longer grows.  The
+   behavioural model with noise (N = 65536, ``seeds``) confirms the target at the corners.
 7. Totals: current per block (OTAs at tt, bias legs, comparator and clock C V f), device
    count, MIM, area (:func:`area`: each capacitor as plates of its own unit on the kit's
    plate pitch; MIM beside the devices, or over them where beside misses the area aim; the
@@ -76,7 +80,7 @@ Plan (:func:`plan`):
    a1 grows and one DAC remains; the comparator takes the passive sum y2 + 2 a2 y1 + a1 a2 u),
    Vref (60 or 80 % of 0.9 VDD) and cascode stack (standard, low or lowest Veff: more output
    range for larger devices, STACKS) is a whole plan, reported with current, MIM and area.
-   Among those whose predicted SNDR window holds and whose range meets the spec's ota_swing,
+   Among those that meet the corner target and whose range meets the spec's ota_swing,
    the plan takes the least current within the area aim, else the least area; only where
    none meets the swing, the least current of the others (the row then stands on the unmet
    list with the plan's figure).
@@ -89,6 +93,7 @@ from __future__ import annotations
 import json
 import itertools
 import math
+import sys
 from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
@@ -97,12 +102,27 @@ import numpy as np
 
 from . import dsm, lean_bias
 from .budget import (L_FACTOR, MATCHED_VEFF, BudgetError, K_B, _jsonable, _q_table,
-                     _unit_plate, at_l, cdrain, cgg, choose_polarity, get_fits, gm_k, halve_cs,
-                     lam, size_device)
+                     _unit_plate, at_l, cdrain, cgg, choose_polarity, get_fits, gm_k, lam,
+                     size_device)
 
 ASSUME = {
-    "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0, "margin_db": 2.0,
-    "window_db": 0.5,              # halved Cs1 below, worst corner above 72 dB by this much
+    "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0,
+    # the settling error the OTAs are sized for: 2^-(ENOB+1), ENOB of 72 dB + this
+    "settle_margin_db": 2.0,
+    # the corner target's margin over the spec's 72 dB, derived from the design's own
+    # statistics (margin()): the analyser's bias at N n_est against the N n_model the
+    # prediction stands for, plus margin_sigmas x the spread of one N n_est estimate with
+    # noise (est_seeds) and of a mismatch Monte Carlo at 90 % supply (mc_draws draws of the
+    # capacitor ratios from the kit's plate mismatch and of the comparator's offset from the
+    # spec's comp_offset limit, 3 sigma), never below margin_floor_db (the first design's)
+    "n_est": 16384, "est_seeds": tuple(range(1, 33)), "margin_sigmas": 3.0, "mc_draws": 30,
+    "margin_floor_db": 2.0,
+    "margin_tol_db": 0.05,         # the margin re-measured at the sized design may exceed the
+    #                                one it was sized for by this much (else sized again)
+    "n_margin": 3,                 # sizings of an option for its own margin
+    # integrator 2's kT/C (shaped by the loop) at most this share of integrator 1's: its
+    # plates are whole minimum plates, as few as this allows (a small a1 amplifies it)
+    "int2_ktc_share": 0.25,
     "nonideal_db": 0.35,           # the prediction's allowance for what its noise sum omits
     "supply_frac": 0.9, "vref_frac": 0.6,
     "slow": ("ss", "125"), "fast": ("ff", "-40"), "nominal": ("tt", "27"),
@@ -148,7 +168,7 @@ ASSUME = {
     "stack": "standard",           # the cascode stack's Veffs (STACKS)
     "mim_over_devices": False,     # floorplan: MIM beside the devices or over them
     "area_aim_mm2": 0.02,          # the plan's area aim (the limit is 0.04 mm2)
-    "n_confirm": 12,               # options the plan may try (bias levels, behavioural window)
+    "n_confirm": 12,               # options the plan may try (bias levels, behavioural SNDR)
     "n_range_loss": 3,             # re-plans of an option with its bias levels' range loss
     "n_short": 8,                  # options below the swing floor the plan weighs with levels
     "range_loss": {},              # {role: V} the bias levels give a held device above its
@@ -162,7 +182,7 @@ ASSUME = {
                     "DAC gating": 8},
     "cmfb_switches": 16,           # one SC CMFB per OTA: 4 TG switches per side
     "c_cmfb": 20e-15,              # CMFB sense / refresh capacitor when a MIM plate is larger
-    "seeds": (1, 2, 3, 4, 5, 6, 7, 8), "n_window": 65536,
+    "seeds": (1, 2, 3, 4, 5, 6, 7, 8), "n_model": 65536,
     "noise_floor_allow_db": 1.0,   # spec noise_floor: the prediction + this (N 16384: +-0.75 dB)
     # area model, calibrated on the first design's signed-off blocks (make blocks): the
     # comparators take ~52 and ~59 um2 per MOSFET on the two kits, taps and routing in; MIM
@@ -560,6 +580,22 @@ def _spec_floors(kit_name: str, which: str) -> tuple:
     return tuple(out)
 
 
+SI = {"mV": 1e-3, "V": 1.0, "dB": 1.0, "uA": 1e-6, "ns": 1e-9, "MHz": 1e6}
+
+
+@lru_cache(maxsize=None)
+def spec_limit(kit_name: str, rid: str) -> float:
+    """The spec's limit of row `rid` for the kit in SI units (from the row's unit)."""
+    from .. import spec
+    rows = {r["id"]: r for r in spec.rows_for(spec.load(), kit_name)}
+    if rid not in rows:
+        raise PlanError(f"spec: no row {rid} for kit {kit_name}")
+    unit = rows[rid]["unit"]
+    if unit not in SI:
+        raise PlanError(f"spec row {rid}: unit {unit!r} has no SI factor here")
+    return float(rows[rid]["limit"]) * SI[unit]
+
+
 def spec_floors(kit_name: str, which: str) -> dict:
     """The spec's floors of OTA `which` (ota1 / ota2) for the kit: unity-gain frequency (Hz),
     differential slew (V/s) and linear swing (V), from the rows <which>_gbw, <which>_slew and
@@ -888,16 +924,23 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
     plate_min = kit.cap_value(side_min, side_min)
     cs1 = max(cs1, plate_min) * mim_scale
     ci1 = cs1 / a1
-    # integrator 2 in minimum plates (its noise is shaped by the first integrator): the
-    # smallest of Cd2, Cs2 is one plate, the ratios b2/a2 and 1/a2 set the others
+    # integrator 2 in whole minimum plates (its noise is shaped by the first integrator): the
+    # smallest of Cd2, Cs2 is n plates, the ratios b2/a2 and 1/a2 set the others; n is the
+    # least whose kT/C, shaped by the loop (pi^2 / (3 OSR^3 a1^2)), is at most int2_ktc_share
+    # of integrator 1's
     unit = plate_min * mim_scale
     ff = loop["kind"] == "ciff"
+    cs2_one = unit if ff else unit * max(1.0, b2 / a2) * a2 / b2
+    cs2_need = (cs1 * (1.0 + (0.0 if ff else b2 / a2)) * math.pi ** 2
+                / (3 * a["osr"] ** 2 * a1 ** 2) / a["int2_ktc_share"])
+    n2 = max(1, math.ceil(cs2_need / cs2_one - 1e-9))
+    unit2 = n2 * unit
     if ff:          # no DAC into integrator 2; the comparator's passive sum y2 + 2 a2 y1 + a1 a2 u
-        cd2, cs2 = 0.0, unit
+        cd2, cs2 = 0.0, unit2
         c_sum = unit / min(1.0, 2 * a2, a1 * a2)          # the weight-1 (y2) capacitor
         csum = {"y2": c_sum, "y1": 2 * a2 * c_sum, "u": a1 * a2 * c_sum}
     else:
-        cd2 = unit * max(1.0, b2 / a2)
+        cd2 = unit2 * max(1.0, b2 / a2)
         cs2 = cd2 * a2 / b2
         csum = {"y2": 0.0, "y1": 0.0, "u": 0.0}
     ci2 = cs2 / a2
@@ -907,7 +950,7 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
     cmfb_mos = plate_min > 2 * a["c_cmfb"]
     ccm = a["c_cmfb"] if cmfb_mos else plate_min * mim_scale
     cp1 = cp2 = a["c_route"]
-    enob = (a["sndr_spec"] + a["margin_db"] - 1.76) / 6.02
+    enob = (a["sndr_spec"] + a["settle_margin_db"] - 1.76) / 6.02
     eps1 = 2.0 ** -(enob + 1)
     eps2 = min(0.05, eps1 * a1 * a["osr"] / math.pi)
     for _ in range(4):
@@ -950,15 +993,44 @@ def _design(kit, F, pol, topo, vref, loop, cs1, vdd90, gain_req, mim_scale=1.0,
             "psd_fl1": o1["psd_flicker"], "ota1": o1, "ota2": o2, "plate_min": plate_min}
 
 
+AT_90 = ("slow", "fast", "mim_low")     # the plan's conditions at 90 % supply
+
+
+def worst_of(sndr: dict) -> str:
+    """The condition of least SNDR ({condition: dB})."""
+    return min(sndr, key=sndr.get)
+
+
+def margin_of(bias: float, sd_est: float, sd_mc: float) -> tuple[float, float]:
+    """(margin, derived) in dB: derived = bias + margin_sigmas x sqrt(sd_est^2 + sd_mc^2);
+    the margin is derived, never below margin_floor_db."""
+    a = ASSUME
+    derived = bias + a["margin_sigmas"] * math.hypot(sd_est, sd_mc)
+    return max(a["margin_floor_db"], derived), derived
+
+
+def meets_target(worst: float, target: float) -> bool:
+    """The prediction's verdict: the worst condition at 90 % supply reaches the target."""
+    return worst >= target - 1e-9
+
+
+def model_meets_target(mean: float, sd: float, n: int, target: float) -> tuple[bool, float]:
+    """The behavioural model's verdict: the mean of n seeds at the worst condition is at
+    least the target less three standard errors of that mean; (ok, the allowance)."""
+    tol = 3 * sd / math.sqrt(n)
+    return mean >= target - tol, tol
+
+
 def _conditions(d_of, mim: dict) -> dict:
-    """Predicted SNDR of the window's conditions; d_of(mim_scale) gives the design."""
+    """Predicted SNDR at tt nominal and at the conditions at 90 % supply (ss 125 C, ff -40 C,
+    the MIM's low corner); d_of(mim_scale) gives the design."""
     a = ASSUME
     d = d_of(1.0)
     t_slow, t_fast = 273.15 + float(a["slow"][1]), 273.15 + float(a["fast"][1])
-    out = {"nominal": predict(d, 300.15), "cs_half": predict(halve_cs(d), 300.15),
+    out = {"nominal": predict(d, 300.15),
            "slow": predict(d, t_slow), "fast": predict(d, t_fast),
            "mim_low": predict(d_of(mim["low"]), 300.15)}
-    out["worst_90"] = min(("slow", "fast", "mim_low"), key=lambda k: out[k]["sndr"])
+    out["worst_90"] = worst_of({k: out[k]["sndr"] for k in AT_90})
     return out
 
 
@@ -969,29 +1041,30 @@ def _option_name(key: tuple) -> str:
 
 
 def choose(table: list[dict], aim_mm2: float) -> tuple[dict | None, str]:
-    """The option a plan takes: among those whose SNDR window holds, the least current of the
-    ones within the area aim, else the least area; (row, why)."""
-    ok = [r for r in table if r["window_ok"]]
+    """The option a plan takes: among those whose predicted SNDR meets the corner target, the
+    least current of the ones within the area aim, else the least area; (row, why)."""
+    ok = [r for r in table if r["sndr_ok"]]
     if not ok:
-        return None, "no option keeps the SNDR window"
+        return None, "no option meets the corner target"
     within = [r for r in ok if r["area_mm2"] <= aim_mm2]
     if within:
         best = min(within, key=lambda r: (r["total_uA"], r["area_mm2"]))
         return best, (f"least current ({best['total_uA']:.2f} uA) of the {len(within)} options "
-                      f"within the {aim_mm2} mm2 area aim whose SNDR window holds")
+                      f"within the {aim_mm2} mm2 area aim that meet the corner target")
     best = min(ok, key=lambda r: (r["area_mm2"], r["total_uA"]))
-    return best, (f"no option whose window holds meets the {aim_mm2} mm2 aim: the least area "
-                  f"({best['area_mm2']:.4f} mm2)")
+    return best, (f"no option that meets the corner target meets the {aim_mm2} mm2 aim: the "
+                  f"least area ({best['area_mm2']:.4f} mm2)")
 
 
 def plan(kit_name: str, fits: dict | None = None) -> dict:
-    """The lean budget of one kit (module doc); the chosen option's window is confirmed by the
-    behavioural model (N = 65536, several seeds).
+    """The lean budget of one kit (module doc); the chosen option's SNDR at the corners is
+    confirmed by the behavioural model (N = 65536, several seeds).
 
     Every option is a whole plan: topology x bias law x loop (Boser-Wooley or feed-forward) x
     Vref x cascode stack, its MIM beside the devices, or over them where beside misses the
-    area aim.  Among the options whose predicted window holds, the plan takes the least
-    current of those within the area aim, else the least area (choose); `choice` says why."""
+    area aim, each sized for the corner target of its own margin (margin()).  Among the
+    options that meet it, the plan takes the least current of those within the area aim, else
+    the least area (choose); `choice` says why."""
     from .. import kit as kitmod
     from .devfit import mim_corners
     a = ASSUME
@@ -1004,16 +1077,21 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
     pol = choose_polarity(F[a["nominal"]], kit.lmin)
     mim = mim_corners(kit)
     vdd90 = a["supply_frac"] * kit.supply
-    target_lo = a["sndr_spec"] + a["window_db"]
     options, rejected = {}, {}
-    for key in itertools.product(TOPOLOGIES, BIAS_LAWS, *OPTIONS.values()):
+    keys = list(itertools.product(TOPOLOGIES, BIAS_LAWS, *OPTIONS.values()))
+    for n, key in enumerate(keys, 1):
         topo, law, loop, vf, stack = key
         with assumed(loop=loop, vref_frac=vf, stack=stack):
             try:
-                options[key] = _plan_topology(kit, F, pol, topo, vf * vdd90, vdd90, mim,
-                                              target_lo, law)
+                options[key] = _plan_topology(kit, F, pol, topo, vf * vdd90, vdd90, mim, law)
+                m = options[key]["sndr"]["margin"]
+                said = (f"Cs1 {options[key]['design']['cs1'] * 1e15:.1f} fF, margin "
+                        f"{m['db']:.2f} dB, {options[key]['currents']['total'] * 1e6:.2f} uA")
             except (PlanError, BudgetError) as e:
                 rejected[key] = str(e)
+                said = "rejected"
+        print(f"[lean {kit_name}] option {n}/{len(keys)} {_option_name(key)}: {said}",
+              file=sys.stderr, flush=True)
     if not options:
         raise PlanError(f"{kit_name}: no single-stage topology fits: {rejected}")
     table = []
@@ -1021,7 +1099,7 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
         # MIM over the devices only where MIM beside them misses the area aim (a plate over
         # the devices couples into them; a designer keeps it beside where the area allows)
         over = o["area"]["beside_mm2"] > a["area_aim_mm2"]
-        w = o["window"]
+        w = o["sndr"]
         table.append({"key": key, "mim_over_devices": over, "name": _option_name(key),
                       "floorplan": "MIM over the devices" if over else "MIM beside",
                       "total_uA": o["currents"]["total"] * 1e6,
@@ -1029,12 +1107,12 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
                       "mim_um2": o["area"]["mim_um2"], "dev_um2": o["area"]["devices_um2"],
                       "area_mm2": o["area"]["over_mm2" if over else "beside_mm2"],
                       "a1": o["loop"]["a1"], "swing_v": o["ota1"]["swing"],
-                      "window_ok": w["cs_half_ok"] and w["corner_ok"]})
+                      "margin_db": w["margin"]["db"], "sndr_ok": w["corner_ok"]})
     # each option in the order choose() gives (at most n_confirm) gets its bias levels
     # (bias_and_range; where the levels cost range the stack did not count, the option is
     # planned again with that loss, _with_levels); the first whose range meets the spec's
-    # ota_swing and whose window the behavioural model (noise, kick, settling, gain)
-    # confirms is taken; if none meets the floor, the least current whose levels and window
+    # ota_swing and whose corner target the behavioural model (noise, kick, settling, gain)
+    # confirms is taken; if none meets the floor, the least current whose levels and SNDR
     # hold (the row then stands on the unmet list with the plan's figure)
     floor = spec_floors(kit_name, "ota1").get("swing", 0.0)
     short, chosen = [], None
@@ -1049,7 +1127,7 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
         with assumed(**over_):
             try:
                 p_, loss_, miss_ = _with_levels(kit, F, pol, options[best["key"]], best["key"],
-                                                vdd90, mim, target_lo)
+                                                vdd90, mim)
             except lean_bias.BiasPlanError as e:       # a level the kit cannot draw
                 best["bias_miss"] = str(e)
                 return None
@@ -1063,8 +1141,8 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
 
     def confirmed(best, p_, over_, loss_):
         with assumed(**over_, range_loss=loss_):
-            b_ = window_sim(p_)
-        if b_["cs_half_ok"] and b_["corner_ok"]:
+            b_ = corners_sim(p_)
+        if b_["corner_ok"]:
             return b_
         best["behavioural_miss"] = True
         return None
@@ -1079,7 +1157,7 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
             meets = ""
         if best is None:
             break
-        best["window_ok"] = False              # out of choose() unless it is taken
+        best["sndr_ok"] = False                # out of choose() unless it is taken
         o = options[best["key"]]
         if min(o["ota1"]["swing"], o["ota2"]["swing"]) < floor:
             # the stack alone misses the floor (the levels only take range): kept for later
@@ -1104,7 +1182,7 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
     if chosen is None:
         # no option meets the floor: the least current with its levels (the re-plan with the
         # levels' loss moves an option's current: each of the first n_short is planned so)
-        # whose window holds
+        # whose SNDR holds
         done = []
         for best, why in short[:a["n_short"]]:
             r = with_levels(best)
@@ -1115,7 +1193,7 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
             if b is not None:
                 rng = min(p["ota1"]["swing"], p["ota2"]["swing"])
                 why += (f"; no option weighed meets the spec's ota_swing: the least current "
-                        f"whose levels and window hold (range {rng:.3f} V with its bias levels)")
+                        f"whose levels and SNDR hold (range {rng:.3f} V with its bias levels)")
                 chosen = (best, p, over, why, loss, b)
                 break
     if chosen is None:
@@ -1124,7 +1202,7 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
         raise PlanError(f"{kit_name}: the behavioural model or the bias misses the "
                         f"{a['n_confirm']} best options" + (f" ({tried})" if tried else ""))
     best, p, over, why, loss, b = chosen
-    best["window_ok"] = True
+    best["sndr_ok"] = True
     topo, law = best["key"][:2]
     over["range_loss"] = loss
     best["chosen"] = True
@@ -1155,8 +1233,8 @@ def plan(kit_name: str, fits: dict | None = None) -> dict:
     return p
 
 
-def _with_levels(kit, F, pol, p: dict, key: tuple, vdd90: float, mim: dict,
-                 target_lo: float) -> tuple[dict, dict, str | None]:
+def _with_levels(kit, F, pol, p: dict, key: tuple, vdd90: float,
+                 mim: dict) -> tuple[dict, dict, str | None]:
     """An option with its bias levels (bias_and_range); where the levels give the held
     devices more VDS than the stack counted, the option is planned again with that loss
     (ASSUME range_loss: the loop's a1 and every size follow), at most n_range_loss times.
@@ -1174,7 +1252,7 @@ def _with_levels(kit, F, pol, p: dict, key: tuple, vdd90: float, mim: dict,
                 - p[w]["bias"]["levels"][lv_name]["v_plan_slow"] for w in ("ota1", "ota2"))
         ASSUME["range_loss"] = dict(loss)
         try:
-            p = _plan_topology(kit, F, pol, topo, vf * vdd90, vdd90, mim, target_lo, law)
+            p = _plan_topology(kit, F, pol, topo, vf * vdd90, vdd90, mim, law)
         except (PlanError, BudgetError) as e:
             return p, loss, f"with the levels' range loss {loss}: {e}"
         p["mim"] = mim
@@ -1224,7 +1302,7 @@ def load_plan(kit_name: str) -> dict:
     return json.loads(f.read_text())
 
 
-def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
+def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, law) -> dict:
     a = ASSUME
     # the OTA's range decides the loop; it depends weakly on the sizes: size once at a
     # trial Cs1 and a1 = 1/4 to read the range, then choose the loop
@@ -1252,17 +1330,27 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
             else:
                 lo = m
         return hi
-    if worst(5e-12)[0] < target_lo:
-        raise PlanError(f"{topo}: even Cs1 = 5 pF misses {target_lo} dB")
-    # the window in Cs1: from the smallest Cs1 whose worst corner reaches 72 + window_db to
-    # the largest whose halved Cs1 still falls window_db below 72; Cs1 sits in its
-    # geometric middle (both edges equally far); an empty window keeps the smaller edge
-    cs_lo = bisect(lambda c: worst(c)[0] >= target_lo, 10e-15, 5e-12)
-    hi_db = a["sndr_spec"] - a["window_db"]
-    cs_hi = bisect(lambda c: predict(halve_cs(d_of(c)(1.0)))["sndr"] > hi_db, 10e-15, 5e-12)
-    cs_mid = math.sqrt(cs_lo * cs_hi) if cs_hi > cs_lo else cs_lo
-    side, cs1 = _plate(kit, cs_mid)
-    w, cond = worst(cs1)
+    # Cs1: the smallest plate whose worst predicted SNDR at 90 % supply reaches 72 dB + the
+    # margin of the design's own statistics (margin()); the margin is measured at the design
+    # sized for the previous one (first the floor), until it no longer grows
+    margins, m_db = [], a["margin_floor_db"]
+    for _ in range(a["n_margin"]):
+        target = a["sndr_spec"] + m_db
+        if worst(5e-12)[0] < target:
+            raise PlanError(f"{topo}: even Cs1 = 5 pF misses {target:.2f} dB")
+        side, cs1 = _plate(kit, bisect(lambda c: worst(c)[0] >= target, 10e-15, 5e-12))
+        w, cond = worst(cs1)
+        m = margin(kit, d_of(cs1), cond, mim)
+        m["sized_for_db"] = m_db
+        margins.append(m)
+        if m["db"] <= m_db + a["margin_tol_db"]:
+            break
+        m_db = m["db"]
+    else:
+        raise PlanError(f"{topo}: the margin of the sized design grows past the one it was "
+                        f"sized for in {a['n_margin']} sizings: "
+                        + ", ".join(f"{x['sized_for_db']:.2f} -> {x['db']:.2f} dB"
+                                    for x in margins))
     d = d_of(cs1)(1.0)
     # a second swing check with the final sizes
     swing = min(d["ota1"]["swing"], d["ota2"]["swing"])
@@ -1274,14 +1362,12 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
     if min(loop["margin_y1"], loop["margin_y2"]) < a["swing_margin"] - 1e-9:
         raise PlanError(f"{topo}: the sized OTAs' range {swing:.3f} V leaves less than "
                         f"{a['swing_margin']} x the integrator peaks")
-    window = {"nominal": cond["nominal"]["sndr"], "cs_half": cond["cs_half"]["sndr"],
+    sndr = {"nominal": cond["nominal"]["sndr"],
               "worst_90": w, "worst_90_at": cond["worst_90"],
               "slow": cond["slow"]["sndr"], "fast": cond["fast"]["sndr"],
               "mim_low": cond["mim_low"]["sndr"],
-              "lo": target_lo, "hi": a["sndr_spec"] - a["window_db"],
-              "cs1_range_fF": [cs_lo * 1e15, cs_hi * 1e15],
-              "cs_half_ok": cond["cs_half"]["sndr"] <= a["sndr_spec"] - a["window_db"],
-              "corner_ok": w >= target_lo - 1e-9,
+              "target": target, "margin": margins[-1], "margins": margins,
+              "corner_ok": meets_target(w, target),
               "terms_dbfs": {k: 10 * math.log10(v / 0.5) for k, v in
                              cond["nominal"]["terms"].items() if v > 0 and k != "signal"},
               # in-band noise of the noise run at the peak level, quantisation excluded
@@ -1291,12 +1377,12 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, target_lo, law) -> dict:
                   v for k, v in cond["nominal"]["terms"].items()
                   if k not in ("quantisation", "total", "signal")) / 0.5),
               "amp_dbfs": cond["nominal"]["amp_dbfs"]}
-    window["noise_floor_limit_dbfs"] = window["noise_floor_dbfs"] + a["noise_floor_allow_db"]
+    sndr["noise_floor_limit_dbfs"] = sndr["noise_floor_dbfs"] + a["noise_floor_allow_db"]
     return {"loop": loop, "gain": greq, "vref": vref, "cs1_side_um": side, "design": d,
             # the comparator decides within comp_t_frac of the period (non-overlap + early
             # phase); its offset only shifts the loop's threshold
             "comparator": {"t_decide_s": a["comp_t_frac"] / a["fs"]},
-            "ota1": d["ota1"], "ota2": d["ota2"], "window": window,
+            "ota1": d["ota1"], "ota2": d["ota2"], "sndr": sndr,
             "currents": currents(kit, d), "caps": caps(kit, d), "mos": mos_count(d),
             "area": area(kit, d)}
 
@@ -1404,19 +1490,21 @@ def area(kit, d: dict, mos: dict | None = None, stacks: list | None = None) -> d
 
 
 def _peak(p: dsm.Params, amps, seeds) -> list[float]:
-    return [max(dsm.sndr_at(p, float(x), N=ASSUME["n_window"], seed=s)["sndr"] for x in amps)
+    return [max(dsm.sndr_at(p, float(x), N=ASSUME["n_model"], seed=s)["sndr"] for x in amps)
             for s in seeds]
 
 
-def window_sim(p: dict) -> dict:
-    """The window with the behavioural model with noise (kT/C, OTA thermal and flicker, gain,
-    GBW, slew, jitter): peak SNDR over three amplitudes around the predicted peak, per seed."""
+def corners_sim(p: dict) -> dict:
+    """The plan's conditions with the behavioural model with noise (kT/C, OTA thermal and
+    flicker, gain, GBW, slew, jitter): peak SNDR over three amplitudes around the predicted
+    peak, per seed; the worst condition at 90 % supply holds the corner target when its mean
+    is at least the target less 3 standard errors of that mean."""
     a = ASSUME
     d = p["design"]
-    amp0 = p["window"]["amp_dbfs"]
+    amp0 = p["sndr"]["amp_dbfs"]
     amps = (amp0 - 1.0, amp0, amp0 + 1.0)
     mim_low = _design_scaled(p, p["mim"]["low"])
-    conds = {"nominal": dsm_params(d), "cs_half": dsm_params(halve_cs(d)),
+    conds = {"nominal": dsm_params(d),
              "slow": dsm_params(d, 273.15 + float(a["slow"][1])),
              "fast": dsm_params(d, 273.15 + float(a["fast"][1])),
              "mim_low": dsm_params(mim_low)}
@@ -1424,14 +1512,123 @@ def window_sim(p: dict) -> dict:
     for k, prm in conds.items():
         s = _peak(prm, amps, a["seeds"])
         out[k] = {"mean": float(np.mean(s)), "min": float(np.min(s)), "max": float(np.max(s)),
-                  "seeds": [round(x, 2) for x in s]}
-    w = min(("slow", "fast", "mim_low"), key=lambda k: out[k]["mean"])
+                  "sd": float(np.std(s, ddof=1)), "seeds": [round(x, 2) for x in s]}
+    w = worst_of({k: out[k]["mean"] for k in AT_90})
     out["worst_90"] = w
-    out["cs_half_ok"] = out["cs_half"]["mean"] <= a["sndr_spec"] - a["window_db"]
-    out["corner_ok"] = out[w]["mean"] >= a["sndr_spec"] + a["window_db"]
-    out["n"] = a["n_window"]
+    out["target"] = p["sndr"]["target"]
+    out["corner_ok"], out["tolerance_db"] = model_meets_target(
+        out[w]["mean"], out[w]["sd"], len(a["seeds"]), out["target"])
+    out["n"] = a["n_model"]
     out["amps_dbfs"] = list(amps)
     return out
+
+
+def cap_sigma(kit, c: float) -> float:
+    """sigma of dC/C of a capacitor c (F) drawn as plates: the kit's plate mismatch at the
+    area c takes (Pelgrom: 1/sqrt(area))."""
+    side = math.sqrt(c / kit.cap_density)
+    return kit.cap_mismatch(side, side)
+
+
+def mc_params(kit, d: dict, prm: dsm.Params, rng: np.random.Generator) -> tuple:
+    """One mismatch draw of a design's behavioural parameters: every capacitor ratio the loop
+    has (a1 = Cs1/Ci1, a2 = Cs2/Ci2, b2 = Cd2/Ci2; the feed-forward sum's weights against
+    its y2 capacitor) from the kit's plate mismatch (each differential coefficient the mean
+    of its two sides: sigma / sqrt(2)), and the comparator's offset from the spec's
+    comp_offset limit (3 sigma).  (params, {name: relative error or offset in V})."""
+    def err(c1, c2):
+        return float(rng.standard_normal()) * math.hypot(cap_sigma(kit, c1),
+                                                          cap_sigma(kit, c2)) / math.sqrt(2)
+    e = {"a1": err(d["cs1"], d["ci1"]), "a2": err(d["cs2"], d["ci2"])}
+    over = {"a1": prm.a1 * (1 + e["a1"]), "a2": prm.a2 * (1 + e["a2"])}
+    if d["loop"] == "ciff":
+        c1, c0 = prm.ff_weights()
+        e["ff_y1"] = err(d["csum"]["y1"], d["csum"]["y2"])
+        e["ff_u"] = err(d["csum"]["u"], d["csum"]["y2"])
+        over.update(ff_y1=c1 * (1 + e["ff_y1"]), ff_u=c0 * (1 + e["ff_u"]))
+    else:
+        e["b2"] = err(d["cd2"], d["ci2"])
+        over["b2"] = prm.b2 * (1 + e["b2"])
+    off_v = float(rng.standard_normal()) * spec_limit(kit.name, "comp_offset") / 3
+    e["comp_offset_v"] = off_v
+    over["comp_offset"] = off_v / d["vref"]
+    return prm.with_(**over), e
+
+
+def est_spread_formula(runs: list[dict]) -> float:
+    """Standard deviation (dB) of one SNDR estimate, from the mean spectrum of analysed runs
+    (icicle.analysis.sndr.analyse): the estimate's noise + distortion power is kb/nn x the
+    noise bins' sum plus the harmonic bins' sum, each bin's power exponential about its mean
+    (chi-square, 2 degrees of freedom), neighbouring bins correlated by the analyser's window
+    (|rho_l|^2 of its DFT kernel); 10 lg(e) x the power's relative spread."""
+    from .sndr import window as analyser_window
+    r0 = runs[0]
+    n, k, kb, kt = r0["n"], r0["lobe"], r0["band_bins"], r0["tone_bin"]
+    mu = np.mean([r["psd"] for r in runs], axis=0)
+    wgt = np.zeros(len(mu))
+    band = np.zeros(len(mu), bool)
+    band[k + 1:kb + 1] = True
+    band[max(0, kt - k):kt + k + 1] = False
+    harm = np.zeros(len(mu), bool)
+    for _, m, _ in r0["harmonics"]:
+        harm[max(0, m - k):m + k + 1] = True
+    harm &= band
+    noise = band & ~harm
+    wgt[noise] = kb / int(noise.sum())
+    wgt[harm] = 1.0
+    W = np.fft.fft(analyser_window(r0["window"], n)) / n
+    W2 = float(np.sum(np.abs(W) ** 2))
+    rho2 = [abs(complex(np.sum(W * np.conj(np.roll(W, -lag))))) ** 2 / W2 ** 2
+            for lag in range(1, 2 * k + 2)]
+    x = wgt * mu
+    var = float(np.sum(x ** 2))
+    for lag, r2 in enumerate(rho2, 1):
+        var += 2 * r2 * float(np.sum(x[:-lag] * x[lag:]))
+    return 10 * math.log10(math.e) * math.sqrt(var) / float(np.sum(x))
+
+
+def margin(kit, d_of, cond: dict, mim: dict) -> dict:
+    """The corner target's margin over the spec's 72 dB, from the design's own statistics at
+    its worst condition at 90 % supply (cond: _conditions of the design; d_of(mim_scale) gives
+    it), at the predicted peak level:
+
+    * bias: the mean SNDR of N n_model runs less that of N n_est runs (est_seeds each): the
+      prediction stands for the first, the spec's runs analyse the second;
+    * sd_est: the spread of one N n_est estimate with noise (standard deviation over the
+      est_seeds; est_spread_formula, from the runs' mean spectrum, beside it);
+    * sd_mc: the spread of a Monte Carlo of mc_draws mismatch draws (mc_params), every draw
+      with the same noise seed so that the spread is the mismatch's.
+
+    db = max(margin_floor_db, bias + margin_sigmas x sqrt(sd_est^2 + sd_mc^2))."""
+    a = ASSUME
+    at = cond["worst_90"]
+    temp = {"slow": 273.15 + float(a["slow"][1]), "fast": 273.15 + float(a["fast"][1])}
+    d = d_of(mim["low"] if at == "mim_low" else 1.0)
+    prm = dsm_params(d, temp.get(at, 300.15))
+    amp = cond[at]["amp_dbfs"]
+    runs = [dsm.sndr_at(prm, amp, N=a["n_est"], seed=s) for s in a["est_seeds"]]
+    est = [r["sndr"] for r in runs]
+    ref = [dsm.sndr_at(prm, amp, N=a["n_model"], seed=s)["sndr"] for s in a["est_seeds"]]
+    rng = np.random.default_rng(2026)
+    seed0 = a["est_seeds"][0]
+    mc, draws = [], []
+    for _ in range(a["mc_draws"]):
+        q, e = mc_params(kit, d, prm, rng)
+        mc.append(dsm.sndr_at(q, amp, N=a["n_est"], seed=seed0)["sndr"])
+        draws.append(e)
+    bias = float(np.mean(ref) - np.mean(est))
+    sd_est, sd_mc = float(np.std(est, ddof=1)), float(np.std(mc, ddof=1))
+    db, derived = margin_of(bias, sd_est, sd_mc)
+    return {"db": db, "derived_db": derived,
+            "floor_db": a["margin_floor_db"], "at": at, "amp_dbfs": amp,
+            "bias_db": bias, "mean_n_est": float(np.mean(est)),
+            "mean_n_model": float(np.mean(ref)), "sd_est_db": sd_est,
+            "sd_est_formula_db": est_spread_formula(runs),
+            "sd_mc_db": sd_mc, "mc_mean": float(np.mean(mc)), "mc_min": float(np.min(mc)),
+            "mc_max": float(np.max(mc)),
+            "mc_sigma": {k: float(np.std([x[k] for x in draws])) for k in draws[0]},
+            "n_est": a["n_est"], "n_model": a["n_model"], "seeds": len(a["est_seeds"]),
+            "mc_draws": a["mc_draws"], "sigmas": a["margin_sigmas"]}
 
 
 def _design_scaled(p: dict, s: float) -> dict:
@@ -1448,7 +1645,7 @@ def _u(x, unit, scale=1.0, fmt=".3g"):
 
 def table_md(p: dict) -> str:
     """The budget table: the options weighed, per block current, gm, Veff, L, caps; totals;
-    the SNDR window."""
+    the SNDR at the corners and its margin."""
     a = p["assumptions"]
     lp = p["loop"]
     loop = ("feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC)"
@@ -1459,20 +1656,22 @@ def table_md(p: dict) -> str:
          f"loop {loop}, a1 {lp['a1']:.4g}, a2 {lp['a2']:.4g} (NTF (1-z^-1)^2); ideal-loop "
          f"SQNR {lp['sqnr_db']:.1f} dB at {lp['sqnr_at_dbfs']:g} dBFS (N 65536). "
          f"{p['area']['floorplan']}.", "",
-         f"Options weighed (each a whole plan; the window is the predicted one, the chosen "
-         f"option's confirmed by the behavioural model): chosen by "
+         f"Options weighed (each a whole plan sized for the corner target of its own margin; "
+         f"the SNDR is the predicted one, the chosen option's confirmed by the behavioural "
+         f"model): chosen by "
          f"{p['choice']}.", "",
          "| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | "
-         "MIM / devices area | area | window |", "|---|---|---|---|---|---|---|---|---|"]
-    for r in sorted(p["options"], key=lambda r: (not r.get("chosen"), not r["window_ok"],
+         "MIM / devices area | area | margin | SNDR at the corners |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(p["options"], key=lambda r: (not r.get("chosen"), not r["sndr_ok"],
                                                  r["total_uA"], r["area_mm2"])):
         L.append(f"| {r['name']}{' (chosen)' if r.get('chosen') else ''} | {r['floorplan']} | "
                  f"{r['swing_v']:.3f} V | {r['a1']:.4g} | {r['total_uA']:.2f} uA | "
                  f"{r['mim_pF']:.2f} pF | {r['mim_um2']:.0f} / {r['dev_um2']:.0f} um2 | "
-                 f"{r['area_mm2']:.4f} mm2 | "
-                 f"{'misses (behavioural)' if r.get('behavioural_miss') else ('misses (bias: ' + r['bias_miss'] + ')') if r.get('bias_miss') else ('holds; ' + r['swing_short']) if r.get('swing_short') else 'holds' if r['window_ok'] else 'misses'} |")
+                 f"{r['area_mm2']:.4f} mm2 | {r['margin_db']:.2f} dB | "
+                 f"{'misses (behavioural)' if r.get('behavioural_miss') else ('misses (bias: ' + r['bias_miss'] + ')') if r.get('bias_miss') else ('holds; ' + r['swing_short']) if r.get('swing_short') else 'holds' if r['sndr_ok'] else 'misses'} |")
     for name, why in p["rejected"].items():
-        L.append(f"| {name} (rejected) | {why} | | | | | | | |")
+        L.append(f"| {name} (rejected) | {why} | | | | | | | | |")
     L += ["", "| block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | "
           "step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | "
           "eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |",
@@ -1541,12 +1740,31 @@ def table_md(p: dict) -> str:
           f"**{p['area']['total_mm2']:.4f} mm2** (x{a['floorplan_first']}, the first design's "
           f"floorplan overhead: {p['area']['blocks_um2'] * a['floorplan_first'] * 1e-6:.4f} mm2).",
           f"FoMS (Schreier) = {p['fom_schreier']:.1f} dB at the nominal prediction.", ""]
-    w = p["window"]
-    L += [f"SNDR window (prediction, tt 27 C nominal unless stated): nominal {w['nominal']:.2f} "
-          f"dB; Cs1 halved {w['cs_half']:.2f} dB (needs <= {w['hi']:g}: "
-          f"{'yes' if w['cs_half_ok'] else 'NO'}); worst at 90 % supply {w['worst_90']:.2f} dB "
-          f"at {w['worst_90_at']} (ss/125 {w['slow']:.2f}, ff/-40 {w['fast']:.2f}, MIM low "
-          f"{w['mim_low']:.2f}; needs >= {w['lo']:g}: {'yes' if w['corner_ok'] else 'NO'}).",
+    w = p["sndr"]
+    m = w["margin"]
+    L += [f"Corner target {w['target']:.2f} dB: 72 dB + a margin of {m['sized_for_db']:.2f} dB "
+          f"from the design's own statistics at its worst condition at 90 % supply "
+          f"({m['at']}, {m['amp_dbfs']:g} dBFS): the analyser at N {m['n_est']} reads "
+          f"{m['bias_db']:.2f} dB below N {m['n_model']} (means of {m['seeds']} seeds: "
+          f"{m['mean_n_est']:.2f} / {m['mean_n_model']:.2f} dB); one N {m['n_est']} estimate "
+          f"with noise spreads {m['sd_est_db']:.2f} dB (standard deviation over the seeds; "
+          f"{m['sd_est_formula_db']:.2f} dB from the runs' mean spectrum); a Monte Carlo of "
+          f"{m['mc_draws']} mismatch draws (capacitor ratios from the kit's plate mismatch, "
+          f"sigma " + ", ".join(f"{k} {v:.2e}" for k, v in m["mc_sigma"].items()
+                                if k != "comp_offset_v")
+          + f"; comparator offset sigma {m['mc_sigma']['comp_offset_v'] * 1e3:.2f} mV), one "
+          f"noise seed, spreads {m['sd_mc_db']:.3f} dB ({m['mc_min']:.2f} .. "
+          f"{m['mc_max']:.2f}); {m['bias_db']:.2f} + {m['sigmas']:g} x sqrt("
+          f"{m['sd_est_db']:.2f}^2 + {m['sd_mc_db']:.3f}^2) = {m['derived_db']:.2f} dB"
+          + (f", below the first design's {m['floor_db']:g} dB, which stands"
+             if m["derived_db"] < m["floor_db"] else "")
+          + f". Sizings for the margin: " + ", ".join(
+              f"sized for {x['sized_for_db']:.2f} dB, measured {x['db']:.2f} dB"
+              for x in w["margins"]) + ".",
+          f"Predicted SNDR (tt 27 C nominal unless stated): nominal {w['nominal']:.2f} dB; "
+          f"worst at 90 % supply {w['worst_90']:.2f} dB at {w['worst_90_at']} (ss/125 "
+          f"{w['slow']:.2f}, ff/-40 {w['fast']:.2f}, MIM low {w['mim_low']:.2f}; needs >= "
+          f"{w['target']:.2f}: {'yes' if w['corner_ok'] else 'NO'}).",
           "In-band terms at the peak (dBFS): " + ", ".join(
               f"{k} {v:.1f}" for k, v in w["terms_dbfs"].items() if k != "total") + ".", ""]
     b = p.get("behavioural")
@@ -1554,9 +1772,10 @@ def table_md(p: dict) -> str:
         L += [f"Behavioural model with noise (N {b['n']}, seeds {list(a['seeds'])}, peak over "
               f"{b['amps_dbfs']} dBFS): " + "; ".join(
                   f"{k} {b[k]['mean']:.2f} dB ({b[k]['min']:.2f}..{b[k]['max']:.2f})"
-                  for k in ("nominal", "cs_half", "slow", "fast", "mim_low")) +
-              f". Window: Cs1 halved <= {w['hi']:g}: {'yes' if b['cs_half_ok'] else 'NO'}; "
-              f"worst corner >= {w['lo']:g}: {'yes' if b['corner_ok'] else 'NO'}.", ""]
+                  for k in ("nominal", "slow", "fast", "mim_low")) +
+              f". Worst at 90 % supply ({b['worst_90']}) >= {b['target']:.2f} less 3 standard "
+              f"errors of its mean ({b['tolerance_db']:.2f} dB): "
+              f"{'yes' if b['corner_ok'] else 'NO'}.", ""]
     return "\n".join(L)
 
 
@@ -1564,7 +1783,7 @@ def finish(p: dict) -> dict:
     """Derived figures (FoMS) of a plan."""
     pw = p["currents"]["total"] * p["supply"]
     p["power_w"] = pw
-    p["fom_schreier"] = p["window"]["nominal"] + 10 * math.log10(ASSUME["f_bw"] / pw)
+    p["fom_schreier"] = p["sndr"]["nominal"] + 10 * math.log10(ASSUME["f_bw"] / pw)
     return p
 
 

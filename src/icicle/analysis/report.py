@@ -3,7 +3,7 @@ budget and the spec table.
 
     python3 -m icicle.analysis.report --kit sky130
 Reads the fits written by `icicle.analysis.devfit` (build/<kit>/analysis/devfit.json), runs
-the lean plan (with its behavioural window) and the first design's
+the lean plan (with its behavioural model at the corners) and the first design's
 budget (the blocks still drawn from it), prints the plan's table and writes the report.
 """
 from __future__ import annotations

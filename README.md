@@ -25,8 +25,7 @@ prints it last with its count. Today it holds, on both kits: the area (0.13 / 0.
 against the lean plan's derived limits (settling, phase margin, GBW; on SG13G2 also the DC gain
 at ff/125 C); the corners the modulator runs have not covered; SNDR with noise, the noiseless
 floor and the noise floor, post-layout SNDR, the Monte Carlo, the planted faults at SNDR level
-and in the top cell, `make signoff` and the phase-2 variants; the lean plan's fault window
-(its Cs1 sized around the planted 'Cs1 halved', found by the fault scanner); on SG13G2 the
+and in the top cell, `make signoff` and the phase-2 variants; on SG13G2 the
 supply current (158.5 uA against 100) and the modulator's noise run twice (the first design's
 continuous transient aborts); on SKY130 the SNDR at 90 % supply at ff/-40 C (71.7 dB, N 4096),
 the kT/C match (0.896 against 0.9, 4544 samples, sd 0.018) and the Verilog-A model's match to
@@ -158,7 +157,7 @@ Single steps (outputs under `build/<kit>/`):
 |---|---|
 | `make KIT=sky130 analysis` | device fits (`benches/device/`), MIM corners, the lean plan (printed; `build/<kit>/analysis/lean.json`), the first design's budget, `docs/analysis/<kit>.md` |
 | `python3 -m icicle.analysis.devfit --kit K --refit build/K/analysis/device` | the device fits again from the run folders, without simulating (fits at 6 significant digits, plots at 4: the same bytes on any BLAS kernel, thread count or SIMD level) |
-| `python3 -m icicle.analysis.lean --kit K` | the lean plan alone, with its behavioural SNDR window |
+| `python3 -m icicle.analysis.lean --kit K` | the lean plan alone, sized for the corner target of its own margin, with its behavioural SNDR at the corners |
 | `make spec` | check the specification table and print it per kit |
 | `make KIT=sky130 sim` | OTA/bias + digital block benches, figures to `records/<kit>/figures/` |
 | `make KIT=sky130 sim-modulator` | transistor-level modulator: SNDR and current (short form, N 4096) |

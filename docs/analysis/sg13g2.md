@@ -70,66 +70,67 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
-Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.125, a2 0.3333 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
+Lean plan, sg13g2: folded single-stage cascode OTAs (nmos input pair), one SC CMFB each, fixed bias, low Veff stack. Vref 0.864 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.1, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM over the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (19.00 uA) of the 6 options within the 0.02 mm2 area aim whose SNDR window holds; no option weighed meets the spec's ota_swing: the least current whose levels and window hold (range 0.224 V with its bias levels).
+Options weighed (each a whole plan sized for the corner target of its own margin; the SNDR is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (34.66 uA) of the 4 options within the 0.02 mm2 area aim that meet the corner target; no option weighed meets the spec's ota_swing: the least current whose levels and SNDR hold (range 0.195 V with its bias levels).
 
-| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
-|---|---|---|---|---|---|---|---|---|
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.224 V | 0.1667 | 25.92 uA | 1.76 pF | 3529 / 8140 um2 | 0.0175 mm2 | holds; range with its bias levels 0.224 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.0625 | 14.09 uA | 5.42 pF | 8462 / 7700 um2 | 0.0127 mm2 | misses (bias: level vbcx: VDS 0.399 V at tt/27 outside the triode device's range (L 0.52..128.0 um)) |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.226 V | 0.1 | 17.69 uA | 2.25 pF | 3967 / 8140 um2 | 0.0182 mm2 | misses (bias: with the levels' range loss {'src_y': 0.03270542198595311, 'src_x': 0.05098245694201453}: OTA1 (folded): DC gain 96 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.223 V | 0.125 | 29.36 uA | 3.47 pF | 5261 / 8140 um2 | 0.0122 mm2 | holds; range with its bias levels 0.223 V below the spec's ota_swing 0.250 V |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.189 V | 0.1 | 31.11 uA | 4.86 pF | 7179 / 8140 um2 | 0.0122 mm2 | misses (bias: with the levels' range loss {'src_y': 0.055115295129190445, 'src_x': 0.027021063141568824}: OTA1 (folded): DC gain 60 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.224 V | 0.2 | 39.75 uA | 2.63 pF | 4307 / 8140 um2 | 0.0187 mm2 | holds; range with its bias levels 0.224 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.152 V | 0.1 | 59.21 uA | 22.34 pF | 28234 / 7700 um2 | 0.0424 mm2 | misses (bias: level vbcx: VDS 0.322 V at ff/-40 outside the triode device's range (L 0.52..128.0 um)) |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM over the devices | 0.184 V | 0.125 | 86.62 uA | 3.11 pF | 5379 / 8140 um2 | 0.0122 mm2 | misses (bias: with the levels' range loss {'src_y': 0.05911843923852739, 'src_x': 0.04489494249042547}: OTA1 (folded): DC gain 51 < 3000 at ('ss', '125') even with L = 5.64 um) |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.188 V | 0.2 | 137.45 uA | 3.27 pF | 5218 / 8140 um2 | 0.0122 mm2 | holds; range with its bias levels 0.186 V below the spec's ota_swing 0.250 V |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1, 0.0833, 0.0625) keeps integrator 1 within 0.152 V / 1.1 at Vref 0.864 V | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (1.0, 0.6667, 0.5, 0.4, 0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1) keeps integrator 1 within 0.152 V / 1.1 at Vref 0.864 V | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 98 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | |
+| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | margin | SNDR at the corners |
+|---|---|---|---|---|---|---|---|---|---|
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (chosen) | MIM over the devices | 0.195 V | 0.125 | 32.95 uA | 4.93 pF | 8012 / 8140 um2 | 0.0122 mm2 | 3.33 dB | holds; range with its bias levels 0.195 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.155 V | 0.1 | 20.41 uA | 6.55 pF | 10594 / 7700 um2 | 0.0159 mm2 | 3.40 dB | misses (bias: level vbcx: VDS 0.325 V at ff/-40 outside the triode device's range (L 0.52..128.0 um)) |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.222 V | 0.1667 | 31.10 uA | 3.59 pF | 6070 / 8140 um2 | 0.0122 mm2 | 3.55 dB | misses (bias: with the levels' range loss {'src_y': 0.06662974792754783, 'src_x': 0.054517487412850896}: folded: the margin of the sized design grows past the one it was sized for in 3 sizings: 2.00 -> 3.34 dB, 3.34 -> 3.64 dB, 3.64 -> 3.92 dB) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.224 V | 0.2 | 47.22 uA | 5.37 pF | 7853 / 8140 um2 | 0.0122 mm2 | 3.68 dB | misses (bias: with the levels' range loss {'src_y': 0.03378772594228191, 'src_x': 0.049352461459853336}: folded: the margin of the sized design grows past the one it was sized for in 3 sizings: 2.00 -> 3.33 dB, 3.33 -> 3.52 dB, 3.52 -> 3.77 dB) |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM over the devices | 0.224 V | 0.125 | 50.10 uA | 7.44 pF | 10788 / 8140 um2 | 0.0162 mm2 | 3.40 dB | holds; range with its bias levels 0.223 V below the spec's ota_swing 0.250 V |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.191 V | 0.1 | 55.54 uA | 9.85 pF | 14057 / 8140 um2 | 0.0211 mm2 | 3.30 dB | misses (bias: with the levels' range loss {'src_y': 0.05529662582220918, 'src_x': 0.03982835370679261}: OTA1 (folded): DC gain 55 < 3000 at ('ss', '125') even with L = 5.64 um) |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM over the devices | 0.195 V | 0.2 | 56.49 uA | 5.57 pF | 8315 / 8140 um2 | 0.0125 mm2 | 3.49 dB | holds; range with its bias levels 0.192 V below the spec's ota_swing 0.250 V |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA2 (telescopic): DC gain 36 < 128 at ('tt', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1, 0.0833, 0.0625) keeps integrator 1 within 0.152 V / 1.1 at Vref 0.864 V | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (telescopic): DC gain 0 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (telescopic): DC gain 4 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | no a1 in (1.0, 0.6667, 0.5, 0.4, 0.3333, 0.25, 0.2, 0.1667, 0.125, 0.1) keeps integrator 1 within 0.152 V / 1.1 at Vref 0.864 V | | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | OTA1 (folded): DC gain 98 < 3000 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (rejected) | folded: the margin of the sized design grows past the one it was sized for in 3 sizings: 2.00 -> 3.31 dB, 3.31 -> 3.39 dB, 3.39 -> 3.48 dB | | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 60 < 128 at ('ss', '125') even with L = 5.64 um | | | | | | | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 19.91 uA | 19.91 uA | 49.09 uS | 35.89 MHz | 218 fF | 0.863 | 0.216 + 1.264 V | ss/125 (integrate) | 135 (42.6 dB, ss/125; need 128) | 0.224 V | 1.22e-04 | in 2.37/2.34; casc_x 2.97/0.27; casc_y 10.97/0.27; src_y 46.71/5.65; tail 5.21/0.78; src_x 4.91/4.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-| OTA2 | 3.21 uA | 3.21 uA | 7.90 uS | 50.15 MHz | 25 fF | 0.359 | 0.064 + 0.008 V | ss/125 (hold (comparator)) | 134 (42.6 dB, ss/125; need 128) | 0.224 V | 6.22e-04 | in 0.30/1.85; casc_x 0.48/0.27; casc_y 1.77/0.27; src_y 5.95/4.47; tail 0.84/0.78; src_x 0.62/3.77 | src_y 0.18/0.22, 0.32, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.08, 0.07, src_x 0.18/0.24, 0.33 |
-OTA1: tail current set by spec floor (settling alone 6.32 uA, planned 9.96 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.232 V); levels: vbcy (L 1 x 5.00 um: VDS ss/125 0.327, tt/27 0.239, ff/-40 0.172 V); vbcx (L 2 x 11.72 um: VDS ss/125 0.334, tt/27 0.235, ff/-40 0.176 V); vcmi (L 2 x 9.96 um: VDS ss/125 0.261, tt/27 0.191, ff/-40 0.149 V).
-OTA1 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.15/0.13 um (1 x Wmin); worst Ron 2193 kOhm (sw3 at 0.555 V, ss/-40/1.08); tau 21.9 ns (phi2, ss/-40/1.08) on 9.1 fF (plate 2.1 + 7), <= 26.8 ns: plate error 8.09e-04, in the output 1.03e-05 <= 0.25 x ota1_settle 0.000122; the kit's minimum width; each type's width by the ladder: tg 0.15 um, nmos 2.905 um, pmos none (tau 2.3e+03 ns at 9.6 um > 26.8 ns).
-OTA2: tail current set by settling (settling alone 1.61 uA, planned 1.61 uA; spec floors 16.9 MHz x 1.1, lowest ft 38.6 MHz at ss/125); range with its bias levels 0.224 V (the stack's 0.231 V); levels: vbcy (L 1 x 4.12 um: VDS ss/125 0.327, tt/27 0.240, ff/-40 0.172 V); vbcx (L 2 x 9.72 um: VDS ss/125 0.335, tt/27 0.237, ff/-40 0.179 V); vcmi (L 1 x 15.43 um: VDS ss/125 0.247, tt/27 0.185, ff/-40 0.150 V).
-OTA2 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.195/0.13 um (1.3 x Wmin); worst Ron 2127 kOhm (sw3 at 0.555 V, ss/-40/1.08); tau 21.7 ns (phi2, ss/-40/1.08) on 9.1 fF (plate 2.1 + 7), <= 22.0 ns: plate error 7.36e-04, in the output 1.43e-04 <= 0.25 x ota2_settle 0.00062; 0.19 um gives 22.23 ns; each type's width by the ladder: tg 0.155 um, nmos 3.225 um, pmos none (tau 3.08e+03 ns at 9.6 um > 22 ns).
+| OTA1 | 27.70 uA | 27.70 uA | 63.44 uS | 35.75 MHz | 282 fF | 0.891 | 0.173 + 1.338 V | ss/125 (integrate) | 141 (43.0 dB, ss/125; need 128) | 0.195 V | 1.22e-04 | in 2.70/2.34; casc_x 2.19/0.38; casc_y 9.02/0.38; src_y 63.25/5.50; tail 3.22/0.78; src_x 6.65/4.64 | src_y 0.18/0.22, 0.31, casc_y 0.09/0.11, 0.14, casc_x 0.09/0.12, 0.12, src_x 0.18/0.24, 0.31 |
+| OTA2 | 2.45 uA | 2.45 uA | 5.63 uS | 24.08 MHz | 37 fF | 0.556 | 0.077 + 0.053 V | ss/125 (integrate) | 142 (43.0 dB, ss/125; need 128) | 0.195 V | 4.97e-04 | in 0.30/2.94; casc_x 0.19/0.38; casc_y 0.80/0.38; src_y 6.90/6.77; tail 0.29/0.78; src_x 0.73/5.71 | src_y 0.18/0.22, 0.31, casc_y 0.09/0.11, 0.14, casc_x 0.09/0.12, 0.12, src_x 0.18/0.24, 0.31 |
+OTA1: tail current set by spec floor (settling alone 8.63 uA, planned 13.85 uA; spec floors 25.1 MHz x 1.1, lowest ft 27.6 MHz at ss/125); range with its bias levels 0.195 V (the stack's 0.203 V); levels: vbcy (L 1 x 5.66 um: VDS ss/125 0.316, tt/27 0.234, ff/-40 0.172 V); vbcx (L 2 x 11.28 um: VDS ss/125 0.310, tt/27 0.226, ff/-40 0.179 V); vcmi (L 2 x 13.00 um: VDS ss/125 0.301, tt/27 0.223, ff/-40 0.176 V).
+OTA1 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.215/0.13 um (1.433 x Wmin); worst Ron 1879 kOhm (sw3 at 0.555 V, ss/-40/1.08); tau 28.0 ns (phi2, ss/-40/1.08) on 9.1 fF (plate 2.1 + 7), <= 28.5 ns: plate error 3.81e-03, in the output 2.84e-05 <= 0.25 x ota1_settle 0.000122; 0.21 um gives 28.85 ns; each type's width by the ladder: tg 0.17 um, nmos 2.475 um, pmos none (tau 655 ns at 9.6 um > 28.5 ns).
+OTA2: tail current set by spec floor (settling alone 1.08 uA, planned 1.23 uA; spec floors 16.9 MHz x 1.1, lowest ft 18.6 MHz at ss/125); range with its bias levels 0.195 V (the stack's 0.203 V); levels: vbcy (L 1 x 6.09 um: VDS ss/125 0.316, tt/27 0.234, ff/-40 0.174 V); vbcx (L 2 x 9.14 um: VDS ss/125 0.310, tt/27 0.223, ff/-40 0.173 V); vcmi (L 2 x 12.97 um: VDS ss/125 0.288, tt/27 0.216, ff/-40 0.175 V).
+OTA2 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.255/0.13 um (1.7 x Wmin); worst Ron 1453 kOhm (sw3 at 0.555 V, ss/-40/1.08); tau 21.9 ns (phi2, ss/-40/1.08) on 9.1 fF (plate 2.1 + 7), <= 22.3 ns: plate error 8.08e-04, in the output 1.40e-04 <= 0.25 x ota2_settle 0.00062; 0.25 um gives 22.58 ns; each type's width by the ladder: tg 0.22 um, nmos 2.82 um, pmos none (tau 264 ns at 9.6 um > 22.3 ns).
 
 | current | value |
 |---|---|
-| OTA1 | 19.91 uA |
-| OTA2 | 3.21 uA |
-| bias | 2.59 uA |
+| OTA1 | 27.70 uA |
+| OTA2 | 2.45 uA |
+| bias | 2.42 uA |
 | comparator | 0.06 uA |
 | clock | 0.18 uA |
-| reference_pins | 0.76 uA |
-| **total (VDD)** | **25.96 uA** |
+| reference_pins | 1.03 uA |
+| **total (VDD)** | **32.82 uA** |
 | bias leg | 0.18 uA |
 
-Capacitors: Cs1 171.7 fF (plate 10.64 um), Ci1 1373.4 fF, Cs2 2.1 fF, Cd2 0.0 fF, Ci2 6.4 fF, CMFB plates 2.1 fF, comparator sum 51.6 / 34.4 / 2.1 fF (y2 / y1 / u); MIM total 3.30 pF.
-MOSFETs: 175 (OTA1 27, OTA2 27, bias 54, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 5820 um2, devices 8519 um2; MIM beside the devices: 14339 um2 of blocks x1.5 floorplan = **0.0215 mm2** (x2.56, the first design's floorplan overhead: 0.0367 mm2).
-FoMS (Schreier) = 159.3 dB at the nominal prediction.
+Capacitors: Cs1 233.9 fF (plate 12.44 um), Ci1 2339.3 fF, Cs2 19.3 fF, Cd2 0.0 fF, Ci2 38.7 fF, CMFB plates 2.1 fF, comparator sum 43.0 / 43.0 / 2.1 fF (y2 / y1 / u); MIM total 5.46 pF.
+MOSFETs: 183 (OTA1 27, OTA2 27, bias 62, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 9131 um2, devices 8530 um2; MIM over the devices: 9131 um2 of blocks x1.5 floorplan = **0.0137 mm2** (x2.56, the first design's floorplan overhead: 0.0234 mm2).
+FoMS (Schreier) = 160.1 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 74.19 dB; Cs1 halved 70.95 dB (needs <= 71.5: yes); worst at 90 % supply 73.41 dB at slow (ss/125 73.41, ff/-40 74.81, MIM low 73.81; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.6, kTC_int1 -86.9, ota1_thermal -82.9, ota1_flicker -84.8, kTC_int2 -86.8, ota2 -83.9, jitter -147.1.
+Corner target 75.38 dB: 72 dB + a margin of 3.38 dB from the design's own statistics at its worst condition at 90 % supply (slow, -2 dBFS): the analyser at N 16384 reads 0.44 dB below N 65536 (means of 32 seeds: 75.28 / 75.72 dB); one N 16384 estimate with noise spreads 0.84 dB (standard deviation over the seeds; 0.97 dB from the runs' mean spectrum); a Monte Carlo of 30 mismatch draws (capacitor ratios from the kit's plate mismatch, sigma a1 7.31e-04, a2 2.32e-03, ff_y1 1.77e-03, ff_u 6.20e-03; comparator offset sigma 6.80 mV), one noise seed, spreads 0.357 dB (75.14 .. 76.53); 0.44 + 3 x sqrt(0.84^2 + 0.357^2) = 3.18 dB. Sizings for the margin: sized for 2.00 dB, measured 3.38 dB, sized for 3.38 dB, measured 3.18 dB.
+Predicted SNDR (tt 27 C nominal unless stated): nominal 76.07 dB; worst at 90 % supply 75.38 dB at slow (ss/125 75.38, ff/-40 76.66, MIM low 75.70; needs >= 75.38: yes).
+In-band terms at the peak (dBFS): quantisation -86.6, kTC_int1 -88.3, ota1_thermal -84.0, ota1_flicker -85.7, kTC_int2 -94.4, ota2 -91.9, jitter -148.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 74.18 dB (73.68..74.79); cs_half 70.95 dB (70.33..71.97); slow 73.40 dB (72.99..73.96); fast 74.86 dB (74.35..75.37); mim_low 73.84 dB (73.42..74.50). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-4.0, -3.0, -2.0] dBFS): nominal 76.46 dB (75.92..77.38); slow 75.73 dB (75.25..76.46); fast 76.90 dB (76.34..77.84); mim_low 76.30 dB (75.60..77.07). Worst at 90 % supply (slow) >= 75.38 less 3 standard errors of its mean (0.41 dB): yes.
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -162,9 +163,9 @@ Input pair (nmos) facts measured by devfit at L = 4.078 um: cox (sat. Cgg/WL) 8.
 | total | -76.0 |
 | signal | -2.0 |
 
-Predicted peak SNDR 74.0 dB (target 74.0; 73.6 dB at 125 C). Cs halved: 70.8 dB (below 72 dB).
+Predicted peak SNDR 74.0 dB (target 74.0; 73.6 dB at 125 C).
 
-Behavioural model (N=65536, all non-idealities): peak SNDR 74.3 dB at -3 dBFS; Cs halved 71.2 dB.
+Behavioural model (N=65536, all non-idealities): peak SNDR 74.3 dB at -3 dBFS.
 
 | cap | value |
 |---|---|
@@ -231,15 +232,15 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | supply_sg13g2 | supply voltage | = 1.2 | = 1.2 |  | V | SNDR also held at 1.08 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.89 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 50.15 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 25.1 | >= 35.75 (sized to the plan) | MHz | C_L 191 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 16.9 | >= 24.08 (sized to the plan) | MHz | C_L 307 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0006217 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.00062 | <= 0.0004974 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 11.32 (sized to the plan) | V/us | as above | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.4627 | V/us | as above | ss, -40, 125 |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.212 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 2.46 | >= 11.38 (sized to the plan) | V/us | as above | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 3.66 | >= 0.8303 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.25 | >= 0.1902 | V | 90 % supply (1.08 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | bias_current | bias block supply current, its reference current included |  | <= 3 |  | uA | as above | tt, ss, ff, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
@@ -251,4 +252,4 @@ Area: caps 5942 um2 (24 units + dummies, routing x1.5; incl. Miller caps 1209 um
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with a seeded noise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -76.78 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.2 | <= -79.35 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |

@@ -70,66 +70,67 @@ The analysis uses gm = 2 ID / (k1 Veff + v0) fitted per L (`gm_corr_lin`) and la
 
 The plan the lean blocks are built to (issues 15-17), from `icicle.analysis.lean`. The specification's limits never change; the plan may need more or less than a derived limit, and the specification table below prints its need beside each limit. Where the plan needs more, the design is sized to the plan (a limit is a floor, not a target).
 
-Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 1.296 V differential (fixed, 80% of 0.9 VDD); loop Boser-Wooley, b2 0.125, a1 0.125, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 85.3 dB at -4 dBFS (N 65536). MIM beside the devices.
+Lean plan, sky130: telescopic single-stage cascode OTAs (pmos input pair), one SC CMFB each, fixed bias, lowest Veff stack. Vref 1.296 V differential (fixed, 80% of 0.9 VDD); loop feed-forward (comparator sum y2 + 2 a2 y1 + a1 a2 u, one DAC), a1 0.2, a2 0.5 (NTF (1-z^-1)^2); ideal-loop SQNR 84.6 dB at -5 dBFS (N 65536). MIM beside the devices.
 
-Options weighed (each a whole plan; the window is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (5.02 uA) of the 7 options within the 0.02 mm2 area aim whose SNDR window holds and whose range meets the spec's ota_swing 0.533 V.
+Options weighed (each a whole plan sized for the corner target of its own margin; the SNDR is the predicted one, the chosen option's confirmed by the behavioural model): chosen by least current (6.29 uA) of the 11 options within the 0.02 mm2 area aim that meet the corner target and whose range meets the spec's ota_swing 0.533 V.
 
-| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | window |
-|---|---|---|---|---|---|---|---|---|
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.580 V | 0.125 | 5.02 uA | 0.77 pF | 1342 / 7700 um2 | 0.0136 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.586 V | 0.2 | 5.34 uA | 0.78 pF | 1501 / 7700 um2 | 0.0138 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.1 | 5.42 uA | 0.95 pF | 1639 / 7700 um2 | 0.0140 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.588 V | 0.1667 | 5.48 uA | 0.90 pF | 1379 / 7700 um2 | 0.0136 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.08333 | 5.54 uA | 1.09 pF | 1896 / 7700 um2 | 0.0144 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.125 | 5.79 uA | 1.16 pF | 1759 / 7700 um2 | 0.0142 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.473 V | 0.2 | 5.80 uA | 1.06 pF | 1797 / 7700 um2 | 0.0142 mm2 | holds |
-| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.376 V | 0.1 | 5.99 uA | 1.34 pF | 1999 / 7700 um2 | 0.0145 mm2 | holds |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.373 V | 0.125 | 6.98 uA | 1.16 pF | 2196 / 7700 um2 | 0.0148 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.2 | 9.47 uA | 0.92 pF | 1646 / 8140 um2 | 0.0147 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.701 V | 0.25 | 9.50 uA | 0.88 pF | 1600 / 8140 um2 | 0.0146 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.2 | 10.33 uA | 0.98 pF | 1373 / 8140 um2 | 0.0143 mm2 | holds |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.606 V | 0.1667 | 10.73 uA | 1.14 pF | 1590 / 8140 um2 | 0.0146 mm2 | holds |
-| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.25 | 8.56 uA | 0.75 pF | 1372 / 8140 um2 | 0.0143 mm2 | misses |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.1667 | 8.70 uA | 0.72 pF | 1188 / 8140 um2 | 0.0140 mm2 | misses |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.3333 | 10.53 uA | 0.97 pF | 1565 / 8140 um2 | 0.0146 mm2 | misses |
-| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.2 | 10.57 uA | 1.04 pF | 1462 / 8140 um2 | 0.0144 mm2 | misses |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.315 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | |
-| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.378 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.424 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.600 V leaves less than 1.1 x the integrator peaks | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 761 < 3000 at ('fs', '125') even with L = 6.51 um | | | | | | | |
-| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | folded: the sized OTAs' range 0.756 V leaves less than 1.1 x the integrator peaks | | | | | | | |
+| option | floorplan | OTA1 range/side at ss/125 C | a1 | total current | MIM | MIM / devices area | area | margin | SNDR at the corners |
+|---|---|---|---|---|---|---|---|---|---|
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack (chosen) | MIM beside | 0.580 V | 0.2 | 6.29 uA | 1.20 pF | 1938 / 7700 um2 | 0.0145 mm2 | 3.12 dB | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.588 V | 0.125 | 6.78 uA | 1.58 pF | 2175 / 7700 um2 | 0.0148 mm2 | 3.80 dB | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.400 V | 0.08333 | 6.98 uA | 2.09 pF | 2918 / 7700 um2 | 0.0159 mm2 | 3.46 dB | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.400 V | 0.125 | 7.52 uA | 2.01 pF | 3070 / 7700 um2 | 0.0162 mm2 | 3.76 dB | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.588 V | 0.1667 | 7.94 uA | 1.98 pF | 2426 / 7700 um2 | 0.0152 mm2 | 3.65 dB | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.400 V | 0.1 | 8.32 uA | 2.90 pF | 3517 / 7700 um2 | 0.0168 mm2 | 3.33 dB | holds |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.494 V | 0.2 | 8.60 uA | 2.13 pF | 2823 / 7700 um2 | 0.0158 mm2 | 3.63 dB | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.1667 | 12.18 uA | 1.41 pF | 1886 / 8140 um2 | 0.0150 mm2 | 3.17 dB | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.25 | 13.02 uA | 1.40 pF | 2022 / 8140 um2 | 0.0152 mm2 | 3.42 dB | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, standard stack | MIM beside | 0.641 V | 0.2 | 13.93 uA | 1.72 pF | 2438 / 8140 um2 | 0.0159 mm2 | 3.30 dB | holds |
+| folded, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.25 | 14.23 uA | 1.57 pF | 2283 / 8140 um2 | 0.0156 mm2 | 3.57 dB | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, lowest Veff stack | MIM beside | 0.784 V | 0.2 | 17.51 uA | 2.41 pF | 2717 / 8140 um2 | 0.0163 mm2 | 3.20 dB | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, standard stack | MIM beside | 0.647 V | 0.1667 | 17.93 uA | 2.68 pF | 3037 / 8140 um2 | 0.0168 mm2 | 3.33 dB | holds |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.3333 | 19.11 uA | 2.05 pF | 2580 / 8140 um2 | 0.0161 mm2 | 3.64 dB | holds |
+| folded, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack | MIM beside | 0.732 V | 0.2 | 19.30 uA | 2.65 pF | 2964 / 8140 um2 | 0.0167 mm2 | 3.73 dB | holds |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 60% of 0.9 VDD, low Veff stack (rejected) | telescopic: the margin of the sized design grows past the one it was sized for in 3 sizings: 2.00 -> 3.50 dB, 3.50 -> 3.64 dB, 3.64 -> 3.94 dB | | | | | | | | |
+| telescopic, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the margin of the sized design grows past the one it was sized for in 3 sizings: 2.00 -> 3.37 dB, 3.37 -> 3.64 dB, 3.64 -> 3.94 dB | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | telescopic: the sized OTAs' range 0.315 V leaves less than 1.1 x the integrator peaks | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | OTA1 (telescopic): DC gain 0 < 3000 at ('ff', '125') even with L = 6.51 um | | | | | | | | |
+| telescopic, fixed bias, feed-forward loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | telescopic: the sized OTAs' range 0.378 V leaves less than 1.1 x the integrator peaks | | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, standard stack (rejected) | folded: the sized OTAs' range 0.424 V leaves less than 1.1 x the integrator peaks | | | | | | | | |
+| folded, fixed bias, Boser-Wooley loop, Vref 80% of 0.9 VDD, low Veff stack (rejected) | folded: the sized OTAs' range 0.600 V leaves less than 1.1 x the integrator peaks | | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, standard stack (rejected) | OTA1 (folded): DC gain 761 < 3000 at ('fs', '125') even with L = 6.51 um | | | | | | | | |
+| folded, fixed bias, feed-forward loop, Vref 60% of 0.9 VDD, lowest Veff stack (rejected) | folded: the sized OTAs' range 0.756 V leaves less than 1.1 x the integrator peaks | | | | | | | | |
 
 | block | current (tt) | at ss/125 C | gm | ft with load | load C | beta | step + kick (integrate) | slowest corner (phase) | A0 worst (corner) | swing/side | eps | devices (W/L um) | Veff tt / ss125, VDS min ss125 (V; held at k_hold x gds) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| OTA1 | 1.68 uA | 1.68 uA | 8.15 uS | 19.63 MHz | 66 fF | 0.845 | 0.324 + 0.924 V | ss/125 (integrate) | 537 (54.6 dB, ff/125; need 128) | 0.580 V | 1.22e-04 | in 0.94/1.35; casc_x 1.92/0.22; casc_y 0.48/0.22; src_y 1.24/4.63; tail 4.86/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
-| OTA2 | 1.69 uA | 1.69 uA | 8.18 uS | 19.39 MHz | 67 fF | 0.567 | 0.404 + 0.280 V | ss/125 (integrate) | 536 (54.6 dB, ff/125; need 128) | 0.579 V | 6.22e-04 | in 0.84/1.20; casc_x 1.93/0.22; casc_y 0.48/0.22; src_y 1.10/4.11; tail 4.88/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
-OTA1: tail current set by settling (settling alone 1.68 uA, planned 1.68 uA; spec floors 11.8 MHz x 1.1, lowest ft 16.6 MHz at ss/125); range with its bias levels 0.580 V (the stack's 0.587 V); levels: vbcy (L 3 x 14.97 um: VDS ss/125 0.284, tt/27 0.224, ff/-40 0.184 V); vcmi (L 1 x 13.80 um: VDS ss/125 0.220, tt/27 0.169, ff/-40 0.137 V); vbcx (L 2 x 9.54 um: VDS ss/125 0.509, tt/27 0.404, ff/-40 0.349 V).
-OTA1 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 1.115/0.15 um (2.655 x Wmin); worst Ron 1125 kOhm (sw3 at 0.880 V, ss/-40/1.62); tau 18.3 ns (phi2, ss/-40/1.62) on 16.2 fF (plate 9.2 + 7), <= 18.4 ns: plate error 1.97e-04, in the output 3.00e-05 <= 0.25 x ota1_settle 0.000122; 1.11 um gives 18.40 ns; each type's width by the ladder: tg 0.97 um, nmos none (tau 74.7 ns at 26.88 um > 18.4 ns), pmos none (tau 1.84e+06 ns at 26.88 um > 18.4 ns).
-OTA2: tail current set by settling (settling alone 1.69 uA, planned 1.69 uA; spec floors 13.4 MHz x 1.1, lowest ft 16.4 MHz at ss/125); range with its bias levels 0.579 V (the stack's 0.586 V); levels: vbcy (L 3 x 14.88 um: VDS ss/125 0.285, tt/27 0.224, ff/-40 0.184 V); vcmi (L 1 x 13.59 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.141 V); vbcx (L 2 x 9.49 um: VDS ss/125 0.510, tt/27 0.404, ff/-40 0.349 V).
-OTA2 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.68/0.15 um (1.619 x Wmin); worst Ron 1415 kOhm (sw3 at 0.870 V, ss/-40/1.62); tau 23.1 ns (phi2, ss/-40/1.62) on 16.2 fF (plate 9.2 + 7), <= 23.1 ns: plate error 1.14e-03, in the output 2.05e-04 <= 0.25 x ota2_settle 0.000829; 0.675 um gives 23.24 ns; each type's width by the ladder: tg 0.785 um, nmos none (tau 73.8 ns at 26.88 um > 23.1 ns), pmos none (tau 1.84e+06 ns at 26.88 um > 23.1 ns).
+| OTA1 | 2.97 uA | 2.97 uA | 14.46 uS | 22.94 MHz | 100 fF | 0.775 | 0.518 + 1.237 V | ss/125 (integrate) | 538 (54.6 dB, ff/125; need 128) | 0.580 V | 1.22e-04 | in 2.25/1.80; casc_x 3.39/0.22; casc_y 0.84/0.22; src_y 2.94/6.17; tail 8.58/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+| OTA2 | 1.68 uA | 1.68 uA | 8.12 uS | 28.98 MHz | 45 fF | 0.486 | 0.231 + 0.055 V | ss/125 (hold (comparator)) | 536 (54.6 dB, ff/125; need 128) | 0.579 V | 9.95e-04 | in 0.84/1.21; casc_x 1.92/0.22; casc_y 0.47/0.22; src_y 1.10/4.14; tail 4.85/0.90 | src_y 0.17/0.20, 0.28, casc_y 0.06/0.07, 0.12, casc_x 0.06/0.07, 0.13, in 0.20/0.23, 0.29, tail 0.10/0.12, 0.22 |
+OTA1: tail current set by settling (settling alone 2.97 uA, planned 2.97 uA; spec floors 11.8 MHz x 1.1, lowest ft 19.4 MHz at ss/125); range with its bias levels 0.580 V (the stack's 0.588 V); levels: vbcy (L 3 x 14.96 um: VDS ss/125 0.283, tt/27 0.224, ff/-40 0.184 V); vcmi (L 2 x 8.19 um: VDS ss/125 0.220, tt/27 0.168, ff/-40 0.137 V); vbcx (L 2 x 10.42 um: VDS ss/125 0.510, tt/27 0.403, ff/-40 0.346 V).
+OTA1 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 1.05/0.15 um (2.5 x Wmin); worst Ron 1201 kOhm (sw3 at 0.880 V, ss/-40/1.62); tau 19.6 ns (phi2, ss/-40/1.62) on 16.2 fF (plate 9.2 + 7), <= 19.6 ns: plate error 3.39e-04, in the output 2.97e-05 <= 0.25 x ota1_settle 0.000122; 1.045 um gives 19.66 ns; each type's width by the ladder: tg 0.88 um, nmos none (tau 77.1 ns at 26.88 um > 19.6 ns), pmos none (tau 1.94e+06 ns at 26.88 um > 19.6 ns).
+OTA2: tail current set by settling (settling alone 1.68 uA, planned 1.68 uA; spec floors 13.4 MHz x 1.1, lowest ft 24.5 MHz at ss/125); range with its bias levels 0.579 V (the stack's 0.587 V); levels: vbcy (L 3 x 15.02 um: VDS ss/125 0.285, tt/27 0.224, ff/-40 0.184 V); vcmi (L 1 x 13.69 um: VDS ss/125 0.220, tt/27 0.172, ff/-40 0.141 V); vbcx (L 2 x 9.57 um: VDS ss/125 0.510, tt/27 0.405, ff/-40 0.350 V).
+OTA2 CMFB switches (lean_bias.cmfb_switch, 30 conditions): tg W/L 0.7/0.15 um (1.667 x Wmin); worst Ron 1377 kOhm (sw3 at 0.870 V, ss/-40/1.62); tau 22.4 ns (phi2, ss/-40/1.62) on 16.2 fF (plate 9.2 + 7), <= 22.5 ns: plate error 9.43e-04, in the output 2.05e-04 <= 0.25 x ota2_settle 0.000829; 0.695 um gives 22.58 ns; each type's width by the ladder: tg 0.795 um, nmos none (tau 73.8 ns at 26.88 um > 22.5 ns), pmos none (tau 1.84e+06 ns at 26.88 um > 22.5 ns).
 
 | current | value |
 |---|---|
-| OTA1 | 1.68 uA |
-| OTA2 | 1.69 uA |
-| bias | 1.26 uA |
+| OTA1 | 2.97 uA |
+| OTA2 | 1.68 uA |
+| bias | 1.23 uA |
 | comparator | 0.09 uA |
 | clock | 0.28 uA |
-| reference_pins | 0.23 uA |
-| **total (VDD)** | **5.00 uA** |
+| reference_pins | 0.38 uA |
+| **total (VDD)** | **6.25 uA** |
 | bias leg | 0.11 uA |
 
-Capacitors: Cs1 25.1 fF (plate 3.39 um), Ci1 200.5 fF, Cs2 37.0 fF, Cd2 9.2 fF, Ci2 74.0 fF, CMFB plates 9.2 fF; MIM total 0.77 pF.
-MOSFETs: 190 (OTA1 25, OTA2 25, bias 73, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
-Area estimate: MIM 1342 um2, devices 8097 um2; MIM beside the devices: 9439 um2 of blocks x1.5 floorplan = **0.0142 mm2** (x2.56, the first design's floorplan overhead: 0.0242 mm2).
-FoMS (Schreier) = 164.0 dB at the nominal prediction.
+Capacitors: Cs1 56.9 fF (plate 5.19 um), Ci1 284.6 fF, Cs2 9.2 fF, Cd2 0.0 fF, Ci2 18.5 fF, CMFB plates 9.2 fF, comparator sum 92.5 / 92.5 / 9.2 fF (y2 / y1 / u); MIM total 1.20 pF.
+MOSFETs: 194 (OTA1 25, OTA2 25, bias 77, comparator (StrongARM + SR latch) 19, clock generator 16, switches (TG signal, single-device references) 24, DAC gating 8).
+Area estimate: MIM 1938 um2, devices 8124 um2; MIM beside the devices: 10062 um2 of blocks x1.5 floorplan = **0.0151 mm2** (x2.56, the first design's floorplan overhead: 0.0258 mm2).
+FoMS (Schreier) = 165.5 dB at the nominal prediction.
 
-SNDR window (prediction, tt 27 C nominal unless stated): nominal 73.52 dB; Cs1 halved 71.13 dB (needs <= 71.5: yes); worst at 90 % supply 72.84 dB at slow (ss/125 72.84, ff/-40 74.05, MIM low 73.03; needs >= 72.5: yes).
-In-band terms at the peak (dBFS): quantisation -82.7, kTC_int1 -82.1, ota1_thermal -81.4, ota1_flicker -81.5, kTC_int2 -101.7, ota2 -101.8, jitter -147.1.
+Corner target 75.30 dB: 72 dB + a margin of 3.30 dB from the design's own statistics at its worst condition at 90 % supply (slow, -2 dBFS): the analyser at N 16384 reads 0.53 dB below N 65536 (means of 32 seeds: 75.13 / 75.66 dB); one N 16384 estimate with noise spreads 0.80 dB (standard deviation over the seeds; 0.94 dB from the runs' mean spectrum); a Monte Carlo of 30 mismatch draws (capacitor ratios from the kit's plate mismatch, sigma a1 8.19e-04, a2 1.71e-03, ff_y1 6.42e-04, ff_u 1.56e-03; comparator offset sigma 6.80 mV), one noise seed, spreads 0.326 dB (75.17 .. 76.57); 0.53 + 3 x sqrt(0.80^2 + 0.326^2) = 3.12 dB. Sizings for the margin: sized for 2.00 dB, measured 3.13 dB, sized for 3.13 dB, measured 3.30 dB, sized for 3.30 dB, measured 3.12 dB.
+Predicted SNDR (tt 27 C nominal unless stated): nominal 76.03 dB; worst at 90 % supply 75.30 dB at slow (ss/125 75.30, ff/-40 76.68, MIM low 75.55; needs >= 75.30: yes).
+In-band terms at the peak (dBFS): quantisation -86.6, kTC_int1 -85.7, ota1_thermal -83.7, ota1_flicker -86.6, kTC_int2 -100.8, ota2 -101.9, jitter -148.1.
 
-Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-3.0, -2.0, -1.0] dBFS): nominal 73.82 dB (73.11..74.55); cs_half 71.41 dB (70.98..72.03); slow 73.09 dB (72.53..73.68); fast 74.47 dB (73.70..75.26); mim_low 73.51 dB (72.83..74.26). Window: Cs1 halved <= 71.5: yes; worst corner >= 72.5: yes.
+Behavioural model with noise (N 65536, seeds [1, 2, 3, 4, 5, 6, 7, 8], peak over [-4.0, -3.0, -2.0] dBFS): nominal 76.34 dB (75.82..77.07); slow 75.58 dB (75.10..76.34); fast 76.92 dB (76.45..77.65); mim_low 75.98 dB (75.51..76.87). Worst at 90 % supply (slow) >= 75.30 less 3 standard errors of its mean (0.42 dB): yes.
 
 
 ## First design's budget (two-stage Miller OTAs)
@@ -162,9 +163,9 @@ Input pair (pmos) facts measured by devfit at L = 2.012 um: cox (sat. Cgg/WL) 5.
 | total | -76.0 |
 | signal | -2.0 |
 
-Predicted peak SNDR 74.0 dB (target 74.0; 73.6 dB at 125 C). Cs halved: 70.9 dB (below 72 dB).
+Predicted peak SNDR 74.0 dB (target 74.0; 73.6 dB at 125 C).
 
-Behavioural model (N=65536, all non-idealities): peak SNDR 74.1 dB at -2 dBFS; Cs halved 70.8 dB.
+Behavioural model (N=65536, all non-idealities): peak SNDR 74.1 dB at -2 dBFS.
 
 | cap | value |
 |---|---|
@@ -231,15 +232,15 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | supply_sky130 | supply voltage | = 1.8 | = 1.8 |  | V | SNDR also held at 1.62 V (sndr_90pct) |  |
 | ota1_gain | OTA1 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | integrator 1 output at 0 and at full swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota2_gain | OTA2 open-loop DC gain (differential) |  | >= 42 | >= 42.14 (sized to the plan) | dB | as ota1_gain | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 19.63 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 19.39 (sized to the plan) | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load |  | >= 11.8 | >= 22.94 (sized to the plan) | MHz | C_L 75 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load |  | >= 13.4 | >= 28.98 (sized to the plan) | MHz | C_L 58 fF (integration phase), 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | ota1_settle | OTA1 relative settling error at the end of the integration phase |  | <= 0.000122 | <= 0.0001221 |  | integrator 1 with its switches and caps, full-scale DAC step, 90 % supply | tt, ss, ff, -40, 27, 125 |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0006217 (sized to the plan) |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase |  | <= 0.000829 | <= 0.0009947 |  | as ota1_settle | tt, ss, ff, -40, 27, 125 |
 | ota_pm | OTA phase margin of the integrator loop (beta x A) |  | >= 60 |  | deg | both OTAs, SC load, feedback factor of the integration phase | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_pm | CMFB loop phase margin |  | >= 45 |  | deg | both OTAs | tt, ss, ff, sf, fs, -40, 27, 125 |
-| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 14.37 (sized to the plan) | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
-| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 6.599 | V/us | as above | ss, -40, 125 |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5326 | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
+| ota1_slew | OTA1 slew rate (differential) |  | >= 13.8 | >= 19.71 (sized to the plan) | V/us | integrator step at full-scale DAC feedback | ss, -40, 125 |
+| ota2_slew | OTA2 slew rate (differential) |  | >= 12.8 | >= 1.83 | V/us | as above | ss, -40, 125 |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) |  | >= 0.533 | >= 0.5707 (sized to the plan) | V | 90 % supply (1.62 V) | tt, ss, ff, sf, fs, -40, 27, 125 |
 | cmfb_error | output common-mode error over the full differential swing |  | <= 30 |  | mV | differential output stepped over +-ota_swing, 90 % supply | tt, ss, ff, sf, fs, -40, 27, 125 |
 | bias_current | bias block supply current, its reference current included |  | <= 1.5 |  | uA | one reference pin, every OTA bias output loaded by its OTA's gates | tt, ss, ff, -40, 27, 125 |
 | comp_offset | comparator input offset (3 sigma, Monte Carlo) |  | <= 20 |  | mV | input CM = VDD/2 | tt |
@@ -251,4 +252,4 @@ Area: caps 1698 um2 (24 units + dummies, routing x1.5; incl. Miller caps 471 um2
 | va_match | Verilog-A SNDR minus transistor-level SNDR, mean over the kit's cases |  | -1.5 .. 1.5 |  | dB | same input and conditions as each exported transistor run (tests/cases/transistor) | tt |
 | ktc_match | sampled variance of integrator 1's sampling network over kT/Cs1 |  | 0.9 .. 1.1 |  |  | tt 27 C, transient with a seeded noise source sized from .noise, >= 4500 samples (sd <= 2 %) | tt |
 | sndr_noiseless | SNDR of the transistor-level transient without noise sources |  | >= 82 |  | dB | tt 27 C, nominal supply, -3 dBFS, N 4096, no noise sources | tt |
-| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | <= -75.88 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
+| noise_floor | in-band noise the noise sources add (noise run less the noiseless run) |  | <= -75.5 | <= -79.31 (sized to the plan) | dBFS | tt 27 C, nominal supply, peak-SNDR level, N 16384 | tt |
