@@ -73,8 +73,8 @@ entries:
 - {id: bias-current-sg13g2, kit: sg13g2, row: bias_current, status: "no record", condition: "the first design's bias generator is not measured on this row (the lean bias block is: design lean)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: mos-count-sky130, kit: sky130, row: mos_count, status: "no record", condition: "the first design's netlist (320 MOSFETs, records/sky130/netlist.json) is not recorded on this row", measured: "not built", closes: "issue 27 (the lean modulator's netlist check records its count)"}
 - {id: mos-count-sg13g2, kit: sg13g2, row: mos_count, status: "no record", condition: "the first design's netlist (320 MOSFETs, records/sg13g2/netlist.json) is not recorded on this row", measured: "not built", closes: "issue 27 (the lean modulator's netlist check records its count)"}
-- {id: mos-count-plan-sky130, kit: sky130, row: mos_count, status: plan, condition: "the lean plan's count: the bias block's replica stacks take 73 devices (ten legs of ~0.1 uA from units of 0.4-0.8 uA) to hold bias_current 1.5 uA; legs at the units' own current would take 29 devices and ~8.7 uA", measured: 190, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
-- {id: mos-count-plan-sg13g2, kit: sg13g2, row: mos_count, status: plan, condition: "the lean plan's count: the bias block's replica stacks take 54 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA", measured: 175, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
+- {id: mos-count-plan-sky130, kit: sky130, row: mos_count, status: plan, condition: "the lean plan's count: the bias block takes 77 of the 194 devices, its replica stacks holding ten legs of ~0.1 uA from units of larger current, to hold bias_current 1.5 uA", measured: 194, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
+- {id: mos-count-plan-sg13g2, kit: sg13g2, row: mos_count, status: plan, condition: "the lean plan's count: the bias block takes 62 of the 183 devices (twelve legs of ~0.15-0.21 uA) to hold bias_current 3 uA", measured: 183, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
 - {id: pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: pex-gbw-ratio-sg13g2, kit: sg13g2, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: lean-ota1-settle-extracted-sky130, kit: sky130, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.000237, closes: "the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals"}
@@ -83,7 +83,10 @@ entries:
 - {id: centroid-first-sg13g2, kit: sg13g2, status: "not built", condition: "the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only)", groups: {ota1: [ota_c1_c, ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, nref, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}
 - {id: lvs-fingers-first-sky130, kit: sky130, status: "not built", condition: "the first design's blocks and its top cell (make KIT=sky130 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the bias block's nfet L 8.85 um (2 x 4.395 um drawn as 6 x 1.465 um), the comparator's pairs (2 x 4.6 um drawn as 4 x 2.3 um at L 0.3 and 0.45 um), OTA1's pfet L 2.01 um (2 x 4.455 um drawn as 6 x 1.485 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal)", lvs_sizes: [bias, comparator, ota1_cl, modulator], measured: "not built", probe: {test: test_first_design_fingers_as_drawn}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match)"}
 - {id: lvs-fingers-first-sg13g2, kit: sg13g2, status: "not built", condition: "the first design's blocks and its top cell (make KIT=sg13g2 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the comparator's pairs (2 x 3.5 um drawn as 4 x 1.75 um at L 0.26 and 0.39 um), OTA1's nmos L 4.08 um (2 x 9.02 um drawn as 4 x 4.51 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal)", lvs_sizes: [comparator, ota1_cl, modulator], measured: "not built", probe: {test: test_first_design_fingers_as_drawn}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match)"}
-- {id: ota-current-target-sg13g2, kit: sg13g2, design: lean, status: target, test: test_plan_meets_its_targets, limit: 19.0, measured: 23.1223, condition: "the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 26.0 uA in all", closes: "the matched pairs as a common centroid in x and y (issue 35) need two units per member: SG13G2 OTA2's input pair at Wmin (0.15/1.16 um) became two units (0.30/1.85 um), its gate capacitance against integrator 2's 2.1 fF plate took OTA2's feedback factor from 0.43 to 0.36 and its noise up 1.6 dB, and the plan answered with Cs1 136 -> 172 fF, OTA1's load 178 -> 218 fF and its current for the unity-gain floor 16.3 -> 19.9 uA (before issue 35: 18.9 uA). Next: a Wmin pair drawn as two units in series (one device's W/L and gate area), or integrator 2's plates sized with the pair's capacitance"}
+- {id: fault-cs-half-predicted-sky130, kit: sky130, design: lean, status: target, test: "test_faults_predicted_at_each_condition[cs_half]", limit: 71.999999999, measured: 73.14, condition: "the planted fault Cs1 halved, predicted at every condition of the plan's table (behavioural model, two seeds, N 16384, at the plan's peak level): tt 27 C 74.21 dB, ss 125 C 90 % 73.14, ff -40 C 90 % 74.88, MIM low 90 % 73.71; no condition falls below 72 dB", closes: "not by the design (a design is never made weaker so that a fault gets caught): the plan sits 3.30 dB above 72 dB at its worst condition for its own statistics, and halving Cs1 costs about 2 dB (1.8-2.2 over the conditions). The transistor-level modulator (issue 27) judges the planted copy again; three recorded attempts before a release"}
+- {id: fault-cs-half-predicted-sg13g2, kit: sg13g2, design: lean, status: target, test: "test_faults_predicted_at_each_condition[cs_half]", limit: 71.999999999, measured: 73.48, condition: "the planted fault Cs1 halved, predicted at every condition of the plan's table (behavioural model, two seeds, N 16384, at the plan's peak level): tt 27 C 74.35 dB, ss 125 C 90 % 73.48, ff -40 C 90 % 75.22, MIM low 90 % 74.10; no condition falls below 72 dB", closes: "not by the design (a design is never made weaker so that a fault gets caught): the plan sits 3.38 dB above 72 dB at its worst condition for its own statistics, and halving Cs1 costs about 1.6 dB (1.4-1.9 over the conditions: OTA1's noise is the larger term). The transistor-level modulator (issue 27) judges the planted copy again; three recorded attempts before a release"}
+- {id: ota-current-target-sky130, kit: sky130, design: lean, status: target, test: test_plan_meets_its_targets, limit: 4.0, measured: 4.65027, condition: "the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 4 uA); the spec's current row (<= 100 uA) holds: 6.25 uA in all", closes: "the corner target is 72 dB + 3.30 dB, the margin the plan derives from its own design (issue 43: the analyser's bias at N 16384 and three times the spread of one estimate and of the mismatch Monte Carlo), where it was 72.5 dB: Cs1 25.06 -> 56.9 fF, OTA1's load and its current for settling with it (OTA1 2.97 uA). Next: a lower-noise OTA1 (its thermal noise, -83.7 dBFS, is the largest term: a longer or wider pair) so that Cs1 can shrink"}
+- {id: ota-current-target-sg13g2, kit: sg13g2, design: lean, status: target, test: test_plan_meets_its_targets, limit: 19.0, measured: 30.1558, condition: "the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 32.8 uA in all", closes: "the corner target is 72 dB + 3.38 dB, the margin the plan derives from its own design (issue 43: the analyser's bias at N 16384 and three times the spread of one estimate and of the mismatch Monte Carlo), where it was 72.5 dB: Cs1 171.7 -> 233.9 fF with a1 0.1 (the folded OTA's 0.195 V range), OTA1's load and its current for settling with it. Next: more range for OTA1 (a larger a1 halves Ci1 and OTA1's load), or a lower-noise OTA1 (its thermal noise, -84.0 dBFS, is the largest term)"}
 - {id: switches-lean-sky130, kit: sky130, status: "not built", condition: "the lean switch cells (transmission gates on the signal path, one NMOS to the low reference and the top-plate CM node, one PMOS to the high reference, none bootstrapped): Ron over each switch's range and charge injection against the plan's error at the four conditions (tt 27 C, ss 125 C / 90 %, ff -40 C / 90 %, ss -40 C / 90 %), their layouts signed off. Seen before sizing: a TG of 1 / 2 um (n / p) at mid-supply, ss -40 C, 90 % supply measures 1.0 MOhm (SKY130) and 120 kOhm (SG13G2) against switch_ron 10 kOhm, whose limit was derived from the first design's Cs2", measured: "not built", probe: {test: test_lean_switch_ron}, closes: "issue 25 (second part)"}
 - {id: refs-lean-sky130, kit: sky130, status: "not built", condition: "the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions", measured: "not built", probe: {test: test_lean_reference_settling}, closes: "issue 25 (second part)"}
 - {id: clock-bias-leg-sky130, kit: sky130, status: "not built", condition: "the lean clock generator's bias current (records/sky130/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block", measured: "not built", probe: {test: test_bias_block_feeds_the_clock}, closes: "issue 27 (the lean modulator assembled)"}
