@@ -67,7 +67,10 @@ entries:
 - {id: phase2-order3-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: third-order variant", measured: "not built", probe: {test: test_variant_third_order}, closes: "phase 2"}
 - {id: phase2-osr-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: lower-OSR variant", measured: "not built", probe: {test: test_variant_low_osr}, closes: "phase 2"}
 - {id: phase2-3level-sg13g2, kit: sg13g2, status: "not built", condition: "phase 2: 3-level quantiser variant", measured: "not built", probe: {test: test_variant_three_level}, closes: "phase 2"}
-- {id: lean-ota-swing-sg13g2, kit: sg13g2, row: ota_swing, design: lean, status: fail, condition: "worst at fs 125 C 1.08 V, ota2 (full form; 9 of 60 records fail, all at 125 C and 90 % supply; with the bias block)", measured: 0.236156, closes: "the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24)"}
+- {id: lean-ota-swing-sg13g2, kit: sg13g2, row: ota_swing, design: lean, status: fail, condition: "worst at ff 125 C 1.08 V, ota1 (full form; 10 of 60 records fail, all at 125 C and 90 % supply; with the bias block)", measured: 0.2028, closes: "the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. The plan sized for its own margin (issue 43) takes the low-Veff stack (0.195 V with its bias levels, the least current of the options whose SNDR holds; none meets 0.25 V). Next: a bias law that holds the sources' Veff over temperature (issue 24)"}
+- {id: lean-ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, design: lean, status: fail, condition: "worst at ff 125 C 1.08 V (full form; 1 of 30 records fails; with the bias block)", measured: 0.0002365, closes: "not analysed yet: the integrator's gates are the first design's full width on Cs1 234 fF, and wider ones change nothing (2.365e-04 in diagnostic runs with the width of a 4, 10 or 100 x smaller reference capacitor); the step decays at 1.11 of beta 2 pi f_u there and slews at 52 V/us, OTA1's gain is the full form's least (48.7 dB) and its range 0.203 V, while the plan puts the output's first wrong-way jump (kick) at 1.03 V on Ci1 2.34 pF. Next (issue 25, with the lean switches): the recovery from that jump against the plan's tanh model at the hot fast corner"}
+- {id: lean-ota2-settle-sg13g2, kit: sg13g2, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.08 V (full form; 1 of 30 records fails; with the bias block)", measured: 0.001035, closes: "the lean switches (issue 25): the bench's integrator transmission gate, the first design's scaled to Cs2 19.3 fF (0.19 um), barely conducts at the cold slow corner; with the width of a 4 x smaller reference capacitor (0.77 um) the error there is 8.8e-06 and the step's rate 6.08 V/us (a diagnostic run, not a record: ota_lean_benches.C_SW_REF set to 25 fF)"}
+- {id: lean-ota2-slew-sg13g2, kit: sg13g2, row: ota2_slew, design: lean, status: fail, condition: "worst at ss -40 C 1.08 V (full form; 1 of 30 records fails; the step's rate in the settling bench)", measured: 2.522, closes: "the lean switches (issue 25): the same gate as lean-ota2-settle-sg13g2 limits the step's rate (2.52 V/us; 6.08 V/us with the gate 4 x wider, 7.48 V/us at tt 27 C)"}
 - {id: lean-ota2-settle-sky130, kit: sky130, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 3 of 30 records fail: ss -40 C both supplies, tt -40 C at 90 %; with the bias block)", measured: 0.07133, closes: "the lean switches (issue 25): the bench's integrator transmission gates (the first design's, nmos 0.46 / pmos 0.92 um for Cs2 46 fF) barely conduct at mid-rail at the cold slow corner, not OTA2's CMFB: with its switches as the plan sizes them (0.68 um, lean_bias.cmfb_switch) the error at ss -40 C 90 % is 0.071, 0.076 at the kit's minimum and 0.074 at 2.8 um; the integrator gates 2, 4, 8, 16 x wider give 1.3e-02, 2.6e-03, 1.05e-03, 1.07e-03 (32 x: 3.3e-03, their charge), the linear settling then decaying at 0.74 of beta 2 pi f_u (0.15 with the gates as they are). Next: the integrator's switches sized from the levels they pass at every corner like the CMFB's, and the ~1e-03 left with wide gates"}
 - {id: bias-current-sky130, kit: sky130, row: bias_current, status: "no record", condition: "the first design's bias generator is not measured on this row (the lean bias block is: design lean)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: bias-current-sg13g2, kit: sg13g2, row: bias_current, status: "no record", condition: "the first design's bias generator is not measured on this row (the lean bias block is: design lean)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
@@ -78,6 +81,7 @@ entries:
 - {id: pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: pex-gbw-ratio-sg13g2, kit: sg13g2, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: lean-ota1-settle-extracted-sky130, kit: sky130, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.000237, closes: "the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals"}
+- {id: lean-ota1-settle-extracted-sg13g2, kit: sg13g2, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.2 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sg13g2", measured: 0.0001394, closes: "the layout's parasitics (445 fF in all; inp / inn 22.0 / 20.9 fF on the summing nodes, outp / outn 13.7 / 13.0 fF, against the plan's 5 fF of routing per node): the extracted step slews at 0.76 of the schematic's and its unity-gain frequency is 0.94 of it, the error 3.25 x the schematic's 4.29e-05. Next: the plan counting the layout's node capacitance in C_L and in beta (the input pair of 14 units a side is most of the summing node's)"}
 - {id: lean-pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.7896, closes: "the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79. Next: those nets drawn short on the upper metals, or the plan's C_L counting them"}
 - {id: centroid-first-sky130, kit: sky130, status: "not built", condition: "the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um", groups: {ota1: [ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}
 - {id: centroid-first-sg13g2, kit: sg13g2, status: "not built", condition: "the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only)", groups: {ota1: [ota_c1_c, ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, nref, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}

@@ -1319,9 +1319,14 @@ def _plan_topology(kit, F, pol, topo, vref, vdd90, mim, law) -> dict:
         return lambda s: _design(kit, F, pol, topo, vref, loop, cs1, vdd90,
                                  greq["gain_req"], mim_scale=s, law=law)
 
+    seen: dict = {}                     # worst() is pure within this call: each sizing's
+    #                                     bisection starts on the same bracket
+
     def worst(cs1):
-        c = _conditions(d_of(cs1), mim)
-        return c[c["worst_90"]]["sndr"], c
+        if cs1 not in seen:
+            c = _conditions(d_of(cs1), mim)
+            seen[cs1] = (c[c["worst_90"]]["sndr"], c)
+        return seen[cs1]
     def bisect(ok, lo, hi):             # smallest Cs1 with ok(Cs1), ok monotonic rising
         for _ in range(16):             # in log Cs1: 500^(2^-16), 0.01 % of Cs1
             m = math.sqrt(lo * hi)

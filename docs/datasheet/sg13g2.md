@@ -45,7 +45,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 57.16 deg | sf -40 C 1.2 V | -2.84 | 68 | FAIL (unmet list) | full |
 | cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 84.41 deg | ss -40 C 1.08 V | +39.4 | 68 | PASS | full |
 | ota1_slew | OTA1 slew rate (differential) | >= 2.46 V/us |  | 9.192 V/us | sf 125 C 1.08 V | +6.73 | 18 | PASS | full |
-| ota2_slew | OTA2 slew rate (differential) | >= 3.66 V/us |  | 12.97 V/us | sf 125 C 1.08 V | +9.31 | 18 | PASS | full |
+| ota2_slew | OTA2 slew rate (differential) | >= 3.66 V/us |  | 12.97 V/us | sf 125 C 1.08 V | +9.31 | 18 | PASS (unmet list) | full |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.25 V |  | 0.531 V | sf 125 C 1.08 V | +0.281 | 36 | PASS (unmet list) | full |
 | cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 5.778 mV | ss -40 C 1.08 V | +24.2 | 36 | PASS | full |
 | bias_current | bias block supply current, its reference current included | <= 3 uA |  | not measured | | | 0 | OPEN (unmet list) | |
@@ -66,39 +66,39 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 
 | id | figure | view | limit | worst measured | at | margin | n | status |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.83 dB | ff 125 C 1.08 V | +5.83 | 30 | PASS |
-| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 50.06 dB | ss 125 C 1.08 V | +8.06 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 25.1 MHz | 26.58 MHz | ss 125 C 1.08 V | +1.48 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 25.1 MHz | 33.51 MHz | tt 27 C 1.2 V | +8.41 | 1 | PASS |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 16.9 MHz | 35.28 MHz | ss 125 C 1.08 V | +18.4 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.000119  | ff 125 C 1.08 V | +3e-06 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 1.114e-05  | tt 27 C 1.2 V | +0.000111 | 1 | PASS |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.00062  | 0.0004459  | ff 125 C 1.08 V | +0.000174 | 30 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 78.15 deg | ff -40 C 1.08 V | +18.1 | 60 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 78.9 deg | tt 27 C 1.2 V | +18.9 | 1 | PASS |
-| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 67.72 deg | ss -40 C 1.08 V | +22.7 | 60 | PASS |
-| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 91.18 deg | tt 27 C 1.2 V | +46.2 | 1 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | schematic | >= 2.46 V/us | 49.92 V/us | fs 125 C 1.08 V | +47.5 | 30 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | extracted | >= 2.46 V/us | 43.04 V/us | tt 27 C 1.2 V | +40.6 | 1 | PASS |
-| ota2_slew | OTA2 slew rate (differential) | schematic | >= 3.66 V/us | 3.975 V/us | ss 125 C 1.08 V | +0.315 | 30 | PASS |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2362 V | fs 125 C 1.08 V | -0.0138 | 60 | FAIL (unmet list) |
-| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 11.54 mV | ff 125 C 1.2 V | +18.5 | 60 | PASS |
-| bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.615 uA | ff -40 C 1.08 V | +0.385 | 3 | PASS |
+| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 48.75 dB | ff 125 C 1.08 V | +6.75 | 30 | PASS |
+| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 49.36 dB | ss 125 C 1.08 V | +7.36 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 25.1 MHz | 26.45 MHz | ss 125 C 1.08 V | +1.35 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 25.1 MHz | 33.62 MHz | tt 27 C 1.2 V | +8.52 | 1 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 16.9 MHz | 17.16 MHz | ss 125 C 1.08 V | +0.256 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 0.0002365  | ff 125 C 1.08 V | -0.000114 | 30 | FAIL (unmet list) |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 0.0001394  | tt 27 C 1.2 V | -1.74e-05 | 1 | FAIL (unmet list) |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.00062  | 0.001035  | ss -40 C 1.08 V | -0.000415 | 30 | FAIL (unmet list) |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 76.92 deg | ff -40 C 1.08 V | +16.9 | 60 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 78.35 deg | tt 27 C 1.2 V | +18.3 | 1 | PASS |
+| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 72.63 deg | ss -40 C 1.08 V | +27.6 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 91.09 deg | tt 27 C 1.2 V | +46.1 | 1 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | schematic | >= 2.46 V/us | 51.56 V/us | ss 27 C 1.2 V | +49.1 | 30 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | extracted | >= 2.46 V/us | 40.44 V/us | tt 27 C 1.2 V | +38 | 1 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | schematic | >= 3.66 V/us | 2.522 V/us | ss -40 C 1.08 V | -1.14 | 30 | FAIL (unmet list) |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.25 V | 0.2028 V | ff 125 C 1.08 V | -0.0472 | 60 | FAIL (unmet list) |
+| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 14.08 mV | ff 125 C 1.2 V | +15.9 | 60 | PASS |
+| bias_current | bias block supply current, its reference current included | schematic | <= 3 uA | 2.445 uA | ff -40 C 1.08 V | +0.555 | 3 | PASS |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | schematic | 1 .. 10 ns | 1.03 ns | ff -40 C 1.08 V | +0.0304 | 8 | PASS |
-| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.9291  | tt 27 C 1.2 V | +0.0291 | 1 | PASS |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.942  | tt 27 C 1.2 V | +0.042 | 1 | PASS |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
 
 | id | at | schematic | extracted | extracted / schematic | netlists (schematic, extracted) |
 |---|---|---|---|---|---|
-| ota1_gbw | tt 27 C 1.2 V | 36.07 MHz | 33.51 MHz | 0.929 | d66243adc8f824e6, e5293dbf6b5acce8 |
-| ota1_settle | tt 27 C 1.2 V | 2.598e-05  | 1.114e-05  | 0.429 | d66243adc8f824e6, e5293dbf6b5acce8 |
-| ota_pm | tt 27 C 1.2 V, ota1 | 80.64 deg | 78.9 deg | 0.978 | d66243adc8f824e6, e5293dbf6b5acce8 |
-| cmfb_pm | tt 27 C 1.2 V, ota1 | 88.38 deg | 91.18 deg | 1.032 | d66243adc8f824e6, e5293dbf6b5acce8 |
-| ota1_slew | tt 27 C 1.2 V | 56.36 V/us | 43.04 V/us | 0.764 | d66243adc8f824e6, e5293dbf6b5acce8 |
-| pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.9291  | - | -, e5293dbf6b5acce8 |
+| ota1_gbw | tt 27 C 1.2 V | 35.68 MHz | 33.62 MHz | 0.942 | d52376bbd133b7d1, 460c8332aa5a6b71 |
+| ota1_settle | tt 27 C 1.2 V | 4.29e-05  | 0.0001394  | 3.251 | d52376bbd133b7d1, 460c8332aa5a6b71 |
+| ota_pm | tt 27 C 1.2 V, ota1 | 79.46 deg | 78.35 deg | 0.986 | d52376bbd133b7d1, 460c8332aa5a6b71 |
+| cmfb_pm | tt 27 C 1.2 V, ota1 | 87.43 deg | 91.09 deg | 1.042 | d52376bbd133b7d1, 460c8332aa5a6b71 |
+| ota1_slew | tt 27 C 1.2 V | 53.31 V/us | 40.44 V/us | 0.759 | d52376bbd133b7d1, 460c8332aa5a6b71 |
+| pex_gbw_ratio | tt 27 C 1.2 V | not measured | 0.942  | - | -, 460c8332aa5a6b71 |
 
-## Unmet (42 entries of spec/unmet.yaml for sg13g2)
+## Unmet (46 entries of spec/unmet.yaml for sg13g2)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -131,19 +131,23 @@ The extracted view beside the schematic at the same condition (each record names
 | sg13g2 | phase2-order3-sg13g2 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
 | sg13g2 | phase2-osr-sg13g2 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
 | sg13g2 | phase2-3level-sg13g2 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
-| sg13g2 | lean-ota-swing-sg13g2 | ota_swing | lean | fail | worst at fs 125 C 1.08 V, ota2 (full form; 9 of 60 records fail, all at 125 C and 90 % supply; with the bias block) | 0.2362 V | >= 0.25 V |  | the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. Next: a bias law that holds the sources' Veff over temperature (issue 24) |
+| sg13g2 | lean-ota-swing-sg13g2 | ota_swing | lean | fail | worst at ff 125 C 1.08 V, ota1 (full form; 10 of 60 records fail, all at 125 C and 90 % supply; with the bias block) | 0.2028 V | >= 0.25 V |  | the lean OTA's range at 125 C: three attempts recorded in issue 23 (options meeting the swing first; the lowest-Veff stack, cascodes at 0.06 V; matched devices sized at their op-point Veff, devfit jd_op) took the plan from 0.204 to 0.225 V; the two matched sources (Veff >= 0.15 V at tt) need 0.66 of the 1.08 V at ss 125 C. The plan sized for its own margin (issue 43) takes the low-Veff stack (0.195 V with its bias levels, the least current of the options whose SNDR holds; none meets 0.25 V). Next: a bias law that holds the sources' Veff over temperature (issue 24) |
+| sg13g2 | lean-ota1-settle-sg13g2 | ota1_settle | lean | fail | worst at ff 125 C 1.08 V (full form; 1 of 30 records fails; with the bias block) | 0.0002365 | <= 0.000122 |  | not analysed yet: the integrator's gates are the first design's full width on Cs1 234 fF, and wider ones change nothing (2.365e-04 in diagnostic runs with the width of a 4, 10 or 100 x smaller reference capacitor); the step decays at 1.11 of beta 2 pi f_u there and slews at 52 V/us, OTA1's gain is the full form's least (48.7 dB) and its range 0.203 V, while the plan puts the output's first wrong-way jump (kick) at 1.03 V on Ci1 2.34 pF. Next (issue 25, with the lean switches): the recovery from that jump against the plan's tanh model at the hot fast corner |
+| sg13g2 | lean-ota2-settle-sg13g2 | ota2_settle | lean | fail | worst at ss -40 C 1.08 V (full form; 1 of 30 records fails; with the bias block) | 0.001035 | <= 0.00062 |  | the lean switches (issue 25): the bench's integrator transmission gate, the first design's scaled to Cs2 19.3 fF (0.19 um), barely conducts at the cold slow corner; with the width of a 4 x smaller reference capacitor (0.77 um) the error there is 8.8e-06 and the step's rate 6.08 V/us (a diagnostic run, not a record: ota_lean_benches.C_SW_REF set to 25 fF) |
+| sg13g2 | lean-ota2-slew-sg13g2 | ota2_slew | lean | fail | worst at ss -40 C 1.08 V (full form; 1 of 30 records fails; the step's rate in the settling bench) | 2.522 V/us | >= 3.66 V/us |  | the lean switches (issue 25): the same gate as lean-ota2-settle-sg13g2 limits the step's rate (2.52 V/us; 6.08 V/us with the gate 4 x wider, 7.48 V/us at tt 27 C) |
 | sg13g2 | bias-current-sg13g2 | bias_current | first | no record | the first design's bias generator is not measured on this row (the lean bias block is: design lean) | not built | <= 3 uA |  | issue 27 (the lean modulator; the first design's blocks go) |
 | sg13g2 | mos-count-sg13g2 | mos_count | first | no record | the first design's netlist (320 MOSFETs, records/sg13g2/netlist.json) is not recorded on this row | not built | <= 150 |  | issue 27 (the lean modulator's netlist check records its count) |
-| sg13g2 | mos-count-plan-sg13g2 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 54 devices (twelve legs of ~0.16 uA) to hold bias_current 3 uA | 175 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
+| sg13g2 | mos-count-plan-sg13g2 | mos_count | first | plan | the lean plan's count: the bias block takes 62 of the 183 devices (twelve legs of ~0.15-0.21 uA) to hold bias_current 3 uA | 183 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
 | sg13g2 | pex-gbw-ratio-sg13g2 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
+| sg13g2 | lean-ota1-settle-extracted-sg13g2 | ota1_settle | lean (extracted) | fail | tt 27 C 1.2 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sg13g2 | 0.0001394 | <= 0.000122 |  | the layout's parasitics (445 fF in all; inp / inn 22.0 / 20.9 fF on the summing nodes, outp / outn 13.7 / 13.0 fF, against the plan's 5 fF of routing per node): the extracted step slews at 0.76 of the schematic's and its unity-gain frequency is 0.94 of it, the error 3.25 x the schematic's 4.29e-05. Next: the plan counting the layout's node capacitance in C_L and in beta (the input pair of 14 units a side is most of the summing node's) |
 | sg13g2 | centroid-first-sg13g2 | - | first | not built | the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
 | sg13g2 | lvs-fingers-first-sg13g2 | - | first | not built | the first design's blocks and its top cell (make KIT=sg13g2 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the comparator's pairs (2 x 3.5 um drawn as 4 x 1.75 um at L 0.26 and 0.39 um), OTA1's nmos L 4.08 um (2 x 9.02 um drawn as 4 x 4.51 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match) |
-| sg13g2 | ota-current-target-sg13g2 | - | lean | target | the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 26.0 uA in all | 23.1223 | 19.0 |  | the matched pairs as a common centroid in x and y (issue 35) need two units per member: SG13G2 OTA2's input pair at Wmin (0.15/1.16 um) became two units (0.30/1.85 um), its gate capacitance against integrator 2's 2.1 fF plate took OTA2's feedback factor from 0.43 to 0.36 and its noise up 1.6 dB, and the plan answered with Cs1 136 -> 172 fF, OTA1's load 178 -> 218 fF and its current for the unity-gain floor 16.3 -> 19.9 uA (before issue 35: 18.9 uA). Next: a Wmin pair drawn as two units in series (one device's W/L and gate area), or integrator 2's plates sized with the pair's capacitance |
+| sg13g2 | fault-cs-half-predicted-sg13g2 | - | lean | target | the planted fault Cs1 halved, predicted at every condition of the plan's table (behavioural model, two seeds, N 16384, at the plan's peak level): tt 27 C 74.35 dB, ss 125 C 90 % 73.48, ff -40 C 90 % 75.22, MIM low 90 % 74.10; no condition falls below 72 dB | 73.48 | 71.999999999 |  | not by the design (a design is never made weaker so that a fault gets caught): the plan sits 3.38 dB above 72 dB at its worst condition for its own statistics, and halving Cs1 costs about 1.6 dB (1.4-1.9 over the conditions: OTA1's noise is the larger term). The transistor-level modulator (issue 27) judges the planted copy again; three recorded attempts before a release |
+| sg13g2 | ota-current-target-sg13g2 | - | lean | target | the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 12 uA, raised to 19 for OTA1's unity-gain floor); the spec's current row (<= 100 uA) holds: 32.8 uA in all | 30.1558 | 19.0 |  | the corner target is 72 dB + 3.38 dB, the margin the plan derives from its own design (issue 43: the analyser's bias at N 16384 and three times the spread of one estimate and of the mismatch Monte Carlo), where it was 72.5 dB: Cs1 171.7 -> 233.9 fF with a1 0.1 (the folded OTA's 0.195 V range), OTA1's load and its current for settling with it. Next: more range for OTA1 (a larger a1 halves Ci1 and OTA1's load), or a lower-noise OTA1 (its thermal noise, -84.0 dBFS, is the largest term) |
 | sg13g2 | switches-lean-sg13g2 | - | first | not built | the lean switch cells (transmission gates on the signal path, one NMOS to the low reference and the top-plate CM node, one PMOS to the high reference, none bootstrapped): Ron over each switch's range and charge injection against the plan's error at the four conditions (tt 27 C, ss 125 C / 90 %, ff -40 C / 90 %, ss -40 C / 90 %), their layouts signed off. Seen before sizing: a TG of 1 / 2 um (n / p) at mid-supply, ss -40 C, 90 % supply measures 1.0 MOhm (SKY130) and 120 kOhm (SG13G2) against switch_ron 10 kOhm, whose limit was derived from the first design's Cs2 | not built |  |  | issue 25 (second part) |
 | sg13g2 | refs-lean-sg13g2 | - | first | not built | the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions | not built |  |  | issue 25 (second part) |
 | sg13g2 | clock-bias-leg-sg13g2 | - | first | not built | the lean clock generator's bias current (records/sg13g2/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block | not built |  |  | issue 27 (the lean modulator assembled) |
 | sg13g2 | clock-switch-mos-target-sg13g2 | - | lean | target | MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator | 55 | 40 |  | fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part) |
-| sg13g2 | fault-window-in-plan-sg13g2 | - | lean | target | fault code in the product, found by tests/test_faults.py's scanner: the lean plan sizes Cs1 inside a window whose upper edge is the largest Cs1 whose halved copy (budget.halve_cs) still predicts <= 71.5 dB, and weighs every option by it (its cs_half conditions in the prediction and the behavioural model); the plan's corner target is 72.5 dB, the fault's need, not the design's | 4 | 0 |  | issue 43: the corner target from the design's own statistics, no fault in the plan, the lean blocks re-sized, re-measured and re-drawn |
 
 ## Modulator runs (transistor level)
 
