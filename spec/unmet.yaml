@@ -80,9 +80,9 @@ entries:
 - {id: mos-count-plan-sg13g2, kit: sg13g2, row: mos_count, status: plan, condition: "the lean plan's count: the bias block takes 62 of the 183 devices (twelve legs of ~0.15-0.21 uA) to hold bias_current 3 uA", measured: 183, closes: "issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units"}
 - {id: pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: pex-gbw-ratio-sg13g2, kit: sg13g2, row: pex_gbw_ratio, status: "no record", condition: "the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
-- {id: lean-ota1-settle-extracted-sky130, kit: sky130, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.000237, closes: "the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals"}
+- {id: lean-ota1-settle-extracted-sky130, kit: sky130, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.0002875, closes: "the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic); the OTA re-planned for its own margin (issue 43) 2.88e-04 (schematic 1.99e-05; unity-gain 18.06 extracted, 21.41 schematic; slew 0.77 of the schematic's). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals"}
 - {id: lean-ota1-settle-extracted-sg13g2, kit: sg13g2, row: ota1_settle, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.2 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sg13g2", measured: 0.0001394, closes: "the layout's parasitics (445 fF in all; inp / inn 22.0 / 20.9 fF on the summing nodes, outp / outn 13.7 / 13.0 fF, against the plan's 5 fF of routing per node): the extracted step slews at 0.76 of the schematic's and its unity-gain frequency is 0.94 of it, the error 3.25 x the schematic's 4.29e-05. Next: the plan counting the layout's node capacitance in C_L and in beta (the input pair of 14 units a side is most of the summing node's)"}
-- {id: lean-pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.7896, closes: "the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79. Next: those nets drawn short on the upper metals, or the plan's C_L counting them"}
+- {id: lean-pex-gbw-ratio-sky130, kit: sky130, row: pex_gbw_ratio, design: lean, view: extracted, status: fail, condition: "tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130", measured: 0.8436, closes: "the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79; the OTA re-planned for its own margin (issue 43: Cs1 56.9 fF, a load of ~99 fF, 232.8 fF of layout capacitance in all, outp / outn 11.6 / 9.5 fF) 0.84. Next: those nets drawn short on the upper metals, or the plan's C_L counting them"}
 - {id: centroid-first-sky130, kit: sky130, status: "not built", condition: "the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um", groups: {ota1: [ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}
 - {id: centroid-first-sg13g2, kit: sg13g2, status: "not built", condition: "the first design's blocks (make KIT=sg13g2 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate), four members of three units or p and n sides in rows apart are drawn mirror symmetric (x only)", groups: {ota1: [ota_c1_c, ota_cc, ota_co_c], ota2: [in, load, ota_c1_c, ota_cc, ota_co_c], bias: [cs, nref, tail], int1_caps: [c1], int2_caps: [c2]}, measured: "not built", probe: {test: test_first_design_centroid_2d}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y)"}
 - {id: lvs-fingers-first-sky130, kit: sky130, status: "not built", condition: "the first design's blocks and its top cell (make KIT=sky130 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the bias block's nfet L 8.85 um (2 x 4.395 um drawn as 6 x 1.465 um), the comparator's pairs (2 x 4.6 um drawn as 4 x 2.3 um at L 0.3 and 0.45 um), OTA1's pfet L 2.01 um (2 x 4.455 um drawn as 6 x 1.485 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal)", lvs_sizes: [bias, comparator, ota1_cl, modulator], measured: "not built", probe: {test: test_first_design_fingers_as_drawn}, closes: "issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match)"}

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import copy
 import math
+import re
 
 import numpy as np
 import pytest
@@ -322,8 +323,12 @@ def test_lengthened_input_pair_fails_the_op_check():
     pair = [r for r in rows if r["match"] == "in"]
     assert pair and all(not r["ok"] and any("Veff" in f for f in r["flags"]) for r in pair), pair
     assert all(r["veff"] > 0.25 for r in pair)
-    # the op check judges the devices as simulated: the pair's length read from the text
-    assert all(r["l"] == pytest.approx(2.5 * 1.35) for r in pair), pair
+    # the op check judges the devices as simulated: the pair's length read from the text,
+    # 2.5 x the generated one (on the kit's grid)
+    k = kitmod.load("sky130")
+    base = ol.build(k, ob.load_plan("sky130"), "ota1").spice()
+    l0 = float(re.search(r"^Xin_a .*?\bL=([0-9.]+)", base, re.M).group(1))
+    assert all(r["l"] == pytest.approx(2.5 * l0, abs=k.grid) for r in pair), (l0, pair)
     print("planted pair:", [(r["device"], round(r["veff"], 3)) for r in pair])
 
 
