@@ -33,7 +33,12 @@ the transistor level.
 
 The lean redesign's plan (single-stage cascode OTAs, one SC CMFB each) is in
 `docs/analysis/<kit>.md` (`make KIT=<kit> analysis` prints it, with every option it weighed),
-its record in `build/<kit>/analysis/lean.json`. The lean OTAs and their bias block (every bias
+its record in `build/<kit>/analysis/lean.json`. It sizes Cs1 for a corner target of 72 dB plus
+a margin it derives from its own design at the worst condition at 90 % supply: the analyser's
+bias at the spec runs' N 16384 against N 65536, and three times the spread of one N 16384
+estimate with noise and of a 30-draw mismatch Monte Carlo (capacitor ratios from the kit's
+plate mismatch, the comparator's offset at the spec's limit), never below 2 dB (3.30 dB on
+SKY130, 3.38 dB on SG13G2); no planted fault enters the plan. The lean OTAs and their bias block (every bias
 from one reference pin, legs of ~0.1-0.2 uA) are drawn from that record
 (`icicle.circuits.ota_lean`) and held to the spec and to the plan at transistor level (`make
 KIT=<kit> sim-lean`, records with `design: lean`); `make KIT=<kit> lean-blocks` lays them out
