@@ -71,7 +71,8 @@ entries:
 - {id: lean-ota1-settle-sg13g2, kit: sg13g2, row: ota1_settle, design: lean, status: fail, condition: "worst at ff 125 C 1.08 V (full form; 1 of 30 records fails; with the bias block)", measured: 0.0002365, closes: "not analysed yet: the integrator's gates are the first design's full width on Cs1 234 fF, and wider ones change nothing (2.365e-04 in diagnostic runs with the width of a 4, 10 or 100 x smaller reference capacitor); the step decays at 1.11 of beta 2 pi f_u there and slews at 52 V/us, OTA1's gain is the full form's least (48.7 dB) and its range 0.203 V, while the plan puts the output's first wrong-way jump (kick) at 1.03 V on Ci1 2.34 pF. Next (issue 25, with the lean switches): the recovery from that jump against the plan's tanh model at the hot fast corner"}
 - {id: lean-ota2-settle-sg13g2, kit: sg13g2, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.08 V (full form; 1 of 30 records fails; with the bias block)", measured: 0.001035, closes: "the lean switches (issue 25): the bench's integrator transmission gate, the first design's scaled to Cs2 19.3 fF (0.19 um), barely conducts at the cold slow corner; with the width of a 4 x smaller reference capacitor (0.77 um) the error there is 8.8e-06 and the step's rate 6.08 V/us (a diagnostic run, not a record: ota_lean_benches.C_SW_REF set to 25 fF)"}
 - {id: lean-ota2-slew-sg13g2, kit: sg13g2, row: ota2_slew, design: lean, status: fail, condition: "worst at ss -40 C 1.08 V (full form; 1 of 30 records fails; the step's rate in the settling bench)", measured: 2.522, closes: "the lean switches (issue 25): the same gate as lean-ota2-settle-sg13g2 limits the step's rate (2.52 V/us; 6.08 V/us with the gate 4 x wider, 7.48 V/us at tt 27 C)"}
-- {id: lean-ota2-settle-sky130, kit: sky130, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 3 of 30 records fail: ss -40 C both supplies, tt -40 C at 90 %; with the bias block)", measured: 0.07133, closes: "the lean switches (issue 25): the bench's integrator transmission gates (the first design's, nmos 0.46 / pmos 0.92 um for Cs2 46 fF) barely conduct at mid-rail at the cold slow corner, not OTA2's CMFB: with its switches as the plan sizes them (0.68 um, lean_bias.cmfb_switch) the error at ss -40 C 90 % is 0.071, 0.076 at the kit's minimum and 0.074 at 2.8 um; the integrator gates 2, 4, 8, 16 x wider give 1.3e-02, 2.6e-03, 1.05e-03, 1.07e-03 (32 x: 3.3e-03, their charge), the linear settling then decaying at 0.74 of beta 2 pi f_u (0.15 with the gates as they are). Next: the integrator's switches sized from the levels they pass at every corner like the CMFB's, and the ~1e-03 left with wide gates"}
+- {id: lean-ota2-settle-sky130, kit: sky130, row: ota2_settle, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 1 of 30 records fails; with the bias block)", measured: 0.00263, closes: "the lean switches (issue 25): the bench's integrator transmission gates (the first design's, nmos 0.46 / pmos 0.92 um for Cs2 46 fF) barely conduct at mid-rail at the cold slow corner, not OTA2's CMFB: with its switches as the plan sizes them (0.68 um, lean_bias.cmfb_switch) the error at ss -40 C 90 % is 0.071, 0.076 at the kit's minimum and 0.074 at 2.8 um; the integrator gates 2, 4, 8, 16 x wider give 1.3e-02, 2.6e-03, 1.05e-03, 1.07e-03 (32 x: 3.3e-03, their charge), the linear settling then decaying at 0.74 of beta 2 pi f_u (0.15 with the gates as they are). The OTA re-planned for its own margin (issue 43: a feed-forward loop, Cs2 one 9.2 fF plate, the bench's gate at the kit's least width 0.42 um): 2.63e-03 at ss -40 C 90 %, 2.8e-05 with the gate 0.92 um wide (a diagnostic run, not a record). Next: the integrator's switches sized from the levels they pass at every corner like the CMFB's, and the ~1e-03 left with wide gates"}
+- {id: lean-ota2-slew-sky130, kit: sky130, row: ota2_slew, design: lean, status: fail, condition: "worst at ss -40 C 1.62 V (full form; 6 of 30 records fail, all at the slow corners: ss -40 C, 27 C and 125 C, sf -40 C; the step's rate in the settling bench)", measured: 10.66, closes: "the row reads the step's largest rate in the integrator bench, and OTA2's largest step (0.231 V with a kick of 0.055 V, the feed-forward loop the plan now takes) stays below the pair's linear range: the step does not slew (the bench's slew cross-check is not taken for it), so the rate is the linear one, dy x beta x 2 pi f_u, 12.4 V/us at ss 27 C 90 % and 14.2 at tt; wider integrator gates leave it at 11.6-12.4 (diagnostic runs). The limit is the first design's required slew (12.8 V/us). Next: a slew bench with a step that slews (the pair's full range), or OTA2's tail sized for the row's rate on its own step"}
 - {id: bias-current-sky130, kit: sky130, row: bias_current, status: "no record", condition: "the first design's bias generator is not measured on this row (the lean bias block is: design lean)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: bias-current-sg13g2, kit: sg13g2, row: bias_current, status: "no record", condition: "the first design's bias generator is not measured on this row (the lean bias block is: design lean)", measured: "not built", closes: "issue 27 (the lean modulator; the first design's blocks go)"}
 - {id: mos-count-sky130, kit: sky130, row: mos_count, status: "no record", condition: "the first design's netlist (320 MOSFETs, records/sky130/netlist.json) is not recorded on this row", measured: "not built", closes: "issue 27 (the lean modulator's netlist check records its count)"}

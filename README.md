@@ -58,12 +58,18 @@ them by block and group.
 The CMFB switches are sized by the plan from the levels they pass, simulated at every
 condition of the full form (`lean_bias.cmfb_switch`, `benches/device/tg_tb-ron.spice`): OTA1
 settles at every condition on both kits. On the list for the lean blocks: the plan's
-190 / 175 MOSFETs against the 150 of the mos_count row (the bias block's replica stacks hold
-it under 1.5 / 3 uA); SKY130's OTA2 settling at -40 C and 90 % supply (the bench's integrator
-transmission gates barely conduct there; the lean switches are to come); SKY130's extracted
-OTA1 (unity-gain frequency 0.79 of the schematic's, settling 2.37e-4); SG13G2's linear swing
-at 125 C (0.236 V against 0.25) and its OTA1 + OTA2 current against the test's 19 uA target
-(23.1 uA: the input pair of OTA2 drawn as two units for its common centroid).
+194 / 183 MOSFETs against the 150 of the mos_count row (the bias block's replica stacks hold
+it under 1.5 / 3 uA); OTA2's settling at ss -40 C and 90 % supply on both kits and SG13G2's
+OTA2 step rate there (the bench's integrator transmission gates barely conduct at the cold
+slow corner; the lean switches are to come); SKY130's OTA2 step rate at the slow corners
+(10.7-12.7 V/us against the first design's 12.8: its step no longer slews, so the bench reads
+the linear rate); SG13G2's OTA1 settling at ff 125 C (2.4e-4); OTA1 extracted from its layout
+(settling 2.9e-4 on SKY130, 1.4e-4 on SG13G2; SKY130's unity-gain frequency 0.84 of the
+schematic's); SG13G2's linear swing at 125 C (0.203 V against 0.25); the OTA1 + OTA2 current
+against the tests' targets (SKY130 4.65 uA against 4, SG13G2 30.2 uA against 19: the plan's
+margin now its own, 3.3-3.4 dB); and the planted 'Cs1 halved', which the plan's prediction
+no longer catches at any condition (73.1 / 73.5 dB at the least: the design is not weakened
+for it).
 
 The hand analysis takes its device relations from the reference documents and corrects them by
 fits to ngspice (`icicle.analysis.devfit`): gm = 2 I_D / V_eff and gds = lambda I_D, hence the

@@ -45,7 +45,7 @@ Worst margin over every recorded condition (corner, temperature, supply); 'n' = 
 | ota_pm | OTA phase margin of the integrator loop (beta x A) | >= 60 deg |  | 45.84 deg | sf 125 C 1.8 V | -14.2 | 68 | FAIL (unmet list) | full |
 | cmfb_pm | CMFB loop phase margin | >= 45 deg |  | 92.27 deg | ss -40 C 1.62 V | +47.3 | 68 | PASS | full |
 | ota1_slew | OTA1 slew rate (differential) | >= 13.8 V/us |  | 21.64 V/us | fs 125 C 1.62 V | +7.84 | 18 | PASS | full |
-| ota2_slew | OTA2 slew rate (differential) | >= 12.8 V/us |  | 17.1 V/us | fs 125 C 1.62 V | +4.3 | 18 | PASS | full |
+| ota2_slew | OTA2 slew rate (differential) | >= 12.8 V/us |  | 17.1 V/us | fs 125 C 1.62 V | +4.3 | 18 | PASS (unmet list) | full |
 | ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | >= 0.533 V |  | 0.9087 V | ss 125 C 1.62 V | +0.376 | 36 | PASS | full |
 | cmfb_error | output common-mode error over the full differential swing | <= 30 mV |  | 28.38 mV | tt 27 C 1.8 V | +1.62 | 40 | PASS | in situ |
 | bias_current | bias block supply current, its reference current included | <= 1.5 uA |  | not measured | | | 0 | OPEN (unmet list) | |
@@ -66,39 +66,39 @@ Worst margin over every recorded condition of the blocks measured so far, per vi
 
 | id | figure | view | limit | worst measured | at | margin | n | status |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 47.47 dB | ss -40 C 1.62 V | +5.47 | 30 | PASS |
-| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 47.01 dB | ss -40 C 1.62 V | +5.01 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 11.8 MHz | 14.9 MHz | ss 125 C 1.62 V | +3.1 | 30 | PASS |
-| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 11.8 MHz | 14.13 MHz | tt 27 C 1.8 V | +2.33 | 1 | PASS |
-| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 13.4 MHz | 14.88 MHz | ss 125 C 1.62 V | +1.48 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 6.868e-05  | ss -40 C 1.62 V | +5.33e-05 | 30 | PASS |
-| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 0.000237  | tt 27 C 1.8 V | -0.000115 | 1 | FAIL (unmet list) |
-| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.000829  | 0.07133  | ss -40 C 1.62 V | -0.0705 | 30 | FAIL (unmet list) |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 87.1 deg | fs -40 C 1.8 V | +27.1 | 60 | PASS |
-| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 85.65 deg | tt 27 C 1.8 V | +25.6 | 1 | PASS |
-| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 80.97 deg | ss -40 C 1.62 V | +36 | 60 | PASS |
-| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 82.61 deg | tt 27 C 1.8 V | +37.6 | 1 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | schematic | >= 13.8 V/us | 21.59 V/us | ss -40 C 1.8 V | +7.79 | 30 | PASS |
-| ota1_slew | OTA1 slew rate (differential) | extracted | >= 13.8 V/us | 16.46 V/us | tt 27 C 1.8 V | +2.66 | 1 | PASS |
-| ota2_slew | OTA2 slew rate (differential) | schematic | >= 12.8 V/us | 17.89 V/us | ss 27 C 1.62 V | +5.09 | 30 | PASS |
-| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.533 V | 0.5894 V | ss 125 C 1.62 V | +0.0564 | 60 | PASS |
-| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 6.809 mV | sf -40 C 1.62 V | +23.2 | 60 | PASS |
-| bias_current | bias block supply current, its reference current included | schematic | <= 1.5 uA | 1.261 uA | ss 125 C 1.62 V | +0.239 | 3 | PASS |
+| ota1_gain | OTA1 open-loop DC gain (differential) | schematic | >= 42 dB | 48.93 dB | ss -40 C 1.62 V | +6.93 | 30 | PASS |
+| ota2_gain | OTA2 open-loop DC gain (differential) | schematic | >= 42 dB | 46.71 dB | ss -40 C 1.62 V | +4.71 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | schematic | >= 11.8 MHz | 18.66 MHz | ss 125 C 1.62 V | +6.86 | 30 | PASS |
+| ota1_gbw | OTA1 open-loop unity-gain frequency with its SC load | extracted | >= 11.8 MHz | 18.06 MHz | tt 27 C 1.8 V | +6.26 | 1 | PASS |
+| ota2_gbw | OTA2 open-loop unity-gain frequency with its SC load | schematic | >= 13.4 MHz | 21.97 MHz | ss 125 C 1.62 V | +8.57 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | schematic | <= 0.000122  | 5.026e-05  | fs 27 C 1.8 V | +7.17e-05 | 30 | PASS |
+| ota1_settle | OTA1 relative settling error at the end of the integration phase | extracted | <= 0.000122  | 0.0002875  | tt 27 C 1.8 V | -0.000166 | 1 | FAIL (unmet list) |
+| ota2_settle | OTA2 relative settling error at the end of the integration phase | schematic | <= 0.000829  | 0.00263  | ss -40 C 1.62 V | -0.0018 | 30 | FAIL (unmet list) |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | schematic | >= 60 deg | 84.64 deg | fs -40 C 1.8 V | +24.6 | 60 | PASS |
+| ota_pm | OTA phase margin of the integrator loop (beta x A) | extracted | >= 60 deg | 84.07 deg | tt 27 C 1.8 V | +24.1 | 1 | PASS |
+| cmfb_pm | CMFB loop phase margin | schematic | >= 45 deg | 75.85 deg | ss -40 C 1.62 V | +30.8 | 60 | PASS |
+| cmfb_pm | CMFB loop phase margin | extracted | >= 45 deg | 80.99 deg | tt 27 C 1.8 V | +36 | 1 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | schematic | >= 13.8 V/us | 27.96 V/us | fs -40 C 1.8 V | +14.2 | 30 | PASS |
+| ota1_slew | OTA1 slew rate (differential) | extracted | >= 13.8 V/us | 23.5 V/us | tt 27 C 1.8 V | +9.7 | 1 | PASS |
+| ota2_slew | OTA2 slew rate (differential) | schematic | >= 12.8 V/us | 10.66 V/us | ss -40 C 1.62 V | -2.14 | 30 | FAIL (unmet list) |
+| ota_swing | OTA linear differential output swing (gain within -6 dB of A0) | schematic | >= 0.533 V | 0.5859 V | ss 125 C 1.62 V | +0.0529 | 60 | PASS |
+| cmfb_error | output common-mode error over the full differential swing | schematic | <= 30 mV | 9.39 mV | ss -40 C 1.62 V | +20.6 | 60 | PASS |
+| bias_current | bias block supply current, its reference current included | schematic | <= 1.5 uA | 1.232 uA | tt 27 C 1.8 V | +0.268 | 3 | PASS |
 | clock_nonoverlap | non-overlap between phi1 and phi2 (and early/late lead) | schematic | 1 .. 10 ns | 1.198 ns | ss 125 C 1.62 V | +0.198 | 8 | PASS |
-| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.7896  | tt 27 C 1.8 V | -0.11 | 1 | FAIL (unmet list) |
+| pex_gbw_ratio | OTA1 unity-gain frequency, the netlist extracted from its layout over the schematic | extracted | 0.9 .. 1.1  | 0.8436  | tt 27 C 1.8 V | -0.0564 | 1 | FAIL (unmet list) |
 
 The extracted view beside the schematic at the same condition (each record names the netlist it simulated):
 
 | id | at | schematic | extracted | extracted / schematic | netlists (schematic, extracted) |
 |---|---|---|---|---|---|
-| ota1_gbw | tt 27 C 1.8 V | 17.89 MHz | 14.13 MHz | 0.790 | bbbfb27caf60755d, 334cb2ad49cd7983 |
-| ota1_settle | tt 27 C 1.8 V | 1.607e-05  | 0.000237  | 14.752 | bbbfb27caf60755d, 334cb2ad49cd7983 |
-| ota_pm | tt 27 C 1.8 V, ota1 | 87.51 deg | 85.65 deg | 0.979 | bbbfb27caf60755d, 334cb2ad49cd7983 |
-| cmfb_pm | tt 27 C 1.8 V, ota1 | 82.35 deg | 82.61 deg | 1.003 | bbbfb27caf60755d, 334cb2ad49cd7983 |
-| ota1_slew | tt 27 C 1.8 V | 23.37 V/us | 16.46 V/us | 0.704 | bbbfb27caf60755d, 334cb2ad49cd7983 |
-| pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.7896  | - | -, 334cb2ad49cd7983 |
+| ota1_gbw | tt 27 C 1.8 V | 21.41 MHz | 18.06 MHz | 0.844 | a38405ed3fdb0c1a, ebda97da94c7689b |
+| ota1_settle | tt 27 C 1.8 V | 1.989e-05  | 0.0002875  | 14.454 | a38405ed3fdb0c1a, ebda97da94c7689b |
+| ota_pm | tt 27 C 1.8 V, ota1 | 85.53 deg | 84.07 deg | 0.983 | a38405ed3fdb0c1a, ebda97da94c7689b |
+| cmfb_pm | tt 27 C 1.8 V, ota1 | 80.47 deg | 80.99 deg | 1.007 | a38405ed3fdb0c1a, ebda97da94c7689b |
+| ota1_slew | tt 27 C 1.8 V | 30.69 V/us | 23.5 V/us | 0.766 | a38405ed3fdb0c1a, ebda97da94c7689b |
+| pex_gbw_ratio | tt 27 C 1.8 V | not measured | 0.8436  | - | -, ebda97da94c7689b |
 
-## Unmet (41 entries of spec/unmet.yaml for sky130)
+## Unmet (43 entries of spec/unmet.yaml for sky130)
 
 | kit | entry | row | design | status | condition | measured | limit | required | closes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -129,20 +129,22 @@ The extracted view beside the schematic at the same condition (each record names
 | sky130 | phase2-order3-sky130 | - | first | not built | phase 2: third-order variant | not built |  |  | phase 2 |
 | sky130 | phase2-osr-sky130 | - | first | not built | phase 2: lower-OSR variant | not built |  |  | phase 2 |
 | sky130 | phase2-3level-sky130 | - | first | not built | phase 2: 3-level quantiser variant | not built |  |  | phase 2 |
-| sky130 | lean-ota2-settle-sky130 | ota2_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 3 of 30 records fail: ss -40 C both supplies, tt -40 C at 90 %; with the bias block) | 0.07133 | <= 0.000829 |  | the lean switches (issue 25): the bench's integrator transmission gates (the first design's, nmos 0.46 / pmos 0.92 um for Cs2 46 fF) barely conduct at mid-rail at the cold slow corner, not OTA2's CMFB: with its switches as the plan sizes them (0.68 um, lean_bias.cmfb_switch) the error at ss -40 C 90 % is 0.071, 0.076 at the kit's minimum and 0.074 at 2.8 um; the integrator gates 2, 4, 8, 16 x wider give 1.3e-02, 2.6e-03, 1.05e-03, 1.07e-03 (32 x: 3.3e-03, their charge), the linear settling then decaying at 0.74 of beta 2 pi f_u (0.15 with the gates as they are). Next: the integrator's switches sized from the levels they pass at every corner like the CMFB's, and the ~1e-03 left with wide gates |
+| sky130 | lean-ota2-settle-sky130 | ota2_settle | lean | fail | worst at ss -40 C 1.62 V (full form; 1 of 30 records fails; with the bias block) | 0.00263 | <= 0.000829 |  | the lean switches (issue 25): the bench's integrator transmission gates (the first design's, nmos 0.46 / pmos 0.92 um for Cs2 46 fF) barely conduct at mid-rail at the cold slow corner, not OTA2's CMFB: with its switches as the plan sizes them (0.68 um, lean_bias.cmfb_switch) the error at ss -40 C 90 % is 0.071, 0.076 at the kit's minimum and 0.074 at 2.8 um; the integrator gates 2, 4, 8, 16 x wider give 1.3e-02, 2.6e-03, 1.05e-03, 1.07e-03 (32 x: 3.3e-03, their charge), the linear settling then decaying at 0.74 of beta 2 pi f_u (0.15 with the gates as they are). The OTA re-planned for its own margin (issue 43: a feed-forward loop, Cs2 one 9.2 fF plate, the bench's gate at the kit's least width 0.42 um): 2.63e-03 at ss -40 C 90 %, 2.8e-05 with the gate 0.92 um wide (a diagnostic run, not a record). Next: the integrator's switches sized from the levels they pass at every corner like the CMFB's, and the ~1e-03 left with wide gates |
+| sky130 | lean-ota2-slew-sky130 | ota2_slew | lean | fail | worst at ss -40 C 1.62 V (full form; 6 of 30 records fail, all at the slow corners: ss -40 C, 27 C and 125 C, sf -40 C; the step's rate in the settling bench) | 10.66 V/us | >= 12.8 V/us |  | the row reads the step's largest rate in the integrator bench, and OTA2's largest step (0.231 V with a kick of 0.055 V, the feed-forward loop the plan now takes) stays below the pair's linear range: the step does not slew (the bench's slew cross-check is not taken for it), so the rate is the linear one, dy x beta x 2 pi f_u, 12.4 V/us at ss 27 C 90 % and 14.2 at tt; wider integrator gates leave it at 11.6-12.4 (diagnostic runs). The limit is the first design's required slew (12.8 V/us). Next: a slew bench with a step that slews (the pair's full range), or OTA2's tail sized for the row's rate on its own step |
 | sky130 | bias-current-sky130 | bias_current | first | no record | the first design's bias generator is not measured on this row (the lean bias block is: design lean) | not built | <= 1.5 uA |  | issue 27 (the lean modulator; the first design's blocks go) |
 | sky130 | mos-count-sky130 | mos_count | first | no record | the first design's netlist (320 MOSFETs, records/sky130/netlist.json) is not recorded on this row | not built | <= 150 |  | issue 27 (the lean modulator's netlist check records its count) |
-| sky130 | mos-count-plan-sky130 | mos_count | first | plan | the lean plan's count: the bias block's replica stacks take 73 devices (ten legs of ~0.1 uA from units of 0.4-0.8 uA) to hold bias_current 1.5 uA; legs at the units' own current would take 29 devices and ~8.7 uA | 190 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
+| sky130 | mos-count-plan-sky130 | mos_count | first | plan | the lean plan's count: the bias block takes 77 of the 194 devices, its replica stacks holding ten legs of ~0.1 uA from units of larger current, to hold bias_current 1.5 uA | 194 | <= 150 |  | issue 27 (assembly <= 150 MOSFETs): fewer bias outputs (shared levels) or wider OTA units |
 | sky130 | pex-gbw-ratio-sky130 | pex_gbw_ratio | first | no record | the first design's OTAs have no extracted-over-schematic record (the lean OTA1 has: design lean, view extracted) | not built | 0.9 .. 1.1 |  | issue 27 (the lean modulator; the first design's blocks go) |
-| sky130 | lean-ota1-settle-extracted-sky130 | ota1_settle | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.000237 | <= 0.000122 |  | the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals |
-| sky130 | lean-pex-gbw-ratio-sky130 | pex_gbw_ratio | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.7896 | 0.9 .. 1.1 |  | the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79. Next: those nets drawn short on the upper metals, or the plan's C_L counting them |
+| sky130 | lean-ota1-settle-extracted-sky130 | ota1_settle | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted from its layout (C), python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.0002875 | <= 0.000122 |  | the layout's parasitics on the output and CMFB nodes (outp/outn ~9.3-10.9 fF, r1/r2 ~7 fF each against the plan's 5 fF of routing): the extracted unity-gain frequency is 0.79 of the schematic's (row below); the plates and switches moved beside the output cascodes took the error from 6.0e-04 to 1.26e-04; the CMFB switches widened from 0.42 to 1.115 um (issue 35: OTA1 settles at ss -40 C) took it to 2.37e-04 (unity-gain frequency 14.87 -> 14.13 MHz extracted, 18.53 -> 17.89 schematic); the OTA re-planned for its own margin (issue 43) 2.88e-04 (schematic 1.99e-05; unity-gain 18.06 extracted, 21.41 schematic; slew 0.77 of the schematic's). Next: the plan counting the layout's node capacitance in C_L, or the output and plate nets drawn short on the upper metals |
+| sky130 | lean-pex-gbw-ratio-sky130 | pex_gbw_ratio | lean (extracted) | fail | tt 27 C 1.8 V, OTA1 extracted (C) over the schematic in one run, python3 -m icicle.sim.ota_lean_pex --kit sky130 | 0.8436 | 0.9 .. 1.1 |  | the output, r1 and r2/cms nets carry ~33 fF of layout capacitance against a ~60 fF load (removing each group alone: 0.90, 0.86, 0.83; all: 0.98). Two attempts recorded in issue 24 (plates beside the devices: 0.72; plates, switches and output cascodes in their own rings beside the plates, nets kept apart: 0.80); with the CMFB switches 1.115 um wide (issue 35) 0.79; the OTA re-planned for its own margin (issue 43: Cs1 56.9 fF, a load of ~99 fF, 232.8 fF of layout capacitance in all, outp / outn 11.6 / 9.5 fF) 0.84. Next: those nets drawn short on the upper metals, or the plan's C_L counting them |
 | sky130 | centroid-first-sky130 | - | first | not built | the first design's blocks (make KIT=sky130 blocks): matched groups with no common centroid in x and y; members of a single unit (W too narrow to split on the grid, one MIM plate) or p and n sides in rows apart are drawn mirror symmetric (x only), y offsets 2.4-34 um | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks pass in x and y) |
 | sky130 | lvs-fingers-first-sky130 | - | first | not built | the first design's blocks and its top cell (make KIT=sky130 blocks, top): LVS's finger census finds devices drawn as more fingers than the schematic (and the benches) say: the bias block's nfet L 8.85 um (2 x 4.395 um drawn as 6 x 1.465 um), the comparator's pairs (2 x 4.6 um drawn as 4 x 2.3 um at L 0.3 and 0.45 um), OTA1's pfet L 2.01 um (2 x 4.455 um drawn as 6 x 1.485 um); netgen with the exact W/L tolerance matches every device (the totals per device are equal) | not built |  |  | issue 27 (the first design's blocks go with the lean assembly; the lean blocks' fingers match) |
+| sky130 | fault-cs-half-predicted-sky130 | - | lean | target | the planted fault Cs1 halved, predicted at every condition of the plan's table (behavioural model, two seeds, N 16384, at the plan's peak level): tt 27 C 74.21 dB, ss 125 C 90 % 73.14, ff -40 C 90 % 74.88, MIM low 90 % 73.71; no condition falls below 72 dB | 73.14 | 71.999999999 |  | not by the design (a design is never made weaker so that a fault gets caught): the plan sits 3.30 dB above 72 dB at its worst condition for its own statistics, and halving Cs1 costs about 2 dB (1.8-2.2 over the conditions). The transistor-level modulator (issue 27) judges the planted copy again; three recorded attempts before a release |
+| sky130 | ota-current-target-sky130 | - | lean | target | the lean plan's OTA1 + OTA2 current at tt nominal (uA), against the test's target (issue 23's 4 uA); the spec's current row (<= 100 uA) holds: 6.25 uA in all | 4.65027 | 4.0 |  | the corner target is 72 dB + 3.30 dB, the margin the plan derives from its own design (issue 43: the analyser's bias at N 16384 and three times the spread of one estimate and of the mismatch Monte Carlo), where it was 72.5 dB: Cs1 25.06 -> 56.9 fF, OTA1's load and its current for settling with it (OTA1 2.97 uA). Next: a lower-noise OTA1 (its thermal noise, -83.7 dBFS, is the largest term: a longer or wider pair) so that Cs1 can shrink |
 | sky130 | switches-lean-sky130 | - | first | not built | the lean switch cells (transmission gates on the signal path, one NMOS to the low reference and the top-plate CM node, one PMOS to the high reference, none bootstrapped): Ron over each switch's range and charge injection against the plan's error at the four conditions (tt 27 C, ss 125 C / 90 %, ff -40 C / 90 %, ss -40 C / 90 %), their layouts signed off. Seen before sizing: a TG of 1 / 2 um (n / p) at mid-supply, ss -40 C, 90 % supply measures 1.0 MOhm (SKY130) and 120 kOhm (SG13G2) against switch_ron 10 kOhm, whose limit was derived from the first design's Cs2 | not built |  |  | issue 25 (second part) |
 | sky130 | refs-lean-sky130 | - | first | not built | the top-plate CM and reference nodes settling at each phase edge within the plan's error with at most two unit plates of decoupling each, at the four conditions | not built |  |  | issue 25 (second part) |
 | sky130 | clock-bias-leg-sky130 | - | first | not built | the lean clock generator's bias current (records/sky130/clock_bias.json, into pin ibias: the bench's source today) from a leg of the lean bias block | not built |  |  | issue 27 (the lean modulator assembled) |
 | sky130 | clock-switch-mos-target-sky130 | - | lean | target | MOSFETs of the clock generator and the switches (issue 25: <= 40): the lean clock generator drawn has 31 (per phase a starved NAND of 5 and a starved inverter of 3 devices, one inverter for the early phase and two for the late phase and its complement; the clock inverter and the bias diode), the switches the plan's 24 (not built). The plan assumed 16 for the generator | 55 | 40 |  | fewer devices per phase: the two starved gates of a phase could share one copy of the bias diode (their slow edges never overlap in time; the shared drain node's charge sharing to be measured), or the early phase taken from the starved node through the late chain; the switches' count follows the loop (issue 25 second part) |
-| sky130 | fault-window-in-plan-sky130 | - | lean | target | fault code in the product, found by tests/test_faults.py's scanner: the lean plan sizes Cs1 inside a window whose upper edge is the largest Cs1 whose halved copy (budget.halve_cs) still predicts <= 71.5 dB, and weighs every option by it (its cs_half conditions in the prediction and the behavioural model); the plan's corner target is 72.5 dB, the fault's need, not the design's | 4 | 0 |  | issue 43: the corner target from the design's own statistics, no fault in the plan, the lean blocks re-sized, re-measured and re-drawn |
 
 ## Modulator runs (transistor level)
 
