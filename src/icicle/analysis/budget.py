@@ -164,6 +164,25 @@ def get_fits(kit_name: str, fits: dict | None, corner: str = "tt", temp: str = "
     return t
 
 
+def fit_memo(fn):
+    """Memoise a pure function of a fits dict and plain arguments (the plan asks the same
+    facts of the same fits millions of times): keyed by the dict's identity and the
+    arguments, an entry holds the dict itself so that a new dict at a reused id misses."""
+    cache: dict = {}
+
+    def wrapper(fit, *args):
+        key = (id(fit),) + args
+        hit = cache.get(key)
+        if hit is not None and hit[0] is fit:
+            return hit[1]
+        v = fn(fit, *args)
+        cache[key] = (fit, v)
+        return v
+    wrapper.__doc__, wrapper.__name__, wrapper.__wrapped__ = fn.__doc__, fn.__name__, fn
+    return wrapper
+
+
+@fit_memo
 def at_l(fit: dict, name: str, l: float) -> float:
     """A measured fact at length l: the per-L table ``<name>_L`` value nearest to l, else the
     scalar ``name`` (both measured by devfit)."""
@@ -174,6 +193,7 @@ def at_l(fit: dict, name: str, l: float) -> float:
     return float(fit[name])
 
 
+@fit_memo
 def gm_k(fit: dict, l: float, veff: float | None = None) -> float:
     """gm correction factor k (gm = 2 ID/(k Veff)) at length l (um).  With ``veff`` and the
     fits' linear correction ``gm_corr_lin`` (gm = 2 ID/(k1 Veff + v0), per L) present,

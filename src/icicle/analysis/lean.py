@@ -102,8 +102,8 @@ import numpy as np
 
 from . import dsm, lean_bias
 from .budget import (L_FACTOR, MATCHED_VEFF, BudgetError, K_B, _jsonable, _q_table,
-                     _unit_plate, at_l, cdrain, cgg, choose_polarity, get_fits, gm_k, lam,
-                     size_device)
+                     _unit_plate, at_l, cdrain, cgg, choose_polarity, fit_memo, get_fits, gm_k,
+                     lam, size_device)
 
 ASSUME = {
     "fs": 2.56e6, "osr": 128, "f_bw": 10e3, "sndr_spec": 72.0,
@@ -236,6 +236,7 @@ def veff_for_gm(fit: dict, wl: float, l: float, gm: float) -> tuple[float, float
     return v, kp / 2 * wl * v * v
 
 
+@fit_memo
 def jd_op(fit: dict, l: float, veff_op: float) -> float:
     """Drain current per square (ID L / W, A) of a device of length l at op-point Veff
     veff_op (|VGS| - the model's vth): devfit's jd_op, linear in Veff, log-linear in L
@@ -298,6 +299,7 @@ def _nearest_l(tab: dict, l: float) -> str:
     return min(tab, key=lambda s: abs(math.log(float(s) / l)))
 
 
+@fit_memo
 def lam_at_veff(fit: dict, l: float, veff: float) -> float:
     """lambda (1/V) of a device at length l and overdrive veff: the fits' per-Veff table
     (lam_v, measured at VREF) at the nearest L, linear in Veff (extrapolated at the ends)."""
