@@ -509,18 +509,3 @@ def test_q_table_loop_keyword():
     _, nx = bud._q_table(0.5, 0.5, 0.0, FS, OSR)
     assert 10 * math.log10(np.mean([nx[i] for i in sel]) / np.mean([nb[i] for i in sel])) > 10
 
-
-@pytest.mark.parametrize("loop", ["cifb", "ciff"])
-def test_inlined_settling_loop_gives_the_same_bits(loop):
-    """The loop with both integrators' settling inlined (dsm._loop_settled, taken when no
-    states are asked) gives the same bitstream, bit for bit, as the general loop (taken with
-    the states), at a design that slews, settles linearly and clips."""
-    p = dsm.Params(loop=loop, a1=0.25, a2=0.5, cs1=50e-15, cs2=10e-15, gbw1=8e6, gbw2=6e6,
-                   beta1=0.8, beta2=0.5, sr1=3e6, sr2=2e6, kick1=0.8, kick2=0.1,
-                   comp_offset=0.01, comp_hyst=0.002, y_clip=0.9, ota_psd1=1e-16,
-                   f_corner1=2e3)
-    for seed in (1, 2):
-        fast = dsm.simulate(p, 0.6, 2e3, N=8192, seed=seed)
-        full = dsm.simulate(p, 0.6, 2e3, N=8192, seed=seed, return_states=True)[0]
-        assert np.array_equal(fast, full)
-        assert 0.2 < np.mean(fast == 1.0) < 0.8          # the loop toggles: not a stuck run

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -92,7 +93,6 @@ def test_corner_target_holds_in_the_prediction_and_the_model(kit):
     assert w["worst_90"] == pytest.approx(w[w["worst_90_at"]])
     assert b["corner_ok"], lean.table_md(p)
     # the behavioural verdict from its seeds, independently of its stored fields
-    import statistics
     worst = min(lean.AT_90, key=lambda k: statistics.mean(b[k]["seeds"]))
     sd = statistics.stdev(b[worst]["seeds"])
     assert worst == b["worst_90"]
@@ -134,7 +134,6 @@ def test_margin_is_derived_from_the_design(kit):
     seeds = range(101, 117)
     est = [dsm.sndr_at(prm, m["amp_dbfs"], N=16384, seed=s)["sndr"] for s in seeds]
     ref = [dsm.sndr_at(prm, m["amp_dbfs"], N=65536, seed=s)["sndr"] for s in seeds]
-    import statistics
     bias = statistics.mean(ref) - statistics.mean(est)
     se = math.hypot(statistics.stdev(est) / 4, statistics.stdev(ref) / 4,
                     m["sd_est_db"] / math.sqrt(32))

@@ -213,7 +213,6 @@ def _settle_fn(gbw, beta, sr, ts, vref, kick=0.0):
         else:
             e = knee * (math.exp(-(ts - tsl) / tau) if tau > 0 else 0.0)
         return e if dy > 0 else -e
-    f.consts = (1.0 + kick, knee, lin, srv, ts, tau)    # _loop's inlined form of f
     return f
 
 
@@ -268,9 +267,6 @@ def _loop(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, off, hh, clip, 
     """The per-sample loop of both forms (see the module docstring): the comparator sees
     w = y2 + c1 y1 + dl (c1 = 0, dl = 0 in CIFB: w = y2 exactly), integrator 2 takes the DAC
     f2 (0 in CIFF)."""
-    if not states and s1 is not None and s2 is not None:
-        return _loop_settled(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1.consts,
-                             s2.consts, off, hh, clip)
     out = np.empty(N)
     if states:
         Y1, Y2, W = np.empty(N), np.empty(N), np.empty(N)
@@ -310,64 +306,6 @@ def _loop(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, off, hh, clip, 
     if states:
         return out, Y1, Y2, W
     return out, None, None, None
-
-
-def _loop_settled(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, k1, k2, off, hh, clip):
-    """_loop without the states, both integrators' settling (_settle_fn) inlined: the same
-    operations in the same order, so the same bits, in about two thirds of the time."""
-    m1, knee1, lin1, srv1, ts1, tau1 = k1
-    m2, knee2, lin2, srv2, ts2, tau2 = k2
-    exp = math.exp
-    out = []
-    y1 = y2 = 0.0
-    vprev = 1.0
-    for i in range(N):
-        d = (y2 + c1 * y1 + dl[i]) - off
-        if d > hh:
-            v = 1.0
-        elif d < -hh:
-            v = -1.0
-        else:
-            v = vprev
-        vprev = v
-        out.append(v)
-        dy1 = a1g * ul[i] - f1 * v + (pl1 - 1.0) * y1
-        dy2 = a2g * (y1 + nl[i]) - f2 * v + (pl2 - 1.0) * y2
-        a = abs(dy1) * m1
-        if a <= knee1:
-            e = a * lin1 if dy1 > 0 else -a * lin1
-        else:
-            tsl = (a - knee1) / srv1
-            if tsl >= ts1:
-                e = a - srv1 * ts1
-            else:
-                e = knee1 * (exp(-(ts1 - tsl) / tau1) if tau1 > 0 else 0.0)
-            if not dy1 > 0:
-                e = -e
-        dy1 -= e
-        a = abs(dy2) * m2
-        if a <= knee2:
-            e = a * lin2 if dy2 > 0 else -a * lin2
-        else:
-            tsl = (a - knee2) / srv2
-            if tsl >= ts2:
-                e = a - srv2 * ts2
-            else:
-                e = knee2 * (exp(-(ts2 - tsl) / tau2) if tau2 > 0 else 0.0)
-            if not dy2 > 0:
-                e = -e
-        dy2 -= e
-        y1 += dy1
-        y2 += dy2
-        if y1 > clip:
-            y1 = clip
-        elif y1 < -clip:
-            y1 = -clip
-        if y2 > clip:
-            y2 = clip
-        elif y2 < -clip:
-            y2 = -clip
-    return np.array(out), None, None, None
 
 
 def swing_stats(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1) -> dict:
