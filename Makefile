@@ -152,9 +152,27 @@ analysis-all:  ## analysis of every kit in KITS (in parallel, logs in build/anal
 	  [ "$$(cat build/analysis-$$k.rc)" = 0 ] || { echo "analysis of $$k failed"; rc=1; }; \
 	done; exit $$rc
 
-# every test runs (no skip, xfail or deselection); the unmet list is checked and printed last
-test: analysis-all  ## analysis-all, every test, then the unmet check (what CI runs)
-	$(PYTHON) -m pytest -q --durations=15 tests
+# every test runs (no skip, xfail or deselection); the unmet list is checked and printed last.
+# The test files run in two pytest runs side by side, one per core (TESTS_A, and TESTS_B: every
+# other file), balanced by their measured times; then TESTS_END alone: test_cli watches build/
+# for writes, and the end-of-run checks read the decks and planted files of both runs (the two
+# logs named in the environment). tests/test_config.py holds the three lists to every test file.
+TESTS_END := tests/test_cli.py tests/test_run_end.py
+TESTS_A   := tests/test_noise.py tests/test_block_layout.py tests/test_dsm.py tests/test_lvs_exact.py \
+             tests/test_clock_lean.py tests/test_lean.py tests/test_antenna.py tests/test_ota.py
+TESTS_B   := $(filter-out $(TESTS_A) $(TESTS_END),$(sort $(wildcard tests/test_*.py)))
+PYTEST    := $(PYTHON) -m pytest -q -p no:cacheprovider --durations=8
+
+test: analysis-all  ## analysis-all, every test (two runs side by side), then the unmet check (what CI runs)
+	@t=$$(mktemp -d); export ICICLE_DECK_LOG=$$t/decks.txt ICICLE_FAULT_LOG=$$t/faults.txt; \
+	echo "tests: two pytest runs side by side ([a], [b]; lines as they complete), then $(TESTS_END)"; \
+	( $(PYTEST) --basetemp=$$t/a $(TESTS_A) 2>&1; echo $$? > $$t/a.rc ) | sed -u 's/^/[a] /' & \
+	( $(PYTEST) --basetemp=$$t/b $(TESTS_B) 2>&1; echo $$? > $$t/b.rc ) | sed -u 's/^/[b] /' & \
+	wait; \
+	$(PYTEST) --basetemp=$$t/end $(TESTS_END); e=$$?; \
+	a=$$(cat $$t/a.rc 2>/dev/null); b=$$(cat $$t/b.rc 2>/dev/null); \
+	echo "pytest exit codes: a $${a:-none}, b $${b:-none}, end $$e"; rm -rf $$t; \
+	[ "$$a" = 0 ] && [ "$$b" = 0 ] && [ "$$e" = 0 ]
 	$(PYTHON) -m icicle.unmet
 
 unmet:  ## the committed records against the spec and the unmet list; prints the list

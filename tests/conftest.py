@@ -11,11 +11,15 @@ sys.path.insert(0, str(ROOT / "src"))
 # name measured.COMMITTED explicitly.
 os.environ["ICICLE_RECORDS"] = tempfile.mkdtemp(prefix="icicle-records-")
 # Every deck the ngspice runner prepares in this run is listed here (icicle.sim.ngspice,
-# DECK_LOG); tests/test_run_end.py scans them all once every other test has run.
-os.environ["ICICLE_DECK_LOG"] = str(Path(tempfile.mkdtemp(prefix="icicle-decks-")) / "decks.txt")
+# DECK_LOG); tests/test_run_end.py scans them all once every other test has run. `make test`
+# runs the files in two pytest runs side by side and the end-of-run checks after them: it
+# names both logs for all three runs (set in the environment, they are kept).
+os.environ.setdefault("ICICLE_DECK_LOG",
+                      str(Path(tempfile.mkdtemp(prefix="icicle-decks-")) / "decks.txt"))
 # Every planted file applied in this run is listed here (tests/cases/patches.py, record);
 # tests/test_run_end.py holds the fixed list of tests/test_faults.py to it.
-os.environ["ICICLE_FAULT_LOG"] = str(Path(tempfile.mkdtemp(prefix="icicle-faults-")) / "applied.txt")
+os.environ.setdefault("ICICLE_FAULT_LOG",
+                      str(Path(tempfile.mkdtemp(prefix="icicle-faults-")) / "applied.txt"))
 
 import pytest  # noqa: E402
 

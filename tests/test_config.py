@@ -193,3 +193,58 @@ def test_no_test_is_skipped_xfailed_or_deselected():
     mk = (ROOT / "Makefile").read_text()
     assert not re.search(r"pytest[^\n]*\s-m\s", mk) and " -k " not in mk
     assert (ROOT / "pyproject.toml").read_text().count("--strict-markers") == 1
+
+
+def make_test_lists(makefile=None) -> dict:
+    """{name: [file]} of the Makefile's TESTS_A, TESTS_B and TESTS_END (what `make test`
+    runs), read by make itself."""
+    import subprocess
+    from icicle import ROOT
+    out = {}
+    for name in ("TESTS_A", "TESTS_B", "TESTS_END"):
+        r = subprocess.run(["make", "-s", "--no-print-directory", "-f",
+                            str(makefile or ROOT / "Makefile"),
+                            "--eval", f"print-list: ; @echo $({name})", "print-list"],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+        out[name] = r.stdout.split()
+    return out
+
+
+def list_problems(lists: dict, files: list[str]) -> list[str]:
+    """Every test file in exactly one list, every listed file a test file, the end-of-run
+    checks in TESTS_END."""
+    seen: dict = {}
+    for name, fs in lists.items():
+        for f in fs:
+            seen.setdefault(f, []).append(name)
+    bad = [f"{f}: in {' and '.join(n)}" for f, n in seen.items() if len(n) > 1]
+    bad += [f"{f}: in no list" for f in files if f not in seen]
+    bad += [f"{f}: not a test file" for f in seen if f not in files]
+    if "tests/test_run_end.py" not in lists.get("TESTS_END", []):
+        bad.append("tests/test_run_end.py: not in TESTS_END")
+    return bad
+
+
+def test_make_test_runs_every_test_file_once(tmp_path):
+    """`make test` splits the files between two runs and the end run: none left out, none
+    twice. Planted: lists that leave a file out, name a missing file or hold a file twice are
+    reported, and so is a Makefile whose TESTS_END lacks the end-of-run checks (then in
+    TESTS_B's wildcard, they would run before the other run had ended)."""
+    from icicle import ROOT
+    files = sorted(f"tests/{p.name}" for p in (ROOT / "tests").glob("test_*.py"))
+    lists = make_test_lists()
+    assert all(lists.values()), lists
+    assert not list_problems(lists, files), list_problems(lists, files)
+    left_out = {**lists, "TESTS_B": lists["TESTS_B"][1:]}
+    assert list_problems(left_out, files) == [f"{lists['TESTS_B'][0]}: in no list"]
+    assert list_problems({**lists, "TESTS_A": lists["TESTS_A"] + ["tests/test_nosuch.py"]},
+                         files) == ["tests/test_nosuch.py: not a test file"]
+    twice = {**lists, "TESTS_A": lists["TESTS_A"] + lists["TESTS_B"][:1]}
+    assert list_problems(twice, files) == [f"{lists['TESTS_B'][0]}: in TESTS_A and TESTS_B"]
+    mk = (ROOT / "Makefile").read_text().replace("TESTS_END := tests/test_cli.py "
+                                                 "tests/test_run_end.py",
+                                                 "TESTS_END := tests/test_cli.py")
+    (tmp_path / "Makefile").write_text(mk)
+    moved = make_test_lists(tmp_path / "Makefile")
+    assert "tests/test_run_end.py: not in TESTS_END" in list_problems(moved, files)

@@ -509,3 +509,91 @@ def test_q_table_loop_keyword():
     _, nx = bud._q_table(0.5, 0.5, 0.0, FS, OSR)
     assert 10 * math.log10(np.mean([nx[i] for i in sel]) / np.mean([nb[i] for i in sel])) > 10
 
+
+
+# ---- the loop in C (dsm_loop.c) against the equations on Python floats --------------------
+def _reference_loop(p, vin_amp, f_in, n, seed, kick_scale=1.0):
+    """The model's equations one sample at a time on Python floats (the loop as dsm.py ran it
+    before the C loop), from the same inputs dsm._run prepares; kick_scale != 1 plants a
+    wrong settling step."""
+    got = {}
+
+    def grab(N, u, nz, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, ts, off, hh, clip, states):
+        got.update(locals())
+        return np.zeros(N), None, None, None
+    orig = dsm._loop
+    dsm._loop = grab
+    try:
+        dsm._run(p, vin_amp, f_in, n, seed, True)
+    finally:
+        dsm._loop = orig
+    g = got
+    s1, s2 = list(g["s1"]), list(g["s2"])
+    s1[5] *= kick_scale
+    ul, nl, dl = g["u"].tolist(), g["nz"].tolist(), np.asarray(g["dl"]).tolist()
+    out, Y1, Y2, W = [], [], [], []
+    y1 = y2 = 0.0
+    vprev = 1.0
+    for i in range(n):
+        w = y2 + g["c1"] * y1 + dl[i]
+        d = w - g["off"]
+        v = 1.0 if d > g["hh"] else (-1.0 if d < -g["hh"] else vprev)
+        vprev = v
+        out.append(v), Y1.append(y1), Y2.append(y2), W.append(w)
+        dy1 = g["a1g"] * ul[i] - g["f1"] * v + (g["pl1"] - 1.0) * y1
+        dy2 = g["a2g"] * (y1 + nl[i]) - g["f2"] * v + (g["pl2"] - 1.0) * y2
+        dy1 -= dsm.settle_error(s1, g["ts"], dy1)
+        dy2 -= dsm.settle_error(s2, g["ts"], dy2)
+        y1 = min(max(y1 + dy1, -g["clip"]), g["clip"])
+        y2 = min(max(y2 + dy2, -g["clip"]), g["clip"])
+    return [np.array(x) for x in (out, Y1, Y2, W)]
+
+
+C_LOOP_CASES = {
+    "ideal_cifb": dsm.Params(),
+    "ideal_ciff": dsm.Params(loop="ciff"),
+    "ciff_all": dsm.Params(loop="ciff", cs1=60e-15, cs2=20e-15, gbw1=30e6, gbw2=20e6,
+                           beta1=0.9, beta2=0.5, sr1=20e6, sr2=10e6, vref=0.8, gain1=200,
+                           gain2=200, kick1=0.1, kick2=0.05, ota_psd1=1e-16, f_corner1=1e3,
+                           comp_offset=0.01, comp_hyst=0.002, sigma_t=1e-10),
+    "cifb_slow_clipped": dsm.Params(cs1=60e-15, cd1=30e-15, cs2=20e-15, cd2=10e-15, gbw1=3e6,
+                                    gbw2=2e6, beta1=0.9, beta2=0.5, sr1=2e6, sr2=1e6,
+                                    vref=0.8, gain1=50, gain2=80, y_clip=0.5, kick1=0.2,
+                                    d1=0.01, d2=-0.02),
+    "slew_only": dsm.Params(loop="ciff", sr1=0.5e6, gbw2=1e6, kick1=0.3, y_clip=0.6),
+}
+
+
+@pytest.mark.parametrize("case", sorted(C_LOOP_CASES))
+def test_c_loop_same_bits_as_python_floats(case):
+    """The C loop gives the very bits and states of the equations on Python floats (4096
+    samples at three amplitudes, the states compared exactly); a reference with integrator
+    1's kick doubled differs where the case has one, so the comparison can fail."""
+    p = C_LOOP_CASES[case]
+    n = 4096
+    for amp in (0.3, 0.7, 0.95):
+        got = dsm._run(p, amp, 1234.5, n, 3, True)
+        ref = _reference_loop(p, amp, 1234.5, n, 3)
+        for name, x, y in zip(("bits", "y1", "y2", "w"), got, ref):
+            assert np.array_equal(x, y), (case, amp, name)
+    if p.kick1:
+        bad = _reference_loop(p, 0.7, 1234.5, n, 3, kick_scale=2.0)
+        assert not np.array_equal(dsm._run(p, 0.7, 1234.5, n, 3, True)[1], bad[1])
+
+
+def test_c_loop_without_compiler_fails_clearly(monkeypatch):
+    from icicle import native
+    monkeypatch.setattr(native, "CC", "no-such-cc")
+    monkeypatch.setattr(native, "_LOADED", {})
+    with pytest.raises(native.NativeError, match="no C compiler"):
+        native.library("analysis/dsm_loop.c")
+
+
+def test_c_loop_bad_source_fails(tmp_path, monkeypatch):
+    from icicle import native
+    bad = tmp_path / "broken.c"
+    bad.write_text("void f( {\n")
+    monkeypatch.setattr(native, "PKG", tmp_path)
+    monkeypatch.setattr(native, "_LOADED", {})
+    with pytest.raises(native.NativeError, match="failed"):
+        native.library("broken.c")

@@ -22,6 +22,31 @@ class KitError(RuntimeError):
     pass
 
 
+_SECTIONS: dict = {}
+
+
+def _lib_section(f: Path, section: str) -> list[str]:
+    """The lines of `.lib section` .. `.endl` in the library file f (read once per file)."""
+    if f not in _SECTIONS:
+        if not f.is_file():
+            raise KitError(f"model library {f} not found")
+        secs, cur = {}, None
+        for line in f.read_text(errors="replace").splitlines():
+            w = line.split()
+            if cur is None and len(w) == 2 and w[0].lower() == ".lib":
+                cur = w[1]
+                secs[cur] = []
+            elif cur is not None and w and w[0].lower() == ".endl":
+                cur = None
+            elif cur is not None:
+                secs[cur].append(line)
+        _SECTIONS[f] = secs
+    secs = _SECTIONS[f]
+    if section not in secs:
+        raise KitError(f"model library {f} has no section {section}")
+    return secs[section]
+
+
 def available() -> list[str]:
     return sorted(p.name for p in KITS_DIR.iterdir() if (p / "kit.yaml").is_file())
 
@@ -103,10 +128,56 @@ class Kit:
             raise KitError(f"kit {self.name}: no {'mismatch ' if mismatch else ''}corner "
                            f"'{corner}' (have {[c for c in table if c != 'switch']})")
         pdk = str(self.pdk_path)
+        # a mismatch section is loaded whole: its draws follow every random call of the
+        # section in order, the skipped files' too (without them the samples would differ)
         lines = [l.format(pdk=pdk) for l in table[corner]]
+        if not mismatch:
+            lines = [x for l in lines for x in self.section_lines(l)]
         if mismatch and self.data["mismatch"].get("switch"):
             lines.append(self.data["mismatch"]["switch"])
         return lines
+
+    def lib_file(self, name: str) -> Path:
+        """A `.lib` line's file, resolved as ngspice's sourcepath would (the kit's
+        ngspice.lib_path folders for a bare file name)."""
+        f = Path(name)
+        if not f.is_absolute():
+            cands = [self.pdk_path / d / f for d in self.data["ngspice"].get("lib_path", [])]
+            f = next((c for c in cands if c.is_file()), cands[0] if cands else f)
+        return f
+
+    def section_lines(self, line: str) -> list[str]:
+        """A model line as the deck loads it.  Without ngspice.section_skip in kit.yaml, the
+        line itself.  With it, a `.lib FILE SECTION` line becomes the section's own lines from
+        the kit's file (its parameters and includes, each include by its absolute path), less
+        the includes under the folders section_skip names: files that define no device the
+        benches draw (tests/test_kit_models.py holds the devices' results equal with and
+        without them).  model_lines uses it for the corner sections, not the mismatch ones."""
+        skip = self.data["ngspice"].get("section_skip")
+        w = line.split()
+        if not skip or len(w) != 3 or w[0].lower() != ".lib":
+            return [line]
+        f = self.lib_file(w[1])
+        body = _lib_section(f, w[2])
+        out = [f"* {f} section {w[2]}, without its includes under {', '.join(skip)} "
+               "(kit.yaml ngspice.section_skip)"]
+        for x in body:
+            m = re.match(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", x, re.I)
+            if m:
+                inc = m.group(1)
+                if any(inc.startswith(d) for d in skip):
+                    continue
+                p = Path(inc) if Path(inc).is_absolute() else f.parent / inc
+                if not p.is_file():
+                    raise KitError(f"kit {self.name}: {f} section {w[2]}: include {inc} "
+                                   "not found")
+                out.append(f".include {p}")
+            elif re.match(r"^\s*\.lib\b", x, re.I):
+                raise KitError(f"kit {self.name}: {f} section {w[2]} nests a .lib line "
+                               f"({x.strip()}): section_skip cannot expand it")
+            elif x.strip() and not x.lstrip().startswith("*"):
+                out.append(x.rstrip())
+        return out
 
     def model_sections(self) -> list[tuple[str, Path, str]]:
         """(project corner, library file, section) of every `.lib` line the benches name
@@ -126,12 +197,7 @@ class Kit:
                     if len(w) != 3 or w[0].lower() != ".lib":
                         raise KitError(f"kit {self.name}: {table}.{corner}: '{line}' is not "
                                        "'.lib FILE SECTION'")
-                    f = Path(w[1])
-                    if not f.is_absolute():
-                        cands = [self.pdk_path / d / f for d in
-                                 self.data["ngspice"].get("lib_path", [])]
-                        f = next((c for c in cands if c.is_file()), cands[0] if cands else f)
-                    out.append((f"{table}.{corner}", f, w[2]))
+                    out.append((f"{table}.{corner}", self.lib_file(w[1]), w[2]))
         return out
 
     def spiceinit(self) -> Path:

@@ -723,7 +723,8 @@ def mim_corners(kit, workdir: Path | None = None) -> dict:
                           "'low' and 'high' library sections")
     corners.setdefault("typ", kit.data["corners"]["tt"])
     pdk = str(kit.pdk_path)
-    lines = {k: [x.format(pdk=pdk) for x in v] for k, v in corners.items()}
+    lines = {k: [y for x in v for y in kit.section_lines(x.format(pdk=pdk))]
+             for k, v in corners.items()}
     side = 10.0
     dut = _mim_dut(kit, side, side)
     f = ROOT / "build" / kit.name / "analysis" / "mim.json"

@@ -76,10 +76,12 @@ Non-idealities (each a field of :class:`Params`; all default to ideal):
   error is ``sigma_t * dVin/dt``.
 * optional integrator clipping at +-``y_clip`` (OTA output range / Vref).
 
-:func:`simulate` runs 65536 samples in ~0.2 s (a per-sample loop on Python floats).
+:func:`simulate` runs 65536 samples in a few ms (the per-sample loop in C, dsm_loop.c, the
+same bits as the equations on Python floats).
 """
 from __future__ import annotations
 
+import ctypes
 import math
 from dataclasses import dataclass, field, replace
 
@@ -193,27 +195,35 @@ def _flicker(n, fs, psd_ref, fc, rng):
     return np.fft.irfft(amp * ph / math.sqrt(2), n)
 
 
-def _settle_fn(gbw, beta, sr, ts, vref, kick=0.0):
-    """Settling error of a step dy (Vref units): the output first jumps kick |dy| the wrong way,
-    then slews over the rest of its travel (1 + kick) |dy| beyond the knee and settles."""
+def _settle_params(gbw, beta, sr, ts, vref, kick=0.0) -> list[float]:
+    """Settling of one integrator for the loop (dsm_loop.c): [settles with an error (1/0), tau,
+    exp(-ts/tau), slew rate (Vref/s), knee = rate x tau, kick]: a step dy (Vref units) first
+    jumps kick |dy| the wrong way, then slews over the rest of its travel (1 + kick) |dy|
+    beyond the knee and settles (settle_error)."""
     if not math.isfinite(gbw) and not math.isfinite(sr):
-        return None
+        return [0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
     tau = 1 / (2 * math.pi * beta * gbw) if math.isfinite(gbw) else 0.0
     lin = math.exp(-ts / tau) if tau > 0 else 0.0
     srv = sr / vref if math.isfinite(sr) else math.inf     # Vref units / s
     knee = srv * tau
+    return [1.0, tau, lin, srv, knee, float(kick)]
 
-    def f(dy):
-        a = abs(dy) * (1.0 + kick)
-        if a <= knee:
-            return a * lin if dy > 0 else -a * lin
-        tsl = (a - knee) / srv
-        if tsl >= ts:
-            e = a - srv * ts
-        else:
-            e = knee * (math.exp(-(ts - tsl) / tau) if tau > 0 else 0.0)
-        return e if dy > 0 else -e
-    return f
+
+def settle_error(s: list[float], ts: float, dy: float) -> float:
+    """The settling error of a step dy with the parameters s of _settle_params (Vref units):
+    linear below the knee, slewing then settling above it, slewing all of ts beyond."""
+    if not s[0]:
+        return 0.0
+    _, tau, lin, srv, knee, kick = s
+    a = abs(dy) * (1.0 + kick)
+    if a <= knee:
+        return a * lin if dy > 0 else -a * lin
+    tsl = (a - knee) / srv
+    if tsl >= ts:
+        e = a - srv * ts
+    else:
+        e = knee * (math.exp(-(ts - tsl) / tau) if tau > 0 else 0.0)
+    return e if dy > 0 else -e
 
 
 def simulate(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1,
@@ -247,65 +257,58 @@ def _run(p: Params, vin_amp: float, f_in: float, N: int, seed: int, states: bool
     pl1, g1 = _leak(p.gain1, p.cs1 or p.a1, p.cp1, ci1 if p.cs1 else 1.0)
     pl2, g2 = _leak(p.gain2, p.cs2 or p.a2, p.cp2, ci2 if p.cs2 else 1.0)
     ts = p.t_settle if p.t_settle else 0.4 / fs
-    s1 = _settle_fn(p.gbw1, p.beta1, p.sr1, ts, p.vref, p.kick1)
-    s2 = _settle_fn(p.gbw2, p.beta2, p.sr2, ts, p.vref, p.kick2)
+    s1 = _settle_params(p.gbw1, p.beta1, p.sr1, ts, p.vref, p.kick1)
+    s2 = _settle_params(p.gbw2, p.beta2, p.sr2, ts, p.vref, p.kick2)
     a1g, a2g = p.a1 * g1, p.a2 * g2
     f1 = p.a1 * g1 * (1 + p.d1)
     off, hh = p.comp_offset, p.comp_hyst / 2
     clip = p.y_clip if p.y_clip else math.inf
-    ul = u.tolist()
-    nl = n2.tolist()
     if p.loop == "ciff":            # comparator sum w = y2 + c1 y1 + c0 u; no DAC into int. 2
         c1, c0 = p.ff_weights()
-        dl, f2 = (c0 * u_direct).tolist(), 0.0
+        dl, f2 = c0 * u_direct, 0.0
     else:                           # w = y2; the DAC b2 into integrator 2
-        c1, dl, f2 = 0.0, [0.0] * N, p.b2 * g2 * (1 + p.d2)
-    return _loop(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, off, hh, clip, states)
+        c1, dl, f2 = 0.0, np.zeros(N), p.b2 * g2 * (1 + p.d2)
+    return _loop(N, u, n2, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, ts, off, hh, clip,
+                 states)
 
 
-def _loop(N, ul, nl, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, off, hh, clip, states):
-    """The per-sample loop of both forms (see the module docstring): the comparator sees
-    w = y2 + c1 y1 + dl (c1 = 0, dl = 0 in CIFB: w = y2 exactly), integrator 2 takes the DAC
-    f2 (0 in CIFF)."""
+def _loop(N, u, nz, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, ts, off, hh, clip, states):
+    """The per-sample loop of both forms (see the module docstring), in C (dsm_loop.c): the
+    comparator sees w = y2 + c1 y1 + dl (c1 = 0, dl = 0 in CIFB: w = y2 exactly), integrator 2
+    takes the DAC f2 (0 in CIFF); each step less its settling error (settle_error)."""
+    lib = _lib()
+    arr = [np.ascontiguousarray(x, dtype=np.float64) for x in (u, nz, dl)]
+    if any(len(x) != N for x in arr):
+        raise ValueError("loop inputs of unequal length")
+    sp = [np.asarray(s, dtype=np.float64) for s in (s1, s2)]
     out = np.empty(N)
-    if states:
-        Y1, Y2, W = np.empty(N), np.empty(N), np.empty(N)
-    y1 = y2 = 0.0
-    vprev = 1.0
-    for i in range(N):
-        w = y2 + c1 * y1 + dl[i]
-        d = w - off
-        if d > hh:
-            v = 1.0
-        elif d < -hh:
-            v = -1.0
-        else:
-            v = vprev
-        vprev = v
-        out[i] = v
-        if states:
-            Y1[i] = y1
-            Y2[i] = y2
-            W[i] = w
-        dy1 = a1g * ul[i] - f1 * v + (pl1 - 1.0) * y1
-        dy2 = a2g * (y1 + nl[i]) - f2 * v + (pl2 - 1.0) * y2
-        if s1 is not None:
-            dy1 -= s1(dy1)
-        if s2 is not None:
-            dy2 -= s2(dy2)
-        y1 += dy1
-        y2 += dy2
-        if y1 > clip:
-            y1 = clip
-        elif y1 < -clip:
-            y1 = -clip
-        if y2 > clip:
-            y2 = clip
-        elif y2 < -clip:
-            y2 = -clip
-    if states:
-        return out, Y1, Y2, W
-    return out, None, None, None
+    Y1, Y2, W = (np.empty(N), np.empty(N), np.empty(N)) if states else (None, None, None)
+    lib.dsm_loop(N, *arr, c1, a1g, a2g, f1, f2, pl1, pl2, *sp, ts, off, hh, clip,
+                 out, Y1, Y2, W)
+    return out, Y1, Y2, W
+
+
+def _lib():
+    from .. import native
+    global _LIB
+    if _LIB is None:
+        lib = native.library("analysis/dsm_loop.c")
+        vec = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
+        opt = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
+        d = ctypes.c_double
+
+        class _Opt:                      # a state array, or NULL
+            @classmethod
+            def from_param(cls, x):
+                return None if x is None else opt.from_param(x)
+        lib.dsm_loop.argtypes = [ctypes.c_long, vec, vec, vec, d, d, d, d, d, d, d, vec, vec,
+                                 d, d, d, d, vec, _Opt, _Opt, _Opt]
+        lib.dsm_loop.restype = None
+        _LIB = lib
+    return _LIB
+
+
+_LIB = None
 
 
 def swing_stats(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1) -> dict:

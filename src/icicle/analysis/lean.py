@@ -313,6 +313,7 @@ def lam_at_veff(fit: dict, l: float, veff: float) -> float:
     return max(y0 + (y1 - y0) * (veff - x0) / (x1 - x0), 0.25 * min(y0, y1))
 
 
+@fit_memo
 def _vds_table(fit: dict, l: float) -> list[tuple[float, list[float]]]:
     try:
         tab = fit["vds_k"]
@@ -335,6 +336,7 @@ def vds_at(fit: dict, l: float, veff: float, k: float) -> float:
     return v_last * math.sqrt(k_last / k)
 
 
+@fit_memo
 def gds_factor(fit: dict, l: float, veff: float, vds: float) -> float:
     """gds at vds over its saturated value (the inverse of vds_at): 1 above the table's
     smallest factor, log-interpolated in between, and rising as (vds_k / vds)^2 below the

@@ -162,10 +162,18 @@ def run(job: Job, workdir: Path) -> Result:
     return Result(job, workdir, vals, log, time.time() - t0)
 
 
+def cores() -> int:
+    """The cores this process may run on (its affinity: `taskset` and CI's limits count)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 2
+
+
 def run_many(jobs: list[Job], root: Path, workers: int | None = None,
              progress: bool = True) -> list[Result]:
     """Run jobs in parallel (one ngspice thread each). Prints one line per finished run."""
-    workers = workers or os.cpu_count() or 2
+    workers = workers or cores()
     t0 = time.time()
     n = len(jobs)
     done = 0
