@@ -18,6 +18,7 @@ Tolerances:
 from __future__ import annotations
 
 import copy
+import ctypes
 import hashlib
 import inspect
 import json
@@ -597,3 +598,35 @@ def test_c_loop_bad_source_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(native, "_LOADED", {})
     with pytest.raises(native.NativeError, match="failed"):
         native.library("broken.c")
+
+
+def test_settle_search_in_c_same_bits_as_python_floats():
+    """budget.settle_norm's search (settle_norm.c) gives the very float of the search on
+    Python floats (settle_search_py) on 2000 drawn loops and error levels, unstable and slow
+    ones included; a search that stops after 30 halvings differs, so the comparison can fail."""
+    rng = np.random.default_rng(7)
+    lib = bud._settle_lib()
+    n_inf = 0
+    for _ in range(2000):
+        r, q = 10 ** rng.uniform(-1.5, 2.5), 10 ** rng.uniform(-1.5, 3.0)
+        eps = 10 ** rng.uniform(-7, -1)
+        e = bud.envelope(r, q)
+        if e is None:
+            assert bud.settle_norm.__wrapped__(r, q, eps) == math.inf
+            n_inf += 1
+            continue
+        amp, sig = e
+        py = bud.settle_search_py(amp, sig, eps)
+        assert bud.settle_norm.__wrapped__(r, q, eps) == py, (r, q, eps)
+    # slow envelopes: the doubling passes 1e6 (no settling) in both forms
+    assert bud.settle_search_py([1.0], [-1e-8], 1e-3) == math.inf
+    a = (ctypes.c_double * 1)(1.0)
+    s = (ctypes.c_double * 1)(-1e-8)
+    assert lib.settle_search(a, s, 1, 1e-3) == math.inf
+    assert n_inf > 0
+    # planted: a search that stops after 30 halvings gives another float
+    src = inspect.getsource(bud.settle_search_py).replace("range(60)", "range(30)")
+    ns: dict = {"math": math}
+    exec(src, ns)
+    amp, sig = bud.envelope(2.0, 5.0)
+    assert ns["settle_search_py"](amp, sig, 1e-4) != bud.settle_norm.__wrapped__(2.0, 5.0, 1e-4)

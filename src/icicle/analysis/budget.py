@@ -72,6 +72,7 @@ Design flow (:func:`budget`):
 """
 from __future__ import annotations
 
+import ctypes
 import json
 import math
 from dataclasses import asdict
@@ -301,11 +302,8 @@ def choose_polarity(f: dict, lmin: float, temp_k: float = 300.15) -> dict:
 
 
 # ---------------------------------------------------------------------------------------------
-@lru_cache(maxsize=4096)
-def settle_norm(r: float, q: float, eps: float) -> float:
-    """Linear settling time (in units of 1/wc) to a relative error eps of the unity-feedback
-    loop L(s) = wc / (s (1 + s/p2)(1 + s/p3)) with p2 = r*wc, p3 = q*wc (closed-loop step;
-    error envelope sum |res_i| exp(Re(s_i) t), exact for the oscillating pair)."""
+def envelope(r: float, q: float) -> tuple[list, list] | None:
+    """(|residues|, pole real parts) of the closed loop of settle_norm, None if unstable."""
     # closed loop: r q / (s^3 + (r+q) s^2 + r q s + r q)
     den = np.array([1.0, r + q, r * q, r * q])
     poles = np.roots(den)
@@ -314,8 +312,28 @@ def settle_norm(r: float, q: float, eps: float) -> float:
     amp = [abs(x) for x in res]
     sig = [p.real for p in poles]
     if max(sig) >= 0:
-        return math.inf
+        return None
+    return amp, sig
 
+
+@lru_cache(maxsize=4096)
+def settle_norm(r: float, q: float, eps: float) -> float:
+    """Linear settling time (in units of 1/wc) to a relative error eps of the unity-feedback
+    loop L(s) = wc / (s (1 + s/p2)(1 + s/p3)) with p2 = r*wc, p3 = q*wc (closed-loop step;
+    error envelope sum |res_i| exp(Re(s_i) t), exact for the oscillating pair)."""
+    e = envelope(r, q)
+    if e is None:
+        return math.inf
+    amp, sig = e
+    # the search in C (settle_norm.c; the same bits as settle_search_py): the time doubles
+    # from 1 until the envelope falls to eps, then 60 halvings
+    a = (ctypes.c_double * len(amp))(*[float(x) for x in amp])
+    s = (ctypes.c_double * len(sig))(*[float(x) for x in sig])
+    return _settle_lib().settle_search(a, s, len(amp), float(eps))
+
+
+def settle_search_py(amp: list[float], sig: list[float], eps: float) -> float:
+    """settle_norm's search on Python floats (the form settle_norm.c is held to)."""
     def env(t):
         return sum(a * math.exp(s * t) for a, s in zip(amp, sig))
     lo, hi = 0.0, 1.0
@@ -327,6 +345,22 @@ def settle_norm(r: float, q: float, eps: float) -> float:
         m = (lo + hi) / 2
         lo, hi = (m, hi) if env(m) > eps else (lo, m)
     return hi
+
+
+_SETTLE = None
+
+
+def _settle_lib():
+    global _SETTLE
+    if _SETTLE is None:
+        from .. import native
+        lib = native.library("analysis/settle_norm.c")
+        lib.settle_search.argtypes = [ctypes.POINTER(ctypes.c_double),
+                                      ctypes.POINTER(ctypes.c_double), ctypes.c_int,
+                                      ctypes.c_double]
+        lib.settle_search.restype = ctypes.c_double
+        _SETTLE = lib
+    return _SETTLE
 
 
 def loop_pm(wc: float, p2: float, p3: float) -> tuple[float, float]:
