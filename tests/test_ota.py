@@ -26,7 +26,7 @@ def planted(kit: str, name: str) -> dict:
     patch tests/faults/ota/<kit>-ota1-<name>.patch applied (strict: a patch that no longer
     applies fails the test)."""
     k = kitmod.load(kit)
-    b = ob.budget(kit, confirm=False)
+    b = ob.budget_from_file(kit)
     text = ob.netlist(k, b, trim=ob.tune(k, b, workers=2))["subs"]["ota1"].spice()
     out = patches.apply(FAULTS / f"{kit}-ota1-{name}.patch", text)
     assert out != text

@@ -778,6 +778,26 @@ def budget(kit_name: str, fits: dict | None = None, corner: str = "tt", temp: st
         ASSUME.update(a)
 
 
+_FROM_FILE: dict = {}
+
+
+def budget_from_file(kit_name: str, confirm: bool = False) -> dict:
+    """budget(kit_name, confirm=confirm) on the kit's device fits file (devfit.json), computed
+    once per process for the same file content and the same assumptions (ASSUME); each call
+    gets its own deep copy. The benches that size the first design from it call it many
+    times with the same fits (about 30 s each)."""
+    import copy
+    import hashlib
+    from .devfit import json_path
+    p = json_path(kit_name)
+    key = (kit_name, bool(confirm),
+           hashlib.sha256(p.read_bytes()).hexdigest() if p.is_file() else None,
+           json.dumps(ASSUME, sort_keys=True, default=repr))
+    if key not in _FROM_FILE:
+        _FROM_FILE[key] = budget(kit_name, confirm=confirm)
+    return copy.deepcopy(_FROM_FILE[key])
+
+
 def _budget(kit, f, corner, temp, confirm) -> dict:
     a = ASSUME
     temp_k = 273.15 + float(temp)

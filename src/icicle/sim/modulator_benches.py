@@ -34,7 +34,7 @@ import numpy as np
 from .. import ROOT
 from .. import kit as kitmod
 from ..analysis import sndr as sa
-from ..analysis.budget import budget
+from ..analysis.budget import budget_from_file
 from ..circuits import modulator as modmod
 from . import measured
 from . import ngspice as ng
@@ -74,7 +74,7 @@ def get_budget(kit_name: str) -> dict:
     simulate (or lay out) other OTAs than the ones the OTA benches signed off."""
     if kit_name not in _BUDGETS:
         from .ota_benches import tune
-        b = budget(kit_name, confirm=False)
+        b = budget_from_file(kit_name)
         tune(kitmod.load(kit_name), b, verbose=False)      # cached: a no-op once run
         _BUDGETS[kit_name] = b
     return _BUDGETS[kit_name]

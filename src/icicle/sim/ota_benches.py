@@ -21,7 +21,7 @@ from pathlib import Path
 
 from .. import ROOT
 from .. import kit as kitmod
-from ..analysis.budget import budget, ASSUME
+from ..analysis.budget import budget_from_file, ASSUME
 from ..circuits import bias as bias_mod
 from ..circuits import opcheck
 from ..circuits import ota as ota_mod
@@ -342,7 +342,7 @@ def run(kit_name: str, full: bool = False, record: bool = True,
     texts: OTA subcircuit texts simulated in place of the generated ones (:func:`netlist`;
     nothing is recorded then); root: the run folder."""
     kit = kitmod.load(kit_name)
-    b = budget(kit_name, confirm=False)
+    b = budget_from_file(kit_name)
     trim = tune(kit, b, workers=workers)
     net = netlist(kit, b, trim=trim, texts=texts)
     form = "full" if full else "short"
