@@ -229,12 +229,14 @@ def avt(kit) -> float:
     key = {"bench": job.bench.name, "params": job.params, "subs": job.subs, "wl": wl,
            "dut": job.includes["dut.inc"]}
     f = ROOT / "build" / kit.name / "comparator" / "avt.json"
-    if f.is_file():
-        d = json.loads(f.read_text())
-        if d.get("key") == key:
-            return float(d["avt_V_um"])
-    a = measure_avt(kit, f.parent / "run")
-    f.write_text(json.dumps({"key": key, "avt_V_um": a}, indent=1))
+    from ..filelock import locked
+    with locked(f.with_suffix(".lock")):          # one builder at a time (icicle.filelock)
+        if f.is_file():
+            d = json.loads(f.read_text())
+            if d.get("key") == key:
+                return float(d["avt_V_um"])
+        a = measure_avt(kit, f.parent / "run")
+        f.write_text(json.dumps({"key": key, "avt_V_um": a}, indent=1))
     return a
 
 

@@ -263,6 +263,12 @@ def tune(kit, b: dict, force: bool = False, workers: int | None = None,
     ft_open; TUNE_ITER passes from unit trims (deterministic).  The square-law sizes
     at long L are off by up to 2x in W/L (the fits only reach 4 Lmin); this removes that.
     Cached in build/<kit>/ota/trim.json under ota.trim_key."""
+    from ..filelock import locked
+    with locked(ota_mod.trim_path(kit).with_suffix(".lock")):    # one builder (icicle.filelock)
+        return _tune(kit, b, force, workers, verbose)
+
+
+def _tune(kit, b: dict, force: bool, workers: int | None, verbose: bool) -> dict:
     key = ota_mod.trim_key(kit, b)
     if not force:
         t = ota_mod.load_trim(kit, b)
