@@ -154,12 +154,16 @@ analysis-all:  ## analysis of every kit in KITS (in parallel, logs in build/anal
 
 # every test runs (no skip, xfail or deselection); the unmet list is checked and printed last.
 # The test files run in two pytest runs side by side, one per core (TESTS_A, and TESTS_B: every
-# other file), balanced by their measured times; then TESTS_END alone: test_cli watches build/
-# for writes, and the end-of-run checks read the decks and planted files of both runs (the two
-# logs named in the environment). tests/test_config.py holds the three lists to every test file.
+# other file), balanced by their measured times (the longest: tests/test_ota_lean.py in A and
+# tests/test_ota.py in B, about 13 and 9 min on 2 cores); then TESTS_END alone: test_cli
+# watches build/ for writes, and the end-of-run checks read the decks and planted files of both
+# runs (the two logs named in the environment). tests/test_config.py holds the three lists to
+# every test file. Caches both runs may build (the OTA trims, the A_VT) are locked (filelock).
 TESTS_END := tests/test_cli.py tests/test_run_end.py
-TESTS_A   := tests/test_noise.py tests/test_block_layout.py tests/test_dsm.py tests/test_lvs_exact.py \
-             tests/test_clock_lean.py tests/test_lean.py tests/test_antenna.py tests/test_ota.py
+TESTS_A   := tests/test_ota_lean.py tests/test_signoff.py tests/test_block_layout.py \
+             tests/test_top_layout.py tests/test_noise_repeats.py tests/test_lvs_exact.py \
+             tests/test_clock_lean.py tests/test_lean.py tests/test_antenna.py \
+             tests/test_bias_lean.py tests/test_modulator.py
 TESTS_B   := $(filter-out $(TESTS_A) $(TESTS_END),$(sort $(wildcard tests/test_*.py)))
 PYTEST    := $(PYTHON) -m pytest -q -p no:cacheprovider --durations=8
 

@@ -143,3 +143,38 @@ def test_start_up_check_sees_an_output_that_never_settles(tmp_path):
     assert st["a"]["t_up"] == pytest.approx(5e-6, abs=bb.T_RUN / 4000)
     assert st["a"]["final"] == pytest.approx(0.7)
     assert st["b"]["t_up"] is None
+
+
+def test_level_decks_run_once_per_content(monkeypatch, tmp_path):
+    """lean_bias.level_sim runs a level deck of a content it ran before in this process only
+    once (the plan weighs the same legs again for other options): the second call takes the
+    first's printed values; a deck that differs in one leg current is run."""
+    from icicle.analysis import lean_bias as lb
+    from icicle.sim import ngspice as ng
+    k = kitmod.load("sky130")
+    runs = []
+
+    class R:
+        def __init__(self, j):
+            self.values = {"vb0": 0.1 + len(runs), "lv0": 0.5}
+
+    def fake(jobs, root, workers=None, progress=True):
+        runs.extend(j.includes["dut.inc"] for j in jobs)
+        return [R(j) for j in jobs]
+
+    def job(kit, corner, legs, vdd):
+        return ng.Job(name=f"{corner[0]}_{corner[1]}", bench=lb.LEVEL_BENCH, kit=kit,
+                      corner=corner[0], temp=float(corner[1]),
+                      includes={"dut.inc": f"* leg current {legs[0]['i']}\n"})
+    monkeypatch.setattr(ng, "run_many", fake)
+    monkeypatch.setattr(lb, "_level_job", job)
+    monkeypatch.setattr(lb, "_LEVEL_RUNS", {})
+    corners = [("tt", "27"), ("ss", "125")]
+    legs = {c: [{"i": 1e-6}] for c in corners}
+    a = lb.level_sim(k, corners, legs, tmp_path / "a", 1.8)
+    b = lb.level_sim(k, corners, legs, tmp_path / "b", 1.8)
+    assert a == b and len(runs) == 2
+    other = {**legs, ("ss", "125"): [{"i": 2e-6}]}
+    c = lb.level_sim(k, corners, other, tmp_path / "c", 1.8)
+    assert len(runs) == 3 and c[("tt", "27")] == a[("tt", "27")]
+    assert c[("ss", "125")] != a[("ss", "125")]

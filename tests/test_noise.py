@@ -49,8 +49,9 @@ def _load_copy(path: Path, monkeypatch):
 # (records/<kit>/figures/sampling_ktc.json, `python3 -m icicle.sim.noise_benches --kit K`). The
 # planted faults move the variance x2 / x1/2: one seeded transient of 8 copies x 15 samples
 # (sd sqrt(2/120) = 13 %) sees them; the seed is fixed, so the run is the same every time.
-# Cs drawn twice on both kits; the formula (kit-neutral code) on one
-CASES = [("cs_double", "sky130"), ("cs_double", "sg13g2"), ("formula", "sg13g2")]
+# Cs drawn twice on both kits; the formula (kit-neutral code) on one, SKY130 (its transient
+# takes about 60 % of the SG13G2 one's)
+CASES = [("cs_double", "sky130"), ("cs_double", "sg13g2"), ("formula", "sky130")]
 
 
 @pytest.mark.parametrize("fault,kit", CASES)

@@ -128,10 +128,29 @@ def level_sim(kit, corners, legs: dict, workdir: Path, vdd: float) -> dict:
     parallel (a sky130 run spends ~5 s reading its models, whatever the legs):
     {corner: [per leg, _level_job]}."""
     jobs = [_level_job(kit, c, legs[c], vdd) for c in corners]
-    res = ng.run_many(jobs, Path(workdir), progress=False)
+    # a deck of the very same text was run before in this process (the plan weighs the same
+    # legs again for another option): its printed values, not a second run
+    keys = [_job_key(j) for j in jobs]
+    todo = [j for j, k in zip(jobs, keys) if k not in _LEVEL_RUNS]
+    for j, r in zip(todo, ng.run_many(todo, Path(workdir), progress=False) if todo else []):
+        _LEVEL_RUNS[_job_key(j)] = dict(r.values)
+    res = [_LEVEL_RUNS[k] for k in keys]
     return {c: [{"v_below": r[f"vb{j}"], "level": r[f"lv{j}"],
                  "ok": vdd - r[f"lv{j}"] > 0.15} for j in range(len(legs[c]))]
             for c, r in zip(corners, res)}
+
+
+_LEVEL_RUNS: dict = {}
+
+
+def _job_key(j: ng.Job) -> str:
+    """The whole content of a level deck: bench, kit, corner, temperature, parameters, fields
+    and includes."""
+    import hashlib
+    import json
+    return hashlib.sha256(json.dumps([j.bench.name, j.kit.name, j.corner, j.temp, j.params,
+                                      j.subs, j.includes, j.mismatch], sort_keys=True,
+                                     default=str).encode()).hexdigest()
 
 
 def stack_lines(kit, name: str, k: str, top: str, gate: str, bottom: str, w: float, l: float,
