@@ -104,6 +104,32 @@ requires the same samples, byte for byte; `tests/test_run_end.py`, after every o
 reads every deck the test run wrote again and holds each bench that draws random numbers to
 that list.
 
+## Tests and their time
+
+`make test` (what `.ci/run` runs) first runs the analysis of both kits side by side, then the
+test files in two pytest runs side by side, one per core (`TESTS_A` and `TESTS_B` in the
+Makefile, balanced by their measured times; their progress lines carry `[a]` and `[b]`), then
+`tests/test_cli.py` (it watches `build/` for writes) and the end-of-run checks, which read the
+decks and planted files both runs listed. `tests/test_config.py` holds the three lists to every
+test file. Caches both runs may build (the first design's OTA trims, the comparator's A_VT) are
+built under a lock file by the first that needs them.
+
+What keeps it short, each held to the slower form it replaced:
+- the behavioural loop and the budget's settling search run in C (`src/icicle/analysis/*.c`,
+  built at run time with exact IEEE flags): the same bits as the same equations on Python
+  floats (`tests/test_dsm.py`);
+- a SKY130 deck loads only the continuous models of its corner section, not the section's
+  legacy discrete models (RF, vpp caps, SONOS, SRAM; `section_skip` in
+  `kits/sky130/kit.yaml`): 0.2 s in place of 5-9 s per deck, every device's currents equal to
+  15 digits at every corner section (`tests/test_kit_models.py`); the mismatch section is
+  loaded whole (without the legacy files its Monte Carlo draws would be other samples);
+- the first design's budget is computed once per process for the same fits file; the plan runs
+  a level deck of the same content once.
+
+Measured on 2 cores (`taskset -c 0,1`, this machine): `make analysis-all` 10.2 min
+(611-626 s; it was 18.5 min), `docs/analysis/` byte-identical; the test files one after
+another 84 min (5044 s, 888 passed, before the budget and level caches).
+
 ## Planted faults
 
 A planted fault is a file under `tests/faults/` (a patch, or for the layout a script), never a
