@@ -513,6 +513,24 @@ def test_q_table_loop_keyword():
 
 
 # ---- the loop in C (dsm_loop.c) against the equations on Python floats --------------------
+def _settle_error(s, ts, dy):
+    """The settling error of a step dy (dsm's module doc) with the parameters s of
+    dsm._settle_params, on Python floats: linear below the knee, slewing then settling above
+    it, slewing all of ts beyond."""
+    if not s[0]:
+        return 0.0
+    _, tau, lin, srv, knee, kick = s
+    a = abs(dy) * (1.0 + kick)
+    if a <= knee:
+        return a * lin if dy > 0 else -a * lin
+    tsl = (a - knee) / srv
+    if tsl >= ts:
+        e = a - srv * ts
+    else:
+        e = knee * (math.exp(-(ts - tsl) / tau) if tau > 0 else 0.0)
+    return e if dy > 0 else -e
+
+
 def _reference_loop(p, vin_amp, f_in, n, seed, kick_scale=1.0):
     """The model's equations one sample at a time on Python floats (the loop as dsm.py ran it
     before the C loop), from the same inputs dsm._run prepares; kick_scale != 1 plants a
@@ -543,8 +561,8 @@ def _reference_loop(p, vin_amp, f_in, n, seed, kick_scale=1.0):
         out.append(v), Y1.append(y1), Y2.append(y2), W.append(w)
         dy1 = g["a1g"] * ul[i] - g["f1"] * v + (g["pl1"] - 1.0) * y1
         dy2 = g["a2g"] * (y1 + nl[i]) - g["f2"] * v + (g["pl2"] - 1.0) * y2
-        dy1 -= dsm.settle_error(s1, g["ts"], dy1)
-        dy2 -= dsm.settle_error(s2, g["ts"], dy2)
+        dy1 -= _settle_error(s1, g["ts"], dy1)
+        dy2 -= _settle_error(s2, g["ts"], dy2)
         y1 = min(max(y1 + dy1, -g["clip"]), g["clip"])
         y2 = min(max(y2 + dy2, -g["clip"]), g["clip"])
     return [np.array(x) for x in (out, Y1, Y2, W)]
@@ -600,9 +618,24 @@ def test_c_loop_bad_source_fails(tmp_path, monkeypatch):
         native.library("broken.c")
 
 
+def _settle_search_py(amp, sig, eps):
+    """budget.settle_norm's search on Python floats (the form it had before settle_norm.c)."""
+    def env(t):
+        return sum(a * math.exp(s * t) for a, s in zip(amp, sig))
+    lo, hi = 0.0, 1.0
+    while env(hi) > eps:
+        hi *= 2
+        if hi > 1e6:
+            return math.inf
+    for _ in range(60):
+        m = (lo + hi) / 2
+        lo, hi = (m, hi) if env(m) > eps else (lo, m)
+    return hi
+
+
 def test_settle_search_in_c_same_bits_as_python_floats():
     """budget.settle_norm's search (settle_norm.c) gives the very float of the search on
-    Python floats (settle_search_py) on 2000 drawn loops and error levels, unstable and slow
+    Python floats (_settle_search_py) on 2000 drawn loops and error levels, unstable and slow
     ones included; a search that stops after 30 halvings differs, so the comparison can fail."""
     rng = np.random.default_rng(7)
     lib = bud._settle_lib()
@@ -616,17 +649,17 @@ def test_settle_search_in_c_same_bits_as_python_floats():
             n_inf += 1
             continue
         amp, sig = e
-        py = bud.settle_search_py(amp, sig, eps)
+        py = _settle_search_py(amp, sig, eps)
         assert bud.settle_norm.__wrapped__(r, q, eps) == py, (r, q, eps)
     # slow envelopes: the doubling passes 1e6 (no settling) in both forms
-    assert bud.settle_search_py([1.0], [-1e-8], 1e-3) == math.inf
+    assert _settle_search_py([1.0], [-1e-8], 1e-3) == math.inf
     a = (ctypes.c_double * 1)(1.0)
     s = (ctypes.c_double * 1)(-1e-8)
     assert lib.settle_search(a, s, 1, 1e-3) == math.inf
     assert n_inf > 0
     # planted: a search that stops after 30 halvings gives another float
-    src = inspect.getsource(bud.settle_search_py).replace("range(60)", "range(30)")
+    src = inspect.getsource(_settle_search_py).replace("range(60)", "range(30)")
     ns: dict = {"math": math}
     exec(src, ns)
     amp, sig = bud.envelope(2.0, 5.0)
-    assert ns["settle_search_py"](amp, sig, 1e-4) != bud.settle_norm.__wrapped__(2.0, 5.0, 1e-4)
+    assert ns["_settle_search_py"](amp, sig, 1e-4) != bud.settle_norm.__wrapped__(2.0, 5.0, 1e-4)

@@ -70,14 +70,10 @@ def _run(k, deck: str, d: Path) -> list[str]:
 
 
 def _sections(k) -> list[tuple[str, str, bool]]:
-    """(name, the kit's .lib line, mismatch) of every section the benches name."""
-    pdk = str(k.pdk_path)
-    out = []
-    for c, lines in k.data["corners"].items():
-        out += [(f"corners.{c}", x.format(pdk=pdk), False) for x in lines]
-    for c, lines in (k.data["capacitor"].get("corners") or {}).items():
-        out += [(f"capacitor.{c}", x.format(pdk=pdk), False) for x in lines]
-    return out
+    """(name, the kit's .lib line, mismatch) of every corner section the benches name (the
+    process corners and the capacitor's; Kit.model_sections)."""
+    return [(n, f".lib {f} {sec}", False) for n, f, sec in k.model_sections()
+            if not n.startswith("mismatch.")]
 
 
 def test_a_kit_skips_includes():

@@ -28,9 +28,10 @@ class NativeError(RuntimeError):
     pass
 
 
-def library(rel: str) -> ctypes.CDLL:
+def library(rel: str, functions: dict | None = None) -> ctypes.CDLL:
     """The built library of the C source ``rel`` (relative to the package, e.g.
-    ``analysis/dsm_loop.c``), building it when this content has not been built yet."""
+    ``analysis/dsm_loop.c``), building it when this content has not been built yet;
+    ``functions``: {name: (argtypes, restype)} set on it when it is first loaded."""
     if rel in _LOADED:
         return _LOADED[rel]
     src = PKG / rel
@@ -49,5 +50,9 @@ def library(rel: str) -> ctypes.CDLL:
         if r.returncode != 0:
             raise NativeError(f"building {rel} failed ({cc}): {r.stderr.strip()[:2000]}")
         os.replace(tmp, lib)            # atomic: a parallel build of the same content is alike
-    _LOADED[rel] = ctypes.CDLL(str(lib))
-    return _LOADED[rel]
+    dll = ctypes.CDLL(str(lib))
+    for name, (args, res) in (functions or {}).items():
+        fn = getattr(dll, name)
+        fn.argtypes, fn.restype = args, res
+    _LOADED[rel] = dll
+    return dll

@@ -325,42 +325,21 @@ def settle_norm(r: float, q: float, eps: float) -> float:
     if e is None:
         return math.inf
     amp, sig = e
-    # the search in C (settle_norm.c; the same bits as settle_search_py): the time doubles
-    # from 1 until the envelope falls to eps, then 60 halvings
+    # the search in C (settle_norm.c; tests/test_dsm.py holds it to the same search on
+    # Python floats): the time doubles from 1 until the envelope falls to eps, then 60 halvings
     a = (ctypes.c_double * len(amp))(*[float(x) for x in amp])
     s = (ctypes.c_double * len(sig))(*[float(x) for x in sig])
     return _settle_lib().settle_search(a, s, len(amp), float(eps))
 
 
-def settle_search_py(amp: list[float], sig: list[float], eps: float) -> float:
-    """settle_norm's search on Python floats (the form settle_norm.c is held to)."""
-    def env(t):
-        return sum(a * math.exp(s * t) for a, s in zip(amp, sig))
-    lo, hi = 0.0, 1.0
-    while env(hi) > eps:
-        hi *= 2
-        if hi > 1e6:
-            return math.inf
-    for _ in range(60):
-        m = (lo + hi) / 2
-        lo, hi = (m, hi) if env(m) > eps else (lo, m)
-    return hi
-
-
-_SETTLE = None
+_SETTLE_SIG = {"settle_search": ([ctypes.POINTER(ctypes.c_double),
+                                   ctypes.POINTER(ctypes.c_double), ctypes.c_int,
+                                   ctypes.c_double], ctypes.c_double)}
 
 
 def _settle_lib():
-    global _SETTLE
-    if _SETTLE is None:
-        from .. import native
-        lib = native.library("analysis/settle_norm.c")
-        lib.settle_search.argtypes = [ctypes.POINTER(ctypes.c_double),
-                                      ctypes.POINTER(ctypes.c_double), ctypes.c_int,
-                                      ctypes.c_double]
-        lib.settle_search.restype = ctypes.c_double
-        _SETTLE = lib
-    return _SETTLE
+    from .. import native
+    return native.library("analysis/settle_norm.c", _SETTLE_SIG)
 
 
 def loop_pm(wc: float, p2: float, p3: float) -> tuple[float, float]:

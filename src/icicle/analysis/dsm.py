@@ -199,7 +199,7 @@ def _settle_params(gbw, beta, sr, ts, vref, kick=0.0) -> list[float]:
     """Settling of one integrator for the loop (dsm_loop.c): [settles with an error (1/0), tau,
     exp(-ts/tau), slew rate (Vref/s), knee = rate x tau, kick]: a step dy (Vref units) first
     jumps kick |dy| the wrong way, then slews over the rest of its travel (1 + kick) |dy|
-    beyond the knee and settles (settle_error)."""
+    beyond the knee and settles (module doc)."""
     if not math.isfinite(gbw) and not math.isfinite(sr):
         return [0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
     tau = 1 / (2 * math.pi * beta * gbw) if math.isfinite(gbw) else 0.0
@@ -207,23 +207,6 @@ def _settle_params(gbw, beta, sr, ts, vref, kick=0.0) -> list[float]:
     srv = sr / vref if math.isfinite(sr) else math.inf     # Vref units / s
     knee = srv * tau
     return [1.0, tau, lin, srv, knee, float(kick)]
-
-
-def settle_error(s: list[float], ts: float, dy: float) -> float:
-    """The settling error of a step dy with the parameters s of _settle_params (Vref units):
-    linear below the knee, slewing then settling above it, slewing all of ts beyond."""
-    if not s[0]:
-        return 0.0
-    _, tau, lin, srv, knee, kick = s
-    a = abs(dy) * (1.0 + kick)
-    if a <= knee:
-        return a * lin if dy > 0 else -a * lin
-    tsl = (a - knee) / srv
-    if tsl >= ts:
-        e = a - srv * ts
-    else:
-        e = knee * (math.exp(-(ts - tsl) / tau) if tau > 0 else 0.0)
-    return e if dy > 0 else -e
 
 
 def simulate(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1,
@@ -275,7 +258,7 @@ def _run(p: Params, vin_amp: float, f_in: float, N: int, seed: int, states: bool
 def _loop(N, u, nz, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, ts, off, hh, clip, states):
     """The per-sample loop of both forms (see the module docstring), in C (dsm_loop.c): the
     comparator sees w = y2 + c1 y1 + dl (c1 = 0, dl = 0 in CIFB: w = y2 exactly), integrator 2
-    takes the DAC f2 (0 in CIFF); each step less its settling error (settle_error)."""
+    takes the DAC f2 (0 in CIFF); each step less its settling error (_settle_params)."""
     lib = _lib()
     arr = [np.ascontiguousarray(x, dtype=np.float64) for x in (u, nz, dl)]
     if any(len(x) != N for x in arr):
@@ -288,27 +271,23 @@ def _loop(N, u, nz, dl, c1, a1g, a2g, f1, f2, pl1, pl2, s1, s2, ts, off, hh, cli
     return out, Y1, Y2, W
 
 
+class _Vec:
+    """A C double array argument: a contiguous float64 array, or NULL for None."""
+    _nd = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
+
+    @classmethod
+    def from_param(cls, x):
+        return None if x is None else cls._nd.from_param(x)
+
+
+_D = ctypes.c_double
+_LOOP_SIG = {"dsm_loop": ([ctypes.c_long, _Vec, _Vec, _Vec, _D, _D, _D, _D, _D, _D, _D, _Vec,
+                          _Vec, _D, _D, _D, _D, _Vec, _Vec, _Vec, _Vec], None)}
+
+
 def _lib():
     from .. import native
-    global _LIB
-    if _LIB is None:
-        lib = native.library("analysis/dsm_loop.c")
-        vec = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
-        opt = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
-        d = ctypes.c_double
-
-        class _Opt:                      # a state array, or NULL
-            @classmethod
-            def from_param(cls, x):
-                return None if x is None else opt.from_param(x)
-        lib.dsm_loop.argtypes = [ctypes.c_long, vec, vec, vec, d, d, d, d, d, d, d, vec, vec,
-                                 d, d, d, d, vec, _Opt, _Opt, _Opt]
-        lib.dsm_loop.restype = None
-        _LIB = lib
-    return _LIB
-
-
-_LIB = None
+    return native.library("analysis/dsm_loop.c", _LOOP_SIG)
 
 
 def swing_stats(p: Params, vin_amp: float, f_in: float, N: int = 65536, seed: int = 1) -> dict:

@@ -125,7 +125,8 @@ def veff_i(fit: dict, w: float, l: float, i: float) -> float:
 
 def level_sim(kit, corners, legs: dict, workdir: Path, vdd: float) -> dict:
     """The legs ({corner: [leg]}) at each corner, one deck per corner, the corners in
-    parallel (a sky130 run spends ~5 s reading its models, whatever the legs):
+    parallel (one deck per corner, whatever the legs; a deck run before in this process is
+    not run again):
     {corner: [per leg, _level_job]}."""
     jobs = [_level_job(kit, c, legs[c], vdd) for c in corners]
     # a deck of the very same text was run before in this process (the plan weighs the same

@@ -240,7 +240,7 @@ Python entry points need `PYTHONPATH=src` unless `make deps` installed the packa
 | Magic 8.3, Netgen 1.5 | SKY130 DRC/LVS/extraction; SG13G2 property LVS, extraction | the `chip` machine |
 | KLayout 0.30 (`klayout` and the `klayout` Python module) | layout generation, SKY130 `sky130A_mr.drc`, SG13G2 `run_drc.py` / `run_lvs.py` | machine; Python module from PyPI |
 | `$PYTHON_EXE` (/opt/eda/bin/python3) | runs the IHP decks | the `chip` machine |
-| C compiler (`cc`, gcc 12) | the behavioural loop and the settling search in C (`src/icicle/analysis/*.c`, built at run time into the temporary folder, exact IEEE flags, no `-march=native`) | the `chip` machine (Debian's gcc; `.ci/run` installs it when missing) |
+| C compiler (`cc`, gcc 12) | the behavioural loop and the settling search in C (`src/icicle/analysis/*.c`, built at run time into the temporary folder, exact IEEE flags, no host-specific instruction set) | the `chip` machine (Debian's gcc; `.ci/run` installs it when missing) |
 | Python 3.11 + numpy, scipy, matplotlib, pyyaml, pytest, klayout | generator, analysis, tests | PyPI (`make deps`, `pyproject.toml`) |
 | process kits `sky130A`, `ihp-sg13g2` | models, rule decks, tech files | `$PDK_ROOT` |
 
